@@ -1,0 +1,69 @@
+* essaline: loop top, analog blocks with the eight phase buffers
+.subckt essaline ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd vss
+
+* reference path and phase detector
+xrefbuf ref refi vdd vss refbuf
+xpfd refi fb fbi up upb dn dnb vdd vss pfd
+xcp up upb dn dnb ipump en vctrl vdd vss cp
+xlpf vctrl vss lpf
+xstartup preset vctrl vdd vss startup
+
+* oscillator
+xvi vctrl band2 band1 band0 vring ipump vdd vss vi
+xring vring p7 p6 p5 p4 p3 p2 p1 p0 vss ring
+
+* phase buffers, ph[k] from stage k mod 4
+xph0 p0 p4 ph0 aux0 vdd vss phbuf
+xph1 p1 p5 ph1 aux1 vdd vss phbuf
+xph2 p2 p6 ph2 aux2 vdd vss phbuf
+xph3 p3 p7 ph3 aux3 vdd vss phbuf
+xph4 p4 p0 ph4 aux4 vdd vss phbuf
+xph5 p5 p1 ph5 aux5 vdd vss phbuf
+xph6 p6 p2 ph6 aux6 vdd vss phbuf
+xph7 p7 p3 ph7 aux7 vdd vss phbuf
+
+* divider on phase 0, equal dummies on the others
+xdiv aux0 n3 n2 n1 n0 fb vdd vss div
+xdummy1 aux1 vdd vss div_dummy
+xdummy2 aux2 vdd vss div_dummy
+xdummy3 aux3 vdd vss div_dummy
+xdummy4 aux4 vdd vss div_dummy
+xdummy5 aux5 vdd vss div_dummy
+xdummy6 aux6 vdd vss div_dummy
+xdummy7 aux7 vdd vss div_dummy
+
+* monitor sampler, refi samples fbi
+xmonitor refi fbi q vdd vss sampler
+
+* The logic is not placed yet. Its clock entry on refi and its fb
+* counter are estimated at 20 fF each.
+clogic_refi refi vss 20f
+clogic_fb fb vss 20f
+
+* wire loads between blocks
+cw_fbi fbi vss 5f
+cw_up up vss 5f
+cw_upb upb vss 5f
+cw_dn dn vss 5f
+cw_dnb dnb vss 5f
+cw_ipump ipump vss 10f
+cw_vctrl vctrl vss 10f
+cw_vring vring vss 10f
+cw_p0 p0 vss 5f
+cw_p1 p1 vss 5f
+cw_p2 p2 vss 5f
+cw_p3 p3 vss 5f
+cw_p4 p4 vss 5f
+cw_p5 p5 vss 5f
+cw_p6 p6 vss 5f
+cw_p7 p7 vss 5f
+cw_aux0 aux0 vss 5f
+cw_aux1 aux1 vss 5f
+cw_aux2 aux2 vss 5f
+cw_aux3 aux3 vss 5f
+cw_aux4 aux4 vss 5f
+cw_aux5 aux5 vss 5f
+cw_aux6 aux6 vss 5f
+cw_aux7 aux7 vss 5f
+cw_q q vss 5f
+.ends essaline

@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each failure met while building the loop, with its cause and the fix. Figures
+are from schematic runs at tt unless a corner is named.
+
+Parallel devices simulated as one
+   The kit's transistor and MIM capacitor subcircuits take ``mult`` only for
+   mismatch, so the mirrors of vi and the C1 array were a single device each
+   (C1 simulated as 1.5 pF). Every parallel device now carries ``m=N`` beside
+   ``mult=N``.
+
+Inline comments broke the netlist
+   A ``*`` after the device parameters was read as a subcircuit name. Reasons
+   beside devices now follow `` $ ``.
+
+Deep n-well diode stalled the transient
+   The kit's p-well to deep n-well diode under M1 warned that IKR was too
+   small and took 21 Newton iterations a time point, ten times the run time
+   of vi and ring together. It was replaced by its reverse-biased capacitance
+   (25 fF for 120 µm²).
+
+M1 left saturation at the top of the window
+   With the standard PMOS (threshold near 1 V) in the diode of vi, the drain
+   of M1 fell to 0.5 V at vctrl = 1.2 V and G_m R2 dropped from 0.77 to 0.3.
+   The diode and mirrors now use low-Vt PMOS of 3/1 µm units, which keeps the
+   drain at 0.87 V at ss and 1.71 V, and G_m R2 between 0.55 and 0.82 over the
+   window at every corner.
+
+Ring stuck in a slow mode
+   With standard PMOS loads and vring near 1 V the cross-coupled loads barely
+   conducted, and the ring ran at 350 MHz where 700 MHz was expected. The loads
+   are now low-Vt PMOS (6/0.35 µm) in a well tied to vring.
+
+Ring too slow with its real load
+   Two phase-buffer inputs add about 20 fF to each ring node. With them, 800
+   MHz needs vring near 1.2 V and about 1 mA. The ring devices were made 1.5
+   times wider and the base of the ring mirror was raised from 4 to 8 I_ctrl.
+   At ss the top band still reaches only about 940 MHz at vctrl = 1.2 V.
+
+Whole loop on transistors too slow for CI
+   A 100 ns closed-loop slice at tt took 590 s with a 5 ps step (20,134
+   points). CI therefore runs the specification's two runs, and the whole run
+   on transistors is the make target ``lock-full`` with a 20 ps maximum step,
+   which gives about 60 points per ring cycle.
+
+Slow acquisition from band 5
+   From band 5 the ring started 15 % slow, the loop slipped cycles for 1.7 µs
+   and the phase error then decayed with a 0.4 µs time constant (R1 C1 with
+   24 pF), so the settling run had not locked after 3.4 µs. The bench now
+   presets band 7, the band the search would pick at VDD/2 (764 MHz at tt),
+   and C1 is 20 pF. The settling run then locks 1.1 µs after release.
+
+Transistor run did not start in lock
+   The ten-cycle transistor run lined the reference up from a separate
+   pre-run, but the ring's phase after start-up differed between the two runs
+   by about 2 ns, so the run started 2 ns off lock and its ripple gave a spur
+   of -25 dBc. The run now stops after 30 ns, lines the reference up with the
+   last divided edge and resumes, all in one simulation.
+
+Phase detector reset too slow
+   Long-channel delay inverters gave 833 ps up and down pulses. They were
+   replaced by short-channel inverters and two of four removed, giving about
+   350 ps at tt.
+
+Pump offset from the output pairs
+   The inverter and transmission-gate paths that make up and upb (and dn and
+   dnb) differed by about 10 ps, which counts twice in the pump window and gave
+   -37 ps of static offset. A weak cross-coupled pair between the paths and
+   first-stage sizes chosen by a sweep brought it to within ±14 ps over the
+   corners at 10 µA.
+
+Divider fell into wrong cycles
+   A plain shift-register divider has wrong cycles at N = 6 and 8. One gate in
+   the chain, q2 = q1 & (q0 | q2), breaks them, and every start state now
+   reaches the right cycle within 13 clocks.
+
+Divider output edges
+   fb rose in about 200 ps with a 0.1 V dip, and q3 showed a 0.25 V bump at
+   ss. A larger fb driver, a skewed first inverter, a wider second-stage NMOS
+   and skewed q inverters fixed both.

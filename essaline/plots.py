@@ -1,0 +1,48 @@
+"""Plots of the closed-loop lock bench."""
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+
+def lock_transient_png(path, t, vctrl, phase_error_t, phase_error_ps, release_s, title):
+    """Write vctrl and the phase error against time in microseconds as a 700x500 PNG.
+
+    A dashed line marks the release of the loop at release_s. NaN phase errors
+    (edges the record cut off) are left as gaps.
+    """
+    t = _finite("t", t)
+    vctrl = _finite("vctrl", vctrl)
+    phase_error_t = _finite("phase_error_t", phase_error_t)
+    phase_error_ps = np.asarray(phase_error_ps, dtype=float)
+    if len(t) != len(vctrl) or len(t) < 2:
+        raise ValueError(f"t has {len(t)} samples and vctrl {len(vctrl)}")
+    if phase_error_ps.shape != phase_error_t.shape or not np.any(np.isfinite(phase_error_ps)):
+        raise ValueError("phase_error_ps must match phase_error_t and hold finite values")
+    release_us = float(release_s) * 1e6
+
+    figure = Figure(figsize=(7, 5), dpi=100)
+    FigureCanvasAgg(figure)
+    upper, lower = figure.subplots(2, 1, sharex=True)
+
+    upper.plot(t * 1e6, vctrl, linewidth=0.8)
+    upper.set_ylabel("vctrl (V)")
+    upper.set_title(title)
+
+    lower.plot(phase_error_t * 1e6, phase_error_ps, ".-", linewidth=0.8, markersize=2)
+    lower.set_ylabel("phase error (ps)")
+    lower.set_xlabel("time (µs)")
+
+    for axes in (upper, lower):
+        axes.axvline(release_us, color="grey", linestyle="--", linewidth=0.8)
+        axes.grid(True, linewidth=0.3)
+
+    figure.tight_layout()
+    figure.savefig(path, format="png")
+
+
+def _finite(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or len(array) == 0 or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} must be a non-empty array of finite numbers")
+    return array

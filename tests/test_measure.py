@@ -1,0 +1,341 @@
+import numpy as np
+import pytest
+
+from essaline import measure
+from essaline.measure import MeasureError
+from essaline.plots import lock_transient_png
+
+VDD = 1.8
+THRESHOLD = 0.9
+F_REF = 100e6
+PERIOD = 1 / F_REF
+RISE = 100e-12
+FIRST_EDGE = 2e-9
+KCCO = 2.6e9
+
+
+def grid(stop, seed=1):
+    """Uneven time steps of 2 to 8 ps, as an adaptive simulator would take."""
+    steps = np.random.default_rng(seed).uniform(2e-12, 8e-12, int(stop / 4e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def clock(t, edges, high=PERIOD / 2):
+    """Trapezoidal clock whose rising edges cross VDD/2 exactly at edges."""
+    edges = np.asarray(edges)
+    corners = np.column_stack((edges - RISE / 2, edges + RISE / 2,
+                               edges + high - RISE / 2, edges + high + RISE / 2)).ravel()
+    levels = np.tile([0.0, VDD, VDD, 0.0], len(edges))
+    return np.interp(t, corners, levels)
+
+
+class Bench:
+    """Reference, divided clock, vctrl and supply current of a synthetic locked loop."""
+
+    def __init__(self, cycles=25, delay=0.0, offsets=None, seed=1):
+        self.ref_edges = FIRST_EDGE + PERIOD * np.arange(cycles + 1)
+        self.t = grid(self.ref_edges[-1] + 6e-9, seed)
+        if offsets is None:
+            offsets = np.zeros(cycles + 1)
+        self.fb_edges = self.ref_edges + delay + np.asarray(offsets)
+        self.ref = clock(self.t, self.ref_edges)
+        self.fb = clock(self.t, self.fb_edges)
+        self.vctrl = 0.9 + 1e-3 * np.sin(2 * np.pi * F_REF * self.t)
+        self.current = np.full_like(self.t, 2e-3)
+
+    def figures(self, **options):
+        arguments = dict(vdd=VDD, f_ref=F_REF, kcco_hz_per_v=KCCO, threshold=THRESHOLD)
+        arguments.update(options)
+        return measure.lock_figures(self.t, self.ref, self.fb, self.vctrl, self.current, **arguments)
+
+
+def steps_at(cycles, jumps):
+    """Divided-edge offsets that step by each (edge, seconds) in jumps and hold."""
+    offsets = np.zeros(cycles + 1)
+    for edge, size in jumps:
+        offsets[edge:] += size
+    return offsets
+
+
+# rising edges
+
+def test_rising_edge_interpolated():
+    t = np.array([0.0, 1.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 0.5, 2.5, 0.0, 0.0])
+    assert measure.rising_edges(t, v, 1.0) == pytest.approx([1.5])
+
+
+def test_rising_not_falling_edges():
+    rising = FIRST_EDGE + PERIOD * np.arange(5)
+    t = grid(60e-9)
+    edges = measure.rising_edges(t, clock(t, rising, high=0.3 * PERIOD), THRESHOLD)
+    assert edges == pytest.approx(rising, abs=1e-15)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0], [1.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 2.0]),
+    ([0.0, 1.0, 2.0], [0.0, 2.0]),
+    ([0.0, 2.0, 1.0], [0.0, 2.0, 0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 2.0, 0.0]),
+])
+def test_rising_edges_reject_bad_input(t, v):
+    with pytest.raises(MeasureError):
+        measure.rising_edges(t, v, 1.0)
+
+
+# frequency
+
+def test_frequency_after_start():
+    slow = 1e-9 + 10e-9 * np.arange(5)
+    fast = slow[-1] + 10e-9 + np.arange(10) / 123e6
+    t = grid(fast[-1] + 5e-9)
+    v = clock(t, np.concatenate((slow, fast)), high=3e-9)
+    assert measure.frequency(t, v, THRESHOLD, start=fast[0] - 1e-12) == pytest.approx(123e6, rel=1e-6)
+    assert measure.frequency(t, v, THRESHOLD) < 115e6
+
+
+def test_frequency_needs_three_edges():
+    t = grid(30e-9)
+    v = clock(t, [5e-9, 15e-9])
+    with pytest.raises(MeasureError, match="at least 3"):
+        measure.frequency(t, v, THRESHOLD)
+
+
+# phase errors
+
+@pytest.mark.parametrize("delay", [37e-12, -37e-12])
+def test_phase_error_sign(delay):
+    ref = FIRST_EDGE + PERIOD * np.arange(10)
+    errors = measure.phase_errors(ref, ref + delay, PERIOD)
+    assert errors == pytest.approx(np.full(10, delay), abs=1e-16)
+
+
+def test_phase_error_ends_cut_off():
+    ref = FIRST_EDGE + PERIOD * np.arange(10)
+    errors = measure.phase_errors(ref, ref[1:-1] + 37e-12, PERIOD)
+    assert np.isnan(errors[0]) and np.isnan(errors[-1])
+    assert errors[1:-1] == pytest.approx(np.full(8, 37e-12), abs=1e-16)
+
+
+def test_phase_error_missing_edge_inside():
+    ref = FIRST_EDGE + PERIOD * np.arange(10)
+    fb = np.delete(ref, 4) + 37e-12
+    with pytest.raises(MeasureError, match="reference edge 4"):
+        measure.phase_errors(ref, fb, PERIOD)
+
+
+@pytest.mark.parametrize("fb", [[], [np.nan, 1e-9]])
+def test_phase_error_bad_fb(fb):
+    with pytest.raises(MeasureError):
+        measure.phase_errors([1e-9, 11e-9], fb, PERIOD)
+
+
+# lock figures
+
+@pytest.mark.parametrize("delay", [37e-12, -37e-12])
+def test_lock_delay_sign(delay):
+    figures = Bench(delay=delay).figures()
+    assert figures["locked"] == 1
+    assert figures["phase_error_ps"] == pytest.approx(delay * 1e12, abs=0.01)
+    assert figures["phase_spread_ps"] < 0.01
+    assert figures["fb_period_error_pct"] < 1e-4
+
+
+def test_period_off_by_0p2_percent_unlocks():
+    offsets = 2e-3 * PERIOD * np.arange(26)
+    figures = Bench(offsets=offsets).figures()
+    assert figures["locked"] == 0
+    assert figures["fb_period_error_pct"] == pytest.approx(0.2, abs=1e-4)
+
+
+def test_period_off_by_0p05_percent_with_small_spread_locks():
+    offsets = 5e-12 * (np.arange(26) % 2)
+    figures = Bench(offsets=offsets).figures()
+    assert figures["locked"] == 1
+    assert figures["fb_period_error_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["phase_spread_ps"] == pytest.approx(5.0, abs=0.01)
+    assert figures["phase_error_ps"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_spread_alone_unlocks():
+    offsets = 5e-12 * np.arange(26)
+    figures = Bench(offsets=offsets).figures()
+    assert figures["fb_period_error_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["phase_spread_ps"] == pytest.approx(95.0, abs=0.01)
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("jumps", [
+    [(10, 8e-12), (17, -3e-12)],
+    [(10, -3e-12), (17, 8e-12)],
+    [(10, -8e-12), (17, 3e-12)],
+    [(10, 3e-12), (17, -8e-12)],
+])
+def test_worst_period_and_spread_in_either_order(jumps):
+    figures = Bench(offsets=steps_at(25, jumps)).figures()
+    assert figures["fb_period_error_pct"] == pytest.approx(0.08, abs=1e-4)
+    assert figures["phase_spread_ps"] == pytest.approx(8.0, abs=0.01)
+    assert figures["locked"] == 1
+
+
+# ripple and spur
+
+@pytest.mark.parametrize("amplitude", [1e-3, 2e-3])
+def test_ripple_with_drift_and_harmonics(amplitude):
+    bench = Bench()
+    phase = 2 * np.pi * F_REF * bench.t
+    bench.vctrl = (0.9 + 0.05e6 * bench.t + amplitude * np.sin(phase + 0.7)
+                   + 0.7e-3 * np.cos(2 * phase) + 0.4e-3 * np.sin(3 * phase))
+    assert bench.figures()["ripple_mv"] == pytest.approx(amplitude * 1e3, rel=0.02)
+    assert bench.figures()["ripple_mv"] == pytest.approx(amplitude * 1e3, rel=1e-3)
+
+
+def test_drift_alone_gives_no_ripple():
+    bench = Bench()
+    bench.vctrl = 0.9 + 0.05e6 * bench.t + 1e-9 * np.sin(2 * np.pi * F_REF * bench.t)
+    assert bench.figures()["ripple_mv"] < 1e-4
+
+
+def test_spur_from_ripple():
+    expected = 20 * np.log10(2.6e9 * 1.2e-3 / 2e8)
+    assert expected == pytest.approx(-36.14, abs=0.01)
+    assert measure.spur_dbc(2.6e9, 1.2e-3, 100e6) == pytest.approx(expected, abs=1e-9)
+
+    bench = Bench()
+    bench.vctrl = 0.9 + 1.2e-3 * np.sin(2 * np.pi * F_REF * bench.t)
+    assert bench.figures(kcco_hz_per_v=2.6e9)["spur_dbc"] == pytest.approx(expected, abs=0.02)
+
+
+# power
+
+def test_power_over_last_cycles():
+    bench = Bench()
+    bench.current = 1e-3 + 1e-3 * bench.t / 100e-9 + 0.5e-3 * np.sin(2 * np.pi * F_REF * bench.t)
+    window_end = bench.ref_edges[-1]
+    mean_current = 1e-3 + 1e-3 * (window_end - 10 * PERIOD) / 100e-9
+    assert bench.figures()["power_mw"] == pytest.approx(VDD * mean_current * 1e3, rel=1e-4)
+
+
+def test_power_rejects_reported_sign():
+    bench = Bench()
+    bench.current = -bench.current
+    with pytest.raises(MeasureError, match="supply_current"):
+        bench.figures()
+
+
+# settling
+
+def approach(cycles, tau):
+    """Divided-edge offsets decaying from 2 ns toward zero with time constant tau."""
+    return 2e-9 * np.exp(-PERIOD * np.arange(cycles + 1) / tau)
+
+
+def test_settling_on_phase():
+    bench = Bench(cycles=220, delay=37e-12, offsets=approach(220, 200e-9))
+    figures = bench.figures()
+    # 2 ns e^(-t / 200 ns) first stays under 10 ps at the edge 1060 ns after the first one.
+    assert figures["settling_us"] == pytest.approx((FIRST_EDGE + 1060e-9) * 1e6, abs=1e-6)
+    assert figures["phase_error_ps"] == pytest.approx(37.0, abs=0.2)
+    assert figures["locked"] == 1
+
+
+def test_settling_on_period():
+    bench = Bench(cycles=220, delay=37e-12, offsets=approach(220, 200e-9))
+    # With a 500 ps band the 0.1 % period limit is reached last, at the edge 460 ns in.
+    figures = bench.figures(settle_band=500e-12)
+    assert figures["settling_us"] == pytest.approx((FIRST_EDGE + 460e-9) * 1e6, abs=1e-6)
+
+
+def test_never_settled():
+    offsets = 5e-12 * (np.arange(26) % 2)
+    figures = Bench(offsets=offsets).figures(settle_band=1e-12)
+    assert figures["locked"] == 1
+    assert np.isnan(figures["settling_us"])
+
+
+# missing and garbled inputs
+
+def test_no_divided_edges():
+    bench = Bench()
+    bench.fb = np.zeros_like(bench.t)
+    with pytest.raises(MeasureError, match="no rising edge"):
+        bench.figures()
+
+
+def test_divided_clock_stops_in_window():
+    bench = Bench()
+    bench.fb = clock(bench.t, bench.fb_edges[:15])
+    with pytest.raises(MeasureError, match="missing for part"):
+        bench.figures()
+
+
+def test_too_few_reference_edges():
+    with pytest.raises(MeasureError, match="reference edges"):
+        Bench().figures(cycles=30)
+
+
+def test_wrong_reference_frequency():
+    with pytest.raises(MeasureError, match="not at f_ref"):
+        Bench().figures(f_ref=50e6)
+
+
+@pytest.mark.parametrize("signal", ["ref", "fb", "vctrl", "current"])
+def test_nan_in_any_waveform(signal):
+    bench = Bench()
+    getattr(bench, signal)[1000] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        bench.figures()
+
+
+@pytest.mark.parametrize("signal", ["fb", "vctrl", "current"])
+def test_mismatched_lengths(signal):
+    bench = Bench()
+    setattr(bench, signal, getattr(bench, signal)[:-1])
+    with pytest.raises(MeasureError, match="samples"):
+        bench.figures()
+
+
+def test_empty_record():
+    with pytest.raises(MeasureError):
+        measure.lock_figures([], [], [], [], [], VDD, F_REF, KCCO, THRESHOLD)
+
+
+# oscillator gain
+
+def test_kcco_slope():
+    assert measure.kcco([500e6, 1000e6, 1500e6], [0.8, 1.0, 1.2]) == pytest.approx(2.5e9)
+    assert measure.kcco([0.0, 1.0, 3.0], [0.0, 1.0, 2.0]) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("freqs, vctrls", [
+    ([500e6], [0.9]),
+    ([500e6, 600e6], [0.9, 0.9]),
+    ([500e6, 600e6], [0.9, 1.0, 1.1]),
+    ([500e6, np.nan], [0.9, 1.0]),
+    ([], []),
+])
+def test_kcco_rejects_bad_input(freqs, vctrls):
+    with pytest.raises(MeasureError):
+        measure.kcco(freqs, vctrls)
+
+
+# plot
+
+def test_lock_transient_png(tmp_path):
+    bench = Bench()
+    delays = measure.nearest_delays(bench.ref_edges, bench.fb_edges + 37e-12)
+    path = tmp_path / "lock.png"
+    lock_transient_png(path, bench.t, bench.vctrl, bench.ref_edges, delays * 1e12, 20e-9, "lock at tt")
+
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+    assert (width, height) == (700, 500)
+
+
+def test_lock_transient_png_rejects_empty(tmp_path):
+    with pytest.raises(ValueError):
+        lock_transient_png(tmp_path / "empty.png", [], [], [], [], 0.0, "empty")

@@ -1,0 +1,74 @@
+# Essaline
+
+Essaline is a self-biased ring PLL for SKY130. From a 100 MHz reference it makes
+an eight-phase receive clock of 400 to 800 MHz that four serial lanes share. It
+runs from one 1.8 V supply (1.71 to 1.89 V) at junction temperatures from -40 to
+105 °C.
+
+The loop follows the self-biased technique with a source-degenerated V-I
+converter in place of an op-amp (Zhang et al., "Compact 0.3-to-1.125 GHz
+self-biased phase-locked loop for system-on-chip clock generation in 0.18 µm
+CMOS", section 2.1). The control voltage sets a current I_ctrl through M1 and
+R2. A PMOS mirror copies it into the ring, scaled by the band code, and into the
+charge pump at A = 1/8. Because the pump follows I_ctrl and not the ring current,
+the crossover f_BW = (A/2π)(R1/R2) f_REF (G_m R2) ε does not depend on N or on
+the band. R1 and R2 are built from the same 4 kohm units, so their ratio tracks
+over process.
+
+```
+ ref ─► refbuf ─refi─► pfd ─up,dn─► cp ──┬── vctrl ─► vi ──ipump──────────────► cp
+                        ▲ (refbuf copy)   │   lpf       └──iring (band[2:0])──► ring ─p[7:0]─► phbuf ×8 ─► ph[7:0]
+                        │                 └── startup                                          │ aux (phbuf 0)
+                        └─────── fb ◄── div (N = 4..8) ◄──────────────────────────────────────┘
+                                 monitor sampler: refi samples fbi ─► q
+```
+
+## Blocks
+
+Every block is a hand-written SPICE subcircuit in `cells/`, on kit devices,
+with junction areas on every transistor and an estimated wire load on every
+net. `cells/essaline.sp` connects them.
+
+| Cell | What it is |
+|---|---|
+| vi | M1 (nfet_01v8, 40/0.5 µm, deep n-well, body on source) with R2 = 4 kohm, a low-Vt PMOS diode of eight 3/1 µm units, the ring mirror (base 8 I_ctrl, band segments I_ctrl, 2 I_ctrl, 4 I_ctrl) and the pump mirror (I_ctrl/8) |
+| ring | four current-fed dual-delay-path differential stages, low-Vt NMOS inputs (primary 6 µm, secondary 3 µm) and cross-coupled low-Vt PMOS loads in a well on vring |
+| phbuf | PMOS-input differential pair with mirror load, then inverters to the phase output and a small aux output |
+| div | TSPC divider, N = 4 to 8, with fb retimed so its delay does not depend on N |
+| div_dummy | the clock devices of div, loading the seven unused aux outputs equally |
+| refbuf | reference input buffer, an inverter pair |
+| pfd | a refbuf copy on fb with a matching dummy load, then the phase-frequency detector with about 190 ps of reset delay |
+| cp | current-steering pump with a dump node held at vctrl by a follower, and half-size dummy switches |
+| lpf | R1 = 16 kohm (four R2 units), C1 = 20 pF, C2 = 0.8 pF, on cap_mim_m3_1 |
+| startup | two low-Vt PMOS diodes and a transmission gate that hold vctrl at VDD/2 during preset |
+| sampler | TSPC flip-flop, used as lane sampler load and as the monitor's phase sampler |
+
+The control logic, the loop model, the monitor and the layout are not built
+yet. Until the logic exists, the band code, N, preset and the pump enable are
+static levels in the benches.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the machine's ngspice, the sign-off command `signoff` and
+Python 3.11 with the packages in `requirements.txt`. `signoff` is the project's
+sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+every failed check is on the pending list in `signoff/pending`, which the test
+command prints.
+
+Two commands set up a fresh machine. The first runs the main job, the whole
+loop on transistors at tt from preset, and writes `doc/lock_transient.png`
+(about an hour and a half on one core):
+
+    python3 -m pip install -r requirements.txt && make lock-full
+
+The second passes the tests, the unit tests and then `signoff run` on every
+configuration in `signoff/`:
+
+    python3 -m pip install -r requirements.txt && make test
+
+`make lock`, `make sampler` and `make ringstart` run one bench at tt
+(`CORNER=ss_1v71_105c` for another corner).
