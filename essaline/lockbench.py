@@ -26,7 +26,7 @@ RELEASE = 100e-9
 START_ERROR = 2e-9
 FIT_VCTRL = (0.8, 0.9, 1.0, 1.1, 1.2)
 LAG = 50e-12
-HOLD = 30e-9
+HOLD = 42e-9
 TRANSISTOR_CYCLES = 10
 
 # Preset band for each corner, the code the band search would pick at VDD/2
@@ -196,12 +196,16 @@ quit
 def transistor_deck(band, vctrl, vdd, raw, top):
     """Transistor loop started in lock: free-running until HOLD, then the reference is lined up.
 
-    At HOLD the run stops, the next fb edge is predicted from the last one,
+    At HOLD the run stops, the fb edge two periods on is predicted from the
+    last edge and the period between the second and third,
     the reference source is moved so its first edge leads that fb edge by
-    LAG, the pump is enabled one period before, and the run resumes. Doing
-    this in one run keeps the ring's phase exactly as it was.
+    LAG, and the run resumes. Doing this in one run keeps the ring's phase
+    exactly as it was. The pump is enabled 1 ns after that first pair of
+    edges, when the detector has reset, as the sequencer does on a refi edge.
+    Enabled earlier, it would find dn held by the fb edges that came with no
+    reference and pull vctrl down for a whole period.
     """
-    stop = HOLD + (TRANSISTOR_CYCLES + 3) * PERIOD
+    stop = HOLD + (TRANSISTOR_CYCLES + 4) * PERIOD
     return f"""transistor loop started in lock
 vdd vdd 0 {{vdd}}
 {levels(band, DIVIDE)}
@@ -219,8 +223,10 @@ set num_threads=1
 stop when time = {HOLD:.6e}
 tran 5p {stop:.6e} 0 20p
 meas tran lastfb when v(fb)={vdd / 2:.4f} rise=LAST
-let lineup = lastfb + {2 * PERIOD:.6e} - {LAG:.6e} - 50p
-let enable = lineup - {PERIOD:.6e}
+meas tran fb2 when v(fb)={vdd / 2:.4f} rise=2
+meas tran fb3 when v(fb)={vdd / 2:.4f} rise=3
+let lineup = lastfb + 2*(fb3 - fb2) - {LAG:.6e} - 50p
+let enable = lineup + 1n
 let enabled = enable + 100p
 alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
 alter @ven[pwl] = [ 0 0 $&enable 0 $&enabled {vdd:.4f} ]
@@ -388,14 +394,15 @@ def crossing_delay(t, source, buffered, threshold):
     return float(np.mean(delays))
 
 
-def correction(t, ref, fb, integral, threshold, cycles):
-    """Count and correction sign over the first `cycles` reference cycles.
+def correction(t, ref, fb, integral, threshold, cycles, start=0.0):
+    """Count and correction sign over the first `cycles` reference cycles after start.
 
     right_count is 1 when exactly one divided edge falls in each reference
     cycle. right_sign is 1 when the voltage on C1 (integral) moved the way
     the mean phase error asks for: up when fb lags, down when it leads.
     """
     ref_edges = measure.rising_edges(t, ref, threshold)
+    ref_edges = ref_edges[ref_edges > start]
     if len(ref_edges) < cycles + 1:
         raise BenchError(f"the run has {len(ref_edges)} reference edges, {cycles + 1} are needed")
     window = ref_edges[:cycles + 1]
@@ -430,18 +437,21 @@ def two_runs(corner):
     settled = measure.lock_figures(t, settling["v(ref)"], settling["v(fb)"], vctrl, supply,
                                    corner.vdd, F_REF, kcco, corner.vdd / 2)
     figures["locked_settling"] = settled["locked"]
-    figures["phase_error_ps"] = settled["phase_error_ps"]
     figures["phase_spread_ps"] = settled["phase_spread_ps"]
-    figures["settling_us"] = settled["settling_us"] - RELEASE * 1e6
     figures["vctrl_lock_v"] = lock_vctrl
     figures["kcco_ghz_per_v"] = kcco * 1e-9
-    figures["ripple_mv"] = settled["ripple_mv"]
-    figures["spur_dbc"] = settled["spur_dbc"]
+    # Phase error, ripple and settling mean nothing in a run that did not
+    # lock, so they are left out and their rows read as not measured.
+    if settled["locked"]:
+        figures["phase_error_ps"] = settled["phase_error_ps"]
+        figures["settling_us"] = settled["settling_us"] - RELEASE * 1e6
+        figures["ripple_mv"] = settled["ripple_mv"]
+        figures["spur_dbc"] = settled["spur_dbc"]
 
     record, first, log = transistor_run(corner, lock_vctrl)
     t = record["time"]
     checked = correction(t, record["v(ref)"], record["v(fb)"], record["v(xpll.xlpf.vz)"],
-                         corner.vdd / 2, TRANSISTOR_CYCLES)
+                         corner.vdd / 2, TRANSISTOR_CYCLES, start=first + PERIOD / 2)
     window = checked.pop("window")
     figures.update(checked)
     figures["locked"] = int(settled["locked"] == 1 and checked["right_count"] == 1
@@ -476,6 +486,9 @@ def full_run(corner, stop):
     figures["refbuf_delay_ps"] = crossing_delay(t, record["v(ref)"], record["v(refi)"], corner.vdd / 2) * 1e12
     figures["copy_delay_ps"] = crossing_delay(t, record["v(fb)"], record["v(xpll.fbi)"], corner.vdd / 2) * 1e12
     figures["full_cpu_s"], figures["full_points"] = cpu_seconds(log)
+    if not figures["locked"]:
+        for name in ("phase_error_ps", "settling_us", "ripple_mv", "spur_dbc"):
+            del figures[name]
     return figures, record
 
 

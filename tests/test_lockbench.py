@@ -148,3 +148,10 @@ def test_cpu_seconds_read_from_the_log():
 def test_cpu_seconds_missing_from_the_log_fails():
     with pytest.raises(BenchError):
         lockbench.cpu_seconds("Accepted timepoints = 3400\n")
+
+
+def test_start_skips_the_cycles_before_it():
+    t, ref, fb, integral = run(50e-12, 1e3, stop=135e-9)
+    checked = lockbench.correction(t, ref, fb, integral, 0.9, 10, start=8e-9)
+    assert checked["window"][0] == pytest.approx(13.025e-9, abs=2e-12)
+    assert checked["fb_count"] == 10
