@@ -41,6 +41,8 @@ clogic_refi refi vss 20f
 clogic_fb fb vss 20f
 
 * wire loads between blocks
+cw_refi refi vss 5f
+cw_fb fb vss 5f
 cw_fbi fbi vss 5f
 cw_up up vss 5f
 cw_upb upb vss 5f
@@ -66,4 +68,13 @@ cw_aux5 aux5 vss 5f
 cw_aux6 aux6 vss 5f
 cw_aux7 aux7 vss 5f
 cw_q q vss 5f
+cw_band2 band2 vss 5f
+cw_band1 band1 vss 5f
+cw_band0 band0 vss 5f
+cw_n3 n3 vss 5f
+cw_n2 n2 vss 5f
+cw_n1 n1 vss 5f
+cw_n0 n0 vss 5f
+cw_preset preset vss 5f
+cw_en en vss 5f
 .ends essaline

@@ -1,0 +1,61 @@
+Run notes
+=========
+
+These notes record the long runs that CI does not repeat, with the command
+that made each figure. Every figure here comes from the schematic (no layout
+exists yet) on one ngspice thread.
+
+CPU time of the closed loop
+---------------------------
+
+Before the whole run was tried, a 100 ns closed-loop slice was measured at tt.
+It held every analog block as transistors, the 32 lane samplers and their
+50 fF routes, about 810 transistors in all. The cells were the first cuts of
+that time (ring primary devices 4 µm, ring mirror base 4 I_ctrl), and the step
+was held at 5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated time
+     - Accepted points
+     - CPU time
+   * - slice, first-cut cells, 5 ps step
+     - 100 ns
+     - 20,134
+     - 590 s
+   * - ten-cycle transistor run of the lock bench, 20 ps step
+     - 150 ns
+     - 8,767
+     - 373 s
+
+Matrix loading takes 70 % of the time, about 9 ms for each Newton iteration.
+At 2.5 to 6 s of CPU for every simulated nanosecond, a whole run from preset
+(about 2 µs) takes one to three hours a corner, well over the 30 minutes that
+CI allows. CI therefore holds the lock rows through the specification's two
+runs:
+
+* the settling run, with the ring and divider replaced by a behavioural
+  oscillator fitted at the corner to five points of the ring (vctrl from 0.8
+  to 1.2 V in the preset band, with the phase buffers, lane loads and top-level
+  wire loads), and every other block on transistors;
+* ten reference cycles on transistors alone, started with vctrl at the
+  settling run's locked value and the reference lined up with the divided
+  clock.
+
+``locked`` is 1 when the settling run locks and the transistor run shows one
+divided edge in each of the ten cycles and a change on C1 of the sign the
+phase error asks for. The static phase error, ripple, spur and settling time
+come from the settling run, and the power and buffer delays from the
+transistor run. The whole run on transistors is ``make lock-full``.
+
+Whole loop on transistors at tt
+-------------------------------
+
+FULL_RUN_TABLE
+
+Timed sign-off run
+------------------
+
+SIGNOFF_TIMING
