@@ -1,5 +1,9 @@
 * essaline: loop top, analog blocks with the eight phase buffers
-.subckt essaline ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd vss
+* The top is split into the control loop (reference path, pump, filter,
+* converter) and the clock (ring, buffers, divider) so that the lock bench can
+* put a fitted oscillator in place of the clock and keep every other load.
+
+.subckt essaline_control ref refi fb q vring band2 band1 band0 preset en vdd vss
 
 * reference path and phase detector
 xrefbuf ref refi vdd vss refbuf
@@ -8,8 +12,38 @@ xcp up upb dn dnb ipump en vctrl vdd vss cp
 xlpf vctrl vss lpf
 xstartup preset vctrl vdd vss startup
 
-* oscillator
+* converter and band mirror
 xvi vctrl band2 band1 band0 vring ipump vdd vss vi
+
+* monitor sampler, refi samples fbi
+xmonitor refi fbi q vdd vss sampler
+
+* The logic is not placed yet. Its clock entry on refi and its fb
+* counter are estimated at 20 fF each.
+clogic_refi refi vss 20f
+clogic_fb fb vss 20f
+
+* wire loads between blocks
+cw_refi refi vss 5f
+cw_fb fb vss 5f
+cw_fbi fbi vss 5f
+cw_up up vss 5f
+cw_upb upb vss 5f
+cw_dn dn vss 5f
+cw_dnb dnb vss 5f
+cw_ipump ipump vss 10f
+cw_vctrl vctrl vss 10f
+cw_vring vring vss 10f
+cw_q q vss 5f
+cw_band2 band2 vss 5f
+cw_band1 band1 vss 5f
+cw_band0 band0 vss 5f
+cw_preset preset vss 5f
+cw_en en vss 5f
+.ends essaline_control
+
+
+.subckt essaline_clock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd vss
 xring vring p7 p6 p5 p4 p3 p2 p1 p0 vss ring
 
 * phase buffers, ph[k] from stage k mod 4
@@ -32,25 +66,7 @@ xdummy5 aux5 vdd vss div_dummy
 xdummy6 aux6 vdd vss div_dummy
 xdummy7 aux7 vdd vss div_dummy
 
-* monitor sampler, refi samples fbi
-xmonitor refi fbi q vdd vss sampler
-
-* The logic is not placed yet. Its clock entry on refi and its fb
-* counter are estimated at 20 fF each.
-clogic_refi refi vss 20f
-clogic_fb fb vss 20f
-
 * wire loads between blocks
-cw_refi refi vss 5f
-cw_fb fb vss 5f
-cw_fbi fbi vss 5f
-cw_up up vss 5f
-cw_upb upb vss 5f
-cw_dn dn vss 5f
-cw_dnb dnb vss 5f
-cw_ipump ipump vss 10f
-cw_vctrl vctrl vss 10f
-cw_vring vring vss 10f
 cw_p0 p0 vss 5f
 cw_p1 p1 vss 5f
 cw_p2 p2 vss 5f
@@ -67,14 +83,14 @@ cw_aux4 aux4 vss 5f
 cw_aux5 aux5 vss 5f
 cw_aux6 aux6 vss 5f
 cw_aux7 aux7 vss 5f
-cw_q q vss 5f
-cw_band2 band2 vss 5f
-cw_band1 band1 vss 5f
-cw_band0 band0 vss 5f
 cw_n3 n3 vss 5f
 cw_n2 n2 vss 5f
 cw_n1 n1 vss 5f
 cw_n0 n0 vss 5f
-cw_preset preset vss 5f
-cw_en en vss 5f
+.ends essaline_clock
+
+
+.subckt essaline ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd vss
+xcontrol ref refi fb q vring band2 band1 band0 preset en vdd vss essaline_control
+xclock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd vss essaline_clock
 .ends essaline

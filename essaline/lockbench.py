@@ -65,41 +65,33 @@ def phase_loads(prefix=""):
     return "\n".join(lines)
 
 
-OSCILLATOR_NETS = {"vring"} | {f"p{k}" for k in range(8)} | {f"aux{k}" for k in range(8)}
-
-
-def top_wire_loads(top):
-    """The top level's wire loads on the oscillator's nets, so the fit sees what the loop sees."""
+def top_wire_loads(top, nets=("vring",)):
+    """The top level's wire loads on the given nets, so a bench sees what the loop sees."""
     lines = []
     for line in Path(top).read_text().splitlines():
         fields = line.split()
-        if len(fields) == 4 and fields[0].startswith("cw_") and fields[1] in OSCILLATOR_NETS:
+        if len(fields) == 4 and fields[0].startswith("cw_") and fields[1] in nets:
             lines.append(f"{fields[0]} {fields[1]} 0 {fields[3]}")
-    if len(lines) != len(OSCILLATOR_NETS):
-        raise BenchError(f"{top} gives wire loads for {len(lines)} of the {len(OSCILLATOR_NETS)} oscillator nets")
+    if len(lines) != len(nets):
+        raise BenchError(f"{top} gives wire loads for {len(lines)} of the nets {', '.join(nets)}")
     return "\n".join(lines)
 
 
 def oscillator(top):
-    """vi, ring and the eight buffers with their loads and the top's wire loads, for the fit."""
-    lines = [
-        top_wire_loads(top),
-        f"xvi vctrl band2 band1 band0 iring ipump vdd 0 vi",
-        "vsense iring vring 0",
-        "vpump ipump 0 {vdd/2}",
-        "xring vring p7 p6 p5 p4 p3 p2 p1 p0 0 ring",
-    ]
-    for k in range(8):
-        lines.append(f"xph{k} p{k} p{(k + 4) % 8} ph{k} aux{k} vdd 0 phbuf")
-        lines.append(f"xdummy{k} aux{k} vdd 0 div_dummy")
-    return "\n".join(lines)
+    """vi and the clock half of the top, with the wire load of vring, for the fit."""
+    return f"""{top_wire_loads(top)}
+xvi vctrl band2 band1 band0 iring ipump vdd 0 vi
+vsense iring vring 0
+vpump ipump 0 {{vdd/2}}
+.include {top}
+xclock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock"""
 
 
 def fit_deck(band, folder, top):
     points = "\n".join(f"""alterparam vc={v:g}
 reset
 tran 5p 26n 0 20p
-wrdata {folder}/fit_{index}.txt v(p0) v(p4) v(vring) i(vsense)""" for index, v in enumerate(FIT_VCTRL))
+wrdata {folder}/fit_{index}.txt v(xclock.p0) v(xclock.p4) v(vring) i(vsense)""" for index, v in enumerate(FIT_VCTRL))
     return f"""ring fit at the preset band
 .param vc=0.9
 vdd vdd 0 {{vdd}}
@@ -107,7 +99,7 @@ vc vctrl 0 {{vc}}
 {levels(band, DIVIDE)}
 {oscillator(top)}
 {phase_loads()}
-.ic v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1
+.ic v(xclock.p0)=0 v(xclock.p4)=1 v(xclock.p1)=0 v(xclock.p5)=1
 .options method=trap
 .control
 set num_threads=1
@@ -133,7 +125,6 @@ btheta 0 theta i = pwl(v(vring), {frequency})
 ctheta theta 0 1n
 bdivide fbsource 0 v = {{vdd}}/2*(1+tanh(50*sin(2*3.14159265359*v(theta)/{DIVIDE})))
 rdivide fbsource fb 200
-cdivide fb 0 20f
 """
 
 
@@ -167,26 +158,20 @@ ven en 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})
 """
 
 
-def settling_deck(band, table, release, ref_delay, stop, raw):
+def settling_deck(band, table, release, ref_delay, stop, raw, top):
     return f"""settling run, behavioural ring and divider
 vdd vdd 0 {{vdd}}
 {levels(band, DIVIDE)}
 {loop_controls(release, ref_delay)}
-xrefbuf ref refi vdd 0 refbuf
-xpfd refi fb fbi up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb ipump en vctrl vdd 0 cp
-xlpf vctrl 0 lpf
-xstartup preset vctrl vdd 0 startup
-xvi vctrl band2 band1 band0 vring ipump vdd 0 vi
+.include {top}
+xcontrol ref refi fb q vring band2 band1 band0 preset en vdd 0 essaline_control
 {behavioural_oscillator(table)}
-xmonitor refi fbi q vdd 0 sampler
-crefi refi 0 20f
-.ic v(vctrl)={{vdd/2}} v(xlpf.vz)={{vdd/2}} v(theta)=0
+.ic v(xcontrol.vctrl)={{vdd/2}} v(xcontrol.xlpf.vz)={{vdd/2}} v(theta)=0
 .options method=trap
 .control
 set num_threads=1
 tran 10p {stop:.6e} 0 50p
-write {raw} v(ref) v(fb) v(vctrl) v(theta) i(vdd)
+write {raw} v(ref) v(fb) v(xcontrol.vctrl) v(theta) i(vdd)
 quit
 .endc
 .end
@@ -216,7 +201,7 @@ ven en 0 pwl(0 0 1 0 1.0000001 {{vdd}})
 .include {top}
 xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
 {phase_loads()}
-.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlpf.vz)={vctrl:.6f} v(xpll.p0)=0 v(xpll.p4)=1 v(xpll.p1)=0 v(xpll.p5)=1
+.ic v(xpll.xcontrol.vctrl)={vctrl:.6f} v(xpll.xcontrol.xlpf.vz)={vctrl:.6f} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
 .options method=trap
 .control
 set num_threads=1
@@ -232,7 +217,7 @@ alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
 alter @ven[pwl] = [ 0 0 $&enable 0 $&enabled {vdd:.4f} ]
 delete all
 resume
-write {raw} v(ref) v(fb) v(refi) v(xpll.fbi) v(xpll.vctrl) v(xpll.xlpf.vz) i(vdd)
+write {raw} v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) v(xpll.xcontrol.xlpf.vz) i(vdd)
 rusage all
 quit
 .endc
@@ -258,7 +243,7 @@ ven en 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})
 .include {top}
 xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
 {phase_loads()}
-.ic v(xpll.vctrl)={{vdd/2}} v(xpll.xlpf.vz)={{vdd/2}} v(xpll.p0)=0 v(xpll.p4)=1 v(xpll.p1)=0 v(xpll.p5)=1
+.ic v(xpll.xcontrol.vctrl)={{vdd/2}} v(xpll.xcontrol.xlpf.vz)={{vdd/2}} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
 .options method=trap
 .control
 set num_threads=1
@@ -271,7 +256,7 @@ let lineup = lastfb + 2*(fb4 - fb3) - {START_ERROR:.6e} - 50p
 alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
 delete all
 resume
-write {raw} v(ref) v(fb) v(refi) v(xpll.fbi) v(xpll.vctrl) i(vdd)
+write {raw} v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) i(vdd)
 rusage all
 quit
 .endc
@@ -358,13 +343,13 @@ def reference_delay(fb_edges, after, offset):
 def settling_run(corner, table):
     pre = corner.folder / "settling_pre.raw"
     # preset is never released here, so the fb edges after RELEASE are the free-running ones
-    corner.run("settling_pre", settling_deck(corner.band, table, 1.0, 5e-9, RELEASE + 15e-9, pre))
+    corner.run("settling_pre", settling_deck(corner.band, table, 1.0, 5e-9, RELEASE + 15e-9, pre, corner.top))
     record = rawfile.read(pre)
     fb_edges = measure.rising_edges(record["time"], record["v(fb)"], corner.vdd / 2)
     delay = reference_delay(fb_edges, RELEASE + 2e-9, START_ERROR)
 
     raw = corner.folder / "settling.raw"
-    corner.run("settling", settling_deck(corner.band, table, RELEASE, delay, 3.5e-6, raw))
+    corner.run("settling", settling_deck(corner.band, table, RELEASE, delay, 3.5e-6, raw, corner.top))
     record = rawfile.read(raw)
     return record, delay
 
@@ -430,7 +415,7 @@ def two_runs(corner):
 
     settling, _ = settling_run(corner, table)
     t = settling["time"]
-    vctrl = settling["v(vctrl)"]
+    vctrl = settling["v(xcontrol.vctrl)"]
     supply = -settling["i(vdd)"]
     lock_vctrl = float(np.mean(vctrl[t >= t[-1] - 20 * PERIOD]))
     kcco = kcco_at(table, lock_vctrl)
@@ -450,7 +435,7 @@ def two_runs(corner):
 
     record, first, log = transistor_run(corner, lock_vctrl)
     t = record["time"]
-    checked = correction(t, record["v(ref)"], record["v(fb)"], record["v(xpll.xlpf.vz)"],
+    checked = correction(t, record["v(ref)"], record["v(fb)"], record["v(xpll.xcontrol.xlpf.vz)"],
                          corner.vdd / 2, TRANSISTOR_CYCLES, start=first + PERIOD / 2)
     window = checked.pop("window")
     figures.update(checked)
@@ -458,13 +443,13 @@ def two_runs(corner):
                             and checked["right_sign"] == 1)
 
     start = window[-1] - 8 * PERIOD
-    ripple = measure.tone_amplitude(t, record["v(xpll.vctrl)"], F_REF, start, 8)
+    ripple = measure.tone_amplitude(t, record["v(xpll.xcontrol.vctrl)"], F_REF, start, 8)
     figures["transistor_ripple_mv"] = ripple * 1e3
     supply = -record["i(vdd)"]
     inside = (t >= window[0]) & (t <= window[-1])
     figures["power_mw"] = corner.vdd * float(np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0])) * 1e3
     figures["refbuf_delay_ps"] = crossing_delay(t, record["v(ref)"], record["v(refi)"], corner.vdd / 2) * 1e12
-    figures["copy_delay_ps"] = crossing_delay(t, record["v(fb)"], record["v(xpll.fbi)"], corner.vdd / 2) * 1e12
+    figures["copy_delay_ps"] = crossing_delay(t, record["v(fb)"], record["v(xpll.xcontrol.fbi)"], corner.vdd / 2) * 1e12
     figures["transistor_cpu_s"], figures["transistor_points"] = cpu_seconds(log)
     return figures
 
@@ -475,7 +460,7 @@ def full_run(corner, stop):
     log = corner.run("full", full_deck(corner.band, corner.vdd, stop, raw, corner.top))
     record = rawfile.read(raw)
     t = record["time"]
-    vctrl = record["v(xpll.vctrl)"]
+    vctrl = record["v(xpll.xcontrol.vctrl)"]
     lock_vctrl = float(np.mean(vctrl[t >= t[-1] - 20 * PERIOD]))
     kcco = kcco_at(table, lock_vctrl)
     figures = measure.lock_figures(t, record["v(ref)"], record["v(fb)"], vctrl, -record["i(vdd)"],
@@ -484,7 +469,7 @@ def full_run(corner, stop):
     figures["vctrl_lock_v"] = lock_vctrl
     figures["kcco_ghz_per_v"] = kcco * 1e-9
     figures["refbuf_delay_ps"] = crossing_delay(t, record["v(ref)"], record["v(refi)"], corner.vdd / 2) * 1e12
-    figures["copy_delay_ps"] = crossing_delay(t, record["v(fb)"], record["v(xpll.fbi)"], corner.vdd / 2) * 1e12
+    figures["copy_delay_ps"] = crossing_delay(t, record["v(fb)"], record["v(xpll.xcontrol.fbi)"], corner.vdd / 2) * 1e12
     figures["full_cpu_s"], figures["full_points"] = cpu_seconds(log)
     if not figures["locked"]:
         for name in ("phase_error_ps", "settling_us", "ripple_mv", "spur_dbc"):
@@ -522,7 +507,7 @@ def write_png(path, record, corner):
     ref_edges = ref_edges[ref_edges > RELEASE]
     delays = measure.nearest_delays(ref_edges, fb_edges) * 1e12
     step = max(1, len(t) // 20000)
-    plots.lock_transient_png(path, t[::step], record["v(xpll.vctrl)"][::step], ref_edges, delays, RELEASE,
+    plots.lock_transient_png(path, t[::step], record["v(xpll.xcontrol.vctrl)"][::step], ref_edges, delays, RELEASE,
                              f"Whole loop on transistors, {corner.name}, 800 MHz (schematic)")
 
 

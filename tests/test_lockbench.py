@@ -124,16 +124,15 @@ def test_too_few_reference_cycles_fail():
 
 # the fit sees the top level's wire loads
 
-def test_top_wire_loads_are_read_from_the_top(tmp_path):
-    lines = lockbench.top_wire_loads(TOP).splitlines()
-    assert len(lines) == 17
-    assert "cw_p0 p0 0 5f" in lines
+def test_top_wire_loads_are_read_from_the_top():
+    assert lockbench.top_wire_loads(TOP) == "cw_vring vring 0 10f"
+    lines = lockbench.top_wire_loads(TOP, ("vring", "refi", "p3")).splitlines()
+    assert lines == ["cw_refi refi 0 5f", "cw_vring vring 0 10f", "cw_p3 p3 0 5f"]
 
 
 def test_a_top_missing_a_wire_load_fails(tmp_path):
     top = tmp_path / "top.sp"
-    text = TOP.read_text().replace("cw_p3 p3 vss 5f\n", "")
-    top.write_text(text)
+    top.write_text(TOP.read_text().replace("cw_vring vring vss 10f\n", ""))
     with pytest.raises(BenchError):
         lockbench.top_wire_loads(top)
 
