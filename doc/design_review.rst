@@ -49,7 +49,10 @@ and the run that covers it. Where nothing covers it yet, the table says so.
      - pfd holds a copy of refbuf on its fb input, with a dummy so that fbi
        and refi carry the same load.
      - The lock bench prints refbuf_delay_ps and copy_delay_ps beside
-       phase_error_ps at every corner.
+       phase_error_ps at every corner. The copy is 8 ps slower than refbuf
+       at tt and 0.3 ps at ff, because fb arrives with a sharper edge than the
+       reference pin. At ss it is 21 ps slower, just over the 20 ps budget,
+       because the MIM dummy follows the capacitor corner. Still open at ss.
    * - DR5
      - The closed-loop run steps at about 5 ps, so a whole run on
        transistors takes far longer than the CI budget.
@@ -65,7 +68,8 @@ and the run that covers it. Where nothing covers it yet, the table says so.
      - Ripple budget 1.2 mV. The pump steers its current to a dump node held
        at vctrl and has half-size dummy switches.
      - The lock bench prints spur_dbc with ripple_mv and kcco_ghz_per_v at
-       every corner.
+       every corner: -85 dBc at tt and -98 dBc at ff. Not measured at ss,
+       where the loop does not lock yet.
    * - DR7
      - The PMOS diode and mirror of vi are not degenerated and add more
        noise at vctrl than R1.

@@ -53,9 +53,38 @@ transistor run. The whole run on transistors is ``make lock-full``.
 Whole loop on transistors at tt
 -------------------------------
 
-FULL_RUN_TABLE
+``make lock-full`` ran the whole loop on transistors alone at tt for 2 µs, from
+band 7 and vctrl = VDD/2, with preset released at 100 ns and the reference's
+first edge 2 ns ahead of the divided clock's. It locked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - locked (last 20 cycles)
+     - 1
+   * - static phase error
+     - 7.8 ps (spread 13.8 ps)
+   * - settling time after release
+     - 1.68 µs
+   * - ripple at f_REF, K_CCO, spur
+     - 0.064 mV, 1.47 GHz/V, -66.5 dBc
+   * - power, buffers loaded
+     - 6.32 mW
+   * - refbuf and copy delay
+     - 103.4 ps and 112.8 ps
+   * - accepted points and CPU time
+     - 103,080 and 4,094 s (68 minutes)
+
+This run used the top level before the 5 fF wire loads on refi, fb and the
+static control inputs were added. The two-run figures in CI include them.
 
 Timed sign-off run
 ------------------
 
-SIGNOFF_TIMING
+``signoff run signoff/essaline.toml`` on 8 cores took 16 minutes of wall time
+and 42 minutes of CPU on 20 December 2026 (SIGNOFF OPEN). The lock bench takes
+most of it: at each corner about 4 minutes for the five-point ring fit,
+3 minutes for the settling run and 5 to 9 minutes for the ten transistor
+cycles, with the three corners in parallel.

@@ -49,7 +49,48 @@ static levels in the benches.
 
 ## Results
 
-RESULTS_TABLE
+The loop locks at 800 MHz (N = 8) on the schematic at tt and ff. At ss the
+ring is too slow: its top band reaches 800 MHz only at the top of the control
+window, and the loop does not pull in. Every figure below is from the schematic
+(no layout exists yet). Unless a row says otherwise it comes from the
+sign-off run of `signoff/essaline.toml` of 20 December 2026 (SIGNOFF OPEN, 16
+minutes on 8 cores), whose lock bench runs the specification's two-run form
+(see `doc/run_notes.rst`): the settling run with a fitted oscillator, and ten
+reference cycles on transistors alone.
+
+| Figure | tt | ss_1v71_105c | ff_1v89_m40c | Limit | Run |
+|---|---|---|---|---|---|
+| locked | 1 | 0 | 1 | 1 (at tt) | both runs |
+| static phase error (ps) | 18.8 | not locked | 0.3 | within ±150 | settling run |
+| reference spur (dBc) | -85.5 | not locked | -98.0 | -32 | settling run |
+| ripple at f_REF on vctrl (mV) | 0.0072 | not locked | 0.0013 | | settling run |
+| K_CCO at the locked vctrl (GHz/V) | 1.47 | 1.29 | 1.94 | | ring fit |
+| settling time after release (µs) | 1.67 | not locked | 1.24 | | settling run |
+| power, buffers loaded (mW) | 6.31 | 4.53 | 6.90 | 10 (at tt) | transistor run |
+| refbuf / copy delay (ps) | 108.1 / 116.5 | 134.1 / 155.0 | 87.0 / 87.3 | | transistor run |
+| monitor sampler, wrong signs | 0 | 0 | 0 | 0 | sampler bench |
+| ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | ringstart bench |
+
+The whole loop on transistors alone, from preset band 7 with the reference 2 ns
+ahead of the divided clock, was run once at tt with `make lock-full`:
+
+| Figure | Value |
+|---|---|
+| locked (last 20 cycles: every divided period within 0.1 %, phase error spread 13.8 ps) | 1 |
+| static phase error (ps) | 7.8 |
+| settling time after release (µs) | 1.68 |
+| reference spur (dBc), from 0.064 mV of ripple and K_CCO = 1.47 GHz/V | -66.5 |
+| power, buffers loaded (mW) | 6.32 |
+| refbuf / copy delay (ps) | 103.4 / 112.8 |
+| accepted time points / CPU time | 103,080 / 4,094 s |
+
+That run used the top level as it was before the 5 fF wire loads on refi, fb
+and the static control inputs were added. The settling and transistor runs of
+the table above include them.
+
+The lock transient of that run is `doc/lock_transient.png`. The rows that are not
+met yet, and every part of the specification not built yet, are listed with
+their reasons in `signoff/pending`.
 
 ## Running it
 
