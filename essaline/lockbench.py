@@ -12,7 +12,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -55,13 +54,13 @@ def levels(band, divide):
     return "\n".join(lines)
 
 
-def phase_loads(prefix=""):
+def phase_loads():
     """Four lane samplers and 50 fF of route on every phase, on their own supply."""
     lines = ["vlane vlane 0 {vdd}"]
     for k in range(8):
         for lane in range(4):
-            lines.append(f"xlane{k}{lane} {prefix}ph{k} 0 lane{k}{lane} vlane 0 sampler")
-        lines.append(f"croute{k} {prefix}ph{k} 0 50f")
+            lines.append(f"xlane{k}{lane} ph{k} 0 lane{k}{lane} vlane 0 sampler")
+        lines.append(f"croute{k} ph{k} 0 50f")
     return "\n".join(lines)
 
 
@@ -288,7 +287,6 @@ class Corner:
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"{title}\n{self.header}\n{self.netlist}\n{rest}")
         log = self.folder / f"{name}.log"
-        begin = time.process_time()
         with open(log, "w") as stream:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                                     stdout=stream, stderr=subprocess.STDOUT)

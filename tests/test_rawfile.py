@@ -82,7 +82,7 @@ def test_empty_file(tmp_path):
 
 def test_garbled_header_case():
     with pytest.raises(RawFileError, match="garbled variable line"):
-        rawfile.read(CASES / "garbled_header.raw")
+        rawfile.read(CASES / "garbled_header_raw.txt")
 
 
 @pytest.mark.parametrize("kind", ["binary", "ascii"])
