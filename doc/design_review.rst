@@ -39,9 +39,10 @@ and the run that covers it. Where nothing covers it yet, the table says so.
      - The code found is a start point, and search_fail is set only when
        lock fails within 300 cycles. The top band must reach 1.35 GHz at
        1.1 V at ss on the schematic.
-     - Still open. On the schematic the top band reaches about 940 MHz at
-       1.2 V at ss (lock bench fit, below), short of 1.35 GHz. The ring
-       bench and the logic are not built.
+     - Still open. With the phase buffers and lane loads the top band
+       reaches 800 MHz at ss only at vctrl = 1.2 V on the schematic (the
+       lock bench's ring fit), far short of 1.35 GHz at 1.1 V, and the loop
+       does not lock at ss. The ring bench and the logic are not built.
    * - DR4
      - The static phase error is measured from the reference pin, so the
        whole refbuf delay (100 to 240 ps) adds to it.

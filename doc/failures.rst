@@ -36,13 +36,21 @@ Ring too slow with its real load
    Two phase-buffer inputs add about 20 fF to each ring node. With them, 800
    MHz needs vring near 1.2 V and about 1 mA. The ring devices were made 1.5
    times wider and the base of the ring mirror was raised from 4 to 8 I_ctrl.
-   At ss the top band still reaches only about 940 MHz at vctrl = 1.2 V.
+   With the lane loads and the top-level wire loads the top band still reaches
+   800 MHz at ss only at vctrl = 1.2 V, so the loop does not lock there yet.
 
 Whole loop on transistors too slow for CI
    A 100 ns closed-loop slice at tt took 590 s with a 5 ps step (20,134
    points). CI therefore runs the specification's two runs, and the whole run
    on transistors is the make target ``lock-full`` with a 20 ps maximum step,
    which gives about 60 points per ring cycle.
+
+Pump enabled with dn held
+   The first ten-cycle transistor run enabled the pump one period before the
+   first reference edge. The detector had been holding dn since the last fb
+   edge, so vctrl was pulled down by 28 mV at ff and the correction read the
+   wrong sign. The bench now enables the pump 1 ns after the first pair of
+   edges, once the detector has reset, as the sequencer does on a refi edge.
 
 Slow acquisition from band 5
    From band 5 the ring started 15 % slow, the loop slipped cycles for 1.7 µs
@@ -79,3 +87,12 @@ Divider output edges
    fb rose in about 200 ps with a 0.1 V dip, and q3 showed a 0.25 V bump at
    ss. A larger fb driver, a skewed first inverter, a wider second-stage NMOS
    and skewed q inverters fixed both.
+
+No lock at ss
+   At ss the ring's top band gives about 570 MHz at VDD/2, so the loop starts
+   30 % slow. While it slips cycles the phase detector gave dn for 11 % of the
+   time against 23 % up, because reference edges that land in its 450 ps
+   reset are lost, and the net pump current was only 0.7 µA. vctrl rose by a
+   few millivolts a microsecond and the settling run did not lock in 3.5 µs.
+   Not fixed yet: the ring needs more speed at ss, and the detector a shorter
+   blind window. Listed in the pending rows.
