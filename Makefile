@@ -17,7 +17,7 @@ lock sampler ringstart:
 pfdcp refbuf div phbuf:
 	signoff sim benches/blocks.toml $@ --corner $(CORNER)
 
-# whole loop on transistors from preset, about an hour at tt
+# whole loop on transistors from preset, about 70 minutes at tt
 lock-full:
 	signoff sim benches/full.toml lock_full --corner $(CORNER)
 

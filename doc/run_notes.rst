@@ -65,20 +65,21 @@ first edge 2 ns ahead of the divided clock's. It locked.
    * - locked (last 20 cycles)
      - 1
    * - static phase error
-     - 7.8 ps (spread 13.8 ps)
+     - 10.7 ps (spread 12.9 ps)
    * - settling time after release
-     - 1.68 µs
+     - 1.69 µs
    * - ripple at f_REF, K_CCO, spur
      - 0.064 mV, 1.47 GHz/V, -66.5 dBc
    * - power, buffers loaded
      - 6.32 mW
    * - refbuf and copy delay
-     - 103.4 ps and 112.8 ps
+     - 108.0 ps and 116.5 ps
    * - accepted points and CPU time
-     - 103,080 and 4,094 s (68 minutes)
+     - 103,080 and 3,848 s (64 minutes)
 
-This run used the top level before the 5 fF wire loads on refi, fb and the
-static control inputs were added. The two-run figures in CI include them.
+An earlier whole run, made before the 5 fF wire loads on refi, fb and the
+static control inputs were added to the top, also locked (7.8 ps, 1.68 µs,
+6.32 mW, 4,094 s of CPU).
 
 Timed sign-off run
 ------------------

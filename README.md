@@ -72,21 +72,17 @@ reference cycles on transistors alone.
 | ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | ringstart bench |
 
 The whole loop on transistors alone, from preset band 7 with the reference 2 ns
-ahead of the divided clock, was run once at tt with `make lock-full`:
+ahead of the divided clock, was run at tt with `make lock-full` on 20 December 2026:
 
 | Figure | Value |
 |---|---|
-| locked (last 20 cycles: every divided period within 0.1 %, phase error spread 13.8 ps) | 1 |
-| static phase error (ps) | 7.8 |
-| settling time after release (µs) | 1.68 |
+| locked (last 20 cycles: every divided period within 0.1 %, phase error spread 12.9 ps) | 1 |
+| static phase error (ps) | 10.7 |
+| settling time after release (µs) | 1.69 |
 | reference spur (dBc), from 0.064 mV of ripple and K_CCO = 1.47 GHz/V | -66.5 |
 | power, buffers loaded (mW) | 6.32 |
-| refbuf / copy delay (ps) | 103.4 / 112.8 |
-| accepted time points / CPU time | 103,080 / 4,094 s |
-
-That run used the top level as it was before the 5 fF wire loads on refi, fb
-and the static control inputs were added. The settling and transistor runs of
-the table above include them.
+| refbuf / copy delay (ps) | 108.0 / 116.5 |
+| accepted time points / CPU time | 103,080 / 3,848 s |
 
 The lock transient of that run is `doc/lock_transient.png`. The rows that are not
 met yet, and every part of the specification not built yet, are listed with
@@ -102,7 +98,7 @@ command prints.
 
 Two commands set up a fresh machine. The first runs the main job, the whole
 loop on transistors at tt from preset, and writes `doc/lock_transient.png`
-(about an hour and a half on one core):
+(about 70 minutes on one core):
 
     python3 -m pip install -r requirements.txt && make lock-full
 
