@@ -177,90 +177,70 @@ quit
 """
 
 
-def transistor_deck(band, vctrl, vdd, raw, top):
-    """Transistor loop started in lock: free-running until HOLD, then the reference is lined up.
+def transistor_loop(vctrl, controls, band, vdd, hold, stop, edges, lead, enable, saved, raw, top):
+    """The whole top on transistors with its lane loads, lining the reference up at hold.
 
-    At HOLD the run stops, the fb edge two periods on is predicted from the
-    last edge and the period between the second and third,
-    the reference source is moved so its first edge leads that fb edge by
-    LAG, and the run resumes. Doing this in one run keeps the ring's phase
-    exactly as it was. The pump is enabled 1 ns after that first pair of
-    edges, when the detector has reset, as the sequencer does on a refi edge.
-    Enabled earlier, it would find dn held by the fb edges that came with no
-    reference and pull vctrl down for a whole period.
+    The run stops at hold, predicts the fb edge two periods after the last
+    one from the period between rising edges `edges`, moves the reference
+    source so that its first edge leads that fb edge by `lead`, optionally
+    enables the pump `enable` after it, and resumes. Doing this in one run
+    keeps the ring's phase exactly as it was.
     """
-    stop = HOLD + (TRANSISTOR_CYCLES + 4) * PERIOD
-    return f"""transistor loop started in lock
-vdd vdd 0 {{vdd}}
-{levels(band, DIVIDE)}
-vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
-rref refsource ref 200
-vpreset preset 0 0
-ven en 0 pwl(0 0 1 0 1.0000001 {{vdd}})
-.include {top}
-xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
-{phase_loads()}
-.ic v(xpll.xcontrol.vctrl)={vctrl:.6f} v(xpll.xcontrol.xlpf.vz)={vctrl:.6f} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
-.options method=trap
-.control
-set num_threads=1
-stop when time = {HOLD:.6e}
-tran 5p {stop:.6e} 0 20p
-meas tran lastfb when v(fb)={vdd / 2:.4f} rise=LAST
-meas tran fb2 when v(fb)={vdd / 2:.4f} rise=2
-meas tran fb3 when v(fb)={vdd / 2:.4f} rise=3
-let lineup = lastfb + 2*(fb3 - fb2) - {LAG:.6e} - 50p
-let enable = lineup + 1n
+    first, second = edges
+    pump = "" if enable is None else f"""let enable = lineup + {enable}
 let enabled = enable + 100p
-alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
-alter @ven[pwl] = [ 0 0 $&enable 0 $&enabled {vdd:.4f} ]
-delete all
-resume
-write {raw} v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) v(xpll.xcontrol.xlpf.vz) i(vdd)
-rusage all
-quit
-.endc
-.end
 """
-
-
-def full_deck(band, vdd, stop, raw, top):
-    """Whole loop on transistors from preset, the first reference edge START_ERROR before a divided edge.
-
-    The run stops just before release, predicts the divided edges from the
-    last two, moves the reference source so that its first edge comes
-    START_ERROR ahead of the second predicted fb edge, and resumes.
-    """
-    hold = RELEASE - 1e-9
-    return f"""whole loop on transistors from preset
-vdd vdd 0 {{vdd}}
-{levels(band, DIVIDE)}
+    pump_alter = "" if enable is None else f"alter @ven[pwl] = [ 0 0 $&enable 0 $&enabled {vdd:.4f} ]\n"
+    return f"""{levels(band, DIVIDE)}
 vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
 rref refsource ref 200
-vpreset preset 0 pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 100e-12:.6e} 0)
-ven en 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})
+{controls}
 .include {top}
 xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
 {phase_loads()}
-.ic v(xpll.xcontrol.vctrl)={{vdd/2}} v(xpll.xcontrol.xlpf.vz)={{vdd/2}} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
+.ic v(xpll.xcontrol.vctrl)={vctrl} v(xpll.xcontrol.xlpf.vz)={vctrl} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
 .options method=trap
 .control
 set num_threads=1
 stop when time = {hold:.6e}
 tran 5p {stop:.6e} 0 20p
 meas tran lastfb when v(fb)={vdd / 2:.4f} rise=LAST
-meas tran fb3 when v(fb)={vdd / 2:.4f} rise=3
-meas tran fb4 when v(fb)={vdd / 2:.4f} rise=4
-let lineup = lastfb + 2*(fb4 - fb3) - {START_ERROR:.6e} - 50p
-alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
-delete all
+meas tran fb{first} when v(fb)={vdd / 2:.4f} rise={first}
+meas tran fb{second} when v(fb)={vdd / 2:.4f} rise={second}
+let lineup = lastfb + 2*(fb{second} - fb{first}) - {lead:.6e} - 50p
+{pump}alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
+{pump_alter}delete all
 resume
-write {raw} v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) i(vdd)
+write {raw} {saved}
 rusage all
 quit
 .endc
 .end
 """
+
+
+def transistor_deck(band, vctrl, vdd, raw, top):
+    """Transistor loop started in lock, the reference lined up at HOLD with fb lagging by LAG.
+
+    The pump is enabled 1 ns after the first pair of edges, when the detector
+    has reset, as the sequencer does on a refi edge. Enabled earlier, it
+    would find dn held by the fb edges that came with no reference and pull
+    vctrl down for a whole period.
+    """
+    controls = "vpreset preset 0 0\nven en 0 pwl(0 0 1 0 1.0000001 {vdd})"
+    saved = "v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) v(xpll.xcontrol.xlpf.vz) i(vdd)"
+    return "transistor loop started in lock\nvdd vdd 0 {vdd}\n" + transistor_loop(
+        f"{vctrl:.6f}", controls, band, vdd, HOLD, HOLD + (TRANSISTOR_CYCLES + 4) * PERIOD,
+        (2, 3), LAG, "1n", saved, raw, top)
+
+
+def full_deck(band, vdd, stop, raw, top):
+    """Whole loop on transistors from preset, the first reference edge START_ERROR before a divided edge."""
+    controls = (f"vpreset preset 0 pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 100e-12:.6e} 0)\n"
+                f"ven en 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})")
+    saved = "v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) i(vdd)"
+    return "whole loop on transistors from preset\nvdd vdd 0 {vdd}\n" + transistor_loop(
+        "{vdd/2}", controls, band, vdd, RELEASE - 1e-9, stop, (3, 4), START_ERROR, None, saved, raw, top)
 
 
 # running
