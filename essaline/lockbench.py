@@ -8,15 +8,14 @@ transistors alone from preset, which is a make target.
 """
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from essaline import measure, rawfile
+from essaline.spice import BenchError, cpu_seconds
+from essaline import spice
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -30,18 +29,6 @@ TRANSISTOR_CYCLES = 10
 
 # Preset band for each corner, the code the band search would pick at VDD/2
 BAND = {"tt": 7, "ss_1v71_105c": 7, "ff_1v89_m40c": 4}
-
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-set num_threads=1
-set filetype=binary
-"""
-
-
-class BenchError(RuntimeError):
-    """A simulation failed or gave a record that can't be measured."""
-
 
 # deck pieces
 
@@ -245,43 +232,12 @@ def full_deck(band, vdd, stop, raw, top):
 
 # running
 
-class Corner:
+class Corner(spice.Corner):
     def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        except (KeyError, OSError, ValueError) as error:
-            raise BenchError(f"the sign-off environment is incomplete: {error}") from error
+        super().__init__()
         if self.name not in BAND:
             raise BenchError(f"no preset band for corner {self.name}")
         self.band = BAND[self.name]
-        self.top = Path("cells/essaline.sp").resolve()
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
-
-    def run(self, name, body):
-        """Run one deck through ngspice in the corner's folder; return its log."""
-        title, rest = body.split("\n", 1)
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(f"{title}\n{self.header}\n{self.netlist}\n{rest}")
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=stream, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
-            raise BenchError(f"ngspice failed on {deck.name}, see {log.name}")
-        return text
-
-
-def cpu_seconds(log):
-    found = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-    points = re.search(r"Accepted timepoints = (\d+)", log)
-    if not found or not points:
-        raise BenchError("the run's log has no analysis time or point count")
-    return float(found.group(1)), int(points.group(1))
 
 
 def fit_table(corner):

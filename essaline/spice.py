@@ -1,0 +1,61 @@
+"""Running ngspice decks for the command benches at the sign-off tool's corner."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set num_threads=1
+set filetype=binary
+"""
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or gave a record that can't be measured."""
+
+
+class Corner:
+    """The corner, supply, run folder and model header that the sign-off tool hands a command bench."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        except (KeyError, OSError, ValueError) as error:
+            raise BenchError(f"the sign-off environment is incomplete: {error}") from error
+        self.top = Path("cells/essaline.sp").resolve()
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+
+    def run(self, name, body):
+        """Run one deck through ngspice in the corner's folder; return its log.
+
+        body starts with the deck's title line; the header and the netlist of
+        the corner go in right after it.
+        """
+        title, rest = body.split("\n", 1)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"{title}\n{self.header}\n{self.netlist}\n{rest}")
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as stream:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    stdout=stream, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
+            raise BenchError(f"ngspice failed on {deck.name}, see {log.name}")
+        return text
+
+
+def cpu_seconds(log):
+    """Analysis time and accepted time points from an ngspice log with `rusage all`."""
+    found = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    points = re.search(r"Accepted timepoints = (\d+)", log)
+    if not found or not points:
+        raise BenchError("the run's log has no analysis time or point count")
+    return float(found.group(1)), int(points.group(1))
