@@ -1,0 +1,46 @@
+* model bench: phase detector reset pulse with coincident inputs
+* Parameters from the bench: band, vc, vring.
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vb2 band2 0 {vdd*floor(band/4)}
+vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb0 band0 0 {vdd*(band-2*floor(band/2))}
+
+* reference and divided clock, same source impedance and edges
+vrefsource refsource 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rref refsource ref 200
+vfbsource fbsource 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rfb fbsource fb 200
+
+* reference path, detector and pump as in the top
+xrefbuf ref refi vdd 0 refbuf
+xpfd refi fb fbi up upb dn dnb vdd 0 pfd
+xmonitor refi fbi q vdd 0 sampler
+xcp up upb dn dnb ipump en vctrl vdd 0 cp
+xlpf vctrl 0 lpf
+xvi vctrl band2 band1 band0 iring ipump vdd 0 vi
+vring iring 0 {vring}
+
+* the top's logic and wire loads
+clogic_refi refi 0 20f
+clogic_fb fb 0 20f
+cw_refi refi 0 5f
+cw_fb fb 0 5f
+cw_fbi fbi 0 5f
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+cw_ipump ipump 0 10f
+cw_vctrl vctrl 0 10f
+cw_q q 0 5f
+
+.ic v(vctrl)={vc} v(xlpf.vz)={vc}
+.options method=trap
+
+.control
+tran 1p 42n 0 10p
+wrdata model_pfd.txt v(up) v(dn)
+quit
+.endc

@@ -1,0 +1,585 @@
+"""Model bench: loop parameters from block benches at the corner, then the loop model.
+
+We simulate the blocks at the sign-off corner, write the model's parameters to
+params.json in the run folder and print the model's figures. With --agree the
+same script fits only what a reference step needs, runs the whole loop on
+transistors through the step and compares the model with it.
+"""
+
+import argparse
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from essaline import lockbench, measure, rawfile
+from essaline.measure import MeasureError
+from essaline.spice import BenchError, Corner, cpu_seconds
+
+F_REF = 100e6
+WINDOW = (0.70, 1.20)
+DIVIDES = (4, 5, 6, 7, 8)
+BANDS = tuple(range(8))
+BANDWIDTH_LIMITS = (3e6, 5e6)
+SEARCH_CYCLES = 32
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+# agreement run
+STEP_DIVIDE = 8
+STEP_PERIOD = 1 / 101e6
+CYCLES_BEFORE_STEP = 4
+RECORD_AFTER_STEP = 290e-9
+STEP_LEAD = 50e-12
+
+
+# measurements
+
+def single_pole(frequencies, response, phase_range=(-3.0, -60.0), tolerance_deg=3.0):
+    """Pole in Hz of a response that falls as 1/(1 + j f/fp).
+
+    The response is normalised to its first (lowest) frequency, which must lie
+    well below the pole. We fit Im(1/H) = f/fp by least squares over the points
+    whose phase lies inside phase_range, and refuse a response that does not
+    look like one pole there.
+    """
+    frequencies = measure._samples("frequencies", frequencies)
+    try:
+        response = np.asarray(response, dtype=complex)
+    except (TypeError, ValueError):
+        raise MeasureError("the response is not an array of complex numbers") from None
+    if response.ndim != 1 or len(response) != len(frequencies):
+        raise MeasureError(f"{len(frequencies)} frequencies against a response of shape {response.shape}")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasureError("the response holds zero, NaN or infinite values")
+    if len(frequencies) < 3 or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise MeasureError("the frequencies must be positive and strictly increasing")
+
+    normalised = response / response[0]
+    phase = np.degrees(np.unwrap(np.angle(normalised)))
+    high, low = phase_range
+    used = (phase <= high) & (phase >= low)
+    if np.count_nonzero(used) < 3:
+        raise MeasureError(f"only {np.count_nonzero(used)} points have a phase between {low} and {high} degrees")
+
+    f = frequencies[used]
+    slope = np.sum(f * (1 / normalised[used]).imag) / np.sum(f * f)
+    if slope <= 0:
+        raise MeasureError("the response does not fall like a pole")
+    pole = 1 / slope
+    miss = np.abs(phase[used] + np.degrees(np.arctan(f / pole)))
+    if np.max(miss) > tolerance_deg:
+        raise MeasureError(f"a single pole at {pole:.4g} Hz misses the phase by {np.max(miss):.2f} degrees")
+    return float(pole)
+
+
+def pulse_widths(t, v, threshold, start=0.0):
+    """Widths of the high pulses of v that rise at or after start, each from its rise to its fall."""
+    rises = measure.rising_edges(t, v, threshold)
+    falls = measure.rising_edges(t, -np.asarray(v, dtype=float), -threshold)
+    rises = rises[rises >= start]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasureError("no complete high pulse after the start")
+    return np.array(widths)
+
+
+def reset_pulse(t, up, dn, threshold, start, pulses=2):
+    """Mean up and dn pulse widths after start, with coincident inputs."""
+    up_widths = pulse_widths(t, up, threshold, start)
+    dn_widths = pulse_widths(t, dn, threshold, start)
+    if len(up_widths) < pulses or len(dn_widths) < pulses:
+        raise MeasureError(f"{len(up_widths)} up and {len(dn_widths)} dn pulses, {pulses} of each are needed")
+    return float(np.mean(up_widths)), float(np.mean(dn_widths))
+
+
+def filter_values(frequencies, current, vz, spread=0.05):
+    """R1, C1 and C2 of the loop filter from its response to 1 V at vctrl.
+
+    current is the current into vctrl and vz the voltage on C1, both complex.
+    At each frequency the branch gives R1 C1 = (1 - vz) / (j w vz) and the
+    admittance I / (j w) = C2 + C1 vz, so C1 = Im(I / j w) / Im(vz). We keep
+    the frequencies within a decade of the zero and take the medians.
+    """
+    frequencies = measure._samples("frequencies", frequencies)
+    try:
+        current = np.asarray(current, dtype=complex)
+        vz = np.asarray(vz, dtype=complex)
+    except (TypeError, ValueError):
+        raise MeasureError("the filter response is not complex numbers") from None
+    if current.shape != frequencies.shape or vz.shape != frequencies.shape:
+        raise MeasureError("the filter response and its frequencies differ in length")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(vz))) or np.any(vz == 0):
+        raise MeasureError("the filter response holds zero, NaN or infinite values")
+
+    omega = 2 * np.pi * frequencies
+    tau = ((1 - vz) / (1j * omega * vz)).real
+    if np.median(tau) <= 0:
+        raise MeasureError("the filter has no zero: vz does not lag vctrl")
+    zero = omega * np.median(tau)
+    used = (zero >= 0.1) & (zero <= 10) & (np.abs(vz.imag) > 1e-3)
+    if np.count_nonzero(used) < 3:
+        raise MeasureError("fewer than 3 frequencies lie within a decade of the filter's zero")
+
+    admittance = current[used] / (1j * omega[used])
+    c1 = admittance.imag / vz[used].imag
+    c2 = admittance.real - c1 * vz[used].real
+    r1 = tau[used] / c1
+    for name, values in (("R1", r1), ("C1", c1), ("C2", c2)):
+        if np.any(values <= 0):
+            raise MeasureError(f"{name} comes out negative")
+        if np.ptp(values) > spread * np.median(values):
+            raise MeasureError(f"{name} varies by more than {spread:.0%} over the frequencies used")
+    return float(np.median(r1)), float(np.median(c1)), float(np.median(c2))
+
+
+def slope_at(x, y, points):
+    """dy/dx of a sampled curve at the given points, from central differences."""
+    x = measure._samples("x", x)
+    y = measure._samples("y", y)
+    if len(x) != len(y) or len(x) < 3 or np.any(np.diff(x) <= 0):
+        raise MeasureError("the sweep must have at least 3 strictly increasing points")
+    points = measure._samples("points", points)
+    if np.any(points < x[0]) or np.any(points > x[-1]):
+        raise MeasureError("a point lies outside the sweep")
+    return np.interp(points, x, np.gradient(y, x))
+
+
+def nearest_limit(values, low, high):
+    """The value with the least margin to [low, high]: the furthest outside, else the nearest a limit."""
+    values = measure._samples("values", values)
+    if len(values) == 0:
+        raise MeasureError("no values to pick from")
+    margin = np.minimum(values - low, high - values)
+    return float(values[np.argmin(margin)])
+
+
+def divided_frequencies(edges, divide):
+    """Output frequency over each divided period: (end time of the period, N / period)."""
+    edges = measure._edges("divided edges", edges)
+    if len(edges) < 2:
+        raise MeasureError("at least two divided edges are needed")
+    return edges[1:], divide / np.diff(edges)
+
+
+def step_error_pct(model_edges, transistor_edges, divide, step_time, step_hz, cycles=5):
+    """Largest difference in per-cycle output frequency after step_time, in percent of step_hz.
+
+    The divided periods that end after step_time are paired in order, the
+    first with the first, over the shorter of the two records.
+    """
+    step_hz = measure._positive("step_hz", step_hz)
+    ends_m, model = divided_frequencies(model_edges, divide)
+    ends_t, transistors = divided_frequencies(transistor_edges, divide)
+    model = model[ends_m > step_time]
+    transistors = transistors[ends_t > step_time]
+    count = min(len(model), len(transistors))
+    if count < cycles:
+        raise MeasureError(f"{count} divided periods after the step, {cycles} are needed")
+    difference = np.abs(model[:count] - transistors[:count])
+    return float(np.max(difference) / step_hz * 100)
+
+
+def searched_band(frequency_of, divide, f_ref=F_REF):
+    """The band that the sequencer's binary search settles on.
+
+    For each bit from the top the trial code is kept when the divided edges
+    over SEARCH_CYCLES reference cycles number at most SEARCH_CYCLES. We take
+    the floor of the expected count, which is what the counter reads in
+    steady state. frequency_of(band) gives the output frequency at the preset.
+    """
+    code = 0
+    for bit in (4, 2, 1):
+        trial = code | bit
+        count = np.floor(SEARCH_CYCLES * frequency_of(trial) / (divide * f_ref))
+        if count <= SEARCH_CYCLES:
+            code = trial
+    return code
+
+
+# other benches and the model, one place each
+
+def tuning(corner, bands, vctrls):
+    """Output frequency and ring supply of each band at each control voltage, from the ring bench."""
+    try:
+        from essaline.ringbench import tuning_table
+    except ImportError as error:
+        raise BenchError(f"the ring bench can't be imported: {error}") from error
+    table = tuning_table(corner, list(bands), list(vctrls))
+    result = {}
+    for band in bands:
+        row = table.get(band, table.get(str(band)))
+        if row is None:
+            raise BenchError(f"the ring bench gave no row for band {band}")
+        f = np.asarray(row["f"], dtype=float)
+        vring = np.asarray(row["vring"], dtype=float)
+        if f.shape != (len(vctrls),) or vring.shape != (len(vctrls),):
+            raise BenchError(f"the ring bench gave band {band} at {f.size} of {len(vctrls)} points")
+        if not (np.all(np.isfinite(f)) and np.all(f > 0) and np.all(np.isfinite(vring))):
+            raise BenchError(f"the ring bench gave band {band} a frequency that is not positive")
+        result[band] = {"f": f, "vring": vring}
+    return result
+
+
+def noise_sources(corner, band, vctrl):
+    """Noise sources at the operating point, from the noise bench in its reduced mode."""
+    try:
+        from essaline import noisebench
+    except ImportError as error:
+        raise BenchError(f"the noise bench can't be imported: {error}") from error
+    return noisebench.sources(corner, band, vctrl, reduced=True)
+
+
+def lock_time(params_path, divide):
+    """Time from reset release to lock declared, from the RTL's sequence around the model, or None."""
+    try:
+        from essaline.logicbench import lock_time as logic_lock_time
+    except ImportError as error:
+        raise BenchError(f"the logic bench can't be imported: {error}") from error
+    return logic_lock_time(str(params_path), divide)
+
+
+def loop_model():
+    try:
+        from essaline import model
+    except ImportError as error:
+        raise BenchError(f"the loop model can't be imported: {error}") from error
+    return model
+
+
+# block benches
+
+def run_deck(corner, deck, parameters):
+    lines = [f"model bench, {deck}"]
+    lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
+    lines += [f".include {BENCHES / deck}.sp", ".end", ""]
+    return corner.run(deck, "\n".join(lines))
+
+
+def load(corner, name, columns):
+    path = corner.folder / name
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{name} can't be read: {error}") from error
+    if data.shape[1] != columns or len(data) < 3:
+        raise BenchError(f"{name} has {data.shape[1]} columns and {len(data)} rows, {columns} columns expected")
+    return data
+
+
+def printed(log, name):
+    found = [line for line in log.splitlines() if line.strip().startswith(f"{name} =")]
+    if len(found) != 1:
+        raise BenchError(f"the log gives {name} {len(found)} times")
+    try:
+        return float(found[0].split("=", 1)[1])
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {found[0]}") from None
+
+
+def converter_and_pump(corner, band, vring):
+    """Preset level, and G_m R2 and the pump's up and down currents over the window."""
+    log = run_deck(corner, "model_dc", {"band": band, "vring": vring})
+    data = load(corner, "model_dc.txt", 6)
+    sweep = {"vctrl": data[:, 0], "vs": data[:, 1], "i_up": data[:, 3], "i_dn": data[:, 5]}
+    if np.any(sweep["i_up"] <= 0) or np.any(sweep["i_dn"] <= 0):
+        raise BenchError("a pump current is not positive over the sweep")
+    return printed(log, "preset_v"), sweep
+
+
+def converter_pole(corner, band, vctrl, vring):
+    run_deck(corner, "model_vi", {"band": band, "vc": vctrl, "vring": vring})
+    data = load(corner, "model_vi.txt", 3)
+    return single_pole(data[:, 0], data[:, 1] + 1j * data[:, 2])
+
+
+def detector_reset(corner, band, vctrl, vring):
+    run_deck(corner, "model_pfd", {"band": band, "vc": vctrl, "vring": vring})
+    data = load(corner, "model_pfd.txt", 4)
+    return reset_pulse(data[:, 0], data[:, 1], data[:, 3], corner.vdd / 2, start=20e-9)
+
+
+def loop_filter(corner, vctrl):
+    run_deck(corner, "model_lpf", {"vc": vctrl})
+    data = load(corner, "model_lpf.txt", 6)
+    current = -(data[:, 1] + 1j * data[:, 2])
+    return filter_values(data[:, 0], current, data[:, 4] + 1j * data[:, 5])
+
+
+def grid_for(preset_v):
+    if not WINDOW[0] < preset_v < WINDOW[1]:
+        raise BenchError(f"the preset level {preset_v:.3f} V lies outside the control window")
+    return [WINDOW[0], preset_v, WINDOW[1]]
+
+
+def ring_supply(table, band, vctrl, grid):
+    return float(np.interp(vctrl, grid, table[band]["vring"]))
+
+
+def parameters(corner, grid, preset_v, sweep, table, poles, widths, filter_rc, source):
+    model = loop_model()
+    r1, c1, c2 = filter_rc
+    gm_r2 = slope_at(sweep["vctrl"], sweep["vs"], grid)
+    return model.LoopParameters(
+        corner=corner.name, source=source, f_ref=F_REF, vdd=corner.vdd,
+        r1=r1, c1=c1, c2=c2, window=list(WINDOW), preset_v=preset_v,
+        vctrl_points=list(grid),
+        i_up=list(np.interp(grid, sweep["vctrl"], sweep["i_up"])),
+        i_dn=list(np.interp(grid, sweep["vctrl"], sweep["i_dn"])),
+        t_reset=float(np.mean(widths)), vi_pole_hz=list(poles),
+        tuning={str(band): list(row["f"]) for band, row in table.items()},
+        gm_r2=list(gm_r2))
+
+
+def common_figures(figures, preset_v, widths, filter_rc, sweep, grid):
+    r1, c1, c2 = filter_rc
+    figures["preset_v"] = preset_v
+    figures["up_width_ps"], figures["dn_width_ps"] = (w * 1e12 for w in widths)
+    figures["r1_kohm"], figures["c1_pf"], figures["c2_pf"] = r1 * 1e-3, c1 * 1e12, c2 * 1e12
+    up = np.interp(grid, sweep["vctrl"], sweep["i_up"])
+    dn = np.interp(grid, sweep["vctrl"], sweep["i_dn"])
+    figures["pump_mismatch_pct"] = float(np.max(200 * np.abs(up - dn) / (up + dn)))
+
+
+# model bench
+
+def model_bench(corner):
+    figures = {}
+    model = loop_model()
+
+    # converter, pump and preset
+    preset_v, sweep = converter_and_pump(corner, 7, 0.7 * corner.vdd)
+    grid = grid_for(preset_v)
+
+    # every band at the preset, the window's ends and middle
+    table = tuning(corner, BANDS, grid)
+    at_preset = {band: row["f"][1] for band, row in table.items()}
+    searched = {n: searched_band(at_preset.__getitem__, n) for n in DIVIDES}
+
+    # converter pole, band 7 and the band of N = 8, lowest of the two at each point
+    poles = []
+    for vctrl in grid:
+        poles.append(min(converter_pole(corner, band, vctrl, ring_supply(table, band, vctrl, grid))
+                         for band in sorted({7, searched[8]})))
+
+    # detector and filter
+    widths = detector_reset(corner, searched[8], preset_v, ring_supply(table, searched[8], preset_v, grid))
+    filter_rc = loop_filter(corner, preset_v)
+
+    params = parameters(corner, grid, preset_v, sweep, table, poles, widths, filter_rc,
+                        f"model bench at {corner.name}, block benches on the schematic")
+    params_path = corner.folder / "params.json"
+    params.to_json(str(params_path))
+    common_figures(figures, preset_v, widths, filter_rc, sweep, grid)
+    for index, vctrl in enumerate(grid):
+        figures[f"gm_r2_{index}"] = params.gm_r2[index]
+        figures[f"vi_pole_{index}_mhz"] = poles[index] * 1e-6
+
+    # loop figures at each N, in the searched band and its neighbours that can settle
+    cases = []
+    unsettled = []
+    for n in DIVIDES:
+        found = False
+        for band in (searched[n] - 1, searched[n], searched[n] + 1):
+            if str(band) not in params.tuning:
+                continue
+            vctrl = model.lock_point(params, band, n)
+            if vctrl is None:
+                continue
+            found = True
+            cases.append((n, band, vctrl, model.loop_figures(params, n, band, vctrl)))
+        if not found:
+            unsettled.append(n)
+    figures["searched_band"] = searched[8]
+    if corner.name in lockbench.BAND:
+        figures["lock_bench_band"] = lockbench.BAND[corner.name]
+    figures["cases"] = len(cases)
+    for n in unsettled:
+        print(f"no band the search can reach settles at N = {n}", file=sys.stderr)
+    figures["unsettled_divides"] = len(unsettled)
+
+    if cases:
+        bandwidths = [case[3]["bandwidth_hz"] for case in cases]
+        figures["bandwidth_min_mhz"] = min(bandwidths) * 1e-6
+        figures["bandwidth_max_mhz"] = max(bandwidths) * 1e-6
+        peaking = [case[3]["peaking_db"] for case in cases]
+        figures["peaking_db"] = max(peaking)
+        figures["vi_pole_mhz"] = min(case[3]["vi_pole_hz"] for case in cases) * 1e-6
+        figures["vi_phase_deg"] = min(case[3]["vi_phase_deg_at_fbw"] for case in cases)
+        figures["phase_margin_deg"] = min(case[3]["phase_margin_deg"] for case in cases)
+        if not unsettled:
+            figures["bandwidth_mhz"] = nearest_limit(bandwidths, *BANDWIDTH_LIMITS) * 1e-6
+    for n in (8, 4):
+        own = [case for case in cases if case[0] == n and case[1] == searched[n]]
+        if own:
+            _, band, vctrl, loop = own[0]
+            figures[f"fbw_n{n}_mhz"] = loop["bandwidth_hz"] * 1e-6
+            figures[f"vctrl_n{n}_v"] = vctrl
+            figures[f"icp_n{n}_ua"] = loop["i_cp"] * 1e6
+            figures[f"kcco_n{n}_ghz_per_v"] = loop["kvco_hz_per_v"] * 1e-9
+            figures[f"peaking_n{n}_db"] = loop["peaking_db"]
+
+    # jitter at 800 MHz
+    vctrl8 = figures.get("vctrl_n8_v")
+    if vctrl8 is not None:
+        sources = noise_sources(corner, searched[8], vctrl8)
+        jitter = model.integrated_jitter(params, 8, searched[8], vctrl8, sources)
+        figures["jitter_ps"] = jitter["total"]
+        for name, value in jitter.items():
+            if name != "total":
+                figures[f"jitter_{name}_ps"] = value
+
+    # lock time with the RTL's sequence
+    times = {n: lock_time(params_path, n) for n in DIVIDES}
+    missing = [n for n, value in times.items() if value is None]
+    for n in missing:
+        print(f"the logic bench declared no lock at N = {n}", file=sys.stderr)
+    figures["unlocked_divides"] = len(missing)
+    if not missing:
+        figures["lock_time_us"] = max(times.values()) * 1e6
+    return figures
+
+
+# agreement bench
+
+def settled_band(corner, preset_v):
+    """The search's band at N = 8, trying only the codes the search itself tries."""
+    measured = {}
+
+    def frequency_of(band):
+        if band not in measured:
+            measured[band] = tuning(corner, [band], [preset_v])[band]["f"][0]
+        return measured[band]
+
+    return searched_band(frequency_of, STEP_DIVIDE)
+
+
+def step_deck(band, vctrl, vdd, stop, raw, top):
+    """The lock bench's transistor loop, with the reference period shortened after a few cycles in lock.
+
+    The run stops in the low half of the last long reference period and moves
+    the source's next edge and period, so the first short period starts from
+    an edge that came in lock.
+    """
+    controls = "vpreset preset 0 0\nven en 0 pwl(0 0 1 0 1.0000001 {vdd})"
+    saved = "v(ref) v(fb) v(xpll.xcontrol.vctrl) v(xpll.xcontrol.xlpf.vz)"
+    deck = "whole loop on transistors, reference step\nvdd vdd 0 {vdd}\n" + lockbench.transistor_loop(
+        f"{vctrl:.6f}", controls, band, vdd, lockbench.HOLD, stop, (2, 3), STEP_LEAD, "1n", saved, raw, top)
+    anchor = "delete all\nresume\n"
+    if deck.count(anchor) != 1:
+        raise BenchError("the lock bench's transistor loop no longer ends in one resume")
+    last_long = CYCLES_BEFORE_STEP * lockbench.PERIOD
+    step = f"""delete all
+let stepstop = lineup + {last_long + 6e-9:.6e}
+stop when time = $&stepstop
+resume
+let stepedge = lineup + {last_long + STEP_PERIOD:.6e}
+alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&stepedge 100p 100p {STEP_PERIOD / 2 - 100e-12:.6e} {STEP_PERIOD:.6e} ]
+delete all
+resume
+"""
+    return deck.replace(anchor, step)
+
+
+def step_start(ref_edges, fb_edges):
+    """The last long reference edge (the step) and the first divided edge after the period before it."""
+    periods = np.diff(ref_edges)
+    short = np.flatnonzero(periods < (lockbench.PERIOD + STEP_PERIOD) / 2)
+    if len(short) == 0 or short[0] < 2:
+        raise BenchError("the transistor run shows no reference step after a few cycles")
+    step = ref_edges[short[0]]
+    start = step - lockbench.PERIOD / 2
+    following = fb_edges[fb_edges > start]
+    if len(following) == 0:
+        raise BenchError("the transistor run has no divided edge after the step")
+    return step, start, following[0]
+
+
+def agreement(corner):
+    figures = {}
+    model = loop_model()
+
+    # what the step needs
+    preset_v, sweep = converter_and_pump(corner, 7, 0.7 * corner.vdd)
+    grid = grid_for(preset_v)
+    band = settled_band(corner, preset_v)
+    table = tuning(corner, [band], grid)
+    poles = [converter_pole(corner, band, v, ring_supply(table, band, v, grid)) for v in grid]
+    widths = detector_reset(corner, band, preset_v, ring_supply(table, band, preset_v, grid))
+    filter_rc = loop_filter(corner, preset_v)
+    params = parameters(corner, grid, preset_v, sweep, table, poles, widths, filter_rc,
+                        f"agreement bench at {corner.name}, block benches on the schematic")
+    params.to_json(str(corner.folder / "params.json"))
+    common_figures(figures, preset_v, widths, filter_rc, sweep, grid)
+    lock_vctrl = model.lock_point(params, band, STEP_DIVIDE)
+    if lock_vctrl is None:
+        raise BenchError(f"band {band} has no lock point at N = {STEP_DIVIDE} inside the window")
+    figures["step_band"] = band
+    figures["lock_vctrl_v"] = lock_vctrl
+
+    # transistors
+    raw = corner.folder / "step.raw"
+    stop = lockbench.HOLD + 20e-9 + CYCLES_BEFORE_STEP * lockbench.PERIOD + RECORD_AFTER_STEP
+    log = corner.run("step", step_deck(band, lock_vctrl, corner.vdd, stop, raw, corner.top))
+    figures["agree_cpu_s"], figures["agree_points"] = cpu_seconds(log)
+    record = rawfile.read(raw)
+    t = record["time"]
+    threshold = corner.vdd / 2
+    ref_edges = measure.rising_edges(t, record["v(ref)"], threshold)
+    fb_edges = measure.rising_edges(t, record["v(fb)"], threshold)
+    step, start, first_fb = step_start(ref_edges, fb_edges)
+    vctrl = float(np.interp(start, t, record["v(xpll.xcontrol.vctrl)"]))
+    figures["step_vctrl_v"] = vctrl
+    figures["step_phase_error_ps"] = float(measure.nearest_delays([step], fb_edges)[0] * 1e12)
+    figures["record_after_step_ns"] = (t[-1] - step) * 1e9
+
+    # model from the same state
+    loop = model.TimeSteppedLoop(params, band, STEP_DIVIDE, vctrl=vctrl, t=start)
+    phase = STEP_DIVIDE - loop.frequency * (first_fb - start)
+    if not 0 <= phase < STEP_DIVIDE:
+        raise BenchError("the divided edge after the step is more than one divided period away")
+    loop = model.TimeSteppedLoop(params, band, STEP_DIVIDE, vctrl=vctrl, t=start, phase=phase)
+    model_edges = loop.advance(t[-1], list(ref_edges[ref_edges > start]), band, STEP_DIVIDE, False, True)
+
+    # per-cycle frequency after the step
+    transistor_edges = fb_edges[fb_edges > start]
+    step_hz = STEP_DIVIDE * (1 / STEP_PERIOD - F_REF)
+    figures["step_error_pct"] = step_error_pct(model_edges, transistor_edges, STEP_DIVIDE, step, step_hz)
+    for name, edges in (("model", model_edges), ("transistor", transistor_edges)):
+        ends, frequency = divided_frequencies(edges, STEP_DIVIDE)
+        after = ends > step
+        figures[f"{name}_before_mhz"] = float(frequency[~after][-1] * 1e-6) if np.any(~after) else float("nan")
+        figures[f"{name}_peak_mhz"] = float(np.max(frequency[after]) * 1e-6)
+        figures[f"{name}_peak_ns"] = float((ends[after][np.argmax(frequency[after])] - step) * 1e9)
+        figures[f"{name}_end_mhz"] = float(frequency[after][-1] * 1e-6)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--agree", action="store_true",
+                        help="compare the model with the whole loop on transistors after a reference step")
+    arguments = parser.parse_args(argv)
+    began = time.monotonic()
+    try:
+        corner = Corner()
+        figures = agreement(corner) if arguments.agree else model_bench(corner)
+    except (BenchError, MeasureError, rawfile.RawFileError, OSError, KeyError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["bench_cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    figures["bench_wall_s"] = time.monotonic() - began
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,199 @@
+import numpy as np
+import pytest
+
+from essaline import modelbench
+from essaline.measure import MeasureError
+
+
+def pole_response(f, pole, gain=2.5e-3):
+    return gain / (1 + 1j * f / pole)
+
+
+FREQUENCIES = np.logspace(4, 9, 101)
+
+
+# converter pole
+
+@pytest.mark.parametrize("pole", [30e6, 15e6, 60e6])
+def test_single_pole_recovers_a_known_pole(pole):
+    found = modelbench.single_pole(FREQUENCIES, pole_response(FREQUENCIES, pole))
+    assert found == pytest.approx(pole, rel=0.02)
+
+
+def test_single_pole_ignores_the_gain_and_its_sign():
+    found = modelbench.single_pole(FREQUENCIES, pole_response(FREQUENCIES, 30e6, gain=-7.0))
+    assert found == pytest.approx(30e6, rel=0.02)
+
+
+def test_single_pole_refuses_two_poles():
+    response = pole_response(FREQUENCIES, 30e6) / (1 + 1j * FREQUENCIES / 30e6)
+    with pytest.raises(MeasureError):
+        modelbench.single_pole(FREQUENCIES, response)
+
+
+def test_single_pole_refuses_a_rising_phase():
+    response = 1 + 1j * FREQUENCIES / 30e6
+    with pytest.raises(MeasureError):
+        modelbench.single_pole(FREQUENCIES, response)
+
+
+def test_single_pole_refuses_a_garbled_record():
+    response = pole_response(FREQUENCIES, 30e6)
+    response[40] = np.nan
+    with pytest.raises(MeasureError):
+        modelbench.single_pole(FREQUENCIES, response)
+    with pytest.raises(MeasureError):
+        modelbench.single_pole(FREQUENCIES[:-1], pole_response(FREQUENCIES, 30e6))
+    with pytest.raises(MeasureError):
+        modelbench.single_pole(FREQUENCIES[:50], pole_response(FREQUENCIES[:50], 1e12))
+
+
+# reset pulse
+
+def pulses(t, starts, width, vdd=1.8, edge=40e-12):
+    v = np.zeros_like(t)
+    for start in starts:
+        rise = np.clip((t - start) / edge, 0, 1)
+        fall = np.clip((t - start - width) / edge, 0, 1)
+        v += vdd * (rise - fall)
+    return v
+
+
+T = np.arange(0, 42e-9, 5e-12)
+STARTS = [2.3e-9, 12.3e-9, 22.3e-9, 32.3e-9]
+
+
+def test_reset_pulse_of_known_widths():
+    up = pulses(T, STARTS, 360e-12)
+    dn = pulses(T, [s + 10e-12 for s in STARTS], 320e-12)
+    width_up, width_dn = modelbench.reset_pulse(T, up, dn, 0.9, start=20e-9)
+    assert width_up == pytest.approx(360e-12, abs=1e-12)
+    assert width_dn == pytest.approx(320e-12, abs=1e-12)
+
+
+def test_reset_pulse_of_an_inverted_signal_is_not_the_pulse():
+    up = 1.8 - pulses(T, STARTS, 360e-12)
+    widths = modelbench.pulse_widths(T, up, 0.9, start=5e-9)
+    assert widths == pytest.approx(10e-9 - 360e-12, abs=1e-12)
+
+
+def test_reset_pulse_needs_pulses():
+    flat = np.zeros_like(T)
+    with pytest.raises(MeasureError):
+        modelbench.reset_pulse(T, flat, pulses(T, STARTS, 360e-12), 0.9, start=20e-9)
+    with pytest.raises(MeasureError):
+        modelbench.reset_pulse(T, pulses(T, STARTS, 360e-12)[:-3], flat, 0.9, start=20e-9)
+
+
+# loop filter
+
+def filter_response(f, r1, c1, c2):
+    s = 2j * np.pi * f
+    vz = 1 / (1 + s * r1 * c1)
+    return s * c2 + s * c1 * vz, vz
+
+
+def test_filter_values_of_a_known_network():
+    f = np.logspace(4, 8, 41)
+    current, vz = filter_response(f, 16e3, 20e-12, 0.8e-12)
+    r1, c1, c2 = modelbench.filter_values(f, current, vz)
+    assert r1 == pytest.approx(16e3, rel=1e-3)
+    assert c1 == pytest.approx(20e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.8e-12, rel=1e-3)
+
+
+def test_filter_values_refuse_a_reversed_current_and_garbage():
+    f = np.logspace(4, 8, 41)
+    current, vz = filter_response(f, 16e3, 20e-12, 0.8e-12)
+    with pytest.raises(MeasureError):
+        modelbench.filter_values(f, -current, vz)
+    with pytest.raises(MeasureError):
+        modelbench.filter_values(f[:-1], current, vz)
+    broken = current.copy()
+    broken[5] = np.inf
+    with pytest.raises(MeasureError):
+        modelbench.filter_values(f, broken, vz)
+
+
+# sweeps and worst cases
+
+def test_slope_of_a_known_curve():
+    x = np.linspace(0.65, 1.25, 121)
+    assert modelbench.slope_at(x, 0.8 * x - 0.3, [0.7, 0.9]) == pytest.approx([0.8, 0.8])
+    assert modelbench.slope_at(x, x * x, [1.0])[0] == pytest.approx(2.0, rel=1e-3)
+    with pytest.raises(MeasureError):
+        modelbench.slope_at(x, x, [1.3])
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([3.2, 4.9], 4.9),
+    ([4.9, 3.2], 4.9),
+    ([2.5, 5.2], 2.5),
+    ([5.2, 2.5], 2.5),
+    ([4.0, 5.4, 3.1], 5.4),
+])
+def test_nearest_limit_in_either_order(values, worst):
+    assert modelbench.nearest_limit(values, 3.0, 5.0) == worst
+
+
+def test_nearest_limit_needs_values():
+    with pytest.raises(MeasureError):
+        modelbench.nearest_limit([], 3.0, 5.0)
+
+
+# band search
+
+def test_search_keeps_the_fastest_band_not_above_the_target():
+    table = {band: 450e6 + 50e6 * band for band in range(8)}
+    assert modelbench.searched_band(table.__getitem__, 8) == 7
+    assert modelbench.searched_band(table.__getitem__, 6) == 3
+    faster = {band: 480e6 + 50e6 * band for band in range(8)}
+    assert modelbench.searched_band(faster.__getitem__, 8) == 6
+    slow = {band: 200e6 for band in range(8)}
+    assert modelbench.searched_band(slow.__getitem__, 8) == 7
+    fast = {band: 2e9 for band in range(8)}
+    assert modelbench.searched_band(fast.__getitem__, 8) == 0
+
+
+# per-cycle frequency and the agreement figure
+
+def edges_from(periods, start=0.0):
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_divided_frequencies_of_known_edges():
+    edges = edges_from([10e-9, 10e-9, 9.9e-9])
+    ends, frequency = modelbench.divided_frequencies(edges, 8)
+    assert ends == pytest.approx(edges[1:])
+    assert frequency == pytest.approx([800e6, 800e6, 8 / 9.9e-9])
+
+
+def test_divided_frequencies_refuse_unordered_edges():
+    with pytest.raises(MeasureError):
+        modelbench.divided_frequencies([1e-9, 3e-9, 2e-9], 8)
+    with pytest.raises(MeasureError):
+        modelbench.divided_frequencies([1e-9], 8)
+
+
+def test_step_error_of_a_known_pair():
+    before = [10e-9] * 5
+    transistors = edges_from(before + [8 / 808e6] * 10)
+    model = edges_from(before + [8 / 808e6] * 3 + [8 / 810e6] + [8 / 808e6] * 6)
+    step = transistors[5]
+    error = modelbench.step_error_pct(model, transistors, 8, step, 8e6)
+    assert error == pytest.approx(25.0, rel=1e-6)
+    assert modelbench.step_error_pct(transistors, model, 8, step, 8e6) == pytest.approx(25.0, rel=1e-6)
+
+
+def test_step_error_ignores_cycles_before_the_step():
+    transistors = edges_from([10e-9] * 5 + [8 / 808e6] * 10)
+    model = edges_from([9.9e-9] + [10e-9] * 4 + [8 / 808e6] * 10)
+    step = transistors[5]
+    model = model + (transistors[5] - model[5])
+    assert modelbench.step_error_pct(model, transistors, 8, step, 8e6) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_step_error_needs_cycles_after_the_step():
+    transistors = edges_from([10e-9] * 10)
+    with pytest.raises(MeasureError):
+        modelbench.step_error_pct(transistors, transistors, 8, transistors[-2], 8e6)
