@@ -1,0 +1,229 @@
+import dataclasses
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+from essaline.model import LoopParameters, ParameterError, TimeSteppedLoop, filter_response
+
+CASES = Path(__file__).parent / "cases"
+T_REF = 10e-9
+LOCK_V = 0.95
+
+
+def parameters(**changes):
+    params = LoopParameters.from_json(CASES / "loop_tt.json")
+    return dataclasses.replace(params, **changes)
+
+
+def flat(value):
+    return [value] * 3
+
+
+def run_locked(loop, cycles, period=T_REF, start=0.0, **codes):
+    """Step the loop once a reference period; return the reference and divided edges."""
+    codes = {"band": 7, "n": 8, **codes}
+    references, divided = [], []
+    for k in range(1, cycles + 1):
+        edge = start + k * period
+        divided += loop.advance(edge + period / 2, [edge], **codes)
+        references.append(edge)
+    return np.array(references), np.array(divided)
+
+
+def phase_errors(references, divided):
+    index = np.searchsorted(divided, references)
+    later = divided[np.minimum(index, len(divided) - 1)] - references
+    earlier = divided[np.maximum(index - 1, 0)] - references
+    return np.where(np.abs(earlier) < np.abs(later), earlier, later)
+
+
+# parameter files
+
+def test_json_round_trip(tmp_path):
+    params = parameters()
+    params.to_json(tmp_path / "loop.json")
+    again = LoopParameters.from_json(tmp_path / "loop.json")
+    assert again == params
+    assert json.loads((tmp_path / "loop.json").read_text())["tuning"]["7"][1] == 800e6
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        LoopParameters.from_json(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("name", ["loop_garbled.json", "loop_missing_key.json"])
+def test_bad_file_fails(name):
+    with pytest.raises(ParameterError):
+        LoopParameters.from_json(CASES / name)
+
+
+def test_bad_tables_fail():
+    with pytest.raises(ParameterError):
+        parameters(i_up=[5e-6, 8.7e-6])
+    with pytest.raises(ParameterError):
+        parameters(vctrl_points=[0.7, 1.2, 0.95])
+    with pytest.raises(ParameterError):
+        parameters(tuning={"7": [1e8, "fast", 1e9]})
+
+
+def test_absent_band_fails_when_used():
+    params = parameters()
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=LOCK_V)
+    with pytest.raises(ParameterError):
+        loop.advance(T_REF, [T_REF / 2], band=5, n=8)
+    with pytest.raises(ParameterError):
+        TimeSteppedLoop(params, 3, 8)
+
+
+def test_tuning_lookups():
+    params = parameters()
+    assert params.frequency(7, 0.95) == pytest.approx(800e6)
+    assert params.frequency(7, 1.45) == pytest.approx(1535e6)
+    assert params.frequency(7, 0.2) == 0.0
+    assert params.kvco(7, 0.8) == pytest.approx(1.47e9)
+
+
+# filter
+
+def test_filter_discharge_matches_rc():
+    r1, c1, c2 = 16e3, 20e-12, 0.8e-12
+    tau = r1 * c1 * c2 / (c1 + c2)
+    final = (c1 * 0.9 + c2 * 1.1) / (c1 + c2)
+    for duration in (1e-9, tau, 5 * tau):
+        c1_voltage, vctrl = filter_response(r1, c1, c2, 0.9, 1.1, 0.0, duration)
+        assert vctrl == pytest.approx(final + (1.1 - final) * math.exp(-duration / tau), abs=1e-12)
+        assert c1 * c1_voltage + c2 * vctrl == pytest.approx(c1 * 0.9 + c2 * 1.1, rel=1e-12)
+
+
+@pytest.mark.parametrize("current", [10e-6, -7e-6])
+def test_filter_step_matches_matrix_exponential(current):
+    r1, c1, c2 = 16e3, 20e-12, 0.8e-12
+    network = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0],
+                        [1 / (r1 * c2), -1 / (r1 * c2), 1 / c2],
+                        [0.0, 0.0, 0.0]])
+    for duration in (0.19e-9, 3e-9, 40e-9):
+        expected = expm(network * duration) @ np.array([0.9, 1.0, current])
+        result = filter_response(r1, c1, c2, 0.9, 1.0, current, duration)
+        assert result == pytest.approx(expected[:2], abs=1e-12)
+
+
+# time-stepped loop
+
+def test_locked_loop_stays_locked():
+    loop = TimeSteppedLoop(parameters(), 7, 8, vctrl=LOCK_V)
+    references, divided = run_locked(loop, 1000)
+    assert len(divided) == 1000
+    assert np.max(np.abs(divided - references)) < 1e-15
+    assert loop.vctrl == pytest.approx(LOCK_V, abs=1e-12)
+    assert loop.frequency == pytest.approx(800e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("lag", [200e-12, -200e-12])
+def test_pump_pulse_charge(lag):
+    params = parameters(i_up=flat(10e-6), i_dn=flat(8e-6))
+    total = params.c1 + params.c2
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=LOCK_V)
+    reference = T_REF - lag
+    divided = loop.advance(T_REF + 0.5e-9, [reference], 7, 8)
+    assert len(divided) == 1
+
+    width = divided[0] - reference
+    assert width == pytest.approx(lag, abs=2e-12)
+    up_time = max(width, 0) + params.t_reset
+    dn_time = max(-width, 0) + params.t_reset
+    charge = 10e-6 * up_time - 8e-6 * dn_time
+    stored = params.c1 * (loop.c1_voltage - LOCK_V) + params.c2 * (loop.vctrl - LOCK_V)
+    assert stored == pytest.approx(charge, rel=1e-9)
+
+    # most of it sits on C2 right after the pulse
+    assert (loop.vctrl - LOCK_V) * params.c2 == pytest.approx(charge, rel=0.1)
+
+    # pump off, the charge spreads over both capacitors
+    loop.advance(2e-6, [], 7, 8, en=False)
+    assert loop.vctrl == pytest.approx(LOCK_V + charge / total, abs=1e-12)
+
+
+@pytest.mark.parametrize("up, dn", [(10e-6, 8e-6), (8e-6, 10e-6)])
+def test_pump_offset_sets_static_phase_error(up, dn):
+    params = parameters(i_up=flat(up), i_dn=flat(dn))
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=LOCK_V)
+    references, divided = run_locked(loop, 3000)
+    error = phase_errors(references, divided)[-1]
+
+    # zero net charge: the weaker source stays on longer than the reset pulse
+    expected = (dn - up) / min(up, dn) * params.t_reset
+    assert error == pytest.approx(expected, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("ratio", [1.01, 0.99])
+def test_reference_frequency_step(ratio):
+    loop = TimeSteppedLoop(parameters(), 7, 8, vctrl=LOCK_V)
+    run_locked(loop, 50)
+    references, divided = run_locked(loop, 2000, period=T_REF / ratio, start=loop.t - T_REF / 2)
+    errors = phase_errors(references, divided)
+
+    # a faster reference leaves the divided clock behind at first
+    assert math.copysign(1, np.mean(errors[:20])) == math.copysign(1, ratio - 1)
+    assert np.max(np.abs(errors[:100])) > 10e-12
+    assert abs(errors[-1]) < 0.1e-12
+    assert loop.frequency == pytest.approx(800e6 * ratio, rel=1e-6)
+
+
+def test_missing_reference_pulls_vctrl_down():
+    loop = TimeSteppedLoop(parameters(), 7, 8, vctrl=LOCK_V)
+    run_locked(loop, 20)
+    voltages, count = [], 0
+    for k in range(1, 201):
+        count += len(loop.advance(loop.t + T_REF, [], 7, 8))
+        voltages.append(loop.vctrl)
+    assert np.all(np.diff(voltages) < 0)
+    assert voltages[-1] < 0.7
+    assert count > 50
+    assert loop.dn and not loop.up
+
+
+def test_preset_and_enable():
+    params = parameters()
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=1.1)
+    run_locked(loop, 100, preset=True)
+    assert loop.vctrl == params.preset_v
+    assert loop.frequency == pytest.approx(params.frequency(7, params.preset_v), rel=1e-9)
+
+    held = loop.vctrl
+    run_locked(loop, 100, start=loop.t - T_REF / 2, en=False)
+    assert loop.vctrl == pytest.approx(held, abs=1e-12)
+
+
+def test_band_and_ratio_change_between_calls():
+    params = parameters()
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=LOCK_V)
+    run_locked(loop, 10)
+    loop.advance(loop.t + T_REF, [], 6, 8, en=False)
+    assert loop.band == 6
+    assert loop.frequency == pytest.approx(params.frequency(6, LOCK_V), rel=1e-9)
+
+    loop.advance(loop.t + T_REF, [], 7, 8, en=False)
+    divided = loop.advance(loop.t + 20 * T_REF, [], 7, 4, en=False)
+    assert np.diff(divided) == pytest.approx(np.full(len(divided) - 1, 5e-9), rel=1e-9)
+
+
+def test_bad_reference_edges_fail():
+    loop = TimeSteppedLoop(parameters(), 7, 8)
+    with pytest.raises(ValueError):
+        loop.advance(T_REF, [2 * T_REF], 7, 8)
+    with pytest.raises(ValueError):
+        loop.advance(T_REF, [0.6 * T_REF, 0.5 * T_REF], 7, 8)
+
+
+def test_ten_thousand_cycles_are_fast():
+    loop = TimeSteppedLoop(parameters(), 7, 8, vctrl=0.8)
+    start = time.process_time()
+    run_locked(loop, 10000)
+    assert time.process_time() - start < 5
+    assert loop.frequency == pytest.approx(800e6, rel=1e-6)
