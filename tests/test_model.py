@@ -227,3 +227,30 @@ def test_ten_thousand_cycles_are_fast():
     run_locked(loop, 10000)
     assert time.process_time() - start < 5
     assert loop.frequency == pytest.approx(800e6, rel=1e-6)
+
+
+def test_edges_match_direct_integration():
+    from scipy.integrate import solve_ivp
+
+    params = parameters(vi_pole_hz=flat(30e6))
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=1.15)
+    loop.c1_voltage = 0.75
+    loop.converter_voltage = 1.05
+    divided = loop.advance(60e-9, [], 7, 8, en=False)
+
+    # the same network and tuning, integrated numerically
+    r1, c1, c2 = params.r1, params.c1, params.c2
+    pole = 2 * math.pi * 30e6
+
+    def slopes(t, state):
+        c1_voltage, vctrl, converter, phase = state
+        flow = (vctrl - c1_voltage) / r1
+        return [flow / c1, -flow / c2, pole * (vctrl - converter), params.frequency(7, converter)]
+
+    crossings = [lambda t, state, k=k: state[3] - 8 * k for k in range(1, 12)]
+    result = solve_ivp(slopes, (0, 60e-9), [0.75, 1.15, 1.05, 0.0], method="DOP853",
+                       rtol=1e-12, atol=1e-15, events=crossings, max_step=0.05e-9)
+    expected = sorted(t for times in result.t_events for t in times)
+    assert len(divided) == len(expected) == 5
+    assert divided == pytest.approx(expected, abs=1e-14)
+    assert loop.vctrl == pytest.approx(result.y[1, -1], abs=1e-9)
