@@ -1,6 +1,9 @@
 """Loop model of Essaline: a time-stepped view and a phase-domain view on one parameter set."""
 
+from .jitter import integrated_jitter, rms_jitter
 from .parameters import LoopParameters, ParameterError
+from .phase import OpenLoop, lock_point, loop_figures
 from .stepped import TimeSteppedLoop, filter_response
 
-__all__ = ["LoopParameters", "ParameterError", "TimeSteppedLoop", "filter_response"]
+__all__ = ["LoopParameters", "OpenLoop", "ParameterError", "TimeSteppedLoop", "filter_response",
+           "integrated_jitter", "lock_point", "loop_figures", "rms_jitter"]

@@ -1,10 +1,4 @@
-"""Time-stepped view of the loop, exact between PFD and divider events.
-
-The PFD, pump and divider are stepped from event to event (reference edges,
-divided edges, PFD resets). Between events the pump current is constant, so
-the R1-C1-C2 filter, the converter's pole and the oscillator phase have closed
-forms, and the next divided edge is found by solving for the phase crossing.
-"""
+"""Time-stepped view of the loop."""
 
 import bisect
 import math
@@ -18,6 +12,14 @@ RESET, REFERENCE, END = 0, 1, 2
 
 
 class TimeSteppedLoop:
+    """The loop stepped from event to event: reference edges, divided edges and PFD resets.
+
+    Between two events the pump current is constant, so we have closed forms for
+    the R1-C1-C2 filter, the converter's pole and the oscillator phase, and the
+    next divided edge is solved for as a phase crossing. The pump currents and
+    the converter's pole are taken at the converter's voltage at the start of
+    each such interval.
+    """
 
     def __init__(self, params, band, n, vctrl=None, t=0.0, phase=0.0):
         if not isinstance(params, LoopParameters):
