@@ -22,6 +22,7 @@ F_REF = 100e6
 WINDOW = (0.70, 1.20)
 DIVIDES = (4, 5, 6, 7, 8)
 BANDS = tuple(range(8))
+GRID_NAMES = ("bottom", "preset", "top")
 BANDWIDTH_LIMITS = (3e6, 5e6)
 SEARCH_CYCLES = 32
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -30,6 +31,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 STEP_DIVIDE = 8
 STEP_PERIOD = 1 / 101e6
 CYCLES_BEFORE_STEP = 4
+STEP_SPAN = 0.04
 RECORD_AFTER_STEP = 290e-9
 STEP_LEAD = 50e-12
 
@@ -348,10 +350,8 @@ def common_figures(figures, preset_v, widths, filter_rc, sweep, grid):
 
 # model bench
 
-def model_bench(corner):
-    figures = {}
-    model = loop_model()
-
+def fit_parameters(corner, figures):
+    """Every block bench the model needs, at the corner; the parameters and the band the search picks at each N."""
     # converter, pump and preset
     preset_v, sweep = converter_and_pump(corner, 7, 0.7 * corner.vdd)
     grid = grid_for(preset_v)
@@ -373,14 +373,19 @@ def model_bench(corner):
 
     params = parameters(corner, grid, preset_v, sweep, table, poles, widths, filter_rc,
                         f"model bench at {corner.name}, block benches on the schematic")
-    params_path = corner.folder / "params.json"
-    params.to_json(str(params_path))
     common_figures(figures, preset_v, widths, filter_rc, sweep, grid)
-    for index, vctrl in enumerate(grid):
-        figures[f"gm_r2_{index}"] = params.gm_r2[index]
-        figures[f"vi_pole_{index}_mhz"] = poles[index] * 1e-6
+    for index, point in enumerate(GRID_NAMES):
+        figures[f"gm_r2_{point}"] = params.gm_r2[index]
+        figures[f"vi_pole_{point}_mhz"] = poles[index] * 1e-6
+    for band, row in table.items():
+        for index, point in enumerate(GRID_NAMES):
+            figures[f"band{band}_{point}_mhz"] = row["f"][index] * 1e-6
+    return params, searched
 
-    # loop figures at each N, in the searched band and its neighbours that can settle
+
+def loop_cases(params, searched, figures):
+    """Bandwidth and peaking at every N, in the searched band and its neighbours that can settle."""
+    model = loop_model()
     cases = []
     unsettled = []
     for n in DIVIDES:
@@ -396,8 +401,8 @@ def model_bench(corner):
         if not found:
             unsettled.append(n)
     figures["searched_band"] = searched[8]
-    if corner.name in lockbench.BAND:
-        figures["lock_bench_band"] = lockbench.BAND[corner.name]
+    if params.corner in lockbench.BAND:
+        figures["lock_bench_band"] = lockbench.BAND[params.corner]
     figures["cases"] = len(cases)
     for n in unsettled:
         print(f"no band the search can reach settles at N = {n}", file=sys.stderr)
@@ -407,11 +412,11 @@ def model_bench(corner):
         bandwidths = [case[3]["bandwidth_hz"] for case in cases]
         figures["bandwidth_min_mhz"] = min(bandwidths) * 1e-6
         figures["bandwidth_max_mhz"] = max(bandwidths) * 1e-6
-        peaking = [case[3]["peaking_db"] for case in cases]
-        figures["peaking_db"] = max(peaking)
+        figures["peaking_db"] = max(case[3]["peaking_db"] for case in cases)
         figures["vi_pole_mhz"] = min(case[3]["vi_pole_hz"] for case in cases) * 1e-6
         figures["vi_phase_deg"] = min(case[3]["vi_phase_deg_at_fbw"] for case in cases)
         figures["phase_margin_deg"] = min(case[3]["phase_margin_deg"] for case in cases)
+        # A divide ratio that can't settle leaves the row without a figure rather than a best case.
         if not unsettled:
             figures["bandwidth_mhz"] = nearest_limit(bandwidths, *BANDWIDTH_LIMITS) * 1e-6
     for n in (8, 4):
@@ -423,32 +428,50 @@ def model_bench(corner):
             figures[f"icp_n{n}_ua"] = loop["i_cp"] * 1e6
             figures[f"kcco_n{n}_ghz_per_v"] = loop["kvco_hz_per_v"] * 1e-9
             figures[f"peaking_n{n}_db"] = loop["peaking_db"]
+    return cases
 
-    # jitter at 800 MHz
-    vctrl8 = figures.get("vctrl_n8_v")
-    if vctrl8 is not None:
-        sources = noise_sources(corner, searched[8], vctrl8)
-        jitter = model.integrated_jitter(params, 8, searched[8], vctrl8, sources)
-        figures["jitter_ps"] = jitter["total"]
-        for name, value in jitter.items():
-            if name != "total":
-                figures[f"jitter_{name}_ps"] = value
 
-    # lock time with the RTL's sequence
+def jitter(corner, params, searched, figures):
+    """Integrated jitter at 800 MHz, in the band of N = 8 at its lock point."""
+    vctrl = figures.get("vctrl_n8_v")
+    if vctrl is None:
+        raise BenchError("the searched band has no lock point at N = 8, so there is no operating point for the noise")
+    sources = noise_sources(corner, searched[8], vctrl)
+    result = loop_model().integrated_jitter(params, 8, searched[8], vctrl, sources)
+    figures["jitter_ps"] = result["total"]
+    for name, value in result.items():
+        if name != "total":
+            figures[f"jitter_{name}_ps"] = value
+
+
+def lock_times(params_path, figures):
     times = {n: lock_time(params_path, n) for n in DIVIDES}
     missing = [n for n, value in times.items() if value is None]
     for n in missing:
         print(f"the logic bench declared no lock at N = {n}", file=sys.stderr)
     figures["unlocked_divides"] = len(missing)
+    for n, value in times.items():
+        if value is not None:
+            figures[f"lock_time_n{n}_us"] = value * 1e6
     if not missing:
         figures["lock_time_us"] = max(times.values()) * 1e6
+
+
+def model_bench(corner):
+    figures = {}
+    params, searched = fit_parameters(corner, figures)
+    params_path = corner.folder / "params.json"
+    params.to_json(str(params_path))
+    loop_cases(params, searched, figures)
+    jitter(corner, params, searched, figures)
+    lock_times(params_path, figures)
     return figures
 
 
 # agreement bench
 
 def settled_band(corner, preset_v):
-    """The search's band at N = 8, trying only the codes the search itself tries."""
+    """The search's band at N = 8, trying only the codes the search itself tries, and its frequency at the preset."""
     measured = {}
 
     def frequency_of(band):
@@ -456,7 +479,24 @@ def settled_band(corner, preset_v):
             measured[band] = tuning(corner, [band], [preset_v])[band]["f"][0]
         return measured[band]
 
-    return searched_band(frequency_of, STEP_DIVIDE)
+    band = searched_band(frequency_of, STEP_DIVIDE)
+    return band, frequency_of(band)
+
+
+def step_grid(corner, band, preset_v, at_preset):
+    """Three control voltages around the band's lock point at N = 8.
+
+    A straight line from the preset to the window's end on the target's side
+    gives the first estimate, and the three points are placed STEP_SPAN either
+    side of it, so the lock point and K_CCO come from close points.
+    """
+    target = STEP_DIVIDE * F_REF
+    end = WINDOW[1] if at_preset < target else WINDOW[0]
+    at_end = tuning(corner, [band], [end])[band]["f"][0]
+    if not min(at_preset, at_end) <= target <= max(at_preset, at_end):
+        raise BenchError(f"band {band} does not reach {target * 1e-6:.0f} MHz inside the control window")
+    estimate = preset_v + (target - at_preset) * (end - preset_v) / (at_end - at_preset)
+    return [estimate - STEP_SPAN, estimate, estimate + STEP_SPAN]
 
 
 def step_deck(band, vctrl, vdd, stop, raw, top):
@@ -506,12 +546,13 @@ def agreement(corner):
 
     # what the step needs
     preset_v, sweep = converter_and_pump(corner, 7, 0.7 * corner.vdd)
-    grid = grid_for(preset_v)
-    band = settled_band(corner, preset_v)
+    grid_for(preset_v)
+    band, at_preset = settled_band(corner, preset_v)
+    grid = step_grid(corner, band, preset_v, at_preset)
     table = tuning(corner, [band], grid)
     poles = [converter_pole(corner, band, v, ring_supply(table, band, v, grid)) for v in grid]
-    widths = detector_reset(corner, band, preset_v, ring_supply(table, band, preset_v, grid))
-    filter_rc = loop_filter(corner, preset_v)
+    widths = detector_reset(corner, band, grid[1], ring_supply(table, band, grid[1], grid))
+    filter_rc = loop_filter(corner, grid[1])
     params = parameters(corner, grid, preset_v, sweep, table, poles, widths, filter_rc,
                         f"agreement bench at {corner.name}, block benches on the schematic")
     params.to_json(str(corner.folder / "params.json"))
@@ -521,6 +562,8 @@ def agreement(corner):
         raise BenchError(f"band {band} has no lock point at N = {STEP_DIVIDE} inside the window")
     figures["step_band"] = band
     figures["lock_vctrl_v"] = lock_vctrl
+    figures["kcco_ghz_per_v"] = params.kvco(band, lock_vctrl) * 1e-9
+    figures["icp_ua"] = sum(params.pump_currents(lock_vctrl)) / 2 * 1e6
 
     # transistors
     raw = corner.folder / "step.raw"

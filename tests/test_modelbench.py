@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from essaline import modelbench
 from essaline.measure import MeasureError
+from essaline.spice import BenchError
 
 
 def pole_response(f, pole, gain=2.5e-3):
@@ -197,3 +200,75 @@ def test_step_error_needs_cycles_after_the_step():
     transistors = edges_from([10e-9] * 10)
     with pytest.raises(MeasureError):
         modelbench.step_error_pct(transistors, transistors, 8, transistors[-2], 8e6)
+
+
+# reading the decks' output
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_printed_value_must_appear_once():
+    log = "Circuit: model bench\npreset_v = 0.888545\n"
+    assert modelbench.printed(log, "preset_v") == pytest.approx(0.888545)
+    with pytest.raises(BenchError):
+        modelbench.printed(log + "preset_v = 0.9\n", "preset_v")
+    with pytest.raises(BenchError):
+        modelbench.printed("Circuit: model bench\n", "preset_v")
+    with pytest.raises(BenchError):
+        modelbench.printed("preset_v = failed\n", "preset_v")
+
+
+def test_garbled_or_missing_record_fails():
+    with pytest.raises(BenchError):
+        modelbench.load(Folder(CASES), "model_dc_garbled.txt", 6)
+    with pytest.raises(BenchError):
+        modelbench.load(Folder(CASES), "no_such_record.txt", 6)
+
+
+# the step
+
+def test_step_start_finds_the_last_long_edge():
+    ref = edges_from([10e-9] * 6 + [9.90099e-9] * 5, start=60e-9)
+    fb = ref + 12e-12
+    step, start, first = modelbench.step_start(ref, fb)
+    assert step == pytest.approx(ref[6])
+    assert start == pytest.approx(ref[6] - 5e-9)
+    assert first == pytest.approx(fb[6])
+
+
+def test_step_start_needs_a_step():
+    ref = edges_from([10e-9] * 10)
+    with pytest.raises(BenchError):
+        modelbench.step_start(ref, ref)
+
+
+def test_step_deck_shortens_the_period_once():
+    deck = modelbench.step_deck(7, 0.97, 1.8, 392e-9, "step.raw", "cells/essaline.sp")
+    assert deck.count("stop when time = $&stepstop") == 1
+    assert "9.900990e-09 ]" in deck
+    assert deck.index("$&stepstop") < deck.index("$&stepedge") < deck.index("write step.raw")
+
+
+def test_step_grid_brackets_the_lock_point(monkeypatch):
+    def line(corner, bands, vctrls):
+        return {bands[0]: {"f": np.array([400e6 + 1.0e9 * (v - 0.7) for v in vctrls])}}
+
+    monkeypatch.setattr(modelbench, "tuning", line)
+    grid = modelbench.step_grid(None, 7, 0.9, 600e6)
+    assert grid == pytest.approx([1.06, 1.10, 1.14])
+    falling = modelbench.step_grid(None, 7, 0.9, 1.0e9)
+    assert falling[1] < 0.9
+
+
+def test_step_grid_refuses_a_band_out_of_reach(monkeypatch):
+    def slow(corner, bands, vctrls):
+        return {bands[0]: {"f": np.array([500e6 for v in vctrls])}}
+
+    monkeypatch.setattr(modelbench, "tuning", slow)
+    with pytest.raises(BenchError):
+        modelbench.step_grid(None, 7, 0.9, 450e6)
