@@ -254,3 +254,13 @@ def test_edges_match_direct_integration():
     assert len(divided) == len(expected) == 5
     assert divided == pytest.approx(expected, abs=1e-14)
     assert loop.vctrl == pytest.approx(result.y[1, -1], abs=1e-9)
+
+
+def test_codes_from_numpy_and_strings():
+    loop = TimeSteppedLoop(parameters(), np.int64(7), np.uint8(8), vctrl=LOCK_V)
+    loop.advance(T_REF, [T_REF / 2], "7", np.int32(8))
+    assert (loop.band, loop.n) == (7, 8)
+    with pytest.raises(ParameterError):
+        loop.advance(2 * T_REF, [], 7, 8.5)
+    with pytest.raises(ParameterError):
+        loop.advance(2 * T_REF, [], 7, 0)

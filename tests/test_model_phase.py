@@ -2,10 +2,12 @@ import dataclasses
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from essaline.model import (LoopParameters, ParameterError, integrated_jitter, lock_point,
+from essaline.model import (LoopParameters, ParameterError, TimeSteppedLoop,
+                            frequency_step_response, integrated_jitter, lock_point,
                             loop_figures, rms_jitter)
 
 CASES = Path(__file__).parent / "cases"
@@ -186,3 +188,45 @@ def test_bad_sources_fail(change):
             sources[name] = value
     with pytest.raises(ParameterError):
         integrated_jitter(parameters(), 8, 7, 0.95, sources)
+
+
+def test_linear_step_response():
+    params = parameters(c2=0.0, r1=8e3, i_up=flat(8.7e-6), i_dn=flat(8.7e-6))
+    times = np.linspace(0, 2e-6, 4001)
+    response = frequency_step_response(params, 8, 7, 0.95, times, converter=False, delay=False)
+
+    # second order with a zero: y = 1 - exp(-zeta wn t)(cos wd t - zeta wn/wd sin wd t)
+    omega_n = math.sqrt(8.7e-6 * 1.47e9 / (8 * params.c1))
+    zeta = params.r1 / 2 * math.sqrt(8.7e-6 * params.c1 * 1.47e9 / 8)
+    assert zeta < 1
+    damped = omega_n * math.sqrt(1 - zeta ** 2)
+    expected = 1 - np.exp(-zeta * omega_n * times) * (
+        np.cos(damped * times) - zeta * omega_n / damped * np.sin(damped * times))
+    assert response == pytest.approx(expected, abs=1e-6)
+
+
+def test_stepped_view_follows_the_linear_loop():
+    """The time-stepped loop's frequency step against the phase domain's."""
+    params = parameters()
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=0.95)
+    for k in range(1, 21):
+        loop.advance(k * 10e-9, [k * 10e-9], 7, 8)
+    start, ratio, divided = loop.t, 1.001, []
+    for k in range(1, 61):
+        edge = start + k * 10e-9 / ratio
+        divided += loop.advance(edge, [edge], 7, 8)
+
+    # output frequency per divided period
+    edges = np.array(divided)
+    middle = (edges[1:] + edges[:-1]) / 2 - start
+    stepped = (8 / np.diff(edges) / 800e6 - 1) / (ratio - 1)
+
+    times = np.linspace(0, 600e-9, 6001)
+    undelayed = frequency_step_response(params, 8, 7, 0.95, times, delay=False)
+    delayed = frequency_step_response(params, 8, 7, 0.95, times)
+    assert np.max(stepped) == pytest.approx(np.max(undelayed), abs=0.01)
+    assert middle[np.argmax(stepped)] == pytest.approx(times[np.argmax(undelayed)], abs=10e-9)
+    assert np.interp(middle, times, undelayed) == pytest.approx(stepped, abs=0.02)
+
+    # the half-period delay is the pessimistic side
+    assert np.max(delayed) > np.max(stepped) + 0.03

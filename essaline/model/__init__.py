@@ -2,8 +2,9 @@
 
 from .jitter import integrated_jitter, rms_jitter
 from .parameters import LoopParameters, ParameterError
-from .phase import OpenLoop, lock_point, loop_figures
+from .phase import OpenLoop, frequency_step_response, lock_point, loop_figures
 from .stepped import TimeSteppedLoop, filter_response
 
 __all__ = ["LoopParameters", "OpenLoop", "ParameterError", "TimeSteppedLoop", "filter_response",
-           "integrated_jitter", "lock_point", "loop_figures", "rms_jitter"]
+           "frequency_step_response", "integrated_jitter", "lock_point", "loop_figures",
+           "rms_jitter"]

@@ -3,6 +3,7 @@
 import bisect
 import json
 import math
+import operator
 from dataclasses import asdict, dataclass, field, fields
 
 
@@ -147,14 +148,20 @@ def slope(points, values, x):
     return segment(min(max(bisect.bisect_right(points, x) - 1, 0), last))
 
 
+def code(name, value):
+    """A band code or divide ratio as a plain int; numpy and simulator integers are accepted."""
+    if isinstance(value, bool):
+        raise ParameterError(f"{name} {value!r} is not a code")
+    if isinstance(value, str) and value.isdigit():
+        return int(value)
+    try:
+        return operator.index(value)
+    except TypeError:
+        raise ParameterError(f"{name} {value!r} is not a code") from None
+
+
 def _band_key(band):
-    if isinstance(band, bool):
-        raise ParameterError(f"band {band!r} is not a code")
-    if isinstance(band, int):
-        return str(band)
-    if isinstance(band, str) and band.isdigit():
-        return str(int(band))
-    raise ParameterError(f"band {band!r} is not a code")
+    return str(code("band", band))
 
 
 def _text(name, value):

@@ -6,7 +6,7 @@ import control
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from .parameters import ParameterError
+from .parameters import ParameterError, code
 
 SEARCH_LOW_HZ = 1.0
 SEARCH_HIGH_HZ = 1e11
@@ -22,8 +22,9 @@ class OpenLoop:
     """
 
     def __init__(self, params, n, band, vctrl, converter=True, delay=True):
-        if isinstance(n, bool) or not isinstance(n, int) or n < 1:
-            raise ParameterError(f"divide ratio {n!r} is not a positive integer")
+        n = code("divide ratio", n)
+        if n < 1:
+            raise ParameterError(f"divide ratio {n} is not positive")
         self.params, self.n, self.band, self.vctrl = params, n, band, float(vctrl)
 
         up, dn = params.pump_currents(vctrl)
@@ -133,3 +134,29 @@ def lock_point(params, band, n):
             gain = params.kvco(band, (start + stop) / 2)
             return stop - (last - target) / gain
     return None
+
+
+def frequency_step_response(params, n, band, vctrl, times, converter=True, delay=True,
+                            pade_order=6):
+    """Output frequency change over N times the reference's, after a reference frequency step.
+
+    This is the step response of H(s)/N at times (s). The time domain needs a
+    rational delay, so here the sampling delay is a Pade approximant of
+    pade_order, and the loop is rescaled to nanoseconds because the polynomial
+    coefficients in seconds overflow the state-space solver.
+    """
+    loop = OpenLoop(params, n, band, vctrl, converter, delay)
+    unit = 1e-9
+
+    def rescale(coefficients):
+        order = len(coefficients) - 1
+        return [value / unit ** (order - index) for index, value in enumerate(coefficients)]
+
+    numerator = np.atleast_1d(np.squeeze(loop.rational.num[0][0]))
+    denominator = np.atleast_1d(np.squeeze(loop.rational.den[0][0]))
+    gain = control.tf(rescale(numerator), rescale(denominator))
+    if loop.delay:
+        gain = gain * control.tf(*control.pade(loop.delay / unit, pade_order))
+    closed = control.feedback(gain, 1)
+    times = np.asarray(times, dtype=float) / unit
+    return np.asarray(control.step_response(closed, times).outputs).ravel()

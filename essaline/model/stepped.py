@@ -5,7 +5,7 @@ import math
 
 from scipy.optimize import brentq
 
-from .parameters import LoopParameters, ParameterError
+from .parameters import LoopParameters, ParameterError, code
 
 TIME_TOLERANCE = 1e-16
 RESET, REFERENCE, END = 0, 1, 2
@@ -49,11 +49,12 @@ class TimeSteppedLoop:
         return self._tuning.frequency(self.converter_voltage)
 
     def _set_codes(self, band, n):
+        band, n = code("band", band), code("divide ratio", n)
         if band != self.band:
             self._tuning = _Tuning(self.params.vctrl_points, self.params.tuning_table(band))
             self.band = band
-        if isinstance(n, bool) or not isinstance(n, int) or n < 1:
-            raise ParameterError(f"divide ratio {n!r} is not a positive integer")
+        if n < 1:
+            raise ParameterError(f"divide ratio {n} is not positive")
         if n != self.n and self.n is not None:
             # A changed ratio counts from the last divided edge, and an edge that
             # is already overdue comes on the next output cycle.
