@@ -96,3 +96,9 @@ No lock at ss
    few millivolts a microsecond and the settling run did not lock in 3.5 µs.
    Not fixed yet: the ring needs more speed at ss, and the detector a shorter
    blind window. Listed in the pending rows.
+
+Model step response returned NaN
+   The loop's transfer function in seconds has polynomial coefficients from
+   1 down to about 1e-40, and python-control's step response overflowed in
+   the matrix exponential. The model rescales the loop to nanoseconds before
+   it computes a step in the time domain.
