@@ -229,14 +229,18 @@ def test_ten_thousand_cycles_are_fast():
     assert loop.frequency == pytest.approx(800e6, rel=1e-6)
 
 
-def test_edges_match_direct_integration():
+@pytest.mark.parametrize("band, c1_voltage, vctrl, converter", [
+    (7, 0.75, 1.15, 1.05),   # x rises, turns and falls through the 0.95 V point
+    (6, 0.75, 0.20, 0.30),   # x climbs out of the band's zero-frequency region
+])
+def test_edges_match_direct_integration(band, c1_voltage, vctrl, converter):
     from scipy.integrate import solve_ivp
 
     params = parameters(vi_pole_hz=flat(30e6))
-    loop = TimeSteppedLoop(params, 7, 8, vctrl=1.15)
-    loop.c1_voltage = 0.75
-    loop.converter_voltage = 1.05
-    divided = loop.advance(60e-9, [], 7, 8, en=False)
+    loop = TimeSteppedLoop(params, band, 8, vctrl=vctrl)
+    loop.c1_voltage = c1_voltage
+    loop.converter_voltage = converter
+    divided = loop.advance(60e-9, [], band, 8, en=False)
 
     # the same network and tuning, integrated numerically
     r1, c1, c2 = params.r1, params.c1, params.c2
@@ -245,15 +249,24 @@ def test_edges_match_direct_integration():
     def slopes(t, state):
         c1_voltage, vctrl, converter, phase = state
         flow = (vctrl - c1_voltage) / r1
-        return [flow / c1, -flow / c2, pole * (vctrl - converter), params.frequency(7, converter)]
+        return [flow / c1, -flow / c2, pole * (vctrl - converter),
+                params.frequency(band, converter)]
 
     crossings = [lambda t, state, k=k: state[3] - 8 * k for k in range(1, 12)]
-    result = solve_ivp(slopes, (0, 60e-9), [0.75, 1.15, 1.05, 0.0], method="DOP853",
+    result = solve_ivp(slopes, (0, 60e-9), [c1_voltage, vctrl, converter, 0.0], method="DOP853",
                        rtol=1e-12, atol=1e-15, events=crossings, max_step=0.05e-9)
     expected = sorted(t for times in result.t_events for t in times)
-    assert len(divided) == len(expected) == 5
+    assert len(expected) >= 2
     assert divided == pytest.approx(expected, abs=1e-14)
     assert loop.vctrl == pytest.approx(result.y[1, -1], abs=1e-9)
+    assert loop.phase == pytest.approx(result.y[3, -1], abs=1e-6)
+
+
+def test_frequency_never_below_zero():
+    loop = TimeSteppedLoop(parameters(), 6, 8, vctrl=0.3)
+    assert loop.frequency == 0.0
+    assert loop.advance(1e-6, [], 6, 8, en=False) == []
+    assert loop.phase == 0.0
 
 
 def test_codes_from_numpy_and_strings():
@@ -264,3 +277,18 @@ def test_codes_from_numpy_and_strings():
         loop.advance(2 * T_REF, [], 7, 8.5)
     with pytest.raises(ParameterError):
         loop.advance(2 * T_REF, [], 7, 0)
+
+
+def test_loop_without_c2():
+    params = parameters(c2=0.0, i_up=flat(10e-6), i_dn=flat(8e-6))
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=LOCK_V)
+    reference = T_REF - 200e-12
+    divided = loop.advance(T_REF + 0.5e-9, [reference], 7, 8)
+    width = divided[0] - reference
+    charge = 10e-6 * (width + params.t_reset) - 8e-6 * params.t_reset
+    assert params.c1 * (loop.c1_voltage - LOCK_V) == pytest.approx(charge, rel=1e-9)
+    assert loop.vctrl == loop.c1_voltage
+
+    locked = TimeSteppedLoop(parameters(c2=0.0), 7, 8, vctrl=LOCK_V)
+    references, divided = run_locked(locked, 200)
+    assert np.max(np.abs(divided - references)) < 1e-15
