@@ -292,3 +292,17 @@ def test_loop_without_c2():
     locked = TimeSteppedLoop(parameters(c2=0.0), 7, 8, vctrl=LOCK_V)
     references, divided = run_locked(locked, 200)
     assert np.max(np.abs(divided - references)) < 1e-15
+
+
+@pytest.mark.parametrize("start", [0.7, 1.2])
+def test_pull_in_from_the_window_ends(start):
+    params = parameters()
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=start)
+    first = loop.vctrl
+    references, divided = run_locked(loop, 20)
+
+    # a slow ring gets up pulses first, a fast one dn pulses
+    assert math.copysign(1, loop.vctrl - first) == math.copysign(1, LOCK_V - start)
+    run_locked(loop, 600, start=loop.t - T_REF / 2)
+    assert loop.frequency == pytest.approx(800e6, rel=1e-4)
+    assert loop.vctrl == pytest.approx(LOCK_V, abs=1e-3)
