@@ -5,17 +5,21 @@ CONFIG := signoff/essaline.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff lock lock-full sampler ringstart pfdcp refbuf div phbuf unit clean
+.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcp refbuf div phbuf unit clean
 
 all: test
 
 # one bench at one corner
-lock sampler ringstart:
+lock ring sampler ringstart:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # block benches
 pfdcp refbuf div phbuf:
 	signoff sim benches/blocks.toml $@ --corner $(CORNER)
+
+# every band over seven control voltages, plotted to doc/tuning_curves.png
+tuning:
+	signoff sim benches/tuning.toml tuning --corner $(CORNER)
 
 # whole loop on transistors from preset, about 70 minutes at tt
 lock-full:

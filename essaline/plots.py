@@ -46,3 +46,34 @@ def _finite(name, values):
     if array.ndim != 1 or len(array) == 0 or not np.all(np.isfinite(array)):
         raise ValueError(f"{name} must be a non-empty array of finite numbers")
     return array
+
+
+def tuning_curves_png(path, table, title):
+    """Write each band's frequency against vctrl as a 600x450 PNG.
+
+    table is the ring bench's {band: {"vctrl": [...], "f": [...]}} in V and Hz.
+    Dotted lines mark 400 and 800 MHz.
+    """
+    if not table:
+        raise ValueError("the tuning table is empty")
+    figure = Figure(figsize=(6, 4.5), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.subplots()
+
+    for band in sorted(table):
+        vctrl = _finite(f"band {band} vctrl", table[band]["vctrl"])
+        f = _finite(f"band {band} f", table[band]["f"])
+        if len(vctrl) != len(f):
+            raise ValueError(f"band {band} has {len(vctrl)} voltages and {len(f)} frequencies")
+        axes.plot(vctrl, f * 1e-6, "o-", markersize=3, linewidth=1, label=f"band {band}")
+
+    for limit in (400, 800):
+        axes.axhline(limit, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+
+    figure.tight_layout()
+    figure.savefig(path, format="png")
