@@ -5,7 +5,7 @@ CONFIG := signoff/essaline.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff lock lock-full sampler ringstart pfdcp refbuf div phbuf unit clean
+.PHONY: all test signoff lock lock-full sampler ringstart pfdcp refbuf div phbuf unit clean cosim synth logic
 
 all: test
 
@@ -20,6 +20,29 @@ pfdcp refbuf div phbuf:
 # whole loop on transistors from preset, about 70 minutes at tt
 lock-full:
 	signoff sim benches/full.toml lock_full --corner $(CORNER)
+
+# ctrl as a d_cosim library for ngspice, then a short deck that loads it
+COSIM := build/cosim/ctrl_cosim.so
+
+cosim: $(COSIM)
+	ngspice -b benches/logic/cosim_load.sp > build/cosim/load.log 2>&1
+	@awk '/^preset_v/ {p = $$3} /^en_v/ {e = $$3} /^n3_v/ {n = $$3} \
+	  END {ok = (p > 1.7 && n > 1.7 && e != "" && e < 0.1); print "cosim_loaded = " ok; exit !ok}' build/cosim/load.log
+
+# vlnggen names the library after a .v source, and ours are .sv, so it comes out as .so
+$(COSIM): rtl/ctrl.sv rtl/ctrl_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -- --top-module ctrl_cosim \
+	  ../../rtl/ctrl_cosim.sv ../../rtl/ctrl.sv > vlnggen.log 2>&1
+	@if grep -q -e '-march=native' build/cosim/vlnggen.log; then \
+	  echo "the d_cosim build used -march=native" >&2; exit 1; fi
+	mv build/cosim/.so $@
+
+# synthesis check of ctrl: no latches, no warnings
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang rtl/ctrl.sv; synth -top ctrl; check -assert; stat"
+	@if grep -i -E 'latch inferred|^warning' build/synth/yosys.log; then exit 1; fi
 
 unit:
 	$(PYTHON) -m pytest -q tests
