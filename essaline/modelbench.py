@@ -237,13 +237,13 @@ def noise_sources(corner, band, vctrl):
     return noisebench.sources(corner, band, vctrl, reduced=True)
 
 
-def lock_time(params_path, divide):
+def lock_time(params_path, divide, folder):
     """Time from reset release to lock declared, from the RTL's sequence around the model, or None."""
     try:
         from essaline.logicbench import lock_time as logic_lock_time
     except ImportError as error:
         raise BenchError(f"the logic bench can't be imported: {error}") from error
-    return logic_lock_time(str(params_path), divide)
+    return logic_lock_time(str(params_path), divide, folder=str(folder))
 
 
 def loop_model():
@@ -444,8 +444,8 @@ def jitter(corner, params, searched, figures):
             figures[f"jitter_{name}_ps"] = value
 
 
-def lock_times(params_path, figures):
-    times = {n: lock_time(params_path, n) for n in DIVIDES}
+def lock_times(params_path, folder, figures):
+    times = {n: lock_time(params_path, n, folder) for n in DIVIDES}
     missing = [n for n, value in times.items() if value is None]
     for n in missing:
         print(f"the logic bench declared no lock at N = {n}", file=sys.stderr)
@@ -464,7 +464,7 @@ def model_bench(corner):
     params.to_json(str(params_path))
     loop_cases(params, searched, figures)
     jitter(corner, params, searched, figures)
-    lock_times(params_path, figures)
+    lock_times(params_path, corner.folder / "logic", figures)
     return figures
 
 
