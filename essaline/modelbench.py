@@ -22,7 +22,8 @@ F_REF = 100e6
 WINDOW = (0.70, 1.20)
 DIVIDES = (4, 5, 6, 7, 8)
 BANDS = tuple(range(8))
-GRID_NAMES = ("bottom", "preset", "top")
+GRID_NAMES = ("bottom", "preset", "above", "top")
+ABOVE_PRESET = 0.08
 BANDWIDTH_LIMITS = (3e6, 5e6)
 SEARCH_CYCLES = 32
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -314,9 +315,15 @@ def loop_filter(corner, vctrl):
 
 
 def grid_for(preset_v):
-    if not WINDOW[0] < preset_v < WINDOW[1]:
-        raise BenchError(f"the preset level {preset_v:.3f} V lies outside the control window")
-    return [WINDOW[0], preset_v, WINDOW[1]]
+    """The window's ends, the preset, and one point above it.
+
+    The search leaves every lock point between about 0.03 V below the preset
+    and ABOVE_PRESET above it, and the ring's tuning bends there, so a point
+    in that stretch keeps K_CCO at the lock point close to the local slope.
+    """
+    if not WINDOW[0] < preset_v < WINDOW[1] - ABOVE_PRESET:
+        raise BenchError(f"the preset level {preset_v:.3f} V leaves no room in the control window")
+    return [WINDOW[0], preset_v, preset_v + ABOVE_PRESET, WINDOW[1]]
 
 
 def ring_supply(table, band, vctrl, grid):
@@ -457,15 +464,13 @@ def lock_times(params_path, folder, figures):
         figures["lock_time_us"] = max(times.values()) * 1e6
 
 
-def model_bench(corner):
-    figures = {}
+def model_bench(corner, figures):
     params, searched = fit_parameters(corner, figures)
     params_path = corner.folder / "params.json"
     params.to_json(str(params_path))
     loop_cases(params, searched, figures)
     jitter(corner, params, searched, figures)
     lock_times(params_path, corner.folder / "logic", figures)
-    return figures
 
 
 # agreement bench
@@ -540,8 +545,7 @@ def step_start(ref_edges, fb_edges):
     return step, start, following[0]
 
 
-def agreement(corner):
-    figures = {}
+def agreement(corner, figures):
     model = loop_model()
 
     # what the step needs
@@ -600,7 +604,6 @@ def agreement(corner):
         figures[f"{name}_peak_mhz"] = float(np.max(frequency[after]) * 1e-6)
         figures[f"{name}_peak_ns"] = float((ends[after][np.argmax(frequency[after])] - step) * 1e9)
         figures[f"{name}_end_mhz"] = float(frequency[after][-1] * 1e-6)
-    return figures
 
 
 def main(argv=None):
@@ -609,18 +612,24 @@ def main(argv=None):
                         help="compare the model with the whole loop on transistors after a reference step")
     arguments = parser.parse_args(argv)
     began = time.monotonic()
+    figures = {}
+    failure = None
     try:
         corner = Corner()
-        figures = agreement(corner) if arguments.agree else model_bench(corner)
+        (agreement if arguments.agree else model_bench)(corner, figures)
     except (BenchError, MeasureError, rawfile.RawFileError, OSError, KeyError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
+        failure = error
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["bench_cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     figures["bench_wall_s"] = time.monotonic() - began
+
+    # What was measured before a failure is still printed, for the log.
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failure is not None:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 
