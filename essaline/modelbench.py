@@ -258,6 +258,8 @@ def loop_model():
 # block benches
 
 def run_deck(corner, deck, parameters):
+    # A run that writes nothing must not leave the last run's record to be read as its own.
+    (corner.folder / f"{deck}.txt").unlink(missing_ok=True)
     lines = [f"model bench, {deck}"]
     lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
     lines += [f".include {BENCHES / deck}.sp", ".end", ""]

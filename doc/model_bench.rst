@@ -1,0 +1,120 @@
+Model bench and agreement bench
+===============================
+
+The model bench is one command bench (``python3 -m essaline.modelbench``)
+that simulates every block the loop model needs at the corner it is given,
+writes the fitted ``LoopParameters`` to ``params.json`` in its run folder and
+then runs the model. Nothing is carried over from another bench or corner, so
+every figure it prints comes from simulations made in the same run. A step
+that can't run makes the bench exit non-zero, after it has printed what it
+measured up to that point.
+
+Block benches
+-------------
+
+Each block bench is a plain deck in ``benches/model_*.sp``. The script sets
+its parameters (``.param`` lines), includes it after the corner's header and
+netlist and reads what it writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What runs
+     - Parameters it gives
+   * - ``model_dc.sp``
+     - DC sweep of vctrl from 0.65 to 1.25 V. Two copies of vi, each with its
+       pump mirror feeding the reference of a pump held with up (or dn) on, as
+       in ``benches/pfdcp.sp``. An operating point of the start-up circuit in
+       preset with the filter, vi and a disabled pump on its vctrl
+     - ``i_up``, ``i_dn``, ``gm_r2`` (the slope of M1's source voltage, since
+       I_ctrl = V_s/R2), ``preset_v``
+   * - ring bench (``tuning_table``)
+     - every band at the grid voltages, with the phase buffers, lane loads,
+       divider and the top's wire loads
+     - ``tuning``
+   * - ``model_vi.sp``
+     - AC run of vi with its ring mirror held at the ring's measured vring and
+       its pump mirror on an idle pump, in band 7 and in the band the search
+       picks at N = 8
+     - ``vi_pole_hz``, the lower of the two bands at each voltage
+   * - ``model_pfd.sp``
+     - 42 ns transient of refbuf, pfd, the monitor sampler, cp, lpf and vi
+       with the reference and the divided clock from equal sources (200 Ω,
+       100 ps edges), so both detector inputs arrive together
+     - ``t_reset``, the mean width of the up and dn pulses
+   * - ``model_lpf.sp``
+     - AC run of lpf driven at vctrl
+     - ``r1``, ``c1``, ``c2``
+
+The grid is 0.70 V, the preset level, the preset level plus 80 mV, and
+1.20 V. The search leaves every lock point between about 30 mV below the
+preset and 80 mV above it, and the ring's tuning bends there (at tt band 7
+rises by 1.95 GHz/V below the preset and by 1.1 GHz/V between the preset and
+1.2 V), so the extra point keeps K_CCO at the lock point near its local value.
+
+The converter's pole is fitted as one pole, Im(1/H) = f/f_p, over the points
+whose phase lies between -3° and -60°, and the fit is refused when it misses
+any of them by more than 3°. The filter values come from the response near
+the zero: R1·C1 = (1 - v_z)/(jω·v_z) and I/(jω) = C2 + C1·v_z.
+
+Figures
+-------
+
+The band the search picks at each N is found from the table at the preset
+with the sequencer's rule (keep a trial code when at most 32 divided edges
+come in 32 reference cycles). The loop is then evaluated in that band and in
+each neighbour whose lock point lies in the window, because the loop can
+settle in any of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``bandwidth_mhz``
+     - the case nearest a limit of 3 to 5 MHz (or furthest outside), over N
+       and band; ``bandwidth_min_mhz`` and ``bandwidth_max_mhz`` beside it
+   * - ``peaking_db``
+     - the worst peaking over N and band
+   * - ``vi_pole_mhz``, ``vi_phase_deg``
+     - the lowest converter pole and the largest phase lag it adds at f_BW
+   * - ``fbw_n8_mhz``, ``vctrl_n8_v``, ``icp_n8_ua``, ``kcco_n8_ghz_per_v``
+     - the operating point at N = 8 in the searched band (and ``_n4_``)
+   * - ``jitter_ps``, ``jitter_SOURCE_ps``
+     - integrated jitter at 800 MHz from 10 kHz to 50 MHz, from the noise
+       bench's sources, an estimate from simulated sensitivities and device
+       noise
+   * - ``lock_time_us``
+     - the longest time from reset release to lock over N = 4 to 8, from the
+       RTL's sequence around the model with this corner's ``params.json``
+   * - ``searched_band``, ``lock_bench_band``
+     - the band of N = 8, beside the preset band of the lock bench
+
+When some N has no band it can settle in, or the logic declares no lock at
+some N, the row's figure is left out and the cause goes to the log, so the
+row fails rather than showing a best case.
+
+Agreement bench
+---------------
+
+``python3 -m essaline.modelbench --agree`` fits only what a reference step
+needs. It finds the band of N = 8 by running the three trial codes of the
+search at the preset, places three control voltages 40 mV apart around that
+band's lock point (estimated from the preset and the window's end), and adds
+the pump currents, the converter pole at those voltages, the reset pulse and
+the filter.
+
+The whole loop then runs on transistors with the lock bench's
+``transistor_loop`` (the top, lane loads, the logic's locked outputs as static
+levels), with vctrl and C1 preset to the fitted lock point. After four
+reference cycles in lock the reference period is cut from 10 ns to
+9.90099 ns, which moves the output by 8 MHz, and the run records about
+290 ns after that. The model starts half a reference period before the step
+with the transistors' vctrl there and with its phase set so that its next
+divided edge falls on the transistors' next divided edge. It is then driven by
+the same reference edges.
+
+``step_error_pct`` is the largest difference in output frequency, taken over
+each divided period after the step, between the model and the transistors, as
+a share of the 8 MHz step. The specification's limit is 20 %.
