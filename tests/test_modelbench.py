@@ -272,3 +272,11 @@ def test_step_grid_refuses_a_band_out_of_reach(monkeypatch):
     monkeypatch.setattr(modelbench, "tuning", slow)
     with pytest.raises(BenchError):
         modelbench.step_grid(None, 7, 0.9, 450e6)
+
+
+def test_bench_fails_without_the_sign_off_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert modelbench.main([]) == 1
+    assert modelbench.main(["--agree"]) == 1
+    assert "model bench failed" in capsys.readouterr().err
