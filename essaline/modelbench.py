@@ -440,6 +440,12 @@ def loop_cases(params, searched, figures):
     return cases
 
 
+def pump_offset(params, vctrl, up_width, dn_width):
+    """Phase lag of fb at which the pump's up and down charges balance in lock, in s."""
+    i_up, i_dn = params.pump_currents(vctrl)
+    return (i_dn * dn_width - i_up * up_width) / i_up
+
+
 def jitter(corner, params, searched, figures):
     """Integrated jitter at 800 MHz, in the band of N = 8 at its lock point."""
     vctrl = figures.get("vctrl_n8_v")
@@ -471,6 +477,10 @@ def model_bench(corner, figures):
     params_path = corner.folder / "params.json"
     params.to_json(str(params_path))
     loop_cases(params, searched, figures)
+    if "vctrl_n8_v" in figures:
+        offset = pump_offset(params, figures["vctrl_n8_v"], figures["up_width_ps"] * 1e-12,
+                             figures["dn_width_ps"] * 1e-12)
+        figures["pump_offset_n8_ps"] = offset * 1e12
     jitter(corner, params, searched, figures)
     lock_times(params_path, corner.folder / "logic", figures)
 

@@ -280,3 +280,18 @@ def test_bench_fails_without_the_sign_off_environment(monkeypatch, capsys):
     assert modelbench.main([]) == 1
     assert modelbench.main(["--agree"]) == 1
     assert "model bench failed" in capsys.readouterr().err
+
+
+class Pump:
+    def __init__(self, i_up, i_dn):
+        self.currents = (i_up, i_dn)
+
+    def pump_currents(self, vctrl):
+        return self.currents
+
+
+def test_pump_offset_sign_follows_the_weaker_source():
+    assert modelbench.pump_offset(Pump(10e-6, 10e-6), 0.9, 240e-12, 240e-12) == pytest.approx(0.0)
+    assert modelbench.pump_offset(Pump(9e-6, 10e-6), 0.9, 240e-12, 240e-12) == pytest.approx(240e-12 / 9)
+    assert modelbench.pump_offset(Pump(10e-6, 9e-6), 0.9, 240e-12, 240e-12) == pytest.approx(-24e-12)
+    assert modelbench.pump_offset(Pump(10e-6, 10e-6), 0.9, 230e-12, 240e-12) == pytest.approx(10e-12)
