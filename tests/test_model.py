@@ -229,14 +229,18 @@ def test_ten_thousand_cycles_are_fast():
     assert loop.frequency == pytest.approx(800e6, rel=1e-6)
 
 
-@pytest.mark.parametrize("band, c1_voltage, vctrl, converter", [
-    (7, 0.75, 1.15, 1.05),   # x rises, turns and falls through the 0.95 V point
-    (6, 0.75, 0.20, 0.30),   # x climbs out of the band's zero-frequency region
+FILTER_POLE_HZ = (20e-12 + 0.8e-12) / (2 * math.pi * 16e3 * 20e-12 * 0.8e-12)
+
+
+@pytest.mark.parametrize("band, c1_voltage, vctrl, converter, pole_hz", [
+    (7, 0.75, 1.15, 1.05, 30e6),   # x rises, turns and falls through the 0.95 V point
+    (6, 0.75, 0.20, 0.30, 30e6),   # x climbs out of the band's zero-frequency region
+    (7, 0.75, 1.15, 1.05, FILTER_POLE_HZ),   # converter pole on the filter's own
 ])
-def test_edges_match_direct_integration(band, c1_voltage, vctrl, converter):
+def test_edges_match_direct_integration(band, c1_voltage, vctrl, converter, pole_hz):
     from scipy.integrate import solve_ivp
 
-    params = parameters(vi_pole_hz=flat(30e6))
+    params = parameters(vi_pole_hz=flat(pole_hz))
     loop = TimeSteppedLoop(params, band, 8, vctrl=vctrl)
     loop.c1_voltage = c1_voltage
     loop.converter_voltage = converter
@@ -244,7 +248,7 @@ def test_edges_match_direct_integration(band, c1_voltage, vctrl, converter):
 
     # the same network and tuning, integrated numerically
     r1, c1, c2 = params.r1, params.c1, params.c2
-    pole = 2 * math.pi * 30e6
+    pole = 2 * math.pi * pole_hz
 
     def slopes(t, state):
         c1_voltage, vctrl, converter, phase = state

@@ -152,9 +152,10 @@ class _Tuning:
 class _Interval:
     """Filter, converter and phase across one interval of constant pump current.
 
-    With the capacitor charge's mean vm and the difference d = vctrl - v(C1),
-    vctrl(s) = A + B s + G exp(-l s) with l = 1/(R1 Cs), and the converter's
-    output x(s) = P + B s + H exp(-l s) + K exp(-w s) with w its pole.
+    The capacitors' mean voltage ramps with the current and their difference
+    settles with l = 1/(R1 Cs), so vctrl(s) = A + B s + G exp(-l s). The
+    converter's output is then x(s) = offset + B s + filter_term exp(-l s)
+    + pole_term exp(-w s), with w its pole.
     """
 
     def __init__(self, loop, preset, en):
@@ -170,34 +171,35 @@ class _Interval:
         current = 0.0
         if en and not preset:
             current = (up if loop.up else 0.0) - (dn if loop.dn else 0.0)
+        self.current, self.held = current, bool(preset)
 
         # filter
         if preset:
-            self.mean, self.rate = params.preset_v, 0.0
-            self.difference, self.settled = 0.0, 0.0
+            mean, self.rate = params.preset_v, 0.0
+            difference = settled = 0.0
         else:
-            self.mean = (c1 * loop.c1_voltage + c2 * loop.vctrl) / total
+            mean = (c1 * loop.c1_voltage + c2 * loop.vctrl) / total
             self.rate = current / total
-            self.settled = current * r1 * c1 / total
-            self.difference = loop.vctrl - loop.c1_voltage
-        self.c1_share, self.c2_share = c1 / total, c2 / total
+            settled = current * r1 * c1 / total
+            difference = loop.vctrl - loop.c1_voltage
+        share = c1 / total
 
         # C2 = 0 leaves no filter pole, and vctrl follows the pump at once
         if c2 > 0:
             self.decay = 1 / (r1 * c1 * c2 / total)
-            gap = self.c1_share * (self.difference - self.settled)
+            gap = share * (difference - settled)
         else:
             self.decay = math.inf
-            self.difference = self.settled
             gap = 0.0
 
         # converter pole
         pole = 2 * math.pi * params.vi_pole(x0)
-        if gap and abs(pole - self.decay) < 1e-6 * self.decay:
-            # Nudge the pole off the filter's own to keep the closed form (a 1 ppm shift).
-            pole = self.decay * (1 + 1e-6)
+        if gap and abs(pole - self.decay) < 1e-8 * self.decay:
+            # Nudge the pole off the filter's own to keep the closed form. A relative
+            # shift of 1e-8 balances its own error against the cancellation it causes.
+            pole = self.decay * (1 + 1e-8)
         self.pole = pole
-        base = self.mean + self.c1_share * self.settled
+        base = mean + share * settled
         self.offset = base - self.rate / pole
         self.filter_term = gap * pole / (pole - self.decay) if gap else 0.0
         self.pole_term = x0 - self.offset - self.filter_term
@@ -265,8 +267,7 @@ class _Interval:
     def crossing(self, duration, remaining):
         """Time into the interval at which the phase has grown by remaining, or None."""
         self.phase_gain = 0.0
-        self.pieces_found = self.pieces(duration)
-        for start, stop, line in self.pieces_found:
+        for start, stop, line in self.pieces(duration):
             step = self.phase_step(start, stop, line)
             if self.phase_gain + step >= remaining:
                 needed = remaining - self.phase_gain
@@ -282,12 +283,12 @@ class _Interval:
         loop = self.loop
         if phase is None:
             phase = loop.phase + self.phase_gain
-        mean = self.mean + self.rate * s
-        difference = self.settled
-        if self.decay != math.inf:
-            difference += (self.difference - self.settled) * math.exp(-self.decay * s)
-        loop.vctrl = mean + self.c1_share * difference
-        loop.c1_voltage = mean - self.c2_share * difference
+        if self.held:
+            loop.c1_voltage = loop.vctrl = loop.params.preset_v
+        else:
+            loop.c1_voltage, loop.vctrl = filter_response(
+                loop.params.r1, loop.params.c1, loop.params.c2, loop.c1_voltage, loop.vctrl,
+                self.current, s)
         loop.converter_voltage = self.converter(s)
         loop.phase = phase
 
