@@ -230,3 +230,21 @@ def test_stepped_view_follows_the_linear_loop():
 
     # the half-period delay is the pessimistic side
     assert np.max(delayed) > np.max(stepped) + 0.03
+
+
+def test_phase_margin_counts_each_lag_once():
+    params = parameters()
+    figures = loop_figures(params, 8, 7, 0.95)
+    omega = 2 * math.pi * figures["bandwidth_hz"]
+    series = params.c1 * params.c2 / (params.c1 + params.c2)
+    expected = math.degrees(math.atan(omega * params.r1 * params.c1)
+                            - math.atan(omega * params.r1 * series)
+                            - math.atan(omega / (2 * math.pi * 30e6))
+                            - omega * 5e-9)
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=1e-6)
+
+    # |L| is one there
+    gain = 8.7e-6 * 1.47e9 / 8 * math.hypot(1, omega * params.r1 * params.c1) / (
+        omega ** 2 * (params.c1 + params.c2) * math.hypot(1, omega * params.r1 * series)
+        * math.hypot(1, omega / (2 * math.pi * 30e6)))
+    assert gain == pytest.approx(1, rel=1e-9)
