@@ -16,8 +16,8 @@
 * gates, not from a MIM plate, so that it follows the transistor corner as the
 * logic does.
 xbuf fb fbi vdd vss refbuf
-xndum dum fbi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 mult=3 m=3 $ clock inverter of the logic entry
-xpdum dum fbi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 mult=3 m=3 $ 2x nmos, together about 20 fF
+xndum dum fbi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 mult=4 m=4 $ clock inverter of the logic entry
+xpdum dum fbi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 mult=4 m=4 $ 2x nmos, together about 20 fF
 cw_dum dum vss 1f
 
 * reference side, armed node
