@@ -1,11 +1,4 @@
 * pfd: fb input buffer and TSPC phase-frequency detector
-*
-* Each side has a precharged node (au, ad) that is high while the detector is
-* armed, and an output node (yu, yd) that falls on the input's rising edge
-* while armed and is restored only when the reset clears the armed node. up and
-* dn therefore hold until both have been asserted, whatever refi and fbi do in
-* the meantime. The reset is the AND of up and dn through a short delay, so both
-* sources conduct on every comparison.
 .subckt pfd refi fb fbi up upb dn dnb vdd vss
 
 * fb input buffer
@@ -21,14 +14,17 @@ xpdum dum fbi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 cw_dum dum vss 1f
 
 * reference side, armed node
+* au is precharged while refi and rst are both low, and yu falls on the rising
+* edge of refi only while au is high. yu is restored only when rst clears au,
+* so up holds through any number of refi edges until dn has been asserted too.
 xpau1 au1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two pmos in series, 2x minimum
 xpau au refi au1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ same as xpau1
 xnau au rst vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ fast clear, sets reset loop delay
 
 * armed node keepers
-* au floats high while up is held and refi is high, and low after a reset
-* that ends with refi still high. The keepers are gated so that they only act
-* in those two states and never fight the precharge.
+* au floats high while up is held and refi is high, and low after a reset that
+* ends with refi still high. The keepers act only in those two states, so they
+* never fight the precharge.
 xpkau au yu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak, holds au high while yu is low
 xnkau au yu kau vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak, holds au low while yu and refi are high
 xnkau2 kau refi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ same as xnkau
@@ -50,7 +46,9 @@ xnyd1 yd fbi yd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xnyd2 yd1 ad vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ same as xnyu2
 
 * reset
-* nor of the two active-low outputs, high while up and dn are both asserted
+* A nor of yu and yd drives rst directly. The loop through au and yu is long
+* enough for both sources to turn fully on, and each added stage would widen
+* the window in which an input edge is lost.
 xprs1 rs1 yu vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ two in series, drives the four reset gates
 xprs2 rst yd rs1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ same as xprs1
 xnrs1 rst yu vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ parallel pull-down, ends the reset

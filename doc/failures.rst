@@ -96,3 +96,30 @@ No lock at ss
    few millivolts a microsecond and the settling run did not lock in 3.5 µs.
    Not fixed yet: the ring needs more speed at ss, and the detector a shorter
    blind window. Listed in the pending rows.
+
+Phase detector without frequency memory
+   The first detector made up from a static NAND of refi and its armed flag,
+   with a weak latch behind a transmission gate to hold it. When refi fell the
+   NAND's PMOS pulled the output up against the latch, and at tt and ss it won,
+   so up dropped with refi and fb 25 % slow gave about half of an ideal
+   detector's up time. The detector is now a TSPC design. The output node falls
+   only on an input's rising edge while its armed node is high, and is restored
+   only when the reset clears the armed node, so up and dn hold through any
+   number of edges of the other input. The charge bench (``pfdcharge``) holds
+   it at every corner.
+
+Copy of refbuf slower at ss
+   The dummy load on fbi was a MIM plate, which followed the capacitor corner
+   while the sampler clock and logic entry on refi follow the transistors, so
+   the copy was 21 ps slower than refbuf at ss in the lock bench. The dummy is
+   now the gates of a clock inverter (four 1.5/3 µm pairs), sized so that the
+   copy matches refbuf within 1 ps at tt in ``make pfdcp``.
+
+Fast fb edges lost in the reset
+   The first TSPC version kept the old reset path (a NOR with series PMOS and
+   two delay inverters) and gave up and dn pulses of 380 to 400 ps at tt. In
+   the first charge run an fb edge 0.5 ns after each third reference edge fell
+   inside the reset and was lost, and fb 50 % fast gave 55 % of the ideal
+   charge. The NOR of yu and yd now drives rst directly and the output node
+   pull-up is wider, which brought the pulses to about 240 ps at tt and 300 ps
+   at ss.
