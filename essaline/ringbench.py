@@ -13,13 +13,17 @@ BANDS = tuple(range(8))
 WINDOW = (0.70, 0.95, 1.20)
 SWEEP = tuple(np.round(np.linspace(0.70, 1.20, 7), 4))
 TARGET = 800e6
+LAG_TOLERANCE = 0.03
 DECK = Path("benches/ring.sp")
 
 # Each point starts from a differential state, so its start-up has died out
-# by SETTLE. The record after it is stretched for the slower bands, because
-# band 0 at the bottom of the window runs near 200 MHz at ss.
+# by SETTLE. The record after it is stretched for the slower bands. A point
+# with fewer than three cycles in it (band 0 at the bottom of the window at
+# ss runs near 60 MHz) is run again with the slow settling and record.
 SETTLE = 5e-9
-RECORD = 10e-9
+RECORD = 8e-9
+SLOW_SETTLE = 10e-9
+SLOW_RECORD = 60e-9
 
 
 def record_length(band):
@@ -28,17 +32,21 @@ def record_length(band):
 
 # deck
 
-def tuning_deck(deck, top, points, folder):
-    """The plain ring deck with the top included and one transient per (band, vctrl) point."""
+def tuning_deck(deck, top, points, folder, prefix="point", slow=False):
+    """The plain ring deck with the top included and one transient per (band, vctrl) point.
+
+    Each point's record goes to folder/PREFIX_INDEX.txt, indexed as in points.
+    """
     title, rest = deck.split("\n", 1)
     lines = [line for line in rest.splitlines() if line.strip().lower() != ".end"]
     runs = []
     for index, (band, vctrl) in enumerate(points):
+        settle, stop = (SLOW_SETTLE, SLOW_SETTLE + SLOW_RECORD) if slow else (SETTLE, SETTLE + record_length(band))
         runs.append(f"""alterparam band={band}
 alterparam vc={vctrl:g}
 reset
-tran 5p {SETTLE + record_length(band):.4g} {SETTLE:g} 20p
-wrdata {folder}/point_{index}.txt v(xclock.p0) v(xclock.p4) v(vring) i(vsense)""")
+tran 5p {stop:.4g} {settle:g} 20p
+wrdata {folder}/{prefix}_{index}.txt v(xclock.p0) v(xclock.p4) v(xclock.p1) v(xclock.p5) v(vring) i(vsense) i(vpump)""")
     control = "\n".join(runs)
     return f"""{title}
 .include {top}
@@ -54,21 +62,33 @@ quit
 
 # measurement
 
-def point_figures(t, p0, p4, vring, current):
-    """Frequency in Hz, mean vring in V and mean ring current in A over whole cycles.
+def point_figures(t, stage0, stage1, vring, currents):
+    """Frequency, stage lag, mean vring and mean currents over whole cycles.
 
-    The means are taken between the first and the last rising edge of p0 - p4,
-    so a part cycle at either end does not bias them.
+    stage0 and stage1 are the differential outputs (p0 - p4 and p1 - p5) of
+    the first two stages. The lag of stage 1 behind stage 0 is returned as a
+    fraction of the period, 1/8 when the ring runs in its wanted mode. The
+    means are taken between the first and the last rising edge of stage 0, so
+    a part cycle at either end does not bias them. Returns (frequency in Hz,
+    lag, vring in V, [mean of each current in A]).
     """
-    t = measure._samples("t", t)
-    edges = measure.rising_edges(t, np.asarray(p0, dtype=float) - np.asarray(p4, dtype=float), 0.0)
+    t, stage0 = measure._waveform(t, stage0, "stage0")
+    stage1 = measure._matching("stage1", stage1, t)
+    edges = measure.rising_edges(t, stage0, 0.0)
     if len(edges) < 3:
         raise measure.MeasureError(f"{len(edges)} rising edges found, at least 3 are needed")
-    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+
+    later = measure.rising_edges(t, stage1, 0.0)
+    later = later[later > edges[0]]
+    if len(later) == 0:
+        raise measure.MeasureError("stage 1 has no rising edge after stage 0")
+    lag = ((later[0] - edges[0]) / period) % 1.0
+
     vring = measure._matching("vring", vring, t)
-    current = measure._matching("current", current, t)
-    return (frequency, measure._average(t, vring, edges[0], edges[-1]),
-            measure._average(t, current, edges[0], edges[-1]))
+    means = [measure._average(t, measure._matching("current", current, t), edges[0], edges[-1])
+             for current in currents]
+    return 1 / period, lag, measure._average(t, vring, edges[0], edges[-1]), means
 
 
 def overlap_pct(table):
@@ -103,27 +123,34 @@ def searched_band(table, vctrl, target=TARGET):
 
 
 def lock_point(table, band, target=TARGET):
-    """Control voltage, elasticity and K_CCO where the band reaches target.
+    """Control voltage, elasticities and K_CCO where the band reaches target.
 
-    The elasticity (I/f) df/dI and the gain df/dvctrl come from the two sweep
-    points around the lock point. MeasureError is raised when target is
-    outside the band's sweep.
+    Each figure comes from the two sweep points around the lock point. The
+    elasticity (I/f) df/dI is taken against the pump current, which copies
+    I_ctrl and so sets the loop's crossover, and ring_elasticity against the
+    ring's own current. They part where the mirror runs out of headroom.
+    MeasureError is raised when target is outside the band's sweep.
     """
-    row = _band(table, band, ("vctrl", "f", "iring"))
-    vctrl, f, current = row["vctrl"], row["f"], row["iring"]
+    row = _band(table, band, ("vctrl", "f", "iring", "ipump"))
+    vctrl, f = row["vctrl"], row["f"]
     if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(f) <= 0):
         raise measure.MeasureError(f"band {band} does not rise with vctrl")
     if not f[0] <= target <= f[-1]:
         raise measure.MeasureError(f"band {band} spans {f[0] / 1e6:.0f} to {f[-1] / 1e6:.0f} MHz, "
                                    f"not {target / 1e6:.0f} MHz")
-    index = int(np.clip(np.searchsorted(f, target), 1, len(f) - 1))
-    low, high = index - 1, index
-    if current[high] <= current[low] or current[low] <= 0:
-        raise measure.MeasureError(f"band {band} current does not rise between "
-                                   f"{vctrl[low]:g} and {vctrl[high]:g} V")
+    high = int(np.clip(np.searchsorted(f, target), 1, len(f) - 1))
+    low = high - 1
+
+    def elasticity(current):
+        if current[low] <= 0 or current[high] <= current[low]:
+            raise measure.MeasureError(f"band {band} current does not rise between "
+                                       f"{vctrl[low]:g} and {vctrl[high]:g} V")
+        return float(np.log(f[high] / f[low]) / np.log(current[high] / current[low]))
+
     return {
         "vctrl": float(np.interp(target, f, vctrl)),
-        "elasticity": float(np.log(f[high] / f[low]) / np.log(current[high] / current[low])),
+        "elasticity": elasticity(row["ipump"]),
+        "ring_elasticity": elasticity(row["iring"]),
         "kcco": float((f[high] - f[low]) / (vctrl[high] - vctrl[low])),
     }
 
@@ -147,32 +174,55 @@ def _interpolate(x, xs, ys):
 def tuning_table(corner, bands=BANDS, vctrls=WINDOW):
     """Frequency, vring and ring current of each band at each control voltage.
 
-    Returns {band: {"vctrl": [...], "f": [...], "vring": [...], "iring": [...]}}
-    with arrays in V, Hz, V and A.
+    Returns {band: {"vctrl": [...], "f": [...], "vring": [...], "iring": [...],
+    "ipump": [...]}} with arrays in V, Hz, V, A and A. ipump is the pump
+    mirror's output, held at VDD/2.
     """
     points = [(band, float(vctrl)) for band in bands for vctrl in vctrls]
-    deck = tuning_deck(DECK.read_text(), corner.top, points, corner.folder)
-    corner.run("ring", deck)
+    deck = DECK.read_text()
+    corner.run("ring", tuning_deck(deck, corner.top, points, corner.folder))
+    records = [_record(corner.folder / f"point_{index}.txt", band, vctrl)
+               for index, (band, vctrl) in enumerate(points)]
 
-    table = {band: {"vctrl": [], "f": [], "vring": [], "iring": []} for band in bands}
-    for index, (band, vctrl) in enumerate(points):
-        path = corner.folder / f"point_{index}.txt"
+    slow = [index for index, data in enumerate(records) if _cycles(data) < 3]
+    if slow:
+        corner.run("ring_slow", tuning_deck(deck, corner.top, [points[index] for index in slow],
+                                            corner.folder, prefix="slow", slow=True))
+        for order, index in enumerate(slow):
+            records[index] = _record(corner.folder / f"slow_{order}.txt", *points[index])
+
+    table = {band: {"vctrl": [], "f": [], "vring": [], "iring": [], "ipump": []} for band in bands}
+    for (band, vctrl), data in zip(points, records):
         try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise BenchError(f"band {band} at {vctrl:g} V has no readable record: {error}") from None
-        if data.shape[1] != 8 or len(data) < 10:
-            raise BenchError(f"band {band} at {vctrl:g} V has a garbled record")
-        try:
-            f, vring, current = point_figures(data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7])
+            f, lag, vring, (current, pump) = point_figures(
+                data[:, 0], data[:, 1] - data[:, 3], data[:, 5] - data[:, 7], data[:, 9],
+                (data[:, 11], data[:, 13]))
         except measure.MeasureError as error:
             raise BenchError(f"band {band} at {vctrl:g} V: {error}") from None
+        if abs(lag - 0.125) > LAG_TOLERANCE:
+            raise BenchError(f"band {band} at {vctrl:g} V: stage 1 lags stage 0 by {lag:.3f} of a period, "
+                             f"not 1/8, so the ring runs in another mode")
         row = table[band]
         row["vctrl"].append(vctrl)
         row["f"].append(f)
         row["vring"].append(vring)
         row["iring"].append(current)
+        row["ipump"].append(pump)
     return {band: {key: np.array(values) for key, values in row.items()} for band, row in table.items()}
+
+
+def _record(path, band, vctrl):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"band {band} at {vctrl:g} V has no readable record: {error}") from None
+    if data.shape[1] != 14 or len(data) < 10:
+        raise BenchError(f"band {band} at {vctrl:g} V has a garbled record")
+    return data
+
+
+def _cycles(data):
+    return len(measure.rising_edges(data[:, 0], data[:, 1] - data[:, 3], 0.0)) - 1
 
 
 def window_figures(table):
@@ -182,11 +232,12 @@ def window_figures(table):
         "overlap_pct": overlap_pct(table),
     }
     for band, row in table.items():
-        for vctrl, f, vring, current in zip(row["vctrl"], row["f"], row["vring"], row["iring"]):
+        for vctrl, f, vring, current, pump in zip(row["vctrl"], row["f"], row["vring"], row["iring"], row["ipump"]):
             point = f"b{band}_{round(vctrl * 1000)}mv"
             figures[f"f_{point}_mhz"] = f / 1e6
             figures[f"vring_{point}_v"] = vring
             figures[f"iring_{point}_ua"] = current * 1e6
+            figures[f"ipump_{point}_ua"] = pump * 1e6
     return figures
 
 
@@ -198,6 +249,7 @@ def sweep_figures(table, vdd):
         "searched_band": band,
         "lock_vctrl_v": point["vctrl"],
         "lock_elasticity": point["elasticity"],
+        "lock_ring_elasticity": point["ring_elasticity"],
         "lock_kcco_ghz_per_v": point["kcco"] * 1e-9,
     }
 

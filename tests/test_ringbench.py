@@ -17,51 +17,49 @@ def band_table(f_low_mhz, ratio, bands=2, vctrl=(0.70, 0.95, 1.20)):
         low = f_low_mhz * 1e6 * 1.2 ** band
         f = np.linspace(low, low * ratio, len(vctrl))
         table[band] = {"vctrl": np.array(vctrl), "f": f, "vring": np.linspace(1.0, 1.3, len(vctrl)),
-                       "iring": f / 1e6 * 1e-6}
+                       "iring": f / 1e6 * 1e-6, "ipump": f / 1e6 * 1e-7}
     return table
 
 
-def differential(t, frequency, phase=0.0):
-    p0 = 0.6 * (1 + np.sin(2 * np.pi * frequency * t + phase))
-    p4 = 0.6 * (1 - np.sin(2 * np.pi * frequency * t + phase))
-    return p0, p4
+def stage(t, frequency, lag=0.0):
+    """Differential output of a stage lagging by `lag` periods."""
+    return 1.2 * np.sin(2 * np.pi * frequency * (t - lag / frequency))
 
 
-# frequency, vring and current of one point
-
-def test_point_figures_gives_frequency_and_whole_cycle_means():
+def test_point_figures_gives_frequency_lag_and_whole_cycle_means():
     t = np.arange(0, 10e-9, 1e-12)
-    p0, p4 = differential(t, 800e6)
     vring = 1.2 + 0.1 * np.sin(2 * np.pi * 1.6e9 * t)
-    current = np.full_like(t, 1e-3)
-    f, mean_vring, mean_current = ringbench.point_figures(t, p0, p4, vring, current)
+    currents = (np.full_like(t, 1e-3), np.full_like(t, 5e-6))
+    f, lag, mean_vring, (current, pump) = ringbench.point_figures(
+        t, stage(t, 800e6), stage(t, 800e6, 0.125), vring, currents)
     assert f == pytest.approx(800e6, rel=1e-4)
+    assert lag == pytest.approx(0.125, abs=1e-3)
     assert mean_vring == pytest.approx(1.2, abs=1e-4)
-    assert mean_current == pytest.approx(1e-3)
+    assert current == pytest.approx(1e-3)
+    assert pump == pytest.approx(5e-6)
 
 
-def test_point_figures_reads_the_pair_in_its_order():
-    # p4 - p0 rises half a period later, so the same figures come out, but a
-    # frequency of twice the ring's would mean both edges were counted
+def test_point_figures_tells_a_lead_from_a_lag():
     t = np.arange(0, 10e-9, 1e-12)
-    p0, p4 = differential(t, 500e6)
-    f, _, _ = ringbench.point_figures(t, p4, p0, np.ones_like(t), np.ones_like(t))
-    assert f == pytest.approx(500e6, rel=1e-4)
+    _, lag, _, _ = ringbench.point_figures(t, stage(t, 500e6), stage(t, 500e6, -0.125), np.ones_like(t), ())
+    assert lag == pytest.approx(0.875, abs=1e-3)
+    _, lag, _, _ = ringbench.point_figures(t, stage(t, 500e6), stage(t, 500e6, 0.375), np.ones_like(t), ())
+    assert lag == pytest.approx(0.375, abs=1e-3)
 
 
 def test_point_figures_rejects_a_stopped_ring():
     t = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(MeasureError):
-        ringbench.point_figures(t, np.full_like(t, 0.9), np.full_like(t, 0.1), np.ones_like(t), np.ones_like(t))
+        ringbench.point_figures(t, np.full_like(t, 0.8), stage(t, 800e6), np.ones_like(t), ())
 
 
 def test_point_figures_rejects_garbled_input():
     t = np.arange(0, 10e-9, 1e-12)
-    p0, p4 = differential(t, 800e6)
     with pytest.raises(MeasureError):
-        ringbench.point_figures(t, p0, p4, np.ones(5), np.ones_like(t))
+        ringbench.point_figures(t, stage(t, 800e6), stage(t, 800e6, 0.125), np.ones(5), ())
     with pytest.raises(MeasureError):
-        ringbench.point_figures(t, p0, p4, np.ones_like(t), np.full_like(t, np.nan))
+        ringbench.point_figures(t, stage(t, 800e6), stage(t, 800e6, 0.125), np.ones_like(t),
+                                (np.full_like(t, np.nan),))
 
 
 # overlap of adjacent bands
@@ -121,15 +119,18 @@ def test_lock_point_of_a_linear_band():
     assert point["kcco"] == pytest.approx(1.2e9)
     # frequency proportional to current
     assert point["elasticity"] == pytest.approx(1.0)
+    assert point["ring_elasticity"] == pytest.approx(1.0)
 
 
-def test_lock_point_elasticity_of_a_saturating_ring():
+def test_lock_point_elasticities_of_a_saturating_mirror():
+    # the ring follows its own current, but the mirror gives it only part of
+    # the rise in I_ctrl (and so in the pump current) between 0.95 and 1.2 V
     table = {0: {"vctrl": np.array([0.7, 0.95, 1.2]), "f": np.array([600e6, 700e6, 900e6]),
-                 "iring": np.array([1e-3, 1.2e-3, 1.96e-3])}}
+                 "iring": np.array([1e-3, 1.2e-3, 900 / 700 * 1.2e-3]),
+                 "ipump": np.array([5e-6, 6e-6, 6e-6 * (900 / 700) ** 2])}}
     point = ringbench.lock_point(table, 0)
-    # f rises as the square root of current between the two upper points
-    assert point["elasticity"] == pytest.approx(np.log(900 / 700) / np.log(1.96 / 1.2))
-    assert point["elasticity"] < 0.6
+    assert point["ring_elasticity"] == pytest.approx(1.0)
+    assert point["elasticity"] == pytest.approx(0.5)
 
 
 def test_lock_point_outside_the_band_fails():
@@ -159,21 +160,27 @@ def test_the_bench_deck_has_the_parameters_it_sets():
 
 
 class FakeCorner:
-    def __init__(self, folder, records):
+    def __init__(self, folder, records, slow=None):
         self.folder = folder
         self.top = ROOT / "cells" / "essaline.sp"
-        self.records = records
+        self.records = {"ring": ("point", records), "ring_slow": ("slow", slow or {})}
+        self.runs = []
 
     def run(self, name, body):
-        for index, data in self.records.items():
-            np.savetxt(self.folder / f"point_{index}.txt", data)
+        self.runs.append(name)
+        prefix, records = self.records[name]
+        for index, data in records.items():
+            np.savetxt(self.folder / f"{prefix}_{index}.txt", data)
         return ""
 
 
-def record(frequency, vring=1.2, current=1e-3):
+def record(frequency, vring=1.2, current=1e-3, lag=0.125):
     t = np.arange(0, 10e-9, 2e-12)
-    p0, p4 = differential(t, frequency)
-    return np.column_stack([t, p0, t, p4, t, np.full_like(t, vring), t, np.full_like(t, current)])
+    p0 = 0.6 + stage(t, frequency) / 2
+    p1 = 0.6 + stage(t, frequency, lag) / 2
+    columns = [p0, 1.2 - p0, p1, 1.2 - p1, np.full_like(t, vring), np.full_like(t, current),
+               np.full_like(t, current / 20)]
+    return np.column_stack([value for column in columns for value in (t, column)])
 
 
 def test_tuning_table_reads_each_point(tmp_path):
@@ -182,6 +189,33 @@ def test_tuning_table_reads_each_point(tmp_path):
     assert table[3]["f"] == pytest.approx([500e6, 900e6], rel=1e-3)
     assert table[3]["vring"] == pytest.approx([1.0, 1.3])
     assert table[3]["iring"] == pytest.approx([0.5e-3, 1e-3])
+    assert table[3]["ipump"] == pytest.approx([25e-6, 50e-6])
+
+
+def test_a_slow_point_is_run_again_with_a_longer_record(tmp_path):
+    # 150 MHz gives one cycle in the first 10 ns record and so is run again
+    t = np.arange(0, 70e-9, 5e-12)
+    p0 = 0.6 + stage(t, 60e6) / 2
+    p1 = 0.6 + stage(t, 60e6, 0.125) / 2
+    columns = [p0, 1.2 - p0, p1, 1.2 - p1, np.full_like(t, 0.7), np.full_like(t, 2e-4), np.full_like(t, 3e-6)]
+    slow = np.column_stack([value for column in columns for value in (t, column)])
+    corner = FakeCorner(tmp_path, {0: record(150e6), 1: record(900e6)}, slow={0: slow})
+    table = ringbench.tuning_table(corner, bands=(0,), vctrls=(0.7, 1.2))
+    assert corner.runs == ["ring", "ring_slow"]
+    assert table[0]["f"] == pytest.approx([60e6, 900e6], rel=1e-3)
+    assert table[0]["iring"][0] == pytest.approx(2e-4)
+
+
+def test_a_point_still_too_slow_fails(tmp_path):
+    corner = FakeCorner(tmp_path, {0: record(150e6), 1: record(900e6)}, slow={0: record(150e6)})
+    with pytest.raises(BenchError):
+        ringbench.tuning_table(corner, bands=(0,), vctrls=(0.7, 1.2))
+
+
+def test_tuning_table_fails_on_the_wrong_mode(tmp_path):
+    corner = FakeCorner(tmp_path, {0: record(500e6), 1: record(900e6, lag=0.375)})
+    with pytest.raises(BenchError):
+        ringbench.tuning_table(corner, bands=(3,), vctrls=(0.7, 1.2))
 
 
 def test_tuning_table_fails_on_a_missing_point(tmp_path):
@@ -191,7 +225,7 @@ def test_tuning_table_fails_on_a_missing_point(tmp_path):
 
 
 def test_tuning_table_fails_on_a_garbled_record(tmp_path):
-    corner = FakeCorner(tmp_path, {0: record(500e6)[:, :5], 1: record(900e6)})
+    corner = FakeCorner(tmp_path, {0: record(500e6)[:, :12], 1: record(900e6)})
     with pytest.raises(BenchError):
         ringbench.tuning_table(corner, bands=(3,), vctrls=(0.7, 1.2))
 
