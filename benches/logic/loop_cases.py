@@ -1,0 +1,401 @@
+"""cocotb cases of ctrl, with the divided clock forced or closed around the loop model."""
+
+import json
+import os
+import traceback
+from bisect import insort
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Edge, ReadOnly, Timer
+
+from essaline.logicbench import (ADDR_CTRL, ADDR_STATUS, PERIOD_PS, STATUS_LOCK_LOST,
+                                 STATUS_SEARCH_FAIL, divider_ratio)
+
+HALF_PS = PERIOD_PS // 2
+RESET_PS = 50_000
+STATE_COUNT = 2
+
+
+def now_ps():
+    return cocotb.utils.get_sim_time(unit="ps")
+
+
+async def reset(dut):
+    """Assert rst_n with both clocks low and release it half a period before a reference edge.
+
+    Reference edges fall on whole periods of simulation time from then on.
+    """
+    await Timer(1, unit="ps")
+    dut.rst_n.value = 0
+    dut.refi.value = 0
+    dut.fb.value = 0
+    dut.q.value = 0
+    dut.reg_write.value = 0
+    dut.reg_addr.value = ADDR_STATUS
+    dut.reg_wdata.value = 0
+    release = -(-(now_ps() + RESET_PS - HALF_PS) // PERIOD_PS) * PERIOD_PS + HALF_PS
+    await Timer(release - now_ps(), unit="ps")
+    dut.rst_n.value = 1
+
+
+class Checks:
+    """Named pass or fail results and figures of one case."""
+
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.figures = {}
+
+    def check(self, what, passed):
+        self.checks.append({"check": what, "passed": bool(passed)})
+
+    def result(self, error=None):
+        passed = error is None and bool(self.checks) and all(c["passed"] for c in self.checks)
+        return {"name": self.name, "passed": passed, "checks": self.checks,
+                "figures": self.figures, "error": error}
+
+
+class Watch:
+    """Lock transitions and search window counts of a free-running case."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.lock_changes = []
+        self.counts = []
+        self.tasks = [cocotb.start_soon(self._lock()), cocotb.start_soon(self._search())]
+
+    async def _lock(self):
+        while True:
+            await Edge(self.dut.lock)
+            self.lock_changes.append((now_ps(), int(self.dut.lock.value)))
+
+    async def _search(self):
+        previous = int(self.dut.state.value)
+        while True:
+            await Edge(self.dut.state)
+            await ReadOnly()
+            state = int(self.dut.state.value)
+            if previous == STATE_COUNT and state != STATE_COUNT:
+                self.counts.append(int(self.dut.last_count.value))
+            previous = state
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+    def longest_lock_ps(self, end_ps):
+        longest, since = 0, None
+        for time, value in self.lock_changes:
+            if value and since is None:
+                since = time
+            elif not value and since is not None:
+                longest, since = max(longest, time - since), None
+        if since is not None:
+            longest = max(longest, end_ps - since)
+        return longest
+
+
+async def forced(dut, case):
+    """Divided clock driven straight from a source at ratio x f_REF, no loop."""
+    checks = Checks(case["name"])
+    ratio, skew = case["ratio"], case.get("skew_ps", 0)
+    fb_period = 2 * round(PERIOD_PS / ratio / 2)
+
+    await reset(dut)
+    release = now_ps()
+    watch = Watch(dut)
+    reference = Clock(dut.refi, PERIOD_PS, unit="ps")
+    divided = Clock(dut.fb, fb_period, unit="ps")
+    await Timer(HALF_PS, unit="ps")
+    reference.start(start_high=True)
+    if skew > 0:
+        await Timer(skew, unit="ps")
+    elif skew < 0:
+        await Timer(fb_period + skew, unit="ps")
+    divided.start(start_high=True)
+
+    await Timer(case["cycles"] * PERIOD_PS, unit="ps")
+    await ReadOnly()
+    end = now_ps()
+    locked_at_end = int(dut.lock.value)
+    reference.stop()
+    divided.stop()
+    watch.stop()
+
+    expected = 32 * PERIOD_PS / fb_period
+    checks.figures["window_counts"] = watch.counts
+    checks.check("three search windows counted", len(watch.counts) == 3)
+    checks.check("every window count within 1 of 32 f_fb/f_REF",
+                 all(abs(count - expected) <= 1 for count in watch.counts))
+
+    longest = watch.longest_lock_ps(end)
+    checks.figures["longest_lock_us"] = longest / 1e6
+    if case["expect"] == "hold":
+        declared = [time for time, value in watch.lock_changes if value]
+        checks.check("lock declared", bool(declared))
+        checks.check("lock never dropped after it was declared",
+                     all(value for _, value in watch.lock_changes) and locked_at_end)
+        if declared:
+            checks.figures["lock_us"] = (declared[0] - release) / 1e6
+    elif case["expect"] == "never":
+        checks.check("lock never declared", not watch.lock_changes and not locked_at_end)
+    else:
+        checks.check("lock never held for 300 reference cycles",
+                     longest < 300 * PERIOD_PS)
+        checks.check("lock dropped at least once", any(not v for _, v in watch.lock_changes))
+    return checks
+
+
+class ClosedLoop:
+    """ctrl and the time-stepped loop model, stepped together every half reference period.
+
+    The model is advanced from each reference edge to the next with the codes
+    that the logic shows just after the edge, and the divided edges it returns
+    are played into fb before the logic reaches them.
+    """
+
+    def __init__(self, dut, params, model):
+        self.dut = dut
+        self.params = params
+        self.model_class = model
+        self.loop = None
+        self.pending = []
+        self.last_rise = None
+        self.half = 0
+        self.missing = None
+        self.writes = []
+        self.trace = []
+        self.status = 0
+        self.late_edges = 0
+
+    def reference_present(self, time):
+        return self.missing is None or not self.missing[0] <= time < self.missing[1]
+
+    async def start(self):
+        await reset(self.dut)
+        self.release = now_ps()
+        self.half = 1
+
+    def write(self, address, data):
+        self.writes.append((address, data))
+
+    def _schedule(self, edges, ratio):
+        for edge in edges:
+            rise = max(round(edge * 1e12), now_ps() + 1)
+            if self.last_rise is not None:
+                for index, (time, value) in enumerate(self.pending):
+                    if value == 0 and time >= rise:
+                        self.pending[index] = ((self.last_rise + rise) // 2, 0)
+                        self.late_edges += 1
+                self.pending.sort()
+            high = ratio / (2 * self.loop.frequency) if self.loop.frequency > 0 else HALF_PS * 1e-12
+            insort(self.pending, (rise, 1))
+            insort(self.pending, (rise + max(100, round(high * 1e12)), 0))
+            self.last_rise = rise
+
+    async def _play(self, until):
+        while self.pending and self.pending[0][0] < until:
+            time, value = self.pending.pop(0)
+            if time > now_ps():
+                await Timer(time - now_ps(), unit="ps")
+            self.dut.fb.value = value
+        await Timer(until - now_ps(), unit="ps")
+
+    async def step(self):
+        dut = self.dut
+        time = now_ps()
+        rising = self.half % 2 == 0
+
+        while self.pending and self.pending[0][0] <= time:
+            dut.fb.value = self.pending.pop(0)[1]
+        if self.reference_present(time):
+            dut.refi.value = int(rising)
+        if not rising:
+            if self.writes:
+                address, data = self.writes.pop(0)
+                dut.reg_addr.value = address
+                dut.reg_wdata.value = data
+                dut.reg_write.value = 1
+            else:
+                dut.reg_addr.value = ADDR_STATUS
+                dut.reg_write.value = 0
+
+        await ReadOnly()
+        lock = int(dut.lock.value)
+        preset = int(dut.preset.value)
+        en = int(dut.en.value)
+        band = int(dut.band.value)
+        ratio = divider_ratio(int(dut.n.value))
+        if int(dut.reg_addr.value) == ADDR_STATUS:
+            self.status = int(dut.reg_rdata.value)
+        if self.loop is None:
+            self.loop = self.model_class(self.params, band, ratio, t=time * 1e-12)
+        self.trace.append((time, lock, preset, en, band, ratio, self.loop.vctrl))
+
+        end = time + HALF_PS
+        references = [end * 1e-12] if end % PERIOD_PS == 0 and self.reference_present(end) else []
+        edges = self.loop.advance(end * 1e-12, references, band, ratio, bool(preset), bool(en))
+        self._schedule(edges, ratio)
+        self.half += 1
+        await self._play(end)
+
+    async def run(self, cycles, stop=None):
+        """Run up to cycles reference periods, or until stop(self) is true."""
+        for _ in range(2 * cycles):
+            await self.step()
+            if stop is not None and stop(self):
+                return True
+        return False
+
+    def locked(self):
+        return bool(self.trace and self.trace[-1][1])
+
+
+def load_model():
+    from essaline.model import LoopParameters, TimeSteppedLoop
+    return LoopParameters, TimeSteppedLoop
+
+
+async def cold_start(dut, case):
+    """Reset release to lock at one N, then hold."""
+    checks = Checks(case["name"])
+    parameters, model = load_model()
+    loop = ClosedLoop(dut, parameters.from_json(case["params"]), model)
+    await loop.start()
+    if case["n"] != 8:
+        await loop.run(3)
+        loop.write(ADDR_CTRL, case["n"])
+
+    locked = await loop.run(case.get("cycles", 1000), stop=ClosedLoop.locked)
+    checks.check("lock declared", locked)
+    if locked:
+        lock_time = loop.trace[-1][0]
+        checks.figures["lock_us"] = (lock_time - loop.release) / 1e6
+        await loop.run(case.get("hold", 200))
+        held = all(entry[1] for entry in loop.trace if entry[0] >= lock_time)
+        checks.check("lock held afterwards", held)
+    checks.figures["band"] = loop.trace[-1][4]
+    checks.figures["vctrl"] = round(loop.trace[-1][6], 4)
+    checks.figures["search_counts"] = []
+    if "code7_count" in case:
+        counts = case["code7_count"]
+        checks.check("the code 7 trial counts the planned edges",
+                     int(dut.last_count.value) == counts and loop.trace[-1][4] == 7)
+        checks.figures["code7_count"] = int(dut.last_count.value)
+    return checks
+
+
+async def out_of_reach(dut, case):
+    """Band table short of the target: search_fail, no lock, no restart."""
+    checks = Checks(case["name"])
+    parameters, model = load_model()
+    loop = ClosedLoop(dut, parameters.from_json(case["params"]), model)
+    await loop.start()
+    await loop.run(case.get("cycles", 1200))
+
+    presets = [entry[2] for entry in loop.trace]
+    releases = sum(1 for a, b in zip(presets, presets[1:]) if a and not b)
+    checks.check("lock never declared", not any(entry[1] for entry in loop.trace))
+    checks.check("search_fail reads 1", bool(loop.status & STATUS_SEARCH_FAIL))
+    checks.check("loop closed once and never restarted", releases == 1 and not presets[-1])
+    checks.figures["band"] = loop.trace[-1][4]
+    checks.figures["vctrl"] = round(loop.trace[-1][6], 4)
+    return checks
+
+
+async def change_n(dut, case):
+    """N written in lock: a new sequence, lock again within 5 us, vctrl inside the window."""
+    checks = Checks(case["name"])
+    parameters, model = load_model()
+    params = parameters.from_json(case["params"])
+    loop = ClosedLoop(dut, params, model)
+    await loop.start()
+    if case["from"] != 8:
+        await loop.run(3)
+        loop.write(ADDR_CTRL, case["from"])
+    locked = await loop.run(1000, stop=ClosedLoop.locked)
+    await loop.run(100)
+    checks.check("locked before the change", locked and loop.locked())
+
+    written = now_ps()
+    loop.write(ADDR_CTRL, case["to"])
+    await loop.run(20)
+    restarted = any(entry[2] for entry in loop.trace if entry[0] >= written)
+    checks.check("the write started a new sequence", restarted)
+    relocked = await loop.run(500, stop=ClosedLoop.locked)
+    relock_time = loop.trace[-1][0] if relocked else None
+    if relocked:
+        await loop.run(100)
+    checks.check("lock again within 5 us of the write",
+                 relocked and relock_time - written <= 5_000_000)
+    if relocked:
+        checks.figures["relock_us"] = (relock_time - written) / 1e6
+    after = [entry[6] for entry in loop.trace if entry[0] >= written]
+    low, high = params.window
+    checks.figures["vctrl_min"] = round(min(after), 4)
+    checks.figures["vctrl_max"] = round(max(after), 4)
+    checks.check("vctrl inside the window throughout", low <= min(after) and max(after) <= high)
+    checks.check("N in force is the written one", loop.trace[-1][5] == case["to"])
+    return checks
+
+
+async def reference_loss(dut, case):
+    """Reference stopped for 2 us in lock."""
+    checks = Checks(case["name"])
+    parameters, model = load_model()
+    loop = ClosedLoop(dut, parameters.from_json(case["params"]), model)
+    await loop.start()
+    locked = await loop.run(1000, stop=ClosedLoop.locked)
+    await loop.run(100)
+    checks.check("locked before the loss", locked and loop.locked())
+
+    first_missing = now_ps() + HALF_PS
+    back = first_missing + case["loss_ps"]
+    loop.missing = (first_missing, back)
+    await loop.run(case["loss_ps"] // PERIOD_PS)
+    fall = next((entry[0] for entry in loop.trace if entry[0] >= first_missing and not entry[1]),
+                None)
+    checks.check("lock falls within 100 ns of the first missing reference edge",
+                 fall is not None and fall - first_missing <= 100_000)
+    if fall is not None:
+        checks.figures["lock_fall_ns"] = (fall - first_missing) / 1e3
+
+    def relocked(run):
+        restarted = any(entry[2] for entry in run.trace if entry[0] >= back)
+        return restarted and run.locked()
+
+    again = await loop.run(600, stop=relocked)
+    relock_time = loop.trace[-1][0]
+    await loop.run(2)
+    checks.check("lock_lost reads 1 after the reference returns",
+                 bool(loop.status & STATUS_LOCK_LOST))
+    checks.check("lock again within 5 us of the reference returning",
+                 again and relock_time - back <= 5_000_000)
+    if again:
+        checks.figures["relock_us"] = (relock_time - back) / 1e6
+    return checks
+
+
+KINDS = {
+    "forced": forced,
+    "cold": cold_start,
+    "reach": out_of_reach,
+    "change_n": change_n,
+    "loss": reference_loss,
+}
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    cases = json.loads(open(os.environ["LOGIC_CASES"]).read())
+    results_path = os.environ["LOGIC_RESULTS"]
+    results = []
+    for case in cases:
+        try:
+            checks = await KINDS[case["kind"]](dut, case)
+            results.append(checks.result())
+        except Exception:
+            results.append(Checks(case["name"]).result(error=traceback.format_exc(limit=4)))
+        with open(results_path, "w") as stream:
+            json.dump(results, stream, indent=1)

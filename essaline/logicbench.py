@@ -1,0 +1,301 @@
+"""Logic bench: the Icarus reset test and the cocotb cases of ctrl around the loop model."""
+
+import argparse
+import copy
+import json
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from essaline.spice import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "ctrl.sv"
+BENCH_DIR = ROOT / "benches" / "logic"
+RESET_BENCH = BENCH_DIR / "reset_tb.sv"
+PARAMETERS = {"ss": ROOT / "tests" / "cases" / "logic_ss.json",
+              "ff": ROOT / "tests" / "cases" / "logic_ff.json"}
+
+PERIOD_PS = 10_000
+SEARCH_CYCLES = 32
+TARGET_RATIO = 8
+
+ADDR_CTRL = 0
+ADDR_STATUS = 1
+STATUS_LOCK = 0x01
+STATUS_LOCK_LOST = 0x02
+STATUS_SEARCH_FAIL = 0x04
+
+REQUIRED = ("f_ref", "vdd", "r1", "c1", "c2", "window", "preset_v", "vctrl_points",
+            "i_up", "i_dn", "t_reset", "vi_pole_hz", "tuning")
+
+# divided clock forced at ratio x f_REF: what lock must do
+FORCED = ((0.97, "never"), (0.98, "never"), (0.995, "toggle"), (1.005, "toggle"),
+          (1.02, "never"), (1.03, "never"), (0.5, "never"), (0.7, "never"),
+          (1.3, "never"), (2.0, "never"))
+SKEWS_PS = (0, 100, -100, 5000, -5000)
+HOLD_WINDOWS = 1000
+
+
+def divider_ratio(code):
+    """Division ratio of div for the code on n[3:0]: 8 when n[3] is set, else 4 + n[1:0]."""
+    return 8 if code & 8 else 4 + (code & 3)
+
+
+# Parameter sets
+
+def load_parameters(path):
+    """A loop parameter file as a dict; a missing file or key raises BenchError."""
+    try:
+        params = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"loop parameters {path} can't be read: {error}") from error
+    missing = [key for key in REQUIRED if key not in params]
+    if missing:
+        raise BenchError(f"loop parameters {path} lack {', '.join(missing)}")
+    points = len(params["vctrl_points"])
+    if not params["tuning"] or any(len(row) != points for row in params["tuning"].values()):
+        raise BenchError(f"loop parameters {path} have a tuning row off the vctrl grid")
+    return params
+
+
+def band_frequency(params, band, vctrl):
+    return float(np.interp(vctrl, params["vctrl_points"], params["tuning"][str(band)]))
+
+
+def trial_count(params, band, ratio):
+    """Divided edges that the search counts for a band at the preset voltage."""
+    frequency = band_frequency(params, band, params["preset_v"])
+    return SEARCH_CYCLES * frequency / (ratio * params["f_ref"])
+
+
+def scaled(params, factor):
+    """The same parameters with every band's frequency multiplied by factor."""
+    result = copy.deepcopy(params)
+    result["tuning"] = {band: [factor * f for f in row] for band, row in params["tuning"].items()}
+    return result
+
+
+def out_of_reach(params, shortfall, ratio=TARGET_RATIO):
+    """Top band shortfall (0.02 for 2 %) below the target at the window's top, and flat above it."""
+    top = params["window"][1]
+    target = ratio * params["f_ref"]
+    result = scaled(params, target * (1 - shortfall) / band_frequency(params, 7, top))
+    for band, row in result["tuning"].items():
+        ceiling = float(np.interp(top, result["vctrl_points"], row))
+        result["tuning"][band] = [min(f, ceiling) if v >= top else f
+                                  for v, f in zip(result["vctrl_points"], row)]
+    result["source"] = f"{params.get('source', '')}; top band {shortfall:.0%} out of reach"
+    return result
+
+
+def with_code7_count(params, count, ratio=TARGET_RATIO):
+    """Bands scaled so that the code 7 trial counts count edges at the preset voltage."""
+    result = scaled(params, (count + 0.3) / trial_count(params, 7, ratio))
+    result["source"] = f"{params.get('source', '')}; code 7 counts {count} at the preset"
+    return result
+
+
+def write_parameters(params, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(params, indent=1))
+    return path
+
+
+# Cases
+
+def forced_cases():
+    cases = []
+    for ratio, expect in FORCED:
+        cycles = 2000 if expect == "toggle" else 1000
+        cases.append({"name": f"forced_{ratio:g}", "kind": "forced", "ratio": ratio,
+                      "expect": expect, "cycles": cycles})
+    for skew in SKEWS_PS:
+        cases.append({"name": f"forced_1_skew_{skew}ps", "kind": "forced", "ratio": 1.0,
+                      "skew_ps": skew, "expect": "hold",
+                      "cycles": 1000 + HOLD_WINDOWS * SEARCH_CYCLES})
+    return cases
+
+
+def loop_cases(corner, params_path, folder):
+    """Closed-loop cases at one corner's parameters; derived tables are written to folder."""
+    params = load_parameters(params_path)
+    name = corner
+    cases = [{"name": f"{name}_cold_n{n}", "kind": "cold", "params": str(params_path), "n": n}
+             for n in range(4, 9)]
+
+    code7 = write_parameters(with_code7_count(params, 26), Path(folder) / f"{name}_code7.json")
+    cases.append({"name": f"{name}_code7_count26", "kind": "cold", "params": str(code7),
+                  "n": 8, "code7_count": 26})
+
+    for shortfall in (0.02, 0.05):
+        short = write_parameters(out_of_reach(params, shortfall),
+                                 Path(folder) / f"{name}_short{shortfall * 100:.0f}.json")
+        cases.append({"name": f"{name}_out_of_reach_{shortfall * 100:.0f}pct", "kind": "reach",
+                      "params": str(short), "cycles": 1200})
+
+    for start, end in ((8, 4), (4, 8)):
+        cases.append({"name": f"{name}_n{start}_to_n{end}", "kind": "change_n",
+                      "params": str(params_path), "from": start, "to": end})
+    cases.append({"name": f"{name}_reference_loss", "kind": "loss", "params": str(params_path),
+                  "loss_ps": 2_000_000})
+    return cases
+
+
+# Results
+
+def read_results(path, expected):
+    """Results of the cocotb run in expected's order; a case with no result counts as failed.
+
+    A missing or garbled results file raises BenchError.
+    """
+    try:
+        results = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the cocotb results {path} can't be read: {error}") from error
+    if not isinstance(results, list):
+        raise BenchError(f"the cocotb results {path} are not a list of cases")
+    found = {}
+    for entry in results:
+        if not isinstance(entry, dict) or "name" not in entry or not isinstance(
+                entry.get("passed"), bool):
+            raise BenchError(f"the cocotb results {path} hold an entry that is not a case result")
+        found[entry["name"]] = entry
+    return [found.get(name, {"name": name, "passed": False, "checks": [], "figures": {},
+                             "error": "the case did not run"})
+            for name in expected]
+
+
+def parse_unknown_outputs(log):
+    found = re.findall(r"^unknown_outputs = (\d+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError("the reset test printed no single unknown_outputs line")
+    return int(found[0])
+
+
+# Runs
+
+def reset_test(folder):
+    """Unknown output bits of ctrl after reset, from Icarus."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH, so the reset test can't run")
+    image = folder / "reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(RESET_BENCH)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed on the reset test:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    (folder / "reset.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError("vvp failed on the reset test")
+    return parse_unknown_outputs(run.stdout)
+
+
+def _runner(folder):
+    try:
+        import cocotb_tools.runner as runner_module
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed: {error}") from error
+    runner_module.MAX_PARALLEL_BUILD_JOBS = 2
+    for path in (str(ROOT), str(BENCH_DIR)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = runner_module.get_runner("verilator")
+    try:
+        runner.build(sources=[RTL], hdl_toplevel="ctrl", build_dir=folder,
+                     build_args=["--timing"], timescale=("1ps", "1ps"),
+                     log_file=Path(folder) / "build.log")
+    except (SystemExit, RuntimeError) as error:
+        raise BenchError(f"the Verilator build of ctrl failed: {error}") from error
+    return runner
+
+
+def run_cases(cases, folder):
+    """Build ctrl in Verilator once in folder and run the cases; returns their results."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = _runner(folder)
+    case_file = folder / "cases.json"
+    results = folder / "results.json"
+    case_file.write_text(json.dumps(cases, indent=1))
+    results.unlink(missing_ok=True)
+    try:
+        runner.test(test_module="loop_cases", hdl_toplevel="ctrl", build_dir=folder,
+                    test_dir=folder, seed=1, log_file=folder / "sim.log",
+                    extra_env={"LOGIC_CASES": str(case_file), "LOGIC_RESULTS": str(results)})
+    except (SystemExit, RuntimeError) as error:
+        raise BenchError(f"the cocotb run failed, see {folder / 'sim.log'}: {error}") from error
+    return read_results(results, [case["name"] for case in cases])
+
+
+def lock_time(params_json, n, folder="build/logic/lock_time"):
+    """Seconds from reset release to lock declared in a cold start at N, or None without lock."""
+    case = {"name": f"cold_n{n}", "kind": "cold", "params": str(Path(params_json).resolve()),
+            "n": int(n), "hold": 10}
+    result = run_cases([case], folder)[0]
+    if result.get("error") and result["error"] != "the case did not run":
+        raise BenchError(f"the cold start at N = {n} crashed:\n{result['error']}")
+    lock_us = result["figures"].get("lock_us")
+    return None if lock_us is None else lock_us * 1e-6
+
+
+def describe(result):
+    figures = ", ".join(f"{key} {value}" for key, value in result["figures"].items())
+    verdict = "pass" if result["passed"] else "FAIL"
+    lines = [f"case {result['name']}: {verdict}" + (f" ({figures})" if figures else "")]
+    lines += [f"    failed check: {check['check']}" for check in result["checks"]
+              if not check["passed"]]
+    if result.get("error"):
+        lines.append("    " + result["error"].strip().replace("\n", "\n    "))
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default="build/logic", help="build and run folder")
+    parser.add_argument("--only", default=None, help="run only cases whose name has this text")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    broken = False
+
+    try:
+        print(f"unknown_outputs = {reset_test(folder / 'reset')}")
+    except (BenchError, subprocess.TimeoutExpired) as error:
+        print(f"reset test did not run: {error}", file=sys.stderr)
+        broken = True
+
+    cases = forced_cases()
+    for corner, path in PARAMETERS.items():
+        cases += loop_cases(corner, path, folder / "parameters")
+    if args.only:
+        cases = [case for case in cases if args.only in case["name"]]
+
+    started = time.time()
+    try:
+        results = run_cases(cases, folder / "sim")
+    except BenchError as error:
+        print(f"logic cases did not run: {error}", file=sys.stderr)
+        results = [{"name": case["name"], "passed": False, "checks": [], "figures": {},
+                    "error": "the case did not run"} for case in cases]
+        broken = True
+    for result in results:
+        print(describe(result))
+        if result.get("error") == "the case did not run":
+            broken = True
+    print(f"logic cases took {time.time() - started:.0f} s")
+    print(f"cases = {len(results)}")
+    print(f"failures = {sum(not result['passed'] for result in results)}")
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
