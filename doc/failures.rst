@@ -96,3 +96,12 @@ No lock at ss
    few millivolts a microsecond and the settling run did not lock in 3.5 µs.
    Not fixed yet: the ring needs more speed at ss, and the detector a shorter
    blind window. Listed in the pending rows.
+
+Reference watch aliased on a slow divided clock
+   The first reference watch passed a single refi toggle into the fb domain.
+   In the logic bench around the loop model at ss, the first search trial
+   (band 4 at VDD/2) gives fb near 52 MHz, so the toggle flipped twice between
+   most fb edges and looked still. ref_missing rose, the refi side took it for
+   a returning reference and restarted the sequence every few cycles, and the
+   search never finished. The watch now passes a 4-bit Gray count of refi
+   edges, which aliases only with fb near f_REF/16.

@@ -96,7 +96,7 @@ def out_of_reach(params, shortfall, ratio=TARGET_RATIO):
 
 def with_code7_count(params, count, ratio=TARGET_RATIO):
     """Bands scaled so that the code 7 trial counts count edges at the preset voltage."""
-    result = scaled(params, (count + 0.3) / trial_count(params, 7, ratio))
+    result = scaled(params, count / trial_count(params, 7, ratio))
     result["source"] = f"{params.get('source', '')}; code 7 counts {count} at the preset"
     return result
 
@@ -126,6 +126,8 @@ def forced_cases():
 def loop_cases(corner, params_path, folder):
     """Closed-loop cases at one corner's parameters; derived tables are written to folder."""
     params = load_parameters(params_path)
+    params_path = Path(params_path).resolve()
+    folder = Path(folder).resolve()
     name = corner
     cases = [{"name": f"{name}_cold_n{n}", "kind": "cold", "params": str(params_path), "n": n}
              for n in range(4, 9)]

@@ -28,9 +28,10 @@ module ctrl (
   localparam int ACQUIRE_LIMIT = 500;
   localparam int NO_EDGE_LIMIT = 16;
   localparam int GRAY_BITS     = 6;
+  localparam int WATCH_BITS    = 4;
 
-  // The toggle synchronizer takes three more fb edges, so lock falls on the
-  // eighth divided edge after the last reference edge.
+  // The synchronizer takes three more fb edges, so lock falls on the eighth
+  // divided edge after the last reference edge.
   localparam int QUIET_LIMIT = 4;
 
   localparam logic [3:0] ADDR_CTRL    = 4'd0;
@@ -123,25 +124,42 @@ module ctrl (
     if (!reset_n) edges_seen <= '0;
     else          edges_seen <= edges_now;
 
-  // Reference watch on fb
-  logic ref_toggle;
+  // Reference watch on fb. A single toggle would alias when fb runs near
+  // f_REF/2, because it flips twice between fb edges, so we pass a 4-bit Gray
+  // count of refi edges, which aliases only near f_REF/16.
+  logic [WATCH_BITS-1:0] ref_count;
+  logic [WATCH_BITS-1:0] ref_next;
+  logic [WATCH_BITS-1:0] ref_gray;
+
+  assign ref_next = ref_count + 1'b1;
 
   always_ff @(posedge refi or negedge reset_n)
-    if (!reset_n) ref_toggle <= 1'b0;
-    else          ref_toggle <= ~ref_toggle;
+    if (!reset_n) begin
+      ref_count <= '0;
+      ref_gray  <= '0;
+    end else begin
+      ref_count <= ref_next;
+      ref_gray  <= ref_next ^ (ref_next >> 1);
+    end
 
-  logic [2:0] toggle_pipe;
-  logic [2:0] quiet_edges;
-  logic       ref_missing;
+  logic [WATCH_BITS-1:0] watch_meta;
+  logic [WATCH_BITS-1:0] watch_sync;
+  logic [WATCH_BITS-1:0] watch_last;
+  logic [2:0]            quiet_edges;
+  logic                  ref_missing;
 
   always_ff @(posedge fb or negedge fb_reset_n)
     if (!fb_reset_n) begin
-      toggle_pipe <= '0;
+      watch_meta  <= '0;
+      watch_sync  <= '0;
+      watch_last  <= '0;
       quiet_edges <= '0;
       ref_missing <= 1'b0;
     end else begin
-      toggle_pipe <= {toggle_pipe[1:0], ref_toggle};
-      if (toggle_pipe[2] != toggle_pipe[1]) begin
+      watch_meta <= ref_gray;
+      watch_sync <= watch_meta;
+      watch_last <= watch_sync;
+      if (watch_sync != watch_last) begin
         quiet_edges <= '0;
         ref_missing <= 1'b0;
       end else if (quiet_edges == 3'(QUIET_LIMIT)) begin

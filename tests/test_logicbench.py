@@ -1,0 +1,105 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from essaline import logicbench
+from essaline.spice import BenchError
+
+CASES = Path(__file__).parent / "cases"
+SS = CASES / "logic_ss.json"
+
+
+@pytest.fixture
+def ss():
+    return logicbench.load_parameters(SS)
+
+
+def test_divider_ratio_follows_the_divider():
+    assert [logicbench.divider_ratio(code) for code in range(4, 9)] == [4, 5, 6, 7, 8]
+    assert logicbench.divider_ratio(0b1011) == 8
+    assert logicbench.divider_ratio(0b0011) == 7
+
+
+def test_trial_count_at_the_preset(ss):
+    # band 7 at 0.855 V is 590 + 0.55 * 120 = 656 MHz, 82 MHz after the divider
+    assert logicbench.trial_count(ss, 7, 8) == pytest.approx(26.24, abs=0.01)
+    assert logicbench.trial_count(ss, 7, 4) == pytest.approx(52.48, abs=0.02)
+    assert logicbench.trial_count(ss, 0, 8) < logicbench.trial_count(ss, 1, 8)
+
+
+def test_code7_count(ss):
+    params = logicbench.with_code7_count(ss, 26)
+    assert logicbench.trial_count(params, 7, 8) == pytest.approx(26.0, abs=1e-6)
+    assert ss["tuning"]["7"][5] == 590e6
+
+
+def test_out_of_reach_caps_the_top_band(ss):
+    for shortfall in (0.02, 0.05):
+        params = logicbench.out_of_reach(ss, shortfall)
+        top = logicbench.band_frequency(params, 7, 1.2)
+        assert top == pytest.approx(800e6 * (1 - shortfall))
+        assert max(params["tuning"]["7"]) == pytest.approx(top)
+        assert logicbench.band_frequency(params, 7, 1.5) == pytest.approx(top)
+        assert logicbench.band_frequency(params, 7, 1.0) < top
+
+
+def test_parameters_missing_or_garbled(tmp_path, ss):
+    with pytest.raises(BenchError):
+        logicbench.load_parameters(tmp_path / "none.json")
+    with pytest.raises(BenchError):
+        logicbench.load_parameters(CASES / "logic_results_garbled.json")
+    del ss["tuning"]
+    path = tmp_path / "short.json"
+    path.write_text(json.dumps(ss))
+    with pytest.raises(BenchError):
+        logicbench.load_parameters(path)
+
+
+def test_results_follow_the_expected_order():
+    for expected in (["forced_0.97", "ff_cold_n4"], ["ff_cold_n4", "forced_0.97"]):
+        results = logicbench.read_results(CASES / "logic_results.json", expected)
+        assert [r["name"] for r in results] == expected
+        assert {r["name"]: r["passed"] for r in results} == {"forced_0.97": True,
+                                                             "ff_cold_n4": False}
+
+
+def test_a_case_without_a_result_fails():
+    results = logicbench.read_results(CASES / "logic_results.json",
+                                      ["forced_0.97", "ss_reference_loss"])
+    assert results[0]["passed"]
+    assert not results[1]["passed"]
+    assert results[1]["error"] == "the case did not run"
+
+
+def test_results_missing_or_garbled(tmp_path):
+    for path in (tmp_path / "none.json", CASES / "logic_results_garbled.json",
+                 CASES / "logic_results_no_verdict.json"):
+        with pytest.raises(BenchError):
+            logicbench.read_results(path, ["forced_0.97"])
+
+
+def test_unknown_outputs_line():
+    assert logicbench.parse_unknown_outputs("x\nunknown_outputs = 3\n") == 3
+    assert logicbench.parse_unknown_outputs("unknown_outputs = 0\n") == 0
+    for log in ("", "unknown_outputs = \n", "unknown_outputs = 1\nunknown_outputs = 0\n"):
+        with pytest.raises(BenchError):
+            logicbench.parse_unknown_outputs(log)
+
+
+def test_reset_test_without_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logicbench.shutil, "which", lambda tool: None)
+    with pytest.raises(BenchError):
+        logicbench.reset_test(tmp_path)
+
+
+def test_reset_test_that_does_not_compile_fails(tmp_path, monkeypatch):
+    if logicbench.shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    monkeypatch.setattr(logicbench, "RESET_BENCH", CASES / "logic_broken_tb.sv")
+    with pytest.raises(BenchError):
+        logicbench.reset_test(tmp_path)
+
+
+def test_reset_test_passes_on_the_rtl(tmp_path):
+    assert logicbench.reset_test(tmp_path) == 0
