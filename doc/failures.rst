@@ -97,6 +97,12 @@ No lock at ss
    Not fixed yet: the ring needs more speed at ss, and the detector a shorter
    blind window. Listed in the pending rows.
 
+Model step response returned NaN
+   The loop's transfer function in seconds has polynomial coefficients from
+   1 down to about 1e-40, and python-control's step response overflowed in
+   the matrix exponential. The model rescales the loop to nanoseconds before
+   it computes a step in the time domain.
+
 Reference watch aliased on a slow divided clock
    The first reference watch passed a single refi toggle into the fb domain.
    In the logic bench around the loop model at ss, the first search trial
