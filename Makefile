@@ -42,6 +42,10 @@ $(COSIM): rtl/ctrl.sv rtl/ctrl_cosim.sv
 	  echo "the d_cosim build used -march=native" >&2; exit 1; fi
 	mv build/cosim/.so $@
 
+# logic bench outside the sign-off tool: Icarus reset test and the cocotb cases
+logic:
+	$(PYTHON) -m essaline.logicbench
+
 # synthesis check of ctrl: no latches, no warnings
 synth:
 	mkdir -p build/synth
