@@ -128,3 +128,12 @@ Fast fb edges lost in the reset
    charge. The NOR of yu and yd now drives rst directly and the output node
    pull-up is wider, which brought the pulses to about 240 ps at tt and 300 ps
    at ss.
+
+Reference watch aliased on a slow divided clock
+   The first reference watch passed a single refi toggle into the fb domain.
+   In the logic bench around the loop model at ss, the first search trial
+   (band 4 at VDD/2) gives fb near 52 MHz, so the toggle flipped twice between
+   most fb edges and looked still. ref_missing rose, the refi side took it for
+   a returning reference and restarted the sequence every few cycles, and the
+   search never finished. The watch now passes a 4-bit Gray count of refi
+   edges, which aliases only with fb near f_REF/16.
