@@ -96,3 +96,15 @@ No lock at ss
    few millivolts a microsecond and the settling run did not lock in 3.5 µs.
    Not fixed yet: the ring needs more speed at ss, and the detector a shorter
    blind window. Listed in the pending rows.
+
+Band code lost in the ring fit
+   The fit across bands set the band bits with one ``alterparam`` command
+   holding all three, and ngspice applied only the first. Band 7 ran as
+   band 1 and gave 12 % more current than band 0 instead of 88 %. Each bit
+   now has its own ``alterparam`` line.
+
+Ring too slow for a fit point at 0.7 V
+   At ff, band 0 at vctrl = 0.7 V runs near 85 MHz after a slow start, which
+   leaves too few cycles in a 26 ns fit run. The fit across bands starts at
+   0.8 V, below the lowest vring the band search tries at VDD/2, and the
+   settling run reports whether vring stayed inside the fitted range.

@@ -1,10 +1,12 @@
 """Closed-loop lock bench, run by the sign-off tool as a command bench.
 
-The whole loop on transistors takes hours in ngspice, so the default run is
-the specification's two-run form: a settling run with the ring and divider
-replaced by a behavioural oscillator fitted at the corner, and ten reference
-cycles on transistors alone, started in lock. With --full the loop runs on
-transistors alone from preset, which is a make target.
+The whole loop on transistors takes over an hour a corner, so the default run
+is the specification's two-run form. The settling run is a cold start with the
+control logic in Verilator through d_cosim, the ring and divider replaced by a
+stand-in fitted at the corner. The transistor run starts from the settling
+run's final state, holds the logic's locked outputs as static levels, and steps
+the reference phase halfway through. With --full the loop runs on transistors
+alone from preset, which is a make target.
 """
 
 import argparse
@@ -13,41 +15,70 @@ from pathlib import Path
 
 import numpy as np
 
-from essaline import measure, rawfile
+from essaline import measure, rawfile, spice
 from essaline.spice import BenchError, cpu_seconds
-from essaline import spice
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
 DIVIDE = 8
-RELEASE = 100e-9
-START_ERROR = 2e-9
-FIT_VCTRL = (0.8, 0.9, 1.0, 1.1, 1.2)
-LAG = 50e-12
-HOLD = 42e-9
-TRANSISTOR_CYCLES = 10
+COSIM_LIBRARY = Path("build/cosim/ctrl_cosim.so")
+BENCH_PIECES = ("benches/lock_logic.sp", "benches/lock_loads.sp", "benches/lock_standin.sp")
 
-# Preset band for each corner, the code the band search would pick at VDD/2
-BAND = {"tt": 7, "ss_1v71_105c": 7, "ff_1v89_m40c": 4}
+# Ring fit, (band, vctrl) pairs spanning every band over the control window.
+# It starts at 0.8 V, because below that band 0 runs under 200 MHz at ff and
+# gives too few cycles in a fit run.
+FIT_POINTS = ((0, 0.8), (0, 0.95), (0, 1.2), (7, 0.8), (7, 0.95), (7, 1.1), (7, 1.2))
+FIT_SETTLE = 12e-9
+FIT_STOP = 26e-9
+KCCO_SPAN = 0.02
+
+# settling run
+RESET_ASSERT = 2e-9
+RELEASE = 50e-9
+REF_DELAY = 3e-9
+SETTLING_LIMIT = RELEASE + 6e-6
+# The lock detector counts slipped cycles only, so the phase is still
+# settling when it fires (a time constant near 0.25 us at tt). The run goes
+# on for 50 cycles so that the last 20 show the settled phase.
+LOCK_TAIL = 50 * PERIOD
+LOCK_CYCLES = 20
+
+# transistor run
+HOLD = 42e-9
+STEADY_CYCLES = 5
+STEPPED_CYCLES = 5
+PHASE_STEP = -100e-12
+
+# full run
+FULL_RELEASE = 100e-9
+START_ERROR = 2e-9
+
+FIGURE_RUNS = {
+    "settling": ("searched_band", "lock_declared", "lock_declared_us", "locked_settling",
+                 "phase_error_ps", "phase_spread_ps", "settling_ripple_mv", "vctrl_lock_v"),
+    "ring fit": ("fit_vring_low_v", "fit_vring_high_v", "fit_covered", "kcco_ghz_per_v", "fit_error_pct"),
+    "transistor": ("right_count", "right_sign", "ripple_mv", "spur_dbc", "power_mw",
+                   "refbuf_delay_ps", "copy_delay_ps", "correction_mv"),
+}
+
+
+def piece(name):
+    return Path(name).resolve()
+
 
 # deck pieces
 
-def levels(band, divide):
+def static_levels(band, divide):
+    """The logic's outputs held through its output drivers, each source giving the complement."""
     lines = []
     for bit in range(3):
-        lines.append(f"vband{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}")
+        level = 1 - ((band >> bit) & 1)
+        lines.append(f"vband{bit}b band{bit}b 0 {{{level}*vdd}}")
+        lines.append(f"xband{bit} band{bit}b band{bit} vdd 0 lock_driver")
     for bit in range(4):
-        lines.append(f"vn{bit} n{bit} 0 {{{(divide >> bit) & 1}*vdd}}")
-    return "\n".join(lines)
-
-
-def phase_loads():
-    """Four lane samplers and 50 fF of route on every phase, on their own supply."""
-    lines = ["vlane vlane 0 {vdd}"]
-    for k in range(8):
-        for lane in range(4):
-            lines.append(f"xlane{k}{lane} ph{k} 0 lane{k}{lane} vlane 0 sampler")
-        lines.append(f"croute{k} ph{k} 0 50f")
+        level = 1 - ((divide >> bit) & 1)
+        lines.append(f"vn{bit}b n{bit}b 0 {{{level}*vdd}}")
+        lines.append(f"xn{bit} n{bit}b n{bit} vdd 0 lock_driver")
     return "\n".join(lines)
 
 
@@ -63,54 +94,58 @@ def top_wire_loads(top, nets=("vring",)):
     return "\n".join(lines)
 
 
-def oscillator(top):
-    """vi and the clock half of the top, with the wire load of vring, for the fit."""
-    return f"""{top_wire_loads(top)}
+def fit_deck(points, folder, top):
+    """vi and the clock half of the top with its lane loads, one run for each (band, vctrl)."""
+    runs = []
+    for index, (band, vctrl) in enumerate(points):
+        bits = "\n".join(f"alterparam b{bit}={(band >> bit) & 1}" for bit in range(3))
+        runs.append(f"""alterparam vc={vctrl:g}
+{bits}
+reset
+tran 5p {FIT_STOP:g} 0 20p
+wrdata {folder}/fit_{index}.txt v(xclock.p0) v(xclock.p4) v(vring) i(vsense)""")
+    runs = "\n".join(runs)
+    return f"""ring fit
+.param vc=0.9 b2=0 b1=0 b0=0
+vdd vdd 0 {{vdd}}
+vc vctrl 0 {{vc}}
+vband2 band2 0 {{b2*vdd}}
+vband1 band1 0 {{b1*vdd}}
+vband0 band0 0 {{b0*vdd}}
+vn3 n3 0 {{vdd}}
+vn2 n2 0 0
+vn1 n1 0 0
+vn0 n0 0 0
+{top_wire_loads(top)}
 xvi vctrl band2 band1 band0 iring ipump vdd 0 vi
 vsense iring vring 0
 vpump ipump 0 {{vdd/2}}
 .include {top}
-xclock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock"""
-
-
-def fit_deck(band, folder, top):
-    points = "\n".join(f"""alterparam vc={v:g}
-reset
-tran 5p 26n 0 20p
-wrdata {folder}/fit_{index}.txt v(xclock.p0) v(xclock.p4) v(vring) i(vsense)""" for index, v in enumerate(FIT_VCTRL))
-    return f"""ring fit at the preset band
-.param vc=0.9
-vdd vdd 0 {{vdd}}
-vc vctrl 0 {{vc}}
-{levels(band, DIVIDE)}
-{oscillator(top)}
-{phase_loads()}
+xclock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
+.include {piece("benches/lock_loads.sp")}
+vlane vlane 0 {{vdd}}
+xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 .ic v(xclock.p0)=0 v(xclock.p4)=1 v(xclock.p1)=0 v(xclock.p5)=1
 .options method=trap
 .control
 set num_threads=1
-{points}
+{runs}
 quit
 .endc
 .end
 """
 
 
-def behavioural_oscillator(table):
-    """Ring and divider stand-ins fitted to the ring bench at this corner.
+def behavioural_ring(table):
+    """Ring stand-in on vring: a sink drawing the fitted current, and a phase node.
 
-    The ring is a current sink on vring drawing the fitted current, and its
-    frequency in GHz charges a 1 nF phase node, so v(theta) counts cycles.
+    The frequency in GHz charges a 1 nF node, so v(theta) counts ring cycles.
     """
     vring, current, frequency = extended(table)
-    current = pwl(vring, current)
-    frequency = pwl(vring, frequency * 1e-9)
-    return f"""bring vring 0 i = pwl(v(vring), {current})
+    return f"""bring vring 0 i = pwl(v(vring), {pwl(vring, current)})
 cring vring 0 1p
-btheta 0 theta i = pwl(v(vring), {frequency})
+btheta 0 theta i = pwl(v(vring), {pwl(vring, frequency * 1e-9)})
 ctheta theta 0 1n
-bdivide fbsource 0 v = {{vdd}}/2*(1+tanh(50*sin(2*3.14159265359*v(theta)/{DIVIDE})))
-rdivide fbsource fb 200
 """
 
 
@@ -136,56 +171,91 @@ def pwl(x, y):
     return ", ".join(f"{x[i]:.6g}, {y[i]:.6g}" for i in order)
 
 
-def loop_controls(release, ref_delay):
-    return f"""vrefsource refsource 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p 4.9n 10n)
-rref refsource ref 200
-vpreset preset 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 100e-12:.6e} 0)
-ven en 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})
-"""
+SETTLING_VECTORS = ("v(ref) v(fb) v(rst_n) v(lock) v(en) v(preset) v(band2) v(band1) v(band0) "
+                    "v(n3) v(n2) v(n1) v(n0) v(xcontrol.vctrl) v(xcontrol.xlpf.vz) v(vring) i(vdd)")
 
 
-def settling_deck(band, table, release, ref_delay, stop, raw, top):
-    return f"""settling run, behavioural ring and divider
+def settling_deck(table, library, vdd, raw, top):
+    """Cold start from reset with the logic in the loop, stopped LOCK_TAIL after lock is declared."""
+    logic, loads, standin = (piece(name) for name in BENCH_PIECES)
+    return f"""settling run, logic through d_cosim, fitted ring and divider
 vdd vdd 0 {{vdd}}
-{levels(band, DIVIDE)}
-{loop_controls(release, ref_delay)}
+.include {logic}
+.include {standin}
+.model lock_ctrl d_cosim simulation="{library}" delay=20p
+
+* reference and reset
+vrefsource refsource 0 pulse(0 {{vdd}} {REF_DELAY:.6e} 100p 100p 4.9n 10n)
+rref refsource ref 200
+* Reset is asserted by a falling edge after the start, because an
+* asynchronous reset that is low from time zero never triggers in Verilator.
+vrstsource rstsource 0 pwl(0 {{vdd}} {RESET_ASSERT:.6e} {{vdd}} {RESET_ASSERT + 100e-12:.6e} 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})
+rrst rstsource rst_n 200
+cw_rst_n rst_n 0 5f
+
 .include {top}
 xcontrol ref refi fb q vring band2 band1 band0 preset en vdd 0 essaline_control
-{behavioural_oscillator(table)}
+xlogic rst_n refi fb q lock en preset band2 band1 band0 n3 n2 n1 n0 vdd 0 lock_logic
+cw_lock lock 0 5f
+xdivide theta n3 n2 n1 n0 fb 0 lock_divider
+{behavioural_ring(table)}
 .ic v(xcontrol.vctrl)={{vdd/2}} v(xcontrol.xlpf.vz)={{vdd/2}} v(theta)=0
 .options method=trap
 .control
 set num_threads=1
-tran 10p {stop:.6e} 0 50p
-write {raw} v(ref) v(fb) v(xcontrol.vctrl) v(theta) i(vdd)
+stop when v(lock) > {vdd / 2:.4f}
+tran 10p {SETTLING_LIMIT:.6e} 0 50p
+if time[length(time)-1] < {SETTLING_LIMIT - 1e-12:.6e}
+  delete all
+  let tail = time[length(time)-1] + {LOCK_TAIL:.6e}
+  stop when time = $&tail
+  resume
+end
+write {raw} {SETTLING_VECTORS}
+rusage all
 quit
 .endc
 .end
 """
 
 
-def transistor_loop(vctrl, controls, band, vdd, hold, stop, edges, lead, enable, saved, raw, top):
+def transistor_loop(vctrl, vz, controls, band, vdd, hold, stop, edges, lead, enable, step, saved, raw, top):
     """The whole top on transistors with its lane loads, lining the reference up at hold.
 
     The run stops at hold, predicts the fb edge two periods after the last
     one from the period between rising edges `edges`, moves the reference
     source so that its first edge leads that fb edge by `lead`, optionally
     enables the pump `enable` after it, and resumes. Doing this in one run
-    keeps the ring's phase exactly as it was.
+    keeps the ring's phase exactly as it was. With `step` = (cycles, shift),
+    the reference edges from edge number `cycles` on (the first being 0)
+    are moved by shift.
     """
     first, second = edges
     pump = "" if enable is None else f"""let enable = lineup + {enable}
 let enabled = enable + 100p
+alter @venb[pwl] = [ 0 {vdd:.4f} $&enable {vdd:.4f} $&enabled 0 ]
 """
-    pump_alter = "" if enable is None else f"alter @ven[pwl] = [ 0 0 $&enable 0 $&enabled {vdd:.4f} ]\n"
-    return f"""{levels(band, DIVIDE)}
+    stepped = "" if step is None else f"""let steptime = lineup + {step[0] - 0.25:g}*{PERIOD:g}
+let shifted = lineup + ({step[1]:.6e})
+stop when time = $&steptime
+resume
+alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&shifted 100p 100p 4.9n 10n ]
+delete all
+"""
+    return f"""vdd vdd 0 {{vdd}}
+.include {piece("benches/lock_logic.sp")}
+.include {piece("benches/lock_loads.sp")}
+{static_levels(band, DIVIDE)}
 vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
 rref refsource ref 200
 {controls}
+xpreset presetb preset vdd 0 lock_driver
+xen enb en vdd 0 lock_driver
 .include {top}
 xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
-{phase_loads()}
-.ic v(xpll.xcontrol.vctrl)={vctrl} v(xpll.xcontrol.xlpf.vz)={vctrl} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
+vlane vlane 0 {{vdd}}
+xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
+.ic v(xpll.xcontrol.vctrl)={vctrl} v(xpll.xcontrol.xlpf.vz)={vz} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
 .options method=trap
 .control
 set num_threads=1
@@ -195,9 +265,9 @@ meas tran lastfb when v(fb)={vdd / 2:.4f} rise=LAST
 meas tran fb{first} when v(fb)={vdd / 2:.4f} rise={first}
 meas tran fb{second} when v(fb)={vdd / 2:.4f} rise={second}
 let lineup = lastfb + 2*(fb{second} - fb{first}) - {lead:.6e} - 50p
-{pump}alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
-{pump_alter}delete all
-resume
+alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
+{pump}delete all
+{stepped}resume
 write {raw} {saved}
 rusage all
 quit
@@ -206,97 +276,205 @@ quit
 """
 
 
-def transistor_deck(band, vctrl, vdd, raw, top):
-    """Transistor loop started in lock, the reference lined up at HOLD with fb lagging by LAG.
+TRANSISTOR_VECTORS = ("v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) "
+                      "v(xpll.xcontrol.xlpf.vz) v(en) i(vdd)")
+
+
+def transistor_deck(band, vctrl, vz, lead, vdd, raw, top):
+    """Transistor loop started in lock, the reference lined up at HOLD with fb lagging by lead.
 
     The pump is enabled 1 ns after the first pair of edges, when the detector
     has reset, as the sequencer does on a refi edge. Enabled earlier, it
     would find dn held by the fb edges that came with no reference and pull
     vctrl down for a whole period.
     """
-    controls = "vpreset preset 0 0\nven en 0 pwl(0 0 1 0 1.0000001 {vdd})"
-    saved = "v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) v(xpll.xcontrol.xlpf.vz) i(vdd)"
-    return "transistor loop started in lock\nvdd vdd 0 {vdd}\n" + transistor_loop(
-        f"{vctrl:.6f}", controls, band, vdd, HOLD, HOLD + (TRANSISTOR_CYCLES + 4) * PERIOD,
-        (2, 3), LAG, "1n", saved, raw, top)
+    controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 pwl(0 {vdd} 1 {vdd} 1.0000001 0)"
+    cycles = STEADY_CYCLES + STEPPED_CYCLES
+    return "transistor loop started in lock\n" + transistor_loop(
+        f"{vctrl:.6f}", f"{vz:.6f}", controls, band, vdd, HOLD, HOLD + (cycles + 3) * PERIOD,
+        (2, 3), lead, "1n", (STEADY_CYCLES, PHASE_STEP), TRANSISTOR_VECTORS, raw, top)
 
 
 def full_deck(band, vdd, stop, raw, top):
     """Whole loop on transistors from preset, the first reference edge START_ERROR before a divided edge."""
-    controls = (f"vpreset preset 0 pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 100e-12:.6e} 0)\n"
-                f"ven en 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})")
+    controls = (f"vpresetb presetb 0 pwl(0 0 {FULL_RELEASE:.6e} 0 {FULL_RELEASE + 100e-12:.6e} {{vdd}})\n"
+                f"venb enb 0 pwl(0 {{vdd}} {FULL_RELEASE:.6e} {{vdd}} {FULL_RELEASE + 100e-12:.6e} 0)")
     saved = "v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) i(vdd)"
-    return "whole loop on transistors from preset\nvdd vdd 0 {vdd}\n" + transistor_loop(
-        "{vdd/2}", controls, band, vdd, RELEASE - 1e-9, stop, (3, 4), START_ERROR, None, saved, raw, top)
+    return "whole loop on transistors from preset\n" + transistor_loop(
+        "{vdd/2}", "{vdd/2}", controls, band, vdd, FULL_RELEASE - 1e-9, stop, (3, 4), START_ERROR,
+        None, None, saved, raw, top)
 
 
-# running
+# ring fit
 
-class Corner(spice.Corner):
-    def __init__(self):
-        super().__init__()
-        if self.name not in BAND:
-            raise BenchError(f"no preset band for corner {self.name}")
-        self.band = BAND[self.name]
-
-
-def fit_table(corner):
-    """Frequency, vring and ring current at each fit point of the preset band."""
-    corner.run("fit", fit_deck(corner.band, corner.folder, corner.top))
+def read_fit_points(folder, points):
+    """Frequency, vring and ring current of each fit run, as rows in the order of points."""
     rows = []
-    for index, point in enumerate(FIT_VCTRL):
-        data = np.loadtxt(corner.folder / f"fit_{index}.txt")
-        if data.ndim != 2 or data.shape[1] != 8:
-            raise BenchError(f"fit point {point} has a garbled record")
+    for index, (band, vctrl) in enumerate(points):
+        path = Path(folder) / f"fit_{index}.txt"
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise BenchError(f"fit point {index} (band {band}, {vctrl} V) can't be read: {error}") from error
+        if data.shape[1] != 8 or len(data) < 10:
+            raise BenchError(f"fit point {index} (band {band}, {vctrl} V) has a garbled record")
         t, p0, p4, vring, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-        late = t >= 12e-9
-        f = measure.frequency(t, p0 - p4, 0.0, start=12e-9)
-        rows.append((point, f, np.mean(vring[late]), np.mean(current[late])))
-    rows = np.array(rows)
-    table = {"vctrl": rows[:, 0], "f": rows[:, 1], "vring": rows[:, 2], "iring": rows[:, 3]}
-    if np.any(np.diff(table["vring"]) <= 0) or np.any(np.diff(table["f"]) <= 0):
-        raise BenchError(f"the ring is not monotonic over the fit points: {rows.tolist()}")
+        late = t >= FIT_SETTLE
+        f = measure.frequency(t, p0 - p4, 0.0, start=FIT_SETTLE)
+        rows.append((band, vctrl, f, float(np.mean(vring[late])), float(np.mean(current[late]))))
+    return rows
+
+
+def ring_table(rows):
+    """One table of the ring against vring, from fit rows of any band.
+
+    The stand-in hangs on vring, so points of every band must lie on one
+    curve: frequency and current must both rise with vring.
+    """
+    rows = sorted(rows, key=lambda row: row[3])
+    table = {name: np.array([row[index] for row in rows], dtype=float)
+             for index, name in enumerate(("band", "vctrl", "f", "vring", "iring"))}
+    if len(rows) < 2:
+        raise BenchError("the ring fit needs at least two points")
+    if np.any(np.diff(table["vring"]) <= 0) or np.any(np.diff(table["f"]) <= 0) \
+            or np.any(np.diff(table["iring"]) <= 0):
+        raise BenchError(f"the ring is not monotonic in vring over the fit points: {rows}")
     return table
 
 
-def kcco_at(table, vctrl):
-    """Slope of frequency against vctrl at vctrl, from the two nearest fit points."""
-    v, f = table["vctrl"], table["f"]
-    index = int(np.clip(np.searchsorted(v, vctrl), 1, len(v) - 1))
-    return measure.kcco(f[index - 1:index + 1], v[index - 1:index + 1])
+def fit_table(corner):
+    corner.run("fit", fit_deck(FIT_POINTS, corner.folder, corner.top))
+    return ring_table(read_fit_points(corner.folder, FIT_POINTS))
 
 
-def reference_delay(fb_edges, after, offset):
-    """First reference edge time so that an edge falls `offset` before the first fb edge after `after`."""
-    following = fb_edges[fb_edges > after]
-    if len(following) == 0:
-        raise BenchError("the divided clock has no edge to line the reference up with")
-    return (following[0] - offset) % PERIOD
+def measured_kcco(corner, band, vctrl):
+    """K_CCO in Hz/V on transistors at band, from two points KCCO_SPAN either side of vctrl."""
+    points = ((band, vctrl - KCCO_SPAN), (band, vctrl + KCCO_SPAN))
+    folder = corner.folder / "kcco"
+    folder.mkdir(exist_ok=True)
+    corner.run("kcco", fit_deck(points, folder, corner.top))
+    rows = read_fit_points(folder, points)
+    low, high = rows[0][2], rows[1][2]
+    return (high - low) / (2 * KCCO_SPAN), (high + low) / 2
 
 
-def settling_run(corner, table):
-    pre = corner.folder / "settling_pre.raw"
-    # preset is never released here, so the fb edges after RELEASE are the free-running ones
-    corner.run("settling_pre", settling_deck(corner.band, table, 1.0, 5e-9, RELEASE + 15e-9, pre, corner.top))
-    record = rawfile.read(pre)
-    fb_edges = measure.rising_edges(record["time"], record["v(fb)"], corner.vdd / 2)
-    delay = reference_delay(fb_edges, RELEASE + 2e-9, START_ERROR)
+# settling run
 
-    raw = corner.folder / "settling.raw"
-    corner.run("settling", settling_deck(corner.band, table, RELEASE, delay, 3.5e-6, raw, corner.top))
-    record = rawfile.read(raw)
-    return record, delay
+def code(record, names, threshold, at=-1):
+    """Binary code read from logic levels, most significant name first."""
+    value = 0
+    for name in names:
+        value = 2 * value + int(record[name][at] > threshold)
+    return value
 
 
-def transistor_run(corner, vctrl):
-    """Ten reference cycles on transistors, started in lock with fb lagging by about LAG."""
-    raw = corner.folder / "transistor.raw"
-    log = corner.run("transistor", transistor_deck(corner.band, vctrl, corner.vdd, raw, corner.top))
-    record = rawfile.read(raw)
-    ref_edges = measure.rising_edges(record["time"], record["v(ref)"], corner.vdd / 2)
-    if len(ref_edges) < TRANSISTOR_CYCLES + 1:
-        raise BenchError(f"the transistor run has {len(ref_edges)} reference edges")
-    return record, ref_edges[0], log
+def lock_declared(t, lock, threshold, release):
+    """Whether the lock output was asserted and held to the end, and the time from release to it.
+
+    Returns (1, seconds) when lock is high at the end of the record, taking
+    its last rising edge, and (0, NaN) otherwise. A lock that rises before
+    release raises BenchError, because the logic must start in reset.
+    """
+    t, lock = measure._waveform(t, lock, "lock")
+    rises = measure.rising_edges(t, lock, threshold)
+    if len(rises) and rises[0] < release:
+        raise BenchError(f"lock rose at {rises[0]:.6g} s, before reset release")
+    if lock[-1] <= threshold or len(rises) == 0:
+        return 0, float("nan")
+    return 1, float(rises[-1] - release)
+
+
+def require(record, names, run):
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise BenchError(f"the {run} record lacks {', '.join(missing)}")
+    for name in names:
+        if not np.all(np.isfinite(record[name])):
+            raise BenchError(f"the {run} record holds NaN or infinite values in {name}")
+
+
+def settling_figures(record, table, vdd):
+    """Search, lock and phase figures of the settling run."""
+    names = ["time"] + SETTLING_VECTORS.split()
+    require(record, names, "settling")
+    t = record["time"]
+    threshold = vdd / 2
+    figures = {
+        "searched_band": code(record, ("v(band2)", "v(band1)", "v(band0)"), threshold),
+        "divide_n": code(record, ("v(n3)", "v(n2)", "v(n1)", "v(n0)"), threshold),
+    }
+    declared, delay = lock_declared(t, record["v(lock)"], threshold, RELEASE)
+    figures["lock_declared"] = declared
+    if declared:
+        figures["lock_declared_us"] = delay * 1e6
+
+    after = t >= RELEASE
+    vring = record["v(vring)"][after]
+    figures["fit_vring_low_v"] = float(table["vring"][0])
+    figures["fit_vring_high_v"] = float(table["vring"][-1])
+    figures["settling_vring_low_v"] = float(np.min(vring))
+    figures["settling_vring_high_v"] = float(np.max(vring))
+    figures["fit_covered"] = int(np.min(vring) >= table["vring"][0] and np.max(vring) <= table["vring"][-1])
+
+    vctrl = record["v(xcontrol.vctrl)"]
+    last = t >= t[-1] - LOCK_CYCLES * PERIOD
+    figures["vctrl_lock_v"] = float(np.mean(vctrl[last]))
+    figures["vz_lock_v"] = float(np.mean(record["v(xcontrol.xlpf.vz)"][last]))
+    # K_CCO is not known yet, and the ripple needs none, so any gain serves here.
+    settled = measure.lock_figures(t, record["v(ref)"], record["v(fb)"], vctrl, -record["i(vdd)"],
+                                   vdd, F_REF, 1e9, threshold, cycles=LOCK_CYCLES)
+    figures["locked_settling"] = settled["locked"]
+    figures["phase_spread_ps"] = settled["phase_spread_ps"]
+    figures["fb_period_error_pct"] = settled["fb_period_error_pct"]
+    if settled["locked"]:
+        figures["phase_error_ps"] = settled["phase_error_ps"]
+        figures["settling_ripple_mv"] = settled["ripple_mv"]
+    return figures
+
+
+# transistor run
+
+def correction(t, ref, fb, c1, threshold, steady, stepped, step):
+    """Count, steady phase error and correction of a run whose reference moved by step.
+
+    The reference edges after the first `steady` cycles come `step` seconds
+    late (negative: early). right_count is 1 when each of the steady +
+    stepped cycles holds one divided edge. The correction is the change on
+    C1 over the stepped cycles less the drift of the steady cycles carried
+    on, and right_sign is 1 when it has the sign the step asks for: up when
+    the reference moved earlier, down when it moved later.
+    """
+    cycles = steady + stepped
+    if step == 0:
+        raise BenchError("a phase step of zero asks for no correction")
+    ref_edges = measure.rising_edges(t, ref, threshold)
+    if len(ref_edges) < cycles + 1:
+        raise BenchError(f"the run has {len(ref_edges)} reference edges, {cycles + 1} are needed")
+    window = ref_edges[:cycles + 1]
+    fb_edges = measure.rising_edges(t, fb, threshold)
+    if len(fb_edges) == 0:
+        raise BenchError("the divided clock has no rising edge")
+    counted = fb_edges[(fb_edges >= window[0] - PERIOD / 2) & (fb_edges < window[-1] - PERIOD / 2)]
+
+    # steady cycles start one cycle in, after the pump is enabled
+    errors = measure.nearest_delays(window[:-1], fb_edges)
+    start, turn, end = window[1], window[steady], window[cycles]
+    at = lambda time: float(np.interp(time, t, c1))
+    drift = (at(turn) - at(start)) / (steady - 1)
+    change = at(end) - at(turn)
+    corrected = change - drift * stepped
+    expected = 1 if step < 0 else -1
+    return {
+        "fb_count": len(counted),
+        "right_count": int(len(counted) == cycles),
+        "steady_phase_error_ps": float(np.mean(errors[1:steady]) * 1e12),
+        "stepped_phase_error_ps": float(np.mean(errors[steady:cycles]) * 1e12),
+        "c1_drift_mv": float(drift * stepped * 1e3),
+        "c1_change_mv": float(change * 1e3),
+        "correction_mv": float(corrected * 1e3),
+        "right_sign": int(np.sign(corrected) == expected),
+        "window": window,
+    }
 
 
 def crossing_delay(t, source, buffered, threshold):
@@ -313,93 +491,93 @@ def crossing_delay(t, source, buffered, threshold):
     return float(np.mean(delays))
 
 
-def correction(t, ref, fb, integral, threshold, cycles, start=0.0):
-    """Count and correction sign over the first `cycles` reference cycles after start.
-
-    right_count is 1 when exactly one divided edge falls in each reference
-    cycle. right_sign is 1 when the voltage on C1 (integral) moved the way
-    the mean phase error asks for: up when fb lags, down when it leads.
-    """
-    ref_edges = measure.rising_edges(t, ref, threshold)
-    ref_edges = ref_edges[ref_edges > start]
-    if len(ref_edges) < cycles + 1:
-        raise BenchError(f"the run has {len(ref_edges)} reference edges, {cycles + 1} are needed")
-    window = ref_edges[:cycles + 1]
-    fb_edges = measure.rising_edges(t, fb, threshold)
-    period = (window[-1] - window[0]) / cycles
-    counted = fb_edges[(fb_edges >= window[0] - period / 2) & (fb_edges < window[-1] - period / 2)]
-    if len(fb_edges) == 0:
-        raise BenchError("the divided clock has no rising edge")
-    errors = measure.nearest_delays(window[:-1], fb_edges)
-    change = np.interp(window[-1], t, integral) - np.interp(window[0], t, integral)
-    mean_error = float(np.mean(errors))
-    return {
-        "fb_count": len(counted),
-        "right_count": int(len(counted) == cycles),
-        "correction_mv": float(change * 1e3),
-        "transistor_phase_error_ps": mean_error * 1e12,
-        "right_sign": int(mean_error != 0 and np.sign(change) == np.sign(mean_error)),
-        "window": window,
-    }
+def steady_ripple(t, vctrl, window, cycles):
+    """Peak vctrl ripple at f_REF over `cycles` cycles from the second reference edge."""
+    return measure.tone_amplitude(t, vctrl, F_REF, window[1], cycles)
 
 
-def two_runs(corner):
-    figures = {}
-    table = fit_table(corner)
-
-    settling, _ = settling_run(corner, table)
-    t = settling["time"]
-    vctrl = settling["v(xcontrol.vctrl)"]
-    supply = -settling["i(vdd)"]
-    lock_vctrl = float(np.mean(vctrl[t >= t[-1] - 20 * PERIOD]))
-    kcco = kcco_at(table, lock_vctrl)
-    settled = measure.lock_figures(t, settling["v(ref)"], settling["v(fb)"], vctrl, supply,
-                                   corner.vdd, F_REF, kcco, corner.vdd / 2)
-    figures["locked_settling"] = settled["locked"]
-    figures["phase_spread_ps"] = settled["phase_spread_ps"]
-    figures["vctrl_lock_v"] = lock_vctrl
-    figures["kcco_ghz_per_v"] = kcco * 1e-9
-    # Phase error, ripple and settling mean nothing in a run that did not
-    # lock, so they are left out and their rows read as not measured.
-    if settled["locked"]:
-        figures["phase_error_ps"] = settled["phase_error_ps"]
-        figures["settling_us"] = settled["settling_us"] - RELEASE * 1e6
-        figures["ripple_mv"] = settled["ripple_mv"]
-        figures["spur_dbc"] = settled["spur_dbc"]
-
-    record, first, log = transistor_run(corner, lock_vctrl)
+def transistor_figures(record, kcco, vdd):
+    names = ["time"] + TRANSISTOR_VECTORS.split()
+    require(record, names, "transistor")
     t = record["time"]
+    threshold = vdd / 2
     checked = correction(t, record["v(ref)"], record["v(fb)"], record["v(xpll.xcontrol.xlpf.vz)"],
-                         corner.vdd / 2, TRANSISTOR_CYCLES, start=first + PERIOD / 2)
+                         threshold, STEADY_CYCLES, STEPPED_CYCLES, PHASE_STEP)
     window = checked.pop("window")
-    figures.update(checked)
-    figures["locked"] = int(settled["locked"] == 1 and checked["right_count"] == 1
-                            and checked["right_sign"] == 1)
+    figures = dict(checked)
+    figures["phase_step_ps"] = PHASE_STEP * 1e12
 
-    start = window[-1] - 8 * PERIOD
-    ripple = measure.tone_amplitude(t, record["v(xpll.xcontrol.vctrl)"], F_REF, start, 8)
-    figures["transistor_ripple_mv"] = ripple * 1e3
+    # Ripple and power stop a cycle short of the step, whose first pump
+    # pulse would otherwise fall inside their window.
+    ripple = steady_ripple(t, record["v(xpll.xcontrol.vctrl)"], window, STEADY_CYCLES - 2)
+    figures["ripple_mv"] = ripple * 1e3
+    figures["spur_dbc"] = measure.spur_dbc(kcco, ripple, F_REF)
     supply = -record["i(vdd)"]
-    inside = (t >= window[0]) & (t <= window[-1])
-    figures["power_mw"] = corner.vdd * float(np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0])) * 1e3
-    figures["refbuf_delay_ps"] = crossing_delay(t, record["v(ref)"], record["v(refi)"], corner.vdd / 2) * 1e12
-    figures["copy_delay_ps"] = crossing_delay(t, record["v(fb)"], record["v(xpll.xcontrol.fbi)"], corner.vdd / 2) * 1e12
-    figures["transistor_cpu_s"], figures["transistor_points"] = cpu_seconds(log)
+    inside = (t >= window[1]) & (t <= window[STEADY_CYCLES - 1])
+    span = t[inside][-1] - t[inside][0]
+    figures["power_mw"] = vdd * float(np.trapezoid(supply[inside], t[inside]) / span) * 1e3
+    figures["refbuf_delay_ps"] = crossing_delay(t, record["v(ref)"], record["v(refi)"], threshold) * 1e12
+    figures["copy_delay_ps"] = crossing_delay(t, record["v(fb)"], record["v(xpll.xcontrol.fbi)"], threshold) * 1e12
     return figures
 
 
-def full_run(corner, stop):
+# running
+
+def cosim_library():
+    library = COSIM_LIBRARY.resolve()
+    if not library.is_file():
+        raise BenchError(f"the logic library {COSIM_LIBRARY} is missing, build it with make cosim")
+    return library
+
+
+def two_runs(corner):
+    library = cosim_library()
+    figures = {}
+
     table = fit_table(corner)
+    figures["fit_points"] = len(table["f"])
+
+    raw = corner.folder / "settling.raw"
+    log = corner.run("settling", settling_deck(table, library, corner.vdd, raw, corner.top))
+    settled = settling_figures(rawfile.read(raw), table, corner.vdd)
+    figures.update(settled)
+    figures["settling_cpu_s"], figures["settling_points"] = cpu_seconds(log)
+    band = settled["searched_band"]
+    if settled["divide_n"] != DIVIDE:
+        raise BenchError(f"the logic set N = {settled['divide_n']}, the bench expects {DIVIDE}")
+
+    kcco, f_lock = measured_kcco(corner, band, settled["vctrl_lock_v"])
+    figures["kcco_ghz_per_v"] = kcco * 1e-9
+    figures["fit_error_pct"] = (f_lock / (DIVIDE * F_REF) - 1) * 100
+
+    # Without a settled phase error the run starts with fb 50 ps late.
+    lead = settled.get("phase_error_ps", 50.0) * 1e-12
+    raw = corner.folder / "transistor.raw"
+    log = corner.run("transistor", transistor_deck(band, settled["vctrl_lock_v"], settled["vz_lock_v"],
+                                                   lead, corner.vdd, raw, corner.top))
+    figures.update(transistor_figures(rawfile.read(raw), kcco, corner.vdd))
+    figures["transistor_cpu_s"], figures["transistor_points"] = cpu_seconds(log)
+
+    figures["locked"] = int(settled["locked_settling"] == 1 and settled["lock_declared"] == 1
+                            and settled["fit_covered"] == 1
+                            and figures["right_count"] == 1 and figures["right_sign"] == 1)
+    if not figures["locked"]:
+        for name in ("phase_error_ps", "spur_dbc"):
+            figures.pop(name, None)
+    return figures
+
+
+def full_run(corner, band, stop):
     raw = corner.folder / "full.raw"
-    log = corner.run("full", full_deck(corner.band, corner.vdd, stop, raw, corner.top))
+    log = corner.run("full", full_deck(band, corner.vdd, stop, raw, corner.top))
     record = rawfile.read(raw)
     t = record["time"]
     vctrl = record["v(xpll.xcontrol.vctrl)"]
-    lock_vctrl = float(np.mean(vctrl[t >= t[-1] - 20 * PERIOD]))
-    kcco = kcco_at(table, lock_vctrl)
+    lock_vctrl = float(np.mean(vctrl[t >= t[-1] - LOCK_CYCLES * PERIOD]))
+    kcco, _ = measured_kcco(corner, band, lock_vctrl)
     figures = measure.lock_figures(t, record["v(ref)"], record["v(fb)"], vctrl, -record["i(vdd)"],
                                    corner.vdd, F_REF, kcco, corner.vdd / 2)
-    figures["settling_us"] -= RELEASE * 1e6
+    figures["settling_us"] -= FULL_RELEASE * 1e6
     figures["vctrl_lock_v"] = lock_vctrl
     figures["kcco_ghz_per_v"] = kcco * 1e-9
     figures["refbuf_delay_ps"] = crossing_delay(t, record["v(ref)"], record["v(refi)"], corner.vdd / 2) * 1e12
@@ -411,16 +589,29 @@ def full_run(corner, stop):
     return figures, record
 
 
+def figure_runs(figures):
+    """One line naming the run of each printed figure; it holds no ' = ' so nothing judges it."""
+    parts = []
+    for run, names in FIGURE_RUNS.items():
+        present = [name for name in names if name in figures]
+        if present:
+            parts.append(f"{run}: {' '.join(present)}")
+    return "figure runs, " + "; ".join(parts)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--full", type=float, metavar="SECONDS",
                         help="run the whole loop on transistors from preset for this long")
+    parser.add_argument("--band", type=int, choices=range(8), help="with --full, the preset band")
     parser.add_argument("--png", help="with --full, write the lock transient here")
     arguments = parser.parse_args(argv)
+    if arguments.full and arguments.band is None:
+        parser.error("--full needs --band")
     try:
-        corner = Corner()
+        corner = spice.Corner()
         if arguments.full:
-            figures, record = full_run(corner, arguments.full)
+            figures, record = full_run(corner, arguments.band, arguments.full)
             if arguments.png:
                 write_png(arguments.png, record, corner)
         else:
@@ -430,6 +621,8 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if not arguments.full:
+        print(figure_runs(figures))
     return 0
 
 
@@ -438,11 +631,11 @@ def write_png(path, record, corner):
     t = record["time"]
     ref_edges = measure.rising_edges(t, record["v(ref)"], corner.vdd / 2)
     fb_edges = measure.rising_edges(t, record["v(fb)"], corner.vdd / 2)
-    ref_edges = ref_edges[ref_edges > RELEASE]
+    ref_edges = ref_edges[ref_edges > FULL_RELEASE]
     delays = measure.nearest_delays(ref_edges, fb_edges) * 1e12
     step = max(1, len(t) // 20000)
-    plots.lock_transient_png(path, t[::step], record["v(xpll.xcontrol.vctrl)"][::step], ref_edges, delays, RELEASE,
-                             f"Whole loop on transistors, {corner.name}, 800 MHz (schematic)")
+    plots.lock_transient_png(path, t[::step], record["v(xpll.xcontrol.vctrl)"][::step], ref_edges, delays,
+                             FULL_RELEASE, f"Whole loop on transistors, {corner.name}, 800 MHz (schematic)")
 
 
 if __name__ == "__main__":

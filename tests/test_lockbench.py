@@ -22,19 +22,7 @@ def grid(stop, step=5e-12):
     return np.arange(0, stop, step)
 
 
-# oscillator gain from the fit table
-
-def test_kcco_picks_the_segment_around_vctrl():
-    table = {"vctrl": np.array([0.8, 0.9, 1.0]), "f": np.array([600e6, 700e6, 850e6])}
-    assert lockbench.kcco_at(table, 0.95) == pytest.approx(1.5e9)
-    assert lockbench.kcco_at(table, 0.85) == pytest.approx(1.0e9)
-
-
-def test_kcco_beyond_the_table_uses_the_end_segment():
-    table = {"vctrl": np.array([0.8, 0.9, 1.0]), "f": np.array([600e6, 700e6, 850e6])}
-    assert lockbench.kcco_at(table, 1.3) == pytest.approx(1.5e9)
-    assert lockbench.kcco_at(table, 0.5) == pytest.approx(1.0e9)
-
+# ring stand-in
 
 def test_extension_follows_the_end_slopes_and_never_goes_negative():
     table = {"vring": np.array([1.0, 1.1, 1.2]), "iring": np.array([5e-4, 7e-4, 8e-4]),
@@ -69,59 +57,6 @@ def test_crossing_delay_without_buffered_edges_fails():
         lockbench.crossing_delay(t, square(t, PERIOD, 1e-9), np.zeros_like(t), 0.9)
 
 
-# reference line-up
-
-def test_reference_delay_leads_the_next_fb_edge():
-    fb_edges = np.array([5e-9, 15e-9, 25e-9])
-    assert lockbench.reference_delay(fb_edges, 12e-9, 2e-9) == pytest.approx(3e-9)
-
-
-def test_reference_delay_without_a_later_fb_edge_fails():
-    with pytest.raises(BenchError):
-        lockbench.reference_delay(np.array([5e-9]), 12e-9, 2e-9)
-
-
-# count and correction sign of the transistor run
-
-def run(lag, slope, stop=125e-9, missing=None):
-    t = grid(stop)
-    ref = square(t, PERIOD, 3e-9)
-    fb = square(t, PERIOD, 3e-9 + lag)
-    if missing is not None:
-        gap = (t > missing) & (t < missing + PERIOD)
-        fb[gap] = 0.0
-    integral = 0.9 + slope * t
-    return t, ref, fb, integral
-
-
-def test_lagging_fb_with_rising_integral_is_the_right_sign():
-    checked = lockbench.correction(*run(50e-12, +1e3), 0.9, 10)
-    assert checked["right_count"] == 1 and checked["fb_count"] == 10
-    assert checked["right_sign"] == 1
-    assert checked["transistor_phase_error_ps"] == pytest.approx(50, abs=1)
-    assert checked["correction_mv"] == pytest.approx(0.1, rel=1e-3)
-
-
-def test_lagging_fb_with_falling_integral_is_the_wrong_sign():
-    assert lockbench.correction(*run(50e-12, -1e3), 0.9, 10)["right_sign"] == 0
-
-
-def test_leading_fb_wants_a_falling_integral():
-    assert lockbench.correction(*run(-50e-12, -1e3), 0.9, 10)["right_sign"] == 1
-    assert lockbench.correction(*run(-50e-12, +1e3), 0.9, 10)["right_sign"] == 0
-
-
-def test_a_missing_divided_edge_is_the_wrong_count():
-    checked = lockbench.correction(*run(50e-12, 1e3, missing=40e-9), 0.9, 10)
-    assert checked["fb_count"] == 9
-    assert checked["right_count"] == 0
-
-
-def test_too_few_reference_cycles_fail():
-    with pytest.raises(BenchError):
-        lockbench.correction(*run(50e-12, 1e3, stop=60e-9), 0.9, 10)
-
-
 # the fit sees the top level's wire loads
 
 def test_top_wire_loads_are_read_from_the_top():
@@ -149,8 +84,175 @@ def test_cpu_seconds_missing_from_the_log_fails():
         lockbench.cpu_seconds("Accepted timepoints = 3400\n")
 
 
-def test_start_skips_the_cycles_before_it():
-    t, ref, fb, integral = run(50e-12, 1e3, stop=135e-9)
-    checked = lockbench.correction(t, ref, fb, integral, 0.9, 10, start=8e-9)
-    assert checked["window"][0] == pytest.approx(13.025e-9, abs=2e-12)
-    assert checked["fb_count"] == 10
+def test_fit_points_of_two_bands_make_one_table():
+    rows = [(7, 0.7, 6.0e8, 1.10, 6.0e-4), (0, 0.7, 4.0e8, 0.95, 3.2e-4), (0, 1.2, 7.0e8, 1.20, 8.0e-4)]
+    table = lockbench.ring_table(rows)
+    assert table["vring"] == pytest.approx([0.95, 1.10, 1.20])
+    assert table["band"] == pytest.approx([0, 7, 0])
+    assert table["f"] == pytest.approx([4e8, 6e8, 7e8])
+
+
+@pytest.mark.parametrize("rows", [
+    [(0, 0.7, 4.0e8, 0.95, 3.2e-4), (7, 0.7, 3.9e8, 1.10, 6.0e-4)],
+    [(0, 0.7, 4.0e8, 0.95, 6.0e-4), (7, 0.7, 6.0e8, 1.10, 3.2e-4)],
+    [(0, 0.7, 4.0e8, 1.10, 3.2e-4), (7, 0.7, 6.0e8, 1.10, 6.0e-4)],
+    [(0, 0.7, 4.0e8, 0.95, 3.2e-4)],
+])
+def test_a_ring_that_is_not_one_rising_curve_fails(rows):
+    with pytest.raises(BenchError):
+        lockbench.ring_table(rows)
+
+
+def test_fit_record_garbled_or_missing_fails(tmp_path):
+    (tmp_path / "fit_0.txt").write_text("1 2 3\n4 5 6\n")
+    with pytest.raises(BenchError):
+        lockbench.read_fit_points(tmp_path, [(0, 0.7)])
+    with pytest.raises(BenchError):
+        lockbench.read_fit_points(tmp_path, [(0, 0.7), (7, 0.7)])
+
+
+# logic outputs
+
+def test_lock_declared_from_a_known_trace():
+    t = grid(4e-6, 1e-9)
+    lock = np.where(t > 3.05e-6, 1.8, 0.0)
+    declared, delay = lockbench.lock_declared(t, lock, 0.9, 50e-9)
+    assert declared == 1
+    assert delay == pytest.approx(3.0e-6, abs=2e-9)
+
+
+def test_lock_dropped_and_declared_again_counts_the_last_rise():
+    t = grid(4e-6, 1e-9)
+    lock = np.where((t > 2.0e-6) & (t < 2.3e-6) | (t > 3.5e-6), 1.8, 0.0)
+    assert lockbench.lock_declared(t, lock, 0.9, 50e-9)[1] == pytest.approx(3.45e-6, abs=2e-9)
+
+
+def test_lock_dropped_before_the_end_is_not_declared():
+    t = grid(4e-6, 1e-9)
+    lock = np.where((t > 2.0e-6) & (t < 3.9e-6), 1.8, 0.0)
+    declared, delay = lockbench.lock_declared(t, lock, 0.9, 50e-9)
+    assert declared == 0 and np.isnan(delay)
+
+
+def test_lock_before_release_fails():
+    t = grid(1e-6, 1e-9)
+    with pytest.raises(BenchError):
+        lockbench.lock_declared(t, np.where(t > 20e-9, 1.8, 0.0), 0.9, 50e-9)
+
+
+def test_code_reads_the_most_significant_level_first():
+    record = {"v(band2)": np.array([0.0, 1.8]), "v(band1)": np.array([1.8, 0.1]), "v(band0)": np.array([0.0, 1.7])}
+    names = ("v(band2)", "v(band1)", "v(band0)")
+    assert lockbench.code(record, names, 0.9) == 5
+    assert lockbench.code(record, names, 0.9, at=0) == 2
+
+
+def test_static_levels_give_the_complement_to_each_driver():
+    lines = lockbench.static_levels(6, 8).splitlines()
+    assert "vband0b band0b 0 {1*vdd}" in lines
+    assert "vband2b band2b 0 {0*vdd}" in lines
+    assert "vn3b n3b 0 {0*vdd}" in lines
+    assert "vn0b n0b 0 {1*vdd}" in lines
+
+
+def test_settling_record_missing_a_vector_fails():
+    record = {name: np.zeros(4) for name in ["time"] + lockbench.SETTLING_VECTORS.split()}
+    del record["v(lock)"]
+    with pytest.raises(BenchError):
+        lockbench.settling_figures(record, {"vring": np.array([1.0, 1.2])}, 1.8)
+
+
+def test_settling_record_with_nan_fails():
+    record = {name: np.zeros(4) for name in ["time"] + lockbench.SETTLING_VECTORS.split()}
+    record["v(vring)"][2] = np.nan
+    with pytest.raises(BenchError):
+        lockbench.settling_figures(record, {"vring": np.array([1.0, 1.2])}, 1.8)
+
+
+# phase step in the transistor run
+
+def stepped_run(lag, step, drift, response, steady=5, stepped=5, missing=None):
+    """Locked clocks whose reference moves by step after `steady` cycles, and a C1 trace.
+
+    C1 drifts at `drift` V/s throughout and ramps by `response` V/s once the step is in.
+    """
+    t = grid(130e-9)
+    turn = 3e-9 + steady * PERIOD + step
+    ref = np.where(t < turn - PERIOD / 4, square(t, PERIOD, 3e-9), square(t, PERIOD, 3e-9 + step))
+    fb = square(t, PERIOD, 3e-9 + lag)
+    if missing is not None:
+        fb[(t > missing) & (t < missing + PERIOD)] = 0.0
+    c1 = 0.95 + drift * t + response * np.clip(t - turn, 0, None)
+    return t, ref, fb, c1
+
+
+@pytest.mark.parametrize("step, response, sign", [
+    (-100e-12, +2e3, 1), (-100e-12, -2e3, 0), (+100e-12, -2e3, 1), (+100e-12, +2e3, 0)])
+def test_correction_sign_follows_the_step(step, response, sign):
+    t, ref, fb, c1 = stepped_run(20e-12, step, 0.0, response)
+    checked = lockbench.correction(t, ref, fb, c1, 0.9, 5, 5, step)
+    assert checked["right_sign"] == sign
+    assert checked["correction_mv"] == pytest.approx(response * 50e-9 * 1e3, rel=0.05)
+    assert checked["right_count"] == 1
+
+
+def test_drift_before_the_step_is_taken_out():
+    # C1 falls steadily, and the step slows the fall: the correction is upward
+    t, ref, fb, c1 = stepped_run(20e-12, -100e-12, -4e3, +2e3)
+    checked = lockbench.correction(t, ref, fb, c1, 0.9, 5, 5, -100e-12)
+    assert checked["c1_change_mv"] < 0
+    assert checked["correction_mv"] == pytest.approx(0.1, rel=0.05)
+    assert checked["right_sign"] == 1
+
+
+def test_phase_errors_before_and_after_the_step():
+    t, ref, fb, c1 = stepped_run(20e-12, -100e-12, 0.0, 1e3)
+    checked = lockbench.correction(t, ref, fb, c1, 0.9, 5, 5, -100e-12)
+    assert checked["steady_phase_error_ps"] == pytest.approx(20, abs=1)
+    assert checked["stepped_phase_error_ps"] == pytest.approx(120, abs=1)
+
+
+def test_a_missing_divided_edge_is_the_wrong_count():
+    t, ref, fb, c1 = stepped_run(20e-12, -100e-12, 0.0, 1e3, missing=70e-9)
+    checked = lockbench.correction(t, ref, fb, c1, 0.9, 5, 5, -100e-12)
+    assert checked["fb_count"] == 9
+    assert checked["right_count"] == 0
+
+
+def test_too_few_reference_cycles_fail():
+    t, ref, fb, c1 = stepped_run(20e-12, -100e-12, 0.0, 1e3)
+    keep = t < 70e-9
+    with pytest.raises(BenchError):
+        lockbench.correction(t[keep], ref[keep], fb[keep], c1[keep], 0.9, 5, 5, -100e-12)
+
+
+def test_a_zero_step_fails():
+    with pytest.raises(BenchError):
+        lockbench.correction(*stepped_run(20e-12, 0.0, 0.0, 1e3), 0.9, 5, 5, 0.0)
+
+
+# ripple and spur of the steady cycles
+
+def test_steady_ripple_and_spur_of_a_known_tone():
+    t = grid(80e-9)
+    vctrl = 0.95 + 2e4 * t + 0.5e-3 * np.sin(2 * np.pi * 100e6 * t + 0.3)
+    window = 3e-9 + PERIOD * np.arange(8)
+    ripple = lockbench.steady_ripple(t, vctrl, window, 4)
+    assert ripple == pytest.approx(0.5e-3, rel=0.01)
+    # 1.5 GHz/V and 0.5 mV: 20 log10(750e3 / 200e6)
+    assert lockbench.measure.spur_dbc(1.5e9, ripple, 100e6) == pytest.approx(-48.52, abs=0.05)
+
+
+def test_transistor_record_missing_a_vector_fails():
+    record = {name: np.zeros(4) for name in ["time"] + lockbench.TRANSISTOR_VECTORS.split()}
+    del record["v(xpll.xcontrol.xlpf.vz)"]
+    with pytest.raises(BenchError):
+        lockbench.transistor_figures(record, 1.5e9, 1.8)
+
+
+def test_figure_runs_line_names_each_run_and_is_not_a_figure():
+    line = lockbench.figure_runs({"phase_error_ps": 10.0, "spur_dbc": -60.0, "kcco_ghz_per_v": 1.5})
+    assert " = " not in line
+    assert "settling: phase_error_ps" in line
+    assert "transistor: spur_dbc" in line
+    assert "ring fit: kcco_ghz_per_v" in line
