@@ -88,8 +88,8 @@ settle in any of them.
    * - ``lock_time_us``
      - the longest time from reset release to lock over N = 4 to 8, from the
        RTL's sequence around the model with this corner's ``params.json``
-   * - ``searched_band``, ``lock_bench_band``
-     - the band of N = 8, beside the preset band of the lock bench
+   * - ``searched_band``
+     - the band the search picks at N = 8
 
 When some N has no band it can settle in, or the logic declares no lock at
 some N, the row's figure is left out and the cause goes to the log, so the
@@ -107,7 +107,8 @@ the filter.
 
 The whole loop then runs on transistors with the lock bench's
 ``transistor_loop`` (the top, lane loads, the logic's locked outputs as static
-levels), with vctrl and C1 preset to the fitted lock point. After four
+levels through kit inverters), with vctrl and C1 preset to the fitted lock
+point. After four
 reference cycles in lock the reference period is cut from 10 ns to
 9.90099 ns, which moves the output by 8 MHz, and the run records about
 290 ns after that. The model starts half a reference period before the step

@@ -410,8 +410,6 @@ def loop_cases(params, searched, figures):
         if not found:
             unsettled.append(n)
     figures["searched_band"] = searched[8]
-    if params.corner in lockbench.BAND:
-        figures["lock_bench_band"] = lockbench.BAND[params.corner]
     figures["cases"] = len(cases)
     for n in unsettled:
         print(f"no band the search can reach settles at N = {n}", file=sys.stderr)
@@ -481,8 +479,8 @@ def model_bench(corner, figures):
         offset = pump_offset(params, figures["vctrl_n8_v"], figures["up_width_ps"] * 1e-12,
                              figures["dn_width_ps"] * 1e-12)
         figures["pump_offset_n8_ps"] = offset * 1e12
-    jitter(corner, params, searched, figures)
     lock_times(params_path, corner.folder / "logic", figures)
+    jitter(corner, params, searched, figures)
 
 
 # agreement bench
@@ -523,10 +521,11 @@ def step_deck(band, vctrl, vdd, stop, raw, top):
     the source's next edge and period, so the first short period starts from
     an edge that came in lock.
     """
-    controls = "vpreset preset 0 0\nven en 0 pwl(0 0 1 0 1.0000001 {vdd})"
+    controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 pwl(0 {vdd} 1 {vdd} 1.0000001 0)"
     saved = "v(ref) v(fb) v(xpll.xcontrol.vctrl) v(xpll.xcontrol.xlpf.vz)"
-    deck = "whole loop on transistors, reference step\nvdd vdd 0 {vdd}\n" + lockbench.transistor_loop(
-        f"{vctrl:.6f}", controls, band, vdd, lockbench.HOLD, stop, (2, 3), STEP_LEAD, "1n", saved, raw, top)
+    deck = "whole loop on transistors, reference step\n" + lockbench.transistor_loop(
+        f"{vctrl:.6f}", f"{vctrl:.6f}", controls, band, vdd, lockbench.HOLD, stop, (2, 3), STEP_LEAD, "1n",
+        None, saved, raw, top)
     anchor = "delete all\nresume\n"
     if deck.count(anchor) != 1:
         raise BenchError("the lock bench's transistor loop no longer ends in one resume")
