@@ -592,7 +592,9 @@ def agreement(corner, figures):
     fb_edges = measure.rising_edges(t, record["v(fb)"], threshold)
     step, start, first_fb = step_start(ref_edges, fb_edges)
     vctrl = float(np.interp(start, t, record["v(xpll.xcontrol.vctrl)"]))
+    vz = float(np.interp(start, t, record["v(xpll.xcontrol.xlpf.vz)"]))
     figures["step_vctrl_v"] = vctrl
+    figures["step_vz_v"] = vz
     figures["step_phase_error_ps"] = float(measure.nearest_delays([step], fb_edges)[0] * 1e12)
     figures["record_after_step_ns"] = (t[-1] - step) * 1e9
 
@@ -602,16 +604,24 @@ def agreement(corner, figures):
     if not 0 <= phase < STEP_DIVIDE:
         raise BenchError("the divided edge after the step is more than one divided period away")
     loop = model.TimeSteppedLoop(params, band, STEP_DIVIDE, vctrl=vctrl, t=start, phase=phase)
+
+    # The pump's enable leaves the transistors' loop still ringing a few cycles later, with C1
+    # a millivolt or two away from vctrl, so the model's C1 starts where the transistors' is.
+    if not hasattr(loop, "c1_voltage"):
+        raise BenchError("the model's loop has no C1 voltage to start from")
+    loop.c1_voltage = vz
+    figures["model_start_mhz"] = loop.frequency * 1e-6
     model_edges = loop.advance(t[-1], list(ref_edges[ref_edges > start]), band, STEP_DIVIDE, False, True)
 
     # per-cycle frequency after the step
     transistor_edges = fb_edges[fb_edges > start]
     step_hz = STEP_DIVIDE * (1 / STEP_PERIOD - F_REF)
     figures["step_error_pct"] = step_error_pct(model_edges, transistor_edges, STEP_DIVIDE, step, step_hz)
+    ends, frequency = divided_frequencies(fb_edges, STEP_DIVIDE)
+    figures["transistor_before_mhz"] = float(frequency[ends <= step][-1] * 1e-6)
     for name, edges in (("model", model_edges), ("transistor", transistor_edges)):
         ends, frequency = divided_frequencies(edges, STEP_DIVIDE)
         after = ends > step
-        figures[f"{name}_before_mhz"] = float(frequency[~after][-1] * 1e-6) if np.any(~after) else float("nan")
         figures[f"{name}_peak_mhz"] = float(np.max(frequency[after]) * 1e-6)
         figures[f"{name}_peak_ns"] = float((ends[after][np.argmax(frequency[after])] - step) * 1e9)
         figures[f"{name}_end_mhz"] = float(frequency[after][-1] * 1e-6)
