@@ -47,11 +47,14 @@ netlist and reads what it writes.
      - AC run of lpf driven at vctrl
      - ``r1``, ``c1``, ``c2``
 
-The grid is 0.70 V, the preset level, the preset level plus 80 mV, and
-1.20 V. The search leaves every lock point between about 30 mV below the
-preset and 80 mV above it, and the ring's tuning bends there (at tt band 7
-rises by 1.95 GHz/V below the preset and by 1.1 GHz/V between the preset and
-1.2 V), so the extra point keeps K_CCO at the lock point near its local value.
+The grid is 0.70 V, the preset level less 40 mV, the preset level, the
+preset level plus 80 mV, and 1.20 V. The search leaves every lock point
+between about 40 mV below the preset and 100 mV above it, and the ring's
+tuning bends there, so the two points beside the preset keep K_CCO at the lock
+point near its local value. With the three points 0.70 V, preset and 1.20 V
+alone, band 7 at tt rises by 1.95 GHz/V below the preset and by 1.1 GHz/V
+above it, and the model put f_BW at N = 8 at 3.3 MHz against 4.1 MHz with the
+point above the preset.
 
 The converter's pole is fitted as one pole, Im(1/H) = f/f_p, over the points
 whose phase lies between -3° and -60°, and the fit is refused when it misses

@@ -22,7 +22,8 @@ F_REF = 100e6
 WINDOW = (0.70, 1.20)
 DIVIDES = (4, 5, 6, 7, 8)
 BANDS = tuple(range(8))
-GRID_NAMES = ("bottom", "preset", "above", "top")
+GRID_NAMES = ("bottom", "below", "preset", "above", "top")
+BELOW_PRESET = 0.04
 ABOVE_PRESET = 0.08
 BANDWIDTH_LIMITS = (3e6, 5e6)
 SEARCH_CYCLES = 32
@@ -317,15 +318,15 @@ def loop_filter(corner, vctrl):
 
 
 def grid_for(preset_v):
-    """The window's ends, the preset, and one point above it.
+    """The window's ends, the preset, and a point on either side of it.
 
-    The search leaves every lock point between about 0.03 V below the preset
-    and ABOVE_PRESET above it, and the ring's tuning bends there, so a point
-    in that stretch keeps K_CCO at the lock point close to the local slope.
+    The search leaves every lock point between about 0.04 V below the preset
+    and 0.1 V above it, and the ring's tuning bends there, so the points on
+    either side keep K_CCO at the lock point close to the local slope.
     """
-    if not WINDOW[0] < preset_v < WINDOW[1] - ABOVE_PRESET:
+    if not WINDOW[0] + BELOW_PRESET < preset_v < WINDOW[1] - ABOVE_PRESET:
         raise BenchError(f"the preset level {preset_v:.3f} V leaves no room in the control window")
-    return [WINDOW[0], preset_v, preset_v + ABOVE_PRESET, WINDOW[1]]
+    return [WINDOW[0], preset_v - BELOW_PRESET, preset_v, preset_v + ABOVE_PRESET, WINDOW[1]]
 
 
 def ring_supply(table, band, vctrl, grid):
@@ -367,7 +368,7 @@ def fit_parameters(corner, figures):
 
     # every band at the preset, the window's ends and middle
     table = tuning(corner, BANDS, grid)
-    at_preset = {band: row["f"][1] for band, row in table.items()}
+    at_preset = {band: row["f"][GRID_NAMES.index("preset")] for band, row in table.items()}
     searched = {n: searched_band(at_preset.__getitem__, n) for n in DIVIDES}
 
     # converter pole, band 7 and the band of N = 8, lowest of the two at each point
