@@ -366,7 +366,7 @@ def fit_parameters(corner, figures):
     preset_v, sweep = converter_and_pump(corner, 7, 0.7 * corner.vdd)
     grid = grid_for(preset_v)
 
-    # every band at the preset, the window's ends and middle
+    # every band at every grid point
     table = tuning(corner, BANDS, grid)
     at_preset = {band: row["f"][GRID_NAMES.index("preset")] for band, row in table.items()}
     searched = {n: searched_band(at_preset.__getitem__, n) for n in DIVIDES}
