@@ -148,3 +148,21 @@ Ring too slow for a fit point at 0.7 V
    leaves too few cycles in a 26 ns fit run. The fit across bands starts at
    0.8 V, below the lowest vring the band search tries at VDD/2, and the
    settling run reports whether vring stayed inside the fitted range.
+
+Coarse tuning grid in the model bench
+   With each band measured at 0.70 V, the preset and 1.20 V only, the model
+   took K_CCO at a lock point as the slope of a whole segment. The ring's
+   tuning bends near the preset (band 7 at tt rises by 1.95 GHz/V below it and
+   by 1.1 GHz/V above it), so f_BW at N = 8 came out at 3.3 MHz where the
+   lock bench measures about 4.1 MHz, and lock points just below the preset
+   took the steep lower slope. The grid now has a point 40 mV below the
+   preset and one 80 mV above it, where the search leaves the lock points.
+
+Agreement run started the model off the transistors' state
+   The first agreement run at tt gave step_error_pct = 20.5 % with the two
+   frequency peaks within 0.1 MHz of each other. The pump's enable, four
+   cycles before the step, leaves the transistors' loop ringing (divided
+   periods from 798 to 807 MHz) with C1 1.6 mV above vctrl, and the model
+   started with both capacitors at vctrl, so it lagged the transistors for
+   the first 60 ns. The model's C1 now starts at the transistors' C1 voltage,
+   and the same record then agrees within about 5 %.
