@@ -3,6 +3,7 @@
 import argparse
 import copy
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -239,15 +240,27 @@ def run_cases(cases, folder):
     return read_results(results, [case["name"] for case in cases])
 
 
+def lock_times(params_json, ns=range(4, 9), folder="build/logic/lock_time"):
+    """Seconds from reset release to lock declared in a cold start at each N, None without lock.
+
+    Verilator builds ctrl once in folder, and every N runs in the same simulation.
+    """
+    params = Path(params_json).resolve()
+    load_parameters(params)
+    cases = [{"name": f"cold_n{n}", "kind": "cold", "params": str(params), "n": int(n), "hold": 10}
+             for n in ns]
+    times = {}
+    for case, result in zip(cases, run_cases(cases, folder)):
+        if result.get("error"):
+            raise BenchError(f"the cold start at N = {case['n']} did not finish:\n{result['error']}")
+        lock_us = result["figures"].get("lock_us")
+        times[case["n"]] = None if lock_us is None else lock_us * 1e-6
+    return times
+
+
 def lock_time(params_json, n, folder="build/logic/lock_time"):
     """Seconds from reset release to lock declared in a cold start at N, or None without lock."""
-    case = {"name": f"cold_n{n}", "kind": "cold", "params": str(Path(params_json).resolve()),
-            "n": int(n), "hold": 10}
-    result = run_cases([case], folder)[0]
-    if result.get("error") and result["error"] != "the case did not run":
-        raise BenchError(f"the cold start at N = {n} crashed:\n{result['error']}")
-    lock_us = result["figures"].get("lock_us")
-    return None if lock_us is None else lock_us * 1e-6
+    return lock_times(params_json, [n], folder)[int(n)]
 
 
 def describe(result):
@@ -263,7 +276,8 @@ def describe(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default="build/logic", help="build and run folder")
+    default = Path(os.environ["SIGNOFF_DIR"]) / "logic" if "SIGNOFF_DIR" in os.environ else "build/logic"
+    parser.add_argument("--folder", default=default, help="build and run folder")
     parser.add_argument("--only", default=None, help="run only cases whose name has this text")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
