@@ -113,16 +113,22 @@ module ctrl (
       gray_sample <= gray_meta;
     end
 
-  logic [GRAY_BITS-1:0] edges_seen;
+  // Only the Gray decode sits in the half-cycle path from the falling edge,
+  // and the difference is taken between two rising-edge registers.
   logic [GRAY_BITS-1:0] edges_now;
+  logic [GRAY_BITS-1:0] edges_seen;
   logic [GRAY_BITS-1:0] edge_step;
 
-  assign edges_now = to_binary(gray_sample);
-  assign edge_step = edges_now - edges_seen;
-
   always_ff @(posedge refi or negedge reset_n)
-    if (!reset_n) edges_seen <= '0;
-    else          edges_seen <= edges_now;
+    if (!reset_n) begin
+      edges_now  <= '0;
+      edges_seen <= '0;
+    end else begin
+      edges_now  <= to_binary(gray_sample);
+      edges_seen <= edges_now;
+    end
+
+  assign edge_step = edges_now - edges_seen;
 
   // Reference watch on fb. A single toggle would alias when fb runs near
   // f_REF/2, because it flips twice between fb edges, so we pass a 4-bit Gray
