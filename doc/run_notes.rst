@@ -89,3 +89,88 @@ and 42 minutes of CPU on 20 December 2026 (SIGNOFF OPEN). The lock bench takes
 most of it: at each corner about 4 minutes for the five-point ring fit,
 3 minutes for the settling run and 5 to 9 minutes for the ten transistor
 cycles, with the three corners in parallel.
+
+Logic bench
+-----------
+
+``python3 -m essaline.logicbench`` was run on 20 December 2026 with the loop
+model of ``essaline.model`` and the typed parameter sets
+``tests/cases/logic_ss.json`` and ``tests/cases/logic_ff.json``, so every
+closed-loop figure below comes from the model, not from a fitted corner. The
+Icarus reset test gave unknown_outputs = 0, and all 37 cocotb cases passed
+(failures = 0).
+
+.. list-table:: Cold start, time from reset release to lock declared (model)
+   :header-rows: 1
+
+   * - N
+     - ss band
+     - ss lock (µs)
+     - ff band
+     - ff lock (µs)
+   * - 4
+     - 1
+     - 2.675
+     - 0
+     - 2.895
+   * - 5
+     - 3
+     - 2.675
+     - 0
+     - 2.675
+   * - 6
+     - 5
+     - 2.675
+     - 1
+     - 2.675
+   * - 7
+     - 7
+     - 2.675
+     - 2
+     - 2.675
+   * - 8
+     - 7
+     - 2.725
+     - 4
+     - 2.655
+
+Preset and the search take 1.36 µs and the first lock window 1.28 µs, so
+2.64 µs is the shortest lock time the sequence allows. With these parameter
+sets the loop settles within the first window after release at every N but
+N = 4 at ff, which needs one more window.
+
+.. list-table:: Other closed-loop cases (model)
+   :header-rows: 1
+
+   * - Case
+     - ss
+     - ff
+   * - code 7 counts 26 at VDD/2: count, lock time
+     - 26, 2.745 µs
+     - 26, 2.745 µs
+   * - N from 8 to 4: lock after the write, vctrl range
+     - 2.645 µs, 0.855 to 0.990 V
+     - 2.945 µs, 0.778 to 0.945 V
+   * - N from 4 to 8: lock after the write, vctrl range
+     - 2.645 µs, 0.855 to 1.033 V
+     - 2.645 µs, 0.800 to 0.945 V
+   * - 2 µs reference loss: lock falls after the first missing edge
+     - 75 ns
+     - 75 ns
+   * - 2 µs reference loss: lock again after the reference returns
+     - 2.73 µs
+     - 2.66 µs
+   * - top band 2 % and 5 % out of reach: search_fail, no lock, no restart
+     - yes
+     - yes
+
+In the reference loss the pump pulls vctrl from 0.99 V to about 0.55 V at ss
+in 2 µs, as in the design review's case, and the restart presets it again.
+
+With fb forced at 0.995 and 1.005 × f_REF lock was held for at most 2.74 µs
+at a time, and with fb at f_REF it was declared after 2.655 µs and held for
+327 µs (more than 1,000 windows of 32 cycles) at every skew.
+
+The whole bench takes about 70 s on one core: about 20 s for the Verilator
+build, about 25 s for importing scipy and python-control inside the simulator, and
+the cases. ``make cosim`` builds the d_cosim library in about 20 s.
