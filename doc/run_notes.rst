@@ -97,7 +97,7 @@ Logic bench
 model of ``essaline.model`` and the typed parameter sets
 ``tests/cases/logic_ss.json`` and ``tests/cases/logic_ff.json``, so every
 closed-loop figure below comes from the model, not from a fitted corner. The
-Icarus reset test gave unknown_outputs = 0, and all 37 cocotb cases passed
+Icarus reset test gave unknown_outputs = 0, and all 38 cocotb cases passed
 (failures = 0).
 
 .. list-table:: Cold start, time from reset release to lock declared (model)
@@ -171,6 +171,6 @@ With fb forced at 0.995 and 1.005 × f_REF lock was held for at most 2.74 µs
 at a time, and with fb at f_REF it was declared after 2.655 µs and held for
 327 µs (more than 1,000 windows of 32 cycles) at every skew.
 
-The whole bench takes about 70 s on one core: about 20 s for the Verilator
-build, about 25 s for importing scipy and python-control inside the simulator, and
-the cases. ``make cosim`` builds the d_cosim library in about 20 s.
+The whole bench takes about 60 s on one core from an empty build folder.
+About 20 s of it is the Verilator build, and about 25 s the import of scipy
+and python-control inside the simulator. ``make cosim`` builds the d_cosim library in about 20 s.

@@ -28,6 +28,7 @@ TARGET_RATIO = 8
 
 ADDR_CTRL = 0
 ADDR_STATUS = 1
+ADDR_BAND = 2
 STATUS_LOCK = 0x01
 STATUS_LOCK_LOST = 0x02
 STATUS_SEARCH_FAIL = 0x04
@@ -121,6 +122,7 @@ def forced_cases():
         cases.append({"name": f"forced_1_skew_{skew}ps", "kind": "forced", "ratio": 1.0,
                       "skew_ps": skew, "expect": "hold",
                       "cycles": 1000 + HOLD_WINDOWS * SEARCH_CYCLES})
+    cases.append({"name": "registers", "kind": "registers"})
     return cases
 
 

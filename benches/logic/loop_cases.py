@@ -7,10 +7,10 @@ from bisect import insort
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Edge, ReadOnly, Timer
+from cocotb.triggers import Edge, FallingEdge, ReadOnly, Timer
 
-from essaline.logicbench import (ADDR_CTRL, ADDR_STATUS, PERIOD_PS, STATUS_LOCK_LOST,
-                                 STATUS_SEARCH_FAIL, divider_ratio)
+from essaline.logicbench import (ADDR_BAND, ADDR_CTRL, ADDR_STATUS, PERIOD_PS, STATUS_LOCK,
+                                 STATUS_LOCK_LOST, STATUS_SEARCH_FAIL, divider_ratio)
 
 HALF_PS = PERIOD_PS // 2
 RESET_PS = 50_000
@@ -383,12 +383,95 @@ async def reference_loss(dut, case):
     return checks
 
 
+async def write_register(dut, address, data):
+    await FallingEdge(dut.refi)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = data
+    dut.reg_write.value = 1
+    await FallingEdge(dut.refi)
+    dut.reg_write.value = 0
+    dut.reg_addr.value = ADDR_STATUS
+
+
+async def read_register(dut, address):
+    await FallingEdge(dut.refi)
+    dut.reg_addr.value = address
+    await ReadOnly()
+    return int(dut.reg_rdata.value)
+
+
+async def registers(dut, case):
+    """Register map: reset values, band override, N limits and clearing lock_lost."""
+    checks = Checks(case["name"])
+    await reset(dut)
+    reference = Clock(dut.refi, PERIOD_PS, unit="ps")
+    divided = Clock(dut.fb, PERIOD_PS, unit="ps")
+    await Timer(HALF_PS, unit="ps")
+    reference.start(start_high=True)
+    divided.start(start_high=True)
+    for _ in range(4):
+        await FallingEdge(dut.refi)
+
+    reads = [await read_register(dut, address) for address in range(16)]
+    checks.figures["reset_reads"] = [f"{value:02x}" for value in reads[:6]]
+    checks.check("reset values 0x08, 0x00, 0x04 and zero elsewhere",
+                 reads == [0x08, 0x00, 0x04] + [0] * 13)
+
+    # band override at N = 6
+    await write_register(dut, ADDR_BAND, 0x03)
+    await write_register(dut, ADDR_CTRL, 0x16)
+    written = now_ps()
+    checks.check("CTRL and BAND read back 0x16 and 0x03",
+                 await read_register(dut, ADDR_CTRL) == 0x16
+                 and await read_register(dut, ADDR_BAND) == 0x03)
+    checks.check("band 3 and N = 6 in force", int(dut.band.value) == 3 and int(dut.n.value) == 6)
+    bands = set()
+    while not int(dut.lock.value) and now_ps() - written < 3_000_000:
+        await FallingEdge(dut.refi)
+        bands.add(int(dut.band.value))
+    lock_us = (now_ps() - written) / 1e6
+    checks.figures["override_lock_us"] = lock_us
+    checks.check("no search with the override: lock within 1.6 us on band 3",
+                 int(dut.lock.value) and lock_us < 1.6 and bands == {3})
+
+    # N outside 4 to 8 and the override off
+    await write_register(dut, ADDR_CTRL, 0x0F)
+    high = int(dut.n.value)
+    await write_register(dut, ADDR_CTRL, 0x81)
+    low = int(dut.n.value)
+    checks.figures["n_written_15_and_1"] = [high, low]
+    checks.check("N written as 15 and 1 is taken as 8 and 4", (high, low) == (8, 4))
+    checks.check("the search runs again without the override", int(dut.band.value) == 4)
+
+    # lock_lost set by a drop and cleared by writing 1
+    await write_register(dut, ADDR_CTRL, 0x08)
+    while not int(dut.lock.value) and now_ps() - written < 12_000_000:
+        await FallingEdge(dut.refi)
+    divided.stop()
+    for _ in range(4):
+        await FallingEdge(dut.refi)
+    lost = await read_register(dut, ADDR_STATUS)
+    await Timer(1, unit="ps")
+    divided.start(start_high=True)
+    await write_register(dut, ADDR_STATUS, 0x02)
+    cleared = await read_register(dut, ADDR_STATUS)
+    checks.figures["status_after_drop_and_clear"] = [f"{lost:02x}", f"{cleared:02x}"]
+    checks.check("lock_lost set by the drop", bool(lost & STATUS_LOCK_LOST)
+                 and not lost & STATUS_LOCK)
+    checks.check("lock_lost cleared by writing 1", not cleared & STATUS_LOCK_LOST)
+
+    reference.stop()
+    divided.stop()
+    return checks
+
+
 KINDS = {
     "forced": forced,
     "cold": cold_start,
     "reach": out_of_reach,
     "change_n": change_n,
     "loss": reference_loss,
+    "registers": registers,
 }
 
 
