@@ -257,7 +257,7 @@ module ctrl (
       band         <= FIRST_TRY;
       trial_bit    <= 2'd2;
       search_count <= '0;
-      last_count <= '0;
+      last_count   <= '0;
       retried      <= 1'b0;
       search_fail  <= 1'b0;
     end else if (start || (failure && !retried)) begin
@@ -293,7 +293,7 @@ module ctrl (
         COUNT:
           if (timer == 9'(COUNT_CYCLES - 1)) begin
             timer        <= '0;
-            last_count <= count_total;
+            last_count   <= count_total;
             if (count_total > 9'(COUNT_TARGET))
               band[trial_bit] <= 1'b0;
             if (trial_bit == 2'd0) begin
