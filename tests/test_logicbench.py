@@ -103,3 +103,40 @@ def test_reset_test_that_does_not_compile_fails(tmp_path, monkeypatch):
 
 def test_reset_test_passes_on_the_rtl(tmp_path):
     assert logicbench.reset_test(tmp_path) == 0
+
+
+def test_case_lists(tmp_path):
+    forced = logicbench.forced_cases()
+    assert len(forced) == 16
+    ratios = sorted(case["ratio"] for case in forced if case["kind"] == "forced")
+    assert ratios[0] == 0.5 and ratios[-1] == 2.0
+    assert sum(case.get("expect") == "hold" for case in forced) == 5
+
+    loop = logicbench.loop_cases("ss", SS, tmp_path)
+    assert len(loop) == 11
+    assert sorted(case["n"] for case in loop if case["kind"] == "cold" and "code7_count" not in case) \
+        == [4, 5, 6, 7, 8]
+    short = [case for case in loop if case["kind"] == "reach"]
+    assert len(short) == 2
+    for case in short:
+        params = logicbench.load_parameters(case["params"])
+        assert logicbench.band_frequency(params, 7, 1.2) < 800e6
+
+
+def test_run_without_verilator_fails(tmp_path, monkeypatch):
+    import cocotb_tools.runner as runner_module
+    monkeypatch.setattr(runner_module.shutil, "which", lambda tool: None)
+    with pytest.raises(BenchError):
+        logicbench.run_cases(logicbench.forced_cases()[:1], tmp_path)
+
+
+def test_bench_that_can_not_run_exits_non_zero(tmp_path, monkeypatch, capsys):
+    def broken(*args):
+        raise BenchError("no simulator")
+
+    monkeypatch.setattr(logicbench, "reset_test", broken)
+    monkeypatch.setattr(logicbench, "run_cases", broken)
+    assert logicbench.main(["--folder", str(tmp_path), "--only", "forced"]) == 1
+    out = capsys.readouterr().out
+    assert "cases = 15" in out and "failures = 15" in out
+    assert "unknown_outputs" not in out
