@@ -113,16 +113,22 @@ module ctrl (
       gray_sample <= gray_meta;
     end
 
-  logic [GRAY_BITS-1:0] edges_seen;
+  // Only the Gray decode sits in the half-cycle path from the falling edge,
+  // and the difference is taken between two rising-edge registers.
   logic [GRAY_BITS-1:0] edges_now;
+  logic [GRAY_BITS-1:0] edges_seen;
   logic [GRAY_BITS-1:0] edge_step;
 
-  assign edges_now = to_binary(gray_sample);
-  assign edge_step = edges_now - edges_seen;
-
   always_ff @(posedge refi or negedge reset_n)
-    if (!reset_n) edges_seen <= '0;
-    else          edges_seen <= edges_now;
+    if (!reset_n) begin
+      edges_now  <= '0;
+      edges_seen <= '0;
+    end else begin
+      edges_now  <= to_binary(gray_sample);
+      edges_seen <= edges_now;
+    end
+
+  assign edge_step = edges_now - edges_seen;
 
   // Reference watch on fb. A single toggle would alias when fb runs near
   // f_REF/2, because it flips twice between fb edges, so we pass a 4-bit Gray
@@ -251,7 +257,7 @@ module ctrl (
       band         <= FIRST_TRY;
       trial_bit    <= 2'd2;
       search_count <= '0;
-      last_count <= '0;
+      last_count   <= '0;
       retried      <= 1'b0;
       search_fail  <= 1'b0;
     end else if (start || (failure && !retried)) begin
@@ -287,7 +293,7 @@ module ctrl (
         COUNT:
           if (timer == 9'(COUNT_CYCLES - 1)) begin
             timer        <= '0;
-            last_count <= count_total;
+            last_count   <= count_total;
             if (count_total > 9'(COUNT_TARGET))
               band[trial_bit] <= 1'b0;
             if (trial_bit == 2'd0) begin
