@@ -272,3 +272,26 @@ def test_step_grid_refuses_a_band_out_of_reach(monkeypatch):
     monkeypatch.setattr(modelbench, "tuning", slow)
     with pytest.raises(BenchError):
         modelbench.step_grid(None, 7, 0.9, 450e6)
+
+
+def test_bench_fails_without_the_sign_off_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert modelbench.main([]) == 1
+    assert modelbench.main(["--agree"]) == 1
+    assert "model bench failed" in capsys.readouterr().err
+
+
+class Pump:
+    def __init__(self, i_up, i_dn):
+        self.currents = (i_up, i_dn)
+
+    def pump_currents(self, vctrl):
+        return self.currents
+
+
+def test_pump_offset_sign_follows_the_weaker_source():
+    assert modelbench.pump_offset(Pump(10e-6, 10e-6), 0.9, 240e-12, 240e-12) == pytest.approx(0.0)
+    assert modelbench.pump_offset(Pump(9e-6, 10e-6), 0.9, 240e-12, 240e-12) == pytest.approx(240e-12 / 9)
+    assert modelbench.pump_offset(Pump(10e-6, 9e-6), 0.9, 240e-12, 240e-12) == pytest.approx(-24e-12)
+    assert modelbench.pump_offset(Pump(10e-6, 10e-6), 0.9, 230e-12, 240e-12) == pytest.approx(10e-12)
