@@ -56,7 +56,8 @@ START_ERROR = 2e-9
 FIGURE_RUNS = {
     "settling": ("searched_band", "lock_declared", "lock_declared_us", "locked_settling",
                  "phase_error_ps", "phase_spread_ps", "settling_ripple_mv", "vctrl_lock_v"),
-    "ring fit": ("fit_vring_low_v", "fit_vring_high_v", "fit_covered", "kcco_ghz_per_v", "fit_error_pct"),
+    "ring fit": ("fit_vring_low_v", "fit_vring_high_v", "fit_covered", "kcco_ghz_per_v", "fit_error_pct",
+                 "start_shift_mv"),
     "transistor": ("right_count", "right_sign", "ripple_mv", "spur_dbc", "power_mw",
                    "refbuf_delay_ps", "copy_delay_ps", "correction_mv"),
 }
@@ -358,6 +359,13 @@ def measured_kcco(corner, band, vctrl):
     return (high - low) / (2 * KCCO_SPAN), (high + low) / 2
 
 
+def start_shift(kcco, f_lock):
+    """Move of vctrl that brings a ring at f_lock with gain kcco to DIVIDE times f_REF."""
+    if not np.isfinite(kcco) or kcco <= 0:
+        raise BenchError(f"K_CCO at the lock point is {kcco:.6g} Hz/V, the ring does not tune")
+    return (DIVIDE * F_REF - f_lock) / kcco
+
+
 # settling run
 
 def code(record, names, threshold, at=-1):
@@ -550,10 +558,15 @@ def two_runs(corner):
     figures["kcco_ghz_per_v"] = kcco * 1e-9
     figures["fit_error_pct"] = (f_lock / (DIVIDE * F_REF) - 1) * 100
 
+    # The fitted ring is about 1 % off the transistors at the lock point,
+    # which would walk the phase by 100 ps a cycle. vctrl and C1 therefore
+    # start moved together to where the transistor ring gives 800 MHz.
+    shift = start_shift(kcco, f_lock)
+    figures["start_shift_mv"] = shift * 1e3
     # Without a settled phase error the run starts with fb 50 ps late.
     lead = settled.get("phase_error_ps", 50.0) * 1e-12
     raw = corner.folder / "transistor.raw"
-    log = corner.run("transistor", transistor_deck(band, settled["vctrl_lock_v"], settled["vz_lock_v"],
+    log = corner.run("transistor", transistor_deck(band, settled["vctrl_lock_v"] + shift, settled["vz_lock_v"] + shift,
                                                    lead, corner.vdd, raw, corner.top))
     figures.update(transistor_figures(rawfile.read(raw), kcco, corner.vdd))
     figures["transistor_cpu_s"], figures["transistor_points"] = cpu_seconds(log)

@@ -256,3 +256,14 @@ def test_figure_runs_line_names_each_run_and_is_not_a_figure():
     assert "settling: phase_error_ps" in line
     assert "transistor: spur_dbc" in line
     assert "ring fit: kcco_ghz_per_v" in line
+
+
+def test_start_shift_moves_a_fast_ring_down():
+    assert lockbench.start_shift(2e9, 808e6) == pytest.approx(-4e-3)
+    assert lockbench.start_shift(2e9, 792e6) == pytest.approx(+4e-3)
+
+
+@pytest.mark.parametrize("kcco", [0.0, -1e9, float("nan")])
+def test_start_shift_of_a_ring_that_does_not_tune_fails(kcco):
+    with pytest.raises(BenchError):
+        lockbench.start_shift(kcco, 800e6)
