@@ -10,6 +10,7 @@ PYTHON ?= python3
 all: test
 
 # one bench at one corner
+lock: cosim
 lock ring sampler ringstart:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
@@ -56,7 +57,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff:
+signoff: cosim
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
