@@ -174,3 +174,8 @@ at a time, and with fb at f_REF it was declared after 2.655 µs and held for
 The whole bench takes about 60 s on one core from an empty build folder.
 About 20 s of it is the Verilator build, and about 25 s the import of scipy
 and python-control inside the simulator. ``make cosim`` builds the d_cosim library in about 20 s.
+
+With the logic fault ``tests/faults/lock_window_32.patch`` applied to a copy
+of the project, the same bench gave failures = 10: the six cases with fb forced
+0.5 to 3 % off f_REF, which held lock for up to 3.7 µs, and the four cases
+with the top band out of reach, which declared lock.
