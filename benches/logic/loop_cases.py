@@ -477,7 +477,8 @@ KINDS = {
 
 @cocotb.test()
 async def logic_cases(dut):
-    cases = json.loads(open(os.environ["LOGIC_CASES"]).read())
+    with open(os.environ["LOGIC_CASES"]) as stream:
+        cases = json.load(stream)
     results_path = os.environ["LOGIC_RESULTS"]
     results = []
     for case in cases:
