@@ -25,13 +25,16 @@ tuning:
 lock-full:
 	signoff sim benches/full.toml lock_full --corner $(CORNER)
 
-# ctrl as a d_cosim library for ngspice, then a short deck that loads it
+# ctrl as a d_cosim library for ngspice, then a short deck that runs it to lock
 COSIM := build/cosim/ctrl_cosim.so
 
 cosim: $(COSIM)
 	ngspice -b benches/logic/cosim_load.sp > build/cosim/load.log 2>&1
-	@awk '/^preset_v/ {p = $$3} /^en_v/ {e = $$3} /^n3_v/ {n = $$3} \
-	  END {ok = (p > 1.7 && n > 1.7 && e != "" && e < 0.1); print "cosim_loaded = " ok; exit !ok}' build/cosim/load.log
+	@awk '$$2 == "=" {v[$$1] = $$3} END { \
+	  ok = v["preset_v"] > 1.7 && v["n3_v"] > 1.7 && v["en_v"] != "" && v["en_v"] < 0.1 && \
+	    v["release_at"] > 1.3e-6 && v["release_at"] < 1.5e-6 && \
+	    v["lock_at"] > 2.6e-6 && v["lock_at"] < 2.8e-6 && v["b2_v"] > 1.7 && v["b0_v"] > 1.7; \
+	  print "cosim_loaded = " ok; exit !ok}' build/cosim/load.log
 
 # vlnggen names the library after a .v source, and ours are .sv, so it comes out as .so
 $(COSIM): rtl/ctrl.sv rtl/ctrl_cosim.sv
