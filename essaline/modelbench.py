@@ -239,13 +239,13 @@ def noise_sources(corner, band, vctrl):
     return noisebench.sources(corner, band, vctrl, reduced=True)
 
 
-def lock_time(params_path, divide, folder):
-    """Time from reset release to lock declared, from the RTL's sequence around the model, or None."""
+def cold_starts(params_path, folder):
+    """Time from reset release to lock declared at each N, from the RTL's sequence around the model, or None."""
     try:
-        from essaline.logicbench import lock_time as logic_lock_time
+        from essaline.logicbench import lock_times as logic_lock_times
     except ImportError as error:
         raise BenchError(f"the logic bench can't be imported: {error}") from error
-    return logic_lock_time(str(params_path), divide, folder=str(folder))
+    return logic_lock_times(str(params_path), DIVIDES, folder=str(folder))
 
 
 def loop_model():
@@ -459,7 +459,9 @@ def jitter(corner, params, searched, figures):
 
 
 def lock_times(params_path, folder, figures):
-    times = {n: lock_time(params_path, n, folder) for n in DIVIDES}
+    times = cold_starts(params_path, folder)
+    if sorted(times) != list(DIVIDES):
+        raise BenchError(f"the logic bench gave lock times for N = {sorted(times)}")
     missing = [n for n, value in times.items() if value is None]
     for n in missing:
         print(f"the logic bench declared no lock at N = {n}", file=sys.stderr)
