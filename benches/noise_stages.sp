@@ -1,0 +1,45 @@
+edge stages: every refbuf and phbuf stage on its own, its input held by a source
+* Each stage has an instance of its own in which the node ahead of it is
+* held, so that its output noise is its own and not the gained-up noise of
+* the stages before it. The bench sweeps each held node to find the stage's
+* trip and then runs .noise there.
+.param vcm=0.6
+
+vdd vdd 0 {vdd}
+
+* refbuf loads: the pfd and sampler clock inputs (about 13 fF), 20 fF of logic
+* entry and 5 fF of wire, as a capacitor because dynamic gates held at
+* mid-rail stall the operating point
+vin_rb1 in_rb1 0 dc 0 ac 1
+xrb1 in_rb1 refi_rb1 vdd 0 refbuf
+cload_rb1 refi_rb1 0 38f
+xrb2 0 refi_rb2 vdd 0 refbuf
+vin_rb2 xrb2.mid 0 dc 0 ac 1
+cload_rb2 refi_rb2 0 38f
+
+* phbuf loads: four sampler clocks (about 18 fF) and 50 fF of route, the
+* divider dummy on aux
+vin_pa inp_pa 0 dc {vcm} ac 1
+vinn_pa inn_pa 0 dc {vcm}
+xpa inp_pa inn_pa out_pa aux_pa vdd 0 phbuf
+cload_pa out_pa 0 68f
+caux_pa aux_pa 0 10f
+xpb 0 0 out_pb aux_pb vdd 0 phbuf
+vin_pb xpb.amp 0 dc 0 ac 1
+cload_pb out_pb 0 68f
+caux_pb aux_pb 0 10f
+xpc 0 0 out_pc aux_pc vdd 0 phbuf
+vin_pc xpc.n1 0 dc 0 ac 1
+cload_pc out_pc 0 68f
+caux_pc aux_pc 0 10f
+xpd 0 0 out_pd aux_pd vdd 0 phbuf
+vin_pd xpd.n2 0 dc 0 ac 1
+cload_pd out_pd 0 68f
+caux_pd aux_pd 0 10f
+xpe 0 0 out_pe aux_pe vdd 0 phbuf
+vin_pe xpe.n3 0 dc 0 ac 1
+cload_pe out_pe 0 68f
+caux_pe aux_pe 0 10f
+
+.options sparse
+.end

@@ -1,0 +1,690 @@
+"""Noise sources of the jitter estimate: the ring from its impulse sensitivity, the blocks from .noise.
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every figure here is an estimate from simulated sensitivities
+and device noise (Hajimiri and Lee, "A General Theory of Phase Noise in
+Electrical Oscillators", IEEE JSSC 1998, sections III and IV).
+"""
+
+import argparse
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from essaline import measure, spice
+from essaline.spice import BenchError
+
+RING_DECK = Path("benches/noise_ring.sp")
+PINS_DECK = Path("benches/noise_pins.sp")
+BLOCKS_DECK = Path("benches/noise_blocks.sp")
+STAGES_DECK = Path("benches/noise_stages.sp")
+RING_CELL = Path("cells/ring.sp")
+
+RING_NODES = ("p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7")
+KICKED = "p0"
+TARGET = 800e6
+
+# kick run
+FIT_START = 11e-9
+WARM_UP = 15e-9
+RISE = 2e-12
+FLAT = 4e-12
+DQ = 0.5e-15
+SETTLE_CYCLES = 1.5
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+# The converter's mirror gate settles with a time constant of about 5 ns after
+# the start, so the period still creeps by a few fs a cycle when the kicks
+# begin. The fit takes out a cubic drift shared by all segments.
+DRIFT_ORDER = 2
+FULL = {"kicks": 24, "spacing": 5}
+REDUCED = {"kicks": 8, "spacing": 5}
+STEPS_PER_CYCLE = 200
+
+# noise grids
+BIAS_POINTS = 16
+SPECTRUM = (1e3, 10e9, 5)
+BLOCK_SPECTRUM = (1e3, 100e6, 5)
+EDGE_BAND = (1e3, 10e9)
+REPORT_F = (100e3, 1e6)
+
+# loop block noise: (name, output, input source)
+LOOP_NOISE = (("vi", "svi", "vc"), ("r1", "vctrl_r1", "vr1"), ("cp", "scp", "vc"))
+
+# edge stages: (held source, output node, output direction on the clock's rising edge)
+EDGE_STAGES = {
+    "refbuf": (("vin_rb1", "xrb1.mid", "fall"), ("vin_rb2", "refi_rb2", "rise")),
+    "phbuf": (("vin_pa", "xpa.amp", "rise"), ("vin_pb", "xpb.n1", "fall"), ("vin_pc", "xpc.n2", "rise"),
+              ("vin_pd", "xpd.n3", "fall"), ("vin_pe", "out_pe", "rise")),
+}
+REFBUF_EDGE = ("xrefbuf_tr.mid", "refi_tr")
+PHBUF_EDGE = ("xclock.xph0.amp", "xclock.xph0.n1", "xclock.xph0.n2", "xclock.xph0.n3", "ph0")
+
+
+# decks
+
+def deck_parts(path):
+    """Title line and body of a plain deck, without its .end."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"deck {path} is missing: {error}") from None
+    title, _, rest = text.partition("\n")
+    body = [line for line in rest.splitlines() if line.strip().lower() != ".end"]
+    return title, "\n".join(body)
+
+
+def compose(path, top, extra, control):
+    title, body = deck_parts(path)
+    include = f".include {top}\n" if top else ""
+    return f"""{title}
+{include}{body}
+{extra}
+.control
+set num_threads=1
+set wr_singlescale
+{control}
+quit
+.endc
+.end
+"""
+
+
+# kick schedule
+
+def kick_schedule(count, spacing, period, dq=DQ, start=WARM_UP):
+    """Kick start times and charges.
+
+    Kicks are spacing + GOLDEN cycles apart, so they step through the cycle by
+    the golden ratio and spread evenly for any period near the guess. Every
+    fourth kick comes a whole number of cycles after the one before, at the
+    same phase and half the charge, for the linearity check. Every eighth
+    carries no charge and shows the numerical floor of the phase reading.
+    """
+    times, charges = [], []
+    moment = start
+    for index in range(count):
+        if index > 0:
+            moment += (spacing + (0 if index % 4 == 3 else GOLDEN)) * period
+        if index % 4 == 3:
+            charge = dq / 2
+        else:
+            charge = 0.0 if index % 8 == 5 else dq
+        times.append(moment)
+        charges.append(charge)
+    return np.array(times), np.array(charges)
+
+
+def kick_source(times, charges, node=f"xclock.{KICKED}"):
+    """A PWL current source into node with one trapezoid pulse of the given charge at each time."""
+    width = FLAT + RISE
+    points = ["0 0"]
+    for start, charge in zip(times, charges):
+        current = charge / width
+        points.append(f"{start:.6e} 0 {start + RISE:.6e} {current:.6e} "
+                      f"{start + RISE + FLAT:.6e} {current:.6e} {start + 2 * RISE + FLAT:.6e} 0")
+    return f"ikick 0 {node} pwl({' '.join(points)})"
+
+
+def kick_centres(times):
+    return np.asarray(times, dtype=float) + RISE + FLAT / 2
+
+
+# phase reading
+
+def kick_shifts(crossings, centres, period_guess, settle=SETTLE_CYCLES, start=FIT_START):
+    """Phase of each kick in the cycle and the phase step it caused.
+
+    crossings are the rising zero crossings of the output, centres the kick
+    times. The crossings between two kicks, once settle cycles have passed,
+    lie on lines t = a_s + T k with one period T shared by every segment and
+    k the global crossing count, plus a slow drift of the period that is
+    shared too (powers of k up to DRIFT_ORDER + 1). A kick's step is the jump in a_s across it,
+    dphi = -2 pi (a_after - a_before)/T, so a kick that brings the crossings
+    earlier advances the phase. Its phase x in [0, 2 pi) is taken from the
+    line before it, with x = 0 at a rising crossing.
+
+    Returns period (s), x (rad), dphi (rad) and the fit residual (s rms).
+    """
+    crossings = _ascending("crossings", crossings)
+    centres = _ascending("kick times", centres)
+    period_guess = measure._positive("period guess", period_guess)
+    if len(centres) < 1:
+        raise measure.MeasureError("no kicks")
+
+    segment = np.searchsorted(centres, crossings)
+    begin = np.concatenate(([start], centres + settle * period_guess))
+    usable = crossings > begin[segment]
+    if np.any(np.diff(crossings) > 1.5 * period_guess) or np.any(np.diff(crossings) < 0.5 * period_guess):
+        raise measure.MeasureError("the crossings skip or repeat a cycle, the period guess is off "
+                                   "or the ring stalled")
+    count = np.bincount(segment[usable], minlength=len(centres) + 1)
+    if np.any(count < 3):
+        short = int(np.flatnonzero(count < 3)[0])
+        raise measure.MeasureError(f"segment {short} has {count[short]} settled crossings, "
+                                   "at least 3 are needed")
+
+    k = np.arange(len(crossings))[usable]
+    rows = len(k)
+    segments = len(centres) + 1
+    span = (k - k.mean()) / max(np.ptp(k), 1)
+    design = np.zeros((rows, segments + 1 + DRIFT_ORDER))
+    design[np.arange(rows), segment[usable]] = 1.0
+    design[:, segments] = k
+    for order in range(DRIFT_ORDER):
+        design[:, segments + 1 + order] = span ** (order + 2)
+    solution, *_ = np.linalg.lstsq(design, crossings[usable], rcond=None)
+    offsets, period = solution[:segments], solution[segments]
+    residual = crossings[usable] - design @ solution
+    if not 0.7 * period_guess < period < 1.3 * period_guess:
+        raise measure.MeasureError(f"fitted period {period:.4g} s is far from the guess {period_guess:.4g} s")
+
+    dphi = -2 * math.pi * np.diff(offsets) / period
+    x = 2 * math.pi * np.mod((centres - offsets[:-1]) / period, 1.0)
+    return {"period": float(period), "x": x, "dphi": dphi,
+            "residual": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def node_charge(t, v, centres, charges, period):
+    """Node capacitance from the step each kick leaves on the node, and the node's swing.
+
+    The step is read a pulse width after the kick's end against the same
+    point one period earlier. It holds the node's whole capacitance,
+    including the Miller part of the devices' gate-drain overlap.
+    """
+    t = measure._samples("t", t)
+    v = measure._matching("node", v, t)
+    steps = []
+    for centre, charge in zip(centres, charges):
+        if charge <= 0:
+            continue
+        after = centre + FLAT / 2 + RISE + 2e-12
+        step = np.interp(after, t, v) - np.interp(after - period, t, v)
+        steps.append(charge / step)
+    if not steps:
+        raise measure.MeasureError("no charged kick to read the node capacitance from")
+    capacitance = float(np.median(steps))
+    if capacitance <= 0:
+        raise measure.MeasureError("the kicks lowered the node, the kick source is reversed")
+    clean = t < centres[0] - 0.1 * period
+    swing = float(np.ptp(v[clean & (t > centres[0] - 3 * period)]))
+    return capacitance, swing
+
+
+# impulse sensitivity
+
+def periodic_grid(x, y, points=720):
+    """Samples y(x) on [0, 2 pi), x in any order, linear between them and wrapped at 2 pi."""
+    x = np.mod(np.asarray(x, dtype=float), 2 * math.pi)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or len(x) < 4:
+        raise measure.MeasureError("at least four ISF samples are needed")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    grid = np.arange(points) * 2 * math.pi / points
+    wrapped_x = np.concatenate((x[-1:] - 2 * math.pi, x, x[:1] + 2 * math.pi))
+    wrapped_y = np.concatenate((y[-1:], y, y[:1]))
+    return grid, np.interp(grid, wrapped_x, wrapped_y)
+
+
+def isf_figures(x, gamma):
+    """rms and mean of the ISF over the cycle (the mean is c0/2 in the paper's notation)."""
+    _, values = periodic_grid(x, gamma)
+    return float(np.sqrt(np.mean(values ** 2))), float(np.mean(values))
+
+
+def white_phase_noise(gamma_rms, si, q_max, offset):
+    """L(df) = Gamma_rms^2 (i_n^2/df) / (8 pi^2 q_max^2 df^2), linear, for a white current source."""
+    offset = np.asarray(offset, dtype=float)
+    return gamma_rms ** 2 * si / (8 * math.pi ** 2 * q_max ** 2 * offset ** 2)
+
+
+def ring_phase_noise(x, sensitivity, bias_x, spectra, f, f_osc, nodes=len(RING_NODES)):
+    """Single-sideband L(f), linear, of a ring whose nodes all look like the kicked one.
+
+    sensitivity is dphi/dq (rad/C) at the kick phases x. spectra maps each
+    device to an array (bias point, frequency) of its short-circuit noise
+    current at the node (A^2/Hz) on the grid f, at the phases bias_x. For
+    each device the noise at the offset comes through the mean of the
+    effective ISF (Gamma alpha), and the white noise near the harmonics
+    through the rest of its power. The sum over devices is multiplied by the
+    number of like nodes. Returns (L total, {device: L}).
+    """
+    f = _ascending("frequencies", f)
+    grid, g = periodic_grid(x, sensitivity)
+    high = int(np.argmin(np.abs(np.log(f / f_osc))))
+    parts = {}
+    for device, values in spectra.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != (len(bias_x), len(f)) or np.any(values < 0) or not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"device {device} has a garbled spectrum")
+        root = np.array([periodic_grid(bias_x, np.sqrt(values[:, j]))[1] for j in range(len(f))])
+        baseband = np.mean(g * root, axis=1) ** 2
+        white = np.mean(g ** 2 * root[high] ** 2) - np.mean(g * root[high]) ** 2
+        parts[device] = nodes * (baseband + white) / (8 * math.pi ** 2 * f ** 2)
+    total = sum(parts.values())
+    return total, parts
+
+
+def bias_points(t, waves, period, before, count=BIAS_POINTS):
+    """Node voltages at count phases of the last whole cycle that ends before `before`.
+
+    waves maps node names to records on t. The cycle starts at a rising
+    crossing of p0 - p4 so that the phases line up with the kick phases.
+    """
+    t = measure._samples("t", t)
+    difference = measure._matching("p0", waves["p0"], t) - measure._matching("p4", waves["p4"], t)
+    edges = measure.rising_edges(t, difference, 0.0)
+    edges = edges[edges < before - period]
+    if len(edges) < 1:
+        raise measure.MeasureError("no whole cycle before the first kick")
+    start = edges[-1]
+    phases = np.arange(count) * 2 * math.pi / count
+    at = start + phases / (2 * math.pi) * period
+    return phases, {node: np.interp(at, t, measure._matching(node, wave, t)) for node, wave in waves.items()}
+
+
+# ngspice noise records
+
+def read_spectrum(path):
+    """Frequency (Hz) and density of a wrdata noise record in V/sqrt(Hz), returned squared."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"noise record {path} is missing or garbled: {error}") from None
+    if data.shape[1] != 2 or len(data) < 2:
+        raise BenchError(f"noise record {path} has {data.shape[1]} columns and {len(data)} rows, "
+                         "not a frequency and a density")
+    f, density = data[:, 0], data[:, 1]
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0) or np.any(density < 0) or not np.all(np.isfinite(data)):
+        raise BenchError(f"noise record {path} is not an ascending spectrum of positive densities")
+    return f, density ** 2
+
+
+def read_figures(log, names):
+    """name = value lines that a deck echoes, as floats; every name must be there once."""
+    figures = {}
+    for line in log.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and name.strip() in names:
+            try:
+                figures[name.strip()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise BenchError(f"garbled figure line: {line}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"the run printed no {', '.join(missing)}")
+    return figures
+
+
+def edge_jitter(density, f, slope):
+    """rms edge jitter (s) from a node's voltage noise (V^2/Hz on f) and its slope at the crossing (V/s)."""
+    f = _ascending("frequencies", f)
+    density = measure._matching("density", density, f)
+    slope = abs(float(slope))
+    if slope <= 0 or not math.isfinite(slope):
+        raise measure.MeasureError("the crossing slope must be a finite number other than zero")
+    variance = np.sum((density[1:] + density[:-1]) / 2 * np.diff(f))
+    return math.sqrt(variance) / slope
+
+
+# ring devices
+
+def node_devices(cell=RING_CELL, node=KICKED):
+    """Instance lines of the ring devices whose drain or source is node, from the cell file.
+
+    Returns [(name, terminal lines)] where each entry is the device line with
+    the node's terminal renamed, so that the bench can pin it on a source of
+    its own and read that device's noise current alone.
+    """
+    try:
+        lines = Path(cell).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"ring cell {cell} is missing: {error}") from None
+    ports, devices, inside = None, [], False
+    for line in lines:
+        fields = line.split("$")[0].split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == "ring":
+            ports, inside = fields[2:], True
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0].lower().startswith("x") and len(fields) > 5 \
+                and fields[5].startswith("sky130_fd_pr__") and node in (fields[1], fields[3]):
+            devices.append(fields)
+    if ports is None or not devices:
+        raise BenchError(f"{cell} has no ring subcircuit with devices on {node}")
+    result = []
+    for index, fields in enumerate(devices):
+        renamed = [f"pin{index}" if name == node and position in (1, 3) else name
+                   for position, name in enumerate(fields)]
+        renamed = [("0" if name == ports[-1] else name) if 1 <= position <= 4 else name
+                   for position, name in enumerate(renamed)]
+        result.append((fields[0], " ".join(renamed)))
+    return result
+
+
+# running
+
+def operating_point(corner, band=None, vctrl=None):
+    """band and vctrl of the run, defaulting to band 7 and the middle of the window."""
+    return (7 if band is None else int(band)), (0.95 if vctrl is None else float(vctrl))
+
+
+def ring_run(corner, band, vctrl, reduced=False, dq=DQ):
+    """Kick transient of the loaded ring; returns the ISF, the node charge and the bias points."""
+    plan = REDUCED if reduced else FULL
+    period_guess = 1 / TARGET
+    times, charges = kick_schedule(plan["kicks"], plan["spacing"], period_guess, dq)
+    stop = times[-1] + plan["spacing"] * period_guess
+    step = period_guess / STEPS_PER_CYCLE
+    nodes = " ".join(f"v(xclock.{node})" for node in RING_NODES)
+    control = f"""alterparam band={band}
+alterparam vc={vctrl:g}
+reset
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+rusage all
+wrdata {corner.folder}/kick.txt {nodes} v(vring) {' '.join(f'v({node})' for node in PHBUF_EDGE)}"""
+    deck = compose(RING_DECK, corner.top, kick_source(times, charges), control)
+    log = corner.run("noise_ring", deck)
+    cpu, points = spice.cpu_seconds(log)
+
+    path = corner.folder / "kick.txt"
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the kick run has no readable record: {error}") from None
+    if data.shape[1] != len(RING_NODES) + 2 + len(PHBUF_EDGE) or len(data) < 100:
+        raise BenchError("the kick run's record is garbled")
+    t = data[:, 0]
+    waves = {node: data[:, 1 + index] for index, node in enumerate(RING_NODES)}
+    waves["vring"] = data[:, 1 + len(RING_NODES)]
+    phbuf = data[:, 2 + len(RING_NODES):]
+
+    centres = kick_centres(times)
+    crossings = measure.rising_edges(t, waves["p0"] - waves["p4"], 0.0)
+    shifts = kick_shifts(crossings, centres, period_guess)
+    period = shifts["period"]
+    capacitance, swing = node_charge(t, waves[KICKED], centres, charges, period)
+    q_max = capacitance * swing
+
+    full = charges == dq
+    half = charges == dq / 2
+    null = charges == 0
+    sensitivity = shifts["dphi"][full] / dq
+    gamma = sensitivity * q_max
+    gamma_rms, gamma_dc = isf_figures(shifts["x"][full], gamma)
+    # half kicks repeat the phase of the full kick just before them
+    pairs = np.flatnonzero(half)
+    linearity = [abs(shifts["dphi"][j] * 2 - shifts["dphi"][j - 1]) * q_max / dq / gamma_rms
+                 for j in pairs if full[j - 1]]
+    phases, voltages = bias_points(t, waves, period, centres[0])
+    return {
+        "period": period, "x": shifts["x"][full], "sensitivity": sensitivity, "gamma": gamma,
+        "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "q_max": q_max, "c_node": capacitance,
+        "swing": swing, "floor_rad": float(np.sqrt(np.mean(shifts["dphi"][null] ** 2))) if null.any() else math.nan,
+        "linearity": max(linearity) if linearity else math.nan, "residual": shifts["residual"],
+        "bias_x": phases, "bias": voltages, "cpu": cpu, "points": points,
+        "t": t, "phbuf": phbuf, "first_kick": centres[0],
+        "kicks": len(times),
+    }
+
+
+def crossing_slope(t, v, level, before, period):
+    """Mean slope (V/s) of v's rising crossings of level in the four periods before `before`."""
+    t = measure._samples("t", t)
+    v = measure._matching("v", v, t)
+    edges = measure.rising_edges(t, v, level)
+    edges = edges[(edges < before) & (edges > before - 4 * period)]
+    if len(edges) < 1:
+        raise measure.MeasureError("no rising edge to take the slope from")
+    delta = 2e-12
+    slopes = [(np.interp(edge + delta, t, v) - np.interp(edge - delta, t, v)) / (2 * delta) for edge in edges]
+    return float(np.mean(slopes))
+
+
+def device_noise(corner, ring):
+    """Short-circuit noise current of each device on the kicked node at every bias point."""
+    devices = node_devices()
+    bias = ring["bias"]
+    kicked = bias[KICKED]
+    pins = [node for node in RING_NODES if node != KICKED] + ["vring"]
+    lines = [f"vpin_{node} {node} 0 dc {bias[node][0]:.6g}" for node in pins]
+    for index, (_, line) in enumerate(devices):
+        lines += [line, f"vd{index} pin{index} 0 dc {kicked[0]:.6g}",
+                  f"hs{index} s{index} 0 vd{index} 1"]
+    start, stop, per_decade = SPECTRUM
+    runs, plot = [], 1
+    for point in range(len(ring["bias_x"])):
+        for node in pins:
+            runs.append(f"alter vpin_{node} dc = {bias[node][point]:.6g}")
+        for index in range(len(devices)):
+            runs.append(f"alter vd{index} dc = {kicked[point]:.6g}")
+        for index in range(len(devices)):
+            runs.append(f"noise v(s{index}) vd{index} dec {per_decade} {start:g} {stop:g}")
+            runs.append(f"setplot noise{plot}")
+            runs.append(f"wrdata {corner.folder}/device_{point}_{index}.txt onoise_spectrum")
+            plot += 2
+    deck = compose(PINS_DECK, None, "\n".join(lines), "\n".join(runs))
+    corner.run("noise_pins", deck)
+
+    spectra, f = {}, None
+    for index, (name, _) in enumerate(devices):
+        rows = []
+        for point in range(len(ring["bias_x"])):
+            f, density = read_spectrum(corner.folder / f"device_{point}_{index}.txt")
+            rows.append(density)
+        spectra[name] = np.array(rows)
+    return f, spectra
+
+
+def block_noise(corner, band, vctrl, vring, common_mode):
+    """.noise of vi, R1 and the pump at the operating point, and of every refbuf and phbuf stage at its trip.
+
+    Returns the three spectra, the stage spectra and the stage trips.
+    """
+    start, stop, per_decade = BLOCK_SPECTRUM
+    edge_start, edge_stop = EDGE_BAND
+    folder = corner.folder
+    parameters = f"""alterparam band={band}
+alterparam vc={vctrl:g}
+alterparam vr={vring:.6g}
+alterparam vcm={common_mode:.6g}
+reset"""
+
+    # loop blocks and the refbuf edge
+    runs = [parameters]
+    for plot, (name, output, source) in enumerate(LOOP_NOISE):
+        kind = "inoise" if name == "vi" else "onoise"
+        runs += [f"noise v({output}) {source} dec {per_decade} {start:g} {stop:g}",
+                 f"setplot noise{2 * plot + 1}", f"wrdata {folder}/{name}.txt {kind}_spectrum"]
+    runs += ["tran 1p 4n 0 2p",
+             f"wrdata {folder}/refbuf_edge.txt {' '.join(f'v({node})' for node in REFBUF_EDGE)}"]
+    corner.run("noise_blocks", compose(BLOCKS_DECK, None, "", "\n".join(runs)))
+    loop = {name: read_spectrum(folder / f"{name}.txt") for name, _, _ in LOOP_NOISE}
+
+    # stage sweeps
+    runs = [f"alterparam vcm={common_mode:.6g}", "reset"]
+    for chain, stages in EDGE_STAGES.items():
+        for index, (source, node, _) in enumerate(stages):
+            low, high, step = ((common_mode - 0.4, common_mode + 0.4, 0.5e-3) if source == "vin_pa"
+                               else (0, corner.vdd, 2e-3))
+            runs += [f"dc {source} {low:.4g} {high:.4g} {step:g}",
+                     f"wrdata {folder}/sweep_{chain}_{index}.txt v({node})"]
+    corner.run("noise_sweeps", compose(STAGES_DECK, None, "", "\n".join(runs)))
+
+    # second run: each stage at its trip
+    trips = {chain: stage_trips([read_sweep(folder / f"sweep_{chain}_{index}.txt")
+                                 for index in range(len(stages))], corner.vdd / 2)
+             for chain, stages in EDGE_STAGES.items()}
+    runs, plot = [f"alterparam vcm={common_mode:.6g}", "reset"], 1
+    for chain, stages in EDGE_STAGES.items():
+        for index, (source, node, _) in enumerate(stages):
+            runs.append(f"alter {source} dc = {trips[chain][index][0]:.6g}")
+        for index, (source, node, _) in enumerate(stages):
+            runs += [f"noise v({node}) {source} dec {per_decade} {edge_start:g} {edge_stop:g}",
+                     f"setplot noise{plot}", f"wrdata {folder}/stage_{chain}_{index}.txt onoise_spectrum"]
+            plot += 2
+    corner.run("noise_stages", compose(STAGES_DECK, None, "", "\n".join(runs)))
+    stages = {chain: [read_spectrum(folder / f"stage_{chain}_{index}.txt") for index in range(len(chain_stages))]
+              for chain, chain_stages in EDGE_STAGES.items()}
+
+    try:
+        edge = np.loadtxt(folder / "refbuf_edge.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the refbuf edge record is missing or garbled: {error}") from None
+    if edge.shape[1] != 1 + len(REFBUF_EDGE):
+        raise BenchError("the refbuf edge record is garbled")
+    return loop, stages, trips, edge
+
+
+def read_sweep(path):
+    """Swept source value and node voltage of a DC sweep record."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"sweep record {path} is missing or garbled: {error}") from None
+    if data.shape[1] != 2 or len(data) < 3:
+        raise BenchError(f"sweep record {path} is garbled")
+    return data[:, 0], data[:, 1]
+
+
+def stage_trips(sweeps, last_level):
+    """Input value and output level at which each stage of a chain is taken.
+
+    The last stage is taken where its output crosses last_level, and every
+    stage before it where its output crosses the next stage's trip. Returns
+    [(input, level)] in chain order.
+    """
+    result = []
+    level = last_level
+    for inputs, outputs in reversed(sweeps):
+        crossing = np.flatnonzero(np.diff(outputs >= level))
+        if len(crossing) != 1:
+            raise measure.MeasureError(f"a stage output crosses {level:.3g} V {len(crossing)} times "
+                                       "in its sweep, not once")
+        k = crossing[0]
+        trip = inputs[k] + (level - outputs[k]) * (inputs[k + 1] - inputs[k]) / (outputs[k + 1] - outputs[k])
+        if outputs[k] == level:
+            trip = inputs[k]
+        result.append((float(trip), float(level)))
+        level = trip
+    return result[::-1]
+
+
+def edge_slopes(t, waves, levels, directions, before, period):
+    """Slope magnitude (V/s) of each node at its level, on the edge direction given for it.
+
+    Each slope is the mean over the crossings in the four periods before `before`.
+    """
+    slopes = []
+    for wave, level, direction in zip(waves, levels, directions):
+        sign = 1 if direction == "rise" else -1
+        slopes.append(crossing_slope(t, sign * np.asarray(wave, dtype=float), sign * level,
+                                     before, period))
+    return slopes
+
+
+def chain_jitter(spectra, slopes):
+    """rms jitter (s) of an edge through a chain of stages: the stages' edge_jitter in root sum of squares."""
+    if len(spectra) != len(slopes) or not spectra:
+        raise measure.MeasureError("every stage needs a spectrum and a slope")
+    return math.sqrt(sum(edge_jitter(density, f, slope) ** 2 for (f, density), slope in zip(spectra, slopes)))
+
+
+def sources(corner, band=None, vctrl=None, reduced=False):
+    """Noise sources for the model's integrated_jitter(), with the figures that made them.
+
+    Returns (sources, figures). Every value is an estimate from simulated
+    sensitivities and device noise.
+    """
+    band, vctrl = operating_point(corner, band, vctrl)
+    begun = time.process_time()
+    ring = ring_run(corner, band, vctrl, reduced)
+    f, spectra = device_noise(corner, ring)
+    f_osc = 1 / ring["period"]
+    L_ring, parts = ring_phase_noise(ring["x"], ring["sensitivity"], ring["bias_x"], spectra, f, f_osc)
+
+    vring = float(np.mean(ring["bias"]["vring"]))
+    common_mode = float(np.mean(ring["bias"][KICKED]))
+    loop, stages, trips, edge = block_noise(corner, band, vctrl, vring, common_mode)
+
+    jitter = {}
+    for chain, t, waves, before, period in (
+            ("refbuf", edge[:, 0], edge[:, 1:].T, edge[-1, 0], 2e-9),
+            ("phbuf", ring["t"], ring["phbuf"].T, ring["first_kick"], ring["period"])):
+        levels = [level for _, level in trips[chain]]
+        directions = [direction for _, _, direction in EDGE_STAGES[chain]]
+        slopes = edge_slopes(t, waves, levels, directions, before, period)
+        jitter[chain] = chain_jitter(stages[chain], slopes)
+    # refbuf, its copy in the pfd, the pfd and the divider, each taken as one refbuf
+    reference = 2 * jitter["refbuf"]
+
+    ring_f = f[(f >= 1e3) & (f <= 100e6)]
+    ring_L = np.interp(np.log(ring_f), np.log(f), L_ring)
+    result = {
+        "ring": {"f": ring_f.tolist(), "L_dbc": (10 * np.log10(ring_L)).tolist()},
+        "vi": {"f": loop["vi"][0].tolist(), "sv": loop["vi"][1].tolist()},
+        "r1": {"f": loop["r1"][0].tolist(), "sv": loop["r1"][1].tolist()},
+        "cp": {"f": loop["cp"][0].tolist(), "si": loop["cp"][1].tolist()},
+        "reference_path": {"jitter_s": reference},
+        "buffers": {"jitter_s": jitter["phbuf"]},
+    }
+    figures = {
+        "band": band, "vctrl_v": vctrl, "f_osc_mhz": f_osc / 1e6, "kicks": ring["kicks"],
+        "gamma_rms": ring["gamma_rms"], "gamma_dc": ring["gamma_dc"], "c0": 2 * ring["gamma_dc"],
+        "q_max_fc": ring["q_max"] * 1e15, "c_node_ff": ring["c_node"] * 1e15, "swing_v": ring["swing"],
+        "dq_fc": DQ * 1e15, "floor_mrad": ring["floor_rad"] * 1e3, "linearity": ring["linearity"],
+        "fit_residual_fs": ring["residual"] * 1e15,
+        "refbuf_jitter_fs": jitter["refbuf"] * 1e15, "reference_jitter_fs": reference * 1e15,
+        "phbuf_jitter_fs": jitter["phbuf"] * 1e15,
+        "kick_cpu_s": ring["cpu"], "kick_points": ring["points"],
+    }
+    for offset in REPORT_F:
+        label = f"{offset / 1e3:g}k" if offset < 1e6 else f"{offset / 1e6:g}m"
+        figures[f"ring_L_{label}_dbc"] = 10 * math.log10(float(np.interp(math.log(offset), np.log(f), L_ring)))
+        for name, part in parts.items():
+            figures[f"ring_{name}_{label}_dbc"] = 10 * math.log10(float(np.interp(math.log(offset), np.log(f), part)))
+        for name, key in (("vi", "sv"), ("r1", "sv"), ("cp", "si")):
+            spectrum = result[name]
+            figures[f"{name}_{key}_{label}"] = float(np.exp(np.interp(math.log(offset), np.log(spectrum["f"]),
+                                                                      np.log(spectrum[key]))))
+    figures["cpu_s"] = time.process_time() - begun
+    return result, figures
+
+
+def _ascending(name, values):
+    values = measure._samples(name, values)
+    if np.any(np.diff(values) <= 0):
+        raise measure.MeasureError(f"{name} must be ascending")
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--band", type=int, help="band code, 7 unless given")
+    parser.add_argument("--vctrl", type=float, help="control voltage in V, 0.95 unless given")
+    parser.add_argument("--reduced", action="store_true", help="fewer kicks, for a corner in about 5 minutes")
+    parser.add_argument("--json", metavar="PATH", help="write the sources and figures here")
+    arguments = parser.parse_args(argv)
+    try:
+        corner = spice.Corner()
+        result, figures = sources(corner, arguments.band, arguments.vctrl, arguments.reduced)
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        return 1
+    if arguments.json:
+        Path(arguments.json).write_text(json.dumps({"corner": corner.name, "sources": result,
+                                                    "figures": figures}, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
