@@ -28,9 +28,10 @@ module ctrl (
   localparam int ACQUIRE_LIMIT = 500;
   localparam int NO_EDGE_LIMIT = 16;
   localparam int GRAY_BITS     = 6;
+  localparam int WATCH_BITS    = 4;
 
-  // The toggle synchronizer takes three more fb edges, so lock falls on the
-  // eighth divided edge after the last reference edge.
+  // The synchronizer takes three more fb edges, so lock falls on the eighth
+  // divided edge after the last reference edge.
   localparam int QUIET_LIMIT = 4;
 
   localparam logic [3:0] ADDR_CTRL    = 4'd0;
@@ -112,36 +113,59 @@ module ctrl (
       gray_sample <= gray_meta;
     end
 
-  logic [GRAY_BITS-1:0] edges_seen;
+  // Only the Gray decode sits in the half-cycle path from the falling edge,
+  // and the difference is taken between two rising-edge registers.
   logic [GRAY_BITS-1:0] edges_now;
+  logic [GRAY_BITS-1:0] edges_seen;
   logic [GRAY_BITS-1:0] edge_step;
 
-  assign edges_now = to_binary(gray_sample);
+  always_ff @(posedge refi or negedge reset_n)
+    if (!reset_n) begin
+      edges_now  <= '0;
+      edges_seen <= '0;
+    end else begin
+      edges_now  <= to_binary(gray_sample);
+      edges_seen <= edges_now;
+    end
+
   assign edge_step = edges_now - edges_seen;
 
+  // Reference watch on fb. A single toggle would alias when fb runs near
+  // f_REF/2, because it flips twice between fb edges, so we pass a 4-bit Gray
+  // count of refi edges, which aliases only near f_REF/16.
+  logic [WATCH_BITS-1:0] ref_count;
+  logic [WATCH_BITS-1:0] ref_next;
+  logic [WATCH_BITS-1:0] ref_gray;
+
+  assign ref_next = ref_count + 1'b1;
+
   always_ff @(posedge refi or negedge reset_n)
-    if (!reset_n) edges_seen <= '0;
-    else          edges_seen <= edges_now;
+    if (!reset_n) begin
+      ref_count <= '0;
+      ref_gray  <= '0;
+    end else begin
+      ref_count <= ref_next;
+      ref_gray  <= ref_next ^ (ref_next >> 1);
+    end
 
-  // Reference watch on fb
-  logic ref_toggle;
-
-  always_ff @(posedge refi or negedge reset_n)
-    if (!reset_n) ref_toggle <= 1'b0;
-    else          ref_toggle <= ~ref_toggle;
-
-  logic [2:0] toggle_pipe;
-  logic [2:0] quiet_edges;
-  logic       ref_missing;
+  logic [WATCH_BITS-1:0] watch_meta;
+  logic [WATCH_BITS-1:0] watch_sync;
+  logic [WATCH_BITS-1:0] watch_last;
+  logic [2:0]            quiet_edges;
+  logic                  ref_missing;
 
   always_ff @(posedge fb or negedge fb_reset_n)
     if (!fb_reset_n) begin
-      toggle_pipe <= '0;
+      watch_meta  <= '0;
+      watch_sync  <= '0;
+      watch_last  <= '0;
       quiet_edges <= '0;
       ref_missing <= 1'b0;
     end else begin
-      toggle_pipe <= {toggle_pipe[1:0], ref_toggle};
-      if (toggle_pipe[2] != toggle_pipe[1]) begin
+      watch_meta <= ref_gray;
+      watch_sync <= watch_meta;
+      watch_last <= watch_sync;
+      if (watch_sync != watch_last) begin
         quiet_edges <= '0;
         ref_missing <= 1'b0;
       end else if (quiet_edges == 3'(QUIET_LIMIT)) begin
@@ -233,7 +257,7 @@ module ctrl (
       band         <= FIRST_TRY;
       trial_bit    <= 2'd2;
       search_count <= '0;
-      last_count <= '0;
+      last_count   <= '0;
       retried      <= 1'b0;
       search_fail  <= 1'b0;
     end else if (start || (failure && !retried)) begin
@@ -269,7 +293,7 @@ module ctrl (
         COUNT:
           if (timer == 9'(COUNT_CYCLES - 1)) begin
             timer        <= '0;
-            last_count <= count_total;
+            last_count   <= count_total;
             if (count_total > 9'(COUNT_TARGET))
               band[trial_bit] <= 1'b0;
             if (trial_bit == 2'd0) begin
