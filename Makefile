@@ -5,7 +5,7 @@ CONFIG := signoff/essaline.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcp refbuf div phbuf unit clean cosim synth logic
+.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcp refbuf div phbuf unit clean cosim synth logic noise phase-noise
 
 all: test
 
@@ -21,6 +21,14 @@ pfdcp refbuf div phbuf:
 # every band over seven control voltages, plotted to doc/tuning_curves.png
 tuning:
 	signoff sim benches/tuning.toml tuning --corner $(CORNER)
+
+# noise sources of the jitter estimate at one corner, about 20 minutes
+noise:
+	signoff sim benches/noise.toml noise --corner $(CORNER)
+
+# output phase noise by source at ss, the jitter budget's corner, to doc/phase_noise.png
+phase-noise:
+	signoff sim benches/noise.toml phase_noise --corner ss_1v71_105c
 
 # whole loop on transistors from preset, about 70 minutes at tt
 lock-full:

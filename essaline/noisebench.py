@@ -10,7 +10,7 @@ import argparse
 import json
 import math
 import sys
-import time
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -29,20 +29,21 @@ KICKED = "p0"
 TARGET = 800e6
 
 # kick run
-FIT_START = 11e-9
+FIT_START = 8e-9
 WARM_UP = 15e-9
 RISE = 2e-12
 FLAT = 4e-12
-DQ = 0.5e-15
+DQ = 0.7e-15
 SETTLE_CYCLES = 1.5
 GOLDEN = (math.sqrt(5) - 1) / 2
 
-# The converter's mirror gate settles with a time constant of about 5 ns after
-# the start, so the period still creeps by a few fs a cycle when the kicks
-# begin. The fit takes out a cubic drift shared by all segments.
-DRIFT_ORDER = 2
-FULL = {"kicks": 24, "spacing": 5}
-REDUCED = {"kicks": 8, "spacing": 5}
+# After the start the converter's mirror gate settles with its own pole
+# (about 5 ns), and the period creeps by up to 0.5 ps a cycle when the kicks
+# begin. The fit takes it out as one exponential, with the time constant
+# picked from this list (0 leaves it out).
+SETTLING_TAU = (0.0,) + tuple(np.geomspace(1e-9, 20e-9, 25))
+FULL = {"kicks": 24, "spacing": 5, "halves": True}
+REDUCED = {"kicks": 9, "spacing": 5, "halves": False}
 STEPS_PER_CYCLE = 200
 
 # noise grids
@@ -96,21 +97,23 @@ quit
 
 # kick schedule
 
-def kick_schedule(count, spacing, period, dq=DQ, start=WARM_UP):
+def kick_schedule(count, spacing, period, dq=DQ, start=WARM_UP, halves=True):
     """Kick start times and charges.
 
     Kicks are spacing + GOLDEN cycles apart, so they step through the cycle by
-    the golden ratio and spread evenly for any period near the guess. Every
-    fourth kick comes a whole number of cycles after the one before, at the
-    same phase and half the charge, for the linearity check. Every eighth
-    carries no charge and shows the numerical floor of the phase reading.
+    the golden ratio and spread evenly for any period near the guess. With
+    halves, every fourth kick comes a whole number of cycles after the one
+    before, at the same phase and half the charge, for the linearity check.
+    Every eighth carries no charge and shows the numerical floor of the phase
+    reading.
     """
     times, charges = [], []
     moment = start
     for index in range(count):
+        half = halves and index % 4 == 3
         if index > 0:
-            moment += (spacing + (0 if index % 4 == 3 else GOLDEN)) * period
-        if index % 4 == 3:
+            moment += (spacing + (0 if half else GOLDEN)) * period
+        if half:
             charge = dq / 2
         else:
             charge = 0.0 if index % 8 == 5 else dq
@@ -142,51 +145,59 @@ def kick_shifts(crossings, centres, period_guess, settle=SETTLE_CYCLES, start=FI
     crossings are the rising zero crossings of the output, centres the kick
     times. The crossings between two kicks, once settle cycles have passed,
     lie on lines t = a_s + T k with one period T shared by every segment and
-    k the global crossing count, plus a slow drift of the period that is
-    shared too (powers of k up to DRIFT_ORDER + 1). A kick's step is the jump in a_s across it,
-    dphi = -2 pi (a_after - a_before)/T, so a kick that brings the crossings
-    earlier advances the phase. Its phase x in [0, 2 pi) is taken from the
-    line before it, with x = 0 at a rising crossing.
+    k the global crossing count. The start-up settling is shared too, as a
+    slow drift (k^2) and one decaying exponential whose time constant is the
+    one of SETTLING_TAU that fits best. A kick's step is the jump in a_s
+    across it, dphi = -2 pi (a_after - a_before)/T, so a kick that brings the
+    crossings earlier advances the phase. Its phase x in [0, 2 pi) is taken
+    from the line before it, with x = 0 at a rising crossing.
 
-    Returns period (s), x (rad), dphi (rad) and the fit residual (s rms).
+    Returns period (s), x (rad), dphi (rad), the fit residual (s rms) and the
+    time constant picked (s).
     """
     crossings = _ascending("crossings", crossings)
     centres = _ascending("kick times", centres)
     period_guess = measure._positive("period guess", period_guess)
     if len(centres) < 1:
         raise measure.MeasureError("no kicks")
+    steps = np.diff(crossings)
+    if np.any(steps > 1.5 * period_guess) or np.any(steps < 0.5 * period_guess):
+        raise measure.MeasureError("the crossings skip or repeat a cycle, the period guess is off "
+                                   "or the ring stalled")
 
     segment = np.searchsorted(centres, crossings)
     begin = np.concatenate(([start], centres + settle * period_guess))
     usable = crossings > begin[segment]
-    if np.any(np.diff(crossings) > 1.5 * period_guess) or np.any(np.diff(crossings) < 0.5 * period_guess):
-        raise measure.MeasureError("the crossings skip or repeat a cycle, the period guess is off "
-                                   "or the ring stalled")
-    count = np.bincount(segment[usable], minlength=len(centres) + 1)
+    segments = len(centres) + 1
+    count = np.bincount(segment[usable], minlength=segments)
     if np.any(count < 3):
         short = int(np.flatnonzero(count < 3)[0])
         raise measure.MeasureError(f"segment {short} has {count[short]} settled crossings, "
                                    "at least 3 are needed")
 
     k = np.arange(len(crossings))[usable]
-    rows = len(k)
-    segments = len(centres) + 1
+    times = crossings[usable]
     span = (k - k.mean()) / max(np.ptp(k), 1)
-    design = np.zeros((rows, segments + 1 + DRIFT_ORDER))
-    design[np.arange(rows), segment[usable]] = 1.0
-    design[:, segments] = k
-    for order in range(DRIFT_ORDER):
-        design[:, segments + 1 + order] = span ** (order + 2)
-    solution, *_ = np.linalg.lstsq(design, crossings[usable], rcond=None)
+    best = None
+    for tau in SETTLING_TAU:
+        design = np.zeros((len(k), segments + 3))
+        design[np.arange(len(k)), segment[usable]] = 1.0
+        design[:, segments] = k
+        design[:, segments + 1] = span ** 2
+        if tau > 0:
+            design[:, segments + 2] = np.exp(-(times - times[0]) / tau) * period_guess
+        solution, *_ = np.linalg.lstsq(design, times, rcond=None)
+        residual = float(np.sqrt(np.mean((times - design @ solution) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, tau, solution)
+    residual, tau, solution = best
     offsets, period = solution[:segments], solution[segments]
-    residual = crossings[usable] - design @ solution
     if not 0.7 * period_guess < period < 1.3 * period_guess:
         raise measure.MeasureError(f"fitted period {period:.4g} s is far from the guess {period_guess:.4g} s")
 
     dphi = -2 * math.pi * np.diff(offsets) / period
     x = 2 * math.pi * np.mod((centres - offsets[:-1]) / period, 1.0)
-    return {"period": float(period), "x": x, "dphi": dphi,
-            "residual": float(np.sqrt(np.mean(residual ** 2)))}
+    return {"period": float(period), "x": x, "dphi": dphi, "residual": residual, "tau": float(tau)}
 
 
 def node_charge(t, v, centres, charges, period):
@@ -372,15 +383,24 @@ def node_devices(cell=RING_CELL, node=KICKED):
 # running
 
 def operating_point(corner, band=None, vctrl=None):
-    """band and vctrl of the run, defaulting to band 7 and the middle of the window."""
-    return (7 if band is None else int(band)), (0.95 if vctrl is None else float(vctrl))
+    """band and vctrl of the run, band 7 and its 800 MHz point from the ring bench's three voltages unless given."""
+    band = 7 if band is None else int(band)
+    if vctrl is None:
+        from essaline import ringbench
+
+        table = ringbench.tuning_table(corner, (band,))
+        try:
+            vctrl = ringbench.lock_point(table, band, TARGET)["vctrl"]
+        except measure.MeasureError as error:
+            raise BenchError(f"no operating point at {TARGET / 1e6:.0f} MHz: {error}") from None
+    return band, float(vctrl)
 
 
 def ring_run(corner, band, vctrl, reduced=False, dq=DQ):
     """Kick transient of the loaded ring; returns the ISF, the node charge and the bias points."""
     plan = REDUCED if reduced else FULL
     period_guess = 1 / TARGET
-    times, charges = kick_schedule(plan["kicks"], plan["spacing"], period_guess, dq)
+    times, charges = kick_schedule(plan["kicks"], plan["spacing"], period_guess, dq, halves=plan["halves"])
     stop = times[-1] + plan["spacing"] * period_guess
     step = period_guess / STEPS_PER_CYCLE
     nodes = " ".join(f"v(xclock.{node})" for node in RING_NODES)
@@ -427,7 +447,7 @@ wrdata {corner.folder}/kick.txt {nodes} v(vring) {' '.join(f'v({node})' for node
     return {
         "period": period, "x": shifts["x"][full], "sensitivity": sensitivity, "gamma": gamma,
         "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "q_max": q_max, "c_node": capacitance,
-        "swing": swing, "floor_rad": float(np.sqrt(np.mean(shifts["dphi"][null] ** 2))) if null.any() else math.nan,
+        "swing": swing, "tau": shifts["tau"], "floor_rad": float(np.sqrt(np.mean(shifts["dphi"][null] ** 2))) if null.any() else math.nan,
         "linearity": max(linearity) if linearity else math.nan, "residual": shifts["residual"],
         "bias_x": phases, "bias": voltages, "cpu": cpu, "points": points,
         "t": t, "phbuf": phbuf, "first_kick": centres[0],
@@ -456,7 +476,7 @@ def device_noise(corner, ring):
     pins = [node for node in RING_NODES if node != KICKED] + ["vring"]
     lines = [f"vpin_{node} {node} 0 dc {bias[node][0]:.6g}" for node in pins]
     for index, (_, line) in enumerate(devices):
-        lines += [line, f"vd{index} pin{index} 0 dc {kicked[0]:.6g}",
+        lines += [line, f"vd{index} pin{index} 0 dc {kicked[0]:.6g} ac 1",
                   f"hs{index} s{index} 0 vd{index} 1"]
     start, stop, per_decade = SPECTRUM
     runs, plot = [], 1
@@ -598,13 +618,17 @@ def chain_jitter(spectra, slopes):
 
 
 def sources(corner, band=None, vctrl=None, reduced=False):
-    """Noise sources for the model's integrated_jitter(), with the figures that made them.
+    """Noise sources for the model's integrated_jitter() at band and vctrl.
 
-    Returns (sources, figures). Every value is an estimate from simulated
-    sensitivities and device noise.
+    Every value is an estimate from simulated sensitivities and device noise.
     """
+    return estimate(corner, band, vctrl, reduced)[0]
+
+
+def estimate(corner, band=None, vctrl=None, reduced=False):
+    """The noise sources and the figures that made them, (sources, figures)."""
     band, vctrl = operating_point(corner, band, vctrl)
-    begun = time.process_time()
+    begun = cpu_time()
     ring = ring_run(corner, band, vctrl, reduced)
     f, spectra = device_noise(corner, ring)
     f_osc = 1 / ring["period"]
@@ -640,7 +664,7 @@ def sources(corner, band=None, vctrl=None, reduced=False):
         "gamma_rms": ring["gamma_rms"], "gamma_dc": ring["gamma_dc"], "c0": 2 * ring["gamma_dc"],
         "q_max_fc": ring["q_max"] * 1e15, "c_node_ff": ring["c_node"] * 1e15, "swing_v": ring["swing"],
         "dq_fc": DQ * 1e15, "floor_mrad": ring["floor_rad"] * 1e3, "linearity": ring["linearity"],
-        "fit_residual_fs": ring["residual"] * 1e15,
+        "fit_residual_fs": ring["residual"] * 1e15, "settling_tau_ns": ring["tau"] * 1e9,
         "refbuf_jitter_fs": jitter["refbuf"] * 1e15, "reference_jitter_fs": reference * 1e15,
         "phbuf_jitter_fs": jitter["phbuf"] * 1e15,
         "kick_cpu_s": ring["cpu"], "kick_points": ring["points"],
@@ -654,8 +678,88 @@ def sources(corner, band=None, vctrl=None, reduced=False):
             spectrum = result[name]
             figures[f"{name}_{key}_{label}"] = float(np.exp(np.interp(math.log(offset), np.log(spectrum["f"]),
                                                                       np.log(spectrum[key]))))
-    figures["cpu_s"] = time.process_time() - begun
+    figures["cpu_s"] = cpu_time() - begun
     return result, figures
+
+
+def cpu_time():
+    """CPU seconds of this process and its finished ngspice runs."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# output phase noise
+
+def output_spectra(params, n, band, vctrl, noise, f):
+    """Each source's single-sideband phase noise at the locked output, linear, on the grid f.
+
+    The shaping is the model's own (integrated_jitter), so integrating these
+    spectra gives its jitter figures. The buffers' white jitter is added at
+    the output and is left out here.
+    """
+    from essaline.model import OpenLoop
+
+    loop = OpenLoop(params, n, band, vctrl)
+    f = _ascending("frequencies", f)
+    gain = loop(f)
+    error = np.abs(1 / (1 + gain)) ** 2
+    tuning = (loop.kvco / f) ** 2 * np.abs(loop.h_vi(f)) ** 2 * error
+    tracking = np.abs(loop.n * gain / (1 + gain)) ** 2
+    ring = noise["ring"]
+    phase = {
+        "ring": 2 * 10 ** (log_log(ring["f"], np.asarray(ring["L_dbc"]) / 10, f)) * error,
+        "vi": 10 ** log_log(noise["vi"]["f"], np.log10(noise["vi"]["sv"]), f) * tuning,
+        "r1": 10 ** log_log(noise["r1"]["f"], np.log10(noise["r1"]["sv"]), f) * tuning,
+        "cp": (10 ** log_log(noise["cp"]["f"], np.log10(noise["cp"]["si"]), f) * params.t_reset
+               * params.f_ref * np.abs(loop.impedance(f)) ** 2 * tuning),
+        "reference_path": ((2 * math.pi * params.f_ref * noise["reference_path"]["jitter_s"]) ** 2
+                           / (params.f_ref / 2) * tracking),
+    }
+    return {name: spectrum / 2 for name, spectrum in phase.items()}
+
+
+def log_log(given_f, log_values, f):
+    """log10 of a spectrum at f, linear in log f inside the given range, end slopes outside."""
+    x = np.log10(np.asarray(given_f, dtype=float))
+    y = np.asarray(log_values, dtype=float)
+    target = np.log10(f)
+    result = np.interp(target, x, y)
+    low = y[0] + (y[1] - y[0]) / (x[1] - x[0]) * (target - x[0])
+    high = y[-1] + (y[-1] - y[-2]) / (x[-1] - x[-2]) * (target - x[-1])
+    return np.where(target < x[0], low, np.where(target > x[-1], high, result))
+
+
+def phase_noise_plot(corner, png, reduced=True):
+    """Fit the loop at the corner with the model bench, estimate the noise at its N = 8 lock point, plot it.
+
+    Returns the figures, with the model's jitter by source.
+    """
+    from essaline import modelbench, plots
+    from essaline.model import integrated_jitter, lock_point
+
+    fitted = {}
+    params, searched = modelbench.fit_parameters(corner, fitted)
+    band = searched[8]
+    vctrl = lock_point(params, band, 8)
+    if vctrl is None:
+        raise BenchError(f"band {band} has no lock point at N = 8 inside the window")
+    noise, figures = estimate(corner, band, vctrl, reduced)
+    jitter = integrated_jitter(params, 8, band, vctrl, noise)
+
+    f = np.logspace(4, math.log10(50e6), 400)
+    spectra = output_spectra(params, 8, band, vctrl, noise, f)
+    for name, spectrum in spectra.items():
+        figures[f"jitter_{name}_ps"] = jitter[name]
+        check = math.sqrt(2 * np.sum((spectrum[1:] + spectrum[:-1]) / 2 * np.diff(f))) / (2 * math.pi * 8 * params.f_ref)
+        figures[f"plotted_{name}_ps"] = check * 1e12
+    figures["jitter_buffers_ps"] = jitter["buffers"]
+    figures["jitter_ps"] = jitter["total"]
+    mode = "reduced" if reduced else "full"
+    plots.phase_noise_png(png, f, spectra, jitter,
+                          f"Output phase noise at {corner.name}, {band=}, vctrl {vctrl:.3f} V, N = 8\n"
+                          f"estimate from ISF and .noise, schematic (noisebench --plot, {mode})")
+    return figures
 
 
 def _ascending(name, values):
@@ -668,18 +772,26 @@ def _ascending(name, values):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--band", type=int, help="band code, 7 unless given")
-    parser.add_argument("--vctrl", type=float, help="control voltage in V, 0.95 unless given")
+    parser.add_argument("--vctrl", type=float, help="control voltage in V, the band's 800 MHz point unless given")
     parser.add_argument("--reduced", action="store_true", help="fewer kicks, for a corner in about 5 minutes")
-    parser.add_argument("--json", metavar="PATH", help="write the sources and figures here")
+    parser.add_argument("--json", metavar="PATH", help="write the sources and figures here, "
+                        "noise_sources.json in the run folder unless given")
+    parser.add_argument("--plot", metavar="PNG",
+                        help="fit the loop with the model bench, run at its N = 8 lock point and plot "
+                             "the output phase noise by source here")
     arguments = parser.parse_args(argv)
     try:
         corner = spice.Corner()
-        result, figures = sources(corner, arguments.band, arguments.vctrl, arguments.reduced)
-    except (BenchError, measure.MeasureError, OSError) as error:
+        if arguments.plot:
+            figures = phase_noise_plot(corner, arguments.plot, arguments.reduced)
+            result = None
+        else:
+            result, figures = estimate(corner, arguments.band, arguments.vctrl, arguments.reduced)
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
-    if arguments.json:
-        Path(arguments.json).write_text(json.dumps({"corner": corner.name, "sources": result,
+    if result is not None:
+        Path(arguments.json or corner.folder / "noise_sources.json").write_text(json.dumps({"corner": corner.name, "sources": result,
                                                     "figures": figures}, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

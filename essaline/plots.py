@@ -77,3 +77,32 @@ def tuning_curves_png(path, table, title):
 
     figure.tight_layout()
     figure.savefig(path, format="png")
+
+
+def phase_noise_png(path, f, spectra, jitter, title):
+    """Write each source's output phase noise in dBc/Hz against offset as a 600x420 PNG.
+
+    spectra maps source names to linear L(f) on f, and jitter gives each
+    source's integrated figure in ps rms for the legend.
+    """
+    f = _finite("f", f)
+    if not spectra:
+        raise ValueError("no spectra to plot")
+    figure = Figure(figsize=(6, 4.2), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.subplots()
+    for name, spectrum in spectra.items():
+        spectrum = _finite(name, spectrum)
+        if spectrum.shape != f.shape or np.any(spectrum <= 0):
+            raise ValueError(f"{name} must hold a positive value at every frequency")
+        axes.semilogx(f, 10 * np.log10(spectrum), linewidth=1.0,
+                      label=f"{name} ({jitter[name]:.2f} ps)")
+    axes.plot([], [], " ", label=f"buffers, white ({jitter['buffers']:.2f} ps)")
+    axes.plot([], [], " ", label=f"total {jitter['total']:.2f} ps rms")
+    axes.set_xlabel("offset from the carrier (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(title, fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path, format="png")

@@ -13,7 +13,7 @@ PERIOD = 1.25e-9
 BOLTZMANN = 1.380649e-23
 
 
-def synthetic_crossings(steps, period=PERIOD, cycles=None, drift=0.0):
+def synthetic_crossings(steps, period=PERIOD, cycles=None, drift=0.0, settling=0.0):
     """Rising crossings of a ring kicked at kick_schedule's times, each kick moving later crossings by -dphi T/2pi.
 
     The cycle right after a kick carries an extra 30 % of the step that has died
@@ -24,6 +24,8 @@ def synthetic_crossings(steps, period=PERIOD, cycles=None, drift=0.0):
     cycles = cycles or int((centres[-1] + 6 * period) / period)
     k = np.arange(cycles)
     crossings = 0.1 * period + k * period + drift * (k / cycles) ** 2
+    # start-up settling: the period is short by `settling` at t = 0 and recovers with 5 ns
+    crossings -= settling * 5e-9 / period * (1 - np.exp(-crossings / 5e-9))
     for centre, dphi in zip(centres, steps):
         shift = -dphi * period / (2 * math.pi)
         after = crossings > centre
@@ -41,6 +43,14 @@ def test_kick_shifts_recovers_each_step_and_its_sign():
     result = nb.kick_shifts(crossings, centres, PERIOD)
     assert result["period"] == pytest.approx(PERIOD, rel=1e-6)
     assert result["dphi"] == pytest.approx(steps, abs=2e-5)
+
+
+def test_kick_shifts_take_out_the_start_up_settling():
+    steps = np.array([4e-3, -2e-3, 1e-3, 3e-3, -5e-3, 0.0, 2.5e-3, 1.5e-3])
+    crossings, centres = synthetic_crossings(steps, settling=5e-12)
+    result = nb.kick_shifts(crossings, centres, PERIOD)
+    assert result["dphi"] == pytest.approx(steps, abs=1e-4)
+    assert result["tau"] == pytest.approx(5e-9, rel=0.15)
 
 
 def test_kick_phase_is_measured_from_the_rising_crossing():
@@ -70,6 +80,8 @@ def test_schedule_pairs_half_kicks_with_the_phase_before():
     gaps = np.diff(times) / PERIOD
     assert gaps[2] == pytest.approx(5)
     assert gaps[0] == pytest.approx(5 + nb.GOLDEN)
+    _, charges = nb.kick_schedule(8, 5, PERIOD, dq=1e-15, halves=False)
+    assert charges.tolist() == [1e-15] * 5 + [0.0] + [1e-15] * 2
 
 
 # impulse sensitivity and phase noise
