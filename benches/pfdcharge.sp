@@ -52,23 +52,23 @@ xcpd 0 vddt vddt 0 id vddt hd vddt 0 cp
 .control
 set num_threads=1
 
-tran 2p 120n 0 10p
+tran 2p 80n 0 10p
 write pfdcharge_slow_a.raw v(ref) v(fb) v(up) v(dn) v(vctrl) i(vq) i(vau) i(vad)
 
 alterparam fbdelay=3.5n
 reset
-tran 2p 120n 0 10p
+tran 2p 80n 0 10p
 write pfdcharge_slow_b.raw v(ref) v(fb) v(up) v(dn) v(vctrl) i(vq) i(vau) i(vad)
 
 alterparam fbperiod=6.66666667n
 alterparam fbdelay=1.8333333n
 reset
-tran 2p 120n 0 10p
+tran 2p 80n 0 10p
 write pfdcharge_fast_a.raw v(ref) v(fb) v(up) v(dn) v(vctrl) i(vq) i(vau) i(vad)
 
 alterparam fbdelay=3.5n
 reset
-tran 2p 120n 0 10p
+tran 2p 80n 0 10p
 write pfdcharge_fast_b.raw v(ref) v(fb) v(up) v(dn) v(vctrl) i(vq) i(vau) i(vad)
 .endc
 .end

@@ -101,8 +101,8 @@ Phase detector without frequency memory
    The first detector made up from a static NAND of refi and its armed flag,
    with a weak latch behind a transmission gate to hold it. When refi fell the
    NAND's PMOS pulled the output up against the latch, and at tt and ss it won,
-   so up dropped with refi and fb 25 % slow gave about half of an ideal
-   detector's up time. The detector is now a TSPC design. The output node falls
+   so up dropped with refi. With fb 25 % slow it gave up 27 % and dn 9 % of the
+   time, where an ideal detector gives 54 % and 0. The detector is now a TSPC design. The output node falls
    only on an input's rising edge while its armed node is high, and is restored
    only when the reset clears the armed node, so up and dn hold through any
    number of edges of the other input. The charge bench (``pfdcharge``) holds
@@ -120,6 +120,7 @@ Fast fb edges lost in the reset
    two delay inverters) and gave up and dn pulses of 380 to 400 ps at tt. In
    the first charge run an fb edge 0.5 ns after each third reference edge fell
    inside the reset and was lost, and fb 50 % fast gave 55 % of the ideal
-   charge. The NOR of yu and yd now drives rst directly and the output node
-   pull-up is wider, which brought the pulses to about 240 ps at tt and 300 ps
-   at ss.
+   charge. The NOR of yu and yd now drives rst directly, and the precharge
+   PMOS, input stack, clear NMOS and NOR are wider. The pulses are now about
+   240 ps at tt and 300 ps at ss, and an edge is lost only when it comes
+   within 400 ps (tt) or 550 ps (ss) of the edge that started the reset.

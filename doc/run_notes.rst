@@ -89,3 +89,156 @@ and 42 minutes of CPU on 20 December 2026 (SIGNOFF OPEN). The lock bench takes
 most of it: at each corner about 4 minutes for the five-point ring fit,
 3 minutes for the settling run and 5 to 9 minutes for the ten transistor
 cycles, with the three corners in parallel.
+
+Phase detector and pump at the corners
+--------------------------------------
+
+The detector in ``cells/pfd.sp`` is a TSPC design whose up and dn hold until
+the reset. We check it with two benches on the schematic of refbuf, pfd,
+sampler, cp and lpf, wired as in the loop and fed through 200 ohm with 100 ps
+edges. The pump runs from the bench's 10 µA reference.
+
+``pfdcharge`` runs fb at 75 MHz (25 % slow) and at 150 MHz (50 % fast)
+against the 100 MHz reference. It integrates the current into the filter from
+40 to 80 ns and divides it by the net charge that an ideal detector would
+deliver over the same window with the same up and dn currents (taken from two
+static pumps held at 0.95 V). The ideal detector is worked out from the edge
+trains at the ref and fb pins, so a wrong-way result reads negative. At these
+ratios the fb edges fall at only three phases of the reference, so the bench
+runs each case twice, with fb delayed by 1.83 ns and by 3.5 ns. The six
+phases are then spread evenly over the period, the nearest 0.83 ns from a
+reference edge, and the figure is the worse of the two runs.
+
+``pfdcp`` gives the pump currents, the refbuf and copy delays, the up and dn
+widths at zero skew (the reset pulse) and the static pump offset, the skew at
+which the net charge per cycle is zero.
+
+Corners
+~~~~~~~
+
+Commands: ``signoff sim signoff/essaline.toml pfdcharge --corner C``,
+``make pfdcp CORNER=C`` and ``make refbuf CORNER=C``, one at a time on one
+thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+   * - net charge, fb 25 % slow (% of ideal, worse phase)
+     - 91.1
+     - 91.1
+     - 91.5
+   * - net charge, fb 50 % fast (% of ideal, worse phase)
+     - 88.0
+     - 88.2
+     - 86.7
+   * - static pump offset (ps)
+     - -1.5
+     - -9.2
+     - 2.7
+   * - up and dn width at zero skew (ps)
+     - 243 and 240
+     - 301 and 299
+     - 198 and 195
+   * - refbuf and copy delay, rising (ps)
+     - 104.9 and 105.5
+     - 131.0 and 131.3
+     - 84.2 and 85.2
+   * - refbuf delay, falling, 100 ps edges (ps)
+     - 121.6
+     - 147.1
+     - 103.2
+
+The detector's timing is not what keeps the share near 90 %. At tt with fb
+slow (first phase) up is asserted 58.0 % of the time and dn 1.7 %, against
+the ideal 56.3 % and 0, and those times at the static currents give 99.9 % of
+the ideal charge. The rest is lost in the pump's switching spikes at each
+comparison (charge sharing and injection). The previous detector, run
+through the same deck at tt, gave 9.7 % with fb slow and 16.8 % with fb fast.
+
+The charge deck took 73 s of CPU at tt (four runs of 80 ns).
+
+Crossings
+~~~~~~~~~
+
+The same benches at the crossings of the specification's ranges, outside CI.
+The first two use ``--at temp=-40`` on ss and ``--at vdd=1.71 --at temp=105``
+on ff. For the last two, resistors and capacitors at the corner opposite the
+transistors, the decks were copied into ``build/`` with the kit's
+``res_low``/``cap_low`` (or ``high``) models in place of the corner's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss at -40 °C
+     - ff at 1.71 V, 105 °C
+     - ss, low R and C
+     - ff, high R and C
+   * - net charge, fb 25 % slow (%)
+     - 91.2
+     - 90.6
+     - 90.4
+     - 91.7
+   * - net charge, fb 50 % fast (%)
+     - 90.4
+     - 87.9
+     - 87.9
+     - 87.2
+   * - static pump offset (ps)
+     - 9.1
+     - -8.7
+     - -9.2
+     - 2.7
+   * - up and dn width at zero skew (ps)
+     - 325 and 324
+     - 235 and 231
+     - 301 and 299
+     - 198 and 195
+   * - refbuf and copy delay (ps)
+     - 126.8 and 125.1
+     - 101.1 and 102.2
+     - 131.0 and 131.3
+     - 84.2 and 85.2
+
+Nothing failed at the crossings. The refbuf and copy delays do not move with
+the passives, because no resistor or capacitor is left in either path.
+
+Hold and blind window
+~~~~~~~~~~~~~~~~~~~~~
+
+Two short scratch decks in ``build/`` (not kept) looked at the dynamic nodes
+and at the window in which an edge is lost.
+
+In the hold deck one input gives a single edge while the other toggles for
+five reference periods (50 ns). At ss and at ff with 1.71 V and 105 °C (the
+leakiest crossing) up, and in the mirrored run dn, stayed above 1.708 V, the
+armed node above 1.62 V and the output node below 0.05 V.
+
+In the blind-window deck fb asserts dn, the reference edge starts the reset,
+and a second fb edge follows at a swept lag (pin to pin). The second edge is
+lost up to the lag below and caught from 50 ps later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+   * - last lag at which the edge is lost (ps)
+     - 400
+     - 550
+     - 300
+
+The first TSPC version, with the old reset path, lost edges up to 550 ps at
+tt and 700 ps at ss. During acquisition an edge in this window costs a cycle
+of pump time, so the window was shortened (see the design failures). The
+charge bench places no edge within 0.83 ns of another and so does not include
+this loss.
+
+Not run: the lock bench and the whole loop on transistors with the new
+detector, and a mismatch run of the pump offset.

@@ -12,7 +12,7 @@ from essaline.measure import MeasureError, rising_edges, _average, _number, _seg
 # The pattern of a 75 MHz or 150 MHz fb against 100 MHz repeats every 40 ns,
 # so the window holds whole patterns and starts after one.
 START = 40e-9
-STOP = 120e-9
+STOP = 80e-9
 RUNS = {"slow": 1, "fast": -1}
 PHASES = ("a", "b")
 
@@ -22,7 +22,7 @@ def ideal_times(ref_edges, fb_edges, start, stop):
 
     The ideal detector starts at rest before the first edge. A reference edge
     moves it one step toward up and an fb edge one step toward dn, holding at
-    either end, and edges at the same instant cancel.
+    either end. A reference edge is taken before an fb edge at the same instant.
     """
     start, stop = _number("start", start), _number("stop", stop)
     if stop <= start:
