@@ -148,3 +148,25 @@ Ring too slow for a fit point at 0.7 V
    leaves too few cycles in a 26 ns fit run. The fit across bands starts at
    0.8 V, below the lowest vring the band search tries at VDD/2, and the
    settling run reports whether vring stayed inside the fitted range.
+
+Kick steps hidden by the ring's start-up settling
+   The first kick run fitted each segment's crossings with a shared period
+   and a cubic drift. After the start the converter's mirror gate settles
+   with its own pole (about 5 ns), and the period was still creeping by
+   0.5 ps a cycle when the kicks began. The null kicks read 1.3 mrad, about
+   40 % of a full kick's step, at tt. The fit now carries one decaying
+   exponential with a fitted time constant, and the same record gives 0.15 mrad
+   on the null kick and a fit residual of 13 fs.
+
+Edge noise of a whole buffer held at its trip
+   Holding all of refbuf at its DC trip and dividing the output noise by the
+   output slope gave 1.5 ps at tt, because the second inverter's DC gain
+   multiplies the first one's noise, flicker included, which a passing edge
+   never sees. Each stage now has its own instance with the node ahead of it
+   held by a source, and refbuf gives 0.15 ps.
+
+Operating point stalled by dynamic gates at mid-rail
+   With the pfd and the lane samplers on the held refbuf and phbuf outputs,
+   the DC sweep through the trip ran for minutes and the noise analyses did
+   not converge. The loads in the noise decks are capacitors of the same
+   estimated size.

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from essaline import measure, spice
+from essaline import measure, rawfile, spice
 from essaline.spice import BenchError
 
 RING_DECK = Path("benches/noise_ring.sp")
@@ -45,6 +45,7 @@ SETTLING_TAU = (0.0,) + tuple(np.geomspace(1e-9, 20e-9, 25))
 FULL = {"kicks": 24, "spacing": 5, "halves": True}
 REDUCED = {"kicks": 9, "spacing": 5, "halves": False}
 STEPS_PER_CYCLE = 200
+FLAT_SLOPE = 1e9
 
 # noise grids
 BIAS_POINTS = 16
@@ -204,26 +205,67 @@ def node_charge(t, v, centres, charges, period):
     """Node capacitance from the step each kick leaves on the node, and the node's swing.
 
     The step is read a pulse width after the kick's end against the same
-    point one period earlier. It holds the node's whole capacitance,
-    including the Miller part of the devices' gate-drain overlap.
+    point one period earlier. Only kicks that land where the node is flat
+    (under FLAT_SLOPE) and in the upper half of its swing are used. On a
+    slope the kick's own phase shift adds to the step, and at the low level
+    the conducting NMOS takes much of the charge back within the pulse.
+    Returns (capacitance, swing, kicks used); every charged kick is used when
+    none lands on the flat top.
     """
     t = measure._samples("t", t)
     v = measure._matching("node", v, t)
-    steps = []
+    clean = (t < centres[0] - 0.1 * period) & (t > centres[0] - 3 * period)
+    if not np.any(clean):
+        raise measure.MeasureError("no record before the first kick")
+    low, high = float(np.min(v[clean])), float(np.max(v[clean]))
+    flat, every = [], []
     for centre, charge in zip(centres, charges):
         if charge <= 0:
             continue
         after = centre + FLAT / 2 + RISE + 2e-12
-        step = np.interp(after, t, v) - np.interp(after - period, t, v)
-        steps.append(charge / step)
-    if not steps:
+        before = after - period
+        step = np.interp(after, t, v) - np.interp(before, t, v)
+        slope = (np.interp(before + 1e-12, t, v) - np.interp(before - 1e-12, t, v)) / 2e-12
+        every.append(charge / step)
+        if abs(slope) < FLAT_SLOPE and np.interp(before, t, v) > (low + high) / 2:
+            flat.append(charge / step)
+    if not every:
         raise measure.MeasureError("no charged kick to read the node capacitance from")
-    capacitance = float(np.median(steps))
+    used = flat or every
+    capacitance = float(np.median(used))
     if capacitance <= 0:
         raise measure.MeasureError("the kicks lowered the node, the kick source is reversed")
-    clean = t < centres[0] - 0.1 * period
-    swing = float(np.ptp(v[clean & (t > centres[0] - 3 * period)]))
-    return capacitance, swing
+    return capacitance, high - low, len(flat)
+
+
+def linearity(x, dphi, charges, dq, reach=0.35):
+    """Worst |2 dphi_half - dphi_full(x)| over the half kicks, as a share of the full kicks' rms step.
+
+    dphi_full(x) is interpolated from the full kicks at the half kick's own
+    phase, because a half kick lands a whole guessed period after its partner
+    and the true period differs. Only half kicks with a full kick within
+    reach (rad) on either side are used, so that a steep part of the ISF is
+    not mistaken for nonlinearity. Returns (worst share, half kicks used),
+    with NaN when none is usable.
+    """
+    full = charges == dq
+    half = charges == dq / 2
+    order = np.argsort(x[full])
+    sorted_x = x[full][order]
+    grid, values = periodic_grid(x[full], dphi[full])
+    rms = math.sqrt(np.mean(values ** 2))
+    worst, used = math.nan, 0
+    for index in np.flatnonzero(half):
+        above = np.searchsorted(sorted_x, x[index])
+        lower = sorted_x[above - 1] if above > 0 else sorted_x[-1] - 2 * math.pi
+        upper = sorted_x[above] if above < len(sorted_x) else sorted_x[0] + 2 * math.pi
+        if x[index] - lower > reach or upper - x[index] > reach:
+            continue
+        expected = np.interp(x[index], grid, values, period=2 * math.pi)
+        share = abs(2 * dphi[index] - expected) / rms
+        worst = share if used == 0 else max(worst, share)
+        used += 1
+    return worst, used
 
 
 # impulse sensitivity
@@ -430,25 +472,21 @@ wrdata {corner.folder}/kick.txt {nodes} v(vring) {' '.join(f'v({node})' for node
     crossings = measure.rising_edges(t, waves["p0"] - waves["p4"], 0.0)
     shifts = kick_shifts(crossings, centres, period_guess)
     period = shifts["period"]
-    capacitance, swing = node_charge(t, waves[KICKED], centres, charges, period)
+    capacitance, swing, flat_kicks = node_charge(t, waves[KICKED], centres, charges, period)
     q_max = capacitance * swing
 
     full = charges == dq
-    half = charges == dq / 2
     null = charges == 0
     sensitivity = shifts["dphi"][full] / dq
     gamma = sensitivity * q_max
     gamma_rms, gamma_dc = isf_figures(shifts["x"][full], gamma)
-    # half kicks repeat the phase of the full kick just before them
-    pairs = np.flatnonzero(half)
-    linearity = [abs(shifts["dphi"][j] * 2 - shifts["dphi"][j - 1]) * q_max / dq / gamma_rms
-                 for j in pairs if full[j - 1]]
     phases, voltages = bias_points(t, waves, period, centres[0])
     return {
         "period": period, "x": shifts["x"][full], "sensitivity": sensitivity, "gamma": gamma,
         "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "q_max": q_max, "c_node": capacitance,
         "swing": swing, "tau": shifts["tau"], "floor_rad": float(np.sqrt(np.mean(shifts["dphi"][null] ** 2))) if null.any() else math.nan,
-        "linearity": max(linearity) if linearity else math.nan, "residual": shifts["residual"],
+        "linearity": linearity(shifts["x"], shifts["dphi"], charges, dq), "residual": shifts["residual"],
+        "flat_kicks": flat_kicks,
         "bias_x": phases, "bias": voltages, "cpu": cpu, "points": points,
         "t": t, "phbuf": phbuf, "first_kick": centres[0],
         "kicks": len(times),
@@ -662,8 +700,10 @@ def estimate(corner, band=None, vctrl=None, reduced=False):
     figures = {
         "band": band, "vctrl_v": vctrl, "f_osc_mhz": f_osc / 1e6, "kicks": ring["kicks"],
         "gamma_rms": ring["gamma_rms"], "gamma_dc": ring["gamma_dc"], "c0": 2 * ring["gamma_dc"],
-        "q_max_fc": ring["q_max"] * 1e15, "c_node_ff": ring["c_node"] * 1e15, "swing_v": ring["swing"],
-        "dq_fc": DQ * 1e15, "floor_mrad": ring["floor_rad"] * 1e3, "linearity": ring["linearity"],
+        "q_max_fc": ring["q_max"] * 1e15, "c_node_ff": ring["c_node"] * 1e15,
+        "c_node_kicks": ring["flat_kicks"], "swing_v": ring["swing"],
+        "dq_fc": DQ * 1e15, "floor_mrad": ring["floor_rad"] * 1e3,
+        "linearity": ring["linearity"][0], "linearity_kicks": ring["linearity"][1],
         "fit_residual_fs": ring["residual"] * 1e15, "settling_tau_ns": ring["tau"] * 1e9,
         "refbuf_jitter_fs": jitter["refbuf"] * 1e15, "reference_jitter_fs": reference * 1e15,
         "phbuf_jitter_fs": jitter["phbuf"] * 1e15,
@@ -787,7 +827,7 @@ def main(argv=None):
             result = None
         else:
             result, figures = estimate(corner, arguments.band, arguments.vctrl, arguments.reduced)
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+    except (BenchError, measure.MeasureError, rawfile.RawFileError, OSError, KeyError, ValueError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
     if result is not None:

@@ -206,3 +206,65 @@ def test_node_devices_missing_cell_fails():
         nb.node_devices(CASES / "no_such_cell.sp", "p0")
     with pytest.raises(BenchError):
         nb.node_devices(CASES / "ring_cell.sp", "p9")
+
+
+# output spectra against the model
+
+def test_output_spectra_integrate_to_the_model_jitter():
+    from essaline.model import LoopParameters, integrated_jitter, lock_point
+
+    params = LoopParameters.from_json(str(CASES / "loop_tt.json"))
+    band = max(params.tuning, key=int)
+    vctrl = lock_point(params, band, 8)
+    f_in = np.logspace(3, 8, 26)
+    noise = {
+        "ring": {"f": f_in.tolist(), "L_dbc": (-100 - 30 * np.log10(f_in / 1e6)).tolist()},
+        "vi": {"f": f_in.tolist(), "sv": (4e-16 * (1 + 1e5 / f_in)).tolist()},
+        "r1": {"f": f_in.tolist(), "sv": np.full(26, 2.4e-16).tolist()},
+        "cp": {"f": f_in.tolist(), "si": np.full(26, 1e-23).tolist()},
+        "reference_path": {"jitter_s": 300e-15},
+        "buffers": {"jitter_s": 100e-15},
+    }
+    expected = integrated_jitter(params, 8, band, vctrl, noise)
+    f = np.logspace(4, math.log10(50e6), 4001)
+    spectra = nb.output_spectra(params, 8, band, vctrl, noise, f)
+    for name, spectrum in spectra.items():
+        area = np.sum((spectrum[1:] + spectrum[:-1]) / 2 * np.diff(f))
+        sigma = math.sqrt(2 * area) / (2 * math.pi * 8 * params.f_ref) * 1e12
+        assert sigma == pytest.approx(expected[name], rel=1e-3), name
+
+
+def test_phase_noise_png_is_written_and_refuses_a_bad_spectrum(tmp_path):
+    from essaline import plots
+
+    f = np.logspace(4, 7, 10)
+    jitter = {"ring": 1.0, "vi": 2.0, "buffers": 0.1, "total": 2.3}
+    plots.phase_noise_png(tmp_path / "pn.png", f, {"ring": 1e-10 / f, "vi": 1e-9 / f}, jitter, "test")
+    assert (tmp_path / "pn.png").stat().st_size > 1000
+    with pytest.raises(ValueError):
+        plots.phase_noise_png(tmp_path / "bad.png", f, {"ring": -np.ones(10)}, jitter, "test")
+
+
+def test_linearity_of_half_kicks():
+    x = 2 * math.pi * np.mod(np.arange(16) * nb.GOLDEN, 1.0)
+    x_half = x[:4] + 0.05
+    charges = np.array([1.0] * 16 + [0.5] * 4)
+    exact = np.concatenate((1 + np.cos(x), (1 + np.cos(x_half)) / 2))
+    worst, used = nb.linearity(np.concatenate((x, x_half)), exact, charges, 1.0)
+    assert used >= 3 and worst < 0.05
+    bent = np.concatenate((1 + np.cos(x), 0.7 * (1 + np.cos(x_half))))
+    assert nb.linearity(np.concatenate((x, x_half)), bent, charges, 1.0)[0] > 0.2
+    assert math.isnan(nb.linearity(x, 1 + np.cos(x), np.ones(16), 1.0)[0])
+
+
+def test_node_charge_reads_the_step_on_the_flat_top():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = 0.65 + 0.65 * np.clip(3 * np.sin(2 * math.pi * t / PERIOD), -1, 1)
+    # one kick on the flat top, one on the rising edge that the reading must skip
+    centres = np.array([10 * PERIOD + 0.25 * PERIOD, 13 * PERIOD + 0.02 * PERIOD])
+    for centre, step in zip(centres, (0.7e-15 / 50e-15, 0.05)):
+        v = v + step * (t > centre) * np.exp(-np.clip(t - centre, 0, None) / 200e-12)
+    capacitance, swing, used = nb.node_charge(t, v, centres, np.array([0.7e-15, 0.7e-15]), PERIOD)
+    assert used == 1
+    assert capacitance == pytest.approx(50e-15, rel=0.1)
+    assert swing == pytest.approx(1.3, rel=1e-3)
