@@ -36,6 +36,12 @@ xhelddrvn held heldb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 p
 xheld held level vdd 0 startup
 cw_level level 0 10f
 
+* held in preset with the filter alone, for the time C1 takes to settle
+xsettle held settle vdd 0 startup
+xsettlelpf settle 0 lpf
+cw_settle settle 0 10f
+.ic v(settle)=0 v(xsettlelpf.vz)=0
+
 * released copies with vctrl held at the window ends
 vrel rel 0 0
 vleaklo leaklo 0 0.7
@@ -48,7 +54,7 @@ xrelhi rel leakhi suphi 0 startup
 .options method=trap
 .control
 set num_threads=1
-tran 1n 2u 0 1n
+tran 1n 4u 0 2n
 let vsup = v(vdd)[0]
 
 * settled level
@@ -57,12 +63,20 @@ meas tran isup avg i(vdds) from=1.2u to=1.3u
 let preset_v = vlevel
 let preset_error_mv = (vlevel - vsup/2)*1000
 let preset_supply_ua = -isup*1e6
+let vnear = vlevel - 0.01
+meas tran tsettle when v(xsettlelpf.vz)=$&vnear rise=1
+let c1_settle_us = tsettle*1e6
 
-* vctrl when the first search count starts, C1 at release
-meas tran vsearch find v(vctrl) at=0.24u
+* Mean vctrl over the three count windows of the band search, which start
+* 8 cycles after each trial code is set, and C1 at release.
+meas tran vsearch1 avg v(vctrl) from=0.24u to=0.56u
+meas tran vsearch2 avg v(vctrl) from=0.64u to=0.96u
+meas tran vsearch3 avg v(vctrl) from=1.04u to=1.36u
 meas tran vctrlrel find v(vctrl) at=1.359u
 meas tran vzrel find v(xlpf.vz) at=1.359u
-let search_error_mv = (vsearch - vlevel)*1000
+let search1_error_mv = (vsearch1 - vlevel)*1000
+let search2_error_mv = (vsearch2 - vlevel)*1000
+let search3_error_mv = (vsearch3 - vlevel)*1000
 let release_c1_error_mv = (vzrel - vlevel)*1000
 
 * vctrl after release, once C2 has shared with C1
@@ -78,6 +92,6 @@ meas tran ishi avg i(vsuphi) from=1.5u to=2u
 let leak_0p70_na = -ilo*1e9
 let leak_1p20_na = -ihi*1e9
 let released_supply_na = -(islo + ishi)/2*1e9
-print preset_v preset_error_mv preset_supply_ua search_error_mv release_c1_error_mv release_step_mv after_release_v leak_0p70_na leak_1p20_na released_supply_na
+print preset_v preset_error_mv preset_supply_ua c1_settle_us search1_error_mv search2_error_mv search3_error_mv release_c1_error_mv release_step_mv after_release_v leak_0p70_na leak_1p20_na released_supply_na
 .endc
 .end
