@@ -148,3 +148,14 @@ Ring too slow for a fit point at 0.7 V
    leaves too few cycles in a 26 ns fit run. The fit across bands starts at
    0.8 V, below the lowest vring the band search tries at VDD/2, and the
    settling run reports whether vring stayed inside the fitted range.
+
+Preset leaves C1 short of VDD/2
+   From power-up the start-up circuit must charge C1 through R1 and its own
+   output resistance, and with preset held it takes 1.9 µs at tt and 3.8 µs at
+   ss, 1.71 V and -40 °C for C1 to come within 10 mV of the preset level. The
+   sequencer releases preset after 1.36 µs, so the band search counts with
+   vctrl 79 mV (tt) to 137 mV (slow cold) below the level in its first window,
+   and vctrl falls to 0.75 V at release at slow cold (``benches/startup.sp``).
+   The settling run of the lock bench starts C1 at VDD/2 and does not show it.
+   No fix is in place yet. A longer first preset after power-up would remove
+   it, and a switch across R1 while preset is high would shorten it.
