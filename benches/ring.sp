@@ -67,7 +67,9 @@ croute5 ph5 0 50f
 croute6 ph6 0 50f
 croute7 ph7 0 50f
 
-* Start from a differential state so the run reaches its cycle in a few ns.
-.ic v(xclock.p0)=0 v(xclock.p4)=1 v(xclock.p1)=0 v(xclock.p5)=1
+* Start from a snapshot of the wanted cycle (stages 0 and 1 low, 2 and 3
+* high), so the run reaches it in a few ns and not one of the slower modes
+* that a ring with strong secondary inputs can also hold at low vring.
+.ic v(xclock.p0)=0 v(xclock.p4)=1 v(xclock.p1)=0 v(xclock.p5)=1 v(xclock.p2)=1 v(xclock.p6)=0 v(xclock.p3)=1 v(xclock.p7)=0
 .options method=trap
 .end

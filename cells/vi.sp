@@ -2,25 +2,33 @@
 .subckt vi vctrl band2 band1 band0 iring ipump vdd vss
 
 * converter: M1 in deep n-well with body on source, R2 in its source
-xm1 vpb vctrl vs vs sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=3.25 as=3.25 pd=50 ps=50 $ wide and long for G_m R2 near 0.8
+xm1 vpb vctrl vs vs sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=13 as=13 pd=200 ps=200 $ wide, so I_ctrl at 0.7 V is not far below that at 0.8 V
 * The kit's p-well to deep n-well diode model stalls the transient solver,
-* so we put in its reverse-biased capacitance instead (120 um2, 46 um edge).
-cdnw vs vdd 25f
+* so we put in its reverse-biased capacitance instead (450 um2, 90 um edge).
+cdnw vs vdd 90f
 xr2 vs vss vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ R2 one 4 kohm unit, same unit as R1
 
 * PMOS diode, eight units
 xm2 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=8 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ long for flicker, overdrive near 0.35 V
 
-* ring mirror: base 64 units, segments 8, 16 and 32
-xm3 iring vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=64 m=64 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ base, 8x I_ctrl
-xm3a sega vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=8 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ band0, I_ctrl
-xm3b segb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=16 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ band1, 2x I_ctrl
-xm3c segc vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=32 m=32 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ band2, 4x I_ctrl
+* ring mirror: base of 80 units, segments of 12, 24 and 48, so (10 + 1.5 band) I_ctrl
+xm3 iring vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=80 m=80 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ base, band 0 keeps the ring running at 0.7 V
+xm3a iring gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=12 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ band0
+xm3b iring gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=24 m=24 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ band1
+xm3c iring gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=48 m=48 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ band2, band 7 reaches 1.05 GHz at ss
 
-* band switches, sized for under 50 mV drop
-xswa iring bandb0 sega vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 120 uA at most
-xswb iring bandb1 segb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=16.58 ps=16.58 $ 240 uA at most
-xswc iring bandb2 segc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=3.48 as=3.48 pd=32.58 ps=32.58 $ 480 uA at most
+* Segments are switched at their gates, not in series with their drains, so
+* no switch drop eats the mirror's headroom at ss. An off segment's gate is
+* pulled to vdd and is no load on vpb.
+xtn0 gate0 band0 vpb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ carries no dc current
+xtp0 gate0 bandb0 vpb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ passes vpb near 1 V
+xup0 gate0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ off segment held off
+xtn1 gate1 band1 vpb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ carries no dc current
+xtp1 gate1 bandb1 vpb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ passes vpb near 1 V
+xup1 gate1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ off segment held off
+xtn2 gate2 band2 vpb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ carries no dc current
+xtp2 gate2 bandb2 vpb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ passes vpb near 1 V
+xup2 gate2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ off segment held off
 
 * band inverters
 xinp0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ minimum
@@ -33,12 +41,13 @@ xinn2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 
 * pump mirror, one unit: A = 1/8
 xm4 ipump vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=1 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ I_ctrl/8 into the pump
 
-* wire loads
+* wire loads, about 150 um of route over the mirror array on vpb and iring
 cw_vpb vpb vss 20f
 cw_vs vs vss 2f
-cw_sega sega vss 1f
-cw_segb segb vss 1f
-cw_segc segc vss 2f
+cw_iring iring vss 15f
+cw_gate0 gate0 vss 3f
+cw_gate1 gate1 vss 5f
+cw_gate2 gate2 vss 8f
 cw_bandb0 bandb0 vss 1f
 cw_bandb1 bandb1 vss 1f
 cw_bandb2 bandb2 vss 1f

@@ -96,3 +96,35 @@ No lock at ss
    few millivolts a microsecond and the settling run did not lock in 3.5 µs.
    Not fixed yet: the ring needs more speed at ss, and the detector a shorter
    blind window. Listed in the pending rows.
+
+Top band short of 800 MHz at ss
+   Measured on the first ring with its converter, lane loads and the top's
+   wire loads at ss, the top band gave 764 MHz at vctrl = 1.1 V and 801 MHz
+   only at 1.2 V, with vring at 1.40 and 1.43 V. The mirror was out of
+   headroom there, and a ring twice as wide gained only 21 % at the same
+   vring because its own capacitance grew with it. The fix was the secondary
+   input: at twice the primary it sets most of the speed, and the ring gives
+   943 MHz at vring = 1.25 V at ss where the first ring gave 615 MHz.
+
+Ring latched or ran in a slow mode at low vring
+   A ring whose secondary input was four times its primary (3, 12 and 12 µm)
+   gave 1.10 GHz at vring = 1.25 V at ss, but with its converter it ran at
+   196 MHz at tt in band 0 at vctrl = 0.95 V, stage 1 leading stage 0 by
+   3/8 of a period, and it stopped at vring near 0.7 V. The cross-coupled
+   load held the latch against the weak primary. The primary is now 6 µm and
+   the loads 9 µm, which oscillates at vring = 0.7 V at tt (135 MHz). The ring
+   bench starts each point from a snapshot of the wanted cycle and fails any
+   point whose stage 1 does not lag stage 0 by 1/8 of a period.
+
+Bottom band stopped at the bottom of the window
+   Re-weighting the band mirror to (3 + band) units, to bring band 0 under
+   400 MHz at ff, left band 0 with 135 µA at tt at vctrl = 0.7 V, too little
+   for the ring to run. With a base of 9.5 I_ctrl the ring still latched at
+   ff in band 0 at 0.7 V (192 µA, vring 0.70 V): one stage held against its
+   input and took the whole current. At ff the ring stops below about 270 µA,
+   and with the first converter I_ctrl at 0.7 V was half of that at 0.8 V.
+   M1 is now four times wider (160/0.5 µm), which raises I_ctrl at 0.7 V from
+   20 to 30 µA at ff, and the base is 10 I_ctrl with 1.5 I_ctrl a band.
+   Band 0 at 0.8 V at ff then runs above 400 MHz on the schematic (see the
+   run notes), so the ring needs a lower stopping current before both ends
+   can be met.

@@ -16,14 +16,15 @@ TARGET = 800e6
 LAG_TOLERANCE = 0.03
 DECK = Path("benches/ring.sp")
 
-# Each point starts from a differential state, so its start-up has died out
-# by SETTLE. The record after it is stretched for the slower bands. A point
-# with fewer than three cycles in it (band 0 at the bottom of the window at
-# ss runs near 60 MHz) is run again with the slow settling and record.
-SETTLE = 5e-9
-RECORD = 8e-9
-SLOW_SETTLE = 10e-9
-SLOW_RECORD = 60e-9
+# Each point starts from a snapshot of its cycle, so its start-up has died
+# out by SETTLE (the first period after it is within 0.3 % of the last). The
+# record after it is stretched for the slower bands. A point with fewer than
+# two whole cycles in it (band 0 at the bottom of the window runs near
+# 300 MHz) is run again with the slow settling and record.
+SETTLE = 3e-9
+RECORD = 6e-9
+SLOW_SETTLE = 6e-9
+SLOW_RECORD = 30e-9
 
 
 def record_length(band):
@@ -184,7 +185,7 @@ def tuning_table(corner, bands=BANDS, vctrls=WINDOW):
     records = [_record(corner.folder / f"point_{index}.txt", band, vctrl)
                for index, (band, vctrl) in enumerate(points)]
 
-    slow = [index for index, data in enumerate(records) if _cycles(data) < 3]
+    slow = [index for index, data in enumerate(records) if _cycles(data) < 2]
     if slow:
         corner.run("ring_slow", tuning_deck(deck, corner.top, [points[index] for index in slow],
                                             corner.folder, prefix="slow", slow=True))
