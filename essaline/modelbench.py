@@ -545,6 +545,11 @@ resume
     return deck.replace(anchor, step)
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def step_start(ref_edges, fb_edges):
     """The last long reference edge (the step) and the first divided edge after the period before it."""
     periods = np.diff(ref_edges)
@@ -586,8 +591,11 @@ def agreement(corner, figures):
     # transistors
     raw = corner.folder / "step.raw"
     stop = lockbench.HOLD + 20e-9 + CYCLES_BEFORE_STEP * lockbench.PERIOD + RECORD_AFTER_STEP
+    before = children_cpu()
     log = corner.run("step", step_deck(band, lock_vctrl, corner.vdd, stop, raw, corner.top))
-    figures["agree_cpu_s"], figures["agree_points"] = cpu_seconds(log)
+    figures["agree_cpu_s"] = children_cpu() - before
+    # ngspice times its analysis by the clock, which runs ahead of the CPU time on a busy machine.
+    figures["agree_analysis_s"], figures["agree_points"] = cpu_seconds(log)
     record = rawfile.read(raw)
     t = record["time"]
     threshold = corner.vdd / 2
@@ -644,8 +652,7 @@ def main(argv=None):
     except (BenchError, MeasureError, rawfile.RawFileError, OSError, KeyError, ValueError) as error:
         failure = error
     own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["bench_cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    figures["bench_cpu_s"] = own.ru_utime + own.ru_stime + children_cpu()
     figures["bench_wall_s"] = time.monotonic() - began
 
     # What was measured before a failure is still printed, for the log.
