@@ -191,6 +191,7 @@ Operating point stalled by dynamic gates at mid-rail
    the DC sweep through the trip ran for minutes and the noise analyses did
    not converge. The loads in the noise decks are capacitors of the same
    estimated size.
+
 Preset leaves C1 short of VDD/2
    From power-up the start-up circuit must charge C1 through R1 and its own
    output resistance, and with preset held it takes 1.9 µs at tt and 3.8 µs at

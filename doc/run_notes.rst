@@ -331,3 +331,180 @@ this loss.
 
 Not run: the lock bench and the whole loop on transistors with the new
 detector, and a mismatch run of the pump offset.
+
+Crossings of the unchanged blocks
+---------------------------------
+
+Before the corners count as closed, each block that is not being redesigned
+ran its shortest bench once at four crossings of the specification's ranges.
+The pfd, ring, vi and phbuf are left out because they are being redesigned,
+and run their own crossings. Every figure below comes from the schematic with
+estimated wire loads, on one ngspice thread, through ``signoff sim`` on
+``benches/crossings.toml``. That configuration holds the three specification
+corners and two corners of its own that swap the passives against the
+transistors. CI does not run it.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - R and C
+     - Options after ``signoff sim benches/crossings.toml BENCH``
+   * - slow cold
+     - ss
+     - 1.71 V
+     - -40 °C
+     - high
+     - ``--corner ss_1v71_105c --at temp=-40``
+   * - fast hot
+     - ff
+     - 1.71 V
+     - 105 °C
+     - low
+     - ``--corner ff_1v89_m40c --at vdd=1.71 --at temp=105``
+   * - ss, low R and C
+     - ss
+     - 1.71 V
+     - 105 °C
+     - low
+     - ``--corner ss_low_rc``
+   * - ff, high R and C
+     - ff
+     - 1.89 V
+     - -40 °C
+     - high
+     - ``--corner ff_high_rc``
+
+Note that ``--at vdd=1.71,temp=105`` is read as a list of supplies and
+rejected, so each parameter takes its own ``--at``. The same benches were also
+run at ss_1v71_105c and ff_1v89_m40c (and startup and lpf at tt) so that each
+crossing can be set against its neighbours.
+
+Pass rules
+~~~~~~~~~~
+
+Only the sampler has a row of the specification. For the others we hold each
+figure to the budget it feeds, or, where there is none, to the span of the
+specification corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Passes when
+   * - refbuf
+     - its delay matches the copy in pfd within the 20 ps that the static
+       phase error budget allows (``copy_mismatch_ps`` of the pfdcp bench)
+   * - div
+     - every ``ratio_*`` equals N, for N = 4 to 8 at 250, 800 and 1,600 MHz
+       and from the seven forced start states
+   * - div_dummy
+     - its clock load differs from the divider's by no more than at ss or ff
+       (``cin_mismatch_pct``, 1.49 % at ss and 0.10 % at ff)
+   * - sampler
+     - ``wrong_signs`` and ``late_wrong_signs`` are 0 (row sampler_sign)
+   * - cp
+     - the offset stays within the 42 ps that the static phase error budget
+       gives the pump (``offset_ps``)
+   * - startup
+     - the preset level lies in the control window of 0.70 to 1.20 V, and the
+       released leakage into vctrl, as a static phase error
+       I_leak · T_REF / I_cp, stays below 15 ps
+   * - lpf
+     - R1, C1 and C2 lie within 0.5 % of the span of the ss and ff corners,
+       whose loop figures the model bench covers
+
+Results
+~~~~~~~
+
+.. csv-table::
+   :header: Block, Bench, Crossing, Figure, Result
+
+   refbuf, refbuf, slow cold, "delay 127 to 179 ps, refi edges 75 to 91 ps, copy mismatch -1.7 ps", pass
+   refbuf, refbuf, fast hot, "delay 101 to 136 ps, refi edges 74 to 77 ps, copy mismatch 1.2 ps", pass
+   refbuf, refbuf, "ss, low R and C", "equal to ss: delay 131 to 170 ps, refi edges 91 to 96 ps, copy mismatch 0.3 ps", pass
+   refbuf, refbuf, "ff, high R and C", "equal to ff: delay 84 to 126 ps, refi edges 56 to 64 ps, copy mismatch 1.0 ps", pass
+   div, div, slow cold, "every ratio equal to N (28 cases), clock to fb 281 to 283 ps, spread over N at most 0.5 ps", pass
+   div, div, fast hot, "every ratio equal to N (28 cases), clock to fb 197 to 199 ps, spread over N at most 0.34 ps", pass
+   div, div, "ss, low R and C", "equal to ss: every ratio equal to N, clock to fb 271 to 276 ps, spread at most 0.2 ps", pass
+   div, div, "ff, high R and C", "equal to ff: every ratio equal to N, clock to fb 167 to 168 ps, spread at most 0.1 ps", pass
+   div_dummy, div, slow cold, "clock load 16.77 fF against the divider's 16.73 fF (0.25 %)", pass
+   div_dummy, div, fast hot, "clock load 18.68 fF against the divider's 18.45 fF (1.24 %)", pass
+   div_dummy, div, "ss, low R and C", "equal to ss: 17.76 fF against 17.50 fF (1.49 %)", pass
+   div_dummy, div, "ff, high R and C", "equal to ff: 18.12 fF against 18.11 fF (0.10 %)", pass
+   sampler, sampler, slow cold, "wrong signs 0 and 0, clock to q 136 and 244 ps, sign offset -10.5 ps", pass
+   sampler, sampler, fast hot, "wrong signs 0 and 0, clock to q 93 and 171 ps, sign offset 8.9 ps", pass
+   sampler, sampler, "ss, low R and C", "equal to ss: wrong signs 0 and 0", pass
+   sampler, sampler, "ff, high R and C", "equal to ff: wrong signs 0 and 0", pass
+   cp, pfdcp, slow cold, "up 9.46 to 9.52 µA, down 9.90 to 9.94 µA, mismatch 4.9 %, offset 9.1 ps", pass
+   cp, pfdcp, fast hot, "up 9.76 to 9.92 µA, down 9.97 to 10.07 µA, mismatch 3.1 %, offset -8.7 ps", pass
+   cp, pfdcp, "ss, low R and C", "currents equal to ss (up 9.73 to 9.86 µA, down 9.94 to 10.01 µA), mismatch 2.9 %, offset -9.2 ps", pass
+   cp, pfdcp, "ff, high R and C", "currents equal to ff (up 9.74 to 9.81 µA, down 9.95 to 10.12 µA), mismatch 3.8 %, offset 2.7 ps", pass
+   startup, startup, slow cold, "level 0.850 V (VDD/2 - 5 mV), leakage 0.7 pA", pass
+   startup, startup, fast hot, "level 0.842 V (VDD/2 - 13 mV), leakage 5.0 nA out of the cell (5.1 ps)", pass
+   startup, startup, "ss, low R and C", "level 0.846 V (VDD/2 - 9 mV), leakage 0.17 nA (0.17 ps)", pass
+   startup, startup, "ff, high R and C", "level 0.930 V (VDD/2 - 15 mV), leakage 0.5 pA", pass
+   lpf, lpf, slow cold, "R1 17.20 kΩ, C1 22.03 pF, C2 0.889 pF", pass
+   lpf, lpf, fast hot, "R1 14.69 kΩ, C1 17.32 pF, C2 0.696 pF", pass
+   lpf, lpf, "ss, low R and C", "R1 13.78 kΩ (0.2 % below ff), C1 17.32 pF, C2 0.696 pF", pass
+   lpf, lpf, "ff, high R and C", "R1 18.32 kΩ (0.2 % above ss), C1 22.03 pF, C2 0.889 pF", pass
+
+The delays of refbuf are the 50 % delays with 100 ps and 200 ps input edges
+and the refi edges are 10 to 90 %. At slow cold the fall delay with 200 ps
+edges is 179 ps, 8 ps more than at ss, which the copy in pfd follows. The pump
+currents are those of the static pumps over vctrl = 0.70 to 1.20 V with 10 µA
+into ipump, and the mismatch is the worst over that window. The offset is
+that of the pump with the present pfd, which is being redesigned, so it must
+be measured again with the new one.
+
+At the corners that swap the passives, refbuf, div, div_dummy and the sampler
+contain no kit resistor or capacitor, and their figures came out exactly equal
+to those of ss and ff. R1 (res_high_po) also follows the transistor corner
+file. At 1.71 V and 105 °C with low R it is 13.78 kΩ under ss and 14.69 kΩ
+under ff, and with high R it rises by 6 % from -40 to 105 °C.
+
+The largest leakage is that of the released start-up circuit at fast hot,
+where its top PMOS passes 5 nA from the supply into vctrl. With the pump
+disabled, cp also leaks 12 nA there (``off_na``), against 0.4 nA at ss. Both
+are small against the loop's 10 µA.
+
+Start-up from a cold filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench also starts vctrl and C1 from 0 V, as after power-up, and
+holds preset for 1.36 µs, the length of preset and the band search. The start-up
+circuit charges C1 through R1 and its own output resistance, so C1 is far from
+settled when the search counts, at every corner and worst at slow cold. The
+table gives the mean of vctrl over each of the three count windows less the
+preset level, C1 at release, vctrl after release, and the time C1 takes to
+come within 10 mV of the level with preset held.
+
+.. csv-table::
+   :header: Corner, Window 1 (mV), Window 2 (mV), Window 3 (mV), C1 at release (mV), vctrl after release (V), C1 within 10 mV (µs)
+
+   tt, -79, -34, -14, -34, 0.855, 1.90
+   ss_1v71_105c, -108, -58, -31, -75, 0.773, 2.56
+   ff_1v89_m40c, -49, -14, -4, -10, 0.920, 1.36
+   slow cold, -137, -92, -64, -100, 0.752, 3.78
+   fast hot, -59, -18, -6, -14, 0.829, 1.47
+   "ss, low R and C", -92, -34, -13, -21, 0.826, 1.65
+   "ff, high R and C", -61, -28, -13, -55, 0.877, 2.18
+
+This is not a failure at a crossing alone, since tt and ss show it too, but
+slow cold is the worst case. Whether the search then picks a faster band than
+it should is for the loop to show. The lock bench's settling run starts vctrl
+and C1 at VDD/2 and does not cover it. It is kept in the design failures.
+
+A run took 3 s (lpf), 6 s (startup), 15 to 25 s (refbuf, sampler), 80 to
+105 s (pfdcp) and 290 to 365 s (div) of wall time on the shared machine.
+
+Not run
+~~~~~~~
+
+The model bench was not run at the corners that swap the passives, so the
+loop bandwidth and peaking with ss transistors and low R and C (or ff with
+high) are not known. It needs vi and the ring, which are being redesigned.
+Nothing was run at the crossings on an extracted layout.
