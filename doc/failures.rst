@@ -107,8 +107,8 @@ Phase detector without frequency memory
    with a weak latch behind a transmission gate to hold it. When refi fell the
    NAND's PMOS pulled the output up against the latch, and at tt and ss it won,
    so up dropped with refi. With fb 25 % slow it gave up 27 % and dn 9 % of the
-   time, where an ideal detector gives 54 % and 0. The detector is now a TSPC design. The output node falls
-   only on an input's rising edge while its armed node is high, and is restored
+   time, where an ideal detector gives 54 % and 0. The detector is now a TSPC design.
+   The output node falls only on an input's rising edge while its armed node is high, and is restored
    only when the reset clears the armed node, so up and dn hold through any
    number of edges of the other input. The charge bench (``pfdcharge``) holds
    it at every corner.
@@ -125,9 +125,10 @@ Fast fb edges lost in the reset
    two delay inverters) and gave up and dn pulses of 380 to 400 ps at tt. In
    the first charge run an fb edge 0.5 ns after each third reference edge fell
    inside the reset and was lost, and fb 50 % fast gave 55 % of the ideal
-   charge. The NOR of yu and yd now drives rst directly and the output node
-   pull-up is wider, which brought the pulses to about 240 ps at tt and 300 ps
-   at ss.
+   charge. The NOR of yu and yd now drives rst directly, and the precharge
+   PMOS, input stack, clear NMOS and NOR are wider. The pulses are now about
+   240 ps at tt and 300 ps at ss, and an edge is lost only when it comes
+   within 400 ps (tt) or 550 ps (ss) of the edge that started the reset.
 
 Reference watch aliased on a slow divided clock
    The first reference watch passed a single refi toggle into the fb domain.
@@ -137,6 +138,7 @@ Reference watch aliased on a slow divided clock
    a returning reference and restarted the sequence every few cycles, and the
    search never finished. The watch now passes a 4-bit Gray count of refi
    edges, which aliases only with fb near f_REF/16.
+
 Band code lost in the ring fit
    The fit across bands set the band bits with one ``alterparam`` command
    holding all three, and ngspice applied only the first. Band 7 ran as
@@ -166,10 +168,7 @@ Agreement run started the model off the transistors' state
    started with both capacitors at vctrl, so it lagged the transistors for
    the first 60 ns. The model's C1 now starts at the transistors' C1 voltage,
    and the same record then agrees within about 5 %.
-   charge. The NOR of yu and yd now drives rst directly, and the precharge
-   PMOS, input stack, clear NMOS and NOR are wider. The pulses are now about
-   240 ps at tt and 300 ps at ss, and an edge is lost only when it comes
-   within 400 ps (tt) or 550 ps (ss) of the edge that started the reset.
+
 Kick steps hidden by the ring's start-up settling
    The first kick run fitted each segment's crossings with a shared period
    and a cubic drift. After the start the converter's mirror gate settles
