@@ -329,5 +329,44 @@ of pump time, so the window was shortened (see the design failures). The
 charge bench places no edge within 0.83 ns of another and so does not include
 this loss.
 
-Not run: the lock bench and the whole loop on transistors with the new
-detector, and a mismatch run of the pump offset.
+Lock bench with the new detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml lock --corner C`` was run on this
+detector before the later cells from other branches were merged, so the ring,
+divider and top are those of the first loop. The settling run now locks at ss
+as well, with vctrl at 1.199 V at the top of the window (the ring is still
+short of speed there). The delays come from the ten transistor cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+   * - locked
+     - 1
+     - 1
+     - LOCK_FF
+   * - static phase error, settling run (ps)
+     - -1.8
+     - 0.5
+     - PHASE_FF
+   * - settling time after release (µs)
+     - 2.63
+     - 2.52
+     - SETTLE_FF
+   * - refbuf and copy delay (ps)
+     - 110.7 and 119.7
+     - 137.5 and 154.1
+     - DELAY_FF
+
+In the loop the copy is 9.0 ps (tt) and 16.6 ps (ss) slower than refbuf,
+against 0.6 and 0.3 ps in ``pfdcp``, where both inputs come through 200 ohm
+with 100 ps edges. In the loop fb comes from the divider's driver, so the
+difference is most likely the slower fb edge. This was not checked by a
+separate run. The first loop gave 8.4 and 20.9 ps with the MIM dummy.
+
+Not run: the whole loop on transistors from preset (``make lock-full``) with
+the new detector, and a mismatch run of the pump offset.
