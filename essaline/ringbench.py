@@ -23,8 +23,8 @@ DECK = Path("benches/ring.sp")
 # 300 MHz) is run again with the slow settling and record.
 SETTLE = 3e-9
 RECORD = 6e-9
-SLOW_SETTLE = 6e-9
-SLOW_RECORD = 30e-9
+SLOW_SETTLE = 5e-9
+SLOW_RECORD = 20e-9
 
 
 def record_length(band):
