@@ -179,3 +179,102 @@ With the logic fault ``tests/faults/lock_window_32.patch`` applied to a copy
 of the project, the same bench gave failures = 10: the six cases with fb forced
 0.5 to 3 % off f_REF, which held lock for up to 3.7 µs, and the four cases
 with the top band out of reach, which declared lock.
+
+Model bench and agreement bench
+-------------------------------
+
+Every figure in this section comes from the schematic on one ngspice thread,
+with the model (``essaline/model``) fitted in the same run. Each run was made
+with ``signoff sim signoff/essaline.toml BENCH --corner CORNER`` on a machine
+shared with other runs, so the wall times are long against the CPU times.
+
+Agreement at tt
+~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml agree --corner tt`` gave
+``step_error_pct = 5.55`` (limit 20 %). The search's band at N = 8 was 7, and
+the three points around its lock point put it at 0.962 V with K_CCO =
+1.40 GHz/V and I_cp = 9.0 µA. The transistor run recorded 295 ns after the
+step in 20,243 accepted points, with 1,557 s of ngspice analysis time
+(the whole bench used 1,235 s of CPU and 32 minutes of wall time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the step
+     - Transistors
+     - Model
+     - Difference, share of 8 MHz
+   * - 10 ns
+     - 798.52 MHz
+     - 798.65 MHz
+     - 1.6 %
+   * - 50 ns
+     - 804.99 MHz
+     - 804.65 MHz
+     - -4.2 %
+   * - 90 ns
+     - 808.85 MHz
+     - 808.43 MHz
+     - -5.3 %
+   * - peak
+     - 809.35 MHz at 119 ns
+     - 809.11 MHz at 129 ns
+     -
+   * - 287 ns
+     - 808.50 MHz
+     - 808.54 MHz
+     - 0.4 %
+
+The transistors' loop was still ringing from the pump's enable when the step
+came (divided periods from 798 to 807 MHz over the four cycles before it),
+which the model follows because it starts from the transistors' vctrl and C1.
+The first run of the bench, with the model's C1 at vctrl, gave 20.5 % (see
+the failure notes).
+
+Model bench at tt
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml model --corner tt`` fitted every block and
+ran the loop cases and the RTL's cold starts. It then stopped with exit 1,
+because the noise bench is not in the project yet, so the jitter was not run
+and no row of the bench is judged from this run. It used 2,154 s of CPU
+(48 minutes of wall time), most of it in the 40 ring points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - preset level
+     - 0.889 V
+   * - R1, C1, C2
+     - 15.99 kΩ, 19.61 pF, 0.790 pF
+   * - up and dn pulse with coincident inputs
+     - 245 ps and 237 ps
+   * - G_m R2 at 0.70, 0.89 and 1.20 V
+     - 0.63, 0.79, 0.86
+   * - converter pole at 0.70, 0.89 and 1.20 V
+     - 19.5, 29.4, 41.0 MHz
+   * - band 7 at 0.70, 0.85, 0.89, 0.97 and 1.20 V
+     - 315, 614, 685, 810, 1035 MHz
+   * - N = 8: band, vctrl, I_cp, K_CCO, f_BW, peaking
+     - 7, 0.962 V, 8.99 µA, 1.55 GHz/V, 4.08 MHz, 1.38 dB
+   * - N = 4: band, vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0, 0.875 V, 6.85 µA, 1.26 GHz/V, 4.89 MHz, 2.30 dB
+   * - f_BW over N and band (12 cases)
+     - 2.96 to 5.08 MHz
+   * - worst peaking, lowest phase margin
+     - 2.67 dB, 43.4°
+   * - lowest converter pole at a lock point, its phase at f_BW
+     - 27.4 MHz, -10.5°
+   * - pump offset at N = 8 (fb lag that balances the charges)
+     - -3.1 ps
+   * - lock time from reset release, N = 4 to 8
+     - 2.655 to 2.675 µs
+
+The cases at the edges of the bandwidth range are neighbour bands, with lock
+points outside the two points beside the preset. N = 8 in band 6 settles at
+0.993 V, where the table's slope from 0.97 to 1.20 V (1.0 GHz/V) gives
+2.96 MHz, and N = 4 in band 1 settles at 0.845 V, just below the lower point,
+where it gives 5.08 MHz and 2.67 dB.
