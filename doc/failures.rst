@@ -166,3 +166,11 @@ Agreement run started the model off the transistors' state
    started with both capacitors at vctrl, so it lagged the transistors for
    the first 60 ns. The model's C1 now starts at the transistors' C1 voltage,
    and the same record then agrees within about 5 %.
+
+Peaking above 2 dB at low N
+   The model bench at tt puts the worst peaking at 2.67 dB (N = 4, band 1),
+   over the specification's 2 dB, with 2.0 to 2.3 dB at N = 5 and 6. In the
+   low bands the loop settles at 0.84 to 0.88 V, where K_CCO/N is up to 1.6
+   times its value at N = 8, so f_BW rises to 4.7 to 5.1 MHz and the
+   converter's pole (27 MHz there) and the C2 pole eat the phase margin
+   (43° against 51° at N = 8). Not fixed yet.
