@@ -232,3 +232,10 @@ Bottom band stopped at the bottom of the window
    Band 0 at 0.8 V at ff then runs above 400 MHz on the schematic (see the
    run notes), so the ring needs a lower stopping current before both ends
    can be met.
+Peaking above 2 dB at low N
+   The model bench at tt puts the worst peaking at 2.67 dB (N = 4, band 1),
+   over the specification's 2 dB, with 2.0 to 2.3 dB at N = 5 and 6. In the
+   low bands the loop settles at 0.84 to 0.88 V, where K_CCO/N is up to 1.6
+   times its value at N = 8, so f_BW rises to 4.7 to 5.1 MHz and the
+   converter's pole (27 MHz there) and the C2 pole eat the phase margin
+   (43° against 51° at N = 8). Not fixed yet.
