@@ -15,7 +15,7 @@ xm2 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=8 m=8 ad=0.87 as=0.
 xm3 iring vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=80 m=80 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ base, band 0 keeps the ring running at 0.7 V
 xm3a iring gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=12 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ band0
 xm3b iring gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=24 m=24 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ band1
-xm3c iring gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=48 m=48 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ band2, band 7 reaches 1.05 GHz at ss
+xm3c iring gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=48 m=48 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ band2, band 7 gives 1.14 GHz at ss at vctrl = 1.1 V
 
 * Segments are switched at their gates, not in series with their drains, so
 * no switch drop eats the mirror's headroom at ss. An off segment's gate is

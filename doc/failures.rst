@@ -128,3 +128,10 @@ Bottom band stopped at the bottom of the window
    Band 0 at 0.8 V at ff then runs above 400 MHz on the schematic (see the
    run notes), so the ring needs a lower stopping current before both ends
    can be met.
+
+Ring bench over its time limit
+   On a loaded machine the first ring bench took over 15 minutes at ss and
+   over 30 at ff, most of it in points rerun with a 60 ns record because
+   they held fewer than three cycles in the first one. Points are now rerun
+   only below two whole cycles, with a 20 ns record after 5 ns, the first
+   record starts after 3 ns, and the bench's limit is 45 minutes.
