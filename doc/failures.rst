@@ -239,3 +239,10 @@ Peaking above 2 dB at low N
    times its value at N = 8, so f_BW rises to 4.7 to 5.1 MHz and the
    converter's pole (27 MHz there) and the C2 pole eat the phase margin
    (43° against 51° at N = 8). Not fixed yet.
+
+Ring bench over its time limit
+   On a loaded machine the first ring bench took over 15 minutes at ss and
+   over 30 at ff, most of it in points rerun with a 60 ns record because
+   they held fewer than three cycles in the first one. Points are now rerun
+   only below two whole cycles, with a 20 ns record after 5 ns, the first
+   record starts after 3 ns, and the bench's limit is 45 minutes.
