@@ -102,3 +102,36 @@ Model step response returned NaN
    1 down to about 1e-40, and python-control's step response overflowed in
    the matrix exponential. The model rescales the loop to nanoseconds before
    it computes a step in the time domain.
+
+Phase spacing over its limit
+   The first spacing run (20 mismatch samples at tt, first-cut phase buffer)
+   gave a worst adjacent spacing error of 15.7 ps, with 12 of the 20 samples
+   over 8 ps. One buffer alone had about 2.0 ps rms of rising-edge delay
+   mismatch against the 1.3 ps budget, from the input pair, the small NMOS
+   mirror, the low-Vt first inverter and the small devices of the inverter
+   chain in roughly equal parts. The buffer was resized (see below and the
+   run notes), but the row still fails, because the ring's own mismatch is
+   well above its 0.7 ps share. Not fixed yet.
+
+Larger mirror made the buffer worse
+   Growing the phase buffer's NMOS mirror from 1.5/0.25 to 3/0.5 µm halved its
+   threshold mismatch but raised the buffer's delay mismatch, and a 3/0.25 µm
+   mirror did the same. The rising output follows amp rising, and amp rises
+   only as fast as the mirror's output device lets go of it, so a slower
+   diode node makes the release both later and more sensitive to the mirror's
+   mismatch. The mirror is now 2.2/0.3 µm, the best of the sizes tried.
+
+Raised trip point made the buffer worse
+   A wider PMOS in the first inverter (trip point above 0.8 V) raised the
+   delay mismatch of the rising edge by about 15 %. A lower trip point helps
+   the rising edge but delays the falling one, and the duty cycle then drifts
+   to 55 %. The first inverter is now 3/2.2 µm with standard Vt, and the
+   falling path of the chain was widened to keep the duty cycle within a few
+   percent of 50 %.
+
+Threshold steps read the buffer's mismatch low
+   A linear sum of per-device sensitivities (a 10 mV step in series with each
+   gate, weighted by the kit's threshold mismatch) gave 15 to 25 % less delay
+   mismatch than Monte Carlo samples of the same buffer. The steps were kept to
+   rank the devices, and every mismatch figure quoted comes from Monte Carlo
+   samples.

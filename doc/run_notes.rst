@@ -89,3 +89,130 @@ and 42 minutes of CPU on 20 December 2026 (SIGNOFF OPEN). The lock bench takes
 most of it: at each corner about 4 minutes for the five-point ring fit,
 3 minutes for the settling run and 5 to 9 minutes for the ten transistor
 cycles, with the three corners in parallel.
+
+Phase spacing
+-------------
+
+The spacing bench (``benches/spacing.sp``, post script ``essaline/spacing.py``)
+holds vi, the ring, the eight phase buffers, the divider on aux0 and
+div_dummy on the other aux outputs, with the top's wire loads from
+``cells/essaline.sp``, four lane samplers and 50 fF of route on every phase.
+It runs at band 7 with vctrl held at 0.96 V, which gave 797 MHz at tt with the
+first-cut buffer and no mismatch. The larger input pair of the resized buffer
+loads the ring a little more, so the same point now runs at 768 to 804 MHz over
+the mismatch samples. Each run is one mismatch draw. The post script takes
+the rising edges of ph0 to ph7 at VDD/2 from 5 ns on, averages each adjacent
+spacing over the whole cycles in the record (about eight), and prints the worst
+error against T/8 (``error_ps``) and the rms of the eight errors (``rms_ps``).
+``power_mw`` is drawn from vdd and the lane supply, so it holds the eight
+buffers, the 32 samplers, the divider and its dummies, but not vi and the ring.
+
+Both runs below are ``signoff sim signoff/essaline.toml spacing --corner tt
+--samples 20`` on the schematic, with the sign-off tool's fixed seeds, before
+and after the buffer was resized. A sample took one to two minutes of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 20 samples at tt
+     - First-cut buffer
+     - Resized buffer
+   * - worst error_ps (limit 8)
+     - 15.7
+     - 13.7
+   * - median error_ps
+     - 8.2
+     - 7.3
+   * - samples over 8 ps
+     - 12
+     - 8
+   * - rms of all spacing errors
+     - 5.1 ps
+     - 4.8 ps
+   * - duty cycle of the phases
+     - 47.6 to 51.7 %
+     - 47.3 to 49.9 %
+   * - power_mw (mean)
+     - 4.61
+     - 5.00
+
+The row still fails. With mismatch in only the ring or only the buffers
+(scratch copies of the same deck, two draws each), the ring alone gave 1.5
+and 2.1 ps rms of spacing error with the first-cut buffers, against a 0.7 ps
+share, and the buffers alone 3.1 and 3.3 ps.
+
+Phase buffer mismatch
+---------------------
+
+The buffer's delay mismatch was measured on copies of one buffer in a single
+transient, each copy a separate mismatch draw, driven like the phbuf bench
+through 2 kohm from complementary 0 to 1.3 V ramps of 300 ps. These ramps give
+the 8 mV/ps differential slope at the crossing that the ring gives in the
+spacing bench. Each copy carries 66 fF on out and 8 fF on aux. The figures are
+the rms spread of the rising-edge delay over 24 copies at tt. A linear sum of
+per-device sensitivities (a 10 mV step in series with each gate) was used to
+rank the devices, and it reads 15 to 25 % below these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - First-cut buffer
+     - Resized buffer
+   * - rising-edge delay mismatch, 24 draws (budget 1.3 ps)
+     - 2.02 ps
+     - 1.58 ps
+   * - falling-edge delay mismatch
+     - 3.77 ps
+     - 2.32 ps
+   * - input pair gate area, each side
+     - 1.05 µm²
+     - 1.26 µm²
+   * - input charge per swing, inp and inn (phbuf bench)
+     - 3.8 and 12.2 fF
+     - 5.0 and 13.4 fF
+   * - delay, rising and falling (phbuf bench)
+     - 253 and 251 ps
+     - 257 and 252 ps
+   * - duty cycle (phbuf bench)
+     - 49.8 %
+     - 49.6 %
+   * - buffer power (phbuf bench, power_mw_nom)
+     - 0.51 mW
+     - 0.57 mW
+
+In the first-cut buffer the rising edge's mismatch came in about equal parts
+from the input pair, the NMOS mirror, the low-Vt first inverter and the small
+devices of the chain. The pair is held near its limit by the ring's load and
+sets about 0.9 ps on its own (7.4 mV of differential offset over 8 mV/ps). The
+resized buffer has a 20 % larger pair, a longer tail, a standard-Vt first
+inverter and wider devices on the chain's rising path. It still misses the
+1.3 ps budget, and it draws about 12 % more than the first cut.
+
+The phbuf bench (``make phbuf``) was also run at the crossings, with the
+resized buffer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 800 MHz, vring 1.0 V
+     - ss, 1.71 V, -40 °C
+     - ff, 1.71 V, 105 °C
+   * - delay, rising and falling
+     - 323 and 346 ps
+     - 285 and 255 ps
+   * - duty cycle
+     - 51.9 %
+     - 47.6 %
+   * - out rise and fall, 10 to 90 %
+     - 105 and 61 ps
+     - 81 and 68 ps
+   * - buffer power
+     - 0.47 mW
+     - 0.53 mW
+
+The commands were ``signoff sim benches/blocks.toml phbuf --corner
+ss_1v71_105c --at temp=-40`` and ``signoff sim benches/blocks.toml phbuf
+--corner ff_1v89_m40c --at vdd=1.71 --at temp=105``. The buffer works at both,
+and at 800 MHz the duty cycle stays within 47 to 53 % over vring from 0.6 to
+1.3 V.
