@@ -220,18 +220,30 @@ quit
 """
 
 
-def transistor_loop(vctrl, vz, controls, band, vdd, hold, stop, edges, lead, enable, step, saved, raw, top):
+def transistor_loop(vctrl, vz, controls, band, vdd, hold, stop, edges, lead, enable, step, follow, saved, raw, top):
     """The whole top on transistors with its lane loads, lining the reference up at hold.
 
     The run stops at hold, predicts the fb edge two periods after the last
     one from the period between rising edges `edges`, moves the reference
     source so that its first edge leads that fb edge by `lead`, optionally
     enables the pump `enable` after it, and resumes. Doing this in one run
-    keeps the ring's phase exactly as it was. With `step` = (cycles, shift),
-    the reference edges from edge number `cycles` on (the first being 0)
-    are moved by shift.
+    keeps the ring's phase exactly as it was. With `follow` the reference
+    source copies fb until a quarter period before its first lined-up edge,
+    so a pump that is on from the start sees matched edges meanwhile. With `step` = (cycles, shift), the
+    reference edges from edge number `cycles` on (the first being 0) are
+    moved by shift.
     """
     first, second = edges
+    reference = "brefsource refsource 0 v = v(refpulse)"
+    handover = ""
+    if follow:
+        reference = ("vhandover handover 0 pwl(0 0 1 0 1.0000001 {vdd})\n"
+                     "brefsource refsource 0 v = v(handover) < {vdd/2} ? v(fb) : v(refpulse)")
+        # both clocks are low a quarter period before the first lined-up edge
+        handover = f"""let handover = lineup - {PERIOD / 4:.6e}
+let handed = handover + 10p
+alter @vhandover[pwl] = [ 0 0 $&handover 0 $&handed {vdd:.4f} ]
+"""
     pump = "" if enable is None else f"""let enable = lineup + {enable}
 let enabled = enable + 100p
 alter @venb[pwl] = [ 0 {vdd:.4f} $&enable {vdd:.4f} $&enabled 0 ]
@@ -240,14 +252,15 @@ alter @venb[pwl] = [ 0 {vdd:.4f} $&enable {vdd:.4f} $&enabled 0 ]
 let shifted = lineup + ({step[1]:.6e})
 stop when time = $&steptime
 resume
-alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&shifted 100p 100p 4.9n 10n ]
+alter @vrefpulse[pulse] = [ 0 {vdd:.4f} $&shifted 100p 100p 4.9n 10n ]
 delete all
 """
     return f"""vdd vdd 0 {{vdd}}
 .include {piece("benches/lock_logic.sp")}
 .include {piece("benches/lock_loads.sp")}
 {static_levels(band, DIVIDE)}
-vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
+vrefpulse refpulse 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
+{reference}
 rref refsource ref 200
 {controls}
 xpreset presetb preset vdd 0 lock_driver
@@ -266,8 +279,8 @@ meas tran lastfb when v(fb)={vdd / 2:.4f} rise=LAST
 meas tran fb{first} when v(fb)={vdd / 2:.4f} rise={first}
 meas tran fb{second} when v(fb)={vdd / 2:.4f} rise={second}
 let lineup = lastfb + 2*(fb{second} - fb{first}) - {lead:.6e} - 50p
-alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
-{pump}delete all
+alter @vrefpulse[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
+{handover}{pump}delete all
 {stepped}resume
 write {raw} {saved}
 rusage all
@@ -284,16 +297,14 @@ TRANSISTOR_VECTORS = ("v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol
 def transistor_deck(band, vctrl, vz, lead, vdd, raw, top):
     """Transistor loop started in lock, the reference lined up at HOLD with fb lagging by lead.
 
-    The pump is enabled 1 ns after the first pair of edges, when the detector
-    has reset, as the sequencer does on a refi edge. Enabled earlier, it
-    would find dn held by the fb edges that came with no reference and pull
-    vctrl down for a whole period.
+    en is high from the start, as the logic holds it in lock. Enabling the
+    pump at the line-up instead kicked vctrl by 3 mV and the phase by 100 ps.
     """
-    controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 pwl(0 {vdd} 1 {vdd} 1.0000001 0)"
+    controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 0"
     cycles = STEADY_CYCLES + STEPPED_CYCLES
     return "transistor loop started in lock\n" + transistor_loop(
         f"{vctrl:.6f}", f"{vz:.6f}", controls, band, vdd, HOLD, HOLD + (cycles + 3) * PERIOD,
-        (2, 3), lead, "1n", (STEADY_CYCLES, PHASE_STEP), TRANSISTOR_VECTORS, raw, top)
+        (3, 4), lead, None, (STEADY_CYCLES, PHASE_STEP), True, TRANSISTOR_VECTORS, raw, top)
 
 
 def full_deck(band, vdd, stop, raw, top):
@@ -303,7 +314,7 @@ def full_deck(band, vdd, stop, raw, top):
     saved = "v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) i(vdd)"
     return "whole loop on transistors from preset\n" + transistor_loop(
         "{vdd/2}", "{vdd/2}", controls, band, vdd, FULL_RELEASE - 1e-9, stop, (3, 4), START_ERROR,
-        None, None, saved, raw, top)
+        None, None, False, saved, raw, top)
 
 
 # ring fit
@@ -442,11 +453,11 @@ def settling_figures(record, table, vdd):
 
 # transistor run
 
-def correction(t, ref, fb, c1, threshold, steady, stepped, step):
+def correction(t, ref, fb, c1, threshold, steady, stepped, step, start=0.0):
     """Count, steady phase error and correction of a run whose reference moved by step.
 
-    The reference edges after the first `steady` cycles come `step` seconds
-    late (negative: early). right_count is 1 when each of the steady +
+    Only reference edges after start count. Those after the first `steady`
+    cycles come `step` seconds late (negative: early). right_count is 1 when each of the steady +
     stepped cycles holds one divided edge. The correction is the change on
     C1 over the stepped cycles less the drift of the steady cycles carried
     on, and right_sign is 1 when it has the sign the step asks for: up when
@@ -456,6 +467,7 @@ def correction(t, ref, fb, c1, threshold, steady, stepped, step):
     if step == 0:
         raise BenchError("a phase step of zero asks for no correction")
     ref_edges = measure.rising_edges(t, ref, threshold)
+    ref_edges = ref_edges[ref_edges > start]
     if len(ref_edges) < cycles + 1:
         raise BenchError(f"the run has {len(ref_edges)} reference edges, {cycles + 1} are needed")
     window = ref_edges[:cycles + 1]
@@ -464,7 +476,7 @@ def correction(t, ref, fb, c1, threshold, steady, stepped, step):
         raise BenchError("the divided clock has no rising edge")
     counted = fb_edges[(fb_edges >= window[0] - PERIOD / 2) & (fb_edges < window[-1] - PERIOD / 2)]
 
-    # steady cycles start one cycle in, after the pump is enabled
+    # steady cycles start one cycle in, after the reference has taken over
     errors = measure.nearest_delays(window[:-1], fb_edges)
     start, turn, end = window[1], window[steady], window[cycles]
     at = lambda time: float(np.interp(time, t, c1))
@@ -510,7 +522,7 @@ def transistor_figures(record, kcco, vdd):
     t = record["time"]
     threshold = vdd / 2
     checked = correction(t, record["v(ref)"], record["v(fb)"], record["v(xpll.xcontrol.xlpf.vz)"],
-                         threshold, STEADY_CYCLES, STEPPED_CYCLES, PHASE_STEP)
+                         threshold, STEADY_CYCLES, STEPPED_CYCLES, PHASE_STEP, start=HOLD)
     window = checked.pop("window")
     figures = dict(checked)
     figures["phase_step_ps"] = PHASE_STEP * 1e12

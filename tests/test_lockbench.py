@@ -267,3 +267,10 @@ def test_start_shift_moves_a_fast_ring_down():
 def test_start_shift_of_a_ring_that_does_not_tune_fails(kcco):
     with pytest.raises(BenchError):
         lockbench.start_shift(kcco, 800e6)
+
+
+def test_correction_counts_only_edges_after_start():
+    t, ref, fb, c1 = stepped_run(20e-12, -100e-12, 0.0, 1e3)
+    shifted = np.interp(t - 20e-9, t, ref, left=0.0)
+    checked = lockbench.correction(t, shifted, fb, c1, 0.9, 3, 3, -100e-12, start=24e-9)
+    assert checked["window"][0] == pytest.approx(33.0e-9, abs=30e-12)
