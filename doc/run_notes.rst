@@ -89,3 +89,57 @@ and 42 minutes of CPU on 20 December 2026 (SIGNOFF OPEN). The lock bench takes
 most of it: at each corner about 4 minutes for the five-point ring fit,
 3 minutes for the settling run and 5 to 9 minutes for the ten transistor
 cycles, with the three corners in parallel.
+
+Lock bench with the logic in the loop
+-------------------------------------
+
+The lock bench now starts cold. Its settling run begins with rst_n asserted,
+and from its release at 50 ns the control logic (``ctrl`` behind
+``ctrl_cosim``, in Verilator through d_cosim) runs the whole sequence around
+the transistor control blocks: preset, the band search, release and lock
+detection. The logic reads rst_n, refi, fb and q through adc bridges and
+drives lock, en, preset, band and n through dac bridges and one kit inverter
+each (the library's inv_1 sizes). Every bridge and the d_cosim output switch
+in 20 ps. The logic's outputs leave d_cosim inverted, so the inverters give
+the analog blocks the right polarity.
+
+The ring and divider of the settling run are a stand-in on vring. Before the
+run, vi and the clock half of the top with its lane loads are simulated at
+seven points (bands 0 and 7 at vctrl = 0.8, 0.95 and 1.2 V, and band 7 at
+1.1 V). The stand-in draws the fitted current and runs at the fitted
+frequency against vring, so one table serves every band the search tries.
+The points of both bands must lie on one rising curve. The bench reports
+whether the lock point lies inside the fitted range (``fit_covered``) and how
+far vring left it while vctrl overshot during pull-in (``fit_overshoot_mv``). The stand-in's divider divides by the N on the logic's n
+outputs. The run stops 50 reference cycles after lock is declared, because
+the lock detector counts slipped cycles only and the phase is still settling
+when it fires.
+
+Two more runs of vi and the clock half, at the searched band and 20 mV either
+side of the settled vctrl, give K_CCO at the lock point and the transistor
+ring's frequency there. The fitted ring is up to 1.1 % off the transistors at
+that point (ff), which would walk the phase by 100 ps a cycle, so the
+transistor run starts with vctrl and C1 both moved by that error over K_CCO
+(``start_shift_mv``).
+
+The transistor run holds the whole top on transistors with its lane loads
+for ten reference cycles. The logic does not act in it. Its locked outputs
+are static levels through the same kit inverters: the searched band, N = 8,
+preset low and en high. vctrl and C1 start at the settling run's final
+values. Until 2.5 ns before the first lined-up reference edge the reference
+source copies fb, so the pump, which is on from the start, sees matched edges
+while the ring settles. At 42 ns the next fb edges are predicted and the
+reference is lined up to lead them by the settling run's phase error. Cycles
+1 to 3 give the ripple at f_REF on vctrl and the power. Before the sixth edge
+the reference moves 100 ps earlier, and the change on C1 over the last five
+cycles, less the drift of cycles 1 to 4 carried on, must be upward
+(``right_sign``). Each of the ten cycles must hold one divided edge
+(``right_count``).
+
+``locked`` is 1 when the settling run locks (every divided period within
+0.1 % and the phase spread under 20 ps over its last 20 cycles), the logic
+declares lock and holds it to the end, the lock point lies inside the fit,
+and the transistor run shows the right count and sign. The static phase error comes
+from the settling run. The spur, ripple, power and buffer delays come from the
+transistor run, and K_CCO from the two points at the lock point. The bench
+prints a line naming the run of each figure.

@@ -56,7 +56,7 @@ START_ERROR = 2e-9
 FIGURE_RUNS = {
     "settling": ("searched_band", "lock_declared", "lock_declared_us", "locked_settling",
                  "phase_error_ps", "phase_spread_ps", "settling_ripple_mv", "vctrl_lock_v"),
-    "ring fit": ("fit_vring_low_v", "fit_vring_high_v", "fit_covered", "kcco_ghz_per_v", "fit_error_pct",
+    "ring fit": ("fit_vring_low_v", "fit_vring_high_v", "fit_covered", "fit_overshoot_mv", "kcco_ghz_per_v", "fit_error_pct",
                  "start_shift_mv"),
     "transistor": ("right_count", "right_sign", "ripple_mv", "spur_dbc", "power_mw",
                    "refbuf_delay_ps", "copy_delay_ps", "correction_mv"),
@@ -427,16 +427,21 @@ def settling_figures(record, table, vdd):
     if declared:
         figures["lock_declared_us"] = delay * 1e6
 
-    after = t >= RELEASE
-    vring = record["v(vring)"][after]
-    figures["fit_vring_low_v"] = float(table["vring"][0])
-    figures["fit_vring_high_v"] = float(table["vring"][-1])
+    # The lock point must lie inside the fit. During pull-in vctrl can
+    # overshoot the control window, and how far vring then left the fit is
+    # reported on its own.
+    low, high = table["vring"][0], table["vring"][-1]
+    vring = record["v(vring)"][t >= RELEASE]
+    last = t >= t[-1] - LOCK_CYCLES * PERIOD
+    settled_vring = record["v(vring)"][last]
+    figures["fit_vring_low_v"] = float(low)
+    figures["fit_vring_high_v"] = float(high)
     figures["settling_vring_low_v"] = float(np.min(vring))
     figures["settling_vring_high_v"] = float(np.max(vring))
-    figures["fit_covered"] = int(np.min(vring) >= table["vring"][0] and np.max(vring) <= table["vring"][-1])
+    figures["fit_overshoot_mv"] = float(max(low - np.min(vring), np.max(vring) - high, 0.0) * 1e3)
+    figures["fit_covered"] = int(np.min(settled_vring) >= low and np.max(settled_vring) <= high)
 
     vctrl = record["v(xcontrol.vctrl)"]
-    last = t >= t[-1] - LOCK_CYCLES * PERIOD
     figures["vctrl_lock_v"] = float(np.mean(vctrl[last]))
     figures["vz_lock_v"] = float(np.mean(record["v(xcontrol.xlpf.vz)"][last]))
     # K_CCO is not known yet, and the ripple needs none, so any gain serves here.

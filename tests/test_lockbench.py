@@ -274,3 +274,37 @@ def test_correction_counts_only_edges_after_start():
     shifted = np.interp(t - 20e-9, t, ref, left=0.0)
     checked = lockbench.correction(t, shifted, fb, c1, 0.9, 3, 3, -100e-12, start=24e-9)
     assert checked["window"][0] == pytest.approx(33.0e-9, abs=30e-12)
+
+
+def settling_record(vring_path, lock_at=3.0e-6, stop=4.0e-6):
+    """A locked settling record whose vring follows vring_path(t)."""
+    t = grid(stop, 20e-12)
+    record = {"time": t, "v(ref)": square(t, PERIOD, 3e-9), "v(fb)": square(t, PERIOD, 3e-9 + 10e-12),
+              "v(rst_n)": np.where(t > 50e-9, 1.8, 0.0), "v(lock)": np.where(t > lock_at, 1.8, 0.0),
+              "v(en)": np.full_like(t, 1.8), "v(preset)": np.zeros_like(t),
+              "v(xcontrol.vctrl)": np.full_like(t, 0.96), "v(xcontrol.xlpf.vz)": np.full_like(t, 0.96),
+              "v(vring)": vring_path(t), "i(vdd)": np.full_like(t, -3.5e-3)}
+    for name, level in (("band2", 1), ("band1", 1), ("band0", 0), ("n3", 1), ("n2", 0), ("n1", 0), ("n0", 0)):
+        record[f"v({name})"] = np.full_like(t, 1.8 * level)
+    return record
+
+
+def test_settling_figures_of_a_known_record():
+    table = {"vring": np.array([0.9, 1.4])}
+    figures = lockbench.settling_figures(settling_record(lambda t: np.full_like(t, 1.2)), table, 1.8)
+    assert figures["searched_band"] == 6 and figures["divide_n"] == 8
+    assert figures["lock_declared"] == 1
+    assert figures["lock_declared_us"] == pytest.approx(2.95, abs=0.01)
+    assert figures["locked_settling"] == 1
+    assert figures["phase_error_ps"] == pytest.approx(10, abs=1)
+    assert figures["fit_covered"] == 1 and figures["fit_overshoot_mv"] == 0
+
+
+def test_vring_overshoot_is_reported_and_a_lock_point_outside_the_fit_is_not_covered():
+    table = {"vring": np.array([0.9, 1.4])}
+    overshoot = lambda t: np.where((t > 2e-6) & (t < 2.5e-6), 1.45, 1.3)
+    figures = lockbench.settling_figures(settling_record(overshoot), table, 1.8)
+    assert figures["fit_overshoot_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["fit_covered"] == 1
+    outside = lockbench.settling_figures(settling_record(lambda t: np.full_like(t, 1.42)), table, 1.8)
+    assert outside["fit_covered"] == 0
