@@ -148,3 +148,34 @@ Ring too slow for a fit point at 0.7 V
    leaves too few cycles in a 26 ns fit run. The fit across bands starts at
    0.8 V, below the lowest vring the band search tries at VDD/2, and the
    settling run reports whether vring stayed inside the fitted range.
+
+Fitted ring off the transistors at the lock point
+   The ring fit across bands interpolates between points up to 0.2 V of vring
+   apart. At ff the transistor ring ran 1.1 % fast at the settling run's lock
+   point, so the transistor run's phase walked by about 100 ps a cycle. The
+   bench now measures the transistor ring 20 mV either side of the lock point
+   and starts the transistor run with vctrl and C1 moved by the error over
+   K_CCO (-4.2 mV at ff, -0.09 mV at tt).
+
+Pump enable kicked the transistor run
+   Enabling the pump 1 ns after the first lined-up edge pushed vctrl up by
+   3.4 mV at tt and moved fb by about 100 ps (early at tt, late at ff), so the
+   cycles meant to be steady were a correction and the ripple read 0.56 mV at
+   tt. en is now high from the start, as the logic holds it in lock, and the
+   reference copies fb until it is lined up. The ripple at tt is then
+   0.025 mV.
+
+Reference handed over too early
+   The first version of that fix switched the reference from its copy of fb
+   to the lined-up pulse at the hold. The fb edge between the hold and the
+   first lined-up edge then found no reference edge, dn stayed on for 10 ns
+   and pulled vctrl down by 55 mV. The handover is now a quarter period
+   before the first lined-up edge, where both clocks are low.
+
+Lock at ss at the top of the window
+   With the detector that holds its outputs, the settling run at ss pulls in
+   from band 7 and declares lock 3.69 µs after release, but vctrl settles at
+   1.199 V, K_CCO there is 0.31 GHz/V, and during pull-in vctrl overshoots
+   the window and vring leaves the ring fit by 12 mV. The lock point itself
+   is inside the fit by 0.4 mV. Not fixed here: the ring's speed at ss is
+   being reworked.
