@@ -69,6 +69,25 @@ def piece(name):
 
 # deck pieces
 
+def levels(band, divide):
+    lines = []
+    for bit in range(3):
+        lines.append(f"vband{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}")
+    for bit in range(4):
+        lines.append(f"vn{bit} n{bit} 0 {{{(divide >> bit) & 1}*vdd}}")
+    return "\n".join(lines)
+
+
+def phase_loads():
+    """Four lane samplers and 50 fF of route on every phase, on their own supply."""
+    lines = ["vlane vlane 0 {vdd}"]
+    for k in range(8):
+        for lane in range(4):
+            lines.append(f"xlane{k}{lane} ph{k} 0 lane{k}{lane} vlane 0 sampler")
+        lines.append(f"croute{k} ph{k} 0 50f")
+    return "\n".join(lines)
+
+
 def static_levels(band, divide):
     """The logic's outputs held through its output drivers, each source giving the complement."""
     lines = []
@@ -220,35 +239,66 @@ quit
 """
 
 
-def transistor_loop(vctrl, vz, controls, band, vdd, hold, stop, edges, lead, enable, step, follow, saved, raw, top):
+def transistor_loop(vctrl, controls, band, vdd, hold, stop, edges, lead, enable, saved, raw, top):
     """The whole top on transistors with its lane loads, lining the reference up at hold.
 
     The run stops at hold, predicts the fb edge two periods after the last
     one from the period between rising edges `edges`, moves the reference
     source so that its first edge leads that fb edge by `lead`, optionally
     enables the pump `enable` after it, and resumes. Doing this in one run
-    keeps the ring's phase exactly as it was. With `follow` the reference
-    source copies fb until a quarter period before its first lined-up edge,
-    so a pump that is on from the start sees matched edges meanwhile. With `step` = (cycles, shift), the
-    reference edges from edge number `cycles` on (the first being 0) are
-    moved by shift.
+    keeps the ring's phase exactly as it was.
     """
     first, second = edges
-    reference = "brefsource refsource 0 v = v(refpulse)"
-    handover = ""
-    if follow:
-        reference = ("vhandover handover 0 pwl(0 0 1 0 1.0000001 {vdd})\n"
-                     "brefsource refsource 0 v = v(handover) < {vdd/2} ? v(fb) : v(refpulse)")
-        # both clocks are low a quarter period before the first lined-up edge
-        handover = f"""let handover = lineup - {PERIOD / 4:.6e}
+    pump = "" if enable is None else f"""let enable = lineup + {enable}
+let enabled = enable + 100p
+"""
+    pump_alter = "" if enable is None else f"alter @ven[pwl] = [ 0 0 $&enable 0 $&enabled {vdd:.4f} ]\n"
+    return f"""{levels(band, DIVIDE)}
+vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
+rref refsource ref 200
+{controls}
+.include {top}
+xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
+{phase_loads()}
+.ic v(xpll.xcontrol.vctrl)={vctrl} v(xpll.xcontrol.xlpf.vz)={vctrl} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
+.options method=trap
+.control
+set num_threads=1
+stop when time = {hold:.6e}
+tran 5p {stop:.6e} 0 20p
+meas tran lastfb when v(fb)={vdd / 2:.4f} rise=LAST
+meas tran fb{first} when v(fb)={vdd / 2:.4f} rise={first}
+meas tran fb{second} when v(fb)={vdd / 2:.4f} rise={second}
+let lineup = lastfb + 2*(fb{second} - fb{first}) - {lead:.6e} - 50p
+{pump}alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
+{pump_alter}delete all
+resume
+write {raw} {saved}
+rusage all
+quit
+.endc
+.end
+"""
+
+
+def held_loop(vctrl, vz, controls, band, vdd, hold, stop, edges, lead, step, saved, raw, top):
+    """The whole top on transistors with the logic's locked levels, lining the reference up at hold.
+
+    The pump is on from the start, and the reference source copies fb until a
+    quarter period before its first lined-up edge, so the detector sees
+    matched edges while the ring settles. At hold the fb edge two periods
+    after the last one is predicted from the period between rising edges
+    `edges`, and the reference is lined up to lead it by `lead`. With `step`
+    = (cycles, shift), the reference edges from edge number `cycles` on (the
+    first being 0) are moved by shift.
+    """
+    first, second = edges
+    # both clocks are low a quarter period before the first lined-up edge
+    handover = f"""let handover = lineup - {PERIOD / 4:.6e}
 let handed = handover + 10p
 alter @vhandover[pwl] = [ 0 0 $&handover 0 $&handed {vdd:.4f} ]
 """
-    pump = "" if enable is None else f"""let enable = lineup + {enable}
-let enabled = enable + 100p
-alter @venb[pwl] = [ 0 {vdd:.4f} $&enable {vdd:.4f} $&enabled 0 ]
-"""
-    stepped = "" if step is None else f"""let steptime = lineup + {step[0] - 0.25:g}*{PERIOD:g}
+    stepped = f"""let steptime = lineup + {step[0] - 0.25:g}*{PERIOD:g}
 let shifted = lineup + ({step[1]:.6e})
 stop when time = $&steptime
 resume
@@ -260,7 +310,8 @@ delete all
 .include {piece("benches/lock_loads.sp")}
 {static_levels(band, DIVIDE)}
 vrefpulse refpulse 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
-{reference}
+vhandover handover 0 pwl(0 0 1 0 1.0000001 {{vdd}})
+brefsource refsource 0 v = v(handover) < {{vdd/2}} ? v(fb) : v(refpulse)
 rref refsource ref 200
 {controls}
 xpreset presetb preset vdd 0 lock_driver
@@ -280,7 +331,7 @@ meas tran fb{first} when v(fb)={vdd / 2:.4f} rise={first}
 meas tran fb{second} when v(fb)={vdd / 2:.4f} rise={second}
 let lineup = lastfb + 2*(fb{second} - fb{first}) - {lead:.6e} - 50p
 alter @vrefpulse[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
-{handover}{pump}delete all
+{handover}delete all
 {stepped}resume
 write {raw} {saved}
 rusage all
@@ -302,19 +353,19 @@ def transistor_deck(band, vctrl, vz, lead, vdd, raw, top):
     """
     controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 0"
     cycles = STEADY_CYCLES + STEPPED_CYCLES
-    return "transistor loop started in lock\n" + transistor_loop(
+    return "transistor loop started in lock\n" + held_loop(
         f"{vctrl:.6f}", f"{vz:.6f}", controls, band, vdd, HOLD, HOLD + (cycles + 3) * PERIOD,
-        (3, 4), lead, None, (STEADY_CYCLES, PHASE_STEP), True, TRANSISTOR_VECTORS, raw, top)
+        (3, 4), lead, (STEADY_CYCLES, PHASE_STEP), TRANSISTOR_VECTORS, raw, top)
 
 
 def full_deck(band, vdd, stop, raw, top):
     """Whole loop on transistors from preset, the first reference edge START_ERROR before a divided edge."""
-    controls = (f"vpresetb presetb 0 pwl(0 0 {FULL_RELEASE:.6e} 0 {FULL_RELEASE + 100e-12:.6e} {{vdd}})\n"
-                f"venb enb 0 pwl(0 {{vdd}} {FULL_RELEASE:.6e} {{vdd}} {FULL_RELEASE + 100e-12:.6e} 0)")
+    controls = (f"vpreset preset 0 pwl(0 {{vdd}} {FULL_RELEASE:.6e} {{vdd}} {FULL_RELEASE + 100e-12:.6e} 0)\n"
+                f"ven en 0 pwl(0 0 {FULL_RELEASE:.6e} 0 {FULL_RELEASE + 100e-12:.6e} {{vdd}})")
     saved = "v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) i(vdd)"
-    return "whole loop on transistors from preset\n" + transistor_loop(
-        "{vdd/2}", "{vdd/2}", controls, band, vdd, FULL_RELEASE - 1e-9, stop, (3, 4), START_ERROR,
-        None, None, False, saved, raw, top)
+    return "whole loop on transistors from preset\nvdd vdd 0 {vdd}\n" + transistor_loop(
+        "{vdd/2}", controls, band, vdd, FULL_RELEASE - 1e-9, stop, (3, 4), START_ERROR, None, saved, raw, top)
+
 
 
 # ring fit
