@@ -56,7 +56,7 @@ START_ERROR = 2e-9
 FIGURE_RUNS = {
     "settling": ("searched_band", "lock_declared", "lock_declared_us", "locked_settling",
                  "phase_error_ps", "phase_spread_ps", "settling_ripple_mv", "vctrl_lock_v"),
-    "ring fit": ("fit_vring_low_v", "fit_vring_high_v", "fit_covered", "kcco_ghz_per_v", "fit_error_pct",
+    "ring fit": ("fit_vring_low_v", "fit_vring_high_v", "fit_covered", "fit_overshoot_mv", "kcco_ghz_per_v", "fit_error_pct",
                  "start_shift_mv"),
     "transistor": ("right_count", "right_sign", "ripple_mv", "spur_dbc", "power_mw",
                    "refbuf_delay_ps", "copy_delay_ps", "correction_mv"),
@@ -68,6 +68,25 @@ def piece(name):
 
 
 # deck pieces
+
+def levels(band, divide):
+    lines = []
+    for bit in range(3):
+        lines.append(f"vband{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}")
+    for bit in range(4):
+        lines.append(f"vn{bit} n{bit} 0 {{{(divide >> bit) & 1}*vdd}}")
+    return "\n".join(lines)
+
+
+def phase_loads():
+    """Four lane samplers and 50 fF of route on every phase, on their own supply."""
+    lines = ["vlane vlane 0 {vdd}"]
+    for k in range(8):
+        for lane in range(4):
+            lines.append(f"xlane{k}{lane} ph{k} 0 lane{k}{lane} vlane 0 sampler")
+        lines.append(f"croute{k} ph{k} 0 50f")
+    return "\n".join(lines)
+
 
 def static_levels(band, divide):
     """The logic's outputs held through its output drivers, each source giving the complement."""
@@ -220,34 +239,79 @@ quit
 """
 
 
-def transistor_loop(vctrl, vz, controls, band, vdd, hold, stop, edges, lead, enable, step, saved, raw, top):
+def transistor_loop(vctrl, controls, band, vdd, hold, stop, edges, lead, enable, saved, raw, top):
     """The whole top on transistors with its lane loads, lining the reference up at hold.
 
     The run stops at hold, predicts the fb edge two periods after the last
     one from the period between rising edges `edges`, moves the reference
     source so that its first edge leads that fb edge by `lead`, optionally
     enables the pump `enable` after it, and resumes. Doing this in one run
-    keeps the ring's phase exactly as it was. With `step` = (cycles, shift),
-    the reference edges from edge number `cycles` on (the first being 0)
-    are moved by shift.
+    keeps the ring's phase exactly as it was.
     """
     first, second = edges
     pump = "" if enable is None else f"""let enable = lineup + {enable}
 let enabled = enable + 100p
-alter @venb[pwl] = [ 0 {vdd:.4f} $&enable {vdd:.4f} $&enabled 0 ]
 """
-    stepped = "" if step is None else f"""let steptime = lineup + {step[0] - 0.25:g}*{PERIOD:g}
+    pump_alter = "" if enable is None else f"alter @ven[pwl] = [ 0 0 $&enable 0 $&enabled {vdd:.4f} ]\n"
+    return f"""{levels(band, DIVIDE)}
+vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
+rref refsource ref 200
+{controls}
+.include {top}
+xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
+{phase_loads()}
+.ic v(xpll.xcontrol.vctrl)={vctrl} v(xpll.xcontrol.xlpf.vz)={vctrl} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
+.options method=trap
+.control
+set num_threads=1
+stop when time = {hold:.6e}
+tran 5p {stop:.6e} 0 20p
+meas tran lastfb when v(fb)={vdd / 2:.4f} rise=LAST
+meas tran fb{first} when v(fb)={vdd / 2:.4f} rise={first}
+meas tran fb{second} when v(fb)={vdd / 2:.4f} rise={second}
+let lineup = lastfb + 2*(fb{second} - fb{first}) - {lead:.6e} - 50p
+{pump}alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
+{pump_alter}delete all
+resume
+write {raw} {saved}
+rusage all
+quit
+.endc
+.end
+"""
+
+
+def held_loop(vctrl, vz, controls, band, vdd, hold, stop, edges, lead, step, saved, raw, top):
+    """The whole top on transistors with the logic's locked levels, lining the reference up at hold.
+
+    The pump is on from the start, and the reference source copies fb until a
+    quarter period before its first lined-up edge, so the detector sees
+    matched edges while the ring settles. At hold the fb edge two periods
+    after the last one is predicted from the period between rising edges
+    `edges`, and the reference is lined up to lead it by `lead`. With `step`
+    = (cycles, shift), the reference edges from edge number `cycles` on (the
+    first being 0) are moved by shift.
+    """
+    first, second = edges
+    # both clocks are low a quarter period before the first lined-up edge
+    handover = f"""let handover = lineup - {PERIOD / 4:.6e}
+let handed = handover + 10p
+alter @vhandover[pwl] = [ 0 0 $&handover 0 $&handed {vdd:.4f} ]
+"""
+    stepped = f"""let steptime = lineup + {step[0] - 0.25:g}*{PERIOD:g}
 let shifted = lineup + ({step[1]:.6e})
 stop when time = $&steptime
 resume
-alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&shifted 100p 100p 4.9n 10n ]
+alter @vrefpulse[pulse] = [ 0 {vdd:.4f} $&shifted 100p 100p 4.9n 10n ]
 delete all
 """
     return f"""vdd vdd 0 {{vdd}}
 .include {piece("benches/lock_logic.sp")}
 .include {piece("benches/lock_loads.sp")}
 {static_levels(band, DIVIDE)}
-vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
+vrefpulse refpulse 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
+vhandover handover 0 pwl(0 0 1 0 1.0000001 {{vdd}})
+brefsource refsource 0 v = v(handover) < {{vdd/2}} ? v(fb) : v(refpulse)
 rref refsource ref 200
 {controls}
 xpreset presetb preset vdd 0 lock_driver
@@ -266,8 +330,8 @@ meas tran lastfb when v(fb)={vdd / 2:.4f} rise=LAST
 meas tran fb{first} when v(fb)={vdd / 2:.4f} rise={first}
 meas tran fb{second} when v(fb)={vdd / 2:.4f} rise={second}
 let lineup = lastfb + 2*(fb{second} - fb{first}) - {lead:.6e} - 50p
-alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
-{pump}delete all
+alter @vrefpulse[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
+{handover}delete all
 {stepped}resume
 write {raw} {saved}
 rusage all
@@ -284,26 +348,24 @@ TRANSISTOR_VECTORS = ("v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol
 def transistor_deck(band, vctrl, vz, lead, vdd, raw, top):
     """Transistor loop started in lock, the reference lined up at HOLD with fb lagging by lead.
 
-    The pump is enabled 1 ns after the first pair of edges, when the detector
-    has reset, as the sequencer does on a refi edge. Enabled earlier, it
-    would find dn held by the fb edges that came with no reference and pull
-    vctrl down for a whole period.
+    en is high from the start, as the logic holds it in lock. Enabling the
+    pump at the line-up instead kicked vctrl by 3 mV and the phase by 100 ps.
     """
-    controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 pwl(0 {vdd} 1 {vdd} 1.0000001 0)"
+    controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 0"
     cycles = STEADY_CYCLES + STEPPED_CYCLES
-    return "transistor loop started in lock\n" + transistor_loop(
+    return "transistor loop started in lock\n" + held_loop(
         f"{vctrl:.6f}", f"{vz:.6f}", controls, band, vdd, HOLD, HOLD + (cycles + 3) * PERIOD,
-        (2, 3), lead, "1n", (STEADY_CYCLES, PHASE_STEP), TRANSISTOR_VECTORS, raw, top)
+        (3, 4), lead, (STEADY_CYCLES, PHASE_STEP), TRANSISTOR_VECTORS, raw, top)
 
 
 def full_deck(band, vdd, stop, raw, top):
     """Whole loop on transistors from preset, the first reference edge START_ERROR before a divided edge."""
-    controls = (f"vpresetb presetb 0 pwl(0 0 {FULL_RELEASE:.6e} 0 {FULL_RELEASE + 100e-12:.6e} {{vdd}})\n"
-                f"venb enb 0 pwl(0 {{vdd}} {FULL_RELEASE:.6e} {{vdd}} {FULL_RELEASE + 100e-12:.6e} 0)")
+    controls = (f"vpreset preset 0 pwl(0 {{vdd}} {FULL_RELEASE:.6e} {{vdd}} {FULL_RELEASE + 100e-12:.6e} 0)\n"
+                f"ven en 0 pwl(0 0 {FULL_RELEASE:.6e} 0 {FULL_RELEASE + 100e-12:.6e} {{vdd}})")
     saved = "v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) i(vdd)"
-    return "whole loop on transistors from preset\n" + transistor_loop(
-        "{vdd/2}", "{vdd/2}", controls, band, vdd, FULL_RELEASE - 1e-9, stop, (3, 4), START_ERROR,
-        None, None, saved, raw, top)
+    return "whole loop on transistors from preset\nvdd vdd 0 {vdd}\n" + transistor_loop(
+        "{vdd/2}", controls, band, vdd, FULL_RELEASE - 1e-9, stop, (3, 4), START_ERROR, None, saved, raw, top)
+
 
 
 # ring fit
@@ -416,16 +478,21 @@ def settling_figures(record, table, vdd):
     if declared:
         figures["lock_declared_us"] = delay * 1e6
 
-    after = t >= RELEASE
-    vring = record["v(vring)"][after]
-    figures["fit_vring_low_v"] = float(table["vring"][0])
-    figures["fit_vring_high_v"] = float(table["vring"][-1])
+    # The lock point must lie inside the fit. During pull-in vctrl can
+    # overshoot the control window, and how far vring then left the fit is
+    # reported on its own.
+    low, high = table["vring"][0], table["vring"][-1]
+    vring = record["v(vring)"][t >= RELEASE]
+    last = t >= t[-1] - LOCK_CYCLES * PERIOD
+    settled_vring = record["v(vring)"][last]
+    figures["fit_vring_low_v"] = float(low)
+    figures["fit_vring_high_v"] = float(high)
     figures["settling_vring_low_v"] = float(np.min(vring))
     figures["settling_vring_high_v"] = float(np.max(vring))
-    figures["fit_covered"] = int(np.min(vring) >= table["vring"][0] and np.max(vring) <= table["vring"][-1])
+    figures["fit_overshoot_mv"] = float(max(low - np.min(vring), np.max(vring) - high, 0.0) * 1e3)
+    figures["fit_covered"] = int(np.min(settled_vring) >= low and np.max(settled_vring) <= high)
 
     vctrl = record["v(xcontrol.vctrl)"]
-    last = t >= t[-1] - LOCK_CYCLES * PERIOD
     figures["vctrl_lock_v"] = float(np.mean(vctrl[last]))
     figures["vz_lock_v"] = float(np.mean(record["v(xcontrol.xlpf.vz)"][last]))
     # K_CCO is not known yet, and the ripple needs none, so any gain serves here.
@@ -442,11 +509,11 @@ def settling_figures(record, table, vdd):
 
 # transistor run
 
-def correction(t, ref, fb, c1, threshold, steady, stepped, step):
+def correction(t, ref, fb, c1, threshold, steady, stepped, step, start=0.0):
     """Count, steady phase error and correction of a run whose reference moved by step.
 
-    The reference edges after the first `steady` cycles come `step` seconds
-    late (negative: early). right_count is 1 when each of the steady +
+    Only reference edges after start count. Those after the first `steady`
+    cycles come `step` seconds late (negative: early). right_count is 1 when each of the steady +
     stepped cycles holds one divided edge. The correction is the change on
     C1 over the stepped cycles less the drift of the steady cycles carried
     on, and right_sign is 1 when it has the sign the step asks for: up when
@@ -456,6 +523,7 @@ def correction(t, ref, fb, c1, threshold, steady, stepped, step):
     if step == 0:
         raise BenchError("a phase step of zero asks for no correction")
     ref_edges = measure.rising_edges(t, ref, threshold)
+    ref_edges = ref_edges[ref_edges > start]
     if len(ref_edges) < cycles + 1:
         raise BenchError(f"the run has {len(ref_edges)} reference edges, {cycles + 1} are needed")
     window = ref_edges[:cycles + 1]
@@ -464,7 +532,7 @@ def correction(t, ref, fb, c1, threshold, steady, stepped, step):
         raise BenchError("the divided clock has no rising edge")
     counted = fb_edges[(fb_edges >= window[0] - PERIOD / 2) & (fb_edges < window[-1] - PERIOD / 2)]
 
-    # steady cycles start one cycle in, after the pump is enabled
+    # steady cycles start one cycle in, after the reference has taken over
     errors = measure.nearest_delays(window[:-1], fb_edges)
     start, turn, end = window[1], window[steady], window[cycles]
     at = lambda time: float(np.interp(time, t, c1))
@@ -510,7 +578,7 @@ def transistor_figures(record, kcco, vdd):
     t = record["time"]
     threshold = vdd / 2
     checked = correction(t, record["v(ref)"], record["v(fb)"], record["v(xpll.xcontrol.xlpf.vz)"],
-                         threshold, STEADY_CYCLES, STEPPED_CYCLES, PHASE_STEP)
+                         threshold, STEADY_CYCLES, STEPPED_CYCLES, PHASE_STEP, start=HOLD)
     window = checked.pop("window")
     figures = dict(checked)
     figures["phase_step_ps"] = PHASE_STEP * 1e12
