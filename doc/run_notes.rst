@@ -348,25 +348,26 @@ short of speed there). The delays come from the ten transistor cycles.
    * - locked
      - 1
      - 1
-     - LOCK_FF
+     - 1
    * - static phase error, settling run (ps)
      - -1.8
      - 0.5
-     - PHASE_FF
+     - 6.5
    * - settling time after release (µs)
      - 2.63
      - 2.52
-     - SETTLE_FF
+     - 1.11
    * - refbuf and copy delay (ps)
      - 110.7 and 119.7
      - 137.5 and 154.1
-     - DELAY_FF
+     - 89.3 and 93.3
 
-In the loop the copy is 9.0 ps (tt) and 16.6 ps (ss) slower than refbuf,
-against 0.6 and 0.3 ps in ``pfdcp``, where both inputs come through 200 ohm
-with 100 ps edges. In the loop fb comes from the divider's driver, so the
-difference is most likely the slower fb edge. This was not checked by a
-separate run. The first loop gave 8.4 and 20.9 ps with the MIM dummy.
+In the loop the copy is 9.0 ps (tt), 16.6 ps (ss) and 3.9 ps (ff) slower
+than refbuf, against 0.6, 0.3 and 1.0 ps in ``pfdcp``, where both inputs come
+through 200 ohm with 100 ps edges. In the loop fb comes from the divider's
+driver, so the difference is most likely the slower fb edge. This was not
+checked by a separate run. The first loop gave 8.4, 20.9 and 0.3 ps with the
+MIM dummy.
 
 Not run: the whole loop on transistors from preset (``make lock-full``) with
 the new detector, and a mismatch run of the pump offset.
