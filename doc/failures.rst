@@ -118,7 +118,10 @@ Copy of refbuf slower at ss
    while the sampler clock and logic entry on refi follow the transistors, so
    the copy was 21 ps slower than refbuf at ss in the lock bench. The dummy is
    now the gates of a clock inverter (four 1.5/3 µm pairs), sized so that the
-   copy matches refbuf within 1 ps at tt in ``make pfdcp``.
+   copy matches refbuf within 1 ps at every corner in ``make pfdcp``. In the
+   lock bench the copy is still 16.6 ps slower at ss (20.9 ps before), so most
+   of the difference there is probably the divider's slower fb edge, which the
+   dummy can't correct.
 
 Fast fb edges lost in the reset
    The first TSPC version kept the old reset path (a NOR with series PMOS and
