@@ -5,13 +5,13 @@ CONFIG := signoff/essaline.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcp refbuf div phbuf unit clean cosim synth logic noise phase-noise
+.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcharge pfdcp refbuf div phbuf unit clean cosim synth logic noise phase-noise
 
 all: test
 
 # one bench at one corner
 lock: cosim
-lock ring sampler ringstart:
+lock ring sampler ringstart pfdcharge:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # block benches
