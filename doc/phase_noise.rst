@@ -106,3 +106,77 @@ the loop at ss with the model bench, runs the reduced bench (9 kicks, no half
 kicks, one null) at the N = 8 lock point, and writes ``doc/phase_noise.png``.
 The model bench calls ``noisebench.sources(corner, band, vctrl,
 reduced=True)`` itself.
+
+Results
+-------
+
+The full bench ran at band 7 at tt and ss (``make noise CORNER=tt`` and
+``CORNER=ss_1v71_105c``), on the schematic with its wire loads. Every value is
+an estimate from simulated sensitivities and device noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - vctrl, free-running frequency
+     - 0.967 V, 806.5 MHz
+     - 1.197 V, 799.3 MHz
+   * - C_node (from the flat-top kicks), V_swing
+     - 52.5 fF, 1.34 V
+     - 54.8 fF, 1.51 V
+   * - q_max
+     - 70.6 fC
+     - 82.5 fC
+   * - Γ_rms, Γ mean (c0 = 2 × mean)
+     - 0.632, 0.431 (c0 = 0.862)
+     - 0.459, 0.253 (c0 = 0.506)
+   * - null-kick floor, linearity of the half kicks
+     - 0.095 mrad, 3.2 %
+     - 0.13 mrad, 8.7 %
+   * - ring L(100 kHz), L(1 MHz)
+     - -75.5, -99.8 dBc/Hz
+     - -76.1, -103.1 dBc/Hz
+   * - vi at vctrl, 100 kHz and 1 MHz
+     - 1.32e-15, 4.01e-16 V²/Hz
+     - 1.79e-15, 6.28e-16 V²/Hz
+   * - R1 at vctrl, 100 kHz and 1 MHz
+     - 2.44e-16, 2.42e-16 V²/Hz
+     - 3.52e-16, 3.48e-16 V²/Hz
+   * - pump, both sources on, 100 kHz and 1 MHz
+     - 5.49e-23, 1.66e-23 A²/Hz
+     - 6.95e-23, 2.19e-23 A²/Hz
+   * - refbuf edge, reference path (twice refbuf)
+     - 157 fs, 314 fs
+     - 254 fs, 508 fs
+   * - phbuf edge
+     - 474 fs
+     - 746 fs
+   * - kick run time reported by ngspice, bench CPU after the operating point
+     - 975 s, 748 s
+     - 901 s, 611 s
+
+At both corners the ring's ISF has a large mean. A positive kick into p0
+advances the phase at almost every point of the cycle, because the added
+charge also lifts the ring's common mode (vring), which speeds every stage.
+The flicker noise of the ring devices therefore reaches the output through c0,
+and L falls by 24 dB (tt) and 27 dB (ss) from 100 kHz to 1 MHz. The PMOS load
+(xmp0a) and the short-channel NMOS (xmn0a, xms0a) share the flicker part.
+The linearity is the worst half kick against the ISF interpolated at its
+phase, as a share of the full kicks' rms step. At tt it uses the four half
+kicks with a full kick within 0.35 rad on either side. The ss run was made
+before that limit was added and uses all six.
+
+Limits of the estimate
+----------------------
+
+* Only p0 is kicked, and the other seven nodes are taken to be alike.
+* The device noise is read with vring held, so the ring's own noise does not
+  move vring. The converter's noise at vring is the vi source.
+* The kicks are 5.6 cycles apart. The settling fit takes out the start-up,
+  but any slower tail of a kick (through vring and the mirror gate) is only
+  partly counted.
+* The edge estimates hold each stage at its DC trip, where it has its full
+  small-signal gain, so they are on the high side. The pfd and divider are
+  not simulated (four refbuf edges are assumed).

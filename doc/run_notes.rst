@@ -179,3 +179,38 @@ With the logic fault ``tests/faults/lock_window_32.patch`` applied to a copy
 of the project, the same bench gave failures = 10: the six cases with fb forced
 0.5 to 3 % off f_REF, which held lock for up to 3.7 µs, and the four cases
 with the top band out of reach, which declared lock.
+
+Noise sources at tt and ss
+--------------------------
+
+``make noise CORNER=tt`` and ``make noise CORNER=ss_1v71_105c`` ran the full
+noise bench (24 kicks) on the schematic, one after the other, on 20 December
+2026. Both took band 7 at the vctrl that the ring bench's three points put at
+800 MHz: 0.967 V at tt (the kick run then ran at 806.5 MHz) and 1.197 V at ss
+(799.3 MHz). Every figure is an estimate from simulated sensitivities and
+device noise, and the table in doc/phase_noise.rst holds them. The main ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Γ_rms, c0, q_max
+     - 0.632, 0.862, 70.6 fC
+     - 0.459, 0.506, 82.5 fC
+   * - free-running ring L(1 MHz)
+     - -99.8 dBc/Hz
+     - -103.1 dBc/Hz
+   * - kick run: points, time reported by ngspice
+     - 28,907, 975 s
+     - 28,907, 901 s
+   * - bench CPU after the operating point
+     - 748 s
+     - 611 s
+
+The ring's operating point search (three ring bench points) added about five
+minutes of wall time at each corner on the shared machine. With the lane
+samplers on every phase a 30 ns trial of the kick deck took 127 s, against
+84 s with 80 fF in place of the samplers on seven phases, so the bench keeps
+the samplers.

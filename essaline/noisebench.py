@@ -833,8 +833,10 @@ def main(argv=None):
     if result is not None:
         Path(arguments.json or corner.folder / "noise_sources.json").write_text(json.dumps({"corner": corner.name, "sources": result,
                                                     "figures": figures}, indent=1))
+    # A figure that the run could not make (the linearity without half kicks) is left out.
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
     return 0
 
 
