@@ -177,6 +177,10 @@ Limits of the estimate
 * The kicks are 5.6 cycles apart. The settling fit takes out the start-up,
   but any slower tail of a kick (through vring and the mirror gate) is only
   partly counted.
+* The half kicks repeat a phase instead of stepping on, and the true period
+  differs from the 800 MHz guess, so the 15 full kicks leave gaps in the
+  cycle (1.25 rad at most at tt, 0.76 rad at ss). Γ_rms, c0 and L all use
+  the ISF interpolated across those gaps.
 * The edge estimates hold each stage at its DC trip, where it has its full
   small-signal gain, so they are on the high side. The pfd and divider are
   not simulated (four refbuf edges are assumed).
