@@ -26,7 +26,8 @@ tuning:
 noise:
 	signoff sim benches/noise.toml noise --corner $(CORNER)
 
-# output phase noise by source at ss, the jitter budget's corner, to doc/phase_noise.png
+# output phase noise by source at ss, the jitter budget's corner, to doc/phase_noise.png;
+# the model bench's fit takes most of its hour
 phase-noise:
 	signoff sim benches/noise.toml phase_noise --corner ss_1v71_105c
 

@@ -214,3 +214,10 @@ minutes of wall time at each corner on the shared machine. With the lane
 samplers on every phase a 30 ns trial of the kick deck took 127 s, against
 84 s with 80 fF in place of the samplers on seven phases, so the bench keeps
 the samplers.
+
+``make phase-noise`` was tried once at ss on the same day and did not finish.
+The model bench's fit (every band at three points, the slow bands, the
+converter, detector and filter benches) took about 43 minutes of wall time on
+the shared machine, and the bench's 40-minute limit stopped the reduced noise
+run that follows it. No doc/phase_noise.png was made. The limit is now 90
+minutes, and the fitted parameters are kept in the run folder as params.json.

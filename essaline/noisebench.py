@@ -780,6 +780,7 @@ def phase_noise_plot(corner, png, reduced=True):
 
     fitted = {}
     params, searched = modelbench.fit_parameters(corner, fitted)
+    params.to_json(str(corner.folder / "params.json"))
     band = searched[8]
     vctrl = lock_point(params, band, 8)
     if vctrl is None:
