@@ -217,7 +217,7 @@ the samplers.
 
 ``make phase-noise`` was tried once at ss on the same day and did not finish.
 The model bench's fit (every band at three points, the slow bands, the
-converter, detector and filter benches) took about 43 minutes of wall time on
+converter, detector and filter benches) took about 40 minutes of wall time on
 the shared machine, and the bench's 40-minute limit stopped the reduced noise
 run that follows it. No doc/phase_noise.png was made. The limit is now 90
 minutes, and the fitted parameters are kept in the run folder as params.json.
