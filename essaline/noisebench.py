@@ -358,22 +358,6 @@ def read_spectrum(path):
     return f, density ** 2
 
 
-def read_figures(log, names):
-    """name = value lines that a deck echoes, as floats; every name must be there once."""
-    figures = {}
-    for line in log.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep and name.strip() in names:
-            try:
-                figures[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                raise BenchError(f"garbled figure line: {line}") from None
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BenchError(f"the run printed no {', '.join(missing)}")
-    return figures
-
-
 def edge_jitter(density, f, slope):
     """rms edge jitter (s) from a node's voltage noise (V^2/Hz on f) and its slope at the crossing (V/s)."""
     f = _ascending("frequencies", f)

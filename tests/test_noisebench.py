@@ -150,14 +150,6 @@ def test_noise_record_missing_or_garbled_fails(name):
         nb.read_spectrum(CASES / name)
 
 
-def test_figures_must_all_be_printed():
-    assert nb.read_figures("a = 1.5\nb = -2e-3 V\n", ("a", "b")) == {"a": 1.5, "b": -2e-3}
-    with pytest.raises(BenchError):
-        nb.read_figures("a = 1.5\n", ("a", "b"))
-    with pytest.raises(BenchError):
-        nb.read_figures("a = x\nb = 1\n", ("a", "b"))
-
-
 # edge stages
 
 def test_edge_jitter_hand_value():
