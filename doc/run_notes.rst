@@ -247,6 +247,16 @@ Both runs below are ``signoff sim signoff/essaline.toml spacing --corner tt
 --samples 20`` on the schematic, with the sign-off tool's fixed seeds, before
 and after the buffer was resized. A sample took one to two minutes of CPU.
 
+Noise sources at tt and ss
+--------------------------
+
+``make noise CORNER=tt`` and ``make noise CORNER=ss_1v71_105c`` ran the full
+noise bench (24 kicks) on the schematic, one after the other, on 20 December
+2026. Both took band 7 at the vctrl that the ring bench's three points put at
+800 MHz: 0.967 V at tt (the kick run then ran at 806.5 MHz) and 1.197 V at ss
+(799.3 MHz). Every figure is an estimate from simulated sensitivities and
+device noise, and the table in doc/phase_noise.rst holds them. The main ones:
+
 .. list-table::
    :header-rows: 1
 
@@ -1019,3 +1029,29 @@ and the transistor run shows the right count and sign. The static phase error co
 from the settling run. The spur, ripple, power and buffer delays come from the
 transistor run, and K_CCO from the two points at the lock point. The bench
 prints a line naming the run of each figure.
+     - ss
+   * - Γ_rms, c0, q_max
+     - 0.632, 0.862, 70.6 fC
+     - 0.459, 0.506, 82.5 fC
+   * - free-running ring L(1 MHz)
+     - -99.8 dBc/Hz
+     - -103.1 dBc/Hz
+   * - kick run: points, time reported by ngspice
+     - 28,907, 975 s
+     - 28,907, 901 s
+   * - bench CPU after the operating point
+     - 748 s
+     - 611 s
+
+The ring's operating point search (three ring bench points) added about five
+minutes of wall time at each corner on the shared machine. With the lane
+samplers on every phase a 30 ns trial of the kick deck took 127 s, against
+84 s with 80 fF in place of the samplers on seven phases, so the bench keeps
+the samplers.
+
+``make phase-noise`` was tried once at ss on the same day and did not finish.
+The model bench's fit (every band at three points, the slow bands, the
+converter, detector and filter benches) took about 40 minutes of wall time on
+the shared machine, and the bench's 40-minute limit stopped the reduced noise
+run that follows it. No doc/phase_noise.png was made. The limit is now 90
+minutes, and the fitted parameters are kept in the run folder as params.json.

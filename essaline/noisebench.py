@@ -358,22 +358,6 @@ def read_spectrum(path):
     return f, density ** 2
 
 
-def read_figures(log, names):
-    """name = value lines that a deck echoes, as floats; every name must be there once."""
-    figures = {}
-    for line in log.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep and name.strip() in names:
-            try:
-                figures[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                raise BenchError(f"garbled figure line: {line}") from None
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BenchError(f"the run printed no {', '.join(missing)}")
-    return figures
-
-
 def edge_jitter(density, f, slope):
     """rms edge jitter (s) from a node's voltage noise (V^2/Hz on f) and its slope at the crossing (V/s)."""
     f = _ascending("frequencies", f)
@@ -780,6 +764,7 @@ def phase_noise_plot(corner, png, reduced=True):
 
     fitted = {}
     params, searched = modelbench.fit_parameters(corner, fitted)
+    params.to_json(str(corner.folder / "params.json"))
     band = searched[8]
     vctrl = lock_point(params, band, 8)
     if vctrl is None:
@@ -833,8 +818,10 @@ def main(argv=None):
     if result is not None:
         Path(arguments.json or corner.folder / "noise_sources.json").write_text(json.dumps({"corner": corner.name, "sources": result,
                                                     "figures": figures}, indent=1))
+    # A figure that the run could not make (the linearity without half kicks) is left out.
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
     return 0
 
 
