@@ -314,3 +314,33 @@ Common-mode start
 ``make ringstart`` (bands 0 and 7 at VDD/2, started with stages 0 and 2 high
 and 1 and 3 low) counted 3 cycles from 30 ns at tt, ss and ff with the new
 cells, so the row ring_common_mode_start holds at the three corners.
+
+The same bench ran once at the crossings of the specification's ranges,
+through ``signoff sim benches/crossings.toml ringstart --corner NAME``. It
+counted 3 cycles in both bands at every one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors, supply, temperature
+     - Resistors and capacitors
+     - started_cycles
+   * - ss_1v71_m40c
+     - ss, 1.71 V, -40 °C
+     - high
+     - 3
+   * - ff_1v71_105c
+     - ff, 1.71 V, 105 °C
+     - low
+     - 3
+   * - ss_1v71_105c_rc_low
+     - ss, 1.71 V, 105 °C
+     - low
+     - 3
+   * - ff_1v89_m40c_rc_high
+     - ff, 1.89 V, -40 °C
+     - high
+     - 3
+
+The ring bench itself was not run at the crossings.
