@@ -201,7 +201,9 @@ Lock points
 The search keeps the fastest band whose frequency at VDD/2 is not above
 800 MHz. The lock point is where that band reaches 800 MHz, and the
 elasticity comes from the two points around it, against the pump current
-(which follows I_ctrl) and against the ring's own current.
+(which follows I_ctrl) and against the ring's own current. The points at
+VDD/2 and around each lock point were run like the extra points above, with
+the bench's deck and code outside the sign-off tool.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +213,11 @@ elasticity comes from the two points around it, against the pump current
      - Lock vctrl
      - Elasticity (I_ctrl, ring)
      - K_CCO
+   * - tt
+     - 2 (775 MHz at 0.90 V, band 3 839 MHz)
+     - 0.916 V
+     - 0.73, 0.75
+     - 1.60 GHz/V
    * - ss
      - 5 (778 MHz at 0.855 V, band 6 822 MHz)
      - 0.871 V
@@ -222,13 +229,19 @@ elasticity comes from the two points around it, against the pump current
      - 0.77, 0.79
      - 1.73 GHz/V
 
-The elasticity misses 0.8 at both corners although the mirror is far from
+The elasticity misses 0.8 at every corner although the mirror is far from
 its limit there. Because the ring's swing follows vring, its elasticity is
 1 - dln(vring)/dln(I), and vring rises by about a third of the current's
 relative change at vring = 1.15 V (ss). With G_m R2 = 0.83 at the ss lock
 point the loop's G_m R2 times elasticity is 0.54, close to the 0.5 that the
-4 MHz crossover at tt assumed, so the first estimate of f_BW at ss is 4.3 MHz (I_cp 8.35 µA,
-R1 18.4 kΩ, K_CCO 1.41 GHz/V, N = 8, without the converter's pole).
+4 MHz crossover at tt assumed, so the first estimate of f_BW at ss is
+4.3 MHz (I_cp 8.35 µA, R1 18.4 kΩ, K_CCO 1.41 GHz/V, N = 8, without the
+converter's pole).
+
+At the tt lock point (band 2, vctrl = 0.916 V, interpolated between the 0.90
+and 0.95 V points) the ring draws 989 µA and the converter 77 µA of I_ctrl
+plus 9.7 µA into the pump, so ring and vi take 1.94 mW at 800 MHz, inside the
+3.5 mW budget.
 
 Converter
 ---------
