@@ -100,11 +100,52 @@ wire loads. The cells are those of the commit that added this section: a ring
 with 6 µm primary and 12 µm secondary inputs and 9 µm loads, and a ring
 mirror of (10 + 1.5 band) I_ctrl whose segments are switched at their gates.
 
-At ss the bench met all three rows (run of 20 December 2026, 21 minutes on a
-loaded machine): low_mhz 328.2, high_mhz 1199.7 and overlap_pct 97.0. At ff
+At tt the bench met all three rows (16 minutes on a loaded machine):
+low_mhz 322.0, high_mhz 1529.7 and overlap_pct 145.0. At ss it met them too
+(21 minutes): low_mhz 328.2, high_mhz 1199.7 and overlap_pct 97.0. At ff
 the bench ran past its 30-minute limit of that time in slow reruns, so its
 figures here come from the same run's records, read by the bench's own
 ``point_figures``: low_mhz 293.7, high_mhz 1892.0 and overlap_pct 203.1.
+
+.. list-table:: Frequency, vring and ring current at tt (1.8 V, 27 °C)
+   :header-rows: 1
+
+   * - Band
+     - vctrl 0.70 V
+     - 0.95 V
+     - 1.20 V
+   * - 0
+     - 322 MHz, 0.800 V, 340 µA
+     - 704 MHz, 1.006 V, 837 µA
+     - 1007 MHz, 1.159 V, 1352 µA
+   * - 1
+     - 370 MHz, 0.825 V, 390 µA
+     - 782 MHz, 1.046 V, 959 µA
+     - 1104 MHz, 1.207 V, 1542 µA
+   * - 2
+     - 414 MHz, 0.849 V, 441 µA
+     - 855 MHz, 1.083 V, 1080 µA
+     - 1192 MHz, 1.250 V, 1726 µA
+   * - 3
+     - 455 MHz, 0.872 V, 490 µA
+     - 924 MHz, 1.118 V, 1200 µA
+     - 1273 MHz, 1.289 V, 1902 µA
+   * - 4
+     - 494 MHz, 0.893 V, 541 µA
+     - 989 MHz, 1.150 V, 1319 µA
+     - 1347 MHz, 1.325 V, 2071 µA
+   * - 5
+     - 531 MHz, 0.914 V, 590 µA
+     - 1051 MHz, 1.181 V, 1436 µA
+     - 1415 MHz, 1.358 V, 2230 µA
+   * - 6
+     - 567 MHz, 0.933 V, 639 µA
+     - 1109 MHz, 1.209 V, 1552 µA
+     - 1476 MHz, 1.387 V, 2380 µA
+   * - 7
+     - 603 MHz, 0.952 V, 689 µA
+     - 1165 MHz, 1.236 V, 1667 µA
+     - 1530 MHz, 1.414 V, 2518 µA
 
 .. list-table:: Frequency, vring and ring current at ss (1.71 V, 105 °C)
    :header-rows: 1
@@ -356,4 +397,7 @@ counted 3 cycles in both bands at every one of them.
      - high
      - 3
 
-The ring bench itself was not run at the crossings.
+The ring bench itself was not run at the crossings. ``make tuning`` (the
+seven-point sweep that writes doc/tuning_curves.png) was started at tt and
+stopped after 16 of its 56 points, because it would not have finished in the
+time left, so the plot is not in the repository yet.
