@@ -406,11 +406,52 @@ wire loads. The cells are those of the commit that added this section: a ring
 with 6 µm primary and 12 µm secondary inputs and 9 µm loads, and a ring
 mirror of (10 + 1.5 band) I_ctrl whose segments are switched at their gates.
 
-At ss the bench met all three rows (run of 20 December 2026, 21 minutes on a
-loaded machine): low_mhz 328.2, high_mhz 1199.7 and overlap_pct 97.0. At ff
+At tt the bench met all three rows (16 minutes on a loaded machine):
+low_mhz 322.0, high_mhz 1529.7 and overlap_pct 145.0. At ss it met them too
+(21 minutes): low_mhz 328.2, high_mhz 1199.7 and overlap_pct 97.0. At ff
 the bench ran past its 30-minute limit of that time in slow reruns, so its
 figures here come from the same run's records, read by the bench's own
 ``point_figures``: low_mhz 293.7, high_mhz 1892.0 and overlap_pct 203.1.
+
+.. list-table:: Frequency, vring and ring current at tt (1.8 V, 27 °C)
+   :header-rows: 1
+
+   * - Band
+     - vctrl 0.70 V
+     - 0.95 V
+     - 1.20 V
+   * - 0
+     - 322 MHz, 0.800 V, 340 µA
+     - 704 MHz, 1.006 V, 837 µA
+     - 1007 MHz, 1.159 V, 1352 µA
+   * - 1
+     - 370 MHz, 0.825 V, 390 µA
+     - 782 MHz, 1.046 V, 959 µA
+     - 1104 MHz, 1.207 V, 1542 µA
+   * - 2
+     - 414 MHz, 0.849 V, 441 µA
+     - 855 MHz, 1.083 V, 1080 µA
+     - 1192 MHz, 1.250 V, 1726 µA
+   * - 3
+     - 455 MHz, 0.872 V, 490 µA
+     - 924 MHz, 1.118 V, 1200 µA
+     - 1273 MHz, 1.289 V, 1902 µA
+   * - 4
+     - 494 MHz, 0.893 V, 541 µA
+     - 989 MHz, 1.150 V, 1319 µA
+     - 1347 MHz, 1.325 V, 2071 µA
+   * - 5
+     - 531 MHz, 0.914 V, 590 µA
+     - 1051 MHz, 1.181 V, 1436 µA
+     - 1415 MHz, 1.358 V, 2230 µA
+   * - 6
+     - 567 MHz, 0.933 V, 639 µA
+     - 1109 MHz, 1.209 V, 1552 µA
+     - 1476 MHz, 1.387 V, 2380 µA
+   * - 7
+     - 603 MHz, 0.952 V, 689 µA
+     - 1165 MHz, 1.236 V, 1667 µA
+     - 1530 MHz, 1.414 V, 2518 µA
 
 .. list-table:: Frequency, vring and ring current at ss (1.71 V, 105 °C)
    :header-rows: 1
@@ -543,6 +584,9 @@ inverter and wider devices on the chain's rising path. It still misses the
 
 The phbuf bench (``make phbuf``) was also run at the crossings, with the
 resized buffer:
+(which follows I_ctrl) and against the ring's own current. The points at
+VDD/2 and around each lock point were run like the extra points above, with
+the bench's deck and code outside the sign-off tool.
 
 .. list-table::
    :header-rows: 1
@@ -673,6 +717,11 @@ and no row of the bench is judged from this run. It used 2,154 s of CPU
      - Lock vctrl
      - Elasticity (I_ctrl, ring)
      - K_CCO
+   * - tt
+     - 2 (775 MHz at 0.90 V, band 3 839 MHz)
+     - 0.916 V
+     - 0.73, 0.75
+     - 1.60 GHz/V
    * - ss
      - 5 (778 MHz at 0.855 V, band 6 822 MHz)
      - 0.871 V
@@ -684,13 +733,19 @@ and no row of the bench is judged from this run. It used 2,154 s of CPU
      - 0.77, 0.79
      - 1.73 GHz/V
 
-The elasticity misses 0.8 at both corners although the mirror is far from
+The elasticity misses 0.8 at every corner although the mirror is far from
 its limit there. Because the ring's swing follows vring, its elasticity is
 1 - dln(vring)/dln(I), and vring rises by about a third of the current's
 relative change at vring = 1.15 V (ss). With G_m R2 = 0.83 at the ss lock
 point the loop's G_m R2 times elasticity is 0.54, close to the 0.5 that the
-4 MHz crossover at tt assumed, so the first estimate of f_BW at ss is 4.3 MHz (I_cp 8.35 µA,
-R1 18.4 kΩ, K_CCO 1.41 GHz/V, N = 8, without the converter's pole).
+4 MHz crossover at tt assumed, so the first estimate of f_BW at ss is
+4.3 MHz (I_cp 8.35 µA, R1 18.4 kΩ, K_CCO 1.41 GHz/V, N = 8, without the
+converter's pole).
+
+At the tt lock point (band 2, vctrl = 0.916 V, interpolated between the 0.90
+and 0.95 V points) the ring draws 989 µA and the converter 77 µA of I_ctrl
+plus 9.7 µA into the pump, so ring and vi take 1.94 mW at 800 MHz, inside the
+3.5 mW budget.
 
 Converter
 ---------
@@ -1055,3 +1110,36 @@ converter, detector and filter benches) took about 40 minutes of wall time on
 the shared machine, and the bench's 40-minute limit stopped the reduced noise
 run that follows it. No doc/phase_noise.png was made. The limit is now 90
 minutes, and the fitted parameters are kept in the run folder as params.json.
+
+The same bench ran once at the crossings of the specification's ranges,
+through ``signoff sim benches/crossings.toml ringstart --corner NAME``. It
+counted 3 cycles in both bands at every one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors, supply, temperature
+     - Resistors and capacitors
+     - started_cycles
+   * - ss_1v71_m40c
+     - ss, 1.71 V, -40 °C
+     - high
+     - 3
+   * - ff_1v71_105c
+     - ff, 1.71 V, 105 °C
+     - low
+     - 3
+   * - ss_1v71_105c_rc_low
+     - ss, 1.71 V, 105 °C
+     - low
+     - 3
+   * - ff_1v89_m40c_rc_high
+     - ff, 1.89 V, -40 °C
+     - high
+     - 3
+
+The ring bench itself was not run at the crossings. ``make tuning`` (the
+seven-point sweep that writes doc/tuning_curves.png) was started at tt and
+stopped after 16 of its 56 points, because it would not have finished in the
+time left, so the plot is not in the repository yet.
