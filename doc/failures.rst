@@ -110,8 +110,10 @@ Phase spacing over its limit
    mismatch against the 1.3 ps budget, from the input pair, the small NMOS
    mirror, the low-Vt first inverter and the small devices of the inverter
    chain in roughly equal parts. The buffer was resized (see below and the
-   run notes), but the row still fails, because the ring's own mismatch is
-   well above its 0.7 ps share. Not fixed yet.
+   run notes), and its mismatch in the one-buffer bench fell to 1.6 ps, but
+   the row still fails (worst 13.7 ps). The ring's own mismatch gives about
+   2 ps rms per spacing against its 0.7 ps share, and the buffers in place
+   give more spacing error than the one-buffer bench predicts. Not fixed yet.
 
 Larger mirror made the buffer worse
    Growing the phase buffer's NMOS mirror from 1.5/0.25 to 3/0.5 µm halved its

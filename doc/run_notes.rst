@@ -136,10 +136,33 @@ and after the buffer was resized. A sample took one to two minutes of CPU.
      - 4.61
      - 5.00
 
-The row still fails. With mismatch in only the ring or only the buffers
-(scratch copies of the same deck, two draws each), the ring alone gave 1.5
-and 2.1 ps rms of spacing error with the first-cut buffers, against a 0.7 ps
-share, and the buffers alone 3.1 and 3.3 ps.
+The row still fails. To split the error, scratch copies of the same deck
+were run with mismatch in only the ring or only the buffers (every other
+device's mismatch switched off through its ``mult``), with seeds of their own.
+Each entry is the rms of the eight spacing errors of one draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - First-cut buffer
+     - Resized buffer
+   * - ring only
+     - 1.5, 2.1 ps (seeds 1, 2)
+     - 1.5, 2.5 ps (seeds 3, 4)
+   * - buffers only
+     - 3.1, 3.3, 3.8, 2.6 ps (seeds 1 to 4)
+     - 3.6, 5.5 ps (seeds 3, 4)
+
+The ring alone is about 2 ps rms against its 0.7 ps share. The buffers alone
+are well above what their one-buffer mismatch predicts (1.58 ps in the bench
+below gives 2.2 ps on a spacing), and in these few draws the resized buffer
+did no better than the first cut in place, although the 20-sample run above
+improved slightly. The one-buffer bench drives each copy from a stiff ramp,
+so it leaves out whatever the buffers do to the ring nodes they load (the
+pair's kickback through its gate-drain and gate-source capacitance is the
+likely path). The buffer's mismatch must therefore be judged in place, with
+buffer-only mismatch in the spacing deck and more draws than were run here.
 
 Phase buffer mismatch
 ---------------------
