@@ -5,11 +5,12 @@ CONFIG := signoff/essaline.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcp refbuf div phbuf unit clean cosim synth logic
+.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcp refbuf div phbuf unit clean cosim synth logic noise phase-noise
 
 all: test
 
 # one bench at one corner
+lock: cosim
 lock ring sampler ringstart:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
@@ -21,17 +22,28 @@ pfdcp refbuf div phbuf:
 tuning:
 	signoff sim benches/tuning.toml tuning --corner $(CORNER)
 
+# noise sources of the jitter estimate at one corner, about 20 minutes
+noise:
+	signoff sim benches/noise.toml noise --corner $(CORNER)
+
+# output phase noise by source at ss, the jitter budget's corner, to doc/phase_noise.png
+phase-noise:
+	signoff sim benches/noise.toml phase_noise --corner ss_1v71_105c
+
 # whole loop on transistors from preset, about 70 minutes at tt
 lock-full:
 	signoff sim benches/full.toml lock_full --corner $(CORNER)
 
-# ctrl as a d_cosim library for ngspice, then a short deck that loads it
+# ctrl as a d_cosim library for ngspice, then a short deck that runs it to lock
 COSIM := build/cosim/ctrl_cosim.so
 
 cosim: $(COSIM)
 	ngspice -b benches/logic/cosim_load.sp > build/cosim/load.log 2>&1
-	@awk '/^preset_v/ {p = $$3} /^en_v/ {e = $$3} /^n3_v/ {n = $$3} \
-	  END {ok = (p > 1.7 && n > 1.7 && e != "" && e < 0.1); print "cosim_loaded = " ok; exit !ok}' build/cosim/load.log
+	@awk '$$2 == "=" {v[$$1] = $$3} END { \
+	  ok = v["preset_v"] > 1.7 && v["n3_v"] > 1.7 && v["en_v"] != "" && v["en_v"] < 0.1 && \
+	    v["release_at"] > 1.3e-6 && v["release_at"] < 1.5e-6 && \
+	    v["lock_at"] > 2.6e-6 && v["lock_at"] < 2.8e-6 && v["b2_v"] > 1.7 && v["b0_v"] > 1.7; \
+	  print "cosim_loaded = " ok; exit !ok}' build/cosim/load.log
 
 # vlnggen names the library after a .v source, and ours are .sv, so it comes out as .so
 $(COSIM): rtl/ctrl.sv rtl/ctrl_cosim.sv
@@ -41,6 +53,10 @@ $(COSIM): rtl/ctrl.sv rtl/ctrl_cosim.sv
 	@if grep -q -e '-march=native' build/cosim/vlnggen.log; then \
 	  echo "the d_cosim build used -march=native" >&2; exit 1; fi
 	mv build/cosim/.so $@
+
+# logic bench outside the sign-off tool: Icarus reset test and the cocotb cases
+logic:
+	$(PYTHON) -m essaline.logicbench
 
 # synthesis check of ctrl: no latches, no warnings
 synth:
@@ -52,7 +68,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff:
+signoff: cosim
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -90,6 +90,142 @@ most of it: at each corner about 4 minutes for the five-point ring fit,
 3 minutes for the settling run and 5 to 9 minutes for the ten transistor
 cycles, with the three corners in parallel.
 
+Logic bench
+-----------
+
+``python3 -m essaline.logicbench`` was run on 20 December 2026 with the loop
+model of ``essaline.model`` and the typed parameter sets
+``tests/cases/logic_ss.json`` and ``tests/cases/logic_ff.json``, so every
+closed-loop figure below comes from the model, not from a fitted corner. The
+Icarus reset test gave unknown_outputs = 0, and all 38 cocotb cases passed
+(failures = 0).
+
+.. list-table:: Cold start, time from reset release to lock declared (model)
+   :header-rows: 1
+
+   * - N
+     - ss band
+     - ss lock (µs)
+     - ff band
+     - ff lock (µs)
+   * - 4
+     - 1
+     - 2.675
+     - 0
+     - 2.895
+   * - 5
+     - 3
+     - 2.675
+     - 0
+     - 2.675
+   * - 6
+     - 5
+     - 2.675
+     - 1
+     - 2.675
+   * - 7
+     - 7
+     - 2.675
+     - 2
+     - 2.675
+   * - 8
+     - 7
+     - 2.725
+     - 4
+     - 2.655
+
+Preset and the search take 1.36 µs and the first lock window 1.28 µs, so
+2.64 µs is the shortest lock time the sequence allows. With these parameter
+sets the loop settles within the first window after release at every N but
+N = 4 at ff, which needs one more window.
+
+.. list-table:: Other closed-loop cases (model)
+   :header-rows: 1
+
+   * - Case
+     - ss
+     - ff
+   * - code 7 counts 26 at VDD/2: count, lock time
+     - 26, 2.745 µs
+     - 26, 2.745 µs
+   * - N from 8 to 4: lock after the write, vctrl range
+     - 2.645 µs, 0.855 to 0.990 V
+     - 2.945 µs, 0.778 to 0.945 V
+   * - N from 4 to 8: lock after the write, vctrl range
+     - 2.645 µs, 0.855 to 1.033 V
+     - 2.645 µs, 0.800 to 0.945 V
+   * - 2 µs reference loss: lock falls after the first missing edge
+     - 75 ns
+     - 75 ns
+   * - 2 µs reference loss: lock again after the reference returns
+     - 2.73 µs
+     - 2.66 µs
+   * - top band 2 % and 5 % out of reach: search_fail, no lock, no restart
+     - yes
+     - yes
+
+In the reference loss the pump pulls vctrl from 0.99 V to about 0.55 V at ss
+in 2 µs, as in the design review's case, and the restart presets it again.
+
+With fb forced at 0.995 and 1.005 × f_REF lock was held for at most 2.74 µs
+at a time, and with fb at f_REF it was declared after 2.655 µs and held for
+327 µs (more than 1,000 windows of 32 cycles) at every skew.
+
+The whole bench takes about 60 s on one core from an empty build folder.
+About 20 s of it is the Verilator build, and about 25 s the import of scipy
+and python-control inside the simulator. ``make cosim`` builds the d_cosim library in about 20 s.
+
+With the logic fault ``tests/faults/lock_window_32.patch`` applied to a copy
+of the project, the same bench gave failures = 10: the six cases with fb forced
+0.5 to 3 % off f_REF, which held lock for up to 3.7 µs, and the four cases
+with the top band out of reach, which declared lock.
+Phase detector and pump at the corners
+--------------------------------------
+
+The detector in ``cells/pfd.sp`` is a TSPC design whose up and dn hold until
+the reset. We check it with two benches on the schematic of refbuf, pfd,
+sampler, cp and lpf, wired as in the loop and fed through 200 ohm with 100 ps
+edges. The pump runs from the bench's 10 µA reference.
+
+``pfdcharge`` runs fb at 75 MHz (25 % slow) and at 150 MHz (50 % fast)
+against the 100 MHz reference. It integrates the current into the filter from
+40 to 80 ns and divides it by the net charge that an ideal detector would
+deliver over the same window with the same up and dn currents (taken from two
+static pumps held at 0.95 V). The ideal detector is worked out from the edge
+trains at the ref and fb pins, so a wrong-way result reads negative. At these
+ratios the fb edges fall at only three phases of the reference, so the bench
+runs each case twice, with fb delayed by 1.83 ns and by 3.5 ns. The six
+phases are then spread evenly over the period, the nearest 0.83 ns from a
+reference edge, and the figure is the worse of the two runs.
+
+``pfdcp`` gives the pump currents, the refbuf and copy delays, the up and dn
+widths at zero skew (the reset pulse) and the static pump offset, the skew at
+which the net charge per cycle is zero.
+
+Corners
+~~~~~~~
+
+Commands: ``signoff sim signoff/essaline.toml pfdcharge --corner C``,
+``make pfdcp CORNER=C`` and ``make refbuf CORNER=C``, one at a time on one
+thread each.
+
+Model bench and agreement bench
+-------------------------------
+
+Every figure in this section comes from the schematic on one ngspice thread,
+with the model (``essaline/model``) fitted in the same run. Each run was made
+with ``signoff sim signoff/essaline.toml BENCH --corner CORNER`` on a machine
+shared with other runs, so the wall times are long against the CPU times.
+
+Agreement at tt
+~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml agree --corner tt`` gave
+``step_error_pct = 5.55`` (limit 20 %). The search's band at N = 8 was 7, and
+the three points around its lock point put it at 0.962 V with K_CCO =
+1.40 GHz/V and I_cp = 9.0 µA. The transistor run recorded 295 ns after the
+step in 20,243 accepted points, with 1,557 s of ngspice analysis time
+(the whole bench used 1,235 s of CPU and 32 minutes of wall time).
 Phase spacing
 -------------
 
@@ -114,6 +250,52 @@ and after the buffer was resized. A sample took one to two minutes of CPU.
 .. list-table::
    :header-rows: 1
 
+   * - Figure
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+   * - net charge, fb 25 % slow (% of ideal, worse phase)
+     - 91.1
+     - 91.1
+     - 91.5
+   * - net charge, fb 50 % fast (% of ideal, worse phase)
+     - 88.0
+     - 88.2
+     - 86.7
+   * - static pump offset (ps)
+     - -1.5
+     - -9.2
+     - 2.7
+   * - up and dn width at zero skew (ps)
+     - 243 and 240
+     - 301 and 299
+     - 198 and 195
+   * - refbuf and copy delay, rising (ps)
+     - 104.9 and 105.5
+     - 131.0 and 131.3
+     - 84.2 and 85.2
+   * - refbuf delay, falling, 100 ps edges (ps)
+     - 121.6
+     - 147.1
+     - 103.2
+
+The detector's timing is not what keeps the share near 90 %. At tt with fb
+slow (first phase) up is asserted 58.0 % of the time and dn 1.7 %, against
+the ideal 56.3 % and 0, and those times at the static currents give 99.9 % of
+the ideal charge. The rest is lost in the pump's switching spikes at each
+comparison (charge sharing and injection). The previous detector, run
+through the same deck at tt, gave 9.7 % with fb slow and 16.8 % with fb fast.
+
+The charge deck took 73 s of CPU at tt (four runs of 80 ns).
+
+Crossings
+~~~~~~~~~
+
+The same benches at the crossings of the specification's ranges, outside CI.
+The first two use ``--at temp=-40`` on ss and ``--at vdd=1.71 --at temp=105``
+on ff. For the last two, resistors and capacitors at the corner opposite the
+transistors, the decks were copied into ``build/`` with the kit's
+``res_low``/``cap_low`` (or ``high``) models in place of the corner's.
    * - Figure over 20 samples at tt
      - First-cut buffer
      - Resized buffer
@@ -179,6 +361,166 @@ rank the devices, and it reads 15 to 25 % below these figures.
 .. list-table::
    :header-rows: 1
 
+   * - Figure
+     - ss at -40 °C
+     - ff at 1.71 V, 105 °C
+     - ss, low R and C
+     - ff, high R and C
+   * - net charge, fb 25 % slow (%)
+     - 91.2
+     - 90.6
+     - 90.4
+     - 91.7
+   * - net charge, fb 50 % fast (%)
+     - 90.4
+     - 87.9
+     - 87.9
+     - 87.2
+   * - static pump offset (ps)
+     - 9.1
+     - -8.7
+     - -9.2
+     - 2.7
+   * - up and dn width at zero skew (ps)
+     - 325 and 324
+     - 235 and 231
+     - 301 and 299
+     - 198 and 195
+   * - refbuf and copy delay (ps)
+     - 126.8 and 125.1
+     - 101.1 and 102.2
+     - 131.0 and 131.3
+     - 84.2 and 85.2
+
+Nothing failed at the crossings. The refbuf and copy delays do not move with
+the passives, because no resistor or capacitor is left in either path.
+
+Hold and blind window
+~~~~~~~~~~~~~~~~~~~~~
+
+Two short scratch decks in ``build/`` (not kept) looked at the dynamic nodes
+and at the window in which an edge is lost.
+
+In the hold deck one input gives a single edge while the other toggles for
+five reference periods (50 ns). At ss and at ff with 1.71 V and 105 °C (the
+leakiest crossing) up, and in the mirrored run dn, stayed above 1.708 V, the
+armed node above 1.62 V and the output node below 0.05 V.
+
+In the blind-window deck fb asserts dn, the reference edge starts the reset,
+and a second fb edge follows at a swept lag (pin to pin). The second edge is
+lost up to the lag below and caught from 50 ps later.
+Ring range on the schematic
+---------------------------
+
+The ring bench (``signoff sim signoff/essaline.toml ring --corner ...``) runs
+vi, ring and the eight phase buffers with their lane loads, the divider and
+its dummies and the top's wire loads, on the schematic with its estimated
+wire loads. The cells are those of the commit that added this section: a ring
+with 6 µm primary and 12 µm secondary inputs and 9 µm loads, and a ring
+mirror of (10 + 1.5 band) I_ctrl whose segments are switched at their gates.
+
+At ss the bench met all three rows (run of 20 December 2026, 21 minutes on a
+loaded machine): low_mhz 328.2, high_mhz 1199.7 and overlap_pct 97.0. At ff
+the bench ran past its 30-minute limit of that time in slow reruns, so its
+figures here come from the same run's records, read by the bench's own
+``point_figures``: low_mhz 293.7, high_mhz 1892.0 and overlap_pct 203.1.
+
+.. list-table:: Frequency, vring and ring current at ss (1.71 V, 105 °C)
+   :header-rows: 1
+
+   * - Band
+     - vctrl 0.70 V
+     - 0.95 V
+     - 1.20 V
+   * - 0
+     - 328 MHz, 0.841 V, 373 µA
+     - 620 MHz, 1.042 V, 798 µA
+     - 843 MHz, 1.187 V, 1212 µA
+   * - 1
+     - 372 MHz, 0.872 V, 428 µA
+     - 686 MHz, 1.085 V, 912 µA
+     - 917 MHz, 1.234 V, 1366 µA
+   * - 2
+     - 413 MHz, 0.900 V, 483 µA
+     - 747 MHz, 1.125 V, 1025 µA
+     - 981 MHz, 1.274 V, 1508 µA
+   * - 3
+     - 450 MHz, 0.927 V, 537 µA
+     - 804 MHz, 1.162 V, 1134 µA
+     - 1038 MHz, 1.310 V, 1638 µA
+   * - 4
+     - 487 MHz, 0.953 V, 591 µA
+     - 857 MHz, 1.196 V, 1241 µA
+     - 1087 MHz, 1.341 V, 1756 µA
+   * - 5
+     - 523 MHz, 0.977 V, 645 µA
+     - 907 MHz, 1.227 V, 1344 µA
+     - 1130 MHz, 1.368 V, 1861 µA
+   * - 6
+     - 558 MHz, 1.001 V, 698 µA
+     - 952 MHz, 1.256 V, 1443 µA
+     - 1167 MHz, 1.392 V, 1956 µA
+   * - 7
+     - 592 MHz, 1.023 V, 753 µA
+     - 995 MHz, 1.283 V, 1538 µA
+     - 1200 MHz, 1.412 V, 2041 µA
+
+.. list-table:: Frequency, vring and ring current at ff (1.89 V, -40 °C)
+   :header-rows: 1
+
+   * - Band
+     - vctrl 0.70 V
+     - 0.95 V
+     - 1.20 V
+   * - 0
+     - 294 MHz, 0.753 V, 303 µA
+     - 799 MHz, 0.962 V, 883 µA
+     - 1196 MHz, 1.117 V, 1502 µA
+   * - 1
+     - 347 MHz, 0.775 V, 349 µA
+     - 889 MHz, 0.999 V, 1013 µA
+     - 1319 MHz, 1.163 V, 1719 µA
+   * - 2
+     - 395 MHz, 0.795 V, 394 µA
+     - 976 MHz, 1.033 V, 1142 µA
+     - 1430 MHz, 1.205 V, 1934 µA
+   * - 3
+     - 440 MHz, 0.813 V, 439 µA
+     - 1057 MHz, 1.064 V, 1270 µA
+     - 1531 MHz, 1.243 V, 2145 µA
+   * - 4
+     - 483 MHz, 0.831 V, 483 µA
+     - 1135 MHz, 1.094 V, 1398 µA
+     - 1626 MHz, 1.279 V, 2354 µA
+   * - 5
+     - 523 MHz, 0.848 V, 528 µA
+     - 1209 MHz, 1.122 V, 1525 µA
+     - 1720 MHz, 1.314 V, 2558 µA
+   * - 6
+     - 561 MHz, 0.864 V, 572 µA
+     - 1282 MHz, 1.149 V, 1651 µA
+     - 1811 MHz, 1.346 V, 2758 µA
+   * - 7
+     - 598 MHz, 0.879 V, 616 µA
+     - 1350 MHz, 1.174 V, 1777 µA
+     - 1892 MHz, 1.375 V, 2953 µA
+
+A few more points of the same deck were run with the bench's code and the
+corner's models outside the sign-off tool (``tuning_deck`` with the points
+below). At ss the top band gives 1138 MHz at vctrl = 1.1 V (vring 1.373 V,
+1.88 mA), which meets the 1.05 GHz that leaves room for a 20 to 25 % slower
+extracted ring. At ff band 0 gives 520 MHz at vctrl = 0.8 V, so the bottom
+band misses the 400 MHz we aimed for there, although it gives 294 MHz at
+0.7 V. At ff the ring stops below about 270 µA (see the design failures), and
+I_ctrl at 0.8 V is 1.7 times that at 0.7 V, so both can't hold with this ring.
+
+Lock points
+-----------
+
+The search keeps the fastest band whose frequency at VDD/2 is not above
+800 MHz. The lock point is where that band reaches 800 MHz, and the
+elasticity comes from the two points around it, against the pump current
+(which follows I_ctrl) and against the ring's own current.
    * - Figure at tt
      - First-cut buffer
      - Resized buffer
@@ -218,6 +560,413 @@ resized buffer:
 .. list-table::
    :header-rows: 1
 
+   * - Corner
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+   * - last lag at which the edge is lost (ps)
+     - 400
+     - 550
+     - 300
+
+The first TSPC version, with the old reset path, lost edges up to 550 ps at
+tt and 700 ps at ss. During acquisition an edge in this window costs a cycle
+of pump time, so the window was shortened (see the design failures). The
+charge bench places no edge within 0.83 ns of another and so does not include
+this loss.
+
+Not run: the lock bench and the whole loop on transistors with the new
+detector, and a mismatch run of the pump offset.
+
+Crossings of the unchanged blocks
+---------------------------------
+
+Before the corners count as closed, each block that is not being redesigned
+ran its shortest bench once at four crossings of the specification's ranges.
+The pfd, ring, vi and phbuf are left out because they are being redesigned,
+and run their own crossings. Every figure below comes from the schematic with
+estimated wire loads, on one ngspice thread, through ``signoff sim`` on
+``benches/crossings.toml``. That configuration holds the three specification
+corners and two corners of its own that swap the passives against the
+transistors. CI does not run it.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - R and C
+     - Options after ``signoff sim benches/crossings.toml BENCH``
+   * - slow cold
+     - ss
+     - 1.71 V
+     - -40 °C
+     - high
+     - ``--corner ss_1v71_105c --at temp=-40``
+   * - fast hot
+     - ff
+     - 1.71 V
+     - 105 °C
+     - low
+     - ``--corner ff_1v89_m40c --at vdd=1.71 --at temp=105``
+   * - ss, low R and C
+     - ss
+     - 1.71 V
+     - 105 °C
+     - low
+     - ``--corner ss_low_rc``
+   * - ff, high R and C
+     - ff
+     - 1.89 V
+     - -40 °C
+     - high
+     - ``--corner ff_high_rc``
+
+Note that ``--at vdd=1.71,temp=105`` is read as a list of supplies and
+rejected, so each parameter takes its own ``--at``. The same benches were also
+run at ss_1v71_105c and ff_1v89_m40c (and startup and lpf at tt) so that each
+crossing can be set against its neighbours.
+
+Pass rules
+~~~~~~~~~~
+
+Only the sampler has a row of the specification. For the others we hold each
+figure to the budget it feeds, or, where there is none, to the span of the
+specification corners.
+Lock bench with the new detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml lock --corner C`` was run on this
+detector before the later cells from other branches were merged, so the ring,
+divider and top are those of the first loop. The settling run now locks at ss
+as well, with vctrl at 1.199 V at the top of the window (the ring is still
+short of speed there). The delays come from the ten transistor cycles.
+   * - Time after the step
+     - Transistors
+     - Model
+     - Difference, share of 8 MHz
+   * - 10 ns
+     - 798.52 MHz
+     - 798.65 MHz
+     - 1.6 %
+   * - 50 ns
+     - 804.99 MHz
+     - 804.65 MHz
+     - -4.2 %
+   * - 90 ns
+     - 808.85 MHz
+     - 808.43 MHz
+     - -5.3 %
+   * - peak
+     - 809.35 MHz at 119 ns
+     - 809.11 MHz at 129 ns
+     -
+   * - 287 ns
+     - 808.50 MHz
+     - 808.54 MHz
+     - 0.4 %
+
+The transistors' loop was still ringing from the pump's enable when the step
+came (divided periods from 798 to 807 MHz over the four cycles before it),
+which the model follows because it starts from the transistors' vctrl and C1.
+The first run of the bench, with the model's C1 at vctrl, gave 20.5 % (see
+the failure notes).
+
+Model bench at tt
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml model --corner tt`` fitted every block and
+ran the loop cases and the RTL's cold starts. It then stopped with exit 1,
+because the noise bench is not in the project yet, so the jitter was not run
+and no row of the bench is judged from this run. It used 2,154 s of CPU
+(48 minutes of wall time), most of it in the 40 ring points.
+     - Band at VDD/2
+     - Lock vctrl
+     - Elasticity (I_ctrl, ring)
+     - K_CCO
+   * - ss
+     - 5 (778 MHz at 0.855 V, band 6 822 MHz)
+     - 0.871 V
+     - 0.66, 0.72
+     - 1.41 GHz/V
+   * - ff
+     - 0 (790 MHz at 0.945 V, band 1 880 MHz)
+     - 0.951 V
+     - 0.77, 0.79
+     - 1.73 GHz/V
+
+The elasticity misses 0.8 at both corners although the mirror is far from
+its limit there. Because the ring's swing follows vring, its elasticity is
+1 - dln(vring)/dln(I), and vring rises by about a third of the current's
+relative change at vring = 1.15 V (ss). With G_m R2 = 0.83 at the ss lock
+point the loop's G_m R2 times elasticity is 0.54, close to the 0.5 that the
+4 MHz crossover at tt assumed, so the first estimate of f_BW at ss is 4.3 MHz (I_cp 8.35 µA,
+R1 18.4 kΩ, K_CCO 1.41 GHz/V, N = 8, without the converter's pole).
+
+Converter
+---------
+
+A DC sweep of vi alone (vring held at 1.0 V, band 7) gives G_m R2 as the
+slope of the source voltage of M1, with M1 at 160/0.5 µm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Passes when
+   * - refbuf
+     - its delay matches the copy in pfd within the 20 ps that the static
+       phase error budget allows (``copy_mismatch_ps`` of the pfdcp bench)
+   * - div
+     - every ``ratio_*`` equals N, for N = 4 to 8 at 250, 800 and 1,600 MHz
+       and from the seven forced start states
+   * - div_dummy
+     - its clock load differs from the divider's by no more than at ss or ff
+       (``cin_mismatch_pct``, 1.49 % at ss and 0.10 % at ff)
+   * - sampler
+     - ``wrong_signs`` and ``late_wrong_signs`` are 0 (row sampler_sign)
+   * - cp
+     - the offset stays within the 42 ps that the static phase error budget
+       gives the pump (``offset_ps``)
+   * - startup
+     - the preset level lies in the control window of 0.70 to 1.20 V, and the
+       released leakage into vctrl, as a static phase error
+       I_leak · T_REF / I_cp, stays below 15 ps
+   * - lpf
+     - R1, C1 and C2 lie within 0.5 % of the span of the ss and ff corners,
+       whose loop figures the model bench covers
+
+Results
+~~~~~~~
+
+.. csv-table::
+   :header: Block, Bench, Crossing, Figure, Result
+
+   refbuf, refbuf, slow cold, "delay 127 to 179 ps, refi edges 75 to 91 ps, copy mismatch -1.7 ps", pass
+   refbuf, refbuf, fast hot, "delay 101 to 136 ps, refi edges 74 to 77 ps, copy mismatch 1.2 ps", pass
+   refbuf, refbuf, "ss, low R and C", "equal to ss: delay 131 to 170 ps, refi edges 91 to 96 ps, copy mismatch 0.3 ps", pass
+   refbuf, refbuf, "ff, high R and C", "equal to ff: delay 84 to 126 ps, refi edges 56 to 64 ps, copy mismatch 1.0 ps", pass
+   div, div, slow cold, "every ratio equal to N (28 cases), clock to fb 281 to 283 ps, spread over N at most 0.5 ps", pass
+   div, div, fast hot, "every ratio equal to N (28 cases), clock to fb 197 to 199 ps, spread over N at most 0.34 ps", pass
+   div, div, "ss, low R and C", "equal to ss: every ratio equal to N, clock to fb 271 to 276 ps, spread at most 0.2 ps", pass
+   div, div, "ff, high R and C", "equal to ff: every ratio equal to N, clock to fb 167 to 168 ps, spread at most 0.1 ps", pass
+   div_dummy, div, slow cold, "clock load 16.77 fF against the divider's 16.73 fF (0.25 %)", pass
+   div_dummy, div, fast hot, "clock load 18.68 fF against the divider's 18.45 fF (1.24 %)", pass
+   div_dummy, div, "ss, low R and C", "equal to ss: 17.76 fF against 17.50 fF (1.49 %)", pass
+   div_dummy, div, "ff, high R and C", "equal to ff: 18.12 fF against 18.11 fF (0.10 %)", pass
+   sampler, sampler, slow cold, "wrong signs 0 and 0, clock to q 136 and 244 ps, sign offset -10.5 ps", pass
+   sampler, sampler, fast hot, "wrong signs 0 and 0, clock to q 93 and 171 ps, sign offset 8.9 ps", pass
+   sampler, sampler, "ss, low R and C", "equal to ss: wrong signs 0 and 0", pass
+   sampler, sampler, "ff, high R and C", "equal to ff: wrong signs 0 and 0", pass
+   cp, pfdcp, slow cold, "up 9.46 to 9.52 µA, down 9.90 to 9.94 µA, mismatch 4.9 %, offset 9.1 ps", pass
+   cp, pfdcp, fast hot, "up 9.76 to 9.92 µA, down 9.97 to 10.07 µA, mismatch 3.1 %, offset -8.7 ps", pass
+   cp, pfdcp, "ss, low R and C", "currents equal to ss (up 9.73 to 9.86 µA, down 9.94 to 10.01 µA), mismatch 2.9 %, offset -9.2 ps", pass
+   cp, pfdcp, "ff, high R and C", "currents equal to ff (up 9.74 to 9.81 µA, down 9.95 to 10.12 µA), mismatch 3.8 %, offset 2.7 ps", pass
+   startup, startup, slow cold, "level 0.850 V (VDD/2 - 5 mV), leakage 0.7 pA", pass
+   startup, startup, fast hot, "level 0.842 V (VDD/2 - 13 mV), leakage 5.0 nA out of the cell (5.1 ps)", pass
+   startup, startup, "ss, low R and C", "level 0.846 V (VDD/2 - 9 mV), leakage 0.17 nA (0.17 ps)", pass
+   startup, startup, "ff, high R and C", "level 0.930 V (VDD/2 - 15 mV), leakage 0.5 pA", pass
+   lpf, lpf, slow cold, "R1 17.20 kΩ, C1 22.03 pF, C2 0.889 pF", pass
+   lpf, lpf, fast hot, "R1 14.69 kΩ, C1 17.32 pF, C2 0.696 pF", pass
+   lpf, lpf, "ss, low R and C", "R1 13.78 kΩ (0.2 % below ff), C1 17.32 pF, C2 0.696 pF", pass
+   lpf, lpf, "ff, high R and C", "R1 18.32 kΩ (0.2 % above ss), C1 22.03 pF, C2 0.889 pF", pass
+
+The delays of refbuf are the 50 % delays with 100 ps and 200 ps input edges
+and the refi edges are 10 to 90 %. At slow cold the fall delay with 200 ps
+edges is 179 ps, 8 ps more than at ss, which the copy in pfd follows. The pump
+currents are those of the static pumps over vctrl = 0.70 to 1.20 V with 10 µA
+into ipump, and the mismatch is the worst over that window. The offset is
+that of the pump with the present pfd, which is being redesigned, so it must
+be measured again with the new one.
+
+At the corners that swap the passives, refbuf, div, div_dummy and the sampler
+contain no kit resistor or capacitor, and their figures came out exactly equal
+to those of ss and ff. R1 (res_high_po) also follows the transistor corner
+file. At 1.71 V and 105 °C with low R it is 13.78 kΩ under ss and 14.69 kΩ
+under ff, and with high R it rises by 6 % from -40 to 105 °C.
+
+The largest leakage is that of the released start-up circuit at fast hot,
+where its top PMOS passes 5 nA from the supply into vctrl. With the pump
+disabled, cp also leaks 12 nA there (``off_na``), against 0.4 nA at ss. Both
+are small against the loop's 10 µA.
+
+Start-up from a cold filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench also starts vctrl and C1 from 0 V, as after power-up, and
+holds preset for 1.36 µs, the length of preset and the band search. The start-up
+circuit charges C1 through R1 and its own output resistance, so C1 is far from
+settled when the search counts, at every corner and worst at slow cold. The
+table gives the mean of vctrl over each of the three count windows less the
+preset level, C1 at release, vctrl after release, and the time C1 takes to
+come within 10 mV of the level with preset held.
+
+.. csv-table::
+   :header: Corner, Window 1 (mV), Window 2 (mV), Window 3 (mV), C1 at release (mV), vctrl after release (V), C1 within 10 mV (µs)
+
+   tt, -79, -34, -14, -34, 0.855, 1.90
+   ss_1v71_105c, -108, -58, -31, -75, 0.773, 2.56
+   ff_1v89_m40c, -49, -14, -4, -10, 0.920, 1.36
+   slow cold, -137, -92, -64, -100, 0.752, 3.78
+   fast hot, -59, -18, -6, -14, 0.829, 1.47
+   "ss, low R and C", -92, -34, -13, -21, 0.826, 1.65
+   "ff, high R and C", -61, -28, -13, -55, 0.877, 2.18
+
+This is not a failure at a crossing alone, since tt and ss show it too, but
+slow cold is the worst case. Whether the search then picks a faster band than
+it should is for the loop to show. The lock bench's settling run starts vctrl
+and C1 at VDD/2 and does not cover it. It is kept in the design failures.
+
+A run took 3 s (lpf), 6 s (startup), 15 to 25 s (refbuf, sampler), 80 to
+105 s (pfdcp) and 290 to 365 s (div) of wall time on the shared machine.
+
+Not run
+~~~~~~~
+
+The model bench was not run at the corners that swap the passives, so the
+loop bandwidth and peaking with ss transistors and low R and C (or ff with
+high) are not known. It needs vi and the ring, which are being redesigned.
+Nothing was run at the crossings on an extracted layout.
+   * - Figure
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+   * - locked
+     - 1
+     - 1
+     - LOCK_FF
+   * - static phase error, settling run (ps)
+     - -1.8
+     - 0.5
+     - PHASE_FF
+   * - settling time after release (µs)
+     - 2.63
+     - 2.52
+     - SETTLE_FF
+   * - refbuf and copy delay (ps)
+     - 110.7 and 119.7
+     - 137.5 and 154.1
+     - DELAY_FF
+
+In the loop the copy is 9.0 ps (tt) and 16.6 ps (ss) slower than refbuf,
+against 0.6 and 0.3 ps in ``pfdcp``, where both inputs come through 200 ohm
+with 100 ps edges. In the loop fb comes from the divider's driver, so the
+difference is most likely the slower fb edge. This was not checked by a
+separate run. The first loop gave 8.4 and 20.9 ps with the MIM dummy.
+
+Not run: the whole loop on transistors from preset (``make lock-full``) with
+the new detector, and a mismatch run of the pump offset.
+   * - Figure
+     - tt
+   * - preset level
+     - 0.889 V
+   * - R1, C1, C2
+     - 15.99 kΩ, 19.61 pF, 0.790 pF
+   * - up and dn pulse with coincident inputs
+     - 245 ps and 237 ps
+   * - G_m R2 at 0.70, 0.89 and 1.20 V
+     - 0.63, 0.79, 0.86
+   * - converter pole at 0.70, 0.89 and 1.20 V
+     - 19.5, 29.4, 41.0 MHz
+   * - band 7 at 0.70, 0.85, 0.89, 0.97 and 1.20 V
+     - 315, 614, 685, 810, 1035 MHz
+   * - N = 8: band, vctrl, I_cp, K_CCO, f_BW, peaking
+     - 7, 0.962 V, 8.99 µA, 1.55 GHz/V, 4.08 MHz, 1.38 dB
+   * - N = 4: band, vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0, 0.875 V, 6.85 µA, 1.26 GHz/V, 4.89 MHz, 2.30 dB
+   * - f_BW over N and band (12 cases)
+     - 2.96 to 5.08 MHz
+   * - worst peaking, lowest phase margin
+     - 2.67 dB, 43.4°
+   * - lowest converter pole at a lock point, its phase at f_BW
+     - 27.4 MHz, -10.5°
+   * - pump offset at N = 8 (fb lag that balances the charges)
+     - -3.1 ps
+   * - lock time from reset release, N = 4 to 8
+     - 2.655 to 2.675 µs
+
+The cases at the edges of the bandwidth range are neighbour bands, with lock
+points outside the two points beside the preset. N = 8 in band 6 settles at
+0.993 V, where the table's slope from 0.97 to 1.20 V (1.0 GHz/V) gives
+2.96 MHz, and N = 4 in band 1 settles at 0.845 V, just below the lower point,
+where it gives 5.08 MHz and 2.67 dB.
+   * - Corner
+     - G_m R2 at 0.70 V
+     - at 0.95 V
+     - at 1.20 V
+     - I_ctrl at 0.70, 0.80, 1.10 V
+   * - tt
+     - 0.74
+     - 0.87
+     - 0.90
+     - 33.9, 53.3, 117.4 µA
+   * - ss
+     - 0.74
+     - 0.85
+     - 0.88
+     - 37.2, 54.2, 109.3 µA
+   * - ff
+     - 0.72
+     - 0.87
+     - 0.91
+     - 30.2, 52.6, 127.5 µA
+
+Ring sizes against a fixed vring
+--------------------------------
+
+To choose the ring we drove vring from a voltage source in a copy of the ring
+deck at ss, with the same buffers and loads, so that each size was compared at
+the vring the mirror can give. Widths are for one device of each pair, all at
+0.15 µm except the 0.35 µm loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Primary, secondary, load (µm)
+     - f at vring 1.25 V
+     - f at 1.35 V
+     - Current at 1.25 V
+   * - 6, 3, 6 (first ring)
+     - 615 MHz
+     - 717 MHz
+     - 0.79 mA
+   * - 12, 6, 12
+     - 745 MHz
+     - 866 MHz
+     - 1.59 mA
+   * - 9, 9, 12
+     - 888 MHz
+     - 1030 MHz
+     - 1.71 mA
+   * - 6, 12, 12
+     - 1014 MHz
+     - 1176 MHz
+     - 1.79 mA
+   * - 3, 12, 12
+     - 1095 MHz
+     - 1269 MHz
+     - 1.77 mA
+   * - 6, 12, 9 (chosen)
+     - 943 MHz
+     -
+     - 1.42 mA
+
+The 3, 12, 12 ring was the fastest, but it latched at low vring (see the
+design failures). At tt with vring = 0.7 V the chosen ring runs at 135 MHz,
+and the one with 6 µm loads at 133 MHz.
+
+Before the change, the first ring with its converter at ss gave the top band
+667, 764 and 801 MHz at vctrl = 0.95, 1.1 and 1.2 V (vring 1.30, 1.40 and
+1.43 V), and band 0 185 MHz at 0.7 V and 629 MHz at 1.2 V.
+
+Common-mode start
+-----------------
+
+``make ringstart`` (bands 0 and 7 at VDD/2, started with stages 0 and 2 high
+and 1 and 3 low) counted 3 cycles from 30 ns at tt, ss and ff with the new
+cells, so the row ring_common_mode_start holds at the three corners.
    * - Figure at 800 MHz, vring 1.0 V
      - ss, 1.71 V, -40 °C
      - ff, 1.71 V, 105 °C
@@ -239,3 +988,56 @@ ss_1v71_105c --at temp=-40`` and ``signoff sim benches/blocks.toml phbuf
 --corner ff_1v89_m40c --at vdd=1.71 --at temp=105``. The buffer works at both,
 and at 800 MHz the duty cycle stays within 47 to 53 % over vring from 0.6 to
 1.3 V.
+Lock bench with the logic in the loop
+-------------------------------------
+
+The lock bench now starts cold. Its settling run begins with rst_n asserted,
+and from its release at 50 ns the control logic (``ctrl`` behind
+``ctrl_cosim``, in Verilator through d_cosim) runs the whole sequence around
+the transistor control blocks: preset, the band search, release and lock
+detection. The logic reads rst_n, refi, fb and q through adc bridges and
+drives lock, en, preset, band and n through dac bridges and one kit inverter
+each (the library's inv_1 sizes). Every bridge and the d_cosim output switch
+in 20 ps. The logic's outputs leave d_cosim inverted, so the inverters give
+the analog blocks the right polarity.
+
+The ring and divider of the settling run are a stand-in on vring. Before the
+run, vi and the clock half of the top with its lane loads are simulated at
+seven points (bands 0 and 7 at vctrl = 0.8, 0.95 and 1.2 V, and band 7 at
+1.1 V). The stand-in draws the fitted current and runs at the fitted
+frequency against vring, so one table serves every band the search tries.
+The points of both bands must lie on one rising curve. The bench reports
+whether the lock point lies inside the fitted range (``fit_covered``) and how
+far vring left it while vctrl overshot during pull-in (``fit_overshoot_mv``). The stand-in's divider divides by the N on the logic's n
+outputs. The run stops 50 reference cycles after lock is declared, because
+the lock detector counts slipped cycles only and the phase is still settling
+when it fires.
+
+Two more runs of vi and the clock half, at the searched band and 20 mV either
+side of the settled vctrl, give K_CCO at the lock point and the transistor
+ring's frequency there. The fitted ring is up to 1.1 % off the transistors at
+that point (ff), which would walk the phase by 100 ps a cycle, so the
+transistor run starts with vctrl and C1 both moved by that error over K_CCO
+(``start_shift_mv``).
+
+The transistor run holds the whole top on transistors with its lane loads
+for ten reference cycles. The logic does not act in it. Its locked outputs
+are static levels through the same kit inverters: the searched band, N = 8,
+preset low and en high. vctrl and C1 start at the settling run's final
+values. Until 2.5 ns before the first lined-up reference edge the reference
+source copies fb, so the pump, which is on from the start, sees matched edges
+while the ring settles. At 42 ns the next fb edges are predicted and the
+reference is lined up to lead them by the settling run's phase error. Cycles
+1 to 3 give the ripple at f_REF on vctrl and the power. Before the sixth edge
+the reference moves 100 ps earlier, and the change on C1 over the last five
+cycles, less the drift of cycles 1 to 4 carried on, must be upward
+(``right_sign``). Each of the ten cycles must hold one divided edge
+(``right_count``).
+
+``locked`` is 1 when the settling run locks (every divided period within
+0.1 % and the phase spread under 20 ps over its last 20 cycles), the logic
+declares lock and holds it to the end, the lock point lies inside the fit,
+and the transistor run shows the right count and sign. The static phase error comes
+from the settling run. The spur, ripple, power and buffer delays come from the
+transistor run, and K_CCO from the two points at the lock point. The bench
+prints a line naming the run of each figure.
