@@ -1,6 +1,6 @@
 phase spacing: vi, ring and the eight loaded phase buffers at 800 MHz, one mismatch draw a run
 .include cells/essaline.sp
-.param band=7 vc=0.96
+.param band=2 vc=0.925
 
 vdd vdd 0 {vdd}
 vvi vddvi 0 {vdd}

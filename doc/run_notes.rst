@@ -979,6 +979,33 @@ pair's kickback through its gate-drain and gate-source capacitance is the
 likely path). The buffer's mismatch must therefore be judged in place, with
 buffer-only mismatch in the spacing deck and more draws than were run here.
 
+The ring and vi were then redesigned for speed, and band 7 at 0.96 V ran at
+1170 MHz. The bench now holds band 2 with vctrl = 0.925 V, because the search
+picks band 2 at tt (768 MHz at 0.9 V). The same 20-sample command with those
+cells and the resized buffer gave a worse spacing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 20 samples at tt
+     - Redesigned ring, band 2, resized buffer
+   * - worst error_ps (limit 8)
+     - 25.5
+   * - median error_ps
+     - 11.9
+   * - samples over 8 ps
+     - 18
+   * - rms of all spacing errors
+     - 8.5 ps
+   * - frequency
+     - 790 to 829 MHz
+   * - duty cycle of the phases
+     - 47.3 to 51.0 %
+   * - power_mw (mean)
+     - 5.13
+
+No split between ring and buffers was run with the redesigned ring.
+
 Phase buffer mismatch
 ---------------------
 
