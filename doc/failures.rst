@@ -179,3 +179,10 @@ Lock at ss at the top of the window
    the window and vring leaves the ring fit by 12 mV. The lock point itself
    is inside the fit by 0.4 mV. Not fixed here: the ring's speed at ss is
    being reworked.
+
+Line-up taken while the ring was still settling
+   With the pump on from the start, the detector's first pulse raised vctrl
+   by 16 mV at ff, and the ring's period was still 0.7 % short at fb edges 3
+   and 4, where the line-up took it. The reference came 150 ps early, the
+   steady cycles drifted to 70 ps and the correction read the wrong sign.
+   The line-up now waits until 82 ns and takes the period from edges 7 and 8.

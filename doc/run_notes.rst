@@ -128,8 +128,11 @@ are static levels through the same kit inverters: the searched band, N = 8,
 preset low and en high. vctrl and C1 start at the settling run's final
 values. Until 2.5 ns before the first lined-up reference edge the reference
 source copies fb, so the pump, which is on from the start, sees matched edges
-while the ring settles. At 42 ns the next fb edges are predicted and the
-reference is lined up to lead them by the settling run's phase error. Cycles
+while the ring settles. The detector starts in an unknown state, and its
+first pulse kicks vctrl (16 mV at ff), which settles through R1 and C2 over
+about 40 ns. At 82 ns the next fb edges are predicted from the period of fb
+edges 7 and 8, and the reference is lined up to lead them by the settling
+run's phase error. Cycles
 1 to 3 give the ripple at f_REF on vctrl and the power. Before the sixth edge
 the reference moves 100 ps earlier, and the change on C1 over the last five
 cycles, less the drift of cycles 1 to 4 carried on, must be upward

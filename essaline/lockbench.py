@@ -43,7 +43,12 @@ SETTLING_LIMIT = RELEASE + 6e-6
 LOCK_TAIL = 50 * PERIOD
 LOCK_CYCLES = 20
 
-# transistor run
+# Transistor run. The detector starts in an unknown state with the pump on,
+# and its first pulse kicks vctrl by up to 16 mV (ff), which settles through
+# R1 and C2 over about 40 ns. The line-up waits for that and takes the ring's
+# period from fb edges 7 and 8. HOLD serves the plain loop with the pump off.
+HELD_HOLD = 82e-9
+PERIOD_EDGES = (7, 8)
 HOLD = 42e-9
 STEADY_CYCLES = 5
 STEPPED_CYCLES = 5
@@ -346,7 +351,7 @@ TRANSISTOR_VECTORS = ("v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol
 
 
 def transistor_deck(band, vctrl, vz, lead, vdd, raw, top):
-    """Transistor loop started in lock, the reference lined up at HOLD with fb lagging by lead.
+    """Transistor loop started in lock, the reference lined up at HELD_HOLD with fb lagging by lead.
 
     en is high from the start, as the logic holds it in lock. Enabling the
     pump at the line-up instead kicked vctrl by 3 mV and the phase by 100 ps.
@@ -354,8 +359,8 @@ def transistor_deck(band, vctrl, vz, lead, vdd, raw, top):
     controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 0"
     cycles = STEADY_CYCLES + STEPPED_CYCLES
     return "transistor loop started in lock\n" + held_loop(
-        f"{vctrl:.6f}", f"{vz:.6f}", controls, band, vdd, HOLD, HOLD + (cycles + 3) * PERIOD,
-        (3, 4), lead, (STEADY_CYCLES, PHASE_STEP), TRANSISTOR_VECTORS, raw, top)
+        f"{vctrl:.6f}", f"{vz:.6f}", controls, band, vdd, HELD_HOLD, HELD_HOLD + (cycles + 3) * PERIOD,
+        PERIOD_EDGES, lead, (STEADY_CYCLES, PHASE_STEP), TRANSISTOR_VECTORS, raw, top)
 
 
 def full_deck(band, vdd, stop, raw, top):
@@ -578,7 +583,7 @@ def transistor_figures(record, kcco, vdd):
     t = record["time"]
     threshold = vdd / 2
     checked = correction(t, record["v(ref)"], record["v(fb)"], record["v(xpll.xcontrol.xlpf.vz)"],
-                         threshold, STEADY_CYCLES, STEPPED_CYCLES, PHASE_STEP, start=HOLD)
+                         threshold, STEADY_CYCLES, STEPPED_CYCLES, PHASE_STEP, start=HELD_HOLD)
     window = checked.pop("window")
     figures = dict(checked)
     figures["phase_step_ps"] = PHASE_STEP * 1e12
