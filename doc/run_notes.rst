@@ -146,3 +146,107 @@ and the transistor run shows the right count and sign. The static phase error co
 from the settling run. The spur, ripple, power and buffer delays come from the
 transistor run, and K_CCO from the two points at the lock point. The bench
 prints a line naming the run of each figure.
+
+Results of the lock bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All figures are from the schematic, on 20 December 2026. The settling run,
+the ring fit and the K_CCO points come from ``signoff sim
+signoff/essaline.toml lock --corner CORNER`` with the detector that holds its
+outputs and the logic from ``make cosim``. At tt and ff the transistor run
+was repeated with the bench's own transistor stage on the same settled state
+after the fixes above (tt with the line-up at 42 ns, ff at 82 ns). At ss
+every figure comes from one such run with the line-up at 42 ns. The ring at
+ss is the first cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+     - Run
+   * - searched band
+     - 7
+     - 7
+     - 6
+     - settling
+   * - lock declared, time from reset release (µs)
+     - 1, 2.73
+     - 1, 3.69
+     - 1, 2.65
+     - settling
+   * - locked
+     - 1
+     - 1
+     - FF_LOCKED
+     - both
+   * - static phase error, spread (ps)
+     - 9.29, 5.79
+     - 12.5, 6.9
+     - 5.82, 0.31
+     - settling
+   * - vctrl at lock (V)
+     - 0.963
+     - 1.199
+     - 0.931
+     - settling
+   * - vring overshoot beyond the fit (mV)
+     - 0
+     - 12.4
+     - 0
+     - settling
+   * - K_CCO at the lock point (GHz/V), fit error (%)
+     - 1.43, 0.02
+     - 0.31, 0.00
+     - 2.14, 1.12
+     - K_CCO points
+   * - ripple at f_REF on vctrl (mV)
+     - 0.025
+     - 0.145
+     - FF_RIPPLE
+     - transistor
+   * - reference spur (dBc)
+     - -75.1
+     - -73.0
+     - FF_SPUR
+     - transistor
+   * - steady phase error in the transistor run (ps)
+     - -2.3
+     - 13.5
+     - FF_STEADY
+     - transistor
+   * - correction on C1 after the 100 ps step (mV), right_sign
+     - +0.080, 1
+     - +0.199, 1
+     - FF_CORR
+     - transistor
+   * - right_count (divided edges in 10 cycles)
+     - 1 (10)
+     - 1 (10)
+     - FF_COUNT
+     - transistor
+   * - power, buffers loaded (mW)
+     - 6.33
+     - 6.04
+     - FF_POWER
+     - transistor
+   * - refbuf / copy delay (ps)
+     - 110.8 / 117.2
+     - 139.6 / 151.2
+     - FF_DELAY
+     - transistor
+   * - settling run CPU (s), accepted points
+     - 535, 89,798
+     - 542, 111,720
+     - 613, 90,098
+     - settling
+   * - transistor run CPU (s), accepted points
+     - 635, 8,837
+     - 382, 8,616
+     - FF_TCPU
+     - transistor
+
+At ss the loop locks at the top of the control window, where the ring has
+almost no gain left, so the spur figure there rests on a K_CCO of 0.31 GHz/V.
