@@ -990,8 +990,11 @@ are static levels through the same kit inverters: the searched band, N = 8,
 preset low and en high. vctrl and C1 start at the settling run's final
 values. Until 2.5 ns before the first lined-up reference edge the reference
 source copies fb, so the pump, which is on from the start, sees matched edges
-while the ring settles. At 42 ns the next fb edges are predicted and the
-reference is lined up to lead them by the settling run's phase error. Cycles
+while the ring settles. The detector starts in an unknown state, and its
+first pulse kicks vctrl (16 mV at ff), which settles through R1 and C2 over
+about 40 ns. At 82 ns the next fb edges are predicted from the period of fb
+edges 7 and 8, and the reference is lined up to lead them by the settling
+run's phase error. Cycles
 1 to 3 give the ripple at f_REF on vctrl and the power. Before the sixth edge
 the reference moves 100 ps earlier, and the change on C1 over the last five
 cycles, less the drift of cycles 1 to 4 carried on, must be upward
@@ -1056,6 +1059,18 @@ buffers, the 32 samplers, the divider and its dummies, but not vi and the ring.
 Both runs below are ``signoff sim signoff/essaline.toml spacing --corner tt
 --samples 20`` on the schematic, with the sign-off tool's fixed seeds, before
 and after the buffer was resized. A sample took one to two minutes of CPU.
+
+Results of the lock bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All figures are from the schematic, on 20 December 2026. The settling run,
+the ring fit and the K_CCO points come from ``signoff sim
+signoff/essaline.toml lock --corner CORNER`` with the detector that holds its
+outputs and the logic from ``make cosim``. At tt and ff the transistor run
+was repeated with the bench's own transistor stage on the same settled state
+after the fixes above (tt with the line-up at 42 ns, ff at 82 ns). At ss
+every figure comes from one such run with the line-up at 42 ns. The ring at
+ss is the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -1237,3 +1252,91 @@ ss_1v71_105c --at temp=-40`` and ``signoff sim benches/blocks.toml phbuf
 --corner ff_1v89_m40c --at vdd=1.71 --at temp=105``. The buffer works at both,
 and at 800 MHz the duty cycle stays within 47 to 53 % over vring from 0.6 to
 1.3 V.
+   * - Figure
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+     - Run
+   * - searched band
+     - 7
+     - 7
+     - 6
+     - settling
+   * - lock declared, time from reset release (µs)
+     - 1, 2.73
+     - 1, 3.69
+     - 1, 2.65
+     - settling
+   * - locked
+     - 1
+     - 1
+     - FF_LOCKED
+     - both
+   * - static phase error, spread (ps)
+     - 9.29, 5.79
+     - 12.5, 6.9
+     - 5.82, 0.31
+     - settling
+   * - vctrl at lock (V)
+     - 0.963
+     - 1.199
+     - 0.931
+     - settling
+   * - vring overshoot beyond the fit (mV)
+     - 0
+     - 12.4
+     - 0
+     - settling
+   * - K_CCO at the lock point (GHz/V), fit error (%)
+     - 1.43, 0.02
+     - 0.31, 0.00
+     - 2.14, 1.12
+     - K_CCO points
+   * - ripple at f_REF on vctrl (mV)
+     - 0.025
+     - 0.145
+     - FF_RIPPLE
+     - transistor
+   * - reference spur (dBc)
+     - -75.1
+     - -73.0
+     - FF_SPUR
+     - transistor
+   * - steady phase error in the transistor run (ps)
+     - -2.3
+     - 13.5
+     - FF_STEADY
+     - transistor
+   * - correction on C1 after the 100 ps step (mV), right_sign
+     - +0.080, 1
+     - +0.199, 1
+     - FF_CORR
+     - transistor
+   * - right_count (divided edges in 10 cycles)
+     - 1 (10)
+     - 1 (10)
+     - FF_COUNT
+     - transistor
+   * - power, buffers loaded (mW)
+     - 6.33
+     - 6.04
+     - FF_POWER
+     - transistor
+   * - refbuf / copy delay (ps)
+     - 110.8 / 117.2
+     - 139.6 / 151.2
+     - FF_DELAY
+     - transistor
+   * - settling run CPU (s), accepted points
+     - 535, 89,798
+     - 542, 111,720
+     - 613, 90,098
+     - settling
+   * - transistor run CPU (s), accepted points
+     - 635, 8,837
+     - 382, 8,616
+     - FF_TCPU
+     - transistor
+
+At ss the loop locks at the top of the control window, where the ring has
+almost no gain left, so the spur figure there rests on a K_CCO of 0.31 GHz/V.
