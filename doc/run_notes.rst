@@ -278,3 +278,8 @@ points outside the two points beside the preset. N = 8 in band 6 settles at
 0.993 V, where the table's slope from 0.97 to 1.20 V (1.0 GHz/V) gives
 2.96 MHz, and N = 4 in band 1 settles at 0.845 V, just below the lower point,
 where it gives 5.08 MHz and 2.67 dB.
+
+The model bench was also started at ss_1v71_105c and ff_1v89_m40c, with
+``--out`` folders of their own. Both runs were stopped from outside after 26
+and 32 minutes, while the ring bench was repeating its slow points, so no
+figure at ss or ff comes from them. The agreement bench was run at tt only.
