@@ -106,9 +106,9 @@ Phase detector without frequency memory
    The first detector made up from a static NAND of refi and its armed flag,
    with a weak latch behind a transmission gate to hold it. When refi fell the
    NAND's PMOS pulled the output up against the latch, and at tt and ss it won,
-   so up dropped with refi and fb 25 % slow gave about half of an ideal
-   detector's up time. The detector is now a TSPC design. The output node falls
-   only on an input's rising edge while its armed node is high, and is restored
+   so up dropped with refi. With fb 25 % slow it gave up 27 % and dn 9 % of the
+   time, where an ideal detector gives 54 % and 0. The detector is now a TSPC design.
+   The output node falls only on an input's rising edge while its armed node is high, and is restored
    only when the reset clears the armed node, so up and dn hold through any
    number of edges of the other input. The charge bench (``pfdcharge``) holds
    it at every corner.
@@ -118,16 +118,20 @@ Copy of refbuf slower at ss
    while the sampler clock and logic entry on refi follow the transistors, so
    the copy was 21 ps slower than refbuf at ss in the lock bench. The dummy is
    now the gates of a clock inverter (four 1.5/3 µm pairs), sized so that the
-   copy matches refbuf within 1 ps at tt in ``make pfdcp``.
+   copy matches refbuf within 1 ps at every corner in ``make pfdcp``. In the
+   lock bench the copy is still 16.6 ps slower at ss (20.9 ps before), so most
+   of the difference there is probably the divider's slower fb edge, which the
+   dummy can't correct.
 
 Fast fb edges lost in the reset
    The first TSPC version kept the old reset path (a NOR with series PMOS and
    two delay inverters) and gave up and dn pulses of 380 to 400 ps at tt. In
    the first charge run an fb edge 0.5 ns after each third reference edge fell
    inside the reset and was lost, and fb 50 % fast gave 55 % of the ideal
-   charge. The NOR of yu and yd now drives rst directly and the output node
-   pull-up is wider, which brought the pulses to about 240 ps at tt and 300 ps
-   at ss.
+   charge. The NOR of yu and yd now drives rst directly, and the precharge
+   PMOS, input stack, clear NMOS and NOR are wider. The pulses are now about
+   240 ps at tt and 300 ps at ss, and an edge is lost only when it comes
+   within 400 ps (tt) or 550 ps (ss) of the edge that started the reset.
 
 Reference watch aliased on a slow divided clock
    The first reference watch passed a single refi toggle into the fb domain.
@@ -137,6 +141,7 @@ Reference watch aliased on a slow divided clock
    a returning reference and restarted the sequence every few cycles, and the
    search never finished. The watch now passes a 4-bit Gray count of refi
    edges, which aliases only with fb near f_REF/16.
+
 Band code lost in the ring fit
    The fit across bands set the band bits with one ``alterparam`` command
    holding all three, and ngspice applied only the first. Band 7 ran as
@@ -167,6 +172,69 @@ Agreement run started the model off the transistors' state
    the first 60 ns. The model's C1 now starts at the transistors' C1 voltage,
    and the same record then agrees within about 5 %.
 
+Kick steps hidden by the ring's start-up settling
+   The first kick run fitted each segment's crossings with a shared period
+   and a cubic drift. After the start the converter's mirror gate settles
+   with its own pole (about 5 ns), and the period was still creeping by
+   0.5 ps a cycle when the kicks began. The null kicks read 1.3 mrad, about
+   40 % of a full kick's step, at tt. The fit now carries one decaying
+   exponential with a fitted time constant, and the same record gives 0.15 mrad
+   on the null kick and a fit residual of 13 fs.
+
+Edge noise of a whole buffer held at its trip
+   Holding all of refbuf at its DC trip and dividing the output noise by the
+   output slope gave 1.5 ps at tt, because the second inverter's DC gain
+   multiplies the first one's noise, flicker included, which a passing edge
+   never sees. Each stage now has its own instance with the node ahead of it
+   held by a source, and refbuf gives 0.15 ps.
+
+Operating point stalled by dynamic gates at mid-rail
+   With the pfd and the lane samplers on the held refbuf and phbuf outputs,
+   the DC sweep through the trip ran for minutes and the noise analyses did
+   not converge. The loads in the noise decks are capacitors of the same
+   estimated size.
+
+Preset leaves C1 short of VDD/2
+   From power-up the start-up circuit must charge C1 through R1 and its own
+   output resistance, and with preset held it takes 1.9 µs at tt and 3.8 µs at
+   ss, 1.71 V and -40 °C for C1 to come within 10 mV of the preset level. The
+   sequencer releases preset after 1.36 µs, so the band search counts with
+   vctrl 79 mV (tt) to 137 mV (slow cold) below the level in its first window,
+   and vctrl falls to 0.75 V at release at slow cold (``benches/startup.sp``).
+   The settling run of the lock bench starts C1 at VDD/2 and does not show it.
+   No fix is in place yet. A longer first preset after power-up would remove
+   it, and a switch across R1 while preset is high would shorten it.
+Top band short of 800 MHz at ss
+   Measured on the first ring with its converter, lane loads and the top's
+   wire loads at ss, the top band gave 764 MHz at vctrl = 1.1 V and 801 MHz
+   only at 1.2 V, with vring at 1.40 and 1.43 V. The mirror was out of
+   headroom there, and a ring twice as wide gained only 21 % at the same
+   vring because its own capacitance grew with it. The fix was the secondary
+   input: at twice the primary it sets most of the speed, and the ring gives
+   943 MHz at vring = 1.25 V at ss where the first ring gave 615 MHz.
+
+Ring latched or ran in a slow mode at low vring
+   A ring whose secondary input was four times its primary (3, 12 and 12 µm)
+   gave 1.10 GHz at vring = 1.25 V at ss, but with its converter it ran at
+   196 MHz at tt in band 0 at vctrl = 0.95 V, stage 1 leading stage 0 by
+   3/8 of a period, and it stopped at vring near 0.7 V. The cross-coupled
+   load held the latch against the weak primary. The primary is now 6 µm and
+   the loads 9 µm, which oscillates at vring = 0.7 V at tt (135 MHz). The ring
+   bench starts each point from a snapshot of the wanted cycle and fails any
+   point whose stage 1 does not lag stage 0 by 1/8 of a period.
+
+Bottom band stopped at the bottom of the window
+   Re-weighting the band mirror to (3 + band) units, to bring band 0 under
+   400 MHz at ff, left band 0 with 135 µA at tt at vctrl = 0.7 V, too little
+   for the ring to run. With a base of 9.5 I_ctrl the ring still latched at
+   ff in band 0 at 0.7 V (192 µA, vring 0.70 V): one stage held against its
+   input and took the whole current. At ff the ring stops below about 270 µA,
+   and with the first converter I_ctrl at 0.7 V was half of that at 0.8 V.
+   M1 is now four times wider (160/0.5 µm), which raises I_ctrl at 0.7 V from
+   20 to 30 µA at ff, and the base is 10 I_ctrl with 1.5 I_ctrl a band.
+   Band 0 at 0.8 V at ff then runs above 400 MHz on the schematic (see the
+   run notes), so the ring needs a lower stopping current before both ends
+   can be met.
 Peaking above 2 dB at low N
    The model bench at tt puts the worst peaking at 2.67 dB (N = 4, band 1),
    over the specification's 2 dB, with 2.0 to 2.3 dB at N = 5 and 6. In the
@@ -174,3 +242,73 @@ Peaking above 2 dB at low N
    times its value at N = 8, so f_BW rises to 4.7 to 5.1 MHz and the
    converter's pole (27 MHz there) and the C2 pole eat the phase margin
    (43° against 51° at N = 8). Not fixed yet.
+
+Ring bench over its time limit
+   On a loaded machine the first ring bench took over 15 minutes at ss and
+   over 30 at ff, most of it in points rerun with a 60 ns record because
+   they held fewer than three cycles in the first one. Points are now rerun
+   only below two whole cycles, with a 20 ns record after 5 ns, the first
+   record starts after 3 ns, and the bench's limit is 45 minutes.
+
+Phase spacing over its limit
+   The first spacing run (20 mismatch samples at tt, first-cut phase buffer)
+   gave a worst adjacent spacing error of 15.7 ps, with 12 of the 20 samples
+   over 8 ps. One buffer alone had about 2.0 ps rms of rising-edge delay
+   mismatch against the 1.3 ps budget, from the input pair, the small NMOS
+   mirror, the low-Vt first inverter and the small devices of the inverter
+   chain in roughly equal parts. The buffer was resized (see below and the
+   run notes), but the row still fails, because the ring's own mismatch is
+   well above its 0.7 ps share. Not fixed yet.
+
+Larger mirror made the buffer worse
+   Growing the phase buffer's NMOS mirror from 1.5/0.25 to 3/0.5 µm halved its
+   threshold mismatch but raised the buffer's delay mismatch, and a 3/0.25 µm
+   mirror did the same. The rising output follows amp rising, and amp rises
+   only as fast as the mirror's output device lets go of it, so a slower
+   diode node makes the release both later and more sensitive to the mirror's
+   mismatch. The mirror is now 2.2/0.3 µm, the best of the sizes tried.
+
+Raised trip point made the buffer worse
+   A wider PMOS in the first inverter (trip point above 0.8 V) raised the
+   delay mismatch of the rising edge by about 15 %. A lower trip point helps
+   the rising edge but delays the falling one, and the duty cycle then drifts
+   to 55 %. The first inverter is now 3/2.2 µm with standard Vt, and the
+   falling path of the chain was widened to keep the duty cycle within a few
+   percent of 50 %.
+
+Threshold steps read the buffer's mismatch low
+   A linear sum of per-device sensitivities (a 10 mV step in series with each
+   gate, weighted by the kit's threshold mismatch) gave 15 to 25 % less delay
+   mismatch than Monte Carlo samples of the same buffer. The steps were kept to
+   rank the devices, and every mismatch figure quoted comes from Monte Carlo
+   samples.
+Fitted ring off the transistors at the lock point
+   The ring fit across bands interpolates between points up to 0.2 V of vring
+   apart. At ff the transistor ring ran 1.1 % fast at the settling run's lock
+   point, so the transistor run's phase walked by about 100 ps a cycle. The
+   bench now measures the transistor ring 20 mV either side of the lock point
+   and starts the transistor run with vctrl and C1 moved by the error over
+   K_CCO (-4.2 mV at ff, -0.09 mV at tt).
+
+Pump enable kicked the transistor run
+   Enabling the pump 1 ns after the first lined-up edge pushed vctrl up by
+   3.4 mV at tt and moved fb by about 100 ps (early at tt, late at ff), so the
+   cycles meant to be steady were a correction and the ripple read 0.56 mV at
+   tt. en is now high from the start, as the logic holds it in lock, and the
+   reference copies fb until it is lined up. The ripple at tt is then
+   0.025 mV.
+
+Reference handed over too early
+   The first version of that fix switched the reference from its copy of fb
+   to the lined-up pulse at the hold. The fb edge between the hold and the
+   first lined-up edge then found no reference edge, dn stayed on for 10 ns
+   and pulled vctrl down by 55 mV. The handover is now a quarter period
+   before the first lined-up edge, where both clocks are low.
+
+Lock at ss at the top of the window
+   With the detector that holds its outputs, the settling run at ss pulls in
+   from band 7 and declares lock 3.69 µs after release, but vctrl settles at
+   1.199 V, K_CCO there is 0.31 GHz/V, and during pull-in vctrl overshoots
+   the window and vring leaves the ring fit by 12 mV. The lock point itself
+   is inside the fit by 0.4 mV. Not fixed here: the ring's speed at ss is
+   being reworked.

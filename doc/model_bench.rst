@@ -108,16 +108,16 @@ band's lock point (estimated from the preset and the window's end), and adds
 the pump currents, the converter pole at those voltages, the reset pulse and
 the filter.
 
-The whole loop then runs on transistors with the lock bench's
-``transistor_loop`` (the top, lane loads, the logic's locked outputs as static
-levels through kit inverters), with vctrl and C1 preset to the fitted lock
-point. After four
+The whole loop then runs on transistors with the lock bench's ``held_loop``
+(the top, lane loads, the logic's locked outputs as static levels through kit
+inverters, the pump on from the start and the reference copying fb until it
+is lined up), with vctrl and C1 preset to the fitted lock point. After four
 reference cycles in lock the reference period is cut from 10 ns to
 9.90099 ns, which moves the output by 8 MHz, and the run records about
 290 ns after that. The model starts half a reference period before the step
-with the transistors' vctrl there and with its phase set so that its next
-divided edge falls on the transistors' next divided edge. It is then driven by
-the same reference edges.
+with the transistors' vctrl and C1 voltage there, and with its phase set so
+that its next divided edge falls on the transistors' next divided edge. It is
+then driven by the same reference edges.
 
 ``step_error_pct`` is the largest difference in output frequency, taken over
 each divided period after the step, between the model and the transistors, as

@@ -250,7 +250,7 @@ def test_step_start_needs_a_step():
 def test_step_deck_shortens_the_period_once():
     deck = modelbench.step_deck(7, 0.97, 1.8, 392e-9, "step.raw", "cells/essaline.sp")
     assert deck.count("stop when time = $&stepstop") == 1
-    assert "9.900990e-09 ]" in deck
+    assert "@vrefpulse[pulse] = [ 0 1.8000 $&stepedge 100p 100p 4.850495e-09 9.900990e-09 ]" in deck
     assert deck.index("$&stepstop") < deck.index("$&stepedge") < deck.index("write step.raw")
 
 

@@ -1,0 +1,186 @@
+Noise sources of the jitter estimate
+====================================
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient. Every noise figure of Essaline is therefore an estimate from
+simulated sensitivities and device noise. The noise bench
+(``essaline/noisebench.py``) makes the six sources that the loop model's
+``integrated_jitter()`` takes, at one corner and one operating point (band and
+vctrl). All of it runs on the schematic with its estimated wire loads.
+
+Ring
+----
+
+We follow Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
+Oscillators", IEEE JSSC 1998, sections III and IV.
+
+The impulse sensitivity function (ISF) comes from one transient of the
+loaded ring (``benches/noise_ring.sp``): vi, the ring, the eight phase buffers
+with four lane sampler clocks and 50 fF of route on every phase, the divider
+on aux0, the dummies on the other aux outputs, and the top's wire loads. vctrl
+and the band are held by sources. A PWL current source puts short charge
+kicks (2 ps ramps, 4 ps flat) into ring node p0, spaced 5.618 cycles apart so
+that they walk through the cycle by the golden ratio. In the full run 15 kicks
+carry dq = 0.7 fC (about 1 % of q_max), 6 repeat the phase of the kick before
+at half the charge, and 3 carry none.
+
+The phase step of each kick is read from the rising zero crossings of
+p0 - p4. The settled crossings between kicks are fitted with one period shared
+by every segment, one offset per segment, and the start-up settling (see
+below). A kick's step is the jump in offset across it. Then
+
+    Γ(x) = Δφ·q_max/Δq,   q_max = C_node·V_swing
+
+where C_node is read from the voltage step a kick leaves on p0, and V_swing is
+p0's peak-to-peak swing. The null kicks give the numerical floor of the
+reading, and the half kicks the linearity.
+
+The noise current at p0 comes from the devices whose drain is on p0 (xmn0a,
+xms0a and xmp0a in today's ring, picked from ``cells/ring.sp``). Each is
+copied into ``benches/noise_pins.sp`` with every terminal held by a source at
+the transient's voltages, at 16 points of one clean cycle, and its drain
+current noise is read through its own source. This gives i_n²(x, f), white
+and flicker, with the noise modulation α(x) built in.
+
+The ring's single-sideband noise sums, for each device,
+
+    L(Δf) = [ ⟨g·i_n(x, Δf)⟩² + ⟨g²·i_n²(x, f_osc)⟩ − ⟨g·i_n(x, f_osc)⟩² ] / (8π²·Δf²)
+
+with g = Δφ/Δq the sensitivity in rad/C and ⟨⟩ the mean over the cycle. The
+first term is the noise at the offset itself, flicker included, reaching the
+phase through the mean of the effective ISF (c0/2 in the paper's notation).
+The rest is the white noise near the harmonics. For a white source with no
+modulation it reduces to Γ_rms²·(i_n²/Δf)/(8π²·q_max²·Δf²). The eight ring
+nodes are alike by symmetry (p[k] and p[k+4] are one stage's pair, and the
+stages are equal), so the sum over devices is multiplied by 8. This is a
+stated assumption: only p0 is kicked.
+
+Converter, R1 and pump
+----------------------
+
+``benches/noise_blocks.sp`` holds each block at the operating point:
+
+* vi with vctrl on a source and the ring current flowing into a source at
+  the kick run's mean vring. Its short-circuit output noise is referred to
+  vctrl by ngspice's input noise (V²/Hz), so the converter's own pole is
+  divided out and the model puts it back.
+* R1 in the filter with the pump open. vctrl is held at its DC value through
+  a noiseless 1 TΩ resistor and loaded by the converter's gate. Below the
+  C2 pole this is 4kT·R1·(C1/(C1 + C2))².
+* The pump with up and dn both asserted, fed by its own copy of vi, its
+  output held at vctrl. The output current noise (A²/Hz) includes the pump
+  mirror's noise and that of vi's diode as it reaches the pump. The model
+  scales it by the on-time share t_reset·f_REF.
+
+Reference path and phase buffers
+--------------------------------
+
+The edge jitter is the white estimate σ_t = σ_v/slope, taken one stage at a
+time. ``benches/noise_stages.sp`` has an instance of refbuf or phbuf for each
+stage, with the node ahead of the stage held by a source. A DC sweep finds the
+stage's trip, taken where its output sits at the next stage's trip (mid-rail
+for the last stage). ``.noise`` there gives the output noise, integrated from
+1 kHz to 10 GHz, and the slope is that of the same node at that level in a
+transient: the refbuf edge in ``benches/noise_blocks.sp`` (100 ps edges
+through 200 Ω) and phbuf 0 in the kick run before the first kick. The stages
+add in power.
+
+Holding the stage's input removes the gained-up noise of the stages before
+it, which held a whole two-inverter refbuf at its DC trip and gave 1.5 ps at
+tt. A single stage held at its trip still has its DC gain, so this remains an
+upper-side estimate. The refbuf and phbuf loads are capacitors in this deck
+(38 fF and 68 fF), because the TSPC gates they stand for stall the operating
+point at mid-rail.
+
+The pfd's TSPC stages and the divider have no DC trip to hold. The reference
+path is taken as four refbuf edges (refbuf, its copy in the pfd, the pfd and
+the divider), that is twice the refbuf figure. This is an assumption, not a
+simulation.
+
+Running
+-------
+
+``make noise CORNER=...`` runs the full bench at band 7, at the vctrl that
+gives 800 MHz from three points of the ring bench. ``make phase-noise`` fits
+the loop at ss with the model bench, runs the reduced bench (9 kicks, no half
+kicks, one null) at the N = 8 lock point, and writes ``doc/phase_noise.png``.
+The model bench calls ``noisebench.sources(corner, band, vctrl,
+reduced=True)`` itself.
+
+Results
+-------
+
+The full bench ran at band 7 at tt and ss (``make noise CORNER=tt`` and
+``CORNER=ss_1v71_105c``), on the schematic with its wire loads. Every value is
+an estimate from simulated sensitivities and device noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - vctrl, free-running frequency
+     - 0.967 V, 806.5 MHz
+     - 1.197 V, 799.3 MHz
+   * - C_node (from the flat-top kicks), V_swing
+     - 52.5 fF, 1.34 V
+     - 54.8 fF, 1.51 V
+   * - q_max
+     - 70.6 fC
+     - 82.5 fC
+   * - Γ_rms, Γ mean (c0 = 2 × mean)
+     - 0.632, 0.431 (c0 = 0.862)
+     - 0.459, 0.253 (c0 = 0.506)
+   * - null-kick floor, linearity of the half kicks
+     - 0.095 mrad, 3.2 %
+     - 0.13 mrad, 8.7 %
+   * - ring L(100 kHz), L(1 MHz)
+     - -75.5, -99.8 dBc/Hz
+     - -76.1, -103.1 dBc/Hz
+   * - vi at vctrl, 100 kHz and 1 MHz
+     - 1.32e-15, 4.01e-16 V²/Hz
+     - 1.79e-15, 6.28e-16 V²/Hz
+   * - R1 at vctrl, 100 kHz and 1 MHz
+     - 2.44e-16, 2.42e-16 V²/Hz
+     - 3.52e-16, 3.48e-16 V²/Hz
+   * - pump, both sources on, 100 kHz and 1 MHz
+     - 5.49e-23, 1.66e-23 A²/Hz
+     - 6.95e-23, 2.19e-23 A²/Hz
+   * - refbuf edge, reference path (twice refbuf)
+     - 157 fs, 314 fs
+     - 254 fs, 508 fs
+   * - phbuf edge
+     - 474 fs
+     - 746 fs
+   * - kick run time reported by ngspice, bench CPU after the operating point
+     - 975 s, 748 s
+     - 901 s, 611 s
+
+At both corners the ring's ISF has a large mean. A positive kick into p0
+advances the phase at almost every point of the cycle, because the added
+charge also lifts the ring's common mode (vring), which speeds every stage.
+The flicker noise of the ring devices therefore reaches the output through c0,
+and L falls by 24 dB (tt) and 27 dB (ss) from 100 kHz to 1 MHz. The PMOS load
+(xmp0a) and the short-channel NMOS (xmn0a, xms0a) share the flicker part.
+The linearity is the worst half kick against the ISF interpolated at its
+phase, as a share of the full kicks' rms step. At tt it uses the four half
+kicks with a full kick within 0.35 rad on either side. The ss run was made
+before that limit was added and uses all six.
+
+Limits of the estimate
+----------------------
+
+* Only p0 is kicked, and the other seven nodes are taken to be alike.
+* The device noise is read with vring held, so the ring's own noise does not
+  move vring. The converter's noise at vring is the vi source.
+* The kicks are 5.6 cycles apart. The settling fit takes out the start-up,
+  but any slower tail of a kick (through vring and the mirror gate) is only
+  partly counted.
+* The half kicks repeat a phase instead of stepping on, and the true period
+  differs from the 800 MHz guess, so the 15 full kicks leave gaps in the
+  cycle (1.25 rad at most at tt, 0.76 rad at ss). Γ_rms, c0 and L all use
+  the ISF interpolated across those gaps.
+* The edge estimates hold each stage at its DC trip, where it has its full
+  small-signal gain, so they are on the high side. The pfd and divider are
+  not simulated (four refbuf edges are assumed).
