@@ -641,6 +641,10 @@ short of speed there). The delays come from the ten transistor cycles.
      - 808.54 MHz
      - 0.4 %
 
+This run used the lock bench's earlier transistor loop, which enabled the pump
+1 ns after the line-up. The bench now uses the lock bench's held loop, with
+the pump on from the start, and has not been run since that change.
+
 The transistors' loop was still ringing from the pump's enable when the step
 came (divided periods from 798 to 807 MHz over the four cycles before it),
 which the model follows because it starts from the transistors' vctrl and C1.
@@ -1340,3 +1344,9 @@ and at 800 MHz the duty cycle stays within 47 to 53 % over vring from 0.6 to
 
 At ss the loop locks at the top of the control window, where the ring has
 almost no gain left, so the spur figure there rests on a K_CCO of 0.31 GHz/V.
+
+
+The model bench was also started at ss_1v71_105c and ff_1v89_m40c, with
+``--out`` folders of their own. Both runs were stopped from outside after 26
+and 32 minutes, while the ring bench was repeating its slow points, so no
+figure at ss or ff comes from them. The agreement bench was run at tt only.

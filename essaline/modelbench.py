@@ -518,27 +518,28 @@ def step_grid(corner, band, preset_v, at_preset):
 
 
 def step_deck(band, vctrl, vdd, stop, raw, top):
-    """The lock bench's transistor loop, with the reference period shortened after a few cycles in lock.
+    """The lock bench's held loop, with the reference period shortened after a few cycles in lock.
 
     The run stops in the low half of the last long reference period and moves
     the source's next edge and period, so the first short period starts from
     an edge that came in lock.
     """
-    controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 pwl(0 {vdd} 1 {vdd} 1.0000001 0)"
+    controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 0"
     saved = "v(ref) v(fb) v(xpll.xcontrol.vctrl) v(xpll.xcontrol.xlpf.vz)"
-    deck = "whole loop on transistors, reference step\n" + lockbench.transistor_loop(
-        f"{vctrl:.6f}", f"{vctrl:.6f}", controls, band, vdd, lockbench.HOLD, stop, (2, 3), STEP_LEAD, "1n",
-        None, saved, raw, top)
+    # held_loop always moves the reference once, and a zero shift leaves it where it was.
+    deck = "whole loop on transistors, reference step\n" + lockbench.held_loop(
+        f"{vctrl:.6f}", f"{vctrl:.6f}", controls, band, vdd, lockbench.HOLD, stop, (3, 4), STEP_LEAD,
+        (1, 0.0), saved, raw, top)
     anchor = "delete all\nresume\n"
-    if deck.count(anchor) != 1:
-        raise BenchError("the lock bench's transistor loop no longer ends in one resume")
+    if deck.count(anchor) != 1 or "@vrefpulse[pulse]" not in deck:
+        raise BenchError("the lock bench's held loop no longer ends in one resume of the vrefpulse source")
     last_long = CYCLES_BEFORE_STEP * lockbench.PERIOD
     step = f"""delete all
 let stepstop = lineup + {last_long + 6e-9:.6e}
 stop when time = $&stepstop
 resume
 let stepedge = lineup + {last_long + STEP_PERIOD:.6e}
-alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&stepedge 100p 100p {STEP_PERIOD / 2 - 100e-12:.6e} {STEP_PERIOD:.6e} ]
+alter @vrefpulse[pulse] = [ 0 {vdd:.4f} $&stepedge 100p 100p {STEP_PERIOD / 2 - 100e-12:.6e} {STEP_PERIOD:.6e} ]
 delete all
 resume
 """
@@ -601,7 +602,8 @@ def agreement(corner, figures):
     threshold = corner.vdd / 2
     ref_edges = measure.rising_edges(t, record["v(ref)"], threshold)
     fb_edges = measure.rising_edges(t, record["v(fb)"], threshold)
-    step, start, first_fb = step_start(ref_edges, fb_edges)
+    # Before the line-up the reference source copies fb, whose periods can be as short as the step's.
+    step, start, first_fb = step_start(ref_edges[ref_edges > lockbench.HOLD + 2 * lockbench.PERIOD], fb_edges)
     vctrl = float(np.interp(start, t, record["v(xpll.xcontrol.vctrl)"]))
     vz = float(np.interp(start, t, record["v(xpll.xcontrol.xlpf.vz)"]))
     figures["step_vctrl_v"] = vctrl
