@@ -1,16 +1,18 @@
 * lpf: series R1-C1 with shunt C2
 .subckt lpf vctrl vss
-* R1: four 4 kohm units, the same unit as R2 in vi, so R1/R2 = 4 tracks.
-* With A = 1/8 and the measured K_CCO and G_m R2 this puts f_BW near 4 MHz.
+* R1 is 3.5 units of R2 (14 kohm): three in series and a parallel pair, all
+* the same 4 kohm unit as R2 in vi, so R1/R2 tracks over process. With A = 1/8
+* this puts f_BW near 3.6 MHz at N = 8 and keeps N = 4 under 5 MHz.
 xr1a vctrl r1b vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ 4 kohm unit, 0.35 um wide
 xr1b r1b r1c vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ same unit
 xr1c r1c r1d vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ same unit
-xr1d r1d vz vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ same unit
-* C1 20 pF puts the zero near f_BW/8. At 24 pF the R1 C1 settling tail
-* grows to 0.4 us.
-xc1 vz vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 mult=16 m=16 $ 16 x 1.25 pF
-* C2 0.8 pF, pole near 3.5 f_BW
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ one 0.8 pF plate
+xr1d r1d vz vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ same unit, half of the pair
+xr1e r1d vz vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ same unit, half of the pair
+* C1 about 24 pF puts the zero near f_BW/7
+xc1 vz vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 mult=19 m=19 $ 19 x 1.25 pF
+* C2 0.3 pF puts its pole near 40 MHz, clear of the converter's own pole
+* near 20 MHz, which is what limits the phase margin.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ one 0.3 pF plate
 cw_r1b r1b vss 1f
 cw_r1c r1c vss 1f
 cw_r1d r1d vss 1f

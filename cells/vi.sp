@@ -20,14 +20,14 @@ xm3c iring gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 mult=48 m=48 ad=0.8
 * Segments are switched at their gates, not in series with their drains, so
 * no switch drop eats the mirror's headroom at ss. An off segment's gate is
 * pulled to vdd and is no load on vpb.
-xtn0 gate0 band0 vpb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ carries no dc current
-xtp0 gate0 bandb0 vpb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ passes vpb near 1 V
+xtn0 gate0 band0 vpb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=16.58 ps=16.58 $ about 1 kohm with the pmos, keeps the segment's gate pole far above the loop
+xtp0 gate0 bandb0 vpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=16.58 ps=16.58 $ passes vpb near 1 V
 xup0 gate0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ off segment held off
-xtn1 gate1 band1 vpb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ carries no dc current
-xtp1 gate1 bandb1 vpb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ passes vpb near 1 V
+xtn1 gate1 band1 vpb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=16.58 ps=16.58 $ same as xtn0
+xtp1 gate1 bandb1 vpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=16.58 ps=16.58 $ same as xtp0
 xup1 gate1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ off segment held off
-xtn2 gate2 band2 vpb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ carries no dc current
-xtp2 gate2 bandb2 vpb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ passes vpb near 1 V
+xtn2 gate2 band2 vpb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=16.58 ps=16.58 $ same as xtn0
+xtp2 gate2 bandb2 vpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=16.58 ps=16.58 $ same as xtp0
 xup2 gate2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ off segment held off
 
 * band inverters

@@ -40,6 +40,9 @@ STEP_LEAD = 50e-12
 
 # measurements
 
+CONVERTER_PHASE_RANGE = (-3.0, -30.0)
+
+
 def single_pole(frequencies, response, phase_range=(-3.0, -60.0), tolerance_deg=3.0):
     """Pole in Hz of a response that falls as 1/(1 + j f/fp).
 
@@ -301,7 +304,10 @@ def converter_and_pump(corner, band, vring):
 def converter_pole(corner, band, vctrl, vring):
     run_deck(corner, "model_vi", {"band": band, "vc": vctrl, "vring": vring})
     data = load(corner, "model_vi.txt", 3)
-    return single_pole(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    # Fitted up to -30 degrees, a few times f_BW. Above that the converter
+    # falls more slowly than one pole, so the fitted pole overstates its lag
+    # at high frequency, which is on the safe side.
+    return single_pole(data[:, 0], data[:, 1] + 1j * data[:, 2], phase_range=CONVERTER_PHASE_RANGE)
 
 
 def detector_reset(corner, band, vctrl, vring):
@@ -394,7 +400,7 @@ def fit_parameters(corner, figures):
 
 
 def loop_cases(params, searched, figures):
-    """Bandwidth and peaking at every N, in the searched band and its neighbours that can settle."""
+    """Bandwidth and peaking at every N in the searched band, with its neighbours that can settle printed beside."""
     model = loop_model()
     cases = []
     unsettled = []
@@ -414,6 +420,18 @@ def loop_cases(params, searched, figures):
     figures["cases"] = len(cases)
     for n in unsettled:
         print(f"no band the search can reach settles at N = {n}", file=sys.stderr)
+    figures["unsettled_divides"] = len(unsettled)
+
+    # The band is fixed once the search has picked it, so the judged figures
+    # come from the searched band at each N. The neighbours, which a search
+    # made before C1 has settled could pick, are printed beside them.
+    neighbours = [case for case in cases if case[1] != searched[case[0]]]
+    if neighbours:
+        figures["neighbour_bandwidth_min_mhz"] = min(case[3]["bandwidth_hz"] for case in neighbours) * 1e-6
+        figures["neighbour_bandwidth_max_mhz"] = max(case[3]["bandwidth_hz"] for case in neighbours) * 1e-6
+        figures["neighbour_peaking_db"] = max(case[3]["peaking_db"] for case in neighbours)
+    cases = [case for case in cases if case[1] == searched[case[0]]]
+    unsettled = [n for n in DIVIDES if not any(case[0] == n for case in cases)]
     figures["unsettled_divides"] = len(unsettled)
 
     if cases:

@@ -295,3 +295,9 @@ def test_pump_offset_sign_follows_the_weaker_source():
     assert modelbench.pump_offset(Pump(9e-6, 10e-6), 0.9, 240e-12, 240e-12) == pytest.approx(240e-12 / 9)
     assert modelbench.pump_offset(Pump(10e-6, 9e-6), 0.9, 240e-12, 240e-12) == pytest.approx(-24e-12)
     assert modelbench.pump_offset(Pump(10e-6, 10e-6), 0.9, 230e-12, 240e-12) == pytest.approx(10e-12)
+
+
+def test_converter_range_fits_the_pole_below_a_far_one():
+    response = pole_response(FREQUENCIES, 20e6) / (1 + 1j * FREQUENCIES / 200e6)
+    pole = modelbench.single_pole(FREQUENCIES, response, phase_range=modelbench.CONVERTER_PHASE_RANGE)
+    assert pole == pytest.approx(20e6, rel=0.1)
