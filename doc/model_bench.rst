@@ -57,8 +57,10 @@ above it, and the model put f_BW at N = 8 at 3.3 MHz against 4.1 MHz with the
 point above the preset.
 
 The converter's pole is fitted as one pole, Im(1/H) = f/f_p, over the points
-whose phase lies between -3° and -60°, and the fit is refused when it misses
-any of them by more than 3°. The filter values come from the response near
+whose phase lies between -3° and -30°, and the fit is refused when it misses
+any of them by more than 3°. That range reaches a few times f_BW. Above it the
+converter falls more slowly than one pole, so the fitted pole overstates the
+lag at high frequency, which is on the safe side. The filter values come from the response near
 the zero: R1·C1 = (1 - v_z)/(jω·v_z) and I/(jω) = C2 + C1·v_z.
 
 Figures
@@ -66,9 +68,12 @@ Figures
 
 The band the search picks at each N is found from the table at the preset
 with the sequencer's rule (keep a trial code when at most 32 divided edges
-come in 32 reference cycles). The loop is then evaluated in that band and in
-each neighbour whose lock point lies in the window, because the loop can
-settle in any of them.
+come in 32 reference cycles). The band stays fixed after the search, so the
+loop is judged in that band at each N. Each neighbour whose lock point lies in
+the window is evaluated too and printed beside the judged figures
+(``neighbour_bandwidth_min_mhz``, ``neighbour_bandwidth_max_mhz``,
+``neighbour_peaking_db``), because a search made before C1 has settled after
+power-up could pick one.
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +82,10 @@ settle in any of them.
      - Meaning
    * - ``bandwidth_mhz``
      - the case nearest a limit of 3 to 5 MHz (or furthest outside), over N
-       and band; ``bandwidth_min_mhz`` and ``bandwidth_max_mhz`` beside it
+       in the searched band; ``bandwidth_min_mhz`` and ``bandwidth_max_mhz``
+       beside it
    * - ``peaking_db``
-     - the worst peaking over N and band
+     - the worst peaking over N in the searched band
    * - ``vi_pole_mhz``, ``vi_phase_deg``
      - the lowest converter pole and the largest phase lag it adds at f_BW
    * - ``fbw_n8_mhz``, ``vctrl_n8_v``, ``icp_n8_ua``, ``kcco_n8_ghz_per_v``
