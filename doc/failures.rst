@@ -102,16 +102,30 @@ Model step response returned NaN
    1 down to about 1e-40, and python-control's step response overflowed in
    the matrix exponential. The model rescales the loop to nanoseconds before
    it computes a step in the time domain.
+
+Band code lost in the ring fit
+   The fit across bands set the band bits with one ``alterparam`` command
+   holding all three, and ngspice applied only the first. Band 7 ran as
+   band 1 and gave 12 % more current than band 0 instead of 88 %. Each bit
+   now has its own ``alterparam`` line.
+
+Ring too slow for a fit point at 0.7 V
+   At ff, band 0 at vctrl = 0.7 V runs near 85 MHz after a slow start, which
+   leaves too few cycles in a 26 ns fit run. The fit across bands starts at
+   0.8 V, below the lowest vring the band search tries at VDD/2, and the
+   settling run reports whether vring stayed inside the fitted range.
+
 Phase detector without frequency memory
    The first detector made up from a static NAND of refi and its armed flag,
-   with a weak latch behind a transmission gate to hold it. When refi fell the
-   NAND's PMOS pulled the output up against the latch, and at tt and ss it won,
-   so up dropped with refi. With fb 25 % slow it gave up 27 % and dn 9 % of the
-   time, where an ideal detector gives 54 % and 0. The detector is now a TSPC design.
-   The output node falls only on an input's rising edge while its armed node is high, and is restored
-   only when the reset clears the armed node, so up and dn hold through any
-   number of edges of the other input. The charge bench (``pfdcharge``) holds
-   it at every corner.
+   with a weak latch behind a transmission gate to hold it. When refi fell
+   the NAND's PMOS pulled the output up against the latch, and at tt and ss
+   it won, so up dropped with refi. With fb 25 % slow it gave up 27 % and dn
+   9 % of the time, where an ideal detector gives 54 % and 0. The detector
+   is now a TSPC design. The output node falls only on an input's rising
+   edge while its armed node is high, and is restored only when the reset
+   clears the armed node, so up and dn hold through any number of edges of
+   the other input. The charge bench (``pfdcharge``) holds it at every
+   corner.
 
 Copy of refbuf slower at ss
    The dummy load on fbi was a MIM plate, which followed the capacitor corner
@@ -141,18 +155,6 @@ Reference watch aliased on a slow divided clock
    a returning reference and restarted the sequence every few cycles, and the
    search never finished. The watch now passes a 4-bit Gray count of refi
    edges, which aliases only with fb near f_REF/16.
-
-Band code lost in the ring fit
-   The fit across bands set the band bits with one ``alterparam`` command
-   holding all three, and ngspice applied only the first. Band 7 ran as
-   band 1 and gave 12 % more current than band 0 instead of 88 %. Each bit
-   now has its own ``alterparam`` line.
-
-Ring too slow for a fit point at 0.7 V
-   At ff, band 0 at vctrl = 0.7 V runs near 85 MHz after a slow start, which
-   leaves too few cycles in a 26 ns fit run. The fit across bands starts at
-   0.8 V, below the lowest vring the band search tries at VDD/2, and the
-   settling run reports whether vring stayed inside the fitted range.
 
 Coarse tuning grid in the model bench
    With each band measured at 0.70 V, the preset and 1.20 V only, the model
@@ -204,6 +206,7 @@ Preset leaves C1 short of VDD/2
    The settling run of the lock bench starts C1 at VDD/2 and does not show it.
    No fix is in place yet. A longer first preset after power-up would remove
    it, and a switch across R1 while preset is high would shorten it.
+
 Top band short of 800 MHz at ss
    Measured on the first ring with its converter, lane loads and the top's
    wire loads at ss, the top band gave 764 MHz at vctrl = 1.1 V and 801 MHz
@@ -235,6 +238,7 @@ Bottom band stopped at the bottom of the window
    Band 0 at 0.8 V at ff then runs above 400 MHz on the schematic (see the
    run notes), so the ring needs a lower stopping current before both ends
    can be met.
+
 Peaking above 2 dB at low N
    The model bench at tt puts the worst peaking at 2.67 dB (N = 4, band 1),
    over the specification's 2 dB, with 2.0 to 2.3 dB at N = 5 and 6. In the
@@ -243,12 +247,36 @@ Peaking above 2 dB at low N
    converter's pole (27 MHz there) and the C2 pole eat the phase margin
    (43° against 51° at N = 8). Not fixed yet.
 
-Ring bench over its time limit
-   On a loaded machine the first ring bench took over 15 minutes at ss and
-   over 30 at ff, most of it in points rerun with a 60 ns record because
-   they held fewer than three cycles in the first one. Points are now rerun
-   only below two whole cycles, with a 20 ns record after 5 ns, the first
-   record starts after 3 ns, and the bench's limit is 45 minutes.
+Fitted ring off the transistors at the lock point
+   The ring fit across bands interpolates between points up to 0.2 V of vring
+   apart. At ff the transistor ring ran 1.1 % fast at the settling run's lock
+   point, so the transistor run's phase walked by about 100 ps a cycle. The
+   bench now measures the transistor ring 20 mV either side of the lock point
+   and starts the transistor run with vctrl and C1 moved by the error over
+   K_CCO (-4.2 mV at ff, -0.09 mV at tt).
+
+Pump enable kicked the transistor run
+   Enabling the pump 1 ns after the first lined-up edge pushed vctrl up by
+   3.4 mV at tt and moved fb by about 100 ps (early at tt, late at ff), so the
+   cycles meant to be steady were a correction and the ripple read 0.56 mV at
+   tt. en is now high from the start, as the logic holds it in lock, and the
+   reference copies fb until it is lined up. The ripple at tt is then
+   0.025 mV.
+
+Reference handed over too early
+   The first version of that fix switched the reference from its copy of fb
+   to the lined-up pulse at the hold. The fb edge between the hold and the
+   first lined-up edge then found no reference edge, dn stayed on for 10 ns
+   and pulled vctrl down by 55 mV. The handover is now a quarter period
+   before the first lined-up edge, where both clocks are low.
+
+Lock at ss at the top of the window
+   With the detector that holds its outputs, the settling run at ss pulls in
+   from band 7 and declares lock 3.69 µs after release, but vctrl settles at
+   1.199 V, K_CCO there is 0.31 GHz/V, and during pull-in vctrl overshoots
+   the window and vring leaves the ring fit by 12 mV. The lock point itself
+   is inside the fit by 0.4 mV. Not fixed here: the ring's speed at ss is
+   being reworked.
 
 Phase spacing over its limit
    The first spacing run (20 mismatch samples at tt, first-cut phase buffer)
@@ -284,36 +312,13 @@ Threshold steps read the buffer's mismatch low
    mismatch than Monte Carlo samples of the same buffer. The steps were kept to
    rank the devices, and every mismatch figure quoted comes from Monte Carlo
    samples.
-Fitted ring off the transistors at the lock point
-   The ring fit across bands interpolates between points up to 0.2 V of vring
-   apart. At ff the transistor ring ran 1.1 % fast at the settling run's lock
-   point, so the transistor run's phase walked by about 100 ps a cycle. The
-   bench now measures the transistor ring 20 mV either side of the lock point
-   and starts the transistor run with vctrl and C1 moved by the error over
-   K_CCO (-4.2 mV at ff, -0.09 mV at tt).
 
-Pump enable kicked the transistor run
-   Enabling the pump 1 ns after the first lined-up edge pushed vctrl up by
-   3.4 mV at tt and moved fb by about 100 ps (early at tt, late at ff), so the
-   cycles meant to be steady were a correction and the ripple read 0.56 mV at
-   tt. en is now high from the start, as the logic holds it in lock, and the
-   reference copies fb until it is lined up. The ripple at tt is then
-   0.025 mV.
-
-Reference handed over too early
-   The first version of that fix switched the reference from its copy of fb
-   to the lined-up pulse at the hold. The fb edge between the hold and the
-   first lined-up edge then found no reference edge, dn stayed on for 10 ns
-   and pulled vctrl down by 55 mV. The handover is now a quarter period
-   before the first lined-up edge, where both clocks are low.
-
-Lock at ss at the top of the window
-   With the detector that holds its outputs, the settling run at ss pulls in
-   from band 7 and declares lock 3.69 µs after release, but vctrl settles at
-   1.199 V, K_CCO there is 0.31 GHz/V, and during pull-in vctrl overshoots
-   the window and vring leaves the ring fit by 12 mV. The lock point itself
-   is inside the fit by 0.4 mV. Not fixed here: the ring's speed at ss is
-   being reworked.
+Ring bench over its time limit
+   On a loaded machine the first ring bench took over 15 minutes at ss and
+   over 30 at ff, most of it in points rerun with a 60 ns record because
+   they held fewer than three cycles in the first one. Points are now rerun
+   only below two whole cycles, with a 20 ns record after 5 ns, the first
+   record starts after 3 ns, and the bench's limit is 45 minutes.
 
 Line-up taken while the ring was still settling
    With the pump on from the start, the detector's first pulse raised vctrl
@@ -321,3 +326,31 @@ Line-up taken while the ring was still settling
    and 4, where the line-up took it. The reference came 150 ps early, the
    steady cycles drifted to 70 ps and the correction read the wrong sign.
    The line-up now waits until 82 ns and takes the period from edges 7 and 8.
+
+Converter pole lowered by the band switches
+   With the band segments switched at their gates through 1 µm transmission
+   gates, the gates' resistance and the segments' gate capacitance put the
+   converter's pole near 14 MHz at tt. Its phase at 4 MHz was -16°, where
+   the first loop's converter gave -7°, and the model bench refused a
+   single-pole fit (7.5° off between -3° and -60°). An AC run of vi alone
+   with 8 µm gates gave 20 MHz (-11° at 4 MHz). The gates are now 8 µm, the
+   pole is fitted up to -30° of phase, and C2 went from 0.8 to 0.3 pF to win
+   back phase margin.
+
+Bandwidth above 5 MHz at N = 4
+   On the model bench's tt parameters from the first ring, f_BW in the
+   searched band ran from 3.9 MHz (N = 7) to 4.9 MHz (N = 4), and with the
+   lower converter pole and C2 = 0.3 pF it reached 5.2 MHz. R1 is now 3.5
+   units of R2 (three in series and a parallel pair), which scales f_BW by
+   0.875, and C1 went from 20 to about 24 pF, the value of the first
+   review's fix. These are estimates on the model with the first ring's
+   tuning table. The sign-off run gives the figures of the present ring.
+
+Phase spacing still over its limit
+   Three attempts have now been made, all on the schematic at tt with 20
+   mismatch samples in the spacing bench. The first buffer on the first ring
+   gave 15.7 ps worst (12 samples over 8 ps), the resized buffer on the
+   first ring 13.7 ps (8 over), and the resized buffer on the faster ring
+   25.5 ps (18 over). The ring alone gives about 2 ps rms per spacing
+   against its 0.7 ps share, and one buffer 1.6 ps rms of delay mismatch
+   against 1.3 ps. Not fixed.

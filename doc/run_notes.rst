@@ -90,95 +90,6 @@ most of it: at each corner about 4 minutes for the five-point ring fit,
 3 minutes for the settling run and 5 to 9 minutes for the ten transistor
 cycles, with the three corners in parallel.
 
-Logic bench
------------
-
-``python3 -m essaline.logicbench`` was run on 20 December 2026 with the loop
-model of ``essaline.model`` and the typed parameter sets
-``tests/cases/logic_ss.json`` and ``tests/cases/logic_ff.json``, so every
-closed-loop figure below comes from the model, not from a fitted corner. The
-Icarus reset test gave unknown_outputs = 0, and all 38 cocotb cases passed
-(failures = 0).
-
-.. list-table:: Cold start, time from reset release to lock declared (model)
-   :header-rows: 1
-
-   * - N
-     - ss band
-     - ss lock (µs)
-     - ff band
-     - ff lock (µs)
-   * - 4
-     - 1
-     - 2.675
-     - 0
-     - 2.895
-   * - 5
-     - 3
-     - 2.675
-     - 0
-     - 2.675
-   * - 6
-     - 5
-     - 2.675
-     - 1
-     - 2.675
-   * - 7
-     - 7
-     - 2.675
-     - 2
-     - 2.675
-   * - 8
-     - 7
-     - 2.725
-     - 4
-     - 2.655
-
-Preset and the search take 1.36 µs and the first lock window 1.28 µs, so
-2.64 µs is the shortest lock time the sequence allows. With these parameter
-sets the loop settles within the first window after release at every N but
-N = 4 at ff, which needs one more window.
-
-.. list-table:: Other closed-loop cases (model)
-   :header-rows: 1
-
-   * - Case
-     - ss
-     - ff
-   * - code 7 counts 26 at VDD/2: count, lock time
-     - 26, 2.745 µs
-     - 26, 2.745 µs
-   * - N from 8 to 4: lock after the write, vctrl range
-     - 2.645 µs, 0.855 to 0.990 V
-     - 2.945 µs, 0.778 to 0.945 V
-   * - N from 4 to 8: lock after the write, vctrl range
-     - 2.645 µs, 0.855 to 1.033 V
-     - 2.645 µs, 0.800 to 0.945 V
-   * - 2 µs reference loss: lock falls after the first missing edge
-     - 75 ns
-     - 75 ns
-   * - 2 µs reference loss: lock again after the reference returns
-     - 2.73 µs
-     - 2.66 µs
-   * - top band 2 % and 5 % out of reach: search_fail, no lock, no restart
-     - yes
-     - yes
-
-In the reference loss the pump pulls vctrl from 0.99 V to about 0.55 V at ss
-in 2 µs, as in the design review's case, and the restart presets it again.
-
-With fb forced at 0.995 and 1.005 × f_REF lock was held for at most 2.74 µs
-at a time, and with fb at f_REF it was declared after 2.655 µs and held for
-327 µs (more than 1,000 windows of 32 cycles) at every skew.
-
-The whole bench takes about 60 s on one core from an empty build folder.
-About 20 s of it is the Verilator build, and about 25 s the import of scipy
-and python-control inside the simulator. ``make cosim`` builds the d_cosim library in about 20 s.
-
-With the logic fault ``tests/faults/lock_window_32.patch`` applied to a copy
-of the project, the same bench gave failures = 10: the six cases with fb forced
-0.5 to 3 % off f_REF, which held lock for up to 3.7 µs, and the four cases
-with the top band out of reach, which declared lock.
 Phase detector and pump at the corners
 --------------------------------------
 
@@ -208,34 +119,6 @@ Corners
 Commands: ``signoff sim signoff/essaline.toml pfdcharge --corner C``,
 ``make pfdcp CORNER=C`` and ``make refbuf CORNER=C``, one at a time on one
 thread each.
-
-Model bench and agreement bench
--------------------------------
-
-Every figure in this section comes from the schematic on one ngspice thread,
-with the model (``essaline/model``) fitted in the same run. Each run was made
-with ``signoff sim signoff/essaline.toml BENCH --corner CORNER`` on a machine
-shared with other runs, so the wall times are long against the CPU times.
-
-Agreement at tt
-~~~~~~~~~~~~~~~
-
-``signoff sim signoff/essaline.toml agree --corner tt`` gave
-``step_error_pct = 5.55`` (limit 20 %). The search's band at N = 8 was 7, and
-the three points around its lock point put it at 0.962 V with K_CCO =
-1.40 GHz/V and I_cp = 9.0 µA. The transistor run recorded 295 ns after the
-step in 20,243 accepted points, with 1,557 s of ngspice analysis time
-(the whole bench used 1,235 s of CPU and 32 minutes of wall time).
-
-Noise sources at tt and ss
---------------------------
-
-``make noise CORNER=tt`` and ``make noise CORNER=ss_1v71_105c`` ran the full
-noise bench (24 kicks) on the schematic, one after the other, on 20 December
-2026. Both took band 7 at the vctrl that the ring bench's three points put at
-800 MHz: 0.967 V at tt (the kick run then ran at 806.5 MHz) and 1.197 V at ss
-(799.3 MHz). Every figure is an estimate from simulated sensitivities and
-device noise, and the table in doc/phase_noise.rst holds them. The main ones:
 
 .. list-table::
    :header-rows: 1
@@ -338,6 +221,68 @@ armed node above 1.62 V and the output node below 0.05 V.
 In the blind-window deck fb asserts dn, the reference edge starts the reset,
 and a second fb edge follows at a swept lag (pin to pin). The second edge is
 lost up to the lag below and caught from 50 ps later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+   * - last lag at which the edge is lost (ps)
+     - 400
+     - 550
+     - 300
+
+The first TSPC version, with the old reset path, lost edges up to 550 ps at
+tt and 700 ps at ss. During acquisition an edge in this window costs a cycle
+of pump time, so the window was shortened (see the design failures). The
+charge bench places no edge within 0.83 ns of another and so does not include
+this loss.
+
+Lock bench with the new detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml lock --corner C`` was run on this
+detector before the later cells from other branches were merged, so the ring,
+divider and top are those of the first loop. The settling run now locks at ss
+as well, with vctrl at 1.199 V at the top of the window (the ring is still
+short of speed there). The delays come from the ten transistor cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - static phase error, settling run (ps)
+     - -1.8
+     - 0.5
+     - 6.5
+   * - settling time after release (µs)
+     - 2.63
+     - 2.52
+     - 1.11
+   * - refbuf and copy delay (ps)
+     - 110.7 and 119.7
+     - 137.5 and 154.1
+     - 89.3 and 93.3
+
+In the loop the copy is 9.0 ps (tt), 16.6 ps (ss) and 3.9 ps (ff) slower
+than refbuf, against 0.6, 0.3 and 1.0 ps in ``pfdcp``, where both inputs come
+through 200 ohm with 100 ps edges. In the loop fb comes from the divider's
+driver, so the difference is most likely the slower fb edge. This was not
+checked by a separate run. The first loop gave 8.4, 20.9 and 0.3 ps with the
+MIM dummy.
+
+Not run: the whole loop on transistors from preset (``make lock-full``) with
+the new detector, and a mismatch run of the pump offset.
+
 Ring range on the schematic
 ---------------------------
 
@@ -490,42 +435,6 @@ Lock points
 The search keeps the fastest band whose frequency at VDD/2 is not above
 800 MHz. The lock point is where that band reaches 800 MHz, and the
 elasticity comes from the two points around it, against the pump current
-(which follows I_ctrl) and against the ring's own current.
-   * - Figure at tt
-     - First-cut buffer
-     - Resized buffer
-   * - rising-edge delay mismatch, 24 draws (budget 1.3 ps)
-     - 2.02 ps
-     - 1.58 ps
-   * - falling-edge delay mismatch
-     - 3.77 ps
-     - 2.32 ps
-   * - input pair gate area, each side
-     - 1.05 µm²
-     - 1.26 µm²
-   * - input charge per swing, inp and inn (phbuf bench)
-     - 3.8 and 12.2 fF
-     - 5.0 and 13.4 fF
-   * - delay, rising and falling (phbuf bench)
-     - 253 and 251 ps
-     - 257 and 252 ps
-   * - duty cycle (phbuf bench)
-     - 49.8 %
-     - 49.6 %
-   * - buffer power (phbuf bench, power_mw_nom)
-     - 0.51 mW
-     - 0.57 mW
-
-In the first-cut buffer the rising edge's mismatch came in about equal parts
-from the input pair, the NMOS mirror, the low-Vt first inverter and the small
-devices of the chain. The pair is held near its limit by the ring's load and
-sets about 0.9 ps on its own (7.4 mV of differential offset over 8 mV/ps). The
-resized buffer has a 20 % larger pair, a longer tail, a standard-Vt first
-inverter and wider devices on the chain's rising path. It still misses the
-1.3 ps budget, and it draws about 12 % more than the first cut.
-
-The phbuf bench (``make phbuf``) was also run at the crossings, with the
-resized buffer:
 (which follows I_ctrl) and against the ring's own current. The points at
 VDD/2 and around each lock point were run like the extra points above, with
 the bench's deck and code outside the sign-off tool.
@@ -534,131 +443,6 @@ the bench's deck and code outside the sign-off tool.
    :header-rows: 1
 
    * - Corner
-     - tt
-     - ss_1v71_105c
-     - ff_1v89_m40c
-   * - last lag at which the edge is lost (ps)
-     - 400
-     - 550
-     - 300
-
-The first TSPC version, with the old reset path, lost edges up to 550 ps at
-tt and 700 ps at ss. During acquisition an edge in this window costs a cycle
-of pump time, so the window was shortened (see the design failures). The
-charge bench places no edge within 0.83 ns of another and so does not include
-this loss.
-
-Not run: the lock bench and the whole loop on transistors with the new
-detector, and a mismatch run of the pump offset.
-
-Crossings of the unchanged blocks
----------------------------------
-
-Before the corners count as closed, each block that is not being redesigned
-ran its shortest bench once at four crossings of the specification's ranges.
-The pfd, ring, vi and phbuf are left out because they are being redesigned,
-and run their own crossings. Every figure below comes from the schematic with
-estimated wire loads, on one ngspice thread, through ``signoff sim`` on
-``benches/crossings.toml``. That configuration holds the three specification
-corners and two corners of its own that swap the passives against the
-transistors. CI does not run it.
-
-.. list-table:: Crossings
-   :header-rows: 1
-
-   * - Crossing
-     - Transistors
-     - Supply
-     - Temperature
-     - R and C
-     - Options after ``signoff sim benches/crossings.toml BENCH``
-   * - slow cold
-     - ss
-     - 1.71 V
-     - -40 °C
-     - high
-     - ``--corner ss_1v71_105c --at temp=-40``
-   * - fast hot
-     - ff
-     - 1.71 V
-     - 105 °C
-     - low
-     - ``--corner ff_1v89_m40c --at vdd=1.71 --at temp=105``
-   * - ss, low R and C
-     - ss
-     - 1.71 V
-     - 105 °C
-     - low
-     - ``--corner ss_low_rc``
-   * - ff, high R and C
-     - ff
-     - 1.89 V
-     - -40 °C
-     - high
-     - ``--corner ff_high_rc``
-
-Note that ``--at vdd=1.71,temp=105`` is read as a list of supplies and
-rejected, so each parameter takes its own ``--at``. The same benches were also
-run at ss_1v71_105c and ff_1v89_m40c (and startup and lpf at tt) so that each
-crossing can be set against its neighbours.
-
-Pass rules
-~~~~~~~~~~
-
-Only the sampler has a row of the specification. For the others we hold each
-figure to the budget it feeds, or, where there is none, to the span of the
-specification corners.
-Lock bench with the new detector
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``signoff sim signoff/essaline.toml lock --corner C`` was run on this
-detector before the later cells from other branches were merged, so the ring,
-divider and top are those of the first loop. The settling run now locks at ss
-as well, with vctrl at 1.199 V at the top of the window (the ring is still
-short of speed there). The delays come from the ten transistor cycles.
-   * - Time after the step
-     - Transistors
-     - Model
-     - Difference, share of 8 MHz
-   * - 10 ns
-     - 798.52 MHz
-     - 798.65 MHz
-     - 1.6 %
-   * - 50 ns
-     - 804.99 MHz
-     - 804.65 MHz
-     - -4.2 %
-   * - 90 ns
-     - 808.85 MHz
-     - 808.43 MHz
-     - -5.3 %
-   * - peak
-     - 809.35 MHz at 119 ns
-     - 809.11 MHz at 129 ns
-     -
-   * - 287 ns
-     - 808.50 MHz
-     - 808.54 MHz
-     - 0.4 %
-
-This run used the lock bench's earlier transistor loop, which enabled the pump
-1 ns after the line-up. The bench now uses the lock bench's held loop, with
-the pump on from the start, and has not been run since that change.
-
-The transistors' loop was still ringing from the pump's enable when the step
-came (divided periods from 798 to 807 MHz over the four cycles before it),
-which the model follows because it starts from the transistors' vctrl and C1.
-The first run of the bench, with the model's C1 at vctrl, gave 20.5 % (see
-the failure notes).
-
-Model bench at tt
-~~~~~~~~~~~~~~~~~
-
-``signoff sim signoff/essaline.toml model --corner tt`` fitted every block and
-ran the loop cases and the RTL's cold starts. It then stopped with exit 1,
-because the noise bench is not in the project yet, so the jitter was not run
-and no row of the bench is judged from this run. It used 2,154 s of CPU
-(48 minutes of wall time), most of it in the 40 ring points.
      - Band at VDD/2
      - Lock vctrl
      - Elasticity (I_ctrl, ring)
@@ -702,185 +486,6 @@ slope of the source voltage of M1, with M1 at 160/0.5 µm.
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Passes when
-   * - refbuf
-     - its delay matches the copy in pfd within the 20 ps that the static
-       phase error budget allows (``copy_mismatch_ps`` of the pfdcp bench)
-   * - div
-     - every ``ratio_*`` equals N, for N = 4 to 8 at 250, 800 and 1,600 MHz
-       and from the seven forced start states
-   * - div_dummy
-     - its clock load differs from the divider's by no more than at ss or ff
-       (``cin_mismatch_pct``, 1.49 % at ss and 0.10 % at ff)
-   * - sampler
-     - ``wrong_signs`` and ``late_wrong_signs`` are 0 (row sampler_sign)
-   * - cp
-     - the offset stays within the 42 ps that the static phase error budget
-       gives the pump (``offset_ps``)
-   * - startup
-     - the preset level lies in the control window of 0.70 to 1.20 V, and the
-       released leakage into vctrl, as a static phase error
-       I_leak · T_REF / I_cp, stays below 15 ps
-   * - lpf
-     - R1, C1 and C2 lie within 0.5 % of the span of the ss and ff corners,
-       whose loop figures the model bench covers
-
-Results
-~~~~~~~
-
-.. csv-table::
-   :header: Block, Bench, Crossing, Figure, Result
-
-   refbuf, refbuf, slow cold, "delay 127 to 179 ps, refi edges 75 to 91 ps, copy mismatch -1.7 ps", pass
-   refbuf, refbuf, fast hot, "delay 101 to 136 ps, refi edges 74 to 77 ps, copy mismatch 1.2 ps", pass
-   refbuf, refbuf, "ss, low R and C", "equal to ss: delay 131 to 170 ps, refi edges 91 to 96 ps, copy mismatch 0.3 ps", pass
-   refbuf, refbuf, "ff, high R and C", "equal to ff: delay 84 to 126 ps, refi edges 56 to 64 ps, copy mismatch 1.0 ps", pass
-   div, div, slow cold, "every ratio equal to N (28 cases), clock to fb 281 to 283 ps, spread over N at most 0.5 ps", pass
-   div, div, fast hot, "every ratio equal to N (28 cases), clock to fb 197 to 199 ps, spread over N at most 0.34 ps", pass
-   div, div, "ss, low R and C", "equal to ss: every ratio equal to N, clock to fb 271 to 276 ps, spread at most 0.2 ps", pass
-   div, div, "ff, high R and C", "equal to ff: every ratio equal to N, clock to fb 167 to 168 ps, spread at most 0.1 ps", pass
-   div_dummy, div, slow cold, "clock load 16.77 fF against the divider's 16.73 fF (0.25 %)", pass
-   div_dummy, div, fast hot, "clock load 18.68 fF against the divider's 18.45 fF (1.24 %)", pass
-   div_dummy, div, "ss, low R and C", "equal to ss: 17.76 fF against 17.50 fF (1.49 %)", pass
-   div_dummy, div, "ff, high R and C", "equal to ff: 18.12 fF against 18.11 fF (0.10 %)", pass
-   sampler, sampler, slow cold, "wrong signs 0 and 0, clock to q 136 and 244 ps, sign offset -10.5 ps", pass
-   sampler, sampler, fast hot, "wrong signs 0 and 0, clock to q 93 and 171 ps, sign offset 8.9 ps", pass
-   sampler, sampler, "ss, low R and C", "equal to ss: wrong signs 0 and 0", pass
-   sampler, sampler, "ff, high R and C", "equal to ff: wrong signs 0 and 0", pass
-   cp, pfdcp, slow cold, "up 9.46 to 9.52 µA, down 9.90 to 9.94 µA, mismatch 4.9 %, offset 9.1 ps", pass
-   cp, pfdcp, fast hot, "up 9.76 to 9.92 µA, down 9.97 to 10.07 µA, mismatch 3.1 %, offset -8.7 ps", pass
-   cp, pfdcp, "ss, low R and C", "currents equal to ss (up 9.73 to 9.86 µA, down 9.94 to 10.01 µA), mismatch 2.9 %, offset -9.2 ps", pass
-   cp, pfdcp, "ff, high R and C", "currents equal to ff (up 9.74 to 9.81 µA, down 9.95 to 10.12 µA), mismatch 3.8 %, offset 2.7 ps", pass
-   startup, startup, slow cold, "level 0.850 V (VDD/2 - 5 mV), leakage 0.7 pA", pass
-   startup, startup, fast hot, "level 0.842 V (VDD/2 - 13 mV), leakage 5.0 nA out of the cell (5.1 ps)", pass
-   startup, startup, "ss, low R and C", "level 0.846 V (VDD/2 - 9 mV), leakage 0.17 nA (0.17 ps)", pass
-   startup, startup, "ff, high R and C", "level 0.930 V (VDD/2 - 15 mV), leakage 0.5 pA", pass
-   lpf, lpf, slow cold, "R1 17.20 kΩ, C1 22.03 pF, C2 0.889 pF", pass
-   lpf, lpf, fast hot, "R1 14.69 kΩ, C1 17.32 pF, C2 0.696 pF", pass
-   lpf, lpf, "ss, low R and C", "R1 13.78 kΩ (0.2 % below ff), C1 17.32 pF, C2 0.696 pF", pass
-   lpf, lpf, "ff, high R and C", "R1 18.32 kΩ (0.2 % above ss), C1 22.03 pF, C2 0.889 pF", pass
-
-The delays of refbuf are the 50 % delays with 100 ps and 200 ps input edges
-and the refi edges are 10 to 90 %. At slow cold the fall delay with 200 ps
-edges is 179 ps, 8 ps more than at ss, which the copy in pfd follows. The pump
-currents are those of the static pumps over vctrl = 0.70 to 1.20 V with 10 µA
-into ipump, and the mismatch is the worst over that window. The offset is
-that of the pump with the present pfd, which is being redesigned, so it must
-be measured again with the new one.
-
-At the corners that swap the passives, refbuf, div, div_dummy and the sampler
-contain no kit resistor or capacitor, and their figures came out exactly equal
-to those of ss and ff. R1 (res_high_po) also follows the transistor corner
-file. At 1.71 V and 105 °C with low R it is 13.78 kΩ under ss and 14.69 kΩ
-under ff, and with high R it rises by 6 % from -40 to 105 °C.
-
-The largest leakage is that of the released start-up circuit at fast hot,
-where its top PMOS passes 5 nA from the supply into vctrl. With the pump
-disabled, cp also leaks 12 nA there (``off_na``), against 0.4 nA at ss. Both
-are small against the loop's 10 µA.
-
-Start-up from a cold filter
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The startup bench also starts vctrl and C1 from 0 V, as after power-up, and
-holds preset for 1.36 µs, the length of preset and the band search. The start-up
-circuit charges C1 through R1 and its own output resistance, so C1 is far from
-settled when the search counts, at every corner and worst at slow cold. The
-table gives the mean of vctrl over each of the three count windows less the
-preset level, C1 at release, vctrl after release, and the time C1 takes to
-come within 10 mV of the level with preset held.
-
-.. csv-table::
-   :header: Corner, Window 1 (mV), Window 2 (mV), Window 3 (mV), C1 at release (mV), vctrl after release (V), C1 within 10 mV (µs)
-
-   tt, -79, -34, -14, -34, 0.855, 1.90
-   ss_1v71_105c, -108, -58, -31, -75, 0.773, 2.56
-   ff_1v89_m40c, -49, -14, -4, -10, 0.920, 1.36
-   slow cold, -137, -92, -64, -100, 0.752, 3.78
-   fast hot, -59, -18, -6, -14, 0.829, 1.47
-   "ss, low R and C", -92, -34, -13, -21, 0.826, 1.65
-   "ff, high R and C", -61, -28, -13, -55, 0.877, 2.18
-
-This is not a failure at a crossing alone, since tt and ss show it too, but
-slow cold is the worst case. Whether the search then picks a faster band than
-it should is for the loop to show. The lock bench's settling run starts vctrl
-and C1 at VDD/2 and does not cover it. It is kept in the design failures.
-
-A run took 3 s (lpf), 6 s (startup), 15 to 25 s (refbuf, sampler), 80 to
-105 s (pfdcp) and 290 to 365 s (div) of wall time on the shared machine.
-
-Not run
-~~~~~~~
-
-The model bench was not run at the corners that swap the passives, so the
-loop bandwidth and peaking with ss transistors and low R and C (or ff with
-high) are not known. It needs vi and the ring, which are being redesigned.
-Nothing was run at the crossings on an extracted layout.
-   * - Figure
-     - tt
-     - ss_1v71_105c
-     - ff_1v89_m40c
-   * - locked
-     - 1
-     - 1
-     - 1
-   * - static phase error, settling run (ps)
-     - -1.8
-     - 0.5
-     - 6.5
-   * - settling time after release (µs)
-     - 2.63
-     - 2.52
-     - 1.11
-   * - refbuf and copy delay (ps)
-     - 110.7 and 119.7
-     - 137.5 and 154.1
-     - 89.3 and 93.3
-
-In the loop the copy is 9.0 ps (tt), 16.6 ps (ss) and 3.9 ps (ff) slower
-than refbuf, against 0.6, 0.3 and 1.0 ps in ``pfdcp``, where both inputs come
-through 200 ohm with 100 ps edges. In the loop fb comes from the divider's
-driver, so the difference is most likely the slower fb edge. This was not
-checked by a separate run. The first loop gave 8.4, 20.9 and 0.3 ps with the
-MIM dummy.
-
-Not run: the whole loop on transistors from preset (``make lock-full``) with
-the new detector, and a mismatch run of the pump offset.
-   * - Figure
-     - tt
-   * - preset level
-     - 0.889 V
-   * - R1, C1, C2
-     - 15.99 kΩ, 19.61 pF, 0.790 pF
-   * - up and dn pulse with coincident inputs
-     - 245 ps and 237 ps
-   * - G_m R2 at 0.70, 0.89 and 1.20 V
-     - 0.63, 0.79, 0.86
-   * - converter pole at 0.70, 0.89 and 1.20 V
-     - 19.5, 29.4, 41.0 MHz
-   * - band 7 at 0.70, 0.85, 0.89, 0.97 and 1.20 V
-     - 315, 614, 685, 810, 1035 MHz
-   * - N = 8: band, vctrl, I_cp, K_CCO, f_BW, peaking
-     - 7, 0.962 V, 8.99 µA, 1.55 GHz/V, 4.08 MHz, 1.38 dB
-   * - N = 4: band, vctrl, I_cp, K_CCO, f_BW, peaking
-     - 0, 0.875 V, 6.85 µA, 1.26 GHz/V, 4.89 MHz, 2.30 dB
-   * - f_BW over N and band (12 cases)
-     - 2.96 to 5.08 MHz
-   * - worst peaking, lowest phase margin
-     - 2.67 dB, 43.4°
-   * - lowest converter pole at a lock point, its phase at f_BW
-     - 27.4 MHz, -10.5°
-   * - pump offset at N = 8 (fb lag that balances the charges)
-     - -3.1 ps
-   * - lock time from reset release, N = 4 to 8
-     - 2.655 to 2.675 µs
-
-The cases at the edges of the bandwidth range are neighbour bands, with lock
-points outside the two points beside the preset. N = 8 in band 6 settles at
-0.993 V, where the table's slope from 0.97 to 1.20 V (1.0 GHz/V) gives
-2.96 MHz, and N = 4 in band 1 settles at 0.845 V, just below the lower point,
-where it gives 5.08 MHz and 2.67 dB.
    * - Corner
      - G_m R2 at 0.70 V
      - at 0.95 V
@@ -956,125 +561,10 @@ Common-mode start
 ``make ringstart`` (bands 0 and 7 at VDD/2, started with stages 0 and 2 high
 and 1 and 3 low) counted 3 cycles from 30 ns at tt, ss and ff with the new
 cells, so the row ring_common_mode_start holds at the three corners.
-Lock bench with the logic in the loop
--------------------------------------
-
-The lock bench now starts cold. Its settling run begins with rst_n asserted,
-and from its release at 50 ns the control logic (``ctrl`` behind
-``ctrl_cosim``, in Verilator through d_cosim) runs the whole sequence around
-the transistor control blocks: preset, the band search, release and lock
-detection. The logic reads rst_n, refi, fb and q through adc bridges and
-drives lock, en, preset, band and n through dac bridges and one kit inverter
-each (the library's inv_1 sizes). Every bridge and the d_cosim output switch
-in 20 ps. The logic's outputs leave d_cosim inverted, so the inverters give
-the analog blocks the right polarity.
-
-The ring and divider of the settling run are a stand-in on vring. Before the
-run, vi and the clock half of the top with its lane loads are simulated at
-seven points (bands 0 and 7 at vctrl = 0.8, 0.95 and 1.2 V, and band 7 at
-1.1 V). The stand-in draws the fitted current and runs at the fitted
-frequency against vring, so one table serves every band the search tries.
-The points of both bands must lie on one rising curve. The bench reports
-whether the lock point lies inside the fitted range (``fit_covered``) and how
-far vring left it while vctrl overshot during pull-in (``fit_overshoot_mv``). The stand-in's divider divides by the N on the logic's n
-outputs. The run stops 50 reference cycles after lock is declared, because
-the lock detector counts slipped cycles only and the phase is still settling
-when it fires.
-
-Two more runs of vi and the clock half, at the searched band and 20 mV either
-side of the settled vctrl, give K_CCO at the lock point and the transistor
-ring's frequency there. The fitted ring is up to 1.1 % off the transistors at
-that point (ff), which would walk the phase by 100 ps a cycle, so the
-transistor run starts with vctrl and C1 both moved by that error over K_CCO
-(``start_shift_mv``).
-
-The transistor run holds the whole top on transistors with its lane loads
-for ten reference cycles. The logic does not act in it. Its locked outputs
-are static levels through the same kit inverters: the searched band, N = 8,
-preset low and en high. vctrl and C1 start at the settling run's final
-values. Until 2.5 ns before the first lined-up reference edge the reference
-source copies fb, so the pump, which is on from the start, sees matched edges
-while the ring settles. The detector starts in an unknown state, and its
-first pulse kicks vctrl (16 mV at ff), which settles through R1 and C2 over
-about 40 ns. At 82 ns the next fb edges are predicted from the period of fb
-edges 7 and 8, and the reference is lined up to lead them by the settling
-run's phase error. Cycles
-1 to 3 give the ripple at f_REF on vctrl and the power. Before the sixth edge
-the reference moves 100 ps earlier, and the change on C1 over the last five
-cycles, less the drift of cycles 1 to 4 carried on, must be upward
-(``right_sign``). Each of the ten cycles must hold one divided edge
-(``right_count``).
-
-``locked`` is 1 when the settling run locks (every divided period within
-0.1 % and the phase spread under 20 ps over its last 20 cycles), the logic
-declares lock and holds it to the end, the lock point lies inside the fit,
-and the transistor run shows the right count and sign. The static phase error comes
-from the settling run. The spur, ripple, power and buffer delays come from the
-transistor run, and K_CCO from the two points at the lock point. The bench
-prints a line naming the run of each figure.
-     - ss
-   * - Γ_rms, c0, q_max
-     - 0.632, 0.862, 70.6 fC
-     - 0.459, 0.506, 82.5 fC
-   * - free-running ring L(1 MHz)
-     - -99.8 dBc/Hz
-     - -103.1 dBc/Hz
-   * - kick run: points, time reported by ngspice
-     - 28,907, 975 s
-     - 28,907, 901 s
-   * - bench CPU after the operating point
-     - 748 s
-     - 611 s
-
-The ring's operating point search (three ring bench points) added about five
-minutes of wall time at each corner on the shared machine. With the lane
-samplers on every phase a 30 ns trial of the kick deck took 127 s, against
-84 s with 80 fF in place of the samplers on seven phases, so the bench keeps
-the samplers.
-
-``make phase-noise`` was tried once at ss on the same day and did not finish.
-The model bench's fit (every band at three points, the slow bands, the
-converter, detector and filter benches) took about 40 minutes of wall time on
-the shared machine, and the bench's 40-minute limit stopped the reduced noise
-run that follows it. No doc/phase_noise.png was made. The limit is now 90
-minutes, and the fitted parameters are kept in the run folder as params.json.
 
 The same bench ran once at the crossings of the specification's ranges,
 through ``signoff sim benches/crossings.toml ringstart --corner NAME``. It
 counted 3 cycles in both bands at every one of them.
-
-Phase spacing
--------------
-
-The spacing bench (``benches/spacing.sp``, post script ``essaline/spacing.py``)
-holds vi, the ring, the eight phase buffers, the divider on aux0 and
-div_dummy on the other aux outputs, with the top's wire loads from
-``cells/essaline.sp``, four lane samplers and 50 fF of route on every phase.
-It runs at band 7 with vctrl held at 0.96 V, which gave 797 MHz at tt with the
-first-cut buffer and no mismatch. The larger input pair of the resized buffer
-loads the ring a little more, so the same point now runs at 768 to 804 MHz over
-the mismatch samples. Each run is one mismatch draw. The post script takes
-the rising edges of ph0 to ph7 at VDD/2 from 5 ns on, averages each adjacent
-spacing over the whole cycles in the record (about eight), and prints the worst
-error against T/8 (``error_ps``) and the rms of the eight errors (``rms_ps``).
-``power_mw`` is drawn from vdd and the lane supply, so it holds the eight
-buffers, the 32 samplers, the divider and its dummies, but not vi and the ring.
-
-Both runs below are ``signoff sim signoff/essaline.toml spacing --corner tt
---samples 20`` on the schematic, with the sign-off tool's fixed seeds, before
-and after the buffer was resized. A sample took one to two minutes of CPU.
-
-Results of the lock bench
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-All figures are from the schematic, on 20 December 2026. The settling run,
-the ring fit and the K_CCO points come from ``signoff sim
-signoff/essaline.toml lock --corner CORNER`` with the detector that holds its
-outputs and the logic from ``make cosim``. At tt and ff the transistor run
-was repeated with the bench's own transistor stage on the same settled state
-after the fixes above (tt with the line-up at 42 ns, ff at 82 ns). At ss
-every figure comes from one such run with the line-up at 42 ns. The ring at
-ss is the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -1104,6 +594,31 @@ The ring bench itself was not run at the crossings. ``make tuning`` (the
 seven-point sweep that writes doc/tuning_curves.png) was started at tt and
 stopped after 16 of its 56 points, because it would not have finished in the
 time left, so the plot is not in the repository yet.
+
+Phase spacing
+-------------
+
+The spacing bench (``benches/spacing.sp``, post script ``essaline/spacing.py``)
+holds vi, the ring, the eight phase buffers, the divider on aux0 and
+div_dummy on the other aux outputs, with the top's wire loads from
+``cells/essaline.sp``, four lane samplers and 50 fF of route on every phase.
+It runs at band 7 with vctrl held at 0.96 V, which gave 797 MHz at tt with the
+first-cut buffer and no mismatch. The larger input pair of the resized buffer
+loads the ring a little more, so the same point now runs at 768 to 804 MHz over
+the mismatch samples. Each run is one mismatch draw. The post script takes
+the rising edges of ph0 to ph7 at VDD/2 from 5 ns on, averages each adjacent
+spacing over the whole cycles in the record (about eight), and prints the worst
+error against T/8 (``error_ps``) and the rms of the eight errors (``rms_ps``).
+``power_mw`` is drawn from vdd and the lane supply, so it holds the eight
+buffers, the 32 samplers, the divider and its dummies, but not vi and the ring.
+
+Both runs below are ``signoff sim signoff/essaline.toml spacing --corner tt
+--samples 20`` on the schematic, with the sign-off tool's fixed seeds, before
+and after the buffer was resized. A sample took one to two minutes of CPU.
+
+.. list-table::
+   :header-rows: 1
+
    * - Figure over 20 samples at tt
      - First-cut buffer
      - Resized buffer
@@ -1256,6 +771,79 @@ ss_1v71_105c --at temp=-40`` and ``signoff sim benches/blocks.toml phbuf
 --corner ff_1v89_m40c --at vdd=1.71 --at temp=105``. The buffer works at both,
 and at 800 MHz the duty cycle stays within 47 to 53 % over vring from 0.6 to
 1.3 V.
+
+Lock bench with the logic in the loop
+-------------------------------------
+
+The lock bench now starts cold. Its settling run begins with rst_n asserted,
+and from its release at 50 ns the control logic (``ctrl`` behind
+``ctrl_cosim``, in Verilator through d_cosim) runs the whole sequence around
+the transistor control blocks: preset, the band search, release and lock
+detection. The logic reads rst_n, refi, fb and q through adc bridges and
+drives lock, en, preset, band and n through dac bridges and one kit inverter
+each (the library's inv_1 sizes). Every bridge and the d_cosim output switch
+in 20 ps. The logic's outputs leave d_cosim inverted, so the inverters give
+the analog blocks the right polarity.
+
+The ring and divider of the settling run are a stand-in on vring. Before the
+run, vi and the clock half of the top with its lane loads are simulated at
+seven points (bands 0 and 7 at vctrl = 0.8, 0.95 and 1.2 V, and band 7 at
+1.1 V). The stand-in draws the fitted current and runs at the fitted
+frequency against vring, so one table serves every band the search tries.
+The points of both bands must lie on one rising curve. The bench reports
+whether the lock point lies inside the fitted range (``fit_covered``) and how
+far vring left it while vctrl overshot during pull-in (``fit_overshoot_mv``). The stand-in's divider divides by the N on the logic's n
+outputs. The run stops 50 reference cycles after lock is declared, because
+the lock detector counts slipped cycles only and the phase is still settling
+when it fires.
+
+Two more runs of vi and the clock half, at the searched band and 20 mV either
+side of the settled vctrl, give K_CCO at the lock point and the transistor
+ring's frequency there. The fitted ring is up to 1.1 % off the transistors at
+that point (ff), which would walk the phase by 100 ps a cycle, so the
+transistor run starts with vctrl and C1 both moved by that error over K_CCO
+(``start_shift_mv``).
+
+The transistor run holds the whole top on transistors with its lane loads
+for ten reference cycles. The logic does not act in it. Its locked outputs
+are static levels through the same kit inverters: the searched band, N = 8,
+preset low and en high. vctrl and C1 start at the settling run's final
+values. Until 2.5 ns before the first lined-up reference edge the reference
+source copies fb, so the pump, which is on from the start, sees matched edges
+while the ring settles. The detector starts in an unknown state, and its
+first pulse kicks vctrl (16 mV at ff), which settles through R1 and C2 over
+about 40 ns. At 82 ns the next fb edges are predicted from the period of fb
+edges 7 and 8, and the reference is lined up to lead them by the settling
+run's phase error. Cycles
+1 to 3 give the ripple at f_REF on vctrl and the power. Before the sixth edge
+the reference moves 100 ps earlier, and the change on C1 over the last five
+cycles, less the drift of cycles 1 to 4 carried on, must be upward
+(``right_sign``). Each of the ten cycles must hold one divided edge
+(``right_count``).
+
+``locked`` is 1 when the settling run locks (every divided period within
+0.1 % and the phase spread under 20 ps over its last 20 cycles), the logic
+declares lock and holds it to the end, the lock point lies inside the fit,
+and the transistor run shows the right count and sign. The static phase error comes
+from the settling run. The spur, ripple, power and buffer delays come from the
+transistor run, and K_CCO from the two points at the lock point. The bench
+prints a line naming the run of each figure.
+
+Results of the lock bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All figures are from the schematic, on 20 December 2026. The settling run,
+the ring fit and the K_CCO points come from ``signoff sim
+signoff/essaline.toml lock --corner CORNER`` with the detector that holds its
+outputs and the logic from ``make cosim``. At tt and ff the transistor run
+was repeated with the bench's own transistor stage on the same settled state
+after the fixes above (tt with the line-up at 42 ns, ff at 82 ns). At ss
+every figure comes from one such run with the line-up at 42 ns. The ring at
+ss is the first cut.
+
+.. list-table::
+   :header-rows: 1
+
    * - Figure
      - tt
      - ss_1v71_105c
@@ -1274,7 +862,7 @@ and at 800 MHz the duty cycle stays within 47 to 53 % over vring from 0.6 to
    * - locked
      - 1
      - 1
-     - FF_LOCKED
+     - 1
      - both
    * - static phase error, spread (ps)
      - 9.29, 5.79
@@ -1299,37 +887,37 @@ and at 800 MHz the duty cycle stays within 47 to 53 % over vring from 0.6 to
    * - ripple at f_REF on vctrl (mV)
      - 0.025
      - 0.145
-     - FF_RIPPLE
+     - 0.131
      - transistor
    * - reference spur (dBc)
      - -75.1
      - -73.0
-     - FF_SPUR
+     - -57.1
      - transistor
    * - steady phase error in the transistor run (ps)
      - -2.3
      - 13.5
-     - FF_STEADY
+     - -29.0
      - transistor
    * - correction on C1 after the 100 ps step (mV), right_sign
      - +0.080, 1
      - +0.199, 1
-     - FF_CORR
+     - +0.001, 1
      - transistor
    * - right_count (divided edges in 10 cycles)
      - 1 (10)
      - 1 (10)
-     - FF_COUNT
+     - 1 (10)
      - transistor
    * - power, buffers loaded (mW)
      - 6.33
      - 6.04
-     - FF_POWER
+     - 6.89
      - transistor
    * - refbuf / copy delay (ps)
      - 110.8 / 117.2
      - 139.6 / 151.2
-     - FF_DELAY
+     - 88.4 / 91.3
      - transistor
    * - settling run CPU (s), accepted points
      - 535, 89,798
@@ -1339,14 +927,431 @@ and at 800 MHz the duty cycle stays within 47 to 53 % over vring from 0.6 to
    * - transistor run CPU (s), accepted points
      - 635, 8,837
      - 382, 8,616
-     - FF_TCPU
+     - 784, 12,622
      - transistor
 
 At ss the loop locks at the top of the control window, where the ring has
 almost no gain left, so the spur figure there rests on a K_CCO of 0.31 GHz/V.
 
+The ff transistor run is not yet steady. Its phase error over the steady
+cycles is -29 ps against 5.8 ps in the settling run, and the correction after
+the step (+0.001 mV against a drift of -0.065 mV over the same cycles) has the
+right sign by a margin too small to trust. The bench with the line-up at
+82 ns has not been run at tt or ss.
+
+Logic bench
+-----------
+
+``python3 -m essaline.logicbench`` was run on 20 December 2026 with the loop
+model of ``essaline.model`` and the typed parameter sets
+``tests/cases/logic_ss.json`` and ``tests/cases/logic_ff.json``, so every
+closed-loop figure below comes from the model, not from a fitted corner. The
+Icarus reset test gave unknown_outputs = 0, and all 38 cocotb cases passed
+(failures = 0).
+
+.. list-table:: Cold start, time from reset release to lock declared (model)
+   :header-rows: 1
+
+   * - N
+     - ss band
+     - ss lock (µs)
+     - ff band
+     - ff lock (µs)
+   * - 4
+     - 1
+     - 2.675
+     - 0
+     - 2.895
+   * - 5
+     - 3
+     - 2.675
+     - 0
+     - 2.675
+   * - 6
+     - 5
+     - 2.675
+     - 1
+     - 2.675
+   * - 7
+     - 7
+     - 2.675
+     - 2
+     - 2.675
+   * - 8
+     - 7
+     - 2.725
+     - 4
+     - 2.655
+
+Preset and the search take 1.36 µs and the first lock window 1.28 µs, so
+2.64 µs is the shortest lock time the sequence allows. With these parameter
+sets the loop settles within the first window after release at every N but
+N = 4 at ff, which needs one more window.
+
+.. list-table:: Other closed-loop cases (model)
+   :header-rows: 1
+
+   * - Case
+     - ss
+     - ff
+   * - code 7 counts 26 at VDD/2: count, lock time
+     - 26, 2.745 µs
+     - 26, 2.745 µs
+   * - N from 8 to 4: lock after the write, vctrl range
+     - 2.645 µs, 0.855 to 0.990 V
+     - 2.945 µs, 0.778 to 0.945 V
+   * - N from 4 to 8: lock after the write, vctrl range
+     - 2.645 µs, 0.855 to 1.033 V
+     - 2.645 µs, 0.800 to 0.945 V
+   * - 2 µs reference loss: lock falls after the first missing edge
+     - 75 ns
+     - 75 ns
+   * - 2 µs reference loss: lock again after the reference returns
+     - 2.73 µs
+     - 2.66 µs
+   * - top band 2 % and 5 % out of reach: search_fail, no lock, no restart
+     - yes
+     - yes
+
+In the reference loss the pump pulls vctrl from 0.99 V to about 0.55 V at ss
+in 2 µs, as in the design review's case, and the restart presets it again.
+
+With fb forced at 0.995 and 1.005 × f_REF lock was held for at most 2.74 µs
+at a time, and with fb at f_REF it was declared after 2.655 µs and held for
+327 µs (more than 1,000 windows of 32 cycles) at every skew.
+
+The whole bench takes about 60 s on one core from an empty build folder.
+About 20 s of it is the Verilator build, and about 25 s the import of scipy
+and python-control inside the simulator. ``make cosim`` builds the d_cosim library in about 20 s.
+
+With the logic fault ``tests/faults/lock_window_32.patch`` applied to a copy
+of the project, the same bench gave failures = 10: the six cases with fb forced
+0.5 to 3 % off f_REF, which held lock for up to 3.7 µs, and the four cases
+with the top band out of reach, which declared lock.
+
+Model bench and agreement bench
+-------------------------------
+
+Every figure in this section comes from the schematic on one ngspice thread,
+with the model (``essaline/model``) fitted in the same run. Each run was made
+with ``signoff sim signoff/essaline.toml BENCH --corner CORNER`` on a machine
+shared with other runs, so the wall times are long against the CPU times.
+
+Agreement at tt
+~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml agree --corner tt`` gave
+``step_error_pct = 5.55`` (limit 20 %). The search's band at N = 8 was 7, and
+the three points around its lock point put it at 0.962 V with K_CCO =
+1.40 GHz/V and I_cp = 9.0 µA. The transistor run recorded 295 ns after the
+step in 20,243 accepted points, with 1,557 s of ngspice analysis time
+(the whole bench used 1,235 s of CPU and 32 minutes of wall time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the step
+     - Transistors
+     - Model
+     - Difference, share of 8 MHz
+   * - 10 ns
+     - 798.52 MHz
+     - 798.65 MHz
+     - 1.6 %
+   * - 50 ns
+     - 804.99 MHz
+     - 804.65 MHz
+     - -4.2 %
+   * - 90 ns
+     - 808.85 MHz
+     - 808.43 MHz
+     - -5.3 %
+   * - peak
+     - 809.35 MHz at 119 ns
+     - 809.11 MHz at 129 ns
+     -
+   * - 287 ns
+     - 808.50 MHz
+     - 808.54 MHz
+     - 0.4 %
+
+This run used the lock bench's earlier transistor loop, which enabled the pump
+1 ns after the line-up. The bench now uses the lock bench's held loop, with
+the pump on from the start, and has not been run since that change.
+
+The transistors' loop was still ringing from the pump's enable when the step
+came (divided periods from 798 to 807 MHz over the four cycles before it),
+which the model follows because it starts from the transistors' vctrl and C1.
+The first run of the bench, with the model's C1 at vctrl, gave 20.5 % (see
+the failure notes).
+
+Model bench at tt
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml model --corner tt`` fitted every block and
+ran the loop cases and the RTL's cold starts. It then stopped with exit 1,
+because the noise bench is not in the project yet, so the jitter was not run
+and no row of the bench is judged from this run. It used 2,154 s of CPU
+(48 minutes of wall time), most of it in the 40 ring points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - preset level
+     - 0.889 V
+   * - R1, C1, C2
+     - 15.99 kΩ, 19.61 pF, 0.790 pF
+   * - up and dn pulse with coincident inputs
+     - 245 ps and 237 ps
+   * - G_m R2 at 0.70, 0.89 and 1.20 V
+     - 0.63, 0.79, 0.86
+   * - converter pole at 0.70, 0.89 and 1.20 V
+     - 19.5, 29.4, 41.0 MHz
+   * - band 7 at 0.70, 0.85, 0.89, 0.97 and 1.20 V
+     - 315, 614, 685, 810, 1035 MHz
+   * - N = 8: band, vctrl, I_cp, K_CCO, f_BW, peaking
+     - 7, 0.962 V, 8.99 µA, 1.55 GHz/V, 4.08 MHz, 1.38 dB
+   * - N = 4: band, vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0, 0.875 V, 6.85 µA, 1.26 GHz/V, 4.89 MHz, 2.30 dB
+   * - f_BW over N and band (12 cases)
+     - 2.96 to 5.08 MHz
+   * - worst peaking, lowest phase margin
+     - 2.67 dB, 43.4°
+   * - lowest converter pole at a lock point, its phase at f_BW
+     - 27.4 MHz, -10.5°
+   * - pump offset at N = 8 (fb lag that balances the charges)
+     - -3.1 ps
+   * - lock time from reset release, N = 4 to 8
+     - 2.655 to 2.675 µs
+
+The cases at the edges of the bandwidth range are neighbour bands, with lock
+points outside the two points beside the preset. N = 8 in band 6 settles at
+0.993 V, where the table's slope from 0.97 to 1.20 V (1.0 GHz/V) gives
+2.96 MHz, and N = 4 in band 1 settles at 0.845 V, just below the lower point,
+where it gives 5.08 MHz and 2.67 dB.
 
 The model bench was also started at ss_1v71_105c and ff_1v89_m40c, with
 ``--out`` folders of their own. Both runs were stopped from outside after 26
 and 32 minutes, while the ring bench was repeating its slow points, so no
 figure at ss or ff comes from them. The agreement bench was run at tt only.
+
+Noise sources at tt and ss
+--------------------------
+
+``make noise CORNER=tt`` and ``make noise CORNER=ss_1v71_105c`` ran the full
+noise bench (24 kicks) on the schematic, one after the other, on 20 December
+2026. Both took band 7 at the vctrl that the ring bench's three points put at
+800 MHz: 0.967 V at tt (the kick run then ran at 806.5 MHz) and 1.197 V at ss
+(799.3 MHz). Every figure is an estimate from simulated sensitivities and
+device noise, and the table in doc/phase_noise.rst holds them. The main ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Γ_rms, c0, q_max
+     - 0.632, 0.862, 70.6 fC
+     - 0.459, 0.506, 82.5 fC
+   * - free-running ring L(1 MHz)
+     - -99.8 dBc/Hz
+     - -103.1 dBc/Hz
+   * - kick run: points, time reported by ngspice
+     - 28,907, 975 s
+     - 28,907, 901 s
+   * - bench CPU after the operating point
+     - 748 s
+     - 611 s
+
+The ring's operating point search (three ring bench points) added about five
+minutes of wall time at each corner on the shared machine. With the lane
+samplers on every phase a 30 ns trial of the kick deck took 127 s, against
+84 s with 80 fF in place of the samplers on seven phases, so the bench keeps
+the samplers.
+
+``make phase-noise`` was tried once at ss on the same day and did not finish.
+The model bench's fit (every band at three points, the slow bands, the
+converter, detector and filter benches) took about 40 minutes of wall time on
+the shared machine, and the bench's 40-minute limit stopped the reduced noise
+run that follows it. No doc/phase_noise.png was made. The limit is now 90
+minutes, and the fitted parameters are kept in the run folder as params.json.
+
+Crossings of the unchanged blocks
+---------------------------------
+
+Before the corners count as closed, each block that is not being redesigned
+ran its shortest bench once at four crossings of the specification's ranges.
+The pfd, ring, vi and phbuf are left out because they are being redesigned,
+and run their own crossings. Every figure below comes from the schematic with
+estimated wire loads, on one ngspice thread, through ``signoff sim`` on
+``benches/crossings.toml``. That configuration holds the three specification
+corners and two corners of its own that swap the passives against the
+transistors. CI does not run it.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - R and C
+     - Options after ``signoff sim benches/crossings.toml BENCH``
+   * - slow cold
+     - ss
+     - 1.71 V
+     - -40 °C
+     - high
+     - ``--corner ss_1v71_105c --at temp=-40``
+   * - fast hot
+     - ff
+     - 1.71 V
+     - 105 °C
+     - low
+     - ``--corner ff_1v89_m40c --at vdd=1.71 --at temp=105``
+   * - ss, low R and C
+     - ss
+     - 1.71 V
+     - 105 °C
+     - low
+     - ``--corner ss_low_rc``
+   * - ff, high R and C
+     - ff
+     - 1.89 V
+     - -40 °C
+     - high
+     - ``--corner ff_high_rc``
+
+Note that ``--at vdd=1.71,temp=105`` is read as a list of supplies and
+rejected, so each parameter takes its own ``--at``. The same benches were also
+run at ss_1v71_105c and ff_1v89_m40c (and startup and lpf at tt) so that each
+crossing can be set against its neighbours.
+
+Pass rules
+~~~~~~~~~~
+
+Only the sampler has a row of the specification. For the others we hold each
+figure to the budget it feeds, or, where there is none, to the span of the
+specification corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Passes when
+   * - refbuf
+     - its delay matches the copy in pfd within the 20 ps that the static
+       phase error budget allows (``copy_mismatch_ps`` of the pfdcp bench)
+   * - div
+     - every ``ratio_*`` equals N, for N = 4 to 8 at 250, 800 and 1,600 MHz
+       and from the seven forced start states
+   * - div_dummy
+     - its clock load differs from the divider's by no more than at ss or ff
+       (``cin_mismatch_pct``, 1.49 % at ss and 0.10 % at ff)
+   * - sampler
+     - ``wrong_signs`` and ``late_wrong_signs`` are 0 (row sampler_sign)
+   * - cp
+     - the offset stays within the 42 ps that the static phase error budget
+       gives the pump (``offset_ps``)
+   * - startup
+     - the preset level lies in the control window of 0.70 to 1.20 V, and the
+       released leakage into vctrl, as a static phase error
+       I_leak · T_REF / I_cp, stays below 15 ps
+   * - lpf
+     - R1, C1 and C2 lie within 0.5 % of the span of the ss and ff corners,
+       whose loop figures the model bench covers
+
+Results
+~~~~~~~
+
+.. csv-table::
+   :header: Block, Bench, Crossing, Figure, Result
+
+   refbuf, refbuf, slow cold, "delay 127 to 179 ps, refi edges 75 to 91 ps, copy mismatch -1.7 ps", pass
+   refbuf, refbuf, fast hot, "delay 101 to 136 ps, refi edges 74 to 77 ps, copy mismatch 1.2 ps", pass
+   refbuf, refbuf, "ss, low R and C", "equal to ss: delay 131 to 170 ps, refi edges 91 to 96 ps, copy mismatch 0.3 ps", pass
+   refbuf, refbuf, "ff, high R and C", "equal to ff: delay 84 to 126 ps, refi edges 56 to 64 ps, copy mismatch 1.0 ps", pass
+   div, div, slow cold, "every ratio equal to N (28 cases), clock to fb 281 to 283 ps, spread over N at most 0.5 ps", pass
+   div, div, fast hot, "every ratio equal to N (28 cases), clock to fb 197 to 199 ps, spread over N at most 0.34 ps", pass
+   div, div, "ss, low R and C", "equal to ss: every ratio equal to N, clock to fb 271 to 276 ps, spread at most 0.2 ps", pass
+   div, div, "ff, high R and C", "equal to ff: every ratio equal to N, clock to fb 167 to 168 ps, spread at most 0.1 ps", pass
+   div_dummy, div, slow cold, "clock load 16.77 fF against the divider's 16.73 fF (0.25 %)", pass
+   div_dummy, div, fast hot, "clock load 18.68 fF against the divider's 18.45 fF (1.24 %)", pass
+   div_dummy, div, "ss, low R and C", "equal to ss: 17.76 fF against 17.50 fF (1.49 %)", pass
+   div_dummy, div, "ff, high R and C", "equal to ff: 18.12 fF against 18.11 fF (0.10 %)", pass
+   sampler, sampler, slow cold, "wrong signs 0 and 0, clock to q 136 and 244 ps, sign offset -10.5 ps", pass
+   sampler, sampler, fast hot, "wrong signs 0 and 0, clock to q 93 and 171 ps, sign offset 8.9 ps", pass
+   sampler, sampler, "ss, low R and C", "equal to ss: wrong signs 0 and 0", pass
+   sampler, sampler, "ff, high R and C", "equal to ff: wrong signs 0 and 0", pass
+   cp, pfdcp, slow cold, "up 9.46 to 9.52 µA, down 9.90 to 9.94 µA, mismatch 4.9 %, offset 9.1 ps", pass
+   cp, pfdcp, fast hot, "up 9.76 to 9.92 µA, down 9.97 to 10.07 µA, mismatch 3.1 %, offset -8.7 ps", pass
+   cp, pfdcp, "ss, low R and C", "currents equal to ss (up 9.73 to 9.86 µA, down 9.94 to 10.01 µA), mismatch 2.9 %, offset -9.2 ps", pass
+   cp, pfdcp, "ff, high R and C", "currents equal to ff (up 9.74 to 9.81 µA, down 9.95 to 10.12 µA), mismatch 3.8 %, offset 2.7 ps", pass
+   startup, startup, slow cold, "level 0.850 V (VDD/2 - 5 mV), leakage 0.7 pA", pass
+   startup, startup, fast hot, "level 0.842 V (VDD/2 - 13 mV), leakage 5.0 nA out of the cell (5.1 ps)", pass
+   startup, startup, "ss, low R and C", "level 0.846 V (VDD/2 - 9 mV), leakage 0.17 nA (0.17 ps)", pass
+   startup, startup, "ff, high R and C", "level 0.930 V (VDD/2 - 15 mV), leakage 0.5 pA", pass
+   lpf, lpf, slow cold, "R1 17.20 kΩ, C1 22.03 pF, C2 0.889 pF", pass
+   lpf, lpf, fast hot, "R1 14.69 kΩ, C1 17.32 pF, C2 0.696 pF", pass
+   lpf, lpf, "ss, low R and C", "R1 13.78 kΩ (0.2 % below ff), C1 17.32 pF, C2 0.696 pF", pass
+   lpf, lpf, "ff, high R and C", "R1 18.32 kΩ (0.2 % above ss), C1 22.03 pF, C2 0.889 pF", pass
+
+The delays of refbuf are the 50 % delays with 100 ps and 200 ps input edges
+and the refi edges are 10 to 90 %. At slow cold the fall delay with 200 ps
+edges is 179 ps, 8 ps more than at ss, which the copy in pfd follows. The pump
+currents are those of the static pumps over vctrl = 0.70 to 1.20 V with 10 µA
+into ipump, and the mismatch is the worst over that window. The offset is
+that of the pump with the present pfd, which is being redesigned, so it must
+be measured again with the new one.
+
+At the corners that swap the passives, refbuf, div, div_dummy and the sampler
+contain no kit resistor or capacitor, and their figures came out exactly equal
+to those of ss and ff. R1 (res_high_po) also follows the transistor corner
+file. At 1.71 V and 105 °C with low R it is 13.78 kΩ under ss and 14.69 kΩ
+under ff, and with high R it rises by 6 % from -40 to 105 °C.
+
+The largest leakage is that of the released start-up circuit at fast hot,
+where its top PMOS passes 5 nA from the supply into vctrl. With the pump
+disabled, cp also leaks 12 nA there (``off_na``), against 0.4 nA at ss. Both
+are small against the loop's 10 µA.
+
+Start-up from a cold filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench also starts vctrl and C1 from 0 V, as after power-up, and
+holds preset for 1.36 µs, the length of preset and the band search. The start-up
+circuit charges C1 through R1 and its own output resistance, so C1 is far from
+settled when the search counts, at every corner and worst at slow cold. The
+table gives the mean of vctrl over each of the three count windows less the
+preset level, C1 at release, vctrl after release, and the time C1 takes to
+come within 10 mV of the level with preset held.
+
+.. csv-table::
+   :header: Corner, Window 1 (mV), Window 2 (mV), Window 3 (mV), C1 at release (mV), vctrl after release (V), C1 within 10 mV (µs)
+
+   tt, -79, -34, -14, -34, 0.855, 1.90
+   ss_1v71_105c, -108, -58, -31, -75, 0.773, 2.56
+   ff_1v89_m40c, -49, -14, -4, -10, 0.920, 1.36
+   slow cold, -137, -92, -64, -100, 0.752, 3.78
+   fast hot, -59, -18, -6, -14, 0.829, 1.47
+   "ss, low R and C", -92, -34, -13, -21, 0.826, 1.65
+   "ff, high R and C", -61, -28, -13, -55, 0.877, 2.18
+
+This is not a failure at a crossing alone, since tt and ss show it too, but
+slow cold is the worst case. Whether the search then picks a faster band than
+it should is for the loop to show. The lock bench's settling run starts vctrl
+and C1 at VDD/2 and does not cover it. It is kept in the design failures.
+
+A run took 3 s (lpf), 6 s (startup), 15 to 25 s (refbuf, sampler), 80 to
+105 s (pfdcp) and 290 to 365 s (div) of wall time on the shared machine.
+
+Not run
+~~~~~~~
+
+The model bench was not run at the corners that swap the passives, so the
+loop bandwidth and peaking with ss transistors and low R and C (or ff with
+high) are not known. It needs vi and the ring, which are being redesigned.
+Nothing was run at the crossings on an extracted layout.
