@@ -180,7 +180,7 @@ ss is the first cut.
    * - locked
      - 1
      - 1
-     - FF_LOCKED
+     - 1
      - both
    * - static phase error, spread (ps)
      - 9.29, 5.79
@@ -205,37 +205,37 @@ ss is the first cut.
    * - ripple at f_REF on vctrl (mV)
      - 0.025
      - 0.145
-     - FF_RIPPLE
+     - 0.131
      - transistor
    * - reference spur (dBc)
      - -75.1
      - -73.0
-     - FF_SPUR
+     - -57.1
      - transistor
    * - steady phase error in the transistor run (ps)
      - -2.3
      - 13.5
-     - FF_STEADY
+     - -29.0
      - transistor
    * - correction on C1 after the 100 ps step (mV), right_sign
      - +0.080, 1
      - +0.199, 1
-     - FF_CORR
+     - +0.001, 1
      - transistor
    * - right_count (divided edges in 10 cycles)
      - 1 (10)
      - 1 (10)
-     - FF_COUNT
+     - 1 (10)
      - transistor
    * - power, buffers loaded (mW)
      - 6.33
      - 6.04
-     - FF_POWER
+     - 6.89
      - transistor
    * - refbuf / copy delay (ps)
      - 110.8 / 117.2
      - 139.6 / 151.2
-     - FF_DELAY
+     - 88.4 / 91.3
      - transistor
    * - settling run CPU (s), accepted points
      - 535, 89,798
@@ -245,8 +245,14 @@ ss is the first cut.
    * - transistor run CPU (s), accepted points
      - 635, 8,837
      - 382, 8,616
-     - FF_TCPU
+     - 784, 12,622
      - transistor
 
 At ss the loop locks at the top of the control window, where the ring has
 almost no gain left, so the spur figure there rests on a K_CCO of 0.31 GHz/V.
+
+The ff transistor run is not yet steady. Its phase error over the steady
+cycles is -29 ps against 5.8 ps in the settling run, and the correction after
+the step (+0.001 mV against a drift of -0.065 mV over the same cycles) has the
+right sign by a margin too small to trust. The bench with the line-up at
+82 ns has not been run at tt or ss.
