@@ -5,14 +5,18 @@ CONFIG := signoff/essaline.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcharge pfdcp refbuf div phbuf unit clean cosim synth logic noise phase-noise
+.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcharge model agree spacing pfdcp refbuf div phbuf unit clean cosim synth logic noise phase-noise
 
 all: test
 
 # one bench at one corner
 lock: cosim
-lock ring sampler ringstart pfdcharge:
+lock ring sampler ringstart pfdcharge model agree:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# mismatch samples of the spacing bench at tt
+spacing:
+	signoff sim $(CONFIG) spacing --corner tt --samples 20
 
 # block benches
 pfdcp refbuf div phbuf:
