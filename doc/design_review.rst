@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported only faults they
 could show. A second reading of the plan and the specification added the ring
-start-up case at the end of the table. Each finding is kept here with its fix
-and the run that covers it. Where nothing covers it yet, the table says so.
+start-up case. DR10 to DR15 came from reading the first loop's netlists and
+waveforms, and DR16 to DR21 from a review of the plan's second revision. Each
+finding is kept here with its fix and the run that covers it. Where nothing
+covers it yet, the table says so. Figures are from the clean-clone sign-off
+run of 20 December 2026 (commit 2ea06a4) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -20,18 +23,21 @@ and the run that covers it. Where nothing covers it yet, the table says so.
      - The crossover follows R1/R2 but the zero and the C2 pole follow the
        absolute R and C. With C1 = 14 pF, peaking reaches 2.3 to 2.7 dB at ff.
      - Serious
-     - C1 = 24 pF. R1 became four R2 units (16 kohm) once the measured
-       K_CCO and G_m R2 were known, which puts the zero near f_BW/9 and the
-       C2 pole near 3 f_BW.
-     - Not covered yet. The model bench that prints peaking at every corner
-       and N is not built.
+     - C1 = 23.75 pF. R1 is 3.5 R2 units (14 kohm) and C2 0.3 pF, set from
+       the measured K_CCO, G_m R2 and converter pole, which puts the zero
+       near f_BW/7 and the C2 pole near 40 MHz.
+     - The model bench with each corner's own R and C at every N: peaking
+       at most 1.12 dB at tt and 1.10 dB at ss (row peaking). The ff
+       figure is in the README's results.
    * - DR2
      - In lock the fb and refi edges coincide, so logic clocked on refi can't
        count divided edges. Lock would never be declared.
      - Serious
      - A Gray counter clocked by fb, read through two flip-flops on refi's
        falling edge.
-     - Not covered yet. The logic is not built.
+     - Logic bench, forced fb at f_REF with skews of 0, ±100 ps and ±5 ns,
+       and at 0.5 to 2 × f_REF: each count within 1 of 32 f_fb/f_REF, lock
+       declared only at f_REF (row logic_bench, 0 failures of 38 cases).
    * - DR3
      - At ss the top band can miss 800 MHz at VDD/2 after extraction, and
        the search gave up although raising vctrl would reach it.
@@ -39,10 +45,10 @@ and the run that covers it. Where nothing covers it yet, the table says so.
      - The code found is a start point, and search_fail is set only when
        lock fails within 300 cycles. The top band must reach 1.35 GHz at
        1.1 V at ss on the schematic.
-     - Still open. With the phase buffers and lane loads the top band
-       reaches 800 MHz at ss only at vctrl = 1.2 V on the schematic (the
-       lock bench's ring fit), far short of 1.35 GHz at 1.1 V, and the loop
-       does not lock at ss. The ring bench and the logic are not built.
+     - The logic bench's case with code 7 counting 26 at VDD/2 still
+       declares lock, and band tables 2 % and 5 % out of reach end in
+       search_fail with no restart. The faster ring gives band 7 1178 MHz at
+       ss at 1.2 V on the schematic (ring bench).
    * - DR4
      - The static phase error is measured from the reference pin, so the
        whole refbuf delay (100 to 240 ps) adds to it.
@@ -50,10 +56,9 @@ and the run that covers it. Where nothing covers it yet, the table says so.
      - pfd holds a copy of refbuf on its fb input, with a dummy so that fbi
        and refi carry the same load.
      - The lock bench prints refbuf_delay_ps and copy_delay_ps beside
-       phase_error_ps at every corner. The copy is 8 ps slower than refbuf
-       at tt and 0.3 ps at ff, because fb arrives with a sharper edge than the
-       reference pin. At ss it is 21 ps slower, just over the 20 ps budget,
-       because the MIM dummy follows the capacitor corner. Still open at ss.
+       phase_error_ps. The copy is 5.6, 9.7 and 2.4 ps slower than refbuf at
+       tt, ss and ff, within the 20 ps budget, and the static phase error is
+       0.6, 0.3 and 5.3 ps (row static_phase_error).
    * - DR5
      - The closed-loop run steps at about 5 ps, so a whole run on
        transistors takes far longer than the CI budget.
@@ -68,9 +73,9 @@ and the run that covers it. Where nothing covers it yet, the table says so.
      - Moderate
      - Ripple budget 1.2 mV. The pump steers its current to a dump node held
        at vctrl and has half-size dummy switches.
-     - The lock bench prints spur_dbc with ripple_mv and kcco_ghz_per_v at
-       every corner: -85 dBc at tt and -98 dBc at ff. Not measured at ss,
-       where the loop does not lock yet.
+     - The lock bench prints spur_dbc with ripple_mv and kcco_ghz_per_v,
+       now from the transistor run: -94.2, -60.1 and -69.4 dBc at tt, ss and
+       ff (row reference_spur).
    * - DR7
      - The PMOS diode and mirror of vi are not degenerated and add more
        noise at vctrl than R1.
@@ -78,18 +83,23 @@ and the run that covers it. Where nothing covers it yet, the table says so.
      - Budget jitter at ss with a line for vi. The mirror uses low-Vt PMOS
        of 3/1 um units, so that the overdrive stays near 0.3 V while M1
        keeps its headroom at 1.71 V.
-     - Not covered yet. The noise benches and the model are not built.
+     - The model bench's jitter by source at ss: vi 4.30, R1 3.73, pump
+       2.24, ring 1.26 ps, total 6.32 ps rms, an estimate from simulated
+       sensitivities and device noise (row jitter).
    * - DR8
      - A change of N in lock leaves vctrl outside the control window.
      - Moderate
      - Any write to CTRL restarts the sequence.
-     - Not covered yet. The logic is not built.
+     - Logic bench, N from 8 to 4 and 4 to 8 in lock at ss and ff
+       parameters: lock returns within 5 µs and the model's vctrl stays
+       inside 0.70 to 1.20 V (row logic_bench).
    * - DR9
      - A missing reference leaves lock asserted while vctrl decays.
      - Moderate
      - An fb-domain counter drops lock after 8 divided edges with no
        reference edge.
-     - Not covered yet. The logic is not built.
+     - Logic bench, a 2 µs reference loss at ss and ff parameters: lock
+       falls after 75 ns and returns within 2.8 µs (row logic_bench).
    * - Ring common mode
      - An even ring has a static common-mode state (stages 0 and 2 with both
        outputs high, 1 and 3 with both low). If current returns into that
@@ -101,3 +111,109 @@ and the run that covers it. Where nothing covers it yet, the table says so.
        devices were needed.
      - The ``ringstart`` bench starts the ring from that state in the
        slowest and fastest bands at every corner and counts cycles.
+   * - DR10
+     - The first pfd dropped up and dn with its inputs (a static NAND
+       fought by a weak latch), so with fb 25 % slow it gave about a third
+       of a true PFD's net charge and wrong-way pulses at tt and ss.
+     - Serious
+     - A TSPC detector whose up and dn hold until the reset, whatever the
+       inputs do, with a NOR of the two output nodes driving the reset
+       directly (pulses of about 240 ps at tt and 300 ps at ss).
+     - Rows pfd_net_charge_slow and pfd_net_charge_fast (charge bench, at
+       least 80 % of an ideal detector's, right sign, every corner):
+       91.1 and 88.1 % at tt, 91.2 and 88.4 % at ss, 91.4 and 86.9 % at ff. The lock bench's settling run at every corner.
+   * - DR11
+     - At ss the top band reached 800 MHz only at vctrl = 1.2 V, because the
+       ring's frequency there was set by the voltage the mirror could give
+       it.
+     - Serious
+     - The secondary input (from two stages back) is now twice the primary,
+       which raises the frequency at a given vring, and the band segments
+       are switched at their gates so no switch drop eats the mirror's
+       headroom. The mirror gives (10 + 1.5 band) I_ctrl and M1 is four
+       times wider.
+     - The ring bench at every corner (range and overlap items on the
+       schematic): band 0 at 0.70 V gives 313, 322 and 282 MHz and band 7 at 1.20 V 1504, 1178 and 1862 MHz at tt, ss and ff, with at least 95 % overlap. Band 7 at ss gives 1138 MHz at vctrl = 1.1 V
+       (ring bench deck run outside the sign-off tool). Still short: band 0
+       at ff gives 520 MHz at vctrl = 0.8 V against the 400 MHz aim, because
+       this ring stops below about 270 µA at ff.
+   * - DR12
+     - The converter's mirror puts a pole inside the loop, which a model
+       without it would miss.
+     - Serious
+     - The model carries the converter's measured pole at the lock point.
+       With the gate-switched segments the pole fell to about 14 MHz at tt,
+       so the segment gates were widened (about 20 MHz in an AC run of vi)
+       and C2 went from 0.8 to 0.3 pF.
+     - The model bench prints vi_pole_mhz and vi_phase_deg beside
+       bandwidth and peaking: POLEFIG.
+   * - DR13
+     - The spur came from the settling run, whose stand-in ring puts no
+       kickback on vctrl.
+     - Moderate
+     - The transistor run starts from the settling run's final state, takes
+       ripple and spur over its first steady cycles and checks the
+       correction's sign after a 100 ps reference phase step.
+     - Row reference_spur from the transistor run: -94.2, -60.1 and -69.4 dBc at tt, ss and ff, with 0.0023, 0.133 and 0.039 mV of ripple, and the right sign after the step at every corner.
+   * - DR14
+     - The phase spacing was over its limit before layout.
+     - Moderate
+     - The phase buffer was resized for delay mismatch (input pair, tail,
+       mirror, first inverter).
+     - Spacing bench, 20 samples at tt: not met (see DR21).
+   * - DR15
+     - The copy of refbuf was 21 ps slower than refbuf at ss because its MIM
+       dummy followed the capacitor corner. The lock bench preset its band
+       from a table.
+     - Minor
+     - A gate-load dummy in place of the MIM plate. The settling run is now
+       a cold start and its band is the one the logic's search picks.
+     - The lock bench prints refbuf_delay_ps, copy_delay_ps and
+       searched_band, and the model bench its searched_band: searched band 3, 6 and 0 at tt, ss and ff in the lock bench, the same band in the model bench at tt and ss, and the copy within 10 ps of refbuf.
+   * - DR16
+     - At ss the first loop would settle near the top of the window, where
+       the ring is no longer elastic, and f_BW would fall near 2.2 MHz.
+     - Serious
+     - The faster ring puts every corner's lock point near the preset.
+       Its elasticity there is 0.66 to 0.77 against the 0.8 aim, since the
+       ring's swing follows vring, so the bandwidth row is what decides.
+     - The model bench prints f_BW, vctrl, I_cp and K_CCO at N = 8 and
+       N = 4: FBWFIG.
+   * - DR17
+     - A fixed 32-cycle window with a tolerance of ±1 declared lock on any
+       frequency within 3 %.
+     - Serious
+     - A running difference of reference cycles and divided edges,
+       restarted at ±2, lock after 128 cycles and dropped at ±2.
+     - Logic bench: fb at 0.97 to 1.03 × f_REF never holds lock, and the
+       band tables 2 % and 5 % out of reach end in search_fail (row
+       logic_bench, 0 failures of 38 cases). The logic fault
+       ``lock_window_32`` is caught by it.
+   * - DR18
+     - The logic can't start in lock in the short transistor runs, whose
+       pump would never turn on.
+     - Serious
+     - The settling run holds the logic through d_cosim from reset
+       release. The runs that start in lock hold its locked outputs as
+       static levels through kit inverters, with the searched band.
+     - The lock bench prints searched_band, lock_declared and
+       lock_declared_us: lock declared 2.65 µs after reset release at every corner.
+   * - DR19
+     - A drawn vco can't be split for the settling run.
+     - Serious, fixed in part
+     - The top will instantiate vco, and the stand-in will cover the whole
+       vco once it is drawn.
+     - Not covered yet. The vco is not drawn.
+   * - DR20
+     - The agreement bench would take over 30 minutes a corner.
+     - Serious
+     - It fits only what the step needs and records about 290 ns after it.
+     - Row model_agreement: AGREEFIG.
+   * - DR21
+     - At 2.4 ps rms per spacing the spacing row fails about one design in
+       nine.
+     - Moderate
+     - Budget of 2.0 ps rms per spacing (ring 0.7, buffer 1.3).
+     - Not met. The spacing bench gives 25.5 ps worst over 20 samples at
+       tt on the schematic. The ring alone gives about 2 ps rms per spacing
+       and one buffer 1.6 ps rms. The row stays pending.

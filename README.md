@@ -3,7 +3,8 @@
 Essaline is a self-biased ring PLL for SKY130. From a 100 MHz reference it makes
 an eight-phase receive clock of 400 to 800 MHz that four serial lanes share. It
 runs from one 1.8 V supply (1.71 to 1.89 V) at junction temperatures from -40 to
-105 °C.
+105 °C. A small logic block presets the loop, picks the ring's band, declares
+lock and watches the reference.
 
 The loop follows the self-biased technique with a source-degenerated V-I
 converter in place of an op-amp (Zhang et al., "Compact 0.3-to-1.125 GHz
@@ -20,81 +21,102 @@ over process.
                         ▲ (refbuf copy)   │   lpf       └──iring (band[2:0])──► ring ─p[7:0]─► phbuf ×8 ─► ph[7:0]
                         │                 └── startup                                          │ aux (phbuf 0)
                         └─────── fb ◄── div (N = 4..8) ◄──────────────────────────────────────┘
-                                 monitor sampler: refi samples fbi ─► q
+ ctrl (refi; Gray counter on fb): preset, band search, lock detect, reference watch ◄── sampler (refi samples fbi)
 ```
 
 ## Blocks
 
-Every block is a hand-written SPICE subcircuit in `cells/`, on kit devices,
-with junction areas on every transistor and an estimated wire load on every
-net. `cells/essaline.sp` connects them.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, on kit
+devices, with junction areas on every transistor and an estimated wire load on
+every net. `cells/essaline.sp` connects them. Nothing is drawn yet, so every
+figure below comes from the schematic or from the model.
 
 | Cell | What it is |
 |---|---|
-| vi | M1 (nfet_01v8, 40/0.5 µm, deep n-well, body on source) with R2 = 4 kohm, a low-Vt PMOS diode of eight 3/1 µm units, the ring mirror (base 8 I_ctrl, band segments I_ctrl, 2 I_ctrl, 4 I_ctrl) and the pump mirror (I_ctrl/8) |
-| ring | four current-fed dual-delay-path differential stages, low-Vt NMOS inputs (primary 6 µm, secondary 3 µm) and cross-coupled low-Vt PMOS loads in a well on vring |
+| vi | M1 (nfet_01v8, 160/0.5 µm, deep n-well, body on source) with R2 = 4 kohm, a low-Vt PMOS diode of eight 3/1 µm units, the ring mirror of (10 + 1.5 band) I_ctrl with its band segments switched at their gates, and the pump mirror (I_ctrl/8) |
+| ring | four current-fed dual-delay-path differential stages, low-Vt NMOS inputs (primary 6 µm, secondary from two stages back 12 µm) and cross-coupled low-Vt PMOS loads (9/0.35 µm) in a well on vring |
 | phbuf | PMOS-input differential pair with mirror load, then inverters to the phase output and a small aux output |
 | div | TSPC divider, N = 4 to 8, with fb retimed so its delay does not depend on N |
 | div_dummy | the clock devices of div, loading the seven unused aux outputs equally |
 | refbuf | reference input buffer, an inverter pair |
-| pfd | a refbuf copy on fb with a matching dummy load, then the phase-frequency detector with about 190 ps of reset delay |
+| pfd | a refbuf copy on fb with a gate-load dummy, then a TSPC phase-frequency detector whose up and dn hold until the reset (pulses about 240 ps at tt, 300 ps at ss) |
 | cp | current-steering pump with a dump node held at vctrl by a follower, and half-size dummy switches |
-| lpf | R1 = 16 kohm (four R2 units), C1 = 20 pF, C2 = 0.8 pF, on cap_mim_m3_1 |
+| lpf | R1 = 14 kohm (3.5 R2 units: three in series and a parallel pair), C1 = 23.75 pF, C2 = 0.3 pF, on cap_mim_m3_1 |
 | startup | two low-Vt PMOS diodes and a transmission gate that hold vctrl at VDD/2 during preset |
 | sampler | TSPC flip-flop, used as lane sampler load and as the monitor's phase sampler |
 
-The control logic, the loop model, the monitor and the layout are not built
-yet. Until the logic exists, the band code, N, preset and the pump enable are
-static levels in the benches.
+The control logic `ctrl` (`rtl/ctrl.sv`, SystemVerilog) holds preset for 16
+reference cycles, searches the band in three binary steps of 40 cycles, closes
+the loop and declares lock when the running difference of reference cycles and
+divided edges has stayed within ±1 for 128 cycles. A Gray counter clocked by fb
+counts the divided edges, and a second fb-domain counter drops lock when the
+reference stops. Its ports, registers and sequence are in `rtl/README.rst`. The
+frequency monitor and the phase averaging are not built yet, so FREQ_LO,
+FREQ_HI, PHASE and their status bits read zero.
+
+The loop model (`essaline/model/`) has a time-stepped view, exact between
+detector and divider events, and a phase-domain view in python-control. Both
+read one parameter set that the model bench fits at each corner from block
+simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 
 ## Results
 
-The loop locks at 800 MHz (N = 8) on the schematic at tt and ff. At ss the
-ring is too slow: its top band reaches 800 MHz only at the top of the control
-window, and the loop does not pull in. Every figure below is from the schematic
-(no layout exists yet). Unless a row says otherwise it comes from the
-sign-off run of `signoff/essaline.toml` of 20 December 2026 (SIGNOFF OPEN, 16
-minutes on 8 cores), whose lock bench runs the specification's two-run form
-(see `doc/run_notes.rst`): the settling run with a fitted oscillator, and ten
-reference cycles on transistors alone.
+Every figure here is from the clean-clone `.ci/run` of 20 December 2026 on
+commit 2ea06a4, whose `signoff run signoff/essaline.toml` took WALLTIME
+minutes on 8 cores and ended SIGNOFF OPEN. The lock bench is the
+specification's two-run form: a settling run (the logic through d_cosim from
+reset release, every control block on transistors, a fitted ring and divider)
+and a transistor run (the whole top on transistors, started from the settling
+run's final state, with a 100 ps reference phase step halfway). Jitter is an
+estimate from simulated sensitivities and device noise (`doc/phase_noise.rst`).
 
-| Figure | tt | ss_1v71_105c | ff_1v89_m40c | Limit | Run |
+| Figure | tt | ss_1v71_105c | ff_1v89_m40c | Limit | Source, run |
 |---|---|---|---|---|---|
-| locked | 1 | 0 | 1 | 1 (at tt) | both runs |
-| static phase error (ps) | 18.8 | not locked | 0.3 | within ±150 | settling run |
-| reference spur (dBc) | -85.5 | not locked | -98.0 | -32 | settling run |
-| ripple at f_REF on vctrl (mV) | 0.0072 | not locked | 0.0013 | | settling run |
-| K_CCO at the locked vctrl (GHz/V) | 1.47 | 1.29 | 1.94 | | ring fit |
-| settling time after release (µs) | 1.67 | not locked | 1.24 | | settling run |
-| power, buffers loaded (mW) | 6.31 | 4.53 | 6.90 | 10 (at tt) | transistor run |
-| refbuf / copy delay (ps) | 108.1 / 116.5 | 134.1 / 155.0 | 87.0 / 87.3 | | transistor run |
-| monitor sampler, wrong signs | 0 | 0 | 0 | 0 | sampler bench |
-| ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | ringstart bench |
+| locked | 1 | 1 | 1 | 1 | schematic, both runs of the lock bench |
+| searched band at N = 8 (lock bench / model bench) | 3 / 3 | 6 / 6 | 0 / MODELFF_BAND | | schematic, settling run; model bench |
+| lock declared after reset release (µs) | 2.65 | 2.65 | 2.65 | | schematic, settling run |
+| static phase error (ps) | 0.6 | 0.3 | 5.3 | within ±150 | schematic, settling run |
+| reference spur (dBc) | -94.2 | -60.1 | -69.4 | -32 | schematic, transistor run |
+| ripple at f_REF on vctrl (mV) | 0.0023 | 0.133 | 0.039 | | schematic, transistor run |
+| K_CCO at the lock point (GHz/V) | 1.72 | 1.49 | 1.74 | | schematic, two transistor points |
+| correction after the phase step, right sign | 1 | 1 | 1 | 1 | schematic, transistor run |
+| power, buffers loaded (mW) | 6.79 | 6.37 | 7.47 | 10 (at tt) | schematic, transistor run |
+| refbuf / copy delay (ps) | 113.8 / 119.4 | 144.3 / 153.9 | 90.3 / 92.7 | | schematic, transistor run |
+| f_BW, nearest a limit over N = 4 to 8 (MHz) | 4.91 | 3.36 | MODELFF_BW | 3 to 5 | model, model bench |
+| f_BW at N = 8 / N = 4 (MHz) | 4.14 / 4.80 | 3.36 / 4.55 | MODELFF_N8N4 | | model, model bench |
+| peaking, worst over N (dB) | 1.12 | 1.10 | MODELFF_PK | 2 | model, model bench |
+| converter pole at the lock points, lowest (MHz) | 17.2 | 16.2 | MODELFF_POLE | | schematic AC run, model bench |
+| jitter, 10 kHz to 50 MHz (ps rms) | 5.99 | 6.32 | MODELFF_JIT | 10 (stretch 7) | model with simulated noise, model bench |
+| lock time from reset release, worst over N (µs) | 3.06 | 2.68 | MODELFF_LT | 5 | model with the RTL's sequence, model bench |
+| model against transistors after a 1 % step (%) | 5.9 | 8.2 | AGREEFF | 20 | model and schematic, agreement bench |
+| band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 313 / 1504 | 322 / 1178 | 282 / 1862 | ≤ 400 / ≥ 800 | schematic, ring bench |
+| smallest overlap of adjacent bands (%) | 143 | 95 | 205 | 5 | schematic, ring bench |
+| worst adjacent spacing error, 20 samples (ps) | 25.6 | | | 8 | schematic, spacing bench (tt only) |
+| net charge of pfd and cp, fb 25 % slow / 50 % fast (% of ideal) | 91.1 / 88.1 | 91.2 / 88.4 | 91.4 / 86.9 | 80 | schematic, charge bench |
+| monitor sampler, wrong signs | 0 | 0 | 0 | 0 | schematic, sampler bench |
+| ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | schematic, ringstart bench |
+| logic bench failures / cases, reset unknowns | 0 / 38, 0 | | | 0, 0 | RTL in Verilator and Icarus |
 
-The whole loop on transistors alone, from preset band 7 with the reference 2 ns
-ahead of the divided clock, was run at tt with `make lock-full` on 20 December 2026:
+The range, overlap and spacing rows are the specification's rows for the
+extracted vco. Until it is drawn, sign-off holds the schematic to them as the
+items ROW/schematic: range and overlap pass there at every corner, while the
+spacing item fails, so both it and the rows themselves are listed in
+`signoff/pending`. Jitter by source at ss is ring 1.26, vi 4.30, R1 3.73,
+pump 2.24, reference path 0.20 and phase buffers 0.97 ps rms.
 
-| Figure | Value |
-|---|---|
-| locked (last 20 cycles: every divided period within 0.1 %, phase error spread 12.9 ps) | 1 |
-| static phase error (ps) | 10.7 |
-| settling time after release (µs) | 1.69 |
-| reference spur (dBc), from 0.064 mV of ripple and K_CCO = 1.47 GHz/V | -66.5 |
-| power, buffers loaded (mW) | 6.32 |
-| refbuf / copy delay (ps) | 108.0 / 116.5 |
-| accepted time points / CPU time | 103,080 / 3,848 s |
-
-The lock transient of that run is `doc/lock_transient.png`. The rows that are not
-met yet, and every part of the specification not built yet, are listed with
-their reasons in `signoff/pending`.
+Long runs outside CI, the crossings of the specification's ranges and the CPU
+time of each bench are recorded in `doc/run_notes.rst`, and each design failure
+with its cause and fix in `doc/failures.rst`. The review findings and the run
+that covers each are in `doc/design_review.rst`.
 
 ## Running it
 
-The project needs the machine's ngspice, the sign-off command `signoff` and
-Python 3.11 with the packages in `requirements.txt`. `signoff` is the project's
-sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-every failed check is on the pending list in `signoff/pending`, which the test
-command prints.
+The project needs the machine's ngspice, Verilator, Icarus Verilog, Yosys, the
+sign-off command `signoff` and Python 3.11 with the packages in
+`requirements.txt` (cocotb among them). `signoff` is the project's sign-off:
+only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failed
+check is on the pending list in `signoff/pending`, which the test command
+prints.
 
 Two commands set up a fresh machine. The first runs the main job, the whole
 loop on transistors at tt from preset, and writes `doc/lock_transient.png`
@@ -107,5 +129,11 @@ configuration in `signoff/`:
 
     python3 -m pip install -r requirements.txt && make test
 
-`make lock`, `make sampler` and `make ringstart` run one bench at tt
-(`CORNER=ss_1v71_105c` for another corner).
+`make lock`, `make ring`, `make model`, `make agree`, `make pfdcharge`,
+`make sampler` and `make ringstart` run one bench at tt (`CORNER=ss_1v71_105c`
+for another corner), and `make spacing` runs the 20 mismatch samples. `make
+logic` runs the Icarus reset test and the cocotb cases, `make cosim` builds the
+logic's d_cosim library for the lock bench, and `make synth` checks the RTL in
+Yosys. `make tuning` writes the tuning curves and `make phase-noise` the phase
+noise by source (neither has been run to the end yet). `benches/crossings.toml`
+and `benches/ring_crossings.toml` hold the crossing corners, run by hand.
