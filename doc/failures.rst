@@ -354,3 +354,14 @@ Phase spacing still over its limit
    25.5 ps (18 over). The ring alone gives about 2 ps rms per spacing
    against its 0.7 ps share, and one buffer 1.6 ps rms of delay mismatch
    against 1.3 ps. Not fixed.
+
+Bandwidth above 5 MHz at ff
+   With R1 = 3.5 units the sign-off run of 20 December 2026 (commit 2ea06a4)
+   gave f_BW from 4.53 to 5.31 MHz at ff over N (the top at N = 4 to 6, where
+   the loop settles low in band 0 and K_CCO/N is largest), while ss fell to
+   3.36 MHz at N = 8. The spread over the corners is 1.58 against the 1.67 the
+   3 to 5 MHz window allows, so R1 went to 3.2 units (12.8 kohm), which the
+   model puts at 3.10 MHz at ss and 4.90 MHz at ff on the same fitted
+   parameters. The first try drew the five parallel units as one device with
+   m = 5, which the kit's resistor ignores (the lpf bench read 16.0 kohm), so
+   they are now five devices.
