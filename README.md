@@ -41,7 +41,7 @@ figure below comes from the schematic or from the model.
 | refbuf | reference input buffer, an inverter pair |
 | pfd | a refbuf copy on fb with a gate-load dummy, then a TSPC phase-frequency detector whose up and dn hold until the reset (pulses about 240 ps at tt, 300 ps at ss) |
 | cp | current-steering pump with a dump node held at vctrl by a follower, and half-size dummy switches |
-| lpf | R1 = 14 kohm (3.5 R2 units: three in series and a parallel pair), C1 = 23.75 pF, C2 = 0.3 pF, on cap_mim_m3_1 |
+| lpf | R1 = 12.8 kohm (3.2 R2 units: three in series and five in parallel), C1 = 23.75 pF, C2 = 0.3 pF, on cap_mim_m3_1 |
 | startup | two low-Vt PMOS diodes and a transmission gate that hold vctrl at VDD/2 during preset |
 | sampler | TSPC flip-flop, used as lane sampler load and as the monitor's phase sampler |
 
@@ -62,8 +62,8 @@ simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 ## Results
 
 Every figure here is from the clean-clone `.ci/run` of 20 December 2026 on
-commit 2ea06a4, whose `signoff run signoff/essaline.toml` took WALLTIME
-minutes on 8 cores and ended SIGNOFF OPEN. The lock bench is the
+commit f0b9c63, whose `signoff run signoff/essaline.toml` took CI2WALL
+minutes on 8 cores and ended CI2VERDICT. The lock bench is the
 specification's two-run form: a settling run (the logic through d_cosim from
 reset release, every control block on transistors, a fitted ring and divider)
 and a transistor run (the whole top on transistors, started from the settling
@@ -73,22 +73,22 @@ estimate from simulated sensitivities and device noise (`doc/phase_noise.rst`).
 | Figure | tt | ss_1v71_105c | ff_1v89_m40c | Limit | Source, run |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | schematic, both runs of the lock bench |
-| searched band at N = 8 (lock bench / model bench) | 3 / 3 | 6 / 6 | 0 / MODELFF_BAND | | schematic, settling run; model bench |
+| searched band at N = 8 (lock bench / model bench) | 3 / 3 | 6 / 6 | not measured | | schematic, settling run; model bench |
 | lock declared after reset release (µs) | 2.65 | 2.65 | 2.65 | | schematic, settling run |
-| static phase error (ps) | 0.6 | 0.3 | 5.3 | within ±150 | schematic, settling run |
-| reference spur (dBc) | -94.2 | -60.1 | -69.4 | -32 | schematic, transistor run |
-| ripple at f_REF on vctrl (mV) | 0.0023 | 0.133 | 0.039 | | schematic, transistor run |
+| static phase error (ps) | 1.3 | -1.1 | 5.0 | within ±150 | schematic, settling run |
+| reference spur (dBc) | -90.7 | -60.9 | -67.1 | -32 | schematic, transistor run |
+| ripple at f_REF on vctrl (mV) | 0.0034 | 0.1215 | 0.0504 | | schematic, transistor run |
 | K_CCO at the lock point (GHz/V) | 1.72 | 1.49 | 1.74 | | schematic, two transistor points |
 | correction after the phase step, right sign | 1 | 1 | 1 | 1 | schematic, transistor run |
 | power, buffers loaded (mW) | 6.79 | 6.37 | 7.47 | 10 (at tt) | schematic, transistor run |
-| refbuf / copy delay (ps) | 113.8 / 119.4 | 144.3 / 153.9 | 90.3 / 92.7 | | schematic, transistor run |
-| f_BW, nearest a limit over N = 4 to 8 (MHz) | 4.91 | 3.36 | MODELFF_BW | 3 to 5 | model, model bench |
-| f_BW at N = 8 / N = 4 (MHz) | 4.14 / 4.80 | 3.36 / 4.55 | MODELFF_N8N4 | | model, model bench |
-| peaking, worst over N (dB) | 1.12 | 1.10 | MODELFF_PK | 2 | model, model bench |
-| converter pole at the lock points, lowest (MHz) | 17.2 | 16.2 | MODELFF_POLE | | schematic AC run, model bench |
-| jitter, 10 kHz to 50 MHz (ps rms) | 5.99 | 6.32 | MODELFF_JIT | 10 (stretch 7) | model with simulated noise, model bench |
-| lock time from reset release, worst over N (µs) | 3.06 | 2.68 | MODELFF_LT | 5 | model with the RTL's sequence, model bench |
-| model against transistors after a 1 % step (%) | 5.9 | 8.2 | AGREEFF | 20 | model and schematic, agreement bench |
+| refbuf / copy delay (ps) | 113.8 / 119.5 | 144.2 / 154.0 | 90.2 / 92.7 | | schematic, transistor run |
+| f_BW, nearest a limit over N = 4 to 8 (MHz) | 4.53 | 3.10 | not measured | 3 to 5 | model, model bench |
+| f_BW at N = 8 / N = 4 (MHz) | 3.81 / 4.44 | 3.10 / 4.20 | not measured | | model, model bench |
+| peaking, worst over N (dB) | 1.08 | 0.98 | not measured | 2 | model, model bench |
+| converter pole at the lock points, lowest (MHz) | 17.2 | 16.2 | not measured | | schematic AC run, model bench |
+| jitter, 10 kHz to 50 MHz (ps rms) | 6.05 | 6.38 | not measured | 10 (stretch 7) | model with simulated noise, model bench |
+| lock time from reset release, worst over N (µs) | 3.04 | 2.67 | not measured | 5 | model with the RTL's sequence, model bench |
+| model against transistors after a 1 % step (%) | 6.8 | 8.5 | not measured | 20 | model and schematic, agreement bench |
 | band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 313 / 1504 | 322 / 1178 | 282 / 1862 | ≤ 400 / ≥ 800 | schematic, ring bench |
 | smallest overlap of adjacent bands (%) | 143 | 95 | 205 | 5 | schematic, ring bench |
 | worst adjacent spacing error, 20 samples (ps) | 25.6 | | | 8 | schematic, spacing bench (tt only) |
@@ -104,7 +104,9 @@ spacing item fails, so both it and the rows themselves are listed in
 `signoff/pending`. Jitter by source at ss is ring 1.26, vi 4.30, R1 3.73,
 pump 2.24, reference path 0.20 and phase buffers 0.97 ps rms.
 
-Long runs outside CI, the crossings of the specification's ranges and the CPU
+`doc/lock_transient.png` is still the whole transistor run of the first loop's
+cells (`make lock-full` has not been run on the present cells). Long runs
+outside CI, the crossings of the specification's ranges and the CPU
 time of each bench are recorded in `doc/run_notes.rst`, and each design failure
 with its cause and fix in `doc/failures.rst`. The review findings and the run
 that covers each are in `doc/design_review.rst`.
