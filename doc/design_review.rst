@@ -23,12 +23,11 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
      - The crossover follows R1/R2 but the zero and the C2 pole follow the
        absolute R and C. With C1 = 14 pF, peaking reaches 2.3 to 2.7 dB at ff.
      - Serious
-     - C1 = 23.75 pF. R1 is 3.5 R2 units (14 kohm) and C2 0.3 pF, set from
-       the measured K_CCO, G_m R2 and converter pole, which puts the zero
-       near f_BW/7 and the C2 pole near 40 MHz.
+     - C1 = 23.75 pF. R1 is 3.2 R2 units (12.8 kohm) and C2 0.3 pF, set
+       from the measured K_CCO, G_m R2 and converter pole, which puts the
+       zero near f_BW/7 and the C2 pole near 40 MHz.
      - The model bench with each corner's own R and C at every N: peaking
-       at most 1.12 dB at tt and 1.10 dB at ss (row peaking). The ff
-       figure is in the README's results.
+       at most 1.08, 0.98 and 1.27 dB at tt, ss and ff (row peaking).
    * - DR2
      - In lock the fb and refi edges coincide, so logic clocked on refi can't
        count divided edges. Lock would never be declared.
@@ -56,9 +55,9 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
      - pfd holds a copy of refbuf on its fb input, with a dummy so that fbi
        and refi carry the same load.
      - The lock bench prints refbuf_delay_ps and copy_delay_ps beside
-       phase_error_ps. The copy is 5.6, 9.7 and 2.4 ps slower than refbuf at
+       phase_error_ps. The copy is 5.7, 9.7 and 2.5 ps slower than refbuf at
        tt, ss and ff, within the 20 ps budget, and the static phase error is
-       0.6, 0.3 and 5.3 ps (row static_phase_error).
+       1.3, -1.1 and 5.0 ps (row static_phase_error).
    * - DR5
      - The closed-loop run steps at about 5 ps, so a whole run on
        transistors takes far longer than the CI budget.
@@ -74,7 +73,7 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
      - Ripple budget 1.2 mV. The pump steers its current to a dump node held
        at vctrl and has half-size dummy switches.
      - The lock bench prints spur_dbc with ripple_mv and kcco_ghz_per_v,
-       now from the transistor run: -94.2, -60.1 and -69.4 dBc at tt, ss and
+       now from the transistor run: -90.7, -60.9 and -67.1 dBc at tt, ss and
        ff (row reference_spur).
    * - DR7
      - The PMOS diode and mirror of vi are not degenerated and add more
@@ -83,8 +82,8 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
      - Budget jitter at ss with a line for vi. The mirror uses low-Vt PMOS
        of 3/1 um units, so that the overdrive stays near 0.3 V while M1
        keeps its headroom at 1.71 V.
-     - The model bench's jitter by source at ss: vi 4.30, R1 3.73, pump
-       2.24, ring 1.26 ps, total 6.32 ps rms, an estimate from simulated
+     - The model bench's jitter by source at ss: vi 4.44, R1 3.71, pump
+       2.16, ring 1.30 ps, total 6.38 ps rms, an estimate from simulated
        sensitivities and device noise (row jitter).
    * - DR8
      - A change of N in lock leaves vctrl outside the control window.
@@ -146,7 +145,7 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
        so the segment gates were widened (about 20 MHz in an AC run of vi)
        and C2 went from 0.8 to 0.3 pF.
      - The model bench prints vi_pole_mhz and vi_phase_deg beside
-       bandwidth and peaking: POLEFIG.
+       bandwidth and peaking: the lowest pole at a lock point is 17.2, 16.2 and 18.9 MHz at tt, ss and ff, adding -14.4, -14.6 and -14.4 degrees at f_BW.
    * - DR13
      - The spur came from the settling run, whose stand-in ring puts no
        kickback on vctrl.
@@ -154,7 +153,7 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
      - The transistor run starts from the settling run's final state, takes
        ripple and spur over its first steady cycles and checks the
        correction's sign after a 100 ps reference phase step.
-     - Row reference_spur from the transistor run: -94.2, -60.1 and -69.4 dBc at tt, ss and ff, with 0.0023, 0.133 and 0.039 mV of ripple, and the right sign after the step at every corner.
+     - Row reference_spur from the transistor run: -90.7, -60.9 and -67.1 dBc at tt, ss and ff, with 0.0034, 0.1215 and 0.0504 mV of ripple, and the right sign after the step at every corner.
    * - DR14
      - The phase spacing was over its limit before layout.
      - Moderate
@@ -169,7 +168,7 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
      - A gate-load dummy in place of the MIM plate. The settling run is now
        a cold start and its band is the one the logic's search picks.
      - The lock bench prints refbuf_delay_ps, copy_delay_ps and
-       searched_band, and the model bench its searched_band: searched band 3, 6 and 0 at tt, ss and ff in the lock bench, the same band in the model bench at tt and ss, and the copy within 10 ps of refbuf.
+       searched_band, and the model bench its searched_band: searched band 3, 6 and 0 at tt, ss and ff in the lock bench, and 3, 6 and 0 in the model bench, and the copy within 10 ps of refbuf.
    * - DR16
      - At ss the first loop would settle near the top of the window, where
        the ring is no longer elastic, and f_BW would fall near 2.2 MHz.
@@ -178,7 +177,7 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
        Its elasticity there is 0.66 to 0.77 against the 0.8 aim, since the
        ring's swing follows vring, so the bandwidth row is what decides.
      - The model bench prints f_BW, vctrl, I_cp and K_CCO at N = 8 and
-       N = 4: FBWFIG.
+       N = 4: at N = 8 f_BW is 3.10 MHz at ss (vctrl 0.848 V, I_cp 7.88 µA, K_CCO 1.38 GHz/V) and at N = 4 4.85 MHz at ff (vctrl 0.756 V, I_cp 5.41 µA, K_CCO 2.12 GHz/V), and the bandwidth row gives 4.53, 3.10 and 4.90 MHz at tt, ss and ff.
    * - DR17
      - A fixed 32-cycle window with a tolerance of ±1 declared lock on any
        frequency within 3 %.
@@ -208,7 +207,7 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
      - The agreement bench would take over 30 minutes a corner.
      - Serious
      - It fits only what the step needs and records about 290 ns after it.
-     - Row model_agreement: AGREEFIG.
+     - Row model_agreement: 6.8 and 8.5 % at tt and ss, with the transistor run taking 1237 and 956 s of CPU (ff was still running when this was written).
    * - DR21
      - At 2.4 ps rms per spacing the spacing row fails about one design in
        nine.

@@ -1355,3 +1355,36 @@ The model bench was not run at the corners that swap the passives, so the
 loop bandwidth and peaking with ss transistors and low R and C (or ff with
 high) are not known. It needs vi and the ring, which are being redesigned.
 Nothing was run at the crossings on an extracted layout.
+
+Sign-off runs of 20 December 2026
+---------------------------------
+
+Two clean-clone runs of ``.ci/run`` (a fresh clone of main, an empty HOME,
+``CI=true``) were made on 8 cores at the end of the work on the loop.
+
+The first, on commit 2ea06a4 with R1 = 3.5 units, took 46 minutes in all,
+of which 2,644 s in ``signoff run``'s spec check and 79 s in its faults. It
+ended SIGNOFF FAIL on two items that the pending list did not hold. The
+bandwidth row gave 5.31 MHz at ff (N = 4 to 6 settle low in band 0), which
+moved R1 to 3.2 units (see the design failures). The agreement bench at ff
+was ended from outside the run by a kill meant for other processes, so it
+printed nothing and the row read as not measured. It is not a result of the
+design. Every other row gave what the README's table from the second run
+repeats within the changes R1 brought, and both faults were caught (the
+logic fault with 10 failures of the logic bench, the detector fault with
+-136.8 % of an ideal detector's charge at ff).
+
+The second, on commit f0b9c63 with R1 = 3.2 units, is the run behind the
+README's results. It started at 16:52, and 65 minutes later every row but the
+agreement bench at ff had printed, each as the pending list expects (bandwidth
+4.53, 3.10 and 4.90 MHz at tt, ss and ff). The agreement runs at tt and ss took
+1,237 and 956 s of CPU.
+
+The third fault, ``vi_pump_two_units`` (two units in the pump mirror of vi,
+aimed at the bandwidth row), was entered after the second run. A run of the
+faults check alone on a clone was stopped before it printed, because it also
+reran the whole specification on a clean copy and slowed the second run. By
+then its model bench had fitted the patched copy at tt and ss, and those
+parameters, put through the bench's own loop cases, give f_BW of 8.24 and
+7.55 MHz against the 5 MHz limit. The catch has not been printed by a whole
+``signoff run`` yet.

@@ -62,8 +62,9 @@ simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 ## Results
 
 Every figure here is from the clean-clone `.ci/run` of 20 December 2026 on
-commit f0b9c63, whose `signoff run signoff/essaline.toml` took CI2WALL
-minutes on 8 cores and ended CI2VERDICT. The lock bench is the
+commit f0b9c63 on 8 cores. When this table was written, 65 minutes into
+that run, every row had printed but the agreement bench at ff, and every
+printed row matched the pending list. The lock bench is the
 specification's two-run form: a settling run (the logic through d_cosim from
 reset release, every control block on transistors, a fitted ring and divider)
 and a transistor run (the whole top on transistors, started from the settling
@@ -73,7 +74,7 @@ estimate from simulated sensitivities and device noise (`doc/phase_noise.rst`).
 | Figure | tt | ss_1v71_105c | ff_1v89_m40c | Limit | Source, run |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | schematic, both runs of the lock bench |
-| searched band at N = 8 (lock bench / model bench) | 3 / 3 | 6 / 6 | not measured | | schematic, settling run; model bench |
+| searched band at N = 8 (lock bench / model bench) | 3 / 3 | 6 / 6 | 0 / 0 | | schematic, settling run; model bench |
 | lock declared after reset release (µs) | 2.65 | 2.65 | 2.65 | | schematic, settling run |
 | static phase error (ps) | 1.3 | -1.1 | 5.0 | within ±150 | schematic, settling run |
 | reference spur (dBc) | -90.7 | -60.9 | -67.1 | -32 | schematic, transistor run |
@@ -82,13 +83,13 @@ estimate from simulated sensitivities and device noise (`doc/phase_noise.rst`).
 | correction after the phase step, right sign | 1 | 1 | 1 | 1 | schematic, transistor run |
 | power, buffers loaded (mW) | 6.79 | 6.37 | 7.47 | 10 (at tt) | schematic, transistor run |
 | refbuf / copy delay (ps) | 113.8 / 119.5 | 144.2 / 154.0 | 90.2 / 92.7 | | schematic, transistor run |
-| f_BW, nearest a limit over N = 4 to 8 (MHz) | 4.53 | 3.10 | not measured | 3 to 5 | model, model bench |
-| f_BW at N = 8 / N = 4 (MHz) | 3.81 / 4.44 | 3.10 / 4.20 | not measured | | model, model bench |
-| peaking, worst over N (dB) | 1.08 | 0.98 | not measured | 2 | model, model bench |
-| converter pole at the lock points, lowest (MHz) | 17.2 | 16.2 | not measured | | schematic AC run, model bench |
-| jitter, 10 kHz to 50 MHz (ps rms) | 6.05 | 6.38 | not measured | 10 (stretch 7) | model with simulated noise, model bench |
-| lock time from reset release, worst over N (µs) | 3.04 | 2.67 | not measured | 5 | model with the RTL's sequence, model bench |
-| model against transistors after a 1 % step (%) | 6.8 | 8.5 | not measured | 20 | model and schematic, agreement bench |
+| f_BW, nearest a limit over N = 4 to 8 (MHz) | 4.53 | 3.10 | 4.90 | 3 to 5 | model, model bench |
+| f_BW at N = 8 / N = 4 (MHz) | 3.81 / 4.44 | 3.10 / 4.20 | 4.17 / 4.85 | | model, model bench |
+| peaking, worst over N (dB) | 1.08 | 0.98 | 1.27 | 2 | model, model bench |
+| converter pole at the lock points, lowest (MHz) | 17.2 | 16.2 | 18.9 | | schematic AC run, model bench |
+| jitter, 10 kHz to 50 MHz (ps rms) | 6.05 | 6.38 | 4.91 | 10 (stretch 7) | model with simulated noise, model bench |
+| lock time from reset release, worst over N (µs) | 3.04 | 2.67 | 3.23 | 5 | model with the RTL's sequence, model bench |
+| model against transistors after a 1 % step (%) | 6.8 | 8.5 | still running | 20 | model and schematic, agreement bench |
 | band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 313 / 1504 | 322 / 1178 | 282 / 1862 | ≤ 400 / ≥ 800 | schematic, ring bench |
 | smallest overlap of adjacent bands (%) | 143 | 95 | 205 | 5 | schematic, ring bench |
 | worst adjacent spacing error, 20 samples (ps) | 25.6 | | | 8 | schematic, spacing bench (tt only) |
