@@ -207,7 +207,7 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
      - The agreement bench would take over 30 minutes a corner.
      - Serious
      - It fits only what the step needs and records about 290 ns after it.
-     - Row model_agreement: 6.8 and 8.5 % at tt and ss, with the transistor run taking 1237 and 956 s of CPU (ff was still running when this was written).
+     - Row model_agreement: 6.8, 8.5 and 3.9 % at tt, ss and ff, with the transistor run taking 1,237, 956 and 1,217 s of CPU.
    * - DR21
      - At 2.4 ps rms per spacing the spacing row fails about one design in
        nine.

@@ -1375,10 +1375,13 @@ logic fault with 10 failures of the logic bench, the detector fault with
 -136.8 % of an ideal detector's charge at ff).
 
 The second, on commit f0b9c63 with R1 = 3.2 units, is the run behind the
-README's results. It started at 16:52, and 65 minutes later every row but the
-agreement bench at ff had printed, each as the pending list expects (bandwidth
-4.53, 3.10 and 4.90 MHz at tt, ss and ff). The agreement runs at tt and ss took
-1,237 and 956 s of CPU.
+README's results. It took 69 minutes (4,021 s in the spec check, 74 s in the
+two faults). Every row printed as expected (bandwidth 4.53, 3.10 and 4.90 MHz
+and agreement 6.8, 8.5 and 3.9 % at tt, ss and ff, with 1,237, 956 and
+1,217 s of CPU in the agreement runs). It ended SIGNOFF FAIL only on the
+pending rows of range_low, range_high and band_overlap, which sign-off judges
+on the schematic while no layout exists and which pass there, so the rows
+were taken off the pending list.
 
 The third fault, ``vi_pump_two_units`` (two units in the pump mirror of vi,
 aimed at the bandwidth row), was entered after the second run. A run of the

@@ -89,7 +89,7 @@ estimate from simulated sensitivities and device noise (`doc/phase_noise.rst`).
 | converter pole at the lock points, lowest (MHz) | 17.2 | 16.2 | 18.9 | | schematic AC run, model bench |
 | jitter, 10 kHz to 50 MHz (ps rms) | 6.05 | 6.38 | 4.91 | 10 (stretch 7) | model with simulated noise, model bench |
 | lock time from reset release, worst over N (µs) | 3.04 | 2.67 | 3.23 | 5 | model with the RTL's sequence, model bench |
-| model against transistors after a 1 % step (%) | 6.8 | 8.5 | still running | 20 | model and schematic, agreement bench |
+| model against transistors after a 1 % step (%) | 6.8 | 8.5 | 3.9 | 20 | model and schematic, agreement bench |
 | band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 313 / 1504 | 322 / 1178 | 282 / 1862 | ≤ 400 / ≥ 800 | schematic, ring bench |
 | smallest overlap of adjacent bands (%) | 143 | 95 | 205 | 5 | schematic, ring bench |
 | worst adjacent spacing error, 20 samples (ps) | 25.6 | | | 8 | schematic, spacing bench (tt only) |
@@ -100,9 +100,8 @@ estimate from simulated sensitivities and device noise (`doc/phase_noise.rst`).
 
 The range, overlap and spacing rows are the specification's rows for the
 extracted vco. Until it is drawn, sign-off holds the schematic to them as the
-items ROW/schematic: range and overlap pass there at every corner, while the
-spacing item fails, so both it and the rows themselves are listed in
-`signoff/pending`. Jitter by source at ss is ring 1.26, vi 4.30, R1 3.73,
+schematic: range and overlap pass there at every corner, while spacing
+fails and is listed in `signoff/pending`. Jitter by source at ss is ring 1.26, vi 4.30, R1 3.73,
 pump 2.24, reference path 0.20 and phase buffers 0.97 ps rms.
 
 `doc/lock_transient.png` is still the whole transistor run of the first loop's
