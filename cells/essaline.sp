@@ -1,9 +1,9 @@
 * essaline: loop top, analog blocks with the eight phase buffers
-* The top is split into the control loop (reference path, pump, filter,
-* converter) and the clock (ring, buffers, divider) so that the lock bench can
-* put a fitted oscillator in place of the clock and keep every other load.
+* The top is split into the control loop (reference path, pump, filter), the
+* drawn vco, and the clock (buffers, divider), so that the lock bench can put a
+* fitted oscillator in place of the vco and keep every other load.
 
-.subckt essaline_control ref refi fb q vring band2 band1 band0 preset en vdd vss
+.subckt essaline_control ref refi fb q vctrl ipump preset en vdd vss
 
 * reference path and phase detector
 xrefbuf ref refi vdd vss refbuf
@@ -11,9 +11,6 @@ xpfd refi fb fbi up upb dn dnb vdd vss pfd
 xcp up upb dn dnb ipump en vctrl vdd vss cp
 xlpf vctrl vss lpf
 xstartup preset vctrl vdd vss startup
-
-* converter and band mirror
-xvi vctrl band2 band1 band0 vring ipump vdd vss vi
 
 * monitor sampler, refi samples fbi
 xmonitor refi fbi q vdd vss sampler
@@ -31,20 +28,13 @@ cw_up up vss 5f
 cw_upb upb vss 5f
 cw_dn dn vss 5f
 cw_dnb dnb vss 5f
-cw_ipump ipump vss 10f
-cw_vctrl vctrl vss 10f
-cw_vring vring vss 10f
 cw_q q vss 5f
-cw_band2 band2 vss 5f
-cw_band1 band1 vss 5f
-cw_band0 band0 vss 5f
 cw_preset preset vss 5f
 cw_en en vss 5f
 .ends essaline_control
 
 
-.subckt essaline_clock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd vss
-xring vring p7 p6 p5 p4 p3 p2 p1 p0 vss ring
+.subckt essaline_clock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd vss
 
 * phase buffers, ph[k] from stage k mod 4
 xph0 p0 p4 ph0 aux0 vdd vss phbuf
@@ -91,6 +81,14 @@ cw_n0 n0 vss 5f
 
 
 .subckt essaline ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd vss
-xcontrol ref refi fb q vring band2 band1 band0 preset en vdd vss essaline_control
-xclock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd vss essaline_clock
+xcontrol ref refi fb q vctrl ipump preset en vdd vss essaline_control
+xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd vss vco
+xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd vss essaline_clock
+
+* wire loads between blocks
+cw_vctrl vctrl vss 10f
+cw_ipump ipump vss 10f
+cw_band2 band2 vss 5f
+cw_band1 band1 vss 5f
+cw_band0 band0 vss 5f
 .ends essaline
