@@ -85,3 +85,16 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# drawn vco block, and a picture of it for the documents
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: layout layout-png
+
+layout: build/gds/vco.gds
+
+build/gds/vco.gds: layout/vco.py
+	$(LAYOUT_PYTHON) layout/vco.py
+
+layout-png: build/gds/vco.gds
+	klayout -zz -r layout/png.py

@@ -1,0 +1,503 @@
+# Layout of the vco block (V-I converter and ring), written to build/gds/vco.gds
+import os
+import klayout.db as db
+
+# GDS layers of the SKY130 kit
+NWELL = (64, 20)
+DNWELL = (64, 18)
+DIFF = (65, 20)
+TAP = (65, 44)
+PSDM = (94, 20)
+NSDM = (93, 44)
+LVTN = (125, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+RPM = (86, 20)
+NPC = (95, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# rules and our own pitches, in um
+CONTACT = 0.17
+CONTACT_PITCH = 0.34
+SD = 0.33  # source/drain column, a contact and 0.08 either side
+DIFF_SPACE = 0.3
+TAP_WIDTH = 0.41  # licon with 0.12 all round
+TAP_GAP = 0.3  # so the two implants meet halfway
+ENDCAP = 0.13
+PAD_GAP = 0.22  # keeps the pad contact 0.235 from p diffusion and its li clear of the column li
+PAD_HEIGHT = 0.33
+PAD_MIN = 0.27
+IMPLANT = 0.125
+WELL = 0.3
+LVT = 0.18
+TRACK = 0.26
+TRACK_PITCH = 0.56
+FIRST_TOP = 0.45  # pad top to first gate track
+FIRST_BOTTOM = 0.6  # diffusion to first source/drain track
+VERTICAL = 0.3
+VERTICAL_PITCH = 0.6
+VIA1_SIZE = 0.15
+VIA2_SIZE = 0.2
+MET3_TRACK = 0.4
+MET3_PITCH = 0.8
+TILE_GAP = 1.0  # tap implants of neighbouring tiles stay 0.38 apart
+
+# schematic sizes (cells/vco.sp)
+MIRROR_DIODE = 8  # M2
+MIRROR_BASE = 80  # M3
+MIRROR_SEGMENTS = (12, 24, 48)  # M3a, M3b, M3c
+MIRROR_PUMP = 1  # M4
+MIRROR_W, MIRROR_L = 3.0, 1.0
+CONVERTER_FINGERS = 32  # M1, w=160 l=0.5
+CONVERTER_W, CONVERTER_L = 5.0, 0.5
+R2_LENGTH = 3.05
+R2_WIDTH = 0.35
+RING_W = 3.0
+RING_NL, RING_PL = 0.15, 0.35
+
+MIRROR_ROWS = 10
+MIRROR_SLOTS = 9  # finger pairs a row, so no diffusion is 15 um from a tap
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Block:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.layers = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        box = db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
+        self.cell.shapes(self.layers[layer]).insert(box)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, name, x0, y0, x1, y1):
+        self.box(PIN[layer], x0, y0, x1, y1)
+        index = self.layout.layer(*LABEL[layer])
+        text = db.Text(name, db.Trans(nm((x0 + x1) / 2), nm((y0 + y1) / 2)))
+        self.cell.shapes(index).insert(text)
+
+    # contacts and vias
+    def licons(self, x, y0, y1):
+        for y in contact_centres(y0, y1):
+            self.square(LICON, x, y, CONTACT)
+
+    def mcon(self, x, y):
+        self.square(MCON, x, y, CONTACT)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, VIA1_SIZE)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, VIA2_SIZE)
+
+    def track(self, y, x0, x1):
+        self.box(MET1, x0, y - TRACK / 2, x1, y + TRACK / 2)
+
+    def vertical(self, x, y0, y1, layer=MET2):
+        self.box(layer, x - VERTICAL / 2, y0 - 0.2, x + VERTICAL / 2, y1 + 0.2)
+
+
+def contact_centres(y0, y1):
+    count = max(1, int((y1 - y0 - CONTACT) / CONTACT_PITCH + 1e-6) + 1)
+    start = (y0 + y1) / 2 - (count - 1) * CONTACT_PITCH / 2
+    return [start + index * CONTACT_PITCH for index in range(count)]
+
+
+def row_size(w, top_nets, bottom_nets):
+    below = FIRST_BOTTOM + (len(bottom_nets) - 1) * TRACK_PITCH + 0.4
+    above = w + PAD_GAP + PAD_HEIGHT + FIRST_TOP + (len(top_nets) - 1) * TRACK_PITCH + 0.4
+    return below, above
+
+
+def mos_row(block, x, y, fingers, w, l, kind, top_nets, bottom_nets, body, lvt=False, well=True):
+    """Fingers are (left, gate, right) nets; neighbours share a column when their nets agree."""
+    pitch_pad = max(l, PAD_MIN)
+    columns, gates, strips = [], [], []
+    cursor = x + TAP_WIDTH + TAP_GAP
+    previous = None
+    for left, gate, right in fingers:
+        if previous is None or left != previous:
+            if previous is not None:
+                strips[-1][1] = cursor
+                cursor += DIFF_SPACE
+            strips.append([cursor, None])
+            columns.append((cursor + SD / 2, left))
+            cursor += SD
+        gates.append((cursor + l / 2, gate))
+        cursor += l
+        columns.append((cursor + SD / 2, right))
+        cursor += SD
+        previous = right
+    strips[-1][1] = cursor
+    right_tap = cursor + TAP_GAP
+    end = right_tap + TAP_WIDTH
+
+    top = {net: y + w + PAD_GAP + PAD_HEIGHT + FIRST_TOP + index * TRACK_PITCH
+           for index, net in enumerate(top_nets)}
+    bottom = {net: y - FIRST_BOTTOM - index * TRACK_PITCH for index, net in enumerate(bottom_nets)}
+
+    # diffusion and implants
+    implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
+    for start, stop in strips:
+        block.box(DIFF, start, y, stop, y + w)
+    first, last = strips[0][0], strips[-1][1]
+    block.box(implant, first - TAP_GAP / 2, y - IMPLANT, last + TAP_GAP / 2, y + w + IMPLANT)
+    for tap in (x, right_tap):
+        block.box(TAP, tap, y, tap + TAP_WIDTH, y + w)
+    block.box(tap_implant, x - IMPLANT, y - IMPLANT, first - TAP_GAP / 2, y + w + IMPLANT)
+    block.box(tap_implant, last + TAP_GAP / 2, y - IMPLANT, end + IMPLANT, y + w + IMPLANT)
+    if lvt:
+        block.box(LVTN, first - LVT, y - LVT, last + LVT, y + w + LVT)
+    if kind == "p" and well:
+        block.box(NWELL, x - WELL, y - WELL, end + WELL, y + w + WELL)
+
+    # source and drain columns down to their tracks
+    top_contact = contact_centres(y + 0.06, y + w - 0.06)[-1] + CONTACT / 2
+    for cx, net in columns + [(x + TAP_WIDTH / 2, body), (right_tap + TAP_WIDTH / 2, body)]:
+        block.licons(cx, y + 0.06, y + w - 0.06)
+        ty = bottom[net]
+        block.box(LI, cx - CONTACT / 2, ty - CONTACT / 2 - 0.08, cx + CONTACT / 2, top_contact + 0.08)
+        block.mcon(cx, ty)
+
+    # gates, pads and their stubs up to the gate tracks
+    pad_low = y + w + PAD_GAP
+    pad_centre = pad_low + PAD_HEIGHT / 2
+    for gx, net in gates:
+        block.box(POLY, gx - l / 2, y - ENDCAP, gx + l / 2, pad_low + PAD_HEIGHT)
+        block.box(POLY, gx - pitch_pad / 2, pad_low, gx + pitch_pad / 2, pad_low + PAD_HEIGHT)
+        block.square(LICON, gx, pad_centre, CONTACT)
+        ty = top[net]
+        block.box(LI, gx - CONTACT / 2, pad_centre - CONTACT / 2 - 0.08, gx + CONTACT / 2, ty + CONTACT / 2 + 0.08)
+        block.mcon(gx, ty)
+    block.box(NPC, gates[0][0] - pitch_pad / 2 - 0.1, pad_centre - CONTACT / 2 - 0.1,
+              gates[-1][0] + pitch_pad / 2 + 0.1, pad_centre + CONTACT / 2 + 0.1)
+
+    return {"top": top, "bottom": bottom, "x0": x, "x1": end}
+
+
+def row_width(fingers, l):
+    width = 2 * (TAP_WIDTH + TAP_GAP)
+    previous = None
+    for left, _, right in fingers:
+        if previous is None or left != previous:
+            if previous is not None:
+                width += DIFF_SPACE
+            width += SD
+        width += l + SD
+        previous = right
+    return width
+
+
+def interleave(counts, total):
+    """Spread the named counts evenly over total places, largest deficit first."""
+    placed = {name: 0 for name in counts}
+    order = []
+    for index in range(total):
+        name = max(counts, key=lambda n: (counts[n] * (index + 1) / total - placed[n], counts[n]))
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def mirror_rows():
+    """Slot plan of the mirror array: finger pairs, the diode and pump units at the centre."""
+    plan = [["I"] * MIRROR_SLOTS for _ in range(MIRROR_ROWS)]
+    middle_row, middle_slot = MIRROR_ROWS // 2 - 1, MIRROR_SLOTS // 2
+    for row in (middle_row, middle_row + 1):
+        for slot in (middle_slot - 1, middle_slot + 1):
+            plan[row][slot] = "M2"
+    plan[middle_row][middle_slot] = "M4"
+    plan[middle_row + 1][middle_slot] = "D"
+    ring_pairs = (MIRROR_BASE + sum(MIRROR_SEGMENTS)) // 2
+    spare = sum(r.count("I") for r in plan) - ring_pairs
+    for row in range(spare):
+        plan[0 if row % 2 == 0 else MIRROR_ROWS - 1][middle_slot + row // 2] = "D"
+    assert sum(r.count("M2") for r in plan) * 2 == MIRROR_DIODE
+    assert MIRROR_PUMP == 1
+
+    gates = iter(interleave({"vpb": MIRROR_BASE, "gate0": MIRROR_SEGMENTS[0],
+                             "gate1": MIRROR_SEGMENTS[1], "gate2": MIRROR_SEGMENTS[2]},
+                            2 * ring_pairs))
+    rows = []
+    for row in plan:
+        fingers = [("vdd", "vdd", "vdd")]
+        for slot in row:
+            if slot == "I":
+                fingers += [("vdd", next(gates), "vring"), ("vring", next(gates), "vdd")]
+            elif slot == "M2":
+                fingers += [("vdd", "vpb", "vpb"), ("vpb", "vpb", "vdd")]
+            elif slot == "M4":
+                fingers += [("vdd", "vpb", "ipump"), ("vdd", "vdd", "vdd")]
+            else:
+                fingers += [("vdd", "vdd", "vdd"), ("vdd", "vdd", "vdd")]
+        fingers.append(("vdd", "vdd", "vdd"))
+        rows.append(fingers)
+    return rows
+
+
+def ring_stage(stage):
+    p = ["p%d" % ((stage + k) % 8) for k in range(8)]
+    out_a, out_b = p[0], p[4]
+    prim_a, prim_b, sec_a, sec_b = p[3], p[7], p[2], p[6]
+    side_a = [("vss", sec_a, out_a), (out_a, prim_a, "vss"), ("vss", sec_a, out_a),
+              (out_a, sec_a, "vss"), ("vss", prim_a, out_a), (out_a, sec_a, "vss")]
+    side_b = [("vss", sec_b, out_b), (out_b, prim_b, "vss"), ("vss", sec_b, out_b),
+              (out_b, sec_b, "vss"), ("vss", prim_b, out_b), (out_b, sec_b, "vss")]
+    nmos = [("vss", "vss", "vss")] + side_a + side_b + [("vss", "vss", "vss")]
+    pmos = [("vring", "vring", "vring"),
+            (out_a, out_b, "vring"), ("vring", out_b, out_a), (out_a, out_b, "vring"),
+            ("vring", out_a, out_b), (out_b, out_a, "vring"), ("vring", out_a, out_b),
+            ("vring", "vring", "vring")]
+    nets = {"nmos_top": [sec_a, prim_a, prim_b, sec_b, "vss"], "nmos_bottom": ["vss", out_a, out_b],
+            "pmos_top": [out_b, out_a, "vring"], "pmos_bottom": ["vring", out_a, out_b],
+            "slots": [sec_a, prim_a, out_a, out_b, prim_b, sec_b]}
+    return nmos, pmos, nets
+
+
+def resistor(block, x, y, body_layers=True):
+    """Horizontal high-resistance poly resistor with its body from x to x + R2_LENGTH at height y."""
+    half = R2_WIDTH / 2
+    block.box(POLY, x - 2.1, y - half, x + R2_LENGTH + 2.1, y + half)
+    block.box(POLYRES, x, y - half, x + R2_LENGTH, y + half)
+    heads = []
+    for start, sign in ((x, -1), (x + R2_LENGTH, 1)):
+        inner, outer = start + sign * 0.02, start + sign * 2.02
+        block.box(LICON, inner, y - 0.095, outer, y + 0.095)
+        block.box(LI, start - sign * 0.06, y - half, start + sign * 2.1, y + half)
+        block.box(MET1, start + sign * 0.035, y - 0.145, start + sign * 2.07, y + 0.145)
+        for index in range(5):
+            block.square(MCON, start + sign * (0.2 + 0.2 * 0 + index * 0.4), y, CONTACT)
+        heads.append((start + sign * 1.05, y))
+    return heads
+
+
+def build():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    block = Block(layout, layout.create_cell("vco"))
+
+    channel_nets = ["vss", "vdd", "vctrl", "vpb", "vring", "ipump", "gate0", "gate1", "gate2",
+                    "band0", "band1", "band2", "bandb0", "bandb1", "bandb2"]
+    channel_x = {net: 0.3 + index * VERTICAL_PITCH for index, net in enumerate(channel_nets)}
+    channel_taps = {net: [] for net in channel_nets}
+    left = 0.3 + len(channel_nets) * VERTICAL_PITCH + 0.8
+
+    def to_channel(net, y, x1):
+        block.track(y, channel_x[net] - 0.2, x1)
+        block.via1(channel_x[net], y)
+        channel_taps[net].append(y)
+
+    def tracks(result, channel=(), local=None):
+        for side in ("top", "bottom"):
+            for net, y in result[side].items():
+                x1 = result["x1"] - 0.05
+                if net in channel:
+                    to_channel(net, y, x1)
+                else:
+                    block.track(y, result["x0"] + 0.05, x1)
+
+    # vss rail at the foot
+    rail_y = 0.5
+    cursor = rail_y + 1.0
+
+    # converter M1 in its deep n-well, two rows
+    half_fingers = CONVERTER_FINGERS // 2
+    m1 = [("vs", "vs", "vs")]
+    for index in range(half_fingers):
+        m1.append(("vs", "vctrl", "vpb") if index % 2 == 0 else ("vpb", "vctrl", "vs"))
+    m1.append(("vs", "vs", "vs"))
+    m1_top, m1_bottom = ["vctrl", "vs"], ["vs", "vpb"]
+    below, above = row_size(CONVERTER_W, m1_top, m1_bottom)
+    ring_outer = left
+    well_x0 = ring_outer
+    hole_x0 = well_x0 + 0.5 + 1.1
+    row_x = hole_x0 + 1.0
+    hole_y0 = cursor + 0.5 + 1.1
+    y_a = hole_y0 + 0.2 + below
+    row_a = mos_row(block, row_x, y_a, m1, CONVERTER_W, CONVERTER_L, "n", m1_top, m1_bottom, "vs")
+    y_b = y_a + above + below + 0.2
+    row_b = mos_row(block, row_x, y_b, m1, CONVERTER_W, CONVERTER_L, "n", m1_top, m1_bottom, "vs")
+    hole_x1 = row_a["x1"] + 1.0 + 1.0
+    hole_y1 = y_b + above + 0.2
+    vs_x = row_a["x1"] + 0.8
+    for result in (row_a, row_b):
+        for side in ("top", "bottom"):
+            for net, y in result[side].items():
+                if net == "vs":
+                    block.track(y, result["x0"] + 0.05, vs_x + 0.2)
+                    block.via1(vs_x, y)
+                else:
+                    to_channel(net, y, result["x1"] - 0.05)
+    block.vertical(vs_x, row_a["bottom"]["vs"], row_b["top"]["vs"])
+
+    dnwell = (hole_x0 - 1.1, hole_y0 - 1.1, hole_x1 + 1.1, hole_y1 + 1.1)
+    block.box(DNWELL, *dnwell)
+    outer = (dnwell[0] - 0.5, dnwell[1] - 0.5, dnwell[2] + 0.5, dnwell[3] + 0.5)
+    block.box(NWELL, outer[0], outer[1], outer[2], hole_y0)
+    block.box(NWELL, outer[0], hole_y1, outer[2], outer[3])
+    block.box(NWELL, outer[0], outer[1], hole_x0, outer[3])
+    block.box(NWELL, hole_x1, outer[1], outer[2], outer[3])
+
+    # n-well ring tap on vdd along the top
+    tap_y0, tap_y1 = hole_y1 + 0.55, hole_y1 + 1.05
+    block.box(TAP, hole_x0, tap_y0, hole_x1, tap_y1)
+    block.box(NSDM, hole_x0 - IMPLANT, tap_y0 - IMPLANT, hole_x1 + IMPLANT, tap_y1 + IMPLANT)
+    block.box(LI, hole_x0 + 0.1, tap_y0 + 0.12, hole_x1 - 0.1, tap_y1 - 0.12)
+    tap_y = (tap_y0 + tap_y1) / 2
+    x = hole_x0 + 0.4
+    while x < hole_x1 - 0.4:
+        block.square(LICON, x, tap_y, CONTACT)
+        block.mcon(x, tap_y)
+        x += 0.5
+    to_channel("vdd", tap_y, hole_x1 - 0.1)
+
+    # R2 and its two dummies beside the deep n-well
+    r_x = outer[2] + 2.5 + 2.1
+    r_y = row_a["bottom"]["vs"]
+    block.track(r_y, vs_x, r_x - 1.0)
+    heads = {}
+    for offset in (-1.0, 0.0, 1.0):
+        heads[offset] = resistor(block, r_x, r_y + offset)
+    block.box(RPM, r_x - 2.3, r_y - 1.0 - R2_WIDTH / 2 - 0.2, r_x + R2_LENGTH + 2.3, r_y + 1.0 + R2_WIDTH / 2 + 0.2)
+    block.box(PSDM, r_x - 2.21, r_y - 1.0 - R2_WIDTH / 2 - 0.11, r_x + R2_LENGTH + 2.21, r_y + 1.0 + R2_WIDTH / 2 + 0.11)
+    block.box(NPC, r_x - 2.195, r_y - 1.0 - R2_WIDTH / 2 - 0.095, r_x + R2_LENGTH + 2.195, r_y + 1.0 + R2_WIDTH / 2 + 0.095)
+    bar_x = r_x + R2_LENGTH + 2.35
+    for offset in (-1.0, 0.0, 1.0):
+        block.box(MET1, r_x + R2_LENGTH + 1.0, r_y + offset - 0.145, bar_x + 0.15, r_y + offset + 0.145)
+    for offset in (-1.0, 1.0):
+        (lx, ly), (rx, ry) = heads[offset]
+        block.box(MET2, lx - 0.2, ly - 0.15, rx + 0.2, ly + 0.15)
+        block.via1(lx, ly)
+        block.via1(rx, ry)
+    block.box(MET1, bar_x - 0.15, rail_y - 0.2, bar_x + 0.15, r_y + 1.0 + 0.145)
+    block.track(rail_y, channel_x["vss"] - 0.2, bar_x + 0.15)
+    block.box(MET1, channel_x["vss"] - 0.2, rail_y - 0.2, bar_x + 0.15, rail_y + 0.2)
+    block.via1(channel_x["vss"], rail_y)
+    channel_taps["vss"].append(rail_y)
+    cursor = outer[3] + 1.0
+
+    # band switches and inverters
+    switch_rows = []
+    switch_rows.append(("n", 0.5, [("bandb%d" % i, "band%d" % i, "vss") for i in range(3)],
+                        ["band0", "band1", "band2"], ["bandb0", "bandb1", "bandb2", "vss"], "vss"))
+    tn = []
+    for i in range(3):
+        tn += [("gate%d" % i, "band%d" % i, "vpb"), ("vpb", "band%d" % i, "gate%d" % i)]
+    switch_rows.append(("n", 4.0, tn, ["band0", "band1", "band2"],
+                        ["gate0", "gate1", "gate2", "vpb", "vss"], "vss"))
+    tp = []
+    for i in range(3):
+        tp += [("gate%d" % i, "bandb%d" % i, "vpb"), ("vpb", "bandb%d" % i, "gate%d" % i)]
+    switch_rows.append(("p", 4.0, tp, ["bandb0", "bandb1", "bandb2"],
+                        ["gate0", "gate1", "gate2", "vpb", "vdd"], "vdd"))
+    up = []
+    for i in range(3):
+        up += [("gate%d" % i, "band%d" % i, "vdd"), ("vdd", "band%d" % i, "bandb%d" % i)]
+    switch_rows.append(("p", 1.0, up, ["band0", "band1", "band2"],
+                        ["gate0", "gate1", "gate2", "vdd", "bandb0", "bandb1", "bandb2"], "vdd"))
+
+    well_rows = []
+    for kind, w, fingers, top_nets, bottom_nets, body in switch_rows:
+        below, above = row_size(w, top_nets, bottom_nets)
+        y = cursor + below
+        result = mos_row(block, left, y, fingers, w, 0.15, kind, top_nets, bottom_nets, body, well=False)
+        tracks(result, channel_nets)
+        if kind == "p":
+            well_rows.append((result["x0"], y, result["x1"], y + w))
+        cursor = y + above + 0.3
+
+    # mirror array
+    mirror_top = ["vpb", "gate0", "gate1", "gate2", "vdd"]
+    mirror_bottom = ["vdd", "vring", "vpb", "ipump"]
+    below, above = row_size(MIRROR_W, mirror_top, mirror_bottom)
+    for fingers in mirror_rows():
+        y = cursor + below
+        nets = {n for f in fingers for n in f}
+        result = mos_row(block, left, y, fingers, MIRROR_W, MIRROR_L, "p",
+                         [n for n in mirror_top if n in nets], mirror_bottom_present(mirror_bottom, nets),
+                         "vdd", lvt=True, well=False)
+        tracks(result, channel_nets)
+        well_rows.append((result["x0"], y, result["x1"], y + MIRROR_W))
+        cursor = y + above + 0.3
+    x0 = min(r[0] for r in well_rows)
+    x1 = max(r[2] for r in well_rows)
+    block.box(NWELL, x0 - WELL, well_rows[0][1] - WELL, x1 + WELL, well_rows[-1][3] + WELL)
+
+    # ring: four identical stage tiles
+    stages = [ring_stage(s) for s in range(4)]
+    nmos_width = row_width(stages[0][0], RING_NL)
+    pmos_width = row_width(stages[0][1], RING_PL)
+    tile = max(nmos_width, pmos_width) + TILE_GAP
+    n_below, n_above = row_size(RING_W, stages[0][2]["nmos_top"], stages[0][2]["nmos_bottom"])
+    p_below, p_above = row_size(RING_W, stages[0][2]["pmos_top"], stages[0][2]["pmos_bottom"])
+    n_y = cursor + n_below
+    p_y = n_y + n_above + p_below + 0.3
+    bundle_y = p_y + p_above + 0.6
+    ring_x1 = left + 4 * tile
+    block.box(NWELL, left - WELL, p_y - WELL - 0.3, ring_x1 + WELL, p_y + RING_W + WELL)
+    shared = {"vss", "vring"}
+    for stage, (nmos, pmos, nets) in enumerate(stages):
+        tx = left + stage * tile
+        n_row = mos_row(block, tx + (tile - TILE_GAP - nmos_width) / 2, n_y, nmos, RING_W, RING_NL, "n",
+                        nets["nmos_top"], nets["nmos_bottom"], "vss", lvt=True)
+        p_row = mos_row(block, tx + (tile - TILE_GAP - pmos_width) / 2, p_y, pmos, RING_W, RING_PL, "p",
+                        nets["pmos_top"], nets["pmos_bottom"], "vring", lvt=True, well=False)
+        taps = {}
+        for result in (n_row, p_row):
+            for side in ("top", "bottom"):
+                for net, y in result[side].items():
+                    if net in shared:
+                        if stage == 0:
+                            to_channel(net, y, ring_x1)
+                    else:
+                        block.track(y, tx, tx + tile - TILE_GAP)
+                        taps.setdefault(net, []).append(y)
+        centre = tx + (tile - TILE_GAP) / 2
+        for index, net in enumerate(nets["slots"]):
+            x = centre + (index - 2.5) * VERTICAL_PITCH
+            for y in taps[net]:
+                block.via1(x, y)
+            k = int(net[1:])
+            block.vertical(x, min(taps[net]), bundle_y + 7 * MET3_PITCH)
+            block.via2(x, bundle_y + k * MET3_PITCH)
+    for k in range(8):
+        y = bundle_y + k * MET3_PITCH
+        block.box(MET3, left, y - MET3_TRACK / 2, ring_x1, y + MET3_TRACK / 2)
+        block.label(MET3, "p%d" % k, left, y - MET3_TRACK / 2, left + 1.0, y + MET3_TRACK / 2)
+    top_y = bundle_y + 8 * MET3_PITCH
+
+    # channel verticals and port labels
+    for net in channel_nets:
+        ys = channel_taps[net]
+        x = channel_x[net]
+        high = top_y if net in ("vss", "vdd") else max(ys)
+        block.vertical(x, min(ys), high)
+        if net in ("vctrl", "band0", "band1", "band2", "ipump", "vdd", "vss"):
+            block.label(MET2, net, x - VERTICAL / 2, high - 0.6, x + VERTICAL / 2, high + 0.2)
+    return layout
+
+
+def mirror_bottom_present(names, nets):
+    return [n for n in names if n in nets]
+
+
+if __name__ == "__main__":
+    os.makedirs("build/gds", exist_ok=True)
+    build().write("build/gds/vco.gds")
