@@ -48,7 +48,7 @@ VERTICAL_PITCH = 0.6
 VIA1_SIZE = 0.15
 VIA2_SIZE = 0.2
 MET3_TRACK = 0.4
-MET3_PITCH = 0.8
+RISER_PITCH = 0.9
 TILE_GAP = 1.0  # tap implants of neighbouring tiles stay 0.38 apart
 
 # schematic sizes (cells/vco.sp)
@@ -169,12 +169,14 @@ def mos_row(block, x, y, fingers, w, l, kind, top_nets, bottom_nets, body, lvt=F
         block.box(NWELL, x - WELL, y - WELL, end + WELL, y + w + WELL)
 
     # source and drain columns down to their tracks
+    reach = {}
     top_contact = contact_centres(y + 0.06, y + w - 0.06)[-1] + CONTACT / 2
     for cx, net in columns + [(x + TAP_WIDTH / 2, body), (right_tap + TAP_WIDTH / 2, body)]:
         block.licons(cx, y + 0.06, y + w - 0.06)
         ty = bottom[net]
         block.box(LI, cx - CONTACT / 2, ty - CONTACT / 2 - 0.08, cx + CONTACT / 2, top_contact + 0.08)
         block.mcon(cx, ty)
+        reach.setdefault(("bottom", net), []).append(cx)
 
     # gates, pads and their stubs up to the gate tracks
     pad_low = y + w + PAD_GAP
@@ -186,10 +188,12 @@ def mos_row(block, x, y, fingers, w, l, kind, top_nets, bottom_nets, body, lvt=F
         ty = top[net]
         block.box(LI, gx - CONTACT / 2, pad_centre - CONTACT / 2 - 0.08, gx + CONTACT / 2, ty + CONTACT / 2 + 0.08)
         block.mcon(gx, ty)
+        reach.setdefault(("top", net), []).append(gx)
     block.box(NPC, gates[0][0] - pitch_pad / 2 - 0.1, pad_centre - CONTACT / 2 - 0.1,
               gates[-1][0] + pitch_pad / 2 + 0.1, pad_centre + CONTACT / 2 + 0.1)
 
-    return {"top": top, "bottom": bottom, "x0": x, "x1": end}
+    span = {key: (min(xs) - 0.3, max(xs) + 0.3) for key, xs in reach.items()}
+    return {"top": top, "bottom": bottom, "x0": x, "x1": end, "span": span}
 
 
 def row_width(fingers, l):
@@ -304,14 +308,10 @@ def build():
         block.via1(channel_x[net], y)
         channel_taps[net].append(y)
 
-    def tracks(result, channel=(), local=None):
+    def tracks(result):
         for side in ("top", "bottom"):
             for net, y in result[side].items():
-                x1 = result["x1"] - 0.05
-                if net in channel:
-                    to_channel(net, y, x1)
-                else:
-                    block.track(y, result["x0"] + 0.05, x1)
+                to_channel(net, y, result["span"][(side, net)][1])
 
     # vss rail at the foot
     rail_y = 0.5
@@ -418,7 +418,7 @@ def build():
         below, above = row_size(w, top_nets, bottom_nets)
         y = cursor + below
         result = mos_row(block, left, y, fingers, w, 0.15, kind, top_nets, bottom_nets, body, well=False)
-        tracks(result, channel_nets)
+        tracks(result)
         if kind == "p":
             well_rows.append((result["x0"], y, result["x1"], y + w))
         cursor = y + above + 0.3
@@ -429,11 +429,12 @@ def build():
     below, above = row_size(MIRROR_W, mirror_top, mirror_bottom)
     for fingers in mirror_rows():
         y = cursor + below
-        nets = {n for f in fingers for n in f}
+        gates = {f[1] for f in fingers}
+        ends = {f[0] for f in fingers} | {f[2] for f in fingers}
         result = mos_row(block, left, y, fingers, MIRROR_W, MIRROR_L, "p",
-                         [n for n in mirror_top if n in nets], mirror_bottom_present(mirror_bottom, nets),
+                         [n for n in mirror_top if n in gates], [n for n in mirror_bottom if n in ends],
                          "vdd", lvt=True, well=False)
-        tracks(result, channel_nets)
+        tracks(result)
         well_rows.append((result["x0"], y, result["x1"], y + MIRROR_W))
         cursor = y + above + 0.3
     x0 = min(r[0] for r in well_rows)
@@ -449,39 +450,43 @@ def build():
     p_below, p_above = row_size(RING_W, stages[0][2]["pmos_top"], stages[0][2]["pmos_bottom"])
     n_y = cursor + n_below
     p_y = n_y + n_above + p_below + 0.3
-    bundle_y = p_y + p_above + 0.6
     ring_x1 = left + 4 * tile
     block.box(NWELL, left - WELL, p_y - WELL - 0.3, ring_x1 + WELL, p_y + RING_W + WELL)
-    shared = {"vss", "vring"}
+    low = n_y - FIRST_BOTTOM - (len(stages[0][2]["nmos_bottom"]) - 1) * TRACK_PITCH
+    high = p_y + p_above - 0.4
+
+    # The eight phase tracks run on met3 over the tiles, spread evenly over
+    # their height, and every riser spans that whole height, so each phase
+    # net gets the same length of every layer.
+    def phase_y(k):
+        return round((low + (k + 0.5) * (high - low) / 8) / 0.005) * 0.005
+
     for stage, (nmos, pmos, nets) in enumerate(stages):
         tx = left + stage * tile
         n_row = mos_row(block, tx + (tile - TILE_GAP - nmos_width) / 2, n_y, nmos, RING_W, RING_NL, "n",
                         nets["nmos_top"], nets["nmos_bottom"], "vss", lvt=True)
         p_row = mos_row(block, tx + (tile - TILE_GAP - pmos_width) / 2, p_y, pmos, RING_W, RING_PL, "p",
                         nets["pmos_top"], nets["pmos_bottom"], "vring", lvt=True, well=False)
-        taps = {}
+        centre = tx + (tile - TILE_GAP) / 2
+        slots = {net: centre + (index - 2.5) * RISER_PITCH for index, net in enumerate(nets["slots"])}
         for result in (n_row, p_row):
             for side in ("top", "bottom"):
                 for net, y in result[side].items():
-                    if net in shared:
+                    x0, x1 = result["span"][(side, net)]
+                    if net in ("vss", "vring"):
                         if stage == 0:
                             to_channel(net, y, ring_x1)
                     else:
-                        block.track(y, tx, tx + tile - TILE_GAP)
-                        taps.setdefault(net, []).append(y)
-        centre = tx + (tile - TILE_GAP) / 2
-        for index, net in enumerate(nets["slots"]):
-            x = centre + (index - 2.5) * VERTICAL_PITCH
-            for y in taps[net]:
-                block.via1(x, y)
-            k = int(net[1:])
-            block.vertical(x, min(taps[net]), bundle_y + 7 * MET3_PITCH)
-            block.via2(x, bundle_y + k * MET3_PITCH)
+                        block.track(y, min(x0, slots[net] - 0.3), max(x1, slots[net] + 0.3))
+                        block.via1(slots[net], y)
+        for net, x in slots.items():
+            block.vertical(x, low, high)
+            block.via2(x, phase_y(int(net[1:])))
     for k in range(8):
-        y = bundle_y + k * MET3_PITCH
+        y = phase_y(k)
         block.box(MET3, left, y - MET3_TRACK / 2, ring_x1, y + MET3_TRACK / 2)
         block.label(MET3, "p%d" % k, left, y - MET3_TRACK / 2, left + 1.0, y + MET3_TRACK / 2)
-    top_y = bundle_y + 8 * MET3_PITCH
+    top_y = high + 0.6
 
     # channel verticals and port labels
     for net in channel_nets:
@@ -492,10 +497,6 @@ def build():
         if net in ("vctrl", "band0", "band1", "band2", "ipump", "vdd", "vss"):
             block.label(MET2, net, x - VERTICAL / 2, high - 0.6, x + VERTICAL / 2, high + 0.2)
     return layout
-
-
-def mirror_bottom_present(names, nets):
-    return [n for n in names if n in nets]
 
 
 if __name__ == "__main__":
