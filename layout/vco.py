@@ -48,7 +48,7 @@ VERTICAL_PITCH = 0.6
 VIA1_SIZE = 0.15
 VIA2_SIZE = 0.2
 MET3_TRACK = 0.4
-RISER_PITCH = 0.9
+RISER_PITCH = 1.3
 TILE_GAP = 1.0  # tap implants of neighbouring tiles stay 0.38 apart
 
 # schematic sizes (cells/vco.sp)
@@ -275,7 +275,31 @@ def ring_stage(stage):
     return nmos, pmos, nets
 
 
-def resistor(block, x, y, body_layers=True):
+def guard_ring(block, x0, y0, x1, y1, kind, joins=()):
+    """Tap ring on li between the given outer edges; joins are points on it that get an mcon."""
+    implant = NSDM if kind == "n" else PSDM
+    t = TAP_WIDTH
+    sides = [(x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1), (x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        block.box(TAP, sx0, sy0, sx1, sy1)
+        block.box(implant, sx0 - IMPLANT, sy0 - IMPLANT, sx1 + IMPLANT, sy1 + IMPLANT)
+        block.box(LI, sx0 + 0.08, sy0 + 0.08, sx1 - 0.08, sy1 - 0.08)
+    for position in frange(x0 + 0.6, x1 - 0.6, 0.5):
+        block.square(LICON, position, y0 + t / 2, CONTACT)
+        block.square(LICON, position, y1 - t / 2, CONTACT)
+    for position in frange(y0 + 0.6, y1 - 0.6, 0.5):
+        block.square(LICON, x0 + t / 2, position, CONTACT)
+        block.square(LICON, x1 - t / 2, position, CONTACT)
+    for x, y in joins:
+        block.mcon(x, y)
+
+
+def frange(start, stop, step):
+    count = int((stop - start) / step + 1e-6) + 1
+    return [round((start + index * step) / 0.005) * 0.005 for index in range(count)]
+
+
+def resistor(block, x, y):
     """Horizontal high-resistance poly resistor with its body from x to x + R2_LENGTH at height y."""
     half = R2_WIDTH / 2
     block.box(POLY, x - 2.1, y - half, x + R2_LENGTH + 2.1, y + half)
@@ -387,6 +411,9 @@ def build():
         block.via1(lx, ly)
         block.via1(rx, ry)
     block.box(MET1, bar_x - 0.15, rail_y - 0.2, bar_x + 0.15, r_y + 1.0 + 0.145)
+    ring_y0 = r_y - 1.0 - R2_WIDTH / 2 - 1.0 - TAP_WIDTH
+    guard_ring(block, r_x - 2.3 - 0.6 - TAP_WIDTH, ring_y0, bar_x + 0.6 + TAP_WIDTH,
+               r_y + 1.0 + R2_WIDTH / 2 + 1.0 + TAP_WIDTH, "p", [(bar_x, ring_y0 + TAP_WIDTH / 2)])
     block.track(rail_y, channel_x["vss"] - 0.2, bar_x + 0.15)
     block.box(MET1, channel_x["vss"] - 0.2, rail_y - 0.2, bar_x + 0.15, rail_y + 0.2)
     block.via1(channel_x["vss"], rail_y)
@@ -413,33 +440,41 @@ def build():
     switch_rows.append(("p", 1.0, up, ["band0", "band1", "band2"],
                         ["gate0", "gate1", "gate2", "vdd", "bandb0", "bandb1", "bandb2"], "vdd"))
 
-    well_rows = []
     for kind, w, fingers, top_nets, bottom_nets, body in switch_rows:
         below, above = row_size(w, top_nets, bottom_nets)
         y = cursor + below
-        result = mos_row(block, left, y, fingers, w, 0.15, kind, top_nets, bottom_nets, body, well=False)
+        result = mos_row(block, left, y, fingers, w, 0.15, kind, top_nets, bottom_nets, body)
         tracks(result)
-        if kind == "p":
-            well_rows.append((result["x0"], y, result["x1"], y + w))
         cursor = y + above + 0.3
 
     # mirror array
     mirror_top = ["vpb", "gate0", "gate1", "gate2", "vdd"]
     mirror_bottom = ["vdd", "vring", "vpb", "ipump"]
     below, above = row_size(MIRROR_W, mirror_top, mirror_bottom)
+    cursor += 1.6
+    ring_y0 = cursor
+    mirror_x = left + TAP_WIDTH + 0.8
+    cursor += TAP_WIDTH + 0.4
+    vdd_taps = []
+    mirror_x1 = 0.0
     for fingers in mirror_rows():
         y = cursor + below
         gates = {f[1] for f in fingers}
         ends = {f[0] for f in fingers} | {f[2] for f in fingers}
-        result = mos_row(block, left, y, fingers, MIRROR_W, MIRROR_L, "p",
+        result = mos_row(block, mirror_x, y, fingers, MIRROR_W, MIRROR_L, "p",
                          [n for n in mirror_top if n in gates], [n for n in mirror_bottom if n in ends],
                          "vdd", lvt=True, well=False)
         tracks(result)
-        well_rows.append((result["x0"], y, result["x1"], y + MIRROR_W))
+        vdd_taps += [result["top"].get("vdd"), result["bottom"]["vdd"]]
+        mirror_x1 = max(mirror_x1, result["x1"])
         cursor = y + above + 0.3
-    x0 = min(r[0] for r in well_rows)
-    x1 = max(r[2] for r in well_rows)
-    block.box(NWELL, x0 - WELL, well_rows[0][1] - WELL, x1 + WELL, well_rows[-1][3] + WELL)
+    cursor += 0.1
+    ring_y1 = cursor + TAP_WIDTH
+    ring_x1 = mirror_x1 + 0.8 + TAP_WIDTH
+    guard_ring(block, left, ring_y0, ring_x1, ring_y1, "n",
+               [(left + TAP_WIDTH / 2, y) for y in vdd_taps if y is not None])
+    block.box(NWELL, left - WELL, ring_y0 - WELL, ring_x1 + WELL, ring_y1 + WELL)
+    cursor = ring_y1 + 1.6
 
     # ring: four identical stage tiles
     stages = [ring_stage(s) for s in range(4)]
