@@ -64,7 +64,6 @@ R2_WIDTH = 0.35
 RING_W = 3.0
 RING_NL, RING_PL = 0.15, 0.35
 
-MIRROR_ROWS = 10
 MIRROR_SLOTS = 9  # finger pairs a row, so no diffusion is 15 um from a tap
 
 
@@ -222,19 +221,22 @@ def interleave(counts, total):
 
 def mirror_rows():
     """Slot plan of the mirror array: finger pairs, the diode and pump units at the centre."""
-    plan = [["I"] * MIRROR_SLOTS for _ in range(MIRROR_ROWS)]
-    middle_row, middle_slot = MIRROR_ROWS // 2 - 1, MIRROR_SLOTS // 2
+    ring_pairs, odd = divmod(MIRROR_BASE + sum(MIRROR_SEGMENTS), 2)
+    assert not odd, "ring mirror units go in pairs that share a drain"
+    assert MIRROR_DIODE == 8 and MIRROR_PUMP == 1, "the centre holds four diode pairs and one pump unit"
+    rows = max(2, -(-(ring_pairs + 6) // MIRROR_SLOTS))
+    plan = [["I"] * MIRROR_SLOTS for _ in range(rows)]
+    middle_row, middle_slot = rows // 2 - 1, MIRROR_SLOTS // 2
     for row in (middle_row, middle_row + 1):
         for slot in (middle_slot - 1, middle_slot + 1):
             plan[row][slot] = "M2"
     plan[middle_row][middle_slot] = "M4"
     plan[middle_row + 1][middle_slot] = "D"
-    ring_pairs = (MIRROR_BASE + sum(MIRROR_SEGMENTS)) // 2
-    spare = sum(r.count("I") for r in plan) - ring_pairs
-    for row in range(spare):
-        plan[0 if row % 2 == 0 else MIRROR_ROWS - 1][middle_slot + row // 2] = "D"
-    assert sum(r.count("M2") for r in plan) * 2 == MIRROR_DIODE
-    assert MIRROR_PUMP == 1
+    spare = rows * MIRROR_SLOTS - 6 - ring_pairs
+    for index in range(spare):
+        step = index // 2
+        offset = (step + 1) // 2 * (1 if step % 2 else -1)
+        plan[0 if index % 2 == 0 else rows - 1][middle_slot + offset] = "D"
 
     gates = iter(interleave({"vpb": MIRROR_BASE, "gate0": MIRROR_SEGMENTS[0],
                              "gate1": MIRROR_SEGMENTS[1], "gate2": MIRROR_SEGMENTS[2]},
@@ -311,7 +313,7 @@ def resistor(block, x, y):
         block.box(LI, start - sign * 0.06, y - half, start + sign * 2.1, y + half)
         block.box(MET1, start + sign * 0.035, y - 0.145, start + sign * 2.07, y + 0.145)
         for index in range(5):
-            block.square(MCON, start + sign * (0.2 + 0.2 * 0 + index * 0.4), y, CONTACT)
+            block.mcon(start + sign * (0.2 + index * 0.4), y)
         heads.append((start + sign * 1.05, y))
     return heads
 
@@ -414,7 +416,6 @@ def build():
     ring_y0 = r_y - 1.0 - R2_WIDTH / 2 - 1.0 - TAP_WIDTH
     guard_ring(block, r_x - 2.3 - 0.6 - TAP_WIDTH, ring_y0, bar_x + 0.6 + TAP_WIDTH,
                r_y + 1.0 + R2_WIDTH / 2 + 1.0 + TAP_WIDTH, "p", [(bar_x, ring_y0 + TAP_WIDTH / 2)])
-    block.track(rail_y, channel_x["vss"] - 0.2, bar_x + 0.15)
     block.box(MET1, channel_x["vss"] - 0.2, rail_y - 0.2, bar_x + 0.15, rail_y + 0.2)
     block.via1(channel_x["vss"], rail_y)
     channel_taps["vss"].append(rail_y)
