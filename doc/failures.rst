@@ -365,3 +365,29 @@ Bandwidth above 5 MHz at ff
    parameters. The first try drew the five parallel units as one device with
    m = 5, which the kit's resistor ignores (the lpf bench read 16.0 kohm), so
    they are now five devices.
+
+Contacts of the first vco layout
+   Magic's full rules gave 3,360 errors on the first draw of the vco, none
+   of which the KLayout deck reports. The li over every contact needs 0.08 um
+   beyond it on two opposite sides (li.5), and a gate contact must sit
+   0.235 um from p diffusion (licon.9 with psdm.5a). The gate pads now start
+   0.22 um above the diffusion, and the li of each source and drain column
+   reaches 0.08 um past its top contact.
+
+Tap implants between ring tiles
+   The end taps of two neighbouring ring tiles left their implants 0.35 um
+   apart, under the 0.38 um minimum (psdm.1 and nsdm.1 in the KLayout deck).
+   The tiles are now 1.0 um apart instead of 0.6 um.
+
+Mirror guard ring sized from the wrong row
+   The n-tap ring of the mirror took its right side from the last row, but
+   the row with M4 is longer by its diffusion break, so its tap came 0.17 um
+   from the ring (diff/tap.3). The ring now clears the widest row.
+
+Phase nets loaded by their own wiring
+   The first layout ran the eight phase tracks on met3 in a bundle above the
+   ring tiles at 0.8 um pitch. The extraction gave 31.6 to 34.9 fF on each
+   phase net, mostly coupling between neighbours (6.8 fF from p0 to p1). The
+   tracks now run over the tiles, spread over their height, the met1 tracks
+   stop at their last tap and the risers are 1.3 um apart, which gives 21.4
+   to 22.5 fF.
