@@ -125,8 +125,20 @@ def row_size(w, top_nets, bottom_nets):
     return below, above
 
 
-def mos_row(block, x, y, fingers, w, l, kind, top_nets, bottom_nets, body, lvt=False, well=True):
-    """Fingers are (left, gate, right) nets; neighbours share a column when their nets agree."""
+def mos_row(block, x, y, fingers, w, l, kind, top_nets, bottom_nets, body, lvt=False, well=True,
+            flip=False, tracks=None, gate_offset=0.0, jog=0.0, tie_taps=False, break_gap=DIFF_SPACE):
+    """Fingers are (left, gate, right) nets; neighbours share a column when their nets agree.
+
+    A plain row has its source/drain tracks below and its gate tracks above, a
+    flipped row the other way round. Heights are worked out from the source/drain
+    edge of the diffusion (u), so one drawing serves both.
+    """
+    def at(u):
+        return y + w - u if flip else y + u
+
+    def lbox(layer, x0, u0, x1, u1):
+        block.box(layer, x0, at(u0), x1, at(u1))
+
     pitch_pad = max(l, PAD_MIN)
     columns, gates, strips = [], [], []
     cursor = x + TAP_WIDTH + TAP_GAP
@@ -135,7 +147,7 @@ def mos_row(block, x, y, fingers, w, l, kind, top_nets, bottom_nets, body, lvt=F
         if previous is None or left != previous:
             if previous is not None:
                 strips[-1][1] = cursor
-                cursor += DIFF_SPACE
+                cursor += break_gap
             strips.append([cursor, None])
             columns.append((cursor + SD / 2, left))
             cursor += SD
@@ -148,51 +160,74 @@ def mos_row(block, x, y, fingers, w, l, kind, top_nets, bottom_nets, body, lvt=F
     right_tap = cursor + TAP_GAP
     end = right_tap + TAP_WIDTH
 
-    top = {net: y + w + PAD_GAP + PAD_HEIGHT + FIRST_TOP + index * TRACK_PITCH
-           for index, net in enumerate(top_nets)}
-    bottom = {net: y - FIRST_BOTTOM - index * TRACK_PITCH for index, net in enumerate(bottom_nets)}
+    if tracks is None:
+        tracks = {"gate": {net: at(w + PAD_GAP + PAD_HEIGHT + FIRST_TOP + index * TRACK_PITCH)
+                           for index, net in enumerate(top_nets)},
+                  "sd": {net: at(-FIRST_BOTTOM - index * TRACK_PITCH) for index, net in enumerate(bottom_nets)}}
+
+    def track_u(side, net):
+        return tracks[side][net] - y if not flip else y + w - tracks[side][net]
 
     # diffusion and implants
     implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
     for start, stop in strips:
-        block.box(DIFF, start, y, stop, y + w)
+        lbox(DIFF, start, 0, stop, w)
     first, last = strips[0][0], strips[-1][1]
-    block.box(implant, first - TAP_GAP / 2, y - IMPLANT, last + TAP_GAP / 2, y + w + IMPLANT)
+    lbox(implant, first - TAP_GAP / 2, -IMPLANT, last + TAP_GAP / 2, w + IMPLANT)
     for tap in (x, right_tap):
-        block.box(TAP, tap, y, tap + TAP_WIDTH, y + w)
-    block.box(tap_implant, x - IMPLANT, y - IMPLANT, first - TAP_GAP / 2, y + w + IMPLANT)
-    block.box(tap_implant, last + TAP_GAP / 2, y - IMPLANT, end + IMPLANT, y + w + IMPLANT)
+        lbox(TAP, tap, 0, tap + TAP_WIDTH, w)
+    lbox(tap_implant, x - IMPLANT, -IMPLANT, first - TAP_GAP / 2, w + IMPLANT)
+    lbox(tap_implant, last + TAP_GAP / 2, -IMPLANT, end + IMPLANT, w + IMPLANT)
     if lvt:
-        block.box(LVTN, first - LVT, y - LVT, last + LVT, y + w + LVT)
+        lbox(LVTN, first - LVT, -LVT, last + LVT, w + LVT)
     if kind == "p" and well:
-        block.box(NWELL, x - WELL, y - WELL, end + WELL, y + w + WELL)
+        lbox(NWELL, x - WELL, -WELL, end + WELL, w + WELL)
 
-    # source and drain columns down to their tracks
+    # source and drain columns to their tracks
     reach = {}
-    top_contact = contact_centres(y + 0.06, y + w - 0.06)[-1] + CONTACT / 2
-    for cx, net in columns + [(x + TAP_WIDTH / 2, body), (right_tap + TAP_WIDTH / 2, body)]:
-        block.licons(cx, y + 0.06, y + w - 0.06)
-        ty = bottom[net]
-        block.box(LI, cx - CONTACT / 2, ty - CONTACT / 2 - 0.08, cx + CONTACT / 2, top_contact + 0.08)
-        block.mcon(cx, ty)
-        reach.setdefault(("bottom", net), []).append(cx)
+    contacts = contact_centres(0.06, w - 0.06)
+    low_contact, top_contact = contacts[0] - CONTACT / 2, contacts[-1] + CONTACT / 2
+    taps = [(x + TAP_WIDTH / 2, body, columns[0]), (right_tap + TAP_WIDTH / 2, body, columns[-1])]
+    for cx, net in columns + [(tx, net) for tx, net, _ in taps if not tie_taps]:
+        for u in contacts:
+            block.square(LICON, cx, at(u), CONTACT)
+        tu = track_u("sd", net)
+        if jog:
+            # Stubs step aside under the gate, so the rows on either side of a
+            # shared track bundle never put a stub at the same place.
+            lbox(LI, cx - CONTACT / 2, -0.385, cx + CONTACT / 2, top_contact + 0.08)
+            lbox(LI, min(cx, cx + jog) - CONTACT / 2, -0.385, max(cx, cx + jog) + CONTACT / 2, -0.215)
+            cx += jog
+            lbox(LI, cx - CONTACT / 2, tu - CONTACT / 2 - 0.08, cx + CONTACT / 2, -0.215)
+        else:
+            lbox(LI, cx - CONTACT / 2, tu - CONTACT / 2 - 0.08, cx + CONTACT / 2, top_contact + 0.08)
+        block.mcon(cx, at(tu))
+        reach.setdefault(("sd", net), []).append(cx)
+    if tie_taps:
+        for tx, net, (column_x, column_net) in taps:
+            assert column_net == net, "a tied tap needs its own net on the end column"
+            for u in contacts:
+                block.square(LICON, tx, at(u), CONTACT)
+            lbox(LI, min(tx, column_x) - CONTACT / 2, low_contact - 0.08, max(tx, column_x) + CONTACT / 2,
+                 top_contact + 0.08)
 
-    # gates, pads and their stubs up to the gate tracks
-    pad_low = y + w + PAD_GAP
+    # gates, pads and their stubs to the gate tracks
+    pad_low = w + PAD_GAP
     pad_centre = pad_low + PAD_HEIGHT / 2
     for gx, net in gates:
-        block.box(POLY, gx - l / 2, y - ENDCAP, gx + l / 2, pad_low + PAD_HEIGHT)
-        block.box(POLY, gx - pitch_pad / 2, pad_low, gx + pitch_pad / 2, pad_low + PAD_HEIGHT)
-        block.square(LICON, gx, pad_centre, CONTACT)
-        ty = top[net]
-        block.box(LI, gx - CONTACT / 2, pad_centre - CONTACT / 2 - 0.08, gx + CONTACT / 2, ty + CONTACT / 2 + 0.08)
-        block.mcon(gx, ty)
-        reach.setdefault(("top", net), []).append(gx)
-    block.box(NPC, gates[0][0] - pitch_pad / 2 - 0.1, pad_centre - CONTACT / 2 - 0.1,
-              gates[-1][0] + pitch_pad / 2 + 0.1, pad_centre + CONTACT / 2 + 0.1)
+        lbox(POLY, gx - l / 2, -ENDCAP, gx + l / 2, pad_low + PAD_HEIGHT)
+        lbox(POLY, gx - pitch_pad / 2, pad_low, gx + pitch_pad / 2, pad_low + PAD_HEIGHT)
+        cx = gx + gate_offset
+        block.square(LICON, cx, at(pad_centre), CONTACT)
+        tu = track_u("gate", net)
+        lbox(LI, cx - CONTACT / 2, pad_centre - CONTACT / 2 - 0.08, cx + CONTACT / 2, tu + CONTACT / 2 + 0.08)
+        block.mcon(cx, at(tu))
+        reach.setdefault(("gate", net), []).append(cx)
+    lbox(NPC, gates[0][0] - pitch_pad / 2 - 0.1, pad_centre - CONTACT / 2 - 0.1,
+         gates[-1][0] + pitch_pad / 2 + 0.1, pad_centre + CONTACT / 2 + 0.1)
 
     span = {key: (min(xs) - 0.3, max(xs) + 0.3) for key, xs in reach.items()}
-    return {"top": top, "bottom": bottom, "x0": x, "x1": end, "span": span}
+    return {"gate": tracks["gate"], "sd": tracks["sd"], "x0": x, "x1": end, "span": span}
 
 
 def row_width(fingers, l):
@@ -335,7 +370,7 @@ def build():
         channel_taps[net].append(y)
 
     def tracks(result):
-        for side in ("top", "bottom"):
+        for side in ("gate", "sd"):
             for net, y in result[side].items():
                 to_channel(net, y, result["span"][(side, net)][1])
 
@@ -364,14 +399,14 @@ def build():
     hole_y1 = y_b + above + 0.2
     vs_x = row_a["x1"] + 0.8
     for result in (row_a, row_b):
-        for side in ("top", "bottom"):
+        for side in ("gate", "sd"):
             for net, y in result[side].items():
                 if net == "vs":
                     block.track(y, result["x0"] + 0.05, vs_x + 0.2)
                     block.via1(vs_x, y)
                 else:
                     to_channel(net, y, result["x1"] - 0.05)
-    block.vertical(vs_x, row_a["bottom"]["vs"], row_b["top"]["vs"])
+    block.vertical(vs_x, row_a["sd"]["vs"], row_b["gate"]["vs"])
 
     dnwell = (hole_x0 - 1.1, hole_y0 - 1.1, hole_x1 + 1.1, hole_y1 + 1.1)
     block.box(DNWELL, *dnwell)
@@ -396,7 +431,7 @@ def build():
 
     # R2 and its two dummies beside the deep n-well
     r_x = outer[2] + 2.5 + 2.1
-    r_y = row_a["bottom"]["vs"]
+    r_y = row_a["sd"]["vs"]
     block.track(r_y, vs_x, r_x - 1.0)
     heads = {}
     for offset in (-1.0, 0.0, 1.0):
@@ -449,31 +484,57 @@ def build():
         cursor = y + above + 0.3
 
     # mirror array
-    mirror_top = ["vpb", "gate0", "gate1", "gate2", "vdd"]
-    mirror_bottom = ["vdd", "vring", "vpb", "ipump"]
-    below, above = row_size(MIRROR_W, mirror_top, mirror_bottom)
+    # Rows alternate in direction, so two neighbours share one bundle of gate
+    # tracks or one of source/drain tracks. Their stubs into a shared bundle
+    # sit 0.3 um either side of the finger grid, which the break beside M4
+    # keeps by being exactly one finger pitch long.
+    gate_nets = ["vpb", "gate0", "gate1", "gate2", "vdd"]
+    sd_nets = ["vdd", "vring", "vpb", "ipump"]
+    pad_span = PAD_GAP + PAD_HEIGHT + FIRST_TOP
+    sd_span = FIRST_BOTTOM + 0.2  # clears the other row's stub steps
     cursor += 1.6
     ring_y0 = cursor
     mirror_x = left + TAP_WIDTH + 0.8
-    cursor += TAP_WIDTH + 0.4
+    cursor += TAP_WIDTH + 0.7
+
+    def bundle(nets, first):
+        return {net: first + index * TRACK_PITCH for index, net in enumerate(nets)}
+
+    bundles = [bundle(sd_nets, cursor)]
+    bundle_rows = [[]]
+    results = []
+    edge = cursor + (len(sd_nets) - 1) * TRACK_PITCH + sd_span
+    for index, fingers in enumerate(mirror_rows()):
+        flip = index % 2 == 1
+        below = bundles[-1]
+        nets, gap = (sd_nets, sd_span) if flip else (gate_nets, pad_span)
+        above = bundle(nets, edge + MIRROR_W + gap)
+        side = -1 if not flip else 1
+        tracks_here = {"sd": below, "gate": above} if not flip else {"gate": below, "sd": above}
+        result = mos_row(block, mirror_x, edge, fingers, MIRROR_W, MIRROR_L, "p", [], [], "vdd", lvt=True,
+                         well=False, flip=flip, tracks=tracks_here, gate_offset=0.3 * side, jog=0.3 * side,
+                         tie_taps=True, break_gap=MIRROR_L)
+        results.append(result)
+        bundle_rows[-1].append(result)
+        bundles.append(above)
+        bundle_rows.append([result])
+        edge = above[nets[-1]] + (sd_span if flip else pad_span)
+    cursor = bundles[-1][sd_nets[-1]] + 0.3 if len(results) % 2 == 0 else edge
     vdd_taps = []
-    mirror_x1 = 0.0
-    for fingers in mirror_rows():
-        y = cursor + below
-        gates = {f[1] for f in fingers}
-        ends = {f[0] for f in fingers} | {f[2] for f in fingers}
-        result = mos_row(block, mirror_x, y, fingers, MIRROR_W, MIRROR_L, "p",
-                         [n for n in mirror_top if n in gates], [n for n in mirror_bottom if n in ends],
-                         "vdd", lvt=True, well=False)
-        tracks(result)
-        vdd_taps += [result["top"].get("vdd"), result["bottom"]["vdd"]]
-        mirror_x1 = max(mirror_x1, result["x1"])
-        cursor = y + above + 0.3
+    for tracks_here, rows_here in zip(bundles, bundle_rows):
+        for net, y in tracks_here.items():
+            ends = [r["span"][key][1] for r in rows_here for key in r["span"] if key[1] == net
+                    and r["gate" if key[0] == "gate" else "sd"] is tracks_here]
+            if ends:
+                to_channel(net, y, max(ends))
+                if net == "vdd":
+                    vdd_taps.append(y)
+    mirror_x1 = max(r["x1"] for r in results)
     cursor += 0.1
     ring_y1 = cursor + TAP_WIDTH
     ring_x1 = mirror_x1 + 0.8 + TAP_WIDTH
     guard_ring(block, left, ring_y0, ring_x1, ring_y1, "n",
-               [(left + TAP_WIDTH / 2, y) for y in vdd_taps if y is not None])
+               [(left + TAP_WIDTH / 2, y) for y in vdd_taps])
     block.box(NWELL, left - WELL, ring_y0 - WELL, ring_x1 + WELL, ring_y1 + WELL)
     cursor = ring_y1 + 1.6
 
@@ -506,7 +567,7 @@ def build():
         centre = tx + (tile - TILE_GAP) / 2
         slots = {net: centre + (index - 2.5) * RISER_PITCH for index, net in enumerate(nets["slots"])}
         for result in (n_row, p_row):
-            for side in ("top", "bottom"):
+            for side in ("gate", "sd"):
                 for net, y in result[side].items():
                     x0, x1 = result["span"][(side, net)]
                     if net in ("vss", "vring"):
