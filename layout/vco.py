@@ -64,7 +64,7 @@ R2_WIDTH = 0.35
 RING_W = 3.0
 RING_NL, RING_PL = 0.15, 0.35
 
-MIRROR_SLOTS = 9  # finger pairs a row, so no diffusion is 15 um from a tap
+MIRROR_SLOTS = 9  # finger pairs a row, so every diffusion is within 15 um of a tap
 
 
 def nm(value):
@@ -93,10 +93,6 @@ class Block:
         self.cell.shapes(index).insert(text)
 
     # contacts and vias
-    def licons(self, x, y0, y1):
-        for y in contact_centres(y0, y1):
-            self.square(LICON, x, y, CONTACT)
-
     def mcon(self, x, y):
         self.square(MCON, x, y, CONTACT)
 
@@ -386,9 +382,7 @@ def build():
     m1.append(("vs", "vs", "vs"))
     m1_top, m1_bottom = ["vctrl", "vs"], ["vs", "vpb"]
     below, above = row_size(CONVERTER_W, m1_top, m1_bottom)
-    ring_outer = left
-    well_x0 = ring_outer
-    hole_x0 = well_x0 + 0.5 + 1.1
+    hole_x0 = left + 0.5 + 1.1
     row_x = hole_x0 + 1.0
     hole_y0 = cursor + 0.5 + 1.1
     y_a = hole_y0 + 0.2 + below
