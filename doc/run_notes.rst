@@ -1398,9 +1398,10 @@ vco layout
 The vco is drawn by ``layout/vco.py`` (``make layout``) and checked with
 ``signoff run signoff/vco.toml --only drc,lvs,pex`` and ``signoff extract
 signoff/vco.toml vco``. The figures below are from the extracted layout of
-commit 6b10a9e, capacitance only, with the per-net totals summed by
-``python3 layout/wiring.py build/signoff/vco/netlists/vco.spice NET ...``
-(every capacitor counted at both its ends).
+commit 54841cd (the later commits do not move any shape), capacitance only,
+with the per-net totals summed by ``python3 layout/wiring.py
+build/signoff/vco/netlists/vco.spice NET ...``, which counts every capacitor
+at both its ends.
 
 ==========================  ====================================
 Check                       Result
@@ -1408,25 +1409,27 @@ Check                       Result
 DRC, KLayout deck           no violation
 DRC, Magic full rules       no violation
 LVS                         47 devices and 15 ports match
-vco.area_um2                8439.2
-vco.wiring_fF               1104.8
+vco.area_um2                7171.1
+vco.wiring_fF               920.0
 ==========================  ====================================
 
 =========  ==============  =========  ==============
 Net        Wiring (fF)     Net        Wiring (fF)
 =========  ==============  =========  ==============
-p0         22.33           p4         21.38
+p0         22.38           p4         21.38
 p1         22.53           p5         21.42
 p2         21.62           p6         22.07
-p3         21.56           p7         22.11
-vring      149.23          xvi_vpb    154.71
-xvi_vs     69.32           vctrl      20.37
+p3         21.57           p7         22.11
+vring      131.65          xvi_vpb    141.28
+xvi_gate0  55.38           xvi_gate1  73.08
+xvi_gate2  90.31           xvi_vs     69.32
+vctrl      20.37           ipump      3.98
 =========  ==============  =========  ==============
 
-The eight phase nets lie within 5.2 % of each other (range over mean). The
-rest of the spread comes from their neighbours, since every phase net has the
-same length on each layer. The layout fault ``ring_load_gate_on_drain`` was
-applied to a copy of the repository, rebuilt with ``make layout`` and run
-through ``signoff extract signoff/vco.toml vco``, which failed with four more
-pfet_01v8_lvt in the layout than in the schematic. It has not been run by
-``signoff run``'s faults check.
+The eight phase nets lie within 5.2 % of each other (range over mean). Every
+phase net has the same length on each layer, so the spread comes from which
+nets run beside it. The layout fault ``ring_load_gate_on_drain`` was applied
+to a copy of the repository, rebuilt with ``make layout`` and run through
+``signoff extract signoff/vco.toml vco``, which failed with 18 low-Vt PMOS
+groups in the layout against 14 in the schematic, and matched again once the
+patch was reversed. It has not been run by ``signoff run``'s faults check.
