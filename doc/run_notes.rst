@@ -1432,4 +1432,5 @@ nets run beside it. The layout fault ``ring_load_gate_on_drain`` was applied
 to a copy of the repository, rebuilt with ``make layout`` and run through
 ``signoff extract signoff/vco.toml vco``, which failed with 18 low-Vt PMOS
 groups in the layout against 14 in the schematic, and matched again once the
-patch was reversed. It has not been run by ``signoff run``'s faults check.
+patch was reversed. ``signoff run signoff/vco.toml --only faults`` on
+commit 72c59d8 caught it by LVS in 6 s.
