@@ -293,10 +293,10 @@ def ring_stage(stage):
     p = ["p%d" % ((stage + k) % 8) for k in range(8)]
     out_a, out_b = p[0], p[4]
     prim_a, prim_b, sec_a, sec_b = p[3], p[7], p[2], p[6]
-    side_a = [("vss", sec_a, out_a), (out_a, prim_a, "vss"), ("vss", sec_a, out_a),
-              (out_a, sec_a, "vss"), ("vss", prim_a, out_a), (out_a, sec_a, "vss")]
-    side_b = [("vss", sec_b, out_b), (out_b, prim_b, "vss"), ("vss", sec_b, out_b),
-              (out_b, sec_b, "vss"), ("vss", prim_b, out_b), (out_b, sec_b, "vss")]
+    side_a = [("vss", sec_a, out_a), (out_a, sec_a, "vss"), ("vss", prim_a, out_a),
+              (out_a, prim_a, "vss"), ("vss", sec_a, out_a), (out_a, sec_a, "vss")]
+    side_b = [("vss", sec_b, out_b), (out_b, sec_b, "vss"), ("vss", prim_b, out_b),
+              (out_b, prim_b, "vss"), ("vss", sec_b, out_b), (out_b, sec_b, "vss")]
     nmos = [("vss", "vss", "vss")] + side_a + side_b + [("vss", "vss", "vss")]
     pmos = [("vring", "vring", "vring"),
             (out_a, out_b, "vring"), ("vring", out_b, out_a), (out_a, out_b, "vring"),
