@@ -389,5 +389,7 @@ Phase nets loaded by their own wiring
    ring tiles at 0.8 um pitch. The extraction gave 31.6 to 34.9 fF on each
    phase net, mostly coupling between neighbours (6.8 fF from p0 to p1). The
    tracks now run over the tiles, spread over their height, the met1 tracks
-   stop at their last tap and the risers are 1.3 um apart, which gives 21.4
-   to 22.5 fF.
+   stop at their last tap and the risers are 1.3 um apart. The input fingers
+   of each side are also grouped in pairs (two secondary, two primary, two
+   secondary) instead of alternating, so fewer gates of two phases sit side
+   by side. This gives 20.8 to 21.6 fF.

@@ -1396,12 +1396,11 @@ vco layout
 ----------
 
 The vco is drawn by ``layout/vco.py`` (``make layout``) and checked with
-``signoff run signoff/vco.toml --only drc,lvs,pex`` and ``signoff extract
-signoff/vco.toml vco``. The figures below are from the extracted layout of
-commit 54841cd (the later commits do not move any shape), capacitance only,
-with the per-net totals summed by ``python3 layout/wiring.py
-build/signoff/vco/netlists/vco.spice NET ...``, which counts every capacitor
-at both its ends.
+``signoff run signoff/vco.toml --only drc,lvs,pex,faults`` and ``signoff
+extract signoff/vco.toml vco``. The figures below are from that run on commit
+2ef1f12, on the extracted layout (capacitance only). The per-net totals are
+summed by ``python3 layout/wiring.py build/signoff/vco/netlists/vco.spice NET
+...``, which counts every capacitor at both its ends.
 
 ==========================  ====================================
 Check                       Result
@@ -1409,28 +1408,28 @@ Check                       Result
 DRC, KLayout deck           no violation
 DRC, Magic full rules       no violation
 LVS                         47 devices and 15 ports match
+Layout fault                caught by LVS
 vco.area_um2                7171.1
-vco.wiring_fF               920.0
+vco.wiring_fF               916.9
 ==========================  ====================================
 
 =========  ==============  =========  ==============
 Net        Wiring (fF)     Net        Wiring (fF)
 =========  ==============  =========  ==============
-p0         22.38           p4         21.38
-p1         22.53           p5         21.42
-p2         21.62           p6         22.07
-p3         21.57           p7         22.11
+p0         21.46           p4         20.77
+p1         21.61           p5         20.81
+p2         20.87           p6         21.28
+p3         20.95           p7         21.18
 vring      131.65          xvi_vpb    141.28
 xvi_gate0  55.38           xvi_gate1  73.08
 xvi_gate2  90.31           xvi_vs     69.32
 vctrl      20.37           ipump      3.98
 =========  ==============  =========  ==============
 
-The eight phase nets lie within 5.2 % of each other (range over mean). Every
+The eight phase nets lie within 4.0 % of each other (range over mean). Every
 phase net has the same length on each layer, so the spread comes from which
-nets run beside it. The layout fault ``ring_load_gate_on_drain`` was applied
-to a copy of the repository, rebuilt with ``make layout`` and run through
-``signoff extract signoff/vco.toml vco``, which failed with 18 low-Vt PMOS
-groups in the layout against 14 in the schematic, and matched again once the
-patch was reversed. ``signoff run signoff/vco.toml --only faults`` on
-commit 72c59d8 caught it by LVS in 6 s.
+nets run beside it. The layout fault ``ring_load_gate_on_drain`` fails LVS
+with 18 low-Vt PMOS groups in the layout against 14 in the schematic. It was
+also applied to a copy of the repository by hand, where ``make layout`` and
+``signoff extract signoff/vco.toml vco`` failed the same way and matched again
+once the patch was reversed.
