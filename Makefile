@@ -87,7 +87,7 @@ clean:
 	rm -rf build
 
 # drawn vco block, and a picture of it for the documents
-LAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout layout-png
 
