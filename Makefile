@@ -73,7 +73,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
