@@ -517,8 +517,8 @@ def build():
     vdd_taps = []
     for tracks_here, rows_here in zip(bundles, bundle_rows):
         for net, y in tracks_here.items():
-            ends = [r["span"][key][1] for r in rows_here for key in r["span"] if key[1] == net
-                    and r["gate" if key[0] == "gate" else "sd"] is tracks_here]
+            ends = [r["span"][key][1] for r in rows_here for key in r["span"]
+                    if key[1] == net and r[key[0]] is tracks_here]
             if ends:
                 to_channel(net, y, max(ends))
                 if net == "vdd":
