@@ -355,7 +355,7 @@ def build():
     block = Block(layout, layout.create_cell("vco"))
 
     channel_nets = ["vss", "vdd", "vctrl", "vpb", "vring", "ipump", "gate0", "gate1", "gate2",
-                    "band0", "band1", "band2", "bandb0", "bandb1", "bandb2"]
+                    "band0", "band1", "band2"]
     channel_x = {net: 0.3 + index * VERTICAL_PITCH for index, net in enumerate(channel_nets)}
     channel_taps = {net: [] for net in channel_nets}
     left = 0.3 + len(channel_nets) * VERTICAL_PITCH + 0.8
@@ -448,34 +448,7 @@ def build():
     block.box(MET1, channel_x["vss"] - 0.2, rail_y - 0.2, bar_x + 0.15, rail_y + 0.2)
     block.via1(channel_x["vss"], rail_y)
     channel_taps["vss"].append(rail_y)
-    cursor = outer[3] + 1.0
-
-    # band switches and inverters
-    switch_rows = []
-    switch_rows.append(("n", 0.5, [("bandb%d" % i, "band%d" % i, "vss") for i in range(3)],
-                        ["band0", "band1", "band2"], ["bandb0", "bandb1", "bandb2", "vss"], "vss"))
-    tn = []
-    for i in range(3):
-        tn += [("gate%d" % i, "band%d" % i, "vpb"), ("vpb", "band%d" % i, "gate%d" % i)]
-    switch_rows.append(("n", 4.0, tn, ["band0", "band1", "band2"],
-                        ["gate0", "gate1", "gate2", "vpb", "vss"], "vss"))
-    tp = []
-    for i in range(3):
-        tp += [("gate%d" % i, "bandb%d" % i, "vpb"), ("vpb", "bandb%d" % i, "gate%d" % i)]
-    switch_rows.append(("p", 4.0, tp, ["bandb0", "bandb1", "bandb2"],
-                        ["gate0", "gate1", "gate2", "vpb", "vdd"], "vdd"))
-    up = []
-    for i in range(3):
-        up += [("gate%d" % i, "band%d" % i, "vdd"), ("vdd", "band%d" % i, "bandb%d" % i)]
-    switch_rows.append(("p", 1.0, up, ["band0", "band1", "band2"],
-                        ["gate0", "gate1", "gate2", "vdd", "bandb0", "bandb1", "bandb2"], "vdd"))
-
-    for kind, w, fingers, top_nets, bottom_nets, body in switch_rows:
-        below, above = row_size(w, top_nets, bottom_nets)
-        y = cursor + below
-        result = mos_row(block, left, y, fingers, w, 0.15, kind, top_nets, bottom_nets, body)
-        tracks(result)
-        cursor = y + above + 0.3
+    cursor = outer[3] + 2.8  # keeps the mirror well 4.5 um from the deep n-well
 
     # mirror array
     # Rows alternate in direction, so two neighbours share one bundle of gate
@@ -530,6 +503,61 @@ def build():
     guard_ring(block, left, ring_y0, ring_x1, ring_y1, "n",
                [(left + TAP_WIDTH / 2, y) for y in vdd_taps])
     block.box(NWELL, left - WELL, ring_y0 - WELL, ring_x1 + WELL, ring_y1 + WELL)
+    # band switches and inverters
+    switch_rows = []
+    switch_rows.append(("n", 0.5, [("bandb%d" % i, "band%d" % i, "vss") for i in range(3)],
+                        ["band0", "band1", "band2"], ["bandb0", "bandb1", "bandb2", "vss"], "vss"))
+    tn = []
+    for i in range(3):
+        tn += [("gate%d" % i, "band%d" % i, "vpb"), ("vpb", "band%d" % i, "gate%d" % i)]
+    switch_rows.append(("n", 4.0, tn, ["band0", "band1", "band2"],
+                        ["gate0", "gate1", "gate2", "vpb", "vss"], "vss"))
+    tp = []
+    for i in range(3):
+        tp += [("gate%d" % i, "bandb%d" % i, "vpb"), ("vpb", "bandb%d" % i, "gate%d" % i)]
+    switch_rows.append(("p", 4.0, tp, ["bandb0", "bandb1", "bandb2"],
+                        ["gate0", "gate1", "gate2", "vpb", "vdd"], "vdd"))
+    up = []
+    for i in range(3):
+        up += [("gate%d" % i, "band%d" % i, "vdd"), ("vdd", "band%d" % i, "bandb%d" % i)]
+    switch_rows.append(("p", 1.0, up, ["band0", "band1", "band2"],
+                        ["gate0", "gate1", "gate2", "vdd", "bandb0", "bandb1", "bandb2"], "vdd"))
+
+    # They sit beside the mirror, under risers of their own that reach the
+    # channel on met3 across the mirror.
+    switch_x = ring_x1 + 0.8
+    switch_nets = ["vss", "vdd", "vpb", "gate0", "gate1", "gate2",
+                   "band0", "band1", "band2", "bandb0", "bandb1", "bandb2"]
+    riser_x = {net: switch_x + 0.3 + index * 0.5 for index, net in enumerate(switch_nets)}
+    riser_taps = {net: [] for net in switch_nets}
+    stack = ring_y0
+    well_boxes = []
+    for kind, w, fingers, top_nets, bottom_nets, body in switch_rows:
+        below, above = row_size(w, top_nets, bottom_nets)
+        y = stack + below
+        result = mos_row(block, switch_x, y, fingers, w, 0.15, kind, top_nets, bottom_nets, body, well=False)
+        for side in ("gate", "sd"):
+            for net, track_y in result[side].items():
+                x0, x1 = result["span"][(side, net)]
+                block.track(track_y, min(x0, riser_x[net] - 0.2), max(x1, riser_x[net] + 0.2))
+                block.via1(riser_x[net], track_y)
+                riser_taps[net].append(track_y)
+        if kind == "p":
+            well_boxes.append((result["x1"], y, y + w))
+        stack = y + above + 0.3
+    block.box(NWELL, ring_x1, min(b[1] for b in well_boxes) - WELL,
+              max(b[0] for b in well_boxes) + WELL, max(b[2] for b in well_boxes) + WELL)
+    link_y = stack + 0.6
+    for net in switch_nets:
+        if not net.startswith("bandb"):
+            block.box(MET3, channel_x[net] - 0.2, link_y - MET3_TRACK / 2, riser_x[net] + 0.2, link_y + MET3_TRACK / 2)
+            block.via2(channel_x[net], link_y)
+            block.via2(riser_x[net], link_y)
+            channel_taps[net].append(link_y)
+            riser_taps[net].append(link_y)
+            link_y += 0.8
+        block.vertical(riser_x[net], min(riser_taps[net]), max(riser_taps[net]))
+
     cursor = ring_y1 + 1.6
 
     # ring: four identical stage tiles
