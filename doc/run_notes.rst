@@ -1398,7 +1398,7 @@ vco layout
 The vco is drawn by ``layout/vco.py`` (``make layout``) and checked with
 ``signoff run signoff/vco.toml --only drc,lvs,pex,faults`` and ``signoff
 extract signoff/vco.toml vco``. The figures below are from that run on commit
-2ef1f12, on the extracted layout (capacitance only). The per-net totals are
+18926b0, on the extracted layout (capacitance only). The per-net totals are
 summed by ``python3 layout/wiring.py build/signoff/vco/netlists/vco.spice NET
 ...``, which counts every capacitor at both its ends.
 
@@ -1409,21 +1409,21 @@ DRC, KLayout deck           no violation
 DRC, Magic full rules       no violation
 LVS                         47 devices and 15 ports match
 Layout fault                caught by LVS
-vco.area_um2                7171.1
-vco.wiring_fF               916.9
+vco.area_um2                5501.7
+vco.wiring_fF               944.5
 ==========================  ====================================
 
 =========  ==============  =========  ==============
 Net        Wiring (fF)     Net        Wiring (fF)
 =========  ==============  =========  ==============
 p0         21.46           p4         20.77
-p1         21.61           p5         20.81
-p2         20.87           p6         21.28
+p1         21.61           p5         20.80
+p2         20.83           p6         21.28
 p3         20.95           p7         21.18
-vring      131.65          xvi_vpb    141.28
-xvi_gate0  55.38           xvi_gate1  73.08
-xvi_gate2  90.31           xvi_vs     69.32
-vctrl      20.37           ipump      3.98
+vring      130.21          xvi_vpb    149.80
+xvi_gate0  60.78           xvi_gate1  75.60
+xvi_gate2  94.61           xvi_vs     69.32
+vctrl      20.05           ipump      3.76
 =========  ==============  =========  ==============
 
 The eight phase nets lie within 4.0 % of each other (range over mean). Every
