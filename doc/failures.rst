@@ -370,9 +370,9 @@ Contacts of the first vco layout
    Magic's full rules gave 3,360 errors on the first draw of the vco. The
    li over every contact needs 0.08 um beyond it on two opposite sides
    (li.5), and a gate contact must sit 0.235 um from p diffusion (licon.9
-   with psdm.5a). The gate pads now start
-   0.22 um above the diffusion, and the li of each source and drain column
-   reaches 0.08 um past its top contact.
+   with psdm.5a). The gate pads now start 0.22 um above the diffusion, and
+   the li of each source and drain column reaches 0.08 um past its top
+   contact.
 
 Tap implants between ring tiles
    The end taps of two neighbouring ring tiles left their implants 0.35 um
