@@ -1,4 +1,4 @@
-ring tuning point: vi, ring and loaded phase buffers at one band and vctrl
+ring tuning point: the vco and its loaded phase buffers at one band and vctrl
 * cells/essaline.sp must be included ahead of this deck for essaline_clock,
 * so that the ring sees the top's wire loads, the divider and its dummies.
 .param band=7 vc=0.95
@@ -9,20 +9,22 @@ vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
 
-* converter, its ring current sensed into vring
-xvi vctrl band2 band1 band0 iring ipump vdd 0 vi
-vsense iring vring 0
+* vco on its own supply, so that i(vvco) is the converter and ring alone
+vvco vddvco 0 {vdd}
+xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vddvco 0 vco
 vpump ipump 0 {vdd/2}
-cw_vring vring 0 10f
 cw_vctrl vctrl 0 10f
 cw_ipump ipump 0 10f
+cw_band2 band2 0 5f
+cw_band1 band1 0 5f
+cw_band0 band0 0 5f
 
-* ring, buffers and divider as in the top, N = 8
+* buffers, divider and dummies as in the top, N = 8
 vn3 n3 0 {vdd}
 vn2 n2 0 0
 vn1 n1 0 0
 vn0 n0 0 0
-xclock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
+xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
 
 * lane loads: four samplers and 50 fF of route on each phase
 vlane vlane 0 {vdd}
@@ -70,6 +72,6 @@ croute7 ph7 0 50f
 * Start from a snapshot of the wanted cycle (stages 0 and 1 low, 2 and 3
 * high), so the run reaches it in a few ns and not one of the slower modes
 * that a ring with strong secondary inputs can also hold at low vring.
-.ic v(xclock.p0)=0 v(xclock.p4)=1 v(xclock.p1)=0 v(xclock.p5)=1 v(xclock.p2)=1 v(xclock.p6)=0 v(xclock.p3)=1 v(xclock.p7)=0
+.ic v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1 v(p2)=1 v(p6)=0 v(p3)=1 v(p7)=0
 .options method=trap
 .end

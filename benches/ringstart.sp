@@ -1,4 +1,4 @@
-ring start from the common-mode state
+ring start from the common-mode state, the vco with its phase buffers
 * Stages 0 and 2 start with both outputs high and stages 1 and 3 with both
 * low, the static state an even ring could hold. The ring must still start.
 .param code=0
@@ -9,9 +9,8 @@ rcsource vcsource vctrl 2k
 vband0 band0 0 {vdd*(code-2*floor(code/2))}
 vband1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vband2 band2 0 {vdd*floor(code/4)}
-xvi vctrl band2 band1 band0 vring ipump vdd 0 vi
+xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco
 vpump ipump 0 {vdd/2}
-xring vring p7 p6 p5 p4 p3 p2 p1 p0 0 ring
 xph0 p0 p4 ph0 aux0 vdd 0 phbuf
 xph1 p1 p5 ph1 aux1 vdd 0 phbuf
 xph2 p2 p6 ph2 aux2 vdd 0 phbuf
@@ -37,7 +36,20 @@ xd4 aux4 vdd 0 div_dummy
 xd5 aux5 vdd 0 div_dummy
 xd6 aux6 vdd 0 div_dummy
 xd7 aux7 vdd 0 div_dummy
-.ic v(p0)=1.2 v(p4)=1.2 v(p2)=1.2 v(p6)=1.2 v(p1)=0 v(p5)=0 v(p3)=0 v(p7)=0 v(vring)=1.2
+
+* wire loads between blocks
+cw_p0 p0 0 5f
+cw_p1 p1 0 5f
+cw_p2 p2 0 5f
+cw_p3 p3 0 5f
+cw_p4 p4 0 5f
+cw_p5 p5 0 5f
+cw_p6 p6 0 5f
+cw_p7 p7 0 5f
+cw_vctrl vctrl 0 10f
+cw_ipump ipump 0 10f
+
+.ic v(p0)=1.2 v(p4)=1.2 v(p2)=1.2 v(p6)=1.2 v(p1)=0 v(p5)=0 v(p3)=0 v(p7)=0 v(xvco.vring)=1.2
 .options method=trap
 .control
 set num_threads=1

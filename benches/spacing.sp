@@ -1,27 +1,26 @@
-phase spacing: vi, ring and the eight loaded phase buffers at 800 MHz, one mismatch draw a run
+phase spacing: the vco and its eight loaded phase buffers at 800 MHz, one mismatch draw a run
 .include cells/essaline.sp
 .param band=2 vc=0.925
 
 vdd vdd 0 {vdd}
-vvi vddvi 0 {vdd}
 vc vctrl 0 {vc}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
 
-* converter on its own supply, so that vdd and vlane carry the clock side alone
-xvi vctrl band2 band1 band0 vring ipump vddvi 0 vi
+* vco on its own supply, so that vdd and vlane carry the clock side alone
+vvco vddvco 0 {vdd}
+xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vddvco 0 vco
 vpump ipump 0 {vdd/2}
-cw_vring vring 0 10f
 cw_vctrl vctrl 0 10f
 cw_ipump ipump 0 10f
 
-* ring, buffers, divider (N = 8) and dummies with the top's wire loads
+* buffers, divider (N = 8) and dummies with the top's wire loads
 vn3 n3 0 {vdd}
 vn2 n2 0 0
 vn1 n1 0 0
 vn0 n0 0 0
-xclock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
+xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
 
 * lane loads: four samplers and 50 fF of route on each phase
 vlane vlane 0 {vdd}
@@ -67,12 +66,12 @@ croute6 ph6 0 50f
 croute7 ph7 0 50f
 
 * Start from a differential state so the ring settles within the first 5 ns.
-.ic v(xclock.p0)=0 v(xclock.p4)=1 v(xclock.p1)=0 v(xclock.p5)=1
+.ic v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1
 .options method=trap
 
 .control
 set num_threads=1
 tran 2p 14n 0 5p
-write spacing.raw v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xclock.p0) v(xclock.p4) i(vdd) i(vlane)
+write spacing.raw v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(p0) v(p4) v(xvco.vring) i(vdd) i(vlane)
 .endc
 .end

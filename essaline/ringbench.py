@@ -1,6 +1,7 @@
 """Ring tuning bench, run by the sign-off tool as a command bench."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ WINDOW = (0.70, 0.95, 1.20)
 SWEEP = tuple(np.round(np.linspace(0.70, 1.20, 7), 4))
 TARGET = 800e6
 LAG_TOLERANCE = 0.03
+DIODE_UNITS = 8
 DECK = Path("benches/ring.sp")
 
 # Each point starts from a snapshot of its cycle, so its start-up has died
@@ -47,7 +49,7 @@ def tuning_deck(deck, top, points, folder, prefix="point", slow=False):
 alterparam vc={vctrl:g}
 reset
 tran 5p {stop:.4g} {settle:g} 20p
-wrdata {folder}/{prefix}_{index}.txt v(xclock.p0) v(xclock.p4) v(xclock.p1) v(xclock.p5) v(vring) i(vsense) i(vpump)""")
+wrdata {folder}/{prefix}_{index}.txt v(p0) v(p4) v(p1) v(p5) v(xvco.vring) i(vvco) i(vpump)""")
     control = "\n".join(runs)
     return f"""{title}
 .include {top}
@@ -90,6 +92,20 @@ def point_figures(t, stage0, stage1, vring, currents):
     means = [measure._average(t, measure._matching("current", current, t), edges[0], edges[-1])
              for current in currents]
     return 1 / period, lag, measure._average(t, vring, edges[0], edges[-1]), means
+
+
+def ring_current(supply, pump):
+    """The ring's own current from the vco's supply current and the pump current, in A.
+
+    vring is inside the drawn vco, so the ring current can't be sensed
+    directly. The supply (as ngspice gives it, negative when it delivers)
+    carries the ring, the converter's diode of eight units and the pump
+    mirror's one unit, so the diode's current is taken as eight pump currents.
+    """
+    current = -supply - (1 + DIODE_UNITS) * pump
+    if not current > 0 or not pump > 0:
+        raise measure.MeasureError(f"supply {supply:g} A and pump {pump:g} A leave no ring current")
+    return current
 
 
 def overlap_pct(table):
@@ -195,9 +211,10 @@ def tuning_table(corner, bands=BANDS, vctrls=WINDOW):
     table = {band: {"vctrl": [], "f": [], "vring": [], "iring": [], "ipump": []} for band in bands}
     for (band, vctrl), data in zip(points, records):
         try:
-            f, lag, vring, (current, pump) = point_figures(
+            f, lag, vring, (supply, pump) = point_figures(
                 data[:, 0], data[:, 1] - data[:, 3], data[:, 5] - data[:, 7], data[:, 9],
                 (data[:, 11], data[:, 13]))
+            current = ring_current(supply, pump)
         except measure.MeasureError as error:
             raise BenchError(f"band {band} at {vctrl:g} V: {error}") from None
         if abs(lag - 0.125) > LAG_TOLERANCE:
@@ -255,6 +272,19 @@ def sweep_figures(table, vdd):
     }
 
 
+def vco_view(netlist):
+    """"schematic" or "extracted", from the netlist of the corner that holds the vco.
+
+    The schematic defines vi and ring and instances them in the vco, while the
+    extraction is one flat subcircuit.
+    """
+    names = re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.MULTILINE | re.IGNORECASE)
+    names = [name.lower() for name in names]
+    if "vco" not in names:
+        raise BenchError("the netlist has no vco")
+    return "schematic" if "vi" in names and "ring" in names else "extracted"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--sweep", metavar="PNG",
@@ -262,16 +292,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         corner = spice.Corner()
+        view = vco_view(corner.netlist)
         if arguments.sweep:
             table = tuning_table(corner, BANDS, SWEEP)
             from essaline import plots
             plots.tuning_curves_png(arguments.sweep, table,
-                                    f"Ring tuning at {corner.name}, schematic with wire loads "
-                                    f"(ringbench --sweep)")
+                                    f"vco tuning at {corner.name}, {view} vco "
+                                    f"(ringbench --sweep, make tuning)")
             figures = window_figures(table)
             figures.update(sweep_figures(table, corner.vdd))
         else:
             figures = window_figures(tuning_table(corner))
+        figures["vco_extracted"] = int(view == "extracted")
     except (BenchError, measure.MeasureError, OSError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1

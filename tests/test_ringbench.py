@@ -156,7 +156,25 @@ def test_deck_sets_every_point_and_keeps_the_title():
 def test_the_bench_deck_has_the_parameters_it_sets():
     text = (ROOT / "benches" / "ring.sp").read_text()
     assert ".param band=" in text and " vc=" in text
-    assert "vsense" in text and "essaline_clock" in text
+    assert " vco\n" in text and "vvco " in text and "essaline_clock" in text
+    deck = ringbench.tuning_deck(text, Path("top.sp"), [(0, 0.7)], Path("run"))
+    assert "v(p0) v(p4) v(p1) v(p5) v(xvco.vring) i(vvco) i(vpump)" in deck
+
+
+# ring current from the supply
+
+def test_ring_current_takes_the_diode_and_pump_off_the_supply():
+    # 2 mA from the supply, of which 10 uA is the pump and 80 uA the diode
+    assert ringbench.ring_current(-2e-3, 10e-6) == pytest.approx(2e-3 - 90e-6)
+
+
+def test_ring_current_rejects_a_supply_of_the_wrong_sign():
+    with pytest.raises(MeasureError):
+        ringbench.ring_current(2e-3, 10e-6)
+    with pytest.raises(MeasureError):
+        ringbench.ring_current(-2e-3, -10e-6)
+    with pytest.raises(MeasureError):
+        ringbench.ring_current(float("nan"), 10e-6)
 
 
 class FakeCorner:
@@ -174,12 +192,17 @@ class FakeCorner:
         return ""
 
 
+def supply_columns(t, current, pump):
+    """The vco's supply current (negative, as ngspice gives it) and the pump current."""
+    supply = -(current + (1 + ringbench.DIODE_UNITS) * pump)
+    return [np.full_like(t, supply), np.full_like(t, pump)]
+
+
 def record(frequency, vring=1.2, current=1e-3, lag=0.125):
     t = np.arange(0, 10e-9, 2e-12)
     p0 = 0.6 + stage(t, frequency) / 2
     p1 = 0.6 + stage(t, frequency, lag) / 2
-    columns = [p0, 1.2 - p0, p1, 1.2 - p1, np.full_like(t, vring), np.full_like(t, current),
-               np.full_like(t, current / 20)]
+    columns = [p0, 1.2 - p0, p1, 1.2 - p1, np.full_like(t, vring)] + supply_columns(t, current, current / 20)
     return np.column_stack([value for column in columns for value in (t, column)])
 
 
@@ -197,7 +220,7 @@ def test_a_slow_point_is_run_again_with_a_longer_record(tmp_path):
     t = np.arange(0, 70e-9, 5e-12)
     p0 = 0.6 + stage(t, 60e6) / 2
     p1 = 0.6 + stage(t, 60e6, 0.125) / 2
-    columns = [p0, 1.2 - p0, p1, 1.2 - p1, np.full_like(t, 0.7), np.full_like(t, 2e-4), np.full_like(t, 3e-6)]
+    columns = [p0, 1.2 - p0, p1, 1.2 - p1, np.full_like(t, 0.7)] + supply_columns(t, 2e-4, 3e-6)
     slow = np.column_stack([value for column in columns for value in (t, column)])
     corner = FakeCorner(tmp_path, {0: record(150e6), 1: record(900e6)}, slow={0: slow})
     table = ringbench.tuning_table(corner, bands=(0,), vctrls=(0.7, 1.2))
@@ -247,3 +270,38 @@ def test_tuning_plot_is_written_and_rejects_bad_tables(tmp_path):
         plots.tuning_curves_png(tmp_path / "bad.png", {}, "test")
     with pytest.raises(ValueError):
         plots.tuning_curves_png(tmp_path / "bad.png", {0: {"vctrl": [0.7, 1.2], "f": [1e8]}}, "test")
+
+
+# which vco ran
+
+def test_vco_view_tells_the_schematic_from_the_extraction():
+    schematic = (ROOT / "cells" / "vco.sp").read_text()
+    assert ringbench.vco_view(schematic) == "schematic"
+    extracted = (ROOT / "tests" / "cases" / "vco_extracted.sp").read_text()
+    assert ringbench.vco_view(extracted) == "extracted"
+    with pytest.raises(BenchError):
+        ringbench.vco_view((ROOT / "tests" / "cases" / "ring_cell.sp").read_text())
+
+
+# start decks
+
+@pytest.mark.parametrize("name", ["ringstart.sp", "start.sp"])
+def test_start_decks_hold_the_vco_in_the_common_mode_state(name):
+    text = (ROOT / "benches" / name).read_text()
+    assert "xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco" in text
+    ic = next(line for line in text.splitlines() if line.startswith(".ic "))
+    for net in ("p0", "p4", "p2", "p6"):
+        assert f"v({net})=1.2" in ic
+    for net in ("p1", "p5", "p3", "p7"):
+        assert f"v({net})=0" in ic
+    assert "v(xvco.vring)=" in ic
+    assert "foreach band 0 7" in text and 'echo "started_cycles = $&worst"' in text
+
+
+def test_start_deck_loads_each_buffer_as_in_the_top():
+    text = (ROOT / "benches" / "start.sp").read_text()
+    for k in range(8):
+        assert sum(line.startswith(f"xs{k}") and line.split()[1] == f"ph{k}" and line.endswith(" sampler")
+                   for line in text.splitlines()) == 4
+        assert f"croute{k} ph{k} 0 50f" in text
+        assert f"xd{k} aux{k} vdd 0 div_dummy" in text

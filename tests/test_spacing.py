@@ -119,3 +119,12 @@ def test_main_fails_on_missing_and_garbled_records(tmp_path, monkeypatch, capsys
     shutil.copy(CASES / "garbled_header_raw.txt", tmp_path / spacing.RECORD)
     assert spacing.main() == 1
     assert "error_ps" not in capsys.readouterr().out
+
+
+def test_deck_writes_what_the_post_reads():
+    text = (Path(__file__).resolve().parent.parent / "benches" / "spacing.sp").read_text()
+    write = next(line for line in text.splitlines() if line.startswith("write "))
+    assert write.split()[1] == spacing.RECORD
+    for name in [f"v(ph{k})" for k in range(8)] + ["i(vdd)", "i(vlane)"]:
+        assert name in write.split()
+    assert " vco\n" in text and "vvco vddvco" in text
