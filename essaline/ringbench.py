@@ -13,6 +13,7 @@ from essaline.spice import BenchError
 BANDS = tuple(range(8))
 WINDOW = (0.70, 0.95, 1.20)
 SWEEP = tuple(np.round(np.linspace(0.70, 1.20, 7), 4))
+BAND_SWEEP = tuple(np.round(np.linspace(0.70, 1.20, 11), 4))
 TARGET = 800e6
 LAG_TOLERANCE = 0.03
 DIODE_UNITS = 8
@@ -249,6 +250,22 @@ def window_figures(table):
         "high_mhz": table[7]["f"][-1] / 1e6,
         "overlap_pct": overlap_pct(table),
     }
+    figures.update(table_figures(table))
+    return figures
+
+
+def band_figures(table, band, target=TARGET):
+    """Where one band reaches target: reaches_target (0 or 1) and, if it does, target_vctrl_v."""
+    row = _band(table, band, ("vctrl", "f"))
+    figures = {"reaches_target": int(row["f"][0] <= target <= row["f"][-1])}
+    if figures["reaches_target"]:
+        figures["target_vctrl_v"] = lock_point(table, band, target)["vctrl"]
+    figures.update(table_figures(table))
+    return figures
+
+
+def table_figures(table):
+    figures = {}
     for band, row in table.items():
         for vctrl, f, vring, current, pump in zip(row["vctrl"], row["f"], row["vring"], row["iring"], row["ipump"]):
             point = f"b{band}_{round(vctrl * 1000)}mv"
@@ -289,6 +306,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--sweep", metavar="PNG",
                         help="sweep every band over seven control voltages and plot the curves here")
+    parser.add_argument("--band", type=int, choices=BANDS,
+                        help="sweep this band alone over eleven control voltages in the window")
     arguments = parser.parse_args(argv)
     try:
         corner = spice.Corner()
@@ -301,6 +320,8 @@ def main(argv=None):
                                     f"(ringbench --sweep, make tuning)")
             figures = window_figures(table)
             figures.update(sweep_figures(table, corner.vdd))
+        elif arguments.band is not None:
+            figures = band_figures(tuning_table(corner, (arguments.band,), BAND_SWEEP), arguments.band)
         else:
             figures = window_figures(tuning_table(corner))
         figures["vco_extracted"] = int(view == "extracted")

@@ -305,3 +305,16 @@ def test_start_deck_loads_each_buffer_as_in_the_top():
                    for line in text.splitlines()) == 4
         assert f"croute{k} ph{k} 0 50f" in text
         assert f"xd{k} aux{k} vdd 0 div_dummy" in text
+
+
+def test_band_figures_give_the_control_voltage_at_the_target():
+    figures = ringbench.band_figures(band_table(600, 2.0), 0)
+    assert figures["reaches_target"] == 1
+    assert figures["target_vctrl_v"] == pytest.approx(0.70 + 200 / 1200)
+    assert figures["f_b0_1200mv_mhz"] == pytest.approx(1200)
+
+
+def test_band_figures_of_a_band_short_of_the_target():
+    figures = ringbench.band_figures(band_table(300, 2.0), 0)
+    assert figures["reaches_target"] == 0
+    assert "target_vctrl_v" not in figures
