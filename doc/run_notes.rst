@@ -1430,3 +1430,41 @@ applied to a copy of the repository, rebuilt with ``make layout`` and run
 through ``signoff extract signoff/vco.toml vco``, which failed with four more
 pfet_01v8_lvt in the layout than in the schematic. It has not been run by
 ``signoff run``'s faults check.
+
+vco extracted against schematic
+-------------------------------
+
+With the drawn vco in place (``make layout``, layout of commit 54841cd), we
+swept band 7 alone over eleven control voltages from 0.70 to 1.20 V with
+``signoff sim benches/tuning.toml band7 --corner CORNER`` for the extracted
+vco (capacitance only) and the same command with ``--schematic``. The bench is
+the ring bench's deck (``benches/ring.sp``), so the vco carries its eight
+phase buffers, their samplers and route, the divider and its dummies, all on
+the schematic. The decks that ran were read in the run folders: the extracted
+runs hold the flat vco that Magic extracted and no ``vi`` or ``ring``
+subcircuit, and the bench prints ``vco_extracted = 1`` for them.
+
+The ratio is the extracted frequency over the schematic one at the same
+vctrl. The 800 MHz point is the vctrl where the extracted band 7 reaches
+800 MHz, and the schematic's frequency there is interpolated linearly
+between its two neighbouring points.
+
+==============  ==================  ==================  =====  ================  ================  =====
+Corner          Band 7 at 1.20 V,   Band 7 at 1.20 V,   Ratio  800 MHz point,    800 MHz point,    Ratio
+                schematic           extracted                  extracted         schematic
+==============  ==================  ==================  =====  ================  ================  =====
+tt              1537 MHz            1273 MHz            0.828  0.848 V           968 MHz           0.827
+ss_1v71_105c    1204 MHz            1002 MHz            0.832  0.919 V           960 MHz           0.833
+ff_1v89_m40c    1905 MHz            1561 MHz            0.820  0.812 V           972 MHz           0.823
+==============  ==================  ==================  =====  ================  ================  =====
+
+Over the eleven points of each corner the ratio stays within 0.819 and
+0.836. The ring current and vring agree within 1.5 % between the two views
+(for example 2512 and 2517 µA, 1.417 and 1.414 V at tt and 1.20 V), so the
+slowdown comes from the drawn capacitance. Each phase net carries 21 to 23 fF
+of wiring (section "vco layout"), which we take to be most of it. The ratio is above the 0.45 to 0.8 of a bare ring because the
+schematic already carried the phase buffers and the top's wire loads.
+
+Band 7 still reaches 800 MHz at ss inside the control window, at 0.92 V, and
+runs at 1002 MHz at the window's upper end. The band mirror (M3 base of 80
+units, segments of 12, 24 and 48) needs no new weights for the top band.
