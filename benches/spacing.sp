@@ -1,6 +1,7 @@
 phase spacing: the vco and its eight loaded phase buffers at 800 MHz, one mismatch draw a run
 .include cells/essaline.sp
-.param band=2 vc=0.925
+* about 800 MHz on the extracted vco at tt, in the band that the search picks there
+.param band=5 vc=0.90
 
 vdd vdd 0 {vdd}
 vc vctrl 0 {vc}
