@@ -1468,3 +1468,97 @@ schematic already carried the phase buffers and the top's wire loads.
 Band 7 still reaches 800 MHz at ss inside the control window, at 0.92 V, and
 runs at 1002 MHz at the window's upper end. The band mirror (M3 base of 80
 units, segments of 12, 24 and 48) needs no new weights for the top band.
+
+Ring range on the extracted vco
+-------------------------------
+
+The ring bench (``signoff sim signoff/essaline.toml ring --corner CORNER``)
+now holds the vco in place of vi and ring. vring is inside the vco, so the
+ring's current is no longer sensed. The bench gives the vco a supply of its
+own and takes the ring current as that supply's current less nine pump
+currents (the converter's diode of eight units and the pump mirror's own
+unit). On the schematic at tt this reads within 1 µA of the current that the
+old bench sensed at band 0 and 0.70 V (339 against 340 µA). The bench prints
+``vco_extracted = 1`` when the netlist it was given holds the flat extracted
+vco.
+
+The sign-off tool printed the three rows as not measured, because the locked
+rows name the cell ``ring`` and the bench now holds ``vco``. The figures
+below are the bench's own output.
+
+==============  ===========  ============  ===========  ====================
+Corner          low_mhz      high_mhz      overlap_pct  View
+                (max 400)    (min 800)     (min 5)
+==============  ===========  ============  ===========  ====================
+tt              319.9        1537.1        142.4        schematic
+tt              272.1        1272.5        141.5        extracted
+==============  ===========  ============  ===========  ====================
+
+.. list-table:: Frequency, vring and ring current of the extracted vco at tt (1.8 V, 27 °C)
+   :header-rows: 1
+
+   * - Band
+     - vctrl 0.70 V
+     - 0.95 V
+     - 1.20 V
+   * - 0
+     - 272 MHz, 0.803 V, 341 µA
+     - 589 MHz, 1.012 V, 836 µA
+     - 838 MHz, 1.163 V, 1352 µA
+   * - 1
+     - 312 MHz, 0.830 V, 393 µA
+     - 653 MHz, 1.052 V, 959 µA
+     - 919 MHz, 1.210 V, 1541 µA
+   * - 2
+     - 348 MHz, 0.854 V, 443 µA
+     - 714 MHz, 1.088 V, 1080 µA
+     - 993 MHz, 1.253 V, 1725 µA
+   * - 3
+     - 383 MHz, 0.878 V, 495 µA
+     - 771 MHz, 1.123 V, 1201 µA
+     - 1060 MHz, 1.293 V, 1901 µA
+   * - 4
+     - 416 MHz, 0.900 V, 544 µA
+     - 824 MHz, 1.155 V, 1319 µA
+     - 1121 MHz, 1.328 V, 2069 µA
+   * - 5
+     - 447 MHz, 0.921 V, 593 µA
+     - 876 MHz, 1.185 V, 1437 µA
+     - 1177 MHz, 1.361 V, 2227 µA
+   * - 6
+     - 478 MHz, 0.941 V, 643 µA
+     - 924 MHz, 1.213 V, 1553 µA
+     - 1227 MHz, 1.390 V, 2375 µA
+   * - 7
+     - 508 MHz, 0.960 V, 693 µA
+     - 971 MHz, 1.241 V, 1668 µA
+     - 1272 MHz, 1.417 V, 2512 µA
+
+Start from the common-mode state
+--------------------------------
+
+Two benches start the vco with stages 0 and 2 high and stages 1 and 3 low,
+in bands 0 and 7 with vctrl fed from VDD/2 through 2 kohm. The ringstart
+bench of the loop's configuration keeps its 80 fF stand-ins on the phase
+outputs and starts with ``uic``. It prints 3 when the fourth rising zero
+crossing of p0 - p4 after 30 ns exists. The vco's own start bench
+(``benches/start.sp``, row vco_start of the vco's configuration) loads each
+buffer as the top does (four samplers and 50 fF on out, div_dummy on aux)
+and counts the rising crossings of p0 - p4 through +0.25 V from 30 to 50 ns.
+It holds the state through the operating point instead of ``uic``, because
+``uic`` also starts the converter's gates at 0 V and its first step lifts
+vring to 2.4 V. From that state all four stages settle to about 0.63 V and
+hold there for about 2.5 ns before the ring breaks out into its wanted mode
+(band 0, schematic, tt).
+
+==========================================================  ============  ==========  ==========
+Command                                                     View          Band 0      Band 7
+==========================================================  ============  ==========  ==========
+``signoff sim signoff/vco.toml start --corner tt``          schematic     12 cycles   20 cycles
+``signoff sim signoff/vco.toml start --corner tt``          extracted     10 cycles   16 cycles
+``signoff sim signoff/essaline.toml ringstart --corner tt`` schematic     3 (met)     3 (met)
+``signoff sim signoff/essaline.toml ringstart --corner tt`` extracted     3 (met)     3 (met)
+==========================================================  ============  ==========  ==========
+
+The schematic runs were made with ``--schematic``. Neither bench was run at
+ss or ff.
