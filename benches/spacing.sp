@@ -1,7 +1,7 @@
 phase spacing: the vco and its eight loaded phase buffers at 800 MHz, one mismatch draw a run
 .include cells/essaline.sp
 * about 800 MHz on the extracted vco at tt, in the band that the search picks there
-.param band=5 vc=0.90
+.param band=5 vc=0.92
 
 vdd vdd 0 {vdd}
 vc vctrl 0 {vc}
