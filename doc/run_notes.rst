@@ -1548,7 +1548,7 @@ and counts the rising crossings of p0 - p4 through +0.25 V from 30 to 50 ns.
 It holds the state through the operating point instead of ``uic``, because
 ``uic`` also starts the converter's gates at 0 V and its first step lifts
 vring to 2.4 V. From that state all four stages settle to about 0.63 V and
-hold there for about 2.5 ns before the ring breaks out into its wanted mode
+hold there for about 2.5 ns before the ring breaks out and oscillates
 (band 0, schematic, tt).
 
 ==========================================================  ============  ==========  ==========
@@ -1562,3 +1562,26 @@ Command                                                     View          Band 0
 
 The schematic runs were made with ``--schematic``. Neither bench was run at
 ss or ff.
+
+Tuning curves of the extracted vco
+----------------------------------
+
+``doc/tuning_curves.png`` comes from ``make tuning`` at tt
+(``signoff sim benches/tuning.toml tuning --corner tt``) on the extracted vco
+of the layout of commit 54841cd, with the phase buffers and their loads on
+the schematic. Every band was swept over seven control voltages from 0.70 to
+1.20 V. The plot's title names the corner, the view and the command. The
+same run printed the band search's result at VDD/2.
+
+=============================  ==============
+Figure at tt, extracted vco    Value
+=============================  ==============
+searched_band                  5
+lock_vctrl_v                   0.901
+lock_kcco_ghz_per_v            1.54
+lock_elasticity                0.68
+lock_ring_elasticity           0.71
+=============================  ==============
+
+The lock point is interpolated linearly between 0.867 and 0.950 V, and the
+curves bend down, so the true 800 MHz point lies slightly below 0.90 V.
