@@ -1492,6 +1492,7 @@ Corner          low_mhz      high_mhz      overlap_pct  View
 ==============  ===========  ============  ===========  ====================
 tt              319.9        1537.1        142.4        schematic
 tt              272.1        1272.5        141.5        extracted
+ss_1v71_105c    277.2        1002.4        95.0         extracted
 ==============  ===========  ============  ===========  ====================
 
 .. list-table:: Frequency, vring and ring current of the extracted vco at tt (1.8 V, 27 °C)
@@ -1533,6 +1534,46 @@ tt              272.1        1272.5        141.5        extracted
      - 508 MHz, 0.960 V, 693 µA
      - 971 MHz, 1.241 V, 1668 µA
      - 1272 MHz, 1.417 V, 2512 µA
+
+.. list-table:: Frequency, vring and ring current of the extracted vco at ss (1.71 V, 105 °C)
+   :header-rows: 1
+
+   * - Band
+     - vctrl 0.70 V
+     - 0.95 V
+     - 1.20 V
+   * - 0
+     - 277 MHz, 0.848 V, 372 µA
+     - 521 MHz, 1.049 V, 796 µA
+     - 707 MHz, 1.192 V, 1208 µA
+   * - 1
+     - 315 MHz, 0.879 V, 428 µA
+     - 576 MHz, 1.092 V, 910 µA
+     - 768 MHz, 1.239 V, 1360 µA
+   * - 2
+     - 350 MHz, 0.908 V, 483 µA
+     - 627 MHz, 1.132 V, 1021 µA
+     - 821 MHz, 1.279 V, 1501 µA
+   * - 3
+     - 383 MHz, 0.936 V, 538 µA
+     - 675 MHz, 1.168 V, 1131 µA
+     - 868 MHz, 1.314 V, 1630 µA
+   * - 4
+     - 414 MHz, 0.962 V, 592 µA
+     - 719 MHz, 1.202 V, 1237 µA
+     - 909 MHz, 1.345 V, 1745 µA
+   * - 5
+     - 443 MHz, 0.987 V, 645 µA
+     - 760 MHz, 1.233 V, 1339 µA
+     - 944 MHz, 1.372 V, 1849 µA
+   * - 6
+     - 472 MHz, 1.010 V, 699 µA
+     - 798 MHz, 1.261 V, 1437 µA
+     - 975 MHz, 1.395 V, 1943 µA
+   * - 7
+     - 500 MHz, 1.032 V, 753 µA
+     - 833 MHz, 1.288 V, 1531 µA
+     - 1002 MHz, 1.415 V, 2026 µA
 
 Start from the common-mode state
 --------------------------------
