@@ -1,6 +1,6 @@
 phase spacing: the vco and its eight loaded phase buffers at 800 MHz, one mismatch draw a run
 .include cells/essaline.sp
-* about 800 MHz on the extracted vco at tt, in the band that the search picks there
+* band 5, which the search picks on the extracted vco at tt, near its 800 MHz point
 .param band=5 vc=0.92
 
 vdd vdd 0 {vdd}

@@ -1626,3 +1626,31 @@ lock_ring_elasticity           0.71
 
 The lock point is interpolated linearly between 0.867 and 0.950 V, and the
 curves bend down, so the true 800 MHz point lies slightly below 0.90 V.
+
+Phase spacing on the extracted vco
+----------------------------------
+
+The spacing bench now holds the vco on a supply of its own, so ``power_mw``
+still counts the clock side alone. It runs band 5, which the band search
+picks on the extracted vco at tt, with vctrl at 0.92 V. The command was
+``signoff sim signoff/essaline.toml spacing --corner tt --samples 20 -j 1``
+(extracted vco, the sign-off tool's fixed seeds). The figures below were
+read from each sample's record with the bench's own post script, since the
+tool printed the row as not measured (it names the cell ``ring``).
+
+=====================================  ====================
+Figure over 20 samples at tt           Extracted vco
+=====================================  ====================
+worst error_ps (limit 8)               17.2
+median error_ps                        9.5
+samples over 8 ps                      13
+rms of all spacing errors              6.7 ps
+frequency                              803 to 856 MHz
+duty cycle of the phases               47.2 to 50.0 %
+power_mw (mean)                        5.25
+=====================================  ====================
+
+The row still fails. The frequency ran 0 to 7 % above 800 MHz, because the
+first sample at 0.90 V ran at 772 MHz and the point was moved up before the
+tool's 20 samples were run. About 0.91 V would centre it. The run at 0.90 V
+was stopped after that sample and is not counted here.
