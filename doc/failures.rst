@@ -391,3 +391,10 @@ Phase nets loaded by their own wiring
    tracks now run over the tiles, spread over their height, the met1 tracks
    stop at their last tap and the risers are 1.3 um apart, which gives 21.4
    to 22.5 fF.
+
+Phase spacing over its limit on the extracted vco
+   With the drawn vco in the spacing bench (band 5 at 0.92 V, 20 mismatch
+   samples at tt), the worst adjacent spacing error is 17.2 ps against 8 ps,
+   with 13 samples over. This is better than the 25.5 ps of the last
+   schematic run, which held another band, but the cause found there (ring
+   and buffer mismatch, each above its share) stands. Not fixed.
