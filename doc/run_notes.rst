@@ -1493,7 +1493,12 @@ Corner          low_mhz      high_mhz      overlap_pct  View
 tt              319.9        1537.1        142.4        schematic
 tt              272.1        1272.5        141.5        extracted
 ss_1v71_105c    277.2        1002.4        95.0         extracted
+ff_1v89_m40c    251.9        1561.2        198.7        extracted
 ==============  ===========  ============  ===========  ====================
+
+Every corner meets the three limits on the extracted vco. The tables below
+hold every point at tt and ss. The ff run's points are in its own run folder
+only.
 
 .. list-table:: Frequency, vring and ring current of the extracted vco at tt (1.8 V, 27 °C)
    :header-rows: 1
