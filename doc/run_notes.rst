@@ -1497,8 +1497,7 @@ ff_1v89_m40c    251.9        1561.2        198.7        extracted
 ==============  ===========  ============  ===========  ====================
 
 Every corner meets the three limits on the extracted vco. The tables below
-hold every point at tt and ss. The ff run's points are in its own run folder
-only.
+hold every point at tt and ss. The ff run's points are not tabulated here.
 
 .. list-table:: Frequency, vring and ring current of the extracted vco at tt (1.8 V, 27 °C)
    :header-rows: 1
