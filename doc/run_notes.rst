@@ -1433,3 +1433,239 @@ with 18 low-Vt PMOS groups in the layout against 14 in the schematic. It was
 also applied to a copy of the repository by hand, where ``make layout`` and
 ``signoff extract signoff/vco.toml vco`` failed the same way and matched again
 once the patch was reversed.
+
+The eight phase nets lie within 5.2 % of each other (range over mean). The
+rest of the spread comes from their neighbours, since every phase net has the
+same length on each layer. The layout fault ``ring_load_gate_on_drain`` was
+applied to a copy of the repository, rebuilt with ``make layout`` and run
+through ``signoff extract signoff/vco.toml vco``, which failed with four more
+pfet_01v8_lvt in the layout than in the schematic. It has not been run by
+``signoff run``'s faults check.
+
+vco extracted against schematic
+-------------------------------
+
+With the drawn vco in place (``make layout``, layout of commit 54841cd), we
+swept band 7 alone over eleven control voltages from 0.70 to 1.20 V with
+``signoff sim benches/tuning.toml band7 --corner CORNER`` for the extracted
+vco (capacitance only) and the same command with ``--schematic``. The bench is
+the ring bench's deck (``benches/ring.sp``), so the vco carries its eight
+phase buffers, their samplers and route, the divider and its dummies, all on
+the schematic. The decks that ran were read in the run folders: the extracted
+runs hold the flat vco that Magic extracted and no ``vi`` or ``ring``
+subcircuit, and the bench prints ``vco_extracted = 1`` for them.
+
+The ratio is the extracted frequency over the schematic one at the same
+vctrl. The 800 MHz point is the vctrl where the extracted band 7 reaches
+800 MHz, and the schematic's frequency there is interpolated linearly
+between its two neighbouring points.
+
+==============  ==================  ==================  =====  ================  ================  =====
+Corner          Band 7 at 1.20 V,   Band 7 at 1.20 V,   Ratio  800 MHz point,    800 MHz point,    Ratio
+                schematic           extracted                  extracted         schematic
+==============  ==================  ==================  =====  ================  ================  =====
+tt              1537 MHz            1273 MHz            0.828  0.848 V           968 MHz           0.827
+ss_1v71_105c    1204 MHz            1002 MHz            0.832  0.919 V           960 MHz           0.833
+ff_1v89_m40c    1905 MHz            1561 MHz            0.820  0.812 V           972 MHz           0.823
+==============  ==================  ==================  =====  ================  ================  =====
+
+Over the eleven points of each corner the ratio stays within 0.819 and
+0.836. The ring current and vring agree within 1.5 % between the two views
+(for example 2512 and 2517 µA, 1.417 and 1.414 V at tt and 1.20 V), so the
+slowdown comes from the drawn capacitance. Each phase net carries 21 to 23 fF
+of wiring (section "vco layout"), which we take to be most of it. The ratio is above the 0.45 to 0.8 of a bare ring because the
+schematic already carried the phase buffers and the top's wire loads.
+
+Band 7 still reaches 800 MHz at ss inside the control window, at 0.92 V, and
+runs at 1002 MHz at the window's upper end. The band mirror (M3 base of 80
+units, segments of 12, 24 and 48) needs no new weights for the top band.
+
+Ring range on the extracted vco
+-------------------------------
+
+The ring bench (``signoff sim signoff/essaline.toml ring --corner CORNER``)
+now holds the vco in place of vi and ring. vring is inside the vco, so the
+ring's current is no longer sensed. The bench gives the vco a supply of its
+own and takes the ring current as that supply's current less nine pump
+currents (the converter's diode of eight units and the pump mirror's own
+unit). On the schematic at tt this reads within 1 µA of the current that the
+old bench sensed at band 0 and 0.70 V (339 against 340 µA). The bench prints
+``vco_extracted = 1`` when the netlist it was given holds the flat extracted
+vco.
+
+The sign-off tool printed the three rows as not measured, because the locked
+rows name the cell ``ring`` and the bench now holds ``vco``. The figures
+below are the bench's own output.
+
+==============  ===========  ============  ===========  ====================
+Corner          low_mhz      high_mhz      overlap_pct  View
+                (max 400)    (min 800)     (min 5)
+==============  ===========  ============  ===========  ====================
+tt              319.9        1537.1        142.4        schematic
+tt              272.1        1272.5        141.5        extracted
+ss_1v71_105c    277.2        1002.4        95.0         extracted
+ff_1v89_m40c    251.9        1561.2        198.7        extracted
+==============  ===========  ============  ===========  ====================
+
+Every corner meets the three limits on the extracted vco. The tables below
+hold every point at tt and ss. The ff run's points are not tabulated here.
+
+.. list-table:: Frequency, vring and ring current of the extracted vco at tt (1.8 V, 27 °C)
+   :header-rows: 1
+
+   * - Band
+     - vctrl 0.70 V
+     - 0.95 V
+     - 1.20 V
+   * - 0
+     - 272 MHz, 0.803 V, 341 µA
+     - 589 MHz, 1.012 V, 836 µA
+     - 838 MHz, 1.163 V, 1352 µA
+   * - 1
+     - 312 MHz, 0.830 V, 393 µA
+     - 653 MHz, 1.052 V, 959 µA
+     - 919 MHz, 1.210 V, 1541 µA
+   * - 2
+     - 348 MHz, 0.854 V, 443 µA
+     - 714 MHz, 1.088 V, 1080 µA
+     - 993 MHz, 1.253 V, 1725 µA
+   * - 3
+     - 383 MHz, 0.878 V, 495 µA
+     - 771 MHz, 1.123 V, 1201 µA
+     - 1060 MHz, 1.293 V, 1901 µA
+   * - 4
+     - 416 MHz, 0.900 V, 544 µA
+     - 824 MHz, 1.155 V, 1319 µA
+     - 1121 MHz, 1.328 V, 2069 µA
+   * - 5
+     - 447 MHz, 0.921 V, 593 µA
+     - 876 MHz, 1.185 V, 1437 µA
+     - 1177 MHz, 1.361 V, 2227 µA
+   * - 6
+     - 478 MHz, 0.941 V, 643 µA
+     - 924 MHz, 1.213 V, 1553 µA
+     - 1227 MHz, 1.390 V, 2375 µA
+   * - 7
+     - 508 MHz, 0.960 V, 693 µA
+     - 971 MHz, 1.241 V, 1668 µA
+     - 1272 MHz, 1.417 V, 2512 µA
+
+.. list-table:: Frequency, vring and ring current of the extracted vco at ss (1.71 V, 105 °C)
+   :header-rows: 1
+
+   * - Band
+     - vctrl 0.70 V
+     - 0.95 V
+     - 1.20 V
+   * - 0
+     - 277 MHz, 0.848 V, 372 µA
+     - 521 MHz, 1.049 V, 796 µA
+     - 707 MHz, 1.192 V, 1208 µA
+   * - 1
+     - 315 MHz, 0.879 V, 428 µA
+     - 576 MHz, 1.092 V, 910 µA
+     - 768 MHz, 1.239 V, 1360 µA
+   * - 2
+     - 350 MHz, 0.908 V, 483 µA
+     - 627 MHz, 1.132 V, 1021 µA
+     - 821 MHz, 1.279 V, 1501 µA
+   * - 3
+     - 383 MHz, 0.936 V, 538 µA
+     - 675 MHz, 1.168 V, 1131 µA
+     - 868 MHz, 1.314 V, 1630 µA
+   * - 4
+     - 414 MHz, 0.962 V, 592 µA
+     - 719 MHz, 1.202 V, 1237 µA
+     - 909 MHz, 1.345 V, 1745 µA
+   * - 5
+     - 443 MHz, 0.987 V, 645 µA
+     - 760 MHz, 1.233 V, 1339 µA
+     - 944 MHz, 1.372 V, 1849 µA
+   * - 6
+     - 472 MHz, 1.010 V, 699 µA
+     - 798 MHz, 1.261 V, 1437 µA
+     - 975 MHz, 1.395 V, 1943 µA
+   * - 7
+     - 500 MHz, 1.032 V, 753 µA
+     - 833 MHz, 1.288 V, 1531 µA
+     - 1002 MHz, 1.415 V, 2026 µA
+
+Start from the common-mode state
+--------------------------------
+
+Two benches start the vco with stages 0 and 2 high and stages 1 and 3 low,
+in bands 0 and 7 with vctrl fed from VDD/2 through 2 kohm. The ringstart
+bench of the loop's configuration keeps its 80 fF stand-ins on the phase
+outputs and starts with ``uic``. It prints 3 when the fourth rising zero
+crossing of p0 - p4 after 30 ns exists. The vco's own start bench
+(``benches/start.sp``, row vco_start of the vco's configuration) loads each
+buffer as the top does (four samplers and 50 fF on out, div_dummy on aux)
+and counts the rising crossings of p0 - p4 through +0.25 V from 30 to 50 ns.
+It holds the state through the operating point instead of ``uic``, because
+``uic`` also starts the converter's gates at 0 V and its first step lifts
+vring to 2.4 V. From that state all four stages settle to about 0.63 V and
+hold there for about 2.5 ns before the ring breaks out and oscillates
+(band 0, schematic, tt).
+
+==========================================================  ============  ==========  ==========
+Command                                                     View          Band 0      Band 7
+==========================================================  ============  ==========  ==========
+``signoff sim signoff/vco.toml start --corner tt``          schematic     12 cycles   20 cycles
+``signoff sim signoff/vco.toml start --corner tt``          extracted     10 cycles   16 cycles
+``signoff sim signoff/essaline.toml ringstart --corner tt`` schematic     3 (met)     3 (met)
+``signoff sim signoff/essaline.toml ringstart --corner tt`` extracted     3 (met)     3 (met)
+==========================================================  ============  ==========  ==========
+
+The schematic runs were made with ``--schematic``. Neither bench was run at
+ss or ff.
+
+Tuning curves of the extracted vco
+----------------------------------
+
+``doc/tuning_curves.png`` comes from ``make tuning`` at tt
+(``signoff sim benches/tuning.toml tuning --corner tt``) on the extracted vco
+of the layout of commit 54841cd, with the phase buffers and their loads on
+the schematic. Every band was swept over seven control voltages from 0.70 to
+1.20 V. The plot's title names the corner, the view and the command. The
+same run printed the band search's result at VDD/2.
+
+=============================  ==============
+Figure at tt, extracted vco    Value
+=============================  ==============
+searched_band                  5
+lock_vctrl_v                   0.901
+lock_kcco_ghz_per_v            1.54
+lock_elasticity                0.68
+lock_ring_elasticity           0.71
+=============================  ==============
+
+The lock point is interpolated linearly between 0.867 and 0.950 V, and the
+curves bend down, so the true 800 MHz point lies slightly below 0.90 V.
+
+Phase spacing on the extracted vco
+----------------------------------
+
+The spacing bench now holds the vco on a supply of its own, so ``power_mw``
+still counts the clock side alone. It runs band 5, which the band search
+picks on the extracted vco at tt, with vctrl at 0.92 V. The command was
+``signoff sim signoff/essaline.toml spacing --corner tt --samples 20 -j 1``
+(extracted vco, the sign-off tool's fixed seeds). The figures below were
+read from each sample's record with the bench's own post script, since the
+tool printed the row as not measured (it names the cell ``ring``).
+
+=====================================  ====================
+Figure over 20 samples at tt           Extracted vco
+=====================================  ====================
+worst error_ps (limit 8)               17.2
+median error_ps                        9.5
+samples over 8 ps                      13
+rms of all spacing errors              6.7 ps
+frequency                              803 to 856 MHz
+duty cycle of the phases               47.2 to 50.0 %
+power_mw (mean)                        5.25
+=====================================  ====================
+
+The row still fails. The frequency ran 0 to 7 % above 800 MHz, because the
+first sample at 0.90 V ran at 772 MHz and the point was moved up before the
+tool's 20 samples were run. About 0.91 V would centre it. The run at 0.90 V
+was stopped after that sample and is not counted here.
