@@ -51,7 +51,7 @@ MET3_TRACK = 0.4
 RISER_PITCH = 1.3
 TILE_GAP = 1.0  # tap implants of neighbouring tiles stay 0.38 apart
 
-# schematic sizes (cells/vco.sp)
+# schematic sizes (cells/vi.sp, cells/ring.sp)
 MIRROR_DIODE = 8  # M2
 MIRROR_BASE = 80  # M3
 MIRROR_SEGMENTS = (12, 24, 48)  # M3a, M3b, M3c
