@@ -1,7 +1,7 @@
-* lock bench: behavioural divider of the settling run
+* lock bench: behavioural divider and band selection of the settling run
 
-* Divides the ring's cycle count v(theta) by the N on n[3:0]. The fitted
-* ring itself is written by the bench, because its tables come from the fit.
+* Divides the vco's cycle count v(theta) by the N on n[3:0]. The fitted vco
+* itself is written by the bench, because its tables come from the fit.
 .subckt lock_divider theta n3 n2 n1 n0 fb vss
 bdivisor divisor vss v = 8*u(v(n3)-{vdd/2}) + 4*u(v(n2)-{vdd/2}) + 2*u(v(n1)-{vdd/2}) + u(v(n0)-{vdd/2})
 bdivide fbsource vss v = {vdd/2}*(1+tanh(50*sin(6.283185307*v(theta)/max(v(divisor), 1))))
@@ -11,3 +11,12 @@ cw_n2 n2 vss 5f
 cw_n1 n1 vss 5f
 cw_n0 n0 vss 5f
 .ends lock_divider
+
+* Band bits as selections from 0 to 1. The step is smooth over about 0.1 V
+* around VDD/2, so a band change during the search is no discontinuity for
+* the solver.
+.subckt lock_band_select band2 band1 band0 sel2 sel1 sel0 vss
+bsel2 sel2 vss v = 0.5*(1+tanh((v(band2)-{vdd/2})/0.05))
+bsel1 sel1 vss v = 0.5*(1+tanh((v(band1)-{vdd/2})/0.05))
+bsel0 sel0 vss v = 0.5*(1+tanh((v(band0)-{vdd/2})/0.05))
+.ends lock_band_select

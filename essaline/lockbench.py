@@ -1,15 +1,7 @@
-"""Closed-loop lock bench, run by the sign-off tool as a command bench.
-
-The whole loop on transistors takes over an hour a corner, so the default run
-is the specification's two-run form. The settling run is a cold start with the
-control logic in Verilator through d_cosim, the ring and divider replaced by a
-stand-in fitted at the corner. The transistor run starts from the settling
-run's final state, holds the logic's locked outputs as static levels, and steps
-the reference phase halfway through. With --full the loop runs on transistors
-alone from preset, which is a make target.
-"""
+"""Closed-loop lock bench in the specification's two-run form, or with --full the whole loop on transistors."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -21,16 +13,27 @@ from essaline.spice import BenchError, cpu_seconds
 F_REF = 100e6
 PERIOD = 1 / F_REF
 DIVIDE = 8
+BANDS = 8
 COSIM_LIBRARY = Path("build/cosim/ctrl_cosim.so")
 BENCH_PIECES = ("benches/lock_logic.sp", "benches/lock_loads.sp", "benches/lock_standin.sp")
 
-# Ring fit, (band, vctrl) pairs spanning every band over the control window.
-# It starts at 0.8 V, because below that band 0 runs under 200 MHz at ff and
-# gives too few cycles in a fit run.
-FIT_POINTS = ((0, 0.8), (0, 0.95), (0, 1.2), (7, 0.8), (7, 0.95), (7, 1.1), (7, 1.2))
-FIT_SETTLE = 12e-9
-FIT_STOP = 26e-9
+# vco fit: every band at the window's ends and at VDD/2, where the search
+# counts. It starts at 0.8 V, because below that band 0 runs under 200 MHz at
+# ff and gives too few cycles in a fit run.
+FIT_VCTRL = (0.8, 1.2)
+FIT_SETTLE = 8e-9
+FIT_STOP = 20e-9
 KCCO_SPAN = 0.02
+INPUT_FREQUENCY = 1e6
+
+# The stand-in's tables run on past the fit by this much, on the end slopes.
+EXTENSION = 0.3
+# The pump source gives its full current until ipump comes within about
+# 0.1 V of vdd, as the vco's PMOS mirror does when the pump is disabled.
+PUMP_KNEE = 0.1
+
+# top-level nets between the vco and the rest, with their wire loads
+VCO_NETS = ("vctrl", "ipump", "band2", "band1", "band0")
 
 # settling run
 RESET_ASSERT = 2e-9
@@ -46,7 +49,7 @@ LOCK_CYCLES = 20
 # Transistor run. The detector starts in an unknown state with the pump on,
 # and its first pulse kicks vctrl by up to 16 mV (ff), which settles through
 # R1 and C2 over about 40 ns. The line-up waits for that and takes the ring's
-# period from fb edges 7 and 8. HOLD serves the plain loop with the pump off.
+# period from fb edges 7 and 8. HOLD serves loops that start closer to lock.
 HELD_HOLD = 82e-9
 PERIOD_EDGES = (7, 8)
 HOLD = 42e-9
@@ -61,8 +64,8 @@ START_ERROR = 2e-9
 FIGURE_RUNS = {
     "settling": ("searched_band", "lock_declared", "lock_declared_us", "locked_settling",
                  "phase_error_ps", "phase_spread_ps", "settling_ripple_mv", "vctrl_lock_v"),
-    "ring fit": ("fit_vring_low_v", "fit_vring_high_v", "fit_covered", "fit_overshoot_mv", "kcco_ghz_per_v", "fit_error_pct",
-                 "start_shift_mv"),
+    "vco fit": ("fit_vctrl_low_v", "fit_vctrl_high_v", "fit_covered", "fit_overshoot_mv", "vctrl_input_pf",
+                "kcco_ghz_per_v", "fit_error_pct", "start_shift_mv"),
     "transistor": ("right_count", "right_sign", "ripple_mv", "spur_dbc", "power_mw",
                    "refbuf_delay_ps", "copy_delay_ps", "correction_mv"),
 }
@@ -72,26 +75,20 @@ def piece(name):
     return Path(name).resolve()
 
 
+def vco_extracted(netlist):
+    """1 when the netlist's vco is a flat extraction, 0 when it is the schematic's two parts."""
+    found = re.search(r"^\.subckt\s+vco\s(.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise BenchError("the corner's netlist holds no vco subcircuit")
+    parts = re.findall(r"^x\S+\s.*\s(vi|ring)\s*$", found.group(1), re.MULTILINE | re.IGNORECASE)
+    if len(parts) == 2:
+        return 0
+    if parts:
+        raise BenchError(f"the vco subcircuit holds {parts[0]} without its other part")
+    return 1
+
+
 # deck pieces
-
-def levels(band, divide):
-    lines = []
-    for bit in range(3):
-        lines.append(f"vband{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}")
-    for bit in range(4):
-        lines.append(f"vn{bit} n{bit} 0 {{{(divide >> bit) & 1}*vdd}}")
-    return "\n".join(lines)
-
-
-def phase_loads():
-    """Four lane samplers and 50 fF of route on every phase, on their own supply."""
-    lines = ["vlane vlane 0 {vdd}"]
-    for k in range(8):
-        for lane in range(4):
-            lines.append(f"xlane{k}{lane} ph{k} 0 lane{k}{lane} vlane 0 sampler")
-        lines.append(f"croute{k} ph{k} 0 50f")
-    return "\n".join(lines)
-
 
 def static_levels(band, divide):
     """The logic's outputs held through its output drivers, each source giving the complement."""
@@ -107,7 +104,7 @@ def static_levels(band, divide):
     return "\n".join(lines)
 
 
-def top_wire_loads(top, nets=("vring",)):
+def top_wire_loads(top, nets=VCO_NETS):
     """The top level's wire loads on the given nets, so a bench sees what the loop sees."""
     lines = []
     for line in Path(top).read_text().splitlines():
@@ -119,8 +116,18 @@ def top_wire_loads(top, nets=("vring",)):
     return "\n".join(lines)
 
 
-def fit_deck(points, folder, top):
-    """vi and the clock half of the top with its lane loads, one run for each (band, vctrl)."""
+def fit_points(vdd):
+    """(band, vctrl) of every fit run: each band at FIT_VCTRL and at VDD/2."""
+    voltages = sorted({*FIT_VCTRL, round(vdd / 2, 6)})
+    return [(band, vctrl) for band in range(BANDS) for vctrl in voltages]
+
+
+def fit_deck(points, folder, top, input_at=None):
+    """The vco with the clock half of the top, its lane loads and the pump, one run for each (band, vctrl).
+
+    The pump sits idle with en high, so ipump sees the pump's own diode. With
+    input_at, a last AC run at that vctrl gives the current into vctrl.
+    """
     runs = []
     for index, (band, vctrl) in enumerate(points):
         bits = "\n".join(f"alterparam b{bit}={(band >> bit) & 1}" for bit in range(3))
@@ -128,12 +135,18 @@ def fit_deck(points, folder, top):
 {bits}
 reset
 tran 5p {FIT_STOP:g} 0 20p
-wrdata {folder}/fit_{index}.txt v(xclock.p0) v(xclock.p4) v(vring) i(vsense)""")
+wrdata {folder}/fit_{index}.txt v(p0) v(p4) i(vsense)""")
+    if input_at is not None:
+        runs.append(f"""alterparam vc={input_at:g}
+reset
+ac lin 1 {INPUT_FREQUENCY:g} {INPUT_FREQUENCY:g}
+let input = -imag(i(vc))/(2*pi*{INPUT_FREQUENCY:g})
+wrdata {folder}/input.txt input""")
     runs = "\n".join(runs)
-    return f"""ring fit
+    return f"""vco fit
 .param vc=0.9 b2=0 b1=0 b0=0
 vdd vdd 0 {{vdd}}
-vc vctrl 0 {{vc}}
+vc vctrl 0 {{vc}} ac 1
 vband2 band2 0 {{b2*vdd}}
 vband1 band1 0 {{b1*vdd}}
 vband0 band0 0 {{b0*vdd}}
@@ -141,16 +154,15 @@ vn3 n3 0 {{vdd}}
 vn2 n2 0 0
 vn1 n1 0 0
 vn0 n0 0 0
-{top_wire_loads(top)}
-xvi vctrl band2 band1 band0 iring ipump vdd 0 vi
-vsense iring vring 0
-vpump ipump 0 {{vdd/2}}
+xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco
+vsense ipump pump 0
+xcp 0 vdd 0 vdd pump vdd vctrl vdd 0 cp
 .include {top}
-xclock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
+xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
 .include {piece("benches/lock_loads.sp")}
 vlane vlane 0 {{vdd}}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
-.ic v(xclock.p0)=0 v(xclock.p4)=1 v(xclock.p1)=0 v(xclock.p5)=1
+.ic v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1
 .options method=trap
 .control
 set num_threads=1
@@ -161,34 +173,19 @@ quit
 """
 
 
-def behavioural_ring(table):
-    """Ring stand-in on vring: a sink drawing the fitted current, and a phase node.
+def extended(vctrl, values):
+    """A curve with one more point EXTENSION beyond each end, on the end slopes, never below zero.
 
-    The frequency in GHz charges a 1 nF node, so v(theta) counts ring cycles.
+    Without them the table would hold its end values, and a vctrl outside the
+    fit would see a flat oscillator.
     """
-    vring, current, frequency = extended(table)
-    return f"""bring vring 0 i = pwl(v(vring), {pwl(vring, current)})
-cring vring 0 1p
-btheta 0 theta i = pwl(v(vring), {pwl(vring, frequency * 1e-9)})
-ctheta theta 0 1n
-"""
-
-
-def extended(table):
-    """The fit points with one more point 0.3 V beyond each end, on the end slopes.
-
-    Without them the table would hold its end values, and a vring outside the
-    fit would see a flat load.
-    """
-    vring, current, frequency = table["vring"], table["iring"], table["f"]
-    low = vring[0] - 0.3
-    high = vring[-1] + 0.3
-    def beyond(y, at, a, b):
-        return y[a] + (y[b] - y[a]) * (at - vring[a]) / (vring[b] - vring[a])
-    current = np.concatenate(([max(beyond(current, low, 0, 1), 0.0)], current, [beyond(current, high, -2, -1)]))
-    frequency = np.concatenate(([max(beyond(frequency, low, 0, 1), 0.0)], frequency, [beyond(frequency, high, -2, -1)]))
-    vring = np.concatenate(([low], vring, [high]))
-    return vring, current, frequency
+    vctrl = np.asarray(vctrl, dtype=float)
+    values = np.asarray(values, dtype=float)
+    low, high = vctrl[0] - EXTENSION, vctrl[-1] + EXTENSION
+    def beyond(at, a, b):
+        return values[a] + (values[b] - values[a]) * (at - vctrl[a]) / (vctrl[b] - vctrl[a])
+    values = np.concatenate(([max(beyond(low, 0, 1), 0.0)], values, [max(beyond(high, -2, -1), 0.0)]))
+    return np.concatenate(([low], vctrl, [high])), values
 
 
 def pwl(x, y):
@@ -196,14 +193,49 @@ def pwl(x, y):
     return ", ".join(f"{x[i]:.6g}, {y[i]:.6g}" for i in order)
 
 
+def band_weight(band):
+    """Expression that is 1 while the selection nodes give band, 0 for any other code."""
+    factors = []
+    for bit in (2, 1, 0):
+        select = f"v(sel{bit})"
+        factors.append(select if (band >> bit) & 1 else f"(1-{select})")
+    return "*".join(factors)
+
+
+def vco_standin(table):
+    """Subcircuit lock_vco from the fit: pump current into ipump, cycle count on theta, vctrl's input capacitance.
+
+    The band's frequency in GHz charges a 1 nF node, so v(theta) counts vco
+    cycles for the behavioural divider.
+    """
+    vctrl = table["vctrl"]
+    pump, cycles = [], []
+    for band in range(BANDS):
+        weight = band_weight(band)
+        pump.append(f"{weight}*pwl(v(vctrl), {pwl(*extended(vctrl, table['ipump'][band]))})")
+        cycles.append(f"{weight}*pwl(v(vctrl), {pwl(*extended(vctrl, table['f'][band] * 1e-9))})")
+    pump = "\n+ + ".join(pump)
+    cycles = "\n+ + ".join(cycles)
+    return f""".subckt lock_vco vctrl band2 band1 band0 ipump theta vdd vss
+xselect band2 band1 band0 sel2 sel1 sel0 vss lock_band_select
+cinput vctrl vss {table['input_capacitance']:.6g}
+bpump vdd ipump i = tanh(max(v(vdd)-v(ipump), 0)/{PUMP_KNEE:g}) * (
++ {pump})
+btheta vss theta i = (
++ {cycles})
+ctheta theta vss 1n
+.ends lock_vco
+"""
+
+
 SETTLING_VECTORS = ("v(ref) v(fb) v(rst_n) v(lock) v(en) v(preset) v(band2) v(band1) v(band0) "
-                    "v(n3) v(n2) v(n1) v(n0) v(xcontrol.vctrl) v(xcontrol.xlpf.vz) v(vring) i(vdd)")
+                    "v(n3) v(n2) v(n1) v(n0) v(vctrl) v(xcontrol.xlpf.vz) v(ipump) i(vdd)")
 
 
 def settling_deck(table, library, vdd, raw, top):
     """Cold start from reset with the logic in the loop, stopped LOCK_TAIL after lock is declared."""
     logic, loads, standin = (piece(name) for name in BENCH_PIECES)
-    return f"""settling run, logic through d_cosim, fitted ring and divider
+    return f"""settling run, logic through d_cosim, fitted vco and divider
 vdd vdd 0 {{vdd}}
 .include {logic}
 .include {standin}
@@ -219,12 +251,17 @@ rrst rstsource rst_n 200
 cw_rst_n rst_n 0 5f
 
 .include {top}
-xcontrol ref refi fb q vring band2 band1 band0 preset en vdd 0 essaline_control
+xcontrol ref refi fb q vctrl ipump preset en vdd 0 essaline_control
 xlogic rst_n refi fb q lock en preset band2 band1 band0 n3 n2 n1 n0 vdd 0 lock_logic
 cw_lock lock 0 5f
+
+* fitted vco
+{vco_standin(table)}
+xvco vctrl band2 band1 band0 ipump theta vdd 0 lock_vco
 xdivide theta n3 n2 n1 n0 fb 0 lock_divider
-{behavioural_ring(table)}
-.ic v(xcontrol.vctrl)={{vdd/2}} v(xcontrol.xlpf.vz)={{vdd/2}} v(theta)=0
+{top_wire_loads(top)}
+
+.ic v(vctrl)={{vdd/2}} v(xcontrol.xlpf.vz)={{vdd/2}} v(theta)=0
 .options method=trap
 .control
 set num_threads=1
@@ -244,66 +281,29 @@ quit
 """
 
 
-def transistor_loop(vctrl, controls, band, vdd, hold, stop, edges, lead, enable, saved, raw, top):
-    """The whole top on transistors with its lane loads, lining the reference up at hold.
+def held_loop(vctrl, vz, controls, band, vdd, hold, stop, edges, lead, step, saved, raw, top, copy_fb=True):
+    """The whole top on transistors with its lane loads and the logic's static levels, the reference lined up at hold.
 
-    The run stops at hold, predicts the fb edge two periods after the last
-    one from the period between rising edges `edges`, moves the reference
-    source so that its first edge leads that fb edge by `lead`, optionally
-    enables the pump `enable` after it, and resumes. Doing this in one run
-    keeps the ring's phase exactly as it was.
+    Until a quarter period before its first lined-up edge the reference copies
+    fb (copy_fb), so the detector sees matched edges while the ring settles,
+    or stays low. At hold the fb edge two periods after the last one is
+    predicted from the period between rising edges `edges`, and the reference
+    is lined up to lead it by `lead`. With `step` = (cycles, shift), the
+    reference edges from edge number `cycles` on (the first being 0) are
+    moved by shift. Doing this in one run keeps the ring's phase as it was.
     """
     first, second = edges
-    pump = "" if enable is None else f"""let enable = lineup + {enable}
-let enabled = enable + 100p
-"""
-    pump_alter = "" if enable is None else f"alter @ven[pwl] = [ 0 0 $&enable 0 $&enabled {vdd:.4f} ]\n"
-    return f"""{levels(band, DIVIDE)}
-vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
-rref refsource ref 200
-{controls}
-.include {top}
-xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
-{phase_loads()}
-.ic v(xpll.xcontrol.vctrl)={vctrl} v(xpll.xcontrol.xlpf.vz)={vctrl} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
-.options method=trap
-.control
-set num_threads=1
-stop when time = {hold:.6e}
-tran 5p {stop:.6e} 0 20p
-meas tran lastfb when v(fb)={vdd / 2:.4f} rise=LAST
-meas tran fb{first} when v(fb)={vdd / 2:.4f} rise={first}
-meas tran fb{second} when v(fb)={vdd / 2:.4f} rise={second}
-let lineup = lastfb + 2*(fb{second} - fb{first}) - {lead:.6e} - 50p
-{pump}alter @vrefsource[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
-{pump_alter}delete all
-resume
-write {raw} {saved}
-rusage all
-quit
-.endc
-.end
-"""
-
-
-def held_loop(vctrl, vz, controls, band, vdd, hold, stop, edges, lead, step, saved, raw, top):
-    """The whole top on transistors with the logic's locked levels, lining the reference up at hold.
-
-    The pump is on from the start, and the reference source copies fb until a
-    quarter period before its first lined-up edge, so the detector sees
-    matched edges while the ring settles. At hold the fb edge two periods
-    after the last one is predicted from the period between rising edges
-    `edges`, and the reference is lined up to lead it by `lead`. With `step`
-    = (cycles, shift), the reference edges from edge number `cycles` on (the
-    first being 0) are moved by shift.
-    """
-    first, second = edges
-    # both clocks are low a quarter period before the first lined-up edge
-    handover = f"""let handover = lineup - {PERIOD / 4:.6e}
+    if copy_fb:
+        handover_source = "vhandover handover 0 pwl(0 0 1 0 1.0000001 {vdd})"
+        # both clocks are low a quarter period before the first lined-up edge
+        handover = f"""let handover = lineup - {PERIOD / 4:.6e}
 let handed = handover + 10p
 alter @vhandover[pwl] = [ 0 0 $&handover 0 $&handed {vdd:.4f} ]
 """
-    stepped = f"""let steptime = lineup + {step[0] - 0.25:g}*{PERIOD:g}
+    else:
+        handover_source = "vhandover handover 0 {vdd}"
+        handover = ""
+    stepped = "" if step is None else f"""let steptime = lineup + {step[0] - 0.25:g}*{PERIOD:g}
 let shifted = lineup + ({step[1]:.6e})
 stop when time = $&steptime
 resume
@@ -315,7 +315,7 @@ delete all
 .include {piece("benches/lock_loads.sp")}
 {static_levels(band, DIVIDE)}
 vrefpulse refpulse 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
-vhandover handover 0 pwl(0 0 1 0 1.0000001 {{vdd}})
+{handover_source}
 brefsource refsource 0 v = v(handover) < {{vdd/2}} ? v(fb) : v(refpulse)
 rref refsource ref 200
 {controls}
@@ -325,7 +325,7 @@ xen enb en vdd 0 lock_driver
 xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
 vlane vlane 0 {{vdd}}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
-.ic v(xpll.xcontrol.vctrl)={vctrl} v(xpll.xcontrol.xlpf.vz)={vz} v(xpll.xclock.p0)=0 v(xpll.xclock.p4)=1 v(xpll.xclock.p1)=0 v(xpll.xclock.p5)=1
+.ic v(xpll.vctrl)={vctrl} v(xpll.xcontrol.xlpf.vz)={vz} v(xpll.p0)=0 v(xpll.p4)=1 v(xpll.p1)=0 v(xpll.p5)=1
 .options method=trap
 .control
 set num_threads=1
@@ -346,7 +346,7 @@ quit
 """
 
 
-TRANSISTOR_VECTORS = ("v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) "
+TRANSISTOR_VECTORS = ("v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.vctrl) "
                       "v(xpll.xcontrol.xlpf.vz) v(en) i(vdd)")
 
 
@@ -363,20 +363,23 @@ def transistor_deck(band, vctrl, vz, lead, vdd, raw, top):
         PERIOD_EDGES, lead, (STEADY_CYCLES, PHASE_STEP), TRANSISTOR_VECTORS, raw, top)
 
 
+FULL_VECTORS = "v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.vctrl) i(vdd)"
+
+
 def full_deck(band, vdd, stop, raw, top):
     """Whole loop on transistors from preset, the first reference edge START_ERROR before a divided edge."""
-    controls = (f"vpreset preset 0 pwl(0 {{vdd}} {FULL_RELEASE:.6e} {{vdd}} {FULL_RELEASE + 100e-12:.6e} 0)\n"
-                f"ven en 0 pwl(0 0 {FULL_RELEASE:.6e} 0 {FULL_RELEASE + 100e-12:.6e} {{vdd}})")
-    saved = "v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.xcontrol.vctrl) i(vdd)"
-    return "whole loop on transistors from preset\nvdd vdd 0 {vdd}\n" + transistor_loop(
-        "{vdd/2}", controls, band, vdd, FULL_RELEASE - 1e-9, stop, (3, 4), START_ERROR, None, saved, raw, top)
+    at, after = f"{FULL_RELEASE:.6e}", f"{FULL_RELEASE + 100e-12:.6e}"
+    controls = (f"vpresetb presetb 0 pwl(0 0 {at} 0 {after} {{vdd}})\n"
+                f"venb enb 0 pwl(0 {{vdd}} {at} {{vdd}} {after} 0)")
+    return "whole loop on transistors from preset\n" + held_loop(
+        "{vdd/2}", "{vdd/2}", controls, band, vdd, FULL_RELEASE - 1e-9, stop, (3, 4), START_ERROR, None,
+        FULL_VECTORS, raw, top, copy_fb=False)
 
 
-
-# ring fit
+# vco fit
 
 def read_fit_points(folder, points):
-    """Frequency, vring and ring current of each fit run, as rows in the order of points."""
+    """Frequency and pump current of each fit run, as rows (band, vctrl, f, ipump) in the order of points."""
     rows = []
     for index, (band, vctrl) in enumerate(points):
         path = Path(folder) / f"fit_{index}.txt"
@@ -384,35 +387,68 @@ def read_fit_points(folder, points):
             data = np.loadtxt(path, ndmin=2)
         except (OSError, ValueError) as error:
             raise BenchError(f"fit point {index} (band {band}, {vctrl} V) can't be read: {error}") from error
-        if data.shape[1] != 8 or len(data) < 10:
+        if data.shape[1] != 6 or len(data) < 10 or not np.all(np.isfinite(data)):
             raise BenchError(f"fit point {index} (band {band}, {vctrl} V) has a garbled record")
-        t, p0, p4, vring, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+        t, p0, p4, pump = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
         late = t >= FIT_SETTLE
-        f = measure.frequency(t, p0 - p4, 0.0, start=FIT_SETTLE)
-        rows.append((band, vctrl, f, float(np.mean(vring[late])), float(np.mean(current[late]))))
+        try:
+            f = measure.frequency(t, p0 - p4, 0.0, start=FIT_SETTLE)
+        except measure.MeasureError as error:
+            raise BenchError(f"fit point {index} (band {band}, {vctrl} V) does not oscillate: {error}") from error
+        rows.append((band, vctrl, f, float(np.mean(pump[late]))))
     return rows
 
 
-def ring_table(rows):
-    """One table of the ring against vring, from fit rows of any band.
+def read_input_capacitance(folder):
+    """vctrl's input capacitance in farads from the fit's AC run."""
+    path = Path(folder) / "input.txt"
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the input capacitance can't be read: {error}") from error
+    if data.shape != (1, 2) or not np.isfinite(data[0, 1]):
+        raise BenchError(f"the input capacitance record is garbled: {data.tolist()}")
+    capacitance = float(data[0, 1])
+    if not 0 < capacitance < 1e-9:
+        raise BenchError(f"vctrl's input capacitance of {capacitance:.6g} F is not a capacitance")
+    return capacitance
 
-    The stand-in hangs on vring, so points of every band must lie on one
-    curve: frequency and current must both rise with vring.
+
+def vco_table(rows, input_capacitance):
+    """The stand-in's tables from fit rows: every band at the same control voltages.
+
+    Returns vctrl (rising), f and ipump as arrays of one row for each band,
+    and input_capacitance. Each band's frequency and pump current must rise
+    with vctrl.
     """
-    rows = sorted(rows, key=lambda row: row[3])
-    table = {name: np.array([row[index] for row in rows], dtype=float)
-             for index, name in enumerate(("band", "vctrl", "f", "vring", "iring"))}
-    if len(rows) < 2:
-        raise BenchError("the ring fit needs at least two points")
-    if np.any(np.diff(table["vring"]) <= 0) or np.any(np.diff(table["f"]) <= 0) \
-            or np.any(np.diff(table["iring"]) <= 0):
-        raise BenchError(f"the ring is not monotonic in vring over the fit points: {rows}")
-    return table
+    voltages = np.array(sorted({round(float(row[1]), 6) for row in rows}))
+    if len(voltages) < 2:
+        raise BenchError("the vco fit needs at least two control voltages")
+    f = np.full((BANDS, len(voltages)), np.nan)
+    ipump = np.full((BANDS, len(voltages)), np.nan)
+    for band, vctrl, frequency, current in rows:
+        if band not in range(BANDS):
+            raise BenchError(f"fit row of band {band}, which the vco does not have")
+        column = int(np.flatnonzero(voltages == round(float(vctrl), 6))[0])
+        if np.isfinite(f[band, column]):
+            raise BenchError(f"band {band} is fitted twice at {vctrl} V")
+        f[band, column] = frequency
+        ipump[band, column] = current
+    missing = np.argwhere(~np.isfinite(f))
+    if len(missing):
+        band, column = missing[0]
+        raise BenchError(f"band {band} has no fit at {voltages[column]:g} V, and the search can try it")
+    for band in range(BANDS):
+        if np.any(np.diff(f[band]) <= 0) or np.any(np.diff(ipump[band]) <= 0):
+            raise BenchError(f"band {band} is not monotonic in vctrl over the fit: "
+                             f"f {f[band].tolist()}, ipump {ipump[band].tolist()}")
+    return {"vctrl": voltages, "f": f, "ipump": ipump, "input_capacitance": float(input_capacitance)}
 
 
 def fit_table(corner):
-    corner.run("fit", fit_deck(FIT_POINTS, corner.folder, corner.top))
-    return ring_table(read_fit_points(corner.folder, FIT_POINTS))
+    points = fit_points(corner.vdd)
+    corner.run("fit", fit_deck(points, corner.folder, corner.top, input_at=corner.vdd / 2))
+    return vco_table(read_fit_points(corner.folder, points), read_input_capacitance(corner.folder))
 
 
 def measured_kcco(corner, band, vctrl):
@@ -484,21 +520,21 @@ def settling_figures(record, table, vdd):
         figures["lock_declared_us"] = delay * 1e6
 
     # The lock point must lie inside the fit. During pull-in vctrl can
-    # overshoot the control window, and how far vring then left the fit is
+    # overshoot the control window, and how far it then left the fit is
     # reported on its own.
-    low, high = table["vring"][0], table["vring"][-1]
-    vring = record["v(vring)"][t >= RELEASE]
+    low, high = table["vctrl"][0], table["vctrl"][-1]
+    vctrl = record["v(vctrl)"]
+    pulled = vctrl[t >= RELEASE]
     last = t >= t[-1] - LOCK_CYCLES * PERIOD
-    settled_vring = record["v(vring)"][last]
-    figures["fit_vring_low_v"] = float(low)
-    figures["fit_vring_high_v"] = float(high)
-    figures["settling_vring_low_v"] = float(np.min(vring))
-    figures["settling_vring_high_v"] = float(np.max(vring))
-    figures["fit_overshoot_mv"] = float(max(low - np.min(vring), np.max(vring) - high, 0.0) * 1e3)
-    figures["fit_covered"] = int(np.min(settled_vring) >= low and np.max(settled_vring) <= high)
+    settled_vctrl = vctrl[last]
+    figures["fit_vctrl_low_v"] = float(low)
+    figures["fit_vctrl_high_v"] = float(high)
+    figures["settling_vctrl_low_v"] = float(np.min(pulled))
+    figures["settling_vctrl_high_v"] = float(np.max(pulled))
+    figures["fit_overshoot_mv"] = float(max(low - np.min(pulled), np.max(pulled) - high, 0.0) * 1e3)
+    figures["fit_covered"] = int(np.min(settled_vctrl) >= low and np.max(settled_vctrl) <= high)
 
-    vctrl = record["v(xcontrol.vctrl)"]
-    figures["vctrl_lock_v"] = float(np.mean(vctrl[last]))
+    figures["vctrl_lock_v"] = float(np.mean(settled_vctrl))
     figures["vz_lock_v"] = float(np.mean(record["v(xcontrol.xlpf.vz)"][last]))
     # K_CCO is not known yet, and the ripple needs none, so any gain serves here.
     settled = measure.lock_figures(t, record["v(ref)"], record["v(fb)"], vctrl, -record["i(vdd)"],
@@ -590,7 +626,7 @@ def transistor_figures(record, kcco, vdd):
 
     # Ripple and power stop a cycle short of the step, whose first pump
     # pulse would otherwise fall inside their window.
-    ripple = steady_ripple(t, record["v(xpll.xcontrol.vctrl)"], window, STEADY_CYCLES - 2)
+    ripple = steady_ripple(t, record["v(xpll.vctrl)"], window, STEADY_CYCLES - 2)
     figures["ripple_mv"] = ripple * 1e3
     figures["spur_dbc"] = measure.spur_dbc(kcco, ripple, F_REF)
     supply = -record["i(vdd)"]
@@ -616,7 +652,9 @@ def two_runs(corner):
     figures = {}
 
     table = fit_table(corner)
-    figures["fit_points"] = len(table["f"])
+    figures["vco_extracted"] = vco_extracted(corner.netlist)
+    figures["fit_points"] = table["f"].size
+    figures["vctrl_input_pf"] = table["input_capacitance"] * 1e12
 
     raw = corner.folder / "settling.raw"
     log = corner.run("settling", settling_deck(table, library, corner.vdd, raw, corner.top))
@@ -631,7 +669,7 @@ def two_runs(corner):
     figures["kcco_ghz_per_v"] = kcco * 1e-9
     figures["fit_error_pct"] = (f_lock / (DIVIDE * F_REF) - 1) * 100
 
-    # The fitted ring is about 1 % off the transistors at the lock point,
+    # The fitted vco is about 1 % off the transistors at the lock point,
     # which would walk the phase by 100 ps a cycle. vctrl and C1 therefore
     # start moved together to where the transistor ring gives 800 MHz.
     shift = start_shift(kcco, f_lock)
@@ -658,7 +696,7 @@ def full_run(corner, band, stop):
     log = corner.run("full", full_deck(band, corner.vdd, stop, raw, corner.top))
     record = rawfile.read(raw)
     t = record["time"]
-    vctrl = record["v(xpll.xcontrol.vctrl)"]
+    vctrl = record["v(xpll.vctrl)"]
     lock_vctrl = float(np.mean(vctrl[t >= t[-1] - LOCK_CYCLES * PERIOD]))
     kcco, _ = measured_kcco(corner, band, lock_vctrl)
     figures = measure.lock_figures(t, record["v(ref)"], record["v(fb)"], vctrl, -record["i(vdd)"],
@@ -669,6 +707,7 @@ def full_run(corner, band, stop):
     figures["refbuf_delay_ps"] = crossing_delay(t, record["v(ref)"], record["v(refi)"], corner.vdd / 2) * 1e12
     figures["copy_delay_ps"] = crossing_delay(t, record["v(fb)"], record["v(xpll.xcontrol.fbi)"], corner.vdd / 2) * 1e12
     figures["full_cpu_s"], figures["full_points"] = cpu_seconds(log)
+    figures["vco_extracted"] = vco_extracted(corner.netlist)
     if not figures["locked"]:
         for name in ("phase_error_ps", "settling_us", "ripple_mv", "spur_dbc"):
             del figures[name]
@@ -720,7 +759,7 @@ def write_png(path, record, corner):
     ref_edges = ref_edges[ref_edges > FULL_RELEASE]
     delays = measure.nearest_delays(ref_edges, fb_edges) * 1e12
     step = max(1, len(t) // 20000)
-    plots.lock_transient_png(path, t[::step], record["v(xpll.xcontrol.vctrl)"][::step], ref_edges, delays,
+    plots.lock_transient_png(path, t[::step], record["v(xpll.vctrl)"][::step], ref_edges, delays,
                              FULL_RELEASE, f"Whole loop on transistors, {corner.name}, 800 MHz (schematic)")
 
 

@@ -22,17 +22,114 @@ def grid(stop, step=5e-12):
     return np.arange(0, stop, step)
 
 
-# ring stand-in
+# vco stand-in
 
 def test_extension_follows_the_end_slopes_and_never_goes_negative():
-    table = {"vring": np.array([1.0, 1.1, 1.2]), "iring": np.array([5e-4, 7e-4, 8e-4]),
-             "f": np.array([5e8, 7e8, 8e8])}
-    vring, current, frequency = lockbench.extended(table)
-    assert vring == pytest.approx([0.7, 1.0, 1.1, 1.2, 1.5])
-    assert current[0] == 0.0
-    assert current[-1] == pytest.approx(8e-4 + 3 * 1e-4)
-    assert frequency[-1] == pytest.approx(8e8 + 3 * 1e8)
+    vctrl, frequency = lockbench.extended([0.8, 0.9, 1.2], [2e8, 5e8, 8e8])
+    assert vctrl == pytest.approx([0.5, 0.8, 0.9, 1.2, 1.5])
     assert frequency[0] == 0.0
+    assert frequency[-1] == pytest.approx(8e8 + 0.3 * 1e9)
+    _, current = lockbench.extended([0.8, 1.2], [8e-6, 10e-6])
+    assert current == pytest.approx([6.5e-6, 8e-6, 10e-6, 11.5e-6])
+
+
+def test_fit_points_hold_every_band_at_half_the_supply():
+    points = lockbench.fit_points(1.71)
+    assert len(points) == 24
+    assert (0, 0.855) in points and (7, 0.855) in points and (3, 1.2) in points
+    # at 1.6 V, VDD/2 is the window's lower end and is fitted once
+    assert len(lockbench.fit_points(1.6)) == 16
+
+
+def fit_rows(voltages=(0.8, 0.9, 1.2)):
+    """Rows of a vco whose band k runs (1 + 0.1 k) times a base curve, in a shuffled order."""
+    rows = []
+    for band in range(8):
+        for vctrl in voltages:
+            rows.append((band, vctrl, (1 + 0.1 * band) * 1e9 * (vctrl - 0.3), 20e-6 * (vctrl - 0.5)))
+    return rows[::-1][::2] + rows[::-1][1::2]
+
+
+def test_vco_table_puts_each_row_in_its_band_and_voltage():
+    table = lockbench.vco_table(fit_rows(), 0.6e-12)
+    assert table["vctrl"] == pytest.approx([0.8, 0.9, 1.2])
+    assert table["f"].shape == (8, 3)
+    assert table["f"][0] == pytest.approx([5e8, 6e8, 9e8])
+    assert table["f"][7, 2] == pytest.approx(1.7 * 9e8)
+    assert table["ipump"][3] == pytest.approx([6e-6, 8e-6, 14e-6])
+    assert table["input_capacitance"] == pytest.approx(0.6e-12)
+
+
+@pytest.mark.parametrize("change", ["missing", "twice", "band 8", "slower", "less pump", "one voltage"])
+def test_a_fit_that_is_not_a_full_rising_table_fails(change):
+    rows = fit_rows()
+    if change == "missing":
+        rows = [row for row in rows if row[:2] != (5, 0.9)]
+    elif change == "twice":
+        rows.append(rows[0])
+    elif change == "band 8":
+        rows.append((8, 0.9, 1e9, 1e-5))
+    elif change == "slower":
+        rows = [(b, v, f * (0.5 if (b, v) == (2, 1.2) else 1), i) for b, v, f, i in rows]
+    elif change == "less pump":
+        rows = [(b, v, f, i * (0.5 if (b, v) == (6, 0.9) else 1)) for b, v, f, i in rows]
+    else:
+        rows = [row for row in rows if row[1] == 0.9]
+    with pytest.raises(BenchError):
+        lockbench.vco_table(rows, 0.6e-12)
+
+
+def selected(expression, code):
+    """Value of a band weight with the selection nodes at the levels of code."""
+    for bit in range(3):
+        expression = expression.replace(f"v(sel{bit})", str((code >> bit) & 1))
+    return eval(expression)
+
+
+def test_each_band_weight_is_one_at_its_own_code_only():
+    for band in range(8):
+        weights = [selected(lockbench.band_weight(band), code) for code in range(8)]
+        assert weights == [int(code == band) for code in range(8)]
+    assert lockbench.band_weight(4) == "v(sel2)*(1-v(sel1))*(1-v(sel0))"
+
+
+def test_standin_carries_each_band_table_and_the_input_capacitance():
+    table = lockbench.vco_table(fit_rows(), 0.6e-12)
+    text = lockbench.vco_standin(table)
+    assert "cinput vctrl vss 6e-13" in text
+    # band 6 at 1.2 V runs 1.6 times 900 MHz, written in GHz for the phase node
+    cycles = text.split("btheta")[1]
+    term = [line for line in cycles.splitlines() if "v(sel2)*v(sel1)*(1-v(sel0))" in line][0]
+    assert "1.2, 1.44," in term
+    pump = text.split("bpump")[1].split("btheta")[0]
+    assert pump.count("pwl(v(vctrl)") == 8
+
+
+SCHEMATIC_VCO = """.subckt vco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd vss
+xvi vctrl band2 band1 band0 vring ipump vdd vss vi
+xring vring p7 p6 p5 p4 p3 p2 p1 p0 vss ring
+.ends vco
+"""
+
+FLAT_VCO = """.subckt vco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd vss
+X0 vpb vctrl x1_vs x1_vs sky130_fd_pr__nfet_01v8 w=5 l=0.5
+C0 vring vss 1.2f
+.ends
+"""
+
+
+def test_vco_extracted_tells_the_schematic_from_the_extraction():
+    assert lockbench.vco_extracted(SCHEMATIC_VCO) == 0
+    assert lockbench.vco_extracted(FLAT_VCO) == 1
+
+
+@pytest.mark.parametrize("netlist", [
+    SCHEMATIC_VCO.replace("xring vring p7 p6 p5 p4 p3 p2 p1 p0 vss ring\n", ""),
+    ".subckt ring vring p0 vss\n.ends\n",
+    ""])
+def test_a_netlist_with_half_a_vco_or_none_fails(netlist):
+    with pytest.raises(BenchError):
+        lockbench.vco_extracted(netlist)
 
 
 # buffer delays
@@ -60,14 +157,16 @@ def test_crossing_delay_without_buffered_edges_fails():
 # the fit sees the top level's wire loads
 
 def test_top_wire_loads_are_read_from_the_top():
-    assert lockbench.top_wire_loads(TOP) == "cw_vring vring 0 10f"
-    lines = lockbench.top_wire_loads(TOP, ("vring", "refi", "p3")).splitlines()
-    assert lines == ["cw_refi refi 0 5f", "cw_vring vring 0 10f", "cw_p3 p3 0 5f"]
+    lines = lockbench.top_wire_loads(TOP).splitlines()
+    assert lines == ["cw_vctrl vctrl 0 10f", "cw_ipump ipump 0 10f", "cw_band2 band2 0 5f",
+                     "cw_band1 band1 0 5f", "cw_band0 band0 0 5f"]
+    lines = lockbench.top_wire_loads(TOP, ("vctrl", "refi", "p3")).splitlines()
+    assert lines == ["cw_refi refi 0 5f", "cw_p3 p3 0 5f", "cw_vctrl vctrl 0 10f"]
 
 
 def test_a_top_missing_a_wire_load_fails(tmp_path):
     top = tmp_path / "top.sp"
-    top.write_text(TOP.read_text().replace("cw_vring vring vss 10f\n", ""))
+    top.write_text(TOP.read_text().replace("cw_ipump ipump vss 10f\n", ""))
     with pytest.raises(BenchError):
         lockbench.top_wire_loads(top)
 
@@ -84,31 +183,46 @@ def test_cpu_seconds_missing_from_the_log_fails():
         lockbench.cpu_seconds("Accepted timepoints = 3400\n")
 
 
-def test_fit_points_of_two_bands_make_one_table():
-    rows = [(7, 0.7, 6.0e8, 1.10, 6.0e-4), (0, 0.7, 4.0e8, 0.95, 3.2e-4), (0, 1.2, 7.0e8, 1.20, 8.0e-4)]
-    table = lockbench.ring_table(rows)
-    assert table["vring"] == pytest.approx([0.95, 1.10, 1.20])
-    assert table["band"] == pytest.approx([0, 7, 0])
-    assert table["f"] == pytest.approx([4e8, 6e8, 7e8])
+def fit_record(path, frequency, current, stop=26e-9):
+    t = np.arange(0, stop, 5e-12)
+    p0 = np.sin(2 * np.pi * frequency * t)
+    np.savetxt(path, np.column_stack([t, p0, t, -p0, t, np.full_like(t, current)]))
 
 
-@pytest.mark.parametrize("rows", [
-    [(0, 0.7, 4.0e8, 0.95, 3.2e-4), (7, 0.7, 3.9e8, 1.10, 6.0e-4)],
-    [(0, 0.7, 4.0e8, 0.95, 6.0e-4), (7, 0.7, 6.0e8, 1.10, 3.2e-4)],
-    [(0, 0.7, 4.0e8, 1.10, 3.2e-4), (7, 0.7, 6.0e8, 1.10, 6.0e-4)],
-    [(0, 0.7, 4.0e8, 0.95, 3.2e-4)],
-])
-def test_a_ring_that_is_not_one_rising_curve_fails(rows):
-    with pytest.raises(BenchError):
-        lockbench.ring_table(rows)
+def test_fit_record_gives_frequency_and_pump_current(tmp_path):
+    fit_record(tmp_path / "fit_0.txt", 640e6, 9.5e-6)
+    fit_record(tmp_path / "fit_1.txt", 910e6, 12e-6)
+    rows = lockbench.read_fit_points(tmp_path, [(2, 0.8), (2, 1.2)])
+    assert rows[0][:2] == (2, 0.8) and rows[1][:2] == (2, 1.2)
+    assert rows[0][2] == pytest.approx(640e6, rel=1e-3)
+    assert rows[1][2] == pytest.approx(910e6, rel=1e-3)
+    assert rows[0][3] == pytest.approx(9.5e-6)
+    assert rows[1][3] == pytest.approx(12e-6)
 
 
-def test_fit_record_garbled_or_missing_fails(tmp_path):
+def test_fit_record_garbled_missing_or_still_fails(tmp_path):
     (tmp_path / "fit_0.txt").write_text("1 2 3\n4 5 6\n")
     with pytest.raises(BenchError):
         lockbench.read_fit_points(tmp_path, [(0, 0.7)])
+    fit_record(tmp_path / "fit_0.txt", 640e6, 9.5e-6)
     with pytest.raises(BenchError):
         lockbench.read_fit_points(tmp_path, [(0, 0.7), (7, 0.7)])
+    (tmp_path / "fit_0.txt").write_text("".join(f"{k}e-9 0.1 {k}e-9 0.2 {k}e-9 1e-5\n" for k in range(30)))
+    with pytest.raises(BenchError):
+        lockbench.read_fit_points(tmp_path, [(0, 0.7)])
+
+
+def test_input_capacitance_from_the_ac_record(tmp_path):
+    (tmp_path / "input.txt").write_text(" 1.000000000000000e+06  6.250000000000000e-13\n")
+    assert lockbench.read_input_capacitance(tmp_path) == pytest.approx(0.625e-12)
+
+
+@pytest.mark.parametrize("text", [None, "", "1e6\n", "1e6 -6e-13\n", "1e6 nan\n", "1e6 6e-13\n2e6 6e-13\n"])
+def test_input_capacitance_missing_garbled_or_negative_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "input.txt").write_text(text)
+    with pytest.raises(BenchError):
+        lockbench.read_input_capacitance(tmp_path)
 
 
 # logic outputs
@@ -159,14 +273,14 @@ def test_settling_record_missing_a_vector_fails():
     record = {name: np.zeros(4) for name in ["time"] + lockbench.SETTLING_VECTORS.split()}
     del record["v(lock)"]
     with pytest.raises(BenchError):
-        lockbench.settling_figures(record, {"vring": np.array([1.0, 1.2])}, 1.8)
+        lockbench.settling_figures(record, {"vctrl": np.array([0.8, 1.2])}, 1.8)
 
 
 def test_settling_record_with_nan_fails():
     record = {name: np.zeros(4) for name in ["time"] + lockbench.SETTLING_VECTORS.split()}
-    record["v(vring)"][2] = np.nan
+    record["v(vctrl)"][2] = np.nan
     with pytest.raises(BenchError):
-        lockbench.settling_figures(record, {"vring": np.array([1.0, 1.2])}, 1.8)
+        lockbench.settling_figures(record, {"vctrl": np.array([0.8, 1.2])}, 1.8)
 
 
 # phase step in the transistor run
@@ -255,7 +369,7 @@ def test_figure_runs_line_names_each_run_and_is_not_a_figure():
     assert " = " not in line
     assert "settling: phase_error_ps" in line
     assert "transistor: spur_dbc" in line
-    assert "ring fit: kcco_ghz_per_v" in line
+    assert "vco fit: kcco_ghz_per_v" in line
 
 
 def test_start_shift_moves_a_fast_ring_down():
@@ -276,35 +390,40 @@ def test_correction_counts_only_edges_after_start():
     assert checked["window"][0] == pytest.approx(33.0e-9, abs=30e-12)
 
 
-def settling_record(vring_path, lock_at=3.0e-6, stop=4.0e-6):
-    """A locked settling record whose vring follows vring_path(t)."""
+def settling_record(vctrl_path, lock_at=3.0e-6, stop=4.0e-6):
+    """A locked settling record whose vctrl follows vctrl_path(t)."""
     t = grid(stop, 20e-12)
     record = {"time": t, "v(ref)": square(t, PERIOD, 3e-9), "v(fb)": square(t, PERIOD, 3e-9 + 10e-12),
               "v(rst_n)": np.where(t > 50e-9, 1.8, 0.0), "v(lock)": np.where(t > lock_at, 1.8, 0.0),
               "v(en)": np.full_like(t, 1.8), "v(preset)": np.zeros_like(t),
-              "v(xcontrol.vctrl)": np.full_like(t, 0.96), "v(xcontrol.xlpf.vz)": np.full_like(t, 0.96),
-              "v(vring)": vring_path(t), "i(vdd)": np.full_like(t, -3.5e-3)}
+              "v(vctrl)": vctrl_path(t) + 0.1e-3 * np.sin(2 * np.pi * 100e6 * t), "v(xcontrol.xlpf.vz)": np.full_like(t, 0.96),
+              "v(ipump)": np.full_like(t, 0.75), "i(vdd)": np.full_like(t, -3.5e-3)}
     for name, level in (("band2", 1), ("band1", 1), ("band0", 0), ("n3", 1), ("n2", 0), ("n1", 0), ("n0", 0)):
         record[f"v({name})"] = np.full_like(t, 1.8 * level)
     return record
 
 
 def test_settling_figures_of_a_known_record():
-    table = {"vring": np.array([0.9, 1.4])}
-    figures = lockbench.settling_figures(settling_record(lambda t: np.full_like(t, 1.2)), table, 1.8)
+    table = {"vctrl": np.array([0.8, 1.2])}
+    figures = lockbench.settling_figures(settling_record(lambda t: np.full_like(t, 0.96)), table, 1.8)
     assert figures["searched_band"] == 6 and figures["divide_n"] == 8
     assert figures["lock_declared"] == 1
     assert figures["lock_declared_us"] == pytest.approx(2.95, abs=0.01)
     assert figures["locked_settling"] == 1
     assert figures["phase_error_ps"] == pytest.approx(10, abs=1)
+    assert figures["vctrl_lock_v"] == pytest.approx(0.96, abs=1e-5)
     assert figures["fit_covered"] == 1 and figures["fit_overshoot_mv"] == 0
 
 
-def test_vring_overshoot_is_reported_and_a_lock_point_outside_the_fit_is_not_covered():
-    table = {"vring": np.array([0.9, 1.4])}
-    overshoot = lambda t: np.where((t > 2e-6) & (t < 2.5e-6), 1.45, 1.3)
+def test_vctrl_overshoot_either_way_is_reported_and_a_lock_point_outside_the_fit_is_not_covered():
+    table = {"vctrl": np.array([0.8, 1.2])}
+    overshoot = lambda t: np.where((t > 2e-6) & (t < 2.5e-6), 1.25, 1.1)
     figures = lockbench.settling_figures(settling_record(overshoot), table, 1.8)
     assert figures["fit_overshoot_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["settling_vctrl_high_v"] == pytest.approx(1.25, abs=2e-4)
     assert figures["fit_covered"] == 1
-    outside = lockbench.settling_figures(settling_record(lambda t: np.full_like(t, 1.42)), table, 1.8)
+    undershoot = lambda t: np.where((t > 2e-6) & (t < 2.5e-6), 0.77, 0.9)
+    figures = lockbench.settling_figures(settling_record(undershoot), table, 1.8)
+    assert figures["fit_overshoot_mv"] == pytest.approx(30, abs=0.5)
+    outside = lockbench.settling_figures(settling_record(lambda t: np.full_like(t, 1.22)), table, 1.8)
     assert outside["fit_covered"] == 0
