@@ -24,6 +24,11 @@ FIT_VCTRL = (0.8, 1.2)
 FIT_SETTLE = 8e-9
 FIT_STOP = 20e-9
 KCCO_SPAN = 0.02
+# The extracted vco's frequency still falls by about 0.05 % a cycle at the
+# end of a fit run, as its mirror and vring settle from the operating point.
+# The two points that set the transistor run's start therefore run longer.
+KCCO_SETTLE = 24e-9
+KCCO_STOP = 40e-9
 INPUT_FREQUENCY = 1e6
 
 # The stand-in's tables run on past the fit by this much, on the end slopes.
@@ -122,7 +127,7 @@ def fit_points(vdd):
     return [(band, vctrl) for band in range(BANDS) for vctrl in voltages]
 
 
-def fit_deck(points, folder, top, input_at=None):
+def fit_deck(points, folder, top, input_at=None, stop=FIT_STOP):
     """The vco with the clock half of the top, its lane loads and the pump, one run for each (band, vctrl).
 
     The pump sits idle with en high, so ipump sees the pump's own diode. With
@@ -134,7 +139,7 @@ def fit_deck(points, folder, top, input_at=None):
         runs.append(f"""alterparam vc={vctrl:g}
 {bits}
 reset
-tran 5p {FIT_STOP:g} 0 20p
+tran 5p {stop:g} 0 20p
 wrdata {folder}/fit_{index}.txt v(p0) v(p4) i(vsense)""")
     if input_at is not None:
         runs.append(f"""alterparam vc={input_at:g}
@@ -378,8 +383,8 @@ def full_deck(band, vdd, stop, raw, top):
 
 # vco fit
 
-def read_fit_points(folder, points):
-    """Frequency and pump current of each fit run, as rows (band, vctrl, f, ipump) in the order of points."""
+def read_fit_points(folder, points, settle=FIT_SETTLE):
+    """Frequency and pump current after settle in each fit run, as rows (band, vctrl, f, ipump) in the order of points."""
     rows = []
     for index, (band, vctrl) in enumerate(points):
         path = Path(folder) / f"fit_{index}.txt"
@@ -390,9 +395,9 @@ def read_fit_points(folder, points):
         if data.shape[1] != 6 or len(data) < 10 or not np.all(np.isfinite(data)):
             raise BenchError(f"fit point {index} (band {band}, {vctrl} V) has a garbled record")
         t, p0, p4, pump = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-        late = t >= FIT_SETTLE
+        late = t >= settle
         try:
-            f = measure.frequency(t, p0 - p4, 0.0, start=FIT_SETTLE)
+            f = measure.frequency(t, p0 - p4, 0.0, start=settle)
         except measure.MeasureError as error:
             raise BenchError(f"fit point {index} (band {band}, {vctrl} V) does not oscillate: {error}") from error
         rows.append((band, vctrl, f, float(np.mean(pump[late]))))
@@ -456,8 +461,8 @@ def measured_kcco(corner, band, vctrl):
     points = ((band, vctrl - KCCO_SPAN), (band, vctrl + KCCO_SPAN))
     folder = corner.folder / "kcco"
     folder.mkdir(exist_ok=True)
-    corner.run("kcco", fit_deck(points, folder, corner.top))
-    rows = read_fit_points(folder, points)
+    corner.run("kcco", fit_deck(points, folder, corner.top, stop=KCCO_STOP))
+    rows = read_fit_points(folder, points, settle=KCCO_SETTLE)
     low, high = rows[0][2], rows[1][2]
     return (high - low) / (2 * KCCO_SPAN), (high + low) / 2
 

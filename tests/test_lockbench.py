@@ -427,3 +427,28 @@ def test_vctrl_overshoot_either_way_is_reported_and_a_lock_point_outside_the_fit
     assert figures["fit_overshoot_mv"] == pytest.approx(30, abs=0.5)
     outside = lockbench.settling_figures(settling_record(lambda t: np.full_like(t, 1.22)), table, 1.8)
     assert outside["fit_covered"] == 0
+
+
+# transistor loops
+
+def test_the_held_loop_copies_fb_until_the_line_up_and_the_full_run_does_not():
+    held = lockbench.transistor_deck(5, 0.95, 0.94, 10e-12, 1.8, "t.raw", TOP)
+    assert "alter @vhandover[pwl]" in held
+    assert held.count("delete all\nresume\n") == 1
+    assert ".ic v(xpll.vctrl)=0.950000 v(xpll.xcontrol.xlpf.vz)=0.940000" in held
+    assert "vband0b band0b 0 {0*vdd}" in held and "vband1b band1b 0 {1*vdd}" in held
+    full = lockbench.full_deck(7, 1.8, 2e-6, "f.raw", TOP)
+    assert "vhandover handover 0 {vdd}" in full and "@vhandover" not in full
+    assert "venb enb 0 pwl(0 {vdd} 1.000000e-07 {vdd} 1.001000e-07 0)" in full
+    assert "steptime" not in full
+
+
+def test_a_later_settle_reads_only_the_later_cycles(tmp_path):
+    t = np.arange(0, 40e-9, 5e-12)
+    frequency = np.where(t < 20e-9, 820e6, 800e6)
+    p0 = np.sin(2 * np.pi * np.cumsum(frequency) * 5e-12)
+    np.savetxt(tmp_path / "fit_0.txt", np.column_stack([t, p0, t, -p0, t, np.full_like(t, 9e-6)]))
+    early = lockbench.read_fit_points(tmp_path, [(5, 0.9)])[0][2]
+    late = lockbench.read_fit_points(tmp_path, [(5, 0.9)], settle=24e-9)[0][2]
+    assert early == pytest.approx(810e6, rel=5e-3)
+    assert late == pytest.approx(800e6, rel=1e-3)
