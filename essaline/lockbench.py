@@ -46,9 +46,11 @@ RELEASE = 50e-9
 REF_DELAY = 3e-9
 SETTLING_LIMIT = RELEASE + 6e-6
 # The lock detector counts slipped cycles only, so the phase is still
-# settling when it fires (a time constant near 0.25 us at tt). The run goes
-# on for 50 cycles so that the last 20 show the settled phase.
-LOCK_TAIL = 50 * PERIOD
+# settling when it fires. At ss on the extracted vco it closes with a time
+# constant near 27 cycles, about R1 C1, and was still 14 ps off and moving
+# 1 ps a cycle 50 cycles after lock. The run goes on for 100 cycles so that
+# the last 20 show the settled phase.
+LOCK_TAIL = 100 * PERIOD
 LOCK_CYCLES = 20
 
 # Transistor run. The detector starts in an unknown state with the pump on,
