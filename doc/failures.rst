@@ -391,3 +391,21 @@ Phase nets loaded by their own wiring
    tracks now run over the tiles, spread over their height, the met1 tracks
    stop at their last tap and the risers are 1.3 um apart, which gives 21.4
    to 22.5 fF.
+
+Settling run too short at ss on the extracted vco
+   At ss the extracted vco settles in band 7 at vctrl = 0.947 V, where the
+   loop's phase closes with a time constant near 27 reference cycles (about
+   R1 C1). The settling run stopped 50 cycles after lock was declared, with
+   the phase still 14 ps off and moving 1 ps a cycle, so the phase spread
+   over the last 20 cycles was 23.6 ps against 20 ps and ``locked`` read 0.
+   The run now goes on for 100 cycles after lock. This has not been rerun.
+
+Extracted vco still settling at the end of a fit run
+   The fit runs start the vco from its operating point, and the extracted
+   block's frequency still falls by about 0.05 % a cycle 20 ns in (800.9 to
+   798.9 MHz in band 5 at 0.9 V and tt), because its mirror and vring settle
+   more slowly than the schematic's. The two K_CCO points taken from 8 to
+   20 ns read the vco about 0.2 % fast, so the tt transistor run started with
+   fb drifting late by about 15 ps a cycle and its ripple (0.26 mV) is a
+   correction, not the steady spur. Those two points now run 40 ns and are
+   read after 24 ns. This has not been rerun.

@@ -1430,3 +1430,192 @@ applied to a copy of the repository, rebuilt with ``make layout`` and run
 through ``signoff extract signoff/vco.toml vco``, which failed with four more
 pfet_01v8_lvt in the layout than in the schematic. It has not been run by
 ``signoff run``'s faults check.
+
+Lock bench on the vco
+---------------------
+
+Since vi and the ring are drawn as one block, the settling run's stand-in takes
+the place of the whole vco. Before the run the vco is simulated with the
+clock half of the top, the 32 lane samplers and their routes, and the pump
+sitting idle with en high, so that ipump flows into the pump's own diode. Each
+of the eight bands is run at vctrl = 0.8 V, VDD/2 and 1.2 V (24 runs of
+20 ns, the frequency taken after 8 ns). VDD/2 is there because every trial of
+the band search counts at the preset level. A last AC run at VDD/2 gives the
+capacitance into vctrl (mostly M1's gate, reduced by its source degeneration).
+
+The stand-in (``lock_vco``) then holds three pieces:
+
+* a capacitor on vctrl with the measured input capacitance;
+* a current from vdd into ipump, the band's fitted pump current against
+  vctrl, which falls to zero as ipump comes within about 0.1 V of vdd, as the
+  PMOS mirror does when the pump is disabled;
+* a current into a 1 nF phase node, the band's fitted frequency in GHz, so the
+  behavioural divider reads vco cycles from it.
+
+The band bits pass through smooth selections (``lock_band_select``) and weight
+the eight tables, so a band change in the search has no discontinuity. The
+tables are linear between the fitted points and run on for 0.3 V past each
+end on the end slopes. The bench fails if any band lacks a point, or if a
+band's frequency or pump current does not rise with vctrl. It reports the
+fitted range (``fit_vctrl_low_v``, ``fit_vctrl_high_v``), how far vctrl left
+it after release (``fit_overshoot_mv``), and ``fit_covered``, which must be 1
+for ``locked``. The stand-in does not carry the converter's pole, so the
+settling run is a little better damped than the transistors.
+
+The transistor run and the full run now come from one deck generator. Both
+hold the logic's levels through the kit inverters and the lane loads from
+``lock_loads.sp``. The full run keeps the reference low until its line-up,
+and the held loop copies fb until a quarter period before its first lined-up
+edge. ``vco_extracted`` is printed with every run, 1 when the corner's
+netlist holds the flat extraction of the vco and 0 for the schematic.
+
+Results
+~~~~~~~
+
+Each column is one ``signoff sim signoff/essaline.toml lock --corner CORNER``
+run of commit 45bf7e0 (``--schematic`` for the first), with the logic from
+``make cosim`` and, for the extracted runs, ``build/gds/vco.gds`` from
+``make layout`` after main was merged (commit 7b23eba, same bench code).
+``vco_extracted`` was 0 in the first run and 1 in the others, and the decks
+under the run folders include the flat extracted vco (capacitance only). The
+other blocks are schematic with their estimated wire loads. Two of these runs
+shared the machine at a time with other work, so wall times are long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - ss_1v71_105c, extracted
+     - Run
+   * - band 0 / band 7 at VDD/2 (MHz)
+     - 644 / 1077
+     - 531 / 890
+     - 435 / 726
+     - vco fit
+   * - pump current at 0.8 / VDD/2 / 1.2 V, band 0 (µA)
+     - 6.73 / 9.32 / 17.43
+     - 6.74 / 9.33 / 17.44
+     - 6.84 / 8.05 / 15.62
+     - vco fit
+   * - vctrl input capacitance (pF)
+     - 0.125
+     - 0.137
+     - 0.143
+     - vco fit, AC at VDD/2
+   * - searched band
+     - 2
+     - 5
+     - 7
+     - settling
+   * - lock declared, time from reset release (µs)
+     - 1, 2.65
+     - 1, 2.65
+     - 1, 2.65
+     - settling
+   * - vctrl at lock (V), range after release (V)
+     - 0.911, 0.852 to 0.930
+     - 0.900, 0.872 to 0.938
+     - 0.947, 0.832 to 0.988
+     - settling
+   * - fit_covered, overshoot beyond the fit (mV)
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - settling
+   * - locked_settling, phase spread (ps)
+     - 1, 1.4
+     - 1, 0.45
+     - 0, 23.6
+     - settling
+   * - static phase error (ps)
+     - 3.4
+     - 1.8
+     - not printed
+     - settling
+   * - K_CCO at the lock point (GHz/V), fit error (%)
+     - 1.62, 0.29
+     - 1.57, -0.04
+     - SS_KCCO
+     - K_CCO points
+   * - steady / stepped phase error (ps)
+     - -0.9 / 48.2
+     - 28.6 / 130.7
+     - SS_PHASE
+     - transistor
+   * - correction on C1 (mV), right_sign, right_count
+     - +0.101, 1, 1
+     - +0.204, 1, 1
+     - SS_CORRECTION
+     - transistor
+   * - ripple at f_REF (mV), spur (dBc)
+     - 0.074, -64.5
+     - 0.264, -53.7
+     - SS_SPUR
+     - transistor
+   * - power, buffers loaded (mW)
+     - 6.75
+     - 7.26
+     - SS_POWER
+     - transistor
+   * - refbuf / copy delay (ps)
+     - 113.8 / 119.5
+     - 113.9 / 119.5
+     - SS_DELAY
+     - transistor
+   * - locked
+     - 1
+     - 1
+     - 0
+     - both
+   * - fit, wall time (min)
+     - 15.1
+     - 25.9
+     - 27.3
+     - vco fit
+   * - settling run CPU (s), accepted points
+     - 376, 89,291
+     - 443, 87,802
+     - 258, 85,885
+     - settling
+   * - transistor run CPU (s), accepted points
+     - 626, 11,300
+     - 984, 11,258
+     - SS_CPU
+     - transistor
+
+At tt the extracted vco runs at 0.82 to 0.83 of the schematic's frequency in
+every band, so the search picks band 5 in place of band 2 and the loop
+settles at nearly the same vctrl. The pump current does not change with the
+extraction. At ss the top band gives 726 MHz at VDD/2, the search keeps band 7,
+and the settling run reaches 800 MHz at vctrl = 0.947 V, well inside the fit
+and the window.
+
+The waveforms were read. In each settling run the search tries band 4, then
+6 or 2, then the last bit, with vctrl held at 0.889 V (tt) or 0.847 V (ss) by
+the start-up circuit, and lock is declared 128 cycles after the first window
+that holds. In the tt transistor runs the reference step of -100 ps moves fb
+from about 0 to 90 ps late (schematic) and 61 to 166 ps late (extracted),
+and vctrl and C1 rise at once. In the extracted tt run fb was already
+drifting late by about 15 ps a cycle before the step, because the two K_CCO
+points read the still-settling vco about 0.2 % fast (see the design
+failures), so its ripple and spur come from a correction, not a steady
+state.
+
+At ss ``locked`` is 0 only because the settling run stopped too early: lock
+was declared and held, but the phase was still closing (14 ps off at the end,
+1 ps a cycle) with a time constant near 27 cycles. The settling run now goes
+on for 100 cycles after lock, and the K_CCO points now read the vco after
+24 ns of a 40 ns run. Neither change has been run at any corner yet.
+
+Not run
+~~~~~~~
+
+The ff_1v89_m40c run on the extracted vco was started last and had not
+finished when these notes were written. The whole run on transistors
+(``make lock-full``) has not been run on the vco top, so its deck, which now
+comes from the same generator as the transistor run, has only been checked by
+the unit tests. ``make pfdcp`` and ``signoff sim signoff/essaline.toml
+pfdcharge --corner tt`` were run on the new top and still print their figures
+(net charge 91.2 % slow and 88.2 % fast at tt).
