@@ -409,3 +409,12 @@ Extracted vco still settling at the end of a fit run
    fb drifting late by about 15 ps a cycle and its ripple (0.26 mV) is a
    correction, not the steady spur. Those two points now run 40 ns and are
    read after 24 ns. This has not been rerun.
+
+Stand-in table too coarse at ss
+   With each band fitted at 0.8 V, VDD/2 and 1.2 V, the table is linear over
+   the 0.345 V between VDD/2 and 1.2 V at ss, where band 7 of the extracted
+   vco bends (K_CCO 1.02 GHz/V at 0.947 V against a chord of 0.81 GHz/V). The
+   settling run locked where the transistors run 3.9 % faster, so the
+   transistor run needed a start shift of -30 mV and began pulling in. A
+   fourth control voltage near 1.0 V would cut this, at a third more fit
+   time. Not fixed.

@@ -1537,32 +1537,32 @@ shared the machine at a time with other work, so wall times are long.
    * - K_CCO at the lock point (GHz/V), fit error (%)
      - 1.62, 0.29
      - 1.57, -0.04
-     - SS_KCCO
+     - 1.02, 3.86
      - K_CCO points
    * - steady / stepped phase error (ps)
      - -0.9 / 48.2
      - 28.6 / 130.7
-     - SS_PHASE
+     - 109.3 / 272.3
      - transistor
    * - correction on C1 (mV), right_sign, right_count
      - +0.101, 1, 1
      - +0.204, 1, 1
-     - SS_CORRECTION
+     - +0.299, 1, 1
      - transistor
    * - ripple at f_REF (mV), spur (dBc)
      - 0.074, -64.5
      - 0.264, -53.7
-     - SS_SPUR
+     - 0.868, not printed
      - transistor
    * - power, buffers loaded (mW)
      - 6.75
      - 7.26
-     - SS_POWER
+     - 6.87
      - transistor
    * - refbuf / copy delay (ps)
      - 113.8 / 119.5
      - 113.9 / 119.5
-     - SS_DELAY
+     - 144.1 / 153.9
      - transistor
    * - locked
      - 1
@@ -1582,7 +1582,7 @@ shared the machine at a time with other work, so wall times are long.
    * - transistor run CPU (s), accepted points
      - 626, 11,300
      - 984, 11,258
-     - SS_CPU
+     - 662, 10,662
      - transistor
 
 At tt the extracted vco runs at 0.82 to 0.83 of the schematic's frequency in
@@ -1603,9 +1603,14 @@ points read the still-settling vco about 0.2 % fast (see the design
 failures), so its ripple and spur come from a correction, not a steady
 state.
 
-At ss ``locked`` is 0 only because the settling run stopped too early: lock
-was declared and held, but the phase was still closing (14 ps off at the end,
-1 ps a cycle) with a time constant near 27 cycles. The settling run now goes
+At ss ``locked`` is 0 because the settling run stopped too early: lock was
+declared and held, but the phase was still closing (14 ps off at the end,
+1 ps a cycle) with a time constant near 27 cycles. The transistor run at ss
+still shows the right count and sign, but it is no steady lock either. The
+stand-in ran 3.9 % slow at the lock point against the two K_CCO points, because
+band 7 bends between VDD/2 and 1.2 V and the table is linear there, so the run
+started with vctrl moved by -30 mV, and fb then drifted late by 47 ps in its
+first cycle. Its ripple (0.87 mV) is a pull-in correction. The settling run now goes
 on for 100 cycles after lock, and the K_CCO points now read the vco after
 24 ns of a 40 ns run. Neither change has been run at any corner yet.
 
