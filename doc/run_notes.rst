@@ -1619,8 +1619,9 @@ Not run
 
 The ff_1v89_m40c run on the extracted vco was started last and had not
 finished when these notes were written. The whole run on transistors
-(``make lock-full``) has not been run on the vco top, so its deck, which now
-comes from the same generator as the transistor run, has only been checked by
-the unit tests. ``make pfdcp`` and ``signoff sim signoff/essaline.toml
+(``make lock-full``) has not been run on the vco top. Its deck, which now
+comes from the same generator as the transistor run, was only run for 3 ns on
+the extracted vco at tt, which shows that it reads and finds its operating
+point. ``make pfdcp`` and ``signoff sim signoff/essaline.toml
 pfdcharge --corner tt`` were run on the new top and still print their figures
 (net charge 91.2 % slow and 88.2 % fast at tt).
