@@ -1617,8 +1617,12 @@ on for 100 cycles after lock, and the K_CCO points now read the vco after
 Not run
 ~~~~~~~
 
-The ff_1v89_m40c run on the extracted vco was started last and had not
-finished when these notes were written. The whole run on transistors
+The ff_1v89_m40c run on the extracted vco was started last and was stopped
+before its transistor run. Its fit (32 minutes of wall time) gave band 0 to
+band 7 at VDD/2 as 656, 731, 801, 868, 931, 991, 1049 and 1104 MHz, the pump
+current as 6.67, 11.08 and 19.23 µA at 0.8 V, VDD/2 and 1.2 V, and 0.133 pF
+into vctrl, so the search will pick band 1 or band 2, whose VDD/2 frequency
+sits at the count threshold. The whole run on transistors
 (``make lock-full``) has not been run on the vco top. Its deck, which now
 comes from the same generator as the transistor run, was only run for 3 ns on
 the extracted vco at tt, which shows that it reads and finds its operating
