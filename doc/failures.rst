@@ -403,3 +403,30 @@ Phase spacing over its limit on the extracted vco
    with 13 samples over. This is better than the 25.5 ps of the last
    schematic run, which held another band, but the cause found there (ring
    and buffer mismatch, each above its share) stands. Not fixed.
+
+Settling run too short at ss on the extracted vco
+   At ss the extracted vco settles in band 7 at vctrl = 0.947 V, where the
+   loop's phase closes with a time constant near 27 reference cycles (about
+   R1 C1). The settling run stopped 50 cycles after lock was declared, with
+   the phase still 14 ps off and moving 1 ps a cycle, so the phase spread
+   over the last 20 cycles was 23.6 ps against 20 ps and ``locked`` read 0.
+   The run now goes on for 100 cycles after lock. This has not been rerun.
+
+Extracted vco still settling at the end of a fit run
+   The fit runs start the vco from its operating point, and the extracted
+   block's frequency still falls by about 0.05 % a cycle 20 ns in (800.9 to
+   798.9 MHz in band 5 at 0.9 V and tt), because its mirror and vring settle
+   more slowly than the schematic's. The two K_CCO points taken from 8 to
+   20 ns read the vco about 0.2 % fast, so the tt transistor run started with
+   fb drifting late by about 15 ps a cycle and its ripple (0.26 mV) is a
+   correction, not the steady spur. Those two points now run 40 ns and are
+   read after 24 ns. This has not been rerun.
+
+Stand-in table too coarse at ss
+   With each band fitted at 0.8 V, VDD/2 and 1.2 V, the table is linear over
+   the 0.345 V between VDD/2 and 1.2 V at ss, where band 7 of the extracted
+   vco bends (K_CCO 1.02 GHz/V at 0.947 V against a chord of 0.81 GHz/V). The
+   settling run locked where the transistors run 3.9 % faster, so the
+   transistor run needed a start shift of -30 mV and began pulling in. A
+   fourth control voltage near 1.0 V would cut this, at a third more fit
+   time. Not fixed.
