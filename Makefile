@@ -10,7 +10,8 @@ PYTHON ?= python3
 all: test
 
 # one bench at one corner
-lock: cosim
+lock: cosim layout
+lock-full ring ringstart spacing model agree tuning: layout
 lock ring sampler ringstart pfdcharge model agree:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 

@@ -17,10 +17,12 @@ BANDS = 8
 COSIM_LIBRARY = Path("build/cosim/ctrl_cosim.so")
 BENCH_PIECES = ("benches/lock_logic.sp", "benches/lock_loads.sp", "benches/lock_standin.sp")
 
-# vco fit: every band at the window's ends and at VDD/2, where the search
-# counts. It starts at 0.8 V, because below that band 0 runs under 200 MHz at
-# ff and gives too few cycles in a fit run.
-FIT_VCTRL = (0.8, 1.2)
+# vco fit: every band at the window's ends, at 1.0 V and at VDD/2, where the
+# search counts. It starts at 0.8 V, because below that band 0 runs under
+# 200 MHz at ff and gives too few cycles in a fit run. The 1.0 V point is
+# there because band 7 bends above VDD/2 at ss, where the loop locks near
+# 0.95 V.
+FIT_VCTRL = (0.8, 1.0, 1.2)
 FIT_SETTLE = 8e-9
 FIT_STOP = 20e-9
 KCCO_SPAN = 0.02

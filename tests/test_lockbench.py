@@ -35,10 +35,10 @@ def test_extension_follows_the_end_slopes_and_never_goes_negative():
 
 def test_fit_points_hold_every_band_at_half_the_supply():
     points = lockbench.fit_points(1.71)
-    assert len(points) == 24
+    assert len(points) == 32
     assert (0, 0.855) in points and (7, 0.855) in points and (3, 1.2) in points
     # at 1.6 V, VDD/2 is the window's lower end and is fitted once
-    assert len(lockbench.fit_points(1.6)) == 16
+    assert len(lockbench.fit_points(1.6)) == 24
 
 
 def fit_rows(voltages=(0.8, 0.9, 1.2)):
