@@ -1,5 +1,5 @@
 * model bench: phase detector reset pulse with coincident inputs
-* Parameters from the bench: band, vc, vring.
+* Parameters from the bench: band, vc.
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -19,8 +19,14 @@ xpfd refi fb fbi up upb dn dnb vdd 0 pfd
 xmonitor refi fbi q vdd 0 sampler
 xcp up upb dn dnb ipump en vctrl vdd 0 cp
 xlpf vctrl 0 lpf
-xvi vctrl band2 band1 band0 iring ipump vdd 0 vi
-vring iring 0 {vring}
+xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco
+
+* the vco's phase buffers and divider, N = 8, lanes left off
+vn3 n3 0 {vdd}
+vn2 n2 0 0
+vn1 n1 0 0
+vn0 n0 0 0
+xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fbring n3 n2 n1 n0 vdd 0 essaline_clock
 
 * the top's logic and wire loads
 clogic_refi refi 0 20f
@@ -36,7 +42,7 @@ cw_ipump ipump 0 10f
 cw_vctrl vctrl 0 10f
 cw_q q 0 5f
 
-.ic v(vctrl)={vc} v(xlpf.vz)={vc}
+.ic v(vctrl)={vc} v(xlpf.vz)={vc} v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1 v(p2)=1 v(p6)=0 v(p3)=1 v(p7)=0
 .options method=trap
 
 .control

@@ -1,6 +1,6 @@
-ring kick run: vi, ring, loaded phase buffers and divider at one band and vctrl
+ring kick run: vco, loaded phase buffers and divider at one band and vctrl
 * cells/essaline.sp must be included ahead of this deck for essaline_clock.
-* The command bench adds the kick source ikick into xclock.p0.
+* The command bench adds the kick source ikick into p0.
 .param band=7 vc=0.95
 
 vdd vdd 0 {vdd}
@@ -9,11 +9,10 @@ vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
 
-* converter, pump output parked at mid-rail
-xvi vctrl band2 band1 band0 iring ipump vdd 0 vi
-vsense iring vring 0
-vpump ipump 0 {vdd/2}
-cw_vring vring 0 10f
+* the drawn block, with an idle pump on ipump
+xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco
+xcp 0 vdd 0 vdd ipump vdd vout vdd 0 cp
+vout vout 0 {vc}
 cw_vctrl vctrl 0 10f
 cw_ipump ipump 0 10f
 
@@ -22,7 +21,7 @@ vn3 n3 0 {vdd}
 vn2 n2 0 0
 vn1 n1 0 0
 vn0 n0 0 0
-xclock vring ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
+xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
 
 * lane loads: four samplers and 50 fF of route on each phase
 vlane vlane 0 {vdd}
@@ -68,6 +67,6 @@ croute6 ph6 0 50f
 croute7 ph7 0 50f
 
 * differential start
-.ic v(xclock.p0)=0 v(xclock.p4)=1 v(xclock.p1)=0 v(xclock.p5)=1
+.ic v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1
 .options method=trap
 .end

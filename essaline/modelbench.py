@@ -7,6 +7,7 @@ transistors through the step and compares the model with it.
 """
 
 import argparse
+import re
 import resource
 import sys
 import time
@@ -36,49 +37,98 @@ CYCLES_BEFORE_STEP = 4
 STEP_SPAN = 0.04
 RECORD_AFTER_STEP = 290e-9
 STEP_LEAD = 50e-12
+VCTRL = "xpll.vctrl"
+VZ = "xpll.xcontrol.xlpf.vz"
 
 
 # measurements
 
-CONVERTER_PHASE_RANGE = (-3.0, -30.0)
+STEP_DELAY = 1e-9
+TAU_GRID = np.geomspace(0.2e-9, 200e-9, 400)
 
 
-def single_pole(frequencies, response, phase_range=(-3.0, -60.0), tolerance_deg=3.0):
-    """Pole in Hz of a response that falls as 1/(1 + j f/fp).
+def cycle_means(t, v, edges):
+    """Mean of v over each whole cycle between successive edges: (cycle centres, means)."""
+    t, v = measure._waveform(t, v, "v")
+    edges = measure._edges("cycle edges", edges)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("the cycle edges run past the record")
+    if len(edges) < 2:
+        raise MeasureError("at least two cycle edges are needed")
+    means = np.array([measure._average(t, v, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    return (edges[:-1] + edges[1:]) / 2, means
 
-    The response is normalised to its first (lowest) frequency, which must lie
-    well below the pole. We fit Im(1/H) = f/fp by least squares over the points
-    whose phase lies inside phase_range, and refuse a response that does not
-    look like one pole there.
+
+def step_pole(t, current, edges, step_time, delay=STEP_DELAY, before=3):
+    """Pole in Hz of a current's response to a step at step_time, from its ring-cycle means.
+
+    The ring's switching rides on the current at the cycle rate, so we average
+    it over each ring cycle first. The means that start delay or more after the
+    step are fitted with a + b exp(-(t - step_time)/tau), tau taken from
+    TAU_GRID and refined around the best. The means of the `before` cycles
+    that end before the step give the start level, which the fitted
+    exponential must come back to at the step.
     """
-    frequencies = measure._samples("frequencies", frequencies)
-    try:
-        response = np.asarray(response, dtype=complex)
-    except (TypeError, ValueError):
-        raise MeasureError("the response is not an array of complex numbers") from None
-    if response.ndim != 1 or len(response) != len(frequencies):
-        raise MeasureError(f"{len(frequencies)} frequencies against a response of shape {response.shape}")
-    if not np.all(np.isfinite(response)) or np.any(response == 0):
-        raise MeasureError("the response holds zero, NaN or infinite values")
-    if len(frequencies) < 3 or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
-        raise MeasureError("the frequencies must be positive and strictly increasing")
+    step_time = measure._number("step time", step_time)
+    centres, means = cycle_means(t, current, edges)
+    ends = edges[1:]
+    starts = edges[:-1]
+    early = means[ends <= step_time]
+    if len(early) < before:
+        raise MeasureError(f"{len(early)} whole cycles before the step, {before} are needed")
+    level = float(np.mean(early[-before:]))
+    used = starts >= step_time + delay
+    if np.count_nonzero(used) < 6:
+        raise MeasureError(f"{np.count_nonzero(used)} whole cycles after the step, 6 are needed")
+    x = centres[used] - step_time
+    y = means[used]
 
-    normalised = response / response[0]
-    phase = np.degrees(np.unwrap(np.angle(normalised)))
-    high, low = phase_range
-    used = (phase <= high) & (phase >= low)
-    if np.count_nonzero(used) < 3:
-        raise MeasureError(f"only {np.count_nonzero(used)} points have a phase between {low} and {high} degrees")
+    def fit(tau):
+        design = np.column_stack((np.ones_like(x), np.exp(-x / tau)))
+        solution, *_ = np.linalg.lstsq(design, y, rcond=None)
+        return float(np.sum((design @ solution - y) ** 2)), solution
 
-    f = frequencies[used]
-    slope = np.sum(f * (1 / normalised[used]).imag) / np.sum(f * f)
-    if slope <= 0:
-        raise MeasureError("the response does not fall like a pole")
-    pole = 1 / slope
-    miss = np.abs(phase[used] + np.degrees(np.arctan(f / pole)))
-    if np.max(miss) > tolerance_deg:
-        raise MeasureError(f"a single pole at {pole:.4g} Hz misses the phase by {np.max(miss):.2f} degrees")
-    return float(pole)
+    residuals = [fit(tau)[0] for tau in TAU_GRID]
+    best = int(np.argmin(residuals))
+    if best in (0, len(TAU_GRID) - 1):
+        raise MeasureError("the step response has no time constant inside the fitted range")
+    fine = np.geomspace(TAU_GRID[best - 1], TAU_GRID[best + 1], 101)
+    tau = float(fine[int(np.argmin([fit(value)[0] for value in fine]))])
+    _, (final, amplitude) = fit(tau)
+    if tau > x[-1] / 2:
+        raise MeasureError(f"the record after the step is short for a time constant of {tau * 1e9:.3g} ns")
+    change = final - level
+    if change == 0 or abs(final + amplitude - level) > 0.3 * abs(change):
+        raise MeasureError("the fitted response does not start from the level before the step, "
+                           "so it is not one pole")
+    return 1 / (2 * np.pi * tau)
+
+
+def step_charge_capacitance(t, current, edges, step_time, step_v, after=3e-9):
+    """Capacitance that a voltage source sees from the charge it delivers across its own step.
+
+    current is the source's current as ngspice gives it (into its positive
+    node through the source), so the charge into the load is its negative.
+    The charge is integrated over whole ring cycles, from the last edge before
+    the step to the first edge after step_time + after, so the ring's
+    kickback drops out, and taken against the mean over the cycles before.
+    """
+    t, current = measure._waveform(t, current, "current")
+    edges = measure._edges("cycle edges", edges)
+    step_time = measure._number("step time", step_time)
+    step_v = measure._number("step", step_v)
+    if step_v == 0:
+        raise MeasureError("the step is zero")
+    earlier = edges[edges < step_time]
+    later = edges[edges >= step_time + after]
+    if len(earlier) < 3 or len(later) < 1:
+        raise MeasureError("the step needs two whole cycles before it and one after the charge window")
+    base = measure._average(t, current, earlier[-3], earlier[-1])
+    charge = -(measure._average(t, current, earlier[-1], later[0]) - base) * (later[0] - earlier[-1])
+    capacitance = charge / step_v
+    if capacitance <= 0:
+        raise MeasureError("the load took charge against the step, the current's sign is reversed")
+    return float(capacitance)
 
 
 def pulse_widths(t, v, threshold, start=0.0):
@@ -211,28 +261,6 @@ def searched_band(frequency_of, divide, f_ref=F_REF):
 
 # other benches and the model, one place each
 
-def tuning(corner, bands, vctrls):
-    """Output frequency and ring supply of each band at each control voltage, from the ring bench."""
-    try:
-        from essaline.ringbench import tuning_table
-    except ImportError as error:
-        raise BenchError(f"the ring bench can't be imported: {error}") from error
-    table = tuning_table(corner, list(bands), list(vctrls))
-    result = {}
-    for band in bands:
-        row = table.get(band, table.get(str(band)))
-        if row is None:
-            raise BenchError(f"the ring bench gave no row for band {band}")
-        f = np.asarray(row["f"], dtype=float)
-        vring = np.asarray(row["vring"], dtype=float)
-        if f.shape != (len(vctrls),) or vring.shape != (len(vctrls),):
-            raise BenchError(f"the ring bench gave band {band} at {f.size} of {len(vctrls)} points")
-        if not (np.all(np.isfinite(f)) and np.all(f > 0) and np.all(np.isfinite(vring))):
-            raise BenchError(f"the ring bench gave band {band} a frequency that is not positive")
-        result[band] = {"f": f, "vring": vring}
-    return result
-
-
 def noise_sources(corner, band, vctrl):
     """Noise sources at the operating point, from the noise bench in its reduced mode."""
     try:
@@ -263,10 +291,11 @@ def loop_model():
 
 def run_deck(corner, deck, parameters):
     # A run that writes nothing must not leave the last run's record to be read as its own.
-    (corner.folder / f"{deck}.txt").unlink(missing_ok=True)
+    for stale in corner.folder.glob(f"{deck}*.txt"):
+        stale.unlink()
     lines = [f"model bench, {deck}"]
     lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
-    lines += [f".include {BENCHES / deck}.sp", ".end", ""]
+    lines += [f".include {corner.top}", f".include {BENCHES / deck}.sp", ".end", ""]
     return corner.run(deck, "\n".join(lines))
 
 
@@ -291,27 +320,163 @@ def printed(log, name):
         raise BenchError(f"{name} is not a number: {found[0]}") from None
 
 
-def converter_and_pump(corner, band, vring):
-    """Preset level, and G_m R2 and the pump's up and down currents over the window."""
-    log = run_deck(corner, "model_dc", {"band": band, "vring": vring})
-    data = load(corner, "model_dc.txt", 6)
-    sweep = {"vctrl": data[:, 0], "vs": data[:, 1], "i_up": data[:, 3], "i_dn": data[:, 5]}
-    if np.any(sweep["i_up"] <= 0) or np.any(sweep["i_dn"] <= 0):
-        raise BenchError("a pump current is not positive over the sweep")
+# vco runs: the drawn block at one band and vctrl, loaded as in the top
+
+def vco_extracted(corner):
+    """1 when the corner's netlist holds the vco as a flat extraction, 0 when it holds the schematic.
+
+    The schematic's vco is made of the vi and ring subcircuits. The
+    extraction is one flat subcircuit with the same ports.
+    """
+    text = corner.netlist.lower()
+    found = re.search(r"^\s*\.subckt\s+vco\s(.*?)^\s*\.ends", text, re.MULTILINE | re.DOTALL)
+    if found is None:
+        raise BenchError("the corner's netlist has no vco subcircuit")
+    parts = re.findall(r"^\s*x\S*\s.*\s(vi|ring)\s*$", found.group(1), re.MULTILINE)
+    return 0 if parts else 1
+
+
+def vco_source(corner):
+    view = "extracted" if vco_extracted(corner) else "schematic"
+    return f"vco {view}, the other blocks on the schematic"
+
+
+VCO_DECK = BENCHES / "model_vco.sp"
+VCO_VECTORS = "v(p0) v(p4) v(p1) v(p5) v(xvco.vring) i(vsense) i(vc)"
+SETTLE = 3e-9
+RECORD = 6e-9
+STEP_V = -0.02
+AFTER_STEP = 30e-9
+LAG_TOLERANCE = 0.03
+
+
+def record_length(band):
+    return RECORD * 15 / (8 + band)
+
+
+def vco_deck(top, points, folder):
+    """model_vco.sp with one transient for each (band, vctrl, stepped) point.
+
+    A stepped point moves vctrl by STEP_V once its frequency has been
+    recorded and runs AFTER_STEP longer, for the converter's pole and the
+    vco's load on vctrl.
+    """
+    try:
+        title, rest = VCO_DECK.read_text().split("\n", 1)
+    except OSError as error:
+        raise BenchError(f"the vco deck can't be read: {error}") from error
+    body = [line for line in rest.splitlines() if line.strip().lower() != ".end"]
+    runs = []
+    for index, (band, vctrl, stepped) in enumerate(points):
+        step_time = SETTLE + record_length(band)
+        stop = step_time + (AFTER_STEP if stepped else 0.0)
+        runs.append(f"""alterparam band={band}
+alterparam vc={vctrl:.6g}
+alterparam step={STEP_V:g}
+alterparam tstep={step_time if stepped else 1.0:.6g}
+reset
+tran 5p {stop:.6g} 0 20p
+wrdata {folder}/vco_{index}.txt {VCO_VECTORS}""")
+    body = "\n".join(body)
+    control = "\n".join(runs)
+    return f"""{title}
+.include {top}
+{body}
+.control
+set num_threads=1
+set wr_singlescale
+{control}
+quit
+.endc
+.end
+"""
+
+
+def vco_point(data, band, stepped):
+    """Frequency, stage lag, vring and ipump before the step; pole and vctrl load after it."""
+    t = data[:, 0]
+    step_time = SETTLE + record_length(band)
+    stage0 = data[:, 1] - data[:, 2]
+    stage1 = data[:, 3] - data[:, 4]
+    edges = measure.rising_edges(t, stage0, 0.0)
+    early = edges[(edges >= SETTLE) & (edges <= step_time)]
+    if len(early) < 3:
+        raise MeasureError(f"{len(early)} ring cycles before the step, at least 2 whole ones are needed")
+    period = (early[-1] - early[0]) / (len(early) - 1)
+    later = measure.rising_edges(t, stage1, 0.0)
+    lags = [np.min(later[later > edge] - edge) / period for edge in early[:-1] if np.any(later > edge)]
+    result = {
+        "f": 1 / period,
+        "lag": float(np.median(lags)),
+        "vring": measure._average(t, data[:, 5], early[0], early[-1]),
+        "ipump": measure._average(t, data[:, 6], early[0], early[-1]),
+    }
+    if stepped:
+        result["pole"] = step_pole(t, data[:, 6], edges, step_time)
+        result["load"] = step_charge_capacitance(t, data[:, 7], edges, step_time, STEP_V)
+    return result
+
+
+def vco_table(corner, bands, vctrls, stepped_band=None):
+    """Each band at each control voltage, with the steps on stepped_band.
+
+    Returns {band: {"f", "vring", "ipump"[, "pole", "load"]: arrays over vctrls}}.
+    """
+    points = [(band, float(vctrl), band == stepped_band) for band in bands for vctrl in vctrls]
+    corner.run("vco", vco_deck(corner.top, points, corner.folder))
+    table = {}
+    for index, (band, vctrl, stepped) in enumerate(points):
+        data = load(corner, f"vco_{index}.txt", 8)
+        try:
+            point = vco_point(data, band, stepped)
+        except MeasureError as error:
+            raise BenchError(f"band {band} at {vctrl:g} V: {error}") from None
+        if abs(point["lag"] - 0.125) > LAG_TOLERANCE:
+            raise BenchError(f"band {band} at {vctrl:g} V: stage 1 lags stage 0 by {point['lag']:.3f} "
+                             "of a period, not 1/8, so the ring runs in another mode")
+        row = table.setdefault(band, {})
+        for name, value in point.items():
+            row.setdefault(name, []).append(value)
+    return {band: {name: np.array(values) for name, values in row.items()} for band, row in table.items()}
+
+
+def tuning(corner, bands, vctrls):
+    """Output frequency and ring supply of each band at each control voltage."""
+    return vco_table(corner, bands, vctrls)
+
+
+# other blocks
+
+PUMP_RATIO = 1 / 8
+R1_UNITS = 3.2
+
+
+def pump_sweep(corner, band):
+    """Preset level, and the vco's ipump and the pump's up and down currents over vctrl."""
+    log = run_deck(corner, "model_dc", {"band": band})
+    up = load(corner, "model_dc_up.txt", 3)
+    dn = load(corner, "model_dc_dn.txt", 2)
+    if up.shape[0] != dn.shape[0] or np.any(up[:, 0] != dn[:, 0]):
+        raise BenchError("the up and down sweeps do not share their control voltages")
+    sweep = {"vctrl": up[:, 0], "ipump": up[:, 1], "i_up": up[:, 2], "i_dn": dn[:, 1]}
+    for name in ("ipump", "i_up", "i_dn"):
+        if np.any(sweep[name] <= 0):
+            raise BenchError(f"{name} is not positive over the sweep")
     return printed(log, "preset_v"), sweep
 
 
-def converter_pole(corner, band, vctrl, vring):
-    run_deck(corner, "model_vi", {"band": band, "vc": vctrl, "vring": vring})
-    data = load(corner, "model_vi.txt", 3)
-    # Fitted up to -30 degrees, a few times f_BW. Above that the converter
-    # falls more slowly than one pole, so the fitted pole overstates its lag
-    # at high frequency, which is on the safe side.
-    return single_pole(data[:, 0], data[:, 1] + 1j * data[:, 2], phase_range=CONVERTER_PHASE_RANGE)
+def degeneration(sweep, grid, r1):
+    """G_m R2 at the grid points, from the slope of ipump.
+
+    I_ctrl is ipump over the pump mirror's ratio and R2 is R1 over its
+    number of units, both by construction, so this figure is only as good as
+    those ratios at the corner. The model does not use it.
+    """
+    return slope_at(sweep["vctrl"], sweep["ipump"], grid) / PUMP_RATIO * r1 / R1_UNITS
 
 
-def detector_reset(corner, band, vctrl, vring):
-    run_deck(corner, "model_pfd", {"band": band, "vc": vctrl, "vring": vring})
+def detector_reset(corner, band, vctrl):
+    run_deck(corner, "model_pfd", {"band": band, "vc": vctrl})
     data = load(corner, "model_pfd.txt", 4)
     return reset_pulse(data[:, 0], data[:, 1], data[:, 3], corner.vdd / 2, start=20e-9)
 
@@ -335,67 +500,73 @@ def grid_for(preset_v):
     return [WINDOW[0], preset_v - BELOW_PRESET, preset_v, preset_v + ABOVE_PRESET, WINDOW[1]]
 
 
-def ring_supply(table, band, vctrl, grid):
-    return float(np.interp(vctrl, grid, table[band]["vring"]))
-
-
-def parameters(corner, grid, preset_v, sweep, table, poles, widths, filter_rc, source):
+def parameters(corner, grid, preset_v, sweep, table, stepped, widths, filter_rc, source):
+    """The model's parameter set. The vco's load on vctrl goes into C2, since both are shunt on vctrl."""
     model = loop_model()
     r1, c1, c2 = filter_rc
-    gm_r2 = slope_at(sweep["vctrl"], sweep["vs"], grid)
+    load_c = float(np.median(table[stepped]["load"]))
     return model.LoopParameters(
         corner=corner.name, source=source, f_ref=F_REF, vdd=corner.vdd,
-        r1=r1, c1=c1, c2=c2, window=list(WINDOW), preset_v=preset_v,
+        r1=r1, c1=c1, c2=c2 + load_c, window=list(WINDOW), preset_v=preset_v,
         vctrl_points=list(grid),
         i_up=list(np.interp(grid, sweep["vctrl"], sweep["i_up"])),
         i_dn=list(np.interp(grid, sweep["vctrl"], sweep["i_dn"])),
-        t_reset=float(np.mean(widths)), vi_pole_hz=list(poles),
+        t_reset=float(np.mean(widths)), vi_pole_hz=list(table[stepped]["pole"]),
         tuning={str(band): list(row["f"]) for band, row in table.items()},
-        gm_r2=list(gm_r2))
+        gm_r2=list(degeneration(sweep, grid, r1)))
 
 
-def common_figures(figures, preset_v, widths, filter_rc, sweep, grid):
+def common_figures(figures, preset_v, widths, filter_rc, sweep, grid, table, stepped):
     r1, c1, c2 = filter_rc
     figures["preset_v"] = preset_v
     figures["up_width_ps"], figures["dn_width_ps"] = (w * 1e12 for w in widths)
     figures["r1_kohm"], figures["c1_pf"], figures["c2_pf"] = r1 * 1e-3, c1 * 1e12, c2 * 1e12
+    figures["vco_load_ff"] = float(np.median(table[stepped]["load"])) * 1e15
     up = np.interp(grid, sweep["vctrl"], sweep["i_up"])
     dn = np.interp(grid, sweep["vctrl"], sweep["i_dn"])
     figures["pump_mismatch_pct"] = float(np.max(200 * np.abs(up - dn) / (up + dn)))
+
+
+def point_figures(figures, names, grid, sweep, table, stepped, params):
+    ipump = np.interp(grid, sweep["vctrl"], sweep["ipump"])
+    row = table[stepped]
+    for index, point in enumerate(names):
+        figures[f"ipump_{point}_ua"] = ipump[index] * 1e6
+        figures[f"ictrl_{point}_ua"] = ipump[index] / PUMP_RATIO * 1e6
+        figures[f"gm_r2_{point}"] = params.gm_r2[index]
+        figures[f"vi_pole_{point}_mhz"] = row["pole"][index] * 1e-6
+        figures[f"vring_b{stepped}_{point}_v"] = row["vring"][index]
+        figures[f"ipump_ring_b{stepped}_{point}_ua"] = row["ipump"][index] * 1e6
+    for band, band_row in table.items():
+        for index, point in enumerate(names):
+            figures[f"band{band}_{point}_mhz"] = band_row["f"][index] * 1e-6
 
 
 # model bench
 
 def fit_parameters(corner, figures):
     """Every block bench the model needs, at the corner; the parameters and the band the search picks at each N."""
-    # converter, pump and preset
-    preset_v, sweep = converter_and_pump(corner, 7, 0.7 * corner.vdd)
+    figures["vco_extracted"] = vco_extracted(corner)
+
+    # pump and preset through the vco's ipump
+    preset_v, sweep = pump_sweep(corner, 7)
     grid = grid_for(preset_v)
 
-    # every band at every grid point
-    table = tuning(corner, BANDS, grid)
+    # Every band at every grid point. Band 7 carries the steps, since every
+    # segment's gate is then on the converter's mirror node and its pole is
+    # the lowest of the bands.
+    table = vco_table(corner, BANDS, grid, stepped_band=7)
     at_preset = {band: row["f"][GRID_NAMES.index("preset")] for band, row in table.items()}
     searched = {n: searched_band(at_preset.__getitem__, n) for n in DIVIDES}
 
-    # converter pole, band 7 and the band of N = 8, lowest of the two at each point
-    poles = []
-    for vctrl in grid:
-        poles.append(min(converter_pole(corner, band, vctrl, ring_supply(table, band, vctrl, grid))
-                         for band in sorted({7, searched[8]})))
-
     # detector and filter
-    widths = detector_reset(corner, searched[8], preset_v, ring_supply(table, searched[8], preset_v, grid))
+    widths = detector_reset(corner, searched[8], preset_v)
     filter_rc = loop_filter(corner, preset_v)
 
-    params = parameters(corner, grid, preset_v, sweep, table, poles, widths, filter_rc,
-                        f"model bench at {corner.name}, block benches on the schematic")
-    common_figures(figures, preset_v, widths, filter_rc, sweep, grid)
-    for index, point in enumerate(GRID_NAMES):
-        figures[f"gm_r2_{point}"] = params.gm_r2[index]
-        figures[f"vi_pole_{point}_mhz"] = poles[index] * 1e-6
-    for band, row in table.items():
-        for index, point in enumerate(GRID_NAMES):
-            figures[f"band{band}_{point}_mhz"] = row["f"][index] * 1e-6
+    params = parameters(corner, grid, preset_v, sweep, table, 7, widths, filter_rc,
+                        f"model bench at {corner.name}, {vco_source(corner)}")
+    common_figures(figures, preset_v, widths, filter_rc, sweep, grid, table, 7)
+    point_figures(figures, GRID_NAMES, grid, sweep, table, 7, params)
     return params, searched
 
 
@@ -543,7 +714,7 @@ def step_deck(band, vctrl, vdd, stop, raw, top):
     an edge that came in lock.
     """
     controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 0"
-    saved = "v(ref) v(fb) v(xpll.xcontrol.vctrl) v(xpll.xcontrol.xlpf.vz)"
+    saved = f"v(ref) v(fb) v({VCTRL}) v({VZ})"
     # held_loop always moves the reference once, and a zero shift leaves it where it was.
     deck = "whole loop on transistors, reference step\n" + lockbench.held_loop(
         f"{vctrl:.6f}", f"{vctrl:.6f}", controls, band, vdd, lockbench.HOLD, stop, (3, 4), STEP_LEAD,
@@ -587,18 +758,19 @@ def agreement(corner, figures):
     model = loop_model()
 
     # what the step needs
-    preset_v, sweep = converter_and_pump(corner, 7, 0.7 * corner.vdd)
+    figures["vco_extracted"] = vco_extracted(corner)
+    preset_v, sweep = pump_sweep(corner, 7)
     grid_for(preset_v)
     band, at_preset = settled_band(corner, preset_v)
     grid = step_grid(corner, band, preset_v, at_preset)
-    table = tuning(corner, [band], grid)
-    poles = [converter_pole(corner, band, v, ring_supply(table, band, v, grid)) for v in grid]
-    widths = detector_reset(corner, band, grid[1], ring_supply(table, band, grid[1], grid))
+    table = vco_table(corner, [band], grid, stepped_band=band)
+    widths = detector_reset(corner, band, grid[1])
     filter_rc = loop_filter(corner, grid[1])
-    params = parameters(corner, grid, preset_v, sweep, table, poles, widths, filter_rc,
-                        f"agreement bench at {corner.name}, block benches on the schematic")
+    params = parameters(corner, grid, preset_v, sweep, table, band, widths, filter_rc,
+                        f"agreement bench at {corner.name}, {vco_source(corner)}")
     params.to_json(str(corner.folder / "params.json"))
-    common_figures(figures, preset_v, widths, filter_rc, sweep, grid)
+    common_figures(figures, preset_v, widths, filter_rc, sweep, grid, table, band)
+    point_figures(figures, ("low", "middle", "high"), grid, sweep, table, band, params)
     lock_vctrl = model.lock_point(params, band, STEP_DIVIDE)
     if lock_vctrl is None:
         raise BenchError(f"band {band} has no lock point at N = {STEP_DIVIDE} inside the window")
@@ -622,8 +794,8 @@ def agreement(corner, figures):
     fb_edges = measure.rising_edges(t, record["v(fb)"], threshold)
     # Before the line-up the reference source copies fb, whose periods can be as short as the step's.
     step, start, first_fb = step_start(ref_edges[ref_edges > lockbench.HOLD + 2 * lockbench.PERIOD], fb_edges)
-    vctrl = float(np.interp(start, t, record["v(xpll.xcontrol.vctrl)"]))
-    vz = float(np.interp(start, t, record["v(xpll.xcontrol.xlpf.vz)"]))
+    vctrl = float(np.interp(start, t, record[f"v({VCTRL})"]))
+    vz = float(np.interp(start, t, record[f"v({VZ})"]))
     figures["step_vctrl_v"] = vctrl
     figures["step_vz_v"] = vz
     figures["step_phase_error_ps"] = float(measure.nearest_delays([step], fb_edges)[0] * 1e12)

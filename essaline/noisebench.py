@@ -4,6 +4,12 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so every figure here is an estimate from simulated sensitivities
 and device noise (Hajimiri and Lee, "A General Theory of Phase Noise in
 Electrical Oscillators", IEEE JSSC 1998, sections III and IV).
+
+The kicks run on the vco as the netlist gives it, which in sign-off is its
+flat extraction. Two parts stay on the schematic, because .noise must name
+the devices or sense a current inside the block: the ring devices on the
+kicked node, pinned at the bias points of the kicked run, and the
+converter (the vi subcircuit of cells/vco.sp) for its noise at vctrl.
 """
 
 import argparse
@@ -22,7 +28,8 @@ RING_DECK = Path("benches/noise_ring.sp")
 PINS_DECK = Path("benches/noise_pins.sp")
 BLOCKS_DECK = Path("benches/noise_blocks.sp")
 STAGES_DECK = Path("benches/noise_stages.sp")
-RING_CELL = Path("cells/ring.sp")
+VCO_CELL = Path("cells/vco.sp")
+CONVERTER_NAME = "noise_vi"
 
 RING_NODES = ("p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7")
 KICKED = "p0"
@@ -123,7 +130,7 @@ def kick_schedule(count, spacing, period, dq=DQ, start=WARM_UP, halves=True):
     return np.array(times), np.array(charges)
 
 
-def kick_source(times, charges, node=f"xclock.{KICKED}"):
+def kick_source(times, charges, node=KICKED):
     """A PWL current source into node with one trapezoid pulse of the given charge at each time."""
     width = FLAT + RISE
     points = ["0 0"]
@@ -371,7 +378,7 @@ def edge_jitter(density, f, slope):
 
 # ring devices
 
-def node_devices(cell=RING_CELL, node=KICKED):
+def node_devices(cell=VCO_CELL, node=KICKED):
     """Instance lines of the ring devices whose drain or source is node, from the cell file.
 
     Returns [(name, terminal lines)] where each entry is the device line with
@@ -409,17 +416,40 @@ def node_devices(cell=RING_CELL, node=KICKED):
 # running
 
 def operating_point(corner, band=None, vctrl=None):
-    """band and vctrl of the run, band 7 and its 800 MHz point from the ring bench's three voltages unless given."""
+    """band and vctrl of the run, band 7 and its 800 MHz point from the vco at three voltages unless given."""
     band = 7 if band is None else int(band)
     if vctrl is None:
-        from essaline import ringbench
+        from essaline import modelbench
 
-        table = ringbench.tuning_table(corner, (band,))
-        try:
-            vctrl = ringbench.lock_point(table, band, TARGET)["vctrl"]
-        except measure.MeasureError as error:
-            raise BenchError(f"no operating point at {TARGET / 1e6:.0f} MHz: {error}") from None
+        window = (0.70, 0.95, 1.20)
+        f = modelbench.tuning(corner, [band], window)[band]["f"]
+        if not np.all(np.diff(f) > 0) or not f[0] <= TARGET <= f[-1]:
+            raise BenchError(f"band {band} does not reach {TARGET / 1e6:.0f} MHz inside the window "
+                             "with a rising frequency")
+        vctrl = np.interp(TARGET, f, window)
     return band, float(vctrl)
+
+
+def schematic_converter(cell=VCO_CELL, name=CONVERTER_NAME):
+    """The vi subcircuit of the vco's schematic, renamed so that it can't clash with the netlist's own."""
+    try:
+        text = Path(cell).read_text()
+    except OSError as error:
+        raise BenchError(f"vco cell {cell} is missing: {error}") from None
+    lines, inside = [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] and fields[0].lower() == ".subckt" and fields[1:2] == ["vi"]:
+            inside = True
+            line = f".subckt {name} " + " ".join(fields[2:])
+        if inside:
+            lines.append(line.split("$")[0].rstrip())
+            if fields and fields[0].lower() == ".ends":
+                lines[-1] = f".ends {name}"
+                break
+    if not lines or not lines[-1].startswith(".ends"):
+        raise BenchError(f"{cell} has no complete vi subcircuit")
+    return "\n".join(lines)
 
 
 def ring_run(corner, band, vctrl, reduced=False, dq=DQ):
@@ -429,13 +459,13 @@ def ring_run(corner, band, vctrl, reduced=False, dq=DQ):
     times, charges = kick_schedule(plan["kicks"], plan["spacing"], period_guess, dq, halves=plan["halves"])
     stop = times[-1] + plan["spacing"] * period_guess
     step = period_guess / STEPS_PER_CYCLE
-    nodes = " ".join(f"v(xclock.{node})" for node in RING_NODES)
+    nodes = " ".join(f"v({node})" for node in RING_NODES)
     control = f"""alterparam band={band}
 alterparam vc={vctrl:g}
 reset
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
 rusage all
-wrdata {corner.folder}/kick.txt {nodes} v(vring) {' '.join(f'v({node})' for node in PHBUF_EDGE)}"""
+wrdata {corner.folder}/kick.txt {nodes} v(xvco.vring) {' '.join(f'v({node})' for node in PHBUF_EDGE)}"""
     deck = compose(RING_DECK, corner.top, kick_source(times, charges), control)
     log = corner.run("noise_ring", deck)
     cpu, points = spice.cpu_seconds(log)
@@ -547,7 +577,7 @@ reset"""
                  f"setplot noise{2 * plot + 1}", f"wrdata {folder}/{name}.txt {kind}_spectrum"]
     runs += ["tran 1p 4n 0 2p",
              f"wrdata {folder}/refbuf_edge.txt {' '.join(f'v({node})' for node in REFBUF_EDGE)}"]
-    corner.run("noise_blocks", compose(BLOCKS_DECK, None, "", "\n".join(runs)))
+    corner.run("noise_blocks", compose(BLOCKS_DECK, None, schematic_converter(), "\n".join(runs)))
     loop = {name: read_spectrum(folder / f"{name}.txt") for name, _, _ in LOOP_NOISE}
 
     # stage sweeps

@@ -8,47 +8,123 @@ from essaline.measure import MeasureError
 from essaline.spice import BenchError
 
 
-def pole_response(f, pole, gain=2.5e-3):
-    return gain / (1 + 1j * f / pole)
+RING_PERIOD = 1.25e-9
+STEP_AT = 12e-9
 
 
-FREQUENCIES = np.logspace(4, 9, 101)
+def ring_edges(stop=60e-9, period=RING_PERIOD, start=0.37e-9):
+    return np.arange(start, stop, period)
 
 
-# converter pole
-
-@pytest.mark.parametrize("pole", [30e6, 15e6, 60e6])
-def test_single_pole_recovers_a_known_pole(pole):
-    found = modelbench.single_pole(FREQUENCIES, pole_response(FREQUENCIES, pole))
-    assert found == pytest.approx(pole, rel=0.02)
+def stepped_current(t, tau, before=10e-6, after=9e-6, ripple=20e-6):
+    """A current that settles from before to after with one time constant, with the ring's ripple on it."""
+    settled = np.where(t < STEP_AT, before, after + (before - after) * np.exp(-(t - STEP_AT) / tau))
+    return settled + ripple * np.sin(2 * np.pi * (t - 0.37e-9) / RING_PERIOD)
 
 
-def test_single_pole_ignores_the_gain_and_its_sign():
-    found = modelbench.single_pole(FREQUENCIES, pole_response(FREQUENCIES, 30e6, gain=-7.0))
-    assert found == pytest.approx(30e6, rel=0.02)
+T_STEP = np.arange(0, 60e-9, 2e-12)
 
 
-def test_single_pole_refuses_two_poles():
-    response = pole_response(FREQUENCIES, 30e6) / (1 + 1j * FREQUENCIES / 30e6)
+# converter pole from the step
+
+@pytest.mark.parametrize("tau", [2e-9, 5.3e-9, 10e-9])
+def test_step_pole_recovers_a_known_time_constant(tau):
+    pole = modelbench.step_pole(T_STEP, stepped_current(T_STEP, tau), ring_edges(), STEP_AT)
+    assert pole == pytest.approx(1 / (2 * np.pi * tau), rel=0.03)
+
+
+def test_step_pole_ignores_the_step_direction():
+    up = stepped_current(T_STEP, 5e-9, before=9e-6, after=10e-6)
+    pole = modelbench.step_pole(T_STEP, up, ring_edges(), STEP_AT)
+    assert pole == pytest.approx(1 / (2 * np.pi * 5e-9), rel=0.03)
+
+
+def test_step_pole_refuses_a_response_with_a_jump():
+    # half the change at once and half through the pole is not one pole
+    current = stepped_current(T_STEP, 5e-9)
+    current[T_STEP >= STEP_AT] -= 0.5e-6
     with pytest.raises(MeasureError):
-        modelbench.single_pole(FREQUENCIES, response)
+        modelbench.step_pole(T_STEP, current, ring_edges(), STEP_AT)
 
 
-def test_single_pole_refuses_a_rising_phase():
-    response = 1 + 1j * FREQUENCIES / 30e6
+def test_step_pole_refuses_a_short_record_or_no_step():
     with pytest.raises(MeasureError):
-        modelbench.single_pole(FREQUENCIES, response)
+        modelbench.step_pole(T_STEP, stepped_current(T_STEP, 30e-9), ring_edges(), STEP_AT)
+    with pytest.raises(MeasureError):
+        modelbench.step_pole(T_STEP, stepped_current(T_STEP, 5e-9, after=10e-6), ring_edges(), STEP_AT)
+    with pytest.raises(MeasureError):
+        modelbench.step_pole(T_STEP, stepped_current(T_STEP, 5e-9), ring_edges(), 1e-9)
 
 
-def test_single_pole_refuses_a_garbled_record():
-    response = pole_response(FREQUENCIES, 30e6)
-    response[40] = np.nan
+def test_step_pole_refuses_garbled_input():
+    current = stepped_current(T_STEP, 5e-9)
+    current[100] = np.nan
     with pytest.raises(MeasureError):
-        modelbench.single_pole(FREQUENCIES, response)
+        modelbench.step_pole(T_STEP, current, ring_edges(), STEP_AT)
     with pytest.raises(MeasureError):
-        modelbench.single_pole(FREQUENCIES[:-1], pole_response(FREQUENCIES, 30e6))
+        modelbench.step_pole(T_STEP[:-1], stepped_current(T_STEP, 5e-9), ring_edges(), STEP_AT)
     with pytest.raises(MeasureError):
-        modelbench.single_pole(FREQUENCIES[:50], pole_response(FREQUENCIES[:50], 1e12))
+        modelbench.step_pole(T_STEP, stepped_current(T_STEP, 5e-9), ring_edges()[::-1], STEP_AT)
+
+
+# vctrl load from the step's charge
+
+def source_current(t, capacitance, step_v, edge=20e-12, ripple=2e-6):
+    """A source's current (into its positive node) as it steps a capacitor, with kickback at the ring rate."""
+    slope = np.where((t >= STEP_AT) & (t < STEP_AT + edge), step_v / edge, 0.0)
+    return -capacitance * slope + ripple * np.sin(2 * np.pi * (t - 0.37e-9) / RING_PERIOD)
+
+
+@pytest.mark.parametrize("step_v", [-0.02, 0.02])
+def test_step_charge_gives_the_capacitance(step_v):
+    found = modelbench.step_charge_capacitance(T_STEP, source_current(T_STEP, 250e-15, step_v),
+                                               ring_edges(), STEP_AT, step_v)
+    assert found == pytest.approx(250e-15, rel=0.03)
+
+
+def test_step_charge_refuses_a_reversed_current():
+    with pytest.raises(MeasureError):
+        modelbench.step_charge_capacitance(T_STEP, -source_current(T_STEP, 250e-15, -0.02),
+                                           ring_edges(), STEP_AT, -0.02)
+
+
+def test_step_charge_refuses_a_zero_step_or_a_missing_cycle():
+    current = source_current(T_STEP, 250e-15, -0.02)
+    with pytest.raises(MeasureError):
+        modelbench.step_charge_capacitance(T_STEP, current, ring_edges(), STEP_AT, 0.0)
+    with pytest.raises(MeasureError):
+        modelbench.step_charge_capacitance(T_STEP, current, ring_edges(stop=14e-9), STEP_AT, -0.02)
+
+
+# which vco the netlist holds
+
+class Netlist:
+    def __init__(self, text):
+        self.netlist = text
+
+
+SCHEMATIC_VCO = """.subckt vi vctrl band2 band1 band0 iring ipump vdd vss
+xm1 vpb vctrl vs vs sky130_fd_pr__nfet_01v8 w=160 l=0.5
+.ends
+.subckt vco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd vss
+xvi vctrl band2 band1 band0 vring ipump vdd vss vi
+xring vring p7 p6 p5 p4 p3 p2 p1 p0 vss ring
+.ends
+"""
+
+EXTRACTED_VCO = """.subckt vco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd vss
+X0 vpb vctrl xvi_vs xvi_vs sky130_fd_pr__nfet_01v8 w=5 l=0.5
+X1 p0 p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15
+C0 vring vss 12.3f
+.ends
+"""
+
+
+def test_vco_view_is_read_from_the_netlist():
+    assert modelbench.vco_extracted(Netlist(SCHEMATIC_VCO)) == 0
+    assert modelbench.vco_extracted(Netlist(EXTRACTED_VCO)) == 1
+    with pytest.raises(BenchError):
+        modelbench.vco_extracted(Netlist(SCHEMATIC_VCO.replace("vco", "oscillator")))
 
 
 # reset pulse
@@ -225,9 +301,9 @@ def test_printed_value_must_appear_once():
 
 def test_garbled_or_missing_record_fails():
     with pytest.raises(BenchError):
-        modelbench.load(Folder(CASES), "model_dc_garbled.txt", 6)
+        modelbench.load(Folder(CASES), "model_dc_garbled.txt", 3)
     with pytest.raises(BenchError):
-        modelbench.load(Folder(CASES), "no_such_record.txt", 6)
+        modelbench.load(Folder(CASES), "no_such_record.txt", 3)
 
 
 # the step
@@ -295,9 +371,3 @@ def test_pump_offset_sign_follows_the_weaker_source():
     assert modelbench.pump_offset(Pump(9e-6, 10e-6), 0.9, 240e-12, 240e-12) == pytest.approx(240e-12 / 9)
     assert modelbench.pump_offset(Pump(10e-6, 9e-6), 0.9, 240e-12, 240e-12) == pytest.approx(-24e-12)
     assert modelbench.pump_offset(Pump(10e-6, 10e-6), 0.9, 230e-12, 240e-12) == pytest.approx(10e-12)
-
-
-def test_converter_range_fits_the_pole_below_a_far_one():
-    response = pole_response(FREQUENCIES, 20e6) / (1 + 1j * FREQUENCIES / 200e6)
-    pole = modelbench.single_pole(FREQUENCIES, response, phase_range=modelbench.CONVERTER_PHASE_RANGE)
-    assert pole == pytest.approx(20e6, rel=0.1)

@@ -260,3 +260,34 @@ def test_node_charge_reads_the_step_on_the_flat_top():
     assert used == 1
     assert capacitance == pytest.approx(50e-15, rel=0.1)
     assert swing == pytest.approx(1.3, rel=1e-3)
+
+
+def test_schematic_converter_is_the_renamed_vi(tmp_path):
+    cell = tmp_path / "vco.sp"
+    cell.write_text(""".subckt vco vctrl ipump vdd vss
+xvi vctrl vring ipump vdd vss vi
+.ends vco
+.subckt vi vctrl iring ipump vdd vss
+xm1 vpb vctrl vs vs sky130_fd_pr__nfet_01v8 w=160 l=0.5 $ wide
+.ends vi
+.subckt ring vring p0 vss
+.ends ring
+""")
+    text = nb.schematic_converter(cell).splitlines()
+    assert text[0] == ".subckt noise_vi vctrl iring ipump vdd vss"
+    assert text[1] == "xm1 vpb vctrl vs vs sky130_fd_pr__nfet_01v8 w=160 l=0.5"
+    assert text[-1] == ".ends noise_vi"
+
+
+def test_schematic_converter_needs_a_whole_vi(tmp_path):
+    cell = tmp_path / "vco.sp"
+    cell.write_text(".subckt vi vctrl iring ipump vdd vss\nxm1 vpb vctrl vs vs sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+    with pytest.raises(BenchError):
+        nb.schematic_converter(cell)
+    with pytest.raises(BenchError):
+        nb.schematic_converter(tmp_path / "missing.sp")
+
+
+def test_ring_devices_come_from_the_vco_cell():
+    devices = nb.node_devices()
+    assert [name for name, _ in devices] == ["xmn0a", "xms0a", "xmp0a"]
