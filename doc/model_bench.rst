@@ -13,8 +13,16 @@ Block benches
 -------------
 
 Each block bench is a plain deck in ``benches/model_*.sp``. The script sets
-its parameters (``.param`` lines), includes it after the corner's header and
-netlist and reads what it writes.
+its parameters (``.param`` lines), includes it after the corner's header,
+netlist and the top (``cells/essaline.sp``) and reads what it writes.
+
+The converter and the ring are one drawn block, the vco, and in sign-off its
+netlist is one flat extraction. Nothing can be attached to vring or to the
+converter's mirror node, so every fit goes through the vco's ports: vctrl,
+the band bits, ipump and the eight ring outputs. Inner nets are only probed,
+by their extracted names (``v(xvco.vring)``). The bench prints
+``vco_extracted`` (1 for the extraction, 0 for the schematic) and writes the
+same in the ``source`` of ``params.json``.
 
 .. list-table::
    :header-rows: 1
@@ -23,25 +31,24 @@ netlist and reads what it writes.
      - What runs
      - Parameters it gives
    * - ``model_dc.sp``
-     - DC sweep of vctrl from 0.65 to 1.25 V. Two copies of vi, each with its
-       pump mirror feeding the reference of a pump held with up (or dn) on, as
-       in ``benches/pfdcp.sp``. An operating point of the start-up circuit in
-       preset with the filter, vi and a disabled pump on its vctrl
-     - ``i_up``, ``i_dn``, ``gm_r2`` (the slope of M1's source voltage, since
-       I_ctrl = V_s/R2), ``preset_v``
-   * - ring bench (``tuning_table``)
-     - every band at the grid voltages, with the phase buffers, lane loads,
-       divider and the top's wire loads
-     - ``tuning``
-   * - ``model_vi.sp``
-     - AC run of vi with its ring mirror held at the ring's measured vring and
-       its pump mirror on an idle pump, in band 7 and in the band the search
-       picks at N = 8
-     - ``vi_pole_hz``, the lower of the two bands at each voltage
+     - DC sweep of vctrl from 0.65 to 1.25 V on a vco whose ipump feeds the
+       reference of a pump held with up on, then again with dn on. An
+       operating point of the start-up circuit in preset with the filter, a
+       second vco and a disabled pump on its vctrl
+     - ``i_up``, ``i_dn``, ``preset_v``, and ``gm_r2`` from the slope of
+       ipump
+   * - ``model_vco.sp``
+     - transient of the vco at one band and vctrl with its phase buffers,
+       lane loads, divider, an idle pump on ipump and the top's wire loads,
+       every band at every grid voltage. In band 7, once the frequency is
+       recorded, vctrl steps down by 20 mV and the run goes on for 30 ns
+     - ``tuning``, and from the band 7 steps ``vi_pole_hz`` and the vco's
+       load on vctrl, which is added to ``c2``
    * - ``model_pfd.sp``
-     - 42 ns transient of refbuf, pfd, the monitor sampler, cp, lpf and vi
-       with the reference and the divided clock from equal sources (200 Ω,
-       100 ps edges), so both detector inputs arrive together
+     - 42 ns transient of refbuf, pfd, the monitor sampler, cp, lpf and the
+       vco with its phase buffers and divider, with the reference and the
+       divided clock from equal sources (200 Ω, 100 ps edges), so both
+       detector inputs arrive together
      - ``t_reset``, the mean width of the up and dn pulses
    * - ``model_lpf.sp``
      - AC run of lpf driven at vctrl
@@ -56,12 +63,26 @@ alone, band 7 at tt rises by 1.95 GHz/V below the preset and by 1.1 GHz/V
 above it, and the model put f_BW at N = 8 at 3.3 MHz against 4.1 MHz with the
 point above the preset.
 
-The converter's pole is fitted as one pole, Im(1/H) = f/f_p, over the points
-whose phase lies between -3° and -30°, and the fit is refused when it misses
-any of them by more than 3°. That range reaches a few times f_BW. Above it the
-converter falls more slowly than one pole, so the fitted pole overstates the
-lag at high frequency, which is on the safe side. The filter values come from the response near
-the zero: R1·C1 = (1 - v_z)/(jω·v_z) and I/(jω) = C2 + C1·v_z.
+The pump mirror shares its gate (vpb) with the ring mirror, so the current
+out of ipump after a vctrl step shows the converter's pole. The ring's
+switching rides on that current at the ring's rate, so we average it over
+each ring cycle (between rising crossings of p0 - p4) and fit the cycle
+means that start 1 ns or more after the step with a + b·exp(-t/τ). The fit is
+refused when the exponential does not start within 30 % of the level before
+the step, since that means the response is not one pole. We step band 7
+alone, because every band segment's gate then hangs on vpb and its pole is
+the lowest of the bands. The vco's load on vctrl is the charge that the vctrl
+source delivers across the same step, integrated over whole ring cycles, over
+the step. It holds M1's gate, bootstrapped by its source, and the top's
+10 fF of wire.
+
+I_ctrl is printed as ipump times 8 and ``gm_r2`` as R2 times the slope of
+I_ctrl, with R2 taken as R1/3.2. Both rest on the design's ratios (one pump
+unit against eight diode units, and R1 of 3.2 units of R2), so they are for
+reading only and the model does not use them.
+
+The filter values come from the response near the zero:
+R1·C1 = (1 - v_z)/(jω·v_z) and I/(jω) = C2 + C1·v_z.
 
 Figures
 -------
@@ -88,6 +109,13 @@ power-up could pick one.
      - the worst peaking over N in the searched band
    * - ``vi_pole_mhz``, ``vi_phase_deg``
      - the lowest converter pole and the largest phase lag it adds at f_BW
+   * - ``vco_load_ff``
+     - the vco's load on vctrl, added to C2
+   * - ``ipump_POINT_ua``, ``ictrl_POINT_ua``, ``vring_b7_POINT_v``
+     - the pump current and I_ctrl at each grid point, and the ring's supply
+       in band 7 there
+   * - ``vco_extracted``
+     - 1 when the vco came from its extraction, 0 for its schematic
    * - ``fbw_n8_mhz``, ``vctrl_n8_v``, ``icp_n8_ua``, ``kcco_n8_ghz_per_v``
      - the operating point at N = 8 in the searched band (and ``_n4_``)
    * - ``jitter_ps``, ``jitter_SOURCE_ps``
@@ -111,8 +139,8 @@ Agreement bench
 needs. It finds the band of N = 8 by running the three trial codes of the
 search at the preset, places three control voltages 40 mV apart around that
 band's lock point (estimated from the preset and the window's end), and adds
-the pump currents, the converter pole at those voltages, the reset pulse and
-the filter.
+the pump currents, the converter pole and the vco's load on vctrl from steps
+at those voltages, the reset pulse and the filter.
 
 The whole loop then runs on transistors with the lock bench's ``held_loop``
 (the top, lane loads, the logic's locked outputs as static levels through kit

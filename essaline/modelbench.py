@@ -376,7 +376,7 @@ alterparam step={STEP_V:g}
 alterparam tstep={step_time if stepped else 1.0:.6g}
 reset
 tran 5p {stop:.6g} 0 20p
-wrdata {folder}/vco_{index}.txt {VCO_VECTORS}""")
+wrdata vco_{index}.txt {VCO_VECTORS}""")
     body = "\n".join(body)
     control = "\n".join(runs)
     return f"""{title}
@@ -417,12 +417,14 @@ def vco_point(data, band, stepped):
     return result
 
 
-def vco_table(corner, bands, vctrls, stepped_band=None):
-    """Each band at each control voltage, with the steps on stepped_band.
+def vco_table(corner, bands, vctrls, stepped_band=None, stepped_points=()):
+    """Each band at each control voltage, with steps on stepped_band at the indices stepped_points.
 
-    Returns {band: {"f", "vring", "ipump"[, "pole", "load"]: arrays over vctrls}}.
+    Returns {band: {"f", "vring", "ipump", "pole", "load": arrays over vctrls}},
+    with NaN for the pole and load where no step was made.
     """
-    points = [(band, float(vctrl), band == stepped_band) for band in bands for vctrl in vctrls]
+    points = [(band, float(vctrl), band == stepped_band and index in stepped_points)
+              for band in bands for index, vctrl in enumerate(vctrls)]
     corner.run("vco", vco_deck(corner.top, points, corner.folder))
     table = {}
     for index, (band, vctrl, stepped) in enumerate(points):
@@ -434,10 +436,21 @@ def vco_table(corner, bands, vctrls, stepped_band=None):
         if abs(point["lag"] - 0.125) > LAG_TOLERANCE:
             raise BenchError(f"band {band} at {vctrl:g} V: stage 1 lags stage 0 by {point['lag']:.3f} "
                              "of a period, not 1/8, so the ring runs in another mode")
-        row = table.setdefault(band, {})
+        row = table.setdefault(band, {"pole": [], "load": []})
+        for name in ("pole", "load"):
+            row[name].append(point.pop(name, np.nan))
         for name, value in point.items():
             row.setdefault(name, []).append(value)
     return {band: {name: np.array(values) for name, values in row.items()} for band, row in table.items()}
+
+
+def stepped_values(grid, values):
+    """A stepped quantity at every grid point, linear between the points that were stepped."""
+    values = np.asarray(values, dtype=float)
+    known = np.isfinite(values)
+    if not np.any(known):
+        raise BenchError("no step was made in the band")
+    return np.interp(grid, np.asarray(grid)[known], values[known])
 
 
 def tuning(corner, bands, vctrls):
@@ -504,14 +517,14 @@ def parameters(corner, grid, preset_v, sweep, table, stepped, widths, filter_rc,
     """The model's parameter set. The vco's load on vctrl goes into C2, since both are shunt on vctrl."""
     model = loop_model()
     r1, c1, c2 = filter_rc
-    load_c = float(np.median(table[stepped]["load"]))
+    load_c = float(np.nanmedian(table[stepped]["load"]))
     return model.LoopParameters(
         corner=corner.name, source=source, f_ref=F_REF, vdd=corner.vdd,
         r1=r1, c1=c1, c2=c2 + load_c, window=list(WINDOW), preset_v=preset_v,
         vctrl_points=list(grid),
         i_up=list(np.interp(grid, sweep["vctrl"], sweep["i_up"])),
         i_dn=list(np.interp(grid, sweep["vctrl"], sweep["i_dn"])),
-        t_reset=float(np.mean(widths)), vi_pole_hz=list(table[stepped]["pole"]),
+        t_reset=float(np.mean(widths)), vi_pole_hz=list(stepped_values(grid, table[stepped]["pole"])),
         tuning={str(band): list(row["f"]) for band, row in table.items()},
         gm_r2=list(degeneration(sweep, grid, r1)))
 
@@ -521,7 +534,7 @@ def common_figures(figures, preset_v, widths, filter_rc, sweep, grid, table, ste
     figures["preset_v"] = preset_v
     figures["up_width_ps"], figures["dn_width_ps"] = (w * 1e12 for w in widths)
     figures["r1_kohm"], figures["c1_pf"], figures["c2_pf"] = r1 * 1e-3, c1 * 1e12, c2 * 1e12
-    figures["vco_load_ff"] = float(np.median(table[stepped]["load"])) * 1e15
+    figures["vco_load_ff"] = float(np.nanmedian(table[stepped]["load"])) * 1e15
     up = np.interp(grid, sweep["vctrl"], sweep["i_up"])
     dn = np.interp(grid, sweep["vctrl"], sweep["i_dn"])
     figures["pump_mismatch_pct"] = float(np.max(200 * np.abs(up - dn) / (up + dn)))
@@ -530,11 +543,12 @@ def common_figures(figures, preset_v, widths, filter_rc, sweep, grid, table, ste
 def point_figures(figures, names, grid, sweep, table, stepped, params):
     ipump = np.interp(grid, sweep["vctrl"], sweep["ipump"])
     row = table[stepped]
+    poles = stepped_values(grid, row["pole"])
     for index, point in enumerate(names):
         figures[f"ipump_{point}_ua"] = ipump[index] * 1e6
         figures[f"ictrl_{point}_ua"] = ipump[index] / PUMP_RATIO * 1e6
         figures[f"gm_r2_{point}"] = params.gm_r2[index]
-        figures[f"vi_pole_{point}_mhz"] = row["pole"][index] * 1e-6
+        figures[f"vi_pole_{point}_mhz"] = poles[index] * 1e-6
         figures[f"vring_b{stepped}_{point}_v"] = row["vring"][index]
         figures[f"ipump_ring_b{stepped}_{point}_ua"] = row["ipump"][index] * 1e6
     for band, band_row in table.items():
@@ -552,10 +566,10 @@ def fit_parameters(corner, figures):
     preset_v, sweep = pump_sweep(corner, 7)
     grid = grid_for(preset_v)
 
-    # Every band at every grid point. Band 7 carries the steps, since every
-    # segment's gate is then on the converter's mirror node and its pole is
-    # the lowest of the bands.
-    table = vco_table(corner, BANDS, grid, stepped_band=7)
+    # Every band at every grid point. Band 7 carries the steps, at the
+    # window's ends and the preset, since every segment's gate is then on the
+    # converter's mirror node and its pole is the lowest of the bands.
+    table = vco_table(corner, BANDS, grid, stepped_band=7, stepped_points=(0, 2, 4))
     at_preset = {band: row["f"][GRID_NAMES.index("preset")] for band, row in table.items()}
     searched = {n: searched_band(at_preset.__getitem__, n) for n in DIVIDES}
 
@@ -719,6 +733,9 @@ def step_deck(band, vctrl, vdd, stop, raw, top):
     deck = "whole loop on transistors, reference step\n" + lockbench.held_loop(
         f"{vctrl:.6f}", f"{vctrl:.6f}", controls, band, vdd, lockbench.HOLD, stop, (3, 4), STEP_LEAD,
         (1, 0.0), saved, raw, top)
+    # vctrl and the ring outputs sit at the top's own level since the vco
+    # became one block, and the held loop's start values must reach them there.
+    deck = deck.replace("xpll.xcontrol.vctrl", VCTRL).replace("xpll.xclock.p", "xpll.p")
     anchor = "delete all\nresume\n"
     if deck.count(anchor) != 1 or "@vrefpulse[pulse]" not in deck:
         raise BenchError("the lock bench's held loop no longer ends in one resume of the vrefpulse source")
@@ -763,7 +780,7 @@ def agreement(corner, figures):
     grid_for(preset_v)
     band, at_preset = settled_band(corner, preset_v)
     grid = step_grid(corner, band, preset_v, at_preset)
-    table = vco_table(corner, [band], grid, stepped_band=band)
+    table = vco_table(corner, [band], grid, stepped_band=band, stepped_points=(1,))
     widths = detector_reset(corner, band, grid[1])
     filter_rc = loop_filter(corner, grid[1])
     params = parameters(corner, grid, preset_v, sweep, table, band, widths, filter_rc,

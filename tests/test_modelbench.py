@@ -330,6 +330,15 @@ def test_step_deck_shortens_the_period_once():
     assert deck.index("$&stepstop") < deck.index("$&stepedge") < deck.index("write step.raw")
 
 
+def test_step_deck_starts_and_probes_the_top_with_the_vco():
+    deck = modelbench.step_deck(7, 0.97, 1.8, 392e-9, "step.raw", "cells/essaline.sp")
+    start = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert len(start) == 1
+    assert "v(xpll.vctrl)=0.970000" in start[0] and "v(xpll.p0)=0" in start[0]
+    assert "xcontrol.vctrl" not in deck and "xclock.p" not in deck
+    assert "write step.raw v(ref) v(fb) v(xpll.vctrl) v(xpll.xcontrol.xlpf.vz)" in deck
+
+
 def test_step_grid_brackets_the_lock_point(monkeypatch):
     def line(corner, bands, vctrls):
         return {bands[0]: {"f": np.array([400e6 + 1.0e9 * (v - 0.7) for v in vctrls])}}
@@ -371,3 +380,13 @@ def test_pump_offset_sign_follows_the_weaker_source():
     assert modelbench.pump_offset(Pump(9e-6, 10e-6), 0.9, 240e-12, 240e-12) == pytest.approx(240e-12 / 9)
     assert modelbench.pump_offset(Pump(10e-6, 9e-6), 0.9, 240e-12, 240e-12) == pytest.approx(-24e-12)
     assert modelbench.pump_offset(Pump(10e-6, 10e-6), 0.9, 230e-12, 240e-12) == pytest.approx(10e-12)
+
+
+def test_stepped_values_fill_the_grid_between_steps():
+    grid = [0.70, 0.85, 0.89, 0.97, 1.20]
+    poles = [20e6, np.nan, 30e6, np.nan, 40e6]
+    filled = modelbench.stepped_values(grid, poles)
+    assert filled == pytest.approx([20e6, 20e6 + 10e6 * 0.15 / 0.19, 30e6, 30e6 + 10e6 * 0.08 / 0.31, 40e6])
+    assert modelbench.stepped_values(grid[:3], [np.nan, 25e6, np.nan]) == pytest.approx([25e6] * 3)
+    with pytest.raises(BenchError):
+        modelbench.stepped_values(grid, [np.nan] * 5)
