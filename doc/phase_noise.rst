@@ -6,7 +6,12 @@ transient. Every noise figure of Essaline is therefore an estimate from
 simulated sensitivities and device noise. The noise bench
 (``essaline/noisebench.py``) makes the six sources that the loop model's
 ``integrated_jitter()`` takes, at one corner and one operating point (band and
-vctrl). All of it runs on the schematic with its estimated wire loads.
+vctrl). The kicks run on the vco as the netlist gives it, which in sign-off is
+the drawn block's extraction. Two parts stay on the schematic, because
+``.noise`` must name the devices or sense a current inside the block: the ring
+devices on the kicked node, held at the kicked run's voltages, and the
+converter (the vi subcircuit of ``cells/vco.sp``) for its noise at vctrl. The
+other blocks are schematics with their estimated wire loads.
 
 Ring
 ----
@@ -15,10 +20,10 @@ We follow Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
 Oscillators", IEEE JSSC 1998, sections III and IV.
 
 The impulse sensitivity function (ISF) comes from one transient of the
-loaded ring (``benches/noise_ring.sp``): vi, the ring, the eight phase buffers
+loaded vco (``benches/noise_ring.sp``): the vco, the eight phase buffers
 with four lane sampler clocks and 50 fF of route on every phase, the divider
-on aux0, the dummies on the other aux outputs, and the top's wire loads. vctrl
-and the band are held by sources. A PWL current source puts short charge
+on aux0, the dummies on the other aux outputs, an idle pump on ipump, and the
+top's wire loads. vctrl and the band are held by sources. A PWL current source puts short charge
 kicks (2 ps ramps, 4 ps flat) into ring node p0, spaced 5.618 cycles apart so
 that they walk through the cycle by the golden ratio. In the full run 15 kicks
 carry dq = 0.7 fC (about 1 % of q_max), 6 repeat the phase of the kick before
@@ -36,7 +41,8 @@ p0's peak-to-peak swing. The null kicks give the numerical floor of the
 reading, and the half kicks the linearity.
 
 The noise current at p0 comes from the devices whose drain is on p0 (xmn0a,
-xms0a and xmp0a in today's ring, picked from ``cells/ring.sp``). Each is
+xms0a and xmp0a in today's ring, picked from the ring subcircuit of
+``cells/vco.sp``). Each is
 copied into ``benches/noise_pins.sp`` with every terminal held by a source at
 the transient's voltages, at 16 points of one clean cycle, and its drain
 current noise is read through its own source. This gives i_n²(x, f), white
@@ -60,16 +66,18 @@ Converter, R1 and pump
 
 ``benches/noise_blocks.sp`` holds each block at the operating point:
 
-* vi with vctrl on a source and the ring current flowing into a source at
-  the kick run's mean vring. Its short-circuit output noise is referred to
+* The schematic's vi, renamed noise_vi in the deck, with vctrl on a source
+  and the ring current flowing into a source at the kick run's mean vring
+  (``v(xvco.vring)``). Its short-circuit output noise is referred to
   vctrl by ngspice's input noise (V²/Hz), so the converter's own pole is
   divided out and the model puts it back.
 * R1 in the filter with the pump open. vctrl is held at its DC value through
-  a noiseless 1 TΩ resistor and loaded by the converter's gate. Below the
+  a noiseless 1 TΩ resistor and loaded by a vco. Below the
   C2 pole this is 4kT·R1·(C1/(C1 + C2))².
-* The pump with up and dn both asserted, fed by its own copy of vi, its
-  output held at vctrl. The output current noise (A²/Hz) includes the pump
-  mirror's noise and that of vi's diode as it reaches the pump. The model
+* The pump with up and dn both asserted, fed by the ipump of a vco of its
+  own, its output held at vctrl. The output current noise (A²/Hz) includes
+  the pump mirror's noise and that of the converter's diode as it reaches
+  the pump. The model
   scales it by the on-time share t_reset·f_REF.
 
 Reference path and phase buffers
