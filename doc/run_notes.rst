@@ -1430,3 +1430,54 @@ applied to a copy of the repository, rebuilt with ``make layout`` and run
 through ``signoff extract signoff/vco.toml vco``, which failed with four more
 pfet_01v8_lvt in the layout than in the schematic. It has not been run by
 ``signoff run``'s faults check.
+
+Model bench on the vco
+----------------------
+
+The model bench now fits everything through the vco's ports (see the model
+bench notes): the tuning of every band from the vco loaded by its phase
+buffers, lanes and divider, the converter's pole and the vco's load on vctrl
+from a 20 mV vctrl step in band 7, and the pump currents from its ipump. Each
+run below is one ``signoff sim`` on one corner, with its own ``--out`` folder,
+and its figures are copied from the bench's own log. CPU time is the bench's
+``bench_cpu_s`` (this process and its ngspice runs, the noise bench and the
+logic bench included).
+
+Schematic vco at tt
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml model --corner tt --schematic`` on commit
+8a458cc met every row of the bench on the schematic. It used 1,449 s of CPU
+and 25 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic vco
+   * - preset level, R1, C1, C2
+     - 0.889 V, 12.79 kΩ, 23.28 pF, 0.302 pF
+   * - vco load on vctrl (added to C2)
+     - 119 fF
+   * - I_ctrl at 0.70, 0.89 and 1.20 V (8 × ipump)
+     - 34.3, 72.1, 139.5 µA
+   * - G_m R2 at 0.70, 0.89 and 1.20 V (from ipump)
+     - 0.74, 0.84, 0.87
+   * - converter pole at 0.70, 0.89 and 1.20 V
+     - 16.0, 21.6, 30.1 MHz
+   * - band 0 and band 7 at 0.70, 0.89 and 1.20 V
+     - 320, 628, 1017 MHz and 612, 1053, 1537 MHz
+   * - searched band at N = 8
+     - 2
+   * - N = 8: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.910 V, 9.51 µA, 1.58 GHz/V, 3.73 MHz, 1.10 dB
+   * - N = 4: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.748 V, 5.45 µA, 1.67 GHz/V, 4.41 MHz, 1.21 dB
+   * - bandwidth row (f_BW range over N), peaking row
+     - 4.49 MHz (3.73 to 4.49), 1.21 dB
+   * - lowest phase margin, lowest converter pole at a lock point
+     - 52.7°, 17.5 MHz (-14.2° at f_BW)
+   * - jitter row and its sources (ring, vi, R1, cp, reference, buffers)
+     - 5.71 ps (1.40, 3.95, 3.34, 1.89, 0.13, 0.55 ps)
+   * - lock time row, N = 4 to 8
+     - 3.065 µs (2.655 to 3.065 µs)
