@@ -1481,3 +1481,61 @@ and 25 minutes of wall time.
      - 5.71 ps (1.40, 3.95, 3.34, 1.89, 0.13, 0.55 ps)
    * - lock time row, N = 4 to 8
      - 3.065 µs (2.655 to 3.065 µs)
+
+Extracted vco at tt
+~~~~~~~~~~~~~~~~~~~
+
+After the vco layout reached main (``make layout``), ``signoff sim
+signoff/essaline.toml model --corner tt`` on commit 0d3c5f6 simulated the
+vco's flat extraction (capacitance only) in every deck of the bench. The decks
+in the run folder hold the extracted vco (348 device lines and no vi or ring
+instance), and the bench printed ``vco_extracted = 1``. The other blocks are
+schematics with their estimated wire loads, and the converter's noise comes
+from the schematic's vi. sign-off's values.csv labels the rows "schematic"
+because the bench also lists those blocks. Every row of the bench was met. It
+used 2,450 s of CPU and 44 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, extracted vco
+     - tt, schematic vco
+   * - vco load on vctrl (added to C2)
+     - 128 fF
+     - 119 fF
+   * - converter pole at 0.70, 0.89 and 1.20 V
+     - 14.6, 20.0, 28.0 MHz
+     - 16.0, 21.6, 30.1 MHz
+   * - band 7 at 0.70, 0.89 and 1.20 V
+     - 508, 871, 1272 MHz
+     - 612, 1053, 1537 MHz
+   * - band 0 at 0.89 V
+     - 517 MHz
+     - 628 MHz
+   * - searched band at N = 8
+     - 5
+     - 2
+   * - N = 8: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.901 V, 9.27 µA, 1.51 GHz/V, 3.46 MHz, 1.17 dB
+     - 0.910 V, 9.51 µA, 1.58 GHz/V, 3.73 MHz, 1.10 dB
+   * - N = 4: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.797 V, 6.65 µA, 1.32 GHz/V, 4.26 MHz, 1.19 dB
+     - 0.748 V, 5.45 µA, 1.67 GHz/V, 4.41 MHz, 1.21 dB
+   * - bandwidth row (f_BW range over N), peaking row
+     - 3.46 MHz (3.46 to 4.26), 1.19 dB
+     - 4.49 MHz (3.73 to 4.49), 1.21 dB
+   * - lowest phase margin, lowest converter pole at a lock point
+     - 53.2°, 17.3 MHz (-13.8° at f_BW)
+     - 52.7°, 17.5 MHz (-14.2° at f_BW)
+   * - jitter row and its sources (ring, vi, R1, cp, reference, buffers)
+     - 5.58 ps (1.09, 3.92, 3.28, 1.87, 0.13, 0.55 ps)
+     - 5.71 ps (1.40, 3.95, 3.34, 1.89, 0.13, 0.55 ps)
+   * - lock time row
+     - 2.725 µs
+     - 3.065 µs
+
+The extracted vco runs at 0.82 to 0.83 of its schematic at the preset, in
+every band, so the search picks band 5 at N = 8 where the schematic gave band
+2. The bandwidth at N = 8 falls by 7 % because K_CCO at the lock point falls
+with it.
