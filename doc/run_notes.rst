@@ -1447,7 +1447,7 @@ Schematic vco at tt
 ~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/essaline.toml model --corner tt --schematic`` on commit
-8a458cc met every row of the bench on the schematic. It used 1,449 s of CPU
+2399fbd met every row of the bench on the schematic. It used 1,449 s of CPU
 and 25 minutes of wall time.
 
 .. list-table::
@@ -1486,7 +1486,7 @@ Extracted vco at tt
 ~~~~~~~~~~~~~~~~~~~
 
 After the vco layout reached main (``make layout``), ``signoff sim
-signoff/essaline.toml model --corner tt`` on commit 0d3c5f6 simulated the
+signoff/essaline.toml model --corner tt`` on commit 12258f5 simulated the
 vco's flat extraction (capacitance only) in every deck of the bench. The decks
 in the run folder hold the extracted vco (348 device lines and no vi or ring
 instance), and the bench printed ``vco_extracted = 1``. The other blocks are
