@@ -1539,3 +1539,45 @@ The extracted vco runs at 0.82 to 0.83 of its schematic at the preset, in
 every band, so the search picks band 5 at N = 8 where the schematic gave band
 2. The bandwidth at N = 8 falls by 7 % because K_CCO at the lock point falls
 with it.
+
+Extracted vco at ss
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml model --corner ss_1v71_105c`` on commit
+12258f5, with the extracted vco (``vco_extracted = 1``, the decks checked as
+at tt), met every row of the bench. It used 3,004 s of CPU and 54 minutes of
+wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, extracted vco
+   * - preset level, R1, C1, C2, vco load on vctrl
+     - 0.846 V, 14.63 kΩ, 26.16 pF, 0.341 pF, 132 fF
+   * - I_ctrl at 0.70, 0.85 and 1.20 V (8 × ipump)
+     - 37.6, 62.8, 124.9 µA
+   * - converter pole at 0.70, 0.85 and 1.20 V
+     - 13.7, 17.2, 19.3 MHz
+   * - band 7 at 0.70, 0.81, 0.85, 0.93 and 1.20 V
+     - 500, 660, 714, 808, 1002 MHz
+   * - searched band at N = 8
+     - 7
+   * - N = 8: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.919 V, 9.42 µA, 1.18 GHz/V, 3.14 MHz, 1.02 dB
+   * - N = 4: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.818 V, 7.19 µA, 0.98 GHz/V, 3.90 MHz, 1.02 dB
+   * - bandwidth row (f_BW range over N), peaking row
+     - 3.14 MHz (3.14 to 3.90), 1.02 dB
+   * - lowest phase margin, lowest converter pole at a lock point
+     - 54.2°, 16.5 MHz (-13.3° at f_BW)
+   * - jitter row and its sources (ring, vi, R1, cp, reference, buffers)
+     - 5.73 ps (1.46, 3.92, 3.23, 1.97, 0.19, 0.97 ps)
+   * - lock time row
+     - 2.675 µs
+
+The top band reaches 800 MHz at ss at about 0.92 V, well inside the control
+window, so the band mirror needs no re-weighting. The bandwidth row has 4.6 %
+of margin at ss. A neighbour band (band 6 at N = 8, which a search made before
+C1 has settled could pick) settles near 1.0 V, where the table's slope above
+0.93 V gives 2.20 MHz. That case is printed and not judged.
