@@ -145,7 +145,9 @@ at those voltages, the reset pulse and the filter.
 The whole loop then runs on transistors with the lock bench's ``held_loop``
 (the top, lane loads, the logic's locked outputs as static levels through kit
 inverters, the pump on from the start and the reference copying fb until it
-is lined up), with vctrl and C1 preset to the fitted lock point. After four
+is lined up), with vctrl and C1 preset to the fitted lock point. The top holds
+the vco as one instance (xvco), so in sign-off this run holds its extraction,
+and the bench reads vctrl at the top's own level (``v(xpll.vctrl)``). After four
 reference cycles in lock the reference period is cut from 10 ns to
 9.90099 ns, which moves the output by 8 MHz, and the run records about
 290 ns after that. The model starts half a reference period before the step
