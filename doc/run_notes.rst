@@ -1581,3 +1581,12 @@ window, so the band mirror needs no re-weighting. The bandwidth row has 4.6 %
 of margin at ss. A neighbour band (band 6 at N = 8, which a search made before
 C1 has settled could pick) settles near 1.0 V, where the table's slope above
 0.93 V gives 2.20 MHz. That case is printed and not judged.
+
+ff and the agreement bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench at ff_1v89_m40c on the extracted vco was started twice and
+stopped from outside both times, first to free a core for the agreement bench
+and then at the end of the working session, while it was still in the vco
+runs (10 of 40 points after 35 minutes). No figure at ff on the extracted vco
+comes from it.
