@@ -1590,3 +1590,13 @@ stopped from outside both times, first to free a core for the agreement bench
 and then at the end of the working session, while it was still in the vco
 runs (10 of 40 points after 35 minutes). No figure at ff on the extracted vco
 comes from it.
+
+``signoff sim signoff/essaline.toml agree --corner tt`` on commit 1d6a455
+(extracted vco, ``vco_extracted = 1``) missed the agreement row: the largest
+difference in per-cycle output frequency after the 8 MHz step was 25.9 % of
+the step, against 20 %. The settled band was 5, with the lock point at
+0.900 V (K_CCO 1.59 GHz/V, I_cp 9.26 µA, converter pole 23.1 MHz). Both runs
+peak near 809 MHz (model 808.9 MHz at 159 ns, transistors 809.3 MHz at 149 ns)
+and end within 0.2 MHz. The transistor run started with 101 ps of phase error
+at the step. The transistor run took 1,671 s of CPU (20,887 points), the bench
+2,255 s. The cause has not been found yet.
