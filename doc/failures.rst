@@ -391,3 +391,13 @@ Phase nets loaded by their own wiring
    tracks now run over the tiles, spread over their height, the met1 tracks
    stop at their last tap and the risers are 1.3 um apart, which gives 21.4
    to 22.5 fF.
+
+Agreement at tt with the extracted vco
+--------------------------------------
+
+The agreement bench at tt missed its row with the vco's extraction in the
+whole loop: 25.9 % of the 8 MHz step against 20 % (6.8 % on the schematic
+before the vco was drawn). Both runs peak near 809 MHz and end within
+0.2 MHz, so the miss lies in the path between. The transistor run began the
+step with 101 ps of phase error. The cause is not known yet, and no fix has
+been made.
