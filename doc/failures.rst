@@ -430,3 +430,13 @@ Stand-in table too coarse at ss
    transistor run needed a start shift of -30 mV and began pulling in. A
    fourth control voltage near 1.0 V would cut this, at a third more fit
    time. Not fixed.
+
+Agreement at tt with the extracted vco
+--------------------------------------
+
+The agreement bench at tt missed its row with the vco's extraction in the
+whole loop: 25.9 % of the 8 MHz step against 20 % (6.8 % on the schematic
+before the vco was drawn). Both runs peak near 809 MHz and end within
+0.2 MHz, so the miss lies in the path between. The transistor run began the
+step with 101 ps of phase error. The cause is not known yet, and no fix has
+been made.

@@ -1462,7 +1462,7 @@ between its two neighbouring points.
 
 Corner          Band 7 at 1.20 V,   Band 7 at 1.20 V,   Ratio  800 MHz point,    800 MHz point,    Ratio
                 schematic           extracted                  extracted         schematic
-==============  ==================  ==================  =====  ================  ================  =====
+
 tt              1537 MHz            1273 MHz            0.828  0.848 V           968 MHz           0.827
 ss_1v71_105c    1204 MHz            1002 MHz            0.832  0.919 V           960 MHz           0.833
 ff_1v89_m40c    1905 MHz            1561 MHz            0.820  0.812 V           972 MHz           0.823
@@ -1718,6 +1718,25 @@ run of commit 45bf7e0 (``--schematic`` for the first), with the logic from
 under the run folders include the flat extracted vco (capacitance only). The
 other blocks are schematic with their estimated wire loads. Two of these runs
 shared the machine at a time with other work, so wall times are long.
+=======
+Model bench on the vco
+----------------------
+
+The model bench now fits everything through the vco's ports (see the model
+bench notes): the tuning of every band from the vco loaded by its phase
+buffers, lanes and divider, the converter's pole and the vco's load on vctrl
+from a 20 mV vctrl step in band 7, and the pump currents from its ipump. Each
+run below is one ``signoff sim`` on one corner, with its own ``--out`` folder,
+and its figures are copied from the bench's own log. CPU time is the bench's
+``bench_cpu_s`` (this process and its ngspice runs, the noise bench and the
+logic bench included).
+
+Schematic vco at tt
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml model --corner tt --schematic`` on commit
+2399fbd met every row of the bench on the schematic. It used 1,449 s of CPU
+and 25 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -1867,3 +1886,150 @@ the extracted vco at tt, which shows that it reads and finds its operating
 point. ``make pfdcp`` and ``signoff sim signoff/essaline.toml
 pfdcharge --corner tt`` were run on the new top and still print their figures
 (net charge 91.2 % slow and 88.2 % fast at tt).
+
+     - tt, schematic vco
+   * - preset level, R1, C1, C2
+     - 0.889 V, 12.79 kΩ, 23.28 pF, 0.302 pF
+   * - vco load on vctrl (added to C2)
+     - 119 fF
+   * - I_ctrl at 0.70, 0.89 and 1.20 V (8 × ipump)
+     - 34.3, 72.1, 139.5 µA
+   * - G_m R2 at 0.70, 0.89 and 1.20 V (from ipump)
+     - 0.74, 0.84, 0.87
+   * - converter pole at 0.70, 0.89 and 1.20 V
+     - 16.0, 21.6, 30.1 MHz
+   * - band 0 and band 7 at 0.70, 0.89 and 1.20 V
+     - 320, 628, 1017 MHz and 612, 1053, 1537 MHz
+   * - searched band at N = 8
+     - 2
+   * - N = 8: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.910 V, 9.51 µA, 1.58 GHz/V, 3.73 MHz, 1.10 dB
+   * - N = 4: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.748 V, 5.45 µA, 1.67 GHz/V, 4.41 MHz, 1.21 dB
+   * - bandwidth row (f_BW range over N), peaking row
+     - 4.49 MHz (3.73 to 4.49), 1.21 dB
+   * - lowest phase margin, lowest converter pole at a lock point
+     - 52.7°, 17.5 MHz (-14.2° at f_BW)
+   * - jitter row and its sources (ring, vi, R1, cp, reference, buffers)
+     - 5.71 ps (1.40, 3.95, 3.34, 1.89, 0.13, 0.55 ps)
+   * - lock time row, N = 4 to 8
+     - 3.065 µs (2.655 to 3.065 µs)
+
+Extracted vco at tt
+~~~~~~~~~~~~~~~~~~~
+
+After the vco layout reached main (``make layout``), ``signoff sim
+signoff/essaline.toml model --corner tt`` on commit 12258f5 simulated the
+vco's flat extraction (capacitance only) in every deck of the bench. The decks
+in the run folder hold the extracted vco (348 device lines and no vi or ring
+instance), and the bench printed ``vco_extracted = 1``. The other blocks are
+schematics with their estimated wire loads, and the converter's noise comes
+from the schematic's vi. sign-off's values.csv labels the rows "schematic"
+because the bench also lists those blocks. Every row of the bench was met. It
+used 2,450 s of CPU and 44 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, extracted vco
+     - tt, schematic vco
+   * - vco load on vctrl (added to C2)
+     - 128 fF
+     - 119 fF
+   * - converter pole at 0.70, 0.89 and 1.20 V
+     - 14.6, 20.0, 28.0 MHz
+     - 16.0, 21.6, 30.1 MHz
+   * - band 7 at 0.70, 0.89 and 1.20 V
+     - 508, 871, 1272 MHz
+     - 612, 1053, 1537 MHz
+   * - band 0 at 0.89 V
+     - 517 MHz
+     - 628 MHz
+   * - searched band at N = 8
+     - 5
+     - 2
+   * - N = 8: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.901 V, 9.27 µA, 1.51 GHz/V, 3.46 MHz, 1.17 dB
+     - 0.910 V, 9.51 µA, 1.58 GHz/V, 3.73 MHz, 1.10 dB
+   * - N = 4: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.797 V, 6.65 µA, 1.32 GHz/V, 4.26 MHz, 1.19 dB
+     - 0.748 V, 5.45 µA, 1.67 GHz/V, 4.41 MHz, 1.21 dB
+   * - bandwidth row (f_BW range over N), peaking row
+     - 3.46 MHz (3.46 to 4.26), 1.19 dB
+     - 4.49 MHz (3.73 to 4.49), 1.21 dB
+   * - lowest phase margin, lowest converter pole at a lock point
+     - 53.2°, 17.3 MHz (-13.8° at f_BW)
+     - 52.7°, 17.5 MHz (-14.2° at f_BW)
+   * - jitter row and its sources (ring, vi, R1, cp, reference, buffers)
+     - 5.58 ps (1.09, 3.92, 3.28, 1.87, 0.13, 0.55 ps)
+     - 5.71 ps (1.40, 3.95, 3.34, 1.89, 0.13, 0.55 ps)
+   * - lock time row
+     - 2.725 µs
+     - 3.065 µs
+
+The extracted vco runs at 0.82 to 0.83 of its schematic at the preset, in
+every band, so the search picks band 5 at N = 8 where the schematic gave band
+2. The bandwidth at N = 8 falls by 7 % because K_CCO at the lock point falls
+with it.
+
+Extracted vco at ss
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/essaline.toml model --corner ss_1v71_105c`` on commit
+12258f5, with the extracted vco (``vco_extracted = 1``, the decks checked as
+at tt), met every row of the bench. It used 3,004 s of CPU and 54 minutes of
+wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, extracted vco
+   * - preset level, R1, C1, C2, vco load on vctrl
+     - 0.846 V, 14.63 kΩ, 26.16 pF, 0.341 pF, 132 fF
+   * - I_ctrl at 0.70, 0.85 and 1.20 V (8 × ipump)
+     - 37.6, 62.8, 124.9 µA
+   * - converter pole at 0.70, 0.85 and 1.20 V
+     - 13.7, 17.2, 19.3 MHz
+   * - band 7 at 0.70, 0.81, 0.85, 0.93 and 1.20 V
+     - 500, 660, 714, 808, 1002 MHz
+   * - searched band at N = 8
+     - 7
+   * - N = 8: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.919 V, 9.42 µA, 1.18 GHz/V, 3.14 MHz, 1.02 dB
+   * - N = 4: vctrl, I_cp, K_CCO, f_BW, peaking
+     - 0.818 V, 7.19 µA, 0.98 GHz/V, 3.90 MHz, 1.02 dB
+   * - bandwidth row (f_BW range over N), peaking row
+     - 3.14 MHz (3.14 to 3.90), 1.02 dB
+   * - lowest phase margin, lowest converter pole at a lock point
+     - 54.2°, 16.5 MHz (-13.3° at f_BW)
+   * - jitter row and its sources (ring, vi, R1, cp, reference, buffers)
+     - 5.73 ps (1.46, 3.92, 3.23, 1.97, 0.19, 0.97 ps)
+   * - lock time row
+     - 2.675 µs
+
+The top band reaches 800 MHz at ss at about 0.92 V, well inside the control
+window, so the band mirror needs no re-weighting. The bandwidth row has 4.6 %
+of margin at ss. A neighbour band (band 6 at N = 8, which a search made before
+C1 has settled could pick) settles near 1.0 V, where the table's slope above
+0.93 V gives 2.20 MHz. That case is printed and not judged.
+
+ff and the agreement bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench at ff_1v89_m40c on the extracted vco was started twice and
+stopped from outside both times, first to free a core for the agreement bench
+and then at the end of the working session, while it was still in the vco
+runs (10 of 40 points after 35 minutes). No figure at ff on the extracted vco
+comes from it.
+
+``signoff sim signoff/essaline.toml agree --corner tt`` on commit 1d6a455
+(extracted vco, ``vco_extracted = 1``) missed the agreement row: the largest
+difference in per-cycle output frequency after the 8 MHz step was 25.9 % of
+the step, against 20 %. The settled band was 5, with the lock point at
+0.900 V (K_CCO 1.59 GHz/V, I_cp 9.26 µA, converter pole 23.1 MHz). Both runs
+peak near 809 MHz (model 808.9 MHz at 159 ns, transistors 809.3 MHz at 149 ns)
+and end within 0.2 MHz. The transistor run started with 101 ps of phase error
+at the step. The transistor run took 1,671 s of CPU (20,887 points), the bench
+2,255 s. The cause has not been found yet.
