@@ -9,7 +9,7 @@ The kicks run on the vco as the netlist gives it, which in sign-off is its
 flat extraction. Two parts stay on the schematic, because .noise must name
 the devices or sense a current inside the block: the ring devices on the
 kicked node, pinned at the bias points of the kicked run, and the
-converter (the vi subcircuit of cells/vco.sp) for its noise at vctrl.
+converter (the vi subcircuit of cells/vi.sp) for its noise at vctrl.
 """
 
 import argparse
@@ -28,7 +28,8 @@ RING_DECK = Path("benches/noise_ring.sp")
 PINS_DECK = Path("benches/noise_pins.sp")
 BLOCKS_DECK = Path("benches/noise_blocks.sp")
 STAGES_DECK = Path("benches/noise_stages.sp")
-VCO_CELL = Path("cells/vco.sp")
+RING_CELL = Path("cells/ring.sp")
+VI_CELL = Path("cells/vi.sp")
 CONVERTER_NAME = "noise_vi"
 
 RING_NODES = ("p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7")
@@ -378,7 +379,7 @@ def edge_jitter(density, f, slope):
 
 # ring devices
 
-def node_devices(cell=VCO_CELL, node=KICKED):
+def node_devices(cell=RING_CELL, node=KICKED):
     """Instance lines of the ring devices whose drain or source is node, from the cell file.
 
     Returns [(name, terminal lines)] where each entry is the device line with
@@ -430,8 +431,8 @@ def operating_point(corner, band=None, vctrl=None):
     return band, float(vctrl)
 
 
-def schematic_converter(cell=VCO_CELL, name=CONVERTER_NAME):
-    """The vi subcircuit of the vco's schematic, renamed so that it can't clash with the netlist's own."""
+def schematic_converter(cell=VI_CELL, name=CONVERTER_NAME):
+    """The schematic's vi subcircuit, renamed so that it can't clash with the netlist's own."""
     try:
         text = Path(cell).read_text()
     except OSError as error:

@@ -290,16 +290,10 @@ def sweep_figures(table, vdd):
 
 
 def vco_view(netlist):
-    """"schematic" or "extracted", from the netlist of the corner that holds the vco.
+    """"schematic" or "extracted", from the vco subcircuit of the corner's netlist."""
+    from essaline import lockbench
 
-    The schematic defines vi and ring and instances them in the vco, while the
-    extraction is one flat subcircuit.
-    """
-    names = re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.MULTILINE | re.IGNORECASE)
-    names = [name.lower() for name in names]
-    if "vco" not in names:
-        raise BenchError("the netlist has no vco")
-    return "schematic" if "vi" in names and "ring" in names else "extracted"
+    return "extracted" if lockbench.vco_extracted(netlist) else "schematic"
 
 
 def main(argv=None):

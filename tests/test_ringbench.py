@@ -275,7 +275,7 @@ def test_tuning_plot_is_written_and_rejects_bad_tables(tmp_path):
 # which vco ran
 
 def test_vco_view_tells_the_schematic_from_the_extraction():
-    schematic = (ROOT / "cells" / "vco.sp").read_text()
+    schematic = "\n".join((ROOT / "cells" / name).read_text() for name in ("vco.sp", "vi.sp", "ring.sp"))
     assert ringbench.vco_view(schematic) == "schematic"
     extracted = (ROOT / "tests" / "cases" / "vco_extracted.sp").read_text()
     assert ringbench.vco_view(extracted) == "extracted"
