@@ -17,22 +17,35 @@ the band. R1 and R2 are built from the same 4 kohm units, so their ratio tracks
 over process.
 
 ```
- ref ─► refbuf ─refi─► pfd ─up,dn─► cp ──┬── vctrl ─► vi ──ipump──────────────► cp
-                        ▲ (refbuf copy)   │   lpf       └──iring (band[2:0])──► ring ─p[7:0]─► phbuf ×8 ─► ph[7:0]
-                        │                 └── startup                                          │ aux (phbuf 0)
-                        └─────── fb ◄── div (N = 4..8) ◄──────────────────────────────────────┘
+ ref ─► refbuf ─refi─► pfd ─up,dn─► cp ──┬── vctrl ─► vco: vi ─vring (band[2:0])─► ring ─p[7:0]─► phbuf ×8 ─► ph[7:0]
+                        ▲ (refbuf copy)   │   lpf         └─ipump──► cp                                  │ aux (phbuf 0)
+                        │                 └── startup                                                  │
+                        └─────── fb ◄── div (N = 4..8) ◄────────────────────────────────────────────────┘
  ctrl (refi; Gray counter on fb): preset, band search, lock detect, reference watch ◄── sampler (refi samples fbi)
 ```
 
 ## Blocks
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, on kit
-devices, with junction areas on every transistor and an estimated wire load on
-every net. `cells/essaline.sp` connects them. Nothing is drawn yet, so every
-figure below comes from the schematic or from the model.
+devices, with junction areas on every transistor. `cells/essaline.sp` connects
+them. The converter and the ring are drawn as one block, `vco` (`cells/vco.sp`
+instantiates vi and ring, with vring inside), because vring carries the ring's
+whole supply current. `layout/vco.py` draws it with klayout.db (`make layout`
+writes `build/gds/vco.gds`, `make layout-png` the picture in
+`doc/vco_layout.png`). The ring is four identical stage tiles under eight
+full-length phase tracks on met3, so the eight phase nets carry 20.8 to
+21.6 fF of wiring each. The mirror is one interleaved array with M2 and M4 at
+its centre, dummy fingers at the row ends and an n-tap guard ring, M1 sits in
+its own deep n-well, and R2 has two dummies and a p-tap guard ring. The block
+is 5,502 µm² with 944 fF of extracted wiring capacitance, and passes DRC in
+the kit's KLayout deck and in Magic's full rules and LVS (`signoff run
+signoff/vco.toml`). Every bench that holds the vco simulates its extracted
+netlist (capacitance only). The other blocks are still schematics with an
+estimated wire load on every net.
 
 | Cell | What it is |
 |---|---|
+| vco | the drawn block: vi and ring, ports vctrl, band[2:0], ipump, p[7:0], vdd, vss |
 | vi | M1 (nfet_01v8, 160/0.5 µm, deep n-well, body on source) with R2 = 4 kohm, a low-Vt PMOS diode of eight 3/1 µm units, the ring mirror of (10 + 1.5 band) I_ctrl with its band segments switched at their gates, and the pump mirror (I_ctrl/8) |
 | ring | four current-fed dual-delay-path differential stages, low-Vt NMOS inputs (primary 6 µm, secondary from two stages back 12 µm) and cross-coupled low-Vt PMOS loads (9/0.35 µm) in a well on vring |
 | phbuf | PMOS-input differential pair with mirror load, then inverters to the phase output and a small aux output |
