@@ -427,16 +427,16 @@ Stand-in table too coarse at ss
    the 0.345 V between VDD/2 and 1.2 V at ss, where band 7 of the extracted
    vco bends (K_CCO 1.02 GHz/V at 0.947 V against a chord of 0.81 GHz/V). The
    settling run locked where the transistors run 3.9 % faster, so the
-   transistor run needed a start shift of -30 mV and began pulling in. A
-   fourth control voltage near 1.0 V would cut this, at a third more fit
-   time. Not fixed.
+   transistor run needed a start shift of -30 mV and began pulling in. Every
+   band is now fitted at 1.0 V as well (32 fit runs in place of 24), and the
+   bench's time limit went from 60 to 90 minutes for the longer fit.
 
 Agreement at tt with the extracted vco
---------------------------------------
-
-The agreement bench at tt missed its row with the vco's extraction in the
-whole loop: 25.9 % of the 8 MHz step against 20 % (6.8 % on the schematic
-before the vco was drawn). Both runs peak near 809 MHz and end within
-0.2 MHz, so the miss lies in the path between. The transistor run began the
-step with 101 ps of phase error. The cause is not known yet, and no fix has
-been made.
+   The agreement bench at tt missed its row with the vco's extraction in the
+   whole loop: 25.9 % of the 8 MHz step against 20 % (6.8 % on the schematic
+   before the vco was drawn). Both runs peak near 809 MHz and end within
+   0.2 MHz, so the miss lies in the path between. The transistor run began
+   the step with 101 ps of phase error, drifting because the two K_CCO points
+   that set its start read the extracted vco while it was still settling
+   (entry above). That run used the earlier K_CCO points, and the bench has
+   not been rerun on its own since they were moved.
