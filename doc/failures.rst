@@ -436,7 +436,8 @@ Agreement at tt with the extracted vco
    whole loop: 25.9 % of the 8 MHz step against 20 % (6.8 % on the schematic
    before the vco was drawn). Both runs peak near 809 MHz and end within
    0.2 MHz, so the miss lies in the path between. The transistor run began
-   the step with 101 ps of phase error, drifting because the two K_CCO points
-   that set its start read the extracted vco while it was still settling
-   (entry above). That run used the earlier K_CCO points, and the bench has
-   not been rerun on its own since they were moved.
+   the step with 101 ps of phase error. The lock bench's transistor run at tt
+   drifted the same way, and there the cause was the two K_CCO points that set
+   its start, read while the extracted vco was still settling (entry above).
+   The agreement run used those early points too. Whether moving them mends
+   the agreement is shown only by the next run of the bench.
