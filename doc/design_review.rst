@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported only faults they
 could show. A second reading of the plan and the specification added the ring
 start-up case. DR10 to DR15 came from reading the first loop's netlists and
-waveforms, and DR16 to DR21 from a review of the plan's second revision. Each
+waveforms, DR16 to DR21 from a review of the plan's second revision, and
+DR22 to DR24 from drawing the vco. Each
 finding is kept here with its fix and the run that covers it. Where nothing
 covers it yet, the table says so. Figures are from the clean-clone sign-off
 run of 20 December 2026 (commit 2ea06a4) unless another run is named.
@@ -199,10 +200,12 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
        lock_declared_us: lock declared 2.65 µs after reset release at every corner.
    * - DR19
      - A drawn vco can't be split for the settling run.
-     - Serious, fixed in part
-     - The top will instantiate vco, and the stand-in will cover the whole
-       vco once it is drawn.
-     - Not covered yet. The vco is not drawn.
+     - Serious
+     - The top instantiates vco. The settling run's stand-in replaces the
+       whole vco, with each band's frequency and pump current against vctrl
+       and its input capacitance fitted to the extracted vco at the corner
+       (every band at 0.8 V, VDD/2, 1.0 V and 1.2 V).
+     - The lock bench on the extracted vco (vco_extracted = 1 in every run).
    * - DR20
      - The agreement bench would take over 30 minutes a corner.
      - Serious
@@ -213,6 +216,31 @@ run of 20 December 2026 (commit 2ea06a4) unless another run is named.
        nine.
      - Moderate
      - Budget of 2.0 ps rms per spacing (ring 0.7, buffer 1.3).
-     - Not met. The spacing bench gives 25.5 ps worst over 20 samples at
-       tt on the schematic. The ring alone gives about 2 ps rms per spacing
-       and one buffer 1.6 ps rms. The row stays pending.
+     - Not met. The spacing bench gives 17.2 ps worst over 20 samples at
+       tt on the extracted vco (25.5 ps on the schematic). The ring alone
+       gives about 2 ps rms per spacing and one buffer 1.6 ps rms. The row
+       stays pending.
+   * - DR22
+     - The drawn ring is slower than its schematic, so the search lands in a
+       higher band and the top band could miss 800 MHz at ss.
+     - Moderate
+     - None needed. The extracted vco runs at 0.82 to 0.83 of its schematic
+       at every corner, and band 7 reaches 800 MHz at ss at 0.92 V, inside
+       the window. The searched band at N = 8 moves from 2 to 5 at tt and
+       from 6 to 7 at ss.
+     - Ring bench on the extracted vco (band 7 at 1.20 V is 1276, 1002 and
+       1561 MHz at tt, ss and ff) and the band 7 sweep in the run notes.
+   * - DR23
+     - A stand-in table that is linear between VDD/2 and 1.2 V puts the ss
+       lock point 3.9 % off the transistors, because band 7 bends there.
+     - Moderate
+     - Every band is fitted at 1.0 V as well.
+     - Lock bench at ss on the extracted vco (fit error printed as
+       fit_error_pct).
+   * - DR24
+     - The eight phase nets must see the same wiring, or the drawn ring adds
+       spacing error of its own.
+     - Moderate
+     - Four identical stage tiles under eight full-length met3 tracks, each
+       riser the full tile height.
+     - Extraction: 20.8 to 21.6 fF on each phase net, a spread of 4 %.
