@@ -2033,3 +2033,23 @@ peak near 809 MHz (model 808.9 MHz at 159 ns, transistors 809.3 MHz at 149 ns)
 and end within 0.2 MHz. The transistor run started with 101 ps of phase error
 at the step. The transistor run took 1,671 s of CPU (20,887 points), the bench
 2,255 s. The cause has not been found yet.
+
+vco start at the crossings
+--------------------------
+
+The vco's own start bench (``benches/start.sp``) ran once at each crossing
+corner of ``benches/ring_crossings.toml`` with ``signoff sim
+benches/ring_crossings.toml start --corner CORNER -j 1``, on the extracted
+vco (layout script of commit 44c1951, capacitance only), with the phase buffers and
+their loads on the schematic. Every crossing meets the row's 3 cycles.
+
+====================  =======  =======  ==============
+Corner                Band 0   Band 7   started_cycles
+====================  =======  =======  ==============
+ss_1v71_m40c          7        12       7
+ff_1v71_105c          11       19       11
+ss_1v71_105c_rc_low   9        16       9
+ff_1v89_m40c_rc_high  9        17       9
+====================  =======  =======  ==============
+
+The lock and model benches were not run at the crossings.
