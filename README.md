@@ -126,8 +126,9 @@ that covers each are in `doc/design_review.rst`.
 
 ## Running it
 
-The project needs the machine's ngspice, Verilator, Icarus Verilog, Yosys, the
-sign-off command `signoff` and Python 3.11 with the packages in
+The project needs the machine's ngspice, Verilator, Icarus Verilog, Yosys,
+Magic, netgen, KLayout with its Python module (the Python that `$PYTHON_EXE`
+names), the sign-off command `signoff` and Python 3.11 with the packages in
 `requirements.txt` (cocotb among them). `signoff` is the project's sign-off:
 only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failed
 check is on the pending list in `signoff/pending`, which the test command
@@ -140,15 +141,19 @@ loop on transistors at tt from preset, and writes `doc/lock_transient.png`
     python3 -m pip install -r requirements.txt && make lock-full
 
 The second passes the tests, the unit tests and then `signoff run` on every
-configuration in `signoff/`:
+configuration in `signoff/` (`essaline.toml` for the loop, `vco.toml` for the
+drawn vco's DRC, LVS, extraction and start row), after `make layout` has drawn
+the vco:
 
     python3 -m pip install -r requirements.txt && make test
 
-`make lock`, `make ring`, `make model`, `make agree`, `make pfdcharge`,
+`make layout` draws the vco into `build/gds/vco.gds` and `make layout-png`
+renders `doc/vco_layout.png`. `make lock`, `make ring`, `make model`, `make agree`, `make pfdcharge`,
 `make sampler` and `make ringstart` run one bench at tt (`CORNER=ss_1v71_105c`
 for another corner), and `make spacing` runs the 20 mismatch samples. `make
 logic` runs the Icarus reset test and the cocotb cases, `make cosim` builds the
 logic's d_cosim library for the lock bench, and `make synth` checks the RTL in
-Yosys. `make tuning` writes the tuning curves and `make phase-noise` the phase
-noise by source (neither has been run to the end yet). `benches/crossings.toml`
+Yosys. `make tuning` writes the tuning curves of the extracted vco to
+`doc/tuning_curves.png`, and `make phase-noise` the phase noise by source (not
+run to the end yet). `benches/crossings.toml`
 and `benches/ring_crossings.toml` hold the crossing corners, run by hand.
