@@ -439,5 +439,10 @@ Agreement at tt with the extracted vco
    the step with 101 ps of phase error. The lock bench's transistor run at tt
    drifted the same way, and there the cause was the two K_CCO points that set
    its start, read while the extracted vco was still settling (entry above).
-   The agreement run used those early points too. Whether moving them mends
-   the agreement is shown only by the next run of the bench.
+   The clean-clone run after that move gave 25.0 % at tt, with 95.9 ps of
+   phase error at the step, the transistors at 799.5 MHz before it and the
+   model starting at 802.0 MHz from the same vctrl. That 0.3 % offset is most
+   of the miss. The model bench reads each tuning point 3 to 9 ns after the
+   vco starts, while the extracted vco still drifts by 0.05 % a cycle at
+   20 ns, so its tuning reads fast. Reading the points later is the likely
+   mend and has not been made, so the row is pending.
