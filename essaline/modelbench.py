@@ -350,11 +350,17 @@ AFTER_STEP = 30e-9
 LAG_TOLERANCE = 0.03
 
 
-def record_length(band):
-    return RECORD * 15 / (8 + band)
+# A point with too few ring cycles in its record (band 0 at 0.7 V on the
+# extracted vco at ff runs near 250 MHz) is run again with a record this much
+# longer, and only that point, so the others keep their figures.
+SLOW_FACTOR = 3
 
 
-def vco_deck(top, points, folder):
+def record_length(band, slow=False):
+    return RECORD * 15 / (8 + band) * (SLOW_FACTOR if slow else 1)
+
+
+def vco_deck(top, points, folder, slow=False, prefix="vco"):
     """model_vco.sp with one transient for each (band, vctrl, stepped) point.
 
     A stepped point moves vctrl by STEP_V once its frequency has been
@@ -368,7 +374,7 @@ def vco_deck(top, points, folder):
     body = [line for line in rest.splitlines() if line.strip().lower() != ".end"]
     runs = []
     for index, (band, vctrl, stepped) in enumerate(points):
-        step_time = SETTLE + record_length(band)
+        step_time = SETTLE + record_length(band, slow)
         stop = step_time + (AFTER_STEP if stepped else 0.0)
         runs.append(f"""alterparam band={band}
 alterparam vc={vctrl:.6g}
@@ -376,7 +382,7 @@ alterparam step={STEP_V:g}
 alterparam tstep={step_time if stepped else 1.0:.6g}
 reset
 tran 5p {stop:.6g} 0 20p
-wrdata vco_{index}.txt {VCO_VECTORS}""")
+wrdata {prefix}_{index}.txt {VCO_VECTORS}""")
     body = "\n".join(body)
     control = "\n".join(runs)
     return f"""{title}
@@ -392,10 +398,10 @@ quit
 """
 
 
-def vco_point(data, band, stepped):
+def vco_point(data, band, stepped, slow=False):
     """Frequency, stage lag, vring and ipump before the step; pole and vctrl load after it."""
     t = data[:, 0]
-    step_time = SETTLE + record_length(band)
+    step_time = SETTLE + record_length(band, slow)
     stage0 = data[:, 1] - data[:, 2]
     stage1 = data[:, 3] - data[:, 4]
     edges = measure.rising_edges(t, stage0, 0.0)
@@ -426,13 +432,28 @@ def vco_table(corner, bands, vctrls, stepped_band=None, stepped_points=()):
     points = [(band, float(vctrl), band == stepped_band and index in stepped_points)
               for band in bands for index, vctrl in enumerate(vctrls)]
     corner.run("vco", vco_deck(corner.top, points, corner.folder))
-    table = {}
+    measured, short = {}, []
     for index, (band, vctrl, stepped) in enumerate(points):
         data = load(corner, f"vco_{index}.txt", 8)
         try:
-            point = vco_point(data, band, stepped)
+            measured[index] = vco_point(data, band, stepped)
         except MeasureError as error:
-            raise BenchError(f"band {band} at {vctrl:g} V: {error}") from None
+            if stepped:
+                raise BenchError(f"band {band} at {vctrl:g} V: {error}") from None
+            short.append(index)
+    if short:
+        slow_points = [points[index] for index in short]
+        corner.run("vco_slow", vco_deck(corner.top, slow_points, corner.folder, slow=True, prefix="vco_slow"))
+        for slow_index, index in enumerate(short):
+            band, vctrl, stepped = points[index]
+            data = load(corner, f"vco_slow_{slow_index}.txt", 8)
+            try:
+                measured[index] = vco_point(data, band, stepped, slow=True)
+            except MeasureError as error:
+                raise BenchError(f"band {band} at {vctrl:g} V, longer record: {error}") from None
+    table = {}
+    for index, (band, vctrl, stepped) in enumerate(points):
+        point = measured[index]
         if abs(point["lag"] - 0.125) > LAG_TOLERANCE:
             raise BenchError(f"band {band} at {vctrl:g} V: stage 1 lags stage 0 by {point['lag']:.3f} "
                              "of a period, not 1/8, so the ring runs in another mode")

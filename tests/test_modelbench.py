@@ -390,3 +390,8 @@ def test_stepped_values_fill_the_grid_between_steps():
     assert modelbench.stepped_values(grid[:3], [np.nan, 25e6, np.nan]) == pytest.approx([25e6] * 3)
     with pytest.raises(BenchError):
         modelbench.stepped_values(grid, [np.nan] * 5)
+
+
+def test_slow_record_is_longer_by_its_factor():
+    assert modelbench.record_length(0, slow=True) == pytest.approx(3 * modelbench.record_length(0))
+    assert modelbench.record_length(0) > modelbench.record_length(7)
