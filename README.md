@@ -75,47 +75,61 @@ simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 ## Results
 
 Every figure here is from the clean-clone `.ci/run` of 20 December 2026 on
-commit f0b9c63 on 8 cores. When this table was written, 65 minutes into
-that run, every row had printed but the agreement bench at ff, and every
-printed row matched the pending list. The lock bench is the
-specification's two-run form: a settling run (the logic through d_cosim from
-reset release, every control block on transistors, a fitted ring and divider)
-and a transistor run (the whole top on transistors, started from the settling
-run's final state, with a 100 ps reference phase step halfway). Jitter is an
-estimate from simulated sensitivities and device noise (`doc/phase_noise.rst`).
+commit 7a6e710 on 8 cores, unless another run is named. Every bench that
+holds the vco simulated its extracted netlist (capacitance only, each run
+prints vco_extracted = 1), and the other blocks their schematics with
+estimated wire loads. The lock bench is the specification's two-run form: a
+settling run (the logic through d_cosim from reset release, every control
+block on transistors, a stand-in for the whole vco fitted to its extraction
+at the corner, and a behavioural divider) and a transistor run (the whole top
+on transistors, started from the settling run's final state, with a 100 ps
+reference phase step halfway). Jitter is an estimate from simulated
+sensitivities and device noise (`doc/phase_noise.rst`).
 
 | Figure | tt | ss_1v71_105c | ff_1v89_m40c | Limit | Source, run |
 |---|---|---|---|---|---|
-| locked | 1 | 1 | 1 | 1 | schematic, both runs of the lock bench |
-| searched band at N = 8 (lock bench / model bench) | 3 / 3 | 6 / 6 | 0 / 0 | | schematic, settling run; model bench |
-| lock declared after reset release (µs) | 2.65 | 2.65 | 2.65 | | schematic, settling run |
-| static phase error (ps) | 1.3 | -1.1 | 5.0 | within ±150 | schematic, settling run |
-| reference spur (dBc) | -90.7 | -60.9 | -67.1 | -32 | schematic, transistor run |
-| ripple at f_REF on vctrl (mV) | 0.0034 | 0.1215 | 0.0504 | | schematic, transistor run |
-| K_CCO at the lock point (GHz/V) | 1.72 | 1.49 | 1.74 | | schematic, two transistor points |
-| correction after the phase step, right sign | 1 | 1 | 1 | 1 | schematic, transistor run |
-| power, buffers loaded (mW) | 6.79 | 6.37 | 7.47 | 10 (at tt) | schematic, transistor run |
-| refbuf / copy delay (ps) | 113.8 / 119.5 | 144.2 / 154.0 | 90.2 / 92.7 | | schematic, transistor run |
-| f_BW, nearest a limit over N = 4 to 8 (MHz) | 4.53 | 3.10 | 4.90 | 3 to 5 | model, model bench |
-| f_BW at N = 8 / N = 4 (MHz) | 3.81 / 4.44 | 3.10 / 4.20 | 4.17 / 4.85 | | model, model bench |
-| peaking, worst over N (dB) | 1.08 | 0.98 | 1.27 | 2 | model, model bench |
-| converter pole at the lock points, lowest (MHz) | 17.2 | 16.2 | 18.9 | | schematic AC run, model bench |
-| jitter, 10 kHz to 50 MHz (ps rms) | 6.05 | 6.38 | 4.91 | 10 (stretch 7) | model with simulated noise, model bench |
-| lock time from reset release, worst over N (µs) | 3.04 | 2.67 | 3.23 | 5 | model with the RTL's sequence, model bench |
-| model against transistors after a 1 % step (%) | 6.8 | 8.5 | 3.9 | 20 | model and schematic, agreement bench |
-| band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 313 / 1504 | 322 / 1178 | 282 / 1862 | ≤ 400 / ≥ 800 | schematic, ring bench |
-| smallest overlap of adjacent bands (%) | 143 | 95 | 205 | 5 | schematic, ring bench |
-| worst adjacent spacing error, 20 samples (ps) | 25.6 | | | 8 | schematic, spacing bench (tt only) |
-| net charge of pfd and cp, fb 25 % slow / 50 % fast (% of ideal) | 91.1 / 88.1 | 91.2 / 88.4 | 91.4 / 86.9 | 80 | schematic, charge bench |
+| locked | 1 | 1 | 1 | 1 | extracted vco, both runs of the lock bench |
+| searched band at N = 8 (lock bench / model bench) | 5 / 5 | 7 / 7 | 2 / see below | | extracted vco, settling run; model bench |
+| lock declared after reset release (µs) | 2.65 | 2.65 | 2.65 | | extracted vco, settling run |
+| static phase error (ps) | 1.3 | 0.5 | 5.1 | within ±150 | extracted vco, settling run |
+| reference spur (dBc) | -72.6 | -63.2 | -68.5 | -32 | extracted vco, transistor run |
+| ripple at f_REF on vctrl (mV) | 0.030 | 0.126 | 0.044 | | extracted vco, transistor run |
+| K_CCO at the lock point (GHz/V) | 1.57 | 1.09 | 1.70 | | extracted vco, two transistor points |
+| correction after the phase step, right sign | 1 | 1 | 1 | 1 | extracted vco, transistor run |
+| power, buffers loaded (mW) | 7.27 | 6.89 | 7.89 | 10 (at tt) | extracted vco, transistor run |
+| refbuf / copy delay (ps) | 113.9 / 119.5 | 144.2 / 153.9 | 90.1 / 92.7 | | schematic, transistor run |
+| f_BW, nearest a limit over N = 4 to 8 (MHz) | 3.46 | 3.13 | see below | 3 to 5 | model with the extracted vco, model bench |
+| f_BW at N = 8 / N = 4 (MHz) | 3.46 / 4.28 | 3.13 / 3.91 | see below | | model with the extracted vco, model bench |
+| peaking, worst over N (dB) | 1.20 | 1.03 | see below | 2 | model with the extracted vco, model bench |
+| jitter, 10 kHz to 50 MHz (ps rms) | 5.60 | 5.74 | see below | 10 (stretch 7) | model with simulated noise, model bench |
+| lock time from reset release, worst over N (µs) | 2.71 | 2.68 | see below | 5 | model with the RTL's sequence, model bench |
+| model against transistors after a 1 % step (%) | 25.0 | 12.3 | see below | 20 | model and extracted vco, agreement bench |
+| band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 272 / 1276 | 277 / 1006 | 251 / 1565 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
+| smallest overlap of adjacent bands (%) | 142 | 95 | 199 | 5 | extracted vco, ring bench |
+| worst adjacent spacing error, 20 samples (ps) | 18.7 | | | 8 | extracted vco, spacing bench (tt only) |
+| vco start from the common-mode state (cycles) | 10 | | | 3 | extracted vco, start bench (`signoff sim signoff/vco.toml start`, tt) |
+| net charge of pfd and cp, fb 25 % slow / 50 % fast (% of ideal) | 91.2 / 88.2 | 91.3 / 88.5 | 91.4 / 87.0 | 80 | schematic, charge bench |
 | monitor sampler, wrong signs | 0 | 0 | 0 | 0 | schematic, sampler bench |
-| ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | schematic, ringstart bench |
+| ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | extracted vco, ringstart bench |
 | logic bench failures / cases, reset unknowns | 0 / 38, 0 | | | 0, 0 | RTL in Verilator and Icarus |
 
-The range, overlap and spacing rows are the specification's rows for the
-extracted vco. Until it is drawn, sign-off holds the schematic to them as the
-schematic: range and overlap pass there at every corner, while spacing
-fails and is listed in `signoff/pending`. Jitter by source at ss is ring 1.26, vi 4.30, R1 3.73,
-pump 2.24, reference path 0.20 and phase buffers 0.97 ps rms.
+The extracted vco runs at 0.82 to 0.83 of its schematic at every corner
+(band 7 at 1.20 V: 1273 against 1537 MHz at tt, 1002 against 1204 MHz at ss,
+1561 against 1905 MHz at ff, from `signoff sim benches/tuning.toml band7` with
+and without `--schematic`), so the band search lands higher than on the
+schematic, and band 7 still reaches 800 MHz at ss at vctrl = 0.92 V.
+
+The locked rows on range, overlap and spacing name the ring, which is drawn
+inside the vco. Sign-off therefore prints the range and overlap rows as "met
+on the schematic", though the ring bench ran the extracted vco, and it can't
+judge the spacing row on the spacing deck, which holds the vco. Spacing fails
+on the extracted vco and stays in `signoff/pending`, as does the agreement row,
+which misses at tt (`doc/failures.rst`). In that run the model bench failed at
+ff, because band 0 at 0.70 V gave too few ring cycles in its record on the
+extracted vco; the bench now runs such a point again with a longer record
+(see `doc/run_notes.rst` for the ff run after that change). Jitter by source at
+ss is ring 1.47, vi 3.93, R1 3.24, pump 1.98 and phase buffers 0.97 ps rms,
+with the converter's noise from the schematic vi.
 
 `doc/lock_transient.png` is still the whole transistor run of the first loop's
 cells (`make lock-full` has not been run on the present cells). Long runs
