@@ -8,8 +8,10 @@ start-up case. DR10 to DR15 came from reading the first loop's netlists and
 waveforms, DR16 to DR21 from a review of the plan's second revision, and
 DR22 to DR24 from drawing the vco. Each
 finding is kept here with its fix and the run that covers it. Where nothing
-covers it yet, the table says so. Figures are from the clean-clone sign-off
-run of 20 December 2026 (commit 2ea06a4) unless another run is named.
+covers it yet, the table says so. DR1 to DR21 quote the clean-clone sign-off
+run of 20 December 2026 on commit 2ea06a4 (the schematic), and DR19 and DR22
+to DR24 the later clean-clone run on commit 7a6e710 (the extracted vco),
+unless another run is named.
 
 .. list-table::
    :header-rows: 1
