@@ -237,8 +237,9 @@ unless another run is named.
        lock point 3.9 % off the transistors, because band 7 bends there.
      - Moderate
      - Every band is fitted at 1.0 V as well.
-     - Lock bench at ss on the extracted vco (fit error printed as
-       fit_error_pct).
+     - Lock bench at ss on the extracted vco: the stand-in is 0.58 % off the
+       transistors at the lock point (fit_error_pct), the start shift is
+       -4.2 mV, and the row locked holds.
    * - DR24
      - The eight phase nets must see the same wiring, or the drawn ring adds
        spacing error of its own.
