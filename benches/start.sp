@@ -14,6 +14,12 @@ vpump ipump 0 {vdd/2}
 
 xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco
 
+* The loads are the loop's schematic cells with their estimated wire loads.
+* They are not blocks of this configuration, which judges the drawn vco alone.
+.include $ROOT/cells/phbuf.sp
+.include $ROOT/cells/sampler.sp
+.include $ROOT/cells/div_dummy.sp
+
 * phase buffers, ph[k] from stage k mod 4
 xph0 p0 p4 ph0 aux0 vdd 0 phbuf
 xph1 p1 p5 ph1 aux1 vdd 0 phbuf

@@ -103,7 +103,7 @@ sensitivities and device noise (`doc/phase_noise.rst`).
 | peaking, worst over N (dB) | 1.20 | 1.03 | see below | 2 | model with the extracted vco, model bench |
 | jitter, 10 kHz to 50 MHz (ps rms) | 5.60 | 5.74 | see below | 10 (stretch 7) | model with simulated noise, model bench |
 | lock time from reset release, worst over N (µs) | 2.71 | 2.68 | see below | 5 | model with the RTL's sequence, model bench |
-| model against transistors after a 1 % step (%) | 25.0 | 12.3 | see below | 20 | model and extracted vco, agreement bench |
+| model against transistors after a 1 % step (%) | 25.0 | 12.3 | 15.4 | 20 | model and extracted vco, agreement bench |
 | band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 272 / 1276 | 277 / 1006 | 251 / 1565 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
 | smallest overlap of adjacent bands (%) | 142 | 95 | 199 | 5 | extracted vco, ring bench |
 | worst adjacent spacing error, 20 samples (ps) | 18.7 | | | 8 | extracted vco, spacing bench (tt only) |
