@@ -2053,3 +2053,35 @@ ff_1v89_m40c_rc_high  9        17       9
 ====================  =======  =======  ==============
 
 The lock and model benches were not run at the crossings.
+
+Clean-clone run on the extracted vco
+------------------------------------
+
+``.ci/run`` ran on a fresh clone of commit 7a6e710 with an empty HOME and
+CI=true, on 8 cores. It took 97 minutes (5,703 s for the loop's rows, 77 s
+for its two faults). Every bench that holds the vco ran its extraction. The
+loop's configuration ended SIGNOFF FAIL, so the vco's configuration did not
+run in it, on these rows:
+
+* bandwidth, peaking, jitter and lock time, because the model bench stopped
+  at ff: band 0 at 0.70 V gave only two ring cycles in its record on the
+  extracted vco, which runs near 250 MHz there. The bench now runs such a
+  point again with a record three times longer.
+* model agreement, 25.0 % at tt against 20 % (12.3 % at ss, 15.4 % at ff),
+  now in the pending list with its cause as far as it is known.
+
+Every other row printed as expected. Locked 1 at every corner, static phase
+error 1.3, 0.5 and 5.1 ps, spur -72.6, -63.2 and -68.5 dBc, power 7.27,
+6.89 and 7.89 mW at tt, ss and ff. The lock bench's stand-in was 0.58 % off
+the transistors at ss with its fourth fit voltage. The ring bench gave band 0
+at 0.70 V of 272, 277 and 251 MHz and band 7 at 1.20 V of 1276, 1006 and
+1565 MHz, and the spacing bench 18.7 ps worst over 20 samples at tt (18 over
+8 ps). Sign-off printed the range and overlap rows as met on the schematic,
+because the locked rows name the ring, which has no layout of its own, and
+it could not judge the spacing row on the spacing deck, which holds the vco.
+
+The vco's own configuration was then run by hand in the same clone. DRC
+(KLayout deck and Magic's full rules), LVS and extraction passed, and so did
+the layout fault, but vco_start failed as held on the schematic, because the
+start bench listed the phase buffers and their loads as blocks of the
+configuration. They are now included by the deck itself.
