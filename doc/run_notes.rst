@@ -2084,4 +2084,8 @@ The vco's own configuration was then run by hand in the same clone. DRC
 (KLayout deck and Magic's full rules), LVS and extraction passed, and so did
 the layout fault, but vco_start failed as held on the schematic, because the
 start bench listed the phase buffers and their loads as blocks of the
-configuration. They are now included by the deck itself.
+configuration. They are now included by the deck itself. ``signoff run
+signoff/vco.toml`` on a fresh clone of the commit with that change then
+ended SIGNOFF PASS: DRC, LVS, extraction (5,501.7 µm²), the layout fault
+caught by LVS, and vco_start met with 10, 8 and 12 cycles at tt, ss and ff
+(band 0 the worst; band 7 gave 17, 13 and 21).
