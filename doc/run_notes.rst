@@ -2089,3 +2089,11 @@ signoff/vco.toml`` on a fresh clone of the commit with that change then
 ended SIGNOFF PASS: DRC, LVS, extraction (5,501.7 µm²), the layout fault
 caught by LVS, and vco_start met with 10, 8 and 12 cycles at tt, ss and ff
 (band 0 the worst; band 7 gave 17, 13 and 21).
+
+The model bench at ff was then run alone on a fresh clone of commit 897d8c9
+(``signoff sim signoff/essaline.toml model --corner ff_1v89_m40c``, extracted
+vco, 3,232 s of CPU). Band 0 at 0.70 V ran again with the longer record, and
+the bench met bandwidth (4.64 MHz, 3.86 at N = 8 and 4.57 at N = 4), peaking
+(1.39 dB), jitter (4.91 ps) and lock time (3.01 µs), with band 2 searched at
+N = 8.
+

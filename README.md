@@ -89,7 +89,7 @@ sensitivities and device noise (`doc/phase_noise.rst`).
 | Figure | tt | ss_1v71_105c | ff_1v89_m40c | Limit | Source, run |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | extracted vco, both runs of the lock bench |
-| searched band at N = 8 (lock bench / model bench) | 5 / 5 | 7 / 7 | 2 / see below | | extracted vco, settling run; model bench |
+| searched band at N = 8 (lock bench / model bench) | 5 / 5 | 7 / 7 | 2 / 2 | | extracted vco, settling run; model bench |
 | lock declared after reset release (µs) | 2.65 | 2.65 | 2.65 | | extracted vco, settling run |
 | static phase error (ps) | 1.3 | 0.5 | 5.1 | within ±150 | extracted vco, settling run |
 | reference spur (dBc) | -72.6 | -63.2 | -68.5 | -32 | extracted vco, transistor run |
@@ -98,11 +98,11 @@ sensitivities and device noise (`doc/phase_noise.rst`).
 | correction after the phase step, right sign | 1 | 1 | 1 | 1 | extracted vco, transistor run |
 | power, buffers loaded (mW) | 7.27 | 6.89 | 7.89 | 10 (at tt) | extracted vco, transistor run |
 | refbuf / copy delay (ps) | 113.9 / 119.5 | 144.2 / 153.9 | 90.1 / 92.7 | | schematic, transistor run |
-| f_BW, nearest a limit over N = 4 to 8 (MHz) | 3.46 | 3.13 | see below | 3 to 5 | model with the extracted vco, model bench |
-| f_BW at N = 8 / N = 4 (MHz) | 3.46 / 4.28 | 3.13 / 3.91 | see below | | model with the extracted vco, model bench |
-| peaking, worst over N (dB) | 1.20 | 1.03 | see below | 2 | model with the extracted vco, model bench |
-| jitter, 10 kHz to 50 MHz (ps rms) | 5.60 | 5.74 | see below | 10 (stretch 7) | model with simulated noise, model bench |
-| lock time from reset release, worst over N (µs) | 2.71 | 2.68 | see below | 5 | model with the RTL's sequence, model bench |
+| f_BW, nearest a limit over N = 4 to 8 (MHz) | 3.46 | 3.13 | 4.64 | 3 to 5 | model with the extracted vco, model bench |
+| f_BW at N = 8 / N = 4 (MHz) | 3.46 / 4.28 | 3.13 / 3.91 | 3.86 / 4.57 | | model with the extracted vco, model bench |
+| peaking, worst over N (dB) | 1.20 | 1.03 | 1.39 | 2 | model with the extracted vco, model bench |
+| jitter, 10 kHz to 50 MHz (ps rms) | 5.60 | 5.74 | 4.91 | 10 (stretch 7) | model with simulated noise, model bench |
+| lock time from reset release, worst over N (µs) | 2.71 | 2.68 | 3.01 | 5 | model with the RTL's sequence, model bench |
 | model against transistors after a 1 % step (%) | 25.0 | 12.3 | 15.4 | 20 | model and extracted vco, agreement bench |
 | band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 272 / 1276 | 277 / 1006 | 251 / 1565 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
 | smallest overlap of adjacent bands (%) | 142 | 95 | 199 | 5 | extracted vco, ring bench |
@@ -126,8 +126,10 @@ judge the spacing row on the spacing deck, which holds the vco. Spacing fails
 on the extracted vco and stays in `signoff/pending`, as does the agreement row,
 which misses at tt (`doc/failures.rst`). In that run the model bench failed at
 ff, because band 0 at 0.70 V gave too few ring cycles in its record on the
-extracted vco; the bench now runs such a point again with a longer record
-(see `doc/run_notes.rst` for the ff run after that change). Jitter by source at
+extracted vco. The bench now runs such a point again with a longer record,
+and the model figures at ff in the table come from `signoff sim
+signoff/essaline.toml model --corner ff_1v89_m40c` on a fresh clone of commit
+897d8c9, which met all four rows. Jitter by source at
 ss is ring 1.47, vi 3.93, R1 3.24, pump 1.98 and phase buffers 0.97 ps rms,
 with the converter's noise from the schematic vi.
 
