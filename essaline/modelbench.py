@@ -17,7 +17,7 @@ import numpy as np
 
 from essaline import lockbench, measure, rawfile
 from essaline.measure import MeasureError
-from essaline.spice import BenchError, Corner, cpu_seconds
+from essaline.spice import BenchError, Corner, compose, cpu_seconds
 
 F_REF = 100e6
 WINDOW = (0.70, 1.20)
@@ -367,11 +367,6 @@ def vco_deck(top, points, folder, slow=False, prefix="vco"):
     recorded and runs AFTER_STEP longer, for the converter's pole and the
     vco's load on vctrl.
     """
-    try:
-        title, rest = VCO_DECK.read_text().split("\n", 1)
-    except OSError as error:
-        raise BenchError(f"the vco deck can't be read: {error}") from error
-    body = [line for line in rest.splitlines() if line.strip().lower() != ".end"]
     runs = []
     for index, (band, vctrl, stepped) in enumerate(points):
         step_time = SETTLE + record_length(band, slow)
@@ -383,19 +378,7 @@ alterparam tstep={step_time if stepped else 1.0:.6g}
 reset
 tran 5p {stop:.6g} 0 20p
 wrdata {prefix}_{index}.txt {VCO_VECTORS}""")
-    body = "\n".join(body)
-    control = "\n".join(runs)
-    return f"""{title}
-.include {top}
-{body}
-.control
-set num_threads=1
-set wr_singlescale
-{control}
-quit
-.endc
-.end
-"""
+    return compose(VCO_DECK, top, "", "\n".join(runs))
 
 
 def vco_point(data, band, stepped, slow=False):

@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from essaline import measure, rawfile, spice
-from essaline.spice import BenchError
+from essaline.spice import BenchError, compose, deck_parts
 
 RING_DECK = Path("benches/noise_ring.sp")
 PINS_DECK = Path("benches/noise_pins.sp")
@@ -77,31 +77,6 @@ PHBUF_EDGE = ("xclock.xph0.amp", "xclock.xph0.n1", "xclock.xph0.n2", "xclock.xph
 
 # decks
 
-def deck_parts(path):
-    """Title line and body of a plain deck, without its .end."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"deck {path} is missing: {error}") from None
-    title, _, rest = text.partition("\n")
-    body = [line for line in rest.splitlines() if line.strip().lower() != ".end"]
-    return title, "\n".join(body)
-
-
-def compose(path, top, extra, control):
-    title, body = deck_parts(path)
-    include = f".include {top}\n" if top else ""
-    return f"""{title}
-{include}{body}
-{extra}
-.control
-set num_threads=1
-set wr_singlescale
-{control}
-quit
-.endc
-.end
-"""
 
 
 # kick schedule

@@ -59,3 +59,30 @@ def cpu_seconds(log):
     if not found or not points:
         raise BenchError("the run's log has no analysis time or point count")
     return float(found.group(1)), int(points.group(1))
+
+
+def deck_parts(path):
+    """Title line and body of a plain deck, without its .end."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"deck {path} is missing: {error}") from None
+    title, _, rest = text.partition("\n")
+    body = [line for line in rest.splitlines() if line.strip().lower() != ".end"]
+    return title, "\n".join(body)
+
+
+def compose(path, top, extra, control):
+    title, body = deck_parts(path)
+    include = f".include {top}\n" if top else ""
+    return f"""{title}
+{include}{body}
+{extra}
+.control
+set num_threads=1
+set wr_singlescale
+{control}
+quit
+.endc
+.end
+"""
