@@ -323,17 +323,8 @@ def printed(log, name):
 # vco runs: the drawn block at one band and vctrl, loaded as in the top
 
 def vco_extracted(corner):
-    """1 when the corner's netlist holds the vco as a flat extraction, 0 when it holds the schematic.
-
-    The schematic's vco is made of the vi and ring subcircuits. The
-    extraction is one flat subcircuit with the same ports.
-    """
-    text = corner.netlist.lower()
-    found = re.search(r"^\s*\.subckt\s+vco\s(.*?)^\s*\.ends", text, re.MULTILINE | re.DOTALL)
-    if found is None:
-        raise BenchError("the corner's netlist has no vco subcircuit")
-    parts = re.findall(r"^\s*x\S*\s.*\s(vi|ring)\s*$", found.group(1), re.MULTILINE)
-    return 0 if parts else 1
+    """1 when the corner's netlist holds the vco as a flat extraction, 0 when it holds the schematic."""
+    return lockbench.vco_extracted(corner.netlist)
 
 
 def vco_source(corner):
