@@ -7,7 +7,6 @@ transistors through the step and compares the model with it.
 """
 
 import argparse
-import re
 import resource
 import sys
 import time
