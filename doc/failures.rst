@@ -446,3 +446,10 @@ Agreement at tt with the extracted vco
    vco starts, while the extracted vco still drifts by 0.05 % a cycle at
    20 ns, so its tuning reads fast. Reading the points later is the likely
    mend and has not been made, so the row is pending.
+
+Model bench short of ring cycles at ff
+   On the extracted vco at ff, band 0 at 0.70 V runs near 250 MHz, and the
+   model bench's record of 11 ns held only two rising edges, so the bench
+   stopped in the clean-clone run on commit 7a6e710. A point that is short
+   of cycles now runs again with a record three times longer, and the other
+   points keep theirs. The bench alone at ff then met all its rows.
