@@ -5,7 +5,7 @@ CONFIG := signoff/essaline.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcharge model agree spacing pfdcp refbuf div phbuf unit clean cosim synth logic noise phase-noise
+.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcharge model agree spacing pfdcp refbuf div phbuf unit clean cosim synth logic noise phase-noise flow
 
 all: test
 
@@ -63,6 +63,10 @@ $(COSIM): rtl/ctrl.sv rtl/ctrl_cosim.sv
 # logic bench outside the sign-off tool: Icarus reset test and the cocotb cases
 logic:
 	$(PYTHON) -m essaline.logicbench
+
+# ctrl through the stock OpenROAD flow into build/flow, about 10 minutes on two threads
+flow:
+	$(PYTHON) -m essaline.flowbench
 
 # synthesis check of ctrl: no latches, no warnings
 synth:

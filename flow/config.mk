@@ -1,0 +1,52 @@
+# ctrl on sky130hd through the stock OpenROAD flow; run.sh sets WORK_HOME
+FLOW_CONFIG_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_ROOT := $(patsubst %/,%,$(dir $(FLOW_CONFIG_DIR)))
+
+export DESIGN_NAME = ctrl
+export DESIGN_NICKNAME = ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+
+# The kit's full adders make slow ripple chains of the lock counters
+export ADDER_MAP_FILE :=
+export SDC_FILE = $(FLOW_CONFIG_DIR)/ctrl.sdc
+
+# The post-CTS script reads the SDC again, and SDC_FILE is erased by then.
+export CTRL_SDC = $(SDC_FILE)
+
+# fb's period, the tightest the logic sees
+export ABC_CLOCK_PERIOD_IN_PS = 2500
+
+# Repair at both corners. The slow corner is ss at 1.60 V and 100 C, the
+# nearest slow view below the specification's 1.71 V and 105 C, and the fast
+# corner is ff at 1.95 V and -40 C.
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+
+# Timing repair after the tree runs in post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_CONFIG_DIR)/post_cts.tcl
+
+# conb_1 padding before each legalisation
+export CTRL_PADDING = $(FLOW_CONFIG_DIR)/padding.tcl
+export PRE_DETAIL_PLACE_TCL = $(CTRL_PADDING)
+export PRE_CTS_TCL = $(CTRL_PADDING)
+export PRE_GLOBAL_ROUTE_TCL = $(CTRL_PADDING)
+
+# slack at each corner and the power estimate, in reports/.../6_corner.rpt
+export POST_FINAL_REPORT_TCL = $(FLOW_CONFIG_DIR)/corner_report.tcl
+
+# floorplan
+export CORE_UTILIZATION = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55
+
+export OR_SEED = 1
+export NUM_CORES = 2

@@ -1,0 +1,88 @@
+# Timing constraints of ctrl, in ns and pF
+
+# Clocks
+# fb's period is that of the fastest divided clock the logic can see: the
+# extracted vco's top band reaches 1,565 MHz at ff with vctrl at 1.2 V, and N
+# can be 4, so fb can run at 391 MHz. 2.5 ns covers it with a little margin.
+create_clock -name refi -period 10.0 [get_ports refi]
+create_clock -name fb -period 2.5 [get_ports fb]
+
+# After the tree is built the SDC is read again, and create_clock leaves
+# the clocks ideal, so they are propagated here.
+if { [info exists ::clock_tree_built] && $::clock_tree_built } {
+  set_propagated_clock [all_clocks]
+}
+
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+set_clock_transition 0.15 [all_clocks]
+
+# Drive and load
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# Register port and the sampler, both in the reference domain
+set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write q}]
+set_input_delay -clock refi -max 3.0 $register_inputs
+set_input_delay -clock refi -min 0.2 $register_inputs
+
+# rst_n is asserted asynchronously and released in the reference domain
+set_input_delay -clock refi -max 3.0 [get_ports rst_n]
+set_input_delay -clock refi -min 0.2 [get_ports rst_n]
+
+# The chip's test program reads reg_rdata and lock
+set chip_outputs [get_ports {reg_rdata[*] lock}]
+set_output_delay -clock refi -max 3.0 $chip_outputs
+set_output_delay -clock refi -min 0.0 $chip_outputs
+
+# band, n, preset and en drive switch gates in the IP over short wires.
+# preset and en leave on refi's falling edge and must settle before the
+# next rising edge, where the phase detector compares, so their outside
+# budget is kept to 1 ns.
+set loop_outputs [get_ports {band[*] n[*] preset en}]
+set_output_delay -clock refi -max 1.0 $loop_outputs
+set_output_delay -clock refi -min 0.0 $loop_outputs
+
+# Derate, early and late, on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Crossings between refi and fb
+# Three signals cross into synchronizers. fb_gray, the Gray count of divided
+# edges, goes into gray_meta on refi's falling edge. ref_gray, a Gray count of
+# refi edges, goes into watch_meta on fb. The missing-reference flag
+# ref_missing goes into missing_pipe on refi. We bound each crossing with
+# set_max_delay rather than declaring the clocks asynchronous, so any other
+# path between them stays timed and fails if one appears. A Gray bus stays
+# coherent when its bits land within one period of the faster clock, because
+# its value then moves by at most one step while they travel. fb's 2.5 ns is
+# that period for both buses. Hold across the clocks has no meaning, so it is
+# cut on the same paths.
+# The crossings are picked by their endpoints because synthesis merges each
+# Gray count's top bit with its binary counter's, so the source registers are
+# not all named *_gray.
+set gray_meta_regs [get_cells gray_meta*]
+set watch_meta_regs [get_cells watch_meta*]
+set missing_first [get_cells {missing_pipe[0]*}]
+
+set_max_delay 2.5 -ignore_clock_latency -from [get_clocks fb] -to $gray_meta_regs
+set_false_path -hold -from [get_clocks fb] -to $gray_meta_regs
+
+set_max_delay 2.5 -ignore_clock_latency -from [get_clocks refi] -to $watch_meta_regs
+set_false_path -hold -from [get_clocks refi] -to $watch_meta_regs
+
+set_max_delay 2.5 -ignore_clock_latency -from [get_clocks fb] -to $missing_first
+set_false_path -hold -from [get_clocks fb] -to $missing_first
+
+# ref_missing also gates the lock output, which is read in the reference
+# domain, so it gets the same 10 ns as a refi output, output delay included.
+set lock_outputs [get_ports {lock reg_rdata[0]}]
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks fb] -to $lock_outputs
+set_false_path -hold -from [get_clocks fb] -to $lock_outputs
+
+# rst_n's release is taken up by a synchronizer in each domain, so its
+# removal check has no meaning and is cut. Its recovery against refi stays
+# timed, and the path into the fb synchronizer gets the 3 ns input budget and
+# one fb period.
+set_false_path -hold -from [get_ports rst_n]
+set_max_delay 5.5 -ignore_clock_latency -from [get_ports rst_n] -to [get_cells fb_reset_pipe*]
