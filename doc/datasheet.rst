@@ -1,0 +1,922 @@
+Essaline datasheet
+==================
+
+Essaline is a phase-locked loop for SKY130 that makes an eight-phase receive
+clock of 400 to 800 MHz from a 100 MHz reference. Four serial lanes share the
+eight phases, and each phase drives one sampler clock input in every lane. The
+IP runs from one 1.8 V supply and holds a small control block that presets the
+loop, picks the oscillator's band, declares lock and runs a frequency and
+phase monitor for the chip's test program.
+
+The loop is self-biased. Its V-I converter is source-degenerated instead of
+being built around an op-amp (Zhang et al., "Compact 0.3-to-1.125 GHz
+self-biased phase-locked loop for system-on-chip clock generation in 0.18 µm
+CMOS", section 2.1). The control voltage vctrl sets a current I_ctrl through
+an NMOS in deep n-well and a degeneration resistor R2. A PMOS mirror copies
+I_ctrl into a four-stage differential ring, scaled by the three-bit band code,
+and into the charge pump at A = 1/8. Because the pump current follows I_ctrl
+and not the ring's own current, the loop bandwidth
+
+    f_BW = (A / 2π) · (R1 / R2) · f_REF · (G_m R2) · ε
+
+does not depend on N or on the band. Here G_m R2 is the converter's
+degeneration factor and ε the ring's elasticity (I/f)·df/dI. R1 and R2 are
+built from the same res_high_po unit, so their ratio tracks over process.
+
+The converter and the ring are drawn as one block, the vco. Every other
+analog block is a hand-written schematic with an estimated wire load on every
+net, and the control logic is SystemVerilog.
+
+Block diagram
+-------------
+
+::
+
+    ref ─► refbuf ─refi─► pfd ─up, dn─► cp ─┬─ vctrl ─► vco ─p[7:0]─► phbuf ×8 ─► ph[7:0]
+                           ▲            ▲   ├─ lpf       │ (vi, ring)    │ aux0
+                           │            │   └─ startup   │               ▼
+                           │            └──── ipump ─────┘       div (N = 4 to 8)
+                           └──────────────────── fb ◄────────────────────┘
+
+    ctrl (on refi) ─► band[2:0] to vco, n[3:0] to div, preset to startup, en to cp, lock
+    sampler (refi samples fbi) ─q─► ctrl
+
+``doc/block_diagram.png`` shows the same blocks (``python3
+doc/block_diagram.py``).
+
+.. figure:: block_diagram.png
+   :width: 100%
+
+   Blocks of Essaline, drawn by ``doc/block_diagram.py``. It is a drawing,
+   not a simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - refbuf
+     - reference input buffer, an inverter pair
+   * - pfd
+     - a copy of refbuf on fb, then a TSPC phase-frequency detector whose up
+       and dn outputs hold until its reset
+   * - cp
+     - current-steering charge pump at I_ctrl/8, with a dump node held at
+       vctrl, off while en is low
+   * - lpf
+     - R1 = 12.8 kΩ in series with C1 = 23.75 pF, and C2 = 0.3 pF in shunt,
+       on res_high_po and cap_mim_m3_1
+   * - startup
+     - holds vctrl at VDD/2 while preset is high, and draws no current once
+       released
+   * - vco
+     - the drawn block. The converter (vi) sets I_ctrl from vctrl and copies
+       it into the ring through a mirror of (10 + 1.5 band) units and into
+       ipump. The ring has four current-fed dual-delay-path differential
+       stages with cross-coupled PMOS loads
+   * - phbuf
+     - eight differential-to-CMOS phase buffers. Each drives one phase output
+       and a small aux output
+   * - div
+     - TSPC divider for N = 4 to 8 on aux0, retimed so that its delay does
+       not depend on N. Dummies load the seven other aux outputs equally
+   * - sampler
+     - TSPC flip-flop. refi samples the pfd's copy of fb (fbi) for the phase
+       monitor. The lane samplers are the same cell
+   * - ctrl
+     - control logic on refi: reset sequencer, band search, lock detection,
+       reference watch, monitor and registers
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.8 V ± 5 %
+   * - ref
+     - input
+     - 100 MHz reference, CMOS levels
+   * - ph[7:0]
+     - output
+     - eight phases of N × f_REF. ph[k] lags ph[0] by k·45°
+   * - rst_n
+     - input
+     - reset, active low, asserted asynchronously and released in the
+       reference domain
+   * - reg_addr[3:0], reg_wdata[7:0], reg_write
+     - input
+     - register port, sampled on the rising edge of the buffered reference
+   * - reg_rdata[7:0]
+     - output
+     - read data of the register at reg_addr, combinational
+   * - lock
+     - output
+     - lock declared and the reference present
+
+The analog top (``cells/essaline.sp``) and the logic (``rtl/ctrl.sv``) are
+delivered separately and are joined by the nets below. The lane samplers are
+not part of the IP. Every phase output was characterised with four sampler
+clock inputs (``cells/sampler.sp``) and 50 fF of route, and a heavier load
+will slow the edges and move the phase spacing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From
+     - To
+     - Description
+   * - refi
+     - refbuf
+     - ctrl, sampler
+     - buffered reference, the logic's clock
+   * - fb
+     - div
+     - pfd, ctrl
+     - divided clock
+   * - q
+     - sampler
+     - ctrl
+     - the sign of fbi at each refi edge
+   * - band[2:0]
+     - ctrl
+     - vco
+     - band code of the ring mirror
+   * - n[3:0]
+     - ctrl
+     - div
+     - division ratio N, 4 to 8
+   * - preset
+     - ctrl
+     - startup
+     - holds vctrl at VDD/2
+   * - en
+     - ctrl
+     - cp
+     - enables the charge pump
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - supply vdd
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 105
+     - °C
+   * - reference frequency
+     -
+     - 100
+     -
+     - MHz
+   * - division ratio N
+     - 4
+     -
+     - 8
+     -
+   * - output frequency, N × f_REF
+     - 400
+     -
+     - 800
+     - MHz
+
+Every figure in this datasheet comes from one of three corners. They are the
+specification's, and the loop's verification runs at each of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 °C
+     - typical
+   * - ss_1v71_105c
+     - ss
+     - 1.71 V
+     - 105 °C
+     - high
+   * - ff_1v89_m40c
+     - ff
+     - 1.89 V
+     - -40 °C
+     - low
+
+Start-up and calibration
+------------------------
+
+The logic runs on refi. While rst_n is low the start-up circuit holds vctrl at
+VDD/2 and the pump is off. Its release passes through a two-stage synchronizer,
+so the logic leaves reset on the second refi edge after rst_n rises. After
+power-up, rst_n must be held low for 3.8 µs so that C1 reaches the preset
+level (see the limitations).
+
+After reset the sequence runs without help from the host:
+
+1. Preset. preset stays high and en low for 16 reference cycles.
+2. Band search. With vctrl still at VDD/2, the logic tries one band bit at a
+   time from the top. For each bit it sets the trial code, waits 8 cycles for
+   the ring to settle, and counts divided edges over the next 32 cycles. The
+   bit is kept when the count is 32 or less. The search therefore ends on the
+   fastest band that is not above the target at VDD/2, and the loop settles
+   with vctrl at or above VDD/2. Preset and the search take 136 cycles
+   (1.36 µs).
+3. Closing the loop. preset falls and en rises together on a falling edge of
+   refi, half a period after the phase detector has compared and reset.
+4. Lock detection. The logic keeps a running difference d of reference cycles
+   and divided edges. A lock window starts with d = 0 and starts again
+   whenever d reaches +2 or -2. Lock is declared when a window has run for
+   128 cycles. From then on d keeps counting, and lock is dropped as soon as
+   d reaches +2 or -2, so a divided clock 0.5 % off holds lock for at most
+   272 cycles.
+
+The shortest lock time this sequence allows is 2.64 µs. In the lock bench's
+settling run (the logic in Verilator through d_cosim, every control block on
+transistors and a stand-in fitted to the extracted vco) lock was declared
+2.65 µs after reset release at all three corners.
+
+With the band override enabled (CTRL bit 4) the search is skipped and the code
+written to BAND is used from the start of preset. A write to CTRL starts the
+sequence again. For example, to run at N = 6 with band 3 forced, write 0x03 to
+BAND and then 0x16 to CTRL. STATUS reads 0x01 once lock is declared.
+
+The logic also handles the cases below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Action
+   * - no lock within 500 cycles of closing the loop
+     - search_fail is set, and the sequencer parks with the loop closed
+   * - lock dropped and not declared again within 500 cycles
+     - the sequence starts again the first time; the second time
+       search_fail is set and the sequencer parks
+   * - 16 reference cycles with no divided edge while the loop is closed
+     - as for a dropped lock
+   * - reference stopped
+     - lock falls on the eighth divided edge after the last reference edge
+   * - reference back after a loss
+     - lock_lost is set and the sequence starts again at once
+   * - write to CTRL
+     - the sequence starts again and search_fail is cleared
+
+In the parked state lock detection keeps running, so lock can still be
+declared there, but the sequencer does not restart by itself.
+
+Registers
+---------
+
+A write takes effect when reg_write is high at a rising refi edge, so the host
+holds it for one reference cycle. Addresses 6 to 15 read zero and ignore
+writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Address
+     - Access
+     - Reset
+     - Bits
+   * - CTRL
+     - 0
+     - read/write
+     - 0x08
+     - 7 start, 4 band override enable, 3:0 N
+   * - STATUS
+     - 1
+     - read, bit 1 write 1 to clear
+     - 0x00
+     - 5 phase_early, 4 freq_flag, 3 no_clock, 2 search_fail, 1 lock_lost,
+       0 lock
+   * - BAND
+     - 2
+     - read/write
+     - 0x04
+     - 2:0 the band in use on read, the override code on write
+   * - FREQ_LO
+     - 3
+     - read
+     - 0x00
+     - 7:0 monitor count, bits 7:0
+   * - FREQ_HI
+     - 4
+     - read
+     - 0x00
+     - 2:0 monitor count, bits 10:8
+   * - PHASE
+     - 5
+     - read
+     - 0x00
+     - 7:0 sampler sum, upper 8 bits
+
+.. list-table:: CTRL
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Description
+   * - 7
+     - start
+     - reads 0. Any write to CTRL restarts the sequence, so writing 0x80
+       with the other fields unchanged restarts without changing them
+   * - 6:5
+     - reserved
+     - read 0
+   * - 4
+     - override
+     - 1 skips the band search and uses the code written to BAND
+   * - 3:0
+     - N
+     - division ratio, 4 to 8. Values below 4 are taken as 4 and above 8
+       as 8
+
+.. list-table:: STATUS
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Description
+   * - 7:6
+     - reserved
+     - read 0
+   * - 5
+     - phase_early
+     - the sampler sum of the last window is over 512
+   * - 4
+     - freq_flag
+     - the monitor count is more than 8 away from 1,024
+   * - 3
+     - no_clock
+     - the monitor count is zero
+   * - 2
+     - search_fail
+     - the sequencer has parked without lock. Cleared by a write to CTRL
+   * - 1
+     - lock_lost
+     - sticky. Set when lock is dropped or the reference returns after a
+       loss, cleared by writing 1 to this bit
+   * - 0
+     - lock
+     - same as the lock output
+
+Monitor
+~~~~~~~
+
+The monitor counts divided edges over windows of 1,024 reference cycles, so a
+locked loop reads 1,024 in FREQ_HI and FREQ_LO. A count more than 8 away from
+1,024 (0.78 %) sets freq_flag. With the count's own ±1 this flags an output
+1 % off and passes one 0.5 % off. A count of zero sets no_clock.
+
+Over the same window the sampler's output q is summed. The sampler is clocked
+by refi and samples fbi, the pfd's copy of the divided clock, so q is 1 when
+the divided clock's edge has already arrived at the reference edge. PHASE
+reads the upper 8 bits of the sum, and phase_early is set when the sum is over
+512, that is when the divided clock leads on more than half of the reference
+edges. The static phase error has no trim, so the monitor only reports it.
+
+Results
+-------
+
+Every figure below names its source, in one of these three forms:
+
+* extracted: the vco's extraction (capacitance only), with every other block
+  on its schematic with estimated wire loads;
+* schematic: every block on its schematic with estimated wire loads;
+* model: the Python loop model, with its parameters fitted at the corner from
+  block simulations of the extracted vco and the other blocks' schematics in
+  the same run.
+
+Each figure comes from one of the runs below. The figures of run A come from
+the README's results of that run and from the run notes (section "Clean-clone
+run on the extracted vco").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Result
+   * - A
+     - ``.ci/run`` on a fresh clone of commit 7a6e710 (20 December 2026,
+       8 cores)
+     - SIGNOFF FAIL. The model bench stopped at ff on a short record, and the
+       agreement row missed at tt
+   * - B
+     - ``signoff run signoff/vco.toml`` on a fresh clone of commit 22655c2
+     - SIGNOFF PASS
+   * - C
+     - ``signoff sim signoff/essaline.toml model --corner ff_1v89_m40c`` on a
+       fresh clone of commit 897d8c9, with the model bench's record fix
+     - the bench's four rows met at ff
+
+Jitter is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in a
+transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 14 8 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+     - Source
+     - Run
+     - Status
+   * - range_low, band 0 at vctrl = 0.70 V
+     - ≤ 400 MHz
+     - 272
+     - 277
+     - 251
+     - extracted, ring bench
+     - A
+     - met
+   * - range_high, band 7 at vctrl = 1.20 V
+     - ≥ 800 MHz
+     - 1276
+     - 1006
+     - 1565
+     - extracted, ring bench
+     - A
+     - met
+   * - band_overlap, smallest of adjacent bands
+     - ≥ 5 %
+     - 142
+     - 95
+     - 199
+     - extracted, ring bench
+     - A
+     - met
+   * - phase_spacing, worst adjacent error over 20 mismatch samples
+     - ≤ 8 ps
+     - 18.7
+     - not run
+     - not run
+     - extracted, spacing bench
+     - A
+     - unmet, open
+   * - lock_typical, locked
+     - 1
+     - 1
+     -
+     -
+     - extracted, lock bench (both runs)
+     - A
+     - met
+   * - lock_every_corner, locked
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted, lock bench (both runs)
+     - A
+     - met
+   * - static_phase_error
+     - ±150 ps
+     - 1.3
+     - 0.5
+     - 5.1
+     - extracted, settling run
+     - A
+     - met
+   * - reference_spur
+     - ≤ -32 dBc
+     - -72.6
+     - -63.2
+     - -68.5
+     - extracted, transistor run
+     - A
+     - met
+   * - reference_spur_stretch
+     - ≤ -35 dBc
+     - -72.6
+     - -63.2
+     - -68.5
+     - extracted, transistor run
+     - A
+     - stretch, met
+   * - power, buffers loaded
+     - ≤ 10 mW at tt
+     - 7.27
+     - 6.89
+     - 7.89
+     - extracted, transistor run
+     - A
+     - met (judged at tt)
+   * - bandwidth, nearest a limit over N = 4 to 8
+     - 3 to 5 MHz
+     - 3.46
+     - 3.13
+     - 4.64
+     - model
+     - A, C at ff
+     - met
+   * - peaking, worst over N
+     - ≤ 2 dB
+     - 1.20
+     - 1.03
+     - 1.39
+     - model
+     - A, C at ff
+     - met
+   * - jitter, 10 kHz to 50 MHz, estimate
+     - ≤ 10 ps rms
+     - 5.60
+     - 5.74
+     - 4.91
+     - model with simulated noise
+     - A, C at ff
+     - met
+   * - jitter_stretch, estimate
+     - ≤ 7 ps rms
+     - 5.60
+     - 5.74
+     - 4.91
+     - model with simulated noise
+     - A, C at ff
+     - stretch, met
+   * - lock_time from reset release, worst over N
+     - ≤ 5 µs
+     - 2.71
+     - 2.68
+     - 3.01
+     - model with the RTL's sequence
+     - A, C at ff
+     - met
+   * - model_agreement after a 1 % reference step
+     - ≤ 20 %
+     - 25.0
+     - 12.3
+     - 15.4
+     - model against extracted
+     - A
+     - unmet at tt, open
+   * - sampler_sign, wrong signs at ±100 ps
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, sampler bench
+     - A
+     - met
+   * - logic_bench, failed cases
+     - 0
+     - 0 of 38
+     -
+     -
+     - RTL in Verilator around the model
+     - A
+     - met
+   * - monitor_cases, failed cases
+     - 0
+     - (figure to come)
+     -
+     -
+     - RTL in Verilator
+     -
+     - open
+   * - reset_unknowns, unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - A
+     - met
+   * - flow_route, router violations
+     - 0
+     - (figure to come)
+     -
+     -
+     - OpenROAD flow, sky130hd
+     -
+     - open
+   * - flow_antenna, antenna violations
+     - 0
+     - (figure to come)
+     -
+     -
+     - OpenROAD flow, sky130hd
+     -
+     - open
+   * - flow_setup_slow, setup slack, 5 % derate
+     - ≥ 0 ns
+     - (figure to come)
+     -
+     -
+     - OpenROAD flow, slow corner
+     -
+     - open
+   * - flow_hold_slow, hold slack, 5 % derate
+     - ≥ 0 ns
+     - (figure to come)
+     -
+     -
+     - OpenROAD flow, slow corner
+     -
+     - open
+   * - flow_setup_fast, setup slack, 5 % derate
+     - ≥ 0 ns
+     - (figure to come)
+     -
+     -
+     - OpenROAD flow, fast corner
+     -
+     - open
+   * - flow_hold_fast, hold slack, 5 % derate
+     - ≥ 0 ns
+     - (figure to come)
+     -
+     -
+     - OpenROAD flow, fast corner
+     -
+     - open
+   * - vco_start, cycles from the common-mode state, worst band
+     - ≥ 3 cycles
+     - 10
+     - 8
+     - 12
+     - extracted, start bench
+     - B
+     - met
+   * - ring_common_mode_start (own row)
+     - ≥ 3 cycles
+     - 3
+     - 3
+     - 3
+     - extracted, ringstart bench
+     - A
+     - met
+   * - pfd_net_charge_slow, fb 25 % slow (own row)
+     - ≥ 80 % of ideal
+     - 91.2
+     - 91.3
+     - 91.4
+     - schematic, charge bench
+     - A
+     - met
+   * - pfd_net_charge_fast, fb 50 % fast (own row)
+     - ≥ 80 % of ideal
+     - 88.2
+     - 88.5
+     - 87.0
+     - schematic, charge bench
+     - A
+     - met
+
+The logic rows run once, because no process corner bears on a Verilator or
+Icarus run, and the flow runs its own slow and fast corners. The power limit
+applies at tt alone, and the figures at ss and ff are printed for reference.
+The mismatch run of the spacing bench runs at tt only.
+
+Sign-off prints range_low, range_high and band_overlap as met on the
+schematic, although the ring bench ran the extracted vco (it prints
+vco_extracted = 1). The rows name the ring, which has no layout of its own
+because it is drawn inside the vco. For the same reason sign-off cannot judge
+phase_spacing on the spacing deck, which holds the vco, and the figure above
+is the bench's own output.
+
+Other characteristics
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+     - Source, run
+   * - band searched at N = 8 (lock bench / model bench)
+     - 5 / 5
+     - 7 / 7
+     - 2 / 2
+     - extracted, A (model bench at ff from C)
+   * - lock declared after reset release (µs)
+     - 2.65
+     - 2.65
+     - 2.65
+     - extracted, settling run, A
+   * - K_CCO at the lock point (GHz/V)
+     - 1.57
+     - 1.09
+     - 1.70
+     - extracted, two transistor points, A
+   * - ripple at f_REF on vctrl (mV)
+     - 0.030
+     - 0.126
+     - 0.044
+     - extracted, transistor run, A
+   * - f_BW at N = 8 / N = 4 (MHz)
+     - 3.46 / 4.28
+     - 3.13 / 3.91
+     - 3.86 / 4.57
+     - model, A (ff from C)
+   * - vco area
+     - 5,502 µm²
+     -
+     -
+     - layout, B
+   * - vco wiring capacitance
+     - 944.5 fF
+     -
+     -
+     - extraction, ``signoff extract`` on commit 18926b0
+
+The extracted vco runs at 0.82 to 0.83 of its schematic at every corner. Band
+7 at vctrl = 1.20 V gives 1273 MHz against 1537 MHz at tt, 1002 against
+1204 MHz at ss and 1561 against 1905 MHz at ff (``signoff sim
+benches/tuning.toml band7 --corner CORNER``, with and without
+``--schematic``). The search therefore lands on a higher band than on the
+schematic, and band 7 still reaches 800 MHz at ss with vctrl at 0.92 V.
+
+Power by block
+~~~~~~~~~~~~~~
+
+The power row is the mean supply current of the whole top on transistors over
+the steady cycles of the lock bench's transistor run, times vdd. It includes
+the phase buffers driving their lane loads, but not the lane samplers'
+internal current, which runs from their own supply, and not the logic, whose
+outputs are static levels in that run. No run splits the total by block, so
+the table sets the plan's budget beside the nearest figures that a bench
+measured on its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block at tt
+     - Budget (mW)
+     - Figure (mW)
+     - Source, run
+   * - ring and vi
+     - 3.5
+     - 1.94
+     - schematic, ring bench points at the 800 MHz lock point in band 2
+       (run notes, section "Lock points")
+   * - eight phase buffers with loads
+     - 3.8
+     - 4.6 (0.57 each)
+     - schematic, phbuf bench at 800 MHz (run notes, section "Phase buffer
+       mismatch")
+   * - div, pfd, cp, refbuf, startup, sampler
+     - 1.2
+     - not measured on their own
+     -
+   * - logic
+     - 0.3
+     - (figure to come)
+     - estimate from the OpenROAD flow
+   * - total
+     - 8.8 (limit 10)
+     - 7.27, logic not included
+     - extracted, lock bench transistor run, A
+
+The phase buffers are over their share of the budget and the vco well under
+it. The spacing bench, which holds the eight buffers, the 32 lane samplers
+with their internal current, the divider and its dummies, drew 5.25 mW on
+average over its 20 mismatch samples at tt on the extracted vco, at 803 to
+856 MHz.
+
+Jitter by source
+~~~~~~~~~~~~~~~~
+
+The integrated jitter is an estimate from simulated sensitivities and device
+noise. The ring's noise comes from the impulse sensitivity function, read from
+small charge kicks in one transient of the loaded vco, and the device noise
+from ``.noise`` at the cycle's bias points. The converter, R1, the pump and the
+phase buffers come from ``.noise`` at their operating points. The loop model
+shapes each source by its own transfer to the output. The figures below come
+from ``signoff sim signoff/essaline.toml model --corner ss_1v71_105c`` on
+commit 12258f5 (extracted vco, converter noise from the schematic vi), the
+corner of the jitter budget. That run gave 5.73 ps in all, and run A gave
+5.74 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source at ss, 10 kHz to 50 MHz
+     - Budget (ps rms)
+     - Estimate (ps rms)
+   * - ring
+     - 4
+     - 1.46
+   * - vi, with R2 and the PMOS mirror
+     - 4.5
+     - 3.92
+   * - R1 and cp
+     - 4
+     - 3.78 (R1 3.23, cp 1.97)
+   * - div, pfd and refbuf
+     - 1
+     - 0.19
+   * - phase buffers
+     - 1
+     - 0.97
+   * - sum in power (limit 10, stretch 7)
+     - 7.4
+     - 5.73
+
+The pfd and the divider have no DC trip at which their noise can be read, so
+the reference path is taken as four refbuf edges. Only one ring node is
+kicked, and the other seven are taken to be alike.
+
+Plots
+-----
+
+.. figure:: tuning_curves.png
+   :width: 80%
+
+   Tuning curves of the extracted vco at tt, every band over seven control
+   voltages from 0.70 to 1.20 V. Made by ``make tuning`` (``signoff sim
+   benches/tuning.toml tuning --corner tt``) on the extracted vco of the
+   layout of commit 54841cd, with the phase buffers and their loads on the
+   schematic.
+
+.. figure:: lock_transient.png
+   :width: 80%
+
+   Whole loop on transistors at tt, vctrl and phase error from preset. Made
+   by ``make lock-full`` (``signoff sim benches/full.toml lock_full --corner
+   tt``). The image in the repository is still the run of the first loop's
+   cells on the schematic. The run on the extracted vco is being made:
+   (figure to come).
+
+.. figure:: phase_noise.png
+   :width: 80%
+
+   Output phase noise by source at ss, an estimate from simulated
+   sensitivities and device noise. Made by ``make phase-noise`` (``signoff
+   sim benches/noise.toml phase_noise --corner ss_1v71_105c``), which fits
+   the loop with the model bench and runs the reduced noise bench at the
+   N = 8 lock point, with the kicks on the extracted vco and the converter's
+   noise from the schematic vi: (figure to come).
+
+.. figure:: vco_layout.png
+   :width: 50%
+
+   The drawn vco, 5,502 µm². Made by ``make layout-png`` from the layout of
+   ``layout/vco.py``. It is a drawing, not a simulation. The ring's four
+   stage tiles are at the top under the eight phase tracks, the mirror array
+   in the middle, and M1 in its deep n-well with R2 at the bottom.
+
+Known limitations
+-----------------
+
+These items are open. Each stays in the pending list of the sign-off, and no
+release is cut while one does.
+
+* Phase spacing misses its row. The worst adjacent spacing error over 20
+  mismatch samples at tt is 18.7 ps against 8 ps on the extracted vco, with
+  18 samples over (run A). Mismatch in the ring and in the phase buffers are
+  each above their share. The best figure is 13.7 ps, on the schematic of the
+  first ring with the resized buffer, and three attempts are recorded in the
+  design failures.
+* The model and the transistors differ by 25.0 % of a 1 % reference step at
+  tt on the extracted vco, against 20 % (run A). It was 6.8 % on the
+  schematic before the vco was drawn. The transistors enter the step at
+  799.5 MHz, where the model's fitted tuning gives 802.0 MHz at the same
+  vctrl, and that offset is most of the miss. The model bench reads each
+  tuning point while the extracted vco is still settling, and a later reading
+  is the likely mend. It has not been made.
+* The monitor is still being added to the logic. Until it lands, FREQ_LO,
+  FREQ_HI, PHASE and the STATUS bits no_clock, freq_flag and phase_early read
+  zero, and its cases (monitor_cases) are not reported: (figure to come).
+* The logic has not been through the OpenROAD flow yet, so its route,
+  antenna and slack rows are not reported: (figure to come).
+* From power-up, C1 needs up to 3.8 µs (ss transistors at -40 °C) to reach
+  the preset level through the start-up circuit, so rst_n must be held low
+  that long after power-up. No bench runs the sequence from a cold filter yet.
+* The converter's noise in the jitter estimate comes from the schematic vi,
+  and the pfd and divider noise is assumed, not simulated.
+* The model, lock, ring and agreement benches were not run at the crossings
+  of the specification's ranges (slow and cold, fast and hot at low supply,
+  passives against transistors). The vco's start bench ran there on the
+  extracted vco, and the shorter block benches on the schematic, and each met
+  its row or budget. The start from a cold filter above is the exception.

@@ -1,10 +1,12 @@
 # Essaline
 
 Essaline is a self-biased ring PLL for SKY130. From a 100 MHz reference it makes
-an eight-phase receive clock of 400 to 800 MHz that four serial lanes share. It
-runs from one 1.8 V supply (1.71 to 1.89 V) at junction temperatures from -40 to
-105 °C. A small logic block presets the loop, picks the ring's band, declares
-lock and watches the reference.
+an eight-phase receive clock of 400 to 800 MHz (N = 4 to 8) that four serial
+lanes share. It runs from one 1.8 V supply (1.71 to 1.89 V) at junction
+temperatures from -40 to 105 °C. A small logic block presets the loop, picks the
+ring's band, declares lock and watches the reference. A monitor that reports the
+output frequency and the direction of the static phase error to the chip's test
+program is still being added to the logic.
 
 The loop follows the self-biased technique with a source-degenerated V-I
 converter in place of an op-amp (Zhang et al., "Compact 0.3-to-1.125 GHz
@@ -23,6 +25,47 @@ over process.
                         └─────── fb ◄── div (N = 4..8) ◄────────────────────────────────────────────────┘
  ctrl (refi; Gray counter on fb): preset, band search, lock detect, reference watch ◄── sampler (refi samples fbi)
 ```
+
+The ports, registers, start-up sequence, every figure at every corner and the
+known limitations are in the Essaline datasheet (`doc/datasheet.rst`), with a
+drawn block diagram (`doc/block_diagram.png`).
+
+## Results in short
+
+Each row of the specification with its worst corner. "Extracted" means the
+drawn vco's extraction (capacitance only) with every other block on its
+schematic and estimated wire loads, and "model" the loop model fitted at the
+corner from those blocks. The figures come from the clean-clone run on commit
+7a6e710, except vco_start (`signoff run signoff/vco.toml` on a clean clone of
+22655c2) and the model rows at ff (the model bench alone on a clean clone of
+897d8c9). Jitter is an estimate from simulated sensitivities and device noise.
+
+| Row | Limit | Worst figure (corner) | Source | Status |
+|---|---|---|---|---|
+| range_low, range_high | ≤ 400 MHz, ≥ 800 MHz | 277 MHz, 1006 MHz (ss) | extracted, ring bench | met |
+| band_overlap | ≥ 5 % | 95 % (ss) | extracted, ring bench | met |
+| phase_spacing | ≤ 8 ps | 18.7 ps (tt, 20 samples) | extracted, spacing bench | unmet, pending |
+| lock_typical, lock_every_corner | locked | locked at every corner | extracted, lock bench | met |
+| static_phase_error | ±150 ps | 5.1 ps (ff) | extracted, settling run | met |
+| reference_spur (stretch -35 dBc) | ≤ -32 dBc | -63.2 dBc (ss) | extracted, transistor run | met |
+| power | ≤ 10 mW at tt | 7.27 mW (tt) | extracted, transistor run | met |
+| bandwidth | 3 to 5 MHz | 3.13 MHz (ss) | model | met |
+| peaking | ≤ 2 dB | 1.39 dB (ff) | model | met |
+| jitter (stretch 7 ps) | ≤ 10 ps rms | 5.74 ps (ss) | model, estimate | met |
+| lock_time | ≤ 5 µs | 3.01 µs (ff) | model with the RTL's sequence | met |
+| model_agreement | ≤ 20 % | 25.0 % (tt) | model against extracted | unmet, pending |
+| sampler_sign | 0 | 0 | schematic, sampler bench | met |
+| logic_bench, reset_unknowns | 0, 0 | 0 of 38, 0 | RTL in Verilator and Icarus | met |
+| monitor_cases | 0 | (figure to come) | RTL in Verilator | pending |
+| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | (figure to come) | OpenROAD flow | pending |
+| vco_start | ≥ 3 cycles | 8 cycles (ss) | extracted, start bench | met |
+| ring_common_mode_start (own row) | ≥ 3 cycles | 3 cycles (every corner) | extracted, ringstart bench | met |
+| pfd net charge, slow / fast (own rows) | ≥ 80 % | 91.2 % (tt) / 87.0 % (ff) | schematic, charge bench | met |
+
+Sign-off needs the command `signoff` (see "Running it"), and only a last line
+of SIGNOFF PASS is signed off. The drawn vco's configuration has passed. The
+loop's configuration has not: its rows marked pending above stand in
+`signoff/pending`, and no release is cut while one does.
 
 ## Blocks
 
