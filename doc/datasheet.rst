@@ -198,8 +198,8 @@ Operating conditions
      - 800
      - MHz
 
-Every figure in this datasheet comes from one of three corners. They are the
-specification's, and the loop's verification runs at each of them.
+The specification defines three corners, and every analog figure in this
+datasheet comes from one of them.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +273,7 @@ The logic also handles the cases below.
    * - no lock within 500 cycles of closing the loop
      - search_fail is set, and the sequencer parks with the loop closed
    * - lock dropped and not declared again within 500 cycles
-     - the sequence starts again the first time; the second time
+     - the first time the sequence starts again. The second time
        search_fail is set and the sequencer parks
    * - 16 reference cycles with no divided edge while the loop is closed
      - as for a dropped lock
@@ -402,18 +402,18 @@ edges. The static phase error has no trim, so the monitor only reports it.
 Results
 -------
 
-Every figure below names its source, in one of these three forms:
+Every figure below names its source in one of three ways:
 
-* extracted: the vco's extraction (capacitance only), with every other block
-  on its schematic with estimated wire loads;
-* schematic: every block on its schematic with estimated wire loads;
-* model: the Python loop model, with its parameters fitted at the corner from
-  block simulations of the extracted vco and the other blocks' schematics in
-  the same run.
+* Extracted means the vco's extraction (capacitance only), with every other
+  block on its schematic with estimated wire loads.
+* Schematic means every block on its schematic with estimated wire loads.
+* Model means the Python loop model, with its parameters fitted at the corner
+  from block simulations of the extracted vco and the other blocks'
+  schematics in the same run.
 
-Each figure comes from one of the runs below. The figures of run A come from
-the README's results of that run and from the run notes (section "Clean-clone
-run on the extracted vco").
+Each figure comes from one of the runs below. The figures of run A are
+recorded in the run notes (section "Clean-clone run on the extracted vco") and
+in the README's results of that run.
 
 .. list-table::
    :header-rows: 1
