@@ -70,8 +70,8 @@ doc/block_diagram.py``).
      - holds vctrl at VDD/2 while preset is high, and draws no current once
        released
    * - vco
-     - the drawn block. The converter (vi) sets I_ctrl from vctrl and copies
-       it into the ring through a mirror of (10 + 1.5 band) units and into
+     - the drawn block. The converter (vi) sets I_ctrl from vctrl, feeds
+       the ring (10 + 1.5 band) times I_ctrl and sends I_ctrl/8 out on
        ipump. The ring has four current-fed dual-delay-path differential
        stages with cross-coupled PMOS loads
    * - phbuf
