@@ -256,7 +256,7 @@ After reset the sequence runs without help from the host:
 The shortest lock time this sequence allows is 2.64 µs. In the lock bench's
 settling run (the logic in Verilator through d_cosim, every control block on
 transistors and a stand-in fitted to the extracted vco) lock was declared
-2.65 µs after reset release at all three corners.
+2.65 µs after reset release at all three corners (run A).
 
 With the band override enabled (CTRL bit 4) the search is skipped and the code
 written to BAND is used from the start of preset. A write to CTRL starts the
@@ -802,7 +802,8 @@ The phase buffers are over their share of the budget and the vco well under
 it. The spacing bench, which holds the eight buffers, the 32 lane samplers
 with their internal current, the divider and its dummies, drew 5.25 mW on
 average over its 20 mismatch samples at tt on the extracted vco, at 803 to
-856 MHz.
+856 MHz (``signoff sim signoff/essaline.toml spacing --corner tt --samples
+20``, run notes, section "Phase spacing on the extracted vco").
 
 Jitter by source
 ~~~~~~~~~~~~~~~~
@@ -889,34 +890,37 @@ Plots
 Known limitations
 -----------------
 
-These items are open. Each stays in the pending list of the sign-off, and no
-release is cut while one does.
+The first five items below stand in the sign-off's pending list, and no
+release is cut while one does. The last two are limits of what was
+simulated.
 
 * Phase spacing misses its row. The worst adjacent spacing error over 20
-  mismatch samples at tt is 18.7 ps against 8 ps on the extracted vco, with
-  18 samples over (run A). Mismatch in the ring and in the phase buffers are
-  each above their share. The best figure is 13.7 ps, on the schematic of the
-  first ring with the resized buffer, and three attempts are recorded in the
+  mismatch samples at tt is 18.7 ps against 8 ps on the extracted vco, with 18
+  samples over (run A). The ring's mismatch and the phase buffers'
+  mismatch are each above their share. The best figure is 13.7 ps, from the same 20-sample
+  command on the schematic of the first ring with the resized buffer (run
+  notes, section "Phase spacing"), and three attempts are recorded in the
   design failures.
-* The model and the transistors differ by 25.0 % of a 1 % reference step at
-  tt on the extracted vco, against 20 % (run A). It was 6.8 % on the
-  schematic before the vco was drawn. The transistors enter the step at
-  799.5 MHz, where the model's fitted tuning gives 802.0 MHz at the same
-  vctrl, and that offset is most of the miss. The model bench reads each
-  tuning point while the extracted vco is still settling, and a later reading
-  is the likely mend. It has not been made.
+* The model and the transistors differ by 25.0 % of a 1 % reference step at tt
+  on the extracted vco, against 20 % (run A). It was 6.8 % on the schematic
+  before the vco was drawn (clean-clone run on commit f0b9c63). The
+  transistors enter the step at 799.5 MHz, where the model's fitted tuning
+  gives 802.0 MHz at the same vctrl, and that offset is most of the miss. The
+  model bench reads each tuning point while the extracted vco is still
+  settling, and a later reading is the likely mend. It has not been made.
 * The monitor is still being added to the logic. Until it lands, FREQ_LO,
   FREQ_HI, PHASE and the STATUS bits no_clock, freq_flag and phase_early read
   zero, and its cases (monitor_cases) are not reported: (figure to come).
-* The logic has not been through the OpenROAD flow yet, so its route,
-  antenna and slack rows are not reported: (figure to come).
-* From power-up, C1 needs up to 3.8 µs (ss transistors at -40 °C) to reach
-  the preset level through the start-up circuit, so rst_n must be held low
-  that long after power-up. No bench runs the sequence from a cold filter yet.
+* The logic has not been through the OpenROAD flow yet, so its route, antenna
+  and slack rows are not reported: (figure to come).
+* From power-up, C1 needs up to 3.8 µs to reach the preset level through the
+  start-up circuit (startup bench on the schematic at ss, 1.71 V and -40 °C),
+  so rst_n must be held low that long after power-up. No bench runs the
+  sequence from a cold filter yet.
 * The converter's noise in the jitter estimate comes from the schematic vi,
   and the pfd and divider noise is assumed, not simulated.
-* The model, lock, ring and agreement benches were not run at the crossings
-  of the specification's ranges (slow and cold, fast and hot at low supply,
+* The model, lock, ring and agreement benches were not run at the crossings of
+  the specification's ranges (slow and cold, fast and hot at low supply,
   passives against transistors). The vco's start bench ran there on the
   extracted vco, and the shorter block benches on the schematic, and each met
   its row or budget. The start from a cold filter above is the exception.
