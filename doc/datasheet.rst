@@ -765,7 +765,7 @@ the steady cycles of the lock bench's transistor run, times vdd. It includes
 the phase buffers driving their lane loads, but not the lane samplers'
 internal current, which runs from their own supply, and not the logic, whose
 outputs are static levels in that run. No run splits the total by block, so
-the table sets the plan's budget beside the nearest figures that a bench
+the table sets the design budget beside the nearest figures that a bench
 measured on its own.
 
 .. list-table::
