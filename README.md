@@ -32,9 +32,9 @@ drawn block diagram (`doc/block_diagram.png`).
 
 ## Results in short
 
-Each row of the specification with its worst corner. "Extracted" means the
-drawn vco's extraction (capacitance only) with every other block on its
-schematic and estimated wire loads, and "model" the loop model fitted at the
+The table gives each row of the specification at its worst corner. "Extracted"
+means the drawn vco's extraction (capacitance only) with every other block on
+its schematic and estimated wire loads, and "model" the loop model fitted at the
 corner from those blocks. The figures come from the clean-clone run on commit
 7a6e710, except vco_start (`signoff run signoff/vco.toml` on a clean clone of
 22655c2) and the model rows at ff (the model bench alone on a clean clone of
