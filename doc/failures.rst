@@ -12,7 +12,7 @@ Parallel devices simulated as one
 
 Inline comments broke the netlist
    A ``*`` after the device parameters was read as a subcircuit name. Reasons
-   beside devices now follow `` $ ``.
+   beside devices now follow a dollar sign.
 
 Deep n-well diode stalled the transient
    The kit's p-well to deep n-well diode under M1 warned that IKR was too

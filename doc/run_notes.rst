@@ -1606,14 +1606,14 @@ vring to 2.4 V. From that state all four stages settle to about 0.63 V and
 hold there for about 2.5 ns before the ring breaks out and oscillates
 (band 0, schematic, tt).
 
-==========================================================  ============  ==========  ==========
-Command                                                     View          Band 0      Band 7
-==========================================================  ============  ==========  ==========
-``signoff sim signoff/vco.toml start --corner tt``          schematic     12 cycles   20 cycles
-``signoff sim signoff/vco.toml start --corner tt``          extracted     10 cycles   16 cycles
-``signoff sim signoff/essaline.toml ringstart --corner tt`` schematic     3 (met)     3 (met)
-``signoff sim signoff/essaline.toml ringstart --corner tt`` extracted     3 (met)     3 (met)
-==========================================================  ============  ==========  ==========
+============================================================  ============  ==========  ==========
+Command                                                       View          Band 0      Band 7
+============================================================  ============  ==========  ==========
+``signoff sim signoff/vco.toml start --corner tt``            schematic     12 cycles   20 cycles
+``signoff sim signoff/vco.toml start --corner tt``            extracted     10 cycles   16 cycles
+``signoff sim signoff/essaline.toml ringstart --corner tt``   schematic     3 (met)     3 (met)
+``signoff sim signoff/essaline.toml ringstart --corner tt``   extracted     3 (met)     3 (met)
+============================================================  ============  ==========  ==========
 
 The schematic runs were made with ``--schematic``. Neither bench was run at
 ss or ff.
@@ -1668,7 +1668,7 @@ The row still fails. The frequency ran 0 to 7 % above 800 MHz, because the
 first sample at 0.90 V ran at 772 MHz and the point was moved up before the
 tool's 20 samples were run. About 0.91 V would centre it. The run at 0.90 V
 was stopped after that sample and is not counted here.
-=======
+
 Lock bench on the vco
 ---------------------
 
@@ -1718,7 +1718,7 @@ run of commit 45bf7e0 (``--schematic`` for the first), with the logic from
 under the run folders include the flat extracted vco (capacitance only). The
 other blocks are schematic with their estimated wire loads. Two of these runs
 shared the machine at a time with other work, so wall times are long.
-=======
+
 Model bench on the vco
 ----------------------
 
