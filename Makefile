@@ -99,3 +99,9 @@ build/gds/vco.gds: layout/vco.py
 
 layout-png: build/gds/vco.gds
 	klayout -zz -r layout/png.py
+
+# block diagram of the datasheet
+.PHONY: block-diagram
+
+block-diagram:
+	$(PYTHON) doc/block_diagram.py

@@ -41,8 +41,8 @@ Block diagram
     ctrl (on refi) ─► band[2:0] to vco, n[3:0] to div, preset to startup, en to cp, lock
     sampler (refi samples fbi) ─q─► ctrl
 
-``doc/block_diagram.png`` shows the same blocks (``python3
-doc/block_diagram.py``).
+``doc/block_diagram.png`` shows the same blocks (``make
+block-diagram``).
 
 .. figure:: block_diagram.png
    :width: 100%
