@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
 WORK = ROOT / "build" / "flow"
 STAGE_PATH = Path("sky130hd") / "ctrl" / "base"
-CORNERS = ("slow", "fast")
+SLACK_CORNERS = ("slow", "fast")
+POWER_CORNERS = ("typical", "slow", "fast")
 TIME_LIMIT_S = 40 * 60
 
 # Instance classes that the instance count holds but that are not logic.
@@ -123,18 +124,23 @@ def total_power_w(lines, what):
 
 
 def corner_figures(path):
-    """Worst setup and hold slack at each corner, and the power estimate."""
+    """Worst setup and hold slack at the slow and fast corners, and the power estimates.
+
+    power_mw is the typical corner's, the budget's corner, and power_max_mw
+    the highest of all three.
+    """
     sections = corner_sections(path)
     figures = {}
-    power = {}
-    for corner in CORNERS:
+    for corner in SLACK_CORNERS:
         for kind in ("setup", "hold"):
             figures[f"{kind}_slack_{corner}_ns"] = worst_slack(
                 section(sections, corner, kind), f"{corner} {kind} slack")
-        power[corner] = 1e3 * total_power_w(section(sections, corner, "power"), f"{corner} power")
-    for corner in CORNERS:
+    power = {corner: 1e3 * total_power_w(section(sections, corner, "power"), f"{corner} power")
+             for corner in POWER_CORNERS}
+    figures["power_mw"] = power["typical"]
+    figures["power_max_mw"] = max(power.values())
+    for corner in ("slow", "fast"):
         figures[f"power_{corner}_mw"] = power[corner]
-    figures["power_mw"] = max(power.values())
     return figures
 
 

@@ -19,13 +19,15 @@ export CTRL_SDC = $(SDC_FILE)
 # fb's period, the tightest the logic sees
 export ABC_CLOCK_PERIOD_IN_PS = 2500
 
-# Repair at both corners. The slow corner is ss at 1.60 V and 100 C, the
-# nearest slow view below the specification's 1.71 V and 105 C, and the fast
-# corner is ff at 1.95 V and -40 C.
+# The slow corner is ss at 1.60 V and 100 C, the nearest slow view below the
+# specification's 1.71 V and 105 C, and the fast corner is ff at 1.95 V and
+# -40 C. typical is there for the power estimate at the budget's corner, and
+# the repair sees it too.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
+export CORNERS = slow fast typical
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export TYPICAL_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 

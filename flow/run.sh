@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
-: "${PDK_ROOT:?PDK_ROOT must name the kit's root}"
+: "${PDK_ROOT:?PDK_ROOT must name the folder of the process kits}"
 
 work="$PWD/build/flow"
 mkdir -p "$work"

@@ -29,7 +29,8 @@ def test_corner_slack_and_power():
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.07)
     assert figures["power_slow_mw"] == pytest.approx(1.10)
     assert figures["power_fast_mw"] == pytest.approx(1.60)
-    assert figures["power_mw"] == pytest.approx(1.60)
+    assert figures["power_mw"] == pytest.approx(1.34)
+    assert figures["power_max_mw"] == pytest.approx(1.60)
 
 
 def test_corners_in_the_other_order():
@@ -38,7 +39,8 @@ def test_corners_in_the_other_order():
     assert figures["setup_slack_slow_ns"] == pytest.approx(-0.38)
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.07)
     assert figures["power_slow_mw"] == pytest.approx(2.30)
-    assert figures["power_mw"] == pytest.approx(2.30)
+    assert figures["power_mw"] == pytest.approx(1.34)
+    assert figures["power_max_mw"] == pytest.approx(2.30)
 
 
 def test_worst_slack_in_either_order():
@@ -58,6 +60,8 @@ def test_garbled_or_missing_corner_report_fails(tmp_path):
         flowbench.worst_slack(["No paths found."], "t")
     with pytest.raises(BenchError, match="no path group"):
         flowbench.worst_slack(["Group   Slack", "-------"], "t")
+    with pytest.raises(BenchError, match="no single Total line"):
+        flowbench.total_power_w(["Group  Internal  Switching  Leakage  Total"], "t")
 
 
 def test_size_leaves_out_taps_and_fill():
