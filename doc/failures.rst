@@ -453,3 +453,21 @@ Model bench short of ring cycles at ff
    stopped in the clean-clone run on commit 7a6e710. A point that is short
    of cycles now runs again with a record three times longer, and the other
    points keep theirs. The bench alone at ff then met all its rows.
+
+Loop outputs late at the slow corner
+   In the first routed run of ctrl, preset and en, which leave on refi's
+   falling edge, missed setup by 0.38 ns at the slow corner, because every
+   output had the 3 ns output delay meant for the chip's test program. That
+   left them 2 ns for the tree, the flip-flop (1.14 ns at ss and 1.60 V) and
+   the output buffer. band, n, preset and en drive switch gates inside the
+   IP, so their output delay is now 1 ns, and the refi paths then met with
+   1.05 ns to spare.
+
+Crossing bounds by source name
+   The first constraints picked the Gray buses by their source registers
+   (``fb_gray*``, ``ref_gray*``). Synthesis merges a Gray count's top bit
+   with the top bit of its binary counter, so ``fb_count[5]`` into
+   ``gray_meta[5]`` and ``ref_count[3]`` into ``watch_meta[3]`` were left
+   out and timed as related clocks. A timing check of the synthesised
+   netlist showed it before the first routed run. The bounds now name the
+   destination registers and the source clock.

@@ -2097,3 +2097,40 @@ the bench met bandwidth (4.64 MHz, 3.86 at N = 8 and 4.57 at N = 4), peaking
 (1.39 dB), jitter (4.91 ps) and lock time (3.01 µs), with band 2 searched at
 N = 8.
 
+
+Logic through the OpenROAD flow
+-------------------------------
+
+``signoff sim signoff/essaline.toml flow --corner tt`` ran the flow bench on
+commit fea1e5e: ``flow/run.sh`` from an empty ``build/flow``, two OpenROAD
+threads, then the figures from the flow's reports. It took 9 minutes 26
+seconds of wall time while other runs shared the machine. The figures come
+from the routed layout with OpenRCX's parasitics, at the kit's Liberty
+corners ss_100C_1v60 (slow), ff_n40C_1v95 (fast) and tt_025C_1v80
+(typical), with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - route_violations, antenna_violations
+     - 0, 0
+   * - setup_slack_slow_ns, hold_slack_slow_ns
+     - 0.178, 0.227
+   * - setup_slack_fast_ns, hold_slack_fast_ns
+     - 1.623, 0.077
+   * - cell_count, area_um2, core_area_um2
+     - 646, 6,813, 19,590
+   * - power_mw (typical), power_slow_mw, power_fast_mw
+     - 1.424, 1.130, 1.642
+
+All six locked flow rows printed as met. The power is the timer's estimate
+with refi and fb at 100 MHz and its default activity. An OpenROAD session
+on the same layout with the typical Liberty alone gave 0.99 mW with every
+data activity at zero, so the logic alone is above the 0.3 mW of the
+architecture's power budget whatever its activity.
+
+The stages took 512 s of the run's time in an earlier run on the same tree
+(``flow/run.sh``), of which about 130 s went to global routing and 254 s to
+detailed routing. Pin access takes about two minutes in each of them.

@@ -11,6 +11,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # The kit's full adders make slow ripple chains of the lock counters
 export ADDER_MAP_FILE :=
+
 export SDC_FILE = $(FLOW_CONFIG_DIR)/ctrl.sdc
 
 # The post-CTS script reads the SDC again, and SDC_FILE is erased by then.
