@@ -3,7 +3,10 @@
 // counting divided edges against the reference, then closes the loop and
 // watches lock as a running difference between reference cycles and divided
 // edges. Divided edges are counted by a Gray counter on fb, and a second small
-// counter on fb drops lock as soon as the reference stops.
+// counter on fb drops lock as soon as the reference stops. A free-running
+// monitor sums the divided edges and the monitor sampler's decisions over
+// windows of 1,024 reference cycles and holds each window's results for the
+// registers.
 module ctrl (
   input  logic       refi,
   input  logic       fb,
@@ -29,6 +32,11 @@ module ctrl (
   localparam int NO_EDGE_LIMIT = 16;
   localparam int GRAY_BITS     = 6;
   localparam int WATCH_BITS    = 4;
+  localparam int MONITOR_BITS  = 11;
+  localparam int WINDOW_BITS   = 10;
+  localparam int LOCKED_COUNT  = 1024;
+  localparam int COUNT_LIMIT   = 8;
+  localparam int PHASE_MIDDLE  = 512;
 
   // The synchronizer takes three more fb edges, so lock falls on the eighth
   // divided edge after the last reference edge.
@@ -393,26 +401,85 @@ module ctrl (
       en     <= closed;
     end
 
-  // Register reads
-  logic no_clock;
-  logic freq_flag;
-  logic phase_early;
-  logic [3:0] unused_inputs;
+  // Frequency and phase monitor
+  //
+  // The sampler is clocked by refi with d = fbi, so q high means fb was
+  // already high at the reference edge, that is, the divided clock is early.
+  // q changes about 0.1 to 0.2 ns after the rising edge and can be slow to
+  // settle when the edges nearly coincide, so we take it on the falling edge,
+  // half a period later.
+  logic q_sample;
 
-  // The monitor is not built yet, so its flags and registers read zero.
-  assign no_clock    = 1'b0;
-  assign freq_flag   = 1'b0;
-  assign phase_early = 1'b0;
-  assign unused_inputs = {q, reg_wdata[7:5]};
+  always_ff @(negedge refi or negedge reset_n)
+    if (!reset_n) q_sample <= 1'b0;
+    else          q_sample <= q;
+
+  logic [WINDOW_BITS-1:0]  window_cycle;
+  logic [MONITOR_BITS-1:0] edge_sum;
+  logic [MONITOR_BITS-1:0] early_sum;
+  logic [MONITOR_BITS:0]   edge_wide;
+  logic [MONITOR_BITS-1:0] edge_total;
+  logic [MONITOR_BITS-1:0] early_total;
+  logic                    window_end;
+
+  // An 11-bit count passes 2,047 only with fb above twice f_REF, and we
+  // saturate there so that such a clock can't wrap to a count near 1,024.
+  assign edge_wide   = {1'b0, edge_sum} + (MONITOR_BITS + 1)'(edge_step);
+  assign edge_total  = edge_wide[MONITOR_BITS] ? '1 : edge_wide[MONITOR_BITS-1:0];
+  assign early_total = early_sum + MONITOR_BITS'(q_sample);
+  assign window_end  = window_cycle == '1;
+
+  always_ff @(posedge refi or negedge reset_n)
+    if (!reset_n) begin
+      window_cycle <= '0;
+      edge_sum     <= '0;
+      early_sum    <= '0;
+    end else begin
+      window_cycle <= window_cycle + 1'b1;
+      edge_sum     <= window_end ? '0 : edge_total;
+      early_sum    <= window_end ? '0 : early_total;
+    end
+
+  // Results of the last whole window
+  logic [MONITOR_BITS-1:0] freq_count;
+  logic [MONITOR_BITS-1:0] phase_sum;
+  logic                    no_clock;
+  logic                    freq_flag;
+  logic                    phase_early;
+
+  always_ff @(posedge refi or negedge reset_n)
+    if (!reset_n) begin
+      freq_count  <= '0;
+      phase_sum   <= '0;
+      no_clock    <= 1'b0;
+      freq_flag   <= 1'b0;
+      phase_early <= 1'b0;
+    end else if (window_end) begin
+      freq_count  <= edge_total;
+      phase_sum   <= early_total;
+      no_clock    <= edge_total == '0;
+      freq_flag   <= edge_total > MONITOR_BITS'(LOCKED_COUNT + COUNT_LIMIT)
+                  || edge_total < MONITOR_BITS'(LOCKED_COUNT - COUNT_LIMIT);
+      phase_early <= early_total > MONITOR_BITS'(PHASE_MIDDLE);
+    end
+
+  // Register reads
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [2:0] unused_wdata;
+  logic [2:0] unused_phase;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign unused_wdata = reg_wdata[7:5];
+  assign unused_phase = phase_sum[2:0];
 
   always_comb
     case (reg_addr)
       ADDR_CTRL:    reg_rdata = {3'b000, override_en, n};
       ADDR_STATUS:  reg_rdata = {2'b00, phase_early, freq_flag, no_clock, search_fail, lock_lost, lock};
       ADDR_BAND:    reg_rdata = {5'b00000, band};
-      ADDR_FREQ_LO: reg_rdata = 8'h00;
-      ADDR_FREQ_HI: reg_rdata = 8'h00;
-      ADDR_PHASE:   reg_rdata = 8'h00;
+      ADDR_FREQ_LO: reg_rdata = freq_count[7:0];
+      ADDR_FREQ_HI: reg_rdata = {5'b00000, freq_count[10:8]};
+      ADDR_PHASE:   reg_rdata = phase_sum[10:3];
       default:      reg_rdata = 8'h00;
     endcase
 

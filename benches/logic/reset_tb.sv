@@ -55,7 +55,9 @@ module reset_tb;
     release refi;
     release fb;
     #33 rst_n = 1'b1;
-    #4000;
+
+    // past the end of the first monitor window
+    #11000;
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;
   end
