@@ -29,9 +29,29 @@ TARGET_RATIO = 8
 ADDR_CTRL = 0
 ADDR_STATUS = 1
 ADDR_BAND = 2
+ADDR_FREQ_LO = 3
+ADDR_FREQ_HI = 4
+ADDR_PHASE = 5
 STATUS_LOCK = 0x01
 STATUS_LOCK_LOST = 0x02
 STATUS_SEARCH_FAIL = 0x04
+STATUS_NO_CLOCK = 0x08
+STATUS_FREQ_FLAG = 0x10
+STATUS_PHASE_EARLY = 0x20
+
+MONITOR_WINDOW = 1024
+MONITOR_LIMIT = 8
+MONITOR_MAX = 2047
+
+# Lead of fb over ref at which the transistor sampler's decision flips, the
+# worst of the three corners, from the sampler bench's deck at each corner with
+# fb held at a constant lead (run notes, "Monitor sampler decision offset").
+SAMPLER_OFFSET_PS = 8.5
+
+# Decisions are drawn at random within this distance of the offset, which is
+# the spread of the offset between the corners, so that no case leans on a
+# decision that the transistors would not make the same way at every corner.
+SAMPLER_RANDOM_PS = 4.0
 
 REQUIRED = ("f_ref", "vdd", "r1", "c1", "c2", "window", "preset_v", "vctrl_points",
             "i_up", "i_dn", "t_reset", "vi_pole_hz", "tuning")
@@ -42,6 +62,18 @@ FORCED = ((0.97, "never"), (0.98, "never"), (0.995, "toggle"), (1.005, "toggle")
           (1.3, "never"), (2.0, "never"))
 SKEWS_PS = (0, 100, -100, 5000, -5000)
 HOLD_WINDOWS = 1000
+
+# monitor cases: name, fb as a multiple of f_REF, lead of fb over refi in ps
+# at f_REF, and the expected freq_flag and phase_early (None where any will do)
+MONITOR = (("monitor_slow_1pct", 0.99, None, True, None),
+           ("monitor_fast_1pct", 1.01, None, True, None),
+           ("monitor_slow_0.5pct", 0.995, None, False, None),
+           ("monitor_fast_0.5pct", 1.005, None, False, None),
+           ("monitor_early_100ps", 1.0, 100, False, True),
+           ("monitor_late_100ps", 1.0, -100, False, False),
+           ("monitor_at_offset", 1.0, SAMPLER_OFFSET_PS, False, None),
+           ("monitor_no_clock", 0.0, None, True, None),
+           ("monitor_fast_2.5x", 2.5, None, True, None))
 
 
 def divider_ratio(code):
@@ -126,6 +158,20 @@ def forced_cases():
     return cases
 
 
+def monitor_cases():
+    cases = []
+    for seed, (name, ratio, lead, flag, early) in enumerate(MONITOR, start=1):
+        cases.append({"name": name, "kind": "monitor", "ratio": ratio, "lead_ps": lead,
+                      "flag": flag, "early": early, "offset_ps": SAMPLER_OFFSET_PS,
+                      "random_ps": SAMPLER_RANDOM_PS, "seed": seed})
+    return cases
+
+
+def expected_count(ratio_exact):
+    """Monitor count for fb at ratio_exact x f_REF, saturated at 2,047."""
+    return min(MONITOR_WINDOW * ratio_exact, MONITOR_MAX)
+
+
 def loop_cases(corner, params_path, folder):
     """Closed-loop cases at one corner's parameters; derived tables are written to folder."""
     params = load_parameters(params_path)
@@ -175,6 +221,23 @@ def read_results(path, expected):
     return [found.get(name, {"name": name, "passed": False, "checks": [], "figures": {},
                              "error": "the case did not run"})
             for name in expected]
+
+
+def monitor_passed(result):
+    """A monitor case passes with a passed verdict and the count and status that it read."""
+    figures = result.get("figures")
+    return (result.get("passed") is True and isinstance(figures, dict)
+            and isinstance(figures.get("count"), int) and isinstance(figures.get("status"), int))
+
+
+def tally(results, monitor_names):
+    """Failed cases outside the monitor, and failed monitor cases (None when none ran)."""
+    monitor = set(monitor_names)
+    failures = sum(not result["passed"] for result in results if result["name"] not in monitor)
+    judged = [monitor_passed(result) for result in results if result["name"] in monitor]
+    if len(judged) != len(monitor):
+        raise BenchError("a monitor case has no result or more than one")
+    return failures, (sum(not passed for passed in judged) if monitor else None)
 
 
 def parse_unknown_outputs(log):
@@ -291,7 +354,7 @@ def main(argv=None):
         print(f"reset test did not run: {error}", file=sys.stderr)
         broken = True
 
-    cases = forced_cases()
+    cases = forced_cases() + monitor_cases()
     for corner, path in PARAMETERS.items():
         cases += loop_cases(corner, path, folder / "parameters")
     if args.only:
@@ -310,8 +373,12 @@ def main(argv=None):
         if result.get("error") == "the case did not run":
             broken = True
     print(f"logic cases took {time.time() - started:.0f} s")
+    monitor = [case["name"] for case in cases if case["kind"] == "monitor"]
+    failures, monitor_failures = tally(results, monitor)
     print(f"cases = {len(results)}")
-    print(f"failures = {sum(not result['passed'] for result in results)}")
+    print(f"failures = {failures}")
+    if monitor_failures is not None:
+        print(f"monitor_failures = {monitor_failures}")
     return 1 if broken else 0
 
 

@@ -401,13 +401,12 @@ module ctrl (
       en     <= closed;
     end
 
-  // Frequency and phase monitor
+  // Monitor sampler decision
   //
   // The sampler is clocked by refi with d = fbi, so q high means fb was
-  // already high at the reference edge, that is, the divided clock is early.
-  // q changes about 0.1 to 0.2 ns after the rising edge and can be slow to
-  // settle when the edges nearly coincide, so we take it on the falling edge,
-  // half a period later.
+  // already high at the reference edge and the divided clock is early. q
+  // settles 0.08 to 0.26 ns after the rising edge, later when the edges
+  // nearly coincide, so we take it on the falling edge.
   logic q_sample;
 
   always_ff @(negedge refi or negedge reset_n)

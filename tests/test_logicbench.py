@@ -140,3 +140,58 @@ def test_bench_that_can_not_run_exits_non_zero(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "cases = 15" in out and "failures = 15" in out
     assert "unknown_outputs" not in out
+    assert "monitor_failures" not in out
+
+
+def test_monitor_cases_that_can_not_run_count_as_failed(tmp_path, monkeypatch, capsys):
+    def broken(*args):
+        raise BenchError("no simulator")
+
+    monkeypatch.setattr(logicbench, "reset_test", broken)
+    monkeypatch.setattr(logicbench, "run_cases", broken)
+    assert logicbench.main(["--folder", str(tmp_path), "--only", "monitor"]) == 1
+    out = capsys.readouterr().out
+    assert "failures = 0" in out and "monitor_failures = 9" in out
+
+
+def test_monitor_case_list():
+    cases = {case["name"]: case for case in logicbench.monitor_cases()}
+    assert len(cases) == 9
+    assert all(case["kind"] == "monitor" for case in cases.values())
+    assert len({case["seed"] for case in cases.values()}) == 9
+    flagged = sorted(case["ratio"] for case in cases.values() if case["flag"])
+    assert flagged == [0.0, 0.99, 1.01, 2.5]
+    passed = sorted(case["ratio"] for case in cases.values() if not case["flag"] and case["ratio"] != 1)
+    assert passed == [0.995, 1.005]
+    assert cases["monitor_early_100ps"]["lead_ps"] == 100 and cases["monitor_early_100ps"]["early"]
+    assert cases["monitor_late_100ps"]["lead_ps"] == -100
+    assert cases["monitor_late_100ps"]["early"] is False
+    assert abs(100 - logicbench.SAMPLER_OFFSET_PS) > logicbench.SAMPLER_RANDOM_PS
+
+
+def test_expected_count():
+    assert logicbench.expected_count(1.0) == 1024
+    assert logicbench.expected_count(0.99) == pytest.approx(1013.76)
+    assert logicbench.expected_count(1.01) == pytest.approx(1034.24)
+    assert logicbench.expected_count(2.5) == 2047
+    assert logicbench.expected_count(0.0) == 0
+
+
+def test_monitor_failures_counted_apart():
+    names = ["monitor_slow_1pct", "monitor_fast_1pct", "monitor_early_100ps",
+             "monitor_late_100ps"]
+    for expected in (["forced_0.97"] + names, names[::-1] + ["forced_0.97"]):
+        results = logicbench.read_results(CASES / "logic_monitor_results.json", expected)
+        # a passed verdict without its count, or with the count as text, fails
+        assert logicbench.tally(results, names) == (1, 3)
+    results = logicbench.read_results(CASES / "logic_monitor_results.json", names[:2])
+    assert logicbench.tally(results, names[:1]) == (1, 0)
+    assert logicbench.tally(results, []) == (1, None)
+
+
+def test_missing_monitor_result_fails():
+    names = ["monitor_slow_1pct", "monitor_no_clock"]
+    results = logicbench.read_results(CASES / "logic_monitor_results.json", names)
+    assert logicbench.tally(results, names) == (0, 1)
+    with pytest.raises(BenchError):
+        logicbench.tally(results[:1], names)

@@ -2,15 +2,19 @@
 
 import json
 import os
+import random
 import traceback
 from bisect import insort
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Edge, FallingEdge, ReadOnly, Timer
+from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge, Timer
 
-from essaline.logicbench import (ADDR_BAND, ADDR_CTRL, ADDR_STATUS, PERIOD_PS, STATUS_LOCK,
-                                 STATUS_LOCK_LOST, STATUS_SEARCH_FAIL, divider_ratio)
+from essaline.logicbench import (ADDR_BAND, ADDR_CTRL, ADDR_FREQ_HI, ADDR_FREQ_LO, ADDR_PHASE,
+                                 ADDR_STATUS, MONITOR_LIMIT, MONITOR_WINDOW, PERIOD_PS,
+                                 STATUS_FREQ_FLAG, STATUS_LOCK, STATUS_LOCK_LOST,
+                                 STATUS_NO_CLOCK, STATUS_PHASE_EARLY, STATUS_SEARCH_FAIL,
+                                 divider_ratio, expected_count)
 
 HALF_PS = PERIOD_PS // 2
 RESET_PS = 50_000
@@ -465,6 +469,140 @@ async def registers(dut, case):
     return checks
 
 
+class Sampler:
+    """The monitor sampler: q takes the level of fb at each rising edge of refi.
+
+    fb must lead refi by offset_ps for a rising fb edge to read as high. Within
+    random_ps of that point, on either edge of fb, the decision is drawn from a
+    seeded generator. q changes clk_to_q_ps after the reference edge.
+    """
+
+    def __init__(self, dut, fb_start, fb_period, offset_ps, random_ps, seed, clk_to_q_ps=150):
+        self.dut = dut
+        self.fb_start = fb_start
+        self.fb_period = fb_period
+        self.offset_ps = offset_ps
+        self.random_ps = random_ps
+        self.clk_to_q_ps = clk_to_q_ps
+        self.generator = random.Random(seed)
+        self.decisions = 0
+        self.ones = 0
+        self.drawn = 0
+        self.task = cocotb.start_soon(self._run())
+
+    def decide(self, time):
+        if self.fb_start is None:
+            return 0
+        phase = (time - self.offset_ps - self.fb_start) % self.fb_period
+        half = self.fb_period / 2
+        nearest = min(phase, abs(phase - half), self.fb_period - phase)
+        if nearest < self.random_ps:
+            self.drawn += 1
+            return self.generator.getrandbits(1)
+        return int(phase < half)
+
+    async def _run(self):
+        while True:
+            await RisingEdge(self.dut.refi)
+            decision = self.decide(now_ps())
+            await Timer(self.clk_to_q_ps, unit="ps")
+            self.dut.q.value = decision
+            self.decisions += 1
+            self.ones += decision
+
+    def stop(self):
+        self.task.cancel()
+
+
+MONITOR_FLAGS = STATUS_NO_CLOCK | STATUS_FREQ_FLAG | STATUS_PHASE_EARLY
+
+
+async def read_monitor(dut):
+    status = await read_register(dut, ADDR_STATUS)
+    low = await read_register(dut, ADDR_FREQ_LO)
+    high = await read_register(dut, ADDR_FREQ_HI)
+    phase = await read_register(dut, ADDR_PHASE)
+    return {"status": status, "count": low | high << 8, "phase": phase, "freq_hi": high}
+
+
+def monitor_part(reads):
+    return reads["status"] & MONITOR_FLAGS, reads["count"], reads["phase"]
+
+
+async def monitor(dut, case):
+    """fb from a source at ratio x f_REF, or held low, read through the register port."""
+    checks = Checks(case["name"])
+    await reset(dut)
+    release = now_ps()
+    reference = Clock(dut.refi, PERIOD_PS, unit="ps")
+    await Timer(HALF_PS, unit="ps")
+    reference.start(start_high=True)
+
+    ratio = case["ratio"]
+    divided, fb_start, fb_period = None, None, PERIOD_PS
+    if ratio > 0:
+        fb_period = 2 * round(PERIOD_PS / ratio / 2)
+        lead = case["lead_ps"] or 0
+        wait = round(-lead) % fb_period
+        if wait:
+            await Timer(wait, unit="ps")
+        divided = Clock(dut.fb, fb_period, unit="ps")
+        divided.start(start_high=True)
+        fb_start = now_ps()
+    sampler = Sampler(dut, fb_start, fb_period, case["offset_ps"], case["random_ps"], case["seed"])
+
+    # the test program clears lock_lost and starts the sequence at N = 8
+    await write_register(dut, ADDR_STATUS, 0x02)
+    await write_register(dut, ADDR_CTRL, 0x08)
+
+    window_ps = MONITOR_WINDOW * PERIOD_PS
+    await Timer(release + window_ps // 2 - now_ps(), unit="ps")
+    first = await read_monitor(dut)
+    await Timer(release + 5 * window_ps // 2 - now_ps(), unit="ps")
+    second = await read_monitor(dut)
+    await Timer(window_ps // 4, unit="ps")
+    again = await read_monitor(dut)
+
+    reference.stop()
+    if divided is not None:
+        divided.stop()
+    sampler.stop()
+
+    status, count = second["status"], second["count"]
+    expected = expected_count(PERIOD_PS / fb_period) if ratio > 0 else 0
+    checks.figures["count"] = count
+    checks.figures["status"] = status
+    checks.figures["phase"] = second["phase"]
+    checks.figures["expected_count"] = round(expected, 2)
+    checks.figures["random_decisions"] = sampler.drawn
+
+    checks.check("nothing reported before the first window ends",
+                 first["count"] == 0 and first["phase"] == 0
+                 and not first["status"] & MONITOR_FLAGS)
+    checks.check("results held until the next window ends",
+                 monitor_part(again) == monitor_part(second))
+    checks.check("FREQ_HI reads zero above bit 2", second["freq_hi"] < 8)
+    checks.check("count read through FREQ_LO and FREQ_HI within 1 of 1,024 f_fb/f_REF",
+                 abs(count - expected) <= 1)
+    checks.check("freq_flag is set exactly when the count is more than 8 from 1,024",
+                 bool(status & STATUS_FREQ_FLAG) == (abs(count - MONITOR_WINDOW) > MONITOR_LIMIT))
+    checks.check(f"freq_flag reads {int(case['flag'])}",
+                 bool(status & STATUS_FREQ_FLAG) == case["flag"])
+    checks.check(f"no_clock reads {int(ratio == 0)}",
+                 bool(status & STATUS_NO_CLOCK) == (ratio == 0))
+    if ratio == 0:
+        checks.check("lock reads 0", not status & STATUS_LOCK)
+    if case["early"] is not None:
+        checks.check(f"phase_early reads {int(case['early'])}",
+                     bool(status & STATUS_PHASE_EARLY) == case["early"])
+        checks.check("PHASE reads 0x80 for every decision early, 0x00 for none",
+                     second["phase"] == (0x80 if case["early"] else 0x00))
+    if case["lead_ps"] is not None and abs(case["lead_ps"] - case["offset_ps"]) < case["random_ps"]:
+        checks.check("every decision drawn at random", sampler.drawn == sampler.decisions)
+        checks.check("PHASE within 8 of 0x40", abs(second["phase"] - 0x40) <= 8)
+    return checks
+
+
 KINDS = {
     "forced": forced,
     "cold": cold_start,
@@ -472,6 +610,7 @@ KINDS = {
     "change_n": change_n,
     "loss": reference_loss,
     "registers": registers,
+    "monitor": monitor,
 }
 
 
