@@ -2097,3 +2097,56 @@ the bench met bandwidth (4.64 MHz, 3.86 at N = 8 and 4.57 at N = 4), peaking
 (1.39 dB), jitter (4.91 ps) and lock time (3.01 µs), with band 2 searched at
 N = 8.
 
+
+Monitor sampler decision offset
+-------------------------------
+
+The logic bench plays the monitor sampler into q, so it needs the lead of fb
+over ref at which the transistor sampler's decision flips. We took the deck
+that ``signoff sim signoff/essaline.toml sampler --corner CORNER`` composed
+(``cells/sampler.sp`` with the bench's stand-in buffers, 200 ohm sources,
+100 ps edges and the inverter load, schematic with wire loads) and replaced
+its divided clock by a 100 MHz pulse that leads the reference by a constant
+``skew``. Its control block stepped ``skew`` over a fixed list with
+``alterparam``, ran 200 ns (trap, 5 ps maximum step, one thread) at each
+value and read q 5 ns after each of the 20 reference edges. These runs used
+ngspice 45 on copies of the composed decks under build/, outside the
+sign-off tool.
+
+.. list-table:: Settled decision offset (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Leads stepped (ps)
+     - Last lead read as late (ps)
+     - First lead read as early (ps)
+     - Offset (ps)
+   * - tt
+     - 4.5 to 6.5 by 0.25
+     - 4.5
+     - 4.75
+     - 4.6
+   * - ss_1v71_105c
+     - 8.0 to 10.5 by 0.25
+     - 8.75
+     - 9.0
+     - 8.9
+   * - ff_1v89_m40c
+     - 2.0 to 4.5 by 0.25
+     - 2.75
+     - 3.0
+     - 2.9
+
+Coarser runs of 60 ns over -2 to 12 ps by 1 ps at tt and ss placed these
+ranges first. The first decision after the operating point reads early at a
+smaller lead than the later ones, and from the third reference edge on every
+decision at a given lead is the same. The sampler bench's own bisection reads
+only that first decision, and its ``sign_offset_ps`` gave 0.78, 2.03 and 0.78 ps at tt,
+ss and ff in the same session, 2 to 7 ps below the settled figures above.
+The logic bench takes the settled offset at ss, 8.9 ps, as its constant and
+draws decisions at random within 6 ps of it, which reaches down to the ff
+offset.
+
+The three sampler bench runs gave wrong_signs = 0, and a clock-to-q delay of
+101 and 182 ps (rising and falling q) at tt, 133 and 255 ps at ss, and 80 and
+137 ps at ff.

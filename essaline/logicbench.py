@@ -43,15 +43,16 @@ MONITOR_WINDOW = 1024
 MONITOR_LIMIT = 8
 MONITOR_MAX = 2047
 
-# Lead of fb over ref at which the transistor sampler's decision flips, the
-# worst of the three corners, from the sampler bench's deck at each corner with
-# fb held at a constant lead (run notes, "Monitor sampler decision offset").
-SAMPLER_OFFSET_PS = 8.5
+# Lead of fb over ref at which the transistor sampler's decision flips once
+# settled, the worst of the three corners (ss; tt 4.6 ps, ff 2.9 ps), from the
+# sampler bench's deck with fb at a constant lead (run notes, "Monitor sampler
+# decision offset").
+SAMPLER_OFFSET_PS = 8.9
 
-# Decisions are drawn at random within this distance of the offset, which is
-# the spread of the offset between the corners, so that no case leans on a
-# decision that the transistors would not make the same way at every corner.
-SAMPLER_RANDOM_PS = 4.0
+# Decisions within this distance of the offset are drawn at random. It reaches
+# from the ss offset down to the ff one, so no case leans on a decision that
+# one corner would make the other way.
+SAMPLER_RANDOM_PS = 6.0
 
 REQUIRED = ("f_ref", "vdd", "r1", "c1", "c2", "window", "preset_v", "vctrl_points",
             "i_up", "i_dn", "t_reset", "vi_pole_hz", "tuning")
