@@ -453,3 +453,11 @@ Model bench short of ring cycles at ff
    stopped in the clean-clone run on commit 7a6e710. A point that is short
    of cycles now runs again with a record three times longer, and the other
    points keep theirs. The bench alone at ff then met all its rows.
+
+Sampler offset read from its first decision
+   The sampler bench bisects the lead at which the first decision after the
+   operating point flips, and gave 0.8 ps at tt and ff and 2.0 ps at ss. With
+   fb at a constant lead the decision settles from the third reference edge,
+   and then flips at 4.6, 8.9 and 2.9 ps at tt, ss and ff. The logic bench's
+   sampler uses the settled offset at ss. The bench's sign_offset_ps is
+   unchanged and still reads the first decision.
