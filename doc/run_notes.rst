@@ -2150,3 +2150,74 @@ offset.
 The three sampler bench runs gave wrong_signs = 0, and a clock-to-q delay of
 101 and 182 ps (rising and falling q) at tt, 133 and 255 ps at ss, and 80 and
 137 ps at ff.
+
+Logic bench with the monitor
+----------------------------
+
+``make logic`` (``python3 -m essaline.logicbench``) and then ``signoff sim
+signoff/essaline.toml logic --corner tt`` were run on commit 829c2ac, each
+taking about 85 s. Both printed unknown_outputs = 0, cases = 47, failures = 0
+and monitor_failures = 0, and the sign-off tool printed the rows logic_bench,
+monitor_cases and reset_unknowns as met. The reset test now runs 11 µs, past
+the first monitor window. The monitor cases read the third window through the
+register port (RTL in Verilator, with the sampler played from the offsets
+above).
+
+.. list-table:: Monitor cases, third window
+   :header-rows: 1
+
+   * - Case
+     - Count
+     - Expected
+     - STATUS
+     - PHASE
+   * - fb 1 % slow
+     - 1,013
+     - 1,013.66
+     - 0x33
+     - 0x40
+   * - fb 1 % fast
+     - 1,035
+     - 1,034.34
+     - 0x13
+     - 0x3f
+   * - fb 0.5 % slow
+     - 1,019
+     - 1,018.91
+     - 0x02
+     - 0x3e
+   * - fb 0.5 % fast
+     - 1,029
+     - 1,029.15
+     - 0x22
+     - 0x41
+   * - fb leads by 100 ps
+     - 1,024
+     - 1,024
+     - 0x21
+     - 0x80
+   * - fb lags by 100 ps
+     - 1,024
+     - 1,024
+     - 0x01
+     - 0x00
+   * - fb leads by 9 ps (random decisions)
+     - 1,024
+     - 1,024
+     - 0x01
+     - 0x3a
+   * - fb held low
+     - 0
+     - 0
+     - 0x1c
+     - 0x00
+   * - fb at 2.5 × f_REF
+     - 2,047
+     - 2,047 (saturated)
+     - 0x16
+     - 0x40
+
+STATUS bit 4 is freq_flag, bit 3 no_clock and bit 5 phase_early. The lock
+bits vary with the case, because the sequencer runs in every case and a clock
+0.5 % or 1 % off takes and drops lock. In the random case 464 of 1,024
+decisions were early, 3 standard deviations below half with that case's seed.
