@@ -2155,7 +2155,8 @@ Logic bench with the monitor
 ----------------------------
 
 ``make logic`` (``python3 -m essaline.logicbench``) and then ``signoff sim
-signoff/essaline.toml logic --corner tt`` were run on commit 829c2ac, each
+signoff/essaline.toml logic --corner tt`` were run on the code of commit
+829c2ac, each
 taking about 85 s. Both printed unknown_outputs = 0, cases = 47, failures = 0
 and monitor_failures = 0, and the sign-off tool printed the rows logic_bench,
 monitor_cases and reset_unknowns as met. The reset test now runs 11 µs, past
@@ -2219,5 +2220,6 @@ above).
 
 STATUS bit 4 is freq_flag, bit 3 no_clock and bit 5 phase_early. The lock
 bits vary with the case, because the sequencer runs in every case and a clock
-0.5 % or 1 % off takes and drops lock. In the random case 464 of 1,024
-decisions were early, 3 standard deviations below half with that case's seed.
+0.5 % or 1 % off takes and drops lock. In the random case PHASE 0x3a means
+464 to 471 early decisions of 1,024, about 3 standard deviations below half
+with that case's seed, inside the case's bound of 8 from 0x40.
