@@ -2156,8 +2156,7 @@ Logic bench with the monitor
 
 ``make logic`` (``python3 -m essaline.logicbench``) and then ``signoff sim
 signoff/essaline.toml logic --corner tt`` were run on the code of commit
-829c2ac, each
-taking about 85 s. Both printed unknown_outputs = 0, cases = 47, failures = 0
+829c2ac, each taking about 85 s. Both printed unknown_outputs = 0, cases = 47, failures = 0
 and monitor_failures = 0, and the sign-off tool printed the rows logic_bench,
 monitor_cases and reset_unknowns as met. The reset test now runs 11 µs, past
 the first monitor window. The monitor cases read the third window through the
