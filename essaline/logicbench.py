@@ -173,6 +173,20 @@ def expected_count(ratio_exact):
     return min(MONITOR_WINDOW * ratio_exact, MONITOR_MAX)
 
 
+def sampler_decision(time_ps, fb_start_ps, fb_period_ps, offset_ps, random_ps, generator):
+    """The monitor sampler's q for a rising edge of refi at time_ps, and whether it was drawn.
+
+    fb rises at fb_start_ps and every fb_period_ps after, with a duty cycle of
+    one half. q is fb's level at offset_ps before the edge, or a draw from
+    generator when that instant is within random_ps of an edge of fb.
+    """
+    phase = (time_ps - offset_ps - fb_start_ps) % fb_period_ps
+    half = fb_period_ps / 2
+    if min(phase, abs(phase - half), fb_period_ps - phase) < random_ps:
+        return generator.getrandbits(1), True
+    return int(phase < half), False
+
+
 def loop_cases(corner, params_path, folder):
     """Closed-loop cases at one corner's parameters; derived tables are written to folder."""
     params = load_parameters(params_path)

@@ -1,4 +1,5 @@
 import json
+import random
 from pathlib import Path
 
 import pytest
@@ -195,3 +196,24 @@ def test_missing_monitor_result_fails():
     assert logicbench.tally(results, names) == (0, 1)
     with pytest.raises(BenchError):
         logicbench.tally(results[:1], names)
+
+
+def test_sampler_decision_follows_the_lead():
+    generator = random.Random(1)
+
+    def decide(lead_ps, offset_ps=8.9, random_ps=6.0):
+        # fb rises lead_ps before the reference edge at 100 ns
+        return logicbench.sampler_decision(100_000, 100_000 - lead_ps, 10_000, offset_ps,
+                                           random_ps, generator)
+
+    assert decide(100) == (1, False)
+    assert decide(-100) == (0, False)
+    assert decide(15) == (1, False) and decide(2) == (0, False)
+    assert decide(100, offset_ps=120) == (0, False)
+    assert decide(-100, offset_ps=-120) == (1, False)
+
+    # fb falls half a period after it rises, so a lead near 5 ns is a late edge
+    assert decide(4_990) == (1, False) and decide(5_020) == (0, False)
+    assert decide(5_009)[1] and decide(9)[1] and not decide(16)[1]
+    draws = [decide(9)[0] for _ in range(400)]
+    assert 150 < sum(draws) < 250

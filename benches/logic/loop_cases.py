@@ -14,7 +14,7 @@ from essaline.logicbench import (ADDR_BAND, ADDR_CTRL, ADDR_FREQ_HI, ADDR_FREQ_L
                                  ADDR_STATUS, MONITOR_LIMIT, MONITOR_WINDOW, PERIOD_PS,
                                  STATUS_FREQ_FLAG, STATUS_LOCK, STATUS_LOCK_LOST,
                                  STATUS_NO_CLOCK, STATUS_PHASE_EARLY, STATUS_SEARCH_FAIL,
-                                 divider_ratio, expected_count)
+                                 divider_ratio, expected_count, sampler_decision)
 
 HALF_PS = PERIOD_PS // 2
 RESET_PS = 50_000
@@ -493,13 +493,10 @@ class Sampler:
     def decide(self, time):
         if self.fb_start is None:
             return 0
-        phase = (time - self.offset_ps - self.fb_start) % self.fb_period
-        half = self.fb_period / 2
-        nearest = min(phase, abs(phase - half), self.fb_period - phase)
-        if nearest < self.random_ps:
-            self.drawn += 1
-            return self.generator.getrandbits(1)
-        return int(phase < half)
+        decision, drawn = sampler_decision(time, self.fb_start, self.fb_period, self.offset_ps,
+                                           self.random_ps, self.generator)
+        self.drawn += drawn
+        return decision
 
     async def _run(self):
         while True:
