@@ -399,6 +399,15 @@ reads the upper 8 bits of the sum, and phase_early is set when the sum is over
 512, that is when the divided clock leads on more than half of the reference
 edges. The static phase error has no trim, so the monitor only reports it.
 
+Windows run back to back from reset release, and each window's count, flags
+and sum are held until the next window ends. Until the first window ends,
+about 10.24 µs after reset release, the count, PHASE and the three flags read
+zero, so a count of zero with no_clock clear means that no window has ended
+yet. The count saturates at 2,047 rather than wrapping. The transistor
+sampler's settled decision offset is 2.9 to 8.9 ps over the three corners
+(the run notes, section "Monitor sampler decision offset"), well inside the
+100 ps skew that the monitor cases check in both directions.
+
 Results
 -------
 
@@ -433,6 +442,10 @@ in the README's results of that run.
      - ``signoff sim signoff/essaline.toml model --corner ff_1v89_m40c`` on a
        fresh clone of commit 897d8c9, with the model bench's record fix
      - the bench's four rows met at ff
+   * - D
+     - ``signoff sim signoff/essaline.toml logic --corner tt`` on commit
+       fdf0b3f, with the monitor
+     - 47 cases, 0 failures, 0 monitor failures, 0 unknown outputs
 
 Jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -596,12 +609,12 @@ transient.
      - met
    * - monitor_cases, failed cases
      - 0
-     - (figure to come)
+     - 0 of 9
      -
      -
      - RTL in Verilator
-     -
-     - open
+     - D
+     - met
    * - reset_unknowns, unknown outputs after reset
      - 0
      - 0
@@ -908,9 +921,6 @@ simulated.
   gives 802.0 MHz at the same vctrl, and that offset is most of the miss. The
   model bench reads each tuning point while the extracted vco is still
   settling, and a later reading is the likely mend. It has not been made.
-* The monitor is still being added to the logic. Until it lands, FREQ_LO,
-  FREQ_HI, PHASE and the STATUS bits no_clock, freq_flag and phase_early read
-  zero, and its cases (monitor_cases) are not reported: (figure to come).
 * The logic has not been through the OpenROAD flow yet, so its route, antenna
   and slack rows are not reported: (figure to come).
 * From power-up, C1 needs up to 3.8 µs to reach the preset level through the

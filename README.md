@@ -4,9 +4,9 @@ Essaline is a self-biased ring PLL for SKY130. From a 100 MHz reference it makes
 an eight-phase receive clock of 400 to 800 MHz (N = 4 to 8) that four serial
 lanes share. It runs from one 1.8 V supply (1.71 to 1.89 V) at junction
 temperatures from -40 to 105 °C. A small logic block presets the loop, picks the
-ring's band, declares lock and watches the reference. A monitor that reports the
+ring's band, declares lock and watches the reference. A monitor reports the
 output frequency and the direction of the static phase error to the chip's test
-program is still being added to the logic.
+program.
 
 The loop follows the self-biased technique with a source-degenerated V-I
 converter in place of an op-amp (Zhang et al., "Compact 0.3-to-1.125 GHz
@@ -56,7 +56,7 @@ corner from those blocks. The figures come from the clean-clone run on commit
 | model_agreement | ≤ 20 % | 25.0 % (tt) | model against extracted | unmet, pending |
 | sampler_sign | 0 | 0 | schematic, sampler bench | met |
 | logic_bench, reset_unknowns | 0, 0 | 0 of 38, 0 | RTL in Verilator and Icarus | met |
-| monitor_cases | 0 | (figure to come) | RTL in Verilator | pending |
+| monitor_cases | 0 | 0 of 9 | RTL in Verilator (logic bench on commit fdf0b3f) | met |
 | flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | (figure to come) | OpenROAD flow | pending |
 | vco_start | ≥ 3 cycles | 8 cycles (ss) | extracted, start bench | met |
 | ring_common_mode_start (own row) | ≥ 3 cycles | 3 cycles (every corner) | extracted, ringstart bench | met |
@@ -106,9 +106,11 @@ reference cycles, searches the band in three binary steps of 40 cycles, closes
 the loop and declares lock when the running difference of reference cycles and
 divided edges has stayed within ±1 for 128 cycles. A Gray counter clocked by fb
 counts the divided edges, and a second fb-domain counter drops lock when the
-reference stops. Its ports, registers and sequence are in `rtl/README.rst`. The
-frequency monitor and the phase averaging are not built yet, so FREQ_LO,
-FREQ_HI, PHASE and their status bits read zero.
+reference stops. Its ports, registers and sequence are in `rtl/README.rst`. A
+free-running monitor counts divided edges and sums the monitor sampler's
+decisions over windows of 1,024 reference cycles, and holds each window's
+count, flags and phase sum in FREQ_LO, FREQ_HI, PHASE and STATUS until the next
+window ends.
 
 The loop model (`essaline/model/`) has a time-stepped view, exact between
 detector and divider events, and a phase-domain view in python-control. Both
@@ -154,7 +156,7 @@ sensitivities and device noise (`doc/phase_noise.rst`).
 | net charge of pfd and cp, fb 25 % slow / 50 % fast (% of ideal) | 91.2 / 88.2 | 91.3 / 88.5 | 91.4 / 87.0 | 80 | schematic, charge bench |
 | monitor sampler, wrong signs | 0 | 0 | 0 | 0 | schematic, sampler bench |
 | ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | extracted vco, ringstart bench |
-| logic bench failures / cases, reset unknowns | 0 / 38, 0 | | | 0, 0 | RTL in Verilator and Icarus |
+| logic bench failures / cases, monitor failures / cases, reset unknowns | 0 / 38, 0 / 9, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus |
 
 The extracted vco runs at 0.82 to 0.83 of its schematic at every corner
 (band 7 at 1.20 V: 1273 against 1537 MHz at tt, 1002 against 1204 MHz at ss,
