@@ -11,7 +11,7 @@ all: test
 
 # one bench at one corner
 lock: cosim layout
-lock-full ring ringstart spacing model agree tuning: layout
+lock-full ring ringstart spacing model agree tuning noise phase-noise: layout
 lock ring sampler ringstart pfdcharge model agree:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 

@@ -787,9 +787,11 @@ def phase_noise_plot(corner, png, reduced=True):
     figures["jitter_buffers_ps"] = jitter["buffers"]
     figures["jitter_ps"] = jitter["total"]
     mode = "reduced" if reduced else "full"
+    view = "extracted vco" if modelbench.vco_extracted(corner) else "schematic vco"
+    figures["vco_extracted"] = int(view == "extracted vco")
     plots.phase_noise_png(png, f, spectra, jitter,
                           f"Output phase noise at {corner.name}, {band=}, vctrl {vctrl:.3f} V, N = 8\n"
-                          f"estimate from ISF and .noise, schematic (noisebench --plot, {mode})")
+                          f"estimate from ISF and .noise, {view} (make phase-noise, {mode})")
     return figures
 
 
