@@ -21,10 +21,15 @@ set_clock_transition 0.15 [all_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# Register port and the sampler, both in the reference domain
-set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write q}]
+# Register port
+set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set_input_delay -clock refi -max 3.0 $register_inputs
 set_input_delay -clock refi -min 0.2 $register_inputs
+
+# The monitor sampler's q settles 0.08 to 0.26 ns after refi's rising edge
+# and is taken on the falling edge. The budget allows for its wire.
+set_input_delay -clock refi -max 0.5 [get_ports q]
+set_input_delay -clock refi -min 0.05 [get_ports q]
 
 # rst_n is asserted asynchronously and released in the reference domain
 set_input_delay -clock refi -max 3.0 [get_ports rst_n]
