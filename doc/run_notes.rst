@@ -2226,36 +2226,46 @@ with that case's seed, inside the case's bound of 8 from 0x40.
 Logic through the OpenROAD flow
 -------------------------------
 
-``signoff sim signoff/essaline.toml flow --corner tt`` ran the flow bench on
-commit fea1e5e: ``flow/run.sh`` from an empty ``build/flow``, two OpenROAD
-threads, then the figures from the flow's reports. It took 9 minutes 26
-seconds of wall time while other runs shared the machine. The figures come
-from the routed layout with OpenRCX's parasitics, at the kit's Liberty
-corners ss_100C_1v60 (slow), ff_n40C_1v95 (fast) and tt_025C_1v80
-(typical), with a 5 % derate.
+``signoff sim signoff/essaline.toml flow --corner tt`` ran the flow bench:
+``flow/run.sh`` from an empty ``build/flow``, two OpenROAD threads, then the
+figures from the flow's reports. The figures come from the routed layout
+with OpenRCX's parasitics, at the kit's Liberty corners ss_100C_1v60 (slow),
+ff_n40C_1v95 (fast) and tt_025C_1v80 (typical), with a 5 % derate. It ran
+twice, on commit fea1e5e before the frequency monitor was in ctrl (9 minutes
+26 seconds) and on commit 6ff1f49 with it (12 minutes 41 seconds, while
+other runs shared the machine).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - fea1e5e, no monitor
+     - 6ff1f49, with the monitor
    * - route_violations, antenna_violations
+     - 0, 0
      - 0, 0
    * - setup_slack_slow_ns, hold_slack_slow_ns
      - 0.178, 0.227
+     - 0.128, 0.150
    * - setup_slack_fast_ns, hold_slack_fast_ns
      - 1.623, 0.077
-   * - cell_count, area_um2, core_area_um2
-     - 646, 6,813, 19,590
+     - 1.603, 0.072
+   * - cell_count, area_um2
+     - 646, 6,813
+     - 939, 9,797
+   * - core_area_um2
+     - 19,590
+     - 28,011
    * - power_mw (typical), power_slow_mw, power_fast_mw
      - 1.424, 1.130, 1.642
+     - 2.102, 1.668, 2.429
 
-All six locked flow rows printed as met. The power is the timer's estimate
-with refi and fb at 100 MHz and its default activity. An OpenROAD session
-on the same layout with the typical Liberty alone gave 0.99 mW with every
-data activity at zero, so the logic alone is above the 0.3 mW of the
-architecture's power budget whatever its activity.
+All six locked flow rows printed as met both times. The power is the timer's
+estimate with refi and fb at 100 MHz and its default activity. An OpenROAD
+session on the layout of 6ff1f49 with the typical Liberty alone gave
+1.50 mW with every data activity at zero (0.99 mW on fea1e5e), so the logic
+is above the 0.3 mW of the architecture's power budget whatever its
+activity.
 
-The stages took 512 s of the run's time in an earlier run on the same tree
-(``flow/run.sh``), of which about 130 s went to global routing and 254 s to
-detailed routing. Pin access takes about two minutes in each of them.
+Global routing took 150 s and detailed routing 345 s of the 675 s of stage
+time on 6ff1f49. Pin access takes about two minutes in each of them.
