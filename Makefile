@@ -64,7 +64,7 @@ $(COSIM): rtl/ctrl.sv rtl/ctrl_cosim.sv
 logic:
 	$(PYTHON) -m essaline.logicbench
 
-# ctrl through the stock OpenROAD flow into build/flow, about 10 minutes on two threads
+# ctrl through the stock OpenROAD flow into build/flow, 10 to 13 minutes on two threads
 flow:
 	$(PYTHON) -m essaline.flowbench
 

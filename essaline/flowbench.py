@@ -212,7 +212,9 @@ def run_flow(work):
 def describe(name, value):
     if isinstance(value, int):
         return f"{name} = {value}"
-    return f"{name} = {value:.4g}"
+    if abs(value) >= 100:
+        return f"{name} = {value:.0f}"
+    return f"{name} = {value:.3f}"
 
 
 def main(argv=None):

@@ -96,3 +96,9 @@ def test_whole_run_read_from_its_folders(tmp_path):
     assert figures["route_violations"] == 4
     assert figures["setup_slack_slow_ns"] == pytest.approx(-0.38)
     assert figures["cell_count"] == 649
+
+
+def test_figures_print_without_exponents():
+    assert flowbench.describe("route_violations", 0) == "route_violations = 0"
+    assert flowbench.describe("setup_slack_slow_ns", -0.3804) == "setup_slack_slow_ns = -0.380"
+    assert flowbench.describe("core_area_um2", 28010.6) == "core_area_um2 = 28011"
