@@ -446,6 +446,12 @@ in the README's results of that run.
      - ``signoff sim signoff/essaline.toml logic --corner tt`` on commit
        fdf0b3f, with the monitor
      - 47 cases, 0 failures, 0 monitor failures, 0 unknown outputs
+   * - E
+     - ``signoff sim signoff/essaline.toml flow --corner tt`` on commit
+       6ff1f49, with the monitor (the stock OpenROAD flow on sky130hd, two
+       threads, 12 min 41 s)
+     - the six flow rows met; 939 cells, 9,797 µm² of cells on a 28,010 µm²
+       core, 2.10 mW at typical
 
 Jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -625,52 +631,52 @@ transient.
      - met
    * - flow_route, router violations
      - 0
-     - (figure to come)
+     - 0
      -
      -
      - OpenROAD flow, sky130hd
-     -
-     - open
+     - E
+     - met
    * - flow_antenna, antenna violations
      - 0
-     - (figure to come)
+     - 0
      -
      -
      - OpenROAD flow, sky130hd
-     -
-     - open
+     - E
+     - met
    * - flow_setup_slow, setup slack, 5 % derate
      - ≥ 0 ns
-     - (figure to come)
+     - 0.128 ns
      -
      -
      - OpenROAD flow, slow corner
-     -
-     - open
+     - E
+     - met
    * - flow_hold_slow, hold slack, 5 % derate
      - ≥ 0 ns
-     - (figure to come)
+     - 0.150 ns
      -
      -
      - OpenROAD flow, slow corner
-     -
-     - open
+     - E
+     - met
    * - flow_setup_fast, setup slack, 5 % derate
      - ≥ 0 ns
-     - (figure to come)
+     - 1.603 ns
      -
      -
      - OpenROAD flow, fast corner
-     -
-     - open
+     - E
+     - met
    * - flow_hold_fast, hold slack, 5 % derate
      - ≥ 0 ns
-     - (figure to come)
+     - 0.072 ns
      -
      -
      - OpenROAD flow, fast corner
-     -
-     - open
+     - E
+     - met
    * - vco_start, cycles from the common-mode state, worst band
      - ≥ 3 cycles
      - 10
@@ -703,6 +709,14 @@ transient.
      - schematic, charge bench
      - A
      - met
+   * - logic_power, the logic's power at typical (own row)
+     - ≤ 0.3 mW
+     - 2.10
+     -
+     -
+     - routed layout, OpenROAD flow's estimate
+     - E
+     - open
 
 The logic rows run once, because no process corner bears on a Verilator or
 Icarus run, and the flow runs its own slow and fast corners. The power limit
@@ -804,12 +818,13 @@ measured on its own.
      -
    * - logic
      - 0.3
-     - (figure to come)
-     - estimate from the OpenROAD flow
+     - 2.10, over its line (own row logic_power, open)
+     - routed layout, the OpenROAD flow's estimate at typical with refi and fb
+       at 100 MHz and default activity, E
    * - total
      - 8.8 (limit 10)
-     - 7.27, logic not included
-     - extracted, lock bench transistor run, A
+     - 7.27 without the logic, about 9.4 with it
+     - extracted, lock bench transistor run, A, and the flow's estimate, E
 
 The phase buffers are over their share of the budget and the vco well under
 it. The spacing bench, which holds the eight buffers, the 32 lane samplers
@@ -921,8 +936,11 @@ simulated.
   gives 802.0 MHz at the same vctrl, and that offset is most of the miss. The
   model bench reads each tuning point while the extracted vco is still
   settling, and a later reading is the likely mend. It has not been made.
-* The logic has not been through the OpenROAD flow yet, so its route, antenna
-  and slack rows are not reported: (figure to come).
+* The logic's power is 2.10 mW at typical in the OpenROAD flow's estimate
+  (run E), seven times the 0.3 mW that the plan's budget gives it. With every
+  data activity at zero it is still 1.50 mW, so the clock tree and the
+  registers' clock pins alone exceed the line. The whole IP comes to about
+  9.4 mW at tt, under the 10 mW limit, but the own row logic_power is open.
 * From power-up, C1 needs up to 3.8 µs to reach the preset level through the
   start-up circuit (startup bench on the schematic at ss, 1.71 V and -40 °C),
   so rst_n must be held low that long after power-up. No bench runs the

@@ -57,7 +57,8 @@ corner from those blocks. The figures come from the clean-clone run on commit
 | sampler_sign | 0 | 0 | schematic, sampler bench | met |
 | logic_bench, reset_unknowns | 0, 0 | 0 of 38, 0 | RTL in Verilator and Icarus | met |
 | monitor_cases | 0 | 0 of 9 | RTL in Verilator (logic bench on commit fdf0b3f) | met |
-| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | (figure to come) | OpenROAD flow | pending |
+| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.072 ns (hold, fast) | routed layout, OpenROAD flow on sky130hd (flow bench on commit 6ff1f49) | met |
+| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 2.10 mW (typical) | routed layout, the flow's estimate | unmet, pending |
 | vco_start | ≥ 3 cycles | 8 cycles (ss) | extracted, start bench | met |
 | ring_common_mode_start (own row) | ≥ 3 cycles | 3 cycles (every corner) | extracted, ringstart bench | met |
 | pfd net charge, slow / fast (own rows) | ≥ 80 % | 91.2 % (tt) / 87.0 % (ff) | schematic, charge bench | met |
@@ -111,6 +112,15 @@ free-running monitor counts divided edges and sums the monitor sampler's
 decisions over windows of 1,024 reference cycles, and holds each window's
 count, flags and phase sum in FREQ_LO, FREQ_HI, PHASE and STATUS until the next
 window ends.
+
+The logic goes through the stock OpenROAD flow on sky130hd with `make flow`
+(`flow/run.sh`, described in `flow/README.rst`), in 10 to 13 minutes on two
+threads. The flow bench on commit 6ff1f49 gave 939 cells (178 flip-flops) in
+9,797 µm² of cells on a 28,010 µm² core, no router or antenna violation, and a
+worst slack of 0.072 ns (hold at the fast corner) with a 5 % derate. The flow
+estimates the logic's power at 2.10 mW at typical with refi and fb at 100 MHz,
+against the 0.3 mW line of the power budget, so that own row is open. With the
+lock bench's 7.27 mW the IP comes to about 9.4 mW, under the 10 mW limit.
 
 The loop model (`essaline/model/`) has a time-stepped view, exact between
 detector and divider events, and a phase-domain view in python-control. Both
