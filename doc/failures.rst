@@ -453,3 +453,12 @@ Model bench short of ring cycles at ff
    stopped in the clean-clone run on commit 7a6e710. A point that is short
    of cycles now runs again with a record three times longer, and the other
    points keep theirs. The bench alone at ff then met all its rows.
+
+Cold preset slower since the filter changed
+   At the crossings with the extracted vco (startup bench, commit 097c989),
+   C1 took 3.97 µs at ss, 1.71 V and -40 °C to come within 10 mV of the
+   preset level from 0 V. The earlier record gave 3.78 µs, before C1 grew
+   from 22.0 to 26.2 pF at that crossing and R1 fell to 3.2 units. The first
+   search window now sees vctrl 149 mV below the level (137 mV before). This
+   is the case of the entry "Preset leaves C1 short of VDD/2" above, which is
+   still open, so rst_n must be held 4 µs after power-up.

@@ -2097,3 +2097,188 @@ the bench met bandwidth (4.64 MHz, 3.86 at N = 8 and 4.57 at N = 4), peaking
 (1.39 dB), jitter (4.91 ps) and lock time (3.01 µs), with band 2 searched at
 N = 8.
 
+
+Crossings with the extracted vco
+--------------------------------
+
+Before the corners count as closed, each block's shortest bench ran once at
+the four crossings of the specification's ranges, in one record. The vco's
+benches (start and ringstart) ran on ``benches/ring_crossings.toml``, which
+gives the vco its layout, so every run extracted build/gds/vco.gds
+(``make layout``), matched it by LVS and simulated the extraction
+(capacitance only). The other blocks ran on ``benches/crossings.toml`` on
+their schematics with estimated wire loads. The cells and layout are those of
+commit 097c989, and the configurations those of commit 30b5b0b. Every run was
+one bench at one crossing on one ngspice thread, two at a time at most::
+
+   signoff sim benches/ring_crossings.toml BENCH --corner CROSSING -j 1 --out build/crossings/BENCH_CROSSING
+   signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1 --out build/crossings/BENCH_CROSSING
+
+Both files now name the crossings alike. In ``benches/crossings.toml`` the
+slow-cold and fast-hot crossings are corners of their own in place of
+``--at`` options, and the corners that swap the passives took the names of
+the vco's file (ss_low_rc became ss_1v71_105c_rc_low, ff_high_rc became
+ff_1v89_m40c_rc_high).
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - R and C
+   * - slow cold
+     - ss_1v71_m40c
+     - ss
+     - 1.71 V
+     - -40 °C
+     - high
+   * - fast hot at low supply
+     - ff_1v71_105c
+     - ff
+     - 1.71 V
+     - 105 °C
+     - low
+   * - ss, low R and C
+     - ss_1v71_105c_rc_low
+     - ss
+     - 1.71 V
+     - 105 °C
+     - low
+   * - ff, high R and C
+     - ff_1v89_m40c_rc_high
+     - ff
+     - 1.89 V
+     - -40 °C
+     - high
+
+Results
+~~~~~~~
+
+The start and ringstart figures are held to their rows (vco_start and
+ring_common_mode_start, at least 3 cycles), the sampler to sampler_sign, and
+pfd with cp to pfd_net_charge_slow and pfd_net_charge_fast. The others are
+held to the blocks' own checks of the earlier crossings (section "Crossings of
+the unchanged blocks"). The phase buffer has no row and no budget at a
+corner, so it passes when all nine of its cases switch rail to rail, and its
+duty cycle at 800 MHz is given for reference. Every figure passed.
+
+.. list-table:: Block benches at the crossings
+   :header-rows: 1
+
+   * - Block (bench), check
+     - slow cold
+     - fast hot
+     - ss, low R and C
+     - ff, high R and C
+   * - vco (start, extracted), started_cycles at least 3
+     - 7 (band 0), 12 (band 7), pass
+     - 11, 19, pass
+     - 9, 16, pass
+     - 9, 17, pass
+   * - ring from common mode (ringstart, extracted vco), started_cycles at least 3
+     - 3, pass
+     - 3, pass
+     - 3, pass
+     - 3, pass
+   * - phbuf (phbuf), every case switches
+     - 9 of 9, delay 323 and 346 ps, duty 49.8 to 52.8 %, pass
+     - 9 of 9, 285 and 255 ps, 47.4 to 49.0 %, pass
+     - 9 of 9, 333 and 329 ps, 48.5 to 51.3 %, pass
+     - 9 of 9, 193 and 190 ps, 49.7 to 50.4 %, pass
+   * - div (div), every ratio equal to N (28 cases)
+     - 28 of 28, clock to fb 280.6 to 283.4 ps, pass
+     - 28 of 28, 197.0 to 199.2 ps, pass
+     - 28 of 28, 271.1 to 275.5 ps, pass
+     - 28 of 28, 167.0 to 167.7 ps, pass
+   * - div_dummy (div), clock load mismatch at most 1.49 %
+     - 0.25 %, pass
+     - 1.24 %, pass
+     - 1.49 %, pass
+     - 0.10 %, pass
+   * - refbuf (pfdcp), copy mismatch within 20 ps
+     - -1.7 ps, pass
+     - 1.2 ps, pass
+     - 0.3 ps, pass
+     - 1.0 ps, pass
+   * - pfd and cp (pfdcharge), net charge at least 80 %, fb slow and fast
+     - 91.4 and 90.5 %, pass
+     - 90.7 and 88.1 %, pass
+     - 90.6 and 88.0 %, pass
+     - 91.6 and 87.5 %, pass
+   * - cp (pfdcp), offset within 42 ps
+     - 9.1 ps, pass
+     - -8.8 ps, pass
+     - -9.3 ps, pass
+     - 2.7 ps, pass
+   * - sampler (sampler), wrong_signs and late_wrong_signs 0
+     - 0 and 0, pass
+     - 0 and 0, pass
+     - 0 and 0, pass
+     - 0 and 0, pass
+   * - startup (startup), preset in 0.70 to 1.20 V, leakage below 15 ps
+     - 0.850 V, 0.7 pA, pass
+     - 0.842 V, 5.0 nA (5.0 ps), pass
+     - 0.846 V, 0.17 nA (0.17 ps), pass
+     - 0.930 V, 0.5 pA, pass
+   * - lpf (lpf), R1, C1, C2 within 0.5 % of the ss to ff span
+     - 13.76 kΩ, 26.16 pF, 0.341 pF, pass
+     - 11.75 kΩ, 20.56 pF, 0.264 pF, pass
+     - 11.03 kΩ (0.2 % below ff), 20.56 pF, 0.264 pF, pass
+     - 14.66 kΩ (0.2 % above ss), 26.16 pF, 0.341 pF, pass
+
+The phbuf delays are rising and falling at 800 MHz with vring = 1.0 V, and the
+duty range covers the five cases at 800 MHz (vring 0.6 to 1.3 V). At 1.6 GHz,
+twice the top of the range, the duty cycle reaches 64 % at slow cold. The div
+clock-to-fb delays span every N at 250, 800 and 1,600 MHz. The lpf span is
+that of ss_1v71_105c (14.63 kΩ, 26.16 pF, 0.341 pF) and ff_1v89_m40c
+(11.05 kΩ, 20.56 pF, 0.264 pF), run in the same session. The leakage of
+startup is the larger of the two released leakages into vctrl, as a static
+phase error I_leak · T_REF / I_cp.
+
+The refbuf bench itself gave delays of 127 to 179 ps at slow cold, 101 to
+136 ps at fast hot, 131 to 170 ps (ss, low R and C) and 84 to 126 ps (ff, high
+R and C) with 100 ps and 200 ps input edges. The pump currents were 9.46 to
+10.12 µA over vctrl = 0.70 to 1.20 V at every crossing, with a mismatch of
+2.9 to 4.9 %. Most figures agree with the earlier crossings within rounding
+(the pump offsets within 0.15 ps). The lpf changed with R1 = 3.2 units, the
+charge shares moved by up to 0.3 points, and the startup bench's cold-filter
+figures are slower (below).
+
+Three things in the waveforms are worth knowing:
+
+* ringstart counts 3 at most (it looks for a fourth rise of p0 - p4 through
+  0 V after 30 ns), and it starts with ``uic``. A copy of its slow-cold deck
+  with band 0 written out (``build/crossings/check/``, not kept) showed vring
+  at 2.49 V in the first time step, the hazard that the start bench avoids,
+  and then a clean ring of ±0.99 V differential at 376 MHz from 30 to 50 ns.
+  The start bench's 7 cycles in the same 20 ns agree.
+* In pfdcharge at ff, 1.89 V and -40 °C, the operating point holds both up and
+  dn high. The first reference edge resets them, and in the slow run the
+  detector then stays one edge behind an ideal one until the reference gives
+  two edges in a row, at 41.05 ns, just inside the 40 to 80 ns window. Up is
+  low there for 1.2 ns where the ideal detector holds it high, so that
+  crossing's share of 91.6 % reads low, not high. The pfd has no kit
+  passive, so ff_1v89_m40c starts the same way.
+* The startup bench from a cold filter is slower at slow cold than in the
+  earlier record. C1 needs 3.97 µs to come within 10 mV of the preset level
+  (3.78 µs before), and the search windows see vctrl 149, 99 and 69 mV below
+  it (137, 92 and 64 mV before). At fast hot it is 1.47 µs, with the passives
+  swapped 1.69 µs (ss) and 2.15 µs (ff), and 2.59 µs at ss_1v71_105c.
+
+Runs took 2 to 8 s (lpf, startup), 21 to 27 s (refbuf, sampler), 94 to 121 s
+(pfdcharge, pfdcp), 137 to 446 s (ringstart and start, each with its
+extraction), 388 to 484 s (phbuf) and 494 to 519 s (div) of wall time on the
+shared machine. The startup runs were made again after the first four stopped
+on an unknown subcircuit, because vi had been dropped from the library of
+``benches/crossings.toml``; it is back.
+
+Not run
+~~~~~~~
+
+The ring bench (range and overlap), the spacing bench, the lock bench and the
+model bench were not run at the crossings, so the range, bandwidth, peaking,
+lock and static phase error at the crossings are not known. No crossing was
+run with mismatch samples.
