@@ -2162,8 +2162,8 @@ ring_common_mode_start, at least 3 cycles), the sampler to sampler_sign, and
 pfd with cp to pfd_net_charge_slow and pfd_net_charge_fast. The others are
 held to the blocks' own checks of the earlier crossings (section "Crossings of
 the unchanged blocks"). The phase buffer has no row and no budget at a
-corner, so it passes when all nine of its cases switch rail to rail, and its
-duty cycle at 800 MHz is given for reference. Every figure passed.
+corner, so it passes when all nine of its cases give output edges at half
+the supply, and its duty cycle at 800 MHz is given for reference. Every figure passed.
 
 .. list-table:: Block benches at the crossings
    :header-rows: 1
@@ -2183,7 +2183,7 @@ duty cycle at 800 MHz is given for reference. Every figure passed.
      - 3, pass
      - 3, pass
      - 3, pass
-   * - phbuf (phbuf), every case switches
+   * - phbuf (phbuf), output edges in every case
      - 9 of 9, delay 323 and 346 ps, duty 49.8 to 52.8 %, pass
      - 9 of 9, 285 and 255 ps, 47.4 to 49.0 %, pass
      - 9 of 9, 333 and 329 ps, 48.5 to 51.3 %, pass
@@ -2261,7 +2261,7 @@ Three things in the waveforms are worth knowing:
   two edges in a row, at 41.05 ns, just inside the 40 to 80 ns window. Up is
   low there for 1.2 ns where the ideal detector holds it high, so that
   crossing's share of 91.6 % reads low, not high. The pfd has no kit
-  passive, so ff_1v89_m40c starts the same way.
+  passive, so ff_1v89_m40c should start the same way (not looked at).
 * The startup bench from a cold filter is slower at slow cold than in the
   earlier record. C1 needs 3.97 µs to come within 10 mV of the preset level
   (3.78 µs before), and the search windows see vctrl 149, 99 and 69 mV below
@@ -2273,7 +2273,7 @@ Runs took 2 to 8 s (lpf, startup), 21 to 27 s (refbuf, sampler), 94 to 121 s
 extraction), 388 to 484 s (phbuf) and 494 to 519 s (div) of wall time on the
 shared machine. The startup runs were made again after the first four stopped
 on an unknown subcircuit, because vi had been dropped from the library of
-``benches/crossings.toml``; it is back.
+``benches/crossings.toml``. It is listed again.
 
 Not run
 ~~~~~~~
