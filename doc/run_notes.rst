@@ -2260,8 +2260,10 @@ Three things in the waveforms are worth knowing:
   detector then stays one edge behind an ideal one until the reference gives
   two edges in a row, at 41.05 ns, just inside the 40 to 80 ns window. Up is
   low there for 1.2 ns where the ideal detector holds it high, so that
-  crossing's share of 91.6 % reads low, not high. The pfd has no kit
-  passive, so ff_1v89_m40c should start the same way (not looked at).
+  crossing's share of 91.6 % reads low, not high. The specification's
+  ff_1v89_m40c corner starts the same way (``signoff sim
+  benches/crossings.toml pfdcharge --corner ff_1v89_m40c``, 91.4 and 87.0 %),
+  so the bench's figure at ff reads low in CI too.
 * The startup bench from a cold filter is slower at slow cold than in the
   earlier record. C1 needs 3.97 µs to come within 10 mV of the preset level
   (3.78 µs before), and the search windows see vctrl 149, 99 and 69 mV below
