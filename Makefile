@@ -104,6 +104,21 @@ build/gds/vco.gds: layout/vco.py
 layout-png: build/gds/vco.gds
 	klayout -zz -r layout/png.py
 
+# every block's shortest bench at the four crossings, one run at a time, about 2 hours
+CROSSINGS := ss_1v71_m40c ff_1v71_105c ss_1v71_105c_rc_low ff_1v89_m40c_rc_high
+
+.PHONY: crossings
+
+crossings: layout
+	@set -e; for corner in $(CROSSINGS); do \
+	  for bench in start ringstart; do \
+	    signoff sim benches/ring_crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench-$$corner; \
+	  done; \
+	  for bench in phbuf div refbuf pfdcp pfdcharge sampler startup lpf; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench-$$corner; \
+	  done; \
+	done
+
 # block diagram of the datasheet
 .PHONY: block-diagram
 
