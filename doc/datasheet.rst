@@ -905,7 +905,10 @@ Plots
    sim benches/noise.toml phase_noise --corner ss_1v71_105c``), which fits
    the loop with the model bench and runs the reduced noise bench at the
    N = 8 lock point, with the kicks on the extracted vco and the converter's
-   noise from the schematic vi: (figure to come).
+   noise from the schematic vi. The run on a fresh clone of commit 54ad50c
+   locked in band 7 at vctrl = 0.917 V and gave 5.74 ps rms from 10 kHz to
+   50 MHz in all (ring 1.47, vi 3.93, R1 3.24, cp 1.98, reference path 0.19
+   and buffers 0.97 ps), as the model bench gave at ss in run A.
 
 .. figure:: vco_layout.png
    :width: 50%

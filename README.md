@@ -225,8 +225,8 @@ for another corner), and `make spacing` runs the 20 mismatch samples. `make
 logic` runs the Icarus reset test and the cocotb cases, `make cosim` builds the
 logic's d_cosim library for the lock bench, and `make synth` checks the RTL in
 Yosys. `make tuning` writes the tuning curves of the extracted vco to
-`doc/tuning_curves.png`, and `make phase-noise` the phase noise by source (not
-run to the end yet). `benches/crossings.toml`
+`doc/tuning_curves.png`, and `make phase-noise` the phase noise by source at ss
+to `doc/phase_noise.png`. `benches/crossings.toml`
 and `benches/ring_crossings.toml` hold the crossing corners, run by hand. Every
 block's shortest bench met its row or its own check at the four crossings of
 the specification's ranges, with the vco's start benches on its extraction
