@@ -231,7 +231,7 @@ Start-up and calibration
 The logic runs on refi. While rst_n is low the start-up circuit holds vctrl at
 VDD/2 and the pump is off. Its release passes through a two-stage synchronizer,
 so the logic leaves reset on the second refi edge after rst_n rises. After
-power-up, rst_n must be held low for 3.8 µs so that C1 reaches the preset
+power-up, rst_n must be held low for 4.0 µs so that C1 reaches the preset
 level (see the limitations).
 
 After reset the sequence runs without help from the host:
@@ -894,8 +894,8 @@ Plots
    Whole loop on transistors at tt, vctrl and phase error from preset. Made
    by ``make lock-full`` (``signoff sim benches/full.toml lock_full --corner
    tt``). The image in the repository is still the run of the first loop's
-   cells on the schematic. The run on the extracted vco is being made:
-   (figure to come).
+   cells on the schematic. A run on the extracted vco was started and had
+   not finished when this datasheet was last built.
 
 .. figure:: phase_noise.png
    :width: 80%
@@ -938,20 +938,25 @@ simulated.
   transistors enter the step at 799.5 MHz, where the model's fitted tuning
   gives 802.0 MHz at the same vctrl, and that offset is most of the miss. The
   model bench reads each tuning point while the extracted vco is still
-  settling, and a later reading is the likely mend. It has not been made.
+  settling. Reading each point settled gave 4.93 % at tt (agreement bench on
+  commit 8c00413), but that change has not been run at ss and ff and is not
+  in the bench yet.
 * The logic's power is 2.10 mW at typical in the OpenROAD flow's estimate
   (run E), seven times the 0.3 mW that the plan's budget gives it. With every
   data activity at zero it is still 1.50 mW, so the clock tree and the
   registers' clock pins alone exceed the line. The whole IP comes to about
   9.4 mW at tt, under the 10 mW limit, but the own row logic_power is open.
-* From power-up, C1 needs up to 3.8 µs to reach the preset level through the
-  start-up circuit (startup bench on the schematic at ss, 1.71 V and -40 °C),
+* From power-up, C1 needs up to 4.0 µs (3.97 µs) to reach the preset level
+  through the start-up circuit (startup bench on the schematic at ss, 1.71 V
+  and -40 °C, in the crossings run on commit 097c989),
   so rst_n must be held low that long after power-up. No bench runs the
   sequence from a cold filter yet.
 * The converter's noise in the jitter estimate comes from the schematic vi,
   and the pfd and divider noise is assumed, not simulated.
-* The model, lock, ring and agreement benches were not run at the crossings of
-  the specification's ranges (slow and cold, fast and hot at low supply,
-  passives against transistors). The vco's start bench ran there on the
-  extracted vco, and the shorter block benches on the schematic, and each met
-  its row or budget. The start from a cold filter above is the exception.
+* The model, lock, ring, spacing and agreement benches were not run at the
+  crossings of the specification's ranges (slow and cold, fast and hot at low
+  supply, passives against transistors). Every block's shortest bench ran
+  there, the vco's start benches on its extraction and the other blocks on
+  their schematics, and each met its row or its own check (run notes,
+  section "Crossings with the extracted vco"). The start from a cold filter
+  above is the exception.

@@ -488,3 +488,17 @@ Cold preset slower since the filter changed
    search window now sees vctrl 149 mV below the level (137 mV before). This
    is the case of the entry "Preset leaves C1 short of VDD/2" above, which is
    still open, so rst_n must be held 4 µs after power-up.
+
+Agreement missed at tt because the tuning was read too early
+   The model bench read each tuning point 3 to 9 ns after the vco started from
+   its operating point. There the ring is held still and vring sits at 1.27 V
+   against 1.14 V once it runs (band 5 at 0.9 V, tt, extracted vco), and the
+   drop at the start kicks the converter's mirror, which recovers with its
+   pole (about 7 ns). The points read 802 to 803 MHz where an 80 ns run
+   settles at 800.0 MHz, and that 0.3 % put the agreement run's lock point
+   off the transistors (25.0 % against 20 % at tt). As a second attempt each
+   point was started from the running vring of a short start run and read
+   after four ring cycles, with a drift check across the window. That gave
+   4.93 % at tt (agreement bench, commit 8c00413) and kept the model rows at
+   tt. It has not been run at ss and ff, and it makes the model bench about
+   70 % slower, so the bench still reads the points early.
