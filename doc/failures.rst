@@ -455,12 +455,12 @@ Model bench short of ring cycles at ff
    points keep theirs. The bench alone at ff then met all its rows.
 
 Sampler offset read from its first decision
-   The sampler bench bisects the lead at which the first decision after the
-   operating point flips, and gave 0.8 ps at tt and ff and 2.0 ps at ss. With
-   fb at a constant lead the decision settles from the third reference edge,
-   and then flips at 4.6, 8.9 and 2.9 ps at tt, ss and ff. The logic bench's
-   sampler uses the settled offset at ss. The bench's sign_offset_ps is
-   unchanged and still reads the first decision.
+   The sampler's first decision after the operating point flips at a lead of
+   0.8 ps at tt and ff and 2.0 ps at ss, and sign_offset_ps reads that. With
+   fb at a constant lead the decision settles from the third reference edge
+   and then flips at 4.6, 8.9 and 2.9 ps, so the first decision understates
+   the offset. The monitor cases take the settled offset at ss. sign_offset_ps
+   still reads the first decision.
 
 Loop outputs late at the slow corner
    In the first routed run of ctrl, preset and en, which leave on refi's

@@ -2101,8 +2101,8 @@ N = 8.
 Monitor sampler decision offset
 -------------------------------
 
-The logic bench plays the monitor sampler into q, so it needs the lead of fb
-over ref at which the transistor sampler's decision flips. We took the deck
+The monitor cases drive q from a model of the monitor sampler, whose decision
+flips at a lead of fb over ref measured here on transistors. We took the deck
 that ``signoff sim signoff/essaline.toml sampler --corner CORNER`` composed
 (``cells/sampler.sp`` with the bench's stand-in buffers, 200 ohm sources,
 100 ps edges and the inverter load, schematic with wire loads) and replaced
