@@ -502,3 +502,12 @@ Agreement missed at tt because the tuning was read too early
    4.93 % at tt (agreement bench, commit 8c00413) and kept the model rows at
    tt. It has not been run at ss and ff, and it makes the model bench about
    70 % slower, so the bench still reads the points early.
+
+Logic power over its budget line
+   The routed logic draws 2.10 mW at typical in the flow's estimate (flow
+   bench on commit 6ff1f49, refi and fb at 100 MHz, default activity) against
+   the 0.3 mW that the power budget gives it. With every data activity at
+   zero it is still 1.50 mW, so the clock tree and the clock pins of the 178
+   flip-flops set it, not the switching of the counters. Not fixed. Gating
+   the clock of the registers that hold still in lock is the likely mend.
+   The whole IP stays under the 10 mW limit at about 9.4 mW.
