@@ -27,21 +27,24 @@ class Corner:
             self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.unmerged_netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         except (KeyError, OSError, ValueError) as error:
             raise BenchError(f"the sign-off environment is incomplete: {error}") from error
+        from essaline.netlist import merge_parallel
+        self.netlist, self.merged = merge_parallel(self.unmerged_netlist)
         self.top = Path("cells/essaline.sp").resolve()
         (self.folder / ".spiceinit").write_text(SPICEINIT)
 
-    def run(self, name, body):
+    def run(self, name, body, netlist=None):
         """Run one deck through ngspice in the corner's folder; return its log.
 
         body starts with the deck's title line; the header and the netlist of
-        the corner go in right after it.
+        the corner (the merged one unless another is given) go in right after it.
         """
         title, rest = body.split("\n", 1)
         deck = self.folder / f"{name}.sp"
-        deck.write_text(f"{title}\n{self.header}\n{self.netlist}\n{rest}")
+        netlist = self.netlist if netlist is None else netlist
+        deck.write_text(f"{title}\n{self.header}\n{netlist}\n{rest}")
         log = self.folder / f"{name}.log"
         with open(log, "w") as stream:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
