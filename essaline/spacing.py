@@ -1,37 +1,51 @@
-"""Adjacent-phase spacing of the eight phase outputs, read after each run of the spacing deck."""
+"""Phase spacing bench, run by the sign-off tool as a command bench, one mismatch draw a run."""
 
-import os
+import argparse
+import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from essaline import rawfile
-from essaline.measure import MeasureError, _average, _number, _waveform, rising_edges
+from essaline import rawfile, spice
+from essaline.measure import MeasureError, average, number, rising_edges, waveform
+from essaline.spice import BenchError
 
-PHASES = 8
-START = 5e-9
-MIN_CYCLES = 3
+DECK = Path("benches/spacing.sp")
 RECORD = "spacing.raw"
+VECTORS = ("v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(p0) v(p4) v(xvco.vring) "
+           "i(vdd) i(vlane)")
+PHASES = 8
+
+# The deck starts from a snapshot of the settled cycle. The first three ph0
+# edges are left for settling and the spacings are averaged over the three
+# whole cycles after them. STOP holds those at periods up to 1.27 ns, since
+# the first edge comes near 0.42 of a period, and a slower draw is run again
+# with a record to fit.
+SETTLE_CYCLES = 3
+MIN_CYCLES = 3
+STOP = 8.2e-9
+SETTLE_PS = 1.0
 
 
-def spacing_errors(t, phases, threshold, start=START):
-    """Mean error of each adjacent spacing against T/8, in seconds, and the period T.
+def cycle_errors(t, phases, threshold, start):
+    """Error of each adjacent spacing against T/8 in every whole cycle, in seconds, and the period T.
 
-    Entry k is the spacing from ph[k] to ph[k+1], and entry 7 the spacing from
-    ph[7] to the next edge of ph[0]. Each cycle starts at a rising edge of ph[0]
-    after start, and each other phase contributes its first rising edge at or
-    after that one, so a phase that leads its neighbour shows up as a large
-    error instead of being reordered. The spacings are averaged over every
-    whole cycle in the record.
+    Row i holds cycle i and column k the spacing from ph[k] to ph[k+1], with
+    column 7 the spacing from ph[7] to the next edge of ph[0]. Each cycle starts
+    at a rising edge of ph[0] after start, and each other phase contributes its
+    first rising edge at or after that one, so a phase that leads its neighbour
+    shows up as a large error instead of being reordered. T is the mean period
+    of ph[0] after start.
     """
     if len(phases) != PHASES:
         raise MeasureError(f"{len(phases)} phases given, {PHASES} are needed")
-    threshold = _number("threshold", threshold)
-    start = _number("start", start)
+    threshold = number("threshold", threshold)
+    start = number("start", start)
     edges = []
     for k, v in enumerate(phases):
-        t, v = _waveform(t, v, f"ph{k}")
+        t, v = waveform(t, v, f"ph{k}")
         edges.append(rising_edges(t, v, threshold))
 
     reference = edges[0][edges[0] >= start]
@@ -54,21 +68,40 @@ def spacing_errors(t, phases, threshold, start=START):
         delays[k] = edges[k][index] - reference[:cycles]
     delays[PHASES] = reference[1:cycles + 1] - reference[:cycles]
 
-    spacings = np.diff(delays, axis=0).mean(axis=1)
+    spacings = np.diff(delays, axis=0).T
     return spacings - period / PHASES, period
 
 
-def figures(t, phases, threshold, start=START):
-    """error_ps, the worst |spacing - T/8|, with rms_ps of the eight errors and the frequency."""
-    errors, period = spacing_errors(t, phases, threshold, start)
+def spacing_errors(t, phases, threshold, start):
+    """Mean error of each adjacent spacing against T/8 over the whole cycles, in seconds, and T."""
+    errors, period = cycle_errors(t, phases, threshold, start)
+    return errors.mean(axis=0), period
+
+
+def figures(t, phases, threshold, start, settle_ps=SETTLE_PS):
+    """error_ps, the worst |spacing - T/8|, with rms_ps of the eight errors, the period and frequency.
+
+    settle_ps is the largest change of a spacing from the first whole cycle to
+    the last. A record in which it exceeds the given bound has not settled,
+    so its mean would not be the draw's own spacing, and MeasureError is raised.
+    """
+    errors, period = cycle_errors(t, phases, threshold, start)
+    mean = errors.mean(axis=0)
+    settle = float(np.max(np.abs(errors[-1] - errors[0])) * 1e12)
+    if settle > number("settle bound", settle_ps):
+        raise MeasureError(f"a spacing moves {settle:.3g} ps over the record, more than {settle_ps:g} ps, "
+                           "so the ring has not settled")
     return {
-        "error_ps": float(np.max(np.abs(errors)) * 1e12),
-        "rms_ps": float(np.sqrt(np.mean(errors ** 2)) * 1e12),
+        "error_ps": float(np.max(np.abs(mean)) * 1e12),
+        "rms_ps": float(np.sqrt(np.mean(mean ** 2)) * 1e12),
+        "period_ps": float(period * 1e12),
         "freq_mhz": float(1e-6 / period),
+        "settle_ps": settle,
+        "cycles": len(errors),
     }
 
 
-def duty_range(t, phases, threshold, start=START):
+def duty_range(t, phases, threshold, start):
     """Lowest and highest share of time that a phase spends above threshold, in percent.
 
     The share is taken over whole periods of that phase, from its first rising
@@ -76,13 +109,13 @@ def duty_range(t, phases, threshold, start=START):
     """
     shares = []
     for k, v in enumerate(phases):
-        t, v = _waveform(t, v, f"ph{k}")
+        t, v = waveform(t, v, f"ph{k}")
         edges = rising_edges(t, v, threshold)
         edges = edges[edges >= start]
         if len(edges) < 2:
             raise MeasureError(f"ph{k} has fewer than two rising edges after {start:.3g} s")
         high = (v > threshold).astype(float)
-        shares.append(100 * _average(t, high, edges[0], edges[-1]))
+        shares.append(100 * average(t, high, edges[0], edges[-1]))
     return min(shares), max(shares)
 
 
@@ -93,12 +126,36 @@ def clock_power_mw(t, currents, vdd, start, stop):
     """
     total = np.zeros_like(np.asarray(t, dtype=float))
     for name, current in currents.items():
-        t, current = _waveform(t, current, name)
+        t, current = waveform(t, current, name)
         total = total - current
-    power = _number("vdd", vdd) * _average(t, total, start, stop)
+    power = number("vdd", vdd) * average(t, total, start, stop)
     if power <= 0:
         raise MeasureError("the supplies deliver no power, check the sign of the currents")
     return float(power * 1e3)
+
+
+def measured_start(t, ph0, threshold):
+    """Time of the first ph0 edge after the settling cycles, from which the spacings are measured."""
+    edges = rising_edges(t, ph0, threshold)
+    if len(edges) <= SETTLE_CYCLES:
+        raise MeasureError(f"ph0 has {len(edges)} rising edges, more than {SETTLE_CYCLES} are needed")
+    return float(edges[SETTLE_CYCLES])
+
+
+def needed_stop(t, ph0, threshold, margin=0.6):
+    """None when the record holds every cycle that is measured, else a stop time that will.
+
+    A record that is short of edges gives the stop from its own mean period,
+    with margin periods after the last edge needed.
+    """
+    edges = rising_edges(t, ph0, threshold)
+    needed = SETTLE_CYCLES + MIN_CYCLES + 1
+    if len(edges) >= needed:
+        return None
+    if len(edges) < 2:
+        raise MeasureError(f"ph0 has {len(edges)} rising edges, the ring does not run")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    return float(edges[0] + (needed - 1 + margin) * period)
 
 
 def record_figures(record, vdd):
@@ -109,24 +166,82 @@ def record_figures(record, vdd):
     except KeyError as error:
         raise MeasureError(f"the record lacks {error}") from None
     threshold = vdd / 2
-    results = figures(t, phases, threshold)
-    low, high = duty_range(t, phases, threshold)
+    start = measured_start(t, phases[0], threshold)
+    results = figures(t, phases, threshold, start)
+    low, high = duty_range(t, phases, threshold, start)
     results["duty_min_pct"] = low
     results["duty_max_pct"] = high
     reference = rising_edges(t, phases[0], threshold)
-    reference = reference[reference >= START]
+    reference = reference[reference >= start]
     results["power_mw"] = clock_power_mw(t, currents, vdd, reference[0], reference[-1])
     return results
 
 
-def main():
+def project_paths(text, root):
+    """Deck text with each .include of a file under root made absolute, so that it runs in any folder."""
+    root = Path(root)
+
+    def absolute(match):
+        path = match.group(2).strip("'\"")
+        if Path(path).is_absolute() or not (root / path).is_file():
+            return match.group(0)
+        return f"{match.group(1)}{(root / path).resolve()}"
+
+    return re.sub(r"^(\.include\s+)(\S+)\s*$", absolute, text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def deck(top, stop=STOP, root=Path(".")):
+    control = f"""tran 2p {stop:.4g} 0 5p
+write {RECORD} {VECTORS}
+rusage all"""
+    return project_paths(spice.compose(DECK, top, "", control), root)
+
+
+def simulate(corner, stop):
+    record = corner.folder / RECORD
+    if record.exists():
+        record.unlink()
+    log = corner.run("spacing", deck(corner.top, stop))
+    return rawfile.read(record), log
+
+
+def run(corner):
+    """Simulate the corner's draw and measure it; the figures, with the vco's device counts.
+
+    A draw too slow for STOP is run once more with the record that its own
+    period needs.
+    """
+    record, log = simulate(corner, STOP)
+    analysis, points = spice.cpu_seconds(log)
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        vdd = _number("SIGNOFF_VDD", os.environ.get("SIGNOFF_VDD"))
-        results = record_figures(rawfile.read(folder / RECORD), vdd)
-    except (MeasureError, rawfile.RawFileError) as error:
+        longer = needed_stop(record["time"], record["v(ph0)"], corner.vdd / 2)
+    except KeyError as error:
+        raise MeasureError(f"the record lacks {error}") from None
+    if longer is not None:
+        record, log = simulate(corner, longer)
+        more_analysis, more_points = spice.cpu_seconds(log)
+        analysis += more_analysis
+        points += more_points
+    results = record_figures(record, corner.vdd)
+    results["stop_ns"] = (longer or STOP) * 1e9
+    results["analysis_s"] = analysis
+    results["points"] = points
+    before, after = corner.merged.get("vco", (0, 0))
+    results["vco_devices"] = after
+    results["vco_devices_unmerged"] = before
+    return results
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
+    try:
+        results = run(spice.Corner())
+    except (BenchError, MeasureError, rawfile.RawFileError, OSError) as error:
         print(f"spacing bench failed: {error}", file=sys.stderr)
         return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results["bench_cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
