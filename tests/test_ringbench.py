@@ -140,25 +140,69 @@ def test_lock_point_outside_the_band_fails():
         ringbench.lock_point(band_table(900, 2.0), 0)
 
 
-# deck and records
+# decks
 
-def test_deck_sets_every_point_and_keeps_the_title():
-    deck = ringbench.tuning_deck("title line\nvdd vdd 0 1.8\n.end\n", Path("top.sp"),
-                                 [(0, 0.7), (7, 1.2)], Path("run"))
+def test_start_deck_runs_each_point_from_the_default_start(tmp_path):
+    deck = ringbench.start_deck(Path("top.sp"), [(0, 0.7), (7, 1.2)], tmp_path)
     lines = deck.splitlines()
-    assert lines[0] == "title line"
+    assert lines[0].startswith("ring tuning point")
     assert lines[1] == ".include top.sp"
     assert "alterparam band=7" in lines and "alterparam vc=1.2" in lines
-    assert deck.count("\ntran ") == 2
-    assert deck.count(".end\n") == 1 and deck.rstrip().endswith(".end")
+    assert lines.count("alterparam start_v=1") == 2
+    assert deck.count("\ntran ") == 2 and deck.count("\nreset\n") == 2
+    assert f"wrdata {tmp_path / 'start_1.txt'} {ringbench.PROBES}" in lines
+    assert deck.rstrip().endswith(".end") and deck.count(".end\n") == 1
+
+
+def test_start_run_covers_two_slow_periods_with_fifty_steps_a_typical_one():
+    stop, step = ringbench.start_run(0, 0.7)
+    period = 1 / 272e6
+    assert stop == pytest.approx(2 * period / 0.75)
+    assert step == pytest.approx(period / 50)
+    assert ringbench.start_run(7, 1.2)[0] == pytest.approx(2 / 1275e6 / 0.75)
+    assert ringbench.start_run(0, 0.7, slow=True)[0] == pytest.approx(3 * stop)
+
+
+def test_read_deck_starts_each_point_at_its_own_mean_vring(tmp_path):
+    deck = ringbench.read_deck(Path("top.sp"), [(0, 0.7), (7, 1.2)], [(4e-9, 0.81), (0.8e-9, 1.42)], tmp_path)
+    lines = deck.splitlines()
+    assert "alterparam start_v=0.81" in lines and "alterparam start_v=1.42" in lines
+    # the lead-in, two skipped cycles and three read, at 20 ps or fifty steps a cycle if finer
+    assert "tran 5p 2.32e-08 0 2e-11" in lines
+    assert "tran 5p 4.64e-09 0 1.6e-11" in lines
+    assert lines.index("alterparam start_v=0.81") < lines.index("tran 5p 2.32e-08 0 2e-11")
 
 
 def test_the_bench_deck_has_the_parameters_it_sets():
     text = (ROOT / "benches" / "ring.sp").read_text()
-    assert ".param band=" in text and " vc=" in text
+    assert ".param band=" in text and " vc=" in text and " start_v=" in text
     assert " vco\n" in text and "vvco " in text and "essaline_clock" in text
-    deck = ringbench.tuning_deck(text, Path("top.sp"), [(0, 0.7)], Path("run"))
-    assert "v(p0) v(p4) v(p1) v(p5) v(xvco.vring) i(vvco) i(vpump)" in deck
+    start = text.index("\n.ic ")
+    ic = text[start:text.index("\n\n", start)].replace("\n+", " ")
+    for net in ("p4", "p3", "xvco.vring"):
+        assert f"v({net})={{start_v}}" in ic
+    for net in ("p0", "p7"):
+        assert f"v({net})=0 " in ic
+    # stages 1 and 2 part way, as in a cycle with the stages 1/8 of a period apart
+    for net, share in (("p1", 0.3), ("p5", 0.7), ("p2", 0.7), ("p6", 0.3)):
+        assert f"v({net})={{{share}*start_v}}" in ic
+
+
+def test_last_cycle_gives_the_period_and_mean_vring_of_the_last_cycle():
+    t = np.arange(0, 10e-9, 1e-12)
+    # vring steps from 1.0 to 0.8 V at 5 ns, so only the last cycle sees 0.8 V
+    vring = np.where(t < 5e-9, 1.0, 0.8)
+    period, mean = ringbench.last_cycle(t, stage(t, 400e6, -0.1), vring)
+    assert period == pytest.approx(2.5e-9, rel=1e-4)
+    assert mean == pytest.approx(0.8, abs=1e-4)
+
+
+def test_last_cycle_needs_a_whole_cycle():
+    t = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        ringbench.last_cycle(t, stage(t, 400e6, 0.3), np.ones_like(t))
+    with pytest.raises(MeasureError):
+        ringbench.last_cycle(t, stage(t, 800e6), np.ones(5))
 
 
 # ring current from the supply
@@ -178,16 +222,20 @@ def test_ring_current_rejects_a_supply_of_the_wrong_sign():
 
 
 class FakeCorner:
-    def __init__(self, folder, records, slow=None):
+    """Writes canned records where each run would, keyed by run name and point index."""
+
+    def __init__(self, folder, records):
         self.folder = folder
         self.top = ROOT / "cells" / "essaline.sp"
-        self.records = {"ring": ("point", records), "ring_slow": ("slow", slow or {})}
+        self.records = records
         self.runs = []
+        self.decks = {}
 
     def run(self, name, body):
         self.runs.append(name)
-        prefix, records = self.records[name]
-        for index, data in records.items():
+        self.decks[name] = body
+        prefix = {"ring_start": "start", "ring_start_slow": "slow", "ring": "point", "ring_long": "long"}[name]
+        for index, data in self.records.get(name, {}).items():
             np.savetxt(self.folder / f"{prefix}_{index}.txt", data)
         return ""
 
@@ -198,59 +246,123 @@ def supply_columns(t, current, pump):
     return [np.full_like(t, supply), np.full_like(t, pump)]
 
 
-def record(frequency, vring=1.2, current=1e-3, lag=0.125):
-    t = np.arange(0, 10e-9, 2e-12)
+def record(frequency, vring=1.2, current=1e-3, lag=0.125, length=16e-9, step=2e-12):
+    t = np.arange(0, length, step)
     p0 = 0.6 + stage(t, frequency) / 2
     p1 = 0.6 + stage(t, frequency, lag) / 2
-    columns = [p0, 1.2 - p0, p1, 1.2 - p1, np.full_like(t, vring)] + supply_columns(t, current, current / 20)
-    return np.column_stack([value for column in columns for value in (t, column)])
+    columns = [t, p0, 1.2 - p0, p1, 1.2 - p1, np.full_like(t, vring)] + supply_columns(t, current, current / 20)
+    return np.column_stack(columns)
+
+
+def runs(start, read, slow=None):
+    records = {"ring_start": start, "ring": read}
+    if slow is not None:
+        records["ring_start_slow"] = slow
+    return records
 
 
 def test_tuning_table_reads_each_point(tmp_path):
-    corner = FakeCorner(tmp_path, {0: record(500e6, 1.0, 0.5e-3), 1: record(900e6, 1.3, 1e-3)})
+    corner = FakeCorner(tmp_path, runs({0: record(500e6, 0.98), 1: record(900e6, 1.31)},
+                                       {0: record(500e6, 1.0, 0.5e-3), 1: record(900e6, 1.3, 1e-3)}))
     table = ringbench.tuning_table(corner, bands=(3,), vctrls=(0.7, 1.2))
+    assert corner.runs == ["ring_start", "ring"]
     assert table[3]["f"] == pytest.approx([500e6, 900e6], rel=1e-3)
     assert table[3]["vring"] == pytest.approx([1.0, 1.3])
     assert table[3]["iring"] == pytest.approx([0.5e-3, 1e-3])
     assert table[3]["ipump"] == pytest.approx([25e-6, 50e-6])
 
 
-def test_a_slow_point_is_run_again_with_a_longer_record(tmp_path):
-    # 150 MHz gives one cycle in the first 10 ns record and so is run again
-    t = np.arange(0, 70e-9, 5e-12)
-    p0 = 0.6 + stage(t, 60e6) / 2
-    p1 = 0.6 + stage(t, 60e6, 0.125) / 2
-    columns = [p0, 1.2 - p0, p1, 1.2 - p1, np.full_like(t, 0.7)] + supply_columns(t, 2e-4, 3e-6)
-    slow = np.column_stack([value for column in columns for value in (t, column)])
-    corner = FakeCorner(tmp_path, {0: record(150e6), 1: record(900e6)}, slow={0: slow})
+def test_the_read_starts_from_the_start_up_runs_vring_and_period(tmp_path):
+    corner = FakeCorner(tmp_path, runs({0: record(500e6, 0.98), 1: record(900e6, 1.31)},
+                                       {0: record(500e6), 1: record(900e6)}))
+    ringbench.tuning_table(corner, bands=(3,), vctrls=(0.7, 1.2))
+    lines = corner.decks["ring"].splitlines()
+    assert "alterparam start_v=0.98" in lines and "alterparam start_v=1.31" in lines
+    assert f"tran 5p {5.8 / 500e6:.6g} 0 2e-11" in lines
+
+
+def test_a_start_up_run_without_a_whole_cycle_is_run_again_longer(tmp_path):
+    corner = FakeCorner(tmp_path, runs({0: record(150e6, length=8e-9), 1: record(900e6)},
+                                       {0: record(150e6, length=50e-9), 1: record(900e6)},
+                                       slow={0: record(150e6, 0.7, length=30e-9)}))
     table = ringbench.tuning_table(corner, bands=(0,), vctrls=(0.7, 1.2))
-    assert corner.runs == ["ring", "ring_slow"]
-    assert table[0]["f"] == pytest.approx([60e6, 900e6], rel=1e-3)
-    assert table[0]["iring"][0] == pytest.approx(2e-4)
+    assert corner.runs == ["ring_start", "ring_start_slow", "ring"]
+    assert "alterparam start_v=0.7" in corner.decks["ring"].splitlines()
+    assert table[0]["f"] == pytest.approx([150e6, 900e6], rel=1e-3)
 
 
-def test_a_point_still_too_slow_fails(tmp_path):
-    corner = FakeCorner(tmp_path, {0: record(150e6), 1: record(900e6)}, slow={0: record(150e6)})
+def test_a_point_still_without_a_cycle_fails(tmp_path):
+    short = record(150e6, length=8e-9)
+    corner = FakeCorner(tmp_path, runs({0: short, 1: record(900e6)}, {}, slow={0: short}))
     with pytest.raises(BenchError):
         ringbench.tuning_table(corner, bands=(0,), vctrls=(0.7, 1.2))
 
 
+def test_the_read_skips_the_first_two_cycles(tmp_path):
+    # the first two whole cycles, from 0.625 ns, run at 400 MHz and the rest at 500 MHz
+    t = np.arange(0, 16e-9, 2e-12)
+    phase = np.where(t < 5.625e-9, t * 400e6 - 0.25, 2 + (t - 5.625e-9) * 500e6)
+    read = record(500e6)
+    read[:, 1] = 0.6 + 0.6 * np.sin(2 * np.pi * phase)
+    read[:, 2] = 1.2 - read[:, 1]
+    read[:, 3] = 0.6 + 0.6 * np.sin(2 * np.pi * (phase - 0.125))
+    read[:, 4] = 1.2 - read[:, 3]
+    corner = FakeCorner(tmp_path, runs({0: record(500e6), 1: record(900e6)}, {0: read, 1: record(900e6)}))
+    table = ringbench.tuning_table(corner, bands=(3,), vctrls=(0.7, 1.2))
+    assert table[3]["f"][0] == pytest.approx(500e6, rel=1e-4)
+
+
+def test_a_read_short_of_three_cycles_fails(tmp_path):
+    corner = FakeCorner(tmp_path, runs({0: record(500e6), 1: record(900e6)},
+                                       {0: record(500e6, length=9e-9), 1: record(900e6)}))
+    with pytest.raises(BenchError):
+        ringbench.tuning_table(corner, bands=(3,), vctrls=(0.7, 1.2))
+
+
 def test_tuning_table_fails_on_the_wrong_mode(tmp_path):
-    corner = FakeCorner(tmp_path, {0: record(500e6), 1: record(900e6, lag=0.375)})
+    corner = FakeCorner(tmp_path, runs({0: record(500e6), 1: record(900e6)},
+                                       {0: record(500e6), 1: record(900e6, lag=0.375)}))
     with pytest.raises(BenchError):
         ringbench.tuning_table(corner, bands=(3,), vctrls=(0.7, 1.2))
 
 
 def test_tuning_table_fails_on_a_missing_point(tmp_path):
-    corner = FakeCorner(tmp_path, {0: record(500e6)})
+    corner = FakeCorner(tmp_path, runs({0: record(500e6), 1: record(900e6)}, {0: record(500e6)}))
+    with pytest.raises(BenchError):
+        ringbench.tuning_table(corner, bands=(3,), vctrls=(0.7, 1.2))
+    corner = FakeCorner(tmp_path / "start", runs({0: record(500e6)}, {0: record(500e6), 1: record(900e6)}))
+    (tmp_path / "start").mkdir()
     with pytest.raises(BenchError):
         ringbench.tuning_table(corner, bands=(3,), vctrls=(0.7, 1.2))
 
 
 def test_tuning_table_fails_on_a_garbled_record(tmp_path):
-    corner = FakeCorner(tmp_path, {0: record(500e6)[:, :12], 1: record(900e6)})
+    corner = FakeCorner(tmp_path, runs({0: record(500e6), 1: record(900e6)},
+                                       {0: record(500e6)[:, :7], 1: record(900e6)}))
     with pytest.raises(BenchError):
         ringbench.tuning_table(corner, bands=(3,), vctrls=(0.7, 1.2))
+
+
+def test_settling_compares_the_read_with_the_end_of_the_long_run(tmp_path):
+    # the long run starts 3 % fast at band 0 and ends at the read's frequency
+    t = np.arange(0, 60e-9, 5e-12)
+    slow = 270e6 * (1 + 0.03 * np.exp(-t / 5e-9))
+    phase = np.cumsum(slow) * 5e-12
+    p0 = 0.6 + 0.6 * np.sin(2 * np.pi * phase)
+    p1 = 0.6 + 0.6 * np.sin(2 * np.pi * (phase - 0.125))
+    columns = [t, p0, 1.2 - p0, p1, 1.2 - p1, np.full_like(t, 0.8)] + supply_columns(t, 3e-4, 4e-6)
+    long_band0 = np.column_stack(columns)
+    corner = FakeCorner(tmp_path, {"ring_start": {0: record(270e6, length=12e-9), 1: record(1.27e9)},
+                                   "ring": {0: record(270.27e6, length=26e-9), 1: record(1.27e9)},
+                                   "ring_long": {0: long_band0, 1: record(1.27e9 / 0.998, length=20e-9)}})
+    figures = ringbench.settling_figures(corner, [(0, 0.7), (7, 1.2)])
+    assert figures["long_b0_700mv_mhz"] == pytest.approx(270, rel=1e-5)
+    assert figures["settling_error_b0_700mv_pct"] == pytest.approx(0.1, abs=2e-3)
+    # the worst is taken by size, so the slow read at band 7 sets it
+    assert figures["settling_error_b7_1200mv_pct"] == pytest.approx(-0.2, abs=2e-3)
+    assert figures["settling_error_pct"] == pytest.approx(0.2, abs=2e-3)
+    lines = corner.decks["ring_long"].splitlines()
+    assert "tran 5p 6e-08 0 2e-11" in lines and "tran 5p 6e-08 0 1.575e-11" in lines
 
 
 def test_window_figures_take_the_ends_of_the_outer_bands():
@@ -259,7 +371,8 @@ def test_window_figures_take_the_ends_of_the_outer_bands():
     assert figures["low_mhz"] == pytest.approx(300)
     assert figures["high_mhz"] == pytest.approx(300 * 1.2 ** 7 * 2.0)
     assert figures["overlap_pct"] == pytest.approx((2.0 / 1.2 - 1) * 100)
-    assert figures["f_b3_950mv_mhz"] == pytest.approx(300 * 1.2 ** 3 * 1.5)
+    assert figures["f_b3_700mv_mhz"] == pytest.approx(300 * 1.2 ** 3)
+    assert figures["f_b3_1200mv_mhz"] == pytest.approx(300 * 1.2 ** 3 * 2.0)
 
 
 def test_tuning_plot_is_written_and_rejects_bad_tables(tmp_path):
