@@ -1,7 +1,20 @@
-* lock bench: behavioural divider and band selection of the settling run
+* lock bench: fitted vco, behavioural divider and band selection of the settling run
 
-* Divides the vco's cycle count v(theta) by the N on n[3:0]. The fitted vco
-* itself is written by the bench, because its tables come from the fit.
+* The fitted vco. lock_vco_tables comes from the fit at the corner and gives
+* the selected band's frequency in GHz on ghz and its pump current in uA on ua.
+* The frequency charges a 1 nF node, so v(theta) counts vco cycles. The pump
+* current falls to zero as ipump comes within about 0.1 V of vdd, as the PMOS
+* mirror does when the pump is disabled.
+.subckt lock_vco vctrl band2 band1 band0 ipump theta vdd vss
+xselect band2 band1 band0 sel2 sel1 sel0 vss lock_band_select
+xtables vctrl sel2 sel1 sel0 ghz ua vss lock_vco_tables
+cinput vctrl vss {cvctrl}
+bpump vdd ipump i = 1u*v(ua)*tanh(max(v(vdd)-v(ipump), 0)/0.1)
+btheta vss theta i = v(ghz)
+ctheta theta vss 1n
+.ends lock_vco
+
+* Divides the vco's cycle count v(theta) by the N on n[3:0].
 .subckt lock_divider theta n3 n2 n1 n0 fb vss
 bdivisor divisor vss v = 8*u(v(n3)-{vdd/2}) + 4*u(v(n2)-{vdd/2}) + 2*u(v(n1)-{vdd/2}) + u(v(n0)-{vdd/2})
 bdivide fbsource vss v = {vdd/2}*(1+tanh(50*sin(6.283185307*v(theta)/max(v(divisor), 1))))

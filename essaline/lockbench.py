@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -13,34 +14,43 @@ from essaline.spice import BenchError, cpu_seconds
 F_REF = 100e6
 PERIOD = 1 / F_REF
 DIVIDE = 8
+TARGET = DIVIDE * F_REF
 BANDS = 8
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 COSIM_LIBRARY = Path("build/cosim/ctrl_cosim.so")
-BENCH_PIECES = ("benches/lock_logic.sp", "benches/lock_loads.sp", "benches/lock_standin.sp")
 
-# vco fit: every band at the window's ends, at 1.0 V and at VDD/2, where the
-# search counts. It starts at 0.8 V, because below that band 0 runs under
-# 200 MHz at ff and gives too few cycles in a fit run. The 1.0 V point is
-# there because band 7 bends above VDD/2 at ss, where the loop locks near
-# 0.95 V.
-FIT_VCTRL = (0.8, 1.0, 1.2)
-FIT_SETTLE = 8e-9
-FIT_STOP = 20e-9
+# Band search: a trial code is kept when it gives 32 divided edges or fewer
+# in 32 reference cycles. Between TARGET and 33/32 of it the count depends on
+# the phase, and SEARCH_MARGIN widens that zone by the search points' own
+# error. A search that still ends elsewhere gets its band's curve and a
+# second settling run.
+SEARCH_CYCLES = 32
+SEARCH_MARGIN = 0.002
+
+# vco fit. The extracted vco's mirror gate settles from the operating point
+# with the converter's pole, a time constant of about 8 ns at tt and 11 ns at
+# ss, and the frequency falls by about 1 % meanwhile, so each point is read
+# after a settle. At 20 ns it is still 0.15 % fast at ss, at 26 ns 0.05 %.
+# The search only needs the count threshold, so its points settle for less.
+# The two K_CCO points set the transistor run's start, where 0.04 % walks fb
+# by 4 ps a period, so they settle for longer (0.02 % at ss after 36 ns).
+SEARCH_SETTLE = 20e-9
+CURVE_SETTLE = 26e-9
+KCCO_SETTLE = 36e-9
+# record of band 7 at least 4 cycles; slower bands record longer
+RECORD = 6e-9
+# A searched band's curve: the preset, a first guess of its lock point from
+# K_CCO over f near it, and CURVE_SPAN either side of the preset. The pump's
+# first pulse when the loop closes moves vctrl by up to I_cp R1, about
+# 0.12 V, either way (69 mV down at ff).
+RELATIVE_SLOPE = 1.8
+CURVE_MIN_STEP = 0.01
+CURVE_SPAN = 0.12
 KCCO_SPAN = 0.02
-# The extracted vco's frequency still falls by about 0.05 % a cycle at the
-# end of a fit run, as its mirror and vring settle from the operating point.
-# The two points that set the transistor run's start therefore run longer.
-KCCO_SETTLE = 24e-9
-KCCO_STOP = 40e-9
 INPUT_FREQUENCY = 1e6
 
 # The stand-in's tables run on past the fit by this much, on the end slopes.
 EXTENSION = 0.3
-# The pump source gives its full current until ipump comes within about
-# 0.1 V of vdd, as the vco's PMOS mirror does when the pump is disabled.
-PUMP_KNEE = 0.1
-
-# top-level nets between the vco and the rest, with their wire loads
-VCO_NETS = ("vctrl", "ipump", "band2", "band1", "band0")
 
 # settling run
 RESET_ASSERT = 2e-9
@@ -55,33 +65,29 @@ SETTLING_LIMIT = RELEASE + 6e-6
 LOCK_TAIL = 100 * PERIOD
 LOCK_CYCLES = 20
 
-# Transistor run. The detector starts in an unknown state with the pump on,
-# and its first pulse kicks vctrl by up to 16 mV (ff), which settles through
-# R1 and C2 over about 40 ns. The line-up waits for that and takes the ring's
-# period from fb edges 7 and 8. HOLD serves loops that start closer to lock.
-HELD_HOLD = 82e-9
-PERIOD_EDGES = (7, 8)
-HOLD = 42e-9
+# Transistor run. The detector starts reset and the ring's mirror gate
+# settles from the operating point in about 35 ns, so the line-up at
+# HELD_HOLD takes the ring's period from fb edges 3 and 4.
+HELD_HOLD = 42e-9
+PERIOD_EDGES = (3, 4)
 STEADY_CYCLES = 5
 STEPPED_CYCLES = 5
 PHASE_STEP = -100e-12
+# The record ends this far into the period after the last counted reference edge.
+RECORD_TAIL = 0.4 * PERIOD
 
 # full run
 FULL_RELEASE = 100e-9
 START_ERROR = 2e-9
 
 FIGURE_RUNS = {
-    "settling": ("searched_band", "lock_declared", "lock_declared_us", "locked_settling",
+    "settling": ("settling_runs", "searched_band", "lock_declared", "lock_declared_us", "locked_settling",
                  "phase_error_ps", "phase_spread_ps", "settling_ripple_mv", "vctrl_lock_v"),
-    "vco fit": ("fit_vctrl_low_v", "fit_vctrl_high_v", "fit_covered", "fit_overshoot_mv", "vctrl_input_pf",
-                "kcco_ghz_per_v", "fit_error_pct", "start_shift_mv"),
+    "vco fit": ("preset_v", "search_candidates", "fit_points", "fit_vctrl_low_v", "fit_vctrl_high_v", "fit_covered", "fit_overshoot_mv",
+                "vctrl_input_pf", "kcco_ghz_per_v", "fit_error_pct", "start_shift_mv"),
     "transistor": ("right_count", "right_sign", "ripple_mv", "spur_dbc", "power_mw",
                    "refbuf_delay_ps", "copy_delay_ps", "correction_mv"),
 }
-
-
-def piece(name):
-    return Path(name).resolve()
 
 
 def vco_extracted(netlist):
@@ -97,100 +103,235 @@ def vco_extracted(netlist):
     return 1
 
 
-# deck pieces
+def run_deck(corner, name, deck, parameters=None, control=None, lines=()):
+    """One of the bench's plain decks with its parameters set after it, so they override its defaults."""
+    text = [f"lock bench, {name}", f".include {BENCHES / deck}", *lines]
+    text += [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
+    if control is not None:
+        text += [".control", "set num_threads=1", *control, "rusage all", "quit", ".endc"]
+    text += [".end", ""]
+    return corner.run(name, "\n".join(text))
 
-def static_levels(band, divide):
-    """The logic's outputs held through its output drivers, each source giving the complement."""
+
+def clear(folder, pattern):
+    """Remove the records of an earlier run, so a run that writes nothing can't be read as its own."""
+    for stale in Path(folder).glob(pattern):
+        stale.unlink()
+
+
+# vco fit
+
+def preset_level(corner):
+    """vctrl in volts with preset high and the pump off, where every trial of the band search counts."""
+    log = run_deck(corner, "preset", "lock_preset.sp")
+    found = re.findall(r"^preset_v = (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError("the preset run gives no vctrl")
+    try:
+        level = float(found[0])
+    except ValueError:
+        raise BenchError(f"the preset run gives vctrl = {found[0]}") from None
+    if not 0.25 * corner.vdd < level < 0.75 * corner.vdd:
+        raise BenchError(f"the preset holds vctrl at {level:.4g} V, far from VDD/2")
+    return level
+
+
+def record_length(band):
+    return RECORD * 15 / (8 + band)
+
+
+def fit_control(points, prefix, settle, input_at=None):
+    """Control lines of a fit run: one transient for each (band, vctrl), and with input_at an AC run there."""
     lines = []
-    for bit in range(3):
-        level = 1 - ((band >> bit) & 1)
-        lines.append(f"vband{bit}b band{bit}b 0 {{{level}*vdd}}")
-        lines.append(f"xband{bit} band{bit}b band{bit} vdd 0 lock_driver")
-    for bit in range(4):
-        level = 1 - ((divide >> bit) & 1)
-        lines.append(f"vn{bit}b n{bit}b 0 {{{level}*vdd}}")
-        lines.append(f"xn{bit} n{bit}b n{bit} vdd 0 lock_driver")
-    return "\n".join(lines)
-
-
-def top_wire_loads(top, nets=VCO_NETS):
-    """The top level's wire loads on the given nets, so a bench sees what the loop sees."""
-    lines = []
-    for line in Path(top).read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0].startswith("cw_") and fields[1] in nets:
-            lines.append(f"{fields[0]} {fields[1]} 0 {fields[3]}")
-    if len(lines) != len(nets):
-        raise BenchError(f"{top} gives wire loads for {len(lines)} of the nets {', '.join(nets)}")
-    return "\n".join(lines)
-
-
-def fit_points(vdd):
-    """(band, vctrl) of every fit run: each band at FIT_VCTRL and at VDD/2."""
-    voltages = sorted({*FIT_VCTRL, round(vdd / 2, 6)})
-    return [(band, vctrl) for band in range(BANDS) for vctrl in voltages]
-
-
-def fit_deck(points, folder, top, input_at=None, stop=FIT_STOP):
-    """The vco with the clock half of the top, its lane loads and the pump, one run for each (band, vctrl).
-
-    The pump sits idle with en high, so ipump sees the pump's own diode. With
-    input_at, a last AC run at that vctrl gives the current into vctrl.
-    """
-    runs = []
     for index, (band, vctrl) in enumerate(points):
-        bits = "\n".join(f"alterparam b{bit}={(band >> bit) & 1}" for bit in range(3))
-        runs.append(f"""alterparam vc={vctrl:g}
-{bits}
-reset
-tran 5p {stop:g} 0 20p
-wrdata {folder}/fit_{index}.txt v(p0) v(p4) i(vsense)""")
+        lines += [f"alterparam band={band}", f"alterparam vc={vctrl:.6g}", "reset",
+                  f"tran 5p {settle + record_length(band):.6g} 0 20p",
+                  f"wrdata {prefix}_{index}.txt v(p0) v(p4) i(vsense)"]
     if input_at is not None:
-        runs.append(f"""alterparam vc={input_at:g}
-reset
-ac lin 1 {INPUT_FREQUENCY:g} {INPUT_FREQUENCY:g}
-let input = -imag(i(vc))/(2*pi*{INPUT_FREQUENCY:g})
-wrdata {folder}/input.txt input""")
-    runs = "\n".join(runs)
-    return f"""vco fit
-.param vc=0.9 b2=0 b1=0 b0=0
-vdd vdd 0 {{vdd}}
-vc vctrl 0 {{vc}} ac 1
-vband2 band2 0 {{b2*vdd}}
-vband1 band1 0 {{b1*vdd}}
-vband0 band0 0 {{b0*vdd}}
-vn3 n3 0 {{vdd}}
-vn2 n2 0 0
-vn1 n1 0 0
-vn0 n0 0 0
-xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco
-vsense ipump pump 0
-xcp 0 vdd 0 vdd pump vdd vctrl vdd 0 cp
-.include {top}
-xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
-.include {piece("benches/lock_loads.sp")}
-vlane vlane 0 {{vdd}}
-xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
-.ic v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1
-.options method=trap
-.control
-set num_threads=1
-{runs}
-quit
-.endc
-.end
-"""
+        lines += [f"alterparam vc={input_at:.6g}", "reset",
+                  f"ac lin 1 {INPUT_FREQUENCY:g} {INPUT_FREQUENCY:g}",
+                  f"let input = -imag(i(vc))/(2*pi*{INPUT_FREQUENCY:g})",
+                  f"wrdata {prefix}_input.txt input"]
+    return lines
 
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def fit_run(corner, prefix, points, settle, input_at=None):
+    """Rows (band, vctrl, f, ipump) of the fit points, and the run's CPU seconds."""
+    clear(corner.folder, f"{prefix}_*.txt")
+    before = children_cpu()
+    run_deck(corner, prefix, "lock_fit.sp", control=fit_control(points, prefix, settle, input_at))
+    return read_fit_points(corner.folder, points, settle, prefix), children_cpu() - before
+
+
+def read_fit_points(folder, points, settle, prefix="fit"):
+    """Frequency and pump current after settle in each fit run, as rows (band, vctrl, f, ipump) in the order of points."""
+    rows = []
+    for index, (band, vctrl) in enumerate(points):
+        path = Path(folder) / f"{prefix}_{index}.txt"
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise BenchError(f"fit point {index} (band {band}, {vctrl} V) can't be read: {error}") from error
+        if data.shape[1] != 6 or len(data) < 10 or not np.all(np.isfinite(data)):
+            raise BenchError(f"fit point {index} (band {band}, {vctrl} V) has a garbled record")
+        t, p0, p4, pump = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+        late = t >= settle
+        try:
+            f = measure.frequency(t, p0 - p4, 0.0, start=settle)
+        except measure.MeasureError as error:
+            raise BenchError(f"fit point {index} (band {band}, {vctrl} V) does not oscillate: {error}") from error
+        rows.append((band, vctrl, f, float(np.mean(pump[late]))))
+    return rows
+
+
+def read_input_capacitance(folder, prefix="fit"):
+    """vctrl's input capacitance in farads from the fit's AC run."""
+    path = Path(folder) / f"{prefix}_input.txt"
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the input capacitance can't be read: {error}") from error
+    if data.shape != (1, 2) or not np.isfinite(data[0, 1]):
+        raise BenchError(f"the input capacitance record is garbled: {data.tolist()}")
+    capacitance = float(data[0, 1])
+    if not 0 < capacitance < 1e-9:
+        raise BenchError(f"vctrl's input capacitance of {capacitance:.6g} F is not a capacitance")
+    return capacitance
+
+
+def search_outcomes(frequencies, target=TARGET, margin=SEARCH_MARGIN):
+    """Bands the search can end on, from each band's frequency at the preset.
+
+    The search tries the bits from the top and keeps a bit when the trial
+    code counts 32 divided edges or fewer. A trial whose frequency lies in the
+    zone where the count depends on the phase gives both branches.
+    """
+    if len(frequencies) != BANDS:
+        raise BenchError(f"the search needs all {BANDS} bands, the fit gives {len(frequencies)}")
+    high = target * (SEARCH_CYCLES + 1) / SEARCH_CYCLES
+    codes = {0}
+    for bit in (2, 1, 0):
+        tried = set()
+        for code in codes:
+            trial = code | (1 << bit)
+            frequency = frequencies[trial]
+            if frequency <= target * (1 - margin):
+                tried.add(trial)
+            elif frequency >= high * (1 + margin):
+                tried.add(code)
+            else:
+                tried |= {trial, code}
+        codes = tried
+    return sorted(codes)
+
+
+def curve_points(preset, f_preset, target=TARGET):
+    """Control voltages of a band's curve besides the preset: the far end away from lock, the lock point's first guess, the end beyond it."""
+    guess = preset + (target - f_preset) / (RELATIVE_SLOPE * f_preset)
+    side = 1.0 if guess >= preset else -1.0
+    guess = preset + side * min(max(abs(guess - preset), CURVE_MIN_STEP), CURVE_SPAN - CURVE_MIN_STEP)
+    return [round(preset - side * CURVE_SPAN, 4), round(guess, 4), round(preset + side * CURVE_SPAN, 4)]
+
+
+def vco_table(rows, input_capacitance):
+    """The stand-in's tables from fit rows: each band's control voltages, frequency and pump current.
+
+    A band fitted at several voltages (one of `curves`) must rise with vctrl
+    in frequency and pump current. A band fitted at one voltage takes the
+    shape of the nearest curve through that voltage, scaled to its point,
+    because the bands differ only in the ring mirror's ratio. vctrl is still
+    settling from VDD/2 to the preset during the first trials of the search.
+    Without a curve through its point a band is held flat.
+    """
+    table = {"vctrl": {}, "f": {}, "ipump": {}, "curves": set(), "input_capacitance": float(input_capacitance)}
+    for band, *_ in rows:
+        if band not in range(BANDS):
+            raise BenchError(f"fit row of band {band}, which the vco does not have")
+    for band in range(BANDS):
+        mine = sorted((round(float(vctrl), 6), f, current) for b, vctrl, f, current in rows if b == band)
+        if not mine:
+            raise BenchError(f"band {band} has no fit point, and the search can try it")
+        vctrl, f, ipump = (np.array(column, dtype=float) for column in zip(*mine))
+        if np.any(np.diff(vctrl) == 0):
+            raise BenchError(f"band {band} is fitted twice at one voltage: {vctrl.tolist()}")
+        if np.any(np.diff(f) <= 0) or np.any(np.diff(ipump) <= 0):
+            raise BenchError(f"band {band} is not monotonic in vctrl over the fit: "
+                             f"f {f.tolist()}, ipump {ipump.tolist()}")
+        table["vctrl"][band], table["f"][band], table["ipump"][band] = vctrl, f, ipump
+        if len(vctrl) > 1:
+            table["curves"].add(band)
+    for band in set(range(BANDS)) - table["curves"]:
+        point = table["vctrl"][band][0]
+        through = [curve for curve in table["curves"] if np.any(table["vctrl"][curve] == point)]
+        if through:
+            curve = min(through, key=lambda other: abs(other - band))
+            at = int(np.flatnonzero(table["vctrl"][curve] == point)[0])
+            table["vctrl"][band] = table["vctrl"][curve]
+            for name in ("f", "ipump"):
+                table[name][band] = table[name][curve] * table[name][band][0] / table[name][curve][at]
+    return table
+
+
+class Fit:
+    """The vco fit as it grows: every band at the preset level, and a curve for each band the loop can settle in."""
+
+    def __init__(self, corner, figures):
+        self.corner, self.figures = corner, figures
+        self.preset = preset_level(corner)
+        figures["preset_v"] = self.preset
+        points = [(band, self.preset) for band in range(BANDS)]
+        self.rows, figures["fit_cpu_s"] = fit_run(corner, "search", points, SEARCH_SETTLE)
+        self.at_preset = {band: f for band, _, f, _ in self.rows}
+        candidates = search_outcomes(self.at_preset)
+        figures["search_candidates"] = len(candidates)
+        self.add_curves(candidates, input_at=self.preset)
+
+    def add_curves(self, bands, input_at=None):
+        prefix = f"curve{len(self.rows)}"
+        points = [(band, vctrl) for band in bands for vctrl in curve_points(self.preset, self.at_preset[band])]
+        rows, cpu = fit_run(self.corner, prefix, points, CURVE_SETTLE, input_at=input_at)
+        if input_at is not None:
+            self.input_capacitance = read_input_capacitance(self.corner.folder, prefix)
+        self.rows += rows
+        self.figures["fit_cpu_s"] += cpu
+        self.figures["fit_points"] = len(self.rows)
+        self.table = vco_table(self.rows, self.input_capacitance)
+
+
+def measured_kcco(corner, band, vctrl):
+    """K_CCO in Hz/V on transistors at band, from two points KCCO_SPAN either side of vctrl, their mean frequency, and the CPU seconds."""
+    points = [(band, vctrl - KCCO_SPAN), (band, vctrl + KCCO_SPAN)]
+    rows, cpu = fit_run(corner, "kcco", points, KCCO_SETTLE)
+    low, high = rows[0][2], rows[1][2]
+    return (high - low) / (2 * KCCO_SPAN), (high + low) / 2, cpu
+
+
+def start_shift(kcco, f_lock):
+    """Move of vctrl that brings a ring at f_lock with gain kcco to DIVIDE times f_REF."""
+    if not np.isfinite(kcco) or kcco <= 0:
+        raise BenchError(f"K_CCO at the lock point is {kcco:.6g} Hz/V, the ring does not tune")
+    return (TARGET - f_lock) / kcco
+
+
+# stand-in
 
 def extended(vctrl, values):
     """A curve with one more point EXTENSION beyond each end, on the end slopes, never below zero.
 
     Without them the table would hold its end values, and a vctrl outside the
-    fit would see a flat oscillator.
+    fit would see a flat oscillator. A single point is held flat.
     """
     vctrl = np.asarray(vctrl, dtype=float)
     values = np.asarray(values, dtype=float)
     low, high = vctrl[0] - EXTENSION, vctrl[-1] + EXTENSION
+    if len(vctrl) == 1:
+        return np.array([low, high]), np.array([values[0], values[0]])
+
     def beyond(at, a, b):
         return values[a] + (values[b] - values[a]) * (at - vctrl[a]) / (vctrl[b] - vctrl[a])
     values = np.concatenate(([max(beyond(low, 0, 1), 0.0)], values, [max(beyond(high, -2, -1), 0.0)]))
@@ -211,274 +352,44 @@ def band_weight(band):
     return "*".join(factors)
 
 
-def vco_standin(table):
-    """Subcircuit lock_vco from the fit: pump current into ipump, cycle count on theta, vctrl's input capacitance.
-
-    The band's frequency in GHz charges a 1 nF node, so v(theta) counts vco
-    cycles for the behavioural divider.
-    """
-    vctrl = table["vctrl"]
-    pump, cycles = [], []
+def standin_tables(table):
+    """Subcircuit lock_vco_tables: the selected band's frequency in GHz on ghz and pump current in uA on ua."""
+    frequency, current = [], []
     for band in range(BANDS):
         weight = band_weight(band)
-        pump.append(f"{weight}*pwl(v(vctrl), {pwl(*extended(vctrl, table['ipump'][band]))})")
-        cycles.append(f"{weight}*pwl(v(vctrl), {pwl(*extended(vctrl, table['f'][band] * 1e-9))})")
-    pump = "\n+ + ".join(pump)
-    cycles = "\n+ + ".join(cycles)
-    return f""".subckt lock_vco vctrl band2 band1 band0 ipump theta vdd vss
-xselect band2 band1 band0 sel2 sel1 sel0 vss lock_band_select
-cinput vctrl vss {table['input_capacitance']:.6g}
-bpump vdd ipump i = tanh(max(v(vdd)-v(ipump), 0)/{PUMP_KNEE:g}) * (
-+ {pump})
-btheta vss theta i = (
-+ {cycles})
-ctheta theta vss 1n
-.ends lock_vco
+        vctrl = table["vctrl"][band]
+        frequency.append(f"{weight}*pwl(v(vctrl), {pwl(*extended(vctrl, table['f'][band] * 1e-9))})")
+        current.append(f"{weight}*pwl(v(vctrl), {pwl(*extended(vctrl, table['ipump'][band] * 1e6))})")
+    frequency = "\n+ + ".join(frequency)
+    current = "\n+ + ".join(current)
+    return f"""* vco stand-in tables, written by essaline.lockbench from the vco fit at this corner
+.subckt lock_vco_tables vctrl sel2 sel1 sel0 ghz ua vss
+bghz ghz vss v = (
++ {frequency})
+bua ua vss v = (
++ {current})
+.ends lock_vco_tables
 """
 
+
+# settling run
 
 SETTLING_VECTORS = ("v(ref) v(fb) v(rst_n) v(lock) v(en) v(preset) v(band2) v(band1) v(band0) "
                     "v(n3) v(n2) v(n1) v(n0) v(vctrl) v(xcontrol.xlpf.vz) v(ipump) i(vdd)")
 
 
-def settling_deck(table, library, vdd, raw, top):
-    """Cold start from reset with the logic in the loop, stopped LOCK_TAIL after lock is declared."""
-    logic, loads, standin = (piece(name) for name in BENCH_PIECES)
-    return f"""settling run, logic through d_cosim, fitted vco and divider
-vdd vdd 0 {{vdd}}
-.include {logic}
-.include {standin}
-.model lock_ctrl d_cosim simulation="{library}" delay=20p
+def settling_run(corner, table, library):
+    """Cold start from reset with the logic in the loop, stopped LOCK_TAIL after lock is declared; record and log."""
+    tables = corner.folder / "standin_tables.sp"
+    tables.write_text(standin_tables(table))
+    raw = corner.folder / "settling.raw"
+    clear(corner.folder, "settling.raw")
+    lines = (f'.model lock_ctrl d_cosim simulation="{library}" delay=20p', f".include {tables}")
+    parameters = {"ref_delay": REF_DELAY, "reset_assert": RESET_ASSERT, "release": RELEASE,
+                  "settling_limit": SETTLING_LIMIT, "lock_tail": LOCK_TAIL, "cvctrl": table["input_capacitance"]}
+    log = run_deck(corner, "settling", "lock_settling.sp", parameters, lines=lines)
+    return rawfile.read(raw), log
 
-* reference and reset
-vrefsource refsource 0 pulse(0 {{vdd}} {REF_DELAY:.6e} 100p 100p 4.9n 10n)
-rref refsource ref 200
-* Reset is asserted by a falling edge after the start, because an
-* asynchronous reset that is low from time zero never triggers in Verilator.
-vrstsource rstsource 0 pwl(0 {{vdd}} {RESET_ASSERT:.6e} {{vdd}} {RESET_ASSERT + 100e-12:.6e} 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {{vdd}})
-rrst rstsource rst_n 200
-cw_rst_n rst_n 0 5f
-
-.include {top}
-xcontrol ref refi fb q vctrl ipump preset en vdd 0 essaline_control
-xlogic rst_n refi fb q lock en preset band2 band1 band0 n3 n2 n1 n0 vdd 0 lock_logic
-cw_lock lock 0 5f
-
-* fitted vco
-{vco_standin(table)}
-xvco vctrl band2 band1 band0 ipump theta vdd 0 lock_vco
-xdivide theta n3 n2 n1 n0 fb 0 lock_divider
-{top_wire_loads(top)}
-
-.ic v(vctrl)={{vdd/2}} v(xcontrol.xlpf.vz)={{vdd/2}} v(theta)=0
-.options method=trap
-.control
-set num_threads=1
-stop when v(lock) > {vdd / 2:.4f}
-tran 10p {SETTLING_LIMIT:.6e} 0 50p
-if time[length(time)-1] < {SETTLING_LIMIT - 1e-12:.6e}
-  delete all
-  let tail = time[length(time)-1] + {LOCK_TAIL:.6e}
-  stop when time = $&tail
-  resume
-end
-write {raw} {SETTLING_VECTORS}
-rusage all
-quit
-.endc
-.end
-"""
-
-
-def held_loop(vctrl, vz, controls, band, vdd, hold, stop, edges, lead, step, saved, raw, top, copy_fb=True):
-    """The whole top on transistors with its lane loads and the logic's static levels, the reference lined up at hold.
-
-    Until a quarter period before its first lined-up edge the reference copies
-    fb (copy_fb), so the detector sees matched edges while the ring settles,
-    or stays low. At hold the fb edge two periods after the last one is
-    predicted from the period between rising edges `edges`, and the reference
-    is lined up to lead it by `lead`. With `step` = (cycles, shift), the
-    reference edges from edge number `cycles` on (the first being 0) are
-    moved by shift. Doing this in one run keeps the ring's phase as it was.
-    """
-    first, second = edges
-    if copy_fb:
-        handover_source = "vhandover handover 0 pwl(0 0 1 0 1.0000001 {vdd})"
-        # both clocks are low a quarter period before the first lined-up edge
-        handover = f"""let handover = lineup - {PERIOD / 4:.6e}
-let handed = handover + 10p
-alter @vhandover[pwl] = [ 0 0 $&handover 0 $&handed {vdd:.4f} ]
-"""
-    else:
-        handover_source = "vhandover handover 0 {vdd}"
-        handover = ""
-    stepped = "" if step is None else f"""let steptime = lineup + {step[0] - 0.25:g}*{PERIOD:g}
-let shifted = lineup + ({step[1]:.6e})
-stop when time = $&steptime
-resume
-alter @vrefpulse[pulse] = [ 0 {vdd:.4f} $&shifted 100p 100p 4.9n 10n ]
-delete all
-"""
-    return f"""vdd vdd 0 {{vdd}}
-.include {piece("benches/lock_logic.sp")}
-.include {piece("benches/lock_loads.sp")}
-{static_levels(band, DIVIDE)}
-vrefpulse refpulse 0 pulse(0 {{vdd}} 1 100p 100p 4.9n 10n)
-{handover_source}
-brefsource refsource 0 v = v(handover) < {{vdd/2}} ? v(fb) : v(refpulse)
-rref refsource ref 200
-{controls}
-xpreset presetb preset vdd 0 lock_driver
-xen enb en vdd 0 lock_driver
-.include {top}
-xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
-vlane vlane 0 {{vdd}}
-xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
-.ic v(xpll.vctrl)={vctrl} v(xpll.xcontrol.xlpf.vz)={vz} v(xpll.p0)=0 v(xpll.p4)=1 v(xpll.p1)=0 v(xpll.p5)=1
-.options method=trap
-.control
-set num_threads=1
-stop when time = {hold:.6e}
-tran 5p {stop:.6e} 0 20p
-meas tran lastfb when v(fb)={vdd / 2:.4f} rise=LAST
-meas tran fb{first} when v(fb)={vdd / 2:.4f} rise={first}
-meas tran fb{second} when v(fb)={vdd / 2:.4f} rise={second}
-let lineup = lastfb + 2*(fb{second} - fb{first}) - {lead:.6e} - 50p
-alter @vrefpulse[pulse] = [ 0 {vdd:.4f} $&lineup 100p 100p 4.9n 10n ]
-{handover}delete all
-{stepped}resume
-write {raw} {saved}
-rusage all
-quit
-.endc
-.end
-"""
-
-
-TRANSISTOR_VECTORS = ("v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.vctrl) "
-                      "v(xpll.xcontrol.xlpf.vz) v(en) i(vdd)")
-
-
-def transistor_deck(band, vctrl, vz, lead, vdd, raw, top):
-    """Transistor loop started in lock, the reference lined up at HELD_HOLD with fb lagging by lead.
-
-    en is high from the start, as the logic holds it in lock. Enabling the
-    pump at the line-up instead kicked vctrl by 3 mV and the phase by 100 ps.
-    """
-    controls = "vpresetb presetb 0 {vdd}\nvenb enb 0 0"
-    cycles = STEADY_CYCLES + STEPPED_CYCLES
-    return "transistor loop started in lock\n" + held_loop(
-        f"{vctrl:.6f}", f"{vz:.6f}", controls, band, vdd, HELD_HOLD, HELD_HOLD + (cycles + 3) * PERIOD,
-        PERIOD_EDGES, lead, (STEADY_CYCLES, PHASE_STEP), TRANSISTOR_VECTORS, raw, top)
-
-
-FULL_VECTORS = "v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.vctrl) i(vdd)"
-
-
-def full_deck(band, vdd, stop, raw, top):
-    """Whole loop on transistors from preset, the first reference edge START_ERROR before a divided edge."""
-    at, after = f"{FULL_RELEASE:.6e}", f"{FULL_RELEASE + 100e-12:.6e}"
-    controls = (f"vpresetb presetb 0 pwl(0 0 {at} 0 {after} {{vdd}})\n"
-                f"venb enb 0 pwl(0 {{vdd}} {at} {{vdd}} {after} 0)")
-    return "whole loop on transistors from preset\n" + held_loop(
-        "{vdd/2}", "{vdd/2}", controls, band, vdd, FULL_RELEASE - 1e-9, stop, (3, 4), START_ERROR, None,
-        FULL_VECTORS, raw, top, copy_fb=False)
-
-
-# vco fit
-
-def read_fit_points(folder, points, settle=FIT_SETTLE):
-    """Frequency and pump current after settle in each fit run, as rows (band, vctrl, f, ipump) in the order of points."""
-    rows = []
-    for index, (band, vctrl) in enumerate(points):
-        path = Path(folder) / f"fit_{index}.txt"
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise BenchError(f"fit point {index} (band {band}, {vctrl} V) can't be read: {error}") from error
-        if data.shape[1] != 6 or len(data) < 10 or not np.all(np.isfinite(data)):
-            raise BenchError(f"fit point {index} (band {band}, {vctrl} V) has a garbled record")
-        t, p0, p4, pump = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-        late = t >= settle
-        try:
-            f = measure.frequency(t, p0 - p4, 0.0, start=settle)
-        except measure.MeasureError as error:
-            raise BenchError(f"fit point {index} (band {band}, {vctrl} V) does not oscillate: {error}") from error
-        rows.append((band, vctrl, f, float(np.mean(pump[late]))))
-    return rows
-
-
-def read_input_capacitance(folder):
-    """vctrl's input capacitance in farads from the fit's AC run."""
-    path = Path(folder) / "input.txt"
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"the input capacitance can't be read: {error}") from error
-    if data.shape != (1, 2) or not np.isfinite(data[0, 1]):
-        raise BenchError(f"the input capacitance record is garbled: {data.tolist()}")
-    capacitance = float(data[0, 1])
-    if not 0 < capacitance < 1e-9:
-        raise BenchError(f"vctrl's input capacitance of {capacitance:.6g} F is not a capacitance")
-    return capacitance
-
-
-def vco_table(rows, input_capacitance):
-    """The stand-in's tables from fit rows: every band at the same control voltages.
-
-    Returns vctrl (rising), f and ipump as arrays of one row for each band,
-    and input_capacitance. Each band's frequency and pump current must rise
-    with vctrl.
-    """
-    voltages = np.array(sorted({round(float(row[1]), 6) for row in rows}))
-    if len(voltages) < 2:
-        raise BenchError("the vco fit needs at least two control voltages")
-    f = np.full((BANDS, len(voltages)), np.nan)
-    ipump = np.full((BANDS, len(voltages)), np.nan)
-    for band, vctrl, frequency, current in rows:
-        if band not in range(BANDS):
-            raise BenchError(f"fit row of band {band}, which the vco does not have")
-        column = int(np.flatnonzero(voltages == round(float(vctrl), 6))[0])
-        if np.isfinite(f[band, column]):
-            raise BenchError(f"band {band} is fitted twice at {vctrl} V")
-        f[band, column] = frequency
-        ipump[band, column] = current
-    missing = np.argwhere(~np.isfinite(f))
-    if len(missing):
-        band, column = missing[0]
-        raise BenchError(f"band {band} has no fit at {voltages[column]:g} V, and the search can try it")
-    for band in range(BANDS):
-        if np.any(np.diff(f[band]) <= 0) or np.any(np.diff(ipump[band]) <= 0):
-            raise BenchError(f"band {band} is not monotonic in vctrl over the fit: "
-                             f"f {f[band].tolist()}, ipump {ipump[band].tolist()}")
-    return {"vctrl": voltages, "f": f, "ipump": ipump, "input_capacitance": float(input_capacitance)}
-
-
-def fit_table(corner):
-    points = fit_points(corner.vdd)
-    corner.run("fit", fit_deck(points, corner.folder, corner.top, input_at=corner.vdd / 2))
-    return vco_table(read_fit_points(corner.folder, points), read_input_capacitance(corner.folder))
-
-
-def measured_kcco(corner, band, vctrl):
-    """K_CCO in Hz/V on transistors at band, from two points KCCO_SPAN either side of vctrl."""
-    points = ((band, vctrl - KCCO_SPAN), (band, vctrl + KCCO_SPAN))
-    folder = corner.folder / "kcco"
-    folder.mkdir(exist_ok=True)
-    corner.run("kcco", fit_deck(points, folder, corner.top, stop=KCCO_STOP))
-    rows = read_fit_points(folder, points, settle=KCCO_SETTLE)
-    low, high = rows[0][2], rows[1][2]
-    return (high - low) / (2 * KCCO_SPAN), (high + low) / 2
-
-
-def start_shift(kcco, f_lock):
-    """Move of vctrl that brings a ring at f_lock with gain kcco to DIVIDE times f_REF."""
-    if not np.isfinite(kcco) or kcco <= 0:
-        raise BenchError(f"K_CCO at the lock point is {kcco:.6g} Hz/V, the ring does not tune")
-    return (DIVIDE * F_REF - f_lock) / kcco
-
-
-# settling run
 
 def code(record, names, threshold, at=-1):
     """Binary code read from logic levels, most significant name first."""
@@ -513,14 +424,20 @@ def require(record, names, run):
             raise BenchError(f"the {run} record holds NaN or infinite values in {name}")
 
 
+def searched_band(record, vdd):
+    require(record, ["v(band2)", "v(band1)", "v(band0)"], "settling")
+    return code(record, ("v(band2)", "v(band1)", "v(band0)"), vdd / 2)
+
+
 def settling_figures(record, table, vdd):
-    """Search, lock and phase figures of the settling run."""
+    """Search, lock and phase figures of the settling run, the fit range taken from the searched band's curve."""
     names = ["time"] + SETTLING_VECTORS.split()
     require(record, names, "settling")
     t = record["time"]
     threshold = vdd / 2
+    band = code(record, ("v(band2)", "v(band1)", "v(band0)"), threshold)
     figures = {
-        "searched_band": code(record, ("v(band2)", "v(band1)", "v(band0)"), threshold),
+        "searched_band": band,
         "divide_n": code(record, ("v(n3)", "v(n2)", "v(n1)", "v(n0)"), threshold),
     }
     declared, delay = lock_declared(t, record["v(lock)"], threshold, RELEASE)
@@ -528,10 +445,11 @@ def settling_figures(record, table, vdd):
     if declared:
         figures["lock_declared_us"] = delay * 1e6
 
-    # The lock point must lie inside the fit. During pull-in vctrl can
-    # overshoot the control window, and how far it then left the fit is
+    # The lock point must lie inside the searched band's curve. During
+    # pull-in vctrl can overshoot it, and how far it then left the fit is
     # reported on its own.
-    low, high = table["vctrl"][0], table["vctrl"][-1]
+    fitted = table["vctrl"][band]
+    low, high = fitted[0], fitted[-1]
     vctrl = record["v(vctrl)"]
     pulled = vctrl[t >= RELEASE]
     last = t >= t[-1] - LOCK_CYCLES * PERIOD
@@ -541,7 +459,8 @@ def settling_figures(record, table, vdd):
     figures["settling_vctrl_low_v"] = float(np.min(pulled))
     figures["settling_vctrl_high_v"] = float(np.max(pulled))
     figures["fit_overshoot_mv"] = float(max(low - np.min(pulled), np.max(pulled) - high, 0.0) * 1e3)
-    figures["fit_covered"] = int(np.min(settled_vctrl) >= low and np.max(settled_vctrl) <= high)
+    figures["fit_covered"] = int(band in table["curves"] and np.min(settled_vctrl) >= low
+                                 and np.max(settled_vctrl) <= high)
 
     figures["vctrl_lock_v"] = float(np.mean(settled_vctrl))
     figures["vz_lock_v"] = float(np.mean(record["v(xcontrol.xlpf.vz)"][last]))
@@ -557,7 +476,47 @@ def settling_figures(record, table, vdd):
     return figures
 
 
-# transistor run
+# transistor runs
+
+TRANSISTOR_VECTORS = ("v(ref) v(fb) v(refi) v(xpll.xcontrol.fbi) v(xpll.vctrl) "
+                      "v(xpll.xcontrol.xlpf.vz) v(en) i(vdd)")
+
+
+def held_parameters(band, vctrl, vz, hold, stop, lead, edges=PERIOD_EDGES, step=None, closed=True,
+                    release=1.0, copy_fb=True):
+    """Parameters of lock_held.sp. step is (cycles, shift) or None."""
+    cycles, shift = step if step is not None else (0, 0.0)
+    return {"band": band, "divide": DIVIDE, "vctrl0": vctrl, "vz0": vz, "closed": int(closed), "release": release,
+            "hold": hold, "runstop": stop, "lead": lead, "copy_fb": int(copy_fb),
+            "first_edge": edges[0], "second_edge": edges[1], "step_cycles": cycles, "step_shift": shift,
+            "period": PERIOD}
+
+
+def held_run(corner, name, parameters):
+    clear(corner.folder, "held.raw")
+    log = run_deck(corner, name, "lock_held.sp", parameters)
+    return rawfile.read(corner.folder / "held.raw"), log
+
+
+def transistor_parameters(band, vctrl, vz, lead):
+    """Loop started in lock, the reference lined up at HELD_HOLD with fb lagging by lead.
+
+    en is high from the start, as the logic holds it in lock. Enabling the
+    pump at the line-up instead kicked vctrl by 3 mV and the phase by 100 ps,
+    and enabling it during the hold moved vctrl by 10 mV.
+    The last counted reference edge comes at most 11 periods after the hold,
+    and the record ends RECORD_TAIL later.
+    """
+    cycles = STEADY_CYCLES + STEPPED_CYCLES
+    stop = HELD_HOLD + (cycles + 1) * PERIOD + RECORD_TAIL
+    return held_parameters(band, vctrl, vz, HELD_HOLD, stop, lead, step=(STEADY_CYCLES, PHASE_STEP))
+
+
+def full_parameters(band, vdd, stop):
+    """Whole loop from preset, the first reference edge START_ERROR before a divided edge."""
+    return held_parameters(band, vdd / 2, vdd / 2, FULL_RELEASE - 1e-9, stop, START_ERROR, edges=(3, 4),
+                           closed=False, release=FULL_RELEASE, copy_fb=False)
+
 
 def correction(t, ref, fb, c1, threshold, steady, stepped, step, start=0.0):
     """Count, steady phase error and correction of a run whose reference moved by step.
@@ -656,39 +615,49 @@ def cosim_library():
     return library
 
 
-def two_runs(corner):
+def bench_cpu():
+    """CPU seconds of this process and of every run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def two_runs(corner, figures):
     library = cosim_library()
-    figures = {}
-
-    table = fit_table(corner)
     figures["vco_extracted"] = vco_extracted(corner.netlist)
-    figures["fit_points"] = table["f"].size
-    figures["vctrl_input_pf"] = table["input_capacitance"] * 1e12
+    fit = Fit(corner, figures)
+    figures["vctrl_input_pf"] = fit.input_capacitance * 1e12
 
-    raw = corner.folder / "settling.raw"
-    log = corner.run("settling", settling_deck(table, library, corner.vdd, raw, corner.top))
-    settled = settling_figures(rawfile.read(raw), table, corner.vdd)
+    record, log = settling_run(corner, fit.table, library)
+    band = searched_band(record, corner.vdd)
+    figures["settling_runs"] = 1
+    if band not in fit.table["curves"]:
+        fit.add_curves([band])
+        record, log = settling_run(corner, fit.table, library)
+        figures["settling_runs"] = 2
+    settled = settling_figures(record, fit.table, corner.vdd)
     figures.update(settled)
     figures["settling_cpu_s"], figures["settling_points"] = cpu_seconds(log)
     band = settled["searched_band"]
     if settled["divide_n"] != DIVIDE:
         raise BenchError(f"the logic set N = {settled['divide_n']}, the bench expects {DIVIDE}")
+    if band not in fit.table["curves"]:
+        raise BenchError(f"the search ended on band {band}, whose curve was not fitted")
 
-    kcco, f_lock = measured_kcco(corner, band, settled["vctrl_lock_v"])
+    kcco, f_lock, cpu = measured_kcco(corner, band, settled["vctrl_lock_v"])
     figures["kcco_ghz_per_v"] = kcco * 1e-9
-    figures["fit_error_pct"] = (f_lock / (DIVIDE * F_REF) - 1) * 100
+    figures["fit_error_pct"] = (f_lock / TARGET - 1) * 100
+    figures["fit_cpu_s"] += cpu
 
-    # The fitted vco is about 1 % off the transistors at the lock point,
-    # which would walk the phase by 100 ps a cycle. vctrl and C1 therefore
-    # start moved together to where the transistor ring gives 800 MHz.
+    # vctrl and C1 start moved together to where the transistor ring gives
+    # 800 MHz, so the stand-in's error at the lock point does not walk the phase.
     shift = start_shift(kcco, f_lock)
     figures["start_shift_mv"] = shift * 1e3
     # Without a settled phase error the run starts with fb 50 ps late.
     lead = settled.get("phase_error_ps", 50.0) * 1e-12
-    raw = corner.folder / "transistor.raw"
-    log = corner.run("transistor", transistor_deck(band, settled["vctrl_lock_v"] + shift, settled["vz_lock_v"] + shift,
-                                                   lead, corner.vdd, raw, corner.top))
-    figures.update(transistor_figures(rawfile.read(raw), kcco, corner.vdd))
+    parameters = transistor_parameters(band, settled["vctrl_lock_v"] + shift, settled["vz_lock_v"] + shift, lead)
+    record, log = held_run(corner, "transistor", parameters)
+    figures.update(transistor_figures(record, kcco, corner.vdd))
     figures["transistor_cpu_s"], figures["transistor_points"] = cpu_seconds(log)
 
     figures["locked"] = int(settled["locked_settling"] == 1 and settled["lock_declared"] == 1
@@ -701,13 +670,11 @@ def two_runs(corner):
 
 
 def full_run(corner, band, stop):
-    raw = corner.folder / "full.raw"
-    log = corner.run("full", full_deck(band, corner.vdd, stop, raw, corner.top))
-    record = rawfile.read(raw)
+    record, log = held_run(corner, "full", full_parameters(band, corner.vdd, stop))
     t = record["time"]
     vctrl = record["v(xpll.vctrl)"]
     lock_vctrl = float(np.mean(vctrl[t >= t[-1] - LOCK_CYCLES * PERIOD]))
-    kcco, _ = measured_kcco(corner, band, lock_vctrl)
+    kcco, _, _ = measured_kcco(corner, band, lock_vctrl)
     figures = measure.lock_figures(t, record["v(ref)"], record["v(fb)"], vctrl, -record["i(vdd)"],
                                    corner.vdd, F_REF, kcco, corner.vdd / 2)
     figures["settling_us"] -= FULL_RELEASE * 1e6
@@ -742,17 +709,19 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.full and arguments.band is None:
         parser.error("--full needs --band")
+    figures = {}
     try:
         corner = spice.Corner()
         if arguments.full:
             figures, record = full_run(corner, arguments.band, arguments.full)
             if arguments.png:
-                write_png(arguments.png, record, corner)
+                write_png(arguments.png, record, corner, figures["vco_extracted"])
         else:
-            figures = two_runs(corner)
+            two_runs(corner, figures)
     except (BenchError, measure.MeasureError, rawfile.RawFileError, OSError) as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
         return 1
+    figures["bench_cpu_s"] = bench_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if not arguments.full:
@@ -760,7 +729,11 @@ def main(argv=None):
     return 0
 
 
-def write_png(path, record, corner):
+def view(extracted):
+    return "extracted" if extracted else "schematic"
+
+
+def write_png(path, record, corner, extracted):
     from essaline import plots
     t = record["time"]
     ref_edges = measure.rising_edges(t, record["v(ref)"], corner.vdd / 2)
@@ -768,8 +741,8 @@ def write_png(path, record, corner):
     ref_edges = ref_edges[ref_edges > FULL_RELEASE]
     delays = measure.nearest_delays(ref_edges, fb_edges) * 1e12
     step = max(1, len(t) // 20000)
-    plots.lock_transient_png(path, t[::step], record["v(xpll.vctrl)"][::step], ref_edges, delays,
-                             FULL_RELEASE, f"Whole loop on transistors, {corner.name}, 800 MHz (schematic)")
+    plots.lock_transient_png(path, t[::step], record["v(xpll.vctrl)"][::step], ref_edges, delays, FULL_RELEASE,
+                             f"Whole loop on transistors, {corner.name}, 800 MHz (vco {view(extracted)})")
 
 
 if __name__ == "__main__":

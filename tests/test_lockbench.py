@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -33,18 +34,58 @@ def test_extension_follows_the_end_slopes_and_never_goes_negative():
     assert current == pytest.approx([6.5e-6, 8e-6, 10e-6, 11.5e-6])
 
 
-def test_fit_points_hold_every_band_at_half_the_supply():
-    points = lockbench.fit_points(1.71)
-    assert len(points) == 32
-    assert (0, 0.855) in points and (7, 0.855) in points and (3, 1.2) in points
-    # at 1.6 V, VDD/2 is the window's lower end and is fitted once
-    assert len(lockbench.fit_points(1.6)) == 24
+def test_search_ends_on_the_fastest_band_not_above_the_target():
+    frequencies = {band: 600e6 + 60e6 * band for band in range(8)}
+    assert lockbench.search_outcomes(frequencies) == [3]
+    frequencies = {band: 550e6 + 60e6 * band for band in range(8)}
+    assert lockbench.search_outcomes(frequencies) == [4]
 
 
-def fit_rows(voltages=(0.8, 0.9, 1.2)):
+def test_search_follows_the_bits_not_the_fastest_band():
+    # band 4 counts too many, so bits 1 and 0 are tried under code 0
+    frequencies = dict(enumerate([700e6, 720e6, 740e6, 760e6, 900e6, 780e6, 790e6, 795e6]))
+    assert lockbench.search_outcomes(frequencies) == [3]
+
+
+def test_a_trial_where_the_count_depends_on_the_phase_gives_both_bands():
+    frequencies = {band: 600e6 + 60e6 * band for band in range(8)}
+    frequencies[4] = 810e6
+    assert lockbench.search_outcomes(frequencies) == [3, 4]
+    frequencies[4] = 830e6
+    assert lockbench.search_outcomes(frequencies) == [3]
+    frequencies[4] = 799e6
+    assert lockbench.search_outcomes(frequencies) == [3, 4]
+    frequencies[4] = 795e6
+    assert lockbench.search_outcomes(frequencies) == [4]
+
+
+def test_search_without_every_band_fails():
+    with pytest.raises(BenchError):
+        lockbench.search_outcomes({band: 700e6 for band in range(7)})
+
+
+def test_curve_points_lie_past_the_preset_on_the_lock_side():
+    assert lockbench.curve_points(0.9, 760e6) == pytest.approx([0.78, 0.9292, 1.02])
+    assert lockbench.curve_points(0.9, 820e6) == pytest.approx([1.02, 0.8864, 0.78])
+    assert lockbench.curve_points(0.9, 799e6) == pytest.approx([0.78, 0.91, 1.02])
+    assert lockbench.curve_points(0.9, 600e6) == pytest.approx([0.78, 1.01, 1.02])
+
+
+def test_fit_control_runs_each_point_for_its_settle_and_record():
+    lines = lockbench.fit_control([(7, 0.9), (0, 0.85)], "search", 20e-9, input_at=0.889)
+    assert lines[:5] == ["alterparam band=7", "alterparam vc=0.9", "reset", "tran 5p 2.6e-08 0 20p",
+                         "wrdata search_0.txt v(p0) v(p4) i(vsense)"]
+    # band 0 runs slower, so it records 15/8 as long as band 7
+    assert lines[8] == "tran 5p 3.125e-08 0 20p"
+    assert lines[10:12] == ["alterparam vc=0.889", "reset"]
+    assert lines[-1] == "wrdata search_input.txt input"
+    assert not any(line.startswith("ac ") for line in lockbench.fit_control([(7, 0.9)], "kcco", 26e-9))
+
+
+def fit_rows(voltages=(0.8, 0.9, 1.2), bands=range(8)):
     """Rows of a vco whose band k runs (1 + 0.1 k) times a base curve, in a shuffled order."""
     rows = []
-    for band in range(8):
+    for band in bands:
         for vctrl in voltages:
             rows.append((band, vctrl, (1 + 0.1 * band) * 1e9 * (vctrl - 0.3), 20e-6 * (vctrl - 0.5)))
     return rows[::-1][::2] + rows[::-1][1::2]
@@ -52,29 +93,45 @@ def fit_rows(voltages=(0.8, 0.9, 1.2)):
 
 def test_vco_table_puts_each_row_in_its_band_and_voltage():
     table = lockbench.vco_table(fit_rows(), 0.6e-12)
-    assert table["vctrl"] == pytest.approx([0.8, 0.9, 1.2])
-    assert table["f"].shape == (8, 3)
+    assert table["vctrl"][0] == pytest.approx([0.8, 0.9, 1.2])
     assert table["f"][0] == pytest.approx([5e8, 6e8, 9e8])
-    assert table["f"][7, 2] == pytest.approx(1.7 * 9e8)
+    assert table["f"][7][2] == pytest.approx(1.7 * 9e8)
     assert table["ipump"][3] == pytest.approx([6e-6, 8e-6, 14e-6])
     assert table["input_capacitance"] == pytest.approx(0.6e-12)
 
 
-@pytest.mark.parametrize("change", ["missing", "twice", "band 8", "slower", "less pump", "one voltage"])
+def test_a_band_fitted_at_one_point_takes_the_shape_of_the_nearest_curve():
+    rows = fit_rows((0.89,), (0, 2, 3, 4, 5, 6, 7)) + fit_rows((0.93, 0.99), (5,)) + fit_rows((0.8, 0.85, 0.95), (1,))
+    rows = [(b, v, f * (0.9 if (b, v) == (2, 0.89) else 1), i) for b, v, f, i in rows]
+    table = lockbench.vco_table(rows, 0.6e-12)
+    assert table["curves"] == {1, 5}
+    assert table["vctrl"][5] == pytest.approx([0.89, 0.93, 0.99])
+    assert table["f"][5] == pytest.approx([1.5e9 * 0.59, 1.5e9 * 0.63, 1.5e9 * 0.69])
+    # band 2 is nearer to band 1, but only band 5's curve passes its point
+    assert table["vctrl"][2] == pytest.approx([0.89, 0.93, 0.99])
+    assert table["f"][2] == pytest.approx(0.9 * 1.2 / 1.5 * table["f"][5])
+    assert table["ipump"][2] == pytest.approx(table["ipump"][5])
+
+
+def test_a_band_fitted_at_one_point_without_a_curve_through_it_is_held_flat():
+    table = lockbench.vco_table(fit_rows((0.89,), (0, 1, 2, 3, 4, 6, 7)) + fit_rows((0.88, 0.93), (5,)), 0.6e-12)
+    assert table["curves"] == {5}
+    assert table["vctrl"][2] == pytest.approx([0.89])
+
+
+@pytest.mark.parametrize("change", ["missing", "twice", "band 8", "slower", "less pump"])
 def test_a_fit_that_is_not_a_full_rising_table_fails(change):
     rows = fit_rows()
     if change == "missing":
-        rows = [row for row in rows if row[:2] != (5, 0.9)]
+        rows = [row for row in rows if row[0] != 5]
     elif change == "twice":
         rows.append(rows[0])
     elif change == "band 8":
         rows.append((8, 0.9, 1e9, 1e-5))
     elif change == "slower":
         rows = [(b, v, f * (0.5 if (b, v) == (2, 1.2) else 1), i) for b, v, f, i in rows]
-    elif change == "less pump":
-        rows = [(b, v, f, i * (0.5 if (b, v) == (6, 0.9) else 1)) for b, v, f, i in rows]
     else:
-        rows = [row for row in rows if row[1] == 0.9]
+        rows = [(b, v, f, i * (0.5 if (b, v) == (6, 0.9) else 1)) for b, v, f, i in rows]
     with pytest.raises(BenchError):
         lockbench.vco_table(rows, 0.6e-12)
 
@@ -93,16 +150,24 @@ def test_each_band_weight_is_one_at_its_own_code_only():
     assert lockbench.band_weight(4) == "v(sel2)*(1-v(sel1))*(1-v(sel0))"
 
 
-def test_standin_carries_each_band_table_and_the_input_capacitance():
+def test_standin_tables_carry_each_band_in_ghz_and_microamps():
     table = lockbench.vco_table(fit_rows(), 0.6e-12)
-    text = lockbench.vco_standin(table)
-    assert "cinput vctrl vss 6e-13" in text
-    # band 6 at 1.2 V runs 1.6 times 900 MHz, written in GHz for the phase node
-    cycles = text.split("btheta")[1]
-    term = [line for line in cycles.splitlines() if "v(sel2)*v(sel1)*(1-v(sel0))" in line][0]
+    text = lockbench.standin_tables(table)
+    assert text.startswith("* vco stand-in tables, written by essaline.lockbench")
+    # band 6 at 1.2 V runs 1.6 times 900 MHz
+    frequency = text.split("bghz")[1].split("bua")[0]
+    term = [line for line in frequency.splitlines() if "v(sel2)*v(sel1)*(1-v(sel0))" in line][0]
     assert "1.2, 1.44," in term
-    pump = text.split("bpump")[1].split("btheta")[0]
-    assert pump.count("pwl(v(vctrl)") == 8
+    current = text.split("bua")[1]
+    term = [line for line in current.splitlines() if "(1-v(sel2))*v(sel1)*v(sel0)" in line][0]
+    assert "0.9, 8," in term
+    assert current.count("pwl(v(vctrl)") == 8
+
+
+def test_a_band_fitted_at_one_point_is_held_flat():
+    vctrl, frequency = lockbench.extended([0.889], [7.2e8])
+    assert vctrl == pytest.approx([0.589, 1.189])
+    assert frequency == pytest.approx([7.2e8, 7.2e8])
 
 
 SCHEMATIC_VCO = """.subckt vco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd vss
@@ -154,21 +219,78 @@ def test_crossing_delay_without_buffered_edges_fails():
         lockbench.crossing_delay(t, square(t, PERIOD, 1e-9), np.zeros_like(t), 0.9)
 
 
-# the fit sees the top level's wire loads
+# decks
 
-def test_top_wire_loads_are_read_from_the_top():
-    lines = lockbench.top_wire_loads(TOP).splitlines()
-    assert lines == ["cw_vctrl vctrl 0 10f", "cw_ipump ipump 0 10f", "cw_band2 band2 0 5f",
-                     "cw_band1 band1 0 5f", "cw_band0 band0 0 5f"]
-    lines = lockbench.top_wire_loads(TOP, ("vctrl", "refi", "p3")).splitlines()
-    assert lines == ["cw_refi refi 0 5f", "cw_p3 p3 0 5f", "cw_vctrl vctrl 0 10f"]
+def wire_loads(path, nets=("vctrl", "ipump", "band2", "band1", "band0")):
+    loads = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].startswith("cw_") and fields[1] in nets:
+            loads[fields[1]] = fields[3]
+    return loads
 
 
-def test_a_top_missing_a_wire_load_fails(tmp_path):
-    top = tmp_path / "top.sp"
-    top.write_text(TOP.read_text().replace("cw_ipump ipump vss 10f\n", ""))
+@pytest.mark.parametrize("deck", ["lock_fit.sp", "lock_settling.sp"])
+def test_the_fit_and_the_stand_in_see_the_top_level_wire_loads_of_the_vco(deck):
+    top = wire_loads(TOP)
+    assert len(top) == 5
+    assert wire_loads(lockbench.BENCHES / deck) == top
+
+
+def level(expression, **values):
+    return eval(expression.strip("{}"), {"floor": math.floor}, values)
+
+
+def test_the_held_loop_gives_each_driver_the_complement_of_its_bit():
+    lines = {line.split()[0]: line.split()[3] for line in (lockbench.BENCHES / "lock_held.sp").read_text().splitlines()
+             if line.startswith(("vband", "vn"))}
+    for band in range(8):
+        for bit in range(3):
+            assert level(lines[f"vband{bit}b"], band=band, vdd=1.8) == pytest.approx(1.8 * (1 - ((band >> bit) & 1)))
+    for divide in (4, 8, 13):
+        for bit in range(4):
+            assert level(lines[f"vn{bit}b"], divide=divide, vdd=1.8) == pytest.approx(1.8 * (1 - ((divide >> bit) & 1)))
+
+
+def test_the_fit_deck_sets_the_band_bits():
+    lines = {line.split()[0]: line.split()[3] for line in (lockbench.BENCHES / "lock_fit.sp").read_text().splitlines()
+             if line.startswith("vband")}
+    for band in range(8):
+        for bit in range(3):
+            assert level(lines[f"vband{bit}"], band=band, vdd=1.8) == pytest.approx(1.8 * ((band >> bit) & 1))
+
+
+class LoggedCorner:
+    """A corner whose runs return a given log."""
+
+    def __init__(self, log, vdd=1.8):
+        self.log, self.vdd, self.runs = log, vdd, []
+
+    def run(self, name, body):
+        self.runs.append((name, body))
+        return self.log
+
+
+def test_preset_level_read_from_its_run():
+    corner = LoggedCorner("Note: ...\npreset_v = 0.888545\n")
+    assert lockbench.preset_level(corner) == pytest.approx(0.888545)
+    assert corner.runs[0][1].startswith("lock bench, preset\n.include ")
+
+
+@pytest.mark.parametrize("log", ["", "preset_v = \n", "preset_v = nan1\n", "preset_v = 0.2\n",
+                                 "preset_v = 0.9\npreset_v = 0.9\n"])
+def test_preset_level_missing_garbled_or_far_off_fails(log):
     with pytest.raises(BenchError):
-        lockbench.top_wire_loads(top)
+        lockbench.preset_level(LoggedCorner(log))
+
+
+def test_parameters_follow_the_deck_so_they_override_its_defaults():
+    corner = LoggedCorner("")
+    lockbench.run_deck(corner, "held", "lock_held.sp", {"band": 5, "lead": 1.5e-12})
+    lines = corner.runs[0][1].splitlines()
+    assert lines[0] == "lock bench, held"
+    assert lines[1].endswith("lock_held.sp")
+    assert lines[2:4] == [".param band=5", ".param lead=1.5e-12"]
 
 
 # log parsing
@@ -192,7 +314,7 @@ def fit_record(path, frequency, current, stop=26e-9):
 def test_fit_record_gives_frequency_and_pump_current(tmp_path):
     fit_record(tmp_path / "fit_0.txt", 640e6, 9.5e-6)
     fit_record(tmp_path / "fit_1.txt", 910e6, 12e-6)
-    rows = lockbench.read_fit_points(tmp_path, [(2, 0.8), (2, 1.2)])
+    rows = lockbench.read_fit_points(tmp_path, [(2, 0.8), (2, 1.2)], 8e-9)
     assert rows[0][:2] == (2, 0.8) and rows[1][:2] == (2, 1.2)
     assert rows[0][2] == pytest.approx(640e6, rel=1e-3)
     assert rows[1][2] == pytest.approx(910e6, rel=1e-3)
@@ -203,24 +325,24 @@ def test_fit_record_gives_frequency_and_pump_current(tmp_path):
 def test_fit_record_garbled_missing_or_still_fails(tmp_path):
     (tmp_path / "fit_0.txt").write_text("1 2 3\n4 5 6\n")
     with pytest.raises(BenchError):
-        lockbench.read_fit_points(tmp_path, [(0, 0.7)])
+        lockbench.read_fit_points(tmp_path, [(0, 0.7)], 8e-9)
     fit_record(tmp_path / "fit_0.txt", 640e6, 9.5e-6)
     with pytest.raises(BenchError):
-        lockbench.read_fit_points(tmp_path, [(0, 0.7), (7, 0.7)])
+        lockbench.read_fit_points(tmp_path, [(0, 0.7), (7, 0.7)], 8e-9)
     (tmp_path / "fit_0.txt").write_text("".join(f"{k}e-9 0.1 {k}e-9 0.2 {k}e-9 1e-5\n" for k in range(30)))
     with pytest.raises(BenchError):
-        lockbench.read_fit_points(tmp_path, [(0, 0.7)])
+        lockbench.read_fit_points(tmp_path, [(0, 0.7)], 8e-9)
 
 
 def test_input_capacitance_from_the_ac_record(tmp_path):
-    (tmp_path / "input.txt").write_text(" 1.000000000000000e+06  6.250000000000000e-13\n")
+    (tmp_path / "fit_input.txt").write_text(" 1.000000000000000e+06  6.250000000000000e-13\n")
     assert lockbench.read_input_capacitance(tmp_path) == pytest.approx(0.625e-12)
 
 
 @pytest.mark.parametrize("text", [None, "", "1e6\n", "1e6 -6e-13\n", "1e6 nan\n", "1e6 6e-13\n2e6 6e-13\n"])
 def test_input_capacitance_missing_garbled_or_negative_fails(tmp_path, text):
     if text is not None:
-        (tmp_path / "input.txt").write_text(text)
+        (tmp_path / "fit_input.txt").write_text(text)
     with pytest.raises(BenchError):
         lockbench.read_input_capacitance(tmp_path)
 
@@ -261,26 +383,18 @@ def test_code_reads_the_most_significant_level_first():
     assert lockbench.code(record, names, 0.9, at=0) == 2
 
 
-def test_static_levels_give_the_complement_to_each_driver():
-    lines = lockbench.static_levels(6, 8).splitlines()
-    assert "vband0b band0b 0 {1*vdd}" in lines
-    assert "vband2b band2b 0 {0*vdd}" in lines
-    assert "vn3b n3b 0 {0*vdd}" in lines
-    assert "vn0b n0b 0 {1*vdd}" in lines
-
-
 def test_settling_record_missing_a_vector_fails():
     record = {name: np.zeros(4) for name in ["time"] + lockbench.SETTLING_VECTORS.split()}
     del record["v(lock)"]
     with pytest.raises(BenchError):
-        lockbench.settling_figures(record, {"vctrl": np.array([0.8, 1.2])}, 1.8)
+        lockbench.settling_figures(record, {"vctrl": {0: np.array([0.8, 1.2])}, "curves": {0}}, 1.8)
 
 
 def test_settling_record_with_nan_fails():
     record = {name: np.zeros(4) for name in ["time"] + lockbench.SETTLING_VECTORS.split()}
     record["v(vctrl)"][2] = np.nan
     with pytest.raises(BenchError):
-        lockbench.settling_figures(record, {"vctrl": np.array([0.8, 1.2])}, 1.8)
+        lockbench.settling_figures(record, {"vctrl": {0: np.array([0.8, 1.2])}, "curves": {0}}, 1.8)
 
 
 # phase step in the transistor run
@@ -404,7 +518,7 @@ def settling_record(vctrl_path, lock_at=3.0e-6, stop=4.0e-6):
 
 
 def test_settling_figures_of_a_known_record():
-    table = {"vctrl": np.array([0.8, 1.2])}
+    table = {"vctrl": {6: np.array([0.8, 1.2])}, "curves": {6}}
     figures = lockbench.settling_figures(settling_record(lambda t: np.full_like(t, 0.96)), table, 1.8)
     assert figures["searched_band"] == 6 and figures["divide_n"] == 8
     assert figures["lock_declared"] == 1
@@ -416,7 +530,7 @@ def test_settling_figures_of_a_known_record():
 
 
 def test_vctrl_overshoot_either_way_is_reported_and_a_lock_point_outside_the_fit_is_not_covered():
-    table = {"vctrl": np.array([0.8, 1.2])}
+    table = {"vctrl": {6: np.array([0.8, 1.2])}, "curves": {6}}
     overshoot = lambda t: np.where((t > 2e-6) & (t < 2.5e-6), 1.25, 1.1)
     figures = lockbench.settling_figures(settling_record(overshoot), table, 1.8)
     assert figures["fit_overshoot_mv"] == pytest.approx(50, abs=0.5)
@@ -431,16 +545,27 @@ def test_vctrl_overshoot_either_way_is_reported_and_a_lock_point_outside_the_fit
 
 # transistor loops
 
-def test_the_held_loop_copies_fb_until_the_line_up_and_the_full_run_does_not():
-    held = lockbench.transistor_deck(5, 0.95, 0.94, 10e-12, 1.8, "t.raw", TOP)
-    assert "alter @vhandover[pwl]" in held
-    assert held.count("delete all\nresume\n") == 1
-    assert ".ic v(xpll.vctrl)=0.950000 v(xpll.xcontrol.xlpf.vz)=0.940000" in held
-    assert "vband0b band0b 0 {0*vdd}" in held and "vband1b band1b 0 {1*vdd}" in held
-    full = lockbench.full_deck(7, 1.8, 2e-6, "f.raw", TOP)
-    assert "vhandover handover 0 {vdd}" in full and "@vhandover" not in full
-    assert "venb enb 0 pwl(0 {vdd} 1.000000e-07 {vdd} 1.001000e-07 0)" in full
-    assert "steptime" not in full
+def test_the_transistor_run_copies_fb_and_steps_and_the_full_run_does_neither():
+    held = lockbench.transistor_parameters(5, 0.95, 0.94, 10e-12)
+    assert held["copy_fb"] == 1 and held["closed"] == 1
+    assert (held["band"], held["divide"], held["vctrl0"], held["vz0"], held["lead"]) == (5, 8, 0.95, 0.94, 10e-12)
+    assert (held["step_cycles"], held["step_shift"]) == (5, -100e-12)
+    # the last of the ten cycles ends at most 11 periods after the hold
+    assert held["runstop"] == pytest.approx(held["hold"] + 114e-9)
+    full = lockbench.full_parameters(7, 1.8, 2e-6)
+    assert full["copy_fb"] == 0 and full["closed"] == 0 and full["step_cycles"] == 0
+    assert (full["release"], full["vctrl0"], full["lead"], full["runstop"]) == (100e-9, 0.9, 2e-9, 2e-6)
+
+
+def test_the_png_title_names_the_view():
+    assert lockbench.view(1) == "extracted"
+    assert lockbench.view(0) == "schematic"
+
+
+def test_a_settling_run_on_a_band_without_its_curve_is_not_covered():
+    table = {"vctrl": {6: np.array([0.96])}, "curves": set()}
+    figures = lockbench.settling_figures(settling_record(lambda t: np.full_like(t, 0.96)), table, 1.8)
+    assert figures["fit_covered"] == 0
 
 
 def test_a_later_settle_reads_only_the_later_cycles(tmp_path):
@@ -448,7 +573,7 @@ def test_a_later_settle_reads_only_the_later_cycles(tmp_path):
     frequency = np.where(t < 20e-9, 820e6, 800e6)
     p0 = np.sin(2 * np.pi * np.cumsum(frequency) * 5e-12)
     np.savetxt(tmp_path / "fit_0.txt", np.column_stack([t, p0, t, -p0, t, np.full_like(t, 9e-6)]))
-    early = lockbench.read_fit_points(tmp_path, [(5, 0.9)])[0][2]
+    early = lockbench.read_fit_points(tmp_path, [(5, 0.9)], 8e-9)[0][2]
     late = lockbench.read_fit_points(tmp_path, [(5, 0.9)], settle=24e-9)[0][2]
     assert early == pytest.approx(810e6, rel=5e-3)
     assert late == pytest.approx(800e6, rel=1e-3)
