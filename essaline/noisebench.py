@@ -16,12 +16,11 @@ import argparse
 import json
 import math
 import sys
-import resource
 from pathlib import Path
 
 import numpy as np
 
-from essaline import measure, rawfile, spice
+from essaline import loopfit, measure, rawfile, spice
 from essaline.spice import BenchError, compose, deck_parts
 
 RING_DECK = Path("benches/noise_ring.sp")
@@ -51,7 +50,7 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 # picked from this list (0 leaves it out).
 SETTLING_TAU = (0.0,) + tuple(np.geomspace(1e-9, 20e-9, 25))
 FULL = {"kicks": 24, "spacing": 5, "halves": True}
-REDUCED = {"kicks": 9, "spacing": 5, "halves": False}
+REDUCED = {"kicks": 7, "spacing": 5, "halves": False}
 STEPS_PER_CYCLE = 200
 FLAT_SLOPE = 1e9
 
@@ -60,6 +59,7 @@ BIAS_POINTS = 16
 SPECTRUM = (1e3, 10e9, 5)
 BLOCK_SPECTRUM = (1e3, 100e6, 5)
 EDGE_BAND = (1e3, 10e9)
+SWEEP_COARSE = 10
 REPORT_F = (100e3, 1e6)
 
 # loop block noise: (name, output, input source)
@@ -395,10 +395,8 @@ def operating_point(corner, band=None, vctrl=None):
     """band and vctrl of the run, band 7 and its 800 MHz point from the vco at three voltages unless given."""
     band = 7 if band is None else int(band)
     if vctrl is None:
-        from essaline import modelbench
-
         window = (0.70, 0.95, 1.20)
-        f = modelbench.tuning(corner, [band], window)[band]["f"]
+        f = loopfit.tuning(corner, [band], window)[band]["f"]
         if not np.all(np.diff(f) > 0) or not f[0] <= TARGET <= f[-1]:
             raise BenchError(f"band {band} does not reach {TARGET / 1e6:.0f} MHz inside the window "
                              "with a rising frequency")
@@ -556,20 +554,44 @@ reset"""
     corner.run("noise_blocks", compose(BLOCKS_DECK, None, schematic_converter(), "\n".join(runs)))
     loop = {name: read_spectrum(folder / f"{name}.txt") for name, _, _ in LOOP_NOISE}
 
-    # stage sweeps
+    # Stage sweeps: coarse over the whole range, then fine across each trip.
+    # The fine runs go back along each chain from its last stage, since a
+    # stage's level is the trip of the stage after it.
+    plans = {chain: [sweep_range(source, common_mode, corner.vdd) for source, _, _ in stages]
+             for chain, stages in EDGE_STAGES.items()}
     runs = [f"alterparam vcm={common_mode:.6g}", "reset"]
     for chain, stages in EDGE_STAGES.items():
         for index, (source, node, _) in enumerate(stages):
-            low, high, step = ((common_mode - 0.4, common_mode + 0.4, 0.5e-3) if source == "vin_pa"
-                               else (0, corner.vdd, 2e-3))
-            runs += [f"dc {source} {low:.4g} {high:.4g} {step:g}",
-                     f"wrdata {folder}/sweep_{chain}_{index}.txt v({node})"]
+            low, high, step = plans[chain][index]
+            runs += [f"dc {source} {low:.6g} {high:.6g} {step * SWEEP_COARSE:g}",
+                     f"wrdata {folder}/coarse_{chain}_{index}.txt v({node})"]
     corner.run("noise_sweeps", compose(STAGES_DECK, None, "", "\n".join(runs)))
+    coarse = {chain: [read_sweep(folder / f"coarse_{chain}_{index}.txt") for index in range(len(stages))]
+              for chain, stages in EDGE_STAGES.items()}
+
+    trips = {chain: [None] * len(stages) for chain, stages in EDGE_STAGES.items()}
+    levels = {chain: corner.vdd / 2 for chain in EDGE_STAGES}
+    for back in range(max(len(stages) for stages in EDGE_STAGES.values())):
+        runs, due = [f"alterparam vcm={common_mode:.6g}", "reset"], []
+        for chain, stages in EDGE_STAGES.items():
+            index = len(stages) - 1 - back
+            if index < 0:
+                continue
+            source, node, _ = stages[index]
+            first, last = crossing_window(*coarse[chain][index], levels[chain])
+            runs += [f"dc {source} {first:.6g} {last:.6g} {plans[chain][index][2]:g}",
+                     f"wrdata {folder}/sweep_{chain}_{index}.txt v({node})"]
+            due.append((chain, index))
+        corner.run(f"noise_fine{back}", compose(STAGES_DECK, None, "", "\n".join(runs)))
+        for chain, index in due:
+            fine = read_sweep(folder / f"sweep_{chain}_{index}.txt")
+            trip = stage_trip(*merged_sweep(coarse[chain][index], fine), levels[chain])
+            if not fine[0][0] <= trip <= fine[0][-1]:
+                raise measure.MeasureError(f"a {chain} stage trips at {trip:.4g} V, outside its fine sweep")
+            trips[chain][index] = (trip, levels[chain])
+            levels[chain] = trip
 
     # second run: each stage at its trip
-    trips = {chain: stage_trips([read_sweep(folder / f"sweep_{chain}_{index}.txt")
-                                 for index in range(len(stages))], corner.vdd / 2)
-             for chain, stages in EDGE_STAGES.items()}
     runs, plot = [f"alterparam vcm={common_mode:.6g}", "reset"], 1
     for chain, stages in EDGE_STAGES.items():
         for index, (source, node, _) in enumerate(stages):
@@ -602,6 +624,47 @@ def read_sweep(path):
     return data[:, 0], data[:, 1]
 
 
+def sweep_range(source, common_mode, vdd):
+    """First and last value and fine step of a stage's input sweep."""
+    if source == "vin_pa":
+        return common_mode - 0.4, common_mode + 0.4, 0.5e-3
+    return 0.0, vdd, 2e-3
+
+
+def crossing_window(inputs, outputs, level):
+    """Inputs of a coarse sweep from the point before its one crossing of level to the point after the next."""
+    inputs = measure.samples("sweep inputs", inputs)
+    k = crossing(measure.matching("sweep outputs", outputs, inputs), level)
+    return float(inputs[max(k - 1, 0)]), float(inputs[min(k + 2, len(inputs) - 1)])
+
+
+def merged_sweep(coarse, fine):
+    """A coarse sweep with its points inside the fine sweep's span replaced by the fine ones."""
+    (coarse_in, coarse_out), (fine_in, fine_out) = coarse, fine
+    outside = (coarse_in < fine_in[0]) | (coarse_in > fine_in[-1])
+    inputs = np.concatenate((coarse_in[outside], fine_in))
+    outputs = np.concatenate((coarse_out[outside], fine_out))
+    order = np.argsort(inputs, kind="stable")
+    return inputs[order], outputs[order]
+
+
+def crossing(outputs, level):
+    """Index k of the one step from outputs[k] to outputs[k + 1] that crosses level."""
+    found = np.flatnonzero(np.diff(outputs >= level))
+    if len(found) != 1:
+        raise measure.MeasureError(f"a stage output crosses {level:.3g} V {len(found)} times "
+                                   "in its sweep, not once")
+    return int(found[0])
+
+
+def stage_trip(inputs, outputs, level):
+    """Input at which a swept stage output crosses level, which it must cross exactly once."""
+    k = crossing(outputs, level)
+    if outputs[k] == level:
+        return float(inputs[k])
+    return float(inputs[k] + (level - outputs[k]) * (inputs[k + 1] - inputs[k]) / (outputs[k + 1] - outputs[k]))
+
+
 def stage_trips(sweeps, last_level):
     """Input value and output level at which each stage of a chain is taken.
 
@@ -612,15 +675,8 @@ def stage_trips(sweeps, last_level):
     result = []
     level = last_level
     for inputs, outputs in reversed(sweeps):
-        crossing = np.flatnonzero(np.diff(outputs >= level))
-        if len(crossing) != 1:
-            raise measure.MeasureError(f"a stage output crosses {level:.3g} V {len(crossing)} times "
-                                       "in its sweep, not once")
-        k = crossing[0]
-        trip = inputs[k] + (level - outputs[k]) * (inputs[k + 1] - inputs[k]) / (outputs[k + 1] - outputs[k])
-        if outputs[k] == level:
-            trip = inputs[k]
-        result.append((float(trip), float(level)))
+        trip = stage_trip(inputs, outputs, level)
+        result.append((trip, float(level)))
         level = trip
     return result[::-1]
 
@@ -656,7 +712,7 @@ def sources(corner, band=None, vctrl=None, reduced=False):
 def estimate(corner, band=None, vctrl=None, reduced=False):
     """The noise sources and the figures that made them, (sources, figures)."""
     band, vctrl = operating_point(corner, band, vctrl)
-    begun = cpu_time()
+    begun = loopfit.cpu_time()
     ring = ring_run(corner, band, vctrl, reduced)
     f, spectra = device_noise(corner, ring)
     f_osc = 1 / ring["period"]
@@ -708,15 +764,8 @@ def estimate(corner, band=None, vctrl=None, reduced=False):
             spectrum = result[name]
             figures[f"{name}_{key}_{label}"] = float(np.exp(np.interp(math.log(offset), np.log(spectrum["f"]),
                                                                       np.log(spectrum[key]))))
-    figures["cpu_s"] = cpu_time() - begun
+    figures["cpu_s"] = loopfit.cpu_time() - begun
     return result, figures
-
-
-def cpu_time():
-    """CPU seconds of this process and its finished ngspice runs."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # output phase noise
@@ -765,11 +814,11 @@ def phase_noise_plot(corner, png, reduced=True):
 
     Returns the figures, with the model's jitter by source.
     """
-    from essaline import modelbench, plots
+    from essaline import plots
     from essaline.model import integrated_jitter, lock_point
 
     fitted = {}
-    params, searched = modelbench.fit_parameters(corner, fitted)
+    params, searched = loopfit.fit_parameters(corner, fitted)
     params.to_json(str(corner.folder / "params.json"))
     band = searched[8]
     vctrl = lock_point(params, band, 8)
@@ -787,7 +836,7 @@ def phase_noise_plot(corner, png, reduced=True):
     figures["jitter_buffers_ps"] = jitter["buffers"]
     figures["jitter_ps"] = jitter["total"]
     mode = "reduced" if reduced else "full"
-    view = "extracted vco" if modelbench.vco_extracted(corner) else "schematic vco"
+    view = "extracted vco" if loopfit.vco_extracted(corner) else "schematic vco"
     figures["vco_extracted"] = int(view == "extracted vco")
     plots.phase_noise_png(png, f, spectra, jitter,
                           f"Output phase noise at {corner.name}, {band=}, vctrl {vctrl:.3f} V, N = 8\n"

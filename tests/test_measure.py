@@ -339,3 +339,325 @@ def test_lock_transient_png(tmp_path):
 def test_lock_transient_png_rejects_empty(tmp_path):
     with pytest.raises(ValueError):
         lock_transient_png(tmp_path / "empty.png", [], [], [], [], 0.0, "empty")
+
+
+# ring cycles, block steps and pulses
+
+RING_PERIOD = 1.25e-9
+STEP_AT = 12e-9
+
+
+def ring_edges(stop=60e-9, period=RING_PERIOD, start=0.37e-9):
+    return np.arange(start, stop, period)
+
+
+def stepped_current(t, tau, before=10e-6, after=9e-6, ripple=20e-6):
+    """A current that settles from before to after with one time constant, with the ring's ripple on it."""
+    settled = np.where(t < STEP_AT, before, after + (before - after) * np.exp(-(t - STEP_AT) / tau))
+    return settled + ripple * np.sin(2 * np.pi * (t - 0.37e-9) / RING_PERIOD)
+
+
+T_STEP = np.arange(0, 60e-9, 2e-12)
+
+
+# converter pole from the step
+
+@pytest.mark.parametrize("tau", [2e-9, 5.3e-9, 10e-9])
+def test_step_pole_recovers_a_known_time_constant(tau):
+    pole = measure.step_pole(T_STEP, stepped_current(T_STEP, tau), ring_edges(), STEP_AT)
+    assert pole == pytest.approx(1 / (2 * np.pi * tau), rel=0.03)
+
+
+def test_step_pole_ignores_the_step_direction():
+    up = stepped_current(T_STEP, 5e-9, before=9e-6, after=10e-6)
+    pole = measure.step_pole(T_STEP, up, ring_edges(), STEP_AT)
+    assert pole == pytest.approx(1 / (2 * np.pi * 5e-9), rel=0.03)
+
+
+def test_step_pole_refuses_a_response_with_a_jump():
+    # half the change at once and half through the pole is not one pole
+    current = stepped_current(T_STEP, 5e-9)
+    current[T_STEP >= STEP_AT] -= 0.5e-6
+    with pytest.raises(MeasureError):
+        measure.step_pole(T_STEP, current, ring_edges(), STEP_AT)
+
+
+def test_step_pole_refuses_a_short_record_or_no_step():
+    with pytest.raises(MeasureError):
+        measure.step_pole(T_STEP, stepped_current(T_STEP, 30e-9), ring_edges(), STEP_AT)
+    with pytest.raises(MeasureError):
+        measure.step_pole(T_STEP, stepped_current(T_STEP, 5e-9, after=10e-6), ring_edges(), STEP_AT)
+    with pytest.raises(MeasureError):
+        measure.step_pole(T_STEP, stepped_current(T_STEP, 5e-9), ring_edges(), 1e-9)
+
+
+def test_step_pole_refuses_garbled_input():
+    current = stepped_current(T_STEP, 5e-9)
+    current[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.step_pole(T_STEP, current, ring_edges(), STEP_AT)
+    with pytest.raises(MeasureError):
+        measure.step_pole(T_STEP[:-1], stepped_current(T_STEP, 5e-9), ring_edges(), STEP_AT)
+    with pytest.raises(MeasureError):
+        measure.step_pole(T_STEP, stepped_current(T_STEP, 5e-9), ring_edges()[::-1], STEP_AT)
+
+
+# vctrl load from the step's charge
+
+def source_current(t, capacitance, step_v, edge=20e-12, ripple=2e-6):
+    """A source's current (into its positive node) as it steps a capacitor, with kickback at the ring rate."""
+    slope = np.where((t >= STEP_AT) & (t < STEP_AT + edge), step_v / edge, 0.0)
+    return -capacitance * slope + ripple * np.sin(2 * np.pi * (t - 0.37e-9) / RING_PERIOD)
+
+
+@pytest.mark.parametrize("step_v", [-0.02, 0.02])
+def test_step_charge_gives_the_capacitance(step_v):
+    found = measure.step_charge_capacitance(T_STEP, source_current(T_STEP, 250e-15, step_v),
+                                               ring_edges(), STEP_AT, step_v)
+    assert found == pytest.approx(250e-15, rel=0.03)
+
+
+def test_step_charge_refuses_a_reversed_current():
+    with pytest.raises(MeasureError):
+        measure.step_charge_capacitance(T_STEP, -source_current(T_STEP, 250e-15, -0.02),
+                                           ring_edges(), STEP_AT, -0.02)
+
+
+def test_step_charge_refuses_a_zero_step_or_a_missing_cycle():
+    current = source_current(T_STEP, 250e-15, -0.02)
+    with pytest.raises(MeasureError):
+        measure.step_charge_capacitance(T_STEP, current, ring_edges(), STEP_AT, 0.0)
+    with pytest.raises(MeasureError):
+        measure.step_charge_capacitance(T_STEP, current, ring_edges(stop=14e-9), STEP_AT, -0.02)
+
+
+# reset pulse
+
+def pulses(t, starts, width, vdd=1.8, edge=40e-12):
+    v = np.zeros_like(t)
+    for start in starts:
+        rise = np.clip((t - start) / edge, 0, 1)
+        fall = np.clip((t - start - width) / edge, 0, 1)
+        v += vdd * (rise - fall)
+    return v
+
+
+T = np.arange(0, 42e-9, 5e-12)
+STARTS = [2.3e-9, 12.3e-9, 22.3e-9, 32.3e-9]
+
+
+def test_reset_pulse_of_known_widths():
+    up = pulses(T, STARTS, 360e-12)
+    dn = pulses(T, [s + 10e-12 for s in STARTS], 320e-12)
+    width_up, width_dn = measure.reset_pulse(T, up, dn, 0.9, start=20e-9)
+    assert width_up == pytest.approx(360e-12, abs=1e-12)
+    assert width_dn == pytest.approx(320e-12, abs=1e-12)
+
+
+def test_reset_pulse_of_an_inverted_signal_is_not_the_pulse():
+    up = 1.8 - pulses(T, STARTS, 360e-12)
+    widths = measure.pulse_widths(T, up, 0.9, start=5e-9)
+    assert widths == pytest.approx(10e-9 - 360e-12, abs=1e-12)
+
+
+def test_reset_pulse_needs_pulses():
+    flat = np.zeros_like(T)
+    with pytest.raises(MeasureError):
+        measure.reset_pulse(T, flat, pulses(T, STARTS, 360e-12), 0.9, start=20e-9)
+    with pytest.raises(MeasureError):
+        measure.reset_pulse(T, pulses(T, STARTS, 360e-12)[:-3], flat, 0.9, start=20e-9)
+
+
+# loop filter
+
+def filter_response(f, r1, c1, c2):
+    s = 2j * np.pi * f
+    vz = 1 / (1 + s * r1 * c1)
+    return s * c2 + s * c1 * vz, vz
+
+
+def test_filter_values_of_a_known_network():
+    f = np.logspace(4, 8, 41)
+    current, vz = filter_response(f, 16e3, 20e-12, 0.8e-12)
+    r1, c1, c2 = measure.filter_values(f, current, vz)
+    assert r1 == pytest.approx(16e3, rel=1e-3)
+    assert c1 == pytest.approx(20e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.8e-12, rel=1e-3)
+
+
+def test_filter_values_refuse_a_reversed_current_and_garbage():
+    f = np.logspace(4, 8, 41)
+    current, vz = filter_response(f, 16e3, 20e-12, 0.8e-12)
+    with pytest.raises(MeasureError):
+        measure.filter_values(f, -current, vz)
+    with pytest.raises(MeasureError):
+        measure.filter_values(f[:-1], current, vz)
+    broken = current.copy()
+    broken[5] = np.inf
+    with pytest.raises(MeasureError):
+        measure.filter_values(f, broken, vz)
+
+
+# sweeps and worst cases
+
+def test_slope_of_a_known_curve():
+    x = np.linspace(0.65, 1.25, 121)
+    assert measure.slope_at(x, 0.8 * x - 0.3, [0.7, 0.9]) == pytest.approx([0.8, 0.8])
+    assert measure.slope_at(x, x * x, [1.0])[0] == pytest.approx(2.0, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.slope_at(x, x, [1.3])
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([3.2, 4.9], 4.9),
+    ([4.9, 3.2], 4.9),
+    ([2.5, 5.2], 2.5),
+    ([5.2, 2.5], 2.5),
+    ([4.0, 5.4, 3.1], 5.4),
+])
+def test_nearest_limit_in_either_order(values, worst):
+    assert measure.nearest_limit(values, 3.0, 5.0) == worst
+
+
+def test_nearest_limit_needs_values():
+    with pytest.raises(MeasureError):
+        measure.nearest_limit([], 3.0, 5.0)
+
+
+def edges_from(periods, start=0.0):
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_divided_frequencies_of_known_edges():
+    edges = edges_from([10e-9, 10e-9, 9.9e-9])
+    ends, frequency = measure.divided_frequencies(edges, 8)
+    assert ends == pytest.approx(edges[1:])
+    assert frequency == pytest.approx([800e6, 800e6, 8 / 9.9e-9])
+
+
+def test_divided_frequencies_refuse_unordered_edges():
+    with pytest.raises(MeasureError):
+        measure.divided_frequencies([1e-9, 3e-9, 2e-9], 8)
+    with pytest.raises(MeasureError):
+        measure.divided_frequencies([1e-9], 8)
+
+
+def test_step_error_of_a_known_pair():
+    before = [10e-9] * 5
+    transistors = edges_from(before + [8 / 808e6] * 10)
+    model = edges_from(before + [8 / 808e6] * 3 + [8 / 810e6] + [8 / 808e6] * 6)
+    step = transistors[5]
+    error = measure.step_error_pct(model, transistors, 8, step, 8e6)
+    assert error == pytest.approx(25.0, rel=1e-6)
+    assert measure.step_error_pct(transistors, model, 8, step, 8e6) == pytest.approx(25.0, rel=1e-6)
+
+
+def test_step_error_ignores_cycles_before_the_step():
+    transistors = edges_from([10e-9] * 5 + [8 / 808e6] * 10)
+    model = edges_from([9.9e-9] + [10e-9] * 4 + [8 / 808e6] * 10)
+    step = transistors[5]
+    model = model + (transistors[5] - model[5])
+    assert measure.step_error_pct(model, transistors, 8, step, 8e6) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_step_error_needs_cycles_after_the_step():
+    transistors = edges_from([10e-9] * 10)
+    with pytest.raises(MeasureError):
+        measure.step_error_pct(transistors, transistors, 8, transistors[-2], 8e6)
+
+
+
+def test_model_bench_keeps_the_measurement_names():
+    from essaline import modelbench
+    for name in ("cycle_means", "step_pole", "step_charge_capacitance", "pulse_widths", "reset_pulse",
+                 "filter_values", "slope_at", "nearest_limit", "divided_frequencies", "step_error_pct"):
+        assert getattr(modelbench, name) is getattr(measure, name)
+
+
+def test_helpers_keep_their_older_names():
+    for name in ("samples", "waveform", "matching", "average", "number", "positive", "segment"):
+        assert getattr(measure, "_" + name) is getattr(measure, name)
+    assert measure._edges is measure.increasing_edges
+
+
+def test_average_of_a_known_ramp():
+    t = np.array([0.0, 1.0, 3.0])
+    assert measure.average(t, 2 * t, 0.5, 2.5) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        measure.average(t, 2 * t, 0.5, 3.5)
+    with pytest.raises(MeasureError):
+        measure.increasing_edges("edges", [1.0, 3.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.positive("period", -1.0)
+
+
+# agreement bench
+
+def ring_wave(t, frequency):
+    return np.sin(2 * np.pi * frequency * t)
+
+
+def test_settled_frequency_reads_the_window():
+    t = np.linspace(0, 60e-9, 60001)
+    assert measure.settled_frequency(t, ring_wave(t, 800e6), 0.0, 30e-9, 60e-9) == pytest.approx(800e6, rel=1e-5)
+    assert measure.settled_frequency(t, ring_wave(t, 400e6), 0.0, 30e-9, 60e-9) == pytest.approx(400e6, rel=1e-5)
+
+
+def test_settled_frequency_refuses_a_drifting_ring():
+    t = np.linspace(0, 60e-9, 60001)
+    drifting = np.sin(2 * np.pi * 800e6 * t * (1 - 0.01 * t / 60e-9))
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settled_frequency(t, drifting, 0.0, 30e-9, 60e-9, drift=1e-4)
+
+
+def test_settled_frequency_needs_its_window_in_the_record():
+    t = np.linspace(0, 60e-9, 60001)
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(t, ring_wave(t, 800e6), 0.0, 30e-9, 70e-9)
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(t, ring_wave(t, 800e6), 0.0, 59e-9, 60e-9)
+
+
+def test_level_for_interpolates_either_slope():
+    assert measure.level_for([0.89, 0.91], [790e6, 810e6], 800e6) == pytest.approx(0.90)
+    assert measure.level_for([0.89, 0.91], [790e6, 830e6], 800e6) == pytest.approx(0.895)
+    assert measure.level_for([0.89, 0.91], [830e6, 790e6], 800e6) == pytest.approx(0.905)
+
+
+def test_level_for_refuses_a_target_outside_or_a_bad_curve():
+    with pytest.raises(MeasureError):
+        measure.level_for([0.89, 0.91], [801e6, 810e6], 800e6)
+    with pytest.raises(MeasureError):
+        measure.level_for([0.91, 0.89], [790e6, 810e6], 800e6)
+    with pytest.raises(MeasureError):
+        measure.level_for([0.89, 0.90, 0.91], [790e6, 812e6, 810e6], 800e6)
+    with pytest.raises(MeasureError):
+        measure.level_for([0.89, "x"], [790e6, 810e6], 800e6)
+
+
+def test_matched_frequency_from_the_divided_edges():
+    ref = PERIOD * np.arange(5)
+    fb = ref + 3e-12 + np.array([0.0, 0.0, 0.0, 0.0, 4e-12])
+    assert measure.matched_frequency(ref, fb, 8) == pytest.approx(8 * 4 / (4 * PERIOD + 4e-12))
+    assert measure.matched_frequency(ref, fb, 4) == pytest.approx(4 * 4 / (4 * PERIOD + 4e-12))
+
+
+def test_matched_frequency_needs_an_edge_for_every_reference_edge():
+    ref = PERIOD * np.arange(5)
+    with pytest.raises(MeasureError):
+        measure.matched_frequency(ref, ref[[0, 1, 3, 4]] + PERIOD * 0.6, 8)
+    with pytest.raises(MeasureError):
+        measure.matched_frequency(ref[:1], ref[:1], 8)
+
+
+def test_frequency_peak_picks_the_highest_period_after_the_start():
+    edges = edges_from([10e-9, 9.8e-9, 9.9e-9, 9.85e-9, 9.95e-9])
+    hz, at = measure.frequency_peak(edges, 8, edges[1])
+    assert hz == pytest.approx(8 / 9.8e-9)
+    assert at == pytest.approx(edges[2] - edges[1])
+    reversed_edges = edges_from([10e-9, 9.95e-9, 9.85e-9, 9.9e-9, 9.8e-9])
+    hz, at = measure.frequency_peak(reversed_edges, 8, reversed_edges[1])
+    assert hz == pytest.approx(8 / 9.8e-9)
+    assert at == pytest.approx(reversed_edges[5] - reversed_edges[1])
+    with pytest.raises(MeasureError):
+        measure.frequency_peak(edges, 8, edges[-2])

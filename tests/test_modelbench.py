@@ -3,97 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from essaline import modelbench
-from essaline.measure import MeasureError
+from essaline import loopfit, modelbench
 from essaline.spice import BenchError
-
-
-RING_PERIOD = 1.25e-9
-STEP_AT = 12e-9
-
-
-def ring_edges(stop=60e-9, period=RING_PERIOD, start=0.37e-9):
-    return np.arange(start, stop, period)
-
-
-def stepped_current(t, tau, before=10e-6, after=9e-6, ripple=20e-6):
-    """A current that settles from before to after with one time constant, with the ring's ripple on it."""
-    settled = np.where(t < STEP_AT, before, after + (before - after) * np.exp(-(t - STEP_AT) / tau))
-    return settled + ripple * np.sin(2 * np.pi * (t - 0.37e-9) / RING_PERIOD)
-
-
-T_STEP = np.arange(0, 60e-9, 2e-12)
-
-
-# converter pole from the step
-
-@pytest.mark.parametrize("tau", [2e-9, 5.3e-9, 10e-9])
-def test_step_pole_recovers_a_known_time_constant(tau):
-    pole = modelbench.step_pole(T_STEP, stepped_current(T_STEP, tau), ring_edges(), STEP_AT)
-    assert pole == pytest.approx(1 / (2 * np.pi * tau), rel=0.03)
-
-
-def test_step_pole_ignores_the_step_direction():
-    up = stepped_current(T_STEP, 5e-9, before=9e-6, after=10e-6)
-    pole = modelbench.step_pole(T_STEP, up, ring_edges(), STEP_AT)
-    assert pole == pytest.approx(1 / (2 * np.pi * 5e-9), rel=0.03)
-
-
-def test_step_pole_refuses_a_response_with_a_jump():
-    # half the change at once and half through the pole is not one pole
-    current = stepped_current(T_STEP, 5e-9)
-    current[T_STEP >= STEP_AT] -= 0.5e-6
-    with pytest.raises(MeasureError):
-        modelbench.step_pole(T_STEP, current, ring_edges(), STEP_AT)
-
-
-def test_step_pole_refuses_a_short_record_or_no_step():
-    with pytest.raises(MeasureError):
-        modelbench.step_pole(T_STEP, stepped_current(T_STEP, 30e-9), ring_edges(), STEP_AT)
-    with pytest.raises(MeasureError):
-        modelbench.step_pole(T_STEP, stepped_current(T_STEP, 5e-9, after=10e-6), ring_edges(), STEP_AT)
-    with pytest.raises(MeasureError):
-        modelbench.step_pole(T_STEP, stepped_current(T_STEP, 5e-9), ring_edges(), 1e-9)
-
-
-def test_step_pole_refuses_garbled_input():
-    current = stepped_current(T_STEP, 5e-9)
-    current[100] = np.nan
-    with pytest.raises(MeasureError):
-        modelbench.step_pole(T_STEP, current, ring_edges(), STEP_AT)
-    with pytest.raises(MeasureError):
-        modelbench.step_pole(T_STEP[:-1], stepped_current(T_STEP, 5e-9), ring_edges(), STEP_AT)
-    with pytest.raises(MeasureError):
-        modelbench.step_pole(T_STEP, stepped_current(T_STEP, 5e-9), ring_edges()[::-1], STEP_AT)
-
-
-# vctrl load from the step's charge
-
-def source_current(t, capacitance, step_v, edge=20e-12, ripple=2e-6):
-    """A source's current (into its positive node) as it steps a capacitor, with kickback at the ring rate."""
-    slope = np.where((t >= STEP_AT) & (t < STEP_AT + edge), step_v / edge, 0.0)
-    return -capacitance * slope + ripple * np.sin(2 * np.pi * (t - 0.37e-9) / RING_PERIOD)
-
-
-@pytest.mark.parametrize("step_v", [-0.02, 0.02])
-def test_step_charge_gives_the_capacitance(step_v):
-    found = modelbench.step_charge_capacitance(T_STEP, source_current(T_STEP, 250e-15, step_v),
-                                               ring_edges(), STEP_AT, step_v)
-    assert found == pytest.approx(250e-15, rel=0.03)
-
-
-def test_step_charge_refuses_a_reversed_current():
-    with pytest.raises(MeasureError):
-        modelbench.step_charge_capacitance(T_STEP, -source_current(T_STEP, 250e-15, -0.02),
-                                           ring_edges(), STEP_AT, -0.02)
-
-
-def test_step_charge_refuses_a_zero_step_or_a_missing_cycle():
-    current = source_current(T_STEP, 250e-15, -0.02)
-    with pytest.raises(MeasureError):
-        modelbench.step_charge_capacitance(T_STEP, current, ring_edges(), STEP_AT, 0.0)
-    with pytest.raises(MeasureError):
-        modelbench.step_charge_capacitance(T_STEP, current, ring_edges(stop=14e-9), STEP_AT, -0.02)
 
 
 # which vco the netlist holds
@@ -127,99 +38,6 @@ def test_vco_view_is_read_from_the_netlist():
         modelbench.vco_extracted(Netlist(SCHEMATIC_VCO.replace("vco", "oscillator")))
 
 
-# reset pulse
-
-def pulses(t, starts, width, vdd=1.8, edge=40e-12):
-    v = np.zeros_like(t)
-    for start in starts:
-        rise = np.clip((t - start) / edge, 0, 1)
-        fall = np.clip((t - start - width) / edge, 0, 1)
-        v += vdd * (rise - fall)
-    return v
-
-
-T = np.arange(0, 42e-9, 5e-12)
-STARTS = [2.3e-9, 12.3e-9, 22.3e-9, 32.3e-9]
-
-
-def test_reset_pulse_of_known_widths():
-    up = pulses(T, STARTS, 360e-12)
-    dn = pulses(T, [s + 10e-12 for s in STARTS], 320e-12)
-    width_up, width_dn = modelbench.reset_pulse(T, up, dn, 0.9, start=20e-9)
-    assert width_up == pytest.approx(360e-12, abs=1e-12)
-    assert width_dn == pytest.approx(320e-12, abs=1e-12)
-
-
-def test_reset_pulse_of_an_inverted_signal_is_not_the_pulse():
-    up = 1.8 - pulses(T, STARTS, 360e-12)
-    widths = modelbench.pulse_widths(T, up, 0.9, start=5e-9)
-    assert widths == pytest.approx(10e-9 - 360e-12, abs=1e-12)
-
-
-def test_reset_pulse_needs_pulses():
-    flat = np.zeros_like(T)
-    with pytest.raises(MeasureError):
-        modelbench.reset_pulse(T, flat, pulses(T, STARTS, 360e-12), 0.9, start=20e-9)
-    with pytest.raises(MeasureError):
-        modelbench.reset_pulse(T, pulses(T, STARTS, 360e-12)[:-3], flat, 0.9, start=20e-9)
-
-
-# loop filter
-
-def filter_response(f, r1, c1, c2):
-    s = 2j * np.pi * f
-    vz = 1 / (1 + s * r1 * c1)
-    return s * c2 + s * c1 * vz, vz
-
-
-def test_filter_values_of_a_known_network():
-    f = np.logspace(4, 8, 41)
-    current, vz = filter_response(f, 16e3, 20e-12, 0.8e-12)
-    r1, c1, c2 = modelbench.filter_values(f, current, vz)
-    assert r1 == pytest.approx(16e3, rel=1e-3)
-    assert c1 == pytest.approx(20e-12, rel=1e-3)
-    assert c2 == pytest.approx(0.8e-12, rel=1e-3)
-
-
-def test_filter_values_refuse_a_reversed_current_and_garbage():
-    f = np.logspace(4, 8, 41)
-    current, vz = filter_response(f, 16e3, 20e-12, 0.8e-12)
-    with pytest.raises(MeasureError):
-        modelbench.filter_values(f, -current, vz)
-    with pytest.raises(MeasureError):
-        modelbench.filter_values(f[:-1], current, vz)
-    broken = current.copy()
-    broken[5] = np.inf
-    with pytest.raises(MeasureError):
-        modelbench.filter_values(f, broken, vz)
-
-
-# sweeps and worst cases
-
-def test_slope_of_a_known_curve():
-    x = np.linspace(0.65, 1.25, 121)
-    assert modelbench.slope_at(x, 0.8 * x - 0.3, [0.7, 0.9]) == pytest.approx([0.8, 0.8])
-    assert modelbench.slope_at(x, x * x, [1.0])[0] == pytest.approx(2.0, rel=1e-3)
-    with pytest.raises(MeasureError):
-        modelbench.slope_at(x, x, [1.3])
-
-
-@pytest.mark.parametrize("values, worst", [
-    ([3.2, 4.9], 4.9),
-    ([4.9, 3.2], 4.9),
-    ([2.5, 5.2], 2.5),
-    ([5.2, 2.5], 2.5),
-    ([4.0, 5.4, 3.1], 5.4),
-])
-def test_nearest_limit_in_either_order(values, worst):
-    assert modelbench.nearest_limit(values, 3.0, 5.0) == worst
-
-
-def test_nearest_limit_needs_values():
-    with pytest.raises(MeasureError):
-        modelbench.nearest_limit([], 3.0, 5.0)
-
-
 # band search
 
 def test_search_keeps_the_fastest_band_not_above_the_target():
@@ -238,44 +56,6 @@ def test_search_keeps_the_fastest_band_not_above_the_target():
 
 def edges_from(periods, start=0.0):
     return start + np.concatenate(([0.0], np.cumsum(periods)))
-
-
-def test_divided_frequencies_of_known_edges():
-    edges = edges_from([10e-9, 10e-9, 9.9e-9])
-    ends, frequency = modelbench.divided_frequencies(edges, 8)
-    assert ends == pytest.approx(edges[1:])
-    assert frequency == pytest.approx([800e6, 800e6, 8 / 9.9e-9])
-
-
-def test_divided_frequencies_refuse_unordered_edges():
-    with pytest.raises(MeasureError):
-        modelbench.divided_frequencies([1e-9, 3e-9, 2e-9], 8)
-    with pytest.raises(MeasureError):
-        modelbench.divided_frequencies([1e-9], 8)
-
-
-def test_step_error_of_a_known_pair():
-    before = [10e-9] * 5
-    transistors = edges_from(before + [8 / 808e6] * 10)
-    model = edges_from(before + [8 / 808e6] * 3 + [8 / 810e6] + [8 / 808e6] * 6)
-    step = transistors[5]
-    error = modelbench.step_error_pct(model, transistors, 8, step, 8e6)
-    assert error == pytest.approx(25.0, rel=1e-6)
-    assert modelbench.step_error_pct(transistors, model, 8, step, 8e6) == pytest.approx(25.0, rel=1e-6)
-
-
-def test_step_error_ignores_cycles_before_the_step():
-    transistors = edges_from([10e-9] * 5 + [8 / 808e6] * 10)
-    model = edges_from([9.9e-9] + [10e-9] * 4 + [8 / 808e6] * 10)
-    step = transistors[5]
-    model = model + (transistors[5] - model[5])
-    assert modelbench.step_error_pct(model, transistors, 8, step, 8e6) == pytest.approx(0.0, abs=1e-6)
-
-
-def test_step_error_needs_cycles_after_the_step():
-    transistors = edges_from([10e-9] * 10)
-    with pytest.raises(MeasureError):
-        modelbench.step_error_pct(transistors, transistors, 8, transistors[-2], 8e6)
 
 
 # reading the decks' output
@@ -385,13 +165,85 @@ def test_pump_offset_sign_follows_the_weaker_source():
 def test_stepped_values_fill_the_grid_between_steps():
     grid = [0.70, 0.85, 0.89, 0.97, 1.20]
     poles = [20e6, np.nan, 30e6, np.nan, 40e6]
-    filled = modelbench.stepped_values(grid, poles)
+    filled = loopfit.stepped_values(grid, poles)
     assert filled == pytest.approx([20e6, 20e6 + 10e6 * 0.15 / 0.19, 30e6, 30e6 + 10e6 * 0.08 / 0.31, 40e6])
-    assert modelbench.stepped_values(grid[:3], [np.nan, 25e6, np.nan]) == pytest.approx([25e6] * 3)
+    assert loopfit.stepped_values(grid[:3], [np.nan, 25e6, np.nan]) == pytest.approx([25e6] * 3)
     with pytest.raises(BenchError):
-        modelbench.stepped_values(grid, [np.nan] * 5)
+        loopfit.stepped_values(grid, [np.nan] * 5)
 
 
 def test_slow_record_is_longer_by_its_factor():
-    assert modelbench.record_length(0, slow=True) == pytest.approx(3 * modelbench.record_length(0))
-    assert modelbench.record_length(0) > modelbench.record_length(7)
+    assert loopfit.record_length(0, slow=True) == pytest.approx(3 * loopfit.record_length(0))
+    assert loopfit.record_length(0) > loopfit.record_length(7)
+
+
+# points the search and the lock points need
+
+def fake_fit(monkeypatch, band0_hz):
+    """fit_parameters on made-up blocks whose bands step by 60 MHz and rise 1.2 GHz/V; the vco runs it asked for."""
+    runs = []
+
+    def table(corner, bands, vctrls, stepped_band=None, stepped_points=(), name="vco"):
+        runs.append((tuple(round(v, 4) for v in vctrls), stepped_band, tuple(stepped_points), name))
+        rows = {}
+        for band in bands:
+            stepped = [band == stepped_band and index in stepped_points for index in range(len(vctrls))]
+            rows[band] = {"f": np.array([band0_hz + 60e6 * band + 1.2e9 * (v - 0.9) for v in vctrls]),
+                          "vring": np.full(len(vctrls), 0.8), "ipump": np.full(len(vctrls), 1e-6),
+                          "pole": np.array([20e6 + 40e6 * (v - 0.7) if s else np.nan for v, s in zip(vctrls, stepped)]),
+                          "load": np.array([200e-15 if s else np.nan for s in stepped])}
+        return rows
+
+    sweep = {"vctrl": np.linspace(0.65, 1.25, 121)}
+    sweep.update(ipump=1e-6 + 1e-5 * sweep["vctrl"], i_up=np.full(121, 10e-6), i_dn=np.full(121, 10e-6))
+
+    class Corner:
+        name = "tt"
+        vdd = 1.8
+
+    monkeypatch.setattr(loopfit, "vco_table", table)
+    monkeypatch.setattr(loopfit, "vco_extracted", lambda corner: 1)
+    monkeypatch.setattr(loopfit, "pump_sweep", lambda corner, band: (0.9, sweep))
+    monkeypatch.setattr(loopfit, "detector_reset", lambda corner, band, vctrl: (300e-12, 290e-12))
+    monkeypatch.setattr(loopfit, "loop_filter", lambda corner, vctrl: (16e3, 20e-12, 1e-12))
+    figures = {}
+    params, searched = loopfit.fit_parameters(Corner(), figures)
+    return runs, params, searched, figures
+
+
+def test_fit_runs_the_bands_around_the_preset_when_every_lock_point_lies_there(monkeypatch):
+    # band 0 gives 400 MHz at the preset and band 7 800 MHz at 0.88 V
+    runs, params, searched, figures = fake_fit(monkeypatch, 400e6)
+    assert runs == [((0.86, 0.9, 0.98), 7, (0, 2), "vco")]
+    assert searched == {4: 0, 5: 1, 6: 3, 7: 5, 8: 7}
+    assert params.vctrl_points == pytest.approx([0.86, 0.9, 0.98])
+    assert sorted(params.tuning) == [str(band) for band in range(8)]
+    assert params.vi_pole_hz == pytest.approx([26.4e6, 28e6, 31.2e6])
+    assert params.c2 == pytest.approx(1.2e-12)
+    assert figures["vco_points"] == 24
+
+
+def test_fit_adds_the_bottom_for_a_lock_point_below_the_grid(monkeypatch):
+    # band 0 gives 500 MHz at the preset, so N = 4 locks near 0.82 V
+    runs, params, searched, figures = fake_fit(monkeypatch, 500e6)
+    assert runs == [((0.86, 0.9, 0.98), 7, (0, 2), "vco"), ((0.7,), 7, (0,), "vco_ends")]
+    assert searched[4] == 0
+    assert params.vctrl_points == pytest.approx([0.7, 0.86, 0.9, 0.98])
+    assert params.tuning["0"] == pytest.approx([260e6, 452e6, 500e6, 596e6])
+    assert params.vi_pole_hz == pytest.approx([20e6, 26.4e6, 28e6, 31.2e6])
+    assert figures["vco_points"] == 32
+
+
+def test_fit_adds_the_top_for_a_lock_point_above_the_grid(monkeypatch):
+    # band 7 gives 700 MHz at the preset, so N = 8 locks near 1.0 V
+    runs, params, searched, figures = fake_fit(monkeypatch, 280e6)
+    assert runs[1] == ((1.2,), 7, (0,), "vco_ends")
+    assert searched[8] == 7
+    assert params.vctrl_points == pytest.approx([0.86, 0.9, 0.98, 1.2])
+
+
+def test_outer_points_follow_the_searched_bands():
+    table = {0: {"f": np.array([450e6, 500e6, 600e6])}, 7: {"f": np.array([700e6, 760e6, 790e6])}}
+    assert loopfit.outer_points(table, {4: 0, 8: 7}) == ["bottom", "top"]
+    assert loopfit.outer_points(table, {5: 0}) == []
+    assert loopfit.outer_points(table, {7: 7}) == []

@@ -184,6 +184,47 @@ def test_stage_trips_refuse_a_stage_that_never_crosses():
         nb.stage_trips([(inputs, np.full(10, 1.8))], 0.9)
 
 
+def inverter(inputs, trip, gain=10.0, vdd=1.8):
+    return np.clip(vdd / 2 - gain * (inputs - trip), 0, vdd)
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_crossing_window_brackets_the_one_crossing_in_either_direction(falling):
+    inputs = np.arange(0, 1.8001, 0.02)
+    outputs = inverter(inputs, 0.8317) if falling else 1.8 - inverter(inputs, 0.8317)
+    # 0.9 V is crossed between 0.82 and 0.84 V in, and one coarse point is kept on either side
+    assert nb.crossing_window(inputs, outputs, 0.9) == pytest.approx((0.80, 0.86))
+    assert nb.crossing_window(inputs[:43], outputs[:43], 0.9) == pytest.approx((0.80, 0.84))
+
+
+def test_crossing_window_refuses_no_crossing_two_crossings_or_garbage():
+    inputs = np.arange(0, 1.8001, 0.02)
+    with pytest.raises(MeasureError):
+        nb.crossing_window(inputs, np.full(len(inputs), 1.8), 0.9)
+    with pytest.raises(MeasureError):
+        nb.crossing_window(inputs, 1.8 * np.abs(np.sin(3 * inputs)), 0.9)
+    with pytest.raises(MeasureError):
+        nb.crossing_window(inputs, inverter(inputs, 0.83)[:-1], 0.9)
+
+
+def test_coarse_and_fine_sweeps_give_the_fine_trip():
+    def stage(inputs):
+        return 0.9 - 0.9 * np.tanh(40 * (inputs - 0.8317))
+
+    coarse_in = np.arange(0, 1.8001, 0.02)
+    first, last = nb.crossing_window(coarse_in, stage(coarse_in), 0.7)
+    fine_in = np.arange(first, last + 1e-9, 0.002)
+    merged = nb.merged_sweep((coarse_in, stage(coarse_in)), (fine_in, stage(fine_in)))
+    assert np.all(np.diff(merged[0]) > 0)
+    whole = np.arange(0, 1.8001, 0.002)
+    exact = 0.8317 + np.arctanh(0.2 / 0.9) / 40
+    trip = nb.stage_trip(*merged, 0.7)
+    assert trip == pytest.approx(nb.stage_trip(whole, stage(whole), 0.7), abs=1e-9)
+    assert trip == pytest.approx(exact, abs=1e-5)
+    # the coarse sweep alone is further off
+    assert abs(nb.stage_trip(coarse_in, stage(coarse_in), 0.7) - exact) > 3e-5
+
+
 # ring devices
 
 def test_node_devices_pick_drains_on_the_kicked_node():

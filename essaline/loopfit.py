@@ -1,0 +1,390 @@
+"""Loop parameters from block benches at the corner, shared by the model and noise benches."""
+
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from essaline import lockbench, measure
+from essaline.measure import (MeasureError, filter_values, reset_pulse, slope_at, step_charge_capacitance,
+                              step_pole)
+from essaline.spice import BenchError, compose
+
+F_REF = 100e6
+WINDOW = (0.70, 1.20)
+DIVIDES = (4, 5, 6, 7, 8)
+BANDS = tuple(range(8))
+GRID_NAMES = ("bottom", "below", "preset", "above", "top")
+NEAR_PRESET = ("below", "preset", "above")
+BELOW_PRESET = 0.04
+ABOVE_PRESET = 0.08
+SEARCH_CYCLES = 32
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def cpu_time():
+    """CPU seconds of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# band search
+
+def searched_band(frequency_of, divide, f_ref=F_REF):
+    """The band that the sequencer's binary search settles on.
+
+    For each bit from the top the trial code is kept when the divided edges
+    over SEARCH_CYCLES reference cycles number at most SEARCH_CYCLES. We take
+    the floor of the expected count, which is what the counter reads in
+    steady state. frequency_of(band) gives the output frequency at the preset.
+    """
+    code = 0
+    for bit in (4, 2, 1):
+        trial = code | bit
+        count = np.floor(SEARCH_CYCLES * frequency_of(trial) / (divide * f_ref))
+        if count <= SEARCH_CYCLES:
+            code = trial
+    return code
+
+
+def loop_model():
+    try:
+        from essaline import model
+    except ImportError as error:
+        raise BenchError(f"the loop model can't be imported: {error}") from error
+    return model
+
+
+# block benches
+
+def run_deck(corner, deck, parameters):
+    # A run that writes nothing must not leave the last run's record to be read as its own.
+    for stale in corner.folder.glob(f"{deck}*.txt"):
+        stale.unlink()
+    lines = [f"model bench, {deck}"]
+    lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
+    lines += [f".include {corner.top}", f".include {BENCHES / deck}.sp", ".end", ""]
+    return corner.run(deck, "\n".join(lines))
+
+
+def load(corner, name, columns):
+    path = corner.folder / name
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{name} can't be read: {error}") from error
+    if data.shape[1] != columns or len(data) < 3:
+        raise BenchError(f"{name} has {data.shape[1]} columns and {len(data)} rows, {columns} columns expected")
+    return data
+
+
+def printed(log, name):
+    found = [line for line in log.splitlines() if line.strip().startswith(f"{name} =")]
+    if len(found) != 1:
+        raise BenchError(f"the log gives {name} {len(found)} times")
+    try:
+        return float(found[0].split("=", 1)[1])
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {found[0]}") from None
+
+
+# vco runs: the drawn block at one band and vctrl, loaded as in the top
+
+def vco_extracted(corner):
+    """1 when the corner's netlist holds the vco as a flat extraction, 0 when it holds the schematic."""
+    return lockbench.vco_extracted(corner.netlist)
+
+
+def vco_source(corner):
+    view = "extracted" if vco_extracted(corner) else "schematic"
+    return f"vco {view}, the other blocks on the schematic"
+
+
+VCO_DECK = BENCHES / "model_vco.sp"
+VCO_VECTORS = "v(p0) v(p4) v(p1) v(p5) v(xvco.vring) i(vsense) i(vc)"
+SETTLE = 3e-9
+RECORD = 6e-9
+STEP_V = -0.02
+AFTER_STEP = 30e-9
+LAG_TOLERANCE = 0.03
+
+
+# A point with too few ring cycles in its record (band 0 at 0.7 V on the
+# extracted vco at ff runs near 250 MHz) is run again with a record this much
+# longer, and only that point, so the others keep their figures.
+SLOW_FACTOR = 3
+
+
+def record_length(band, slow=False):
+    return RECORD * 15 / (8 + band) * (SLOW_FACTOR if slow else 1)
+
+
+def vco_deck(top, points, folder, slow=False, prefix="vco"):
+    """model_vco.sp with one transient for each (band, vctrl, stepped) point.
+
+    A stepped point moves vctrl by STEP_V once its frequency has been
+    recorded and runs AFTER_STEP longer, for the converter's pole and the
+    vco's load on vctrl.
+    """
+    runs = []
+    for index, (band, vctrl, stepped) in enumerate(points):
+        step_time = SETTLE + record_length(band, slow)
+        stop = step_time + (AFTER_STEP if stepped else 0.0)
+        runs.append(f"""alterparam band={band}
+alterparam vc={vctrl:.6g}
+alterparam step={STEP_V:g}
+alterparam tstep={step_time if stepped else 1.0:.6g}
+reset
+tran 5p {stop:.6g} 0 20p
+wrdata {prefix}_{index}.txt {VCO_VECTORS}""")
+    return compose(VCO_DECK, top, "", "\n".join(runs))
+
+
+def vco_point(data, band, stepped, slow=False):
+    """Frequency, stage lag, vring and ipump before the step; pole and vctrl load after it."""
+    t = data[:, 0]
+    step_time = SETTLE + record_length(band, slow)
+    stage0 = data[:, 1] - data[:, 2]
+    stage1 = data[:, 3] - data[:, 4]
+    edges = measure.rising_edges(t, stage0, 0.0)
+    early = edges[(edges >= SETTLE) & (edges <= step_time)]
+    if len(early) < 3:
+        raise MeasureError(f"{len(early)} ring cycles before the step, at least 2 whole ones are needed")
+    period = (early[-1] - early[0]) / (len(early) - 1)
+    later = measure.rising_edges(t, stage1, 0.0)
+    lags = [np.min(later[later > edge] - edge) / period for edge in early[:-1] if np.any(later > edge)]
+    result = {
+        "f": 1 / period,
+        "lag": float(np.median(lags)),
+        "vring": measure.average(t, data[:, 5], early[0], early[-1]),
+        "ipump": measure.average(t, data[:, 6], early[0], early[-1]),
+    }
+    if stepped:
+        result["pole"] = step_pole(t, data[:, 6], edges, step_time)
+        result["load"] = step_charge_capacitance(t, data[:, 7], edges, step_time, STEP_V)
+    return result
+
+
+def vco_table(corner, bands, vctrls, stepped_band=None, stepped_points=(), name="vco"):
+    """Each band at each control voltage, with steps on stepped_band at the indices stepped_points.
+
+    Returns {band: {"f", "vring", "ipump", "pole", "load": arrays over vctrls}},
+    with NaN for the pole and load where no step was made. name names the
+    run and its records.
+    """
+    points = [(band, float(vctrl), band == stepped_band and index in stepped_points)
+              for band in bands for index, vctrl in enumerate(vctrls)]
+    corner.run(name, vco_deck(corner.top, points, corner.folder, prefix=name))
+    measured, short = {}, []
+    for index, (band, vctrl, stepped) in enumerate(points):
+        data = load(corner, f"{name}_{index}.txt", 8)
+        try:
+            measured[index] = vco_point(data, band, stepped)
+        except MeasureError as error:
+            if stepped:
+                raise BenchError(f"band {band} at {vctrl:g} V: {error}") from None
+            short.append(index)
+    if short:
+        slow_points = [points[index] for index in short]
+        slow_name = f"{name}_slow"
+        corner.run(slow_name, vco_deck(corner.top, slow_points, corner.folder, slow=True, prefix=slow_name))
+        for slow_index, index in enumerate(short):
+            band, vctrl, stepped = points[index]
+            data = load(corner, f"{slow_name}_{slow_index}.txt", 8)
+            try:
+                measured[index] = vco_point(data, band, stepped, slow=True)
+            except MeasureError as error:
+                raise BenchError(f"band {band} at {vctrl:g} V, longer record: {error}") from None
+    table = {}
+    for index, (band, vctrl, stepped) in enumerate(points):
+        point = measured[index]
+        if abs(point["lag"] - 0.125) > LAG_TOLERANCE:
+            raise BenchError(f"band {band} at {vctrl:g} V: stage 1 lags stage 0 by {point['lag']:.3f} "
+                             "of a period, not 1/8, so the ring runs in another mode")
+        row = table.setdefault(band, {"pole": [], "load": []})
+        for name in ("pole", "load"):
+            row[name].append(point.pop(name, np.nan))
+        for name, value in point.items():
+            row.setdefault(name, []).append(value)
+    return {band: {name: np.array(values) for name, values in row.items()} for band, row in table.items()}
+
+
+def stepped_values(grid, values):
+    """A stepped quantity at every grid point, linear between the points that were stepped."""
+    values = np.asarray(values, dtype=float)
+    known = np.isfinite(values)
+    if not np.any(known):
+        raise BenchError("no step was made in the band")
+    return np.interp(grid, np.asarray(grid)[known], values[known])
+
+
+def tuning(corner, bands, vctrls):
+    """Output frequency and ring supply of each band at each control voltage."""
+    return vco_table(corner, bands, vctrls)
+
+
+# other blocks
+
+PUMP_RATIO = 1 / 8
+R1_UNITS = 3.2
+
+
+def pump_sweep(corner, band):
+    """Preset level, and the vco's ipump and the pump's up and down currents over vctrl."""
+    log = run_deck(corner, "model_dc", {"band": band})
+    up = load(corner, "model_dc_up.txt", 3)
+    dn = load(corner, "model_dc_dn.txt", 2)
+    if up.shape[0] != dn.shape[0] or np.any(up[:, 0] != dn[:, 0]):
+        raise BenchError("the up and down sweeps do not share their control voltages")
+    sweep = {"vctrl": up[:, 0], "ipump": up[:, 1], "i_up": up[:, 2], "i_dn": dn[:, 1]}
+    for name in ("ipump", "i_up", "i_dn"):
+        if np.any(sweep[name] <= 0):
+            raise BenchError(f"{name} is not positive over the sweep")
+    return printed(log, "preset_v"), sweep
+
+
+def degeneration(sweep, grid, r1):
+    """G_m R2 at the grid points, from the slope of ipump.
+
+    I_ctrl is ipump over the pump mirror's ratio and R2 is R1 over its
+    number of units, both by construction, so this figure is only as good as
+    those ratios at the corner. The model does not use it.
+    """
+    return slope_at(sweep["vctrl"], sweep["ipump"], grid) / PUMP_RATIO * r1 / R1_UNITS
+
+
+def detector_reset(corner, band, vctrl):
+    run_deck(corner, "model_pfd", {"band": band, "vc": vctrl})
+    data = load(corner, "model_pfd.txt", 4)
+    return reset_pulse(data[:, 0], data[:, 1], data[:, 3], corner.vdd / 2, start=20e-9)
+
+
+def loop_filter(corner, vctrl):
+    run_deck(corner, "model_lpf", {"vc": vctrl})
+    data = load(corner, "model_lpf.txt", 6)
+    current = -(data[:, 1] + 1j * data[:, 2])
+    return filter_values(data[:, 0], current, data[:, 4] + 1j * data[:, 5])
+
+
+def grid_for(preset_v):
+    """The window's ends, the preset, and a point on either side of it.
+
+    The search leaves every lock point between about 0.04 V below the preset
+    and 0.1 V above it, and the ring's tuning bends there, so the points on
+    either side keep K_CCO at the lock point close to the local slope.
+    """
+    if not WINDOW[0] + BELOW_PRESET < preset_v < WINDOW[1] - ABOVE_PRESET:
+        raise BenchError(f"the preset level {preset_v:.3f} V leaves no room in the control window")
+    return [WINDOW[0], preset_v - BELOW_PRESET, preset_v, preset_v + ABOVE_PRESET, WINDOW[1]]
+
+
+def parameters(corner, grid, preset_v, sweep, table, stepped, widths, filter_rc, source):
+    """The model's parameter set. The vco's load on vctrl goes into C2, since both are shunt on vctrl."""
+    model = loop_model()
+    r1, c1, c2 = filter_rc
+    load_c = float(np.nanmedian(table[stepped]["load"]))
+    return model.LoopParameters(
+        corner=corner.name, source=source, f_ref=F_REF, vdd=corner.vdd,
+        r1=r1, c1=c1, c2=c2 + load_c, window=list(WINDOW), preset_v=preset_v,
+        vctrl_points=list(grid),
+        i_up=list(np.interp(grid, sweep["vctrl"], sweep["i_up"])),
+        i_dn=list(np.interp(grid, sweep["vctrl"], sweep["i_dn"])),
+        t_reset=float(np.mean(widths)), vi_pole_hz=list(stepped_values(grid, table[stepped]["pole"])),
+        tuning={str(band): list(row["f"]) for band, row in table.items()},
+        gm_r2=list(degeneration(sweep, grid, r1)))
+
+
+def common_figures(figures, preset_v, widths, filter_rc, sweep, grid, table, stepped):
+    r1, c1, c2 = filter_rc
+    figures["preset_v"] = preset_v
+    figures["up_width_ps"], figures["dn_width_ps"] = (w * 1e12 for w in widths)
+    figures["r1_kohm"], figures["c1_pf"], figures["c2_pf"] = r1 * 1e-3, c1 * 1e12, c2 * 1e12
+    figures["vco_load_ff"] = float(np.nanmedian(table[stepped]["load"])) * 1e15
+    up = np.interp(grid, sweep["vctrl"], sweep["i_up"])
+    dn = np.interp(grid, sweep["vctrl"], sweep["i_dn"])
+    figures["pump_mismatch_pct"] = float(np.max(200 * np.abs(up - dn) / (up + dn)))
+
+
+def point_figures(figures, names, grid, sweep, table, stepped, params):
+    ipump = np.interp(grid, sweep["vctrl"], sweep["ipump"])
+    row = table[stepped]
+    poles = stepped_values(grid, row["pole"])
+    for index, point in enumerate(names):
+        figures[f"ipump_{point}_ua"] = ipump[index] * 1e6
+        figures[f"ictrl_{point}_ua"] = ipump[index] / PUMP_RATIO * 1e6
+        figures[f"gm_r2_{point}"] = params.gm_r2[index]
+        figures[f"vi_pole_{point}_mhz"] = poles[index] * 1e-6
+        figures[f"vring_b{stepped}_{point}_v"] = row["vring"][index]
+        figures[f"ipump_ring_b{stepped}_{point}_ua"] = row["ipump"][index] * 1e6
+    for band, band_row in table.items():
+        for index, point in enumerate(names):
+            figures[f"band{band}_{point}_mhz"] = band_row["f"][index] * 1e-6
+
+
+# model bench
+
+def outer_points(table, searched, f_ref=F_REF):
+    """The window's ends that the lock points need: bottom when the searched band at some N is above
+    N f_ref at the table's first point, top when it is below N f_ref at the last."""
+    needed = []
+    if any(table[searched[n]]["f"][0] > n * f_ref for n in searched):
+        needed.append("bottom")
+    if any(table[searched[n]]["f"][-1] < n * f_ref for n in searched):
+        needed.append("top")
+    return needed
+
+
+def merged_table(grid, parts):
+    """One table over grid from the tables of vco_table runs, each given with the voltages it ran at."""
+    table = {}
+    for vctrls, part in parts:
+        for band, row in part.items():
+            merged = table.setdefault(band, {name: np.full(len(grid), np.nan) for name in row})
+            for index, vctrl in enumerate(vctrls):
+                for name, values in row.items():
+                    merged[name][grid.index(vctrl)] = values[index]
+    return dict(sorted(table.items()))
+
+
+def fit_parameters(corner, figures):
+    """Every block bench the model needs, at the corner; the parameters and the band the search picks at each N."""
+    figures["vco_extracted"] = vco_extracted(corner)
+
+    # pump and preset through the vco's ipump
+    preset_v, sweep = pump_sweep(corner, 7)
+    window = dict(zip(GRID_NAMES, grid_for(preset_v)))
+
+    # Every band at the preset, where the search counts, and on either side
+    # of it, where most lock points lie. Band 7 carries the steps, since every
+    # segment's gate is then on the converter's mirror node and its pole is
+    # the lowest of the bands.
+    begun = cpu_time()
+    near = [window[name] for name in NEAR_PRESET]
+    parts = [(near, vco_table(corner, BANDS, near, stepped_band=7, stepped_points=(0, 2)))]
+    at_preset = {band: row["f"][1] for band, row in parts[0][1].items()}
+    searched = {n: searched_band(at_preset.__getitem__, n) for n in DIVIDES}
+
+    # A lock point beyond them (band 0 at N = 4 lies near the bottom) needs
+    # that end of the window in every band, steps included, since the bands
+    # share one grid.
+    ends = outer_points(parts[0][1], searched)
+    if ends:
+        outer = [window[name] for name in ends]
+        parts.append((outer, vco_table(corner, BANDS, outer, stepped_band=7,
+                                       stepped_points=tuple(range(len(outer))), name="vco_ends")))
+    names = [name for name in GRID_NAMES if name in NEAR_PRESET or name in ends]
+    grid = [window[name] for name in names]
+    table = merged_table(grid, parts)
+    figures["vco_cpu_s"] = cpu_time() - begun
+    figures["vco_points"] = len(grid) * len(table)
+
+    # detector and filter
+    widths = detector_reset(corner, searched[8], preset_v)
+    filter_rc = loop_filter(corner, preset_v)
+
+    params = parameters(corner, grid, preset_v, sweep, table, 7, widths, filter_rc,
+                        f"model bench at {corner.name}, {vco_source(corner)}")
+    common_figures(figures, preset_v, widths, filter_rc, sweep, grid, table, 7)
+    point_figures(figures, names, grid, sweep, table, 7, params)
+    return params, searched
