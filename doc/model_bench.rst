@@ -7,14 +7,19 @@ writes the fitted ``LoopParameters`` to ``params.json`` in its run folder and
 then runs the model. Nothing is carried over from another bench or corner, so
 every figure it prints comes from simulations made in the same run. A step
 that can't run makes the bench exit non-zero, after it has printed what it
-measured up to that point.
+measured up to that point. The block fits live in ``essaline/loopfit.py``,
+which the noise bench's phase noise plot uses as well, and the measurements
+in ``essaline/measure.py``.
 
 Block benches
 -------------
 
-Each block bench is a plain deck in ``benches/model_*.sp``. The script sets
-its parameters (``.param`` lines), includes it after the corner's header,
-netlist and the top (``cells/essaline.sp``) and reads what it writes.
+Each block bench is a plain deck in ``benches/model_*.sp``. The script
+includes it after the corner's header, netlist and the top
+(``cells/essaline.sp``), sets its parameters (``.param`` lines, or
+``alterparam`` between the transients of one vco run) and reads what it
+writes. The transient decks (``model_vco.sp`` and ``model_pfd.sp``) use the
+KLU solver.
 
 The converter and the ring are one drawn block, the vco, and in sign-off its
 netlist is one flat extraction. Nothing can be attached to vring or to the
@@ -31,37 +36,52 @@ same in the ``source`` of ``params.json``.
      - What runs
      - Parameters it gives
    * - ``model_dc.sp``
-     - DC sweep of vctrl from 0.65 to 1.25 V on a vco whose ipump feeds the
-       reference of a pump held with up on, then again with dn on. An
-       operating point of the start-up circuit in preset with the filter, a
-       second vco and a disabled pump on its vctrl
+     - DC sweep of vctrl from 0.65 to 1.25 V on a band 7 vco whose ipump
+       feeds the reference of a pump held with up on, then again with dn on.
+       An operating point of the start-up circuit in preset with the filter,
+       a second vco and a disabled pump on its vctrl
      - ``i_up``, ``i_dn``, ``preset_v``, and ``gm_r2`` from the slope of
        ipump
    * - ``model_vco.sp``
      - transient of the vco at one band and vctrl with its phase buffers,
        lane loads, divider, an idle pump on ipump and the top's wire loads,
-       every band at every grid voltage. In band 7, once the frequency is
-       recorded, vctrl steps down by 20 mV and the run goes on for 30 ns
+       for every band at every point of the vco table. At the stepped points
+       of band 7, once the frequency is recorded, vctrl steps down by 20 mV
+       and the run goes on for 30 ns
      - ``tuning``, and from the band 7 steps ``vi_pole_hz`` and the vco's
        load on vctrl, which is added to ``c2``
    * - ``model_pfd.sp``
      - 42 ns transient of refbuf, pfd, the monitor sampler, cp, lpf and the
-       vco with its phase buffers and divider, with the reference and the
-       divided clock from equal sources (200 Ω, 100 ps edges), so both
-       detector inputs arrive together
+       vco with its phase buffers and divider, in the band searched at N = 8
+       at the preset, with the reference and the divided clock from equal
+       sources (200 Ω, 100 ps edges), so both detector inputs arrive together
      - ``t_reset``, the mean width of the up and dn pulses
    * - ``model_lpf.sp``
-     - AC run of lpf driven at vctrl
+     - AC run of lpf driven at vctrl, at the preset
      - ``r1``, ``c1``, ``c2``
 
-The grid is 0.70 V, the preset level less 40 mV, the preset level, the
-preset level plus 80 mV, and 1.20 V. The search leaves every lock point
-between about 40 mV below the preset and 100 mV above it, and the ring's
-tuning bends there, so the two points beside the preset keep K_CCO at the lock
-point near its local value. With the three points 0.70 V, preset and 1.20 V
-alone, band 7 at tt rises by 1.95 GHz/V below the preset and by 1.1 GHz/V
-above it, and the model put f_BW at N = 8 at 3.3 MHz against 4.1 MHz with the
-point above the preset.
+The vco table
+-------------
+
+Every band runs at the preset level, 40 mV below it and 80 mV above it. The
+search counts at the preset and most lock points lie close to it, where the
+ring's tuning bends, so the points on either side keep K_CCO at the lock
+point near its local slope. Band 7 is stepped at the lower and the upper
+point, which gives the converter's pole at both and the vco's load on vctrl.
+
+The bands the search picks (see below) come from the frequencies at the
+preset. When a searched band's lock point at some N lies past the three
+points, the end of the window on that side (0.70 or 1.20 V) is run as well,
+in every band and with a step in band 7, because the bands share one grid. At
+tt and ff, N = 4 locks in band 0 near 0.79 V, so 0.70 V is added and the
+table has 32 points. At ss every searched lock point lies between the three
+points and the table has 24. The bench prints the count as ``vco_points``. A
+neighbouring band whose lock point lies past the table is evaluated on the
+end slope of its tuning.
+
+A point whose record holds too few ring cycles (band 0 at 0.70 V on the
+extracted vco at ff runs near 250 MHz) is run once more on its own with a
+record three times as long, so the other points keep their figures.
 
 The pump mirror shares its gate (vpb) with the ring mirror, so the current
 out of ipump after a vctrl step shows the converter's pole. The ring's
@@ -71,10 +91,12 @@ means that start 1 ns or more after the step with a + b·exp(-t/τ). The fit is
 refused when the exponential does not start within 30 % of the level before
 the step, since that means the response is not one pole. We step band 7
 alone, because every band segment's gate then hangs on vpb and its pole is
-the lowest of the bands. The vco's load on vctrl is the charge that the vctrl
-source delivers across the same step, integrated over whole ring cycles, over
-the step. It holds M1's gate, bootstrapped by its source, and the top's
-10 fF of wire.
+the lowest of the bands. Between the stepped points the pole is interpolated,
+and outside them it is held at the end values. The vco's load on vctrl is the
+charge that the vctrl source delivers across the same step, integrated over
+whole ring cycles, over the step. It holds M1's gate, bootstrapped by its
+source, and the top's 10 fF of wire. The median over the steps is added to
+C2.
 
 I_ctrl is printed as ipump times 8 and ``gm_r2`` as R2 times the slope of
 I_ctrl, with R2 taken as R1/3.2. Both rest on the design's ratios (one pump
@@ -112,49 +134,82 @@ power-up could pick one.
    * - ``vco_load_ff``
      - the vco's load on vctrl, added to C2
    * - ``ipump_POINT_ua``, ``ictrl_POINT_ua``, ``vring_b7_POINT_v``
-     - the pump current and I_ctrl at each grid point, and the ring's supply
-       in band 7 there
+     - the pump current and I_ctrl at each table point (``bottom``,
+       ``below``, ``preset``, ``above``, ``top``, as run), and the ring's
+       supply in band 7 there
    * - ``vco_extracted``
      - 1 when the vco came from its extraction, 0 for its schematic
    * - ``fbw_n8_mhz``, ``vctrl_n8_v``, ``icp_n8_ua``, ``kcco_n8_ghz_per_v``
      - the operating point at N = 8 in the searched band (and ``_n4_``)
    * - ``jitter_ps``, ``jitter_SOURCE_ps``
      - integrated jitter at 800 MHz from 10 kHz to 50 MHz, from the noise
-       bench's sources, an estimate from simulated sensitivities and device
-       noise
+       bench's sources in its reduced mode at the N = 8 lock point, an
+       estimate from simulated sensitivities and device noise
    * - ``lock_time_us``
      - the longest time from reset release to lock over N = 4 to 8, from the
        RTL's sequence around the model with this corner's ``params.json``
    * - ``searched_band``
      - the band the search picks at N = 8
+   * - ``vco_cpu_s``, ``fit_cpu_s``, ``loop_cpu_s``, ``lock_time_cpu_s``,
+       ``noise_cpu_s``
+     - CPU seconds of the vco table, of all block fits (the vco table
+       included), of the model's loop figures, of the logic bench's lock
+       times and of the noise bench
+   * - ``bench_cpu_s``
+     - CPU seconds of the whole bench, its ngspice runs included
 
 When some N has no band it can settle in, or the logic declares no lock at
 some N, the row's figure is left out and the cause goes to the log, so the
 row fails rather than showing a best case.
 
+Runs on the working tree
+------------------------
+
+The figures below come from one ``signoff sim`` of the model bench per corner
+on the working tree, not on a clean clone. The vco came from its extraction
+with its parallel devices merged, and the lane loads were the sampler's
+clock-charge dummy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``bench_cpu_s``
+     - 270 s
+     - 203 s
+     - 456 s
+   * - ``vco_points``
+     - 32
+     - 24
+     - 32
+   * - ``bandwidth_mhz`` (nearest a limit)
+     - 3.456
+     - 3.137
+     - 4.643
+   * - ``peaking_db``
+     - 1.196
+     - 1.026
+     - 1.392
+   * - ``jitter_ps``
+     - 5.602
+     - 5.719
+     - 4.915
+   * - ``lock_time_us``
+     - 2.705
+     - 2.675
+     - 3.005
+
+The bench before the vco table was cut down (every band at five points, steps
+at 0.70 V, the preset and 1.20 V, nine ISF kicks in the noise bench) used
+1,996, 2,301 and 3,785 s of CPU at tt, ss and ff in the clean-clone run of commit a97edaf.
+
 Agreement bench
 ---------------
 
-``python3 -m essaline.modelbench --agree`` fits only what a reference step
-needs. It finds the band of N = 8 by running the three trial codes of the
-search at the preset, places three control voltages 40 mV apart around that
-band's lock point (estimated from the preset and the window's end), and adds
-the pump currents, the converter pole and the vco's load on vctrl from steps
-at those voltages, the reset pulse and the filter.
-
-The whole loop then runs on transistors with the lock bench's ``held_loop``
-(the top, lane loads, the logic's locked outputs as static levels through kit
-inverters, the pump on from the start and the reference copying fb until it
-is lined up), with vctrl and C1 preset to the fitted lock point. The top holds
-the vco as one instance (xvco), so in sign-off this run holds its extraction,
-and the bench reads vctrl at the top's own level (``v(xpll.vctrl)``). After four
-reference cycles in lock the reference period is cut from 10 ns to
-9.90099 ns, which moves the output by 8 MHz, and the run records about
-290 ns after that. The model starts half a reference period before the step
-with the transistors' vctrl and C1 voltage there, and with its phase set so
-that its next divided edge falls on the transistors' next divided edge. It is
-then driven by the same reference edges.
-
-``step_error_pct`` is the largest difference in output frequency, taken over
-each divided period after the step, between the model and the transistors, as
-a share of the 8 MHz step. The specification's limit is 20 %.
+The agreement between the model and the whole loop on transistors is a
+separate bench now (``python3 -m essaline.agreebench``). Its method starts
+each loop in its own lock: the model at its own lock point for N·f_REF, and
+the transistors from their own settled tuning points.

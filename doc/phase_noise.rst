@@ -10,7 +10,7 @@ vctrl). The kicks run on the vco as the netlist gives it, which in sign-off is
 the drawn block's extraction. Two parts stay on the schematic, because
 ``.noise`` must name the devices or sense a current inside the block: the ring
 devices on the kicked node, held at the kicked run's voltages, and the
-converter (the vi subcircuit of ``cells/vco.sp``) for its noise at vctrl. The
+converter (the vi subcircuit of ``cells/vi.sp``) for its noise at vctrl. The
 other blocks are schematics with their estimated wire loads.
 
 Ring
@@ -20,14 +20,16 @@ We follow Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
 Oscillators", IEEE JSSC 1998, sections III and IV.
 
 The impulse sensitivity function (ISF) comes from one transient of the
-loaded vco (``benches/noise_ring.sp``): the vco, the eight phase buffers
-with four lane sampler clocks and 50 fF of route on every phase, the divider
-on aux0, the dummies on the other aux outputs, an idle pump on ipump, and the
-top's wire loads. vctrl and the band are held by sources. A PWL current source puts short charge
+loaded vco (``benches/noise_ring.sp``, with the KLU solver): the vco, the
+eight phase buffers with four lane sampler loads (the sampler's clock-charge
+dummy) and 50 fF of route on every phase, the divider on aux0, the dummies on
+the other aux outputs, an idle pump on ipump, and the top's wire loads. vctrl
+and the band are held by sources. A PWL current source puts short charge
 kicks (2 ps ramps, 4 ps flat) into ring node p0, spaced 5.618 cycles apart so
 that they walk through the cycle by the golden ratio. In the full run 15 kicks
 carry dq = 0.7 fC (about 1 % of q_max), 6 repeat the phase of the kick before
-at half the charge, and 3 carry none.
+at half the charge, and 3 carry none. The reduced run has 7 kicks: 6 full
+ones and one null, with no half kicks.
 
 The phase step of each kick is read from the rising zero crossings of
 p0 - p4. The settled crossings between kicks are fitted with one period shared
@@ -40,9 +42,9 @@ where C_node is read from the voltage step a kick leaves on p0, and V_swing is
 p0's peak-to-peak swing. The null kicks give the numerical floor of the
 reading, and the half kicks the linearity.
 
-The noise current at p0 comes from the devices whose drain is on p0 (xmn0a,
-xms0a and xmp0a in today's ring, picked from the ring subcircuit of
-``cells/vco.sp``). Each is
+The noise current at p0 comes from the devices whose drain or source is on
+p0 (xmn0a, xms0a and xmp0a in today's ring, picked from the ring subcircuit
+of ``cells/ring.sp``). Each is
 copied into ``benches/noise_pins.sp`` with every terminal held by a source at
 the transient's voltages, at 16 points of one clean cycle, and its drain
 current noise is read through its own source. This gives i_n²(x, f), white
@@ -87,7 +89,12 @@ The edge jitter is the white estimate σ_t = σ_v/slope, taken one stage at a
 time. ``benches/noise_stages.sp`` has an instance of refbuf or phbuf for each
 stage, with the node ahead of the stage held by a source. A DC sweep finds the
 stage's trip, taken where its output sits at the next stage's trip (mid-rail
-for the last stage). ``.noise`` there gives the output noise, integrated from
+for the last stage). Each stage is swept first over its whole range at ten
+times the fine step, and then at the fine step (2 mV, or 0.5 mV for the first
+phbuf stage) across the coarse step that crosses and one coarse step either
+side. The fine sweeps go back along each chain from its last stage, because a
+stage's level is the trip of the stage after it. A trip outside its fine sweep
+fails the bench. ``.noise`` at the trip gives the output noise, integrated from
 1 kHz to 10 GHz, and the slope is that of the same node at that level in a
 transient: the refbuf edge in ``benches/noise_blocks.sp`` (100 ps edges
 through 200 Ω) and phbuf 0 in the kick run before the first kick. The stages
@@ -109,18 +116,29 @@ Running
 -------
 
 ``make noise CORNER=...`` runs the full bench at band 7, at the vctrl that
-gives 800 MHz from three points of the ring bench. ``make phase-noise`` fits
-the loop at ss with the model bench, runs the reduced bench (9 kicks, no half
-kicks, one null) at the N = 8 lock point, and writes ``doc/phase_noise.png``.
-The model bench calls ``noisebench.sources(corner, band, vctrl,
-reduced=True)`` itself.
+gives 800 MHz, interpolated between the vco's frequencies at 0.70, 0.95 and
+1.20 V (from the model bench's vco deck). ``make phase-noise`` fits the loop
+at ss with the model bench's block fits, runs the reduced bench at the N = 8
+lock point, and writes ``doc/phase_noise.png``. The model bench runs the
+reduced bench itself (``noisebench.estimate(corner, band, vctrl,
+reduced=True)``) and prints a few of its figures with the prefix ``noise_``.
+
+The plot in the repository comes from a run on a fresh clone of commit
+54ad50c, before the reduced bench went from 9 kicks to 7 and before the model
+bench's vco table was cut to the points near the preset.
 
 Results
 -------
 
+Every value below is an estimate from simulated sensitivities and device
+noise.
+
 The full bench ran at band 7 at tt and ss (``make noise CORNER=tt`` and
-``CORNER=ss_1v71_105c``), on the schematic with its wire loads. Every value is
-an estimate from simulated sensitivities and device noise.
+``CORNER=ss_1v71_105c``) on 20 December 2026, with the bench recorded in
+commit 7cff800: the converter and the ring as separate schematic cells
+(before they became the one vco block) with their wire loads, whole lane
+samplers as loads, the default solver and a single fine sweep per stage. No
+later full run is recorded.
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +194,44 @@ phase, as a share of the full kicks' rms step. At tt it uses the four half
 kicks with a full kick within 0.35 rad on either side. The ss run was made
 before that limit was added and uses all six.
 
+The reduced bench ran inside the model bench at each corner on the working
+tree, not on a clean clone, with the vco from its extraction (parallel
+devices merged) and the lane-load dummy. It ran in the band searched at
+N = 8, at that band's lock point. The jitter is the model's, integrated from
+10 kHz to 50 MHz at 800 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, vctrl
+     - 5, 0.899 V
+     - 7, 0.917 V
+     - 2, 0.943 V
+   * - Γ_rms (6 full kicks)
+     - 0.539
+     - 0.572
+     - 0.702
+   * - jitter from ring, vi, R1, cp
+     - 1.11, 3.93, 3.30, 1.87 ps
+     - 1.42, 3.93, 3.23, 1.97 ps
+     - 1.58, 3.33, 2.80, 1.62 ps
+   * - jitter from reference path, phase buffers
+     - 0.13, 0.55 ps
+     - 0.19, 0.97 ps
+     - 0.09, 0.34 ps
+   * - jitter in all
+     - 5.60 ps
+     - 5.72 ps
+     - 4.91 ps
+   * - ``noise_cpu_s``
+     - 50 s
+     - 49 s
+     - 106 s
+
 Limits of the estimate
 ----------------------
 
@@ -187,8 +243,9 @@ Limits of the estimate
   partly counted.
 * The half kicks repeat a phase instead of stepping on, and the true period
   differs from the 800 MHz guess, so the 15 full kicks leave gaps in the
-  cycle (1.25 rad at most at tt, 0.76 rad at ss). Γ_rms, c0 and L all use
-  the ISF interpolated across those gaps.
+  cycle (1.25 rad at most at tt, 0.76 rad at ss in the full runs). Γ_rms, c0
+  and L all use the ISF interpolated across those gaps. The reduced bench has
+  only 6 full kicks, so it leans on that interpolation more.
 * The edge estimates hold each stage at its DC trip, where it has its full
   small-signal gain, so they are on the high side. The pfd and divider are
   not simulated (four refbuf edges are assumed).

@@ -270,9 +270,11 @@ def loop_filter(corner, vctrl):
 def grid_for(preset_v):
     """The window's ends, the preset, and a point on either side of it.
 
-    The search leaves every lock point between about 0.04 V below the preset
+    The search leaves most lock points between about 0.04 V below the preset
     and 0.1 V above it, and the ring's tuning bends there, so the points on
-    either side keep K_CCO at the lock point close to the local slope.
+    either side keep K_CCO at the lock point close to the local slope. N = 4
+    at tt and ff locks 90 to 140 mV below the preset, in band 0, so an end of
+    the window joins the fit where a lock point lies past the inner three.
     """
     if not WINDOW[0] + BELOW_PRESET < preset_v < WINDOW[1] - ABOVE_PRESET:
         raise BenchError(f"the preset level {preset_v:.3f} V leaves no room in the control window")

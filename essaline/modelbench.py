@@ -50,7 +50,8 @@ def noise_sources(corner, band, vctrl, figures=None):
     sources, noise_figures = noisebench.estimate(corner, band, vctrl, reduced=True)
     if figures is not None:
         for name in NOISE_FIGURES:
-            if name in noise_figures:
+            # the reduced mode has no half kicks, so its linearity is not measured
+            if name in noise_figures and np.isfinite(noise_figures[name]):
                 figures[f"noise_{name}"] = noise_figures[name]
     return sources
 
