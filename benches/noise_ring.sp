@@ -23,48 +23,10 @@ vn1 n1 0 0
 vn0 n0 0 0
 xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
 
-* lane loads: four sampler loads and 50 fF of route on each phase
+* lane loads: four sampler loads and 50 fF of route on each phase, d low on every lane
+.include benches/lanes.sp
 vlane vlane 0 {vdd}
-xlane00 ph0 vlane vlane 0 sampler_load
-xlane01 ph0 vlane vlane 0 sampler_load
-xlane02 ph0 vlane vlane 0 sampler_load
-xlane03 ph0 vlane vlane 0 sampler_load
-xlane10 ph1 vlane vlane 0 sampler_load
-xlane11 ph1 vlane vlane 0 sampler_load
-xlane12 ph1 vlane vlane 0 sampler_load
-xlane13 ph1 vlane vlane 0 sampler_load
-xlane20 ph2 vlane vlane 0 sampler_load
-xlane21 ph2 vlane vlane 0 sampler_load
-xlane22 ph2 vlane vlane 0 sampler_load
-xlane23 ph2 vlane vlane 0 sampler_load
-xlane30 ph3 vlane vlane 0 sampler_load
-xlane31 ph3 vlane vlane 0 sampler_load
-xlane32 ph3 vlane vlane 0 sampler_load
-xlane33 ph3 vlane vlane 0 sampler_load
-xlane40 ph4 vlane vlane 0 sampler_load
-xlane41 ph4 vlane vlane 0 sampler_load
-xlane42 ph4 vlane vlane 0 sampler_load
-xlane43 ph4 vlane vlane 0 sampler_load
-xlane50 ph5 vlane vlane 0 sampler_load
-xlane51 ph5 vlane vlane 0 sampler_load
-xlane52 ph5 vlane vlane 0 sampler_load
-xlane53 ph5 vlane vlane 0 sampler_load
-xlane60 ph6 vlane vlane 0 sampler_load
-xlane61 ph6 vlane vlane 0 sampler_load
-xlane62 ph6 vlane vlane 0 sampler_load
-xlane63 ph6 vlane vlane 0 sampler_load
-xlane70 ph7 vlane vlane 0 sampler_load
-xlane71 ph7 vlane vlane 0 sampler_load
-xlane72 ph7 vlane vlane 0 sampler_load
-xlane73 ph7 vlane vlane 0 sampler_load
-croute0 ph0 0 50f
-croute1 ph1 0 50f
-croute2 ph2 0 50f
-croute3 ph3 0 50f
-croute4 ph4 0 50f
-croute5 ph5 0 50f
-croute6 ph6 0 50f
-croute7 ph7 0 50f
+xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane vlane vlane 0 lanes
 
 * differential start
 .ic v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1

@@ -2,14 +2,13 @@
 
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from essaline import measure, rawfile, spice
-from essaline.spice import BenchError, cpu_seconds
+from essaline.spice import BenchError, bench_cpu, children_cpu, cpu_seconds
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -153,11 +152,6 @@ def fit_control(points, prefix, settle, input_at=None):
                   f"let input = -imag(i(vc))/(2*pi*{INPUT_FREQUENCY:g})",
                   f"wrdata {prefix}_input.txt input"]
     return lines
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def fit_run(corner, prefix, points, settle, input_at=None):
@@ -406,7 +400,7 @@ def lock_declared(t, lock, threshold, release):
     its last rising edge, and (0, NaN) otherwise. A lock that rises before
     release raises BenchError, because the logic must start in reset.
     """
-    t, lock = measure._waveform(t, lock, "lock")
+    t, lock = measure.waveform(t, lock, "lock")
     rises = measure.rising_edges(t, lock, threshold)
     if len(rises) and rises[0] < release:
         raise BenchError(f"lock rose at {rises[0]:.6g} s, before reset release")
@@ -564,14 +558,9 @@ def correction(t, ref, fb, c1, threshold, steady, stepped, step, start=0.0):
 
 def crossing_delay(t, source, buffered, threshold):
     """Mean delay from each rising edge of source to the next one of buffered."""
-    start = measure.rising_edges(t, source, threshold)
-    end = measure.rising_edges(t, buffered, threshold)
-    delays = []
-    for edge in start:
-        later = end[end > edge]
-        if len(later):
-            delays.append(later[0] - edge)
-    if not delays:
+    delays = measure.following_delays(measure.rising_edges(t, source, threshold),
+                                      measure.rising_edges(t, buffered, threshold))
+    if not len(delays):
         raise BenchError("no buffered edge follows the source")
     return float(np.mean(delays))
 
@@ -613,13 +602,6 @@ def cosim_library():
     if not library.is_file():
         raise BenchError(f"the logic library {COSIM_LIBRARY} is missing, build it with make cosim")
     return library
-
-
-def bench_cpu():
-    """CPU seconds of this process and of every run it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def two_runs(corner, figures):

@@ -307,19 +307,23 @@ def step_charge_capacitance(t, current, edges, step_time, step_v, after=3e-9):
     return float(capacitance)
 
 
+def following_delays(starts, ends):
+    """Delay from each start edge to the first end edge after it; a start with none after it is left out."""
+    starts = samples("start edges", starts)
+    ends = np.sort(samples("end edges", ends))
+    index = np.searchsorted(ends, starts, side="right")
+    kept = index < len(ends)
+    return ends[index[kept]] - starts[kept]
+
+
 def pulse_widths(t, v, threshold, start=0.0):
     """Widths of the high pulses of v that rise at or after start, each from its rise to its fall."""
     rises = rising_edges(t, v, threshold)
     falls = rising_edges(t, -np.asarray(v, dtype=float), -threshold)
-    rises = rises[rises >= start]
-    widths = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            widths.append(later[0] - rise)
-    if not widths:
+    widths = following_delays(rises[rises >= start], falls)
+    if not len(widths):
         raise MeasureError("no complete high pulse after the start")
-    return np.array(widths)
+    return widths
 
 
 def reset_pulse(t, up, dn, threshold, start, pulses=2):

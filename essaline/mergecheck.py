@@ -1,14 +1,13 @@
 """Merged against unmerged extraction of the vco at one point of the corner."""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from essaline import measure, spice
-from essaline.spice import BenchError, compose, cpu_seconds
+from essaline.spice import BenchError, bench_cpu, compose, cpu_seconds
 
 DECK = Path("benches/vco_merge.sp")
 BAND = 5
@@ -84,9 +83,7 @@ def main(argv=None):
     except (BenchError, measure.MeasureError, OSError) as error:
         print(f"merge check failed: {error}", file=sys.stderr)
         return 1
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["bench_cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    figures["bench_cpu_s"] = bench_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

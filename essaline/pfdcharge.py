@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from essaline import rawfile
-from essaline.measure import MeasureError, rising_edges, _average, _number, _segment, _waveform
+from essaline.measure import (MeasureError, average, increasing_edges, number, positive, rising_edges, segment,
+                              waveform)
 
 # The pattern of a 75 MHz or 150 MHz fb against 100 MHz repeats every 40 ns,
 # so the window holds whole patterns and starts after one.
@@ -24,11 +25,11 @@ def ideal_times(ref_edges, fb_edges, start, stop):
     moves it one step toward up and an fb edge one step toward dn, holding at
     either end. A reference edge is taken before an fb edge at the same instant.
     """
-    start, stop = _number("start", start), _number("stop", stop)
+    start, stop = number("start", start), number("stop", stop)
     if stop <= start:
         raise MeasureError(f"the window {start:.6g} to {stop:.6g} s is empty")
-    ref = _sorted_edges("reference edges", ref_edges)
-    fb = _sorted_edges("fb edges", fb_edges)
+    ref = increasing_edges("reference edges", ref_edges)
+    fb = increasing_edges("fb edges", fb_edges)
 
     events = sorted([(t, 1) for t in ref] + [(t, -1) for t in fb], key=lambda event: event[0])
     state = 0
@@ -47,8 +48,8 @@ def ideal_times(ref_edges, fb_edges, start, stop):
 
 def net_charge(t, current, start, stop):
     """Integral of current over [start, stop], in coulombs."""
-    t, current = _waveform(t, current, "current")
-    segment_t, segment_i = _segment(t, current, _number("start", start), _number("stop", stop))
+    t, current = waveform(t, current, "current")
+    segment_t, segment_i = segment(t, current, number("start", start), number("stop", stop))
     return float(np.trapezoid(segment_i, segment_t))
 
 
@@ -60,10 +61,10 @@ def charge_share(t, ref, fb, pump_current, up_current, dn_current, threshold, st
     dn_current (both positive) for the time it would hold up and dn. The share
     is positive when the charge has the ideal's sign.
     """
-    t, ref = _waveform(t, ref, "ref")
-    _, fb = _waveform(t, fb, "fb")
-    up_current = _positive_current("up_current", up_current)
-    dn_current = _positive_current("dn_current", dn_current)
+    t, ref = waveform(t, ref, "ref")
+    _, fb = waveform(t, fb, "fb")
+    up_current = positive("up_current", up_current)
+    dn_current = positive("dn_current", dn_current)
 
     up_time, dn_time = ideal_times(rising_edges(t, ref, threshold), rising_edges(t, fb, threshold), start, stop)
     ideal = up_current * up_time - dn_current * dn_time
@@ -82,8 +83,8 @@ def charge_share(t, ref, fb, pump_current, up_current, dn_current, threshold, st
 
 def high_share(t, v, threshold, start, stop):
     """Percentage of [start, stop] during which v is above threshold."""
-    t, v = _waveform(t, v, "v")
-    return 100 * _average(t, (v > _number("threshold", threshold)).astype(float), start, stop)
+    t, v = waveform(t, v, "v")
+    return 100 * average(t, (v > number("threshold", threshold)).astype(float), start, stop)
 
 
 def run_figures(record, vdd, direction):
@@ -96,8 +97,8 @@ def run_figures(record, vdd, direction):
     ref, fb, pump, static_up, static_dn, up, dn = vectors
 
     # static pump currents over the window
-    up_current = -_average(t, static_up, START, STOP)
-    dn_current = _average(t, static_dn, START, STOP)
+    up_current = -average(t, static_up, START, STOP)
+    dn_current = average(t, static_dn, START, STOP)
 
     figures = charge_share(t, ref, fb, pump, up_current, dn_current, vdd / 2, START, STOP)
     if np.sign(figures["ideal_pc"]) != direction:
@@ -109,7 +110,7 @@ def run_figures(record, vdd, direction):
 
 def worst_share(shares):
     """The lowest of the phases' shares, so a wrong-way phase is never averaged away."""
-    values = [_number("share", share) for share in shares]
+    values = [number("share", share) for share in shares]
     if not values:
         raise MeasureError("no share to judge")
     return min(values)
@@ -118,7 +119,7 @@ def worst_share(shares):
 def main():
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        vdd = _number("SIGNOFF_VDD", os.environ.get("SIGNOFF_VDD"))
+        vdd = number("SIGNOFF_VDD", os.environ.get("SIGNOFF_VDD"))
         results = {}
         for run, direction in RUNS.items():
             shares = []
@@ -136,27 +137,6 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
-
-
-def _sorted_edges(name, values):
-    try:
-        edges = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} are not numbers") from None
-    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
-        raise MeasureError(f"{name} must be a finite one-dimensional array")
-    if len(edges) == 0:
-        raise MeasureError(f"no {name}")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasureError(f"{name} are not strictly increasing")
-    return edges
-
-
-def _positive_current(name, value):
-    current = _number(name, value)
-    if current <= 0:
-        raise MeasureError(f"{name} must be positive, not {current:g}")
-    return current
 
 
 if __name__ == "__main__":

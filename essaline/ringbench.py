@@ -1,7 +1,6 @@
 """Ring tuning bench, run by the sign-off tool as a command bench."""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -450,7 +449,7 @@ def main(argv=None):
         figures["vco_extracted"] = int(view == "extracted")
     except (BenchError, measure.MeasureError, OSError) as error:
         failure = error
-    figures["bench_cpu_s"] = cpu_seconds()
+    figures["bench_cpu_s"] = spice.bench_cpu()
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -458,13 +457,6 @@ def main(argv=None):
         print(f"ring bench failed: {failure}", file=sys.stderr)
         return 1
     return 0
-
-
-def cpu_seconds():
-    """CPU time of this process and of the ngspice runs it waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

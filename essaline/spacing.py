@@ -1,8 +1,6 @@
 """Phase spacing bench, run by the sign-off tool as a command bench, one mismatch draw a run."""
 
 import argparse
-import re
-import resource
 import sys
 from pathlib import Path
 
@@ -177,24 +175,11 @@ def record_figures(record, vdd):
     return results
 
 
-def project_paths(text, root):
-    """Deck text with each .include of a file under root made absolute, so that it runs in any folder."""
-    root = Path(root)
-
-    def absolute(match):
-        path = match.group(2).strip("'\"")
-        if Path(path).is_absolute() or not (root / path).is_file():
-            return match.group(0)
-        return f"{match.group(1)}{(root / path).resolve()}"
-
-    return re.sub(r"^(\.include\s+)(\S+)\s*$", absolute, text, flags=re.MULTILINE | re.IGNORECASE)
-
-
-def deck(top, stop=STOP, root=Path(".")):
+def deck(top, stop=STOP, root=spice.ROOT):
     control = f"""tran 2p {stop:.4g} 0 5p
 write {RECORD} {VECTORS}
 rusage all"""
-    return project_paths(spice.compose(DECK, top, "", control), root)
+    return spice.compose(DECK, top, "", control, root)
 
 
 def simulate(corner, stop):
@@ -239,9 +224,7 @@ def main(argv=None):
     except (BenchError, MeasureError, rawfile.RawFileError, OSError) as error:
         print(f"spacing bench failed: {error}", file=sys.stderr)
         return 1
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results["bench_cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    results["bench_cpu_s"] = spice.bench_cpu()
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

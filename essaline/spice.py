@@ -2,8 +2,11 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -64,6 +67,18 @@ def cpu_seconds(log):
     return float(found.group(1)), int(points.group(1))
 
 
+def children_cpu():
+    """CPU seconds of the runs this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench_cpu():
+    """CPU seconds of this process and of the runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + children_cpu()
+
+
 def deck_parts(path):
     """Title line and body of a plain deck, without its .end."""
     try:
@@ -75,10 +90,28 @@ def deck_parts(path):
     return title, "\n".join(body)
 
 
-def compose(path, top, extra, control):
+def project_paths(text, root=ROOT):
+    """Deck text with each .include of a file under root made absolute, so that it runs in any folder."""
+    root = Path(root)
+
+    def absolute(match):
+        path = match.group(2).strip("'\"")
+        if Path(path).is_absolute() or not (root / path).is_file():
+            return match.group(0)
+        return f"{match.group(1)}{(root / path).resolve()}"
+
+    return re.sub(r"^(\.include\s+)(\S+)\s*$", absolute, text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def compose(path, top, extra, control, root=ROOT):
+    """A plain deck with the top, extra lines and control block.
+
+    Includes relative to the project are made absolute, since the deck runs
+    in the corner's folder.
+    """
     title, body = deck_parts(path)
     include = f".include {top}\n" if top else ""
-    return f"""{title}
+    return project_paths(f"""{title}
 {include}{body}
 {extra}
 .control
@@ -88,4 +121,4 @@ set wr_singlescale
 quit
 .endc
 .end
-"""
+""", root)

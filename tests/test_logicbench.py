@@ -131,12 +131,16 @@ def test_run_without_verilator_fails(tmp_path, monkeypatch):
         logicbench.run_cases(logicbench.forced_cases()[:1], tmp_path)
 
 
-def test_bench_that_can_not_run_exits_non_zero(tmp_path, monkeypatch, capsys):
+@pytest.fixture
+def no_simulator(monkeypatch):
     def broken(*args):
         raise BenchError("no simulator")
 
     monkeypatch.setattr(logicbench, "reset_test", broken)
     monkeypatch.setattr(logicbench, "run_cases", broken)
+
+
+def test_bench_that_can_not_run_exits_non_zero(tmp_path, no_simulator, capsys):
     assert logicbench.main(["--folder", str(tmp_path), "--only", "forced"]) == 1
     out = capsys.readouterr().out
     assert "cases = 15" in out and "failures = 15" in out
@@ -144,12 +148,7 @@ def test_bench_that_can_not_run_exits_non_zero(tmp_path, monkeypatch, capsys):
     assert "monitor_failures" not in out
 
 
-def test_monitor_cases_that_can_not_run_count_as_failed(tmp_path, monkeypatch, capsys):
-    def broken(*args):
-        raise BenchError("no simulator")
-
-    monkeypatch.setattr(logicbench, "reset_test", broken)
-    monkeypatch.setattr(logicbench, "run_cases", broken)
+def test_monitor_cases_that_can_not_run_count_as_failed(tmp_path, no_simulator, capsys):
     assert logicbench.main(["--folder", str(tmp_path), "--only", "monitor"]) == 1
     out = capsys.readouterr().out
     assert "failures = 0" in out and "monitor_failures = 9" in out

@@ -454,6 +454,15 @@ def test_reset_pulse_of_known_widths():
     assert width_dn == pytest.approx(320e-12, abs=1e-12)
 
 
+def test_following_delays_pair_each_start_with_the_next_end():
+    delays = measure.following_delays([1.0, 4.0, 9.0], [2.5, 4.0, 4.5, 7.0])
+    assert delays == pytest.approx([1.5, 0.5])
+    assert measure.following_delays([2.5, 4.0, 4.5, 7.0], [1.0, 4.0, 9.0]) == pytest.approx([1.5, 5.0, 4.5, 2.0])
+    assert len(measure.following_delays([5.0], [1.0, 2.0])) == 0
+    with pytest.raises(MeasureError):
+        measure.following_delays([1.0], ["late"])
+
+
 def test_reset_pulse_of_an_inverted_signal_is_not_the_pulse():
     up = 1.8 - pulses(T, STARTS, 360e-12)
     widths = measure.pulse_widths(T, up, 0.9, start=5e-9)

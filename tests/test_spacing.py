@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from essaline import spacing
+from essaline import spacing, spice
 from essaline.measure import MeasureError
 from essaline.spice import BenchError
 
@@ -210,7 +210,7 @@ def test_project_paths(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "loads.sp").write_text("* loads\n")
     text = ".include benches/loads.sp\n.include /abs/cells.sp\n.include benches/missing.sp\n"
-    lines = spacing.project_paths(text, tmp_path).splitlines()
+    lines = spice.project_paths(text, tmp_path).splitlines()
     assert lines == [f".include {tmp_path / 'benches' / 'loads.sp'}", ".include /abs/cells.sp",
                      ".include benches/missing.sp"]
 
