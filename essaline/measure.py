@@ -504,17 +504,6 @@ def average(t, v, start, stop):
     return np.trapezoid(segment_v, segment_t) / (stop - start)
 
 
-# Older names, kept while other modules move to the public ones.
-_samples = samples
-_waveform = waveform
-_matching = matching
-_edges = increasing_edges
-_number = number
-_positive = positive
-_segment = segment
-_average = average
-
-
 # agreement bench
 
 def settled_frequency(t, v, threshold, start, stop, drift=1e-4):

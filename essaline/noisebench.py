@@ -141,7 +141,7 @@ def kick_shifts(crossings, centres, period_guess, settle=SETTLE_CYCLES, start=FI
     """
     crossings = _ascending("crossings", crossings)
     centres = _ascending("kick times", centres)
-    period_guess = measure._positive("period guess", period_guess)
+    period_guess = measure.positive("period guess", period_guess)
     if len(centres) < 1:
         raise measure.MeasureError("no kicks")
     steps = np.diff(crossings)
@@ -195,8 +195,8 @@ def node_charge(t, v, centres, charges, period):
     Returns (capacitance, swing, kicks used); every charged kick is used when
     none lands on the flat top.
     """
-    t = measure._samples("t", t)
-    v = measure._matching("node", v, t)
+    t = measure.samples("t", t)
+    v = measure.matching("node", v, t)
     clean = (t < centres[0] - 0.1 * period) & (t > centres[0] - 3 * period)
     if not np.any(clean):
         raise measure.MeasureError("no record before the first kick")
@@ -312,8 +312,8 @@ def bias_points(t, waves, period, before, count=BIAS_POINTS):
     waves maps node names to records on t. The cycle starts at a rising
     crossing of p0 - p4 so that the phases line up with the kick phases.
     """
-    t = measure._samples("t", t)
-    difference = measure._matching("p0", waves["p0"], t) - measure._matching("p4", waves["p4"], t)
+    t = measure.samples("t", t)
+    difference = measure.matching("p0", waves["p0"], t) - measure.matching("p4", waves["p4"], t)
     edges = measure.rising_edges(t, difference, 0.0)
     edges = edges[edges < before - period]
     if len(edges) < 1:
@@ -321,7 +321,7 @@ def bias_points(t, waves, period, before, count=BIAS_POINTS):
     start = edges[-1]
     phases = np.arange(count) * 2 * math.pi / count
     at = start + phases / (2 * math.pi) * period
-    return phases, {node: np.interp(at, t, measure._matching(node, wave, t)) for node, wave in waves.items()}
+    return phases, {node: np.interp(at, t, measure.matching(node, wave, t)) for node, wave in waves.items()}
 
 
 # ngspice noise records
@@ -344,7 +344,7 @@ def read_spectrum(path):
 def edge_jitter(density, f, slope):
     """rms edge jitter (s) from a node's voltage noise (V^2/Hz on f) and its slope at the crossing (V/s)."""
     f = _ascending("frequencies", f)
-    density = measure._matching("density", density, f)
+    density = measure.matching("density", density, f)
     slope = abs(float(slope))
     if slope <= 0 or not math.isfinite(slope):
         raise measure.MeasureError("the crossing slope must be a finite number other than zero")
@@ -483,8 +483,8 @@ wrdata {corner.folder}/kick.txt {nodes} v(xvco.vring) {' '.join(f'v({node})' for
 
 def crossing_slope(t, v, level, before, period):
     """Mean slope (V/s) of v's rising crossings of level in the four periods before `before`."""
-    t = measure._samples("t", t)
-    v = measure._matching("v", v, t)
+    t = measure.samples("t", t)
+    v = measure.matching("v", v, t)
     edges = measure.rising_edges(t, v, level)
     edges = edges[(edges < before) & (edges > before - 4 * period)]
     if len(edges) < 1:
@@ -845,7 +845,7 @@ def phase_noise_plot(corner, png, reduced=True):
 
 
 def _ascending(name, values):
-    values = measure._samples(name, values)
+    values = measure.samples(name, values)
     if np.any(np.diff(values) <= 0):
         raise measure.MeasureError(f"{name} must be ascending")
     return values

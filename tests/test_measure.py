@@ -576,19 +576,6 @@ def test_step_error_needs_cycles_after_the_step():
 
 
 
-def test_model_bench_keeps_the_measurement_names():
-    from essaline import modelbench
-    for name in ("cycle_means", "step_pole", "step_charge_capacitance", "pulse_widths", "reset_pulse",
-                 "filter_values", "slope_at", "nearest_limit", "divided_frequencies", "step_error_pct"):
-        assert getattr(modelbench, name) is getattr(measure, name)
-
-
-def test_helpers_keep_their_older_names():
-    for name in ("samples", "waveform", "matching", "average", "number", "positive", "segment"):
-        assert getattr(measure, "_" + name) is getattr(measure, name)
-    assert measure._edges is measure.increasing_edges
-
-
 def test_average_of_a_known_ramp():
     t = np.array([0.0, 1.0, 3.0])
     assert measure.average(t, 2 * t, 0.5, 2.5) == pytest.approx(3.0)

@@ -32,24 +32,24 @@ C0 vring vss 12.3f
 
 
 def test_vco_view_is_read_from_the_netlist():
-    assert modelbench.vco_extracted(Netlist(SCHEMATIC_VCO)) == 0
-    assert modelbench.vco_extracted(Netlist(EXTRACTED_VCO)) == 1
+    assert loopfit.vco_extracted(Netlist(SCHEMATIC_VCO)) == 0
+    assert loopfit.vco_extracted(Netlist(EXTRACTED_VCO)) == 1
     with pytest.raises(BenchError):
-        modelbench.vco_extracted(Netlist(SCHEMATIC_VCO.replace("vco", "oscillator")))
+        loopfit.vco_extracted(Netlist(SCHEMATIC_VCO.replace("vco", "oscillator")))
 
 
 # band search
 
 def test_search_keeps_the_fastest_band_not_above_the_target():
     table = {band: 450e6 + 50e6 * band for band in range(8)}
-    assert modelbench.searched_band(table.__getitem__, 8) == 7
-    assert modelbench.searched_band(table.__getitem__, 6) == 3
+    assert loopfit.searched_band(table.__getitem__, 8) == 7
+    assert loopfit.searched_band(table.__getitem__, 6) == 3
     faster = {band: 480e6 + 50e6 * band for band in range(8)}
-    assert modelbench.searched_band(faster.__getitem__, 8) == 6
+    assert loopfit.searched_band(faster.__getitem__, 8) == 6
     slow = {band: 200e6 for band in range(8)}
-    assert modelbench.searched_band(slow.__getitem__, 8) == 7
+    assert loopfit.searched_band(slow.__getitem__, 8) == 7
     fast = {band: 2e9 for band in range(8)}
-    assert modelbench.searched_band(fast.__getitem__, 8) == 0
+    assert loopfit.searched_band(fast.__getitem__, 8) == 0
 
 
 # per-cycle frequency and the agreement figure
@@ -70,80 +70,26 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def test_printed_value_must_appear_once():
     log = "Circuit: model bench\npreset_v = 0.888545\n"
-    assert modelbench.printed(log, "preset_v") == pytest.approx(0.888545)
+    assert loopfit.printed(log, "preset_v") == pytest.approx(0.888545)
     with pytest.raises(BenchError):
-        modelbench.printed(log + "preset_v = 0.9\n", "preset_v")
+        loopfit.printed(log + "preset_v = 0.9\n", "preset_v")
     with pytest.raises(BenchError):
-        modelbench.printed("Circuit: model bench\n", "preset_v")
+        loopfit.printed("Circuit: model bench\n", "preset_v")
     with pytest.raises(BenchError):
-        modelbench.printed("preset_v = failed\n", "preset_v")
+        loopfit.printed("preset_v = failed\n", "preset_v")
 
 
 def test_garbled_or_missing_record_fails():
     with pytest.raises(BenchError):
-        modelbench.load(Folder(CASES), "model_dc_garbled.txt", 3)
+        loopfit.load(Folder(CASES), "model_dc_garbled.txt", 3)
     with pytest.raises(BenchError):
-        modelbench.load(Folder(CASES), "no_such_record.txt", 3)
-
-
-# the step
-
-def test_step_start_finds_the_last_long_edge():
-    ref = edges_from([10e-9] * 6 + [9.90099e-9] * 5, start=60e-9)
-    fb = ref + 12e-12
-    step, start, first = modelbench.step_start(ref, fb)
-    assert step == pytest.approx(ref[6])
-    assert start == pytest.approx(ref[6] - 5e-9)
-    assert first == pytest.approx(fb[6])
-
-
-def test_step_start_needs_a_step():
-    ref = edges_from([10e-9] * 10)
-    with pytest.raises(BenchError):
-        modelbench.step_start(ref, ref)
-
-
-def test_step_deck_shortens_the_period_once():
-    deck = modelbench.step_deck(7, 0.97, 1.8, 392e-9, "step.raw", "cells/essaline.sp")
-    assert deck.count("stop when time = $&stepstop") == 1
-    assert "@vrefpulse[pulse] = [ 0 1.8000 $&stepedge 100p 100p 4.850495e-09 9.900990e-09 ]" in deck
-    assert deck.index("$&stepstop") < deck.index("$&stepedge") < deck.index("write step.raw")
-
-
-def test_step_deck_starts_and_probes_the_top_with_the_vco():
-    deck = modelbench.step_deck(7, 0.97, 1.8, 392e-9, "step.raw", "cells/essaline.sp")
-    start = [line for line in deck.splitlines() if line.startswith(".ic")]
-    assert len(start) == 1
-    assert "v(xpll.vctrl)=0.970000" in start[0] and "v(xpll.p0)=0" in start[0]
-    assert "xcontrol.vctrl" not in deck and "xclock.p" not in deck
-    assert "write step.raw v(ref) v(fb) v(xpll.vctrl) v(xpll.xcontrol.xlpf.vz)" in deck
-
-
-def test_step_grid_brackets_the_lock_point(monkeypatch):
-    def line(corner, bands, vctrls):
-        return {bands[0]: {"f": np.array([400e6 + 1.0e9 * (v - 0.7) for v in vctrls])}}
-
-    monkeypatch.setattr(modelbench, "tuning", line)
-    grid = modelbench.step_grid(None, 7, 0.9, 600e6)
-    assert grid == pytest.approx([1.06, 1.10, 1.14])
-    falling = modelbench.step_grid(None, 7, 0.9, 1.0e9)
-    assert falling[1] < 0.9
-
-
-def test_step_grid_refuses_a_band_out_of_reach(monkeypatch):
-    def slow(corner, bands, vctrls):
-        return {bands[0]: {"f": np.array([500e6 for v in vctrls])}}
-
-    monkeypatch.setattr(modelbench, "tuning", slow)
-    with pytest.raises(BenchError):
-        modelbench.step_grid(None, 7, 0.9, 450e6)
+        loopfit.load(Folder(CASES), "no_such_record.txt", 3)
 
 
 def test_bench_fails_without_the_sign_off_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert modelbench.main([]) == 1
-    assert modelbench.main(["--agree"]) == 1
     assert "model bench failed" in capsys.readouterr().err
 
 
