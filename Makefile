@@ -5,14 +5,14 @@ CONFIG := signoff/essaline.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcharge model agree spacing pfdcp refbuf div phbuf unit clean cosim synth logic noise phase-noise flow
+.PHONY: all test signoff lock lock-full ring tuning sampler ringstart pfdcharge model agree merge sampler_load spacing pfdcp refbuf div phbuf unit clean cosim synth logic noise phase-noise flow
 
 all: test
 
 # one bench at one corner
 lock: cosim layout
-lock-full ring ringstart spacing model agree tuning noise phase-noise: layout
-lock ring sampler ringstart pfdcharge model agree:
+lock-full ring ringstart spacing model agree merge tuning noise phase-noise: layout
+lock ring sampler ringstart pfdcharge model agree merge sampler_load:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # mismatch samples of the spacing bench at tt
