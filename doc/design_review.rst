@@ -5,13 +5,15 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported only faults they
 could show. A second reading of the plan and the specification added the ring
 start-up case. DR10 to DR15 came from reading the first loop's netlists and
-waveforms, DR16 to DR21 from a review of the plan's second revision, and
-DR22 to DR24 from drawing the vco. Each
+waveforms, DR16 to DR21 from a review of the plan's second revision,
+DR22 to DR24 from drawing the vco, DR25 to DR31 from a review of the third
+landing and DR32 to DR37 from a review of the plan's third revision. Each
 finding is kept here with its fix and the run that covers it. Where nothing
 covers it yet, the table says so. DR1 to DR21 quote the clean-clone sign-off
 run of 20 December 2026 on commit 2ea06a4 (the schematic), and DR19 and DR22
-to DR24 the later clean-clone run on commit 7a6e710 (the extracted vco),
-unless another run is named.
+to DR24 the later clean-clone run on commit 7a6e710 (the extracted vco).
+DR25 to DR37 quote the clean-clone ``.ci/run`` of 21 December 2026 on commit 8ddf9d9, unless another run is named. Those marked
+open are not fixed yet.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +208,8 @@ unless another run is named.
      - The top instantiates vco. The settling run's stand-in replaces the
        whole vco, with each band's frequency and pump current against vctrl
        and its input capacitance fitted to the extracted vco at the corner
-       (every band at 0.8 V, VDD/2, 1.0 V and 1.2 V).
+       (every band at the preset level and the searched band over 0.12 V
+       either side of it, each point read after the vco has settled).
      - The lock bench on the extracted vco (vco_extracted = 1 in every run).
    * - DR20
      - The agreement bench would take over 30 minutes a corner.
@@ -247,3 +250,111 @@ unless another run is named.
      - Four identical stage tiles under eight full-length met3 tracks, each
        riser the full tile height.
      - Extraction: 20.8 to 21.6 fF on each phase net, a spread of 4 %.
+   * - DR25
+     - The agreement run started the model at the transistors' vctrl, so a
+       0.3 % offset in the model's tuning table was 2.4 MHz before the
+       8 MHz step, and the row read 25.0 % at tt.
+     - Serious
+     - Each loop starts in its own lock. The model starts at its own lock
+       point for 8 f_REF. The transistors start from their own settled
+       tuning points, with en high from the start, and the reference lined
+       up with fb.
+     - Row model_agreement: 3.55, 2.91 and 1.90 % at tt, ss and ff, with both loops within 0.02 % of 800 MHz before the step and the transistors -3.8, -5.8 and -2.6 ps from their own lock phase at it.
+   * - DR26
+     - Phase spacing is random error of the buffers in place (6.3 ps rms
+       per spacing, 18.7 ps worst over 20 samples at tt).
+     - Serious
+     - Open. The plan asks for an in-place split, a faster buffer with no
+       slow high-impedance node, the ring's share at 0.7 ps and the bench
+       at 800 MHz.
+     - Row phase_spacing, pending: 15.97 ps worst over 20 samples at tt, 6.07 ps rms per spacing.
+   * - DR27
+     - From a cold filter the start-up circuit needs up to 3.97 µs (ss,
+       1.71 V, -40 °C) to bring C1 to the preset level, while preset lasts
+       160 ns.
+     - Serious
+     - Open. The preset must hold C1's node as well as vctrl, and the
+       model's lock time must start from a cold filter.
+     - Nothing yet. The pending row startup_cold_preset holds it.
+   * - DR28
+     - The whole ``.ci/run`` took close to two hours on 8 cores (about
+       530 CPU-minutes), against CI's limit of 120 minutes, and a 2-core
+       machine could not finish it.
+     - Serious
+     - A CPU budget for every bench from a measured profile. The command
+       benches read the extracted vco with its exact parallel devices
+       merged, the lane samplers are a load dummy of their clocked devices,
+       and each bench runs only the points its rows need, each read once
+       the vco has settled.
+     - The clean-clone ``.ci/run``: 27 min 16 s on 8 cores and 109.5 CPU-minutes, against 105 min 46 s and 530 before.
+   * - DR29
+     - The logic spends 2.10 mW at tt by the flow's estimate against its
+       0.3 mW line.
+     - Moderate
+     - Open. Clocks that run only while their logic has work, fewer
+       free-running flip-flops, and a power figure from a simulated locked
+       state.
+     - The own row logic_power, pending.
+   * - DR30
+     - The locked range, overlap and spacing rows named the ring, which is
+       drawn inside the vco, so sign-off could not judge the spacing row.
+     - Moderate
+     - The rows name the vco. Their benches hold the vco's extraction with
+       the other blocks on their schematics, which is why sign-off labels
+       range and overlap "met on the schematic".
+     - Sign-off measures the spacing row on the spacing bench (15.97 ps worst over 20 samples at tt, 6.07 ps rms per spacing).
+       The README says which blocks each row holds extracted.
+   * - DR31
+     - The fault on a model row (the pump's reference diode) ran only at
+       release, so CI never showed that the bandwidth row catches it.
+     - Moderate
+     - The fault runs in CI, because the whole run holds the budget with it (its model bench reruns took 15.3 CPU-minutes).
+     - CI's faults group: caught by spec:bandwidth, 1.52 to 1.89 MHz over the three corners.
+   * - DR32
+     - The CPU budget did not add up, and the lock and agreement lines sat
+       below the transistor runs' floor of 4.6 CPU-s a simulated ns.
+     - Serious
+     - Lines of 191 CPU-minutes in all, with the transistor runs made
+       faster by merging the extraction's 345 transistors to 50 (within
+       0.002 % of the unmerged netlist in frequency and current at every
+       corner) and by the lane dummy (352 lane devices to 128, clock charge
+       within 3.3 % of a sampler).
+     - Rows vco_merge_agreement and lane_load_charge, and the profile of the
+       clean-clone run in the run notes (The clean-clone ``.ci/run``: 27 min 16 s on 8 cores and 109.5 CPU-minutes, against 105 min 46 s and 530 before.).
+   * - DR33
+     - The spacing budget had no line for the nominal error, which is
+       2.3 ps and raises the chance of a miss from under 1 % to 7 to 24 %.
+     - Serious
+     - Open. A nominal line of 1.0 ps, with its cause found.
+     - Nothing yet. The spacing bench prints the nominal run's errors only
+       when run without samples.
+   * - DR34
+     - The agreement's transistor loop was not in its own lock at the step:
+       its phase was 178 to 209 ps off and its R1 C1 tail swung by about
+       5 % of the step during the record.
+     - Moderate
+     - vctrl and C1 start from the transistors' own settled tuning points,
+       the phase at the step is checked within 20 ps and the record runs
+       to about twice the measured peak.
+     - The agreement bench prints both loops' frequency before the step,
+       the phase at the step and the record length (3.55, 2.91 and 1.90 % at tt, ss and ff, with both loops within 0.02 % of 800 MHz before the step and the transistors -3.8, -5.8 and -2.6 ps from their own lock phase at it).
+   * - DR35
+     - A preset on vctrl alone charges C1 through R1, so vctrl sags by
+       about 31 mV at the first count window at tt and the search can pick
+       band 6 instead of 5.
+     - Moderate
+     - Open. The preset must hold C1's node as well, within 5 mV through
+       every count window.
+     - Nothing yet. The pending row startup_cold_preset holds it.
+   * - DR36
+     - A monitor enable in CTRL would restart the sequence and drop lock
+       for about 2.65 µs.
+     - Moderate
+     - Open. The enable gets its own register at address 6.
+     - Nothing yet. The register is not built.
+   * - DR37
+     - The 56 flip-flops that clock every cycle in lock cost 0.44 to
+       0.49 mW, above the 0.3 mW line before any gating.
+     - Moderate
+     - Open. The counting changes as well as the clocks.
+     - The own row logic_power, pending.

@@ -511,3 +511,68 @@ Logic power over its budget line
    flip-flops set it, not the switching of the counters. Not fixed. Gating
    the clock of the registers that hold still in lock is the likely mend.
    The whole IP stays under the 10 mW limit at about 9.4 mW.
+
+Sign-off over CI's time limit
+   A clean-clone ``.ci/run`` on commit a97edaf took 105 min 46 s on 8 cores
+   and 530 CPU-minutes, against CI's hard limit of 120 minutes, and a 2-core
+   machine could not have finished it. The extraction draws every finger and
+   mirror unit of the vco as its own device (345 transistors), every bench
+   that holds the buffers carried 32 lane samplers (352 transistors), and the
+   benches ran every band at every point, each read before the vco had
+   settled. The command benches now read the vco with its exact parallel
+   devices merged to 50 (within 0.002 % of the unmerged netlist in frequency
+   and supply current at every corner, row vco_merge_agreement), the lanes
+   are a load dummy of the samplers' four clocked devices (row
+   lane_load_charge), and each bench runs only the points its rows need. The
+   clean-clone run of commit 8ddf9d9 took 27 min 16 s and 109.5 CPU-minutes.
+   The run notes give the profile before and after.
+
+Ring bench read before the converter's mirror settled
+   At the start of each point vring dropped by about 0.28 V, which kicked
+   the mirror gate by about 6 mV, and the gate recovered with a time constant
+   near 5 ns. Band 0 at 0.70 V at tt read 272.16 MHz against 269.90 MHz after
+   60 ns, 0.84 % fast. Each point now runs twice: a short start gives the
+   period and the mean vring, and the read starts from that vring with the
+   outputs spaced an eighth of a period apart. The read agrees with a 60 ns
+   run within 0.033 % at every corner (ringbench --settling).
+
+Lane load dummy with its output foot on ground
+   The first sampler_load had the clocked NMOS of the output stage with its
+   source on vss. Its clock charge per edge came out 5.0 % above a sampler's
+   with d low, because in the sampler that source sits on a node that the
+   precharged stage moves. The source now sits on the dummy's x port, held at
+   the level the sampler's own node holds, and the worst difference is 3.3 %
+   (ss, d low).
+
+Detector's first pulse kicked the transistor run at ff
+   Started from the operating point, the detector gave one long pulse when
+   the reference took over. At ff it moved vctrl by 20 mV and left C1 0.4 mV
+   high, so fb walked 17 ps a period through the ten cycles and the spur read
+   -63.1 dBc. The detector now starts reset through an initial condition, and
+   the spur reads -72.5 dBc there (lock bench, working tree).
+
+Spacing snapshot with the divider's clock high
+   The spacing bench starts the ring from a snapshot of its settled cycle. A
+   snapshot taken with p0 above p4 leaves the divider's clock high at the
+   operating point, and ngspice then needed over 2,000 iterations (5.5 to
+   25 s) to find it, more than the short record saved. The snapshot is taken
+   with p0 below p4.
+
+Stage sweeps stepping gmin at -40 °C
+   The noise bench sweeps each buffer stage through its trip at fine steps.
+   At ff and -40 °C every DC point of those sweeps needed gmin stepping (a
+   lone refbuf inverter does it too), which cost about 570 s of the model
+   bench. The sweeps now run coarse and then fine across each trip only,
+   going back along each chain, with the same trip points.
+
+Agreement met with each loop in its own lock
+   The row missed at tt (25.0 %) because the model started at the
+   transistors' vctrl with a tuning table 0.3 % fast, and the transistor loop
+   started from the stand-in's vctrl, 180 to 210 ps off its own lock phase at
+   the step with an R1 C1 tail still moving. The agreement bench now starts
+   the model at its own lock point and the transistors from a vctrl
+   interpolated between two settled vco points 20 mV apart, with en high from
+   the start and the reference lined up from the pump's net current while it
+   copies fb, then trimmed once after two cycles. The model's table still
+   reads 0.16 to 0.29 % fast, which no longer matters. In the clean-clone run
+   of commit 8ddf9d9 the row reads 3.55, 2.91 and 1.90 % at tt, ss and ff.

@@ -2456,3 +2456,198 @@ The ring bench (range and overlap), the spacing bench, the lock bench and the
 model bench were not run at the crossings, so the range, bandwidth, peaking,
 lock and static phase error at the crossings are not known. No crossing was
 run with mismatch samples.
+
+Sign-off cost
+-------------
+
+CI must finish within 120 minutes, on a machine that may have only 2 cores,
+so sign-off has a budget of 200 CPU-minutes. The clean-clone ``.ci/run`` of
+commit a97edaf (empty HOME, 8 cores, little else running) took 105 min 46 s
+of wall time and 530 CPU-minutes (user 527, system 3). Each bench's folder
+time in that run (first file to last, in minutes of wall time on a machine
+running eight jobs, so close to CPU time for the single-threaded benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Sum
+   * - lock
+     - 52.4
+     - 48.7
+     - 65.6
+     - 166.6
+   * - model
+     - 35.1
+     - 40.3
+     - 65.5
+     - 140.9
+   * - agree
+     - 36.9
+     - 34.4
+     - 48.7
+     - 120.0
+   * - spacing, 20 samples at tt
+     -
+     -
+     -
+     - 70.1
+   * - ring
+     - 16.9
+     - 17.9
+     - 22.0
+     - 56.8
+   * - ringstart, pfdcharge, sampler, logic, flow
+     -
+     -
+     -
+     - 20.6
+   * - faults (2), vco configuration, unit tests
+     -
+     -
+     -
+     - about 8
+
+What changed:
+
+* The command benches read the extracted vco with its exact parallel devices
+  merged (``essaline/netlist.py``), 345 transistors to 50. The merge bench
+  holds it to the unmerged netlist: 0.0003, 0.00004 and 0.0018 % at tt, ss
+  and ff in frequency and supply current (row vco_merge_agreement). On the
+  vco with its buffers at tt it cut the analysis from 38.4 to 11.9 s.
+* The lane samplers became ``sampler_load``, their four clocked devices, in
+  every bench that needs the buffers' load but not the lanes' outputs (352
+  transistors to 128). Its clock charge per edge is within 3.05, 3.27 and
+  2.91 % of a sampler's at tt, ss and ff (row lane_load_charge). With the
+  merge, the whole top on transistors now runs at 0.5 to 1.0 CPU-s a
+  simulated ns, against 4.6 before.
+* The ring bench reads each band at the window's two ends only (16 points),
+  each from a start at its own settled vring.
+* The lock bench fits its stand-in at 11 points (every band at the preset
+  level, the searched band over the preset ±0.12 V, two K_CCO points), the
+  settling run takes steps of up to 200 ps, and the transistor run starts
+  with the detector reset and lines up after 42 ns instead of 82 ns.
+* The model bench runs only the vco points the search and the lock points
+  need (24 to 32 instead of 40 and more), seven ISF kicks, and stage sweeps
+  that refine only across each trip.
+* The agreement is a bench of its own that starts each loop in its own lock
+  and records to twice the model's peak (340 to 420 ns after the step).
+* The spacing bench is a command bench on the merged vco, started from a
+  snapshot of its settled cycle, with 8.2 ns a sample instead of 14.
+* With the total well inside the budget, the fault on the model's bandwidth
+  row (cp_reference_diode_wide) runs in CI like the others.
+
+The clean-clone ``.ci/run`` of commit 8ddf9d9 (21 December 2026, empty HOME,
+CI=true, 8 cores, little else running) took 27 min 16 s of wall time and
+109.5 CPU-minutes (user 107.8, system 1.7), with SIGNOFF OPEN on the loop
+(only phase_spacing and logic_power failed, both pending) and SIGNOFF PASS on
+the vco. Its spec stage took 806 s and its faults 645 s. Each bench's CPU in
+minutes (``bench_cpu_s`` where the bench prints it, otherwise its folder time,
+which is close to CPU time for one thread):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Sum
+     - Budget
+   * - lock
+     - 6.5
+     - 5.4
+     - 7.9
+     - 19.8
+     - 45
+   * - model
+     - 5.1
+     - 4.1
+     - 7.2
+     - 16.4
+     - 36
+   * - agree
+     - 8.1
+     - 7.1
+     - 8.0
+     - 23.2
+     - 45
+   * - spacing, 20 samples at tt
+     -
+     -
+     -
+     - 5.1
+     - 10
+   * - ring
+     - 2.1
+     - 2.0
+     - 2.8
+     - 6.9
+     - 15
+   * - flow (user and system time of its steps)
+     -
+     -
+     -
+     - 5.4
+     - 25
+   * - merge
+     - 0.6
+     - 0.5
+     - 0.8
+     - 2.0
+     -
+   * - ringstart, pfdcharge, sampler, sampler_load, logic
+     -
+     -
+     -
+     - 5.8
+     -
+   * - faults: model bench with the pump fault (7.7, 3.3, 4.3), pfdcharge,
+       logic
+     -
+     -
+     -
+     - 17.6
+     -
+   * - vco configuration (start bench, DRC, LVS, extraction), unit tests
+     -
+     -
+     -
+     - 6.9
+     -
+   * - the others and the faults together
+     -
+     -
+     -
+     - 32.3
+     - 15
+   * - total
+     -
+     -
+     -
+     - 109.5
+     - 200
+
+Every line is inside its budget but the last group, which now holds the
+model-row fault (15.3 CPU-minutes) that the plan put outside the lines. The
+whole run is 90 CPU-minutes inside the 200. On 2 cores it would take about
+55 minutes. The longest single bench runs 8.4 minutes, so the wall time on
+8 cores is set by the number of benches rather than by one of them.
+
+Whole loop on transistors with the extracted vco
+------------------------------------------------
+
+``make lock-full`` at tt on a fresh clone of commit dd1a5cf (the lock bench's
+new decks, the merged vco and the lane dummy) ran the whole top on
+transistors from preset band 7 for 2 µs, with vco_extracted = 1. It locked
+(locked = 1) and settled 1.45 µs after release. Over the last 20 cycles the
+phase error is -9.07 ps with a spread of 2.93 ps, the ripple 0.022 mV, the
+spur -74.2 dBc with the measured K_CCO of 1.81 GHz/V at vctrl = 0.849 V, and
+the power 7.23 mW. The refbuf and copy delays are 110.3 and 119.6 ps. The
+transient took 1,501 s of CPU (1,534 s for the bench) against 14,559 s on the
+same cells before the merge and the lane dummy, and the whole command 25 min
+41 s on one core. On the plot (``doc/lock_transient.png``) the loop slips one
+cycle near 0.2 µs and then settles exponentially.

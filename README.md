@@ -35,38 +35,40 @@ drawn block diagram (`doc/block_diagram.png`).
 The table gives each row of the specification at its worst corner. "Extracted"
 means the drawn vco's extraction (capacitance only) with every other block on
 its schematic and estimated wire loads, and "model" the loop model fitted at the
-corner from those blocks. The figures come from the clean-clone run on commit
-7a6e710, except vco_start (`signoff run signoff/vco.toml` on a clean clone of
-22655c2) and the model rows at ff (the model bench alone on a clean clone of
-897d8c9). Jitter is an estimate from simulated sensitivities and device noise.
+corner from those blocks. Every figure comes from the clean-clone `.ci/run` on
+commit 8ddf9d9 (21 December 2026), except vco_start, which comes from the same
+run's `signoff run signoff/vco.toml`. Jitter is an estimate from simulated
+sensitivities and device noise.
 
 | Row | Limit | Worst figure (corner) | Source | Status |
 |---|---|---|---|---|
-| range_low, range_high | ≤ 400 MHz, ≥ 800 MHz | 277 MHz, 1006 MHz (ss) | extracted, ring bench | met |
-| band_overlap | ≥ 5 % | 95 % (ss) | extracted, ring bench | met |
-| phase_spacing | ≤ 8 ps | 18.7 ps (tt, 20 samples) | extracted, spacing bench | unmet, pending |
+| range_low, range_high | ≤ 400 MHz, ≥ 800 MHz | 275 MHz, 1005 MHz (ss) | extracted, ring bench | met |
+| band_overlap | ≥ 5 % | 97 % (ss) | extracted, ring bench | met |
+| phase_spacing | ≤ 8 ps | 16.0 ps (tt, 20 samples) | extracted, spacing bench | unmet, pending |
 | lock_typical, lock_every_corner | locked | locked at every corner | extracted, lock bench | met |
 | static_phase_error | ±150 ps | 5.1 ps (ff) | extracted, settling run | met |
-| reference_spur (stretch -35 dBc) | ≤ -32 dBc | -63.2 dBc (ss) | extracted, transistor run | met |
-| power | ≤ 10 mW at tt | 7.27 mW (tt) | extracted, transistor run | met |
-| bandwidth | 3 to 5 MHz | 3.13 MHz (ss) | model | met |
+| reference_spur (stretch -35 dBc) | ≤ -32 dBc | -62.5 dBc (ss) | extracted, transistor run | met |
+| power | ≤ 10 mW at tt | 7.26 mW (tt) | extracted, transistor run | met |
+| bandwidth | 3 to 5 MHz | 3.14 MHz (ss), 4.64 MHz (ff) | model | met |
 | peaking | ≤ 2 dB | 1.39 dB (ff) | model | met |
-| jitter (stretch 7 ps) | ≤ 10 ps rms | 5.74 ps (ss) | model, estimate | met |
+| jitter (stretch 7 ps) | ≤ 10 ps rms | 5.72 ps (ss) | model, estimate | met |
 | lock_time | ≤ 5 µs | 3.01 µs (ff) | model with the RTL's sequence | met |
-| model_agreement | ≤ 20 % | 25.0 % (tt) | model against extracted | unmet, pending |
+| model_agreement | ≤ 20 % | 3.6 % (tt) | model against extracted | met |
 | sampler_sign | 0 | 0 | schematic, sampler bench | met |
-| logic_bench, reset_unknowns | 0, 0 | 0 of 38, 0 | RTL in Verilator and Icarus | met |
-| monitor_cases | 0 | 0 of 9 | RTL in Verilator (logic bench on commit fdf0b3f) | met |
-| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.072 ns (hold, fast) | routed layout, OpenROAD flow on sky130hd (flow bench on commit 6ff1f49) | met |
+| logic_bench, reset_unknowns | 0, 0 | 0 of 47, 0 | RTL in Verilator and Icarus | met |
+| monitor_cases | 0 | 0 | RTL in Verilator | met |
+| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.072 ns (hold, fast) | routed layout, OpenROAD flow on sky130hd | met |
 | logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 2.10 mW (typical) | routed layout, the flow's estimate | unmet, pending |
 | vco_start | ≥ 3 cycles | 8 cycles (ss) | extracted, start bench | met |
 | ring_common_mode_start (own row) | ≥ 3 cycles | 3 cycles (every corner) | extracted, ringstart bench | met |
 | pfd net charge, slow / fast (own rows) | ≥ 80 % | 91.2 % (tt) / 87.0 % (ff) | schematic, charge bench | met |
+| vco_merge_agreement (own row) | ≤ 0.1 % | 0.0018 % (ff) | extracted, merged against unmerged | met |
+| lane_load_charge (own row) | ≤ 5 % | 3.27 % (ss) | schematic, charge of sampler_load against a sampler | met |
 
 Sign-off needs the command `signoff` (see "Running it"), and only a last line
 of SIGNOFF PASS is signed off. The drawn vco's configuration has passed. The
 loop's configuration has not: its rows marked pending above stand in
-`signoff/pending`, and no release is cut while one does.
+`signoff/pending`, with the cold preset, and no release is cut while one does.
 
 ## Blocks
 
@@ -100,7 +102,8 @@ estimated wire load on every net.
 | cp | current-steering pump with a dump node held at vctrl by a follower, and half-size dummy switches |
 | lpf | R1 = 12.8 kohm (3.2 R2 units: three in series and five in parallel), C1 = 23.75 pF, C2 = 0.3 pF, on cap_mim_m3_1 |
 | startup | two low-Vt PMOS diodes and a transmission gate that hold vctrl at VDD/2 during preset |
-| sampler | TSPC flip-flop, used as lane sampler load and as the monitor's phase sampler |
+| sampler | TSPC flip-flop, the lane sampler and the monitor's phase sampler |
+| sampler_load | the sampler's four clocked devices, the lane load in every bench that needs the phase buffers' load but not the lanes' outputs (clock charge per edge within 3.3 % of a sampler's at every corner) |
 
 The control logic `ctrl` (`rtl/ctrl.sv`, SystemVerilog) holds preset for 16
 reference cycles, searches the band in three binary steps of 40 cycles, closes
@@ -114,13 +117,13 @@ count, flags and phase sum in FREQ_LO, FREQ_HI, PHASE and STATUS until the next
 window ends.
 
 The logic goes through the stock OpenROAD flow on sky130hd with `make flow`
-(`flow/run.sh`, described in `flow/README.rst`), in 10 to 13 minutes on two
-threads. The flow bench on commit 6ff1f49 gave 939 cells (178 flip-flops) in
-9,797 µm² of cells on a 28,010 µm² core, no router or antenna violation, and a
+(`flow/run.sh`, described in `flow/README.rst`), in about 4 minutes and 5.4
+CPU-minutes in the clean-clone run on commit 8ddf9d9. It gave 939 cells in
+9,797 µm² of cells on a 28,011 µm² core, no router or antenna violation, and a
 worst slack of 0.072 ns (hold at the fast corner) with a 5 % derate. The flow
 estimates the logic's power at 2.10 mW at typical with refi and fb at 100 MHz,
 against the 0.3 mW line of the power budget, so that own row is open. With the
-lock bench's 7.27 mW the IP comes to about 9.4 mW, under the 10 mW limit.
+lock bench's 7.26 mW the IP comes to about 9.4 mW, under the 10 mW limit.
 
 The loop model (`essaline/model/`) has a time-stepped view, exact between
 detector and divider events, and a phase-domain view in python-control. Both
@@ -129,16 +132,16 @@ simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 
 ## Results
 
-Every figure here is from the clean-clone `.ci/run` of 20 December 2026 on
-commit 7a6e710 on 8 cores, unless another run is named. Every bench that
-holds the vco simulated its extracted netlist (capacitance only, each run
-prints vco_extracted = 1), and the other blocks their schematics with
-estimated wire loads. The lock bench is the specification's two-run form: a
-settling run (the logic through d_cosim from reset release, every control
-block on transistors, a stand-in for the whole vco fitted to its extraction
-at the corner, and a behavioural divider) and a transistor run (the whole top
-on transistors, started from the settling run's final state, with a 100 ps
-reference phase step halfway). Jitter is an estimate from simulated
+Every figure here is from the clean-clone `.ci/run` of 21 December 2026 on
+commit 8ddf9d9 on 8 cores with an empty HOME, unless another run is named.
+Every bench that holds the vco simulated its extracted netlist (capacitance
+only, each run prints vco_extracted = 1), and the other blocks their
+schematics with estimated wire loads. The lock bench is the specification's
+two-run form: a settling run (the logic through d_cosim from reset release,
+every control block on transistors, a stand-in for the whole vco fitted to its
+extraction at the corner, and a behavioural divider) and a transistor run (the
+whole top on transistors, started from the settling run's final state, with a
+100 ps reference phase step halfway). Jitter is an estimate from simulated
 sensitivities and device noise (`doc/phase_noise.rst`).
 
 | Figure | tt | ss_1v71_105c | ff_1v89_m40c | Limit | Source, run |
@@ -146,54 +149,79 @@ sensitivities and device noise (`doc/phase_noise.rst`).
 | locked | 1 | 1 | 1 | 1 | extracted vco, both runs of the lock bench |
 | searched band at N = 8 (lock bench / model bench) | 5 / 5 | 7 / 7 | 2 / 2 | | extracted vco, settling run; model bench |
 | lock declared after reset release (µs) | 2.65 | 2.65 | 2.65 | | extracted vco, settling run |
-| static phase error (ps) | 1.3 | 0.5 | 5.1 | within ±150 | extracted vco, settling run |
-| reference spur (dBc) | -72.6 | -63.2 | -68.5 | -32 | extracted vco, transistor run |
-| ripple at f_REF on vctrl (mV) | 0.030 | 0.126 | 0.044 | | extracted vco, transistor run |
-| K_CCO at the lock point (GHz/V) | 1.57 | 1.09 | 1.70 | | extracted vco, two transistor points |
+| static phase error (ps) | 1.5 | -0.4 | 5.1 | within ±150 | extracted vco, settling run |
+| reference spur (dBc) | -69.1 | -62.5 | -72.3 | -32 | extracted vco, transistor run |
+| ripple at f_REF on vctrl (mV) | 0.044 | 0.136 | 0.029 | | extracted vco, transistor run |
+| K_CCO at the lock point (GHz/V) | 1.57 | 1.11 | 1.70 | | extracted vco, two transistor points |
 | correction after the phase step, right sign | 1 | 1 | 1 | 1 | extracted vco, transistor run |
-| power, buffers loaded (mW) | 7.27 | 6.89 | 7.89 | 10 (at tt) | extracted vco, transistor run |
-| refbuf / copy delay (ps) | 113.9 / 119.5 | 144.2 / 153.9 | 90.1 / 92.7 | | schematic, transistor run |
-| f_BW, nearest a limit over N = 4 to 8 (MHz) | 3.46 | 3.13 | 4.64 | 3 to 5 | model with the extracted vco, model bench |
-| f_BW at N = 8 / N = 4 (MHz) | 3.46 / 4.28 | 3.13 / 3.91 | 3.86 / 4.57 | | model with the extracted vco, model bench |
+| power, buffers loaded (mW) | 7.26 | 6.89 | 7.88 | 10 (at tt) | extracted vco, transistor run |
+| refbuf / copy delay (ps) | 113.1 / 119.4 | 142.7 / 154.0 | 90.1 / 92.9 | | schematic, transistor run |
+| f_BW at N = 8 / N = 4 (MHz) | 3.46 / 4.28 | 3.14 / 3.91 | 3.85 / 4.57 | 3 to 5 | model with the extracted vco, model bench |
+| f_BW, nearest a limit over N = 4 to 8 (MHz) | 3.46 | 3.14 | 4.64 | 3 to 5 | model with the extracted vco, model bench |
 | peaking, worst over N (dB) | 1.20 | 1.03 | 1.39 | 2 | model with the extracted vco, model bench |
-| jitter, 10 kHz to 50 MHz (ps rms) | 5.60 | 5.74 | 4.91 | 10 (stretch 7) | model with simulated noise, model bench |
+| jitter, 10 kHz to 50 MHz (ps rms) | 5.60 | 5.72 | 4.91 | 10 (stretch 7) | model with simulated noise, model bench |
 | lock time from reset release, worst over N (µs) | 2.71 | 2.68 | 3.01 | 5 | model with the RTL's sequence, model bench |
-| model against transistors after a 1 % step (%) | 25.0 | 12.3 | 15.4 | 20 | model and extracted vco, agreement bench |
-| band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 272 / 1276 | 277 / 1006 | 251 / 1565 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
-| smallest overlap of adjacent bands (%) | 142 | 95 | 199 | 5 | extracted vco, ring bench |
-| worst adjacent spacing error, 20 samples (ps) | 18.7 | | | 8 | extracted vco, spacing bench (tt only) |
-| vco start from the common-mode state (cycles) | 10 | 8 | 12 | 3 | extracted vco, start bench (`signoff run signoff/vco.toml` on a clone of commit 22655c2, SIGNOFF PASS) |
+| model against transistors after a 1 % step (%) | 3.55 | 2.91 | 1.90 | 20 | model and extracted vco, agreement bench |
+| output frequency before the step, transistors / model (MHz) | 800.095 / 799.999 | 800.131 / 800.000 | 800.026 / 800.001 | within 0.05 % of 800 | agreement bench |
+| transistors' phase at the step, from their own lock / absolute (ps) | -3.8 / -14.5 | -5.8 / -33.6 | -2.6 / -0.1 | within 20 (own lock) | agreement bench |
+| peak of the response after the step, transistors / model (ns) | 149 / 169 | 198 / 208 | 159 / 159 | | agreement bench, recorded to twice the model's peak |
+| band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 270 / 1277 | 275 / 1005 | 250 / 1568 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
+| smallest overlap of adjacent bands (%) | 144 | 97 | 204 | 5 | extracted vco, ring bench |
+| worst adjacent spacing error, 20 samples (ps) | 16.0 (13 over 8 ps, 6.07 ps rms per spacing) | | | 8 | extracted vco, spacing bench (tt only) |
+| vco start from the common-mode state (cycles) | 10 | 8 | 12 | 3 | extracted vco, start bench (`signoff run signoff/vco.toml`) |
 | net charge of pfd and cp, fb 25 % slow / 50 % fast (% of ideal) | 91.2 / 88.2 | 91.3 / 88.5 | 91.4 / 87.0 | 80 | schematic, charge bench |
 | monitor sampler, wrong signs | 0 | 0 | 0 | 0 | schematic, sampler bench |
 | ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | extracted vco, ringstart bench |
-| logic bench failures / cases, monitor failures / cases, reset unknowns | 0 / 38, 0 / 9, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus |
+| merged against unmerged vco, frequency and current (%) | 0.0003 | 0.00004 | 0.0018 | 0.1 (own row) | extracted vco, merge bench |
+| sampler_load against a sampler, clock charge per edge (%) | 3.05 | 3.27 | 2.91 | 5 (own row) | schematic, sampler_load bench |
+| logic bench failures / cases, monitor failures, reset unknowns | 0 / 47, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus |
 
-The extracted vco runs at 0.82 to 0.83 of its schematic at every corner
-(band 7 at 1.20 V: 1273 against 1537 MHz at tt, 1002 against 1204 MHz at ss,
-1561 against 1905 MHz at ff, from `signoff sim benches/tuning.toml band7` with
-and without `--schematic`), so the band search lands higher than on the
-schematic, and band 7 still reaches 800 MHz at ss at vctrl = 0.92 V.
+The phase at the step is checked against the transistor loop's own lock phase,
+the static phase error that the pump's mismatch leaves across R1 (the absolute
+figure is printed beside it). At ss the loop sits with fb about 28 ps early in
+its own lock, which is why the absolute figure there is larger.
 
-The locked rows on range, overlap and spacing name the ring, which is drawn
-inside the vco. Sign-off therefore prints the range and overlap rows as "met
-on the schematic", though the ring bench ran the extracted vco, and it can't
-judge the spacing row on the spacing deck, which holds the vco. Spacing fails
-on the extracted vco and stays in `signoff/pending`, as does the agreement row,
-which misses at tt (`doc/failures.rst`). In that run the model bench failed at
-ff, because band 0 at 0.70 V gave too few ring cycles in its record on the
-extracted vco. The bench now runs such a point again with a longer record,
-and the model figures at ff in the table come from `signoff sim
-signoff/essaline.toml model --corner ff_1v89_m40c` on a fresh clone of commit
-897d8c9, which met all four rows. Jitter by source at
-ss is ring 1.47, vi 3.93, R1 3.24, pump 1.98 and phase buffers 0.97 ps rms,
-with the converter's noise from the schematic vi.
+The range, overlap and spacing rows name the vco. Their benches hold the vco's
+extraction (vi and ring, drawn as one block) with the phase buffers, the
+divider, its dummies and the lane loads on their schematics. Sign-off
+therefore prints range and overlap as "met on the schematic", which describes
+that mixed bench: with vi and ring dropped from the ring bench's cell list it
+gives the same label and the same figures, so the vco in it is the extraction
+either way. The spacing row is judged on the spacing bench, which holds the
+same mix, and it fails: 16.0 ps worst over the 20 samples at tt, from ring and
+phase-buffer mismatch each above its share (`doc/failures.rst`). It stays in
+`signoff/pending`.
 
-`doc/lock_transient.png` is still the whole transistor run of the first loop's
-cells (`make lock-full` has not been run on the present cells). Long runs
-outside CI, the crossings of the specification's ranges and the CPU
-time of each bench are recorded in `doc/run_notes.rst`, and each design failure
-with its cause and fix in `doc/failures.rst`. The review findings and the run
-that covers each are in `doc/design_review.rst`.
+The command benches read the extracted vco with its exact parallel devices
+merged: transistors of one model and size on the same four nets become one
+instance with `m` (345 transistors to 50), with the junction areas and
+perimeters averaged over each group, so every net keeps its total. The own row
+vco_merge_agreement holds the merged netlist to the unmerged one at every
+corner. The kit scales its mismatch as 1/sqrt(l·w·mult) and its inner device
+takes neither m nor mult, so each merged line carries `mult` beside `m`, and
+the spacing bench's mismatch samples draw one value for each merged group with
+the group's own sigma. The lane samplers are the load dummy `sampler_load`
+wherever a bench needs the buffers' load and not the lanes' outputs, and the
+own row lane_load_charge holds its clock charge per edge to a sampler's.
+
+Four faults, each a slip a designer could make, are planted as patches on a
+copy, and the run caught every one: the logic's lock window set to 32 cycles
+(logic bench, 10 failures), the detector's feedback input wired to refi (net
+charge -137 % at ff), the pump's reference diode drawn twice as wide
+(bandwidth 1.52 to 1.89 MHz at the three corners) and the ring load's gate on
+its drain in the layout (LVS, in the vco's configuration). The pump fault
+reruns the model bench at every corner and runs in CI, because the whole run
+stays well inside its 200 CPU-minutes with it.
+
+`doc/lock_transient.png` is the whole loop on transistors with the extracted
+vco at tt (`make lock-full` on a fresh clone of commit dd1a5cf): preset band 7,
+released at 100 ns, locked with one cycle slip near 0.2 µs, settled 1.45 µs
+after release, a phase error of -9.1 ps with a spread of 2.9 ps, a spur of
+-74.2 dBc and 7.23 mW, in 1,534 s of CPU. Long runs outside CI, the crossings
+of the specification's ranges and the CPU time of each bench are recorded in
+`doc/run_notes.rst`, and each design failure with its cause and fix in
+`doc/failures.rst`. The review findings and the run that covers each are in
+`doc/design_review.rst`.
 
 ## Running it
 
@@ -207,7 +235,8 @@ prints.
 
 Two commands set up a fresh machine. The first runs the main job, the whole
 loop on transistors at tt from preset, and writes `doc/lock_transient.png`
-(about 70 minutes on one core):
+(25 min 41 s on one core, the package install included, on a fresh clone of
+commit dd1a5cf):
 
     python3 -m pip install -r requirements.txt && make lock-full
 
@@ -218,8 +247,11 @@ the vco:
 
     python3 -m pip install -r requirements.txt && make test
 
-`make layout` draws the vco into `build/gds/vco.gds` and `make layout-png`
-renders `doc/vco_layout.png`. `make lock`, `make ring`, `make model`, `make agree`, `make pfdcharge`,
+The second took 27 min 16 s and 109.5 CPU-minutes on 8 cores (the
+clean-clone run on commit 8ddf9d9); on a 2-core machine it needs about an
+hour. `make layout` draws the vco into `build/gds/vco.gds` and `make
+layout-png` renders `doc/vco_layout.png`. `make lock`, `make ring`, `make
+model`, `make agree`, `make merge`, `make sampler_load`, `make pfdcharge`,
 `make sampler` and `make ringstart` run one bench at tt (`CORNER=ss_1v71_105c`
 for another corner), and `make spacing` runs the 20 mismatch samples. `make
 logic` runs the Icarus reset test and the cocotb cases, `make cosim` builds the
