@@ -121,9 +121,12 @@ Ports
 
 The analog top (``cells/essaline.sp``) and the logic (``rtl/ctrl.sv``) are
 delivered separately and are joined by the nets below. The lane samplers are
-not part of the IP. Every phase output was characterised with four sampler
-clock inputs (``cells/sampler.sp``) and 50 fF of route, and a heavier load
-will slow the edges and move the phase spacing.
+not part of the IP. Every phase output was characterised with four lane loads
+and 50 fF of route, and a heavier load will slow the edges and move the phase
+spacing. Each lane load (``cells/sampler_load.sp``) holds the four clocked
+devices of the sampler (``cells/sampler.sp``) as gate capacitors, and the own
+row lane_load_charge holds its clock charge per edge within 5 % of a
+sampler's.
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +258,8 @@ After reset the sequence runs without help from the host:
 
 The shortest lock time this sequence allows is 2.64 µs. In the lock bench's
 settling run (the logic in Verilator through d_cosim, every control block on
-transistors and a stand-in fitted to the extracted vco) lock was declared
-2.65 µs after reset release at all three corners (run A).
+transistors and a stand-in fitted at 11 points of the extracted vco) lock was
+declared 2.65 µs after reset release at all three corners (run A).
 
 With the band override enabled (CTRL bit 4) the search is skipped and the code
 written to BAND is used from the start of preset. A write to CTRL starts the
@@ -420,9 +423,18 @@ Every figure below names its source in one of three ways:
   from block simulations of the extracted vco and the other blocks'
   schematics in the same run.
 
-Each figure comes from one of the runs below. The figures of run A are
-recorded in the run notes (section "Clean-clone run on the extracted vco") and
-in the README's results of that run.
+The command benches read the extraction with its exact parallel devices
+merged. Transistors of one model and size with the same gate, bulk and pair
+of drain and source become one instance with m and mult set to their count,
+and their junction areas and perimeters are averaged, which takes the vco
+from 345 transistors to 50. The kit scales its mismatch as
+1/sqrt(l·w·mult), so a merged device draws the combined mismatch of the
+devices it replaces. The own row vco_merge_agreement holds the merged vco to
+the unmerged one. In every bench that loads the phase buffers the lane
+samplers are the lane loads described under Ports.
+
+Most figures come from run A below. A figure from another run names that run
+or its command where it appears.
 
 .. list-table::
    :header-rows: 1
@@ -431,27 +443,18 @@ in the README's results of that run.
      - Command
      - Result
    * - A
-     - ``.ci/run`` on a fresh clone of commit 7a6e710 (20 December 2026,
-       8 cores)
-     - SIGNOFF FAIL. The model bench stopped at ff on a short record, and the
-       agreement row missed at tt
+     - ``.ci/run`` on a fresh clone of commit 8ddf9d9 (21 December 2026,
+       empty HOME, CI=true, 8 cores, 27 min 16 s)
+     - essaline SIGNOFF OPEN, with phase_spacing and logic_power open and
+       the three faults caught. vco SIGNOFF PASS
    * - B
-     - ``signoff run signoff/vco.toml`` on a fresh clone of commit 22655c2
-     - SIGNOFF PASS
-   * - C
-     - ``signoff sim signoff/essaline.toml model --corner ff_1v89_m40c`` on a
-       fresh clone of commit 897d8c9, with the model bench's record fix
-     - the bench's four rows met at ff
-   * - D
-     - ``signoff sim signoff/essaline.toml logic --corner tt`` on commit
-       fdf0b3f, with the monitor
-     - 47 cases, 0 failures, 0 monitor failures, 0 unknown outputs
-   * - E
-     - ``signoff sim signoff/essaline.toml flow --corner tt`` on commit
-       6ff1f49, with the monitor (the stock OpenROAD flow on sky130hd, two
-       threads, 12 min 41 s)
-     - the six flow rows met; 939 cells, 9,797 µm² of cells on a 28,010 µm²
-       core, 2.10 mW at typical
+     - ``make lock-full`` at tt on a fresh clone of commit dd1a5cf
+       (extracted vco, one core)
+     - locked. 1,534 s of CPU, 25 min 41 s for the whole command
+
+The faults of run A include cp_reference_diode_wide, a pump fault that the
+bandwidth row catches (1.52 MHz at ss). It runs in CI with the other two and
+not only in the release check.
 
 Jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -471,31 +474,31 @@ transient.
      - Status
    * - range_low, band 0 at vctrl = 0.70 V
      - ≤ 400 MHz
-     - 272
-     - 277
-     - 251
+     - 270
+     - 275
+     - 250
      - extracted, ring bench
      - A
      - met
    * - range_high, band 7 at vctrl = 1.20 V
      - ≥ 800 MHz
-     - 1276
-     - 1006
-     - 1565
+     - 1277
+     - 1005
+     - 1568
      - extracted, ring bench
      - A
      - met
    * - band_overlap, smallest of adjacent bands
      - ≥ 5 %
-     - 142
-     - 95
-     - 199
+     - 144
+     - 97
+     - 204
      - extracted, ring bench
      - A
      - met
    * - phase_spacing, worst adjacent error over 20 mismatch samples
      - ≤ 8 ps
-     - 18.7
+     - 15.97
      - not run
      - not run
      - extracted, spacing bench
@@ -519,43 +522,43 @@ transient.
      - met
    * - static_phase_error
      - ±150 ps
-     - 1.3
-     - 0.5
+     - 1.5
+     - -0.4
      - 5.1
      - extracted, settling run
      - A
      - met
    * - reference_spur
      - ≤ -32 dBc
-     - -72.6
-     - -63.2
-     - -68.5
+     - -69.1
+     - -62.5
+     - -72.3
      - extracted, transistor run
      - A
      - met
    * - reference_spur_stretch
      - ≤ -35 dBc
-     - -72.6
-     - -63.2
-     - -68.5
+     - -69.1
+     - -62.5
+     - -72.3
      - extracted, transistor run
      - A
      - stretch, met
    * - power, buffers loaded
      - ≤ 10 mW at tt
-     - 7.27
+     - 7.26
      - 6.89
-     - 7.89
+     - 7.88
      - extracted, transistor run
      - A
      - met (judged at tt)
    * - bandwidth, nearest a limit over N = 4 to 8
      - 3 to 5 MHz
      - 3.46
-     - 3.13
+     - 3.14
      - 4.64
      - model
-     - A, C at ff
+     - A
      - met
    * - peaking, worst over N
      - ≤ 2 dB
@@ -563,23 +566,23 @@ transient.
      - 1.03
      - 1.39
      - model
-     - A, C at ff
+     - A
      - met
    * - jitter, 10 kHz to 50 MHz, estimate
      - ≤ 10 ps rms
      - 5.60
-     - 5.74
+     - 5.72
      - 4.91
      - model with simulated noise
-     - A, C at ff
+     - A
      - met
    * - jitter_stretch, estimate
      - ≤ 7 ps rms
      - 5.60
-     - 5.74
+     - 5.72
      - 4.91
      - model with simulated noise
-     - A, C at ff
+     - A
      - stretch, met
    * - lock_time from reset release, worst over N
      - ≤ 5 µs
@@ -587,16 +590,16 @@ transient.
      - 2.68
      - 3.01
      - model with the RTL's sequence
-     - A, C at ff
+     - A
      - met
    * - model_agreement after a 1 % reference step
      - ≤ 20 %
-     - 25.0
-     - 12.3
-     - 15.4
-     - model against extracted
+     - 3.55
+     - 2.91
+     - 1.90
+     - model against extracted, agreement bench
      - A
-     - unmet at tt, open
+     - met
    * - sampler_sign, wrong signs at ±100 ps
      - 0
      - 0
@@ -619,7 +622,7 @@ transient.
      -
      -
      - RTL in Verilator
-     - D
+     - A
      - met
    * - reset_unknowns, unknown outputs after reset
      - 0
@@ -635,7 +638,7 @@ transient.
      -
      -
      - OpenROAD flow, sky130hd
-     - E
+     - A
      - met
    * - flow_antenna, antenna violations
      - 0
@@ -643,7 +646,7 @@ transient.
      -
      -
      - OpenROAD flow, sky130hd
-     - E
+     - A
      - met
    * - flow_setup_slow, setup slack, 5 % derate
      - ≥ 0 ns
@@ -651,7 +654,7 @@ transient.
      -
      -
      - OpenROAD flow, slow corner
-     - E
+     - A
      - met
    * - flow_hold_slow, hold slack, 5 % derate
      - ≥ 0 ns
@@ -659,7 +662,7 @@ transient.
      -
      -
      - OpenROAD flow, slow corner
-     - E
+     - A
      - met
    * - flow_setup_fast, setup slack, 5 % derate
      - ≥ 0 ns
@@ -667,7 +670,7 @@ transient.
      -
      -
      - OpenROAD flow, fast corner
-     - E
+     - A
      - met
    * - flow_hold_fast, hold slack, 5 % derate
      - ≥ 0 ns
@@ -675,7 +678,7 @@ transient.
      -
      -
      - OpenROAD flow, fast corner
-     - E
+     - A
      - met
    * - vco_start, cycles from the common-mode state, worst band
      - ≥ 3 cycles
@@ -683,7 +686,7 @@ transient.
      - 8
      - 12
      - extracted, start bench
-     - B
+     - A
      - met
    * - ring_common_mode_start (own row)
      - ≥ 3 cycles
@@ -691,6 +694,22 @@ transient.
      - 3
      - 3
      - extracted, ringstart bench
+     - A
+     - met
+   * - vco_merge_agreement, merged against unmerged vco (own row)
+     - ≤ 0.1 %
+     - 0.0003
+     - 0.00004
+     - 0.0018
+     - extracted, merge bench
+     - A
+     - met
+   * - lane_load_charge, lane load against a sampler (own row)
+     - ≤ 5 %
+     - 3.05
+     - 3.27
+     - 2.91
+     - schematic, lane load bench
      - A
      - met
    * - pfd_net_charge_slow, fb 25 % slow (own row)
@@ -715,7 +734,7 @@ transient.
      -
      -
      - routed layout, OpenROAD flow's estimate
-     - E
+     - A
      - open
 
 The logic rows run once, because no process corner bears on a Verilator or
@@ -723,12 +742,57 @@ Icarus run, and the flow runs its own slow and fast corners. The power limit
 applies at tt alone, and the figures at ss and ff are printed for reference.
 The mismatch run of the spacing bench runs at tt only.
 
-Sign-off prints range_low, range_high and band_overlap as met on the
-schematic, although the ring bench ran the extracted vco (it prints
-vco_extracted = 1). The rows name the ring, which has no layout of its own
-because it is drawn inside the vco. For the same reason sign-off cannot judge
-phase_spacing on the spacing deck, which holds the vco, and the figure above
-is the bench's own output.
+Sign-off judges range_low, range_high, band_overlap and phase_spacing on the
+vco, which holds the ring, and the ring and spacing benches ran its
+extraction (they print vco_extracted = 1 and vco_devices = 50). It notes the
+two stretch rows as met on the schematic because the lock and model benches
+also hold blocks that have no layout, although both ran the extracted vco.
+
+Benches
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+   * - ring
+     - every band at the two ends of the control window, 0.70 and 1.20 V,
+       with the phase buffers, the divider and the lane loads. Each point
+       starts from a snapshot of the ring's cycle to find its settled vring,
+       and is read in a second run that starts from that vring, so nothing
+       kicks the converter's mirror gate
+   * - spacing
+     - the vco, its phase buffers, the divider and the lane loads at band 5
+       and vctrl = 0.92 V, one mismatch draw a run, started from a snapshot
+       of the settled cycle. The spacings are averaged over three cycles
+   * - lock
+     - the specification's two runs. The settling run holds the logic in
+       Verilator through d_cosim, every control block on transistors and a
+       stand-in for the vco fitted at 11 points: every band at the preset
+       level, and the searched band at the preset ±0.12 V and at a first
+       guess of its lock point. The transistor run holds the whole loop on
+       transistors, started in lock. Two more vco points 20 mV either side
+       of the lock point give K_CCO, which sets that start
+   * - model
+     - block benches at the corner that fit the loop model, then the model.
+       The vco runs only at the points that the band search and the lock
+       points need, and the ring's impulse sensitivity comes from seven
+       charge kicks
+   * - agree
+     - the model and the whole loop on transistors after a 1 % reference
+       step at N = 8, each started in its own lock. The model starts at its
+       own lock point for 8 f_REF. The transistors start with vctrl and C1
+       at the lock point of their own settled tuning points. Before the step
+       each loop must run within 0.05 % of 8 f_REF and the transistors'
+       phase must lie within 20 ps of their own lock phase. The record runs
+       to twice the model's predicted peak
+   * - merge
+     - the merged and the unmerged vco at band 5 and VDD/2, with its phase
+       buffers as load, compared in frequency and supply current
+   * - sampler_load
+     - the clock charge per edge of a lane load against a lane sampler, both
+       edges with d low and high, on an 800 MHz clock from a kit driver
 
 Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~
@@ -745,55 +809,115 @@ Other characteristics
      - 5 / 5
      - 7 / 7
      - 2 / 2
-     - extracted, A (model bench at ff from C)
+     - extracted, A
    * - lock declared after reset release (µs)
      - 2.65
      - 2.65
      - 2.65
      - extracted, settling run, A
+   * - vctrl in lock at N = 8 (V)
+     - 0.900
+     - 0.918
+     - 0.943
+     - extracted, settling run, A
    * - K_CCO at the lock point (GHz/V)
      - 1.57
-     - 1.09
+     - 1.11
      - 1.70
      - extracted, two transistor points, A
    * - ripple at f_REF on vctrl (mV)
-     - 0.030
-     - 0.126
      - 0.044
+     - 0.136
+     - 0.029
+     - extracted, transistor run, A
+   * - refbuf delay / copy delay in the pfd (ps)
+     - 113.1 / 119.4
+     - 142.7 / 154.0
+     - 90.1 / 92.9
      - extracted, transistor run, A
    * - f_BW at N = 8 / N = 4 (MHz)
      - 3.46 / 4.28
-     - 3.13 / 3.91
-     - 3.86 / 4.57
-     - model, A (ff from C)
+     - 3.14 / 3.91
+     - 3.85 / 4.57
+     - model, A
    * - vco area
      - 5,502 µm²
      -
      -
-     - layout, B
+     - layout, A
    * - vco wiring capacitance
      - 944.5 fF
      -
      -
-     - extraction, ``signoff extract`` on commit 18926b0
+     - extraction, A
 
 The extracted vco runs at 0.82 to 0.83 of its schematic at every corner. Band
 7 at vctrl = 1.20 V gives 1273 MHz against 1537 MHz at tt, 1002 against
 1204 MHz at ss and 1561 against 1905 MHz at ff (``signoff sim
 benches/tuning.toml band7 --corner CORNER``, with and without
-``--schematic``). The search therefore lands on a higher band than on the
-schematic, and band 7 still reaches 800 MHz at ss with vctrl at 0.92 V.
+``--schematic``, on the layout of commit 54841cd, run notes, section "vco
+extracted against schematic"). The ring bench of run A gives 1277, 1005 and
+1568 MHz there on the final layout. The search therefore lands on a higher
+band than on the schematic, and band 7 still reaches 800 MHz at ss with vctrl
+at 0.92 V.
+
+Whole loop on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run B holds every analog block on transistors, with the extracted vco and the
+logic's outputs as static levels (band 7 forced, N = 8). Preset is released
+at 100 ns, and the reference's first edge comes 2 ns ahead of a divided
+edge. The loop slips
+one cycle near 0.2 µs and then settles exponentially (see the plots). The lock
+bench of run A is set beside it, but that bench settles in band 5 at tt, so
+vctrl and K_CCO differ between the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Run B, whole loop
+     - Run A, lock bench
+   * - locked
+     - 1
+     - 1
+   * - settled after release of preset
+     - 1.45 µs
+     -
+   * - static phase error
+     - -9.07 ps, spread 2.93 ps
+     - 1.49 ps, spread 0.65 ps (settling run)
+   * - ripple at f_REF on vctrl
+     - 0.022 mV
+     - 0.044 mV
+   * - reference spur
+     - -74.2 dBc
+     - -69.1 dBc
+   * - power
+     - 7.23 mW
+     - 7.26 mW
+   * - vctrl in lock
+     - 0.849 V (band 7)
+     - 0.900 V (band 5)
+   * - K_CCO at the lock point
+     - 1.81 GHz/V
+     - 1.57 GHz/V
+   * - refbuf delay / copy delay
+     - 110.3 / 119.6 ps
+     - 113.1 / 119.4 ps
+   * - CPU
+     - 1,534 s
+     - 387 s
 
 Power by block
 ~~~~~~~~~~~~~~
 
 The power row is the mean supply current of the whole top on transistors over
 the steady cycles of the lock bench's transistor run, times vdd. It includes
-the phase buffers driving their lane loads, but not the lane samplers'
-internal current, which runs from their own supply, and not the logic, whose
-outputs are static levels in that run. No run splits the total by block, so
-the table sets the design budget beside the nearest figures that a bench
-measured on its own.
+the phase buffers driving their lane loads, but not the lane loads' own
+supply, nor the logic, whose outputs are static levels in that run. No run
+splits the total by block, so the table sets the design budget beside the
+nearest figures that a bench measured on its own.
 
 .. list-table::
    :header-rows: 1
@@ -820,32 +944,30 @@ measured on its own.
      - 0.3
      - 2.10, over its line (own row logic_power, open)
      - routed layout, the OpenROAD flow's estimate at typical with refi and fb
-       at 100 MHz and default activity, E
+       at 100 MHz and default activity, A
    * - total
      - 8.8 (limit 10)
-     - 7.27 without the logic, about 9.4 with it
-     - extracted, lock bench transistor run, A, and the flow's estimate, E
+     - 7.26 without the logic, about 9.4 with it
+     - extracted, lock bench transistor run, and the flow's estimate, A
 
 The phase buffers are over their share of the budget and the vco well under
-it. The spacing bench, which holds the eight buffers, the 32 lane samplers
-with their internal current, the divider and its dummies, drew 5.25 mW on
-average over its 20 mismatch samples at tt on the extracted vco, at 803 to
-856 MHz (``signoff sim signoff/essaline.toml spacing --corner tt --samples
-20``, run notes, section "Phase spacing on the extracted vco").
+it. The spacing bench, which holds the eight buffers with their lane loads,
+the divider and its dummies, drew 4.80 mW on average from vdd and the lanes'
+supply over its 20 mismatch samples at tt on the extracted vco, at 802 to
+858 MHz (run A).
 
 Jitter by source
 ~~~~~~~~~~~~~~~~
 
 The integrated jitter is an estimate from simulated sensitivities and device
 noise. The ring's noise comes from the impulse sensitivity function, read from
-small charge kicks in one transient of the loaded vco, and the device noise
-from ``.noise`` at the cycle's bias points. The converter, R1, the pump and the
-phase buffers come from ``.noise`` at their operating points. The loop model
-shapes each source by its own transfer to the output. The figures below come
-from ``signoff sim signoff/essaline.toml model --corner ss_1v71_105c`` on
-commit 12258f5 (extracted vco, converter noise from the schematic vi), the
-corner of the jitter budget. That run gave 5.73 ps in all, and run A gave
-5.74 ps.
+seven small charge kicks in one transient of the loaded vco, and the device
+noise from ``.noise`` at the cycle's bias points. The converter, R1, the pump
+and the phase buffers come from ``.noise`` at their operating points. The loop
+model shapes each source by its own transfer to the output. The figures below
+come from the model bench of run A at ss, the corner of the jitter budget,
+with the kicks on the extracted vco and the converter's noise from the
+schematic vi.
 
 .. list-table::
    :header-rows: 1
@@ -855,10 +977,10 @@ corner of the jitter budget. That run gave 5.73 ps in all, and run A gave
      - Estimate (ps rms)
    * - ring
      - 4
-     - 1.46
+     - 1.42
    * - vi, with R2 and the PMOS mirror
      - 4.5
-     - 3.92
+     - 3.93
    * - R1 and cp
      - 4
      - 3.78 (R1 3.23, cp 1.97)
@@ -870,7 +992,7 @@ corner of the jitter budget. That run gave 5.73 ps in all, and run A gave
      - 0.97
    * - sum in power (limit 10, stretch 7)
      - 7.4
-     - 5.73
+     - 5.72
 
 The pfd and the divider have no DC trip at which their noise can be read, so
 the reference path is taken as four refbuf edges. Only one ring node is
@@ -891,11 +1013,11 @@ Plots
 .. figure:: lock_transient.png
    :width: 80%
 
-   Whole loop on transistors at tt, vctrl and phase error from preset. Made
-   by ``make lock-full`` (``signoff sim benches/full.toml lock_full --corner
-   tt``). The image in the repository is still the run of the first loop's
-   cells on the schematic. A run on the extracted vco was started and had
-   not finished when this datasheet was last built.
+   Whole loop on transistors at tt with the extracted vco, vctrl and phase
+   error from preset, band 7 forced (run B). Made by ``make lock-full``
+   (``signoff sim benches/full.toml lock_full --corner tt``). Preset is
+   released at the dashed line. The loop slips one cycle near 0.2 µs and
+   then settles exponentially to -9.07 ps at vctrl = 0.849 V.
 
 .. figure:: phase_noise.png
    :width: 80%
@@ -905,10 +1027,12 @@ Plots
    sim benches/noise.toml phase_noise --corner ss_1v71_105c``), which fits
    the loop with the model bench and runs the reduced noise bench at the
    N = 8 lock point, with the kicks on the extracted vco and the converter's
-   noise from the schematic vi. The run on a fresh clone of commit 54ad50c
+   noise from the schematic vi. The plot is the run on a fresh clone of
+   commit 54ad50c, made before the reduced bench went from 9 kicks to 7. It
    locked in band 7 at vctrl = 0.917 V and gave 5.74 ps rms from 10 kHz to
    50 MHz in all (ring 1.47, vi 3.93, R1 3.24, cp 1.98, reference path 0.19
-   and buffers 0.97 ps), as the model bench gave at ss in run A.
+   and buffers 0.97 ps), against 5.72 ps from the model bench at ss in
+   run A.
 
 .. figure:: vco_layout.png
    :width: 50%
@@ -921,31 +1045,23 @@ Plots
 Known limitations
 -----------------
 
-The first five items below stand in the sign-off's pending list, and no
+The first three items below stand in the sign-off's pending list, and no
 release is cut while one does. The last two are limits of what was
 simulated.
 
 * Phase spacing misses its row. The worst adjacent spacing error over 20
-  mismatch samples at tt is 18.7 ps against 8 ps on the extracted vco, with 18
-  samples over (run A). The ring's mismatch and the phase buffers'
-  mismatch are each above their share. The best figure is 13.7 ps, from the same 20-sample
-  command on the schematic of the first ring with the resized buffer (run
-  notes, section "Phase spacing"), and three attempts are recorded in the
-  design failures.
-* The model and the transistors differ by 25.0 % of a 1 % reference step at tt
-  on the extracted vco, against 20 % (run A). It was 6.8 % on the schematic
-  before the vco was drawn (clean-clone run on commit f0b9c63). The
-  transistors enter the step at 799.5 MHz, where the model's fitted tuning
-  gives 802.0 MHz at the same vctrl, and that offset is most of the miss. The
-  model bench reads each tuning point while the extracted vco is still
-  settling. Reading each point settled gave 4.93 % at tt (agreement bench on
-  commit 8c00413), but that change has not been run at ss and ff and is not
-  in the bench yet.
+  mismatch samples at tt is 15.97 ps against 8 ps on the extracted vco, with
+  13 samples over and 6.07 ps rms for each spacing (run A). The ring's
+  mismatch and the phase buffers' mismatch are each above their share. The
+  best figure is 13.7 ps, from the same 20-sample command on the schematic
+  of the first ring with the resized buffer (run notes, section "Phase
+  spacing"), and three attempts are recorded in the design failures.
 * The logic's power is 2.10 mW at typical in the OpenROAD flow's estimate
-  (run E), seven times the 0.3 mW that the plan's budget gives it. With every
-  data activity at zero it is still 1.50 mW, so the clock tree and the
-  registers' clock pins alone exceed the line. The whole IP comes to about
-  9.4 mW at tt, under the 10 mW limit, but the own row logic_power is open.
+  (run A), seven times the 0.3 mW that the plan's budget gives it. With every
+  data activity at zero it is still 1.50 mW (design failures, section "Logic
+  power over its budget line"), so the clock tree and the registers' clock
+  pins alone exceed the line. The whole IP comes to about 9.4 mW at tt,
+  under the 10 mW limit, but the own row logic_power is open.
 * From power-up, C1 needs up to 4.0 µs (3.97 µs) to reach the preset level
   through the start-up circuit (startup bench on the schematic at ss, 1.71 V
   and -40 °C, in the crossings run on commit 097c989),
@@ -953,10 +1069,10 @@ simulated.
   sequence from a cold filter yet.
 * The converter's noise in the jitter estimate comes from the schematic vi,
   and the pfd and divider noise is assumed, not simulated.
-* The model, lock, ring, spacing and agreement benches were not run at the
-  crossings of the specification's ranges (slow and cold, fast and hot at low
-  supply, passives against transistors). Every block's shortest bench ran
-  there, the vco's start benches on its extraction and the other blocks on
+* The model, lock, ring, spacing, agreement, merge and lane load benches
+  were not run at the crossings of the specification's ranges (slow and
+  cold, fast and hot at low supply, passives against transistors). Every
+  block's shortest bench ran there, the vco's start benches on its extraction and the other blocks on
   their schematics, and each met its row or its own check (run notes,
   section "Crossings with the extracted vco"). The start from a cold filter
   above is the exception.

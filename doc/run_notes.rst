@@ -2527,7 +2527,8 @@ What changed:
 * The ring bench reads each band at the window's two ends only (16 points),
   each from a start at its own settled vring.
 * The lock bench fits its stand-in at 11 points (every band at the preset
-  level, the searched band over the preset ±0.12 V, two K_CCO points), the
+  level, and three more on the searched band over the preset ±0.12 V), with
+  two more points for K_CCO, against 32 and 2 before. The
   settling run takes steps of up to 200 ps, and the transistor run starts
   with the detector reset and lines up after 42 ns instead of 82 ns.
 * The model bench runs only the vco points the search and the lock points

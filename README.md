@@ -185,9 +185,10 @@ The range, overlap and spacing rows name the vco. Their benches hold the vco's
 extraction (vi and ring, drawn as one block) with the phase buffers, the
 divider, its dummies and the lane loads on their schematics. Sign-off
 therefore prints range and overlap as "met on the schematic", which describes
-that mixed bench: with vi and ring dropped from the ring bench's cell list it
-gives the same label and the same figures, so the vco in it is the extraction
-either way. The spacing row is judged on the spacing bench, which holds the
+that mixed bench. A trial of the earlier ring bench with vi and ring dropped
+from its cell list gave the same label and the same figures (272.16 and
+1276.2 MHz at tt), so the vco in it is the extraction either way; that trial
+was not repeated on the present bench. The spacing row is judged on the spacing bench, which holds the
 same mix, and it fails: 16.0 ps worst over the 20 samples at tt, from ring and
 phase-buffer mismatch each above its share (`doc/failures.rst`). It stays in
 `signoff/pending`.
