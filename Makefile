@@ -114,7 +114,7 @@ crossings: layout
 	  for bench in start ringstart; do \
 	    signoff sim benches/ring_crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench-$$corner; \
 	  done; \
-	  for bench in phbuf div refbuf pfdcp pfdcharge sampler startup lpf; do \
+	  for bench in phbuf div refbuf pfdcp pfdcharge sampler sampler_load startup lpf; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench-$$corner; \
 	  done; \
 	done

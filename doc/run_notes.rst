@@ -2652,3 +2652,16 @@ transient took 1,501 s of CPU (1,534 s for the bench) against 14,559 s on the
 same cells before the merge and the lane dummy, and the whole command 25 min
 41 s on one core. On the plot (``doc/lock_transient.png``) the loop slips one
 cycle near 0.2 µs and then settles exponentially.
+
+Lane load dummy at the crossings
+--------------------------------
+
+The sampler_load bench (``signoff sim benches/crossings.toml sampler_load
+--corner C``, schematic) ran once at each crossing of the specification's
+ranges. The dummy's clock charge per edge stays within 5 % of a sampler's at
+every one: 2.89 % at ss_1v71_m40c, 3.05 % at ff_1v71_105c, 3.27 % at
+ss_1v71_105c_rc_low and 2.91 % at ff_1v89_m40c_rc_high, each the worst of
+rising and falling edges with d low and high (d low is the larger every
+time, with the dummy drawing less than the sampler). The merge bench, the
+ring, lock, model, agreement and spacing benches were not run at the
+crossings.
