@@ -87,8 +87,8 @@ alter @vhandover[pwl] = [ 0 0 $&handover 0 $&handed $&supply ]
 delete all
 
 * The reference's own edges reach the detector a little apart from the copies of fb, so the
-* net current is read again over the last trim cycle. The next edge is placed on fb's predicted
-* edge with the lead that the reference had over that cycle, plus the lead that balances it.
+* net current is read again over the last trim cycle. The next edge is placed ahead of fb's
+* predicted edge by the advance the reference had over that cycle, plus the advance that balances it.
 let trimstop = lineup + trim_span + 6n
 stop when time = $&trimstop
 resume

@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +9,7 @@ import numpy as np
 from essaline import loopfit, rawfile
 from essaline.measure import (MeasureError, divided_frequencies, frequency_peak, level_for, matched_frequency,
                               nearest_delays, rising_edges, settled_frequency, step_error_pct)
-from essaline.spice import BenchError, Corner, bench_cpu, children_cpu, cpu_seconds
+from essaline.spice import BenchError, children_cpu, clear, cpu_seconds, parameter_deck
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -48,14 +47,9 @@ def run_deck(corner, deck, parameters, figures):
 
     The deck includes its own pieces.
     """
-    # A run that writes nothing must not leave an earlier record to be read as its own.
-    for stale in [*corner.folder.glob(f"{deck}*.txt"), *corner.folder.glob(f"{deck}*.raw")]:
-        stale.unlink()
-    lines = [f"agreement bench, {deck}"]
-    lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
-    lines += [f".include {BENCHES / deck}.sp", ".end", ""]
+    clear(corner.folder, f"{deck}*.txt", f"{deck}*.raw")
     before = children_cpu()
-    log = corner.run(deck, "\n".join(lines))
+    log = corner.run(deck, parameter_deck(f"agreement bench, {deck}", [f"{BENCHES / deck}.sp"], parameters))
     figures[f"{deck}_cpu_s"] = children_cpu() - before
     return log
 
@@ -274,26 +268,8 @@ def agreement(corner, figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
-    began = time.monotonic()
-    figures = {}
-    failure = None
-    try:
-        corner = Corner()
-        agreement(corner, figures)
-    except (BenchError, MeasureError, rawfile.RawFileError, OSError, KeyError, ValueError) as error:
-        failure = error
-    figures["bench_cpu_s"] = bench_cpu()
-    figures["bench_wall_s"] = time.monotonic() - began
-
-    # What was measured before a failure is still printed, for the log.
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if failure is not None:
-        print(f"agreement bench failed: {failure}", file=sys.stderr)
-        return 1
-    return 0
+    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    return loopfit.run_bench(agreement, "agreement bench")
 
 
 if __name__ == "__main__":

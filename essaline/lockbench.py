@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from essaline import measure, rawfile, spice
-from essaline.spice import BenchError, bench_cpu, children_cpu, cpu_seconds
+from essaline.spice import BenchError, bench_cpu, children_cpu, clear, cpu_seconds, parameter_deck
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -104,18 +104,7 @@ def vco_extracted(netlist):
 
 def run_deck(corner, name, deck, parameters=None, control=None, lines=()):
     """One of the bench's plain decks with its parameters set after it, so they override its defaults."""
-    text = [f"lock bench, {name}", f".include {BENCHES / deck}", *lines]
-    text += [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
-    if control is not None:
-        text += [".control", "set num_threads=1", *control, "rusage all", "quit", ".endc"]
-    text += [".end", ""]
-    return corner.run(name, "\n".join(text))
-
-
-def clear(folder, pattern):
-    """Remove the records of an earlier run, so a run that writes nothing can't be read as its own."""
-    for stale in Path(folder).glob(pattern):
-        stale.unlink()
+    return corner.run(name, parameter_deck(f"lock bench, {name}", [BENCHES / deck], parameters, lines, control))
 
 
 # vco fit

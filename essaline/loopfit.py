@@ -1,14 +1,15 @@
 """Loop parameters from block benches at the corner, shared by the model and noise benches."""
 
-import resource
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from essaline import lockbench, measure
+from essaline import lockbench, measure, rawfile
 from essaline.measure import (MeasureError, filter_values, reset_pulse, slope_at, step_charge_capacitance,
                               step_pole)
-from essaline.spice import BenchError, compose
+from essaline.spice import BenchError, Corner, bench_cpu, clear, compose, parameter_deck
 
 F_REF = 100e6
 WINDOW = (0.70, 1.20)
@@ -20,13 +21,6 @@ BELOW_PRESET = 0.04
 ABOVE_PRESET = 0.08
 SEARCH_CYCLES = 32
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-
-def cpu_time():
-    """CPU seconds of this process and its finished children."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # band search
@@ -59,13 +53,8 @@ def loop_model():
 # block benches
 
 def run_deck(corner, deck, parameters):
-    # A run that writes nothing must not leave the last run's record to be read as its own.
-    for stale in corner.folder.glob(f"{deck}*.txt"):
-        stale.unlink()
-    lines = [f"model bench, {deck}"]
-    lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
-    lines += [f".include {corner.top}", f".include {BENCHES / deck}.sp", ".end", ""]
-    return corner.run(deck, "\n".join(lines))
+    clear(corner.folder, f"{deck}*.txt")
+    return corner.run(deck, parameter_deck(f"model bench, {deck}", [corner.top, f"{BENCHES / deck}.sp"], parameters))
 
 
 def load(corner, name, columns):
@@ -361,7 +350,7 @@ def fit_parameters(corner, figures):
     # of it, where most lock points lie. Band 7 carries the steps, since every
     # segment's gate is then on the converter's mirror node and its pole is
     # the lowest of the bands.
-    begun = cpu_time()
+    begun = bench_cpu()
     near = [window[name] for name in NEAR_PRESET]
     parts = [(near, vco_table(corner, BANDS, near, stepped_band=7, stepped_points=(0, 2)))]
     at_preset = {band: row["f"][1] for band, row in parts[0][1].items()}
@@ -378,7 +367,7 @@ def fit_parameters(corner, figures):
     names = [name for name in GRID_NAMES if name in NEAR_PRESET or name in ends]
     grid = [window[name] for name in names]
     table = merged_table(grid, parts)
-    figures["vco_cpu_s"] = cpu_time() - begun
+    figures["vco_cpu_s"] = bench_cpu() - begun
     figures["vco_points"] = len(grid) * len(table)
 
     # detector and filter
@@ -390,3 +379,28 @@ def fit_parameters(corner, figures):
     common_figures(figures, preset_v, widths, filter_rc, sweep, grid, table, 7)
     point_figures(figures, names, grid, sweep, table, 7, params)
     return params, searched
+
+
+# command bench
+
+def run_bench(bench, name):
+    """Run bench(corner, figures) at the sign-off corner and print its figures; the exit status.
+
+    What was measured before a failure is still printed, for the log, with
+    the bench's CPU and wall time.
+    """
+    began = time.monotonic()
+    figures = {}
+    failure = None
+    try:
+        bench(Corner(), figures)
+    except (BenchError, MeasureError, rawfile.RawFileError, OSError, KeyError, ValueError) as error:
+        failure = error
+    figures["bench_cpu_s"] = bench_cpu()
+    figures["bench_wall_s"] = time.monotonic() - began
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    if failure is not None:
+        print(f"{name} failed: {failure}", file=sys.stderr)
+        return 1
+    return 0

@@ -8,15 +8,14 @@ with the transistors after a reference step is a bench of its own
 
 import argparse
 import sys
-import time
 
 import numpy as np
 
-from essaline import noisebench, rawfile
+from essaline import loopfit, noisebench
 from essaline.logicbench import lock_times as logic_lock_times
-from essaline.loopfit import DIVIDES, cpu_time, fit_parameters, loop_model
-from essaline.measure import MeasureError, nearest_limit
-from essaline.spice import BenchError, Corner
+from essaline.loopfit import DIVIDES, fit_parameters, loop_model
+from essaline.measure import nearest_limit
+from essaline.spice import BenchError, bench_cpu
 
 BANDWIDTH_LIMITS = (3e6, 5e6)
 
@@ -138,11 +137,11 @@ def lock_times(params_path, folder, figures):
 
 def model_bench(corner, figures):
     # CPU of each part, for the bench's budget
-    mark = cpu_time()
+    mark = bench_cpu()
 
     def part(name):
         nonlocal mark
-        now = cpu_time()
+        now = bench_cpu()
         figures[f"{name}_cpu_s"] = now - mark
         mark = now
 
@@ -164,24 +163,7 @@ def model_bench(corner, figures):
 
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
-    began = time.monotonic()
-    figures = {}
-    failure = None
-    try:
-        corner = Corner()
-        model_bench(corner, figures)
-    except (BenchError, MeasureError, rawfile.RawFileError, OSError, KeyError, ValueError) as error:
-        failure = error
-    figures["bench_cpu_s"] = cpu_time()
-    figures["bench_wall_s"] = time.monotonic() - began
-
-    # What was measured before a failure is still printed, for the log.
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if failure is not None:
-        print(f"model bench failed: {failure}", file=sys.stderr)
-        return 1
-    return 0
+    return loopfit.run_bench(model_bench, "model bench")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from essaline import loopfit, measure, rawfile, spice
-from essaline.spice import BenchError, compose, deck_parts
+from essaline.spice import BenchError, compose
 
 RING_DECK = Path("benches/noise_ring.sp")
 PINS_DECK = Path("benches/noise_pins.sp")
@@ -712,7 +712,7 @@ def sources(corner, band=None, vctrl=None, reduced=False):
 def estimate(corner, band=None, vctrl=None, reduced=False):
     """The noise sources and the figures that made them, (sources, figures)."""
     band, vctrl = operating_point(corner, band, vctrl)
-    begun = loopfit.cpu_time()
+    begun = spice.bench_cpu()
     ring = ring_run(corner, band, vctrl, reduced)
     f, spectra = device_noise(corner, ring)
     f_osc = 1 / ring["period"]
@@ -764,7 +764,7 @@ def estimate(corner, band=None, vctrl=None, reduced=False):
             spectrum = result[name]
             figures[f"{name}_{key}_{label}"] = float(np.exp(np.interp(math.log(offset), np.log(spectrum["f"]),
                                                                       np.log(spectrum[key]))))
-    figures["cpu_s"] = loopfit.cpu_time() - begun
+    figures["cpu_s"] = spice.bench_cpu() - begun
     return result, figures
 
 

@@ -183,11 +183,9 @@ rusage all"""
 
 
 def simulate(corner, stop):
-    record = corner.folder / RECORD
-    if record.exists():
-        record.unlink()
+    spice.clear(corner.folder, RECORD)
     log = corner.run("spacing", deck(corner.top, stop))
-    return rawfile.read(record), log
+    return rawfile.read(corner.folder / RECORD), log
 
 
 def run(corner):

@@ -79,6 +79,27 @@ def bench_cpu():
     return own.ru_utime + own.ru_stime + children_cpu()
 
 
+def parameter_deck(title, includes, parameters=None, lines=(), control=None):
+    """Deck text that includes plain decks and then sets their parameters.
+
+    The values come after the includes so that they override a deck's own
+    defaults, since ngspice keeps the last definition of a parameter.
+    """
+    text = [title, *(f".include {path}" for path in includes), *lines]
+    text += [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
+    if control is not None:
+        text += [".control", "set num_threads=1", *control, "rusage all", "quit", ".endc"]
+    text += [".end", ""]
+    return "\n".join(text)
+
+
+def clear(folder, *patterns):
+    """Remove the records of an earlier run, so a run that writes nothing can't be read as its own."""
+    for pattern in patterns:
+        for stale in Path(folder).glob(pattern):
+            stale.unlink()
+
+
 def deck_parts(path):
     """Title line and body of a plain deck, without its .end."""
     try:

@@ -152,14 +152,14 @@ def deck_defaults(name):
 
 
 def check_parameters(body, deck, expected):
-    """The bench gives every parameter the deck uses, and the deck sets none of them again after."""
+    """The bench gives every parameter the deck uses, after the deck, so that its values stand."""
     given = set(re.findall(r"^\.param (\w+)=", body, re.MULTILINE))
     assert given == expected
     text = (BENCHES / f"{deck}.sp").read_text()
     for name in given:
         assert re.search(rf"\b{name}\b", text), name
     assert not given & deck_defaults(deck)
-    assert body.index(".param") < body.index(f".include {BENCHES / deck}.sp")
+    assert body.index(".param") > body.index(f".include {BENCHES / deck}.sp")
 
 
 def test_step_run_gives_the_deck_its_parameters(tmp_path):

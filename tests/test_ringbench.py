@@ -167,7 +167,7 @@ def test_read_deck_starts_each_point_at_its_own_mean_vring(tmp_path):
     deck = ringbench.read_deck(Path("top.sp"), [(0, 0.7), (7, 1.2)], [(4e-9, 0.81), (0.8e-9, 1.42)], tmp_path)
     lines = deck.splitlines()
     assert "alterparam start_v=0.81" in lines and "alterparam start_v=1.42" in lines
-    # the lead-in, two skipped cycles and three read, at 20 ps or fifty steps a cycle if finer
+    # the start-up run, then two skipped cycles and three read, at 20 ps or fifty steps a cycle if finer
     assert "tran 5p 2.32e-08 0 2e-11" in lines
     assert "tran 5p 4.64e-09 0 1.6e-11" in lines
     assert lines.index("alterparam start_v=0.81") < lines.index("tran 5p 2.32e-08 0 2e-11")

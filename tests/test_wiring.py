@@ -45,3 +45,13 @@ def test_command_prints_and_fails():
     missing = subprocess.run([sys.executable, SCRIPT, CASES / "no_such.spice", "p0"],
                              capture_output=True, text=True)
     assert missing.returncode != 0
+
+
+def test_parameter_deck_sets_its_values_after_the_includes():
+    from essaline.spice import parameter_deck
+    text = parameter_deck("title", ["a.sp", "b.sp"], {"band": 5, "vc": 0.9}, lines=["x1 a b c"],
+                          control=["op"])
+    lines = text.splitlines()
+    assert lines[:4] == ["title", ".include a.sp", ".include b.sp", "x1 a b c"]
+    assert lines[4:6] == [".param band=5", ".param vc=0.9"]
+    assert lines.index(".control") > 5 and "rusage all" in lines and lines[-1] == ".end"
