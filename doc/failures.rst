@@ -576,3 +576,12 @@ Agreement met with each loop in its own lock
    copies fb, then trimmed once after two cycles. The model's table still
    reads 0.16 to 0.29 % fast, which no longer matters. In the clean-clone run
    of commit 8ddf9d9 the row reads 3.55, 2.91 and 1.90 % at tt, ss and ff.
+
+Bench parameters overridden by a deck's defaults
+   The command benches wrote their ``.param`` lines ahead of the plain deck
+   they include, and ngspice keeps the last definition of a parameter. Where a
+   deck gives a parameter a default (the lock bench's ``band=7`` in its fit
+   and held decks), the deck's value won over the bench's. The lock bench met
+   it first and set its values after the include. Every command bench now
+   builds its deck through one function that puts the values after the
+   includes, and a test holds the order.
