@@ -1,7 +1,7 @@
 loop filter bench: R1, C1 and C2 from the admittance at vctrl
 
 vc vctrl 0 dc {vdd/2} ac 1
-xlpf vctrl 0 lpf
+xlpf vctrl 0 0 lpf
 
 .control
 set num_threads=1

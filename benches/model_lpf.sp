@@ -2,7 +2,7 @@
 * Parameter from the bench: vc.
 
 vc vctrl 0 dc {vc} ac 1
-xlpf vctrl 0 lpf
+xlpf vctrl 0 0 lpf
 
 .control
 ac dec 10 10k 100meg

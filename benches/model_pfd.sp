@@ -18,7 +18,7 @@ xrefbuf ref refi vdd 0 refbuf
 xpfd refi fb fbi up upb dn dnb vdd 0 pfd
 xmonitor refi fbi q vdd 0 sampler
 xcp up upb dn dnb ipump en vctrl vdd 0 cp
-xlpf vctrl 0 lpf
+xlpf vctrl 0 0 lpf
 xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco
 
 * the vco's phase buffers and divider, N = 8, lanes left off

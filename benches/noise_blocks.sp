@@ -21,7 +21,7 @@ cw_vctrl_vi vctrl_vi 0 10f
 * The bias resistor is noiseless so that only the filter's own noise is read.
 vr1 r1_bias 0 dc {vc} ac 1
 rbias vctrl_r1 r1_bias 1e12 noisy=0
-xlpf vctrl_r1 0 lpf
+xlpf vctrl_r1 0 0 lpf
 xvco_r1 vctrl_r1 band2 band1 band0 ipump_r1 pr7 pr6 pr5 pr4 pr3 pr2 pr1 pr0 vdd 0 vco
 vpump_r1 ipump_r1 0 {vdd/2}
 cw_vctrl_r1 vctrl_r1 0 10f

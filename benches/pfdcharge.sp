@@ -37,7 +37,7 @@ cwdnb dnb 0 5f
 iref vddt ipump 10u
 xcp up upb dn dnb ipump en vctrl vddc 0 cp
 vq vctrl vlpf 0
-xlpf vlpf 0 lpf
+xlpf vlpf 0 0 lpf
 .ic v(vctrl)=0.95 v(vlpf)=0.95 v(xlpf.vz)=0.95
 
 * static pumps at the starting vctrl, for the ideal detector's current

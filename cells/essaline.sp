@@ -9,7 +9,7 @@
 xrefbuf ref refi vdd vss refbuf
 xpfd refi fb fbi up upb dn dnb vdd vss pfd
 xcp up upb dn dnb ipump en vctrl vdd vss cp
-xlpf vctrl vss lpf
+xlpf vctrl preset vss lpf
 xstartup preset vctrl vdd vss startup
 
 * monitor sampler, refi samples fbi

@@ -1,5 +1,5 @@
-* lpf: series R1-C1 with shunt C2
-.subckt lpf vctrl vss
+* lpf: series R1-C1 with shunt C2, and a switch across R1 while preset is high
+.subckt lpf vctrl preset vss
 * R1 is 3.2 units of R2 (12.8 kohm), three in series and five in parallel, all
 * the same 4 kohm unit as R2 in vi so that R1/R2 tracks over process. The five
 * are separate devices because the kit's resistor ignores m. With A = 1/8 this
@@ -18,6 +18,11 @@ xc1 vz vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 mult=19 m=19 $ 19 x 1.25 pF
 * C2 0.3 pF puts its pole near 40 MHz, clear of the converter's own pole
 * near 20 MHz, which is what limits the phase margin.
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ one 0.3 pF plate
+* While preset is high this switch shorts R1, so the start-up cell charges
+* C1 as fast as C2 and vctrl does not sag by R1's current in the band search.
+* Released, its gate is 0.7 V or more below both ends, so it leaves R1 alone.
+* It adds about 10 fF at vctrl, which the filter bench counts in C2.
+xsw vctrl preset vz vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ low Vt, under 900 ohm at mid-rail at ss, 1.71 V, -40 C
 cw_r1b r1b vss 1f
 cw_r1c r1c vss 1f
 cw_r1d r1d vss 1f
