@@ -1,10 +1,12 @@
 """Loop parameters from block benches at the corner, shared by the model and noise benches."""
 
+import dataclasses
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from essaline import lockbench, measure, rawfile
 from essaline.measure import (MeasureError, filter_values, reset_pulse, slope_at, step_charge_capacitance,
@@ -311,6 +313,89 @@ def point_figures(figures, names, grid, sweep, table, stepped, params):
     for band, band_row in table.items():
         for index, point in enumerate(names):
             figures[f"band{band}_{point}_mhz"] = band_row["f"][index] * 1e-6
+
+
+# preset from a cold filter
+
+# The sequencer holds preset for 16 cycles from reset release and counts each
+# trial code over 32 cycles, 8 cycles after setting it. It releases preset
+# at the end of the third window.
+RELEASE = 1.36e-6
+COUNT_WINDOWS = ((0.24e-6, 0.56e-6), (0.64e-6, 0.96e-6), (1.04e-6, 1.36e-6))
+SAMPLE_STEP = 1e-9
+PRESET_START = (1e3, 300.0)
+PRESET_BOUNDS = (1.0, 1e7)
+
+
+def preset_transient(corner, band, vring):
+    """Time, vctrl and C1's node from C1 = C2 = 0 V with preset high, from model_preset.sp."""
+    run_deck(corner, "model_preset", {"band": band, "vring": vring})
+    return load(corner, "model_preset.txt", 3)
+
+
+def fit_preset(data, params):
+    """Source resistance of the preset and its switch's across R1, fitted to a cold start.
+
+    data holds time, vctrl and C1's node from reset release to past RELEASE.
+    The level is params.preset_v, and the filter is the model's own. Returns
+    preset_r, switch_r, the fit's worst error on either node up to RELEASE,
+    and its worst error where the search relies on it (vctrl in the count
+    windows, C1 at the release), in V.
+    """
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 3:
+        raise BenchError(f"the preset record has shape {data.shape}, three columns expected")
+    if not np.all(np.isfinite(data)):
+        raise BenchError("the preset record holds a value that is not a number")
+    t = data[:, 0]
+    if t[0] != 0 or np.any(np.diff(t) <= 0):
+        raise BenchError("the preset record's time does not start at 0 and rise")
+    if t[-1] < RELEASE:
+        raise BenchError(f"the preset record ends at {t[-1] * 1e6:.3g} us, before the release")
+
+    # Each point weighs as much as the time it stands for, so the fit is even in time.
+    kept = t <= RELEASE
+    times = t[kept]
+    measured = np.concatenate([data[kept, 2], data[kept, 1]])
+    span = np.gradient(times)
+    weights = np.sqrt(np.concatenate([span, span]) / RELEASE)
+    model = loop_model()
+
+    def trial(logs):
+        return dataclasses.replace(params, preset_r=float(np.exp(logs[0])),
+                                   switch_r=float(np.exp(logs[1])))
+
+    def errors(logs):
+        c1_voltage, vctrl = model.preset_response(trial(logs), data[0, 2], data[0, 1], times)
+        return np.concatenate([c1_voltage, vctrl]) - measured
+
+    bounds = np.log(PRESET_BOUNDS)
+    result = least_squares(lambda logs: weights * errors(logs), np.log(PRESET_START),
+                           bounds=(bounds[0], bounds[1]), xtol=1e-10, max_nfev=200)
+    if not result.success:
+        raise BenchError(f"the preset fit did not converge: {result.message}")
+    fitted = trial(result.x)
+    error = errors(result.x)
+
+    # vctrl in the count windows, and C1 at the release
+    inside = np.zeros(len(times), dtype=bool)
+    for start, stop in COUNT_WINDOWS:
+        inside |= (times >= start) & (times <= stop)
+    c1_voltage, _ = model.preset_response(fitted, data[0, 2], data[0, 1], RELEASE)
+    at_release = c1_voltage - np.interp(RELEASE, t, data[:, 2])
+    window = max(float(np.max(np.abs(error[len(times):][inside]))), abs(at_release))
+    return fitted.preset_r, fitted.switch_r, float(np.max(np.abs(error))), window
+
+
+def cold_preset(params):
+    """The modelled vctrl's worst deviation from the level in the count windows, and C1's at release, in V."""
+    worst = 0.0
+    for start, stop in COUNT_WINDOWS:
+        times = np.linspace(start, stop, round((stop - start) / SAMPLE_STEP) + 1)
+        _, vctrl = loop_model().preset_response(params, 0.0, 0.0, times)
+        worst = max(worst, float(np.max(np.abs(vctrl - params.preset_v))))
+    c1_voltage, _ = loop_model().preset_response(params, 0.0, 0.0, RELEASE)
+    return worst, c1_voltage - params.preset_v
 
 
 # model bench

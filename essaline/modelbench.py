@@ -7,6 +7,7 @@ with the transistors after a reference step is a bench of its own
 """
 
 import argparse
+import dataclasses
 import sys
 
 import numpy as np
@@ -36,6 +37,21 @@ def noise_sources(corner, band, vctrl, figures=None):
             if name in noise_figures and np.isfinite(noise_figures[name]):
                 figures[f"noise_{name}"] = noise_figures[name]
     return sources
+
+
+def preset_source(corner, params, figures):
+    """The parameters with the preset fitted as a source behind a resistance, from a cold start at the corner."""
+    data = loopfit.preset_transient(corner, 7, figures["vring_b7_preset_v"])
+    preset_r, switch_r, error, window_error = loopfit.fit_preset(data, params)
+    params = dataclasses.replace(params, preset_r=preset_r, switch_r=switch_r)
+    window, residual = loopfit.cold_preset(params)
+    figures["preset_r_ohm"] = preset_r
+    figures["preset_switch_r_ohm"] = switch_r
+    figures["preset_fit_error_mv"] = error * 1e3
+    figures["preset_fit_window_error_mv"] = window_error * 1e3
+    figures["preset_window_error_mv"] = window * 1e3
+    figures["c1_release_residual_mv"] = residual * 1e3
+    return params
 
 
 def cold_starts(params_path, folder):
@@ -146,9 +162,11 @@ def model_bench(corner, figures):
         mark = now
 
     params, searched = fit_parameters(corner, figures)
+    part("fit")
+    params = preset_source(corner, params, figures)
     params_path = corner.folder / "params.json"
     params.to_json(str(params_path))
-    part("fit")
+    part("preset")
     loop_cases(params, searched, figures)
     if "vctrl_n8_v" in figures:
         offset = pump_offset(params, figures["vctrl_n8_v"], figures["up_width_ps"] * 1e-12,

@@ -8,7 +8,9 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from essaline.model import LoopParameters, ParameterError, TimeSteppedLoop, filter_response
+from essaline.model import (LoopParameters, ParameterError, TimeSteppedLoop, filter_response,
+                            preset_response)
+from essaline.model.stepped import exponential_zeros
 
 CASES = Path(__file__).parent / "cases"
 T_REF = 10e-9
@@ -198,6 +200,89 @@ def test_preset_and_enable():
     held = loop.vctrl
     run_locked(loop, 100, start=loop.t - T_REF / 2, en=False)
     assert loop.vctrl == pytest.approx(held, abs=1e-12)
+
+# preset from a cold filter
+
+def run_preset(loop, cycles):
+    """Preset held for cycles reference periods, stepped every half period as the logic bench does."""
+    for _ in range(2 * cycles):
+        end = loop.t + T_REF / 2
+        edges = [end] if round(2 * end / T_REF) % 2 == 0 else []
+        loop.advance(end, edges, 7, 8, preset=True, en=False)
+
+
+def test_cold_start_charges_both_capacitors_through_the_source():
+    # a switch of 1 ohm ties C1 to vctrl, so one RC of the source and C1 + C2 is left
+    params = parameters(preset_r=1e3, switch_r=1.0)
+    tau = 1e3 * (params.c1 + params.c2)
+    loop = TimeSteppedLoop(params, 7, 8)
+    assert loop.vctrl == loop.c1_voltage == loop.frequency == 0.0
+
+    run_preset(loop, round(tau / T_REF))
+    expected = params.preset_v * (1 - math.exp(-loop.t / tau))
+    assert loop.vctrl == pytest.approx(expected, rel=2e-3)
+    assert loop.c1_voltage == pytest.approx(expected, rel=2e-3)
+    assert loop.c1_voltage < loop.vctrl
+
+
+def test_cold_start_follows_the_two_node_network():
+    # no switch: the source charges C2, and C1 follows through R1
+    params = parameters(preset_r=2e3)
+    g_source, g_r1 = 1 / 2e3, 1 / params.r1
+    network = np.array([[-g_r1 / params.c1, g_r1 / params.c1, 0.0],
+                        [g_r1 / params.c2, -(g_r1 + g_source) / params.c2, g_source / params.c2],
+                        [0.0, 0.0, 0.0]])
+    loop = TimeSteppedLoop(params, 7, 8)
+    elapsed = 0
+    for cycles in (1, 10, 100):
+        run_preset(loop, cycles - elapsed)
+        elapsed = cycles
+        expected = expm(network * loop.t) @ np.array([0.0, 0.0, params.preset_v])
+        assert (loop.c1_voltage, loop.vctrl) == pytest.approx(expected[:2], abs=1e-9)
+    assert preset_response(params, 0.0, 0.0, loop.t) == pytest.approx((loop.c1_voltage, loop.vctrl),
+                                                                      abs=1e-12)
+
+
+def test_cold_start_without_c2():
+    params = parameters(c2=0.0, preset_r=1e3, switch_r=3e3)
+    bridge = 1 / params.r1 + 1 / 3e3
+    tau = params.c1 * (1e3 + 1 / bridge)
+    c1_voltage, vctrl = preset_response(params, 0.0, 0.0, np.array([0.0, tau]))
+    assert c1_voltage == pytest.approx(params.preset_v * np.array([0.0, 1 - math.exp(-1)]), abs=1e-12)
+    assert vctrl[0] == pytest.approx(params.preset_v / (1 + 1e3 * bridge), abs=1e-12)
+
+
+def test_converter_follows_the_preset_from_cold():
+    params = parameters(preset_r=1e3, switch_r=300.0)
+    loop = TimeSteppedLoop(params, 7, 8)
+    run_preset(loop, 136)
+    assert loop.vctrl == pytest.approx(params.preset_v, abs=1e-9)
+    assert loop.frequency == pytest.approx(params.frequency(7, params.preset_v), rel=1e-6)
+
+
+def test_ideal_preset_holds_its_level_from_cold():
+    params = parameters()
+    loop = TimeSteppedLoop(params, 7, 8)
+    loop.advance(T_REF / 2, [], 7, 8, preset=True, en=False)
+    assert loop.vctrl == loop.c1_voltage == params.preset_v
+
+
+def test_exponential_zeros():
+    # e^-3s (e^s - 2)(e^s - 3)
+    terms = [(1.0, 1.0), (-5.0, 2.0), (6.0, 3.0)]
+    assert exponential_zeros(terms, 0.0, 5.0) == pytest.approx([math.log(2), math.log(3)], abs=1e-12)
+    assert exponential_zeros(terms, 0.0, 1.0) == pytest.approx([math.log(2)], abs=1e-12)
+    assert exponential_zeros([(2.0, 0.0), (-1.0, 1e9)], 0.0, 1e-6) == []
+
+
+def test_bad_preset_parameters_fail(tmp_path):
+    for changes in ({"preset_r": -1.0}, {"preset_r": "1k"}, {"preset_r": math.nan},
+                    {"switch_r": 300.0}, {"preset_r": 1e3, "switch_r": 0.0}):
+        with pytest.raises(ParameterError):
+            parameters(**changes)
+    params = parameters(preset_r=1e3, switch_r=300.0)
+    params.to_json(tmp_path / "loop.json")
+    assert LoopParameters.from_json(tmp_path / "loop.json") == params
 
 
 def test_band_and_ratio_change_between_calls():

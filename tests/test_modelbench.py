@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
 
 from essaline import loopfit, modelbench
 from essaline.spice import BenchError
@@ -193,3 +194,90 @@ def test_outer_points_follow_the_searched_bands():
     assert loopfit.outer_points(table, {4: 0, 8: 7}) == ["bottom", "top"]
     assert loopfit.outer_points(table, {5: 0}) == []
     assert loopfit.outer_points(table, {7: 7}) == []
+
+
+# preset from a cold filter
+
+def cold_record(params, times):
+    c1_voltage, vctrl = modelbench.loop_model().preset_response(params, 0.0, 0.0, times)
+    return np.column_stack([times, vctrl, c1_voltage])
+
+
+def loop_case(**changes):
+    import dataclasses
+    params = modelbench.loop_model().LoopParameters.from_json(CASES / "loop_tt.json")
+    return dataclasses.replace(params, **changes)
+
+
+# uneven steps, as the simulator writes them
+RECORD_TIMES = np.concatenate([np.linspace(0, 20e-9, 201), np.linspace(21e-9, 1.4e-6, 700)])
+
+
+@pytest.mark.parametrize("preset_r, switch_r", [(1e3, 300.0), (2e3, 300.0), (1e3, 5e3)])
+def test_preset_fit_recovers_the_source(preset_r, switch_r):
+    params = loop_case()
+    record = cold_record(loop_case(preset_r=preset_r, switch_r=switch_r), RECORD_TIMES)
+    fitted_r, fitted_switch, error, window_error = loopfit.fit_preset(record, params)
+    assert fitted_r == pytest.approx(preset_r, rel=1e-3)
+    assert fitted_switch == pytest.approx(switch_r, rel=1e-2)
+    assert error < 1e-5
+    assert window_error <= error
+
+
+def test_preset_fit_error_shows_a_record_it_can_not_follow():
+    params = loop_case()
+    record = cold_record(loop_case(preset_r=1e3, switch_r=300.0), RECORD_TIMES)
+    record[:, 1:] *= 1.02
+    assert loopfit.fit_preset(record, params)[2:] == pytest.approx((0.02 * params.preset_v,) * 2, rel=1e-2)
+
+    # vctrl 3 mV high in the second window only, and C1 2 mV low at the release
+    record = cold_record(loop_case(preset_r=1e3, switch_r=300.0), RECORD_TIMES)
+    record[(record[:, 0] > 0.7e-6) & (record[:, 0] < 0.8e-6), 1] += 3e-3
+    assert loopfit.fit_preset(record, params)[3] == pytest.approx(3e-3, rel=1e-2)
+    record[:, 2] -= 2e-3 * (record[:, 0] > 1.3e-6)
+    record[:, 1] -= 3e-3 * ((record[:, 0] > 0.7e-6) & (record[:, 0] < 0.8e-6))
+    assert loopfit.fit_preset(record, params)[3] == pytest.approx(2e-3, rel=1e-2)
+
+
+def test_cold_preset_figures():
+    params = loop_case(preset_r=1e3, switch_r=1.0)
+    window, residual = loopfit.cold_preset(params)
+    tau = 1e3 * (params.c1 + params.c2)
+    assert window == pytest.approx(params.preset_v * np.exp(-0.24e-6 / tau), rel=1e-2)
+    assert residual == pytest.approx(-params.preset_v * np.exp(-1.36e-6 / tau), rel=1e-2)
+    assert loopfit.cold_preset(loop_case()) == (0.0, 0.0)
+
+    # Without the switch C1 lags far behind vctrl at the release.
+    params = loop_case(preset_r=1e3)
+    g_source, g_r1 = 1e-3, 1 / params.r1
+    network = np.array([[-g_r1 / params.c1, g_r1 / params.c1, 0.0],
+                        [g_r1 / params.c2, -(g_r1 + g_source) / params.c2, g_source / params.c2],
+                        [0.0, 0.0, 0.0]])
+    c1_voltage, vctrl, _ = expm(network * 1.36e-6) @ np.array([0.0, 0.0, params.preset_v])
+    assert abs(vctrl - params.preset_v) < 0.1 * abs(c1_voltage - params.preset_v)
+    assert loopfit.cold_preset(params)[1] == pytest.approx(c1_voltage - params.preset_v, rel=1e-6)
+
+
+def test_garbled_or_missing_preset_record_fails(tmp_path):
+    good = cold_record(loop_case(preset_r=1e3, switch_r=300.0), RECORD_TIMES)
+    broken = [good[:, :2], good[:2], good[::-1], good[good[:, 0] < 1e-6], good[1:]]
+    with_nan = good.copy()
+    with_nan[50, 1] = np.nan
+    broken.append(with_nan)
+    for record in broken:
+        with pytest.raises(BenchError):
+            loopfit.fit_preset(record, loop_case())
+
+    class Silent:
+        folder = tmp_path
+        top = tmp_path / "top.sp"
+        name = "tt"
+
+        def run(self, name, body):
+            return "no record written\n"
+
+    with pytest.raises(BenchError):
+        loopfit.preset_transient(Silent(), 7, 1.2)
+    (tmp_path / "model_preset.txt").write_text("0 0 0\n1e-9 garbled 0.1\n")
+    with pytest.raises(BenchError):
+        loopfit.preset_transient(Silent(), 7, 1.2)

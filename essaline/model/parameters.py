@@ -4,7 +4,7 @@ import bisect
 import json
 import math
 import operator
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import MISSING, asdict, dataclass, field, fields
 
 
 class ParameterError(ValueError):
@@ -29,6 +29,8 @@ class LoopParameters:
     vi_pole_hz: list[float]
     tuning: dict[str, list[float]]
     gm_r2: list[float] | None = field(default=None)
+    preset_r: float | None = field(default=None)
+    switch_r: float | None = field(default=None)
 
     def __post_init__(self):
         self.corner = _text("corner", self.corner)
@@ -55,6 +57,11 @@ class LoopParameters:
         self.vi_pole_hz = self._table("vi_pole_hz", self.vi_pole_hz, positive=True)
         if self.gm_r2 is not None:
             self.gm_r2 = self._table("gm_r2", self.gm_r2)
+        for name in ("preset_r", "switch_r"):
+            if getattr(self, name) is not None:
+                setattr(self, name, _number(name, getattr(self, name), positive=True))
+        if self.switch_r is not None and self.preset_r is None:
+            raise ParameterError("switch_r needs preset_r: an ideal preset holds both nodes")
 
         if not isinstance(self.tuning, dict) or not self.tuning:
             raise ParameterError("tuning must map band codes to frequency lists")
@@ -118,7 +125,7 @@ class LoopParameters:
             raise ParameterError(f"{path} does not hold a JSON object")
 
         known = {item.name for item in fields(cls)}
-        required = {item.name for item in fields(cls) if item.name != "gm_r2"}
+        required = {item.name for item in fields(cls) if item.default is MISSING}
         missing = sorted(required - data.keys())
         unknown = sorted(data.keys() - known)
         if missing:

@@ -3,6 +3,7 @@
 import bisect
 import math
 
+import numpy as np
 from scipy.optimize import brentq
 
 from .parameters import LoopParameters, ParameterError, code
@@ -22,11 +23,16 @@ class TimeSteppedLoop:
     """
 
     def __init__(self, params, band, n, vctrl=None, t=0.0, phase=0.0):
+        """A loop with both capacitors and the converter at vctrl, or at 0 V without it.
+
+        The 0 V start is the cold filter at reset release, from which the
+        preset charges the capacitors.
+        """
         if not isinstance(params, LoopParameters):
             raise ParameterError("params must be LoopParameters")
         self.params = params
         self.t = float(t)
-        start = params.preset_v if vctrl is None else float(vctrl)
+        start = 0.0 if vctrl is None else float(vctrl)
 
         # filter and converter state
         self.c1_voltage = start
@@ -152,18 +158,17 @@ class _Tuning:
 class _Interval:
     """Filter, converter and phase across one interval of constant pump current.
 
-    The capacitors' mean voltage ramps with the current and their difference
-    settles with l = 1/(R1 Cs), so vctrl(s) = A + B s + G exp(-l s). The
-    converter's output is then x(s) = offset + B s + filter_term exp(-l s)
-    + pole_term exp(-w s), with w its pole.
+    vctrl is a level, a ramp and a sum of decaying terms. With the pump on,
+    the capacitors' mean voltage ramps with the current and their difference
+    settles with l = 1/(R1 Cs), so vctrl(s) = A + B s + G exp(-l s). In preset
+    the source and its switch give two decays and no ramp. The converter
+    follows vctrl through its pole w, which adds one more decaying term.
     """
 
     def __init__(self, loop, preset, en):
         params = loop.params
         self.loop = loop
         self.tuning = loop._tuning
-        r1, c1, c2 = params.r1, params.c1, params.c2
-        total = c1 + c2
         x0 = loop.converter_voltage
 
         # pump current
@@ -173,72 +178,40 @@ class _Interval:
             current = (up if loop.up else 0.0) - (dn if loop.dn else 0.0)
         self.current, self.held = current, bool(preset)
 
-        # filter
+        # vctrl as level, ramp and decays
         if preset:
-            mean, self.rate = params.preset_v, 0.0
-            difference = settled = 0.0
+            level, self.rate = params.preset_v, 0.0
+            decays = [(on_vctrl, rate) for _, on_vctrl, rate
+                      in preset_modes(params, loop.c1_voltage, loop.vctrl)]
         else:
-            mean = (c1 * loop.c1_voltage + c2 * loop.vctrl) / total
-            self.rate = current / total
-            settled = current * r1 * c1 / total
-            difference = loop.vctrl - loop.c1_voltage
-        share = c1 / total
-
-        # C2 = 0 leaves no filter pole, and vctrl follows the pump at once
-        if c2 > 0:
-            self.decay = 1 / (r1 * c1 * c2 / total)
-            gap = share * (difference - settled)
-        else:
-            self.decay = math.inf
-            gap = 0.0
+            level, self.rate, decays = _pumped(params, loop.c1_voltage, loop.vctrl, current)
+        decays = [(size, rate) for size, rate in decays if size]
 
         # converter pole
         pole = 2 * math.pi * params.vi_pole(x0)
-        if gap and abs(pole - self.decay) < 1e-8 * self.decay:
-            # Nudge the pole off the filter's own to keep the closed form. A relative
-            # shift of 1e-8 balances its own error against the cancellation it causes.
-            pole = self.decay * (1 + 1e-8)
+        for _, rate in decays:
+            if abs(pole - rate) < 1e-8 * rate:
+                # Nudge the pole off the filter's own to keep the closed form. A relative
+                # shift of 1e-8 balances its own error against the cancellation it causes.
+                pole = rate * (1 + 1e-8)
         self.pole = pole
-        base = mean + share * settled
-        self.offset = base - self.rate / pole
-        self.filter_term = gap * pole / (pole - self.decay) if gap else 0.0
-        self.pole_term = x0 - self.offset - self.filter_term
+        self.offset = level - self.rate / pole
+        self.terms = [(size * pole / (pole - rate), rate) for size, rate in decays]
+        self.terms.append((x0 - self.offset - sum(size for size, _ in self.terms), pole))
 
     # closed forms
     def converter(self, s):
-        value = self.offset + self.rate * s + self.pole_term * math.exp(-self.pole * s)
-        if self.filter_term:
-            value += self.filter_term * math.exp(-self.decay * s)
-        return value
+        return self.offset + self.rate * s + math.fsum(size * math.exp(-rate * s)
+                                                       for size, rate in self.terms)
 
     def converter_integral(self, s):
-        value = (self.offset * s + self.rate * s * s / 2
-                 - self.pole_term * math.expm1(-self.pole * s) / self.pole)
-        if self.filter_term:
-            value -= self.filter_term * math.expm1(-self.decay * s) / self.decay
-        return value
-
-    def converter_slope(self, s):
-        value = self.rate - self.pole * self.pole_term * math.exp(-self.pole * s)
-        if self.filter_term:
-            value -= self.decay * self.filter_term * math.exp(-self.decay * s)
-        return value
+        return (self.offset * s + self.rate * s * s / 2
+                - math.fsum(size * math.expm1(-rate * s) / rate for size, rate in self.terms))
 
     # pieces on which the frequency is one straight line in x
     def pieces(self, duration):
-        turns = []
-        if self.filter_term and self.pole_term and self.filter_term * self.pole_term < 0:
-            ratio = -(self.pole ** 2 * self.pole_term) / (self.decay ** 2 * self.filter_term)
-            inflection = math.log(ratio) / (self.pole - self.decay)
-            if 0 < inflection < duration:
-                turns.append(inflection)
-
-        monotone = []
-        for start, stop in zip([0.0] + turns, turns + [duration]):
-            low, high = self.converter_slope(start), self.converter_slope(stop)
-            if low * high < 0:
-                monotone.append(brentq(self.converter_slope, start, stop, xtol=TIME_TOLERANCE))
-        bounds = sorted([0.0] + monotone + [duration])
+        slope = [(self.rate, 0.0)] + [(-rate * size, rate) for size, rate in self.terms]
+        bounds = [0.0] + exponential_zeros(slope, 0.0, duration) + [duration]
 
         splits = []
         breaks = self.tuning.breaks
@@ -284,13 +257,56 @@ class _Interval:
         if phase is None:
             phase = loop.phase + self.phase_gain
         if self.held:
-            loop.c1_voltage = loop.vctrl = loop.params.preset_v
+            loop.c1_voltage, loop.vctrl = preset_response(loop.params, loop.c1_voltage, loop.vctrl, s)
         else:
             loop.c1_voltage, loop.vctrl = filter_response(
                 loop.params.r1, loop.params.c1, loop.params.c2, loop.c1_voltage, loop.vctrl,
                 self.current, s)
         loop.converter_voltage = self.converter(s)
         loop.phase = phase
+
+
+def _pumped(params, c1_voltage, vctrl, current):
+    """vctrl under a constant pump current as (level, ramp, [(size, decay)])."""
+    r1, c1, c2 = params.r1, params.c1, params.c2
+    total = c1 + c2
+    mean = (c1 * c1_voltage + c2 * vctrl) / total
+    settled = current * r1 * c1 / total
+    share = c1 / total
+    level = mean + share * settled
+
+    # C2 = 0 leaves no filter pole, and vctrl follows the pump at once
+    if c2 == 0:
+        return level, current / total, []
+    decay = total / (r1 * c1 * c2)
+    return level, current / total, [(share * (vctrl - c1_voltage - settled), decay)]
+
+
+def exponential_zeros(terms, start, stop):
+    """Zeros in (start, stop) of the sum of size exp(-rate s) over terms (size, rate).
+
+    Between two zeros of its derivative the sum is monotone, and the
+    derivative of the sum scaled by its slowest term has one term fewer, so
+    every zero is bracketed.
+    """
+    terms = [(size, rate) for size, rate in terms if size]
+    if len(terms) < 2:
+        return []
+
+    # scaled so that every term decays
+    slowest = min(rate for _, rate in terms)
+    scaled = [(size, rate - slowest) for size, rate in terms]
+
+    def value(s):
+        return math.fsum(size * math.exp(-rate * s) for size, rate in scaled)
+
+    turns = exponential_zeros([(-rate * size, rate) for size, rate in scaled if rate > 0], start, stop)
+    bounds = [start, *turns, stop]
+    zeros = []
+    for low, high in zip(bounds, bounds[1:]):
+        if value(low) * value(high) < 0:
+            zeros.append(brentq(value, low, high, xtol=TIME_TOLERANCE))
+    return zeros
 
 
 def filter_response(r1, c1, c2, c1_voltage, vctrl, current, duration):
@@ -303,3 +319,47 @@ def filter_response(r1, c1, c2, c1_voltage, vctrl, current, duration):
         decay = total / (r1 * c1 * c2)
         difference += (vctrl - c1_voltage - settled) * math.exp(-decay * duration)
     return mean - c2 / total * difference, mean + c1 / total * difference
+
+
+def preset_modes(params, c1_voltage, vctrl):
+    """The filter's decay towards the preset level as [(on C1, on vctrl, rate)].
+
+    The preset is a source of preset_v behind preset_r on vctrl, with its
+    switch (switch_r, None for none) across R1. An ideal preset (preset_r
+    None) has no modes: it holds both nodes at its level.
+    """
+    if params.preset_r is None:
+        return []
+    level = params.preset_v
+    source = 1 / params.preset_r
+    bridge = 1 / params.r1 + (1 / params.switch_r if params.switch_r is not None else 0.0)
+    c1, c2 = params.c1, params.c2
+    on_c1, on_vctrl = c1_voltage - level, vctrl - level
+
+    # C2 = 0: vctrl sits on the divider of the two conductances
+    if c2 == 0:
+        share = bridge / (source + bridge)
+        return [(on_c1, share * on_c1, source * share / c1)]
+
+    trace = bridge / c1 + (source + bridge) / c2
+    product = source * bridge / (c1 * c2)
+    fast = (trace + math.sqrt(trace * trace - 4 * product)) / 2
+    slow = product / fast
+    fast_ratio, slow_ratio = (1 - rate * c1 / bridge for rate in (fast, slow))
+    fast_size = (on_vctrl - slow_ratio * on_c1) / (fast_ratio - slow_ratio)
+    slow_size = on_c1 - fast_size
+    return [(fast_size, fast_size * fast_ratio, fast), (slow_size, slow_size * slow_ratio, slow)]
+
+
+def preset_response(params, c1_voltage, vctrl, duration):
+    """Voltages on C1 and C2 after duration (a number or an array) with preset high."""
+    duration = np.asarray(duration, dtype=float)
+    c1_out = np.full(duration.shape, params.preset_v)
+    vctrl_out = np.full(duration.shape, params.preset_v)
+    for on_c1, on_vctrl, rate in preset_modes(params, c1_voltage, vctrl):
+        decay = np.exp(-rate * duration)
+        c1_out += on_c1 * decay
+        vctrl_out += on_vctrl * decay
+    if duration.ndim == 0:
+        return float(c1_out), float(vctrl_out)
+    return c1_out, vctrl_out
