@@ -1,6 +1,7 @@
 """Phase spacing bench, run by the sign-off tool as a command bench, one mismatch draw a run."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -18,12 +19,12 @@ PHASES = 8
 
 # The deck starts from a snapshot of the settled cycle. The first three ph0
 # edges are left for settling and the spacings are averaged over the three
-# whole cycles after them. STOP holds those at periods up to 1.27 ns, since
-# the first edge comes near 0.42 of a period, and a slower draw is run again
-# with a record to fit.
+# whole cycles after them. STOP holds those at periods up to 1.33 ns (750 MHz),
+# since the first edge comes near 0.42 of a period, and a slower draw is run
+# again with a record to fit.
 SETTLE_CYCLES = 3
 MIN_CYCLES = 3
-STOP = 8.2e-9
+STOP = 8.6e-9
 SETTLE_PS = 1.0
 
 
@@ -156,6 +157,15 @@ def needed_stop(t, ph0, threshold, margin=0.6):
     return float(edges[0] + (needed - 1 + margin) * period)
 
 
+def mismatch_flag(header):
+    """1 for a run with device mismatch, 0 for the nominal run, from the corner's model header."""
+    found = re.findall(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", header, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise MeasureError(f"the model header sets MC_MM_SWITCH {len(found)} times ({', '.join(found)}), "
+                           "once to 0 or 1 is needed")
+    return int(found[0])
+
+
 def record_figures(record, vdd):
     try:
         t = record["time"]
@@ -191,9 +201,11 @@ def simulate(corner, stop):
 def run(corner):
     """Simulate the corner's draw and measure it; the figures, with the vco's device counts.
 
-    A draw too slow for STOP is run once more with the record that its own
-    period needs.
+    mismatch is 0 in the nominal run, so its error_ps and freq_mhz are the
+    nominal figures. A draw too slow for STOP is run once more with the record
+    that its own period needs.
     """
+    mismatch = mismatch_flag(corner.header)
     record, log = simulate(corner, STOP)
     analysis, points = spice.cpu_seconds(log)
     try:
@@ -205,7 +217,7 @@ def run(corner):
         more_analysis, more_points = spice.cpu_seconds(log)
         analysis += more_analysis
         points += more_points
-    results = record_figures(record, corner.vdd)
+    results = {"mismatch": mismatch, **record_figures(record, corner.vdd)}
     results["stop_ns"] = (longer or STOP) * 1e9
     results["analysis_s"] = analysis
     results["points"] = points

@@ -16,22 +16,25 @@ VDD = 1.8
 START = 5e-9
 
 
-def clock(t, delay, high=0.5, edge=50e-12):
-    """A trapezoid clock of PERIOD whose rising edge crosses VDD/2 at delay + n PERIOD."""
-    phase = np.mod(t - delay + edge / 2, PERIOD)
+def clock(t, delay, high=0.5, edge=50e-12, period=PERIOD):
+    """A trapezoid clock whose rising edge crosses VDD/2 at delay + n period."""
+    phase = np.mod(t - delay + edge / 2, period)
     rise = np.clip(phase / edge, 0, 1)
-    fall = np.clip((phase - high * PERIOD) / edge, 0, 1)
+    fall = np.clip((phase - high * period) / edge, 0, 1)
     return VDD * (rise - fall)
 
 
-def phases(shifts=None, stop=14e-9, step=1e-12, offset=0.0):
+def phases(shifts=None, stop=14e-9, step=1e-12, offset=0.0, period=PERIOD):
     t = np.arange(0, stop, step)
     shifts = shifts or {}
-    return t, [clock(t, offset + k * PERIOD / 8 + shifts.get(k, 0.0)) for k in range(8)]
+    return t, [clock(t, offset + k * period / 8 + shifts.get(k, 0.0), period=period) for k in range(8)]
 
 
 # first ph0 edge of a run from the deck's snapshot
 FIRST = 0.42 * PERIOD
+
+NOMINAL = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1\n"
+SAMPLE = "* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3\n"
 
 
 def record(t, v):
@@ -162,6 +165,14 @@ def test_record_long_enough_needs_no_rerun():
     assert spacing.needed_stop(t, v[0], VDD / 2) is None
 
 
+def test_stop_holds_a_draw_down_to_750_mhz():
+    slow = 1.33e-9
+    t, v = phases(stop=spacing.STOP, offset=0.42 * slow, period=slow)
+    assert spacing.needed_stop(t, v[0], VDD / 2) is None
+    t, v = phases(stop=spacing.STOP, offset=0.42 * 1.36e-9, period=1.36e-9)
+    assert spacing.needed_stop(t, v[0], VDD / 2) is not None
+
+
 def test_short_record_asks_for_the_stop_it_needs():
     t, v = phases(stop=6e-9, offset=FIRST)
     stop = spacing.needed_stop(t, v[0], VDD / 2)
@@ -182,6 +193,22 @@ def test_record_without_a_phase_fails():
     del data["v(ph7)"]
     with pytest.raises(MeasureError):
         spacing.record_figures(data, VDD)
+
+
+# nominal run
+
+def test_nominal_and_mismatch_headers():
+    assert spacing.mismatch_flag(NOMINAL) == 0
+    assert spacing.mismatch_flag(SAMPLE) == 1
+    assert spacing.mismatch_flag(".PARAM  mc_mm_switch = 1\n") == 1
+
+
+@pytest.mark.parametrize("header", ["* tt\n.param MC_PR_SWITCH=0\n",
+                                    ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n",
+                                    ".param MC_MM_SWITCH=on\n", ""])
+def test_missing_or_garbled_mismatch_switch_fails(header):
+    with pytest.raises(MeasureError, match="MC_MM_SWITCH"):
+        spacing.mismatch_flag(header)
 
 
 # deck
@@ -220,9 +247,10 @@ def test_project_paths(tmp_path):
 class Corner:
     """Stands in for the sign-off corner: each run writes the next of the given records."""
 
-    def __init__(self, folder, records):
+    def __init__(self, folder, records, header=NOMINAL):
         self.folder = folder
         self.top = folder / "top.sp"
+        self.header = header
         self.vdd = VDD
         self.merged = {"vco": (345, 50)}
         self.records = list(records)
@@ -243,10 +271,27 @@ def test_bench_measures_the_record(tmp_path, monkeypatch):
     t, v = phases({3: 10e-12}, stop=spacing.STOP, offset=FIRST)
     corner = Corner(tmp_path, [record(t, v)])
     result = spacing.run(corner)
-    assert corner.stops == [pytest.approx(8.2e-9)]
+    assert corner.stops == [pytest.approx(spacing.STOP)]
+    assert result["mismatch"] == 0
+    assert list(result)[:3] == ["mismatch", "error_ps", "rms_ps"]
     assert result["error_ps"] == pytest.approx(10, abs=0.05)
     assert result["vco_devices"] == 50 and result["vco_devices_unmerged"] == 345
     assert result["analysis_s"] == 2.5
+
+
+def test_mismatch_draw_is_marked(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    t, v = phases(stop=spacing.STOP, offset=FIRST)
+    assert spacing.run(Corner(tmp_path, [record(t, v)], SAMPLE))["mismatch"] == 1
+
+
+def test_header_without_the_switch_fails_before_running(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    t, v = phases(stop=spacing.STOP, offset=FIRST)
+    corner = Corner(tmp_path, [record(t, v)], "* tt\n")
+    with pytest.raises(MeasureError):
+        spacing.run(corner)
+    assert corner.stops == []
 
 
 def test_slow_draw_is_run_again_longer(tmp_path, monkeypatch):
