@@ -38,7 +38,7 @@ Block diagram
                            │            └──── ipump ─────┘       div (N = 4 to 8)
                            └──────────────────── fb ◄────────────────────┘
 
-    ctrl (on refi) ─► band[2:0] to vco, n[3:0] to div, preset to startup, en to cp, lock
+    ctrl (on refi) ─► band[2:0] to vco, n[3:0] to div, preset to startup and lpf, en to cp, lock
     sampler (refi samples fbi) ─q─► ctrl
 
 ``doc/block_diagram.png`` shows the same blocks (``make
@@ -65,10 +65,12 @@ block-diagram``).
        vctrl, off while en is low
    * - lpf
      - R1 = 12.8 kΩ in series with C1 = 23.75 pF, and C2 = 0.3 pF in shunt,
-       on res_high_po and cap_mim_m3_1
+       on res_high_po and cap_mim_m3_1. A switch across R1 closes while
+       preset is high, so C1 charges with vctrl
    * - startup
-     - holds vctrl at VDD/2 while preset is high, and draws no current once
-       released
+     - holds vctrl at VDD/2 while preset is high, from a resistor divider
+       through a pass switch that is released slowly. It draws 0.58 to
+       0.91 mA while preset is high and no current once released
    * - vco
      - the drawn block. The converter (vi) sets I_ctrl from vctrl, feeds
        the ring (10 + 1.5 band) times I_ctrl and sends I_ctrl/8 out on
@@ -157,8 +159,8 @@ sampler's.
      - division ratio N, 4 to 8
    * - preset
      - ctrl
-     - startup
-     - holds vctrl at VDD/2
+     - startup, lpf
+     - holds vctrl and C1 at VDD/2
    * - en
      - ctrl
      - cp
@@ -233,9 +235,15 @@ Start-up and calibration
 
 The logic runs on refi. While rst_n is low the start-up circuit holds vctrl at
 VDD/2 and the pump is off. Its release passes through a two-stage synchronizer,
-so the logic leaves reset on the second refi edge after rst_n rises. After
-power-up, rst_n must be held low for 4.0 µs so that C1 reaches the preset
-level (see the limitations).
+so the logic leaves reset on the second refi edge after rst_n rises. rst_n
+needs no extra hold after power-up. From a cold filter (C1 = C2 = 0 V at
+reset release) the preset brings C1 within 1 mV of its level in 0.09 to
+0.22 µs and holds vctrl within 5 mV of it through every count window of the
+search (row preset_cold_sag, 0.37 mV worst over the corners and the
+crossings, run E).
+
+The preset level lies within -8.5 to +10.5 mV of VDD/2 (0.901 V at tt). It is
+10 to 12 mV above the level of the start-up circuit in run A.
 
 After reset the sequence runs without help from the host:
 
@@ -451,6 +459,19 @@ or its command where it appears.
      - ``make lock-full`` at tt on a fresh clone of commit dd1a5cf
        (extracted vco, one core)
      - locked. 1,534 s of CPU, 25 min 41 s for the whole command
+   * - C
+     - ``signoff sim signoff/essaline.toml model --corner C`` at each corner
+       on commit 78a3434, a design run on the working tree
+     - the model's lock time from a cold filter
+   * - D
+     - ``signoff sim signoff/essaline.toml spacing --corner tt --samples 20``
+       on commit ebf0595, a design run on the working tree (extracted vco)
+     - 15.15 ps worst at 771 to 826 MHz, 15 samples over 8 ps
+   * - E
+     - ``signoff sim signoff/essaline.toml startup --corner C`` at each
+       corner and ``signoff sim benches/crossings.toml startup --corner C``
+       at each crossing, on commit d70a194 (schematic), design runs
+     - row preset_cold_sag met at every corner and crossing
 
 The faults of run A include cp_reference_diode_wide, a pump fault that the
 bandwidth row catches (1.52 MHz at ss). It runs in CI with the other two and
@@ -498,11 +519,11 @@ transient.
      - met
    * - phase_spacing, worst adjacent error over 20 mismatch samples
      - ≤ 8 ps
-     - 15.97
+     - 15.15
      - not run
      - not run
      - extracted, spacing bench
-     - A
+     - D
      - unmet, open
    * - lock_typical, locked
      - 1
@@ -586,11 +607,11 @@ transient.
      - stretch, met
    * - lock_time from reset release, worst over N
      - ≤ 5 µs
-     - 2.71
+     - 2.72
      - 2.68
-     - 3.01
-     - model with the RTL's sequence
-     - A
+     - 3.06
+     - model with the RTL's sequence, from a cold filter
+     - C
      - met
    * - model_agreement after a 1 % reference step
      - ≤ 20 %
@@ -764,8 +785,9 @@ Benches
        kicks the converter's mirror gate
    * - spacing
      - the vco, its phase buffers, the divider and the lane loads at band 5
-       and vctrl = 0.92 V, one mismatch draw a run, started from a snapshot
-       of the settled cycle. The spacings are averaged over three cycles
+       and vctrl = 0.910 V (0.92 V in run A), one mismatch draw a run,
+       started from a snapshot of the settled cycle. The spacings are
+       averaged over three cycles
    * - lock
      - the specification's two runs. The settling run holds the logic in
        Verilator through d_cosim, every control block on transistors and a
@@ -1045,13 +1067,14 @@ Plots
 Known limitations
 -----------------
 
-The first three items below stand in the sign-off's pending list, and no
+The first two items below stand in the sign-off's pending list, and no
 release is cut while one does. The last two are limits of what was
 simulated.
 
 * Phase spacing misses its row. The worst adjacent spacing error over 20
-  mismatch samples at tt is 15.97 ps against 8 ps on the extracted vco, with
-  13 samples over and 6.07 ps rms for each spacing (run A). The ring's
+  mismatch samples at tt is 15.15 ps against 8 ps on the extracted vco at
+  800 MHz, with 15 samples over (run D). Run A, at 802 to 858 MHz, gave
+  15.97 ps, with 13 samples over and 6.07 ps rms for each spacing. The ring's
   mismatch and the phase buffers' mismatch are each above their share. The
   best figure is 13.7 ps, from the same 20-sample command on the schematic
   of the first ring with the resized buffer (run notes, section "Phase
@@ -1062,11 +1085,6 @@ simulated.
   power over its budget line"), so the clock tree and the registers' clock
   pins alone exceed the line. The whole IP comes to about 9.4 mW at tt,
   under the 10 mW limit, but the own row logic_power is open.
-* From power-up, C1 needs up to 4.0 µs (3.97 µs) to reach the preset level
-  through the start-up circuit (startup bench on the schematic at ss, 1.71 V
-  and -40 °C, in the crossings run on commit 097c989),
-  so rst_n must be held low that long after power-up. No bench runs the
-  sequence from a cold filter yet.
 * The converter's noise in the jitter estimate comes from the schematic vi,
   and the pfd and divider noise is assumed, not simulated.
 * The model, lock, ring, spacing, agreement, merge and lane load benches
@@ -1074,5 +1092,5 @@ simulated.
   cold, fast and hot at low supply, passives against transistors). Every
   block's shortest bench ran there, the vco's start benches on its extraction and the other blocks on
   their schematics, and each met its row or its own check (run notes,
-  section "Crossings with the extracted vco"). The start from a cold filter
-  above is the exception.
+  section "Crossings with the extracted vco"). The startup bench from a
+  cold filter met its row at every crossing (run E).

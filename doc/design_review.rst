@@ -12,8 +12,9 @@ finding is kept here with its fix and the run that covers it. Where nothing
 covers it yet, the table says so. DR1 to DR21 quote the clean-clone sign-off
 run of 20 December 2026 on commit 2ea06a4 (the schematic), and DR19 and DR22
 to DR24 the later clean-clone run on commit 7a6e710 (the extracted vco).
-DR25 to DR37 quote the clean-clone ``.ci/run`` of 21 December 2026 on commit 8ddf9d9, unless another run is named. Those marked
-open are not fixed yet.
+DR25 to DR37 quote the clean-clone ``.ci/run`` of 21 December 2026 on commit 8ddf9d9, unless another run is named. DR27, DR33 and
+DR35 quote design runs of ``signoff sim`` on the commits they name. Those
+marked open are not fixed yet.
 
 .. list-table::
    :header-rows: 1
@@ -266,16 +267,31 @@ open are not fixed yet.
      - Serious
      - Open. The plan asks for an in-place split, a faster buffer with no
        slow high-impedance node, the ring's share at 0.7 ps and the bench
-       at 800 MHz.
+       at 800 MHz. The split at tt and 800 MHz puts 60 % of the random
+       variance in the buffers (mostly the mirror and the first inverter's
+       nfet) and 32 % in the ring's secondary inputs and loads, and the
+       sensitivity sum by device group matches the 20 draws (6.15 against
+       6.16 ps rms). The bench now runs at 800 MHz (run notes, sections
+       "Phase spacing split in place" and "Nominal spacing error").
      - Row phase_spacing, pending: 15.97 ps worst over 20 samples at tt, 6.07 ps rms per spacing.
    * - DR27
      - From a cold filter the start-up circuit needs up to 3.97 µs (ss,
        1.71 V, -40 °C) to bring C1 to the preset level, while preset lasts
        160 ns.
      - Serious
-     - Open. The preset must hold C1's node as well as vctrl, and the
-       model's lock time must start from a cold filter.
-     - Nothing yet. The pending row startup_cold_preset holds it.
+     - A start-up cell that drives vctrl from a kit-resistor divider
+       through a wide pass switch, and a switch across R1 while preset is
+       high, so C1 charges with vctrl (commit d70a194). The model's lock
+       time starts from C1 = C2 = 0 V, with the preset fitted at each corner
+       as a source behind a resistance and the switch across R1 (commit
+       78a3434). rst_n needs no extra hold after power-up.
+     - Row preset_cold_sag (startup bench from C1 = C2 = 0 V, at most 5 mV
+       in every count window): 0.37 mV worst over the three corners and the
+       four crossings, with C1 within 1 mV of the level 0.09 to 0.22 µs after
+       reset release (design runs on commit d70a194, schematic). Row
+       lock_time from a cold filter: 2.715, 2.675 and 3.055 µs at tt, ss and
+       ff (model bench, design runs on commit 78a3434). The startup deck's
+       control block and the model's cold start have unit tests.
    * - DR28
      - The whole ``.ci/run`` took close to two hours on 8 cores (about
        530 CPU-minutes), against CI's limit of 120 minutes, and a 2-core
@@ -325,9 +341,18 @@ open are not fixed yet.
      - The spacing budget had no line for the nominal error, which is
        2.3 ps and raises the chance of a miss from under 1 % to 7 to 24 %.
      - Serious
-     - Open. A nominal line of 1.0 ps, with its cause found.
-     - Nothing yet. The spacing bench prints the nominal run's errors only
-       when run without samples.
+     - A nominal line of 1.0 ps (row phase_spacing_nominal). The cause is
+       the drawn vco's uneven phase-track coupling (p7 to p0 couple by
+       1.75 fF against 3.0 to 3.2 fF between the other neighbours). The top
+       now adds six coupling trims and per-node ground loads that even it
+       out, and the divider's dummies load the aux outputs like the divider
+       (commit ebf0595). The line and its cause are closed. The trims follow
+       the present extraction and must be taken again when the vco is
+       redrawn, and the mismatch part stays with DR26.
+     - Row phase_spacing_nominal: 0.45 ps at tt, against 2.25 ps before
+       (0.47 and 0.41 ps at ss and ff), on commit ebf0595 with the schematic
+       buffers and the extracted vco, a design run. The bench prints a
+       mismatch flag beside its errors.
    * - DR34
      - The agreement's transistor loop was not in its own lock at the step:
        its phase was 178 to 209 ps off and its R1 C1 tail swung by about
@@ -343,9 +368,13 @@ open are not fixed yet.
        about 31 mV at the first count window at tt and the search can pick
        band 6 instead of 5.
      - Moderate
-     - Open. The preset must hold C1's node as well, within 5 mV through
-       every count window.
-     - Nothing yet. The pending row startup_cold_preset holds it.
+     - The switch across R1 holds C1's node with vctrl while preset is high
+       (commit d70a194).
+     - Row preset_cold_sag: 0.009, 0.370 and 0.0004 mV at tt, ss and ff,
+       and 0.214 mV at ss, 1.71 V, -40 °C (design runs on commit d70a194,
+       schematic). Without the switch the same bench gives 22.95 mV at tt.
+       The model's fitted preset follows the transistors within 0.008, 0.33
+       and 0.002 mV in the count windows (commit 78a3434).
    * - DR36
      - A monitor enable in CTRL would restart the sequence and drop lock
        for about 2.65 µs.

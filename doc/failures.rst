@@ -204,8 +204,8 @@ Preset leaves C1 short of VDD/2
    vctrl 79 mV (tt) to 137 mV (slow cold) below the level in its first window,
    and vctrl falls to 0.75 V at release at slow cold (``benches/startup.sp``).
    The settling run of the lock bench starts C1 at VDD/2 and does not show it.
-   No fix is in place yet. A longer first preset after power-up would remove
-   it, and a switch across R1 while preset is high would shorten it.
+   Fixed in commit d70a194 (entries "Preset on vctrl alone sagged through R1"
+   and "Release dip from the switches' channel charge" below).
 
 Top band short of 800 MHz at ss
    Measured on the first ring with its converter, lane loads and the top's
@@ -486,8 +486,8 @@ Cold preset slower since the filter changed
    preset level from 0 V. The earlier record gave 3.78 µs, before C1 grew
    from 22.0 to 26.2 pF at that crossing and R1 fell to 3.2 units. The first
    search window now sees vctrl 149 mV below the level (137 mV before). This
-   is the case of the entry "Preset leaves C1 short of VDD/2" above, which is
-   still open, so rst_n must be held 4 µs after power-up.
+   is the case of the entry "Preset leaves C1 short of VDD/2" above. Until
+   its fix in commit d70a194, rst_n had to be held 4 µs after power-up.
 
 Agreement missed at tt because the tuning was read too early
    The model bench read each tuning point 3 to 9 ns after the vco started from
@@ -585,3 +585,38 @@ Bench parameters overridden by a deck's defaults
    it first and set its values after the include. Every command bench now
    builds its deck through one function that puts the values after the
    includes, and a test holds the order.
+
+Preset on vctrl alone sagged through R1
+   With the preset on vctrl alone, C1 charged through R1, and R1's current
+   pulled vctrl 30 mV below the level on average in the first count window at
+   tt (startup bench from C1 = C2 = 0 V). A switch across R1 in the filter now
+   closes while preset is high, so C1 charges with vctrl, and the new
+   start-up cell drives both through a pass switch of under 600 Ω. The worst
+   sag is 0.37 mV over the corners and crossings (row preset_cold_sag, at
+   most 5 mV, commit d70a194).
+
+Release dip from the switches' channel charge
+   The first version of the new start-up cell released its pass switch and
+   the switch across R1 with a fast edge, and their channel charge pulled
+   vctrl down by 53 to 63 mV at release. Both are now driven through a buffer
+   that falls over about 10 ns, so the pass switch opens last and the
+   divider takes most of the charge back. The dip is 12 to 20 mV and vctrl
+   settles within 1.3 mV of its value at release.
+
+Nominal spacing error from the vco's phase tracks
+   Without mismatch the spacing bench gave 2.25 ps worst at tt on the
+   extracted vco, and 0.03 ps on its schematic. The tracks couple unevenly
+   (p7 to p0 by 1.75 fF against 3.0 to 3.2 fF between the other neighbours,
+   and five of the pairs three stages apart 0.3 fF less than the other
+   three). The top now adds six coupling trims and per-node ground loads that
+   make up every difference of 0.2 fF or more, which gives 0.45 ps (row
+   phase_spacing_nominal, commit ebf0595). They must be taken again when the
+   vco is redrawn.
+
+Dummied aux outputs behind the divider's
+   div_dummy held all four copies of the flops' first-stage clock PMOS on
+   vdd, but in a flop that device has a channel only while d is low, which
+   each Johnson stage is for half the time. The aux outputs with dummies were
+   7 ps behind the one with the divider. Two of the four copies now sit on
+   vss, and the dummied outputs lie within 1.5 ps of the divider's mean edge
+   (commit ebf0595).

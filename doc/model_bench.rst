@@ -59,6 +59,11 @@ same in the ``source`` of ``params.json``.
    * - ``model_lpf.sp``
      - AC run of lpf driven at vctrl, at the preset
      - ``r1``, ``c1``, ``c2``
+   * - ``model_preset.sp``
+     - 1.4 µs transient from C1 = C2 = 0 V with preset held high by a kit
+       inverter, holding the start-up cell, lpf, vi in band 7 with vring
+       from the vco table, and an idle pump
+     - ``preset_r``, ``switch_r``
 
 The vco table
 -------------
@@ -106,6 +111,34 @@ reading only and the model does not use them.
 The filter values come from the response near the zero:
 R1·C1 = (1 - v_z)/(jω·v_z) and I/(jω) = C2 + C1·v_z.
 
+Preset from a cold filter
+-------------------------
+
+The loop's lock time starts at reset release with C1 and C2 at 0 V, as after
+power-up. While preset is high the start-up cell drives vctrl, and a switch
+in lpf shorts R1. The model holds this as a source of ``preset_v`` behind
+``preset_r`` on vctrl and a resistance ``switch_r`` across R1, so the filter
+follows a two-node network until release.
+
+``loopfit.fit_preset`` fits both resistances to vctrl and C1's node from
+``model_preset.sp`` up to 1.36 µs, the release, with the level fixed at
+``preset_v`` and the model's own C1 and C2. Every point of the record weighs
+as much as the time it stands for. The bench prints the fit's worst error on
+either node (``preset_fit_error_mv``) and its worst error where the search
+relies on it, vctrl in the three count windows and C1 at release
+(``preset_fit_window_error_mv``). It also prints the modelled vctrl's worst
+deviation from the level in the windows (``preset_window_error_mv``) and C1's
+residual at release (``c1_release_residual_mv``).
+
+Note that the worst fit error lies in the first nanoseconds, where the pass
+switch's resistance changes with its voltage, which one resistance can't
+follow. The windows are far from it. The step of about -1 mV that the
+switches' channel charge leaves on vctrl at release is not modelled.
+
+Both keys are optional in ``params.json``. Without ``preset_r`` the preset is
+ideal and holds both capacitors at ``preset_v`` from the start, as in the
+logic bench's typed parameter sets.
+
 Figures
 -------
 
@@ -115,8 +148,8 @@ come in 32 reference cycles). The band stays fixed after the search, so the
 loop is judged in that band at each N. Each neighbour whose lock point lies in
 the window is evaluated too and printed beside the judged figures
 (``neighbour_bandwidth_min_mhz``, ``neighbour_bandwidth_max_mhz``,
-``neighbour_peaking_db``), because a search made before C1 has settled after
-power-up could pick one.
+``neighbour_peaking_db``), because a search that counts with vctrl off its
+preset level could pick one.
 
 .. list-table::
    :header-rows: 1
@@ -147,14 +180,20 @@ power-up could pick one.
        estimate from simulated sensitivities and device noise
    * - ``lock_time_us``
      - the longest time from reset release to lock over N = 4 to 8, from the
-       RTL's sequence around the model with this corner's ``params.json``
+       RTL's sequence around the model with this corner's ``params.json``,
+       starting from a cold filter
+   * - ``preset_r_ohm``, ``preset_switch_r_ohm``
+     - the fitted ``preset_r`` and ``switch_r``
+   * - ``preset_fit_error_mv``, ``preset_fit_window_error_mv``,
+       ``preset_window_error_mv``, ``c1_release_residual_mv``
+     - the preset fit's errors and the modelled cold start (see above)
    * - ``searched_band``
      - the band the search picks at N = 8
-   * - ``vco_cpu_s``, ``fit_cpu_s``, ``loop_cpu_s``, ``lock_time_cpu_s``,
-       ``noise_cpu_s``
+   * - ``vco_cpu_s``, ``fit_cpu_s``, ``preset_cpu_s``, ``loop_cpu_s``,
+       ``lock_time_cpu_s``, ``noise_cpu_s``
      - CPU seconds of the vco table, of all block fits (the vco table
-       included), of the model's loop figures, of the logic bench's lock
-       times and of the noise bench
+       included), of the preset run and its fit, of the model's loop
+       figures, of the logic bench's lock times and of the noise bench
    * - ``bench_cpu_s``
      - CPU seconds of the whole bench, its ngspice runs included
 
@@ -201,6 +240,55 @@ clock-charge dummy.
      - 2.705
      - 2.675
      - 3.005
+
+With the preset fitted from a cold filter (commit 78a3434, the same command
+on the working tree at each corner) the bench gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``bench_cpu_s``
+     - 322 s
+     - 241 s
+     - 455 s
+   * - ``preset_r_ohm``
+     - 675
+     - 814
+     - 555
+   * - ``preset_switch_r_ohm``
+     - 66
+     - 106
+     - 42
+   * - ``preset_fit_error_mv``
+     - 19.6
+     - 28.0
+     - 12.6
+   * - ``preset_fit_window_error_mv``
+     - 0.008
+     - 0.33
+     - 0.002
+   * - ``preset_window_error_mv``
+     - 0.0009
+     - 0.041
+     - 0.000004
+   * - ``c1_release_residual_mv``
+     - 0
+     - 0
+     - 0
+   * - ``lock_time_us``
+     - 2.715
+     - 2.675
+     - 3.055
+
+The preset run and its fit cost 0.5 to 0.8 s, and the machine's load varied
+between these runs and the ones above. At ff, N = 4 locks 50 ns later than with the ideal preset, because the
+new start-up cell's level is 10 mV higher (0.940 V) and the loop has further
+to pull in to its lock point in band 0 at 0.788 V. The run notes (section
+"Lock time from a cold filter") give the lock time at each N.
 
 The bench before the vco table was cut down (every band at five points, steps
 at 0.70 V, the preset and 1.20 V, nine ISF kicks in the noise bench) used

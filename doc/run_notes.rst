@@ -1321,6 +1321,10 @@ are small against the loop's 10 µA.
 Start-up from a cold filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+These figures are of the start-up cell and filter before commit d70a194,
+whose cold start is in section "Preset from a cold filter". The bench no
+longer prints the C1 time.
+
 The startup bench also starts vctrl and C1 from 0 V, as after power-up, and
 holds preset for 1.36 µs, the length of preset and the band search. The start-up
 circuit charges C1 through R1 and its own output resistance, so C1 is far from
@@ -1343,7 +1347,8 @@ come within 10 mV of the level with preset held.
 This is not a failure at a crossing alone, since tt and ss show it too, but
 slow cold is the worst case. Whether the search then picks a faster band than
 it should is for the loop to show. The lock bench's settling run starts vctrl
-and C1 at VDD/2 and does not cover it. It is kept in the design failures.
+and C1 at VDD/2 and does not cover it. It is kept in the design failures, and
+the switch across R1 and the new start-up cell have since fixed it.
 
 A run took 3 s (lpf), 6 s (startup), 15 to 25 s (refbuf, sampler), 80 to
 105 s (pfdcp) and 290 to 365 s (div) of wall time on the shared machine.
@@ -1667,7 +1672,9 @@ power_mw (mean)                        5.25
 The row still fails. The frequency ran 0 to 7 % above 800 MHz, because the
 first sample at 0.90 V ran at 772 MHz and the point was moved up before the
 tool's 20 samples were run. About 0.91 V would centre it. The run at 0.90 V
-was stopped after that sample and is not counted here.
+was stopped after that sample and is not counted here. The bench now holds
+0.910 V with equal loads on the phase nodes, which gives 799.7 MHz at tt
+(section "Nominal spacing error").
 
 Lock bench on the vco
 ---------------------
@@ -2436,8 +2443,8 @@ Three things in the waveforms are worth knowing:
   ff_1v89_m40c corner starts the same way (``signoff sim
   benches/crossings.toml pfdcharge --corner ff_1v89_m40c``, 91.4 and 87.0 %),
   so the bench's figure at ff reads low in CI too.
-* The startup bench from a cold filter is slower at slow cold than in the
-  earlier record. C1 needs 3.97 µs to come within 10 mV of the preset level
+* The startup bench from a cold filter (the cell before commit d70a194) is
+  slower at slow cold than in the earlier record. C1 needs 3.97 µs to come within 10 mV of the preset level
   (3.78 µs before), and the search windows see vctrl 149, 99 and 69 mV below
   it (137, 92 and 64 mV before). At fast hot it is 1.47 µs, with the passives
   swapped 1.69 µs (ss) and 2.15 µs (ff), and 2.59 µs at ss_1v71_105c.
@@ -2665,3 +2672,508 @@ rising and falling edges with d low and high (d low is the larger every
 time, with the dummy drawing less than the sampler). The merge bench, the
 ring, lock, model, agreement and spacing benches were not run at the
 crossings.
+
+Preset from a cold filter
+-------------------------
+
+After power-up the filter is empty, and the band search counts with vctrl
+held at the preset level. The preset must therefore charge C1 as well as
+vctrl within the first count window and hold both through the search. We
+reworked two cells for this in commit d70a194, and every figure in this
+section comes from design runs of that commit on the schematic, not from a
+clean-clone run.
+
+Circuit
+~~~~~~~
+
+The start-up cell (``cells/startup.sp``) is a divider of two
+res_high_po_1p41 resistors of about 1.2 kΩ each, with the upper half wired
+straight to vdd and an NMOS switch (w = 16 µm) at the bottom that cuts its
+current on release. A low-Vt NMOS pass switch (w = 24 µm) connects the
+midpoint to vctrl. Once released, the upper half pulls the midpoint up to
+vdd, so the pass switch's gate sits at least 0.7 V below both of its ends
+and it stays off over the whole control window.
+
+Both switches are driven through a slow buffer whose output falls over about
+10 ns, so the pass switch opens last and slowly. The divider then takes back
+most of the switches' channel charge. With a fast release the same cell
+pulled vctrl down by 53 to 63 mV.
+
+The filter (``cells/lpf.sp``) now has the port list ``lpf vctrl preset vss``
+and a low-Vt NMOS switch (w = 16 µm) across R1 that is on while preset is
+high. With R1 shorted the cell charges C1 as fast as C2, so vctrl no longer
+sags by R1's current during the search. Released, the switch's gate is 0.7 V
+or more below both ends. It adds about 10 fF at vctrl, which the lpf bench
+counts in C2. At tt the lpf bench gives R1 = 12.793 kΩ, C1 = 23.293 pF,
+C2 = 0.3116 pF and the zero at 534.1 kHz, against 23.283 pF, 0.3016 pF and
+534.3 kHz without the switch.
+
+The preset level lies within -8.5 to +10.5 mV of VDD/2 at the seven corners
+below. It is 12.3, 12.4 and 9.9 mV above the previous cell's level at tt, ss
+and ff.
+
+Start-up bench
+~~~~~~~~~~~~~~
+
+``benches/startup.sp`` starts vctrl and C1 from 0 V with the filter, the
+converter and an idle pump on vctrl, as after power-up. Preset is high from
+reset release and falls at 1.36 µs, the end of the third count window. The
+band follows the search (100, then 110, then 101) through kit inverters, so
+the converter's band switching kicks vctrl as it does in the search. The
+bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``sag1_mv``, ``sag2_mv``, ``sag3_mv``
+     - worst deviation of vctrl from the level in each count window (0.24 to
+       0.56, 0.64 to 0.96 and 1.04 to 1.36 µs after reset release)
+   * - ``sag_mv``
+     - the worst of the three, held by the row preset_cold_sag (at most 5 mV
+       at every corner)
+   * - ``release_c1_error_mv``
+     - C1 less the level at release
+   * - ``preset_supply_ua``, ``released_supply_na``
+     - supply current with preset high and after release
+   * - ``leak_0p70_na``, ``leak_1p20_na``
+     - current from the released cell into vctrl at 0.70 and 1.20 V,
+       positive into vctrl (the previous deck printed the opposite sign)
+   * - ``release_step_mv``
+     - vctrl once C2 has shared with C1, less vctrl at release
+   * - ``release_peak_mv``
+     - worst deviation of vctrl from the level after release
+
+The time C1 took to settle is no longer printed, because C1 now follows
+vctrl. ``tests/test_startup_deck.py`` runs the deck's control block on known
+waveforms.
+
+We ran ``signoff sim signoff/essaline.toml startup --corner C`` at the three
+corners and ``signoff sim benches/crossings.toml startup --corner C`` at the
+four crossings, one at a time on one thread. The crossing runs are the
+startup bench's record of ``make crossings`` for the new cell.
+
+.. csv-table:: Start-up bench from a cold filter (schematic, commit d70a194)
+   :header: Corner, Sag in windows 1 / 2 / 3 (mV), C1 at release (mV), Level (V), Supply in preset (µA), Supply released (nA), Into vctrl at 0.70 / 1.20 V (nA), Release step / peak (mV)
+
+   tt, 0.009 / 0.001 / 0.001, 0.000, 0.9008, 722, 0.009, -0.0007 / -0.0012, -1.02 / 14.8
+   ss_1v71_105c, 0.370 / 0.002 / 0.001, 0.000, 0.8588, 584, 0.25, -0.056 / -0.057, -0.85 / 12.3
+   ff_1v89_m40c, 0.0004 / 0.0002 / 0.0001, 0.000, 0.9397, 906, 0.009, -0.0007 / -0.0012, -1.25 / 17.8
+   ss_1v71_m40c, 0.214 / 0.002 / 0.002, 0.000, 0.8531, 625, 0.007, -0.0007 / -0.0012, -0.85 / 14.0
+   ff_1v71_105c, 0.002 / 0.002 / 0.003, 0.003, 0.8627, 759, 0.22, -0.056 / -0.057, -0.94 / 16.1
+   ss_1v71_105c_rc_low, 0.019 / 0.001 / 0.001, -0.000, 0.8655, 768, 0.25, -0.056 / -0.057, -1.04 / 13.4
+   ff_1v89_m40c_rc_high, 0.016 / 0.001 / 0.000, 0.000, 0.9365, 685, 0.009, -0.0007 / -0.0012, -1.04 / 20.0
+
+The worst sag is 0.37 mV (ss_1v71_105c, first window), so the row is met at
+every corner and crossing. C1 comes within 1 mV of the level 0.09 to 0.22 µs
+after reset release. The small negative current into vctrl at 105 °C is
+junction leakage. We read the waveforms at ss_1v71_105c,
+ff_1v89_m40c_rc_high and, for the release, at tt. Each run took 0.7 to 1.3 s
+of ngspice analysis time.
+
+Release
+~~~~~~~
+
+At release the switches' channel charge still pulls vctrl down by 12.3 to
+20.0 mV for a few nanoseconds (``release_peak_mv``), and the divider takes
+most of it back. Once C2 has shared with C1, vctrl sits 0.85 to 1.25 mV below
+its value at release (``release_step_mv``). That step is left out of the loop
+model.
+
+Check without the switch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+To see that the row catches a preset on vctrl alone, we ran a scratch copy of
+the bench with the switch across R1 removed. The new cell then sags by 22.95,
+6.53 and 1.84 mV in the three windows at tt, and by 27.4, 10.1 and 3.6 mV at
+ss_1v71_m40c, with C1 12.1 and 24.8 mV low at release. The previous start-up
+cell with the switch sags by 69 mV at tt and 157 mV at ss_1v71_m40c, and the
+previous cell without the switch leaves the first window 30 mV low on average
+at tt.
+
+Not run: Monte Carlo of the start-up cell, and the whole loop on transistors
+from a cold filter.
+
+Lock time from a cold filter
+----------------------------
+
+The model's lock time now starts from a cold filter as well (commit
+78a3434). Every figure here comes from ``signoff sim signoff/essaline.toml
+model --corner C``, one corner at a time while designing, not from a
+clean-clone run.
+
+The new deck ``benches/model_preset.sp`` is a 1.4 µs transient from
+C1 = C2 = 0 V with preset held high by a kit inverter. It holds the start-up
+cell, the filter, vi in band 7 with vring from the bench's vco table, and an
+idle pump, and takes about 0.15 s of ngspice time. ``essaline/loopfit.py``
+fits two resistances to vctrl and C1's node up to 1.36 µs: ``preset_r``, the
+preset's source resistance, and ``switch_r``, the switch across R1. The level
+stays at ``preset_v``, and C1 and C2 are the model's own. The time-stepped
+model then starts from C1 = C2 = 0 V at reset release, and while preset is
+high the filter follows the two-node network that the fitted preset drives.
+Both keys are optional in ``params.json``, and without ``preset_r`` the
+preset stays ideal, as in the logic bench's typed parameter sets.
+
+.. csv-table:: Preset fit and lock time from a cold filter (model bench, commit 78a3434)
+   :header: Corner, preset_r (Ω), switch_r (Ω), Fit error worst / in windows (mV), Modelled vctrl deviation in windows (mV), C1 at release (mV), lock_time_us at N = 4 / 5 / 6 / 7 / 8
+
+   tt, 675, 66, 19.6 / 0.008, 0.0009, 0, 2.715 / 2.675 / 2.675 / 2.675 / 2.655
+   ss_1v71_105c, 814, 106, 28.0 / 0.33, 0.041, 0, 2.675 / 2.675 / 2.675 / 2.675 / 2.655
+   ff_1v89_m40c, 555, 42, 12.6 / 0.002, 0.000004, 0, 3.055 / 2.715 / 2.675 / 2.675 / 2.655
+
+The row's lock time is the worst over N: 2.715, 2.675 and 3.055 µs, against
+2.705, 2.675 and 3.005 µs with the ideal preset. The large worst-case fit
+error lies in the first nanoseconds, where the pass switch's resistance
+changes with its voltage. Where the search relies on the fit it is small. At
+ss the transistors are 0.37 mV below the level at the start of the first
+window, against 0.04 mV in the model.
+
+With the previous start-up cell (71 mV of sag in the first window) tt still
+searched the same bands, and N = 4 locked at 2.735 µs. N = 4 at ff moved from
+3.005 to 3.055 µs because of the new cell's higher level (0.940 against
+0.930 V), from which the loop has further to pull in to its lock point in
+band 0 at 0.788 V.
+
+.. csv-table:: CPU of the model bench (bench_cpu_s)
+   :header: Corner, Before (s), Commit 78a3434 (s)
+
+   tt, 265, 322
+   ss_1v71_105c, 203, 241
+   ff_1v89_m40c, 456, 455
+
+The before figures come from older runs, and the machine's load varied
+between them. The preset step itself costs 0.5 to 0.8 s (``preset_cpu_s``).
+
+Phase spacing split in place
+----------------------------
+
+To find where the spacing error comes from, we split it in place on the
+spacing bench at tt with the extracted, merged vco, the eight phase buffers,
+the divider, the dummies and the lane loads, run with ``signoff sim ...
+spacing --corner tt -j 1`` from a scratch copy of the project. The clock path
+was that of commit 9b000a1, before the equal phase-node loads of the next
+section, so this nominal deck carries the pattern fixed there. The
+deck held band 5, and we lowered vc from 0.92 to 0.90 V, which gave 800.9 MHz
+nominally (0.92 V gives 831.6 MHz). Each draw is one sample of ``--samples
+20``, so the seeds are 1 to 20 and every split uses the same seeds. The kit's
+mismatch is a threshold shift alone, with a sigma of A/sqrt(w·l·mult), and the
+inner device takes no multiplier. We switched off the mismatch of a block by
+adding ``mult=1e12`` to each of its transistors in the netlist that the bench
+reads, which leaves every current alone.
+
+Without mismatch the deck already has a fixed spacing pattern. The eight
+errors from ph0-ph1 to ph7-ph0 are -0.81, 2.15, -1.44, 0.45, -0.38, -1.48,
+-0.81 and 2.31 ps, which is 1.41 ps rms and 2.31 ps worst. The random part of
+a draw below is its errors less this pattern.
+
+Split
+~~~~~
+
+For the vco only, every transistor of phbuf, div, div_ff, div_ffm,
+div_dummy and sampler_load had ``mult=1e12``. For the buffers only, every
+transistor of the vco (merged lines keep their ``m=k`` and take
+``mult=1e12`` in place of ``mult=k``), div, div_ff, div_ffm, div_dummy and
+sampler_load had it.
+
+.. list-table:: Split of the spacing error, tt, 800 MHz, seeds 1 to 20
+   :header-rows: 1
+
+   * - Mismatch in
+     - rms per spacing
+     - random part rms
+     - worst
+     - draws over 8 ps
+     - frequency
+   * - nothing (nominal)
+     - 1.41 ps
+     - 0
+     - 2.31 ps
+     - 0
+     - 800.9 MHz
+   * - vco only
+     - 3.56 ps
+     - 3.46 ps
+     - 8.92 ps (seed 3)
+     - 3
+     - 771 to 827 MHz
+   * - phase buffers only
+     - 5.02 ps
+     - 4.76 ps
+     - 13.86 ps (seed 16)
+     - 13
+     - 788 to 822 MHz
+   * - div, dummies and lane loads only
+     - 1.40 ps
+     - 0.03 ps
+     - 2.36 ps
+     - 0
+     -
+   * - everything
+     - 6.26 ps
+     - 6.16 ps
+     - 16.56 ps (seed 12)
+     - 13
+     -
+
+.. list-table:: rms of the eight spacing errors of each draw (ps)
+   :header-rows: 1
+
+   * - Mismatch in
+     - Seeds
+     - rms
+   * - vco only
+     - 1 to 10
+     - 2.46, 4.31, 5.68, 3.85, 4.28, 3.20, 2.08, 6.76, 3.70, 1.54
+   * - vco only
+     - 11 to 20
+     - 4.02, 4.41, 1.92, 1.51, 1.70, 2.09, 3.15, 4.29, 2.01, 2.53
+   * - phase buffers only
+     - 1 to 10
+     - 7.62, 2.88, 4.97, 4.86, 3.70, 2.35, 6.97, 5.14, 6.65, 4.21
+   * - phase buffers only
+     - 11 to 20
+     - 4.76, 5.06, 4.81, 2.55, 4.23, 6.64, 3.60, 4.59, 4.01, 6.51
+
+With the buffers alone the frequency still moves (788 to 822 MHz), because
+the poly resistor of the converter is not a transistor and kept its mismatch.
+The run with mismatch in div, div_dummy and sampler_load alone shows the same
+range and moves no spacing by more than 0.08 ps, so the resistor does not
+bear on the split.
+
+The split adds up draw by draw. With the seeds equal, each device gets the
+same draw in every run, and the vco-only errors plus the buffer-only errors
+plus the rest-only errors, less twice the nominal pattern, match the whole
+deck's errors within 0.05 ps rms (0.19 ps worst). The random parts of the
+ring and of the buffers are uncorrelated (correlation 0.10).
+
+The buffers carry 60 % of the random mean square and the ring 32 %, and the
+nominal pattern adds 1.4 ps rms on top. The two parts differ in shape. Of the
+ring's random mean square, 75 % lies in the pattern that alternates in sign
+from one spacing to the next (seed 8 gives -6.4, 8.3, -5.4, 5.1, -7.0, 4.4,
+-7.6 and 8.7 ps), against 20 % for the buffers, close to the 25 % that
+independent buffer delays give. The even phases move against the odd ones
+because the secondary inputs tie stage 0 to stage 2 and stage 1 to stage 3
+more strongly than the primaries tie the two pairs together, so mismatch that
+skews one pair against the other is corrected only weakly.
+
+Sensitivity by device group
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We stepped one device at a time on the nominal deck (tt, 800 MHz, no
+mismatch) and read the change of all eight spacings. The step is a DC source
+in series with the gate that lowers it by 10 mV, run once with +10 mV and once
+with -10 mV, and the table uses the difference. For the buffers we placed a
+copy of phbuf with the source on ph2's buffer only. For the ring we put the
+source on the stage 1, side a device of the extracted vco (the merged line, so
+every finger moves). The other buffers and ring devices follow by rotation.
+We checked that on the primary input, where the side b device gave side a's
+response turned by four phases within 0.01 ps. The responses are linear,
+since a 30 mV step gave three times the 10 mV change within 0.2 %.
+
+Note that the kit's mismatch is a shift of each device's ``delvto`` with
+sigma A/sqrt(w·l·mult), where A is ``sw_mm_vth0_<model>`` in the kit's global
+model parameters (3.356 mV·µm for nfet_01v8, 5.856 for pfet_01v8, 5.456 for
+nfet_01v8_lvt and 10.89 for pfet_01v8_lvt). For nfet_01v8 alone the term
+sits inside the threshold offset that the model scales by its geometry
+factor, so its sigma is larger by that factor (1.67 at 3/0.15). A ``delvto``
+does not move the drain current as much as the same gate shift does. We
+measured the ratio k on each size with 1.0 V across gate and source and 0.9 V
+across drain and source. It is 0.64 for the ring load (0.51 to 0.74 over
+bias), 0.93 for the ring inputs, 0.86 for the short pfets and 0.97 to 1.04 for
+the nfets. A device's share is then its sigma times k times the norm of its
+eight spacing changes per mV. Eight copies of each device (eight buffers, or
+four stages by two sides) add, so this norm already gives the rms per
+spacing.
+
+.. csv-table:: Spacing sensitivity per device, tt, 800 MHz
+   :header: Group, Device, W/L (µm), sigma (mV), k, Largest change per 10 mV (ps), Norm (ps/mV), rms per spacing (ps)
+
+   buffer input pair, xm1, p 8.4/0.15, 5.22, 0.86, 1.79, 0.254, 1.14
+   buffer input pair, xm2, p 8.4/0.15, 5.22, 0.86, 1.50, 0.212, 0.95
+   buffer mirror, xm3, n 2.2/0.3, 5.81, 1.01, 2.66, 0.375, 2.20
+   buffer mirror, xm4, n 2.2/0.3, 5.81, 1.01, 3.53, 0.498, 2.92
+   buffer tail, xmt, p 10/2, 1.31, 0.99, 2.64, 0.374, 0.48
+   buffer i1, xi1n, n 3/0.15, 8.35, 1.04, 1.95, 0.276, 2.40
+   buffer i1, xi1p, p 2.2/0.15, 10.19, 0.86, 0.18, 0.026, 0.23
+   buffer i2, xi2n, n 2.5/0.15, 9.49, 1.04, 0.04, 0.005, 0.05
+   buffer i2, xi2p, p 4/0.15, 7.56, 0.86, 0.53, 0.075, 0.49
+   buffer i3, xi3n, n 3.5/0.15, 7.52, 1.02, 0.43, 0.060, 0.46
+   buffer i3, xi3p, p 5/0.15, 6.76, 0.86, 0.05, 0.007, 0.04
+   buffer output driver i4, xi4n, n 5/0.15, 5.99, 0.97, 0.01, 0.002, 0.01
+   buffer output driver i4, xi4p, p 10/0.15, 4.78, 0.86, 0.57, 0.081, 0.33
+   buffer aux driver i5, xi5n, n 0.64/0.15, 32.77, 1.02, 0.00, 0.000, 0.01
+   buffer aux driver i5, xi5p, p 1.28/0.15, 13.36, 0.83, 0.00, 0.001, 0.01
+   ring primary input, xmn1a, n lvt 6/0.15, 5.75, 0.93, 0.18, 0.031, 0.17
+   ring secondary input, xms1a, n lvt 12/0.15, 4.07, 0.93, 3.84, 0.726, 2.75
+   ring load, xmp1a, p lvt 9/0.35, 6.14, 0.64, 4.26, 0.725, 2.85
+
+.. csv-table:: Contribution of each group to the rms per spacing, tt, 800 MHz
+   :header: Group, Sigma as a gate shift (ps), Sigma times k (ps)
+
+   buffer input pair, 1.72, 1.48
+   buffer mirror, 3.62, 3.66
+   buffer tail, 0.49, 0.48
+   buffer i1, 2.32, 2.41
+   buffer i2, 0.57, 0.49
+   buffer i3, 0.45, 0.46
+   buffer output driver i4, 0.39, 0.33
+   buffer aux driver i5, 0.01, 0.01
+   ring primary input, 0.18, 0.17
+   ring secondary input, 2.95, 2.75
+   ring load, 4.45, 2.85
+   all buffer groups (RSS), 4.73, 4.71
+   all ring groups (RSS), 5.34, 3.96
+   buffers and ring (RSS), 7.13, 6.15
+
+Both tables agree with the split
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We checked both sides draw by draw. We read every device's ``delvto`` from
+ngspice in each of the 20 draws of the split and summed its rotated
+responses. For the buffers this predicts 4.83 ps rms against the 4.76 ps
+measured, with 0.32 ps rms left over. For the ring it predicts 4.86 ps with
+k = 1, and a fit of k per device type gives 0.91 to 0.92 for the inputs and
+0.57 for the load, with 0.19 ps rms left over, in line with the ratios
+measured on single devices. Two ring draws (seeds 1 and 8) replayed as gate
+sources on a deck without mismatch gave the k = 1 prediction within 0.22 ps,
+so the responses add and the difference lies in k. The sum of the groups
+(6.15 ps) therefore matches the whole deck's random part (6.16 ps). The
+ring's 3.96 ps (3.74 ps with the fitted k) against its 3.46 ps from the draws
+is within what 20 draws can tell, because the ring's error is mostly the one
+alternating pattern, which each draw samples only once.
+
+Where area or topology pays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every group's share falls as 1/sqrt(area) only while its sensitivity holds,
+and the limit needs far more than area. In the whole deck the worst error was
+2.65 times the rms, so 8 ps needs about 3.0 ps rms per spacing. With the
+1.41 ps nominal pattern that leaves 2.7 ps for mismatch, against 6.16 ps now,
+so the mismatch variance must fall by a factor of 5.3. With the pattern
+removed (next section) the factor is still about 4.
+
+In the buffer, the mirror (3.66 ps) and the first inverter's nfet (2.40 ps)
+carry 86 % of the variance. Both act through the slow edge of the amp node,
+on which 10 mV of trip point costs 2 ps. Four times the mirror's area and four
+times xi1n's would bring the buffers from 4.71 to about 2.8 ps if the
+sensitivities held, but a larger mirror holds amp longer and a larger xi1n
+loads it, so the gain would be smaller. A buffer whose output edge does not
+wait for the mirror to let go of amp, for example one with a fully
+differential first stage, pays more than area.
+
+In the ring, the secondary inputs and the loads set the error (2.75 and
+2.85 ps), and 75 % of it is the alternating pattern. Twice the area of both
+would take the ring from 3.96 to about 2.8 ps, again if the sensitivities
+held, at the cost of more capacitance on every ring node. A ring whose even
+and odd stages are tied more firmly, so that more than the primary inputs
+restore the alternating pattern, pays more. Removing that pattern alone would
+leave about 1.7 ps of the ring's 3.46 ps.
+
+The nominal pattern (1.41 ps rms) comes from the vco layout, because the
+schematic vco gives 0.03 ps in the same deck. The next section finds its
+cause and removes it.
+
+What was run
+~~~~~~~~~~~~
+
+Every bench run was at tt on the extracted vco, at band 5 and vc = 0.90 V,
+with ``-j 1``. The splits used seeds 1 to 20. The steps, the replays of two
+ring draws as gate sources and the 30 mV checks ran without mismatch. Seed 8's
+replay was also run at vc = 0.88 and 0.92 V (767 and 829 MHz), and its rms
+moved by 11 % over that range, a little more than the period did, so the
+frequency spread of the draws (771 to 827 MHz, from the converter's mismatch)
+adds only a small scatter to the split. One nominal run held the schematic
+vco (968 MHz at the same vc). The ratio k and the draws' ``delvto`` values
+come from short ngspice decks on single devices and from the draws' own decks
+without a transient. Nothing was run at ss_1v71_105c or ff_1v89_m40c. The
+converter's mismatch, which only moves the frequency, and the divider, dummy
+and lane-load devices (0.03 ps in the split) were not stepped. The bench
+itself was not changed for the split, and a run cost 8 to 25 CPU-s (about
+12 s at the nominal point).
+
+Nominal spacing error
+---------------------
+
+Without mismatch the spacing bench gave 2.25 ps worst at tt on the extracted
+vco (band 5, vc = 0.92 V, 831.6 MHz). We found the cause with scratch runs of
+the nominal deck at tt, 8 to 17 CPU-s each, and fixed it in commit ebf0595.
+The figures below are from design runs of ``signoff sim
+signoff/essaline.toml spacing --corner C [--samples 20]`` on the extracted,
+merged vco with the phase buffer of that commit, not from a clean-clone run.
+
+Cause
+~~~~~
+
+The ring's own differential crossings already carry the error, and the
+buffers add at most 0.5 ps to it. With each phase node's capacitances set to
+the average over the eight and nothing else changed, the error falls to
+0.01 ps, so the ring itself is even and its tracks are the whole cause (the
+schematic vco gives 0.03 ps). Other suspects made no difference:
+
+* With every lane's d low the error is 2.245 ps, so the lane loads play no
+  part.
+* Changing the divider's dummies moved the aux edges by up to ±12 ps and the
+  phases by less than 0.01 ps.
+* Equalising only each node's total capacitance to ground gave 2.27 and
+  2.45 ps in two versions, no better.
+
+It is the uneven coupling that matters. In the extraction p7 and p0 couple by
+1.75 fF where the other neighbours couple by 3.0 to 3.2 fF, and five of the
+pairs three stages apart couple 0.3 fF less than the other three. Trims that
+make up every difference give 0.31 ps, and keeping only the trims of 0.2 fF or
+more gives 0.44 ps. The rest comes from the vco's internal vring node.
+
+Fix
+~~~
+
+The top (``cells/essaline.sp``) now places six coupling trims between the
+phase nodes (the largest is 1.46 fF from p7 to p0) and ground loads of 5.00 to
+7.14 fF on each node, in place of 5 fF on every node. The values follow the
+present extraction of the vco and must be taken again when the vco is
+redrawn. They slow the loaded ring by about 2 %, so the bench now holds
+vc = 0.910 V (0.92 V before) for 800 MHz at tt.
+
+The dummies were not equal either. In a flop the first-stage clock PMOS has a
+channel only while d is low, and each Johnson stage is low half the time, but
+``cells/div_dummy.sp`` held all four of its copies on vdd. The aux outputs
+with dummies were 7 ps behind the one with the divider. Two of the four copies
+now sit on vss, and the dummied outputs lie within 1.5 ps of the divider's
+mean edge, which itself moves by ±5 ps with the divider's state.
+
+The bench starts from a new snapshot, taken 12.52 ns into a 14 ns nominal run,
+and the spacings settle to 0.044 ps. Its stop time went from 8.2 to 8.6 ns,
+so draws down to about 750 MHz need no second run. It prints ``mismatch``
+(0 in the nominal run, 1 in a sample) ahead of ``error_ps`` and ``rms_ps``,
+and the new row phase_spacing_nominal holds the nominal run's worst error at
+tt to 1.0 ps.
+
+.. list-table:: Spacing bench before and after commit ebf0595
+   :header-rows: 1
+
+   * - Corner, run
+     - Worst error (ps)
+     - Frequency (MHz)
+     - CPU (s)
+   * - tt, nominal
+     - 2.25 → 0.45
+     - 831.6 → 799.7
+     - 8.1 → 8.3
+   * - tt, 20 samples
+     - 15.97 → 15.15 (13 → 15 samples over 8 ps)
+     - 802 to 858 → 771 to 826
+     - 218.7 → 200.9 in all
+   * - ss_1v71_105c, nominal
+     - 2.28 → 0.47
+     - 728 → 703
+     - 20.7 → 23.6
+   * - ff_1v89_m40c, nominal
+     - 1.98 → 0.41
+     - 944 → 905
+     - 17.9 → 15.8
+
+Over the 20 samples the mean rms per spacing went from 5.68 to 5.75 ps, so
+the row phase_spacing is still far from met (design review, DR26).
+
+Not run on the new loads: the ring, lock, model and agreement benches, whose
+figures the 2 % slower ring will move, and mismatch samples at ss or ff.
