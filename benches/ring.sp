@@ -32,8 +32,8 @@ vlane vlane 0 {vdd}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane vlane vlane 0 lanes
 
 * Start from a snapshot of the wanted cycle, with the stages 1/8 of a period
-* apart, so the run reaches it within a cycle and not one of the slower modes
-* that a ring with strong secondary inputs can also hold at low vring. vring
+* apart, so the run reaches it within a cycle and not a slower mode that a
+* ring with secondary inputs can also hold at low vring. vring
 * and the outputs scale with start_v, which the read run sets to the ring's
 * mean vring from a start-up run, so the start does not kick vpb.
 .ic v(p0)=0 v(p4)={start_v} v(p1)={0.3*start_v} v(p5)={0.7*start_v} v(p2)={0.7*start_v} v(p6)={0.3*start_v}

@@ -63,6 +63,7 @@ R2_LENGTH = 3.05
 R2_WIDTH = 0.35
 RING_W = 3.0
 RING_NL, RING_PL = 0.15, 0.35
+RING_PRIMARY_FINGERS, RING_SECONDARY_FINGERS = 5, 1  # a side
 
 MIRROR_SLOTS = 9  # finger pairs a row, so every diffusion is within 15 um of a tap
 
@@ -289,21 +290,30 @@ def mirror_rows():
     return rows
 
 
+def input_side(out, primary, secondary):
+    """Input fingers of one output, in pairs that share its drain, the secondary near the middle."""
+    gates = [primary] * RING_PRIMARY_FINGERS
+    gates[RING_PRIMARY_FINGERS // 2:RING_PRIMARY_FINGERS // 2] = [secondary] * RING_SECONDARY_FINGERS
+    assert len(gates) % 2 == 0, "each side needs an even number of input fingers"
+    return [("vss", gate, out) if index % 2 == 0 else (out, gate, "vss") for index, gate in enumerate(gates)]
+
+
 def ring_stage(stage):
     p = ["p%d" % ((stage + k) % 8) for k in range(8)]
     out_a, out_b = p[0], p[4]
     prim_a, prim_b, sec_a, sec_b = p[3], p[7], p[2], p[6]
-    side_a = [("vss", sec_a, out_a), (out_a, sec_a, "vss"), ("vss", prim_a, out_a),
-              (out_a, prim_a, "vss"), ("vss", sec_a, out_a), (out_a, sec_a, "vss")]
-    side_b = [("vss", sec_b, out_b), (out_b, sec_b, "vss"), ("vss", prim_b, out_b),
-              (out_b, prim_b, "vss"), ("vss", sec_b, out_b), (out_b, sec_b, "vss")]
+    side_a = input_side(out_a, prim_a, sec_a)
+    side_b = input_side(out_b, prim_b, sec_b)[::-1]
+    side_b = [(right, gate, left) for left, gate, right in side_b]
     nmos = [("vss", "vss", "vss")] + side_a + side_b + [("vss", "vss", "vss")]
     pmos = [("vring", "vring", "vring"),
             (out_a, out_b, "vring"), ("vring", out_b, out_a), (out_a, out_b, "vring"),
             ("vring", out_a, out_b), (out_b, out_a, "vring"), ("vring", out_a, out_b),
             ("vring", "vring", "vring")]
+    # p-channel inputs at the row ends, sharing a column with the dummy and the load
+    pmos = pmos[:1] + [("vring", prim_a, out_a)] + pmos[1:-1] + [(out_b, prim_b, "vring")] + pmos[-1:]
     nets = {"nmos_top": [sec_a, prim_a, prim_b, sec_b, "vss"], "nmos_bottom": ["vss", out_a, out_b],
-            "pmos_top": [out_b, out_a, "vring"], "pmos_bottom": ["vring", out_a, out_b],
+            "pmos_top": [out_b, out_a, prim_a, prim_b, "vring"], "pmos_bottom": ["vring", out_a, out_b],
             "slots": [sec_a, prim_a, out_a, out_b, prim_b, sec_b]}
     return nmos, pmos, nets
 
@@ -587,7 +597,8 @@ def build():
         p_row = mos_row(block, tx + (tile - TILE_GAP - pmos_width) / 2, p_y, pmos, RING_W, RING_PL, "p",
                         nets["pmos_top"], nets["pmos_bottom"], "vring", lvt=True, well=False)
         centre = tx + (tile - TILE_GAP) / 2
-        slots = {net: centre + (index - 2.5) * RISER_PITCH for index, net in enumerate(nets["slots"])}
+        middle = (len(nets["slots"]) - 1) / 2
+        slots = {net: centre + (index - middle) * RISER_PITCH for index, net in enumerate(nets["slots"])}
         for result in (n_row, p_row):
             for side in ("gate", "sd"):
                 for net, y in result[side].items():

@@ -331,4 +331,4 @@ def test_schematic_converter_needs_a_whole_vi(tmp_path):
 
 def test_ring_devices_come_from_the_vco_cell():
     devices = nb.node_devices()
-    assert [name for name, _ in devices] == ["xmn0a", "xms0a", "xmp0a"]
+    assert [name for name, _ in devices] == ["xmn0a", "xms0a", "xmu0a", "xmp0a"]
