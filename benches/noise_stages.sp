@@ -18,28 +18,21 @@ vin_rb2 xrb2.mid 0 dc 0 ac 1
 cload_rb2 refi_rb2 0 38f
 
 * phbuf loads: four sampler clocks (about 18 fF) and 50 fF of route, the
-* divider dummy on aux
-vin_pa inp_pa 0 dc {vcm} ac 1
-vinn_pa inn_pa 0 dc {vcm}
-xpa inp_pa inn_pa out_pa aux_pa vdd 0 phbuf
+* divider dummy on aux. The first stage is held at its coupled input a, so
+* the feedback resistor's own noise, about 0.17 mV rms in all and mostly
+* below 12 MHz, is left out of the edge.
+xpa 0 0 out_pa aux_pa vdd 0 phbuf
+vin_pa xpa.a 0 dc 0 ac 1
 cload_pa out_pa 0 68f
 caux_pa aux_pa 0 10f
 xpb 0 0 out_pb aux_pb vdd 0 phbuf
-vin_pb xpb.amp 0 dc 0 ac 1
+vin_pb xpb.b 0 dc 0 ac 1
 cload_pb out_pb 0 68f
 caux_pb aux_pb 0 10f
 xpc 0 0 out_pc aux_pc vdd 0 phbuf
-vin_pc xpc.n1 0 dc 0 ac 1
+vin_pc xpc.c 0 dc 0 ac 1
 cload_pc out_pc 0 68f
 caux_pc aux_pc 0 10f
-xpd 0 0 out_pd aux_pd vdd 0 phbuf
-vin_pd xpd.n2 0 dc 0 ac 1
-cload_pd out_pd 0 68f
-caux_pd aux_pd 0 10f
-xpe 0 0 out_pe aux_pe vdd 0 phbuf
-vin_pe xpe.n3 0 dc 0 ac 1
-cload_pe out_pe 0 68f
-caux_pe aux_pe 0 10f
 
 .options sparse
 .end

@@ -57,21 +57,28 @@ repeat 9
   alterparam freq = $freqlist[$i]
   reset
   let per = 1/$freqlist[$i]
-  let tstop = 10*per
+
+  * The coupled node starts from the operating point with inn at vring and
+  * needs about 60 ns to reach its bias, so every run is measured after that.
+  * settle_ps is the change of the rising delay over the next three cycles.
+  let settle = ceil(60e-9/per)*per
+  let tstop = settle + 6*per
   tran 0.5p $&tstop 0 5p
   let vh = 0.5*v(vdd)[0]
   let vlo = 0.1*v(vdd)[0]
   let vhi = 0.9*v(vdd)[0]
   let vd = v(inp) - v(inn)
 
-  * Edges after six settling cycles. The delay can exceed half a period at
-* 1.6 GHz, so the duty cycle is taken from out alone.
-  meas tran tcr when vd=0 rise=6
+  * Edges after settle. The delay can exceed half a period at 1.6 GHz, so the
+  * duty cycle is taken from out alone.
+  meas tran tcr when vd=0 rise=1 td=$&settle
   meas tran tor when v(out)=$&vh rise=1 td=$&tcr
   meas tran tcf when vd=0 fall=1 td=$&tcr
   meas tran tof when v(out)=$&vh fall=1 td=$&tcf
   meas tran thigh when v(out)=$&vh fall=1 td=$&tor
   meas tran tor2 when v(out)=$&vh rise=1 td=$&thigh
+  meas tran tcr4 when vd=0 rise=4 td=$&settle
+  meas tran tor4 when v(out)=$&vh rise=1 td=$&tcr4
   meas tran trise trig v(out) val=$&vlo rise=1 td=$&tcr targ v(out) val=$&vhi rise=1 td=$&tcr
   meas tran tfall trig v(out) val=$&vhi fall=1 td=$&tcf targ v(out) val=$&vlo fall=1 td=$&tcf
   let tavg = tcr + 4*per
@@ -80,6 +87,7 @@ repeat 9
 
   let delay_rise_ps = (tor - tcr)*1e12
   let delay_fall_ps = (tof - tcf)*1e12
+  let settle_ps = (tor4 - tcr4 - tor + tcr)*1e12
   let duty_pct = (thigh - tor)/(tor2 - tor)*100
   let rise_ps = trise*1e12
   let fall_ps = tfall*1e12
@@ -87,14 +95,15 @@ repeat 9
   echo "delay_rise_ps_$tags[$i] = $&delay_rise_ps"
   echo "delay_fall_ps_$tags[$i] = $&delay_fall_ps"
   echo "duty_pct_$tags[$i] = $&duty_pct"
+  echo "settle_ps_$tags[$i] = $&settle_ps"
   echo "rise_ps_$tags[$i] = $&rise_ps"
   echo "fall_ps_$tags[$i] = $&fall_ps"
   echo "power_mw_$tags[$i] = $&power_mw"
   if $i eq 1
     let sampler_power_mw = -iload*v(vdd)[0]/8*1000
-    let t1 = 6*per
-    let t2 = 6*per + 0.5*per
-    let t3 = 6*per + per
+    let t1 = settle + per
+    let t2 = settle + 1.5*per
+    let t3 = settle + 2*per
     meas tran qinp integ i(vcp) from=$&t1 to=$&t2
     meas tran qinn integ i(vcn) from=$&t2 to=$&t3
     let cin_inp_ff = -qinp/$vringlist[$i]*1e15

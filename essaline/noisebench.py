@@ -68,11 +68,10 @@ LOOP_NOISE = (("vi", "svi", "vc"), ("r1", "vctrl_r1", "vr1"), ("cp", "scp", "vc"
 # edge stages: (held source, output node, output direction on the clock's rising edge)
 EDGE_STAGES = {
     "refbuf": (("vin_rb1", "xrb1.mid", "fall"), ("vin_rb2", "refi_rb2", "rise")),
-    "phbuf": (("vin_pa", "xpa.amp", "rise"), ("vin_pb", "xpb.n1", "fall"), ("vin_pc", "xpc.n2", "rise"),
-              ("vin_pd", "xpd.n3", "fall"), ("vin_pe", "out_pe", "rise")),
+    "phbuf": (("vin_pa", "xpa.b", "rise"), ("vin_pb", "xpb.c", "fall"), ("vin_pc", "out_pc", "rise")),
 }
 REFBUF_EDGE = ("xrefbuf_tr.mid", "refi_tr")
-PHBUF_EDGE = ("xclock.xph0.amp", "xclock.xph0.n1", "xclock.xph0.n2", "xclock.xph0.n3", "ph0")
+PHBUF_EDGE = ("xclock.xph0.b", "xclock.xph0.c", "ph0")
 
 
 # decks
