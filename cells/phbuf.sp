@@ -24,7 +24,9 @@
 * 12 ns, so the coupled node needs about 60 ns from the operating point.
 * At the operating point a and b sit at the trip, so c, out and aux can rest
 * near mid-rail (ff, -40 C), where the divider and samplers stall the solver.
-* A deck that starts the ring from a snapshot should hold a as well. A second
+* A deck that starts the ring from a snapshot should hold a and b as well,
+* with b near a rail: a b caught mid-edge puts the wrong charge on a through
+* the gate-drain capacitance, and the spacing then drifts for tens of ns. A second
 * inverter tripping 60 mV above the first keeps every output low there, but it
 * loads b and measured 1.4 ps an edge in place, over the 1.1 ps share.
 .subckt phbuf inp inn out aux vdd vss

@@ -213,12 +213,21 @@ def test_missing_or_garbled_mismatch_switch_fails(header):
 
 # deck
 
-def test_deck_is_plain_and_starts_from_the_snapshot():
+def test_deck_is_plain():
     text = (ROOT / "benches" / "spacing.sp").read_text()
     assert ".control" not in text and "tran " not in text
     assert " vco\n" in text and "vvco vddvco" in text
+
+
+def test_snapshot_holds_each_buffer_with_its_first_stage_at_a_rail():
+    text = (ROOT / "benches" / "spacing.sp").read_text()
     ic = " ".join(line for line in text.splitlines() if line.startswith(".ic "))
     assert all(f"v(p{k})=" in ic for k in range(8)) and "v(xvco.vring)=" in ic
+    held = {(node, int(k)): float(v) for k, node, v in re.findall(r"v\(xclock\.xph(\d)\.([ab])\)=(\S+)", ic)}
+    assert sorted(held) == [(node, k) for node in "ab" for k in range(8)]
+    assert all(min(held["b", k], VDD - held["b", k]) < 0.1 for k in range(8))
+    # b0 low keeps ph0 and the divider's clock low
+    assert held["b", 0] < 0.1
 
 
 def test_composed_deck_runs_from_any_folder(tmp_path, monkeypatch):
