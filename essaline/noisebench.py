@@ -626,7 +626,9 @@ def read_sweep(path):
 def sweep_range(source, common_mode, vdd):
     """First and last value and fine step of a stage's input sweep."""
     if source == "vin_pa":
-        return common_mode - 0.4, common_mode + 0.4, 0.5e-3
+        # the phase buffer's coupled node a, held: its inverter trips within
+        # the whole supply range at every corner, and its gain is the highest
+        return 0.0, vdd, 0.5e-3
     return 0.0, vdd, 2e-3
 
 
