@@ -57,27 +57,29 @@ xdummy6 aux6 vdd vss div_dummy
 xdummy7 aux7 vdd vss div_dummy
 
 * wire loads between blocks
-* The vco's own phase tracks are not alike. p7 and p0 couple by 1.99 fF where
-* the other neighbours couple by 3.19 to 3.38 fF, five of the pairs three
-* stages apart couple 0.25 to 0.30 fF less than the other three, and p1 to p6
-* have 1.1 to 1.7 fF less to ground than p0. The routes from the vco to the
-* buffers make up each difference of 0.2 fF or more, so every phase node
-* carries the same load whatever the buffer. The values follow the vco's
-* extraction, so they must be taken again when the vco is redrawn.
-cw_p7_p0 p7 p0 1.29f
-cw_p0_p3 p0 p3 0.30f
-cw_p1_p4 p1 p4 0.27f
-cw_p2_p5 p2 p5 0.25f
-cw_p6_p1 p6 p1 0.25f
-cw_p7_p2 p7 p2 0.28f
+* The vco's own phase tracks are not alike. p7 and p0 couple by 2.07 fF where
+* the other neighbours couple by 3.65 to 3.82 fF, five of the pairs three
+* stages apart couple 0.12 to 0.18 fF less than the other three, and p1 to p7
+* have 0.2 to 2.2 fF less to ground than p0. The routes from the vco to the
+* buffers make up p7 to p0 to the other neighbours' mean, the five weaker
+* three-apart pairs to the mean of the other three, and each node's ground to
+* that of p0, so every phase node carries the same load whatever the buffer.
+* The values follow the vco's extraction, so they must be taken again when the
+* vco is redrawn.
+cw_p7_p0 p7 p0 1.66f
+cw_p0_p3 p0 p3 0.18f
+cw_p1_p4 p1 p4 0.14f
+cw_p2_p5 p2 p5 0.12f
+cw_p6_p1 p6 p1 0.12f
+cw_p7_p2 p7 p2 0.15f
 cw_p0 p0 vss 5.00f
-cw_p1 p1 vss 6.15f
-cw_p2 p2 vss 6.46f
-cw_p3 p3 vss 6.56f
-cw_p4 p4 vss 6.52f
-cw_p5 p5 vss 6.72f
-cw_p6 p6 vss 6.75f
-cw_p7 p7 vss 5.15f
+cw_p1 p1 vss 6.63f
+cw_p2 p2 vss 6.94f
+cw_p3 p3 vss 6.89f
+cw_p4 p4 vss 6.89f
+cw_p5 p5 vss 7.10f
+cw_p6 p6 vss 7.18f
+cw_p7 p7 vss 5.20f
 cw_aux0 aux0 vss 5f
 cw_aux1 aux1 vss 5f
 cw_aux2 aux2 vss 5f

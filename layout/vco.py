@@ -310,8 +310,11 @@ def ring_stage(stage):
             (out_a, out_b, "vring"), ("vring", out_b, out_a), (out_a, out_b, "vring"),
             ("vring", out_a, out_b), (out_b, out_a, "vring"), ("vring", out_a, out_b),
             ("vring", "vring", "vring")]
-    # p-channel inputs at the row ends, sharing a column with the dummy and the load
-    pmos = pmos[:1] + [("vring", prim_a, out_a)] + pmos[1:-1] + [(out_b, prim_b, "vring")] + pmos[-1:]
+    # p-channel input pairs at the row ends, sharing a drain with the nearest
+    # load, and the diffusion broken before each end dummy
+    input_a = [(out_a, prim_a, "vring"), ("vring", prim_a, out_a)]
+    input_b = [(out_b, prim_b, "vring"), ("vring", prim_b, out_b)]
+    pmos = pmos[:1] + input_a + pmos[1:-1] + input_b + pmos[-1:]
     nets = {"nmos_top": [sec_a, prim_a, prim_b, sec_b, "vss"], "nmos_bottom": ["vss", out_a, out_b],
             "pmos_top": [out_b, out_a, prim_a, prim_b, "vring"], "pmos_bottom": ["vring", out_a, out_b],
             "slots": [sec_a, prim_a, out_a, out_b, prim_b, sec_b]}
