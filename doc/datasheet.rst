@@ -74,11 +74,13 @@ block-diagram``).
    * - vco
      - the drawn block. The converter (vi) sets I_ctrl from vctrl, feeds
        the ring (10 + 1.5 band) times I_ctrl and sends I_ctrl/8 out on
-       ipump. The ring has four current-fed dual-delay-path differential
-       stages with cross-coupled PMOS loads
+       ipump. The ring has four current-fed differential stages with
+       cross-coupled PMOS loads, each output driven mainly from the previous
+       stage
    * - phbuf
-     - eight differential-to-CMOS phase buffers. Each drives one phase output
-       and a small aux output
+     - eight phase buffers. Each couples the falling edge of one ring node
+       through a capacitor into an inverter held at its own trip, and
+       drives one phase output and a small aux output
    * - div
      - TSPC divider for N = 4 to 8 on aux0, retimed so that its delay does
        not depend on N. Dummies load the seven other aux outputs equally
@@ -88,6 +90,73 @@ block-diagram``).
    * - ctrl
      - control logic on refi: reset sequencer, band search, lock detection,
        reference watch, monitor and registers
+
+Ring and phase buffers
+----------------------
+
+Each ring stage pulls its two outputs down through a primary input driven by
+the previous stage. A small p-channel input on the same node speeds the
+rising edge, and cross-coupled PMOS loads hold the pair. The secondary input,
+from two stages back, is a single finger. It is there only so that the ring
+can't hold its common-mode state (stages 0 and 2 high, 1 and 3 low). A strong
+secondary would tie stages 0 and 2 into one ring and 1 and 3 into another,
+and mismatch would then skew the even phases against the odd ones. The
+n-channel inputs sit on vss and the p-channel devices on vring, the converter's
+output.
+
+.. list-table:: Ring devices, each stage and side
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (µm), fingers
+   * - primary input (xmn)
+     - nfet_01v8_lvt
+     - 15/0.15, 5
+   * - secondary input (xms)
+     - nfet_01v8_lvt
+     - 3/0.15, 1
+   * - p-channel input (xmu)
+     - pfet_01v8_lvt
+     - 6/0.35, 2
+   * - cross-coupled load (xmp)
+     - pfet_01v8_lvt
+     - 9/0.35, 3
+
+The phase buffer for phase k takes ring node p[k+4], which is p[k] half a
+period later, and leaves its other input open. Every ring node therefore
+carries one buffer input (24.9 fF per swing). The falling edge of
+p[k+4] is coupled through a MIM capacitor into node a, where a feedback
+resistor from b holds the first inverter at its own trip point. Two more
+inverters drive out and aux, so ph[k] rises on that falling edge. Because a
+settles at the mean of b, part of the first inverter's threshold offset
+cancels. The bias settles with a time constant near 12 ns, and a is within
+1 mV of it 109 ns after power-up.
+
+.. list-table:: Phase buffer devices
+   :header-rows: 1
+
+   * - Device
+     - Part
+     - Size
+   * - coupling capacitor (xcc)
+     - cap_mim_m3_1
+     - 8 × 8 µm, 133 fF
+   * - feedback resistor (xrf)
+     - res_xhigh_po_0p69
+     - L = 35 µm, 110 kΩ
+   * - first inverter (xn1, xp1)
+     - nfet_01v8, pfet_01v8_lvt
+     - 4.5/0.15, 5/0.35
+   * - second inverter (xn2, xp2)
+     - nfet_01v8, pfet_01v8
+     - 3/0.15, 5/0.15
+   * - out driver (xn3, xp3)
+     - nfet_01v8, pfet_01v8
+     - 7/0.15, 10/0.15
+   * - aux driver (xn4, xp4)
+     - nfet_01v8, pfet_01v8
+     - 0.64/0.15, 1.28/0.15
 
 Ports
 -----
@@ -472,6 +541,12 @@ or its command where it appears.
        corner and ``signoff sim benches/crossings.toml startup --corner C``
        at each crossing, on commit d70a194 (schematic), design runs
      - row preset_cold_sag met at every corner and crossing
+   * - F
+     - ``signoff sim signoff/essaline.toml BENCH --corner C`` on commit
+       65f35b8, design runs on the working tree, one corner each (extracted
+       vco). The spacing bench ran 20 samples at tt and its nominal run at
+       every corner
+     - phase_spacing 5.14 ps worst at 777 to 814 MHz, no sample over 8 ps
 
 The faults of run A include cp_reference_diode_wide, a pump fault that the
 bandwidth row catches (1.52 MHz at ss). It runs in CI with the other two and
@@ -519,12 +594,12 @@ transient.
      - met
    * - phase_spacing, worst adjacent error over 20 mismatch samples
      - ≤ 8 ps
-     - 15.15
+     - 5.14
      - not run
      - not run
      - extracted, spacing bench
-     - D
-     - unmet, open
+     - F
+     - met
    * - lock_typical, locked
      - 1
      - 1
@@ -763,6 +838,58 @@ Icarus run, and the flow runs its own slow and fast corners. The power limit
 applies at tt alone, and the figures at ss and ff are printed for reference.
 The mismatch run of the spacing bench runs at tt only.
 
+Run A holds the previous ring (no p-channel input, a secondary twice the
+primary) and the previous phase buffer. The design runs of commit 65f35b8
+(run F) on the present ring and buffer give the following. The other rows
+were not run on that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_1v71_105c
+     - ff_1v89_m40c
+   * - range_low (MHz)
+     - not run
+     - 324.7
+     - 318.5
+   * - range_high (MHz)
+     - not run
+     - 1019.8
+     - 1560.3
+   * - band_overlap (%)
+     - not run
+     - 86.6
+     - 172.4
+   * - phase_spacing (ps), rms per spacing 2.16 ps
+     - 5.14
+     - not run
+     - not run
+   * - phase_spacing_nominal (ps), row at tt only
+     - 0.403
+     - 1.70
+     - 0.87
+   * - lock_every_corner, static phase error, spur, power
+     - not run
+     - locked, -4.57 ps, -70.2 dBc, 5.82 mW
+     - not run
+   * - bandwidth (MHz), peaking (dB)
+     - 3.29, 1.24
+     - not run
+     - 3.51, 1.52
+   * - jitter estimate (ps rms)
+     - 5.70
+     - not run
+     - 4.41
+   * - lock_time (µs)
+     - 3.105
+     - not run
+     - 3.365
+
+The spacing figures are per spacing, ph0-ph1 to ph7-ph0: 1.79, 2.52, 1.64,
+2.33, 2.53, 1.95, 2.24 and 2.08 ps rms over the 20 samples.
+
 Sign-off judges range_low, range_high, band_overlap and phase_spacing on the
 vco, which holds the ring, and the ring and spacing benches ran its
 extraction (they print vco_extracted = 1 and vco_devices = 50). It notes the
@@ -784,9 +911,10 @@ Benches
        and is read in a second run that starts from that vring, so nothing
        kicks the converter's mirror gate
    * - spacing
-     - the vco, its phase buffers, the divider and the lane loads at band 5
-       and vctrl = 0.910 V (0.92 V in run A), one mismatch draw a run,
-       started from a snapshot of the settled cycle. The spacings are
+     - the vco, its phase buffers, the divider and the lane loads at band 4
+       and vctrl = 0.918 V (band 5 at 0.92 V in run A), one mismatch draw a
+       run, started from a snapshot of the settled cycle that holds each
+       phase buffer's coupled node and first output. The spacings are
        averaged over three cycles
    * - lock
      - the specification's two runs. The settling run holds the logic in
@@ -863,10 +991,10 @@ Other characteristics
      - 3.85 / 4.57
      - model, A
    * - vco area
-     - 5,502 µm²
+     - 6,716 µm²
      -
      -
-     - layout, A
+     - layout, commit 65f35b8 (5,502 µm² in run A)
    * - vco wiring capacitance
      - 944.5 fF
      -
@@ -955,9 +1083,9 @@ nearest figures that a bench measured on its own.
        (run notes, section "Lock points")
    * - eight phase buffers with loads
      - 3.8
-     - 4.6 (0.57 each)
-     - schematic, phbuf bench at 800 MHz (run notes, section "Phase buffer
-       mismatch")
+     - 3.57 (0.446 each)
+     - schematic, phbuf bench at 800 MHz, commit c8fef87 (run notes,
+       section "Phase buffer candidates")
    * - div, pfd, cp, refbuf, startup, sampler
      - 1.2
      - not measured on their own
@@ -969,14 +1097,18 @@ nearest figures that a bench measured on its own.
        at 100 MHz and default activity, A
    * - total
      - 8.8 (limit 10)
-     - 7.26 without the logic, about 9.4 with it
-     - extracted, lock bench transistor run, and the flow's estimate, A
+     - 6.51 without the logic, about 8.6 with it
+     - extracted, lock bench transistor run with the 3 µm p-channel ring of
+       commit 1d1fe0b and the present buffer (a design run), and the flow's
+       estimate of run A. Run A gave 7.26 mW
 
-The phase buffers are over their share of the budget and the vco well under
-it. The spacing bench, which holds the eight buffers with their lane loads,
-the divider and its dummies, drew 4.80 mW on average from vdd and the lanes'
-supply over its 20 mismatch samples at tt on the extracted vco, at 802 to
-858 MHz (run A).
+The phase buffers are now within their share of the budget, and the vco well
+under its own. The spacing bench, which holds the eight buffers with their
+lane loads, the divider and its dummies, drew 3.36 to 3.50 mW from vdd and the
+lanes' supply over its 20 mismatch samples at tt (design run on commit
+6e725b6), against 4.6 to 5.0 mW with the previous buffer. The ring of commit
+1d1fe0b draws 1318 µA at 800 MHz at tt against 1242 µA for the previous
+ring, about 0.14 mW more.
 
 Jitter by source
 ~~~~~~~~~~~~~~~~
@@ -1059,32 +1191,30 @@ Plots
 .. figure:: vco_layout.png
    :width: 50%
 
-   The drawn vco, 5,502 µm². Made by ``make layout-png`` from the layout of
-   ``layout/vco.py``. It is a drawing, not a simulation. The ring's four
+   The drawn vco, 6,716 µm². Made by ``make layout-png`` from the layout of
+   ``layout/vco.py`` at commit 65f35b8. It is a drawing, not a simulation. The ring's four
    stage tiles are at the top under the eight phase tracks, the mirror array
    in the middle, and M1 in its deep n-well with R2 at the bottom.
 
 Known limitations
 -----------------
 
-The first two items below stand in the sign-off's pending list, and no
-release is cut while one does. The last two are limits of what was
-simulated.
+The logic's power stands in the sign-off's pending list, and no release is
+cut while it does. The other items are limits of what was simulated.
 
-* Phase spacing misses its row. The worst adjacent spacing error over 20
-  mismatch samples at tt is 15.15 ps against 8 ps on the extracted vco at
-  800 MHz, with 15 samples over (run D). Run A, at 802 to 858 MHz, gave
-  15.97 ps, with 13 samples over and 6.07 ps rms for each spacing. The ring's
-  mismatch and the phase buffers' mismatch are each above their share. The
-  best figure is 13.7 ps, from the same 20-sample command on the schematic
-  of the first ring with the resized buffer (run notes, section "Phase
-  spacing"), and three attempts are recorded in the design failures.
 * The logic's power is 2.10 mW at typical in the OpenROAD flow's estimate
   (run A), seven times the 0.3 mW that the plan's budget gives it. With every
   data activity at zero it is still 1.50 mW (design failures, section "Logic
   power over its budget line"), so the clock tree and the registers' clock
-  pins alone exceed the line. The whole IP comes to about 9.4 mW at tt,
-  under the 10 mW limit, but the own row logic_power is open.
+  pins alone exceed the line. The whole IP comes to about 8.6 mW at tt with
+  the present buffer (9.4 mW in run A), under the 10 mW limit, but the own
+  row logic_power is open.
+* Phase spacing meets its row only in a design run. The worst adjacent
+  spacing error over 20 mismatch samples at tt is 5.14 ps against 8 ps, with
+  none over and 2.16 ps rms for each spacing (run F). Run A, on the previous
+  ring and buffer, gave 15.97 ps. The nominal error at ss is 1.70 ps, above
+  the 1.0 ps line that applies at tt, and no mismatch samples were run at ss
+  or ff. Seven attempts are recorded in the design failures.
 * The converter's noise in the jitter estimate comes from the schematic vi,
   and the pfd and divider noise is assumed, not simulated.
 * The model, lock, ring, spacing, agreement, merge and lane load benches

@@ -12,7 +12,7 @@ finding is kept here with its fix and the run that covers it. Where nothing
 covers it yet, the table says so. DR1 to DR21 quote the clean-clone sign-off
 run of 20 December 2026 on commit 2ea06a4 (the schematic), and DR19 and DR22
 to DR24 the later clean-clone run on commit 7a6e710 (the extracted vco).
-DR25 to DR37 quote the clean-clone ``.ci/run`` of 21 December 2026 on commit 8ddf9d9, unless another run is named. DR27, DR33 and
+DR25 to DR37 quote the clean-clone ``.ci/run`` of 21 December 2026 on commit 8ddf9d9, unless another run is named. DR26, DR27, DR33 and
 DR35 quote design runs of ``signoff sim`` on the commits they name. Those
 marked open are not fixed yet.
 
@@ -265,15 +265,18 @@ marked open are not fixed yet.
      - Phase spacing is random error of the buffers in place (6.3 ps rms
        per spacing, 18.7 ps worst over 20 samples at tt).
      - Serious
-     - Open. The plan asks for an in-place split, a faster buffer with no
-       slow high-impedance node, the ring's share at 0.7 ps and the bench
-       at 800 MHz. The split at tt and 800 MHz puts 60 % of the random
-       variance in the buffers (mostly the mirror and the first inverter's
-       nfet) and 32 % in the ring's secondary inputs and loads, and the
-       sensitivity sum by device group matches the 20 draws (6.15 against
-       6.16 ps rms). The bench now runs at 800 MHz (run notes, sections
-       "Phase spacing split in place" and "Nominal spacing error").
-     - Row phase_spacing, pending: 15.97 ps worst over 20 samples at tt, 6.07 ps rms per spacing.
+     - Closed. The split at tt and 800 MHz put 60 % of the random variance
+       in the buffers and 32 % in the ring, 75 % of it in a pattern that
+       alternates from one spacing to the next (run notes, sections "Phase
+       spacing split in place" and "Sensitivity by device group"). The phase
+       buffer now AC-couples the ring's fast falling edge into an inverter
+       held at its own trip (commit c8fef87). The ring drives each output
+       from the previous stage, with a one-finger secondary against the
+       common-mode state (commit 1d1fe0b) and a 6 µm p-channel input for
+       speed at ss (commit 65f35b8).
+     - Row phase_spacing: 5.14 ps worst over 20 samples at tt on commit
+       65f35b8, 2.16 ps rms per spacing, no sample over 8 ps (design run,
+       run notes, section "Phase spacing on the new ring and buffer").
    * - DR27
      - From a cold filter the start-up circuit needs up to 3.97 µs (ss,
        1.71 V, -40 °C) to bring C1 to the preset level, while preset lasts
@@ -341,18 +344,16 @@ marked open are not fixed yet.
      - The spacing budget had no line for the nominal error, which is
        2.3 ps and raises the chance of a miss from under 1 % to 7 to 24 %.
      - Serious
-     - A nominal line of 1.0 ps (row phase_spacing_nominal). The cause is
-       the drawn vco's uneven phase-track coupling (p7 to p0 couple by
-       1.75 fF against 3.0 to 3.2 fF between the other neighbours). The top
-       now adds six coupling trims and per-node ground loads that even it
-       out, and the divider's dummies load the aux outputs like the divider
-       (commit ebf0595). The line and its cause are closed. The trims follow
-       the present extraction and must be taken again when the vco is
-       redrawn, and the mismatch part stays with DR26.
-     - Row phase_spacing_nominal: 0.45 ps at tt, against 2.25 ps before
-       (0.47 and 0.41 ps at ss and ff), on commit ebf0595 with the schematic
-       buffers and the extracted vco, a design run. The bench prints a
-       mismatch flag beside its errors.
+     - Closed. A nominal line of 1.0 ps (row phase_spacing_nominal). The
+       cause is the drawn vco's uneven phase-track coupling (p7 to p0 couple
+       by about 2 fF against 3 to 4 fF between the other neighbours). The
+       top adds coupling trims and per-node ground loads that even it out,
+       and the divider's dummies load the aux outputs like the divider
+       (commit ebf0595). The trims were taken again from the extraction of
+       each redrawn vco (commits 6e725b6 and 65f35b8).
+     - Row phase_spacing_nominal: 0.40 ps at tt on commit 65f35b8, a design
+       run (1.70 and 0.87 ps at ss and ff, where the row does not apply).
+       The bench prints a mismatch flag beside its errors.
    * - DR34
      - The agreement's transistor loop was not in its own lock at the step:
        its phase was 178 to 209 ps off and its R1 C1 tail swung by about

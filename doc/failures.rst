@@ -346,14 +346,27 @@ Bandwidth above 5 MHz at N = 4
    review's fix. These are estimates on the model with the first ring's
    tuning table. The sign-off run gives the figures of the present ring.
 
-Phase spacing still over its limit
-   Three attempts have now been made, all on the schematic at tt with 20
-   mismatch samples in the spacing bench. The first buffer on the first ring
-   gave 15.7 ps worst (12 samples over 8 ps), the resized buffer on the
-   first ring 13.7 ps (8 over), and the resized buffer on the faster ring
-   25.5 ps (18 over). The ring alone gives about 2 ps rms per spacing
-   against its 0.7 ps share, and one buffer 1.6 ps rms of delay mismatch
-   against 1.3 ps. Not fixed.
+Phase spacing over its limit
+   The attempts, each the spacing bench with 20 mismatch samples at tt:
+
+   1. The first buffer on the first ring, schematic: 15.7 ps worst, 12
+      samples over 8 ps.
+   2. The resized buffer on the first ring, schematic: 13.7 ps, 8 over.
+   3. The resized buffer on the faster ring, schematic: 25.5 ps, 18 over.
+   4. The same on the extracted vco at 800 MHz with the nominal pattern
+      trimmed (commit ebf0595): 15.15 ps, 15 over.
+   5. The AC-coupled buffer on the single-path ring with a 3 µm p-channel
+      input (commits 1d1fe0b to 6e725b6): 7.22 ps, none over, 1.99 ps rms
+      per spacing. The row was met, but the ring was too slow at ss (entry
+      below).
+   6. The previous ring with the AC-coupled buffer, a fallback check in a
+      scratch tree: 11.04 ps, 8 over, 4.87 ps rms.
+   7. The AC-coupled buffer on the ring with a 6 µm p-channel input (commit
+      65f35b8): 5.14 ps, none over, 2.16 ps rms per spacing. Met.
+
+   Attempts 1 to 4 failed because the mismatch of the previous buffer and
+   the alternating pattern of the dual-path ring were each above their
+   share (entries below).
 
 Bandwidth above 5 MHz at ff
    With R1 = 3.5 units the sign-off run of 20 December 2026 (commit 2ea06a4)
@@ -620,3 +633,61 @@ Dummied aux outputs behind the divider's
    7 ps behind the one with the divider. Two of the four copies now sit on
    vss, and the dummied outputs lie within 1.5 ps of the divider's mean edge
    (commit ebf0595).
+
+Alternating spacing error from the dual-path secondary
+   In the previous ring the secondary input (from two stages back) was twice
+   the primary, so stages 0 and 2 formed one ring and stages 1 and 3
+   another, tied only by the primaries. Mismatch that skewed one pair
+   against the other was corrected only weakly, and 75 % of the ring's
+   random spacing error alternated in sign from one spacing to the next.
+   Each output is now driven mostly by the previous stage, with a
+   one-finger secondary and a p-channel input (commit 1d1fe0b). The ring's
+   random part fell from 3.46 to 0.87 ps rms per spacing and the
+   alternating share from 75 to 34 % (extracted vco, 20 seeds).
+
+Single-path ring held the common-mode state
+   The first drawn single-path ring (primary 12 µm, no secondary, 3 µm
+   p-channel input, 9 µm loads) passed DRC and LVS, but the extracted vco
+   held the common-mode state (stages 0 and 2 high, 1 and 3 low) and gave 0
+   cycles at every corner in the start row. The p-channel input holds that
+   state once nothing pulls the high stages down. A one-finger secondary
+   (3 µm) was put back, and the start row gives 10, 8 and 12 cycles at tt,
+   ss and ff (commit 1d1fe0b).
+
+Ring with a 3 µm p-channel input too slow at ss
+   With the new buffers the extracted vco reached only 896 MHz at band 7
+   and vctrl = 1.2 V at ss. The loop locked in band 7 at 0.996 V, where
+   K_CCO fell to 0.52 GHz/V, the model bench's bandwidth read 1.75 MHz at
+   ss and the lock bench at ss lost lock. The ring bench's range row had
+   passed, because it checks only that band 7 reaches 800 MHz and not the
+   gain at the lock point. The p-channel input is now 6 µm in two fingers,
+   which gives 1020 MHz there, and the lock bench at ss locks (commit
+   65f35b8).
+
+Ramp drive understated the buffer's mismatch
+   The one-buffer bench drove each copy with complementary 300 ps ramps,
+   which match the ring's slope at the crossing but not the slow tail
+   around it, where the previous buffer decided. It read 1.6 ps an edge,
+   against 3.4 ps with the ring's own waveform, which matched the spacing
+   deck in place. The buffer candidates were compared with the ring's
+   waveform through 2 kohm.
+
+Spacing snapshot without the buffer's first output
+   The AC-coupled buffer's node a needs about 60 ns to reach its bias, so
+   the spacing bench's snapshot holds it. With a alone held, a b caught
+   mid-edge put the wrong charge on a through the gate-drain capacitance,
+   and the spacings drifted for tens of ns (0.70 instead of 0.34 ps
+   nominal). The snapshot now holds b as well, at an instant when every b
+   is near a rail (commit 6e725b6).
+
+Noise kick run without an operating point at ss
+   With the new buffer the noise bench's kick run, started from a bare
+   differential start, found no operating point at ss (singular at a
+   buffer's a). ngspice fell back to its transient operating point, which
+   ran for over 10 CPU-minutes. The deck now starts from the spacing
+   bench's snapshot with a and b held.
+
+Noise sweep window missed the buffer's trip at ff
+   The noise bench swept the first phase-buffer stage from 0.2 to 1.0 V, and
+   at ff the new buffer's trip lay outside that window, so the bench
+   failed. The stage is now swept over the whole supply (commit f4dfc3a).

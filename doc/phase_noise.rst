@@ -43,8 +43,10 @@ p0's peak-to-peak swing. The null kicks give the numerical floor of the
 reading, and the half kicks the linearity.
 
 The noise current at p0 comes from the devices whose drain or source is on
-p0 (xmn0a, xms0a and xmp0a in today's ring, picked from the ring subcircuit
-of ``cells/ring.sp``). Each is
+p0, picked from the ring subcircuit of ``cells/ring.sp``. In the present
+ring these are the primary and secondary inputs, the p-channel input and the
+load (xmn0a, xms0a, xmu0a and xmp0a), so the p-channel input's noise is
+counted with the rest. Each is
 copied into ``benches/noise_pins.sp`` with every terminal held by a source at
 the transient's voltages, at 16 points of one clean cycle, and its drain
 current noise is read through its own source. This gives i_n²(x, f), white
@@ -99,6 +101,12 @@ fails the bench. ``.noise`` at the trip gives the output noise, integrated from
 transient: the refbuf edge in ``benches/noise_blocks.sp`` (100 ps edges
 through 200 Ω) and phbuf 0 in the kick run before the first kick. The stages
 add in power.
+
+The phase buffer's stages are a to b, b to c and c to out. Its first stage is
+held at the coupled node a, so the noise of the feedback resistor that biases
+a is left out. That noise is about 0.17 mV rms in all, mostly below 12 MHz.
+The first stage is swept over the whole supply, because its trip at ff lies
+outside a narrower window.
 
 Holding the stage's input removes the gained-up noise of the stages before
 it, which held a whole two-inverter refbuf at its DC trip and gave 1.5 ps at

@@ -598,6 +598,10 @@ time left, so the plot is not in the repository yet.
 Phase spacing
 -------------
 
+This section describes the first ring and the previous phase buffer (a PMOS
+pair with a mirror load). Both were replaced, see "Phase buffer candidates"
+and "Ring redesign for spacing".
+
 The spacing bench (``benches/spacing.sp``, post script ``essaline/spacing.py``)
 holds vi, the ring, the eight phase buffers, the divider on aux0 and
 div_dummy on the other aux outputs, with the top's wire loads from
@@ -698,6 +702,9 @@ No split between ring and buffers was run with the redesigned ring.
 
 Phase buffer mismatch
 ---------------------
+
+This section describes the previous phase buffer and a ramp drive that, as
+"Phase buffer candidates" shows, understates its mismatch by about 2x.
 
 The buffer's delay mismatch was measured on copies of one buffer in a single
 transient, each copy a separate mismatch draw, driven like the phbuf bench
@@ -1648,6 +1655,8 @@ curves bend down, so the true 800 MHz point lies slightly below 0.90 V.
 
 Phase spacing on the extracted vco
 ----------------------------------
+
+This section describes the previous ring and phase buffer.
 
 The spacing bench now holds the vco on a supply of its own, so ``power_mw``
 still counts the clock side alone. It runs band 5, which the band search
@@ -2848,6 +2857,10 @@ between them. The preset step itself costs 0.5 to 0.8 s (``preset_cpu_s``).
 Phase spacing split in place
 ----------------------------
 
+This section describes the previous ring (primary 6 µm, secondary 12 µm, no
+p-channel input) and the previous phase buffer. The split led to the redesign
+of both in the sections that follow.
+
 To find where the spacing error comes from, we split it in place on the
 spacing bench at tt with the extracted, merged vco, the eight phase buffers,
 the divider, the dummies and the lane loads, run with ``signoff sim ...
@@ -3177,3 +3190,496 @@ the row phase_spacing is still far from met (design review, DR26).
 
 Not run on the new loads: the ring, lock, model and agreement benches, whose
 figures the 2 % slower ring will move, and mismatch samples at ss or ff.
+
+Trims retaken on the new ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trims were taken again from the extraction of each redrawn vco, first for
+the ring of commit 1d1fe0b (commit 6e725b6) and then for the ring of commit
+65f35b8. The pattern of the tracks stayed the same. In the present extraction
+p7 and p0 couple by 2.07 fF where the other neighbours couple by 3.65 to
+3.82 fF, five of the pairs three stages apart couple 0.12 to 0.18 fF less
+than the other three, and p1 to p7 have 0.2 to 2.2 fF less to ground than p0.
+The top now makes up p7 to p0 to the mean of the other neighbours (1.66 fF),
+the five weaker three-apart pairs to the mean of the other three (0.12 to
+0.18 fF, which are now trimmed even though they are under 0.2 fF), and each
+node's ground load to that of p0 (5.00 to 7.18 fF).
+
+.. list-table:: Nominal spacing error on the new ring and buffer, design runs
+   :header-rows: 1
+
+   * - Commit, corner
+     - Band, vctrl
+     - Worst error (ps)
+     - Frequency (MHz)
+   * - 6e725b6, tt
+     - 6, 0.908 V
+     - 0.34
+     -
+   * - 65f35b8, tt
+     - 4, 0.918 V
+     - 0.403
+     - 799.53
+   * - 65f35b8, ss_1v71_105c
+     - 4, 0.918 V
+     - 1.70
+     -
+   * - 65f35b8, ff_1v89_m40c
+     - 4, 0.918 V
+     - 0.87
+     -
+
+The row phase_spacing_nominal applies at tt only, so the ss and ff figures
+are for reference. Note that the nominal error at ss is above the 1.0 ps
+line of tt.
+
+Phase buffer candidates
+-----------------------
+
+The split in place gave 60 % of the random variance to the previous phase
+buffer, so we compared new buffer topologies on two benches at tt. The first
+is one buffer, driven through 2 kohm by the ring's own waveform and run as 24
+mismatch draws, and reads the rms of each edge's delay. The second is the
+spacing deck with mismatch in the buffers alone, seeds 1 to 10, and reads the
+rms per spacing and the worst spacing error. These were scratch runs ahead of
+commit c8fef87.
+
+.. list-table:: Phase buffer candidates at tt
+   :header-rows: 1
+
+   * - Candidate
+     - One buffer, rms rise / fall
+     - Delay, power (one buffer)
+     - In place, rms per spacing
+     - In place, worst
+   * - previous buffer (PMOS pair, mirror load)
+     - 3.4 / 4.0 ps
+     - 310 ps, 0.55 mW
+     - 5.25 ps
+     - 12.9 ps (785 MHz, 4.59 mW)
+   * - B, Bazes self-biased complementary pair
+     - 4.43 / 3.19 ps
+     -
+     - not run
+     - not run
+   * - C, previous topology, 1.5x pair, 2x mirror
+     - 2.91 / 2.93 ps
+     - +14 % power
+     - 4.40 ps
+     - 10.75 ps (5.24 mW, ring 8 % slower)
+   * - A, AC-coupled inverter at its own trip (chosen)
+     - 0.87 / 0.86 ps
+     - 172 ps, 0.42 mW
+     - 1.77 ps (1.36 ps without the nominal part)
+     - 5.00 ps
+
+The previous buffer decides near the ring's differential crossing, which
+lies near 0.07 V. There p[k] leaves its tail slowly, and the amplifier's
+output waits for the mirror to let go. B's NMOS half is off at that crossing,
+so it acts as a PMOS pair on a weak load. C is better but loads the ring too
+much. A senses the falling edge of p[k+4] instead, at about 7 mV/ps, and
+loads the ring through one capacitor in series with a gate.
+
+Ring waveform against the ramp drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The earlier one-buffer bench (section "Phase buffer mismatch") drove each
+copy with complementary 300 ps ramps. They gave the ring's slope at the
+crossing but not the slow tail around it, and the previous buffer read 1.6 ps
+there. Driven by the ring's own waveform the same buffer reads 3.4 ps, which
+is what the spacing deck showed in place. The ramp drive therefore
+understated the buffer's mismatch by about 2x, and every candidate above was
+judged with the ring's waveform.
+
+How the chosen buffer works
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The falling edge of inn (p[k+4] for phase k) is coupled through a 133 fF
+MIM capacitor into node a. A first inverter (output b) is held at its own
+trip point by a 110 kohm feedback resistor from b to a, and two more
+inverters drive out and aux, so out rises on that edge. Because a settles at
+the mean of b, part of the first inverter's threshold offset cancels. inp is
+left open, because p[k+4] is p[k] half a period later, so one input keeps the
+nominal spacing and every ring node carries one buffer. The sizes are in the
+Essaline datasheet, section "Ring and phase buffers".
+
+inn draws 24.9 fF per swing, against 18.4 fF across both pins of the previous
+buffer. At tt and vc = 0.89 V the ring ran at about 791 MHz against
+785 MHz with the previous buffer (+0.8 %). At ss the heavier load does slow
+the ring (section "Speed at ss" below).
+
+phbuf bench
+~~~~~~~~~~~
+
+The phbuf bench now settles for 60 ns before it measures. The figures are
+from design runs of the phbuf bench on commit c8fef87, one corner each.
+
+.. list-table:: phbuf bench at 800 MHz, commit c8fef87
+   :header-rows: 1
+
+   * - Corner
+     - Delay rise / fall (ps)
+     - Duty cycle
+     - power_mw_nom
+     - CPU (s)
+   * - tt
+     - 154 / 132 (257 / 252 before)
+     - 46.9 to 49.0 %
+     - 0.446 (0.57 before)
+     - 378
+   * - ss_1v71_105c
+     - 195 / 169
+     - 45.9 to 48.9 %
+     - 0.395
+     - 353
+   * - ff_1v89_m40c
+     - 119 / 90
+     - 46.3 to 48.6 %
+     - 0.527
+     - 400
+
+Start-up settling
+~~~~~~~~~~~~~~~~~
+
+The coupling capacitor and the feedback resistor give a time constant near
+12 ns. From power-up the coupled node a is within 3 mV of its bias at 47 ns
+and within 1 mV at 109 ns. A deck that starts from the operating point must
+therefore wait about 60 ns, which is why the spacing bench starts from a
+snapshot that holds a.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+At the operating point a and b sit at the first inverter's trip, so c, out
+and aux can rest near mid-rail. At ff and -40 °C this stalls the solver in
+the divider and the samplers. The decks that start from a snapshot hold each
+buffer's a and b, with every b near a rail. A b caught mid-edge puts the
+wrong charge on a through the gate-drain capacitance, and the spacings then
+drift for tens of ns (0.70 instead of 0.34 ps nominal on the spacing bench).
+A variant whose second inverter trips 60 mV above the first keeps every
+output low at the operating point at every corner, but it loads b and
+measured 1.4 ps an edge in place, over the 1.1 ps share, so it was not used.
+
+The noise bench's phase-buffer stages now follow the new chain (a to b, b to
+c, c to out, see "Noise sources of the jitter estimate", section "Reference
+path and phase buffers").
+
+Ring redesign for spacing
+-------------------------
+
+The split in place showed that 75 % of the previous ring's random mean square
+lay in one pattern that alternates in sign from one spacing to the next. Its
+secondary input, from two stages back, was twice as wide as its primary, so
+stages 0 and 2 formed one ring and stages 1 and 3 another, tied only by the
+primaries. Mismatch that skews one pair against the other was corrected only
+weakly, and the even phases moved against the odd ones.
+
+We searched for a ring in which each output is driven mostly by the previous
+stage. Every candidate was run on the schematic vco with mismatch in the vco
+alone, seeds 1 to 10, at tt and 800 MHz. The sizes are the widths in µm of
+the primary input, the secondary input, a p-channel input (driven by the
+same node as the primary) and the cross-coupled load. The n-channel devices
+are 0.15 µm long and the p-channel devices 0.35 µm. "ss top" is the
+schematic frequency of band 7 at vctrl = 1.2 V at ss, where the previous
+ring gives 1203 MHz (1005 MHz extracted).
+
+.. list-table:: Ring candidates, schematic vco, vco-only mismatch, tt
+   :header-rows: 1
+
+   * - Primary / secondary / p input / load (µm)
+     - rms per spacing
+     - Alternating share
+     - ss top (MHz)
+   * - 6 / 12 / 0 / 9 (previous ring)
+     - 6.45 ps
+     - 91 %
+     - 1203
+   * - 9 / 9 / 0 / 9
+     - 4.55 ps
+     - 78 %
+     - 1127
+   * - 12 / 12 / 0 / 9
+     - 5.12 ps
+     - 84 %
+     -
+   * - 8 / 4 / 0 / 9
+     - 1.72 ps
+     - 11 %
+     - 970
+   * - 12 / 0 / 0 / 9
+     - 0.82 ps
+     - 5 %
+     - 774, no start in band 0
+   * - 9 / 0 / 0 / 9
+     - 0.88 ps
+     -
+     -
+   * - 12 / 0 / 0 / 6
+     - 0.89 ps
+     -
+     - 710
+   * - 6 / 12 / 6 / 9
+     - 2.36 ps
+     - 33 %
+     - 1641
+   * - 8 / 4 / 6 / 9
+     - 1.61 ps
+     - 14 %
+     - 1414
+   * - 12 / 0 / 6 / 9
+     - 1.08 ps
+     - 32 %
+     - 1268
+   * - 12 / 0 / 3 / 9
+     - 0.96 ps
+     - 19 %
+     - 1068
+   * - 12 / 3 / 3 / 9
+     - 1.23 ps
+     -
+     - 1134
+   * - 18 / 3 / 3 / 9
+     - 1.03 ps
+     -
+     - 1047
+   * - 15 / 3 / 0 / 9
+     - 1.00 ps
+     -
+     - 817
+   * - 15 / 3 / 3 / 9 (commit 1d1fe0b)
+     - 1.11 ps
+     - 8 %
+     - 1091
+   * - 15 / 3 / 6 / 9 (commit 65f35b8)
+     - 1.20 ps
+     -
+     - 1191.6
+
+The 12 / 0 / 6 / 9 ring with a 9 or 12 µm p-channel input, or with 6 µm
+loads, gave 1.12 to 1.17 ps, and a standard-Vt 6 µm p-channel input gave
+0.71 ps but only 903 MHz at ss top. The parts of 12 / 0 / 6 / 9 were 0.40 ps
+from the n-channel inputs, 0.87 ps from the p-channel input and 0.26 ps from
+the loads.
+
+Dropping the secondary removes the alternating pattern, but a ring without
+one is slow at ss and, as the first drawn ring showed, can hold the
+common-mode state. The p-channel input speeds the rising edge, and a
+one-finger secondary (3 µm) is kept only so that the ring can't hold that
+state. The p-channel input is now the largest source of the ring's error.
+
+First drawn ring
+~~~~~~~~~~~~~~~~
+
+The 12 / 0 / 3 / 9 ring was drawn first. It passed DRC and LVS, but the
+extracted vco held the common-mode state (stages 0 and 2 high, 1 and 3 low)
+and gave 0 cycles at every corner in the start row. We then chose 15 / 3 /
+3 / 9, whose parts are 0.34 ps from the primary, 0.28 ps from the secondary,
+0.76 ps from the p-channel input and 0.42 ps from the loads (1.11 ps in all,
+8 % alternating). Its layout has five primary fingers and one secondary
+finger per side, mirrored, with the p-channel fingers at the ends of the
+PMOS row and no added diffusion breaks.
+
+.. list-table:: Extracted vco, 20 seeds, band 5 at 0.931 V (800.0 MHz), vco-only mismatch, previous buffer and the trims of commit ebf0595
+   :header-rows: 1
+
+   * - Figure
+     - Previous ring
+     - Ring of commit 1d1fe0b
+   * - random part, rms per spacing
+     - 3.46 ps
+     - 0.87 ps
+   * - total, rms per spacing
+     - 3.56 ps
+     - 1.16 ps
+   * - worst spacing error
+     - 8.92 ps
+     - 3.67 ps
+   * - draws over 8 ps
+     - 3
+     - 0
+   * - alternating share
+     - 75 %
+     - 34 %
+   * - nominal pattern, worst / rms
+     - 2.31 / 1.41 ps
+     - 1.81 / 0.77 ps
+
+Speed at ss
+~~~~~~~~~~~
+
+The 3 µm p-channel input was too slow at ss once the new buffers loaded it.
+The extracted vco reached only 896 MHz at band 7 and vctrl = 1.2 V there.
+The loop locked at ss in band 7 at vctrl = 0.996 V, where K_CCO fell to
+0.52 GHz/V, so the model bench's bandwidth row read 1.75 MHz at ss (3 to
+5 MHz) and the lock bench at ss lost lock. The ring bench's range row had
+passed at 896 MHz, because range checks only that band 7 reaches 800 MHz and
+says nothing of the gain at the lock point.
+
+As a fallback we ran the previous ring with the new buffer in a scratch
+tree. It gave 11.04 ps worst spacing over 20 samples (8 over 8 ps, 4.87 ps
+rms) and a bandwidth of 2.83 MHz at ss, also a miss, because the new
+buffer's heavier load slows the previous ring at ss as well. Its lock at ss
+held (5.96 mW).
+
+.. list-table:: Band 7 at vctrl = 1.2 V at ss against the p-channel input width
+   :header-rows: 1
+
+   * - p-channel input
+     - Schematic (MHz)
+     - Extracted (MHz)
+   * - 3 µm, one finger (commit 1d1fe0b)
+     - 1091
+     - 897.7
+   * - 6 µm, two fingers (commit 65f35b8)
+     - 1191.6
+     - 1020.1
+   * - 9 µm
+     - 1271.8
+     - 1103.8
+
+We chose 6 µm in two fingers (commit 65f35b8). The 9 µm input was not
+measured for mismatch.
+
+Range, overlap and start
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring bench on the extracted vco, ``signoff sim signoff/essaline.toml ring
+--corner C -j 1``, design runs:
+
+.. list-table:: Ring bench, extracted vco (previous ring in brackets)
+   :header-rows: 1
+
+   * - Commit, corner
+     - Band 0 at 0.70 V (MHz)
+     - Band 7 at 1.20 V (MHz)
+     - Overlap
+     - CPU (s)
+   * - 1d1fe0b, tt
+     - 300.5 (269.9)
+     - 1142.1 (1276.6)
+     - 121.5 % (144.4)
+     - 141 (102)
+   * - 1d1fe0b, ss_1v71_105c
+     - 298.7 (275.2)
+     - 895.9 (1004.8)
+     - 79.6 % (96.6)
+     - 177 (84)
+   * - 1d1fe0b, ff_1v89_m40c
+     - 293.2 (250.2)
+     - 1413.5 (1568.0)
+     - 170.2 % (203.8)
+     - 181 (145)
+   * - 65f35b8, ss_1v71_105c
+     - 324.7
+     - 1019.8
+     - 86.6 %
+     -
+   * - 65f35b8, ff_1v89_m40c
+     - 318.5
+     - 1560.3
+     - 172.4 %
+     -
+
+The ring bench was not run at tt on commit 65f35b8. On commit 1d1fe0b the
+ringstart bench gave 3 cycles at every corner, and the ring drew 1318 µA at
+800 MHz at tt against 1242 µA before (+6 %, about +0.14 mW). The converter
+(``cells/vi.sp``) is unchanged. The search now picks band 6 at tt on that
+ring (lock bench, vctrl 0.909 V in lock), and band 4 on the ring of commit
+65f35b8.
+
+vco sign-off
+~~~~~~~~~~~~
+
+``signoff run signoff/vco.toml`` gave SIGNOFF PASS (DRC, LVS and extraction)
+on both rings. The ring of commit 1d1fe0b extracted to 353 devices (58 after
+merging), and its start row read 10, 8 and 12 cycles at tt, ss and ff. On
+commit 65f35b8 the start row read 9 cycles. The fault ring_load_gate_on_drain
+still applies (its patch was refreshed for the changed lines of
+``ring_stage()``) and is caught. The vco's area went from 5,554.7 to
+6,716.4 µm² (+21 %) with the 6 µm input.
+
+Loop on the new ring
+~~~~~~~~~~~~~~~~~~~~
+
+Design runs of ``signoff sim signoff/essaline.toml BENCH --corner C -j 1``
+on commit 65f35b8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figures
+   * - model, tt
+     - bandwidth 3.29 MHz, peaking 1.24 dB, jitter 5.70 ps, lock_time 3.105 µs
+   * - model, ff_1v89_m40c
+     - bandwidth 3.51 MHz, peaking 1.52 dB, jitter 4.41 ps, lock_time 3.365 µs
+   * - lock, ss_1v71_105c
+     - locked, static phase error -4.57 ps, spur -70.2 dBc, power 5.82 mW
+
+The lock bench at tt ran on the ring of commit 1d1fe0b with the new buffer.
+It locked with a static phase error of 1.05 ps, a spur of -78.2 dBc and
+6.51 mW, against 7.26 mW on commit 8ddf9d9. With the logic's 2.10 mW flow
+estimate the whole IP comes to about 8.6 mW at tt, under 10 mW. The model
+bench at ss and the lock bench at tt and ff were not run on commit 65f35b8.
+
+Phase spacing on the new ring and buffer
+----------------------------------------
+
+The spacing bench holds band 4 at vctrl = 0.918 V, because the search ends on
+band 4 at tt on the ring of commit 65f35b8 (band 4 gives 779.6 MHz and band 5
+825.0 MHz at 0.901 V). It starts from a snapshot taken 35.83 ns into a
+nominal 40 ns run at tt, which holds each buffer's a and b with every b
+within 69 mV of a rail. The runs were ``signoff sim signoff/essaline.toml
+spacing --corner C -j 1 [--samples 20]``, design runs on the commits named.
+
+.. list-table:: Spacing bench, 20 samples at tt, design runs
+   :header-rows: 1
+
+   * - Figure
+     - 1d1fe0b ring, commit 6e725b6
+     - 65f35b8
+   * - band, vctrl
+     - 6, 0.908 V
+     - 4, 0.918 V
+   * - worst error_ps (limit 8)
+     - 7.22
+     - 5.14
+   * - samples over 8 ps
+     - 0
+     - 0
+   * - rms per spacing
+     - 1.99 ps
+     - 2.16 ps
+   * - nominal worst error
+     - 0.34 ps
+     - 0.403 ps
+   * - frequency
+     - 776 to 812 MHz
+     - 777 to 814 MHz
+   * - duty cycle of the phases
+     - 52.1 to 53.0 %
+     -
+   * - power_mw
+     - 3.36 to 3.50
+     -
+   * - CPU
+     -
+     - 8.2 to 13.9 s a draw, about 235 s in all
+
+On commit 65f35b8 the rms of each spacing over the 20 samples is:
+
+.. csv-table:: rms per spacing over 20 samples, tt, commit 65f35b8 (ps)
+   :header: ph0-ph1, ph1-ph2, ph2-ph3, ph3-ph4, ph4-ph5, ph5-ph6, ph6-ph7, ph7-ph0, all
+
+   1.79, 2.52, 1.64, 2.33, 2.53, 1.95, 2.24, 2.08, 2.16
+
+Against commit ebf0595 (previous ring and buffer, 15.15 ps worst, 15 samples
+over 8 ps, 5.75 ps mean rms), the worst error fell by about 3x and no sample
+is over. The clock-side power (the eight buffers, the samplers, the divider
+and its dummies) fell from 4.6 to 5.0 mW to 3.36 to 3.50 mW. The 20 samples
+cost about 235 CPU-s against 200.9 s before.
+
+The nominal error is 0.403 ps at tt, 1.70 ps at ss and 0.87 ps at ff (section
+"Nominal spacing error"). The mismatch samples were run at tt only, where the
+row applies. The split and the sensitivity table were not taken again on the
+new ring and buffer.
