@@ -64,7 +64,7 @@ block-diagram``).
      - current-steering charge pump at I_ctrl/8, with a dump node held at
        vctrl, off while en is low
    * - lpf
-     - R1 = 12.8 kΩ in series with C1 = 23.75 pF, and C2 = 0.3 pF in shunt,
+     - R1 = 14.7 kΩ (11/3 units of R2) in series with C1 = 23.75 pF, and C2 = 0.3 pF in shunt,
        on res_high_po and cap_mim_m3_1. A switch across R1 closes while
        preset is high, so C1 charges with vctrl
    * - startup

@@ -368,6 +368,15 @@ Phase spacing over its limit
    the alternating pattern of the dual-path ring were each above their
    share (entries below).
 
+Bandwidth under 3 MHz at ss with the new ring and buffers
+   With the single-path ring and its p-channel input (commit 65f35b8) and the
+   AC-coupled phase buffers, the model bench gave f_BW of 2.82 MHz at ss at
+   N = 8 (design run, R1 = 3.2 units): the ring's elasticity at the lock
+   point is lower than the dual-path ring's. With R1 at 4 units (commit
+   ef90e3a) ss read 3.44 MHz, but ff, at 4.00 MHz with 3.2 units, would
+   have come to about 5.0 MHz. R1 is now 11/3 units (14.7 kohm), which
+   centres the two between 3 and 5 MHz.
+
 Bandwidth above 5 MHz at ff
    With R1 = 3.5 units the sign-off run of 20 December 2026 (commit 2ea06a4)
    gave f_BW from 4.53 to 5.31 MHz at ff over N (the top at N = 4 to 6, where

@@ -93,15 +93,15 @@ estimated wire load on every net.
 |---|---|
 | vco | the drawn block: vi and ring, ports vctrl, band[2:0], ipump, p[7:0], vdd, vss |
 | vi | M1 (nfet_01v8, 160/0.5 µm, deep n-well, body on source) with R2 = 4 kohm, a low-Vt PMOS diode of eight 3/1 µm units, the ring mirror of (10 + 1.5 band) I_ctrl with its band segments switched at their gates, and the pump mirror (I_ctrl/8) |
-| ring | four current-fed dual-delay-path differential stages, low-Vt NMOS inputs (primary 6 µm, secondary from two stages back 12 µm) and cross-coupled low-Vt PMOS loads (9/0.35 µm) in a well on vring |
-| phbuf | PMOS-input differential pair with mirror load, then inverters to the phase output and a small aux output |
+| ring | four current-fed differential stages, each output driven from the previous stage by a low-Vt NMOS input (15 µm) and a low-Vt PMOS input (6/0.35 µm), with a one-finger secondary from two stages back (3 µm) against the common-mode state and cross-coupled low-Vt PMOS loads (9/0.35 µm) in a well on vring |
+| phbuf | the falling edge of p[k+4] coupled through a 133 fF MIM capacitor into an inverter held at its own trip by a 110 kohm feedback resistor, then an inverter and the drivers of the phase output and a small aux output |
 | div | TSPC divider, N = 4 to 8, with fb retimed so its delay does not depend on N |
 | div_dummy | the clock devices of div, loading the seven unused aux outputs equally |
 | refbuf | reference input buffer, an inverter pair |
 | pfd | a refbuf copy on fb with a gate-load dummy, then a TSPC phase-frequency detector whose up and dn hold until the reset (pulses about 240 ps at tt, 300 ps at ss) |
 | cp | current-steering pump with a dump node held at vctrl by a follower, and half-size dummy switches |
-| lpf | R1 = 12.8 kohm (3.2 R2 units: three in series and five in parallel), C1 = 23.75 pF, C2 = 0.3 pF, on cap_mim_m3_1 |
-| startup | two low-Vt PMOS diodes and a transmission gate that hold vctrl at VDD/2 during preset |
+| lpf | R1 = 14.7 kohm (11/3 R2 units: three in series, then one in parallel with two in series), C1 = 23.75 pF, C2 = 0.3 pF, on cap_mim_m3_1, and a switch across R1 while preset is high |
+| startup | a kit-resistor divider and a slowly released pass switch that hold vctrl at VDD/2 during preset, from a cold filter within 0.4 mV by the first count window; no current once released |
 | sampler | TSPC flip-flop, the lane sampler and the monitor's phase sampler |
 | sampler_load | the sampler's four clocked devices, the lane load in every bench that needs the phase buffers' load but not the lanes' outputs (clock charge per edge within 3.3 % of a sampler's at every corner) |
 
