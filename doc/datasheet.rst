@@ -311,8 +311,9 @@ reset release) the preset brings C1 within 1 mV of its level in 0.09 to
 search (row preset_cold_sag, 0.37 mV worst over the corners and the
 crossings, run E).
 
-The preset level lies within -8.5 to +10.5 mV of VDD/2 (0.901 V at tt). It is
-10 to 12 mV above the level of the start-up circuit in run A.
+The preset level lies within -8.5 to +10.5 mV of VDD/2 (0.901 V at tt). The startup
+bench of run A puts it 0.8 mV above VDD/2 at tt, 3.8 mV above at ss and
+5.3 mV below at ff.
 
 After reset the sequence runs without help from the host:
 
@@ -520,22 +521,14 @@ or its command where it appears.
      - Command
      - Result
    * - A
-     - ``.ci/run`` on a fresh clone of commit 8ddf9d9 (21 December 2026,
-       empty HOME, CI=true, 8 cores, 27 min 16 s)
-     - essaline SIGNOFF OPEN, with phase_spacing and logic_power open and
-       the three faults caught. vco SIGNOFF PASS
+     - ``.ci/run`` on a fresh clone of commit dbd3468 (empty HOME, CI=true,
+       8 cores, TBD-CI of wall time), on the present ring and phase buffer
+     - essaline SIGNOFF OPEN, with logic_power open and the three faults
+       caught. vco SIGNOFF PASS
    * - B
      - ``make lock-full`` at tt on a fresh clone of commit dd1a5cf
        (extracted vco, one core)
      - locked. 1,534 s of CPU, 25 min 41 s for the whole command
-   * - C
-     - ``signoff sim signoff/essaline.toml model --corner C`` at each corner
-       on commit 78a3434, a design run on the working tree
-     - the model's lock time from a cold filter
-   * - D
-     - ``signoff sim signoff/essaline.toml spacing --corner tt --samples 20``
-       on commit ebf0595, a design run on the working tree (extracted vco)
-     - 15.15 ps worst at 771 to 826 MHz, 15 samples over 8 ps
    * - E
      - ``signoff sim signoff/essaline.toml startup --corner C`` at each
        corner and ``signoff sim benches/crossings.toml startup --corner C``
@@ -549,7 +542,7 @@ or its command where it appears.
      - phase_spacing 5.14 ps worst at 777 to 814 MHz, no sample over 8 ps
 
 The faults of run A include cp_reference_diode_wide, a pump fault that the
-bandwidth row catches (1.52 MHz at ss). It runs in CI with the other two and
+bandwidth row catches (1.79 MHz at tt). It runs in CI with the other two and
 not only in the release check.
 
 Jitter is an estimate from simulated sensitivities and device noise, because
@@ -570,25 +563,25 @@ transient.
      - Status
    * - range_low, band 0 at vctrl = 0.70 V
      - ≤ 400 MHz
-     - 270
-     - 275
-     - 250
+     - 326
+     - 325
+     - 318
      - extracted, ring bench
      - A
      - met
    * - range_high, band 7 at vctrl = 1.20 V
      - ≥ 800 MHz
-     - 1277
-     - 1005
-     - 1568
+     - 1280
+     - 1020
+     - 1560
      - extracted, ring bench
      - A
      - met
    * - band_overlap, smallest of adjacent bands
      - ≥ 5 %
-     - 144
-     - 97
-     - 204
+     - 126
+     - 87
+     - 172
      - extracted, ring bench
      - A
      - met
@@ -598,13 +591,21 @@ transient.
      - not run
      - not run
      - extracted, spacing bench
-     - F
+     - A
+     - met
+   * - phase_spacing_nominal, worst adjacent error without mismatch (own row)
+     - ≤ 1 ps at tt
+     - 0.40
+     - not run
+     - not run
+     - extracted, spacing bench
+     - A
      - met
    * - lock_typical, locked
      - 1
      - 1
      -
-     -
+     - 
      - extracted, lock bench (both runs)
      - A
      - met
@@ -618,81 +619,81 @@ transient.
      - met
    * - static_phase_error
      - ±150 ps
-     - 1.5
-     - -0.4
-     - 5.1
+     - 2.0
+     - 0.1
+     - 3.8
      - extracted, settling run
      - A
      - met
    * - reference_spur
      - ≤ -32 dBc
-     - -69.1
-     - -62.5
-     - -72.3
+     - -76.3
+     - -65.9
+     - -69.2
      - extracted, transistor run
      - A
      - met
    * - reference_spur_stretch
      - ≤ -35 dBc
-     - -69.1
-     - -62.5
-     - -72.3
+     - -76.3
+     - -65.9
+     - -69.2
      - extracted, transistor run
      - A
      - stretch, met
    * - power, buffers loaded
      - ≤ 10 mW at tt
-     - 7.26
-     - 6.89
-     - 7.88
+     - 6.04
+     - 5.82
+     - 6.69
      - extracted, transistor run
      - A
      - met (judged at tt)
    * - bandwidth, nearest a limit over N = 4 to 8
      - 3 to 5 MHz
-     - 3.46
-     - 3.14
-     - 4.64
+     - 3.73
+     - 3.19
+     - 4.52
      - model
      - A
      - met
    * - peaking, worst over N
      - ≤ 2 dB
-     - 1.20
-     - 1.03
-     - 1.39
+     - 1.12
+     - 1.07
+     - 1.31
      - model
      - A
      - met
    * - jitter, 10 kHz to 50 MHz, estimate
      - ≤ 10 ps rms
-     - 5.60
-     - 5.72
-     - 4.91
+     - 5.51
+     - 5.25
+     - 4.18
      - model with simulated noise
      - A
      - met
    * - jitter_stretch, estimate
      - ≤ 7 ps rms
-     - 5.60
-     - 5.72
-     - 4.91
+     - 5.51
+     - 5.25
+     - 4.18
      - model with simulated noise
      - A
      - stretch, met
    * - lock_time from reset release, worst over N
      - ≤ 5 µs
-     - 2.72
+     - 3.03
      - 2.68
-     - 3.06
+     - 3.33
      - model with the RTL's sequence, from a cold filter
-     - C
+     - A
      - met
    * - model_agreement after a 1 % reference step
      - ≤ 20 %
-     - 3.55
-     - 2.91
-     - 1.90
+     - 3.06
+     - 1.84
+     - 1.74
      - model against extracted, agreement bench
      - A
      - met
@@ -708,7 +709,7 @@ transient.
      - 0
      - 0 of 38
      -
-     -
+     - 
      - RTL in Verilator around the model
      - A
      - met
@@ -716,7 +717,7 @@ transient.
      - 0
      - 0 of 9
      -
-     -
+     - 
      - RTL in Verilator
      - A
      - met
@@ -724,7 +725,7 @@ transient.
      - 0
      - 0
      -
-     -
+     - 
      - RTL in Icarus
      - A
      - met
@@ -732,7 +733,7 @@ transient.
      - 0
      - 0
      -
-     -
+     - 
      - OpenROAD flow, sky130hd
      - A
      - met
@@ -740,7 +741,7 @@ transient.
      - 0
      - 0
      -
-     -
+     - 
      - OpenROAD flow, sky130hd
      - A
      - met
@@ -748,7 +749,7 @@ transient.
      - ≥ 0 ns
      - 0.128 ns
      -
-     -
+     - 
      - OpenROAD flow, slow corner
      - A
      - met
@@ -756,7 +757,7 @@ transient.
      - ≥ 0 ns
      - 0.150 ns
      -
-     -
+     - 
      - OpenROAD flow, slow corner
      - A
      - met
@@ -764,7 +765,7 @@ transient.
      - ≥ 0 ns
      - 1.603 ns
      -
-     -
+     - 
      - OpenROAD flow, fast corner
      - A
      - met
@@ -772,17 +773,17 @@ transient.
      - ≥ 0 ns
      - 0.072 ns
      -
-     -
+     - 
      - OpenROAD flow, fast corner
      - A
      - met
    * - vco_start, cycles from the common-mode state, worst band
      - ≥ 3 cycles
-     - 10
-     - 8
-     - 12
-     - extracted, start bench
-     - A
+     - met
+     - 9
+     - met
+     - extracted, start bench (``signoff run signoff/vco.toml``)
+     - 65f35b8
      - met
    * - ring_common_mode_start (own row)
      - ≥ 3 cycles
@@ -792,11 +793,19 @@ transient.
      - extracted, ringstart bench
      - A
      - met
+   * - preset_cold_sag, vctrl from its preset level, cold filter (own row)
+     - ≤ 5 mV
+     - 0.009
+     - 0.37
+     - 0.0004
+     - schematic, startup bench
+     - A
+     - met
    * - vco_merge_agreement, merged against unmerged vco (own row)
      - ≤ 0.1 %
-     - 0.0003
-     - 0.00004
-     - 0.0018
+     - 0.00003
+     - 0.00003
+     - 0.0029
      - extracted, merge bench
      - A
      - met
@@ -810,17 +819,17 @@ transient.
      - met
    * - pfd_net_charge_slow, fb 25 % slow (own row)
      - ≥ 80 % of ideal
+     - 91.1
      - 91.2
      - 91.3
-     - 91.4
      - schematic, charge bench
      - A
      - met
    * - pfd_net_charge_fast, fb 50 % fast (own row)
      - ≥ 80 % of ideal
-     - 88.2
-     - 88.5
-     - 87.0
+     - 88.1
+     - 88.3
+     - 86.8
      - schematic, charge bench
      - A
      - met
@@ -828,7 +837,7 @@ transient.
      - ≤ 0.3 mW
      - 2.10
      -
-     -
+     - 
      - routed layout, OpenROAD flow's estimate
      - A
      - open
@@ -838,61 +847,15 @@ Icarus run, and the flow runs its own slow and fast corners. The power limit
 applies at tt alone, and the figures at ss and ff are printed for reference.
 The mismatch run of the spacing bench runs at tt only.
 
-Run A holds the previous ring (no p-channel input, a secondary twice the
-primary) and the previous phase buffer. The design runs of commit 65f35b8
-(run F) on the present ring and buffer give the following. The other rows
-were not run on that commit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - tt
-     - ss_1v71_105c
-     - ff_1v89_m40c
-   * - range_low (MHz)
-     - not run
-     - 324.7
-     - 318.5
-   * - range_high (MHz)
-     - not run
-     - 1019.8
-     - 1560.3
-   * - band_overlap (%)
-     - not run
-     - 86.6
-     - 172.4
-   * - phase_spacing (ps), rms per spacing 2.16 ps
-     - 5.14
-     - not run
-     - not run
-   * - phase_spacing_nominal (ps), row at tt only
-     - 0.403
-     - 1.70
-     - 0.87
-   * - lock_every_corner, static phase error, spur, power
-     - not run
-     - locked, -4.57 ps, -70.2 dBc, 5.82 mW
-     - not run
-   * - bandwidth (MHz), peaking (dB)
-     - 3.29, 1.24
-     - not run
-     - 3.51, 1.52
-   * - jitter estimate (ps rms)
-     - 5.70
-     - not run
-     - 4.41
-   * - lock_time (µs)
-     - 3.105
-     - not run
-     - 3.365
-
-The spacing figures are per spacing, ph0-ph1 to ph7-ph0: 1.79, 2.52, 1.64,
-2.33, 2.53, 1.95, 2.24 and 2.08 ps rms over the 20 samples.
+The spacing bench's nominal run on commit 65f35b8 (run F), the same ring and
+buffer, gives 1.70 ps at ss and 0.87 ps at ff, where the 1 ps line does not
+apply. Per spacing, ph0-ph1 to ph7-ph0, the 20 samples at tt vary by 1.79,
+2.52, 1.64, 2.33, 2.53, 1.95, 2.24 and 2.08 ps rms (run F), 2.16 ps over all
+eight (runs A and F).
 
 Sign-off judges range_low, range_high, band_overlap and phase_spacing on the
 vco, which holds the ring, and the ring and spacing benches ran its
-extraction (they print vco_extracted = 1 and vco_devices = 50). It notes the
+extraction (they print vco_extracted = 1 and vco_devices = 58). It notes the
 two stretch rows as met on the schematic because the lock and model benches
 also hold blocks that have no layout, although both ran the extracted vco.
 
@@ -912,7 +875,7 @@ Benches
        kicks the converter's mirror gate
    * - spacing
      - the vco, its phase buffers, the divider and the lane loads at band 4
-       and vctrl = 0.918 V (band 5 at 0.92 V in run A), one mismatch draw a
+       and vctrl = 0.918 V, one mismatch draw a
        run, started from a snapshot of the settled cycle that holds each
        phase buffer's coupled node and first output. The spacings are
        averaged over three cycles
@@ -956,9 +919,9 @@ Other characteristics
      - ff_1v89_m40c
      - Source, run
    * - band searched at N = 8 (lock bench / model bench)
-     - 5 / 5
+     - 4 / 5
      - 7 / 7
-     - 2 / 2
+     - 1 / 1
      - extracted, A
    * - lock declared after reset release (µs)
      - 2.65
@@ -966,50 +929,44 @@ Other characteristics
      - 2.65
      - extracted, settling run, A
    * - vctrl in lock at N = 8 (V)
-     - 0.900
-     - 0.918
-     - 0.943
+     - 0.919
+     - 0.905
+     - 0.969
      - extracted, settling run, A
    * - K_CCO at the lock point (GHz/V)
-     - 1.57
-     - 1.11
-     - 1.70
+     - 1.38
+     - 1.09
+     - 1.43
      - extracted, two transistor points, A
    * - ripple at f_REF on vctrl (mV)
-     - 0.044
-     - 0.136
-     - 0.029
+     - 0.022
+     - 0.093
+     - 0.048
      - extracted, transistor run, A
    * - refbuf delay / copy delay in the pfd (ps)
-     - 113.1 / 119.4
-     - 142.7 / 154.0
+     - 112.8 / 119.3
+     - 142.4 / 153.7
      - 90.1 / 92.9
      - extracted, transistor run, A
    * - f_BW at N = 8 / N = 4 (MHz)
-     - 3.46 / 4.28
-     - 3.14 / 3.91
-     - 3.85 / 4.57
+     - 3.74 / 3.88
+     - 3.19 / 3.80
+     - 4.03 / 3.98
      - model, A
    * - vco area
      - 6,716 µm²
      -
      -
-     - layout, commit 65f35b8 (5,502 µm² in run A)
-   * - vco wiring capacitance
-     - 944.5 fF
-     -
-     -
-     - extraction, A
+     - layout, commit 65f35b8
 
 The extracted vco runs at 0.82 to 0.83 of its schematic at every corner. Band
 7 at vctrl = 1.20 V gives 1273 MHz against 1537 MHz at tt, 1002 against
 1204 MHz at ss and 1561 against 1905 MHz at ff (``signoff sim
 benches/tuning.toml band7 --corner CORNER``, with and without
 ``--schematic``, on the layout of commit 54841cd, run notes, section "vco
-extracted against schematic"). The ring bench of run A gives 1277, 1005 and
-1568 MHz there on the final layout. The search therefore lands on a higher
-band than on the schematic, and band 7 still reaches 800 MHz at ss with vctrl
-at 0.92 V.
+extracted against schematic"). That comparison is on the previous ring. The ring bench of run A, on the
+present ring with its 6 µm p-channel input, gives 1280, 1020 and 1560 MHz
+there. At ss the loop locks in band 7 with vctrl at 0.905 V.
 
 Whole loop on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1019,8 +976,8 @@ logic's outputs as static levels (band 7 forced, N = 8). Preset is released
 at 100 ns, and the reference's first edge comes 2 ns ahead of a divided
 edge. The loop slips
 one cycle near 0.2 µs and then settles exponentially (see the plots). The lock
-bench of run A is set beside it, but that bench settles in band 5 at tt, so
-vctrl and K_CCO differ between the two.
+bench of run A is set beside it, but that bench holds the present ring and
+settles in band 4 at tt, so vctrl, K_CCO and the power differ between the two.
 
 .. list-table::
    :header-rows: 1
@@ -1036,28 +993,28 @@ vctrl and K_CCO differ between the two.
      -
    * - static phase error
      - -9.07 ps, spread 2.93 ps
-     - 1.49 ps, spread 0.65 ps (settling run)
+     - 2.00 ps, spread 0.71 ps (settling run)
    * - ripple at f_REF on vctrl
      - 0.022 mV
-     - 0.044 mV
+     - 0.022 mV
    * - reference spur
      - -74.2 dBc
-     - -69.1 dBc
+     - -76.3 dBc
    * - power
      - 7.23 mW
-     - 7.26 mW
+     - 6.04 mW
    * - vctrl in lock
      - 0.849 V (band 7)
-     - 0.900 V (band 5)
+     - 0.919 V (band 4)
    * - K_CCO at the lock point
      - 1.81 GHz/V
-     - 1.57 GHz/V
+     - 1.38 GHz/V
    * - refbuf delay / copy delay
      - 110.3 / 119.6 ps
-     - 113.1 / 119.4 ps
+     - 112.8 / 119.3 ps
    * - CPU
      - 1,534 s
-     - 387 s
+     - 493 s
 
 Power by block
 ~~~~~~~~~~~~~~
@@ -1097,10 +1054,8 @@ nearest figures that a bench measured on its own.
        at 100 MHz and default activity, A
    * - total
      - 8.8 (limit 10)
-     - 6.51 without the logic, about 8.6 with it
-     - extracted, lock bench transistor run with the 3 µm p-channel ring of
-       commit 1d1fe0b and the present buffer (a design run), and the flow's
-       estimate of run A. Run A gave 7.26 mW
+     - 6.04 on transistors, about 8.1 with the logic's 2.10
+     - extracted, lock bench transistor run, and the flow's estimate, A
 
 The phase buffers are now within their share of the budget, and the vco well
 under its own. The spacing bench, which holds the eight buffers with their
@@ -1131,22 +1086,22 @@ schematic vi.
      - Estimate (ps rms)
    * - ring
      - 4
-     - 1.42
+     - 0.80
    * - vi, with R2 and the PMOS mirror
      - 4.5
-     - 3.93
+     - 3.62
    * - R1 and cp
      - 4
-     - 3.78 (R1 3.23, cp 1.97)
+     - 3.70 (R1 3.10, cp 2.03)
    * - div, pfd and refbuf
      - 1
      - 0.19
    * - phase buffers
      - 1
-     - 0.97
+     - 0.27
    * - sum in power (limit 10, stretch 7)
      - 7.4
-     - 5.72
+     - 5.25
 
 The pfd and the divider have no DC trip at which their noise can be read, so
 the reference path is taken as four refbuf edges. Only one ring node is
@@ -1185,8 +1140,8 @@ Plots
    commit 54ad50c, made before the reduced bench went from 9 kicks to 7. It
    locked in band 7 at vctrl = 0.917 V and gave 5.74 ps rms from 10 kHz to
    50 MHz in all (ring 1.47, vi 3.93, R1 3.24, cp 1.98, reference path 0.19
-   and buffers 0.97 ps), against 5.72 ps from the model bench at ss in
-   run A.
+   and buffers 0.97 ps) on the previous ring and buffer, against 5.25 ps
+   from the model bench at ss in run A on the present ones.
 
 .. figure:: vco_layout.png
    :width: 50%
@@ -1206,15 +1161,15 @@ cut while it does. The other items are limits of what was simulated.
   (run A), seven times the 0.3 mW that the plan's budget gives it. With every
   data activity at zero it is still 1.50 mW (design failures, section "Logic
   power over its budget line"), so the clock tree and the registers' clock
-  pins alone exceed the line. The whole IP comes to about 8.6 mW at tt with
-  the present buffer (9.4 mW in run A), under the 10 mW limit, but the own
+  pins alone exceed the line. The whole IP comes to about 8.1 mW at tt
+  (6.04 mW on transistors in run A), under the 10 mW limit, but the own
   row logic_power is open.
-* Phase spacing meets its row only in a design run. The worst adjacent
-  spacing error over 20 mismatch samples at tt is 5.14 ps against 8 ps, with
-  none over and 2.16 ps rms for each spacing (run F). Run A, on the previous
-  ring and buffer, gave 15.97 ps. The nominal error at ss is 1.70 ps, above
-  the 1.0 ps line that applies at tt, and no mismatch samples were run at ss
-  or ff. Seven attempts are recorded in the design failures.
+* Phase spacing is met with mismatch at tt alone. The worst adjacent
+  spacing error over 20 mismatch samples is 5.14 ps against 8 ps, with none
+  over and 2.16 ps rms for each spacing (run A). No mismatch samples were run
+  at ss or ff, and the nominal error there is 1.70 and 0.87 ps (run F),
+  above the 1.0 ps line at ss, which applies at tt only. Seven attempts are
+  recorded in the design failures.
 * The converter's noise in the jitter estimate comes from the schematic vi,
   and the pfd and divider noise is assumed, not simulated.
 * The model, lock, ring, spacing, agreement, merge and lane load benches

@@ -2654,6 +2654,63 @@ whole run is 90 CPU-minutes inside the 200. On 2 cores it would take about
 55 minutes. The longest single bench runs 8.4 minutes, so the wall time on
 8 cores is set by the number of benches rather than by one of them.
 
+The clean-clone ``.ci/run`` of commit dbd3468 (empty HOME, CI=true, 8 cores)
+is the first on the present ring and phase buffer. It took TBD-CI of wall
+time and TBD-CI CPU-minutes in all. The table gives each command bench's
+``bench_cpu_s`` in CPU-seconds, as printed in its log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Sum
+   * - lock
+     - 492.9
+     - 346.5
+     - 623.3
+     - 1,462.6
+   * - model
+     - 382.3
+     - 449.0
+     - 554.6
+     - 1,385.9
+   * - agree
+     - 469.7
+     - 421.2
+     - 642.1
+     - 1,533.0
+   * - ring
+     - 182.7
+     - 221.2
+     - 190.0
+     - 593.9
+   * - spacing, 20 samples and the nominal run
+     - 230.5
+     -
+     - 
+     - 230.5
+   * - merge
+     - 41.7
+     - 35.7
+     - 46.9
+     - 124.3
+   * - fault cp_reference_diode_wide, model bench
+     - 385.6
+     -
+     - 
+     - 385.6 at tt
+
+The lock, model and agreement benches still take most of the run, more than
+4,000 CPU-seconds together. The spacing bench takes 9.2 to 13.2 CPU-seconds a
+sample on the merged vco. The deck benches (ringstart, pfdcharge, sampler,
+sampler_load and startup) print neither ``bench_cpu_s`` nor ngspice's
+analysis time, so they are counted in the whole run's figure only. The logic
+bench's cases took 37 s and the flow 262 s of wall time. The pump fault's
+model bench printed its figures at tt only, where the row caught it (1.79 MHz).
+
 Whole loop on transistors with the extracted vco
 ------------------------------------------------
 

@@ -36,39 +36,41 @@ The table gives each row of the specification at its worst corner. "Extracted"
 means the drawn vco's extraction (capacitance only) with every other block on
 its schematic and estimated wire loads, and "model" the loop model fitted at the
 corner from those blocks. Every figure comes from the clean-clone `.ci/run` on
-commit 8ddf9d9 (21 December 2026), except vco_start, which comes from the same
-run's `signoff run signoff/vco.toml`. Jitter is an estimate from simulated
+commit dbd3468, except vco_start, which comes from `signoff run
+signoff/vco.toml` on commit 65f35b8. Jitter is an estimate from simulated
 sensitivities and device noise.
 
 | Row | Limit | Worst figure (corner) | Source | Status |
 |---|---|---|---|---|
-| range_low, range_high | ≤ 400 MHz, ≥ 800 MHz | 275 MHz, 1005 MHz (ss) | extracted, ring bench | met |
-| band_overlap | ≥ 5 % | 97 % (ss) | extracted, ring bench | met |
-| phase_spacing | ≤ 8 ps | 16.0 ps (tt, 20 samples) | extracted, spacing bench | unmet, pending |
+| range_low, range_high | ≤ 400 MHz, ≥ 800 MHz | 326 MHz (tt), 1020 MHz (ss) | extracted, ring bench | met |
+| band_overlap | ≥ 5 % | 87 % (ss) | extracted, ring bench | met |
+| phase_spacing | ≤ 8 ps | 5.14 ps (tt, 20 samples) | extracted, spacing bench | met |
+| phase_spacing_nominal (own row) | ≤ 1 ps at tt | 0.40 ps (tt) | extracted, spacing bench | met |
 | lock_typical, lock_every_corner | locked | locked at every corner | extracted, lock bench | met |
-| static_phase_error | ±150 ps | 5.1 ps (ff) | extracted, settling run | met |
-| reference_spur (stretch -35 dBc) | ≤ -32 dBc | -62.5 dBc (ss) | extracted, transistor run | met |
-| power | ≤ 10 mW at tt | 7.26 mW (tt) | extracted, transistor run | met |
-| bandwidth | 3 to 5 MHz | 3.14 MHz (ss), 4.64 MHz (ff) | model | met |
-| peaking | ≤ 2 dB | 1.39 dB (ff) | model | met |
-| jitter (stretch 7 ps) | ≤ 10 ps rms | 5.72 ps (ss) | model, estimate | met |
-| lock_time | ≤ 5 µs | 3.01 µs (ff) | model with the RTL's sequence | met |
-| model_agreement | ≤ 20 % | 3.6 % (tt) | model against extracted | met |
+| static_phase_error | ±150 ps | 3.8 ps (ff) | extracted, settling run | met |
+| reference_spur (stretch -35 dBc) | ≤ -32 dBc | -65.9 dBc (ss) | extracted, transistor run | met |
+| power | ≤ 10 mW at tt | 6.04 mW (tt), about 8.1 mW with the logic's 2.10 mW | extracted, transistor run | met |
+| bandwidth | 3 to 5 MHz | 3.19 MHz (ss), 4.52 MHz (ff) | model | met |
+| peaking | ≤ 2 dB | 1.31 dB (ff) | model | met |
+| jitter (stretch 7 ps) | ≤ 10 ps rms | 5.51 ps (tt) | model, estimate | met |
+| lock_time | ≤ 5 µs | 3.33 µs (ff) | model with the RTL's sequence | met |
+| model_agreement | ≤ 20 % | 3.06 % (tt) | model against extracted | met |
 | sampler_sign | 0 | 0 | schematic, sampler bench | met |
 | logic_bench, reset_unknowns | 0, 0 | 0 of 47, 0 | RTL in Verilator and Icarus | met |
 | monitor_cases | 0 | 0 | RTL in Verilator | met |
 | flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.072 ns (hold, fast) | routed layout, OpenROAD flow on sky130hd | met |
 | logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 2.10 mW (typical) | routed layout, the flow's estimate | unmet, pending |
-| vco_start | ≥ 3 cycles | 8 cycles (ss) | extracted, start bench | met |
+| vco_start | ≥ 3 cycles | 9 cycles (ss) | extracted, start bench | met |
 | ring_common_mode_start (own row) | ≥ 3 cycles | 3 cycles (every corner) | extracted, ringstart bench | met |
-| pfd net charge, slow / fast (own rows) | ≥ 80 % | 91.2 % (tt) / 87.0 % (ff) | schematic, charge bench | met |
-| vco_merge_agreement (own row) | ≤ 0.1 % | 0.0018 % (ff) | extracted, merged against unmerged | met |
+| preset_cold_sag (own row) | ≤ 5 mV | 0.37 mV (ss) | schematic, startup bench | met |
+| pfd net charge, slow / fast (own rows) | ≥ 80 % | 91.1 % (tt) / 86.8 % (ff) | schematic, charge bench | met |
+| vco_merge_agreement (own row) | ≤ 0.1 % | 0.0029 % (ff) | extracted, merged against unmerged | met |
 | lane_load_charge (own row) | ≤ 5 % | 3.27 % (ss) | schematic, charge of sampler_load against a sampler | met |
 
 Sign-off needs the command `signoff` (see "Running it"), and only a last line
 of SIGNOFF PASS is signed off. The drawn vco's configuration has passed. The
-loop's configuration has not: its rows marked pending above stand in
-`signoff/pending`, with the cold preset, and no release is cut while one does.
+loop's configuration has not: logic_power stands in `signoff/pending`, and no
+release is cut while it does.
 
 ## Blocks
 
@@ -79,11 +81,13 @@ instantiates vi and ring, with vring inside), because vring carries the ring's
 whole supply current. `layout/vco.py` draws it with klayout.db (`make layout`
 writes `build/gds/vco.gds`, `make layout-png` the picture in
 `doc/vco_layout.png`). The ring is four identical stage tiles under eight
-full-length phase tracks on met3, so the eight phase nets carry 20.8 to
-21.6 fF of wiring each. The mirror is one interleaved array with M2 and M4 at
+full-length phase tracks on met3. The tracks are not quite alike (p7 and p0
+couple by 2.07 fF where the other neighbours couple by 3.65 to 3.82 fF), so
+the routes to the phase buffers in `essaline_clock` carry small trims that
+give every phase node the same load. The mirror is one interleaved array with M2 and M4 at
 its centre, dummy fingers at the row ends and an n-tap guard ring, M1 sits in
 its own deep n-well, and R2 has two dummies and a p-tap guard ring. The block
-is 5,502 µm² with 944 fF of extracted wiring capacitance, and passes DRC in
+is 6,716 µm² and passes DRC in
 the kit's KLayout deck and in Magic's full rules and LVS (`signoff run
 signoff/vco.toml`). Every bench that holds the vco simulates its extracted
 netlist (capacitance only). The other blocks are still schematics with an
@@ -117,13 +121,13 @@ count, flags and phase sum in FREQ_LO, FREQ_HI, PHASE and STATUS until the next
 window ends.
 
 The logic goes through the stock OpenROAD flow on sky130hd with `make flow`
-(`flow/run.sh`, described in `flow/README.rst`), in about 4 minutes and 5.4
-CPU-minutes in the clean-clone run on commit 8ddf9d9. It gave 939 cells in
+(`flow/run.sh`, described in `flow/README.rst`), in 262 s in the clean-clone
+run on commit dbd3468. It gave 939 cells in
 9,797 µm² of cells on a 28,011 µm² core, no router or antenna violation, and a
 worst slack of 0.072 ns (hold at the fast corner) with a 5 % derate. The flow
 estimates the logic's power at 2.10 mW at typical with refi and fb at 100 MHz,
 against the 0.3 mW line of the power budget, so that own row is open. With the
-lock bench's 7.26 mW the IP comes to about 9.4 mW, under the 10 mW limit.
+lock bench's 6.04 mW at tt the IP comes to about 8.1 mW, under the 10 mW limit.
 
 The loop model (`essaline/model/`) has a time-stepped view, exact between
 detector and divider events, and a phase-domain view in python-control. Both
@@ -132,66 +136,71 @@ simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 
 ## Results
 
-Every figure here is from the clean-clone `.ci/run` of 21 December 2026 on
-commit 8ddf9d9 on 8 cores with an empty HOME, unless another run is named.
-Every bench that holds the vco simulated its extracted netlist (capacitance
-only, each run prints vco_extracted = 1), and the other blocks their
-schematics with estimated wire loads. The lock bench is the specification's
-two-run form: a settling run (the logic through d_cosim from reset release,
-every control block on transistors, a stand-in for the whole vco fitted to its
-extraction at the corner, and a behavioural divider) and a transistor run (the
-whole top on transistors, started from the settling run's final state, with a
-100 ps reference phase step halfway). Jitter is an estimate from simulated
-sensitivities and device noise (`doc/phase_noise.rst`).
+Every figure here is from the clean-clone `.ci/run` on commit dbd3468 with an
+empty HOME, unless another run is named. Every bench that holds the vco
+simulated its extracted netlist (capacitance only, each run prints
+vco_extracted = 1), and the other blocks their schematics with estimated wire
+loads. The lock bench is the specification's two-run form: a settling run (the
+logic through d_cosim from reset release, every control block on transistors,
+a stand-in for the whole vco fitted to its extraction at the corner, and a
+behavioural divider) and a transistor run (the whole top on transistors,
+started from the settling run's final state, with a 100 ps reference phase
+step halfway). Jitter is an estimate from simulated sensitivities and device
+noise (`doc/phase_noise.rst`).
 
 | Figure | tt | ss_1v71_105c | ff_1v89_m40c | Limit | Source, run |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | extracted vco, both runs of the lock bench |
-| searched band at N = 8 (lock bench / model bench) | 5 / 5 | 7 / 7 | 2 / 2 | | extracted vco, settling run; model bench |
+| searched band at N = 8 (lock bench / model bench) | 4 / 5 | 7 / 7 | 1 / 1 | | extracted vco, settling run; model bench |
 | lock declared after reset release (µs) | 2.65 | 2.65 | 2.65 | | extracted vco, settling run |
-| static phase error (ps) | 1.5 | -0.4 | 5.1 | within ±150 | extracted vco, settling run |
-| reference spur (dBc) | -69.1 | -62.5 | -72.3 | -32 | extracted vco, transistor run |
-| ripple at f_REF on vctrl (mV) | 0.044 | 0.136 | 0.029 | | extracted vco, transistor run |
-| K_CCO at the lock point (GHz/V) | 1.57 | 1.11 | 1.70 | | extracted vco, two transistor points |
+| static phase error (ps) | 2.0 | 0.1 | 3.8 | within ±150 | extracted vco, settling run |
+| reference spur (dBc) | -76.3 | -65.9 | -69.2 | -32 | extracted vco, transistor run |
+| ripple at f_REF on vctrl (mV) | 0.022 | 0.093 | 0.048 | | extracted vco, transistor run |
+| K_CCO at the lock point (GHz/V) | 1.38 | 1.09 | 1.43 | | extracted vco, two transistor points |
 | correction after the phase step, right sign | 1 | 1 | 1 | 1 | extracted vco, transistor run |
-| power, buffers loaded (mW) | 7.26 | 6.89 | 7.88 | 10 (at tt) | extracted vco, transistor run |
-| refbuf / copy delay (ps) | 113.1 / 119.4 | 142.7 / 154.0 | 90.1 / 92.9 | | schematic, transistor run |
-| f_BW at N = 8 / N = 4 (MHz) | 3.46 / 4.28 | 3.14 / 3.91 | 3.85 / 4.57 | 3 to 5 | model with the extracted vco, model bench |
-| f_BW, nearest a limit over N = 4 to 8 (MHz) | 3.46 | 3.14 | 4.64 | 3 to 5 | model with the extracted vco, model bench |
-| peaking, worst over N (dB) | 1.20 | 1.03 | 1.39 | 2 | model with the extracted vco, model bench |
-| jitter, 10 kHz to 50 MHz (ps rms) | 5.60 | 5.72 | 4.91 | 10 (stretch 7) | model with simulated noise, model bench |
-| lock time from reset release, worst over N (µs) | 2.71 | 2.68 | 3.01 | 5 | model with the RTL's sequence, model bench |
-| model against transistors after a 1 % step (%) | 3.55 | 2.91 | 1.90 | 20 | model and extracted vco, agreement bench |
-| output frequency before the step, transistors / model (MHz) | 800.095 / 799.999 | 800.131 / 800.000 | 800.026 / 800.001 | within 0.05 % of 800 | agreement bench |
-| transistors' phase at the step, from their own lock / absolute (ps) | -3.8 / -14.5 | -5.8 / -33.6 | -2.6 / -0.1 | within 20 (own lock) | agreement bench |
-| peak of the response after the step, transistors / model (ns) | 149 / 169 | 198 / 208 | 159 / 159 | | agreement bench, recorded to twice the model's peak |
-| band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 270 / 1277 | 275 / 1005 | 250 / 1568 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
-| smallest overlap of adjacent bands (%) | 144 | 97 | 204 | 5 | extracted vco, ring bench |
-| worst adjacent spacing error, 20 samples (ps) | 16.0 (13 over 8 ps, 6.07 ps rms per spacing) | | | 8 | extracted vco, spacing bench (tt only) |
-| vco start from the common-mode state (cycles) | 10 | 8 | 12 | 3 | extracted vco, start bench (`signoff run signoff/vco.toml`) |
-| net charge of pfd and cp, fb 25 % slow / 50 % fast (% of ideal) | 91.2 / 88.2 | 91.3 / 88.5 | 91.4 / 87.0 | 80 | schematic, charge bench |
+| power, buffers loaded (mW) | 6.04 | 5.82 | 6.69 | 10 (at tt) | extracted vco, transistor run |
+| refbuf / copy delay (ps) | 112.8 / 119.3 | 142.4 / 153.7 | 90.1 / 92.9 | | schematic, transistor run |
+| f_BW at N = 8 / N = 4 (MHz) | 3.74 / 3.88 | 3.19 / 3.80 | 4.03 / 3.98 | 3 to 5 | model with the extracted vco, model bench |
+| f_BW, lowest / highest over N = 4 to 8 (MHz) | 3.73 / 4.19 | 3.19 / 3.80 | 3.97 / 4.52 | 3 to 5 | model with the extracted vco, model bench |
+| peaking, worst over N (dB) | 1.12 | 1.07 | 1.31 | 2 | model with the extracted vco, model bench |
+| jitter, 10 kHz to 50 MHz (ps rms) | 5.51 | 5.25 | 4.18 | 10 (stretch 7) | model with simulated noise, model bench |
+| lock time from reset release, worst over N (µs) | 3.03 | 2.68 | 3.33 | 5 | model with the RTL's sequence, model bench |
+| model against transistors after a 1 % step (%) | 3.06 | 1.84 | 1.74 | 20 | model and extracted vco, agreement bench |
+| output frequency before the step, transistors / model (MHz) | 800.029 / 799.999 | 800.155 / 799.999 | 799.988 / 800.000 | within 0.05 % of 800 | agreement bench |
+| transistors' phase at the step, from their own lock / absolute (ps) | -2.5 / -10.3 | -7.6 / -33.8 | 0.4 / 1.6 | within 20 (own lock) | agreement bench |
+| peak of the response after the step, transistors / model (ns) | 139 / 159 | 159 / 169 | 169 / 159 | | agreement bench, recorded to twice the model's peak |
+| band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 326 / 1280 | 325 / 1020 | 318 / 1560 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
+| smallest overlap of adjacent bands (%) | 126 | 87 | 172 | 5 | extracted vco, ring bench |
+| worst adjacent spacing error, 20 samples (ps) | 5.14 (none over 8 ps, 2.16 ps rms per spacing) | | | 8 | extracted vco, spacing bench (tt only) |
+| adjacent spacing error, nominal run without mismatch (ps) | 0.40 | | | 1 (own row, tt) | extracted vco, spacing bench |
+| vco start from the common-mode state, worst band (cycles) | | 9 | | 3 | extracted vco, start bench (`signoff run signoff/vco.toml` on 65f35b8, worst at ss) |
+| vctrl deviation from preset, cold filter (mV) | 0.009 | 0.37 | 0.0004 | 5 (own row) | schematic, startup bench |
+| net charge of pfd and cp, fb 25 % slow / 50 % fast (% of ideal) | 91.1 / 88.1 | 91.2 / 88.3 | 91.3 / 86.8 | 80 | schematic, charge bench |
 | monitor sampler, wrong signs | 0 | 0 | 0 | 0 | schematic, sampler bench |
 | ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | extracted vco, ringstart bench |
-| merged against unmerged vco, frequency and current (%) | 0.0003 | 0.00004 | 0.0018 | 0.1 (own row) | extracted vco, merge bench |
+| merged against unmerged vco, frequency and current (%) | 0.00003 | 0.00003 | 0.0029 | 0.1 (own row) | extracted vco, merge bench |
 | sampler_load against a sampler, clock charge per edge (%) | 3.05 | 3.27 | 2.91 | 5 (own row) | schematic, sampler_load bench |
 | logic bench failures / cases, monitor failures, reset unknowns | 0 / 47, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus |
+| logic power at typical (mW) | 2.10 | | | 0.3 (own row) | routed layout, the flow's estimate |
 
 The phase at the step is checked against the transistor loop's own lock phase,
 the static phase error that the pump's mismatch leaves across R1 (the absolute
-figure is printed beside it). At ss the loop sits with fb about 28 ps early in
+figure is printed beside it). At ss the loop sits with fb about 26 ps early in
 its own lock, which is why the absolute figure there is larger.
 
 The range, overlap and spacing rows name the vco. Their benches hold the vco's
 extraction (vi and ring, drawn as one block) with the phase buffers, the
 divider, its dummies and the lane loads on their schematics. Sign-off
-therefore prints range and overlap as "met on the schematic", which describes
-that mixed bench. A trial of the earlier ring bench with vi and ring dropped
-from its cell list gave the same label and the same figures (272.16 and
-1276.2 MHz at tt), so the vco in it is the extraction either way; that trial
-was not repeated on the present bench. The spacing row is judged on the spacing bench, which holds the
-same mix, and it fails: 16.0 ps worst over the 20 samples at tt, from ring and
-phase-buffer mismatch each above its share (`doc/failures.rst`). It stays in
-`signoff/pending`.
+therefore prints these rows as "met on the schematic", which describes
+that mixed bench. A trial of an earlier ring bench with vi and ring dropped
+from its cell list gave the same label and the same figures, so the vco in it
+is the extraction either way. That trial was not repeated on the present bench.
+The spacing row is judged on the spacing bench, which holds the same mix at
+band 4 and vctrl = 0.918 V. Its worst error over the 20 mismatch samples at tt
+is 5.14 ps (sample 7), no sample is over 8 ps, and each spacing varies by
+2.16 ps rms over the samples. Its nominal run gives 0.40 ps. The ring's
+p-channel input at 6 µm and the AC-coupled phase buffer brought it there from
+16.0 ps (`doc/failures.rst`).
 
 The command benches read the extracted vco with its exact parallel devices
 merged: transistors of one model and size on the same four nets become one
@@ -209,7 +218,7 @@ Four faults, each a slip a designer could make, are planted as patches on a
 copy, and the run caught every one: the logic's lock window set to 32 cycles
 (logic bench, 10 failures), the detector's feedback input wired to refi (net
 charge -137 % at ff), the pump's reference diode drawn twice as wide
-(bandwidth 1.52 to 1.89 MHz at the three corners) and the ring load's gate on
+(bandwidth 1.79 MHz at tt) and the ring load's gate on
 its drain in the layout (LVS, in the vco's configuration). The pump fault
 reruns the model bench at every corner and runs in CI, because the whole run
 stays well inside its 200 CPU-minutes with it.
@@ -248,9 +257,8 @@ the vco:
 
     python3 -m pip install -r requirements.txt && make test
 
-The second took 27 min 16 s and 109.5 CPU-minutes on 8 cores (the
-clean-clone run on commit 8ddf9d9); on a 2-core machine it needs about an
-hour. `make layout` draws the vco into `build/gds/vco.gds` and `make
+The second took TBD-CI of wall time and TBD-CI CPU-minutes on 8 cores (the
+clean-clone run on commit dbd3468). `make layout` draws the vco into `build/gds/vco.gds` and `make
 layout-png` renders `doc/vco_layout.png`. `make lock`, `make ring`, `make
 model`, `make agree`, `make merge`, `make sampler_load`, `make pfdcharge`,
 `make sampler` and `make ringstart` run one bench at tt (`CORNER=ss_1v71_105c`
