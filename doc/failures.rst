@@ -368,6 +368,17 @@ Phase spacing over its limit
    the alternating pattern of the dual-path ring were each above their
    share (entries below).
 
+Operating point of the AC-coupled phase buffers at ss (open)
+   Decks that start the vco and its phase buffers from a bare differential
+   start can find no operating point at ss: gmin and source stepping fail,
+   singular at a buffer's coupled node a, and ngspice falls back to its
+   transient operating point, which takes over 10 CPU-minutes. It was seen in
+   the noise bench's kick run and, in the clean-clone run of dbd3468, in the
+   model bench's vco runs under the pump-diode fault at ss. The noise and
+   agreement tuning decks now start from the spacing bench's snapshot with a
+   and b held; the model bench's vco deck and the other decks that start
+   from a bare differential start have not been changed yet.
+
 Bandwidth under 3 MHz at ss with the new ring and buffers
    With the single-path ring and its p-channel input (commit 65f35b8) and the
    AC-coupled phase buffers, the model bench gave f_BW of 2.82 MHz at ss at
