@@ -522,9 +522,11 @@ or its command where it appears.
      - Result
    * - A
      - ``.ci/run`` on a fresh clone of commit dbd3468 (empty HOME, CI=true,
-       8 cores, TBD-CI of wall time), on the present ring and phase buffer
-     - essaline SIGNOFF OPEN, with logic_power open and the three faults
-       caught. vco SIGNOFF PASS
+       8 cores), on the present ring and phase buffer; stopped before its
+       faults group ended
+     - essaline spec group OPEN (31 of 32 items, logic_power open); no
+       verdict, since the faults group did not finish (the pump-diode
+       fault's model bench stalled in an operating point at ss)
    * - B
      - ``make lock-full`` at tt on a fresh clone of commit dd1a5cf
        (extracted vco, one core)

@@ -2655,8 +2655,10 @@ whole run is 90 CPU-minutes inside the 200. On 2 cores it would take about
 8 cores is set by the number of benches rather than by one of them.
 
 The clean-clone ``.ci/run`` of commit dbd3468 (empty HOME, CI=true, 8 cores)
-is the first on the present ring and phase buffer. It took TBD-CI of wall
-time and TBD-CI CPU-minutes in all. The table gives each command bench's
+is the first on the present ring and phase buffer. Its spec group took
+1,095 s; it was stopped while the faults group still ran (the pump-diode
+fault's model bench sat over 20 minutes in ngspice's transient operating
+point at ss), so it has no wall time or CPU total. The table gives each command bench's
 ``bench_cpu_s`` in CPU-seconds, as printed in its log:
 
 .. list-table::

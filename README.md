@@ -257,8 +257,12 @@ the vco:
 
     python3 -m pip install -r requirements.txt && make test
 
-The second took TBD-CI of wall time and TBD-CI CPU-minutes on 8 cores (the
-clean-clone run on commit dbd3468). `make layout` draws the vco into `build/gds/vco.gds` and `make
+The clean-clone run on commit dbd3468 finished its spec group (31 of 32
+items, logic_power pending) in 1,095 s, but its faults group had not ended
+when it was stopped: the pump-diode fault's model bench at ss sat over 20
+minutes in ngspice's transient operating point (design failures, "Operating
+point of the AC-coupled phase buffers at ss"), so that run has no wall time,
+CPU total or verdict. `make layout` draws the vco into `build/gds/vco.gds` and `make
 layout-png` renders `doc/vco_layout.png`. `make lock`, `make ring`, `make
 model`, `make agree`, `make merge`, `make sampler_load`, `make pfdcharge`,
 `make sampler` and `make ringstart` run one bench at tt (`CORNER=ss_1v71_105c`
