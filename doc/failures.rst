@@ -376,8 +376,10 @@ Operating point of the AC-coupled phase buffers at ss (open)
    the noise bench's kick run and, in the clean-clone run of dbd3468, in the
    model bench's vco runs under the pump-diode fault at ss. The noise and
    agreement tuning decks now start from the spacing bench's snapshot with a
-   and b held; the model bench's vco deck and the other decks that start
-   from a bare differential start have not been changed yet.
+   and b held, and so does the model bench's vco deck (commit 53c6b20; the
+   design's model bench at ss on it met every row, the faulted run was not
+   repeated). The other decks that start from a bare differential start
+   (lock fit, merge, pfd model, ring) have not been changed.
 
 Bandwidth under 3 MHz at ss with the new ring and buffers
    With the single-path ring and its p-channel input (commit 65f35b8) and the
