@@ -38,17 +38,12 @@ xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vd
 vlane vlane 0 {vdd}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 
-* Start from the spacing bench's snapshot of a settled cycle, with each phase
+* Start from the settled cycle of the spacing bench, with each phase
 * buffer's coupled node a and first output b held as well. From a bare
 * differential start the buffers' coupled nodes were still drifting to their
 * bias (time constant near 12 ns) in the read window, and the frequency moved
 * by 0.0101 % across it at tt, over the bench's 0.01 % bound.
-.ic v(p0)=0.002 v(p1)=0.428 v(p2)=1.049 v(p3)=1.078 v(p4)=0.884 v(p5)=0.259 v(p6)=-0.026 v(p7)=-0.001
-.ic v(xvco.vring)=1.115
-.ic v(xclock.xph0.a)=1.296 v(xclock.xph1.a)=0.773 v(xclock.xph2.a)=0.518 v(xclock.xph3.a)=0.528
-.ic v(xclock.xph4.a)=0.515 v(xclock.xph5.a)=0.859 v(xclock.xph6.a)=1.416 v(xclock.xph7.a)=1.456
-.ic v(xclock.xph0.b)=0.023 v(xclock.xph1.b)=1.737 v(xclock.xph2.b)=1.780 v(xclock.xph3.b)=1.784
-.ic v(xclock.xph4.b)=1.731 v(xclock.xph5.b)=0.066 v(xclock.xph6.b)=0.003 v(xclock.xph7.b)=0.004
+.include settled_cycle.sp
 .options method=trap
 
 .control

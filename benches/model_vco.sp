@@ -36,17 +36,12 @@ xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vd
 vlane vlane 0 {vdd}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane vlane vlane 0 lanes
 
-* Start from the spacing bench's snapshot of a settled cycle, so the ring
+* Start from the settled cycle of the spacing bench, so the ring
 * does not settle into one of the slower modes it can also hold at low vring,
 * with each phase buffer's coupled node a and first output b held as well:
 * from a bare differential start the operating point can leave the buffers
 * at their trip, where it does not converge at ss.
-.ic v(p0)=0.002 v(p1)=0.428 v(p2)=1.049 v(p3)=1.078 v(p4)=0.884 v(p5)=0.259 v(p6)=-0.026 v(p7)=-0.001
-.ic v(xvco.vring)=1.115
-.ic v(xclock.xph0.a)=1.296 v(xclock.xph1.a)=0.773 v(xclock.xph2.a)=0.518 v(xclock.xph3.a)=0.528
-.ic v(xclock.xph4.a)=0.515 v(xclock.xph5.a)=0.859 v(xclock.xph6.a)=1.416 v(xclock.xph7.a)=1.456
-.ic v(xclock.xph0.b)=0.023 v(xclock.xph1.b)=1.737 v(xclock.xph2.b)=1.780 v(xclock.xph3.b)=1.784
-.ic v(xclock.xph4.b)=1.731 v(xclock.xph5.b)=0.066 v(xclock.xph6.b)=0.003 v(xclock.xph7.b)=0.004
+.include benches/settled_cycle.sp
 * KLU takes about 15 % less analysis time here than the default solver,
 * with the same time points. The .noise decks keep sparse, since KLU fails there.
 .options method=trap klu

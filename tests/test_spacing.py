@@ -219,8 +219,18 @@ def test_deck_is_plain():
     assert " vco\n" in text and "vvco vddvco" in text
 
 
+@pytest.mark.parametrize("deck, include", [("spacing.sp", "benches/settled_cycle.sp"),
+                                           ("noise_ring.sp", "benches/settled_cycle.sp"),
+                                           ("model_vco.sp", "benches/settled_cycle.sp"),
+                                           ("agree_tuning.sp", "settled_cycle.sp")])
+def test_vco_decks_start_from_the_one_settled_cycle(deck, include):
+    text = (ROOT / "benches" / deck).read_text()
+    assert f".include {include}\n" in text
+    assert not any(line.startswith(".ic ") and "xclock" in line for line in text.splitlines())
+
+
 def test_snapshot_holds_each_buffer_with_its_first_stage_at_a_rail():
-    text = (ROOT / "benches" / "spacing.sp").read_text()
+    text = (ROOT / "benches" / "settled_cycle.sp").read_text()
     ic = " ".join(line for line in text.splitlines() if line.startswith(".ic "))
     assert all(f"v(p{k})=" in ic for k in range(8)) and "v(xvco.vring)=" in ic
     held = {(node, int(k)): float(v) for k, node, v in re.findall(r"v\(xclock\.xph(\d)\.([ab])\)=(\S+)", ic)}
