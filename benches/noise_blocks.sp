@@ -2,7 +2,7 @@ block noise: converter, R1 and pump at the operating point, and a refbuf edge
 * The bench adds noise_vi, the schematic's converter, after this deck. The
 * drawn vco is one flat block whose ring current can't be sensed, so the
 * converter's own noise is read on its schematic devices.
-.param band=7 vc=0.95 vr=1.25 vcm=0.6
+.param band=7 vc=0.95 vr=1.25
 
 vdd vdd 0 {vdd}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}

@@ -3,7 +3,6 @@ edge stages: every refbuf and phbuf stage on its own, its input held by a source
 * held, so that its output noise is its own and not the gained-up noise of
 * the stages before it. The bench sweeps each held node to find the stage's
 * trip and then runs .noise there.
-.param vcm=0.6
 
 vdd vdd 0 {vdd}
 

@@ -528,7 +528,7 @@ def device_noise(corner, ring):
     return f, spectra
 
 
-def block_noise(corner, band, vctrl, vring, common_mode):
+def block_noise(corner, band, vctrl, vring):
     """.noise of vi, R1 and the pump at the operating point, and of every refbuf and phbuf stage at its trip.
 
     Returns the three spectra, the stage spectra and the stage trips.
@@ -539,7 +539,6 @@ def block_noise(corner, band, vctrl, vring, common_mode):
     parameters = f"""alterparam band={band}
 alterparam vc={vctrl:g}
 alterparam vr={vring:.6g}
-alterparam vcm={common_mode:.6g}
 reset"""
 
     # loop blocks and the refbuf edge
@@ -556,9 +555,9 @@ reset"""
     # Stage sweeps: coarse over the whole range, then fine across each trip.
     # The fine runs go back along each chain from its last stage, since a
     # stage's level is the trip of the stage after it.
-    plans = {chain: [sweep_range(source, common_mode, corner.vdd) for source, _, _ in stages]
+    plans = {chain: [sweep_range(source, corner.vdd) for source, _, _ in stages]
              for chain, stages in EDGE_STAGES.items()}
-    runs = [f"alterparam vcm={common_mode:.6g}", "reset"]
+    runs = ["reset"]
     for chain, stages in EDGE_STAGES.items():
         for index, (source, node, _) in enumerate(stages):
             low, high, step = plans[chain][index]
@@ -571,7 +570,7 @@ reset"""
     trips = {chain: [None] * len(stages) for chain, stages in EDGE_STAGES.items()}
     levels = {chain: corner.vdd / 2 for chain in EDGE_STAGES}
     for back in range(max(len(stages) for stages in EDGE_STAGES.values())):
-        runs, due = [f"alterparam vcm={common_mode:.6g}", "reset"], []
+        runs, due = ["reset"], []
         for chain, stages in EDGE_STAGES.items():
             index = len(stages) - 1 - back
             if index < 0:
@@ -591,7 +590,7 @@ reset"""
             levels[chain] = trip
 
     # second run: each stage at its trip
-    runs, plot = [f"alterparam vcm={common_mode:.6g}", "reset"], 1
+    runs, plot = ["reset"], 1
     for chain, stages in EDGE_STAGES.items():
         for index, (source, node, _) in enumerate(stages):
             runs.append(f"alter {source} dc = {trips[chain][index][0]:.6g}")
@@ -623,13 +622,13 @@ def read_sweep(path):
     return data[:, 0], data[:, 1]
 
 
-def sweep_range(source, common_mode, vdd):
-    """First and last value and fine step of a stage's input sweep."""
-    if source == "vin_pa":
-        # the phase buffer's coupled node a, held: its inverter trips within
-        # the whole supply range at every corner, and its gain is the highest
-        return 0.0, vdd, 0.5e-3
-    return 0.0, vdd, 2e-3
+def sweep_range(source, vdd):
+    """First and last value and fine step of a stage's input sweep: the whole supply.
+
+    The phase buffer's first stage, held at its coupled node a, has the
+    highest gain, so its fine step is finer.
+    """
+    return 0.0, vdd, (0.5e-3 if source == "vin_pa" else 2e-3)
 
 
 def crossing_window(inputs, outputs, level):
@@ -720,8 +719,7 @@ def estimate(corner, band=None, vctrl=None, reduced=False):
     L_ring, parts = ring_phase_noise(ring["x"], ring["sensitivity"], ring["bias_x"], spectra, f, f_osc)
 
     vring = float(np.mean(ring["bias"]["vring"]))
-    common_mode = float(np.mean(ring["bias"][KICKED]))
-    loop, stages, trips, edge = block_noise(corner, band, vctrl, vring, common_mode)
+    loop, stages, trips, edge = block_noise(corner, band, vctrl, vring)
 
     jitter = {}
     for chain, t, waves, before, period in (
