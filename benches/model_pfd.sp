@@ -42,7 +42,11 @@ cw_ipump ipump 0 10f
 cw_vctrl vctrl 0 10f
 cw_q q 0 5f
 
-.ic v(vctrl)={vc} v(xlpf.vz)={vc} v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1 v(p2)=1 v(p6)=0 v(p3)=1 v(p7)=0
+* The ring and the phase buffers start from the settled cycle of the spacing
+* bench, with each buffer's coupled node a and first output b held, so the
+* operating point does not leave the buffers at their trip.
+.ic v(vctrl)={vc} v(xlpf.vz)={vc}
+.include settled_cycle.sp
 * KLU takes about 15 % less analysis time here than the default solver,
 * with the same time points. The .noise decks keep sparse, since KLU fails there.
 .options method=trap klu

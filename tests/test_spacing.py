@@ -222,7 +222,8 @@ def test_deck_is_plain():
 @pytest.mark.parametrize("deck, include", [("spacing.sp", "benches/settled_cycle.sp"),
                                            ("noise_ring.sp", "benches/settled_cycle.sp"),
                                            ("model_vco.sp", "benches/settled_cycle.sp"),
-                                           ("agree_tuning.sp", "settled_cycle.sp")])
+                                           ("agree_tuning.sp", "settled_cycle.sp"),
+                                           ("model_pfd.sp", "settled_cycle.sp")])
 def test_vco_decks_start_from_the_one_settled_cycle(deck, include):
     text = (ROOT / "benches" / deck).read_text()
     assert f".include {include}\n" in text
