@@ -521,12 +521,11 @@ or its command where it appears.
      - Command
      - Result
    * - A
-     - ``.ci/run`` on a fresh clone of commit dbd3468 (empty HOME, CI=true,
-       8 cores), on the present ring and phase buffer; stopped before its
-       faults group ended
-     - essaline spec group OPEN (31 of 32 items, logic_power open); no
-       verdict, since the faults group did not finish (the pump-diode
-       fault's model bench stalled in an operating point at ss)
+     - ``.ci/run`` on a fresh clone of commit eb8c20a (empty HOME, CI=true,
+       8 cores), on the present ring and phase buffer
+     - essaline SIGNOFF OPEN (spec 31 of 32 items, logic_power pending;
+       faults 3 of 3 caught), vco SIGNOFF PASS. 21 min 6 s of wall time,
+       82.5 CPU-minutes
    * - B
      - ``make lock-full`` at tt on a fresh clone of commit dd1a5cf
        (extracted vco, one core)
@@ -544,8 +543,8 @@ or its command where it appears.
      - phase_spacing 5.14 ps worst at 777 to 814 MHz, no sample over 8 ps
 
 The faults of run A include cp_reference_diode_wide, a pump fault that the
-bandwidth row catches (1.79 MHz at tt). It runs in CI with the other two and
-not only in the release check.
+bandwidth row catches at every corner (1.79, 1.56 and 1.93 MHz at tt, ss and
+ff). It runs in CI with the other two and not only in the release check.
 
 Jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -654,32 +653,32 @@ transient.
    * - bandwidth, nearest a limit over N = 4 to 8
      - 3 to 5 MHz
      - 3.73
-     - 3.19
-     - 4.52
+     - 3.23
+     - 4.53
      - model
      - A
      - met
    * - peaking, worst over N
      - ≤ 2 dB
-     - 1.12
-     - 1.07
-     - 1.31
+     - 1.11
+     - 1.08
+     - 1.30
      - model
      - A
      - met
    * - jitter, 10 kHz to 50 MHz, estimate
      - ≤ 10 ps rms
-     - 5.51
-     - 5.25
-     - 4.18
+     - 5.57
+     - 5.35
+     - 4.76
      - model with simulated noise
      - A
      - met
    * - jitter_stretch, estimate
      - ≤ 7 ps rms
-     - 5.51
-     - 5.25
-     - 4.18
+     - 5.57
+     - 5.35
+     - 4.76
      - model with simulated noise
      - A
      - stretch, met
@@ -693,9 +692,9 @@ transient.
      - met
    * - model_agreement after a 1 % reference step
      - ≤ 20 %
-     - 3.06
-     - 1.84
-     - 1.74
+     - 3.11
+     - 1.96
+     - 1.93
      - model against extracted, agreement bench
      - A
      - met
@@ -781,11 +780,11 @@ transient.
      - met
    * - vco_start, cycles from the common-mode state, worst band
      - ≥ 3 cycles
-     - met
+     - 10
      - 9
-     - met
+     - 13
      - extracted, start bench (``signoff run signoff/vco.toml``)
-     - 65f35b8
+     - A
      - met
    * - ring_common_mode_start (own row)
      - ≥ 3 cycles
@@ -923,7 +922,7 @@ Other characteristics
    * - band searched at N = 8 (lock bench / model bench)
      - 4 / 5
      - 7 / 7
-     - 1 / 1
+     - 1 / 2
      - extracted, A
    * - lock declared after reset release (µs)
      - 2.65
@@ -951,9 +950,9 @@ Other characteristics
      - 90.1 / 92.9
      - extracted, transistor run, A
    * - f_BW at N = 8 / N = 4 (MHz)
-     - 3.74 / 3.88
-     - 3.19 / 3.80
-     - 4.03 / 3.98
+     - 3.73 / 3.88
+     - 3.23 / 3.83
+     - 4.03 / 3.99
      - model, A
    * - vco area
      - 6,716 µm²
@@ -1016,7 +1015,7 @@ settles in band 4 at tt, so vctrl, K_CCO and the power differ between the two.
      - 112.8 / 119.3 ps
    * - CPU
      - 1,534 s
-     - 493 s
+     - 322 s
 
 Power by block
 ~~~~~~~~~~~~~~
@@ -1088,22 +1087,22 @@ schematic vi.
      - Estimate (ps rms)
    * - ring
      - 4
-     - 0.80
+     - 1.32
    * - vi, with R2 and the PMOS mirror
      - 4.5
      - 3.62
    * - R1 and cp
      - 4
-     - 3.70 (R1 3.10, cp 2.03)
+     - 3.69 (R1 3.09, cp 2.03)
    * - div, pfd and refbuf
      - 1
-     - 0.19
+     - 0.20
    * - phase buffers
      - 1
      - 0.27
    * - sum in power (limit 10, stretch 7)
      - 7.4
-     - 5.25
+     - 5.35
 
 The pfd and the divider have no DC trip at which their noise can be read, so
 the reference path is taken as four refbuf edges. Only one ring node is
@@ -1142,7 +1141,7 @@ Plots
    commit 54ad50c, made before the reduced bench went from 9 kicks to 7. It
    locked in band 7 at vctrl = 0.917 V and gave 5.74 ps rms from 10 kHz to
    50 MHz in all (ring 1.47, vi 3.93, R1 3.24, cp 1.98, reference path 0.19
-   and buffers 0.97 ps) on the previous ring and buffer, against 5.25 ps
+   and buffers 0.97 ps) on the previous ring and buffer, against 5.35 ps
    from the model bench at ss in run A on the present ones.
 
 .. figure:: vco_layout.png

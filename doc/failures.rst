@@ -368,18 +368,19 @@ Phase spacing over its limit
    the alternating pattern of the dual-path ring were each above their
    share (entries below).
 
-Operating point of the AC-coupled phase buffers at ss (open)
-   Decks that start the vco and its phase buffers from a bare differential
-   start can find no operating point at ss: gmin and source stepping fail,
-   singular at a buffer's coupled node a, and ngspice falls back to its
+Operating point of the AC-coupled phase buffers at ss
+   Decks that started the vco and its phase buffers from a bare differential
+   start found no operating point at ss: gmin and source stepping failed,
+   singular at a buffer's coupled node a, and ngspice fell back to its
    transient operating point, which takes over 10 CPU-minutes. It was seen in
    the noise bench's kick run and, in the clean-clone run of dbd3468, in the
-   model bench's vco runs under the pump-diode fault at ss. The noise and
-   agreement tuning decks now start from the spacing bench's snapshot with a
-   and b held, and so does the model bench's vco deck (commit 53c6b20; the
-   design's model bench at ss on it met every row, the faulted run was not
-   repeated). The other decks that start from a bare differential start
-   (lock fit, merge, pfd model, ring) have not been changed.
+   model bench's vco runs under the pump-diode fault at ss. The model bench's
+   vco and detector-reset decks, the noise kick deck and the agreement tuning
+   deck now start from the settled-cycle snapshot
+   (``benches/settled_cycle.sp``) with each buffer's a and b held. In the
+   clean-clone run of eb8c20a the pump-diode fault's model bench finished at
+   every corner and the fault was caught. The lock fit, merge and ring decks
+   still start bare and did not stall in that run.
 
 Bandwidth under 3 MHz at ss with the new ring and buffers
    With the single-path ring and its p-channel input (commit 65f35b8) and the

@@ -1903,6 +1903,10 @@ point. ``make pfdcp`` and ``signoff sim signoff/essaline.toml
 pfdcharge --corner tt`` were run on the new top and still print their figures
 (net charge 91.2 % slow and 88.2 % fast at tt).
 
+.. list-table::
+   :header-rows: 1
+
+   * - Fitted figure
      - tt, schematic vco
    * - preset level, R1, C1, C2
      - 0.889 V, 12.79 kΩ, 23.28 pF, 0.302 pF
@@ -2654,64 +2658,174 @@ whole run is 90 CPU-minutes inside the 200. On 2 cores it would take about
 55 minutes. The longest single bench runs 8.4 minutes, so the wall time on
 8 cores is set by the number of benches rather than by one of them.
 
-The clean-clone ``.ci/run`` of commit dbd3468 (empty HOME, CI=true, 8 cores)
-is the first on the present ring and phase buffer. Its spec group took
-1,095 s; it was stopped while the faults group still ran (the pump-diode
-fault's model bench sat over 20 minutes in ngspice's transient operating
-point at ss), so it has no wall time or CPU total. The table gives each command bench's
-``bench_cpu_s`` in CPU-seconds, as printed in its log:
+The clean-clone ``.ci/run`` of commit eb8c20a (21 December 2026, empty HOME,
+CI=true, 8 cores) is the first whole run on the present ring and phase
+buffer. It took 21 min 6 s of wall time and 82.5 CPU-minutes (user 81.2,
+system 1.2), both from ``time``. Other simulations shared the machine from
+about five minutes in, so the wall time is an upper bound for this machine.
+The CPU total is the figure the budget counts: 82.5 of 200 CPU-minutes, and
+21 of the 35 minutes of wall time on 8 cores. The loop's configuration ended
+SIGNOFF OPEN (logic_power pending) and the vco's SIGNOFF PASS.
+
+The first table gives each bench's own figures as printed in its log, in
+seconds. ``bench_cpu_s`` is the CPU time of the bench's Python process and
+its ngspice children, and ``bench_wall_s`` its wall time, which only the
+model and agreement benches print. The logic bench and the flow print only
+their wall time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Figure
      - tt
      - ss
      - ff
      - Sum
    * - lock
-     - 492.9
-     - 346.5
-     - 623.3
-     - 1,462.6
+     - bench_cpu_s
+     - 321.8
+     - 246.8
+     - 410.4
+     - 979.0
    * - model
-     - 382.3
-     - 449.0
-     - 554.6
-     - 1,385.9
+     - bench_cpu_s
+     - 220.8
+     - 195.1
+     - 343.6
+     - 759.5
+   * - model
+     - bench_wall_s
+     - 217.4
+     - 190.1
+     - 359.0
+     - 766.4
    * - agree
-     - 469.7
-     - 421.2
-     - 642.1
-     - 1,533.0
+     - bench_cpu_s
+     - 307.9
+     - 258.3
+     - 416.5
+     - 982.6
+   * - agree
+     - bench_wall_s
+     - 331.5
+     - 276.6
+     - 435.4
+     - 1,043.4
    * - ring
-     - 182.7
-     - 221.2
-     - 190.0
-     - 593.9
-   * - spacing, 20 samples and the nominal run
-     - 230.5
-     -
-     - 
-     - 230.5
+     - bench_cpu_s
+     - 128.6
+     - 162.1
+     - 138.1
+     - 428.8
    * - merge
-     - 41.7
-     - 35.7
-     - 46.9
-     - 124.3
-   * - fault cp_reference_diode_wide, model bench
-     - 385.6
+     - bench_cpu_s
+     - 26.8
+     - 24.7
+     - 35.0
+     - 86.5
+   * - spacing, 20 samples and the nominal run
+     - bench_cpu_s
+     - 181.5
      -
-     - 
-     - 385.6 at tt
+     -
+     - 181.5
+   * - fault cp_reference_diode_wide, model bench
+     - bench_cpu_s
+     - 202.4
+     - 179.6
+     - 323.8
+     - 705.8
+   * - fault cp_reference_diode_wide, model bench
+     - bench_wall_s
+     - 196.3
+     - 174.0
+     - 318.2
+     - 688.5
+   * - logic (47 cases)
+     - wall, "logic cases took"
+     - 21
+     -
+     -
+     - 21
+   * - fault logic_lock_window, logic bench
+     - wall, "logic cases took"
+     - 19
+     -
+     -
+     - 19
+   * - flow
+     - wall, "flow took"
+     - 199
+     -
+     -
+     - 199
 
-The lock, model and agreement benches still take most of the run, more than
-4,000 CPU-seconds together. The spacing bench takes 9.2 to 13.2 CPU-seconds a
-sample on the merged vco. The deck benches (ringstart, pfdcharge, sampler,
-sampler_load and startup) print neither ``bench_cpu_s`` nor ngspice's
-analysis time, so they are counted in the whole run's figure only. The logic
-bench's cases took 37 s and the flow 262 s of wall time. The pump fault's
-model bench printed its figures at tt only, where the row caught it (1.79 MHz).
+The deck benches (ringstart, pfdcharge, sampler, sampler_load and startup)
+and the fault pfd_feedback_on_refi, which reruns pfdcharge, print neither
+``bench_cpu_s`` nor ngspice's analysis time, so their CPU is counted in the
+whole run's figure only. The printed ``bench_cpu_s`` add up to 4,123.7 s
+(68.7 CPU-minutes). The remaining 13.8 CPU-minutes hold the flow, the logic,
+the deck benches, the vco configuration, the unit tests and the set-up
+(package install, layout, d_cosim library). A spacing sample takes 7.4 to
+10.7 CPU-seconds.
+
+The second table gives the check times from each configuration's
+``report.json``, in seconds of wall time. Sign-off runs the benches of a
+check in parallel, so a check's time is shorter than the sum of its benches'
+CPU. The items of a check carry no time of their own. Each fault reruns its
+rows in a sign-off run of its own, whose spec check time is printed in that
+run's log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, check
+     - Result
+     - Time (s)
+   * - essaline, spec
+     - open, 31 of 32 items (logic_power pending)
+     - 664.7
+   * - essaline, faults
+     - pass, 3 of 3 caught
+     - 496.4
+   * - fault cp_reference_diode_wide, spec (bandwidth, three corners)
+     - caught, 1.56 MHz at ss
+     - 495
+   * - fault pfd_feedback_on_refi, spec (pfd_net_charge_slow, three corners)
+     - caught, -136.7 % at ff
+     - 50
+   * - fault logic_lock_window, spec (logic_bench)
+     - caught, 10 failures
+     - 20
+   * - essaline, lock, logic, liberty, arcs, reference, rebuilt, goals
+     - pass or not applicable
+     - 0
+   * - vco, drc
+     - pass
+     - 3.5
+   * - vco, lvs
+     - pass, 55 devices and 15 ports match
+     - 0.9
+   * - vco, pex
+     - pass, 971.3 fF of wiring
+     - 0.9
+   * - vco, spec (vco_start, three corners)
+     - pass, 9 cycles at ss
+     - 79.2
+   * - vco, faults
+     - pass, 1 of 1 caught
+     - 1.7
+
+The lock, model and agreement benches still take most of the run, about
+2,700 CPU-seconds together. The pump fault's model bench ran at every corner
+and the row caught it at each, 1.79, 1.56 and 1.93 MHz at tt, ss and ff.
+The lines of the budget hold for the lock (16.3 of 45 CPU-minutes), model
+(12.7 of 36), agreement (16.4 of 45), spacing (3.0 of 10) and ring (7.1 of
+15), and the flow took 3.3 minutes of wall time against its 25. The pump
+fault's model bench alone takes 11.8 CPU-minutes of the 15 that the plan
+gives the other benches and the faults together. The deck benches print no
+CPU, so that group's total was not measured.
 
 Whole loop on transistors with the extracted vco
 ------------------------------------------------

@@ -36,9 +36,9 @@ The table gives each row of the specification at its worst corner. "Extracted"
 means the drawn vco's extraction (capacitance only) with every other block on
 its schematic and estimated wire loads, and "model" the loop model fitted at the
 corner from those blocks. Every figure comes from the clean-clone `.ci/run` on
-commit dbd3468, except vco_start, which comes from `signoff run
-signoff/vco.toml` on commit 65f35b8. Jitter is an estimate from simulated
-sensitivities and device noise.
+commit eb8c20a, which runs both configurations (`essaline.toml` and
+`vco.toml`). Jitter is an estimate from simulated sensitivities and device
+noise.
 
 | Row | Limit | Worst figure (corner) | Source | Status |
 |---|---|---|---|---|
@@ -50,11 +50,11 @@ sensitivities and device noise.
 | static_phase_error | ±150 ps | 3.8 ps (ff) | extracted, settling run | met |
 | reference_spur (stretch -35 dBc) | ≤ -32 dBc | -65.9 dBc (ss) | extracted, transistor run | met |
 | power | ≤ 10 mW at tt | 6.04 mW (tt), about 8.1 mW with the logic's 2.10 mW | extracted, transistor run | met |
-| bandwidth | 3 to 5 MHz | 3.19 MHz (ss), 4.52 MHz (ff) | model | met |
-| peaking | ≤ 2 dB | 1.31 dB (ff) | model | met |
-| jitter (stretch 7 ps) | ≤ 10 ps rms | 5.51 ps (tt) | model, estimate | met |
+| bandwidth | 3 to 5 MHz | 3.23 MHz (ss), 4.53 MHz (ff) | model | met |
+| peaking | ≤ 2 dB | 1.30 dB (ff) | model | met |
+| jitter (stretch 7 ps) | ≤ 10 ps rms | 5.57 ps (tt) | model, estimate | met |
 | lock_time | ≤ 5 µs | 3.33 µs (ff) | model with the RTL's sequence | met |
-| model_agreement | ≤ 20 % | 3.06 % (tt) | model against extracted | met |
+| model_agreement | ≤ 20 % | 3.11 % (tt) | model against extracted | met |
 | sampler_sign | 0 | 0 | schematic, sampler bench | met |
 | logic_bench, reset_unknowns | 0, 0 | 0 of 47, 0 | RTL in Verilator and Icarus | met |
 | monitor_cases | 0 | 0 | RTL in Verilator | met |
@@ -121,8 +121,8 @@ count, flags and phase sum in FREQ_LO, FREQ_HI, PHASE and STATUS until the next
 window ends.
 
 The logic goes through the stock OpenROAD flow on sky130hd with `make flow`
-(`flow/run.sh`, described in `flow/README.rst`), in 262 s in the clean-clone
-run on commit dbd3468. It gave 939 cells in
+(`flow/run.sh`, described in `flow/README.rst`), in 199 s in the clean-clone
+run on commit eb8c20a. It gave 939 cells in
 9,797 µm² of cells on a 28,011 µm² core, no router or antenna violation, and a
 worst slack of 0.072 ns (hold at the fast corner) with a 5 % derate. The flow
 estimates the logic's power at 2.10 mW at typical with refi and fb at 100 MHz,
@@ -136,7 +136,7 @@ simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 
 ## Results
 
-Every figure here is from the clean-clone `.ci/run` on commit dbd3468 with an
+Every figure here is from the clean-clone `.ci/run` on commit eb8c20a with an
 empty HOME, unless another run is named. Every bench that holds the vco
 simulated its extracted netlist (capacitance only, each run prints
 vco_extracted = 1), and the other blocks their schematics with estimated wire
@@ -151,7 +151,7 @@ noise (`doc/phase_noise.rst`).
 | Figure | tt | ss_1v71_105c | ff_1v89_m40c | Limit | Source, run |
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | extracted vco, both runs of the lock bench |
-| searched band at N = 8 (lock bench / model bench) | 4 / 5 | 7 / 7 | 1 / 1 | | extracted vco, settling run; model bench |
+| searched band at N = 8 (lock bench / model bench) | 4 / 5 | 7 / 7 | 1 / 2 | | extracted vco, settling run; model bench |
 | lock declared after reset release (µs) | 2.65 | 2.65 | 2.65 | | extracted vco, settling run |
 | static phase error (ps) | 2.0 | 0.1 | 3.8 | within ±150 | extracted vco, settling run |
 | reference spur (dBc) | -76.3 | -65.9 | -69.2 | -32 | extracted vco, transistor run |
@@ -160,20 +160,20 @@ noise (`doc/phase_noise.rst`).
 | correction after the phase step, right sign | 1 | 1 | 1 | 1 | extracted vco, transistor run |
 | power, buffers loaded (mW) | 6.04 | 5.82 | 6.69 | 10 (at tt) | extracted vco, transistor run |
 | refbuf / copy delay (ps) | 112.8 / 119.3 | 142.4 / 153.7 | 90.1 / 92.9 | | schematic, transistor run |
-| f_BW at N = 8 / N = 4 (MHz) | 3.74 / 3.88 | 3.19 / 3.80 | 4.03 / 3.98 | 3 to 5 | model with the extracted vco, model bench |
-| f_BW, lowest / highest over N = 4 to 8 (MHz) | 3.73 / 4.19 | 3.19 / 3.80 | 3.97 / 4.52 | 3 to 5 | model with the extracted vco, model bench |
-| peaking, worst over N (dB) | 1.12 | 1.07 | 1.31 | 2 | model with the extracted vco, model bench |
-| jitter, 10 kHz to 50 MHz (ps rms) | 5.51 | 5.25 | 4.18 | 10 (stretch 7) | model with simulated noise, model bench |
+| f_BW at N = 8 / N = 4 (MHz) | 3.73 / 3.88 | 3.23 / 3.83 | 4.03 / 3.99 | 3 to 5 | model with the extracted vco, model bench |
+| f_BW, lowest / highest over N = 4 to 8 (MHz) | 3.73 / 4.19 | 3.23 / 3.83 | 3.99 / 4.53 | 3 to 5 | model with the extracted vco, model bench |
+| peaking, worst over N (dB) | 1.11 | 1.08 | 1.30 | 2 | model with the extracted vco, model bench |
+| jitter, 10 kHz to 50 MHz (ps rms) | 5.57 | 5.35 | 4.76 | 10 (stretch 7) | model with simulated noise, model bench |
 | lock time from reset release, worst over N (µs) | 3.03 | 2.68 | 3.33 | 5 | model with the RTL's sequence, model bench |
-| model against transistors after a 1 % step (%) | 3.06 | 1.84 | 1.74 | 20 | model and extracted vco, agreement bench |
-| output frequency before the step, transistors / model (MHz) | 800.029 / 799.999 | 800.155 / 799.999 | 799.988 / 800.000 | within 0.05 % of 800 | agreement bench |
-| transistors' phase at the step, from their own lock / absolute (ps) | -2.5 / -10.3 | -7.6 / -33.8 | 0.4 / 1.6 | within 20 (own lock) | agreement bench |
-| peak of the response after the step, transistors / model (ns) | 139 / 159 | 159 / 169 | 169 / 159 | | agreement bench, recorded to twice the model's peak |
+| model against transistors after a 1 % step (%) | 3.11 | 1.96 | 1.93 | 20 | model and extracted vco, agreement bench |
+| output frequency before the step, transistors / model (MHz) | 800.043 / 799.998 | 800.166 / 799.999 | 799.996 / 800.000 | within 0.05 % of 800 | agreement bench |
+| transistors' phase at the step, from their own lock / absolute (ps) | -3.4 / -11.2 | -8.0 / -34.3 | 0.0 / 1.2 | within 20 (own lock) | agreement bench |
+| peak of the response after the step, transistors / model (ns) | 169 / 159 | 159 / 169 | 169 / 159 | | agreement bench, recorded to twice the model's peak |
 | band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 326 / 1280 | 325 / 1020 | 318 / 1560 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
 | smallest overlap of adjacent bands (%) | 126 | 87 | 172 | 5 | extracted vco, ring bench |
 | worst adjacent spacing error, 20 samples (ps) | 5.14 (none over 8 ps, 2.16 ps rms per spacing) | | | 8 | extracted vco, spacing bench (tt only) |
 | adjacent spacing error, nominal run without mismatch (ps) | 0.40 | | | 1 (own row, tt) | extracted vco, spacing bench |
-| vco start from the common-mode state, worst band (cycles) | | 9 | | 3 | extracted vco, start bench (`signoff run signoff/vco.toml` on 65f35b8, worst at ss) |
+| vco start from the common-mode state, worst band (cycles) | 10 | 9 | 13 | 3 | extracted vco, start bench (`signoff/vco.toml`) |
 | vctrl deviation from preset, cold filter (mV) | 0.009 | 0.37 | 0.0004 | 5 (own row) | schematic, startup bench |
 | net charge of pfd and cp, fb 25 % slow / 50 % fast (% of ideal) | 91.1 / 88.1 | 91.2 / 88.3 | 91.3 / 86.8 | 80 | schematic, charge bench |
 | monitor sampler, wrong signs | 0 | 0 | 0 | 0 | schematic, sampler bench |
@@ -218,8 +218,8 @@ Four faults, each a slip a designer could make, are planted as patches on a
 copy, and the run caught every one: the logic's lock window set to 32 cycles
 (logic bench, 10 failures), the detector's feedback input wired to refi (net
 charge -137 % at ff), the pump's reference diode drawn twice as wide
-(bandwidth 1.79 MHz at tt) and the ring load's gate on
-its drain in the layout (LVS, in the vco's configuration). The pump fault
+(bandwidth 1.79, 1.56 and 1.93 MHz at tt, ss and ff) and the ring load's
+gate on its drain in the layout (LVS, in the vco's configuration). The pump fault
 reruns the model bench at every corner and runs in CI, because the whole run
 stays well inside its 200 CPU-minutes with it.
 
@@ -257,12 +257,14 @@ the vco:
 
     python3 -m pip install -r requirements.txt && make test
 
-The clean-clone run on commit dbd3468 finished its spec group (31 of 32
-items, logic_power pending) in 1,095 s, but its faults group had not ended
-when it was stopped: the pump-diode fault's model bench at ss sat over 20
-minutes in ngspice's transient operating point (design failures, "Operating
-point of the AC-coupled phase buffers at ss"), so that run has no wall time,
-CPU total or verdict. `make layout` draws the vco into `build/gds/vco.gds` and `make
+The clean-clone run on commit eb8c20a (empty HOME, CI=true, 8 cores) took
+21 min 6 s of wall time and 82.5 CPU-minutes (user 81.2, system 1.2). Other
+simulations shared the machine from about five minutes in, so the wall time
+is an upper bound. The loop's configuration ended SIGNOFF OPEN: its spec
+group passed 31 of 32 items in 665 s (logic_power pending), and its faults
+group caught all three faults in 496 s. The vco's configuration ended
+SIGNOFF PASS. Each bench's CPU is in the run notes, section "Sign-off cost".
+`make layout` draws the vco into `build/gds/vco.gds` and `make
 layout-png` renders `doc/vco_layout.png`. `make lock`, `make ring`, `make
 model`, `make agree`, `make merge`, `make sampler_load`, `make pfdcharge`,
 `make sampler` and `make ringstart` run one bench at tt (`CORNER=ss_1v71_105c`
