@@ -47,15 +47,16 @@ cosim: $(COSIM)
 	ngspice -b benches/logic/cosim_load.sp > build/cosim/load.log 2>&1
 	@awk '$$2 == "=" {v[$$1] = $$3} END { \
 	  ok = v["preset_v"] > 1.7 && v["n3_v"] > 1.7 && v["en_v"] != "" && v["en_v"] < 0.1 && \
+	    v["pd_v"] != "" && v["pd_v"] < 0.1 && \
 	    v["release_at"] > 1.3e-6 && v["release_at"] < 1.5e-6 && \
 	    v["lock_at"] > 2.6e-6 && v["lock_at"] < 2.8e-6 && v["b2_v"] > 1.7 && v["b0_v"] > 1.7; \
 	  print "cosim_loaded = " ok; exit !ok}' build/cosim/load.log
 
 # vlnggen names the library after a .v source, and ours are .sv, so it comes out as .so
-$(COSIM): rtl/ctrl.sv rtl/ctrl_cosim.sv
+$(COSIM): rtl/ctrl.sv rtl/clock_gate.sv rtl/ctrl_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -b vlnggen -- --top-module ctrl_cosim \
-	  ../../rtl/ctrl_cosim.sv ../../rtl/ctrl.sv > vlnggen.log 2>&1
+	  ../../rtl/ctrl_cosim.sv ../../rtl/ctrl.sv ../../rtl/clock_gate.sv > vlnggen.log 2>&1
 	@if grep -q -e '-march=native' build/cosim/vlnggen.log; then \
 	  echo "the d_cosim build used -march=native" >&2; exit 1; fi
 	mv build/cosim/.so $@
@@ -68,10 +69,13 @@ logic:
 flow:
 	$(PYTHON) -m essaline.flowbench
 
-# synthesis check of ctrl: no latches, no warnings
+# synthesis check of ctrl: no latches, no warnings; the kit's clock gate is
+# read from its Liberty as a black box
+HD_TYPICAL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 synth:
 	mkdir -p build/synth
-	yosys -q -l build/synth/yosys.log -p "read_slang rtl/ctrl.sv; synth -top ctrl; check -assert; stat"
+	yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(HD_TYPICAL); read_slang rtl/ctrl.sv; synth -top ctrl; check -assert; stat"
 	@if grep -i -E 'latch inferred|^warning' build/synth/yosys.log; then exit 1; fi
 
 unit:

@@ -37,11 +37,13 @@ xn2 n2b n2 vdd 0 lock_driver
 xn1 n1b n1 vdd 0 lock_driver
 xn0 n0b n0 vdd 0 lock_driver
 
-* Preset low and the pump enabled from the start, as the logic holds them in lock.
+* Preset and pd low and the pump enabled from the start, as the logic holds them in lock.
 vpresetb presetb 0 {vdd}
 venb enb 0 0
 xpreset presetb preset vdd 0 lock_driver
 xen enb en vdd 0 lock_driver
+vpdb pdb 0 {vdd}
+xpd pdb pd vdd 0 lock_driver
 
 * reference
 * Until a quarter period before the first lined-up edge the reference copies fb, so the
@@ -53,7 +55,7 @@ brefsource refsource 0 v = v(handover) < {vdd/2} ? v(fb) : v(refpulse)
 rref refsource ref 200
 
 * loop and lane loads
-xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd 0 essaline
+xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd vdd 0 essaline
 vlane vlane 0 {vdd}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 

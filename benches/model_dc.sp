@@ -21,7 +21,8 @@ cw_ipump ipump 0 10f
 
 * start-up circuit in preset, with everything else that hangs on vctrl
 vpreset preset 0 {vdd}
-xstartup preset vpreset_ctrl vdd 0 startup
+vpd pd 0 0
+xstartup preset pd vpreset_ctrl vdd 0 startup
 xlpf vpreset_ctrl preset 0 lpf
 xvcop vpreset_ctrl band2 band1 band0 ipumpp pp7 pp6 pp5 pp4 pp3 pp2 pp1 pp0 vdd 0 vco
 xcpp 0 vdd 0 vdd ipumpp 0 vpreset_ctrl vdd 0 cp

@@ -15,7 +15,7 @@ rfb fbsource fb 200
 
 * reference path, detector and pump as in the top
 xrefbuf ref refi vdd 0 refbuf
-xpfd refi fb fbi up upb dn dnb vdd 0 pfd
+xpfd refi fb fbi up upb dn dnb pd vdd 0 pfd
 xmonitor refi fbi q vdd 0 sampler
 xcp up upb dn dnb ipump en vctrl vdd 0 cp
 xlpf vctrl 0 0 lpf
@@ -26,7 +26,8 @@ vn3 n3 0 {vdd}
 vn2 n2 0 0
 vn1 n1 0 0
 vn0 n0 0 0
-xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fbring n3 n2 n1 n0 vdd 0 essaline_clock
+vpd pd 0 0
+xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fbring n3 n2 n1 n0 pd vdd 0 essaline_clock
 
 * the top's logic and wire loads
 clogic_refi refi 0 20f

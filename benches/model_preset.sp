@@ -10,7 +10,7 @@ xdrvp preset presetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xdrvn preset presetb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 nf=1
 cw_preset preset 0 5f
 
-xstartup preset vctrl vdd 0 startup
+xstartup preset pd vctrl vdd 0 startup
 xlpf vctrl preset 0 lpf
 
 * converter with the ring's supply held, and the pump held off
@@ -24,6 +24,7 @@ vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 ven en 0 0
+vpd pd 0 0
 xcp up upb dn dnb ipump en vctrl vdd 0 cp
 cw_vctrl vctrl 0 10f
 .ic v(vctrl)=0 v(xlpf.vz)=0

@@ -20,15 +20,15 @@ cload_rb2 refi_rb2 0 38f
 * divider dummy on aux. The first stage is held at its coupled input a, so
 * the feedback resistor's own noise, about 0.17 mV rms in all and mostly
 * below 12 MHz, is left out of the edge.
-xpa 0 0 out_pa aux_pa vdd 0 phbuf
+xpa 0 0 out_pa aux_pa 0 vdd 0 phbuf
 vin_pa xpa.a 0 dc 0 ac 1
 cload_pa out_pa 0 68f
 caux_pa aux_pa 0 10f
-xpb 0 0 out_pb aux_pb vdd 0 phbuf
+xpb 0 0 out_pb aux_pb 0 vdd 0 phbuf
 vin_pb xpb.b 0 dc 0 ac 1
 cload_pb out_pb 0 68f
 caux_pb aux_pb 0 10f
-xpc 0 0 out_pc aux_pc vdd 0 phbuf
+xpc 0 0 out_pc aux_pc 0 vdd 0 phbuf
 vin_pc xpc.c 0 dc 0 ac 1
 cload_pc out_pc 0 68f
 caux_pc aux_pc 0 10f

@@ -23,7 +23,7 @@ xrefbuf ref refi vdda 0 refbuf
 * logic clock entry and routing
 clogic refi 0 20f
 
-xpfd refi fb fbi up upb dn dnb vddp 0 pfd
+xpfd refi fb fbi up upb dn dnb 0 vddp 0 pfd
 xmonitor refi fbi q vddt 0 sampler
 cq q 0 2f
 

@@ -21,7 +21,7 @@ xrefbuf ref refi vdda 0 refbuf
 * logic clock entry and routing
 clogic refi 0 20f
 
-xpfd refi fb fbi up upb dn dnb vddp 0 pfd
+xpfd refi fb fbi up upb dn dnb 0 vddp 0 pfd
 * monitor sampler, refi samples fbi, on the test supply
 xmonitor refi fbi q vddt 0 sampler
 * logic input

@@ -14,8 +14,9 @@ rn ringn inn 2k
 
 * Each ring node carries one inp and one inn, so the buffer of the
 * opposite phase sits on the same pair, fully loaded.
-xdut inp inn out aux vddb 0 phbuf
-xopp inn inp outo auxo vddb 0 phbuf
+vpd pd 0 0
+xdut inp inn out aux pd vddb 0 phbuf
+xopp inn inp outo auxo pd vddb 0 phbuf
 
 * out loads: four lane samplers and routing
 xs0 out 0 q0 vdd 0 sampler
@@ -40,7 +41,7 @@ cw_auxo auxo 0 5f
 * input charge of each pin, driven from ideal sources
 vcp cinp 0 pulse(0 {vring} 0 {edge} {edge} {0.5/freq-edge} {1/freq})
 vcn cinn 0 pulse({vring} 0 0 {edge} {edge} {0.5/freq-edge} {1/freq})
-xcin cinp cinn outc auxc vdd 0 phbuf
+xcin cinp cinn outc auxc pd vdd 0 phbuf
 cl_outc outc 0 62f
 xdivc auxc vdd 0 0 0 fbc vdd 0 div
 cw_fbc fbc 0 5f

@@ -24,7 +24,8 @@ vn3 n3 0 {vdd}
 vn2 n2 0 0
 vn1 n1 0 0
 vn0 n0 0 0
-xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd 0 essaline_clock
+vpd pd 0 0
+xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 pd vdd 0 essaline_clock
 
 * lane loads: four sampler loads and 50 fF of route on each phase, d low on every lane
 .include benches/lanes.sp

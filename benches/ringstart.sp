@@ -11,14 +11,15 @@ vband1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vband2 band2 0 {vdd*floor(code/4)}
 xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco
 vpump ipump 0 {vdd/2}
-xph0 p0 p4 ph0 aux0 vdd 0 phbuf
-xph1 p1 p5 ph1 aux1 vdd 0 phbuf
-xph2 p2 p6 ph2 aux2 vdd 0 phbuf
-xph3 p3 p7 ph3 aux3 vdd 0 phbuf
-xph4 p4 p0 ph4 aux4 vdd 0 phbuf
-xph5 p5 p1 ph5 aux5 vdd 0 phbuf
-xph6 p6 p2 ph6 aux6 vdd 0 phbuf
-xph7 p7 p3 ph7 aux7 vdd 0 phbuf
+vpd pd 0 0
+xph0 p0 p4 ph0 aux0 pd vdd 0 phbuf
+xph1 p1 p5 ph1 aux1 pd vdd 0 phbuf
+xph2 p2 p6 ph2 aux2 pd vdd 0 phbuf
+xph3 p3 p7 ph3 aux3 pd vdd 0 phbuf
+xph4 p4 p0 ph4 aux4 pd vdd 0 phbuf
+xph5 p5 p1 ph5 aux5 pd vdd 0 phbuf
+xph6 p6 p2 ph6 aux6 pd vdd 0 phbuf
+xph7 p7 p3 ph7 aux7 pd vdd 0 phbuf
 * four lane clock loads and 50 fF of route stand in as 80 fF a phase here
 cl0 ph0 0 80f
 cl1 ph1 0 80f

@@ -21,14 +21,15 @@ xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco
 .include $ROOT/cells/div_dummy.sp
 
 * phase buffers, ph[k] from stage k mod 4
-xph0 p0 p4 ph0 aux0 vdd 0 phbuf
-xph1 p1 p5 ph1 aux1 vdd 0 phbuf
-xph2 p2 p6 ph2 aux2 vdd 0 phbuf
-xph3 p3 p7 ph3 aux3 vdd 0 phbuf
-xph4 p4 p0 ph4 aux4 vdd 0 phbuf
-xph5 p5 p1 ph5 aux5 vdd 0 phbuf
-xph6 p6 p2 ph6 aux6 vdd 0 phbuf
-xph7 p7 p3 ph7 aux7 vdd 0 phbuf
+vpd pd 0 0
+xph0 p0 p4 ph0 aux0 pd vdd 0 phbuf
+xph1 p1 p5 ph1 aux1 pd vdd 0 phbuf
+xph2 p2 p6 ph2 aux2 pd vdd 0 phbuf
+xph3 p3 p7 ph3 aux3 pd vdd 0 phbuf
+xph4 p4 p0 ph4 aux4 pd vdd 0 phbuf
+xph5 p5 p1 ph5 aux5 pd vdd 0 phbuf
+xph6 p6 p2 ph6 aux6 pd vdd 0 phbuf
+xph7 p7 p3 ph7 aux7 pd vdd 0 phbuf
 
 * four sampler clocks and 50 fF of route on each out, data at both levels
 xs00 ph0 0 q00 vdd 0 sampler

@@ -11,7 +11,8 @@ xdrvp preset presetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xdrvn preset presetb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 nf=1
 cw_preset preset 0 5f
 
-xdut preset vctrl vdds 0 startup
+vpd pd 0 0
+xdut preset pd vctrl vdds 0 startup
 
 * Everything else on vctrl: filter, converter and pump with en low. The
 * band follows the search from 100 through 110 to 101, each trial code set
@@ -44,7 +45,7 @@ cw_vctrl vctrl 0 10f
 vheldb heldb 0 0
 xhelddrvp held heldb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xhelddrvn held heldb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 nf=1
-xheld held level vdd 0 startup
+xheld held pd level vdd 0 startup
 cw_level level 0 10f
 
 * released copies with vctrl held at the ends of the control window
@@ -53,8 +54,8 @@ vleaklo leaklo 0 0.7
 vleakhi leakhi 0 1.2
 vsuplo suplo 0 {vdd}
 vsuphi suphi 0 {vdd}
-xrello rel leaklo suplo 0 startup
-xrelhi rel leakhi suphi 0 startup
+xrello rel pd leaklo suplo 0 startup
+xrelhi rel pd leakhi suphi 0 startup
 
 .options method=trap
 .control

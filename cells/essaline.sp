@@ -3,14 +3,14 @@
 * drawn vco, and the clock (buffers, divider), so that the lock bench can put a
 * fitted oscillator in place of the vco and keep every other load.
 
-.subckt essaline_control ref refi fb q vctrl ipump preset en vdd vss
+.subckt essaline_control ref refi fb q vctrl ipump preset en pd vdd vss
 
 * reference path and phase detector
 xrefbuf ref refi vdd vss refbuf
-xpfd refi fb fbi up upb dn dnb vdd vss pfd
+xpfd refi fb fbi up upb dn dnb pd vdd vss pfd
 xcp up upb dn dnb ipump en vctrl vdd vss cp
 xlpf vctrl preset vss lpf
-xstartup preset vctrl vdd vss startup
+xstartup preset pd vctrl vdd vss startup
 
 * monitor sampler, refi samples fbi
 xmonitor refi fbi q vdd vss sampler
@@ -31,20 +31,21 @@ cw_dnb dnb vss 5f
 cw_q q vss 5f
 cw_preset preset vss 5f
 cw_en en vss 5f
+cw_pd pd vss 5f
 .ends essaline_control
 
 
-.subckt essaline_clock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd vss
+.subckt essaline_clock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 pd vdd vss
 
 * phase buffers, ph[k] from stage k mod 4
-xph0 p0 p4 ph0 aux0 vdd vss phbuf
-xph1 p1 p5 ph1 aux1 vdd vss phbuf
-xph2 p2 p6 ph2 aux2 vdd vss phbuf
-xph3 p3 p7 ph3 aux3 vdd vss phbuf
-xph4 p4 p0 ph4 aux4 vdd vss phbuf
-xph5 p5 p1 ph5 aux5 vdd vss phbuf
-xph6 p6 p2 ph6 aux6 vdd vss phbuf
-xph7 p7 p3 ph7 aux7 vdd vss phbuf
+xph0 p0 p4 ph0 aux0 pd vdd vss phbuf
+xph1 p1 p5 ph1 aux1 pd vdd vss phbuf
+xph2 p2 p6 ph2 aux2 pd vdd vss phbuf
+xph3 p3 p7 ph3 aux3 pd vdd vss phbuf
+xph4 p4 p0 ph4 aux4 pd vdd vss phbuf
+xph5 p5 p1 ph5 aux5 pd vdd vss phbuf
+xph6 p6 p2 ph6 aux6 pd vdd vss phbuf
+xph7 p7 p3 ph7 aux7 pd vdd vss phbuf
 
 * divider on phase 0, equal dummies on the others
 xdiv aux0 n3 n2 n1 n0 fb vdd vss div
@@ -92,13 +93,15 @@ cw_n3 n3 vss 5f
 cw_n2 n2 vss 5f
 cw_n1 n1 vss 5f
 cw_n0 n0 vss 5f
+* pd runs past all eight buffers
+cw_pd pd vss 10f
 .ends essaline_clock
 
 
-.subckt essaline ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en vdd vss
-xcontrol ref refi fb q vctrl ipump preset en vdd vss essaline_control
+.subckt essaline ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd vdd vss
+xcontrol ref refi fb q vctrl ipump preset en pd vdd vss essaline_control
 xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd vss vco
-xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 vdd vss essaline_clock
+xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 pd vdd vss essaline_clock
 
 * wire loads between blocks
 cw_vctrl vctrl vss 10f
@@ -106,4 +109,5 @@ cw_ipump ipump vss 10f
 cw_band2 band2 vss 5f
 cw_band1 band1 vss 5f
 cw_band0 band0 vss 5f
+cw_pd pd vss 5f
 .ends essaline

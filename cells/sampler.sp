@@ -18,6 +18,16 @@ xp4 qb y vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xn4 qb clk n3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 nf=1 $ small clock load
 xn5 n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 nf=1 $ matches xn4
 
+* qb keeper
+* While clk is held low, as in power-down with the reference held low, nothing
+* else drives qb, and a qb left near mid-rail puts the output inverter into
+* conduction (8 uA at ff and 105 C). A weak inverter from q holds qb at its
+* rail. Its pull-down goes through xn5, so it lets go as soon as y falls, and
+* the decision point moves by 0.6 ps at tt where a pull-down to vss moved it
+* by 1.1 ps.
+xpk qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ long and narrow, loses to xn4 and xn5
+xnk qb q n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ long and narrow, holds a low qb only while y is high
+
 * output inverter
 xp5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ 2x nmos for equal edges
 xn6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, drives one gate and wire

@@ -1,5 +1,5 @@
-* startup: holds vctrl at VDD/2 while preset is high
-.subckt startup preset vctrl vdd vss
+* startup: holds vctrl at VDD/2 while preset is high, and at 0 V while pd is high
+.subckt startup preset pd vctrl vdd vss
 
 * divider
 * The upper half stays on vdd when preset is released, so mid sits at vdd
@@ -19,6 +19,12 @@ xmip presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xmin presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 nf=1 $ minimum
 xmdp presetd presetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ long, so it leaks under a nanoamp at ff and 105 C once released
 xmdn presetd presetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ weak and long, sets the slow fall
+
+* power-down pull-down
+* About 0.8 kohm at ss and 105 C, a twentieth of R1, so C2 drains at once and
+* C1 through R1 alone (R1 C1 near 350 ns). The 0.5 um length keeps its leakage
+* off vctrl to tens of pA at ff and 105 C, far below the pump's offset budget.
+xmpd vctrl pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ low resistance beside R1, long for low leakage
 
 cw_presetb presetb vss 2f
 cw_presetd presetd vss 3f

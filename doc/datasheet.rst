@@ -234,6 +234,11 @@ sampler's.
      - ctrl
      - cp
      - enables the charge pump
+   * - pd
+     - ctrl
+     - startup, phbuf
+     - power-down: pulls vctrl to 0 V and turns the phase buffers off with
+       their outputs low
 
 Operating conditions
 --------------------
@@ -329,10 +334,13 @@ After reset the sequence runs without help from the host:
    refi, half a period after the phase detector has compared and reset.
 4. Lock detection. The logic keeps a running difference d of reference cycles
    and divided edges. A lock window starts with d = 0 and starts again
-   whenever d reaches +2 or -2. Lock is declared when a window has run for
-   128 cycles. From then on d keeps counting, and lock is dropped as soon as
-   d reaches +2 or -2, so a divided clock 0.5 % off holds lock for at most
-   272 cycles.
+   whenever d reaches +2 or -2. Lock is declared at the end of the first
+   block of eight cycles after a window has run for 128 cycles. From then on
+   d keeps counting and lock is dropped when d reaches +2 or -2. In lock the
+   logic counts divided edges once a block, to save clock power, and judges
+   d on samples up to 2.5 blocks old, so lock falls within about 21 cycles of
+   the divided clock stopping, and a divided clock 0.5 % off holds lock for
+   at most 280 cycles. Every divided edge is still counted.
 
 The shortest lock time this sequence allows is 2.64 µs. In the lock bench's
 settling run (the logic in Verilator through d_cosim, every control block on
@@ -368,11 +376,33 @@ The logic also handles the cases below.
 In the parked state lock detection keeps running, so lock can still be
 declared there, but the sequencer does not restart by itself.
 
+Power-down
+~~~~~~~~~~
+
+Writing 0x48 to CTRL (power_down with N = 8) powers the loop down at the
+write's edge. Half a reference cycle later en and preset fall and pd rises.
+pd turns on a pull-down on vctrl in the start-up cell, so vctrl falls to 0 V
+and C1 follows through R1 (about 0.3 µs), the converter, the ring mirror and
+the pump mirror carry no current, and the ring stops. In each phase buffer pd
+opens the feedback resistor's path and pulls the coupled node high, so the
+first inverter draws no current and the phase and the divider clock are held
+low. The phases and fb then stay low, lock reads 0, band and N hold, and the
+monitor holds as if it were off. The cells that change for power-down are the
+start-up cell, the phase buffers and the top's wiring; the vco, the pump and
+the filter do not.
+
+Writing CTRL again with power_down clear (0x08 at N = 8) starts the sequence
+from preset, as after reset, from the cold filter that power-down leaves. The
+preset charges C1 and C2 as from reset, and the loop locks within 5 µs (lock
+time from a cold filter, model with the RTL's sequence). The reference may
+stop while the loop is powered down; the power-down current below is given
+with it held low.
+
 Registers
 ---------
 
 A write takes effect when reg_write is high at a rising refi edge, so the host
-holds it for one reference cycle. Addresses 6 to 15 read zero and ignore
+holds it for one reference cycle. Addresses 7 to 15 read zero and ignore
 writes.
 
 .. list-table::
@@ -387,7 +417,7 @@ writes.
      - 0
      - read/write
      - 0x08
-     - 7 start, 4 band override enable, 3:0 N
+     - 7 start, 6 power_down, 4 band override enable, 3:0 N
    * - STATUS
      - 1
      - read, bit 1 write 1 to clear
@@ -414,6 +444,11 @@ writes.
      - read
      - 0x00
      - 7:0 sampler sum, upper 8 bits
+   * - MONITOR
+     - 6
+     - read/write
+     - 0x00
+     - 0 monitor on
 
 .. list-table:: CTRL
    :header-rows: 1
@@ -425,9 +460,13 @@ writes.
      - start
      - reads 0. Any write to CTRL restarts the sequence, so writing 0x80
        with the other fields unchanged restarts without changing them
-   * - 6:5
+   * - 6
+     - power_down
+     - 1 powers the loop down. A write with 0 starts the sequence from
+       preset
+   * - 5
      - reserved
-     - read 0
+     - reads 0
    * - 4
      - override
      - 1 skips the band search and uses the code written to BAND
@@ -460,7 +499,7 @@ writes.
    * - 1
      - lock_lost
      - sticky. Set when lock is dropped or the reference returns after a
-       loss, cleared by writing 1 to this bit
+       loss, cleared by writing 1 to this bit (it reads as cleared at once)
    * - 0
      - lock
      - same as the lock output
@@ -480,11 +519,16 @@ reads the upper 8 bits of the sum, and phase_early is set when the sum is over
 512, that is when the divided clock leads on more than half of the reference
 edges. The static phase error has no trim, so the monitor only reports it.
 
-Windows run back to back from reset release, and each window's count, flags
-and sum are held until the next window ends. Until the first window ends,
-about 10.24 µs after reset release, the count, PHASE and the three flags read
+The monitor is off after reset. The test program writes 0x01 to MONITOR
+before it reads FREQ_LO, FREQ_HI and PHASE. The write starts a new window
+within four blocks (32 cycles) and never restarts the loop or counts a window
+begun before it, so the monitor can be turned on in lock while the lanes run.
+Windows then run back to back, and each window's count, flags and sum are held
+until the next window ends, so the first results are ready about 10.6 µs after
+the write. Until a window has ended the count, PHASE and the three flags read
 zero, so a count of zero with no_clock clear means that no window has ended
-yet. The count saturates at 2,047 rather than wrapping. The transistor
+yet. Writing 0x00 turns the monitor off, and its counters and results then
+hold their values without a clock. The count saturates at 2,047 rather than wrapping. The transistor
 sampler's settled decision offset is 2.9 to 8.9 ps over the three corners
 (the run notes, section "Monitor sampler decision offset"), well inside the
 100 ps skew that the monitor cases check in both directions.

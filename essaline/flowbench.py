@@ -1,8 +1,13 @@
-"""Flow bench: ctrl through the stock OpenROAD flow on sky130hd, read back from the flow's reports."""
+"""Flow bench: ctrl through the stock OpenROAD flow on sky130hd, read back from the flow's reports.
+
+The power figure comes from a VCD of ctrl in a simulated locked state, made by
+the logic bench before the flow runs and read by the flow's corner report.
+"""
 
 import argparse
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -18,7 +23,13 @@ WORK = ROOT / "build" / "flow"
 STAGE_PATH = Path("sky130hd") / "ctrl" / "base"
 SLACK_CORNERS = ("slow", "fast")
 POWER_CORNERS = ("typical", "slow", "fast")
+LOCKED_CORNER = "typical"
 TIME_LIMIT_S = 40 * 60
+
+# A flip-flop counts as clocked every reference cycle when its clock pin
+# makes at least 90 % of the two transitions a cycle of 100 MHz.
+F_REF_HZ = 100e6
+EVERY_CYCLE_DENSITY = 0.9 * 2 * F_REF_HZ
 
 # Instance classes that the instance count holds but that are not logic.
 # Fill cells are not in it.
@@ -26,7 +37,10 @@ NOT_LOGIC = ("tap_cell", "endcap_cell")
 
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations")
-HEADING = re.compile(r"^Corner: (\S+) (setup|hold|power)\b")
+HEADING = re.compile(r"^Corner: (\S+) ([a-z-]+)(?:,|$)")
+KINDS = ("setup", "hold", "power", "rtl-annotation", "annotation", "locked-power",
+         "clock-pins", "clock-gates")
+VCD_ID_CHARS = "".join(chr(code) for code in range(33, 127))
 
 
 def number(text, what):
@@ -73,7 +87,7 @@ def corner_sections(path):
     current = None
     for line in read_text(path, "corner report").splitlines():
         match = HEADING.match(line)
-        if match:
+        if match and match.group(2) in KINDS:
             current = (match.group(1), match.group(2))
             if current in sections:
                 raise BenchError(f"the corner report has two {' '.join(current)} sections")
@@ -123,11 +137,58 @@ def total_power_w(lines, what):
     return number(totals[0][4], what)
 
 
-def corner_figures(path):
-    """Worst setup and hold slack at the slow and fast corners, and the power estimates.
+def annotated_share(lines, what):
+    """Percentage of pins whose activity the VCD set, from report_activity_annotation."""
+    counts = {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] in counts:
+            raise BenchError(f"{what}: can't read '{line.strip()}'")
+        value = number(fields[1], what)
+        if value != int(value) or value < 0:
+            raise BenchError(f"{what}: {fields[1]} is not a count")
+        counts[fields[0]] = int(value)
+    if "unannotated" not in counts:
+        raise BenchError(f"{what}: no unannotated count")
+    total = sum(counts.values())
+    if total == 0:
+        raise BenchError(f"{what}: the design has no pins")
+    return 100.0 * counts.get("vcd", 0) / total
 
-    power_mw is the typical corner's, the budget's corner, and power_max_mw
-    the highest of all three.
+
+def clock_pin_densities(lines, what):
+    """Transitions a second on each flip-flop's clock pin, as {pin: density}."""
+    densities = {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 4:
+            raise BenchError(f"{what}: can't read '{line.strip()}'")
+        density = number(fields[0], what)
+        duty = number(fields[1], what)
+        if density < 0 or not 0 <= duty <= 1:
+            raise BenchError(f"{what}: '{line.strip()}' is not an activity")
+        if fields[3] in densities:
+            raise BenchError(f"{what}: {fields[3]} is listed twice")
+        densities[fields[3]] = density
+    if not densities:
+        raise BenchError(f"{what}: no flip-flop is listed")
+    return densities
+
+
+def clock_gates(lines):
+    return len([line for line in lines if line.strip()])
+
+
+def corner_figures(path):
+    """Slack at the slow and fast corners, the power estimates and the locked state's activity.
+
+    power_mw is the typical corner's power from the locked-state VCD, the
+    budget's corner, and power_default_mw and power_default_max_mw the
+    timer's default activity at typical and the highest of all three corners.
     """
     sections = corner_sections(path)
     figures = {}
@@ -135,13 +196,231 @@ def corner_figures(path):
         for kind in ("setup", "hold"):
             figures[f"{kind}_slack_{corner}_ns"] = worst_slack(
                 section(sections, corner, kind), f"{corner} {kind} slack")
-    power = {corner: 1e3 * total_power_w(section(sections, corner, "power"), f"{corner} power")
-             for corner in POWER_CORNERS}
-    figures["power_mw"] = power["typical"]
-    figures["power_max_mw"] = max(power.values())
-    for corner in ("slow", "fast"):
-        figures[f"power_{corner}_mw"] = power[corner]
+    default = {corner: 1e3 * total_power_w(section(sections, corner, "power"), f"{corner} power")
+               for corner in POWER_CORNERS}
+    figures["power_mw"] = 1e3 * total_power_w(
+        section(sections, LOCKED_CORNER, "locked-power"), "locked-state power")
+    figures["power_default_mw"] = default[LOCKED_CORNER]
+    figures["power_default_max_mw"] = max(default.values())
+    figures["annotated_rtl_pct"] = annotated_share(
+        section(sections, LOCKED_CORNER, "rtl-annotation"), "annotation by RTL names")
+    figures["annotated_pct"] = annotated_share(
+        section(sections, LOCKED_CORNER, "annotation"), "annotation by pins")
+    densities = clock_pin_densities(section(sections, LOCKED_CORNER, "clock-pins"), "clock pins")
+    figures["flops_every_cycle"] = sum(density >= EVERY_CYCLE_DENSITY for density in densities.values())
+    figures["flops"] = len(densities)
+    figures["clock_gates"] = clock_gates(section(sections, LOCKED_CORNER, "clock-gates"))
     return figures
+
+
+# Locked-state VCD
+
+def vcd_tokens(text):
+    """Header commands as lists of words, and the words of the value changes."""
+    words = text.split()
+    commands = []
+    index = 0
+    while index < len(words):
+        word = words[index]
+        if not word.startswith("$"):
+            raise BenchError(f"the VCD header has a stray word '{word}'")
+        try:
+            end = words.index("$end", index + 1)
+        except ValueError:
+            raise BenchError(f"the VCD header's {word} has no $end") from None
+        commands.append(words[index:end])
+        index = end + 1
+        if word == "$enddefinitions":
+            return commands, words[index:]
+    raise BenchError("the VCD has no $enddefinitions")
+
+
+def timescale_s(words):
+    match = re.fullmatch(r"(1|10|100)\s*(s|ms|us|ns|ps|fs)", "".join(words[1:]))
+    if not match:
+        raise BenchError(f"the VCD's timescale '{' '.join(words[1:])}' can't be read")
+    power = {"s": 0, "ms": -3, "us": -6, "ns": -9, "ps": -12, "fs": -15}[match.group(2)]
+    return int(match.group(1)) * 10.0 ** power
+
+
+def bit_names(name, words):
+    """Names of a signal's bits, most significant first, from its reference and range."""
+    reference = "".join(words)
+    match = re.fullmatch(r"([^\[\]]+)(?:\[(-?\d+)(?::(-?\d+))?\])?", reference)
+    if not match:
+        raise BenchError(f"the VCD signal '{reference}' of {name} can't be read")
+    base, left, right = match.groups()
+    if left is None:
+        return [base]
+    if right is None:
+        return [f"{base}[{left}]"]
+    left, right = int(left), int(right)
+    step = -1 if left >= right else 1
+    return [f"{base}[{index}]" for index in range(left, right + step, step)]
+
+
+def vcd_id(number):
+    text = ""
+    while True:
+        number, digit = divmod(number, len(VCD_ID_CHARS))
+        text = VCD_ID_CHARS[digit] + text
+        if number == 0:
+            return text
+        number -= 1
+
+
+def widened(value, width):
+    if len(value) > width:
+        raise BenchError(f"the VCD value b{value} is wider than its {width} bits")
+    fill = value[0] if value[0] in "xz" else "0"
+    return fill * (width - len(value)) + value
+
+
+def split_vcd(source, target, scope):
+    """Writes the signals under scope as one 1-bit signal a bit, each named by its bit.
+
+    Names below scope are joined by '/'. The record ends at its last time or
+    at $dumpoff. Returns the number of bits and the record's length in seconds.
+    """
+    text = read_text(source, "locked-state VCD")
+    commands, body = vcd_tokens(text)
+    seconds_per_unit = None
+    timescale = None
+    path = []
+    signals = {}
+    found_scope = False
+    for words in commands:
+        if words[0] == "$timescale":
+            seconds_per_unit = timescale_s(words)
+            timescale = " ".join(words[1:])
+        elif words[0] == "$scope":
+            if len(words) != 3:
+                raise BenchError(f"the VCD scope '{' '.join(words)}' can't be read")
+            path.append(words[2])
+            found_scope = found_scope or tuple(path) == tuple(scope)
+        elif words[0] == "$upscope":
+            if not path:
+                raise BenchError("the VCD leaves a scope it never entered")
+            path.pop()
+        elif words[0] == "$var":
+            if len(words) < 5:
+                raise BenchError(f"the VCD signal '{' '.join(words)}' can't be read")
+            kind, width, code = words[1], words[2], words[3]
+            if tuple(path[:len(scope)]) != tuple(scope) or kind in ("real", "event", "parameter"):
+                continue
+            names = bit_names(code, words[4:])
+            if not width.isdigit() or int(width) != len(names):
+                raise BenchError(f"the VCD signal {words[4]} has {width} bits and {len(names)} names")
+            prefix = "/".join(path[len(scope):])
+            names = [f"{prefix}/{name}" if prefix else name for name in names]
+            signals.setdefault(code, []).append(names)
+    if seconds_per_unit is None:
+        raise BenchError("the VCD has no timescale")
+    if not found_scope:
+        raise BenchError(f"the VCD has no scope {'.'.join(scope)}")
+    if not signals:
+        raise BenchError(f"the VCD has no signal under {'.'.join(scope)}")
+
+    # one new identifier for each bit of each original one
+    bits = {}
+    declarations = []
+    count = 0
+    for code, aliases in signals.items():
+        width = len(aliases[0])
+        if any(len(names) != width for names in aliases):
+            raise BenchError(f"the VCD's signals on identifier {code} differ in width")
+        bits[code] = [vcd_id(count + index) for index in range(width)]
+        count += width
+        for position, bit in enumerate(bits[code]):
+            declarations.extend(f"$var wire 1 {bit} {names[position]} $end" for names in aliases)
+
+    values = {}
+    changes = {}
+    first = last = None
+    stopped = False
+    index = 0
+    while index < len(body) and not stopped:
+        word = body[index]
+        index += 1
+        if word.startswith("#"):
+            time = number(word[1:], "VCD time")
+            if time != int(time) or (last is not None and time < last):
+                raise BenchError(f"the VCD time {word} is not a later whole time")
+            if last is not None and len(values) < count:
+                raise BenchError(f"the VCD's first time gives no value to {count - len(values)} bits")
+            last = int(time)
+            first = last if first is None else first
+            changes.setdefault(last, [])
+        elif word == "$dumpoff":
+            stopped = True
+            if "$dumpon" in body[index:]:
+                raise BenchError("the VCD record restarts after $dumpoff")
+        elif word in ("$dumpvars", "$dumpall", "$dumpon", "$end"):
+            pass
+        elif word == "$comment":
+            try:
+                index = body.index("$end", index) + 1
+            except ValueError:
+                raise BenchError("a VCD comment has no $end") from None
+        elif word[0] in "bBrR":
+            if index >= len(body):
+                raise BenchError(f"the VCD value {word} has no identifier")
+            code = body[index]
+            index += 1
+            if code not in bits or word[0] in "rR":
+                continue
+            if last is None:
+                raise BenchError("the VCD has a value before its first time")
+            value = word[1:].lower()
+            if not value or set(value) - set("01xz"):
+                raise BenchError(f"the VCD value {word} can't be read")
+            for bit, level in zip(bits[code], widened(value, len(bits[code]))):
+                if values.get(bit) != level:
+                    values[bit] = level
+                    changes[last].append(f"{level}{bit}")
+        elif word[0] in "01xzXZ":
+            code = word[1:]
+            if code in bits and last is None:
+                raise BenchError("the VCD has a value before its first time")
+            if code in bits:
+                level = word[0].lower()
+                if values.get(bits[code][0]) != level:
+                    values[bits[code][0]] = level
+                    changes[last].append(f"{level}{bits[code][0]}")
+        else:
+            raise BenchError(f"the VCD has a word it can't read: '{word}'")
+    if first is None or last <= first:
+        raise BenchError("the VCD record has no length")
+
+    lines = [f"$timescale {timescale} $end",
+             "$scope module ctrl $end", *declarations, "$upscope $end",
+             "$enddefinitions $end"]
+    for time, levels in changes.items():
+        if levels or time == last:
+            lines.append(f"#{time}")
+            lines.extend(levels)
+    try:
+        Path(target).write_text("\n".join(lines) + "\n")
+    except OSError as error:
+        raise BenchError(f"the split VCD can't be written: {error}") from error
+    return {"bits": count, "seconds": (last - first) * seconds_per_unit}
+
+
+def locked_state_vcd(folder):
+    """The logic bench's VCD of ctrl in lock, its scope, and the same record split into bits."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        from essaline.logicbench import VCD_SCOPE, locked_vcd
+    except ImportError as error:
+        raise BenchError(f"the logic bench can't make the locked-state VCD: {error}") from error
+    try:
+        source = locked_vcd(folder)
+    except BenchError as error:
+        raise BenchError(f"the locked-state VCD can't be made: {error}") from error
+    target = folder / "locked_bits.vcd"
+    record = split_vcd(source, target, VCD_SCOPE.split("/"))
+    return {"vcd": Path(source), "scope": VCD_SCOPE, "bits_vcd": target, **record}
 
 
 # Metrics
@@ -195,10 +474,14 @@ def run_flow(work):
         raise BenchError(f"the flow script {FLOW_SCRIPT.relative_to(ROOT)} is missing")
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
+    record = locked_state_vcd(work / "locked")
+    print(f"locked-state VCD: {record['bits']} bits over {record['seconds'] * 1e6:.2f} us")
+    environment = dict(os.environ, CTRL_LOCKED_VCD=str(record["vcd"]),
+                       CTRL_LOCKED_BITS=str(record["bits_vcd"]), CTRL_LOCKED_SCOPE=record["scope"])
     log = work / "flow.log"
     try:
         with log.open("w") as out:
-            done = subprocess.run([str(FLOW_SCRIPT)], cwd=ROOT, stdout=out,
+            done = subprocess.run([str(FLOW_SCRIPT)], cwd=ROOT, stdout=out, env=environment,
                                   stderr=subprocess.STDOUT, timeout=TIME_LIMIT_S)
     except subprocess.TimeoutExpired:
         raise BenchError(f"the flow did not finish in {TIME_LIMIT_S // 60} minutes") from None

@@ -13,10 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from essaline.spice import BenchError
+from essaline.spice import BenchError, bench_cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "ctrl.sv"
+
+# Every simulator reads the kit clock gate's model with ctrl.
+SOURCES = (ROOT / "rtl" / "clock_gate.sv", RTL)
 BENCH_DIR = ROOT / "benches" / "logic"
 RESET_BENCH = BENCH_DIR / "reset_tb.sv"
 PARAMETERS = {"ss": ROOT / "tests" / "cases" / "logic_ss.json",
@@ -32,6 +35,9 @@ ADDR_BAND = 2
 ADDR_FREQ_LO = 3
 ADDR_FREQ_HI = 4
 ADDR_PHASE = 5
+ADDR_MONITOR = 6
+CTRL_POWER_DOWN = 0x40
+MONITOR_ENABLE = 0x01
 STATUS_LOCK = 0x01
 STATUS_LOCK_LOST = 0x02
 STATUS_SEARCH_FAIL = 0x04
@@ -48,6 +54,13 @@ MONITOR_MAX = 2047
 # sampler bench's deck with fb at a constant lead (run notes, "Monitor sampler
 # decision offset").
 SAMPLER_OFFSET_PS = 8.9
+
+# The locked trace is for the power estimate at typical, so its sampler reads
+# fb with typical's decision offset (run notes, "Monitor sampler decision
+# offset"). The model's divided edges fall on the reference edges, within the
+# random band of that offset, so its decisions are drawn and q toggles as it
+# would near zero phase error.
+TYPICAL_SAMPLER_OFFSET_PS = 4.6
 
 # Decisions within this distance of the offset are drawn at random. It reaches
 # from the ss offset down to the ff one, so no case leans on a decision that
@@ -75,6 +88,14 @@ MONITOR = (("monitor_slow_1pct", 0.99, None, True, None),
            ("monitor_at_offset", 1.0, SAMPLER_OFFSET_PS, False, None),
            ("monitor_no_clock", 0.0, None, True, None),
            ("monitor_fast_2.5x", 2.5, None, True, None))
+
+# monitor disabled with fb at f_REF and 100 ps early, then fb moved to this ratio
+HOLD_RATIO = 0.99
+DISABLED_WINDOWS = 3
+
+# power-down: time held and the filter's level that counts as discharged
+POWER_DOWN_PS = 20_000_000
+DISCHARGED_V = 0.010
 
 
 def divider_ratio(code):
@@ -165,7 +186,13 @@ def monitor_cases():
         cases.append({"name": name, "kind": "monitor", "ratio": ratio, "lead_ps": lead,
                       "flag": flag, "early": early, "offset_ps": SAMPLER_OFFSET_PS,
                       "random_ps": SAMPLER_RANDOM_PS, "seed": seed})
+    cases.append({"name": "monitor_disabled_holds", "kind": "monitor_hold", "ratio": HOLD_RATIO,
+                  "lead_ps": 100, "windows": DISABLED_WINDOWS, "offset_ps": SAMPLER_OFFSET_PS,
+                  "random_ps": SAMPLER_RANDOM_PS, "seed": len(MONITOR) + 1})
     return cases
+
+
+MONITOR_KINDS = ("monitor", "monitor_hold")
 
 
 def expected_count(ratio_exact):
@@ -185,6 +212,28 @@ def sampler_decision(time_ps, fb_start_ps, fb_period_ps, offset_ps, random_ps, g
     if min(phase, abs(phase - half), fb_period_ps - phase) < random_ps:
         return generator.getrandbits(1), True
     return int(phase < half), False
+
+
+def edge_decision(time_ps, transitions, offset_ps, random_ps, generator):
+    """The monitor sampler's q for a rising edge of refi at time_ps, and whether it was drawn.
+
+    transitions are fb's changes as (time_ps, level) in time order, with fb
+    low before the first. q is fb's level at offset_ps before the edge, or a
+    draw from generator when that instant is within random_ps of a change.
+    """
+    instant = time_ps - offset_ps
+    level, previous = 0, None
+    for time, value in transitions:
+        if value not in (0, 1):
+            raise ValueError(f"fb level {value!r} at {time} ps is not 0 or 1")
+        if previous is not None and time < previous:
+            raise ValueError("fb transitions are not in time order")
+        previous = time
+        if abs(time - instant) < random_ps:
+            return generator.getrandbits(1), True
+        if time <= instant:
+            level = value
+    return level, False
 
 
 def loop_cases(corner, params_path, folder):
@@ -211,6 +260,11 @@ def loop_cases(corner, params_path, folder):
                       "params": str(params_path), "from": start, "to": end})
     cases.append({"name": f"{name}_reference_loss", "kind": "loss", "params": str(params_path),
                   "loss_ps": 2_000_000})
+    cases.append({"name": f"{name}_monitor_in_lock", "kind": "lock_monitor",
+                  "params": str(params_path), "offset_ps": SAMPLER_OFFSET_PS,
+                  "random_ps": SAMPLER_RANDOM_PS, "seed": 1})
+    cases.append({"name": f"{name}_power_down", "kind": "power_down", "params": str(params_path),
+                  "hold_ps": POWER_DOWN_PS, "discharged_v": DISCHARGED_V})
     return cases
 
 
@@ -272,8 +326,8 @@ def reset_test(folder):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH, so the reset test can't run")
     image = folder / "reset.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(RESET_BENCH)],
-                              capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES),
+                               str(RESET_BENCH)], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on the reset test:\n{compiled.stderr}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
@@ -283,7 +337,7 @@ def reset_test(folder):
     return parse_unknown_outputs(run.stdout)
 
 
-def _runner(folder):
+def _runner(folder, waves=False):
     try:
         import cocotb_tools.runner as runner_module
     except ImportError as error:
@@ -294,26 +348,29 @@ def _runner(folder):
             sys.path.insert(0, path)
     runner = runner_module.get_runner("verilator")
     try:
-        runner.build(sources=[RTL], hdl_toplevel="ctrl", build_dir=folder,
-                     build_args=["--timing"], timescale=("1ps", "1ps"),
+        runner.build(sources=list(SOURCES), hdl_toplevel="ctrl", build_dir=folder,
+                     build_args=["--timing"], timescale=("1ps", "1ps"), waves=waves,
                      log_file=Path(folder) / "build.log")
     except (SystemExit, RuntimeError) as error:
         raise BenchError(f"the Verilator build of ctrl failed: {error}") from error
     return runner
 
 
-def run_cases(cases, folder):
-    """Build ctrl in Verilator once in folder and run the cases; returns their results."""
+def run_cases(cases, folder, waves=False):
+    """Build ctrl in Verilator once in folder and run the cases; returns their results.
+
+    With waves the build traces every signal into folder/dump.vcd.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    runner = _runner(folder)
+    runner = _runner(folder, waves)
     case_file = folder / "cases.json"
     results = folder / "results.json"
     case_file.write_text(json.dumps(cases, indent=1))
     results.unlink(missing_ok=True)
     try:
         runner.test(test_module="loop_cases", hdl_toplevel="ctrl", build_dir=folder,
-                    test_dir=folder, seed=1, log_file=folder / "sim.log",
+                    test_dir=folder, seed=1, log_file=folder / "sim.log", waves=waves,
                     extra_env={"LOGIC_CASES": str(case_file), "LOGIC_RESULTS": str(results)})
     except (SystemExit, RuntimeError) as error:
         raise BenchError(f"the cocotb run failed, see {folder / 'sim.log'}: {error}") from error
@@ -341,6 +398,151 @@ def lock_times(params_json, ns=range(4, 9), folder="build/logic/lock_time"):
 def lock_time(params_json, n, folder="build/logic/lock_time"):
     """Seconds from reset release to lock declared in a cold start at N, or None without lock."""
     return lock_times(params_json, [n], folder)[int(n)]
+
+
+# Locked-state trace
+
+VCD_SCOPE = "ctrl"
+VCD_NAME = "ctrl_locked.vcd"
+TRACE_CYCLES = 2048
+
+
+def _vcd_tokens(lines, first=1):
+    for number, line in enumerate(lines, start=first):
+        for token in line.split():
+            yield number, token
+
+
+def cut_vcd(source, target, start, end):
+    """Write the part of the VCD source from time start to end into target, with times from 0.
+
+    The header is kept as it is. Every declared signal gets its value at
+    start in a $dumpvars block at time 0, the changes after start follow,
+    and the file ends at time end - start. A file that does not parse,
+    declares nothing, leaves a signal without a value at start or ends
+    before end raises BenchError. Returns target.
+    """
+    source, target = Path(source), Path(target)
+    if not 0 <= start < end or int(start) != start or int(end) != end:
+        raise BenchError(f"the interval {start} to {end} of {source} is not whole times in order")
+    start, end = int(start), int(end)
+    try:
+        lines = source.read_text().splitlines(keepends=True)
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"the trace {source} can't be read: {error}") from error
+
+    def garbled(number, what):
+        return BenchError(f"the trace {source} is garbled at line {number}: {what}")
+
+    # header up to $enddefinitions
+    tokens = _vcd_tokens(lines)
+    declared = set()
+    body = None
+    for number, token in tokens:
+        if token == "$var":
+            fields = []
+            for _, field in tokens:
+                if field == "$end":
+                    break
+                fields.append(field)
+            if len(fields) < 4 or not fields[1].isdigit():
+                raise garbled(number, "a $var without type, size, code and name")
+            declared.add(fields[2])
+        elif token == "$enddefinitions":
+            if next(tokens, (number, None))[1] != "$end":
+                raise garbled(number, "$enddefinitions without $end")
+            body = number
+            break
+    if body is None:
+        raise BenchError(f"the trace {source} has no $enddefinitions")
+    if not declared:
+        raise BenchError(f"the trace {source} declares no signal")
+    header = "".join(lines[:body]).rstrip("\n") + "\n"
+
+    # values at start, then the changes up to end
+    values = {}
+    changes = []
+    time = None
+    tokens = _vcd_tokens(lines[body:], body + 1)
+    for number, token in tokens:
+        if token.startswith("#"):
+            if not token[1:].isdigit():
+                raise garbled(number, f"time {token}")
+            now = int(token[1:])
+            if time is not None and now < time:
+                raise garbled(number, f"time {now} after {time}")
+            time = now
+            if time >= end:
+                break
+            if time > start:
+                changes.append(f"#{time - start}")
+            continue
+        if token in ("$dumpvars", "$dumpall", "$end"):
+            continue
+        if token.startswith("$"):
+            raise garbled(number, f"{token} is not handled")
+        if time is None:
+            raise garbled(number, "a value before the first time")
+
+        if token[0] in "bBrR":
+            identifier = next(tokens, (number, None))[1]
+            if len(token) < 2 or identifier is None:
+                raise garbled(number, f"vector value {token} without its code")
+            change = f"{token} {identifier}"
+        elif token[0] in "01xXzZ" and len(token) > 1:
+            identifier = token[1:]
+            change = token
+        else:
+            raise garbled(number, f"{token} is not a value change")
+        if identifier not in declared:
+            raise garbled(number, f"code {identifier} is not declared")
+        if time <= start:
+            values[identifier] = change
+        else:
+            changes.append(change)
+    else:
+        raise BenchError(f"the trace {source} ends at {time}, before {end}")
+
+    missing = declared - values.keys()
+    if missing:
+        raise BenchError(f"the trace {source} gives {len(missing)} signals no value by {start}")
+    with target.open("w") as stream:
+        stream.write(header)
+        stream.write("#0\n$dumpvars\n")
+        stream.writelines(f"{values[identifier]}\n" for identifier in sorted(values))
+        stream.write("$end\n")
+        stream.writelines(f"{change}\n" for change in changes)
+        stream.write(f"#{end - start}\n")
+    return target
+
+
+def locked_vcd(folder, params=PARAMETERS["ss"]):
+    """A VCD of ctrl in lock, about two monitor windows long, for the flow's power estimate.
+
+    ctrl is built in Verilator with tracing and closed around the loop model
+    at N = 8 with the ss loop parameters (tests/cases/logic_ss.json). After
+    lock the monitor is enabled, one window is let end, and the next 2,048
+    reference cycles are cut from the trace, with times from 0. q is played
+    from the sampler model at the loop's own phase, with typical's decision
+    offset and the bench's random band. OpenSTA reads it with read_vcd -scope ctrl
+    (VCD_SCOPE). Returns the path; a build or run that fails, a
+    loop that does not lock or hold lock, or a trace that can't be cut raises
+    BenchError.
+    """
+    folder = Path(folder).resolve()
+    load_parameters(params)
+    case = {"name": "locked_trace", "kind": "locked_trace", "params": str(Path(params).resolve()),
+            "cycles": TRACE_CYCLES, "offset_ps": TYPICAL_SAMPLER_OFFSET_PS,
+            "random_ps": SAMPLER_RANDOM_PS, "seed": 1}
+    (folder / "dump.vcd").unlink(missing_ok=True)
+    result = run_cases([case], folder, waves=True)[0]
+    if not result["passed"]:
+        failed = [check["check"] for check in result["checks"] if not check["passed"]]
+        raise BenchError(f"the locked trace run failed: {result.get('error') or '; '.join(failed)} "
+                         f"({describe(result)})")
+    figures = result["figures"]
+    return cut_vcd(folder / "dump.vcd", folder / VCD_NAME, figures["trace_start_ps"],
+                   figures["trace_end_ps"])
 
 
 def describe(result):
@@ -388,8 +590,9 @@ def main(argv=None):
         if result.get("error") == "the case did not run":
             broken = True
     print(f"logic cases took {time.time() - started:.0f} s")
-    monitor = [case["name"] for case in cases if case["kind"] == "monitor"]
+    monitor = [case["name"] for case in cases if case["kind"] in MONITOR_KINDS]
     failures, monitor_failures = tally(results, monitor)
+    print(f"bench_cpu_s = {bench_cpu():.1f}")
     print(f"cases = {len(results)}")
     print(f"failures = {failures}")
     if monitor_failures is not None:

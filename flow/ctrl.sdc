@@ -7,6 +7,16 @@
 create_clock -name refi -period 10.0 [get_ports refi]
 create_clock -name fb -period 2.5 [get_ports fb]
 
+# Clock gates
+# The gates are the kit's dlclkp cells, which their Liberty marks as
+# integrated clock gates, so the timer carries each clock from CLK to GCLK,
+# through a cascade of gates too, with its own edges. Flip-flops on either
+# edge of a gated clock therefore see refi or fb as they are, and no generated
+# clock is needed. The enable is latched inside the cell, and the cell's
+# setup and hold arcs on GATE against CLK time it like any flip-flop input,
+# so no set_clock_gating_check is set. That command only adds checks where a
+# clock meets an enable in a plain gate, and there is none here.
+
 # After the tree is built the SDC is read again, and create_clock leaves
 # the clocks ideal, so they are propagated here.
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {
@@ -40,11 +50,11 @@ set chip_outputs [get_ports {reg_rdata[*] lock}]
 set_output_delay -clock refi -max 3.0 $chip_outputs
 set_output_delay -clock refi -min 0.0 $chip_outputs
 
-# band, n, preset and en drive switch gates in the IP over short wires.
-# preset and en leave on refi's falling edge and must settle before the
+# band, n, preset, en and pd drive switch gates in the IP over short wires.
+# preset, en and pd leave on refi's falling edge and must settle before the
 # next rising edge, where the phase detector compares, so their outside
 # budget is kept to 1 ns.
-set loop_outputs [get_ports {band[*] n[*] preset en}]
+set loop_outputs [get_ports {band[*] n[*] preset en pd}]
 set_output_delay -clock refi -max 1.0 $loop_outputs
 set_output_delay -clock refi -min 0.0 $loop_outputs
 
@@ -54,8 +64,9 @@ set_timing_derate -late 1.05
 
 # Crossings between refi and fb
 # Three signals cross into synchronizers. fb_gray, the Gray count of divided
-# edges, goes into gray_meta on refi's falling edge. ref_gray, a Gray count of
-# refi edges, goes into watch_meta on fb. The missing-reference flag
+# edges, goes into gray_meta on refi's falling edge, and into monitor_gray,
+# the monitor's own sample, on the same edge. ref_gray, a two-bit Johnson
+# count of refi edges, goes into watch_meta on fb. The missing-reference flag
 # ref_missing goes into missing_pipe on refi. We bound each crossing with
 # set_max_delay rather than declaring the clocks asynchronous, so any other
 # path between them stays timed and fails if one appears. A Gray bus stays
@@ -63,10 +74,9 @@ set_timing_derate -late 1.05
 # its value then moves by at most one step while they travel. fb's 2.5 ns is
 # that period for both buses. Hold across the clocks has no meaning, so it is
 # cut on the same paths.
-# The crossings are picked by their endpoints because synthesis merges each
-# Gray count's top bit with its binary counter's, so the source registers are
-# not all named *_gray.
-set gray_meta_regs [get_cells gray_meta*]
+# The crossings are picked by their endpoints and the source clock, because
+# synthesis may merge or rename the source registers.
+set gray_meta_regs [get_cells {gray_meta* monitor_gray*}]
 set watch_meta_regs [get_cells watch_meta*]
 set missing_first [get_cells {missing_pipe[0]*}]
 
@@ -85,9 +95,11 @@ set lock_outputs [get_ports {lock reg_rdata[0]}]
 set_max_delay 10.0 -ignore_clock_latency -from [get_clocks fb] -to $lock_outputs
 set_false_path -hold -from [get_clocks fb] -to $lock_outputs
 
-# rst_n's release is taken up by a synchronizer in each domain, so its
-# removal check has no meaning and is cut. Its recovery against refi stays
-# timed, and the path into the fb synchronizer gets the 3 ns input budget and
-# one fb period.
+# rst_n's release is taken up by a synchronizer in the refi domain, and the
+# fb counters leave reset on it directly, where a flip-flop that leaves one
+# fb edge late only delays the count by that edge. Its removal check has no
+# meaning and is cut. Its recovery against refi stays timed, and the paths
+# into the fb flip-flops get the 3 ns input budget and one fb period, so that
+# they all leave reset within one edge of each other.
 set_false_path -hold -from [get_ports rst_n]
-set_max_delay 5.5 -ignore_clock_latency -from [get_ports rst_n] -to [get_cells fb_reset_pipe*]
+set_max_delay 5.5 -ignore_clock_latency -from [get_ports rst_n] -to [all_registers -clock fb]

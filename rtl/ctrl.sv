@@ -2,11 +2,14 @@
 // After reset it holds the control voltage at its preset, picks the band by
 // counting divided edges against the reference, then closes the loop and
 // watches lock as a running difference between reference cycles and divided
-// edges. Divided edges are counted by a Gray counter on fb, and a second small
-// counter on fb drops lock as soon as the reference stops. A free-running
-// monitor sums the divided edges and the monitor sampler's decisions over
-// windows of 1,024 reference cycles and holds each window's results for the
-// registers.
+// edges. Divided edges are counted by a Gray counter on fb. Until lock the
+// count is sampled on every reference cycle; in lock it is sampled once a
+// block of eight cycles, and the clocks of the sequencer, the lock detector,
+// the search counters and the monitor are gated to the cycles where they have
+// work. A second small counter on fb drops lock
+// as soon as the reference stops, and a monitor, enabled by its own register,
+// sums divided edges and the monitor sampler's decisions over windows of
+// 1,024 cycles.
 module ctrl (
   input  logic       refi,
   input  logic       fb,
@@ -20,23 +23,26 @@ module ctrl (
   output logic [2:0] band,
   output logic [3:0] n,
   output logic       preset,
-  output logic       en
+  output logic       en,
+  output logic       pd
 );
 
-  localparam int PRESET_CYCLES = 16;
-  localparam int SETTLE_CYCLES = 8;
-  localparam int COUNT_CYCLES  = 32;
-  localparam int COUNT_TARGET  = 32;
-  localparam int LOCK_WINDOW   = 128;
-  localparam int ACQUIRE_LIMIT = 500;
-  localparam int NO_EDGE_LIMIT = 16;
-  localparam int GRAY_BITS     = 6;
-  localparam int WATCH_BITS    = 4;
-  localparam int MONITOR_BITS  = 11;
-  localparam int WINDOW_BITS   = 10;
-  localparam int LOCKED_COUNT  = 1024;
-  localparam int COUNT_LIMIT   = 8;
-  localparam int PHASE_MIDDLE  = 512;
+  localparam int BLOCK_BITS     = 3;
+  localparam int BLOCK_CYCLES   = 8;
+  localparam int PRESET_CYCLES  = 16;
+  localparam int SETTLE_CYCLES  = 8;
+  localparam int COUNT_CYCLES   = 32;
+  localparam int COUNT_TARGET   = 32;
+  localparam int LOCK_WINDOW    = 128;
+  localparam int ACQUIRE_LIMIT  = 500;
+  localparam int NO_EDGE_LIMIT  = 16;
+  localparam int TIMER_BITS     = 9;
+  localparam int GRAY_BITS      = 6;
+  localparam int MONITOR_BITS   = 11;
+  localparam int WINDOW_BITS    = 7;
+  localparam int LOCKED_COUNT   = 1024;
+  localparam int COUNT_LIMIT    = 8;
+  localparam int PHASE_MIDDLE   = 512;
 
   // The synchronizer takes three more fb edges, so lock falls on the eighth
   // divided edge after the last reference edge.
@@ -48,6 +54,7 @@ module ctrl (
   localparam logic [3:0] ADDR_FREQ_LO = 4'd3;
   localparam logic [3:0] ADDR_FREQ_HI = 4'd4;
   localparam logic [3:0] ADDR_PHASE   = 4'd5;
+  localparam logic [3:0] ADDR_MONITOR = 4'd6;
 
   localparam logic [3:0] N_MIN     = 4'd4;
   localparam logic [3:0] N_MAX     = 4'd8;
@@ -60,11 +67,30 @@ module ctrl (
     ACQUIRE,
     LOCKED,
     RELOCK,
-    PARK
+    PARK,
+    POWERDOWN
   } state_t;
 
-  function automatic logic [GRAY_BITS-1:0] to_gray(input logic [GRAY_BITS-1:0] value);
-    return value ^ (value >> 1);
+  // The next Gray code: with even parity the lowest bit changes, otherwise the
+  // bit above the lowest one that is set.
+  function automatic logic [GRAY_BITS-1:0] gray_next(input logic [GRAY_BITS-1:0] gray,
+                                                     input logic parity);
+    logic [GRAY_BITS-1:0] next;
+    logic                 found;
+    next  = gray;
+    found = 1'b0;
+    if (!parity) begin
+      next[0] = !gray[0];
+    end else begin
+      for (int i = 0; i < GRAY_BITS - 1; i++)
+        if (!found && gray[i]) begin
+          next[i+1] = !gray[i+1];
+          found     = 1'b1;
+        end
+      if (!found)
+        next[GRAY_BITS-1] = !gray[GRAY_BITS-1];
+    end
+    return next;
   endfunction
 
   function automatic logic [GRAY_BITS-1:0] to_binary(input logic [GRAY_BITS-1:0] gray);
@@ -75,44 +101,115 @@ module ctrl (
     return value;
   endfunction
 
-  // Reset release, one synchronizer per clock
-  logic [1:0] refi_reset_pipe;
-  logic       reset_n;
+  state_t state;
+  logic   reset_n;
+  logic   start;
+  logic   seq_enable;
+  logic   fast;
+  logic   closed;
+  logic   powered_down;
+  logic   write_ctrl;
+  logic   clear_pending;
+  logic   monitor_run;
+
+  assign fast         = state != LOCKED && state != POWERDOWN;
+  assign closed       = state == ACQUIRE || state == LOCKED || state == RELOCK || state == PARK;
+  assign powered_down = state == POWERDOWN;
+
+  // Block phase, on every reference edge
+  //
+  // The phase is a two-bit Johnson count of refi edges, which the reference
+  // watch also reads as a Gray code, and a bit that turns over with it. It
+  // leaves reset with rst_n, as the watch does, so that the watch never sees
+  // it still while both domains start, and its first step changes one bit.
+  logic [1:0] ref_gray;
+  logic       phase_high;
+  logic       block_end;
 
   always_ff @(posedge refi or negedge rst_n)
-    if (!rst_n) refi_reset_pipe <= '0;
-    else        refi_reset_pipe <= {refi_reset_pipe[0], 1'b1};
-
-  assign reset_n = refi_reset_pipe[1];
-
-  logic [1:0] fb_reset_pipe;
-  logic       fb_reset_n;
-
-  always_ff @(posedge fb or negedge rst_n)
-    if (!rst_n) fb_reset_pipe <= '0;
-    else        fb_reset_pipe <= {fb_reset_pipe[0], 1'b1};
-
-  assign fb_reset_n = fb_reset_pipe[1];
-
-  // Divided edge counter
-  logic [GRAY_BITS-1:0] fb_count;
-  logic [GRAY_BITS-1:0] fb_gray;
-
-  always_ff @(posedge fb or negedge fb_reset_n)
-    if (!fb_reset_n) begin
-      fb_count <= '0;
-      fb_gray  <= '0;
+    if (!rst_n) begin
+      ref_gray   <= '0;
+      phase_high <= 1'b0;
     end else begin
-      fb_count <= fb_count + 1'b1;
-      fb_gray  <= to_gray(fb_count + 1'b1);
+      ref_gray <= {ref_gray[0], ~ref_gray[1]};
+      if (ref_gray == 2'b10)
+        phase_high <= !phase_high;
     end
 
-  // The count is sampled on the falling edge of refi because in lock every
-  // fb edge lands on a rising edge.
+  assign block_end = phase_high && ref_gray == 2'b10;
+
+  // Clock gates
+  //
+  // seq_clock runs on every cycle until lock, once a block in lock, and on a
+  // write to CTRL, which restarts the sequence. In power-down it runs only
+  // for such a write or a pending clear. In lock every edge but a restart
+  // ends a block, so the lock detector sees a block between samples of the
+  // divided count.
+  logic seq_clock;
+  logic reg_clock;
+  logic sample_clock;
+  logic search_enable;
+  logic search_clock;
+  logic event_enable;
+  logic event_clock;
+  logic monitor_enable;
+  logic monitor_clock;
+  logic result_enable;
+  logic result_clock;
+
+  assign seq_enable = !reset_n || fast || write_ctrl
+                   || (block_end && (state == LOCKED || clear_pending));
+
+  sky130_fd_sc_hd__dlclkp_1 seq_gate (.CLK(refi), .GATE(seq_enable), .GCLK(seq_clock));
+  // Every gate also runs while reset is held, so that a simulator whose
+  // flip-flops start at zero, where reset_n never falls, still loads the
+  // reset values.
+  sky130_fd_sc_hd__dlclkp_1 reg_gate (.CLK(refi), .GATE(reg_write || !reset_n), .GCLK(reg_clock));
+  sky130_fd_sc_hd__dlclkp_1 sample_gate (.CLK(refi), .GATE(monitor_run || !reset_n), .GCLK(sample_clock));
+
+  sky130_fd_sc_hd__dlclkp_1 search_gate (.CLK(seq_clock), .GATE(search_enable), .GCLK(search_clock));
+  sky130_fd_sc_hd__dlclkp_1 event_gate (.CLK(seq_clock), .GATE(event_enable), .GCLK(event_clock));
+  sky130_fd_sc_hd__dlclkp_1 monitor_gate (.CLK(seq_clock), .GATE(monitor_enable), .GCLK(monitor_clock));
+  sky130_fd_sc_hd__dlclkp_1 result_gate (.CLK(seq_clock), .GATE(result_enable), .GCLK(result_clock));
+
+  // Reset release
+  logic [1:0] reset_pipe;
+
+  always_ff @(posedge event_clock or negedge rst_n)
+    if (!rst_n) reset_pipe <= '0;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+  assign reset_n = reset_pipe[1];
+
+  // Divided edge counter
+  //
+  // The counter and the reference watch leave reset on rst_n without a
+  // synchronizer. From their reset state the first fb edge changes one bit of
+  // each count, so a flip-flop that leaves reset one edge late only delays
+  // the count by that edge.
+  //
+  // The parity of the code decides the next step. Taken from the six bits it
+  // is too slow for fb's 2.5 ns, so a flip-flop holds it. Its input is the
+  // parity the next code will have, computed from the present code, so it
+  // follows the code from any state within one edge.
+  logic [GRAY_BITS-1:0] fb_gray;
+  logic                 fb_parity;
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      fb_gray   <= '0;
+      fb_parity <= 1'b0;
+    end else begin
+      fb_gray   <= gray_next(fb_gray, fb_parity);
+      fb_parity <= !(^fb_gray);
+    end
+
+  // The count is sampled on the falling edge because in lock every fb edge
+  // lands on a rising edge of refi.
   logic [GRAY_BITS-1:0] gray_meta;
   logic [GRAY_BITS-1:0] gray_sample;
 
-  always_ff @(negedge refi or negedge reset_n)
+  always_ff @(negedge seq_clock or negedge reset_n)
     if (!reset_n) begin
       gray_meta   <= '0;
       gray_sample <= '0;
@@ -122,48 +219,38 @@ module ctrl (
     end
 
   // Only the Gray decode sits in the half-cycle path from the falling edge,
-  // and the difference is taken between two rising-edge registers.
+  // and the difference is taken between two rising-edge registers. In lock a
+  // sample is taken half a cycle after a block's edge and read at the next
+  // block's, so it has seven and a half cycles to settle and the second stage
+  // is passed over.
   logic [GRAY_BITS-1:0] edges_now;
   logic [GRAY_BITS-1:0] edges_seen;
   logic [GRAY_BITS-1:0] edge_step;
 
-  always_ff @(posedge refi or negedge reset_n)
+  always_ff @(posedge seq_clock or negedge reset_n)
     if (!reset_n) begin
       edges_now  <= '0;
       edges_seen <= '0;
     end else begin
-      edges_now  <= to_binary(gray_sample);
+      edges_now  <= to_binary(fast ? gray_sample : gray_meta);
       edges_seen <= edges_now;
     end
 
   assign edge_step = edges_now - edges_seen;
 
-  // Reference watch on fb. A single toggle would alias when fb runs near
-  // f_REF/2, because it flips twice between fb edges, so we pass a 4-bit Gray
-  // count of refi edges, which aliases only near f_REF/16.
-  logic [WATCH_BITS-1:0] ref_count;
-  logic [WATCH_BITS-1:0] ref_next;
-  logic [WATCH_BITS-1:0] ref_gray;
+  // Reference watch on fb
+  //
+  // A single toggle would alias when fb runs near f_REF/2, which happens in
+  // the search, because it flips twice between fb edges. The two-bit count
+  // aliases only near f_REF/4, below the ring's range at N = 8.
+  logic [1:0] watch_meta;
+  logic [1:0] watch_sync;
+  logic [1:0] watch_last;
+  logic [2:0] quiet_edges;
+  logic       ref_missing;
 
-  assign ref_next = ref_count + 1'b1;
-
-  always_ff @(posedge refi or negedge reset_n)
-    if (!reset_n) begin
-      ref_count <= '0;
-      ref_gray  <= '0;
-    end else begin
-      ref_count <= ref_next;
-      ref_gray  <= ref_next ^ (ref_next >> 1);
-    end
-
-  logic [WATCH_BITS-1:0] watch_meta;
-  logic [WATCH_BITS-1:0] watch_sync;
-  logic [WATCH_BITS-1:0] watch_last;
-  logic [2:0]            quiet_edges;
-  logic                  ref_missing;
-
-  always_ff @(posedge fb or negedge fb_reset_n)
-    if (!fb_reset_n) begin
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
       watch_meta  <= '0;
       watch_sync  <= '0;
       watch_last  <= '0;
@@ -186,63 +273,92 @@ module ctrl (
   logic [2:0] missing_pipe;
   logic       reference_back;
 
-  always_ff @(posedge refi or negedge reset_n)
+  always_ff @(posedge seq_clock or negedge reset_n)
     if (!reset_n) missing_pipe <= '0;
     else          missing_pipe <= {missing_pipe[1:0], ref_missing};
 
   assign reference_back = missing_pipe[1] & ~missing_pipe[2];
 
   // Register writes
-  logic       write_ctrl;
+  //
+  // The bank is clocked only by a write. A clear of lock_lost or a new
+  // monitor window leaves a request that the sequencer or the monitor takes
+  // at its next block. A request is made pending by setting it unlike its
+  // acknowledge, so two writes before it is taken still leave one.
   logic       write_status;
   logic       write_band;
+  logic       write_monitor;
+  logic [3:0] written_n;
   logic       override_en;
   logic [2:0] override_band;
-  logic [3:0] written_n;
+  logic       power_down;
+  logic       monitor_en;
+  logic       clear_request;
+  logic       clear_ack;
+  logic       window_request;
+  logic       window_ack;
 
-  assign write_ctrl   = reg_write && reg_addr == ADDR_CTRL;
-  assign write_status = reg_write && reg_addr == ADDR_STATUS;
-  assign write_band   = reg_write && reg_addr == ADDR_BAND;
+  assign write_ctrl    = reg_write && reg_addr == ADDR_CTRL;
+  assign write_status  = reg_write && reg_addr == ADDR_STATUS;
+  assign write_band    = reg_write && reg_addr == ADDR_BAND;
+  assign write_monitor = reg_write && reg_addr == ADDR_MONITOR;
 
   assign written_n = reg_wdata[3:0] < N_MIN ? N_MIN :
                      reg_wdata[3:0] > N_MAX ? N_MAX : reg_wdata[3:0];
 
-  always_ff @(posedge refi or negedge reset_n)
+  always_ff @(posedge reg_clock or negedge reset_n)
     if (!reset_n) begin
-      n             <= N_MAX;
-      override_en   <= 1'b0;
-      override_band <= '0;
+      n              <= N_MAX;
+      override_en    <= 1'b0;
+      override_band  <= '0;
+      power_down     <= 1'b0;
+      monitor_en     <= 1'b0;
+      clear_request  <= 1'b0;
+      window_request <= 1'b0;
     end else begin
       if (write_ctrl) begin
-        n           <= written_n;
-        override_en <= reg_wdata[4];
+        n             <= written_n;
+        override_en   <= reg_wdata[4];
+        power_down    <= reg_wdata[6];
       end
       if (write_band)
         override_band <= reg_wdata[2:0];
+      if (write_status && reg_wdata[1])
+        clear_request <= !clear_ack;
+      if (write_monitor) begin
+        monitor_en <= reg_wdata[0];
+        if (reg_wdata[0])
+          window_request <= !window_ack;
+      end
     end
 
+  assign clear_pending = clear_request != clear_ack;
+
   // Sequencer
-  state_t     state;
-  logic [8:0] timer;
-  logic [1:0] trial_bit;
-  logic [8:0] search_count;
+  logic [TIMER_BITS-1:0] timer;
+  logic [1:0]            trial_bit;
+  logic [8:0]            search_count;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [8:0] last_count;  // read by the testbench
+  logic [8:0]            last_count;  // read by the testbench
   /* verilator lint_on UNUSEDSIGNAL */
-  logic [8:0] count_total;
-  logic       retried;
-  logic       search_fail;
-  logic       start;
-  logic       failure;
-  logic       closed;
-  logic       declare;
-  logic       drop;
-  logic       no_edges;
-  logic [2:0] start_band;
+  logic [8:0]            count_total;
+  logic                  retried;
+  logic                  search_fail;
+  logic                  restart;
+  logic                  failure;
+  logic                  declare;
+  logic                  drop;
+  logic                  no_edges;
+  logic [2:0]            start_band;
 
-  assign closed = state == ACQUIRE || state == LOCKED || state == RELOCK || state == PARK;
-  assign start  = write_ctrl || reference_back;
+  assign start      = write_ctrl || (reference_back && !powered_down);
 
+  // In lock the sequencer's state, the lock window and flags and the status
+  // change only on an event, so their clock runs only then. The loop outputs
+  // stay on seq_clock, one gate nearer refi, for their 1 ns output budget.
+  assign event_enable = state != LOCKED || start || drop || reference_back || clear_pending
+                     || !reset_n;
+  assign restart    = start || (failure && !retried);
   assign start_band = (write_ctrl ? reg_wdata[4] : override_en) ? override_band : FIRST_TRY;
 
   always_comb begin
@@ -254,187 +370,304 @@ module ctrl (
   always_comb
     case (state)
       ACQUIRE: failure = no_edges && !declare;
-      RELOCK:  failure = !declare && (no_edges || timer == 9'(ACQUIRE_LIMIT - 1));
+      RELOCK:  failure = !declare && (no_edges || timer == TIMER_BITS'(ACQUIRE_LIMIT - 1));
       default: failure = 1'b0;
     endcase
 
-  always_ff @(posedge refi or negedge reset_n)
+  always_ff @(posedge event_clock or negedge reset_n)
     if (!reset_n) begin
-      state        <= PRESET;
-      timer        <= '0;
-      band         <= FIRST_TRY;
-      trial_bit    <= 2'd2;
-      search_count <= '0;
-      last_count   <= '0;
-      retried      <= 1'b0;
-      search_fail  <= 1'b0;
-    end else if (start || (failure && !retried)) begin
       state       <= PRESET;
-      timer       <= '0;
-      band        <= start ? start_band : (override_en ? override_band : FIRST_TRY);
-      trial_bit   <= 2'd2;
-      retried     <= !start;
+      retried     <= 1'b0;
       search_fail <= 1'b0;
+    end else if (start) begin
+      if (write_ctrl ? reg_wdata[6] : power_down) state <= POWERDOWN;
+      else                                         state <= PRESET;
+      retried     <= 1'b0;
+      search_fail <= 1'b0;
+    end else if (failure && !retried) begin
+      state   <= PRESET;
+      retried <= 1'b1;
     end else if (failure) begin
       state       <= PARK;
       search_fail <= 1'b1;
     end else begin
       case (state)
         PRESET:
-          if (timer == 9'(PRESET_CYCLES - 1)) begin
-            timer <= '0;
+          if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) begin
             if (override_en) state <= ACQUIRE;
             else             state <= SETTLE;
-          end else begin
-            timer <= timer + 1'b1;
           end
 
         SETTLE:
-          if (timer == 9'(SETTLE_CYCLES - 1)) begin
+          if (timer == TIMER_BITS'(SETTLE_CYCLES - 1))
+            state <= COUNT;
+
+        COUNT:
+          if (timer == TIMER_BITS'(COUNT_CYCLES - 1) && trial_bit == 2'd0)
+            state <= ACQUIRE;
+          else if (timer == TIMER_BITS'(COUNT_CYCLES - 1))
+            state <= SETTLE;
+
+        ACQUIRE:
+          if (declare) begin
+            state <= LOCKED;
+          end else if (timer == TIMER_BITS'(ACQUIRE_LIMIT - 1)) begin
+            state       <= PARK;
+            search_fail <= 1'b1;
+          end
+
+        LOCKED:
+          if (drop) state <= RELOCK;
+
+        RELOCK:
+          if (declare) state <= LOCKED;
+
+        default: ;
+      endcase
+    end
+
+  // Search counters, clocked only while the sequencer counts
+  assign search_enable = state == PRESET || state == SETTLE || state == COUNT
+                      || state == ACQUIRE || state == RELOCK || start || drop || !reset_n;
+
+  always_ff @(posedge search_clock or negedge reset_n)
+    if (!reset_n) begin
+      timer        <= '0;
+      band         <= FIRST_TRY;
+      trial_bit    <= 2'd2;
+      search_count <= '0;
+      last_count   <= '0;
+    end else if (restart) begin
+      timer     <= '0;
+      trial_bit <= 2'd2;
+      if (!(start && (write_ctrl ? reg_wdata[6] : power_down)))
+        band <= start ? start_band : (override_en ? override_band : FIRST_TRY);
+    end else begin
+      case (state)
+        PRESET:
+          if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) timer <= '0;
+          else                                          timer <= timer + 1'b1;
+
+        SETTLE:
+          if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
             timer        <= '0;
             search_count <= '0;
-            state        <= COUNT;
           end else begin
             timer <= timer + 1'b1;
           end
 
         COUNT:
-          if (timer == 9'(COUNT_CYCLES - 1)) begin
-            timer        <= '0;
-            last_count   <= count_total;
+          if (timer == TIMER_BITS'(COUNT_CYCLES - 1)) begin
+            timer      <= '0;
+            last_count <= count_total;
             if (count_total > 9'(COUNT_TARGET))
               band[trial_bit] <= 1'b0;
-            if (trial_bit == 2'd0) begin
-              state <= ACQUIRE;
-            end else begin
+            if (trial_bit != 2'd0) begin
               band[trial_bit - 1'b1] <= 1'b1;
               trial_bit              <= trial_bit - 1'b1;
-              state                  <= SETTLE;
             end
           end else begin
             search_count <= count_total;
             timer        <= timer + 1'b1;
           end
 
-        ACQUIRE:
-          if (declare) begin
-            state <= LOCKED;
-          end else if (timer == 9'(ACQUIRE_LIMIT - 1)) begin
-            state       <= PARK;
-            search_fail <= 1'b1;
-          end else begin
-            timer <= timer + 1'b1;
-          end
+        ACQUIRE, RELOCK:
+          timer <= timer + 1'b1;
 
         LOCKED:
-          if (drop) begin
-            timer <= '0;
-            state <= RELOCK;
-          end
-
-        RELOCK:
-          if (declare) state <= LOCKED;
-          else         timer <= timer + 1'b1;
+          timer <= '0;
 
         default: ;
       endcase
     end
 
   // Lock detector
-  logic signed [7:0] diff;
+  //
+  // d goes up by the reference cycles between two samples and down by the
+  // divided edges counted between them, and is kept only while it stays
+  // within one of zero. Until lock the samples are a cycle apart. Lock is
+  // declared at a block's end, so that in lock the samples fall a block
+  // apart. The first two blocks in lock read samples taken around the
+  // change, one and two cycles apart.
+  logic signed [1:0] diff;
   logic signed [7:0] diff_next;
+  logic        [3:0] step_cycles;
+  logic        [1:0] blocks_locked;
   logic        [6:0] window;
   logic              locked;
   logic              out_of_step;
   logic        [4:0] quiet_cycles;
 
-  assign diff_next   = diff + 8'sd1 - $signed({2'b00, edge_step});
+  always_comb
+    if (state != LOCKED)          step_cycles = 4'd1;
+    else if (blocks_locked == 0)  step_cycles = 4'd1;
+    else if (blocks_locked == 1)  step_cycles = 4'd2;
+    else                          step_cycles = 4'(BLOCK_CYCLES);
+
+  assign diff_next   = 8'(diff) + 8'(step_cycles) - $signed({2'b00, edge_step});
   assign out_of_step = diff_next >= 8'sd2 || diff_next <= -8'sd2;
-  assign declare     = closed && !locked && !out_of_step && window == 7'(LOCK_WINDOW - 1);
+  assign declare     = closed && !locked && !out_of_step && block_end
+                    && window == 7'(LOCK_WINDOW - 1);
   assign drop        = closed && locked && out_of_step;
   assign no_edges    = quiet_cycles == 5'(NO_EDGE_LIMIT);
 
-  always_ff @(posedge refi or negedge reset_n)
+  always_ff @(posedge seq_clock or negedge reset_n)
+    if (!reset_n)                                            diff <= '0;
+    else if (!closed || start || failure || out_of_step)     diff <= '0;
+    else                                                     diff <= 2'(diff_next);
+
+  always_ff @(posedge event_clock or negedge reset_n)
     if (!reset_n) begin
-      diff   <= '0;
       window <= '0;
       locked <= 1'b0;
-    end else if (!closed || start || failure) begin
-      diff   <= '0;
-      window <= '0;
-      locked <= 1'b0;
-    end else if (out_of_step) begin
-      diff   <= '0;
+    end else if (!closed || start || failure || out_of_step) begin
       window <= '0;
       locked <= 1'b0;
     end else begin
-      diff <= diff_next;
-      if (!locked) begin
+      if (!locked && window != 7'(LOCK_WINDOW - 1))
         window <= window + 1'b1;
-        locked <= window == 7'(LOCK_WINDOW - 1);
-      end
+      if (declare)
+        locked <= 1'b1;
     end
 
-  always_ff @(posedge refi or negedge reset_n)
-    if (!reset_n)            quiet_cycles <= '0;
-    else if (!closed || start || edge_step != '0) quiet_cycles <= '0;
-    else if (!no_edges)      quiet_cycles <= quiet_cycles + 1'b1;
+  always_ff @(posedge seq_clock or negedge reset_n)
+    if (!reset_n)                 blocks_locked <= '0;
+    else if (state != LOCKED)     blocks_locked <= '0;
+    else if (blocks_locked != 2)  blocks_locked <= blocks_locked + 1'b1;
+
+  always_ff @(posedge event_clock or negedge reset_n)
+    if (!reset_n)
+      quiet_cycles <= '0;
+    else if (!closed || state == LOCKED || start || edge_step != '0)
+      quiet_cycles <= '0;
+    else if (!no_edges)
+      quiet_cycles <= quiet_cycles + 1'b1;
 
   // Status flags
+  //
+  // A clear takes effect at the sequencer's next block, and reads as cleared
+  // from the write on.
   logic lock_lost;
+  logic lock_lost_read;
 
-  always_ff @(posedge refi or negedge reset_n)
-    if (!reset_n)                          lock_lost <= 1'b0;
-    else if (reference_back || drop)       lock_lost <= 1'b1;
-    else if (write_status && reg_wdata[1]) lock_lost <= 1'b0;
+  always_ff @(posedge event_clock or negedge reset_n)
+    if (!reset_n) begin
+      lock_lost <= 1'b0;
+      clear_ack <= 1'b0;
+    end else if (reference_back || drop) begin
+      // A clear written before the event does not erase it
+      lock_lost <= 1'b1;
+      clear_ack <= clear_request;
+    end else if (clear_pending) begin
+      lock_lost <= 1'b0;
+      clear_ack <= clear_request;
+    end
 
-  assign lock = locked & ~ref_missing;
+  assign lock           = locked & ~ref_missing;
+  assign lock_lost_read = lock_lost & ~clear_pending;
 
-  // Pump enable and preset change on the falling edge, half a period after
-  // the phase detector has compared and reset near lock.
-  always_ff @(negedge refi or negedge reset_n)
+  // Pump enable, preset and power-down change on the falling edge, half a
+  // period after the phase detector has compared and reset near lock.
+  always_ff @(negedge seq_clock or negedge reset_n)
     if (!reset_n) begin
       preset <= 1'b1;
       en     <= 1'b0;
+      pd     <= 1'b0;
     end else begin
-      preset <= !closed;
+      preset <= state == PRESET || state == SETTLE || state == COUNT;
       en     <= closed;
+      pd     <= powered_down;
     end
 
-  // Monitor sampler decision
+  // Monitor
   //
   // The sampler is clocked by refi with d = fbi, so q high means fb was
   // already high at the reference edge and the divided clock is early. q
   // settles 0.08 to 0.26 ns after the rising edge, later when the edges
-  // nearly coincide, so we take it on the falling edge.
-  logic q_sample;
+  // nearly coincide, so we take it on the falling edge. Decisions are added up
+  // within each block on every cycle, and the block's sum goes into the
+  // window's at the block's end.
+  logic                   q_sample;
+  logic [BLOCK_BITS-1:0]  early_block;
+  logic [BLOCK_BITS:0]    early_step;
 
-  always_ff @(negedge refi or negedge reset_n)
+  assign monitor_run = monitor_en && !powered_down;
+
+  always_ff @(negedge sample_clock or negedge reset_n)
     if (!reset_n) q_sample <= 1'b0;
     else          q_sample <= q;
 
-  logic [WINDOW_BITS-1:0]  window_cycle;
+  assign early_step = {1'b0, early_block} + (BLOCK_BITS + 1)'(q_sample);
+
+  always_ff @(posedge sample_clock or negedge reset_n)
+    if (!reset_n)       early_block <= '0;
+    else if (block_end) early_block <= '0;
+    else                early_block <= early_step[BLOCK_BITS-1:0];
+
+  // The monitor takes its own sample of the divided count at each block's
+  // end, on the falling edge, and reads it at the next block's end, so its
+  // windows are whole blocks of samples whether the loop is locked or not.
+  // After it is turned on, the first three block ends fill this pipeline and
+  // then a window starts.
+  logic [GRAY_BITS-1:0]    monitor_gray;
+  logic [GRAY_BITS-1:0]    monitor_now;
+  logic [GRAY_BITS-1:0]    monitor_seen;
+  logic [GRAY_BITS-1:0]    block_edges;
+  logic [1:0]              filled;
+  logic [WINDOW_BITS-1:0]  window_block;
   logic [MONITOR_BITS-1:0] edge_sum;
   logic [MONITOR_BITS-1:0] early_sum;
   logic [MONITOR_BITS:0]   edge_wide;
   logic [MONITOR_BITS-1:0] edge_total;
   logic [MONITOR_BITS-1:0] early_total;
+  logic                    window_pending;
   logic                    window_end;
+
+  assign monitor_enable = (monitor_run && block_end) || !reset_n;
+
+  always_ff @(negedge monitor_clock or negedge reset_n)
+    if (!reset_n) monitor_gray <= '0;
+    else          monitor_gray <= fb_gray;
+
+  always_ff @(posedge monitor_clock or negedge reset_n)
+    if (!reset_n) begin
+      monitor_now  <= '0;
+      monitor_seen <= '0;
+    end else begin
+      monitor_now  <= to_binary(monitor_gray);
+      monitor_seen <= monitor_now;
+    end
+
+  assign block_edges = monitor_now - monitor_seen;
 
   // An 11-bit count passes 2,047 only with fb above twice f_REF, and we
   // saturate there so that such a clock can't wrap to a count near 1,024.
-  assign edge_wide   = {1'b0, edge_sum} + (MONITOR_BITS + 1)'(edge_step);
-  assign edge_total  = edge_wide[MONITOR_BITS] ? '1 : edge_wide[MONITOR_BITS-1:0];
-  assign early_total = early_sum + MONITOR_BITS'(q_sample);
-  assign window_end  = window_cycle == '1;
+  assign edge_wide      = {1'b0, edge_sum} + (MONITOR_BITS + 1)'(block_edges);
+  assign edge_total     = edge_wide[MONITOR_BITS] ? '1 : edge_wide[MONITOR_BITS-1:0];
+  assign early_total    = early_sum + MONITOR_BITS'(early_step);
+  assign window_pending = window_request != window_ack;
+  assign window_end     = block_end && window_block == '1 && !window_pending;
+  assign result_enable  = (monitor_run && window_end) || !reset_n;
 
-  always_ff @(posedge refi or negedge reset_n)
+  always_ff @(posedge monitor_clock or negedge reset_n)
     if (!reset_n) begin
-      window_cycle <= '0;
+      filled       <= '0;
+      window_block <= '0;
       edge_sum     <= '0;
       early_sum    <= '0;
+      window_ack   <= 1'b0;
+    end else if (window_pending) begin
+      edge_sum  <= '0;
+      early_sum <= '0;
+      if (filled == 2'd2) begin
+        filled       <= '0;
+        window_block <= '0;
+        window_ack   <= window_request;
+      end else begin
+        filled <= filled + 1'b1;
+      end
     end else begin
-      window_cycle <= window_cycle + 1'b1;
+      window_block <= window_block + 1'b1;
       edge_sum     <= window_end ? '0 : edge_total;
       early_sum    <= window_end ? '0 : early_total;
     end
@@ -446,14 +679,14 @@ module ctrl (
   logic                    freq_flag;
   logic                    phase_early;
 
-  always_ff @(posedge refi or negedge reset_n)
+  always_ff @(posedge result_clock or negedge reset_n)
     if (!reset_n) begin
       freq_count  <= '0;
       phase_sum   <= '0;
       no_clock    <= 1'b0;
       freq_flag   <= 1'b0;
       phase_early <= 1'b0;
-    end else if (window_end) begin
+    end else begin
       freq_count  <= edge_total;
       phase_sum   <= early_total;
       no_clock    <= edge_total == '0;
@@ -464,21 +697,22 @@ module ctrl (
 
   // Register reads
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [2:0] unused_wdata;
+  logic [1:0] unused_wdata;
   logic [2:0] unused_phase;
   /* verilator lint_on UNUSEDSIGNAL */
 
-  assign unused_wdata = reg_wdata[7:5];
+  assign unused_wdata = {reg_wdata[7], reg_wdata[5]};
   assign unused_phase = phase_sum[2:0];
 
   always_comb
     case (reg_addr)
-      ADDR_CTRL:    reg_rdata = {3'b000, override_en, n};
-      ADDR_STATUS:  reg_rdata = {2'b00, phase_early, freq_flag, no_clock, search_fail, lock_lost, lock};
+      ADDR_CTRL:    reg_rdata = {1'b0, power_down, 1'b0, override_en, n};
+      ADDR_STATUS:  reg_rdata = {2'b00, phase_early, freq_flag, no_clock, search_fail, lock_lost_read, lock};
       ADDR_BAND:    reg_rdata = {5'b00000, band};
       ADDR_FREQ_LO: reg_rdata = freq_count[7:0];
       ADDR_FREQ_HI: reg_rdata = {5'b00000, freq_count[10:8]};
       ADDR_PHASE:   reg_rdata = phase_sum[10:3];
+      ADDR_MONITOR: reg_rdata = {7'b0000000, monitor_en};
       default:      reg_rdata = 8'h00;
     endcase
 

@@ -1,12 +1,13 @@
 // ctrl with one input and one output vector for ngspice's d_cosim
 module ctrl_cosim (
   input  logic [3:0] din,
-  output logic [9:0] dout
+  output logic [10:0] dout
 );
 
   logic       lock;
   logic       en;
   logic       preset;
+  logic       pd;
   logic [2:0] band;
   logic [3:0] n;
   logic [7:0] reg_rdata;
@@ -24,10 +25,11 @@ module ctrl_cosim (
     .band      (band),
     .n         (n),
     .preset    (preset),
-    .en        (en)
+    .en        (en),
+    .pd        (pd)
   );
 
-  assign dout = {lock, en, preset, band, n};
+  assign dout = {lock, en, preset, pd, band, n};
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic [7:0] unused_rdata;

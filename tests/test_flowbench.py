@@ -27,10 +27,19 @@ def test_corner_slack_and_power():
     assert figures["hold_slack_slow_ns"] == pytest.approx(0.22)
     assert figures["setup_slack_fast_ns"] == pytest.approx(1.07)
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.07)
-    assert figures["power_slow_mw"] == pytest.approx(1.10)
-    assert figures["power_fast_mw"] == pytest.approx(1.60)
-    assert figures["power_mw"] == pytest.approx(1.34)
-    assert figures["power_max_mw"] == pytest.approx(1.60)
+    assert figures["power_mw"] == pytest.approx(0.25)
+    assert figures["power_default_mw"] == pytest.approx(1.34)
+    assert figures["power_default_max_mw"] == pytest.approx(1.60)
+
+
+def test_locked_state_figures():
+    figures = flowbench.corner_figures(CASES / "flow_corner.rpt")
+    assert figures["annotated_rtl_pct"] == pytest.approx(100 * 41 / 3205)
+    assert figures["annotated_pct"] == pytest.approx(100 * 1178 / 3205)
+    # 2.0e8, 1.99951e8 and 1.8e8 reach 90 % of two edges at 100 MHz; 1.79e8 does not
+    assert figures["flops_every_cycle"] == 3
+    assert figures["flops"] == 5
+    assert figures["clock_gates"] == 2
 
 
 def test_corners_in_the_other_order():
@@ -38,9 +47,149 @@ def test_corners_in_the_other_order():
     figures = flowbench.corner_figures(CASES / "flow_corner_swapped.rpt")
     assert figures["setup_slack_slow_ns"] == pytest.approx(-0.38)
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.07)
-    assert figures["power_slow_mw"] == pytest.approx(2.30)
-    assert figures["power_mw"] == pytest.approx(1.34)
-    assert figures["power_max_mw"] == pytest.approx(2.30)
+    assert figures["power_mw"] == pytest.approx(0.25)
+    assert figures["power_default_mw"] == pytest.approx(1.34)
+    assert figures["power_default_max_mw"] == pytest.approx(2.30)
+    assert figures["annotated_rtl_pct"] == pytest.approx(100 * 41 / 3205)
+    assert figures["annotated_pct"] == pytest.approx(100 * 1178 / 3205)
+    assert figures["flops_every_cycle"] == 3
+
+
+def test_locked_sections_missing_or_garbled_fail(tmp_path):
+    text = (CASES / "flow_corner.rpt").read_text()
+    head, tail = text.split("Corner: typical rtl-annotation")
+    for kind in ("rtl-annotation", "annotation", "locked-power", "clock-pins", "clock-gates"):
+        lines = ("Corner: typical rtl-annotation" + tail).splitlines(keepends=True)
+        kept, skipping = [], False
+        for line in lines:
+            if line.startswith("Corner: "):
+                skipping = line.split()[2].rstrip(",") == kind
+            if not skipping:
+                kept.append(line)
+        report = tmp_path / f"no_{kind}.rpt"
+        report.write_text(head + "".join(kept))
+        with pytest.raises(BenchError, match=f"no typical {kind} section"):
+            flowbench.corner_figures(report)
+    report = tmp_path / "no_vcd.rpt"
+    report.write_text(head + "No locked-state VCD: CTRL_LOCKED_VCD is not set.\n")
+    with pytest.raises(BenchError, match="no typical [a-z-]+ section"):
+        flowbench.corner_figures(report)
+    report = tmp_path / "unknown.rpt"
+    report.write_text(text.replace("typical clock-gates", "typical clock-trees"))
+    with pytest.raises(BenchError, match="heading it does not know"):
+        flowbench.corner_figures(report)
+
+
+def test_annotation_and_clock_pins_read_strictly():
+    assert flowbench.annotated_share(["vcd  10", "input 5", "unannotated 35"], "t") == pytest.approx(20)
+    assert flowbench.annotated_share(["unannotated 35"], "t") == 0
+    with pytest.raises(BenchError, match="no unannotated count"):
+        flowbench.annotated_share(["vcd  10"], "t")
+    with pytest.raises(BenchError, match="can't read"):
+        flowbench.annotated_share(["vcd  10 pins", "unannotated 35"], "t")
+    with pytest.raises(BenchError, match="not a count"):
+        flowbench.annotated_share(["vcd  1.5", "unannotated 35"], "t")
+    with pytest.raises(BenchError, match="no flip-flop"):
+        flowbench.clock_pin_densities([""], "t")
+    with pytest.raises(BenchError, match="not a number"):
+        flowbench.clock_pin_densities(["2.0e8x 0.5 clock a/CLK"], "t")
+    with pytest.raises(BenchError, match="can't read"):
+        flowbench.clock_pin_densities(["2.0e8 0.5 clock"], "t")
+    with pytest.raises(BenchError, match="listed twice"):
+        flowbench.clock_pin_densities(["2e8 0.5 clock a/CLK", "1e8 0.5 vcd a/CLK"], "t")
+    with pytest.raises(BenchError, match="not an activity"):
+        flowbench.clock_pin_densities(["2e8 1.5 clock a/CLK"], "t")
+
+
+def split(tmp_path, text, scope=("tb", "dut")):
+    source = tmp_path / "in.vcd"
+    source.write_text(text)
+    return flowbench.split_vcd(source, tmp_path / "bits.vcd", scope)
+
+
+def test_vcd_split_into_named_bits(tmp_path):
+    target = tmp_path / "bits.vcd"
+    record = flowbench.split_vcd(CASES / "flow_locked.vcd", target, ("tb", "dut"))
+    # the record ends at $dumpoff, 20 ns after its first time
+    assert record == {"bits": 8, "seconds": pytest.approx(20e-9)}
+    lines = target.read_text().splitlines()
+    names = {line.split()[3]: line.split()[4] for line in lines if line.startswith("$var")}
+    assert sorted(names.values()) == ["count[0]", "count[1]", "count[2]", "flag", "gate/GCLK",
+                                      "order[0]", "order[1]", "refi"]
+    code = {name: bit for bit, name in names.items()}
+    start = lines.index("#1000")
+    # order is declared [0:1], so its first value 10 sets order[0]
+    assert f"1{code['order[0]']}" in lines[start:lines.index("#6000")]
+    assert f"0{code['order[1]']}" in lines[start:lines.index("#6000")]
+    # count goes 0, 1, 2: bit 0 rises at 6 ns and falls at 16 ns, bit 1 rises at 16 ns
+    at_16 = lines[lines.index("#16000"):lines.index("#21000")]
+    assert f"0{code['count[0]']}" in at_16 and f"1{code['count[1]']}" in at_16
+    assert f"0{code['count[2]']}" not in at_16
+    assert lines[-2:] == ["#21000", f"0{code['refi']}"]
+    assert all("x" not in line for line in lines[lines.index("#21000"):])
+
+
+def test_vcd_identifiers_are_distinct():
+    codes = [flowbench.vcd_id(number) for number in range(20000)]
+    assert len(set(codes)) == len(codes)
+    assert codes[0] == "!" and codes[93] == "~" and codes[94] == "!!"
+
+
+def test_vcd_that_cant_be_read_fails(tmp_path):
+    good = (CASES / "flow_locked.vcd").read_text()
+    with pytest.raises(BenchError, match="can't be read"):
+        flowbench.split_vcd(tmp_path / "none.vcd", tmp_path / "bits.vcd", ("tb", "dut"))
+    with pytest.raises(BenchError, match="no scope tb.ctrl"):
+        split(tmp_path, good, ("tb", "ctrl"))
+    with pytest.raises(BenchError, match="no \\$enddefinitions"):
+        split(tmp_path, good.split("$enddefinitions")[0])
+    with pytest.raises(BenchError, match="no timescale"):
+        split(tmp_path, good.replace("$timescale 1ps $end", ""))
+    with pytest.raises(BenchError, match="value b2 can't be read"):
+        split(tmp_path, good.replace("b1 #", "b2 #"))
+    with pytest.raises(BenchError, match="word it can't read"):
+        split(tmp_path, good.replace("1&", "&1"))
+    with pytest.raises(BenchError, match="later whole time"):
+        split(tmp_path, good.replace("#16000", "#5000"))
+    with pytest.raises(BenchError, match="restarts"):
+        split(tmp_path, good.replace("#26000", "#26000\n$dumpon"))
+    with pytest.raises(BenchError, match="no length"):
+        split(tmp_path, good.split("#6000")[0])
+    with pytest.raises(BenchError, match="first time gives no value to 1 bits"):
+        split(tmp_path, good.replace("x&\n", ""))
+
+
+def test_locked_state_vcd_from_the_logic_bench(tmp_path, monkeypatch):
+    from essaline import logicbench
+
+    def made(folder):
+        return shutil.copy(CASES / "flow_locked.vcd", Path(folder) / "locked.vcd")
+
+    monkeypatch.setattr(logicbench, "VCD_SCOPE", "tb/dut", raising=False)
+    monkeypatch.setattr(logicbench, "locked_vcd", made, raising=False)
+    record = flowbench.locked_state_vcd(tmp_path)
+    assert record["scope"] == "tb/dut"
+    assert record["bits"] == 8
+    assert record["bits_vcd"].read_text().count("$var") == 8
+
+
+def test_missing_vcd_maker_fails(tmp_path, monkeypatch):
+    from essaline import logicbench
+
+    def broken(folder):
+        raise BenchError("Verilator failed")
+
+    monkeypatch.setattr(logicbench, "VCD_SCOPE", "tb/dut", raising=False)
+    monkeypatch.setattr(logicbench, "locked_vcd", broken, raising=False)
+    with pytest.raises(BenchError, match="locked-state VCD can't be made: Verilator failed"):
+        flowbench.locked_state_vcd(tmp_path)
+    monkeypatch.setattr(logicbench, "locked_vcd", lambda folder: tmp_path / "none.vcd", raising=False)
+    with pytest.raises(BenchError, match="can't be read"):
+        flowbench.locked_state_vcd(tmp_path)
+    monkeypatch.setattr(logicbench, "locked_vcd", lambda folder: CASES / "flow_locked.vcd")
+    monkeypatch.setattr(logicbench, "VCD_SCOPE", "ctrl")
+    with pytest.raises(BenchError, match="no scope ctrl"):
+        flowbench.locked_state_vcd(tmp_path)
 
 
 def test_worst_slack_in_either_order():
@@ -62,6 +211,7 @@ def test_garbled_or_missing_corner_report_fails(tmp_path):
         flowbench.worst_slack(["Group   Slack", "-------"], "t")
     with pytest.raises(BenchError, match="no single Total line"):
         flowbench.total_power_w(["Group  Internal  Switching  Leakage  Total"], "t")
+
 
 
 def test_size_leaves_out_taps_and_fill():

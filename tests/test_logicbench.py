@@ -114,7 +114,7 @@ def test_case_lists(tmp_path):
     assert sum(case.get("expect") == "hold" for case in forced) == 5
 
     loop = logicbench.loop_cases("ss", SS, tmp_path)
-    assert len(loop) == 11
+    assert len(loop) == 13
     assert sorted(case["n"] for case in loop if case["kind"] == "cold" and "code7_count" not in case) \
         == [4, 5, 6, 7, 8]
     short = [case for case in loop if case["kind"] == "reach"]
@@ -122,6 +122,9 @@ def test_case_lists(tmp_path):
     for case in short:
         params = logicbench.load_parameters(case["params"])
         assert logicbench.band_frequency(params, 7, 1.2) < 800e6
+    kinds = {case["name"]: case["kind"] for case in loop}
+    assert kinds["ss_monitor_in_lock"] == "lock_monitor"
+    assert kinds["ss_power_down"] == "power_down"
 
 
 def test_run_without_verilator_fails(tmp_path, monkeypatch):
@@ -151,14 +154,17 @@ def test_bench_that_can_not_run_exits_non_zero(tmp_path, no_simulator, capsys):
 def test_monitor_cases_that_can_not_run_count_as_failed(tmp_path, no_simulator, capsys):
     assert logicbench.main(["--folder", str(tmp_path), "--only", "monitor"]) == 1
     out = capsys.readouterr().out
-    assert "failures = 0" in out and "monitor_failures = 9" in out
+    # the closed-loop monitor cases count with the other cases
+    assert "cases = 12" in out and "failures = 2" in out and "monitor_failures = 10" in out
 
 
 def test_monitor_case_list():
     cases = {case["name"]: case for case in logicbench.monitor_cases()}
-    assert len(cases) == 9
+    assert len(cases) == 10
+    assert len({case["seed"] for case in cases.values()}) == 10
+    hold = cases.pop("monitor_disabled_holds")
+    assert hold["kind"] == "monitor_hold" and hold["ratio"] == 0.99 and hold["windows"] == 3
     assert all(case["kind"] == "monitor" for case in cases.values())
-    assert len({case["seed"] for case in cases.values()}) == 9
     flagged = sorted(case["ratio"] for case in cases.values() if case["flag"])
     assert flagged == [0.0, 0.99, 1.01, 2.5]
     passed = sorted(case["ratio"] for case in cases.values() if not case["flag"] and case["ratio"] != 1)
@@ -216,3 +222,133 @@ def test_sampler_decision_follows_the_lead():
     assert decide(5_009)[1] and decide(9)[1] and not decide(16)[1]
     draws = [decide(9)[0] for _ in range(400)]
     assert 150 < sum(draws) < 250
+
+
+def test_logic_parameters_carry_the_pull_down():
+    from essaline.model import LoopParameters
+    for path in logicbench.PARAMETERS.values():
+        params = LoopParameters.from_json(path)
+        assert params.pulldown_r == 2e3
+        assert "pull-down" in params.source
+
+
+def test_every_simulator_reads_the_clock_gate():
+    assert [path.name for path in logicbench.SOURCES] == ["clock_gate.sv", "ctrl.sv"]
+
+
+def test_edge_decision_follows_the_divided_edges():
+    generator = random.Random(1)
+
+    def decide(changes, offset_ps=8.9, random_ps=6.0):
+        return logicbench.edge_decision(100_000, changes, offset_ps, random_ps, generator)
+
+    # fb rose 100 ps before the reference edge, or rises 100 ps after it
+    assert decide([(90_000, 1), (95_000, 0), (99_900, 1)]) == (1, False)
+    assert decide([(95_000, 1), (99_900, 0), (100_100, 1)]) == (0, False)
+    assert decide([(95_000, 0), (100_100, 1)]) == (0, False)
+    assert decide([]) == (0, False)
+
+    # the offset sits on the early side: a 2 ps lead reads late, 15 ps early
+    assert decide([(99_998, 1)]) == (0, False)
+    assert decide([(99_985, 1)]) == (1, False)
+    assert decide([(100_010, 1)]) == (0, False)
+    assert decide([(100_010, 1)], offset_ps=-20) == (1, False)
+    assert decide([(99_991, 1)])[1] and decide([(99_991, 0)])[1]
+    draws = [decide([(99_991, 1)])[0] for _ in range(400)]
+    assert 150 < sum(draws) < 250
+
+
+def test_edge_decision_garbled_changes_fail():
+    generator = random.Random(1)
+    for changes in ([(99_000, 1), (98_000, 0)], [(99_000, 2)], [(99_000, None)]):
+        with pytest.raises(ValueError):
+            logicbench.edge_decision(100_000, changes, 8.9, 6.0, generator)
+
+
+VCD = """$date today $end
+$timescale 1ps $end
+$scope module TOP $end
+ $scope module ctrl $end
+  $var wire 1 ! refi $end
+  $var wire 3 " band [2:0] $end
+  $var wire 1 # lock $end
+ $upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+b000 "
+0#
+$end
+#100
+1!
+b111 "
+#200
+0!
+1#
+#300
+1!
+#400
+0!
+b101 "
+#500
+1!
+"""
+
+
+def test_cut_vcd_known_answer(tmp_path):
+    source = tmp_path / "dump.vcd"
+    source.write_text(VCD)
+    target = logicbench.cut_vcd(source, tmp_path / "cut.vcd", 200, 400)
+    text = target.read_text()
+    header, body = text.split("$enddefinitions $end\n")
+    assert header == VCD.split("$enddefinitions $end\n")[0]
+    assert body.split() == ["#0", "$dumpvars", "0!", "b111", '"', "1#", "$end",
+                            "#100", "1!", "#200"]
+
+
+def test_cut_vcd_from_the_first_time(tmp_path):
+    source = tmp_path / "dump.vcd"
+    source.write_text(VCD)
+    body = logicbench.cut_vcd(source, tmp_path / "cut.vcd", 0, 500).read_text()
+    body = body.split("$enddefinitions $end\n")[1].split()
+    assert body[:7] == ["#0", "$dumpvars", "0!", "b000", '"', "0#", "$end"]
+    assert body[-3:] == ["b101", '"', "#500"]
+
+
+@pytest.mark.parametrize("change, start, end", [
+    (("$enddefinitions $end", "$enddefinitions"), 200, 400),
+    (("$enddefinitions $end", ""), 200, 400),
+    (("1#\n", "1$\n"), 200, 400),
+    (("#300", "#3x0"), 200, 400),
+    (("#300", "#150"), 200, 400),
+    (("b101 \"", "b101"), 200, 600),
+    (("0#\n$end", "$end"), 150, 400),
+    (("#400\n", "#400\n$dumpoff\n"), 200, 450),
+    (("", ""), 200, 600),
+    (("", ""), 400, 400),
+    (("", ""), 200.5, 400),
+])
+def test_cut_vcd_garbled_or_short_fails(tmp_path, change, start, end):
+    source = tmp_path / "dump.vcd"
+    source.write_text(VCD.replace(*change) if change[0] else VCD)
+    with pytest.raises(BenchError):
+        logicbench.cut_vcd(source, tmp_path / "cut.vcd", start, end)
+    with pytest.raises(BenchError):
+        logicbench.cut_vcd(tmp_path / "none.vcd", tmp_path / "cut.vcd", 0, 100)
+
+
+def test_locked_vcd_without_lock_fails(tmp_path, monkeypatch):
+    failed = {"name": "locked_trace", "passed": False, "figures": {}, "error": None,
+              "checks": [{"check": "lock declared", "passed": False}]}
+    monkeypatch.setattr(logicbench, "run_cases", lambda cases, folder, waves: [failed])
+    with pytest.raises(BenchError, match="lock declared"):
+        logicbench.locked_vcd(tmp_path)
+
+
+def test_locked_vcd_without_verilator_fails(tmp_path, monkeypatch):
+    import cocotb_tools.runner as runner_module
+    monkeypatch.setattr(runner_module.shutil, "which", lambda tool: None)
+    with pytest.raises(BenchError):
+        logicbench.locked_vcd(tmp_path)

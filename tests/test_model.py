@@ -395,3 +395,84 @@ def test_pull_in_from_the_window_ends(start):
     run_locked(loop, 600, start=loop.t - T_REF / 2)
     assert loop.frequency == pytest.approx(800e6, rel=1e-4)
     assert loop.vctrl == pytest.approx(LOCK_V, abs=1e-3)
+
+
+# power-down
+
+def run_powered_down(loop, cycles, **codes):
+    """pd held for cycles reference periods with the reference running; returns the divided edges."""
+    codes = {"band": 7, "n": 8, "preset": False, "en": False, "pd": True, **codes}
+    divided = []
+    for _ in range(cycles):
+        edge = loop.t + T_REF
+        divided += loop.advance(edge, [edge], **codes)
+    return divided
+
+
+def test_power_down_discharges_c1_through_r1():
+    # a 100 ohm pull-down leaves C1 draining through R1 alone, 320 ns
+    params = parameters(pulldown_r=100.0)
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=LOCK_V)
+    samples = []
+    for _ in range(3):
+        run_powered_down(loop, 32)
+        samples.append((loop.t, loop.c1_voltage))
+    (t1, v1), (_, _), (t3, v3) = samples
+    tau = (t3 - t1) / math.log(v1 / v3)
+    assert tau == pytest.approx(params.r1 * params.c1, rel=0.02)
+    assert loop.vctrl < loop.c1_voltage
+
+
+def test_power_down_follows_the_two_node_network():
+    from essaline.model.stepped import powerdown_response
+
+    params = parameters(pulldown_r=2e3)
+    g_pull, g_r1 = 1 / 2e3, 1 / params.r1
+    network = np.array([[-g_r1 / params.c1, g_r1 / params.c1],
+                        [g_r1 / params.c2, -(g_r1 + g_pull) / params.c2]])
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=LOCK_V)
+    loop.c1_voltage = 1.0
+    start = np.array([1.0, LOCK_V])
+    for cycles in (1, 10, 100):
+        run_powered_down(loop, cycles)
+        expected = expm(network * loop.t) @ start
+        assert (loop.c1_voltage, loop.vctrl) == pytest.approx(expected, abs=1e-9)
+    assert powerdown_response(params, 1.0, LOCK_V, loop.t) == pytest.approx(
+        (loop.c1_voltage, loop.vctrl), abs=1e-12)
+
+    # the slow mode is (R1 + pull-down) C1 to within C2's share
+    c1_voltage = powerdown_response(params, 1.0, 1.0, np.array([1e-6, 2e-6]))[0]
+    tau = 1e-6 / math.log(c1_voltage[0] / c1_voltage[1])
+    assert tau == pytest.approx((params.r1 + 2e3) * params.c1, rel=0.05)
+
+
+def test_power_down_stops_the_oscillator_and_the_pump():
+    params = parameters(pulldown_r=2e3)
+    loop = TimeSteppedLoop(params, 7, 8, vctrl=LOCK_V)
+    run_locked(loop, 20)
+    phase = loop.phase
+
+    # en stays high: a pump left on would hold vctrl up against the pull-down
+    divided = run_powered_down(loop, 2000, en=True)
+    assert divided == []
+    assert loop.phase == phase
+    assert loop.frequency == 0.0
+    assert loop.up and not loop.dn
+    assert loop.vctrl < 1e-3 and loop.c1_voltage < 10e-3
+
+    # released into preset, the ring runs again
+    divided = loop.advance(loop.t + 20 * T_REF, [], 7, 8, preset=True, en=False)
+    assert len(divided) > 5
+    assert loop.frequency > 0
+
+
+def test_power_down_needs_its_pull_down(tmp_path):
+    loop = TimeSteppedLoop(parameters(), 7, 8, vctrl=LOCK_V)
+    with pytest.raises(ParameterError):
+        loop.advance(T_REF, [], 7, 8, en=False, pd=True)
+    for value in (-2e3, 0.0, "2k", math.inf):
+        with pytest.raises(ParameterError):
+            parameters(pulldown_r=value)
+    params = parameters(pulldown_r=2e3)
+    params.to_json(tmp_path / "loop.json")
+    assert LoopParameters.from_json(tmp_path / "loop.json").pulldown_r == 2e3

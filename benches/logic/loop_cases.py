@@ -5,20 +5,27 @@ import os
 import random
 import traceback
 from bisect import insort
+from collections import deque
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge, Timer
 
-from essaline.logicbench import (ADDR_BAND, ADDR_CTRL, ADDR_FREQ_HI, ADDR_FREQ_LO, ADDR_PHASE,
-                                 ADDR_STATUS, MONITOR_LIMIT, MONITOR_WINDOW, PERIOD_PS,
-                                 STATUS_FREQ_FLAG, STATUS_LOCK, STATUS_LOCK_LOST,
-                                 STATUS_NO_CLOCK, STATUS_PHASE_EARLY, STATUS_SEARCH_FAIL,
-                                 divider_ratio, expected_count, sampler_decision)
+from essaline.logicbench import (ADDR_BAND, ADDR_CTRL, ADDR_FREQ_HI, ADDR_FREQ_LO, ADDR_MONITOR,
+                                 ADDR_PHASE, ADDR_STATUS, CTRL_POWER_DOWN, MONITOR_ENABLE,
+                                 MONITOR_LIMIT, MONITOR_WINDOW, PERIOD_PS, STATUS_FREQ_FLAG,
+                                 STATUS_LOCK, STATUS_LOCK_LOST, STATUS_NO_CLOCK,
+                                 STATUS_PHASE_EARLY, STATUS_SEARCH_FAIL, divider_ratio,
+                                 edge_decision, expected_count, sampler_decision)
 
 HALF_PS = PERIOD_PS // 2
 RESET_PS = 50_000
 STATE_COUNT = 2
+CLK_TO_Q_PS = 150
+WINDOW_PS = MONITOR_WINDOW * PERIOD_PS
+
+# trace entries of the closed loop
+TIME, LOCK, PRESET, EN, BAND, RATIO, VCTRL, PD, C1 = range(9)
 
 
 def now_ps():
@@ -170,10 +177,15 @@ class ClosedLoop:
         self.last_rise = None
         self.half = 0
         self.missing = None
-        self.writes = []
+        self.accesses = []
+        self.reading = None
+        self.reads = []
+        self.written = []
         self.trace = []
         self.status = 0
         self.late_falls = 0
+        self.fb_changes = deque(maxlen=16)
+        self.sampler = None
 
     def reference_present(self, time):
         return self.missing is None or not self.missing[0] <= time < self.missing[1]
@@ -184,7 +196,42 @@ class ClosedLoop:
         self.half = 1
 
     def write(self, address, data):
-        self.writes.append((address, data))
+        """Queue a register write; the rising edge that takes it is kept in written."""
+        self.accesses.append((address, data))
+
+    async def read(self, addresses):
+        """Read registers through the port, one a reference cycle, while the loop runs."""
+        first = len(self.reads)
+        self.accesses += [(address, None) for address in addresses]
+        while len(self.reads) < first + len(addresses):
+            await self.step()
+        return [value for _, _, value in self.reads[first:]]
+
+    async def read_monitor(self):
+        status, low, high, phase = await self.read([ADDR_STATUS, ADDR_FREQ_LO, ADDR_FREQ_HI,
+                                                    ADDR_PHASE])
+        return {"status": status, "count": low | high << 8, "phase": phase, "freq_hi": high}
+
+    def start_sampler(self, offset_ps, random_ps, seed):
+        """Play the monitor sampler into q from the divided edges that the model gives."""
+        self.generator = random.Random(seed)
+        self.sampler = cocotb.start_soon(self._sample(offset_ps, random_ps))
+
+    async def _sample(self, offset_ps, random_ps):
+        while True:
+            await RisingEdge(self.dut.refi)
+            decision, _ = edge_decision(now_ps(), list(self.fb_changes), offset_ps, random_ps,
+                                        self.generator)
+            await Timer(CLK_TO_Q_PS, unit="ps")
+            self.dut.q.value = decision
+
+    def stop(self):
+        if self.sampler is not None:
+            self.sampler.cancel()
+
+    def _set_fb(self, time, value):
+        self.dut.fb.value = value
+        self.fb_changes.append((time, value))
 
     def _schedule(self, edges, ratio):
         now = now_ps()
@@ -210,7 +257,7 @@ class ClosedLoop:
             time, value = self.pending.pop(0)
             if time > now_ps():
                 await Timer(time - now_ps(), unit="ps")
-            self.dut.fb.value = value
+            self._set_fb(now_ps(), value)
         await Timer(until - now_ps(), unit="ps")
 
     async def step(self):
@@ -219,34 +266,41 @@ class ClosedLoop:
         rising = self.half % 2 == 0
 
         while self.pending and self.pending[0][0] <= time:
-            dut.fb.value = self.pending.pop(0)[1]
+            self._set_fb(time, self.pending.pop(0)[1])
         if self.reference_present(time):
             dut.refi.value = int(rising)
         if not rising:
-            if self.writes:
-                address, data = self.writes.pop(0)
-                dut.reg_addr.value = address
+            access = self.accesses.pop(0) if self.accesses else None
+            address, data = access or (ADDR_STATUS, None)
+            dut.reg_addr.value = address
+            dut.reg_write.value = int(data is not None)
+            if data is not None:
                 dut.reg_wdata.value = data
-                dut.reg_write.value = 1
-            else:
-                dut.reg_addr.value = ADDR_STATUS
-                dut.reg_write.value = 0
+                self.written.append(time + HALF_PS)
+            elif access is not None:
+                self.reading = address
 
         await ReadOnly()
         lock = int(dut.lock.value)
         preset = int(dut.preset.value)
         en = int(dut.en.value)
+        pd = int(dut.pd.value)
         band = int(dut.band.value)
         ratio = divider_ratio(int(dut.n.value))
         if int(dut.reg_addr.value) == ADDR_STATUS:
             self.status = int(dut.reg_rdata.value)
+        if self.reading is not None:
+            self.reads.append((time, self.reading, int(dut.reg_rdata.value)))
+            self.reading = None
         if self.loop is None:
             self.loop = self.model_class(self.params, band, ratio, t=time * 1e-12)
-        self.trace.append((time, lock, preset, en, band, ratio, self.loop.vctrl))
+        self.trace.append((time, lock, preset, en, band, ratio, self.loop.vctrl, pd,
+                           self.loop.c1_voltage))
 
         end = time + HALF_PS
         references = [end * 1e-12] if end % PERIOD_PS == 0 and self.reference_present(end) else []
-        edges = self.loop.advance(end * 1e-12, references, band, ratio, bool(preset), bool(en))
+        edges = self.loop.advance(end * 1e-12, references, band, ratio, bool(preset), bool(en),
+                                  bool(pd))
         self._schedule(edges, ratio)
         self.half += 1
         await self._play(end)
@@ -266,6 +320,24 @@ class ClosedLoop:
 def load_model():
     from essaline.model import LoopParameters, TimeSteppedLoop
     return LoopParameters, TimeSteppedLoop
+
+
+def closed_loop(dut, case):
+    parameters, model = load_model()
+    return ClosedLoop(dut, parameters.from_json(case["params"]), model)
+
+
+async def lock_and_hold(loop, checks, what, cycles=100):
+    """Run to lock and on for cycles more, and check that lock is there."""
+    locked = await loop.run(1000, stop=ClosedLoop.locked)
+    await loop.run(cycles)
+    checks.check(f"locked before {what}", locked and loop.locked())
+    return locked and loop.locked()
+
+
+def locked_since(loop):
+    """Time of the first trace entry of the lock that is on at the end."""
+    return next(entry[TIME] for entry in reversed(loop.trace) if not entry[LOCK]) + HALF_PS
 
 
 async def cold_start(dut, case):
@@ -353,12 +425,9 @@ async def change_n(dut, case):
 async def reference_loss(dut, case):
     """Reference stopped for 2 us in lock."""
     checks = Checks(case["name"])
-    parameters, model = load_model()
-    loop = ClosedLoop(dut, parameters.from_json(case["params"]), model)
+    loop = closed_loop(dut, case)
     await loop.start()
-    locked = await loop.run(1000, stop=ClosedLoop.locked)
-    await loop.run(100)
-    checks.check("locked before the loss", locked and loop.locked())
+    await lock_and_hold(loop, checks, "the loss")
 
     first_missing = now_ps() + HALF_PS
     back = first_missing + case["loss_ps"]
@@ -452,7 +521,10 @@ async def registers(dut, case):
     while not int(dut.lock.value) and now_ps() - written < 12_000_000:
         await FallingEdge(dut.refi)
     divided.stop()
-    for _ in range(4):
+
+    # The detector is judged once a block on a count sampled a block before,
+    # so a drop can take three blocks to show.
+    for _ in range(32):
         await FallingEdge(dut.refi)
     lost = await read_register(dut, ADDR_STATUS)
     await Timer(1, unit="ps")
@@ -548,9 +620,10 @@ async def monitor(dut, case):
         fb_start = now_ps()
     sampler = Sampler(dut, fb_start, fb_period, case["offset_ps"], case["random_ps"], case["seed"])
 
-    # the test program clears lock_lost and starts the sequence at N = 8
+    # the test program clears lock_lost, starts the sequence at N = 8 and enables the monitor
     await write_register(dut, ADDR_STATUS, 0x02)
     await write_register(dut, ADDR_CTRL, 0x08)
+    await write_register(dut, ADDR_MONITOR, MONITOR_ENABLE)
 
     window_ps = MONITOR_WINDOW * PERIOD_PS
     await Timer(release + window_ps // 2 - now_ps(), unit="ps")
@@ -600,6 +673,224 @@ async def monitor(dut, case):
     return checks
 
 
+async def wait_until(time_ps):
+    if time_ps > now_ps():
+        await Timer(time_ps - now_ps(), unit="ps")
+
+
+async def monitor_hold(dut, case):
+    """Monitor disabled after a whole window, then fb moved: the results hold until it is enabled."""
+    checks = Checks(case["name"])
+    await reset(dut)
+    reference = Clock(dut.refi, PERIOD_PS, unit="ps")
+    await Timer(HALF_PS, unit="ps")
+    reference.start(start_high=True)
+    await Timer(PERIOD_PS - case["lead_ps"], unit="ps")
+    divided = Clock(dut.fb, PERIOD_PS, unit="ps")
+    divided.start(start_high=True)
+    sampler = Sampler(dut, now_ps(), PERIOD_PS, case["offset_ps"], case["random_ps"], case["seed"])
+
+    await write_register(dut, ADDR_STATUS, 0x02)
+    await write_register(dut, ADDR_CTRL, 0x08)
+    await write_register(dut, ADDR_MONITOR, MONITOR_ENABLE)
+    enabled = now_ps()
+
+    # The first window holds the band search, so the second is the reference,
+    # and the monitor goes off in the middle of the third.
+    await wait_until(enabled + WINDOW_PS + 100 * PERIOD_PS)
+    first = await read_monitor(dut)
+    await wait_until(enabled + 2 * WINDOW_PS + 100 * PERIOD_PS)
+    second = await read_monitor(dut)
+    await wait_until(enabled + 5 * WINDOW_PS // 2)
+    before = await read_monitor(dut)
+    await write_register(dut, ADDR_MONITOR, 0x00)
+    disabled = await read_register(dut, ADDR_MONITOR)
+
+    # fb moves while the monitor is off
+    divided.stop()
+    fb_period = 2 * round(PERIOD_PS / case["ratio"] / 2)
+    divided = Clock(dut.fb, fb_period, unit="ps")
+    divided.start(start_high=True)
+    sampler.fb_start, sampler.fb_period = now_ps(), fb_period
+    moved = now_ps()
+    held = []
+    for quarter in range(1, 4 * case["windows"] + 1):
+        await wait_until(moved + quarter * WINDOW_PS // 4)
+        held.append(await read_monitor(dut))
+
+    await write_register(dut, ADDR_MONITOR, MONITOR_ENABLE)
+    enabled_again = await read_register(dut, ADDR_MONITOR)
+    again = now_ps()
+    await wait_until(again + WINDOW_PS + 100 * PERIOD_PS)
+    after = await read_monitor(dut)
+    await Timer(WINDOW_PS // 4, unit="ps")
+    later = await read_monitor(dut)
+
+    reference.stop()
+    divided.stop()
+    sampler.stop()
+
+    expected = expected_count(PERIOD_PS / fb_period)
+    checks.figures["first_window_count"] = first["count"]
+    checks.figures["count_before"] = before["count"]
+    checks.figures["status_before"] = before["status"]
+    checks.figures["phase_before"] = before["phase"]
+    checks.figures["count"] = after["count"]
+    checks.figures["status"] = after["status"]
+    checks.figures["phase"] = after["phase"]
+    checks.figures["expected_count"] = round(expected, 2)
+
+    checks.check("the second window reads 1,024 and PHASE 0x80 with fb 100 ps early",
+                 second["count"] == MONITOR_WINDOW and second["phase"] == 0x80
+                 and monitor_part(before) == monitor_part(second))
+    checks.check("MONITOR reads 0x00 when disabled and 0x01 when enabled",
+                 (disabled, enabled_again) == (0x00, MONITOR_ENABLE))
+    checks.check(f"every monitor register holds its value over {case['windows']} windows "
+                 "with the monitor disabled",
+                 all(monitor_part(reads) == monitor_part(before) for reads in held))
+    checks.check("the next whole window after the enable counts the new clock, within 1",
+                 abs(after["count"] - expected) <= 1)
+    checks.check("freq_flag agrees with that count",
+                 bool(after["status"] & STATUS_FREQ_FLAG)
+                 == (abs(after["count"] - MONITOR_WINDOW) > MONITOR_LIMIT))
+    checks.check("results held until the next window ends",
+                 monitor_part(later) == monitor_part(after))
+    return checks
+
+
+async def with_sampler(dut, case, body):
+    """A closed-loop case with the monitor sampler playing q from the model's divided edges."""
+    checks = Checks(case["name"])
+    loop = closed_loop(dut, case)
+    await loop.start()
+    loop.start_sampler(case["offset_ps"], case["random_ps"], case["seed"])
+    try:
+        return await body(loop, checks, case)
+    finally:
+        loop.stop()
+
+
+async def lock_monitor(loop, checks, case):
+    """Monitor enabled in lock: lock holds, and the first whole window reads 1,024."""
+    await lock_and_hold(loop, checks, "the monitor is enabled")
+    lock_time = locked_since(loop)
+
+    loop.write(ADDR_MONITOR, MONITOR_ENABLE)
+    (enabled,) = await loop.read([ADDR_MONITOR])
+    written = loop.written[-1]
+    await loop.run(round((written + WINDOW_PS - 24 * PERIOD_PS - now_ps()) / PERIOD_PS))
+    early = await loop.read_monitor()
+    await loop.run(round((written + WINDOW_PS + 20 * PERIOD_PS - now_ps()) / PERIOD_PS))
+    first = await loop.read_monitor()
+    await loop.run(WINDOW_PS // 2 // PERIOD_PS)
+    later = await loop.read_monitor()
+
+    after = [entry for entry in loop.trace if entry[TIME] >= lock_time]
+    checks.figures["count"] = first["count"]
+    checks.figures["status"] = first["status"]
+    checks.figures["phase"] = first["phase"]
+    checks.check("MONITOR reads 0x01", enabled == MONITOR_ENABLE)
+    checks.check("lock never falls", all(entry[LOCK] for entry in after))
+    checks.check("no restart: preset stays low and en high",
+                 all(entry[EN] and not entry[PRESET] for entry in after))
+    checks.check("lock_lost stays 0", not any(reads["status"] & STATUS_LOCK_LOST
+                                               for reads in (early, first, later)))
+    checks.check("nothing reported before the first window after the enable ends",
+                 early["count"] == 0 and not early["status"] & MONITOR_FLAGS)
+    checks.check("the first whole window reads 1,024 with freq_flag 0",
+                 first["count"] == MONITOR_WINDOW and not first["status"] & STATUS_FREQ_FLAG)
+    checks.check("results held until the next window ends",
+                 monitor_part(later) == monitor_part(first))
+    return checks
+
+
+async def power_down(dut, case):
+    """CTRL written with power_down in lock, held, then written back to 0x08."""
+    checks = Checks(case["name"])
+    loop = closed_loop(dut, case)
+    await loop.start()
+    await lock_and_hold(loop, checks, "the power-down")
+    codes = loop.trace[-1][BAND], loop.trace[-1][RATIO]
+
+    loop.write(ADDR_CTRL, CTRL_POWER_DOWN | 0x08)
+    await loop.run(1)
+    down_write = loop.written[-1]
+    hold_end = down_write + case["hold_ps"]
+    await loop.run(round((hold_end - now_ps()) / PERIOD_PS))
+    held = [entry for entry in loop.trace if down_write <= entry[TIME] < now_ps()]
+    down = next((entry[TIME] for entry in held if entry[PD] and not entry[EN]
+                 and not entry[PRESET] and not entry[LOCK]), None)
+    checks.check("pd high, en, preset and lock low within 8 reference cycles of the write",
+                 down is not None and down - down_write <= 8 * PERIOD_PS)
+    if down is not None:
+        checks.figures["down_ns"] = (down - down_write) / 1e3
+    settled = [entry for entry in held if down is not None and entry[TIME] >= down]
+    checks.check("held powered down until the next write",
+                 bool(settled) and all(entry[PD] and not entry[EN] and not entry[PRESET]
+                                       and not entry[LOCK] for entry in settled))
+    checks.check("band and N hold their values in power-down",
+                 all((entry[BAND], entry[RATIO]) == codes for entry in held))
+    vctrl, c1_voltage = loop.trace[-1][VCTRL], loop.trace[-1][C1]
+    checks.figures["vctrl_mv"] = round(1e3 * vctrl, 3)
+    checks.figures["c1_mv"] = round(1e3 * c1_voltage, 3)
+    checks.check(f"vctrl and C1 below {1e3 * case['discharged_v']:g} mV after "
+                 f"{case['hold_ps'] / 1e6:g} us",
+                 abs(vctrl) < case["discharged_v"] and abs(c1_voltage) < case["discharged_v"])
+
+    loop.write(ADDR_CTRL, 0x08)
+    await loop.run(1)
+    up_write = loop.written[-1]
+    relocked = await loop.run(600, stop=ClosedLoop.locked)
+    relock_time = loop.trace[-1][TIME] if relocked else None
+    await loop.run(300)
+    checks.check("lock again within 5 us of the write",
+                 relocked and relock_time - up_write <= 5_000_000)
+    if relocked:
+        checks.figures["relock_us"] = (relock_time - up_write) / 1e6
+
+    after = [entry for entry in loop.trace if entry[TIME] >= up_write]
+    checks.check("pd low again within 8 reference cycles of the write",
+                 all(not entry[PD] for entry in after if entry[TIME] >= up_write + 8 * PERIOD_PS))
+    presets = [entry[PRESET] for entry in loop.trace if entry[TIME] >= down_write]
+    starts = sum(1 for a, b in zip(presets, presets[1:]) if b and not a)
+    checks.figures["sequences"] = starts
+    checks.check("one sequence from the write and no restart by itself", starts == 1)
+    checks.check("lock held afterwards",
+                 relocked and all(entry[LOCK] for entry in loop.trace
+                                  if entry[TIME] >= relock_time))
+    return checks
+
+
+async def locked_trace(loop, checks, case):
+    """Lock, enable the monitor, let one window end and run the traced interval."""
+    if not await lock_and_hold(loop, checks, "the monitor is enabled"):
+        return checks
+    lock_time = locked_since(loop)
+
+    loop.write(ADDR_MONITOR, MONITOR_ENABLE)
+    await loop.run(1)
+    written = loop.written[-1]
+    await loop.run(round((written + WINDOW_PS + 20 * PERIOD_PS - now_ps()) / PERIOD_PS))
+    first = await loop.read_monitor()
+    checks.figures["count"] = first["count"]
+    checks.check("a whole window in lock read 1,024", first["count"] == MONITOR_WINDOW)
+
+    # whole reference cycles from a rising edge
+    await loop.run(1, stop=lambda run: now_ps() % PERIOD_PS == 0)
+    start = now_ps()
+    await loop.run(case["cycles"])
+    end = now_ps()
+    await loop.run(4)
+
+    checks.check("lock held and no restart through the trace",
+                 all(entry[LOCK] and entry[EN] and not entry[PRESET]
+                     for entry in loop.trace if entry[TIME] >= lock_time))
+    checks.figures["lock_us"] = (lock_time - loop.release) / 1e6
+    checks.figures["trace_start_ps"] = round(start)
+    checks.figures["trace_end_ps"] = round(end)
+    return checks
+
+
 KINDS = {
     "forced": forced,
     "cold": cold_start,
@@ -608,6 +899,10 @@ KINDS = {
     "loss": reference_loss,
     "registers": registers,
     "monitor": monitor,
+    "monitor_hold": monitor_hold,
+    "lock_monitor": lambda dut, case: with_sampler(dut, case, lock_monitor),
+    "power_down": power_down,
+    "locked_trace": lambda dut, case: with_sampler(dut, case, locked_trace),
 }
 
 

@@ -8,7 +8,7 @@ module reset_tb;
   logic       rst_n = 1'b1;
   logic       q = 1'b0;
   logic [3:0] reg_addr = 4'd0;
-  logic [7:0] reg_wdata = 8'd0;
+  logic [7:0] reg_wdata = 8'h01;
   logic       reg_write = 1'b0;
   logic [7:0] reg_rdata;
   logic       lock;
@@ -16,6 +16,7 @@ module reset_tb;
   logic [3:0] n;
   logic       preset;
   logic       en;
+  logic       pd;
 
   ctrl dut (.*);
 
@@ -23,15 +24,21 @@ module reset_tb;
   always #5 refi = ~refi;
   always #5.15 fb = ~fb;
 
+  // one write of 0x01 to MONITOR after reset, so that the gated monitor runs too
+  logic monitor_armed = 1'b0;
+  logic monitor_written = 1'b0;
+
   always @(negedge refi) begin
-    q        <= ~q;
-    reg_addr <= reg_addr == 4'd7 ? 4'd0 : reg_addr + 1'b1;
+    q         <= ~q;
+    reg_addr  <= reg_addr == 4'd7 ? 4'd0 : reg_addr + 1'b1;
+    reg_write <= monitor_armed && !monitor_written && reg_addr == 4'd5;
+    if (reg_write) monitor_written <= 1'b1;
   end
 
-  logic [17:0] outputs;
-  logic [17:0] unknown;
+  logic [18:0] outputs;
+  logic [18:0] unknown;
 
-  assign outputs = {reg_rdata, lock, band, n, preset, en};
+  assign outputs = {reg_rdata, lock, band, n, preset, en, pd};
 
   initial unknown = '0;
 
@@ -41,7 +48,7 @@ module reset_tb;
     #2 rst_n = 1'b0;
     #1;
     forever begin
-      for (int i = 0; i < 18; i++)
+      for (int i = 0; i < 19; i++)
         if (outputs[i] === 1'bx || outputs[i] === 1'bz)
           unknown[i] = 1'b1;
       #0.5;
@@ -55,9 +62,10 @@ module reset_tb;
     release refi;
     release fb;
     #33 rst_n = 1'b1;
+    #200 monitor_armed = 1'b1;
 
-    // past the end of the first monitor window
-    #11000;
+    // past the end of the first monitor window after the enable
+    #10800;
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;
   end

@@ -31,6 +31,7 @@ class LoopParameters:
     gm_r2: list[float] | None = field(default=None)
     preset_r: float | None = field(default=None)
     switch_r: float | None = field(default=None)
+    pulldown_r: float | None = field(default=None)
 
     def __post_init__(self):
         self.corner = _text("corner", self.corner)
@@ -57,7 +58,7 @@ class LoopParameters:
         self.vi_pole_hz = self._table("vi_pole_hz", self.vi_pole_hz, positive=True)
         if self.gm_r2 is not None:
             self.gm_r2 = self._table("gm_r2", self.gm_r2)
-        for name in ("preset_r", "switch_r"):
+        for name in ("preset_r", "switch_r", "pulldown_r"):
             if getattr(self, name) is not None:
                 setattr(self, name, _number(name, getattr(self, name), positive=True))
         if self.switch_r is not None and self.preset_r is None:

@@ -46,12 +46,15 @@ class TimeSteppedLoop:
         self.phase = float(phase)
         self.band = None
         self.n = None
+        self.stopped = False
         self._set_codes(band, n)
         self._last_edge_phase = math.floor(self.phase / self.n) * self.n
         self._next_edge_phase = self._last_edge_phase + self.n
 
     @property
     def frequency(self):
+        if self.stopped:
+            return 0.0
         return self._tuning.frequency(self.converter_voltage)
 
     def _set_codes(self, band, n):
@@ -67,8 +70,13 @@ class TimeSteppedLoop:
             self._next_edge_phase = max(self._last_edge_phase + n, math.floor(self.phase) + 1)
         self.n = n
 
-    def advance(self, t_end, reference_edges, band, n, preset=False, en=True):
-        """Run the loop to t_end and return the divided clock's rising edges in (t, t_end]."""
+    def advance(self, t_end, reference_edges, band, n, preset=False, en=True, pd=False):
+        """Run the loop to t_end and return the divided clock's rising edges in (t, t_end].
+
+        With pd high the oscillator stops, the pump is off and the start-up
+        cell's pull-down discharges the filter. The PFD still sees the
+        reference edges.
+        """
         t_end = float(t_end)
         if t_end < self.t:
             raise ValueError(f"t_end {t_end} is before the loop's time {self.t}")
@@ -78,6 +86,9 @@ class TimeSteppedLoop:
         if edges and (edges[0] <= self.t or edges[-1] > t_end):
             raise ValueError(f"reference edges must lie in ({self.t}, {t_end}]")
         self._set_codes(band, n)
+        if pd and self.params.pulldown_r is None:
+            raise ParameterError("power-down needs pulldown_r in the loop parameters")
+        self.stopped = bool(pd)
 
         divided = []
         next_reference = 0
@@ -92,7 +103,7 @@ class TimeSteppedLoop:
             # constant-current interval up to it
             duration = stop - self.t
             if duration > 0:
-                interval = _Interval(self, preset, en)
+                interval = _Interval(self, preset, en, pd)
                 crossing = interval.crossing(duration, self._next_edge_phase - self.phase)
                 if crossing is not None:
                     interval.apply(crossing, self._next_edge_phase)
@@ -161,28 +172,31 @@ class _Interval:
     vctrl is a level, a ramp and a sum of decaying terms. With the pump on,
     the capacitors' mean voltage ramps with the current and their difference
     settles with l = 1/(R1 Cs), so vctrl(s) = A + B s + G exp(-l s). In preset
-    the source and its switch give two decays and no ramp. The converter
+    the source and its switch give two decays and no ramp, and so does the
+    pull-down in power-down, where the phase stands still. The converter
     follows vctrl through its pole w, which adds one more decaying term.
     """
 
-    def __init__(self, loop, preset, en):
+    def __init__(self, loop, preset, en, pd=False):
         params = loop.params
         self.loop = loop
         self.tuning = loop._tuning
+        self.stopped = bool(pd)
         x0 = loop.converter_voltage
 
         # pump current
         up, dn = params.pump_currents(x0)
         current = 0.0
-        if en and not preset:
+        if en and not preset and not pd:
             current = (up if loop.up else 0.0) - (dn if loop.dn else 0.0)
-        self.current, self.held = current, bool(preset)
+        self.current = current
+        self.held = (bool(preset), bool(pd)) if preset or pd else None
 
         # vctrl as level, ramp and decays
-        if preset:
-            level, self.rate = params.preset_v, 0.0
+        if self.held:
+            level, self.rate = held_network(params, *self.held)[0], 0.0
             decays = [(on_vctrl, rate) for _, on_vctrl, rate
-                      in preset_modes(params, loop.c1_voltage, loop.vctrl)]
+                      in held_modes(params, loop.c1_voltage, loop.vctrl, *self.held)]
         else:
             level, self.rate, decays = _pumped(params, loop.c1_voltage, loop.vctrl, current)
         decays = [(size, rate) for size, rate in decays if size]
@@ -240,6 +254,8 @@ class _Interval:
     def crossing(self, duration, remaining):
         """Time into the interval at which the phase has grown by remaining, or None."""
         self.phase_gain = 0.0
+        if self.stopped:
+            return None
         for start, stop, line in self.pieces(duration):
             step = self.phase_step(start, stop, line)
             if self.phase_gain + step >= remaining:
@@ -257,7 +273,8 @@ class _Interval:
         if phase is None:
             phase = loop.phase + self.phase_gain
         if self.held:
-            loop.c1_voltage, loop.vctrl = preset_response(loop.params, loop.c1_voltage, loop.vctrl, s)
+            loop.c1_voltage, loop.vctrl = held_response(loop.params, loop.c1_voltage, loop.vctrl, s,
+                                                        *self.held)
         else:
             loop.c1_voltage, loop.vctrl = filter_response(
                 loop.params.r1, loop.params.c1, loop.params.c2, loop.c1_voltage, loop.vctrl,
@@ -321,18 +338,41 @@ def filter_response(r1, c1, c2, c1_voltage, vctrl, current, duration):
     return mean - c2 / total * difference, mean + c1 / total * difference
 
 
-def preset_modes(params, c1_voltage, vctrl):
-    """The filter's decay towards the preset level as [(on C1, on vctrl, rate)].
+def held_network(params, preset, pd):
+    """The network that holds the filter in preset or power-down as (level, source, bridge).
 
-    The preset is a source of preset_v behind preset_r on vctrl, with its
-    switch (switch_r, None for none) across R1. An ideal preset (preset_r
-    None) has no modes: it holds both nodes at its level.
+    source is the conductance from vctrl to level (None for an ideal preset)
+    and bridge the conductance across R1. The preset is a source of preset_v
+    behind preset_r with its switch (switch_r) across R1, and power-down is
+    the start-up cell's pull-down (pulldown_r) from vctrl to ground. With
+    both asserted the two share vctrl.
     """
-    if params.preset_r is None:
+    bridge = 1 / params.r1
+    if preset and params.switch_r is not None:
+        bridge += 1 / params.switch_r
+    if preset and params.preset_r is None:
+        return params.preset_v, None, bridge
+    source, drive = 0.0, 0.0
+    if preset:
+        source += 1 / params.preset_r
+        drive += params.preset_v / params.preset_r
+    if pd:
+        if params.pulldown_r is None:
+            raise ParameterError("power-down needs pulldown_r in the loop parameters")
+        source += 1 / params.pulldown_r
+    if not source:
+        raise ValueError("neither preset nor power-down is asserted")
+    return drive / source, source, bridge
+
+
+def held_modes(params, c1_voltage, vctrl, preset=True, pd=False):
+    """The filter's decay towards the held level as [(on C1, on vctrl, rate)].
+
+    An ideal preset has no modes: it holds both nodes at its level.
+    """
+    level, source, bridge = held_network(params, preset, pd)
+    if source is None:
         return []
-    level = params.preset_v
-    source = 1 / params.preset_r
-    bridge = 1 / params.r1 + (1 / params.switch_r if params.switch_r is not None else 0.0)
     c1, c2 = params.c1, params.c2
     on_c1, on_vctrl = c1_voltage - level, vctrl - level
 
@@ -351,15 +391,26 @@ def preset_modes(params, c1_voltage, vctrl):
     return [(fast_size, fast_size * fast_ratio, fast), (slow_size, slow_size * slow_ratio, slow)]
 
 
-def preset_response(params, c1_voltage, vctrl, duration):
-    """Voltages on C1 and C2 after duration (a number or an array) with preset high."""
+def held_response(params, c1_voltage, vctrl, duration, preset=True, pd=False):
+    """Voltages on C1 and C2 after duration (a number or an array) in preset or power-down."""
+    level = held_network(params, preset, pd)[0]
     duration = np.asarray(duration, dtype=float)
-    c1_out = np.full(duration.shape, params.preset_v)
-    vctrl_out = np.full(duration.shape, params.preset_v)
-    for on_c1, on_vctrl, rate in preset_modes(params, c1_voltage, vctrl):
+    c1_out = np.full(duration.shape, level)
+    vctrl_out = np.full(duration.shape, level)
+    for on_c1, on_vctrl, rate in held_modes(params, c1_voltage, vctrl, preset, pd):
         decay = np.exp(-rate * duration)
         c1_out += on_c1 * decay
         vctrl_out += on_vctrl * decay
     if duration.ndim == 0:
         return float(c1_out), float(vctrl_out)
     return c1_out, vctrl_out
+
+
+def preset_response(params, c1_voltage, vctrl, duration):
+    """Voltages on C1 and C2 after duration (a number or an array) with preset high."""
+    return held_response(params, c1_voltage, vctrl, duration)
+
+
+def powerdown_response(params, c1_voltage, vctrl, duration):
+    """Voltages on C1 and C2 after duration (a number or an array) in power-down."""
+    return held_response(params, c1_voltage, vctrl, duration, preset=False, pd=True)
