@@ -59,9 +59,17 @@ xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0
 vlane vlane 0 {vdd}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 
-* The ring starts from a snapshot of its wanted cycle, as in the tuning runs, so it settles as fast.
+* The vco and its buffers start from the settled cycle of
+* benches/settled_cycle.sp, as in the tuning runs, here under the top's
+* instance xpll, so the ring settles as fast and ngspice finds an operating
+* point with the divider's power-down pull-downs in place.
 .ic v(xpll.vctrl)={vc} v(xpll.xcontrol.xlpf.vz)={vc}
-+ v(xpll.p0)=0 v(xpll.p4)=1 v(xpll.p1)=0 v(xpll.p5)=1 v(xpll.p2)=1 v(xpll.p6)=0 v(xpll.p3)=1 v(xpll.p7)=0
+.ic v(xpll.p0)=-0.0010 v(xpll.p1)=0.0013 v(xpll.p2)=0.3827 v(xpll.p3)=1.0434 v(xpll.p4)=1.0798 v(xpll.p5)=0.8939 v(xpll.p6)=0.2694 v(xpll.p7)=-0.0283
+.ic v(xpll.xvco.vring)=1.1140
+.ic v(xpll.xclock.xph0.a)=1.4277 v(xpll.xclock.xph1.a)=1.2743 v(xpll.xclock.xph2.a)=0.7505 v(xpll.xclock.xph3.a)=0.4845
+.ic v(xpll.xclock.xph4.a)=0.4972 v(xpll.xclock.xph5.a)=0.4848 v(xpll.xclock.xph6.a)=0.7909 v(xpll.xclock.xph7.a)=1.3813
+.ic v(xpll.xclock.xph0.b)=0.0048 v(xpll.xclock.xph1.b)=0.0238 v(xpll.xclock.xph2.b)=1.7615 v(xpll.xclock.xph3.b)=1.7810
+.ic v(xpll.xclock.xph4.b)=1.7832 v(xpll.xclock.xph5.b)=1.7003 v(xpll.xclock.xph6.b)=0.0993 v(xpll.xclock.xph7.b)=0.0040
 .options method=trap
 
 .control

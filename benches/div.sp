@@ -29,7 +29,7 @@ cw_clkdum clkdum 0 5f
 vclkdum clkdum clkx 0
 
 * devices under test
-xdiv clk n3 n2 n1 n0 fb vdd 0 div
+xdiv clk n3 n2 n1 n0 fb 0 vdd 0 div
 xdum clkx vdrv 0 div_dummy
 
 * fb load: the pfd's fb input is a refbuf copy, stood in for by a kit

@@ -38,6 +38,8 @@ xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 pd
 vlane vlane 0 {vdd}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 
-.ic v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1
+* Start from the settled cycle: from a bare start with the divider's
+* power-down pull-downs in place ngspice finds no operating point.
+.include settled_cycle.sp
 .options method=trap
 .end

@@ -31,10 +31,10 @@ xs7 outo vdd q7 vdd 0 sampler
 cr_outo outo 0 50f
 
 * aux loads: a divider clock input and wire
-xdiv aux vdd 0 0 0 fb vdd 0 div
+xdiv aux vdd 0 0 0 fb 0 vdd 0 div
 cw_fb fb 0 5f
 cw_aux aux 0 5f
-xdivo auxo vdd 0 0 0 fbo vdd 0 div
+xdivo auxo vdd 0 0 0 fbo 0 vdd 0 div
 cw_fbo fbo 0 5f
 cw_auxo auxo 0 5f
 
@@ -43,7 +43,7 @@ vcp cinp 0 pulse(0 {vring} 0 {edge} {edge} {0.5/freq-edge} {1/freq})
 vcn cinn 0 pulse({vring} 0 0 {edge} {edge} {0.5/freq-edge} {1/freq})
 xcin cinp cinn outc auxc pd vdd 0 phbuf
 cl_outc outc 0 62f
-xdivc auxc vdd 0 0 0 fbc vdd 0 div
+xdivc auxc vdd 0 0 0 fbc 0 vdd 0 div
 cw_fbc fbc 0 5f
 cw_auxc auxc 0 5f
 

@@ -51,9 +51,10 @@ xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 .ic v(xpll.xcontrol.xpfd.yu)={vdd*(1-held)} v(xpll.xcontrol.xpfd.yut)={vdd*(1-held)} v(xpll.xcontrol.xpfd.yui)={vdd*held}
 .ic v(xpll.xcontrol.xpfd.yd)={vdd} v(xpll.xcontrol.xpfd.ydt)={vdd} v(xpll.xcontrol.xpfd.ydi)=0
 
-* The keepers on qb in the monitor sampler and in the divider's flip-flops are
-* latches too, and are set the same way, all qb low with kept=0 and all high
-* with kept=1. The command bench runs each detector state with each of these.
+* The keeper on qb in the monitor sampler is a latch too, and is set the same
+* way, qb low with kept=0 and high with kept=1. The command bench runs each
+* detector state with each of these. The divider's flip-flops start from the
+* same levels, and pd then pulls each qb low.
 .param kept=0
 .ic v(xpll.xcontrol.xmonitor.qb)={vdd*kept} v(q)={vdd*(1-kept)}
 .ic v(xpll.xclock.xdiv.qb0)={vdd*kept} v(xpll.xclock.xdiv.q0)={vdd*(1-kept)}

@@ -31,6 +31,8 @@ croute5 ph5 0 50f
 croute6 ph6 0 50f
 croute7 ph7 0 50f
 
-.ic v(p0)=0 v(p4)=1 v(p1)=0 v(p5)=1
+* Start from the settled cycle: from a bare start with the divider's
+* power-down pull-downs in place ngspice finds no operating point.
+.include benches/settled_cycle.sp
 .options method=trap
 .end

@@ -4,12 +4,15 @@
 * while y is still precharged high, so only q and the fb inverter, both skewed
 * away from it, read qb. While the clock is held low, as in power-down,
 * nothing else drives qb, and a qb resting near mid-rail puts q's inverter and
-* the fb inverter into conduction (up to 43 uA at tt and -40 C), so a weak
-* inverter from q keeps it at its rail. The clock can stop in any state, so
+* the fb inverter into conduction (up to 43 uA at tt and -40 C), so pd holds
+* qb low, which leaves q and fb low. A keeper would do the same but makes a
+* running divider bistable at every flip-flop, and ngspice then finds no
+* operating point for the decks that hold it. The clock can stop in any state
+* before pd rises, so
 * every pfet that can then sit off with the whole supply across it is high-Vt,
 * widened where it drives an edge. At ss and 1.6 GHz this moves clock to fb
 * from 271 ps to 341 ps.
-.subckt div_ff d clk q qb vdd vss
+.subckt div_ff d clk q qb pd vdd vss
 xmp1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x nmos, two in series
 xmp2 x clk s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ matches data pmos
 xmn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
@@ -19,8 +22,7 @@ xmn3 s2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd
 xmp4 qb y vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 nf=1 $ one device, high Vt and 1.3x wide, off in power-down whenever qb is low
 xmn4 qb y s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two in series
 xmn5 s3 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ clocked foot
-xmpk qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ qb keeper, long and narrow, loses to xmn4 and xmn5
-xmnk qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ qb keeper, long and narrow, loses to xmp4
+xmpd qb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, holds qb low in power-down, where the clock is low and xmn5 off
 xmp5 q qb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ equal to nmos, low threshold; high Vt, off in power-down whenever q is low
 xmn6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ skewed low, ignores the qb dip
 cw_s1 s1 vss 1f
@@ -32,7 +34,7 @@ cw_qb qb vss 1f
 .ends div_ff
 
 * flip-flop with q = a & (b | c) merged into its first stage
-.subckt div_ffm a b c clk q qb vdd vss
+.subckt div_ffm a b c clk q qb pd vdd vss
 xmpa s1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as in div_ff
 xmpb s4 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 1.5x, stacked with c
 xmpc s1 c s4 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ 1.5x, stacked with b
@@ -46,8 +48,7 @@ xmn3 s2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd
 xmp4 qb y vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 nf=1 $ as in div_ff
 xmn4 qb y s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as in div_ff
 xmn5 s3 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as in div_ff
-xmpk qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as in div_ff
-xmnk qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as in div_ff
+xmpd qb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as in div_ff
 xmp5 q qb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as in div_ff
 xmn6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as in div_ff
 cw_s1 s1 vss 1f
@@ -66,7 +67,7 @@ cw_qb qb vss 1f
 * the even counts, so every start state reaches the N cycle within 13 clocks.
 * fb is taken from qb1 through two inverters, and no qb1 load depends on n,
 * so the clock-to-fb delay is the same for every N.
-.subckt div clk n3 n2 n1 n0 fb vdd vss
+.subckt div clk n3 n2 n1 n0 fb pd vdd vss
 
 * tap decode, n2 is not used
 * codes below 8 divide by 4 + n[1:0], codes from 8 up by 8
@@ -122,10 +123,10 @@ cw_g2 g2 vss 1f
 cw_d0 d0 vss 1f
 
 * johnson stages
-xff0 d0 clk q0 qb0 vdd vss div_ff
-xff1 q0 clk q1 qb1 vdd vss div_ff
-xff2 q1 q0 q2 clk q2 qb2 vdd vss div_ffm
-xff3 q2 clk q3 qb3 vdd vss div_ff
+xff0 d0 clk q0 qb0 pd vdd vss div_ff
+xff1 q0 clk q1 qb1 pd vdd vss div_ff
+xff2 q1 q0 q2 clk q2 qb2 pd vdd vss div_ffm
+xff3 q2 clk q3 qb3 pd vdd vss div_ff
 cw_q0 q0 vss 1f
 cw_q1 q1 vss 1f
 cw_q2 q2 vss 1f

@@ -48,7 +48,7 @@ xph6 p6 p2 ph6 aux6 pd vdd vss phbuf
 xph7 p7 p3 ph7 aux7 pd vdd vss phbuf
 
 * divider on phase 0, equal dummies on the others
-xdiv aux0 n3 n2 n1 n0 fb vdd vss div
+xdiv aux0 n3 n2 n1 n0 fb pd vdd vss div
 xdummy1 aux1 vdd vss div_dummy
 xdummy2 aux2 vdd vss div_dummy
 xdummy3 aux3 vdd vss div_dummy

@@ -387,16 +387,77 @@ the pump mirror carry no current, and the ring stops. In each phase buffer pd
 opens the feedback resistor's path and pulls the coupled node high, so the
 first inverter draws no current and the phase and the divider clock are held
 low. The phases and fb then stay low, lock reads 0, band and N hold, and the
-monitor holds as if it were off. The cells that change for power-down are the
-start-up cell, the phase buffers and the top's wiring; the vco, the pump and
-the filter do not.
+monitor holds as if it were off. The vco, the pump and the filter needed no
+change for power-down. The start-up cell holds the pull-down, each phase
+buffer has a switch in its feedback path, a pull-up on its coupled node and a
+high-Vt header, and the top routes pd to them. A weak keeper holds the
+monitor sampler's internal node and pd pulls the divider's, which would
+otherwise float with the reference held low. The divider and the reference buffer use high-Vt PMOS
+devices and the detector's dummy load sits on a high-Vt header, to cut their
+leakage when hot.
 
 Writing CTRL again with power_down clear (0x08 at N = 8) starts the sequence
 from preset, as after reset, from the cold filter that power-down leaves. The
 preset charges C1 and C2 as from reset, and the loop locks within 5 µs (lock
-time from a cold filter, model with the RTL's sequence). The reference may
-stop while the loop is powered down; the power-down current below is given
-with it held low.
+time from a cold filter, model with the RTL's sequence). In the logic bench
+the loop relocked 2.66 µs after the second write, with one sequence, at ss
+and ff (run G). The reference may stop while the loop is powered down, and
+the current below is given with it held low.
+
+.. list-table:: Power-down current, reference held low (run G)
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Total (µA)
+     - Analog (µA)
+     - Logic leakage (µA)
+   * - tt
+     - -40 °C
+     - 0.0021
+     - 0.00013
+     - 0.0020
+   * - tt
+     - 105 °C
+     - 1.368
+     - 0.725
+     - 0.643
+   * - ss_1v71_105c
+     - -40 °C
+     - 0.0010
+     - 0.00007
+     - 0.0009
+   * - ss_1v71_105c
+     - 105 °C
+     - 3.580
+     - 0.143
+     - 3.437
+   * - ff_1v89_m40c
+     - -40 °C
+     - 0.0041
+     - 0.0013
+     - 0.0028
+   * - ff_1v89_m40c
+     - 105 °C
+     - 9.349
+     - 4.022
+     - 5.327
+
+The row powerdown_current holds the total to 10 µA at each corner's process
+and supply, at -40 and 105 °C. The analog part is the top on transistors at
+its power-down operating point, the vco from its extraction and the other
+blocks from their schematics. The logic's part is the leakage of a Yosys
+synthesis of ``rtl/ctrl.sv`` (about 800 cells), each cell taken at its
+``cell_leakage_power`` in the kit's Liberty view nearest the corner. The
+routed netlist's clock-tree and hold buffers, taps and fill are not in that
+count. At ff and 105 °C the analog 4.02 µA splits into the vco (about 1.96),
+the detector (1.64), the start-up cell (0.157), the monitor sampler (0.104),
+the eight phase buffers (0.096), the divider (0.052), the pump (0.012) and the
+reference buffer (0.0003 µA).
+
+A reference that keeps running in power-down toggles the reference buffer,
+the detector and the monitor sampler, and the analog top then draws about 10
+to 38 µA, not counting the logic's clocks.
 
 Registers
 ---------
@@ -585,6 +646,18 @@ or its command where it appears.
        vco). The spacing bench ran 20 samples at tt and its nominal run at
        every corner
      - phase_spacing 5.14 ps worst at 777 to 814 MHz, no sample over 8 ps
+   * - G
+     - design runs on commit d715532, one corner each: the logic bench
+       (``python3 -m essaline.logicbench``), the flow bench (``python3 -m
+       essaline.flowbench``) and the powerdown bench at each corner
+     - logic bench 0 failures in 52 cases, flow rows met, powerdown_current
+       met, logic_power open
+
+Commit d715532 added power-down, the MONITOR register and the gated clocks,
+and changed the detector, reference buffer, divider, sampler, phase buffers
+and start-up cell for power-down. The logic, flow and power-down rows below
+come from run G on that commit. The other rows come from run A, on the cells
+before that change, and the next clean-clone run will replace both.
 
 The faults of run A include cp_reference_diode_wide, a pump fault that the
 bandwidth row catches at every corner (1.79, 1.56 and 1.93 MHz at tt, ss and
@@ -694,6 +767,15 @@ transient.
      - extracted, transistor run
      - A
      - met (judged at tt)
+   * - powerdown_current, worst of -40 and 105 °C (µA)
+     - ≤ 10 µA
+     - 1.37
+     - 3.58
+     - 9.35
+     - extracted vco at its operating point, other blocks schematic, logic
+       leakage from Liberty
+     - G
+     - met
    * - bandwidth, nearest a limit over N = 4 to 8
      - 3 to 5 MHz
      - 3.73
@@ -752,19 +834,19 @@ transient.
      - met
    * - logic_bench, failed cases
      - 0
-     - 0 of 38
+     - 0
      -
      - 
      - RTL in Verilator around the model
-     - A
+     - G
      - met
    * - monitor_cases, failed cases
      - 0
-     - 0 of 9
+     - 0
      -
      - 
      - RTL in Verilator
-     - A
+     - G
      - met
    * - reset_unknowns, unknown outputs after reset
      - 0
@@ -772,7 +854,7 @@ transient.
      -
      - 
      - RTL in Icarus
-     - A
+     - G
      - met
    * - flow_route, router violations
      - 0
@@ -780,7 +862,7 @@ transient.
      -
      - 
      - OpenROAD flow, sky130hd
-     - A
+     - G
      - met
    * - flow_antenna, antenna violations
      - 0
@@ -788,39 +870,39 @@ transient.
      -
      - 
      - OpenROAD flow, sky130hd
-     - A
+     - G
      - met
    * - flow_setup_slow, setup slack, 5 % derate
      - ≥ 0 ns
-     - 0.128 ns
+     - 0.005 ns
      -
      - 
      - OpenROAD flow, slow corner
-     - A
+     - G
      - met
    * - flow_hold_slow, hold slack, 5 % derate
      - ≥ 0 ns
-     - 0.150 ns
+     - 0.210 ns
      -
      - 
      - OpenROAD flow, slow corner
-     - A
+     - G
      - met
    * - flow_setup_fast, setup slack, 5 % derate
      - ≥ 0 ns
-     - 1.603 ns
+     - 1.547 ns
      -
      - 
      - OpenROAD flow, fast corner
-     - A
+     - G
      - met
    * - flow_hold_fast, hold slack, 5 % derate
      - ≥ 0 ns
-     - 0.072 ns
+     - 0.104 ns
      -
      - 
      - OpenROAD flow, fast corner
-     - A
+     - G
      - met
    * - vco_start, cycles from the common-mode state, worst band
      - ≥ 3 cycles
@@ -878,17 +960,20 @@ transient.
      - schematic, charge bench
      - A
      - met
-   * - logic_power, the logic's power at typical (own row)
+   * - logic_power, the logic's power at typical, locked state (own row)
      - ≤ 0.3 mW
-     - 2.10
+     - 0.425
      -
      - 
-     - routed layout, OpenROAD flow's estimate
-     - A
+     - routed layout, OpenROAD flow's estimate from a locked-state VCD
+     - G
      - open
 
 The logic rows run once, because no process corner bears on a Verilator or
-Icarus run, and the flow runs its own slow and fast corners. The power limit
+Icarus run, and the flow runs its own slow and fast corners. The logic bench
+of run G ran 52 cases, the monitor cases included. The flow's estimate with
+its default activity is 2.23 mW at typical (2.56 mW at the highest corner),
+against 0.425 mW from the locked state. The power limit
 applies at tt alone, and the figures at ss and ff are printed for reference.
 The mismatch run of the spacing bench runs at tt only.
 
@@ -1094,13 +1179,14 @@ nearest figures that a bench measured on its own.
      -
    * - logic
      - 0.3
-     - 2.10, over its line (own row logic_power, open)
-     - routed layout, the OpenROAD flow's estimate at typical with refi and fb
-       at 100 MHz and default activity, A
+     - 0.425 in the locked state, over its line (own row logic_power,
+       pending). 2.23 with the default activity
+     - routed layout, the OpenROAD flow's estimate at typical, from a VCD of
+       ctrl in lock at N = 8 with the monitor on, G
    * - total
      - 8.8 (limit 10)
-     - 6.04 on transistors, about 8.1 with the logic's 2.10
-     - extracted, lock bench transistor run, and the flow's estimate, A
+     - 6.04 on transistors, about 6.5 with the logic's 0.425
+     - extracted, lock bench transistor run, A, and the flow's estimate, G
 
 The phase buffers are now within their share of the budget, and the vco well
 under its own. The spacing bench, which holds the eight buffers with their
@@ -1108,7 +1194,9 @@ lane loads, the divider and its dummies, drew 3.36 to 3.50 mW from vdd and the
 lanes' supply over its 20 mismatch samples at tt (design run on commit
 6e725b6), against 4.6 to 5.0 mW with the previous buffer. The ring of commit
 1d1fe0b draws 1318 µA at 800 MHz at tt against 1242 µA for the previous
-ring, about 0.14 mW more.
+ring, about 0.14 mW more. With the power-down changes to the phase buffers
+and the divider, the spacing bench draws 3.70 mW at tt against 3.53 mW before
+(design runs on commit d715532 and before it).
 
 Jitter by source
 ~~~~~~~~~~~~~~~~
@@ -1202,13 +1290,23 @@ Known limitations
 The logic's power stands in the sign-off's pending list, and no release is
 cut while it does. The other items are limits of what was simulated.
 
-* The logic's power is 2.10 mW at typical in the OpenROAD flow's estimate
-  (run A), seven times the 0.3 mW that the plan's budget gives it. With every
-  data activity at zero it is still 1.50 mW (design failures, section "Logic
-  power over its budget line"), so the clock tree and the registers' clock
-  pins alone exceed the line. The whole IP comes to about 8.1 mW at tt
-  (6.04 mW on transistors in run A), under the 10 mW limit, but the own
-  row logic_power is open.
+* The logic's power is 0.425 mW at typical in the OpenROAD flow's estimate
+  from a locked-state VCD (run G), over the 0.3 mW that the plan's budget
+  gives it, and 2.23 mW with the flow's default activity. Of the 0.425 mW,
+  158 µW is logic cells, 90 µW the 17 flip-flops on fb, 56 µW the
+  flip-flops clocked once a block or less, 54 µW the clock-tree buffers,
+  21 µW the monitor's decision flip-flops, 17 µW each the hold buffers and
+  the block counter, and 16 µW the clock gates. The whole IP comes to about
+  6.5 mW at tt (6.04 mW on transistors in run A), under the 10 mW limit, but
+  the own row logic_power is open.
+* The power-down current at ff and 105 °C is 9.35 µA, which leaves 6.5 %
+  of the 10 µA limit. Its logic part counts only the cells of a synthesis of
+  the RTL, not the routed netlist's clock-tree and hold buffers, taps and
+  fill.
+* The lock, agreement, noise and ring benches have not run on the cells as
+  changed for power-down. The phase buffer, spacing and detector benches ran
+  on them at tt only and the divider at ss only (run notes, section
+  "Power-down and the logic's power").
 * Phase spacing is met with mismatch at tt alone. The worst adjacent
   spacing error over 20 mismatch samples is 5.14 ps against 8 ps, with none
   over and 2.16 ps rms for each spacing (run A). No mismatch samples were run

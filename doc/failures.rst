@@ -714,3 +714,62 @@ Noise sweep window missed the buffer's trip at ff
    The noise bench swept the first phase-buffer stage from 0.2 to 1.0 V, and
    at ff the new buffer's trip lay outside that window, so the bench
    failed. The stage is now swept over the whole supply (commit f4dfc3a).
+
+Monitor counts off where the logic changed its sampling rate
+   With the monitor summing the lock detector's differences, a window that
+   held a change between sampling every cycle and once a block read 6 to 14
+   edges off (1,042 for 1,030 edges with fb at 1.005 f_REF, logic bench on
+   the first gated RTL), because the samples' delay to the monitor differs
+   between the two rates. The monitor now samples the Gray count on its own at
+   every block's end and takes the difference a block later, so its windows
+   are whole blocks of samples at either rate.
+
+Register bank never reset in d_cosim
+   The gated register bank is reset by the synchronised reset, whose flip-flops
+   start at zero in a two-state simulator, so it never fell and the bank kept
+   N = 0 (the cosim check read n3 low). Every clock gate now also runs while
+   reset is held, so the reset branch is taken on a clock edge.
+
+Gray counter too slow for fb
+   Taking the counter's parity from its six bits put four XOR cells after the
+   flip-flops, and five bits missed fb's 2.5 ns by 0.234 ns at the slow
+   corner. A flip-flop now holds the parity, loaded with the parity of the
+   next code, so it also follows the code from any state within one edge.
+
+Loop outputs past their budget behind two gates
+   With preset, en and pd on the event-gated clock, refi reached them through
+   two gates and five buffers, and preset missed its 1 ns output budget by
+   0.164 ns at the slow corner. They are clocked one gate nearer refi.
+
+refi without a clock tree
+   Leaving refi's few ungated sinks without a tree, as fb has, made the skew
+   to the gated trees so large that hold repair added delay cells worth
+   55 µW and the locked-state figure rose to 0.424 mW. refi keeps its tree.
+
+Floating nodes in power-down
+   With the reference held low, the monitor sampler's qb and the divider's
+   flip-flops' qb float, and their output inverters drew 8.1 µA (sampler) and
+   up to 43 µA (divider at tt and -40 C); the operating point then depended on
+   gmin. The sampler now has a weak keeper on qb, and pd pulls each of the
+   divider's qb low. The phase buffers' off pfets leaked
+   2.7 µA each at ff and 105 C with their outputs low: xp1 sits on a high-Vt
+   header that pd turns off, and xp3 and xp4 are high-Vt. The detector's dummy
+   load got a high-Vt header and the reference buffer high-Vt pfets. ff at
+   105 C fell from 40.75 to 9.35 µA, of which the logic's leakage is 5.33 µA.
+
+Divider keepers left the loop decks without an operating point
+   Keepers on the divider's qb made every flip-flop a latch, and the lock
+   bench's fit deck, which starts the vco and its buffers bare, then went to
+   ngspice's transient operating point and sat there for minutes at tt. A
+   power-down pull-down on qb in their place still did it. The decks that hold
+   the vco with its buffers and divider (the lock bench's fit, the merge check)
+   now start from the settled cycle, as the spacing and model decks do, and
+   converge in about two seconds; the divider holds qb with pd alone.
+
+Settled cycle out of date after the buffer change
+   With the power-down devices the phase buffers' coupled nodes settle about
+   25 mV lower, so from the old snapshot they drifted for tens of ns, and the
+   agreement bench's tuning run at ss read the vco 0.012 % apart across its
+   window, over its 0.01 % check. The snapshot was taken again from an 80 ns
+   nominal spacing run at tt with the new buffers, at an instant where every
+   first-inverter output is within 100 mV of a rail.

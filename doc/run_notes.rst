@@ -3856,3 +3856,298 @@ The nominal error is 0.403 ps at tt, 1.70 ps at ss and 0.87 ps at ff (section
 "Nominal spacing error"). The mismatch samples were run at tt only, where the
 row applies. The split and the sensitivity table were not taken again on the
 new ring and buffer.
+
+Power-down and the logic's power
+--------------------------------
+
+Commit d715532 added power-down (CTRL bit 6 and the pd output), the MONITOR
+register at address 6 and seven clock gates to ctrl, and changed the analog
+cells for power-down. Every figure in this section is a design run on that
+commit, or on the working tree just before it where a figure is marked as
+before. The next clean-clone run will replace them.
+
+Cells changed for power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Change
+   * - startup
+     - pull-down on vctrl while pd is high
+   * - phbuf
+     - pd opens the feedback path and pulls the coupled node a high, xp1 on a
+       high-Vt header that pd turns off, xp3 and xp4 high-Vt
+   * - sampler
+     - weak keeper on qb
+   * - div
+     - pd pulls each qb low, high-Vt PMOS devices
+   * - pfd
+     - pd port, high-Vt header on the dummy load
+   * - refbuf
+     - high-Vt PMOS devices
+   * - top
+     - pd routed to the start-up cell, the phase buffers, the divider and the
+       detector
+
+The vco, the pump and the filter did not change. The sampler's keeper and the
+divider's pull-downs were needed because with the reference held low the
+internal nodes of the sampler and the divider floated, their output inverters drew current and the operating point
+depended on gmin. The high-Vt devices took ff at 105 °C from 40.75 to
+9.35 µA (design failures, section "Floating nodes in power-down").
+
+Power-down current
+~~~~~~~~~~~~~~~~~~
+
+The powerdown bench solves the top's operating point in power-down with the
+reference held low, on transistors, with the vco's extraction and the other
+blocks' schematics. It adds the logic's leakage, from a Yosys synthesis of
+``rtl/ctrl.sv`` (about 800 cells) with each cell's ``cell_leakage_power``
+taken from the kit's Liberty view nearest the corner. The routed netlist's
+clock-tree and hold buffers, taps and fill are not in that count. The row
+powerdown_current allows 10 µA at every corner at -40 and 105 °C.
+
+.. list-table:: powerdown bench, design runs on d715532 (µA)
+   :header-rows: 1
+
+   * - Corner
+     - current_ua, -40 / 105 °C
+     - analog_ua, -40 / 105 °C
+     - logic_leakage_ua, -40 / 105 °C
+   * - tt
+     - 0.0021 / 1.368
+     - 0.00013 / 0.725
+     - 0.0020 / 0.643
+   * - ss_1v71_105c
+     - 0.0010 / 3.580
+     - 0.00007 / 0.143
+     - 0.0009 / 3.437
+   * - ff_1v89_m40c
+     - 0.0041 / 9.349
+     - 0.0013 / 4.022
+     - 0.0028 / 5.327
+
+The worst point, ff at 105 °C, leaves 6.5 % of the limit. Its analog part
+splits by block as follows.
+
+.. list-table:: Analog power-down current by block, ff at 105 °C
+   :header-rows: 1
+
+   * - Block
+     - Current (µA)
+   * - vco
+     - about 1.96
+   * - pfd
+     - 1.64
+   * - startup
+     - 0.157
+   * - monitor sampler
+     - 0.104
+   * - eight phase buffers
+     - 0.096
+   * - div
+     - 0.052
+   * - cp
+     - 0.012
+   * - refbuf
+     - 0.0003
+
+With the reference running in power-down, the detector, the reference buffer
+and the monitor sampler keep toggling, and the analog top draws about 10 to
+38 µA. That figure leaves out the logic's clocks.
+
+Running mode on the changed cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shorter benches ran again on the changed cells, at the corners named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - d715532
+   * - spacing, worst over 20 samples
+     - tt
+     - 5.14 ps
+     - 5.54 ps
+   * - spacing, nominal run
+     - tt
+     - 0.40 ps
+     - 0.336 ps
+   * - spacing, rms per spacing
+     - tt
+     - 2.16 ps
+     - 2.01 ps
+   * - spacing bench power
+     - tt
+     - 3.53 mW
+     - 3.70 mW
+   * - phbuf delay_rise_ps / delay_fall_ps
+     - tt
+     - 153.5 / 140.4 ps
+     - 164.1 / 150.0 ps
+   * - phbuf duty cycle
+     - tt
+     -
+     - 48.87 %
+   * - pfd and cp net charge, slow / fast
+     - tt
+     - 91.1 / 88.1 %
+     - 91.09 / 88.08 %
+   * - sampler decision point
+     - tt
+     -
+     - moved by -0.62 ps
+   * - sampler wrong signs
+     - every corner
+     - 0
+     - 0
+   * - lane load against a sampler
+     - tt
+     - 3.05 %
+     - 2.84 %
+   * - clock to fb
+     - ss_1v71_105c
+     - 271 ps
+     - 341 ps
+
+The divider's clock to fb at ss grew by 70 ps with keepers and high-Vt devices
+(the keepers have since been replaced by pd pull-downs, which were not timed
+on the divider bench). In the Before column the spacing errors, the net charge and the lane
+load are from the clean-clone run on eb8c20a, and the power, the delays and
+clock to fb from design runs on the cells before the change.
+
+Logic bench
+~~~~~~~~~~~
+
+``python3 -m essaline.logicbench`` on the RTL of d715532 ran 52 cases with
+failures = 0, monitor_failures = 0 and unknown_outputs = 0, in 35.4 s of CPU
+(bench_cpu_s).
+
+.. list-table:: New cases
+   :header-rows: 1
+
+   * - Case
+     - Parameters
+     - Result
+   * - monitor turned on in lock
+     - ss, ff
+     - count 1,024, STATUS 0x01, lock held
+   * - power-down in lock, CTRL 0x48 for 20 µs, then 0x08
+     - ss, ff
+     - pd high 5 ns after the write, vctrl and C1 at 0.0 mV after 20 µs,
+       relock 2.66 µs after the second write with one sequence
+   * - monitor turned off and on again
+     - forced
+     - registers held over 3 windows, then 1,014 against 1,013.66 expected
+
+Lock times from reset release were 2.735 to 2.815 µs at ss and 2.655 to
+2.975 µs at ff over N = 4 to 8 (cold start), 2.655 µs with fb forced at
+f_REF and 1.46 µs with the band override.
+
+Two faults ran as patches on a copy. The refreshed logic_lock_window patch
+(lock window of 32 cycles) gave 10 failures, and the new
+logic_seq_gate_latch_high (the sequencer's clock gate built by hand with its
+latch open while refi is high) gave 27. Both were caught.
+
+The model bench at ss on d715532, with the RTL's sequence from a cold filter,
+gave a bandwidth of 3.23 MHz, peaking of 1.08 dB, 5.33 ps rms of jitter and a
+lock time of 2.715 µs.
+
+Flow
+~~~~
+
+``python3 -m essaline.flowbench`` on d715532 took 261 s of wall time and
+6.6 CPU-minutes. It builds the clock trees from clkbuf_4 alone, without dummy
+loads or insertion-delay balancing, and fb and sample_clock get no tree
+(``flow/README.rst``).
+
+.. list-table:: Flow bench, design run on d715532
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - route_violations, antenna_violations
+     - 0, 0
+   * - setup_slack_slow_ns, hold_slack_slow_ns
+     - 0.005, 0.210
+   * - setup_slack_fast_ns, hold_slack_fast_ns
+     - 1.547, 0.104
+   * - power_mw, typical, locked-state VCD
+     - 0.425
+   * - power_default_mw, power_default_max_mw
+     - 2.225, 2.558
+   * - annotated_rtl_pct, annotated_pct
+     - 1.44, 24.5
+   * - flops, clock_gates, flops_every_cycle
+     - 192, 7, 24
+   * - cell_count, area_um2, core_area_um2
+     - 1,125, 11,129, 32,619
+
+An OpenSTA report per instance on the same layout and VCD splits the
+0.425 mW.
+
+.. list-table:: Logic power in the locked state, typical
+   :header-rows: 1
+
+   * - Part
+     - Power (µW)
+   * - other logic cells
+     - 158
+   * - the 17 flip-flops on fb
+     - 90
+   * - flip-flops clocked once a block or less
+     - 56
+   * - clock-tree buffers
+     - 54
+   * - the monitor's decision flip-flops
+     - 21
+   * - hold buffers
+     - 17
+   * - block counter
+     - 17
+   * - clock gates
+     - 16
+
+Much of the other logic is the fb counter's next state and the reference
+watch's compare, which switch at 100 MHz, and the decision count.
+
+Attempts on logic_power
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Power at typical
+   * - 1
+     - the flow as first built, no clock gates
+     - 2.10 mW, default activity
+   * - 2
+     - clock gates, sampling once a block in lock, trees of clkbuf_8, q idle
+       in the VCD
+     - 0.400 mW, locked state
+   * - 3
+     - block counter merged with the reference count, a flip-flop for the
+       Gray parity, event-gated sequencer, trees of clkbuf_4, q drawn at
+       typical's decision offset (4.6 ps)
+     - 0.425 mW, locked state
+
+The second attempt left q idle in the VCD and the third draws it, so the
+monitor's decision count toggles only in the third and the two figures are
+not on the same activity. The row logic_power stays pending at 0.425 mW
+against 0.3 mW. With
+the lock bench's 6.04 mW at tt (run A) the IP comes to about 6.5 mW, under the
+10 mW limit.
+
+Not run
+~~~~~~~
+
+The lock, agreement, noise and ring benches have not run on the changed cells,
+and will first do so in the clean-clone run. The phase buffer, spacing and
+detector charge benches ran at tt only, and the divider at ss only. The
+powerdown bench has not run at the crossings of the specification's ranges.

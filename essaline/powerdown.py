@@ -273,7 +273,7 @@ def settled(held, kept):
     """A short transient from the operating point with the latches set, then released.
 
     held sets the detector's output latches (0 reset, 1 up held) and kept the
-    keepers of the monitor sampler and the divider (0 with qb low, 1 high).
+    keeper of the monitor sampler (0 with qb low, 1 high).
     """
     state = f"{held}{kept}"
     lines = [f"alterparam held={held}", f"alterparam kept={kept}", "reset", f"tran 10p {SETTLE_STOP:g} 0 10p",

@@ -40,10 +40,9 @@ export SETUP_SLACK_MARGIN = 0.05
 # up to two gate delays late, and the hold repair after the tree covers the
 # paths into them. The builder's own choice, clkbuf_16 with dummy loads,
 # spent half of the locked state's power in a design of under 200
-# flip-flops, so the tree is built from clkbuf_8 without dummy loads.
-# clkbuf_4 saves 46 uW more but slows the gated trees enough that the hold
-# repair on the register port leaves its read path 0.03 ns of setup slack at
-# the slow corner.
+# flip-flops, so the tree is built from clkbuf_4 without dummy loads. It
+# costs about 35 uW less than clkbuf_8 in the locked state, and leaves the
+# slow corner's setup slack near zero (0.005 ns on preset's output path).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
   -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_4
 

@@ -2,7 +2,7 @@
 source $::env(CTRL_PADDING)
 
 # fb and the monitor sampler's clock each reach a few flip-flops that run on
-# every cycle in lock. Trees of clkbuf_8 cost about 80 uW there, and fb's
+# every cycle in lock. Trees there cost about 80 uW (clkbuf_8), and fb's
 # input buffer and the sampler's clock gate drive those flip-flops within the
 # slew and capacitance limits without one. A name that is missing stops the
 # flow, so that a renamed net can't quietly get its tree back.

@@ -223,7 +223,9 @@ def test_deck_is_plain():
                                            ("noise_ring.sp", "benches/settled_cycle.sp"),
                                            ("model_vco.sp", "benches/settled_cycle.sp"),
                                            ("agree_tuning.sp", "settled_cycle.sp"),
-                                           ("model_pfd.sp", "settled_cycle.sp")])
+                                           ("model_pfd.sp", "settled_cycle.sp"),
+                                           ("lock_fit.sp", "settled_cycle.sp"),
+                                           ("vco_merge.sp", "benches/settled_cycle.sp")])
 def test_vco_decks_start_from_the_one_settled_cycle(deck, include):
     text = (ROOT / "benches" / deck).read_text()
     assert f".include {include}\n" in text
@@ -347,3 +349,14 @@ def test_bench_error_is_reported(monkeypatch, capsys):
     monkeypatch.setattr(spacing.spice, "Corner", broken)
     assert spacing.main([]) == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("deck", ["lock_held.sp", "agree_step.sp"])
+def test_top_decks_start_from_the_settled_cycle_under_their_top(deck):
+    snapshot = (ROOT / "benches" / "settled_cycle.sp").read_text()
+    held = (ROOT / "benches" / deck).read_text()
+    cycle = re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(
+        line for line in snapshot.splitlines() if line.startswith(".ic ")))
+    under_top = dict(re.findall(r"v\(xpll\.([^)]+)\)=(\S+)", " ".join(
+        line for line in held.splitlines() if line.startswith(".ic "))))
+    assert cycle and all(under_top.get(node) == value for node, value in cycle)

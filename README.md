@@ -35,10 +35,14 @@ drawn block diagram (`doc/block_diagram.png`).
 The table gives each row of the specification at its worst corner. "Extracted"
 means the drawn vco's extraction (capacitance only) with every other block on
 its schematic and estimated wire loads, and "model" the loop model fitted at the
-corner from those blocks. Every figure comes from the clean-clone `.ci/run` on
+corner from those blocks. Most figures come from the clean-clone `.ci/run` on
 commit eb8c20a, which runs both configurations (`essaline.toml` and
-`vco.toml`). Jitter is an estimate from simulated sensitivities and device
-noise.
+`vco.toml`). Commit d715532 added power-down, the monitor enable and the gated
+clocks, and changed the detector, reference buffer, divider, sampler, phase
+buffers and start-up cell for power-down. The rows it touches carry figures
+from design runs on d715532, marked "design run", until the next clean-clone
+run replaces them. The other figures are from the cells before that change.
+Jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | Worst figure (corner) | Source | Status |
 |---|---|---|---|---|
@@ -49,17 +53,19 @@ noise.
 | lock_typical, lock_every_corner | locked | locked at every corner | extracted, lock bench | met |
 | static_phase_error | ±150 ps | 3.8 ps (ff) | extracted, settling run | met |
 | reference_spur (stretch -35 dBc) | ≤ -32 dBc | -65.9 dBc (ss) | extracted, transistor run | met |
-| power | ≤ 10 mW at tt | 6.04 mW (tt), about 8.1 mW with the logic's 2.10 mW | extracted, transistor run | met |
+| power | ≤ 10 mW at tt | 6.04 mW (tt), about 6.5 mW with the logic's 0.425 mW | extracted, transistor run, with the logic from the flow's design run | met |
+| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.35 µA (ff, 105 °C) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, design run | met |
 | bandwidth | 3 to 5 MHz | 3.23 MHz (ss), 4.53 MHz (ff) | model | met |
 | peaking | ≤ 2 dB | 1.30 dB (ff) | model | met |
 | jitter (stretch 7 ps) | ≤ 10 ps rms | 5.57 ps (tt) | model, estimate | met |
 | lock_time | ≤ 5 µs | 3.33 µs (ff) | model with the RTL's sequence | met |
 | model_agreement | ≤ 20 % | 3.11 % (tt) | model against extracted | met |
 | sampler_sign | 0 | 0 | schematic, sampler bench | met |
-| logic_bench, reset_unknowns | 0, 0 | 0 of 47, 0 | RTL in Verilator and Icarus | met |
-| monitor_cases | 0 | 0 | RTL in Verilator | met |
-| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.072 ns (hold, fast) | routed layout, OpenROAD flow on sky130hd | met |
-| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 2.10 mW (typical) | routed layout, the flow's estimate | unmet, pending |
+| logic_bench, reset_unknowns | 0, 0 | 0 of 52, 0 | RTL in Verilator and Icarus, design run | met |
+| monitor_cases | 0 | 0 | RTL in Verilator, design run | met |
+| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.005 ns (setup, slow) | routed layout, OpenROAD flow on sky130hd, design run | met |
+| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 0.425 mW (typical, locked state) | routed layout, the flow's estimate from a locked-state VCD, design run | unmet, pending |
+| logic power at the default activity (printed beside logic_power) | | 2.23 mW (typical) | routed layout, the flow's estimate, design run | |
 | vco_start | ≥ 3 cycles | 9 cycles (ss) | extracted, start bench | met |
 | ring_common_mode_start (own row) | ≥ 3 cycles | 3 cycles (every corner) | extracted, ringstart bench | met |
 | preset_cold_sag (own row) | ≤ 5 mV | 0.37 mV (ss) | schematic, startup bench | met |
@@ -105,29 +111,63 @@ estimated wire load on every net.
 | pfd | a refbuf copy on fb with a gate-load dummy, then a TSPC phase-frequency detector whose up and dn hold until the reset (pulses about 240 ps at tt, 300 ps at ss) |
 | cp | current-steering pump with a dump node held at vctrl by a follower, and half-size dummy switches |
 | lpf | R1 = 14.7 kohm (11/3 R2 units: three in series, then one in parallel with two in series), C1 = 23.75 pF, C2 = 0.3 pF, on cap_mim_m3_1, and a switch across R1 while preset is high |
-| startup | a kit-resistor divider and a slowly released pass switch that hold vctrl at VDD/2 during preset, from a cold filter within 0.4 mV by the first count window; no current once released |
+| startup | a kit-resistor divider and a slowly released pass switch that hold vctrl at VDD/2 during preset, from a cold filter within 0.4 mV by the first count window; no current once released, and a pull-down on vctrl while pd is high |
 | sampler | TSPC flip-flop, the lane sampler and the monitor's phase sampler |
 | sampler_load | the sampler's four clocked devices, the lane load in every bench that needs the phase buffers' load but not the lanes' outputs (clock charge per edge within 3.3 % of a sampler's at every corner) |
 
 The control logic `ctrl` (`rtl/ctrl.sv`, SystemVerilog) holds preset for 16
 reference cycles, searches the band in three binary steps of 40 cycles, closes
-the loop and declares lock when the running difference of reference cycles and
-divided edges has stayed within ±1 for 128 cycles. A Gray counter clocked by fb
-counts the divided edges, and a second fb-domain counter drops lock when the
-reference stops. Its ports, registers and sequence are in `rtl/README.rst`. A
-free-running monitor counts divided edges and sums the monitor sampler's
-decisions over windows of 1,024 reference cycles, and holds each window's
-count, flags and phase sum in FREQ_LO, FREQ_HI, PHASE and STATUS until the next
-window ends.
+the loop and declares lock at the end of a block of eight cycles once the
+running difference of reference cycles and divided edges has stayed within ±1
+for 128 cycles. A Gray counter clocked by fb counts the divided edges, and a
+second fb-domain counter drops lock when the reference stops. In lock the
+count is sampled once a block, and seven clock gates (the kit's dlclkp) stop
+the clocks of everything that has nothing to do, because the logic's power is
+almost all clock power. The host reaches seven registers over a small
+register port: CTRL, STATUS, BAND, the monitor's FREQ_LO, FREQ_HI and PHASE,
+and MONITOR at address 6. The ports, the register map and the sequence are in
+`rtl/README.rst` and in the datasheet.
+
+The monitor is off after reset. Writing 0x01 to MONITOR turns it on without
+disturbing the loop. It then counts divided edges and sums the monitor
+sampler's decisions over windows of 1,024 reference cycles, and holds each
+window's count, flags and phase sum in FREQ_LO, FREQ_HI, PHASE and STATUS
+until the next window ends. Writing 0x00 stops its clocks, and its registers
+hold.
+
+Setting CTRL bit 6 (0x48 at N = 8) powers the loop down. The logic raises pd
+half a reference cycle after the write, and pd pulls vctrl to 0 V, so the
+converter, the ring and the pump carry no current. It also turns the phase
+buffers off with their outputs low. Writing CTRL with bit 6 clear (0x08)
+starts the sequence from preset. In the logic bench (design run) pd rose
+5 ns after the write, vctrl and C1 were at 0.0 mV after 20 µs, and lock came
+back 2.66 µs after the second write. The supply current in power-down is the
+row powerdown_current, worst at ff and 105 °C.
 
 The logic goes through the stock OpenROAD flow on sky130hd with `make flow`
-(`flow/run.sh`, described in `flow/README.rst`), in 199 s in the clean-clone
-run on commit eb8c20a. It gave 939 cells in
-9,797 µm² of cells on a 28,011 µm² core, no router or antenna violation, and a
-worst slack of 0.072 ns (hold at the fast corner) with a 5 % derate. The flow
-estimates the logic's power at 2.10 mW at typical with refi and fb at 100 MHz,
-against the 0.3 mW line of the power budget, so that own row is open. With the
-lock bench's 6.04 mW at tt the IP comes to about 8.1 mW, under the 10 mW limit.
+(`flow/run.sh`, described in `flow/README.rst`). The design run on commit
+d715532 (`python3 -m essaline.flowbench`, 261 s) gave the figures below, with
+a 5 % derate and no router or antenna violation.
+
+| Flow figure | Design run, d715532 |
+|---|---|
+| cells | 1,125 |
+| cell area | 11,129 µm² |
+| core area | 32,619 µm² |
+| flip-flops | 192 |
+| clock gates | 7 |
+| flip-flops clocked every cycle in lock | 24 |
+| worst slack | 0.005 ns (setup, slow) |
+| power at typical, locked state | 0.425 mW |
+| power at typical, default activity | 2.23 mW |
+| pins annotated from the locked-state VCD | 24.5 % |
+
+The locked-state figure takes its activity from a VCD of ctrl in lock with the
+monitor on, which the logic bench writes. It is still over the 0.3 mW line of
+the power budget, so the own row logic_power stays pending. The default
+activity takes every gate's enable as high half the time and gives the higher
+figure. With the lock bench's 6.04 mW at tt the IP comes to about 6.5 mW,
+under the 10 mW limit.
 
 The loop model (`essaline/model/`) has a time-stepped view, exact between
 detector and divider events, and a phase-domain view in python-control. Both
@@ -180,8 +220,10 @@ noise (`doc/phase_noise.rst`).
 | ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | extracted vco, ringstart bench |
 | merged against unmerged vco, frequency and current (%) | 0.00003 | 0.00003 | 0.0029 | 0.1 (own row) | extracted vco, merge bench |
 | sampler_load against a sampler, clock charge per edge (%) | 3.05 | 3.27 | 2.91 | 5 (own row) | schematic, sampler_load bench |
-| logic bench failures / cases, monitor failures, reset unknowns | 0 / 47, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus |
-| logic power at typical (mW) | 2.10 | | | 0.3 (own row) | routed layout, the flow's estimate |
+| logic bench failures / cases, monitor failures, reset unknowns | 0 / 52, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus, design run on d715532 |
+| logic power at typical, locked state (mW) | 0.425 | | | 0.3 (own row) | routed layout, the flow's estimate, design run on d715532 |
+| logic power at typical, default activity (mW) | 2.23 | | | | routed layout, the flow's estimate, design run on d715532 |
+| power-down current at -40 / 105 °C (µA) | 0.0021 / 1.37 | 0.0010 / 3.58 | 0.0041 / 9.35 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench, design runs on d715532 |
 
 The phase at the step is checked against the transistor loop's own lock phase,
 the static phase error that the pump's mismatch leaves across R1 (the absolute
@@ -222,6 +264,10 @@ charge -137 % at ff), the pump's reference diode drawn twice as wide
 gate on its drain in the layout (LVS, in the vco's configuration). The pump fault
 reruns the model bench at every corner and runs in CI, because the whole run
 stays well inside its 200 CPU-minutes with it.
+Commit d715532 adds a fifth on the logic, the sequencer's clock gate built by
+hand with its latch open while refi is high. The logic bench caught it with
+27 failures, and the refreshed lock-window patch with 10 (design runs on a
+copy).
 
 `doc/lock_transient.png` is the whole loop on transistors with the extracted
 vco at tt (`make lock-full` on a fresh clone of commit dd1a5cf): preset band 7,
