@@ -40,6 +40,15 @@ xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane vlane vlane 0 lanes
 .ic v(p0)=0 v(p4)={start_v} v(p1)={0.3*start_v} v(p5)={0.7*start_v} v(p2)={0.7*start_v} v(p6)={0.3*start_v}
 + v(p3)={start_v} v(p7)=0 v(xvco.vring)={start_v}
 
+* The phase buffers' coupled nodes and first inverter outputs start as in the
+* settled cycle (benches/settled_cycle.sp). Left to the operating point with
+* the divider's power-down pull-downs in place, the run at ss went to ngspice's
+* transient operating point and did not finish in 20 minutes.
+.ic v(xclock.xph0.a)=1.4277 v(xclock.xph1.a)=1.2743 v(xclock.xph2.a)=0.7505 v(xclock.xph3.a)=0.4845
+.ic v(xclock.xph4.a)=0.4972 v(xclock.xph5.a)=0.4848 v(xclock.xph6.a)=0.7909 v(xclock.xph7.a)=1.3813
+.ic v(xclock.xph0.b)=0.0048 v(xclock.xph1.b)=0.0238 v(xclock.xph2.b)=1.7615 v(xclock.xph3.b)=1.7810
+.ic v(xclock.xph4.b)=1.7832 v(xclock.xph5.b)=1.7003 v(xclock.xph6.b)=0.0993 v(xclock.xph7.b)=0.0040
+
 * KLU finds the operating point with vring held where SPARSE needs gmin stepping.
 .options method=trap klu
 .end

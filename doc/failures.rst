@@ -764,7 +764,11 @@ Divider keepers left the loop decks without an operating point
    power-down pull-down on qb in their place still did it. The decks that hold
    the vco with its buffers and divider (the lock bench's fit, the merge check)
    now start from the settled cycle, as the spacing and model decks do, and
-   converge in about two seconds; the divider holds qb with pd alone.
+   converge in about two seconds; the divider holds qb with pd alone. The ring
+   bench, which keeps its own scaled start of the ring, stalled the same way at
+   ss in a clean-clone run (no result in 20 minutes). It now also starts the
+   phase buffers' coupled nodes and first inverter outputs as in the settled
+   cycle, and ran its 16 points at ss in under two minutes.
 
 Settled cycle out of date after the buffer change
    With the power-down devices the phase buffers' coupled nodes settle about
