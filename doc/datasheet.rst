@@ -313,8 +313,8 @@ so the logic leaves reset on the second refi edge after rst_n rises. rst_n
 needs no extra hold after power-up. From a cold filter (C1 = C2 = 0 V at
 reset release) the preset brings C1 within 1 mV of its level in 0.09 to
 0.22 µs and holds vctrl within 5 mV of it through every count window of the
-search (row preset_cold_sag, 0.37 mV worst over the corners and the
-crossings, run E).
+search (row preset_cold_sag, 0.37 mV worst over the corners in run A, and
+met at every crossing in run E).
 
 The preset level lies within -8.5 to +10.5 mV of VDD/2 (0.901 V at tt). The startup
 bench of run A puts it 0.8 mV above VDD/2 at tt, 3.8 mV above at ss and
@@ -345,7 +345,7 @@ After reset the sequence runs without help from the host:
 The shortest lock time this sequence allows is 2.64 µs. In the lock bench's
 settling run (the logic in Verilator through d_cosim, every control block on
 transistors and a stand-in fitted at 11 points of the extracted vco) lock was
-declared 2.65 µs after reset release at all three corners (run A).
+declared 2.71 µs after reset release at all three corners (run A).
 
 With the band override enabled (CTRL bit 4) the search is skipped and the code
 written to BAND is used from the start of preset. A write to CTRL starts the
@@ -401,10 +401,10 @@ from preset, as after reset, from the cold filter that power-down leaves. The
 preset charges C1 and C2 as from reset, and the loop locks within 5 µs (lock
 time from a cold filter, model with the RTL's sequence). In the logic bench
 the loop relocked 2.66 µs after the second write, with one sequence, at ss
-and ff (run G). The reference may stop while the loop is powered down, and
+and ff (run A). The reference may stop while the loop is powered down, and
 the current below is given with it held low.
 
-.. list-table:: Power-down current, reference held low (run G)
+.. list-table:: Power-down current, reference held low (run A)
    :header-rows: 1
 
    * - Corner
@@ -419,29 +419,29 @@ the current below is given with it held low.
      - 0.0020
    * - tt
      - 105 °C
-     - 1.368
-     - 0.725
-     - 0.643
+     - 1.351
+     - 0.701
+     - 0.650
    * - ss_1v71_105c
      - -40 °C
      - 0.0010
-     - 0.00007
-     - 0.0009
+     - 0.00006
+     - 0.0010
    * - ss_1v71_105c
      - 105 °C
-     - 3.580
-     - 0.143
-     - 3.437
+     - 3.602
+     - 0.140
+     - 3.462
    * - ff_1v89_m40c
      - -40 °C
-     - 0.0041
-     - 0.0013
+     - 0.0040
+     - 0.0012
      - 0.0028
    * - ff_1v89_m40c
      - 105 °C
-     - 9.349
-     - 4.022
-     - 5.327
+     - 9.208
+     - 3.838
+     - 5.370
 
 The row powerdown_current holds the total to 10 µA at each corner's process
 and supply, at -40 and 105 °C. The analog part is the top on transistors at
@@ -450,14 +450,16 @@ blocks from their schematics. The logic's part is the leakage of a Yosys
 synthesis of ``rtl/ctrl.sv`` (about 800 cells), each cell taken at its
 ``cell_leakage_power`` in the kit's Liberty view nearest the corner. The
 routed netlist's clock-tree and hold buffers, taps and fill are not in that
-count. At ff and 105 °C the analog 4.02 µA splits into the vco (about 1.96),
-the detector (1.64), the start-up cell (0.157), the monitor sampler (0.104),
-the eight phase buffers (0.096), the divider (0.052), the pump (0.012) and the
+count. No run of the present cells splits the analog part by block. In
+run G, with the divider's keepers that pd pull-downs have since replaced, the
+analog 4.02 µA at ff and 105 °C split into the vco (about 1.96), the detector
+(1.64), the start-up cell (0.157), the monitor sampler (0.104), the eight
+phase buffers (0.096), the divider (0.052), the pump (0.012) and the
 reference buffer (0.0003 µA).
 
 A reference that keeps running in power-down toggles the reference buffer,
-the detector and the monitor sampler, and the analog top then draws about 10
-to 38 µA, not counting the logic's clocks.
+the detector and the monitor sampler, and the analog top then draws 11.4 to
+17.6 µA over the six points of run A, not counting the logic's clocks.
 
 Registers
 ---------
@@ -610,7 +612,7 @@ The command benches read the extraction with its exact parallel devices
 merged. Transistors of one model and size with the same gate, bulk and pair
 of drain and source become one instance with m and mult set to their count,
 and their junction areas and perimeters are averaged, which takes the vco
-from 345 transistors to 50. The kit scales its mismatch as
+from 361 transistors to 58. The kit scales its mismatch as
 1/sqrt(l·w·mult), so a merged device draws the combined mismatch of the
 devices it replaces. The own row vco_merge_agreement holds the merged vco to
 the unmerged one. In every bench that loads the phase buffers the lane
@@ -626,11 +628,11 @@ or its command where it appears.
      - Command
      - Result
    * - A
-     - ``.ci/run`` on a fresh clone of commit eb8c20a (empty HOME, CI=true,
-       8 cores), on the present ring and phase buffer
-     - essaline SIGNOFF OPEN (spec 31 of 32 items, logic_power pending;
-       faults 3 of 3 caught), vco SIGNOFF PASS. 21 min 6 s of wall time,
-       82.5 CPU-minutes
+     - ``.ci/run`` on a fresh clone of commit 4d45f26 (empty HOME, CI=true,
+       8 cores, nothing else simulating), on the cells with power-down
+     - essaline SIGNOFF OPEN (spec 32 of 33 items, logic_power pending;
+       faults 4 of 4 caught), vco SIGNOFF PASS. 23 min 34 s of wall time,
+       89.8 CPU-minutes
    * - B
      - ``make lock-full`` at tt on a fresh clone of commit dd1a5cf
        (extracted vco, one core)
@@ -647,21 +649,17 @@ or its command where it appears.
        every corner
      - phase_spacing 5.14 ps worst at 777 to 814 MHz, no sample over 8 ps
    * - G
-     - design runs on commit d715532, one corner each: the logic bench
-       (``python3 -m essaline.logicbench``), the flow bench (``python3 -m
-       essaline.flowbench``) and the powerdown bench at each corner
-     - logic bench 0 failures in 52 cases, flow rows met, powerdown_current
-       met, logic_power open
+     - design runs on commit d715532, one corner each: the powerdown bench at
+       each corner with the analog current split by block, and the spacing
+       and phase buffer benches at tt
+     - powerdown_current met, 9.35 µA at ff and 105 °C
 
-Commit d715532 added power-down, the MONITOR register and the gated clocks,
-and changed the detector, reference buffer, divider, sampler, phase buffers
-and start-up cell for power-down. The logic, flow and power-down rows below
-come from run G on that commit. The other rows come from run A, on the cells
-before that change, and the next clean-clone run will replace both.
+The previous clean-clone run, on commit eb8c20a before the power-down
+changes, ended the same way in 21 min 6 s and 82.5 CPU-minutes.
 
 The faults of run A include cp_reference_diode_wide, a pump fault that the
-bandwidth row catches at every corner (1.79, 1.56 and 1.93 MHz at tt, ss and
-ff). It runs in CI with the other two and not only in the release check.
+bandwidth row catches at every corner (1.55 MHz at ss, none above 1.92 MHz).
+It runs in CI with the other three and not only in the release check.
 
 Jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -681,31 +679,31 @@ transient.
      - Status
    * - range_low, band 0 at vctrl = 0.70 V
      - ≤ 400 MHz
-     - 326
-     - 325
-     - 318
+     - 327
+     - 324
+     - 319
      - extracted, ring bench
      - A
      - met
    * - range_high, band 7 at vctrl = 1.20 V
      - ≥ 800 MHz
-     - 1280
-     - 1020
-     - 1560
+     - 1275
+     - 1015
+     - 1554
      - extracted, ring bench
      - A
      - met
    * - band_overlap, smallest of adjacent bands
      - ≥ 5 %
      - 126
-     - 87
+     - 86
      - 172
      - extracted, ring bench
      - A
      - met
    * - phase_spacing, worst adjacent error over 20 mismatch samples
      - ≤ 8 ps
-     - 5.14
+     - 5.69
      - not run
      - not run
      - extracted, spacing bench
@@ -713,7 +711,7 @@ transient.
      - met
    * - phase_spacing_nominal, worst adjacent error without mismatch (own row)
      - ≤ 1 ps at tt
-     - 0.40
+     - 0.417
      - not run
      - not run
      - extracted, spacing bench
@@ -737,90 +735,90 @@ transient.
      - met
    * - static_phase_error
      - ±150 ps
-     - 2.0
-     - 0.1
-     - 3.8
+     - 1.3
+     - 2.8
+     - 3.4
      - extracted, settling run
      - A
      - met
    * - reference_spur
      - ≤ -32 dBc
-     - -76.3
-     - -65.9
-     - -69.2
+     - -78.2
+     - -69.0
+     - -68.5
      - extracted, transistor run
      - A
      - met
    * - reference_spur_stretch
      - ≤ -35 dBc
-     - -76.3
-     - -65.9
-     - -69.2
+     - -78.2
+     - -69.0
+     - -68.5
      - extracted, transistor run
      - A
      - stretch, met
    * - power, buffers loaded
      - ≤ 10 mW at tt
-     - 6.04
-     - 5.82
-     - 6.69
+     - 6.23
+     - 6.00
+     - 6.86
      - extracted, transistor run
      - A
      - met (judged at tt)
    * - powerdown_current, worst of -40 and 105 °C (µA)
      - ≤ 10 µA
-     - 1.37
-     - 3.58
-     - 9.35
+     - 1.35
+     - 3.60
+     - 9.21
      - extracted vco at its operating point, other blocks schematic, logic
        leakage from Liberty
-     - G
+     - A
      - met
    * - bandwidth, nearest a limit over N = 4 to 8
      - 3 to 5 MHz
-     - 3.73
-     - 3.23
-     - 4.53
+     - 3.72
+     - 3.22
+     - 4.51
      - model
      - A
      - met
    * - peaking, worst over N
      - ≤ 2 dB
      - 1.11
-     - 1.08
+     - 1.07
      - 1.30
      - model
      - A
      - met
    * - jitter, 10 kHz to 50 MHz, estimate
      - ≤ 10 ps rms
-     - 5.57
-     - 5.35
-     - 4.76
+     - 5.45
+     - 5.25
+     - 4.64
      - model with simulated noise
      - A
      - met
    * - jitter_stretch, estimate
      - ≤ 7 ps rms
-     - 5.57
-     - 5.35
-     - 4.76
+     - 5.45
+     - 5.25
+     - 4.64
      - model with simulated noise
      - A
      - stretch, met
    * - lock_time from reset release, worst over N
      - ≤ 5 µs
-     - 3.03
-     - 2.68
-     - 3.33
+     - 3.04
+     - 2.72
+     - 3.36
      - model with the RTL's sequence, from a cold filter
      - A
      - met
    * - model_agreement after a 1 % reference step
      - ≤ 20 %
-     - 3.11
-     - 1.96
-     - 1.93
+     - 2.68
+     - 2.28
+     - 2.43
      - model against extracted, agreement bench
      - A
      - met
@@ -838,7 +836,7 @@ transient.
      -
      - 
      - RTL in Verilator around the model
-     - G
+     - A
      - met
    * - monitor_cases, failed cases
      - 0
@@ -846,7 +844,7 @@ transient.
      -
      - 
      - RTL in Verilator
-     - G
+     - A
      - met
    * - reset_unknowns, unknown outputs after reset
      - 0
@@ -854,7 +852,7 @@ transient.
      -
      - 
      - RTL in Icarus
-     - G
+     - A
      - met
    * - flow_route, router violations
      - 0
@@ -862,7 +860,7 @@ transient.
      -
      - 
      - OpenROAD flow, sky130hd
-     - G
+     - A
      - met
    * - flow_antenna, antenna violations
      - 0
@@ -870,7 +868,7 @@ transient.
      -
      - 
      - OpenROAD flow, sky130hd
-     - G
+     - A
      - met
    * - flow_setup_slow, setup slack, 5 % derate
      - ≥ 0 ns
@@ -878,7 +876,7 @@ transient.
      -
      - 
      - OpenROAD flow, slow corner
-     - G
+     - A
      - met
    * - flow_hold_slow, hold slack, 5 % derate
      - ≥ 0 ns
@@ -886,7 +884,7 @@ transient.
      -
      - 
      - OpenROAD flow, slow corner
-     - G
+     - A
      - met
    * - flow_setup_fast, setup slack, 5 % derate
      - ≥ 0 ns
@@ -894,7 +892,7 @@ transient.
      -
      - 
      - OpenROAD flow, fast corner
-     - G
+     - A
      - met
    * - flow_hold_fast, hold slack, 5 % derate
      - ≥ 0 ns
@@ -902,7 +900,7 @@ transient.
      -
      - 
      - OpenROAD flow, fast corner
-     - G
+     - A
      - met
    * - vco_start, cycles from the common-mode state, worst band
      - ≥ 3 cycles
@@ -932,15 +930,15 @@ transient.
      - ≤ 0.1 %
      - 0.00003
      - 0.00003
-     - 0.0029
+     - 0.00003
      - extracted, merge bench
      - A
      - met
    * - lane_load_charge, lane load against a sampler (own row)
      - ≤ 5 %
-     - 3.05
-     - 3.27
-     - 2.91
+     - 2.84
+     - 3.14
+     - 2.64
      - schematic, lane load bench
      - A
      - met
@@ -966,22 +964,22 @@ transient.
      -
      - 
      - routed layout, OpenROAD flow's estimate from a locked-state VCD
-     - G
+     - A
      - open
 
 The logic rows run once, because no process corner bears on a Verilator or
 Icarus run, and the flow runs its own slow and fast corners. The logic bench
-of run G ran 52 cases, the monitor cases included. The flow's estimate with
+of run A ran 52 cases, the monitor cases included. The flow's estimate with
 its default activity is 2.23 mW at typical (2.56 mW at the highest corner),
 against 0.425 mW from the locked state. The power limit
 applies at tt alone, and the figures at ss and ff are printed for reference.
 The mismatch run of the spacing bench runs at tt only.
 
-The spacing bench's nominal run on commit 65f35b8 (run F), the same ring and
-buffer, gives 1.70 ps at ss and 0.87 ps at ff, where the 1 ps line does not
-apply. Per spacing, ph0-ph1 to ph7-ph0, the 20 samples at tt vary by 1.79,
-2.52, 1.64, 2.33, 2.53, 1.95, 2.24 and 2.08 ps rms (run F), 2.16 ps over all
-eight (runs A and F).
+The spacing bench's nominal run on commit 65f35b8 (run F), the same ring and an
+earlier phase buffer, gives 1.70 ps at ss and 0.87 ps at ff, where the 1 ps
+line does not apply. Per spacing, ph0-ph1 to ph7-ph0, the 20 samples at tt vary
+by 1.79, 2.52, 1.64, 2.33, 2.53, 1.95, 2.24 and 2.08 ps rms (run F), 2.16 ps
+over all eight. Run A's samples were not split by spacing.
 
 Sign-off judges range_low, range_high, band_overlap and phase_spacing on the
 vco, which holds the ring, and the ring and spacing benches ran its
@@ -1054,12 +1052,12 @@ Other characteristics
      - 1 / 2
      - extracted, A
    * - lock declared after reset release (µs)
-     - 2.65
-     - 2.65
-     - 2.65
+     - 2.71
+     - 2.71
+     - 2.71
      - extracted, settling run, A
    * - vctrl in lock at N = 8 (V)
-     - 0.919
+     - 0.918
      - 0.905
      - 0.969
      - extracted, settling run, A
@@ -1069,19 +1067,19 @@ Other characteristics
      - 1.43
      - extracted, two transistor points, A
    * - ripple at f_REF on vctrl (mV)
-     - 0.022
-     - 0.093
-     - 0.048
+     - 0.018
+     - 0.065
+     - 0.052
      - extracted, transistor run, A
    * - refbuf delay / copy delay in the pfd (ps)
-     - 112.8 / 119.3
-     - 142.4 / 153.7
-     - 90.1 / 92.9
+     - 123.8 / 129.9
+     - 157.5 / 167.7
+     - 106.6 / 115.1
      - extracted, transistor run, A
    * - f_BW at N = 8 / N = 4 (MHz)
-     - 3.73 / 3.88
-     - 3.23 / 3.83
-     - 4.03 / 3.99
+     - 3.72 / 3.85
+     - 3.22 / 3.80
+     - 4.03 / 3.96
      - model, A
    * - vco area
      - 6,716 µm²
@@ -1095,7 +1093,7 @@ The extracted vco runs at 0.82 to 0.83 of its schematic at every corner. Band
 benches/tuning.toml band7 --corner CORNER``, with and without
 ``--schematic``, on the layout of commit 54841cd, run notes, section "vco
 extracted against schematic"). That comparison is on the previous ring. The ring bench of run A, on the
-present ring with its 6 µm p-channel input, gives 1280, 1020 and 1560 MHz
+present ring with its 6 µm p-channel input, gives 1275, 1015 and 1554 MHz
 there. At ss the loop locks in band 7 with vctrl at 0.905 V.
 
 Whole loop on transistors
@@ -1123,28 +1121,28 @@ settles in band 4 at tt, so vctrl, K_CCO and the power differ between the two.
      -
    * - static phase error
      - -9.07 ps, spread 2.93 ps
-     - 2.00 ps, spread 0.71 ps (settling run)
+     - 1.29 ps, spread 0.66 ps (settling run)
    * - ripple at f_REF on vctrl
      - 0.022 mV
-     - 0.022 mV
+     - 0.018 mV
    * - reference spur
      - -74.2 dBc
-     - -76.3 dBc
+     - -78.2 dBc
    * - power
      - 7.23 mW
-     - 6.04 mW
+     - 6.23 mW
    * - vctrl in lock
      - 0.849 V (band 7)
-     - 0.919 V (band 4)
+     - 0.918 V (band 4)
    * - K_CCO at the lock point
      - 1.81 GHz/V
      - 1.38 GHz/V
    * - refbuf delay / copy delay
      - 110.3 / 119.6 ps
-     - 112.8 / 119.3 ps
+     - 123.8 / 129.9 ps
    * - CPU
      - 1,534 s
-     - 322 s
+     - 332 s
 
 Power by block
 ~~~~~~~~~~~~~~
@@ -1182,11 +1180,11 @@ nearest figures that a bench measured on its own.
      - 0.425 in the locked state, over its line (own row logic_power,
        pending). 2.23 with the default activity
      - routed layout, the OpenROAD flow's estimate at typical, from a VCD of
-       ctrl in lock at N = 8 with the monitor on, G
+       ctrl in lock at N = 8 with the monitor on, A
    * - total
      - 8.8 (limit 10)
-     - 6.04 on transistors, about 6.5 with the logic's 0.425
-     - extracted, lock bench transistor run, A, and the flow's estimate, G
+     - 6.23 on transistors, about 6.66 with the logic's 0.425
+     - extracted, lock bench transistor run, and the flow's estimate, A
 
 The phase buffers are now within their share of the budget, and the vco well
 under its own. The spacing bench, which holds the eight buffers with their
@@ -1195,8 +1193,9 @@ lanes' supply over its 20 mismatch samples at tt (design run on commit
 6e725b6), against 4.6 to 5.0 mW with the previous buffer. The ring of commit
 1d1fe0b draws 1318 µA at 800 MHz at tt against 1242 µA for the previous
 ring, about 0.14 mW more. With the power-down changes to the phase buffers
-and the divider, the spacing bench draws 3.70 mW at tt against 3.53 mW before
-(design runs on commit d715532 and before it).
+and the divider, the spacing bench drew 3.70 mW at tt against 3.53 mW before
+(design runs on commit d715532 and before it), and its nominal run in run A
+drew 3.73 mW.
 
 Jitter by source
 ~~~~~~~~~~~~~~~~
@@ -1219,7 +1218,7 @@ schematic vi.
      - Estimate (ps rms)
    * - ring
      - 4
-     - 1.32
+     - 0.84
    * - vi, with R2 and the PMOS mirror
      - 4.5
      - 3.62
@@ -1228,13 +1227,13 @@ schematic vi.
      - 3.69 (R1 3.09, cp 2.03)
    * - div, pfd and refbuf
      - 1
-     - 0.20
+     - 0.25
    * - phase buffers
      - 1
-     - 0.27
+     - 0.30
    * - sum in power (limit 10, stretch 7)
      - 7.4
-     - 5.35
+     - 5.25
 
 The pfd and the divider have no DC trip at which their noise can be read, so
 the reference path is taken as four refbuf edges. Only one ring node is
@@ -1273,7 +1272,7 @@ Plots
    commit 54ad50c, made before the reduced bench went from 9 kicks to 7. It
    locked in band 7 at vctrl = 0.917 V and gave 5.74 ps rms from 10 kHz to
    50 MHz in all (ring 1.47, vi 3.93, R1 3.24, cp 1.98, reference path 0.19
-   and buffers 0.97 ps) on the previous ring and buffer, against 5.35 ps
+   and buffers 0.97 ps) on the previous ring and buffer, against 5.25 ps
    from the model bench at ss in run A on the present ones.
 
 .. figure:: vco_layout.png
@@ -1291,25 +1290,25 @@ The logic's power stands in the sign-off's pending list, and no release is
 cut while it does. The other items are limits of what was simulated.
 
 * The logic's power is 0.425 mW at typical in the OpenROAD flow's estimate
-  from a locked-state VCD (run G), over the 0.3 mW that the plan's budget
+  from a locked-state VCD (run A), over the 0.3 mW that the plan's budget
   gives it, and 2.23 mW with the flow's default activity. Of the 0.425 mW,
   158 µW is logic cells, 90 µW the 17 flip-flops on fb, 56 µW the
   flip-flops clocked once a block or less, 54 µW the clock-tree buffers,
   21 µW the monitor's decision flip-flops, 17 µW each the hold buffers and
   the block counter, and 16 µW the clock gates. The whole IP comes to about
-  6.5 mW at tt (6.04 mW on transistors in run A), under the 10 mW limit, but
+  6.66 mW at tt (6.23 mW on transistors in run A), under the 10 mW limit, but
   the own row logic_power is open.
-* The power-down current at ff and 105 °C is 9.35 µA, which leaves 6.5 %
+* The power-down current at ff and 105 °C is 9.21 µA, which leaves 7.9 %
   of the 10 µA limit. Its logic part counts only the cells of a synthesis of
   the RTL, not the routed netlist's clock-tree and hold buffers, taps and
   fill.
-* The lock, agreement, noise and ring benches have not run on the cells as
-  changed for power-down. The phase buffer, spacing and detector benches ran
-  on them at tt only and the divider at ss only (run notes, section
+* The noise bench, the phase buffer bench and the divider bench have not run
+  on the present cells. The phase buffer bench ran on the cells of commit
+  d715532 at tt only and the divider bench at ss only (run notes, section
   "Power-down and the logic's power").
 * Phase spacing is met with mismatch at tt alone. The worst adjacent
-  spacing error over 20 mismatch samples is 5.14 ps against 8 ps, with none
-  over and 2.16 ps rms for each spacing (run A). No mismatch samples were run
+  spacing error over 20 mismatch samples is 5.69 ps against 8 ps, with none
+  over (run A). No mismatch samples were run
   at ss or ff, and the nominal error there is 1.70 and 0.87 ps (run F),
   above the 1.0 ps line at ss, which applies at tt only. Seven attempts are
   recorded in the design failures.

@@ -2658,20 +2658,22 @@ whole run is 90 CPU-minutes inside the 200. On 2 cores it would take about
 55 minutes. The longest single bench runs 8.4 minutes, so the wall time on
 8 cores is set by the number of benches rather than by one of them.
 
-The clean-clone ``.ci/run`` of commit eb8c20a (21 December 2026, empty HOME,
-CI=true, 8 cores) is the first whole run on the present ring and phase
-buffer. It took 21 min 6 s of wall time and 82.5 CPU-minutes (user 81.2,
-system 1.2), both from ``time``. Other simulations shared the machine from
-about five minutes in, so the wall time is an upper bound for this machine.
-The CPU total is the figure the budget counts: 82.5 of 200 CPU-minutes, and
-21 of the 35 minutes of wall time on 8 cores. The loop's configuration ended
-SIGNOFF OPEN (logic_power pending) and the vco's SIGNOFF PASS.
+The clean-clone ``.ci/run`` of commit 4d45f26 (22 December 2026, empty HOME,
+CI=true, 8 cores, nothing else simulating on the machine) is the first whole
+run on the cells with power-down. It took 23 min 34 s of wall time and
+89.8 CPU-minutes (user 88.3, system 1.5), both from ``time``, which is 89.8 of
+the 200 CPU-minutes and 24 of the 35 minutes of wall time on 8 cores. The
+loop's configuration ended SIGNOFF OPEN (logic_power pending) and the vco's
+SIGNOFF PASS. The previous clean-clone run, on commit eb8c20a, took 21 min 6 s
+and 82.5 CPU-minutes with other simulations on the machine from about five
+minutes in.
 
 The first table gives each bench's own figures as printed in its log, in
 seconds. ``bench_cpu_s`` is the CPU time of the bench's Python process and
 its ngspice children, and ``bench_wall_s`` its wall time, which only the
-model and agreement benches print. The logic bench and the flow print only
-their wall time.
+model and agreement benches print. The powerdown bench runs twice at each
+corner (-40 and 105 °C), and its column holds the sum of the two. The flow
+prints only its wall time.
 
 .. list-table::
    :header-rows: 1
@@ -2684,98 +2686,119 @@ their wall time.
      - Sum
    * - lock
      - bench_cpu_s
-     - 321.8
-     - 246.8
-     - 410.4
-     - 979.0
+     - 332.2
+     - 260.4
+     - 434.9
+     - 1,027.4
    * - model
      - bench_cpu_s
-     - 220.8
-     - 195.1
-     - 343.6
-     - 759.5
+     - 238.9
+     - 211.2
+     - 376.1
+     - 826.2
    * - model
      - bench_wall_s
-     - 217.4
-     - 190.1
-     - 359.0
-     - 766.4
+     - 233.8
+     - 206.7
+     - 383.5
+     - 824.0
    * - agree
      - bench_cpu_s
-     - 307.9
-     - 258.3
-     - 416.5
-     - 982.6
+     - 331.4
+     - 288.7
+     - 455.3
+     - 1,075.4
    * - agree
      - bench_wall_s
-     - 331.5
-     - 276.6
-     - 435.4
-     - 1,043.4
+     - 339.3
+     - 296.4
+     - 466.6
+     - 1,102.3
    * - ring
      - bench_cpu_s
-     - 128.6
-     - 162.1
-     - 138.1
-     - 428.8
+     - 76.9
+     - 72.4
+     - 107.4
+     - 256.6
    * - merge
      - bench_cpu_s
-     - 26.8
-     - 24.7
-     - 35.0
-     - 86.5
+     - 23.1
+     - 19.7
+     - 36.8
+     - 79.6
+   * - powerdown, -40 and 105 °C
+     - bench_cpu_s
+     - 36.4
+     - 29.5
+     - 39.1
+     - 105.0
    * - spacing, 20 samples and the nominal run
      - bench_cpu_s
-     - 181.5
+     - 194.4
      -
      -
-     - 181.5
+     - 194.4
+   * - logic (52 cases)
+     - bench_cpu_s
+     - 36.4
+     -
+     -
+     - 36.4
    * - fault cp_reference_diode_wide, model bench
      - bench_cpu_s
-     - 202.4
-     - 179.6
-     - 323.8
-     - 705.8
+     - 238.9
+     - 218.4
+     - 364.9
+     - 822.1
    * - fault cp_reference_diode_wide, model bench
      - bench_wall_s
-     - 196.3
-     - 174.0
-     - 318.2
-     - 688.5
-   * - logic (47 cases)
-     - wall, "logic cases took"
-     - 21
-     -
-     -
-     - 21
+     - 232.0
+     - 211.7
+     - 358.3
+     - 802.1
    * - fault logic_lock_window, logic bench
-     - wall, "logic cases took"
-     - 19
+     - bench_cpu_s
+     - 30.2
      -
      -
-     - 19
+     - 30.2
+   * - fault logic_seq_gate_latch_high, logic bench
+     - bench_cpu_s
+     - 32.3
+     -
+     -
+     - 32.3
    * - flow
      - wall, "flow took"
-     - 199
+     - 230
      -
      -
-     - 199
+     - 230
 
 The deck benches (ringstart, pfdcharge, sampler, sampler_load and startup)
 and the fault pfd_feedback_on_refi, which reruns pfdcharge, print neither
 ``bench_cpu_s`` nor ngspice's analysis time, so their CPU is counted in the
-whole run's figure only. The printed ``bench_cpu_s`` add up to 4,123.7 s
-(68.7 CPU-minutes). The remaining 13.8 CPU-minutes hold the flow, the logic,
-the deck benches, the vco configuration, the unit tests and the set-up
-(package install, layout, d_cosim library). A spacing sample takes 7.4 to
-10.7 CPU-seconds.
+whole run's figure only. The printed ``bench_cpu_s`` add up to 4,485.6 s
+(74.8 CPU-minutes). The remaining 15.0 CPU-minutes hold the flow, the deck
+benches, the vco configuration, the unit tests and the set-up (package
+install, layout, d_cosim library). A spacing sample takes 8.3 to
+11.2 CPU-seconds and the nominal run 8.5.
+
+The lines of the budget hold for the lock (17.1 of 45 CPU-minutes), model
+(13.8 of 36), agreement (17.9 of 45), spacing (3.2 of 10) and ring (4.3 of
+15), and the flow took 3.8 minutes of wall time against its 25. The last
+line, the other benches and the faults together, does not. Its printed part
+(merge, powerdown, logic and the three faults that print their CPU) is
+18.4 CPU-minutes against 15, and the pump fault's model bench is 13.7 of
+them. That fault sits in the line only because it runs in CI, and the whole
+run stays inside its 200 CPU-minutes with it.
 
 The second table gives the check times from each configuration's
 ``report.json``, in seconds of wall time. Sign-off runs the benches of a
 check in parallel, so a check's time is shorter than the sum of its benches'
 CPU. The items of a check carry no time of their own. Each fault reruns its
-rows in a sign-off run of its own, whose spec check time is printed in that
-run's log.
+rows in a sign-off run of its own, whose spec check time is in that run's
+``report.json``.
 
 .. list-table::
    :header-rows: 1
@@ -2784,48 +2807,46 @@ run's log.
      - Result
      - Time (s)
    * - essaline, spec
-     - open, 31 of 32 items (logic_power pending)
-     - 664.7
+     - open, 32 of 33 items (logic_power pending)
+     - 714.8
    * - essaline, faults
-     - pass, 3 of 3 caught
-     - 496.4
+     - pass, 4 of 4 caught
+     - 575.1
    * - fault cp_reference_diode_wide, spec (bandwidth, three corners)
-     - caught, 1.56 MHz at ss
-     - 495
+     - caught, 1.55 MHz at ss
+     - 573.2
    * - fault pfd_feedback_on_refi, spec (pfd_net_charge_slow, three corners)
      - caught, -136.7 % at ff
-     - 50
+     - 53.5
    * - fault logic_lock_window, spec (logic_bench)
      - caught, 10 failures
-     - 20
+     - 24.4
+   * - fault logic_seq_gate_latch_high, spec (logic_bench)
+     - caught, 27 failures
+     - 26.5
    * - essaline, lock, logic, liberty, arcs, reference, rebuilt, goals
      - pass or not applicable
      - 0
    * - vco, drc
      - pass
-     - 3.5
+     - 3.7
    * - vco, lvs
      - pass, 55 devices and 15 ports match
-     - 0.9
+     - 1.1
    * - vco, pex
      - pass, 971.3 fF of wiring
-     - 0.9
+     - 1.1
    * - vco, spec (vco_start, three corners)
      - pass, 9 cycles at ss
-     - 79.2
+     - 97.2
    * - vco, faults
      - pass, 1 of 1 caught
-     - 1.7
+     - 1.9
 
-The lock, model and agreement benches still take most of the run, about
-2,700 CPU-seconds together. The pump fault's model bench ran at every corner
-and the row caught it at each, 1.79, 1.56 and 1.93 MHz at tt, ss and ff.
-The lines of the budget hold for the lock (16.3 of 45 CPU-minutes), model
-(12.7 of 36), agreement (16.4 of 45), spacing (3.0 of 10) and ring (7.1 of
-15), and the flow took 3.3 minutes of wall time against its 25. The pump
-fault's model bench alone takes 11.8 CPU-minutes of the 15 that the plan
-gives the other benches and the faults together. The deck benches print no
-CPU, so that group's total was not measured.
+The lock, model and agreement benches take most of the run, about
+2,930 CPU-seconds together. The pump fault's bandwidth row caught it at every
+corner, with 1.55 MHz at ss and no corner above 1.92 MHz. The deck benches
+print no CPU, so their total was not measured.
 
 Whole loop on transistors with the extracted vco
 ------------------------------------------------
@@ -3862,9 +3883,13 @@ Power-down and the logic's power
 
 Commit d715532 added power-down (CTRL bit 6 and the pd output), the MONITOR
 register at address 6 and seven clock gates to ctrl, and changed the analog
-cells for power-down. Every figure in this section is a design run on that
-commit, or on the working tree just before it where a figure is marked as
-before. The next clean-clone run will replace them.
+cells for power-down. Commit d78f36e then had pd pull the divider's nodes
+low in place of its keepers. The power-down current, the logic bench and the
+flow figures below come from the clean-clone run of commit 4d45f26 (section
+"Sign-off cost"). The split by block, the running-mode table, the power
+split of the logic and the attempts on logic_power are design runs on
+d715532, or on the working tree just before it where a figure is marked as
+before.
 
 Cells changed for power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -3882,7 +3907,7 @@ Cells changed for power-down
    * - sampler
      - weak keeper on qb
    * - div
-     - pd pulls each qb low, high-Vt PMOS devices
+     - pd pulls each qb low (keepers on d715532), high-Vt PMOS devices
    * - pfd
      - pd port, high-Vt header on the dummy load
    * - refbuf
@@ -3895,7 +3920,8 @@ The vco, the pump and the filter did not change. The sampler's keeper and the
 divider's pull-downs were needed because with the reference held low the
 internal nodes of the sampler and the divider floated, their output inverters drew current and the operating point
 depended on gmin. The high-Vt devices took ff at 105 °C from 40.75 to
-9.35 µA (design failures, section "Floating nodes in power-down").
+9.35 µA in the design runs (design failures, section "Floating nodes in
+power-down").
 
 Power-down current
 ~~~~~~~~~~~~~~~~~~
@@ -3908,7 +3934,7 @@ taken from the kit's Liberty view nearest the corner. The routed netlist's
 clock-tree and hold buffers, taps and fill are not in that count. The row
 powerdown_current allows 10 µA at every corner at -40 and 105 °C.
 
-.. list-table:: powerdown bench, design runs on d715532 (µA)
+.. list-table:: powerdown bench, clean-clone run of 4d45f26 (µA)
    :header-rows: 1
 
    * - Corner
@@ -3916,22 +3942,23 @@ powerdown_current allows 10 µA at every corner at -40 and 105 °C.
      - analog_ua, -40 / 105 °C
      - logic_leakage_ua, -40 / 105 °C
    * - tt
-     - 0.0021 / 1.368
-     - 0.00013 / 0.725
-     - 0.0020 / 0.643
+     - 0.0021 / 1.351
+     - 0.00013 / 0.701
+     - 0.0020 / 0.650
    * - ss_1v71_105c
-     - 0.0010 / 3.580
-     - 0.00007 / 0.143
-     - 0.0009 / 3.437
+     - 0.0010 / 3.602
+     - 0.00006 / 0.140
+     - 0.0010 / 3.462
    * - ff_1v89_m40c
-     - 0.0041 / 9.349
-     - 0.0013 / 4.022
-     - 0.0028 / 5.327
+     - 0.0040 / 9.208
+     - 0.0012 / 3.838
+     - 0.0028 / 5.370
 
-The worst point, ff at 105 °C, leaves 6.5 % of the limit. Its analog part
-splits by block as follows.
+The worst point, ff at 105 °C, leaves 7.9 % of the limit. The design run on
+d715532 gave 9.349 µA there, with 4.022 µA analog, which split by block as
+follows. The present cells were not split.
 
-.. list-table:: Analog power-down current by block, ff at 105 °C
+.. list-table:: Analog power-down current by block, ff at 105 °C, design run on d715532
    :header-rows: 1
 
    * - Block
@@ -3954,13 +3981,15 @@ splits by block as follows.
      - 0.0003
 
 With the reference running in power-down, the detector, the reference buffer
-and the monitor sampler keep toggling, and the analog top draws about 10 to
-38 µA. That figure leaves out the logic's clocks.
+and the monitor sampler keep toggling, and the analog top draws 11.4 to
+17.6 µA over the six points (ref_running_ua). That figure leaves out the
+logic's clocks.
 
 Running mode on the changed cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The shorter benches ran again on the changed cells, at the corners named.
+The shorter benches ran again on the cells of d715532 as design runs, at the
+corners named.
 
 .. list-table::
    :header-rows: 1
@@ -4018,14 +4047,18 @@ The divider's clock to fb at ss grew by 70 ps with keepers and high-Vt devices
 (the keepers have since been replaced by pd pull-downs, which were not timed
 on the divider bench). In the Before column the spacing errors, the net charge and the lane
 load are from the clean-clone run on eb8c20a, and the power, the delays and
-clock to fb from design runs on the cells before the change.
+clock to fb from design runs on the cells before the change. On the present
+cells the clean-clone run of 4d45f26 gives a worst spacing error of 5.69 ps
+over the 20 samples, 0.417 ps in the nominal run and 3.73 mW there, a net
+charge of 91.09 and 88.08 % at tt, no wrong sign at any corner, and a lane
+load within 2.84 % at tt.
 
 Logic bench
 ~~~~~~~~~~~
 
-``python3 -m essaline.logicbench`` on the RTL of d715532 ran 52 cases with
-failures = 0, monitor_failures = 0 and unknown_outputs = 0, in 35.4 s of CPU
-(bench_cpu_s).
+The logic bench (``python3 -m essaline.logicbench``) of the clean-clone run
+of 4d45f26 ran 52 cases with failures = 0 and monitor_failures = 0, in
+36.4 s of CPU (bench_cpu_s). The reset test left no unknown output.
 
 .. list-table:: New cases
    :header-rows: 1
@@ -4044,28 +4077,29 @@ failures = 0, monitor_failures = 0 and unknown_outputs = 0, in 35.4 s of CPU
      - forced
      - registers held over 3 windows, then 1,014 against 1,013.66 expected
 
-Lock times from reset release were 2.735 to 2.815 µs at ss and 2.655 to
-2.975 µs at ff over N = 4 to 8 (cold start), 2.655 µs with fb forced at
-f_REF and 1.46 µs with the band override.
+Lock times from reset release were 2.715 to 2.795 µs at ss and 2.715 to
+3.035 µs at ff over N = 4 to 8 (cold start), 2.715 µs with fb forced at
+f_REF and 1.44 µs with the band override.
 
-Two faults ran as patches on a copy. The refreshed logic_lock_window patch
-(lock window of 32 cycles) gave 10 failures, and the new
+Two faults on the logic ran as patches on a copy in the same run. The
+logic_lock_window patch (lock window of 32 cycles) gave 10 failures, and
 logic_seq_gate_latch_high (the sequencer's clock gate built by hand with its
 latch open while refi is high) gave 27. Both were caught.
 
-The model bench at ss on d715532, with the RTL's sequence from a cold filter,
-gave a bandwidth of 3.23 MHz, peaking of 1.08 dB, 5.33 ps rms of jitter and a
-lock time of 2.715 µs.
+The model bench at ss in the same run, with the RTL's sequence from a cold
+filter, gave a bandwidth of 3.22 MHz, peaking of 1.07 dB, 5.25 ps rms of
+jitter and a lock time of 2.715 µs.
 
 Flow
 ~~~~
 
-``python3 -m essaline.flowbench`` on d715532 took 261 s of wall time and
-6.6 CPU-minutes. It builds the clock trees from clkbuf_4 alone, without dummy
-loads or insertion-delay balancing, and fb and sample_clock get no tree
-(``flow/README.rst``).
+The flow bench (``python3 -m essaline.flowbench``) took 230 s of wall time in
+the clean-clone run of 4d45f26, against 261 s and 6.6 CPU-minutes in a design
+run on d715532, with the same figures. It builds the clock trees from clkbuf_4
+alone, without dummy loads or insertion-delay balancing, and fb and
+sample_clock get no tree (``flow/README.rst``).
 
-.. list-table:: Flow bench, design run on d715532
+.. list-table:: Flow bench, clean-clone run of 4d45f26
    :header-rows: 1
 
    * - Figure
@@ -4087,10 +4121,10 @@ loads or insertion-delay balancing, and fb and sample_clock get no tree
    * - cell_count, area_um2, core_area_um2
      - 1,125, 11,129, 32,619
 
-An OpenSTA report per instance on the same layout and VCD splits the
-0.425 mW.
+An OpenSTA report per instance on the layout and VCD of the design run on
+d715532 splits the 0.425 mW.
 
-.. list-table:: Logic power in the locked state, typical
+.. list-table:: Logic power in the locked state, typical, design run on d715532
    :header-rows: 1
 
    * - Part
@@ -4139,15 +4173,16 @@ Attempts on logic_power
 
 The second attempt left q idle in the VCD and the third draws it, so the
 monitor's decision count toggles only in the third and the two figures are
-not on the same activity. The row logic_power stays pending at 0.425 mW
-against 0.3 mW. With
-the lock bench's 6.04 mW at tt (run A) the IP comes to about 6.5 mW, under the
-10 mW limit.
+not on the same activity. The attempts are design runs. The row logic_power
+stays pending at 0.425 mW against 0.3 mW, the figure of the clean-clone run
+of 4d45f26. With that run's 6.23 mW on transistors at tt from the lock bench,
+the IP comes to about 6.66 mW, under the 10 mW limit.
 
 Not run
 ~~~~~~~
 
-The lock, agreement, noise and ring benches have not run on the changed cells,
-and will first do so in the clean-clone run. The phase buffer, spacing and
-detector charge benches ran at tt only, and the divider at ss only. The
-powerdown bench has not run at the crossings of the specification's ranges.
+The phase buffer and divider benches, which are not sign-off rows, ran on the
+cells of d715532 only, the phase buffer at tt and the divider at ss, so the
+divider's clock to fb with the pd pull-downs was not timed. The noise bench
+has not run on the cells with power-down. The powerdown bench has not run at
+the crossings of the specification's ranges.

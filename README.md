@@ -35,43 +35,39 @@ drawn block diagram (`doc/block_diagram.png`).
 The table gives each row of the specification at its worst corner. "Extracted"
 means the drawn vco's extraction (capacitance only) with every other block on
 its schematic and estimated wire loads, and "model" the loop model fitted at the
-corner from those blocks. Most figures come from the clean-clone `.ci/run` on
-commit eb8c20a, which runs both configurations (`essaline.toml` and
-`vco.toml`). Commit d715532 added power-down, the monitor enable and the gated
-clocks, and changed the detector, reference buffer, divider, sampler, phase
-buffers and start-up cell for power-down. The rows it touches carry figures
-from design runs on d715532, marked "design run", until the next clean-clone
-run replaces them. The other figures are from the cells before that change.
-Jitter is an estimate from simulated sensitivities and device noise.
+corner from those blocks. Every figure comes from the clean-clone `.ci/run` on
+commit 4d45f26, which runs both configurations (`essaline.toml` and
+`vco.toml`) on the cells with power-down, the monitor enable and the gated
+clocks. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | Worst figure (corner) | Source | Status |
 |---|---|---|---|---|
-| range_low, range_high | ≤ 400 MHz, ≥ 800 MHz | 326 MHz (tt), 1020 MHz (ss) | extracted, ring bench | met |
-| band_overlap | ≥ 5 % | 87 % (ss) | extracted, ring bench | met |
-| phase_spacing | ≤ 8 ps | 5.14 ps (tt, 20 samples) | extracted, spacing bench | met |
-| phase_spacing_nominal (own row) | ≤ 1 ps at tt | 0.40 ps (tt) | extracted, spacing bench | met |
+| range_low, range_high | ≤ 400 MHz, ≥ 800 MHz | 327 MHz (tt), 1015 MHz (ss) | extracted, ring bench | met |
+| band_overlap | ≥ 5 % | 86 % (ss) | extracted, ring bench | met |
+| phase_spacing | ≤ 8 ps | 5.69 ps (tt, 20 samples) | extracted, spacing bench | met |
+| phase_spacing_nominal (own row) | ≤ 1 ps at tt | 0.417 ps (tt) | extracted, spacing bench | met |
 | lock_typical, lock_every_corner | locked | locked at every corner | extracted, lock bench | met |
-| static_phase_error | ±150 ps | 3.8 ps (ff) | extracted, settling run | met |
-| reference_spur (stretch -35 dBc) | ≤ -32 dBc | -65.9 dBc (ss) | extracted, transistor run | met |
-| power | ≤ 10 mW at tt | 6.04 mW (tt), about 6.5 mW with the logic's 0.425 mW | extracted, transistor run, with the logic from the flow's design run | met |
-| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.35 µA (ff, 105 °C) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, design run | met |
-| bandwidth | 3 to 5 MHz | 3.23 MHz (ss), 4.53 MHz (ff) | model | met |
+| static_phase_error | ±150 ps | 3.4 ps (ff) | extracted, settling run | met |
+| reference_spur (stretch -35 dBc) | ≤ -32 dBc | -68.5 dBc (ff) | extracted, transistor run | met |
+| power | ≤ 10 mW at tt | 6.23 mW (tt), about 6.66 mW with the logic's 0.425 mW | extracted, transistor run, with the logic from the flow bench | met |
+| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.21 µA (ff, 105 °C) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty | met |
+| bandwidth | 3 to 5 MHz | 3.22 MHz (ss), 4.51 MHz (ff) | model | met |
 | peaking | ≤ 2 dB | 1.30 dB (ff) | model | met |
-| jitter (stretch 7 ps) | ≤ 10 ps rms | 5.57 ps (tt) | model, estimate | met |
-| lock_time | ≤ 5 µs | 3.33 µs (ff) | model with the RTL's sequence | met |
-| model_agreement | ≤ 20 % | 3.11 % (tt) | model against extracted | met |
+| jitter (stretch 7 ps) | ≤ 10 ps rms | 5.45 ps (tt) | model, estimate | met |
+| lock_time | ≤ 5 µs | 3.36 µs (ff) | model with the RTL's sequence | met |
+| model_agreement | ≤ 20 % | 2.68 % (tt) | model against extracted | met |
 | sampler_sign | 0 | 0 | schematic, sampler bench | met |
-| logic_bench, reset_unknowns | 0, 0 | 0 of 52, 0 | RTL in Verilator and Icarus, design run | met |
-| monitor_cases | 0 | 0 | RTL in Verilator, design run | met |
-| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.005 ns (setup, slow) | routed layout, OpenROAD flow on sky130hd, design run | met |
-| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 0.425 mW (typical, locked state) | routed layout, the flow's estimate from a locked-state VCD, design run | unmet, pending |
-| logic power at the default activity (printed beside logic_power) | | 2.23 mW (typical) | routed layout, the flow's estimate, design run | |
+| logic_bench, reset_unknowns | 0, 0 | 0 of 52, 0 | RTL in Verilator and Icarus | met |
+| monitor_cases | 0 | 0 | RTL in Verilator | met |
+| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.005 ns (setup, slow) | routed layout, OpenROAD flow on sky130hd | met |
+| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 0.425 mW (typical, locked state) | routed layout, the flow's estimate from a locked-state VCD | unmet, pending |
+| logic power at the default activity (printed beside logic_power) | | 2.23 mW (typical) | routed layout, the flow's estimate | |
 | vco_start | ≥ 3 cycles | 9 cycles (ss) | extracted, start bench | met |
 | ring_common_mode_start (own row) | ≥ 3 cycles | 3 cycles (every corner) | extracted, ringstart bench | met |
 | preset_cold_sag (own row) | ≤ 5 mV | 0.37 mV (ss) | schematic, startup bench | met |
 | pfd net charge, slow / fast (own rows) | ≥ 80 % | 91.1 % (tt) / 86.8 % (ff) | schematic, charge bench | met |
-| vco_merge_agreement (own row) | ≤ 0.1 % | 0.0029 % (ff) | extracted, merged against unmerged | met |
-| lane_load_charge (own row) | ≤ 5 % | 3.27 % (ss) | schematic, charge of sampler_load against a sampler | met |
+| vco_merge_agreement (own row) | ≤ 0.1 % | 0.00003 % (ff) | extracted, merged against unmerged | met |
+| lane_load_charge (own row) | ≤ 5 % | 3.14 % (ss) | schematic, charge of sampler_load against a sampler | met |
 
 Sign-off needs the command `signoff` (see "Running it"), and only a last line
 of SIGNOFF PASS is signed off. The drawn vco's configuration has passed. The
@@ -113,7 +109,7 @@ estimated wire load on every net.
 | lpf | R1 = 14.7 kohm (11/3 R2 units: three in series, then one in parallel with two in series), C1 = 23.75 pF, C2 = 0.3 pF, on cap_mim_m3_1, and a switch across R1 while preset is high |
 | startup | a kit-resistor divider and a slowly released pass switch that hold vctrl at VDD/2 during preset, from a cold filter within 0.4 mV by the first count window; no current once released, and a pull-down on vctrl while pd is high |
 | sampler | TSPC flip-flop, the lane sampler and the monitor's phase sampler |
-| sampler_load | the sampler's four clocked devices, the lane load in every bench that needs the phase buffers' load but not the lanes' outputs (clock charge per edge within 3.3 % of a sampler's at every corner) |
+| sampler_load | the sampler's four clocked devices, the lane load in every bench that needs the phase buffers' load but not the lanes' outputs (clock charge per edge within 3.2 % of a sampler's at every corner) |
 
 The control logic `ctrl` (`rtl/ctrl.sv`, SystemVerilog) holds preset for 16
 reference cycles, searches the band in three binary steps of 40 cycles, closes
@@ -139,17 +135,17 @@ Setting CTRL bit 6 (0x48 at N = 8) powers the loop down. The logic raises pd
 half a reference cycle after the write, and pd pulls vctrl to 0 V, so the
 converter, the ring and the pump carry no current. It also turns the phase
 buffers off with their outputs low. Writing CTRL with bit 6 clear (0x08)
-starts the sequence from preset. In the logic bench (design run) pd rose
+starts the sequence from preset. In the logic bench pd rose
 5 ns after the write, vctrl and C1 were at 0.0 mV after 20 µs, and lock came
 back 2.66 µs after the second write. The supply current in power-down is the
 row powerdown_current, worst at ff and 105 °C.
 
 The logic goes through the stock OpenROAD flow on sky130hd with `make flow`
-(`flow/run.sh`, described in `flow/README.rst`). The design run on commit
-d715532 (`python3 -m essaline.flowbench`, 261 s) gave the figures below, with
-a 5 % derate and no router or antenna violation.
+(`flow/run.sh`, described in `flow/README.rst`). The flow bench of the
+clean-clone run on commit 4d45f26 (`python3 -m essaline.flowbench`, 230 s)
+gave the figures below, with a 5 % derate and no router or antenna violation.
 
-| Flow figure | Design run, d715532 |
+| Flow figure | Clean-clone run, 4d45f26 |
 |---|---|
 | cells | 1,125 |
 | cell area | 11,129 µm² |
@@ -166,7 +162,7 @@ The locked-state figure takes its activity from a VCD of ctrl in lock with the
 monitor on, which the logic bench writes. It is still over the 0.3 mW line of
 the power budget, so the own row logic_power stays pending. The default
 activity takes every gate's enable as high half the time and gives the higher
-figure. With the lock bench's 6.04 mW at tt the IP comes to about 6.5 mW,
+figure. With the lock bench's 6.23 mW at tt the IP comes to about 6.66 mW,
 under the 10 mW limit.
 
 The loop model (`essaline/model/`) has a time-stepped view, exact between
@@ -176,7 +172,7 @@ simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 
 ## Results
 
-Every figure here is from the clean-clone `.ci/run` on commit eb8c20a with an
+Every figure here is from the clean-clone `.ci/run` on commit 4d45f26 with an
 empty HOME, unless another run is named. Every bench that holds the vco
 simulated its extracted netlist (capacitance only, each run prints
 vco_extracted = 1), and the other blocks their schematics with estimated wire
@@ -192,42 +188,42 @@ noise (`doc/phase_noise.rst`).
 |---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | extracted vco, both runs of the lock bench |
 | searched band at N = 8 (lock bench / model bench) | 4 / 5 | 7 / 7 | 1 / 2 | | extracted vco, settling run; model bench |
-| lock declared after reset release (µs) | 2.65 | 2.65 | 2.65 | | extracted vco, settling run |
-| static phase error (ps) | 2.0 | 0.1 | 3.8 | within ±150 | extracted vco, settling run |
-| reference spur (dBc) | -76.3 | -65.9 | -69.2 | -32 | extracted vco, transistor run |
-| ripple at f_REF on vctrl (mV) | 0.022 | 0.093 | 0.048 | | extracted vco, transistor run |
+| lock declared after reset release (µs) | 2.71 | 2.71 | 2.71 | | extracted vco, settling run |
+| static phase error (ps) | 1.3 | 2.8 | 3.4 | within ±150 | extracted vco, settling run |
+| reference spur (dBc) | -78.2 | -69.0 | -68.5 | -32 | extracted vco, transistor run |
+| ripple at f_REF on vctrl (mV) | 0.018 | 0.065 | 0.052 | | extracted vco, transistor run |
 | K_CCO at the lock point (GHz/V) | 1.38 | 1.09 | 1.43 | | extracted vco, two transistor points |
 | correction after the phase step, right sign | 1 | 1 | 1 | 1 | extracted vco, transistor run |
-| power, buffers loaded (mW) | 6.04 | 5.82 | 6.69 | 10 (at tt) | extracted vco, transistor run |
-| refbuf / copy delay (ps) | 112.8 / 119.3 | 142.4 / 153.7 | 90.1 / 92.9 | | schematic, transistor run |
-| f_BW at N = 8 / N = 4 (MHz) | 3.73 / 3.88 | 3.23 / 3.83 | 4.03 / 3.99 | 3 to 5 | model with the extracted vco, model bench |
-| f_BW, lowest / highest over N = 4 to 8 (MHz) | 3.73 / 4.19 | 3.23 / 3.83 | 3.99 / 4.53 | 3 to 5 | model with the extracted vco, model bench |
-| peaking, worst over N (dB) | 1.11 | 1.08 | 1.30 | 2 | model with the extracted vco, model bench |
-| jitter, 10 kHz to 50 MHz (ps rms) | 5.57 | 5.35 | 4.76 | 10 (stretch 7) | model with simulated noise, model bench |
-| lock time from reset release, worst over N (µs) | 3.03 | 2.68 | 3.33 | 5 | model with the RTL's sequence, model bench |
-| model against transistors after a 1 % step (%) | 3.11 | 1.96 | 1.93 | 20 | model and extracted vco, agreement bench |
-| output frequency before the step, transistors / model (MHz) | 800.043 / 799.998 | 800.166 / 799.999 | 799.996 / 800.000 | within 0.05 % of 800 | agreement bench |
-| transistors' phase at the step, from their own lock / absolute (ps) | -3.4 / -11.2 | -8.0 / -34.3 | 0.0 / 1.2 | within 20 (own lock) | agreement bench |
-| peak of the response after the step, transistors / model (ns) | 169 / 159 | 159 / 169 | 169 / 159 | | agreement bench, recorded to twice the model's peak |
-| band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 326 / 1280 | 325 / 1020 | 318 / 1560 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
-| smallest overlap of adjacent bands (%) | 126 | 87 | 172 | 5 | extracted vco, ring bench |
-| worst adjacent spacing error, 20 samples (ps) | 5.14 (none over 8 ps, 2.16 ps rms per spacing) | | | 8 | extracted vco, spacing bench (tt only) |
-| adjacent spacing error, nominal run without mismatch (ps) | 0.40 | | | 1 (own row, tt) | extracted vco, spacing bench |
+| power, buffers loaded (mW) | 6.23 | 6.00 | 6.86 | 10 (at tt) | extracted vco, transistor run |
+| refbuf / copy delay (ps) | 123.8 / 129.9 | 157.5 / 167.7 | 106.6 / 115.1 | | schematic, transistor run |
+| f_BW at N = 8 / N = 4 (MHz) | 3.72 / 3.85 | 3.22 / 3.80 | 4.03 / 3.96 | 3 to 5 | model with the extracted vco, model bench |
+| f_BW, lowest / highest over N = 4 to 8 (MHz) | 3.72 / 4.17 | 3.22 / 3.80 | 3.96 / 4.51 | 3 to 5 | model with the extracted vco, model bench |
+| peaking, worst over N (dB) | 1.11 | 1.07 | 1.30 | 2 | model with the extracted vco, model bench |
+| jitter, 10 kHz to 50 MHz (ps rms) | 5.45 | 5.25 | 4.64 | 10 (stretch 7) | model with simulated noise, model bench |
+| lock time from reset release, worst over N (µs) | 3.04 | 2.72 | 3.36 | 5 | model with the RTL's sequence, model bench |
+| model against transistors after a 1 % step (%) | 2.68 | 2.28 | 2.43 | 20 | model and extracted vco, agreement bench |
+| output frequency before the step, transistors / model (MHz) | 800.069 / 800.001 | 800.145 / 800.001 | 800.033 / 799.997 | within 0.05 % of 800 | agreement bench |
+| transistors' phase at the step, from their own lock / absolute (ps) | -3.9 / -11.8 | -6.8 / -32.1 | -1.5 / -10.3 | within 20 (own lock) | agreement bench |
+| peak of the response after the step, transistors / model (ns) | 149 / 159 | 159 / 169 | 149 / 159 | | agreement bench, recorded to twice the model's peak |
+| band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 327 / 1275 | 324 / 1015 | 319 / 1554 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
+| smallest overlap of adjacent bands (%) | 126 | 86 | 172 | 5 | extracted vco, ring bench |
+| worst adjacent spacing error, 20 samples (ps) | 5.69 (sample 11, none over 8 ps) | | | 8 | extracted vco, spacing bench (tt only) |
+| adjacent spacing error, nominal run without mismatch (ps) | 0.417 | | | 1 (own row, tt) | extracted vco, spacing bench |
 | vco start from the common-mode state, worst band (cycles) | 10 | 9 | 13 | 3 | extracted vco, start bench (`signoff/vco.toml`) |
 | vctrl deviation from preset, cold filter (mV) | 0.009 | 0.37 | 0.0004 | 5 (own row) | schematic, startup bench |
 | net charge of pfd and cp, fb 25 % slow / 50 % fast (% of ideal) | 91.1 / 88.1 | 91.2 / 88.3 | 91.3 / 86.8 | 80 | schematic, charge bench |
 | monitor sampler, wrong signs | 0 | 0 | 0 | 0 | schematic, sampler bench |
 | ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | extracted vco, ringstart bench |
-| merged against unmerged vco, frequency and current (%) | 0.00003 | 0.00003 | 0.0029 | 0.1 (own row) | extracted vco, merge bench |
-| sampler_load against a sampler, clock charge per edge (%) | 3.05 | 3.27 | 2.91 | 5 (own row) | schematic, sampler_load bench |
-| logic bench failures / cases, monitor failures, reset unknowns | 0 / 52, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus, design run on d715532 |
-| logic power at typical, locked state (mW) | 0.425 | | | 0.3 (own row) | routed layout, the flow's estimate, design run on d715532 |
-| logic power at typical, default activity (mW) | 2.23 | | | | routed layout, the flow's estimate, design run on d715532 |
-| power-down current at -40 / 105 °C (µA) | 0.0021 / 1.37 | 0.0010 / 3.58 | 0.0041 / 9.35 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench, design runs on d715532 |
+| merged against unmerged vco, frequency and current (%) | 0.00003 | 0.00003 | 0.00003 | 0.1 (own row) | extracted vco, merge bench |
+| sampler_load against a sampler, clock charge per edge (%) | 2.84 | 3.14 | 2.64 | 5 (own row) | schematic, sampler_load bench |
+| logic bench failures / cases, monitor failures, reset unknowns | 0 / 52, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus, logic bench |
+| logic power at typical, locked state (mW) | 0.425 | | | 0.3 (own row) | routed layout, the flow's estimate, flow bench |
+| logic power at typical, default activity (mW) | 2.23 | | | | routed layout, the flow's estimate, flow bench |
+| power-down current at -40 / 105 °C (µA) | 0.0021 / 1.35 | 0.0010 / 3.60 | 0.0040 / 9.21 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench |
 
 The phase at the step is checked against the transistor loop's own lock phase,
 the static phase error that the pump's mismatch leaves across R1 (the absolute
-figure is printed beside it). At ss the loop sits with fb about 26 ps early in
+figure is printed beside it). At ss the loop sits with fb about 25 ps early in
 its own lock, which is why the absolute figure there is larger.
 
 The range, overlap and spacing rows name the vco. Their benches hold the vco's
@@ -239,14 +235,14 @@ from its cell list gave the same label and the same figures, so the vco in it
 is the extraction either way. That trial was not repeated on the present bench.
 The spacing row is judged on the spacing bench, which holds the same mix at
 band 4 and vctrl = 0.918 V. Its worst error over the 20 mismatch samples at tt
-is 5.14 ps (sample 7), no sample is over 8 ps, and each spacing varies by
-2.16 ps rms over the samples. Its nominal run gives 0.40 ps. The ring's
+is 5.69 ps (sample 11) and no sample is over 8 ps. Its nominal run gives
+0.417 ps. The ring's
 p-channel input at 6 µm and the AC-coupled phase buffer brought it there from
 16.0 ps (`doc/failures.rst`).
 
 The command benches read the extracted vco with its exact parallel devices
 merged: transistors of one model and size on the same four nets become one
-instance with `m` (345 transistors to 50), with the junction areas and
+instance with `m` (361 transistors to 58), with the junction areas and
 perimeters averaged over each group, so every net keeps its total. The own row
 vco_merge_agreement holds the merged netlist to the unmerged one at every
 corner. The kit scales its mismatch as 1/sqrt(l·w·mult) and its inner device
@@ -258,16 +254,14 @@ own row lane_load_charge holds its clock charge per edge to a sampler's.
 
 Four faults, each a slip a designer could make, are planted as patches on a
 copy, and the run caught every one: the logic's lock window set to 32 cycles
-(logic bench, 10 failures), the detector's feedback input wired to refi (net
-charge -137 % at ff), the pump's reference diode drawn twice as wide
-(bandwidth 1.79, 1.56 and 1.93 MHz at tt, ss and ff) and the ring load's
-gate on its drain in the layout (LVS, in the vco's configuration). The pump fault
-reruns the model bench at every corner and runs in CI, because the whole run
-stays well inside its 200 CPU-minutes with it.
-Commit d715532 adds a fifth on the logic, the sequencer's clock gate built by
-hand with its latch open while refi is high. The logic bench caught it with
-27 failures, and the refreshed lock-window patch with 10 (design runs on a
-copy).
+(logic bench, 10 failures), the sequencer's clock gate built by hand with its
+latch open while refi is high (logic bench, 27 failures), the detector's
+feedback input wired to refi (net charge -137 % at ff), the pump's reference
+diode drawn twice as wide (bandwidth 1.55 MHz at ss, no corner above
+1.92 MHz) and the ring load's gate on its drain in the layout (LVS, in the
+vco's configuration). The pump fault reruns the model bench at every corner
+and runs in CI, because the whole run stays well inside its 200 CPU-minutes
+with it.
 
 `doc/lock_transient.png` is the whole loop on transistors with the extracted
 vco at tt (`make lock-full` on a fresh clone of commit dd1a5cf): preset band 7,
@@ -303,13 +297,13 @@ the vco:
 
     python3 -m pip install -r requirements.txt && make test
 
-The clean-clone run on commit eb8c20a (empty HOME, CI=true, 8 cores) took
-21 min 6 s of wall time and 82.5 CPU-minutes (user 81.2, system 1.2). Other
-simulations shared the machine from about five minutes in, so the wall time
-is an upper bound. The loop's configuration ended SIGNOFF OPEN: its spec
-group passed 31 of 32 items in 665 s (logic_power pending), and its faults
-group caught all three faults in 496 s. The vco's configuration ended
-SIGNOFF PASS. Each bench's CPU is in the run notes, section "Sign-off cost".
+The clean-clone run on commit 4d45f26 (empty HOME, CI=true, 8 cores, nothing
+else simulating on the machine) took 23 min 34 s of wall time and
+89.8 CPU-minutes (user 88.3, system 1.5). The loop's configuration ended
+SIGNOFF OPEN: its spec group passed 32 of 33 items in 715 s (logic_power
+pending), and its faults group caught all four faults in 575 s. The vco's
+configuration ended SIGNOFF PASS. Each bench's CPU is in the run notes,
+section "Sign-off cost".
 `make layout` draws the vco into `build/gds/vco.gds` and `make
 layout-png` renders `doc/vco_layout.png`. `make lock`, `make ring`, `make
 model`, `make agree`, `make merge`, `make sampler_load`, `make pfdcharge`,
