@@ -4043,9 +4043,11 @@ corners named.
      - 271 ps
      - 341 ps
 
-The divider's clock to fb at ss grew by 70 ps with keepers and high-Vt devices
-(the keepers have since been replaced by pd pull-downs, which were not timed
-on the divider bench). In the Before column the spacing errors, the net charge and the lane
+The divider's clock to fb at ss grew by 70 ps with keepers and high-Vt devices.
+With the pd pull-downs that replaced the keepers (commit d78f36e) the divider
+bench at ss (``signoff sim benches/blocks.toml div``, design run on ce84266)
+gives 292.6 ps at 1.6 GHz and 296.9 ps at 250 MHz, and divides by 4 to 8 at
+1.6 GHz. In the Before column the spacing errors, the net charge and the lane
 load are from the clean-clone run on eb8c20a, and the power, the delays and
 clock to fb from design runs on the cells before the change. On the present
 cells the clean-clone run of 4d45f26 gives a worst spacing error of 5.69 ps
@@ -4181,8 +4183,8 @@ the IP comes to about 6.66 mW, under the 10 mW limit.
 Not run
 ~~~~~~~
 
-The phase buffer and divider benches, which are not sign-off rows, ran on the
-cells of d715532 only, the phase buffer at tt and the divider at ss, so the
-divider's clock to fb with the pd pull-downs was not timed. The noise bench
+The phase buffer and divider benches, which are not sign-off rows, ran at one
+corner each: the phase buffer at tt on the cells of d715532, and the divider
+at ss on those of ce84266. The noise bench
 has not run on the cells with power-down. The powerdown bench has not run at
 the crossings of the specification's ranges.
