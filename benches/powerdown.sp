@@ -53,14 +53,10 @@ xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 
 * The keeper on qb in the monitor sampler is a latch too, and is set the same
 * way, qb low with kept=0 and high with kept=1. The command bench runs each
-* detector state with each of these. The divider's flip-flops start from the
-* same levels, and pd then pulls each qb low.
+* detector state with each of these. The divider's qb need no setting: pd
+* holds each of them low.
 .param kept=0
 .ic v(xpll.xcontrol.xmonitor.qb)={vdd*kept} v(q)={vdd*(1-kept)}
-.ic v(xpll.xclock.xdiv.qb0)={vdd*kept} v(xpll.xclock.xdiv.q0)={vdd*(1-kept)}
-.ic v(xpll.xclock.xdiv.qb1)={vdd*kept} v(xpll.xclock.xdiv.q1)={vdd*(1-kept)}
-.ic v(xpll.xclock.xdiv.qb2)={vdd*kept} v(xpll.xclock.xdiv.q2)={vdd*(1-kept)}
-.ic v(xpll.xclock.xdiv.qb3)={vdd*kept} v(xpll.xclock.xdiv.q3)={vdd*(1-kept)}
 
 * The default gmin puts 1 pS across every junction, which at -40 C outweighs
 * the devices' own leakage. 1e-14 S converges at every corner. Every node that

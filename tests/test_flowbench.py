@@ -9,6 +9,68 @@ from essaline.spice import BenchError
 CASES = Path(__file__).parent / "cases"
 
 
+# A short record of ctrl in the shape the logic bench writes: a bus, a
+# reversed range, a parameter, a gate pin, an unknown start and a $dumpoff.
+LOCKED_RECORD = """$date
+	a short record of ctrl for the flow bench's tests
+$end
+$timescale 1ps $end
+$scope module tb $end
+$var wire 1 ! refi $end
+$scope module dut $end
+$var parameter 4 P LIMIT [3:0] $end
+$var wire 1 ! refi $end
+$var wire 3 # count [2:0] $end
+$var wire 2 % order [0:1] $end
+$var reg 1 & flag $end
+$scope module gate $end
+$var wire 1 ' GCLK $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment parameter values $end
+$dumpall
+b1010 P
+$end
+#1000
+$dumpvars
+0!
+b0 #
+b10 %
+x&
+0'
+$end
+#6000
+1!
+b1 #
+1'
+#11000
+0!
+0'
+#16000
+1!
+b10 #
+b01 %
+1&
+#21000
+0!
+$dumpoff
+x!
+bx #
+$end
+#26000
+1!
+"""
+
+
+@pytest.fixture
+def locked_record(tmp_path):
+    path = tmp_path / "locked_record.vcd"
+    path.write_text(LOCKED_RECORD)
+    return path
+
+
 def test_route_counts_are_the_last_ones():
     figures = flowbench.route_figures(CASES / "flow_route.log")
     assert figures == {"route_violations": 4, "antenna_violations": 1}
@@ -107,9 +169,9 @@ def split(tmp_path, text, scope=("tb", "dut")):
     return flowbench.split_vcd(source, tmp_path / "bits.vcd", scope)
 
 
-def test_vcd_split_into_named_bits(tmp_path):
+def test_vcd_split_into_named_bits(tmp_path, locked_record):
     target = tmp_path / "bits.vcd"
-    record = flowbench.split_vcd(CASES / "flow_locked.vcd", target, ("tb", "dut"))
+    record = flowbench.split_vcd(locked_record, target, ("tb", "dut"))
     # the record ends at $dumpoff, 20 ns after its first time
     assert record == {"bits": 8, "seconds": pytest.approx(20e-9)}
     lines = target.read_text().splitlines()
@@ -136,7 +198,7 @@ def test_vcd_identifiers_are_distinct():
 
 
 def test_vcd_that_cant_be_read_fails(tmp_path):
-    good = (CASES / "flow_locked.vcd").read_text()
+    good = LOCKED_RECORD
     with pytest.raises(BenchError, match="can't be read"):
         flowbench.split_vcd(tmp_path / "none.vcd", tmp_path / "bits.vcd", ("tb", "dut"))
     with pytest.raises(BenchError, match="no scope tb.ctrl"):
@@ -159,11 +221,11 @@ def test_vcd_that_cant_be_read_fails(tmp_path):
         split(tmp_path, good.replace("x&\n", ""))
 
 
-def test_locked_state_vcd_from_the_logic_bench(tmp_path, monkeypatch):
+def test_locked_state_vcd_from_the_logic_bench(tmp_path, monkeypatch, locked_record):
     from essaline import logicbench
 
     def made(folder):
-        return shutil.copy(CASES / "flow_locked.vcd", Path(folder) / "locked.vcd")
+        return shutil.copy(locked_record, Path(folder) / "locked.vcd")
 
     monkeypatch.setattr(logicbench, "VCD_SCOPE", "tb/dut", raising=False)
     monkeypatch.setattr(logicbench, "locked_vcd", made, raising=False)
@@ -173,7 +235,7 @@ def test_locked_state_vcd_from_the_logic_bench(tmp_path, monkeypatch):
     assert record["bits_vcd"].read_text().count("$var") == 8
 
 
-def test_missing_vcd_maker_fails(tmp_path, monkeypatch):
+def test_missing_vcd_maker_fails(tmp_path, monkeypatch, locked_record):
     from essaline import logicbench
 
     def broken(folder):
@@ -186,7 +248,7 @@ def test_missing_vcd_maker_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logicbench, "locked_vcd", lambda folder: tmp_path / "none.vcd", raising=False)
     with pytest.raises(BenchError, match="can't be read"):
         flowbench.locked_state_vcd(tmp_path)
-    monkeypatch.setattr(logicbench, "locked_vcd", lambda folder: CASES / "flow_locked.vcd")
+    monkeypatch.setattr(logicbench, "locked_vcd", lambda folder: locked_record)
     monkeypatch.setattr(logicbench, "VCD_SCOPE", "ctrl")
     with pytest.raises(BenchError, match="no scope ctrl"):
         flowbench.locked_state_vcd(tmp_path)

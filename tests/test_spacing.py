@@ -360,3 +360,14 @@ def test_top_decks_start_from_the_settled_cycle_under_their_top(deck):
     under_top = dict(re.findall(r"v\(xpll\.([^)]+)\)=(\S+)", " ".join(
         line for line in held.splitlines() if line.startswith(".ic "))))
     assert cycle and all(under_top.get(node) == value for node, value in cycle)
+
+
+def test_ring_deck_starts_its_buffers_from_the_settled_cycle():
+    snapshot = (ROOT / "benches" / "settled_cycle.sp").read_text()
+    ring = (ROOT / "benches" / "ring.sp").read_text()
+
+    def buffers(text):
+        return re.findall(r"v\((xclock\.xph\d\.[ab])\)=(\S+)", " ".join(
+            line for line in text.splitlines() if line.startswith(".ic ")))
+
+    assert len(buffers(snapshot)) == 16 and buffers(ring) == buffers(snapshot)
