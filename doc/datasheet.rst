@@ -419,8 +419,8 @@ the current below is given with it held low.
      - 0.0020
    * - tt
      - 105 °C
-     - 1.351
-     - 0.701
+     - 1.362
+     - 0.712
      - 0.650
    * - ss_1v71_105c
      - -40 °C
@@ -429,8 +429,8 @@ the current below is given with it held low.
      - 0.0010
    * - ss_1v71_105c
      - 105 °C
-     - 3.602
-     - 0.140
+     - 3.604
+     - 0.142
      - 3.462
    * - ff_1v89_m40c
      - -40 °C
@@ -439,8 +439,8 @@ the current below is given with it held low.
      - 0.0028
    * - ff_1v89_m40c
      - 105 °C
-     - 9.208
-     - 3.838
+     - 9.272
+     - 3.902
      - 5.370
 
 The row powerdown_current holds the total to 10 µA at each corner's process
@@ -632,7 +632,9 @@ or its command where it appears.
        8 cores, nothing else simulating), on the cells with power-down
      - essaline SIGNOFF OPEN (spec 32 of 33 items, logic_power pending;
        faults 4 of 4 caught), vco SIGNOFF PASS. 23 min 34 s of wall time,
-       89.8 CPU-minutes
+       89.8 CPU-minutes. The run on bd70293 gave the same verdicts and
+       figures except powerdown_current, which is given from it (25 min 3 s,
+       96.2 CPU-minutes)
    * - B
      - ``make lock-full`` at tt on a fresh clone of commit dd1a5cf
        (extracted vco, one core)
@@ -767,9 +769,9 @@ transient.
      - met (judged at tt)
    * - powerdown_current, worst of -40 and 105 °C (µA)
      - ≤ 10 µA
-     - 1.35
+     - 1.36
      - 3.60
-     - 9.21
+     - 9.27
      - extracted vco at its operating point, other blocks schematic, logic
        leakage from Liberty
      - A
@@ -1298,7 +1300,7 @@ cut while it does. The other items are limits of what was simulated.
   the block counter, and 16 µW the clock gates. The whole IP comes to about
   6.66 mW at tt (6.23 mW on transistors in run A), under the 10 mW limit, but
   the own row logic_power is open.
-* The power-down current at ff and 105 °C is 9.21 µA, which leaves 7.9 %
+* The power-down current at ff and 105 °C is 9.27 µA, which leaves 7.3 %
   of the 10 µA limit. Its logic part counts only the cells of a synthesis of
   the RTL, not the routed netlist's clock-tree and hold buffers, taps and
   fill.

@@ -777,3 +777,16 @@ Settled cycle out of date after the buffer change
    window, over its 0.01 % check. The snapshot was taken again from an 80 ns
    nominal spacing run at tt with the new buffers, at an instant where every
    first-inverter output is within 100 mV of a rail.
+
+Power-down deck read a negative current
+   The power-down deck first set the divider's qb high for its keeper state.
+   With pd pulling each qb low, the divider discharged inside the measurement
+   window and that state read -0.53 uA at ff and -40 C. The deck no longer
+   sets the divider, which pd holds, and every state reads positive.
+
+Lock bench's transistor run without an fb edge
+   From its bare start the whole-top transistor deck also went to ngspice's
+   transient operating point once the divider had keepers, and fb never
+   crossed, so the bench's measures failed. It starts from the settled cycle
+   under the top's instance, as the agreement bench's step deck does, and a
+   test holds both copies to the snapshot.

@@ -3942,19 +3942,19 @@ powerdown_current allows 10 µA at every corner at -40 and 105 °C.
      - analog_ua, -40 / 105 °C
      - logic_leakage_ua, -40 / 105 °C
    * - tt
-     - 0.0021 / 1.351
-     - 0.00013 / 0.701
+     - 0.0021 / 1.362
+     - 0.00013 / 0.712
      - 0.0020 / 0.650
    * - ss_1v71_105c
-     - 0.0010 / 3.602
-     - 0.00006 / 0.140
+     - 0.0010 / 3.604
+     - 0.00006 / 0.142
      - 0.0010 / 3.462
    * - ff_1v89_m40c
-     - 0.0040 / 9.208
-     - 0.0012 / 3.838
+     - 0.0041 / 9.272
+     - 0.0013 / 3.902
      - 0.0028 / 5.370
 
-The worst point, ff at 105 °C, leaves 7.9 % of the limit. The design run on
+The worst point, ff at 105 °C, leaves 7.3 % of the limit. These are the clean-clone run on bd70293, whose deck no longer sets the divider's qb (the run on 4d45f26 gave 9.208 µA there, with the divider discharging into the window). The design run on
 d715532 gave 9.349 µA there, with 4.022 µA analog, which split by block as
 follows. The present cells were not split.
 

@@ -38,7 +38,8 @@ its schematic and estimated wire loads, and "model" the loop model fitted at the
 corner from those blocks. Every figure comes from the clean-clone `.ci/run` on
 commit 4d45f26, which runs both configurations (`essaline.toml` and
 `vco.toml`) on the cells with power-down, the monitor enable and the gated
-clocks. Jitter is an estimate from simulated sensitivities and device noise.
+clocks, except powerdown_current, which comes from the later clean-clone run
+on bd70293. That run gave every other figure unchanged. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | Worst figure (corner) | Source | Status |
 |---|---|---|---|---|
@@ -50,7 +51,7 @@ clocks. Jitter is an estimate from simulated sensitivities and device noise.
 | static_phase_error | ±150 ps | 3.4 ps (ff) | extracted, settling run | met |
 | reference_spur (stretch -35 dBc) | ≤ -32 dBc | -68.5 dBc (ff) | extracted, transistor run | met |
 | power | ≤ 10 mW at tt | 6.23 mW (tt), about 6.66 mW with the logic's 0.425 mW | extracted, transistor run, with the logic from the flow bench | met |
-| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.21 µA (ff, 105 °C) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty | met |
+| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.27 µA (ff, 105 °C) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty | met |
 | bandwidth | 3 to 5 MHz | 3.22 MHz (ss), 4.51 MHz (ff) | model | met |
 | peaking | ≤ 2 dB | 1.30 dB (ff) | model | met |
 | jitter (stretch 7 ps) | ≤ 10 ps rms | 5.45 ps (tt) | model, estimate | met |
@@ -219,7 +220,7 @@ noise (`doc/phase_noise.rst`).
 | logic bench failures / cases, monitor failures, reset unknowns | 0 / 52, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus, logic bench |
 | logic power at typical, locked state (mW) | 0.425 | | | 0.3 (own row) | routed layout, the flow's estimate, flow bench |
 | logic power at typical, default activity (mW) | 2.23 | | | | routed layout, the flow's estimate, flow bench |
-| power-down current at -40 / 105 °C (µA) | 0.0021 / 1.35 | 0.0010 / 3.60 | 0.0040 / 9.21 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench |
+| power-down current at -40 / 105 °C (µA) | 0.0021 / 1.36 | 0.0010 / 3.60 | 0.0041 / 9.27 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench |
 
 The phase at the step is checked against the transistor loop's own lock phase,
 the static phase error that the pump's mismatch leaves across R1 (the absolute
@@ -303,7 +304,10 @@ else simulating on the machine) took 23 min 34 s of wall time and
 SIGNOFF OPEN: its spec group passed 32 of 33 items in 715 s (logic_power
 pending), and its faults group caught all four faults in 575 s. The vco's
 configuration ended SIGNOFF PASS. Each bench's CPU is in the run notes,
-section "Sign-off cost".
+section "Sign-off cost". The last clean-clone run, on commit bd70293 (the
+power-down deck no longer sets the divider), took 25 min 3 s and
+96.2 CPU-minutes (user 94.6, system 1.7) with the same verdicts (spec 32 of 33
+in 782 s, faults 4 of 4 in 597 s, vco PASS).
 `make layout` draws the vco into `build/gds/vco.gds` and `make
 layout-png` renders `doc/vco_layout.png`. `make lock`, `make ring`, `make
 model`, `make agree`, `make merge`, `make sampler_load`, `make pfdcharge`,
