@@ -1,7 +1,7 @@
 """Flow bench: ctrl through the stock OpenROAD flow on sky130hd, read back from the flow's reports.
 
-The power figure comes from a VCD of ctrl in a simulated locked state, made by
-the logic bench before the flow runs and read by the flow's corner report.
+The power figure comes from a gate-level simulation of the routed netlist in
+a locked state, run after the flow, with every net's activity simulated.
 """
 
 import argparse
@@ -15,16 +15,18 @@ import sys
 import time
 from pathlib import Path
 
-from essaline.spice import BenchError
+from essaline.spice import BenchError, bench_cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
+POWER_SCRIPT = ROOT / "flow" / "locked_power.tcl"
 WORK = ROOT / "build" / "flow"
 STAGE_PATH = Path("sky130hd") / "ctrl" / "base"
 SLACK_CORNERS = ("slow", "fast")
 POWER_CORNERS = ("typical", "slow", "fast")
 LOCKED_CORNER = "typical"
 TIME_LIMIT_S = 40 * 60
+POWER_TIME_LIMIT_S = 10 * 60
 
 # A flip-flop counts as clocked every reference cycle when its clock pin
 # makes at least 90 % of the two transitions a cycle of 100 MHz.
@@ -81,29 +83,29 @@ def route_figures(path):
 
 # Corner report
 
-def corner_sections(path):
-    """The corner report's sections as {(corner, kind): [lines]}."""
+def corner_sections(path, what="corner report"):
+    """A report's sections as {(corner, kind): [lines]}; what names the report in errors."""
     sections = {}
     current = None
-    for line in read_text(path, "corner report").splitlines():
+    for line in read_text(path, what).splitlines():
         match = HEADING.match(line)
         if match and match.group(2) in KINDS:
             current = (match.group(1), match.group(2))
             if current in sections:
-                raise BenchError(f"the corner report has two {' '.join(current)} sections")
+                raise BenchError(f"the {what} has two {' '.join(current)} sections")
             sections[current] = []
         elif line.startswith("Corner:"):
-            raise BenchError(f"the corner report has a heading it does not know: {line}")
+            raise BenchError(f"the {what} has a heading it does not know: {line}")
         elif current is not None:
             sections[current].append(line)
     return sections
 
 
-def section(sections, corner, kind):
+def section(sections, corner, kind, report="corner report"):
     try:
         return sections[(corner, kind)]
     except KeyError:
-        raise BenchError(f"the corner report has no {corner} {kind} section") from None
+        raise BenchError(f"the {report} has no {corner} {kind} section") from None
 
 
 def worst_slack(lines, what):
@@ -184,11 +186,13 @@ def clock_gates(lines):
 
 
 def corner_figures(path):
-    """Slack at the slow and fast corners, the power estimates and the locked state's activity.
+    """Slack at the slow and fast corners and the power estimates of the flow's own session.
 
-    power_mw is the typical corner's power from the locked-state VCD, the
-    budget's corner, and power_default_mw and power_default_max_mw the
-    timer's default activity at typical and the highest of all three corners.
+    power_default_mw and power_default_max_mw are the timer's default
+    activity at typical and the highest of all three corners. power_rtl_mw
+    is typical's power from the RTL's locked-state VCD, which annotates
+    annotated_rtl_pct of the pins by RTL names and annotated_rtl_pins_pct
+    once its bits are put on the pins of their nets.
     """
     sections = corner_sections(path)
     figures = {}
@@ -198,18 +202,35 @@ def corner_figures(path):
                 section(sections, corner, kind), f"{corner} {kind} slack")
     default = {corner: 1e3 * total_power_w(section(sections, corner, "power"), f"{corner} power")
                for corner in POWER_CORNERS}
-    figures["power_mw"] = 1e3 * total_power_w(
-        section(sections, LOCKED_CORNER, "locked-power"), "locked-state power")
     figures["power_default_mw"] = default[LOCKED_CORNER]
     figures["power_default_max_mw"] = max(default.values())
     figures["annotated_rtl_pct"] = annotated_share(
         section(sections, LOCKED_CORNER, "rtl-annotation"), "annotation by RTL names")
-    figures["annotated_pct"] = annotated_share(
-        section(sections, LOCKED_CORNER, "annotation"), "annotation by pins")
-    densities = clock_pin_densities(section(sections, LOCKED_CORNER, "clock-pins"), "clock pins")
+    figures["annotated_rtl_pins_pct"] = annotated_share(
+        section(sections, LOCKED_CORNER, "annotation"), "annotation of the RTL's bits on pins")
+    figures["power_rtl_mw"] = 1e3 * total_power_w(
+        section(sections, LOCKED_CORNER, "locked-power"), "locked-state power from the RTL")
+    return figures
+
+
+def locked_power_figures(path):
+    """Typical's power from the gate-level locked state, the budget's figure, and its activity.
+
+    annotated_pct is the share of pins that the netlist's VCD annotates, and
+    the flip-flops and clock gates are counted on the same activity.
+    """
+    report = "locked-state power report"
+    sections = corner_sections(path, report)
+
+    def part(kind):
+        return section(sections, LOCKED_CORNER, kind, report)
+
+    figures = {"power_mw": 1e3 * total_power_w(part("locked-power"), "gate-level locked-state power"),
+               "annotated_pct": annotated_share(part("annotation"), "gate-level annotation")}
+    densities = clock_pin_densities(part("clock-pins"), "gate-level clock pins")
     figures["flops_every_cycle"] = sum(density >= EVERY_CYCLE_DENSITY for density in densities.values())
     figures["flops"] = len(densities)
-    figures["clock_gates"] = clock_gates(section(sections, LOCKED_CORNER, "clock-gates"))
+    figures["clock_gates"] = clock_gates(part("clock-gates"))
     return figures
 
 
@@ -244,12 +265,21 @@ def timescale_s(words):
 
 
 def bit_names(name, words):
-    """Names of a signal's bits, most significant first, from its reference and range."""
-    reference = "".join(words)
-    match = re.fullmatch(r"([^\[\]]+)(?:\[(-?\d+)(?::(-?\d+))?\])?", reference)
-    if not match:
-        raise BenchError(f"the VCD signal '{reference}' of {name} can't be read")
-    base, left, right = match.groups()
+    """Names of a signal's bits, most significant first, from its reference and range.
+
+    Icarus writes an escaped identifier with its backslash (\\diff[0]). The
+    netlist's net names have none, so it is dropped and the identifier is
+    taken whole, brackets included.
+    """
+    if words and words[0].startswith("\\"):
+        base, selection = words[0][1:], "".join(words[1:])
+    else:
+        match = re.fullmatch(r"([^\[\]]+)(.*)", "".join(words))
+        base, selection = match.groups() if match else ("", "")
+    match = re.fullmatch(r"(?:\[(-?\d+)(?::(-?\d+))?\])?", selection)
+    if not base or not match:
+        raise BenchError(f"the VCD signal '{' '.join(words)}' of {name} can't be read")
+    left, right = match.groups()
     if left is None:
         return [base]
     if right is None:
@@ -296,7 +326,7 @@ def split_vcd(source, target, scope):
         elif words[0] == "$scope":
             if len(words) != 3:
                 raise BenchError(f"the VCD scope '{' '.join(words)}' can't be read")
-            path.append(words[2])
+            path.append(words[2].removeprefix("\\"))
             found_scope = found_scope or tuple(path) == tuple(scope)
         elif words[0] == "$upscope":
             if not path:
@@ -423,6 +453,72 @@ def locked_state_vcd(folder):
     return {"vcd": Path(source), "scope": VCD_SCOPE, "bits_vcd": target, **record}
 
 
+def check_length(record, what):
+    """A split record must last the locked trace's 2,048 reference cycles."""
+    from essaline.logicbench import PERIOD_PS, TRACE_CYCLES
+    expected = TRACE_CYCLES * PERIOD_PS * 1e-12
+    if abs(record["seconds"] - expected) > 1e-6 * expected:
+        raise BenchError(f"the {what} lasts {record['seconds'] * 1e6:.3f} us "
+                         f"instead of {expected * 1e6:.3f} us")
+
+
+# Gate-level locked state
+
+GATE_FOLDER = "gate"
+LOCKED_REPORT = "6_locked_power.rpt"
+
+
+def openroad():
+    """The flow's own OpenROAD binary."""
+    if not os.environ.get("FLOW_HOME"):
+        raise BenchError("FLOW_HOME is not set, so the flow's OpenROAD can't be found")
+    binary = Path(os.environ["FLOW_HOME"]).parent / "tools" / "install" / "OpenROAD" / "bin" / "openroad"
+    if not binary.is_file():
+        raise BenchError(f"the flow's OpenROAD {binary} is missing")
+    return binary
+
+
+def gate_level_power(work):
+    """Simulates the routed netlist in lock and writes the locked-state power report.
+
+    The simulation's VCD is split into bits like the RTL's, and a separate
+    OpenROAD session reads it onto the pins of the routed design with its
+    extracted parasitics.
+    """
+    from essaline.logicbench import gate_locked_vcd
+
+    work = Path(work).resolve()
+    results = work / "results" / STAGE_PATH
+    folder = work / GATE_FOLDER
+    try:
+        source = gate_locked_vcd(results / "6_final.v", folder)
+    except BenchError as error:
+        raise BenchError(f"the gate-level locked state can't be simulated: {error}") from error
+    bits = folder / "gate_bits.vcd"
+    record = split_vcd(source, bits, ("ctrl",))
+    check_length(record, "gate-level locked-state VCD")
+
+    if not POWER_SCRIPT.exists():
+        raise BenchError(f"the power script {POWER_SCRIPT.relative_to(ROOT)} is missing")
+    report = work / "reports" / STAGE_PATH / LOCKED_REPORT
+    log = work / "logs" / STAGE_PATH / "6_locked_power.log"
+    for path in (report, log):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.unlink(missing_ok=True)
+    environment = dict(os.environ, CTRL_RESULTS=str(results), CTRL_GATE_BITS=str(bits),
+                       CTRL_LOCKED_POWER=str(report))
+    command = [str(openroad()), "-no_init", "-threads", "1", "-exit", str(POWER_SCRIPT)]
+    run_logged(command, log, "power step", POWER_TIME_LIMIT_S, cwd=folder, env=environment)
+    return record
+
+
+def gate_run_figures(folder):
+    """The gate-level run's lock time and monitor count; a run that failed raises BenchError."""
+    from essaline.logicbench import read_locked_trace
+    figures = read_locked_trace(folder, "gate-level locked trace")
+    return {"gate_lock_us": float(figures["lock_us"]), "gate_monitor_count": int(figures["count"])}
+
+
 # Metrics
 
 def metric(metrics, key):
@@ -458,6 +554,21 @@ def size_figures(path):
 
 # Whole run
 
+def run_logged(command, log, what, limit_s, **options):
+    """Runs command with its output in log; a run that fails or overruns raises BenchError."""
+    try:
+        with log.open("w") as out:
+            done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, timeout=limit_s,
+                                  **options)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the {what} did not finish in {limit_s // 60} minutes") from None
+    except OSError as error:
+        raise BenchError(f"the {what} can't run: {error}") from error
+    if done.returncode != 0:
+        tail = "\n".join(log.read_text().splitlines()[-20:])
+        raise BenchError(f"the {what} failed (exit {done.returncode}), see {log}:\n{tail}")
+
+
 def read_run(work):
     work = Path(work)
     logs = work / "logs" / STAGE_PATH
@@ -465,6 +576,8 @@ def read_run(work):
     figures = {}
     figures.update(route_figures(logs / "5_2_route.log"))
     figures.update(corner_figures(reports / "6_corner.rpt"))
+    figures.update(locked_power_figures(reports / LOCKED_REPORT))
+    figures.update(gate_run_figures(work / GATE_FOLDER))
     figures.update(size_figures(logs / "6_report.json"))
     return figures
 
@@ -475,21 +588,18 @@ def run_flow(work):
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     record = locked_state_vcd(work / "locked")
+    check_length(record, "locked-state VCD")
     print(f"locked-state VCD: {record['bits']} bits over {record['seconds'] * 1e6:.2f} us")
     environment = dict(os.environ, CTRL_LOCKED_VCD=str(record["vcd"]),
                        CTRL_LOCKED_BITS=str(record["bits_vcd"]), CTRL_LOCKED_SCOPE=record["scope"])
-    log = work / "flow.log"
-    try:
-        with log.open("w") as out:
-            done = subprocess.run([str(FLOW_SCRIPT)], cwd=ROOT, stdout=out, env=environment,
-                                  stderr=subprocess.STDOUT, timeout=TIME_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"the flow did not finish in {TIME_LIMIT_S // 60} minutes") from None
-    except OSError as error:
-        raise BenchError(f"the flow script can't run: {error}") from error
-    if done.returncode != 0:
-        tail = "\n".join(log.read_text().splitlines()[-20:])
-        raise BenchError(f"the flow failed (exit {done.returncode}), see {log}:\n{tail}")
+    run_logged([str(FLOW_SCRIPT)], work / "flow.log", "flow", TIME_LIMIT_S, cwd=ROOT,
+               env=environment)
+
+    started, cpu = time.time(), bench_cpu()
+    record = gate_level_power(work)
+    print(f"gate-level locked-state VCD: {record['bits']} bits over {record['seconds'] * 1e6:.2f} us, "
+          f"simulation and power took {time.time() - started:.0f} s "
+          f"({bench_cpu() - cpu:.0f} s CPU)")
 
 
 def describe(name, value):

@@ -337,7 +337,7 @@ def reset_test(folder):
     return parse_unknown_outputs(run.stdout)
 
 
-def _runner(folder, waves=False):
+def _runner_module():
     try:
         import cocotb_tools.runner as runner_module
     except ImportError as error:
@@ -346,7 +346,11 @@ def _runner(folder, waves=False):
     for path in (str(ROOT), str(BENCH_DIR)):
         if path not in sys.path:
             sys.path.insert(0, path)
-    runner = runner_module.get_runner("verilator")
+    return runner_module
+
+
+def _runner(folder, waves=False):
+    runner = _runner_module().get_runner("verilator")
     try:
         runner.build(sources=list(SOURCES), hdl_toplevel="ctrl", build_dir=folder,
                      build_args=["--timing"], timescale=("1ps", "1ps"), waves=waves,
@@ -364,6 +368,10 @@ def run_cases(cases, folder, waves=False):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = _runner(folder, waves)
+    return _run_built(runner, cases, folder, waves=waves)
+
+
+def _run_built(runner, cases, folder, waves=False, plusargs=()):
     case_file = folder / "cases.json"
     results = folder / "results.json"
     case_file.write_text(json.dumps(cases, indent=1))
@@ -371,6 +379,7 @@ def run_cases(cases, folder, waves=False):
     try:
         runner.test(test_module="loop_cases", hdl_toplevel="ctrl", build_dir=folder,
                     test_dir=folder, seed=1, log_file=folder / "sim.log", waves=waves,
+                    plusargs=list(plusargs),
                     extra_env={"LOGIC_CASES": str(case_file), "LOGIC_RESULTS": str(results)})
     except (SystemExit, RuntimeError) as error:
         raise BenchError(f"the cocotb run failed, see {folder / 'sim.log'}: {error}") from error
@@ -413,12 +422,18 @@ def _vcd_tokens(lines, first=1):
             yield number, token
 
 
+def _skip_comment(tokens):
+    """Consume a $comment's words up to its $end; False when the file ends first."""
+    return any(token == "$end" for _, token in tokens)
+
+
 def cut_vcd(source, target, start, end):
     """Write the part of the VCD source from time start to end into target, with times from 0.
 
-    The header is kept as it is. Every declared signal gets its value at
-    start in a $dumpvars block at time 0, the changes after start follow,
-    and the file ends at time end - start. A file that does not parse,
+    The header is kept as it is, and comments after it (Icarus writes one)
+    are left out. Every declared signal gets its value at start in a
+    $dumpvars block at time 0, the changes after start follow, and the file
+    ends at time end - start. A file that does not parse,
     declares nothing, leaves a signal without a value at start or ends
     before end raises BenchError. Returns target.
     """
@@ -439,7 +454,10 @@ def cut_vcd(source, target, start, end):
     declared = set()
     body = None
     for number, token in tokens:
-        if token == "$var":
+        if token == "$comment":
+            if not _skip_comment(tokens):
+                raise garbled(number, "$comment without $end")
+        elif token == "$var":
             fields = []
             for _, field in tokens:
                 if field == "$end":
@@ -479,6 +497,10 @@ def cut_vcd(source, target, start, end):
             continue
         if token in ("$dumpvars", "$dumpall", "$end"):
             continue
+        if token == "$comment":
+            if not _skip_comment(tokens):
+                raise garbled(number, "$comment without $end")
+            continue
         if token.startswith("$"):
             raise garbled(number, f"{token} is not handled")
         if time is None:
@@ -516,32 +538,137 @@ def cut_vcd(source, target, start, end):
     return target
 
 
+def locked_case(params):
+    """The locked_trace case at N = 8 with the loop parameters params and the monitor on.
+
+    q is played from the sampler model at the loop's own phase, with
+    typical's decision offset and the bench's random band.
+    """
+    load_parameters(params)
+    return {"name": "locked_trace", "kind": "locked_trace", "params": str(Path(params).resolve()),
+            "cycles": TRACE_CYCLES, "offset_ps": TYPICAL_SAMPLER_OFFSET_PS,
+            "random_ps": SAMPLER_RANDOM_PS, "seed": 1}
+
+
+def checked_trace(result, what):
+    """The figures of a locked_trace result that passed and gave its trace window.
+
+    A run that failed, did not lock or did not hold lock raises BenchError
+    with its failed checks.
+    """
+    if not result["passed"]:
+        failed = [check["check"] for check in result["checks"] if not check["passed"]]
+        raise BenchError(f"the {what} run failed: {result.get('error') or '; '.join(failed)} "
+                         f"({describe(result)})")
+    figures = result["figures"]
+    missing = [key for key in ("trace_start_ps", "trace_end_ps", "count", "lock_us")
+               if not isinstance(figures.get(key), (int, float))]
+    if missing:
+        raise BenchError(f"the {what} run gave no {', '.join(missing)}")
+    return figures
+
+
+def read_locked_trace(folder, what):
+    """The checked figures of the locked_trace run whose results are in folder."""
+    result = read_results(Path(folder) / "results.json", ["locked_trace"])[0]
+    return checked_trace(result, what)
+
+
 def locked_vcd(folder, params=PARAMETERS["ss"]):
     """A VCD of ctrl in lock, about two monitor windows long, for the flow's power estimate.
 
     ctrl is built in Verilator with tracing and closed around the loop model
     at N = 8 with the ss loop parameters (tests/cases/logic_ss.json). After
     lock the monitor is enabled, one window is let end, and the next 2,048
-    reference cycles are cut from the trace, with times from 0. q is played
-    from the sampler model at the loop's own phase, with typical's decision
-    offset and the bench's random band. OpenSTA reads it with read_vcd -scope ctrl
-    (VCD_SCOPE). Returns the path; a build or run that fails, a
-    loop that does not lock or hold lock, or a trace that can't be cut raises
-    BenchError.
+    reference cycles are cut from the trace, with times from 0. OpenSTA
+    reads it with read_vcd -scope ctrl (VCD_SCOPE). Returns the path; a
+    build or run that fails, a loop that does not lock or hold lock, or a
+    trace that can't be cut raises BenchError.
     """
     folder = Path(folder).resolve()
-    load_parameters(params)
-    case = {"name": "locked_trace", "kind": "locked_trace", "params": str(Path(params).resolve()),
-            "cycles": TRACE_CYCLES, "offset_ps": TYPICAL_SAMPLER_OFFSET_PS,
-            "random_ps": SAMPLER_RANDOM_PS, "seed": 1}
+    case = locked_case(params)
     (folder / "dump.vcd").unlink(missing_ok=True)
-    result = run_cases([case], folder, waves=True)[0]
-    if not result["passed"]:
-        failed = [check["check"] for check in result["checks"] if not check["passed"]]
-        raise BenchError(f"the locked trace run failed: {result.get('error') or '; '.join(failed)} "
-                         f"({describe(result)})")
-    figures = result["figures"]
+    figures = checked_trace(run_cases([case], folder, waves=True)[0], "locked trace")
     return cut_vcd(folder / "dump.vcd", folder / VCD_NAME, figures["trace_start_ps"],
+                   figures["trace_end_ps"])
+
+
+# Gate-level locked trace
+
+GATE_DUMP = BENCH_DIR / "gate_dump.sv"
+GATE_VCD_NAME = "ctrl_gate_locked.vcd"
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+
+# In the kit's functional models only the flip-flops and latches take
+# UNIT_DELAY, 1 ns at their own timescale, and every other cell has no
+# delay. The clock tree's buffers then can't race the flip-flops they
+# clock, and the logic settles without glitches.
+GATE_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}
+
+
+def cell_models():
+    """The kit's functional Verilog models of sky130_fd_sc_hd."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set, so the kit's cell models can't be found")
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    models = [folder / name for name in CELL_MODELS]
+    missing = [str(model) for model in models if not model.is_file()]
+    if missing:
+        raise BenchError(f"the kit's cell models {', '.join(missing)} are missing")
+    return models
+
+
+def vcd_command(command):
+    """A vvp command with its one -none dumper flag swapped for -vcd.
+
+    cocotb's Icarus runner passes -none without waves and -fst with them,
+    and vvp's last dumper flag wins, so gate_dump's $dumpvars would write
+    nothing or FST.
+    """
+    if command.count("-none") != 1:
+        raise BenchError(f"the vvp command has no single -none to swap for -vcd: {command}")
+    return ["-vcd" if word == "-none" else word for word in command]
+
+
+def _gate_runner():
+    runner_module = _runner_module()
+
+    class VcdIcarus(runner_module.Icarus):
+        def _test_command(self):
+            return [vcd_command(command) for command in super()._test_command()]
+
+    return VcdIcarus()
+
+
+def gate_locked_vcd(netlist, folder, params=PARAMETERS["ss"]):
+    """A VCD of every net of a ctrl netlist in lock, over the same case as locked_vcd.
+
+    The netlist is simulated in Icarus with the kit's functional cell models
+    (GATE_DEFINES), and gate_dump writes the nets of ctrl's top level. The
+    trace window is cut as in locked_vcd. Returns the path; a missing
+    netlist or model, a build or run that fails, a loop that does not lock
+    or hold lock, or a trace that can't be cut raises BenchError.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise BenchError(f"the netlist {netlist} is missing")
+    sources = [*cell_models(), netlist, GATE_DUMP]
+    case = locked_case(params)
+    runner = _gate_runner()
+    try:
+        runner.build(sources=sources, hdl_toplevel="ctrl", build_dir=folder,
+                     build_args=["-s", GATE_DUMP.stem], defines=GATE_DEFINES,
+                     timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    except (SystemExit, RuntimeError) as error:
+        raise BenchError(f"the Icarus build of {netlist.name} failed, see "
+                         f"{folder / 'build.log'}: {error}") from error
+    dump = folder / "dump.vcd"
+    dump.unlink(missing_ok=True)
+    result = _run_built(runner, [case], folder, plusargs=[f"+vcd={dump}"])[0]
+    figures = checked_trace(result, "gate-level locked trace")
+    return cut_vcd(dump, folder / GATE_VCD_NAME, figures["trace_start_ps"],
                    figures["trace_end_ps"])
 
 

@@ -1,3 +1,4 @@
+import json
 import shutil
 from pathlib import Path
 
@@ -89,19 +90,51 @@ def test_corner_slack_and_power():
     assert figures["hold_slack_slow_ns"] == pytest.approx(0.22)
     assert figures["setup_slack_fast_ns"] == pytest.approx(1.07)
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.07)
-    assert figures["power_mw"] == pytest.approx(0.25)
+    assert figures["power_rtl_mw"] == pytest.approx(0.25)
     assert figures["power_default_mw"] == pytest.approx(1.34)
     assert figures["power_default_max_mw"] == pytest.approx(1.60)
 
 
-def test_locked_state_figures():
+def test_rtl_locked_state_figures():
     figures = flowbench.corner_figures(CASES / "flow_corner.rpt")
     assert figures["annotated_rtl_pct"] == pytest.approx(100 * 41 / 3205)
-    assert figures["annotated_pct"] == pytest.approx(100 * 1178 / 3205)
-    # 2.0e8, 1.99951e8 and 1.8e8 reach 90 % of two edges at 100 MHz; 1.79e8 does not
-    assert figures["flops_every_cycle"] == 3
-    assert figures["flops"] == 5
-    assert figures["clock_gates"] == 2
+    assert figures["annotated_rtl_pins_pct"] == pytest.approx(100 * 1178 / 3205)
+    # the gate-level report gives these
+    assert "power_mw" not in figures and "flops" not in figures
+
+
+@pytest.mark.parametrize("name", ["flow_locked_power.rpt", "flow_locked_power_swapped.rpt"])
+def test_gate_level_locked_state_figures(name):
+    figures = flowbench.locked_power_figures(CASES / name)
+    assert figures["power_mw"] == pytest.approx(0.34116)
+    assert figures["annotated_pct"] == pytest.approx(100 * 3947 / 3948)
+    # 2.0e8 twice, 1.99951e8 and 1.8e8 reach 90 % of two edges at 100 MHz;
+    # 1.79e8, 2.5e7 and 0 do not
+    assert figures["flops_every_cycle"] == 4
+    assert figures["flops"] == 7
+    assert figures["clock_gates"] == 3
+
+
+def test_gate_level_report_missing_or_garbled_fails(tmp_path):
+    text = (CASES / "flow_locked_power.rpt").read_text()
+    parts = ["Corner:" + part for part in text.split("Corner:")[1:]]
+    for index, kind in enumerate(("annotation", "locked-power", "clock-pins", "clock-gates")):
+        report = tmp_path / f"no_{kind}.rpt"
+        report.write_text("".join(parts[:index] + parts[index + 1:]))
+        with pytest.raises(BenchError, match=f"locked-state power report has no typical {kind} section"):
+            flowbench.locked_power_figures(report)
+    report = tmp_path / "garbled.rpt"
+    report.write_text(text.replace("3.4116e-04 100.0%", "3.41l6e-04 100.0%"))
+    with pytest.raises(BenchError, match="gate-level locked-state power: '3.41l6e-04'"):
+        flowbench.locked_power_figures(report)
+    report.write_text(text.replace("vcd          3947", "vcd          3947 pins"))
+    with pytest.raises(BenchError, match="gate-level annotation: can't read"):
+        flowbench.locked_power_figures(report)
+    report.write_text(text + parts[1])
+    with pytest.raises(BenchError, match="two typical locked-power sections"):
+        flowbench.locked_power_figures(report)
+    with pytest.raises(BenchError, match="locked-state power report can't be read"):
+        flowbench.locked_power_figures(tmp_path / "none.rpt")
 
 
 def test_corners_in_the_other_order():
@@ -109,18 +142,17 @@ def test_corners_in_the_other_order():
     figures = flowbench.corner_figures(CASES / "flow_corner_swapped.rpt")
     assert figures["setup_slack_slow_ns"] == pytest.approx(-0.38)
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.07)
-    assert figures["power_mw"] == pytest.approx(0.25)
+    assert figures["power_rtl_mw"] == pytest.approx(0.25)
     assert figures["power_default_mw"] == pytest.approx(1.34)
     assert figures["power_default_max_mw"] == pytest.approx(2.30)
     assert figures["annotated_rtl_pct"] == pytest.approx(100 * 41 / 3205)
-    assert figures["annotated_pct"] == pytest.approx(100 * 1178 / 3205)
-    assert figures["flops_every_cycle"] == 3
+    assert figures["annotated_rtl_pins_pct"] == pytest.approx(100 * 1178 / 3205)
 
 
 def test_locked_sections_missing_or_garbled_fail(tmp_path):
     text = (CASES / "flow_corner.rpt").read_text()
     head, tail = text.split("Corner: typical rtl-annotation")
-    for kind in ("rtl-annotation", "annotation", "locked-power", "clock-pins", "clock-gates"):
+    for kind in ("rtl-annotation", "annotation", "locked-power"):
         lines = ("Corner: typical rtl-annotation" + tail).splitlines(keepends=True)
         kept, skipping = [], False
         for line in lines:
@@ -189,6 +221,86 @@ def test_vcd_split_into_named_bits(tmp_path, locked_record):
     assert f"0{code['count[2]']}" not in at_16
     assert lines[-2:] == ["#21000", f"0{code['refi']}"]
     assert all("x" not in line for line in lines[lines.index("#21000"):])
+
+
+def test_bit_names_of_plain_and_escaped_identifiers():
+    assert flowbench.bit_names("!", ["count", "[2:0]"]) == ["count[2]", "count[1]", "count[0]"]
+    assert flowbench.bit_names("!", ["order[0:1]"]) == ["order[0]", "order[1]"]
+    assert flowbench.bit_names("!", ["refi"]) == ["refi"]
+    # Icarus keeps the backslash, and the brackets belong to the name
+    assert flowbench.bit_names("!", ["\\fb_gray[5]"]) == ["fb_gray[5]"]
+    assert flowbench.bit_names("!", ["\\reset_pipe[0]$_DFF_PN0_"]) == ["reset_pipe[0]$_DFF_PN0_"]
+    assert flowbench.bit_names("!", ["\\a[1]", "[0:1]"]) == ["a[1][0]", "a[1][1]"]
+    for words in ([], ["\\"], ["a]b"], ["count", "[x]"], ["count", "[2:0"], ["[2:0]"]):
+        with pytest.raises(BenchError, match="can't be read"):
+            flowbench.bit_names("!", words)
+
+
+# The gate-level record as Icarus writes it: escaped names with their
+# backslash and a comment after the header, over the trace's 20.48 us.
+ICARUS_RECORD = """$date
+	Tue Dec 22 03:15:05 2026
+$end
+$version
+	Icarus Verilog
+$end
+$timescale
+	1ps
+$end
+$scope module ctrl $end
+$var wire 1 ! fb $end
+$var wire 4 % reg_addr [3:0] $end
+$var wire 1 * \\window_block[6] $end
+$var wire 1 + \\fb_gray[5] $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+$end
+#0
+$dumpvars
+0!
+b1 %
+0*
+1+
+$end
+#5000
+1!
+0+
+#10240000
+b10 %
+1*
+#20480000
+"""
+
+
+def test_icarus_record_split_into_net_names(tmp_path):
+    record = split(tmp_path, ICARUS_RECORD, ("ctrl",))
+    assert record == {"bits": 7, "seconds": pytest.approx(20.48e-6)}
+    flowbench.check_length(record, "t")
+    lines = (tmp_path / "bits.vcd").read_text().splitlines()
+    names = {line.split()[4]: line.split()[3] for line in lines if line.startswith("$var")}
+    assert sorted(names) == ["fb", "fb_gray[5]", "reg_addr[0]", "reg_addr[1]", "reg_addr[2]",
+                             "reg_addr[3]", "window_block[6]"]
+    assert not any("\\" in line or "comment" in line for line in lines)
+    at_5 = lines[lines.index("#5000"):lines.index("#10240000")]
+    assert sorted(at_5) == sorted(["#5000", f"1{names['fb']}", f"0{names['fb_gray[5]']}"])
+    at_10 = lines[lines.index("#10240000"):]
+    assert f"1{names['reg_addr[1]']}" in at_10 and f"0{names['reg_addr[0]']}" in at_10
+    assert f"1{names['window_block[6]']}" in at_10
+
+
+def test_escaped_scope_is_found(tmp_path):
+    text = ICARUS_RECORD.replace("$scope module ctrl", "$scope module \\ctrl")
+    assert split(tmp_path, text, ("ctrl",))["bits"] == 7
+
+
+def test_record_length_is_the_trace(tmp_path):
+    flowbench.check_length({"seconds": 2048 * 10e-9}, "t")
+    # a timescale read in ns where it is ps, or half the trace
+    for seconds in (2048 * 10e-6, 1024 * 10e-9, 0.0):
+        with pytest.raises(BenchError, match="t lasts"):
+            flowbench.check_length({"seconds": seconds}, "t")
 
 
 def test_vcd_identifiers_are_distinct():
@@ -304,13 +416,102 @@ def test_whole_run_read_from_its_folders(tmp_path):
     with pytest.raises(BenchError, match="corner report"):
         flowbench.read_run(tmp_path)
     shutil.copy(CASES / "flow_corner.rpt", reports / "6_corner.rpt")
+    with pytest.raises(BenchError, match="locked-state power report"):
+        flowbench.read_run(tmp_path)
+    shutil.copy(CASES / "flow_locked_power.rpt", reports / flowbench.LOCKED_REPORT)
+    with pytest.raises(BenchError, match="results .* can't be read"):
+        flowbench.read_run(tmp_path)
+    (tmp_path / flowbench.GATE_FOLDER).mkdir()
+    shutil.copy(CASES / "logic_locked_trace.json", tmp_path / flowbench.GATE_FOLDER / "results.json")
     figures = flowbench.read_run(tmp_path)
     assert figures["route_violations"] == 4
     assert figures["setup_slack_slow_ns"] == pytest.approx(-0.38)
+    assert figures["power_mw"] == pytest.approx(0.34116)
+    assert figures["power_rtl_mw"] == pytest.approx(0.25)
+    assert figures["flops_every_cycle"] == 4
+    assert figures["gate_monitor_count"] == 1024
     assert figures["cell_count"] == 649
+    # the budget's figure is printed beside the RTL's
+    names = list(figures)
+    assert names.index("power_mw") == names.index("power_rtl_mw") + 1
+
+
+def test_failed_gate_level_run_fails_the_bench(tmp_path):
+    results = json.loads((CASES / "logic_locked_trace.json").read_text())
+    results[0]["passed"] = False
+    results[0]["checks"][1]["passed"] = False
+    (tmp_path / "results.json").write_text(json.dumps(results))
+    with pytest.raises(BenchError, match="a whole window in lock read 1,024"):
+        flowbench.gate_run_figures(tmp_path)
+    (tmp_path / "results.json").write_text((CASES / "logic_locked_trace.json").read_text())
+    assert flowbench.gate_run_figures(tmp_path) == {"gate_lock_us": 2.8, "gate_monitor_count": 1024}
 
 
 def test_figures_print_without_exponents():
     assert flowbench.describe("route_violations", 0) == "route_violations = 0"
     assert flowbench.describe("setup_slack_slow_ns", -0.3804) == "setup_slack_slow_ns = -0.380"
     assert flowbench.describe("core_area_um2", 28010.6) == "core_area_um2 = 28011"
+
+
+@pytest.fixture
+def gate_work(tmp_path, monkeypatch):
+    """A run folder whose gate-level simulation gives ICARUS_RECORD."""
+    from essaline import logicbench
+
+    def simulated(netlist, folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        target = Path(folder) / "ctrl_gate_locked.vcd"
+        target.write_text(ICARUS_RECORD)
+        return target
+
+    monkeypatch.setattr(logicbench, "gate_locked_vcd", simulated)
+    return tmp_path
+
+
+def fake_openroad(flow_home, script):
+    binary = flow_home.parent / "tools" / "install" / "OpenROAD" / "bin" / "openroad"
+    binary.parent.mkdir(parents=True)
+    binary.write_text("#!/bin/sh\n" + script)
+    binary.chmod(0o755)
+
+
+def test_power_step_runs_openroad_on_the_bits(gate_work, monkeypatch):
+    flow_home = gate_work / "orfs" / "flow"
+    fake_openroad(flow_home, 'grep -c "^\\$var" "$CTRL_GATE_BITS" > "$CTRL_LOCKED_POWER"\n')
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    record = flowbench.gate_level_power(gate_work)
+    assert record["bits"] == 7
+    report = gate_work / "reports" / flowbench.STAGE_PATH / flowbench.LOCKED_REPORT
+    assert report.read_text() == "7\n"
+
+
+def test_power_step_that_can_not_run_fails(gate_work, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(BenchError, match="FLOW_HOME is not set"):
+        flowbench.gate_level_power(gate_work)
+    flow_home = gate_work / "orfs" / "flow"
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    with pytest.raises(BenchError, match="OpenROAD .* is missing"):
+        flowbench.gate_level_power(gate_work)
+    fake_openroad(flow_home, 'echo "Error: read_vcd failed"\nexit 1\n')
+    with pytest.raises(BenchError, match="(?s)power step failed \\(exit 1\\).*read_vcd failed"):
+        flowbench.gate_level_power(gate_work)
+
+
+def test_gate_level_record_of_the_wrong_length_fails(gate_work, monkeypatch):
+    from essaline import logicbench
+
+    def short(netlist, folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        target = Path(folder) / "short.vcd"
+        target.write_text(ICARUS_RECORD.replace("#20480000", "#10240001"))
+        return target
+
+    monkeypatch.setattr(logicbench, "gate_locked_vcd", short)
+    with pytest.raises(BenchError, match="gate-level locked-state VCD lasts 10.240 us"):
+        flowbench.gate_level_power(gate_work)
+
+
+def test_gate_level_simulation_without_a_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="can't be simulated: the netlist .*6_final.v is missing"):
+        flowbench.gate_level_power(tmp_path)

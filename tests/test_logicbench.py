@@ -352,3 +352,132 @@ def test_locked_vcd_without_verilator_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(runner_module.shutil, "which", lambda tool: None)
     with pytest.raises(BenchError):
         logicbench.locked_vcd(tmp_path)
+
+
+def icarus_shaped(text):
+    """The same record with the comment Icarus writes after the header, and one in the header."""
+    text = text.replace("$enddefinitions $end\n",
+                        "$enddefinitions $end\n$comment Show the parameter values. $end\n")
+    return text.replace("$timescale", "$comment no $var and no $enddefinitions here $end\n$timescale")
+
+
+def test_cut_vcd_skips_comments(tmp_path):
+    source = tmp_path / "dump.vcd"
+    source.write_text(icarus_shaped(VCD))
+    body = logicbench.cut_vcd(source, tmp_path / "cut.vcd", 200, 400).read_text()
+    body = body.split("$enddefinitions $end\n")[1]
+    assert body.split() == ["#0", "$dumpvars", "0!", "b111", '"', "1#", "$end",
+                            "#100", "1!", "#200"]
+    # a comment among the changes is dropped too
+    source.write_text(VCD.replace("#300\n", "#300\n$comment a note $end\n"))
+    body = logicbench.cut_vcd(source, tmp_path / "cut.vcd", 200, 400).read_text()
+    assert "note" not in body and body.split()[-3:] == ["#100", "1!", "#200"]
+
+
+def test_cut_vcd_comment_without_end_fails(tmp_path):
+    source = tmp_path / "dump.vcd"
+    source.write_text(VCD.replace("#500\n", "$comment Show the parameter values.\n#500\n"))
+    with pytest.raises(BenchError, match="comment without \\$end"):
+        logicbench.cut_vcd(source, tmp_path / "cut.vcd", 200, 500)
+    source.write_text(VCD.replace("$enddefinitions $end", "$comment $enddefinitions"))
+    with pytest.raises(BenchError, match="no \\$enddefinitions"):
+        logicbench.cut_vcd(source, tmp_path / "cut.vcd", 200, 400)
+
+
+def test_vcd_command_swaps_the_dumper():
+    command = ["vvp", "-m", "cocotbvpi_icarus", "sim.vvp", "+vcd=dump.vcd", "-none"]
+    assert logicbench.vcd_command(command) == command[:-1] + ["-vcd"]
+    for broken in (command[:-1], command[:-1] + ["-fst"], command + ["-none"]):
+        with pytest.raises(BenchError, match="-none"):
+            logicbench.vcd_command(broken)
+
+
+LOCKED_TRACE = CASES / "logic_locked_trace.json"
+
+
+def test_locked_trace_figures():
+    result = logicbench.read_results(LOCKED_TRACE, ["locked_trace"])[0]
+    figures = logicbench.checked_trace(result, "t")
+    assert figures["count"] == 1024
+    assert figures["trace_end_ps"] - figures["trace_start_ps"] == 2048 * logicbench.PERIOD_PS
+
+
+def test_failed_or_partial_locked_trace_fails():
+    result = logicbench.read_results(LOCKED_TRACE, ["locked_trace"])[0]
+    failed = json.loads(json.dumps(result))
+    failed["passed"] = False
+    failed["checks"][2]["passed"] = False
+    with pytest.raises(BenchError, match="gate run failed: lock held and no restart"):
+        logicbench.checked_trace(failed, "gate")
+    for key in ("trace_start_ps", "count"):
+        partial = json.loads(json.dumps(result))
+        del partial["figures"][key]
+        with pytest.raises(BenchError, match=f"gave no {key}"):
+            logicbench.checked_trace(partial, "gate")
+    partial["figures"]["count"] = "1024"
+    with pytest.raises(BenchError, match="gave no count"):
+        logicbench.checked_trace(partial, "gate")
+
+
+def test_locked_trace_read_from_its_folder(tmp_path):
+    with pytest.raises(BenchError, match="can't be read"):
+        logicbench.read_locked_trace(tmp_path, "gate")
+    (tmp_path / "results.json").write_text("[]")
+    with pytest.raises(BenchError, match="the case did not run"):
+        logicbench.read_locked_trace(tmp_path, "gate")
+    (tmp_path / "results.json").write_text(LOCKED_TRACE.read_text())
+    assert logicbench.read_locked_trace(tmp_path, "gate")["lock_us"] == 2.8
+
+
+def test_cell_models_missing_fail(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BenchError, match="PDK_ROOT is not set"):
+        logicbench.cell_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(BenchError, match="primitives.v.*are missing"):
+        logicbench.cell_models()
+
+
+class BuiltRunner:
+    def __init__(self):
+        self.built = {}
+
+    def build(self, **arguments):
+        self.built = arguments
+
+
+def test_gate_level_run(tmp_path, monkeypatch):
+    netlist = tmp_path / "6_final.v"
+    with pytest.raises(BenchError, match="netlist .* is missing"):
+        logicbench.gate_locked_vcd(netlist, tmp_path / "gate")
+    netlist.write_text("module ctrl; endmodule\n")
+
+    runner = BuiltRunner()
+    monkeypatch.setattr(logicbench, "_gate_runner", lambda: runner)
+    monkeypatch.setattr(logicbench, "cell_models", lambda: [tmp_path / "cells.v"])
+    passed = logicbench.read_results(LOCKED_TRACE, ["locked_trace"])[0]
+    passed["figures"].update(trace_start_ps=200, trace_end_ps=400)
+
+    def run(runner, cases, folder, plusargs):
+        assert [case["kind"] for case in cases] == ["locked_trace"]
+        dump = plusargs[0].removeprefix("+vcd=")
+        Path(dump).write_text(icarus_shaped(VCD))
+        return [passed]
+
+    monkeypatch.setattr(logicbench, "_run_built", run)
+    cut = logicbench.gate_locked_vcd(netlist, tmp_path / "gate")
+    assert cut.name == logicbench.GATE_VCD_NAME
+    assert cut.read_text().split("$enddefinitions $end\n")[1].split()[-1] == "#200"
+    assert runner.built["defines"] == {"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}
+    assert runner.built["build_args"] == ["-s", "gate_dump"]
+    assert runner.built["sources"][-2:] == [netlist.resolve(), logicbench.GATE_DUMP]
+
+    passed["passed"] = False
+    passed["checks"][0]["passed"] = False
+    with pytest.raises(BenchError, match="locked before the monitor is enabled"):
+        logicbench.gate_locked_vcd(netlist, tmp_path / "gate")
+
+
+def test_gate_dump_writes_the_top_level_nets():
+    text = logicbench.GATE_DUMP.read_text()
+    assert "module gate_dump" in text and "$dumpvars(1, ctrl)" in text
