@@ -40,11 +40,14 @@ export SETUP_SLACK_MARGIN = 0.05
 # up to two gate delays late, and the hold repair after the tree covers the
 # paths into them. The builder's own choice, clkbuf_16 with dummy loads,
 # spent half of the locked state's power in a design of under 200
-# flip-flops, so the tree is built from clkbuf_4 without dummy loads. It
-# costs about 35 uW less than clkbuf_8 in the locked state, and leaves the
-# slow corner's setup slack near zero (0.005 ns on preset's output path).
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
-  -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_4
+# flip-flops, so the trees are built from clkbuf_4 without dummy loads.
+# Trees are built for the gated clocks named here and nowhere else. refi
+# reaches only the gates on it and the block count, through the one buffer
+# that pre_cts.tcl places, and fb, fb_half and the sampler's clock drive
+# their few flip-flops directly.
+export CTRL_TREE_CLOCKS = seq_clock search_clock event_clock monitor_clock result_clock reg_clock
+export CTS_ARGS = -clk_nets {$(CTRL_TREE_CLOCKS)} -sink_clustering_enable -repair_clock_nets \
+  -no_insertion_delay -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_4
 
 # Timing repair after the tree runs in post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -7,6 +7,10 @@
 create_clock -name refi -period 10.0 [get_ports refi]
 create_clock -name fb -period 2.5 [get_ports fb]
 
+# fb_half, fb divided by two, clocks the Gray counter on both of its edges
+# and the reference watch on its rising edge.
+create_generated_clock -name fb_half -source [get_ports fb] -divide_by 2 [get_pins {fb_half*/Q}]
+
 # Clock gates
 # The gates are the kit's dlclkp cells, which their Liberty marks as
 # integrated clock gates, so the timer carries each clock from CLK to GCLK,
@@ -65,9 +69,9 @@ set_timing_derate -late 1.05
 # Crossings between refi and fb
 # Three signals cross into synchronizers. fb_gray, the Gray count of divided
 # edges, goes into gray_meta on refi's falling edge, and into monitor_gray,
-# the monitor's own sample, on the same edge. ref_gray, a two-bit Johnson
-# count of refi edges, goes into watch_meta on fb. The missing-reference flag
-# ref_missing goes into missing_pipe on refi. We bound each crossing with
+# the monitor's own sample, on the same edge. block_gray, a three-bit Gray
+# count of refi edges, goes into watch_meta on fb_half. The missing-reference
+# flag ref_missing goes into missing_pipe on refi. We bound each crossing with
 # set_max_delay rather than declaring the clocks asynchronous, so any other
 # path between them stays timed and fails if one appears. A Gray bus stays
 # coherent when its bits land within one period of the faster clock, because
@@ -80,20 +84,22 @@ set gray_meta_regs [get_cells {gray_meta* monitor_gray*}]
 set watch_meta_regs [get_cells watch_meta*]
 set missing_first [get_cells {missing_pipe[0]*}]
 
-set_max_delay 2.5 -ignore_clock_latency -from [get_clocks fb] -to $gray_meta_regs
-set_false_path -hold -from [get_clocks fb] -to $gray_meta_regs
+set fb_clocks [get_clocks {fb fb_half}]
+
+set_max_delay 2.5 -ignore_clock_latency -from $fb_clocks -to $gray_meta_regs
+set_false_path -hold -from $fb_clocks -to $gray_meta_regs
 
 set_max_delay 2.5 -ignore_clock_latency -from [get_clocks refi] -to $watch_meta_regs
 set_false_path -hold -from [get_clocks refi] -to $watch_meta_regs
 
-set_max_delay 2.5 -ignore_clock_latency -from [get_clocks fb] -to $missing_first
-set_false_path -hold -from [get_clocks fb] -to $missing_first
+set_max_delay 2.5 -ignore_clock_latency -from $fb_clocks -to $missing_first
+set_false_path -hold -from $fb_clocks -to $missing_first
 
 # ref_missing also gates the lock output, which is read in the reference
 # domain, so it gets the same 10 ns as a refi output, output delay included.
 set lock_outputs [get_ports {lock reg_rdata[0]}]
-set_max_delay 10.0 -ignore_clock_latency -from [get_clocks fb] -to $lock_outputs
-set_false_path -hold -from [get_clocks fb] -to $lock_outputs
+set_max_delay 10.0 -ignore_clock_latency -from $fb_clocks -to $lock_outputs
+set_false_path -hold -from $fb_clocks -to $lock_outputs
 
 # rst_n's release is taken up by a synchronizer in the refi domain, and the
 # fb counters leave reset on it directly, where a flip-flop that leaves one
@@ -102,4 +108,4 @@ set_false_path -hold -from [get_clocks fb] -to $lock_outputs
 # into the fb flip-flops get the 3 ns input budget and one fb period, so that
 # they all leave reset within one edge of each other.
 set_false_path -hold -from [get_ports rst_n]
-set_max_delay 5.5 -ignore_clock_latency -from [get_ports rst_n] -to [all_registers -clock fb]
+set_max_delay 5.5 -ignore_clock_latency -from [get_ports rst_n] -to [all_registers -clock $fb_clocks]

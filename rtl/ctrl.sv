@@ -2,14 +2,14 @@
 // After reset it holds the control voltage at its preset, picks the band by
 // counting divided edges against the reference, then closes the loop and
 // watches lock as a running difference between reference cycles and divided
-// edges. Divided edges are counted by a Gray counter on fb. Until lock the
-// count is sampled on every reference cycle; in lock it is sampled once a
-// block of eight cycles, and the clocks of the sequencer, the lock detector,
-// the search counters and the monitor are gated to the cycles where they have
-// work. A second small counter on fb drops lock
-// as soon as the reference stops, and a monitor, enabled by its own register,
-// sums divided edges and the monitor sampler's decisions over windows of
-// 1,024 cycles.
+// edges. Divided edges are counted by a Gray counter that runs from fb divided
+// by two, so only one flip-flop takes every fb edge. Until lock the count is
+// sampled on every reference cycle; in lock it is sampled once a block of
+// eight cycles, and the clocks of the sequencer, the lock detector, the search
+// counters and the monitor are gated to the cycles where they have work. A
+// watch on fb divided by two drops lock as soon as the reference stops, and a
+// monitor, enabled by its own register, sums divided edges and the monitor
+// sampler's decisions over windows of 1,024 cycles.
 module ctrl (
   input  logic       refi,
   input  logic       fb,
@@ -44,10 +44,6 @@ module ctrl (
   localparam int COUNT_LIMIT    = 8;
   localparam int PHASE_MIDDLE   = 512;
 
-  // The synchronizer takes three more fb edges, so lock falls on the eighth
-  // divided edge after the last reference edge.
-  localparam int QUIET_LIMIT = 4;
-
   localparam logic [3:0] ADDR_CTRL    = 4'd0;
   localparam logic [3:0] ADDR_STATUS  = 4'd1;
   localparam logic [3:0] ADDR_BAND    = 4'd2;
@@ -71,18 +67,17 @@ module ctrl (
     POWERDOWN
   } state_t;
 
-  // The next Gray code: with even parity the lowest bit changes, otherwise the
-  // bit above the lowest one that is set.
-  function automatic logic [GRAY_BITS-1:0] gray_next(input logic [GRAY_BITS-1:0] gray,
-                                                     input logic parity);
-    logic [GRAY_BITS-1:0] next;
+  // The next code of a Gray counter: with even parity the lowest bit
+  // changes, otherwise the bit above the lowest one that is set.
+  function automatic logic [GRAY_BITS-1:1] gray_high_next(input logic [GRAY_BITS-1:1] gray);
+    logic [GRAY_BITS-1:1] next;
     logic                 found;
     next  = gray;
     found = 1'b0;
-    if (!parity) begin
-      next[0] = !gray[0];
+    if (!(^gray)) begin
+      next[1] = !gray[1];
     end else begin
-      for (int i = 0; i < GRAY_BITS - 1; i++)
+      for (int i = 1; i < GRAY_BITS - 1; i++)
         if (!found && gray[i]) begin
           next[i+1] = !gray[i+1];
           found     = 1'b1;
@@ -91,6 +86,12 @@ module ctrl (
         next[GRAY_BITS-1] = !gray[GRAY_BITS-1];
     end
     return next;
+  endfunction
+
+  function automatic logic [2:0] block_next(input logic [2:0] gray);
+    if (!(^gray))      return {gray[2:1], !gray[0]};
+    else if (gray[0])  return {gray[2], !gray[1], gray[0]};
+    else               return {!gray[2], gray[1:0]};
   endfunction
 
   function automatic logic [GRAY_BITS-1:0] to_binary(input logic [GRAY_BITS-1:0] gray);
@@ -118,25 +119,19 @@ module ctrl (
 
   // Block phase, on every reference edge
   //
-  // The phase is a two-bit Johnson count of refi edges, which the reference
-  // watch also reads as a Gray code, and a bit that turns over with it. It
-  // leaves reset with rst_n, as the watch does, so that the watch never sees
-  // it still while both domains start, and its first step changes one bit.
-  logic [1:0] ref_gray;
-  logic       phase_high;
+  // The block is a three-bit Gray count of refi edges, which the reference
+  // watch samples on fb. Its eight states keep the watch from aliasing down
+  // to fb = f_REF/4 though it samples on every second fb edge. It leaves
+  // reset with rst_n, as the watch does, so that the watch never sees it
+  // still while both domains start, and its first step changes one bit.
+  logic [2:0] block_gray;
   logic       block_end;
 
   always_ff @(posedge refi or negedge rst_n)
-    if (!rst_n) begin
-      ref_gray   <= '0;
-      phase_high <= 1'b0;
-    end else begin
-      ref_gray <= {ref_gray[0], ~ref_gray[1]};
-      if (ref_gray == 2'b10)
-        phase_high <= !phase_high;
-    end
+    if (!rst_n) block_gray <= '0;
+    else        block_gray <= block_next(block_gray);
 
-  assign block_end = phase_high && ref_gray == 2'b10;
+  assign block_end = block_gray == 3'b100;
 
   // Clock gates
   //
@@ -183,26 +178,44 @@ module ctrl (
 
   // Divided edge counter
   //
+  // fb_half toggles on every fb edge. Bits 5 to 1 of the Gray count are a
+  // Gray counter of their own that steps on fb_half's falling edge, the
+  // second of each pair of fb edges, and bit 0 is the count's lowest binary
+  // bit XOR the next, so it changes on fb_half's rising edge, the first of
+  // each pair. Every fb edge therefore changes one bit, and no flip-flop but
+  // fb_half takes every edge. Bit 0 is set from a flip-flop that holds the
+  // parity of bits 5 to 1, and that flip-flop from those bits, so every
+  // path between the two edges of fb_half is a flip-flop and an inverter,
+  // and a flipped bit leaves a valid count within one pair of edges.
+  //
   // The counter and the reference watch leave reset on rst_n without a
   // synchronizer. From their reset state the first fb edge changes one bit of
   // each count, so a flip-flop that leaves reset one edge late only delays
   // the count by that edge.
-  //
-  // The parity of the code decides the next step. Taken from the six bits it
-  // is too slow for fb's 2.5 ns, so a flip-flop holds it. Its input is the
-  // parity the next code will have, computed from the present code, so it
-  // follows the code from any state within one edge.
+  logic                 fb_half;
+  logic                 gray_low;
+  logic [GRAY_BITS-1:1] gray_high;
+  logic                 high_parity;
   logic [GRAY_BITS-1:0] fb_gray;
-  logic                 fb_parity;
 
   always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) fb_half <= 1'b0;
+    else        fb_half <= !fb_half;
+
+  always_ff @(posedge fb_half or negedge rst_n)
+    if (!rst_n) gray_low <= 1'b0;
+    else        gray_low <= !high_parity;
+
+  always_ff @(negedge fb_half or negedge rst_n)
     if (!rst_n) begin
-      fb_gray   <= '0;
-      fb_parity <= 1'b0;
+      gray_high   <= '0;
+      high_parity <= 1'b0;
     end else begin
-      fb_gray   <= gray_next(fb_gray, fb_parity);
-      fb_parity <= !(^fb_gray);
+      gray_high   <= gray_high_next(gray_high);
+      high_parity <= !(^gray_high);
     end
+
+  assign fb_gray = {gray_high, gray_low};
 
   // The count is sampled on the falling edge because in lock every fb edge
   // lands on a rising edge of refi.
@@ -238,35 +251,37 @@ module ctrl (
 
   assign edge_step = edges_now - edges_seen;
 
-  // Reference watch on fb
+  // Reference watch on fb divided by two
   //
-  // A single toggle would alias when fb runs near f_REF/2, which happens in
-  // the search, because it flips twice between fb edges. The two-bit count
-  // aliases only near f_REF/4, below the ring's range at N = 8.
-  logic [1:0] watch_meta;
-  logic [1:0] watch_sync;
-  logic [1:0] watch_last;
-  logic [2:0] quiet_edges;
+  // Two samples in a row without a change of the reference count set
+  // ref_missing. A running reference changes the count between every other
+  // sample up to fb = 4 f_REF, above the 391 MHz the logic is timed for. The
+  // pipeline leaves reset as if the count had just stepped twice, so after
+  // reset release the reference has three samples to show its first edge.
+  logic [2:0] watch_meta;
+  logic [2:0] watch_sync;
+  logic [2:0] watch_last;
+  logic       quiet_samples;
   logic       ref_missing;
 
-  always_ff @(posedge fb or negedge rst_n)
+  always_ff @(posedge fb_half or negedge rst_n)
     if (!rst_n) begin
-      watch_meta  <= '0;
-      watch_sync  <= '0;
-      watch_last  <= '0;
-      quiet_edges <= '0;
-      ref_missing <= 1'b0;
+      watch_meta    <= 3'b000;
+      watch_sync    <= 3'b001;
+      watch_last    <= 3'b011;
+      quiet_samples <= 1'b0;
+      ref_missing   <= 1'b0;
     end else begin
-      watch_meta <= ref_gray;
+      watch_meta <= block_gray;
       watch_sync <= watch_meta;
       watch_last <= watch_sync;
       if (watch_sync != watch_last) begin
-        quiet_edges <= '0;
-        ref_missing <= 1'b0;
-      end else if (quiet_edges == 3'(QUIET_LIMIT)) begin
+        quiet_samples <= 1'b0;
+        ref_missing   <= 1'b0;
+      end else if (quiet_samples) begin
         ref_missing <= 1'b1;
       end else begin
-        quiet_edges <= quiet_edges + 1'b1;
+        quiet_samples <= 1'b1;
       end
     end
 

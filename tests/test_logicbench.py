@@ -481,3 +481,33 @@ def test_gate_level_run(tmp_path, monkeypatch):
 def test_gate_dump_writes_the_top_level_nets():
     text = logicbench.GATE_DUMP.read_text()
     assert "module gate_dump" in text and "$dumpvars(1, ctrl)" in text
+
+
+def run_gray_bench(tmp_path, rtl):
+    if logicbench.shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    image = tmp_path / "gray.vvp"
+    compiled = logicbench.subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), str(logicbench.BENCH_DIR / "gray_tb.sv"),
+         str(rtl), str(logicbench.ROOT / "rtl" / "clock_gate.sv")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = logicbench.subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                                    timeout=120)
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+    return {key: int(value) for key, value in figures.items()}
+
+
+def test_divided_edge_count_steps_once_an_edge_and_recovers(tmp_path):
+    figures = run_gray_bench(tmp_path, logicbench.RTL)
+    assert figures == {"steps": 599, "bad_steps": 0, "wide_steps": 0}
+
+
+def test_gray_bench_sees_a_low_bit_that_does_not_recover(tmp_path):
+    # the lowest bit as a free toggle keeps a flipped bit for good
+    source = logicbench.RTL.read_text()
+    line = "else        gray_low <= !high_parity;"
+    assert source.count(line) == 1
+    free = tmp_path / "ctrl_free.sv"
+    free.write_text(source.replace(line, "else        gray_low <= !gray_low;"))
+    figures = run_gray_bench(tmp_path, free)
+    assert figures["steps"] == 599 and figures["bad_steps"] > 100
