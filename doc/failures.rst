@@ -790,3 +790,39 @@ Lock bench's transistor run without an fb edge
    crossed, so the bench's measures failed. It starts from the settled cycle
    under the top's instance, as the agreement bench's step deck does, and a
    test holds both copies to the snapshot.
+
+Gray counter on fb_half missed setup between its two edges
+   The first version of the counter on fb_half checked the whole code's parity
+   before each step, so bits 5 to 1 on the falling edge waited for bit 0 from
+   the rising edge through a six-input parity and a mux. At the slow corner
+   with fb at 391 MHz that half period missed setup by 0.24 ns. Bits 5 to 1 are
+   now a Gray counter of their own, and bit 0 is loaded from a flip-flop that
+   holds their parity, so each half-period path is a flip-flop and an
+   inverter. The slow corner's setup slack went to 0.44 ns.
+
+Skipping refi in the tree builder dropped every gated tree
+   To give refi one buffer instead of a root and two leaves, refi was first
+   named in the tree builder's skip list. The builder finds the gated clocks by
+   tracing from refi through the gates, so it then built no tree at all, and
+   seq_gate drove its 38 flip-flops with a 1.9 ns edge. The trees are now built
+   for the six gated clocks by name, and refi's buffer is placed before them.
+
+Reference watch set ref_missing after reset
+   With the watch on fb_half and two quiet samples to set ref_missing, its
+   pipeline left reset full of the block count's reset value, so the first two
+   samples looked still before the first refi edge had crossed. lock_lost then
+   read 1 at reset in the registers case and in both monitor-in-lock cases.
+   The pipeline now leaves reset as if the count had just stepped twice.
+
+Reference watch too slow with three quiet samples
+   Three quiet samples on fb_half, which would tolerate fb up to 6 f_REF as
+   the watch on fb did, dropped lock 110 ns after the first missing reference
+   edge, over the logic bench's 100 ns. Two quiet samples drop it at 85 ns and
+   tolerate fb up to 4 f_REF, above the 391 MHz fb can reach.
+
+Operand isolation of the decision sum raised the logic's power
+   Feeding the window's decision adder with the block's count only at a
+   block's end, so that the adder would not switch with every decision, put
+   the isolating gates on q_sample and the block count, which switch on every
+   cycle. The routed netlist grew by 66 cells and the locked-state power went
+   from 0.282 to 0.307 mW in the gate-level estimate. The change was dropped.
