@@ -367,7 +367,8 @@ The logic also handles the cases below.
    * - 16 reference cycles with no divided edge while the loop is closed
      - as for a dropped lock
    * - reference stopped
-     - lock falls on the eighth divided edge after the last reference edge
+     - lock falls on the seventh or eighth divided edge after the last
+       reference edge
    * - reference back after a loss
      - lock_lost is set and the sequence starts again at once
    * - write to CTRL
@@ -419,9 +420,9 @@ the current below is given with it held low.
      - 0.0020
    * - tt
      - 105 °C
-     - 1.362
+     - 1.353
      - 0.712
-     - 0.650
+     - 0.641
    * - ss_1v71_105c
      - -40 °C
      - 0.0010
@@ -429,9 +430,9 @@ the current below is given with it held low.
      - 0.0010
    * - ss_1v71_105c
      - 105 °C
-     - 3.604
+     - 3.573
      - 0.142
-     - 3.462
+     - 3.431
    * - ff_1v89_m40c
      - -40 °C
      - 0.0040
@@ -439,9 +440,9 @@ the current below is given with it held low.
      - 0.0028
    * - ff_1v89_m40c
      - 105 °C
-     - 9.272
+     - 9.223
      - 3.902
-     - 5.370
+     - 5.321
 
 The row powerdown_current holds the total to 10 µA at each corner's process
 and supply, at -40 and 105 °C. The analog part is the top on transistors at
@@ -628,13 +629,13 @@ or its command where it appears.
      - Command
      - Result
    * - A
-     - ``.ci/run`` on a fresh clone of commit 4d45f26 (empty HOME, CI=true,
-       8 cores, nothing else simulating), on the cells with power-down
-     - essaline SIGNOFF OPEN (spec 32 of 33 items, logic_power pending;
-       faults 4 of 4 caught), vco SIGNOFF PASS. 23 min 34 s of wall time,
-       89.8 CPU-minutes. The run on bd70293 gave the same verdicts and
-       figures except powerdown_current, which is given from it (25 min 3 s,
-       96.2 CPU-minutes)
+     - ``.ci/run`` on a fresh clone of commit 0ea102c (empty HOME, CI=true,
+       8 cores, nothing else running), with the logic on fb divided by two
+     - essaline SIGNOFF PASS (spec 33 of 33 items, faults 4 of 4 caught),
+       vco SIGNOFF PASS. 61 min 15 s of wall time, 233.5 CPU-minutes, over
+       sign-off's 200 on a machine that ran each analog bench 2.3 to 2.8
+       times slower than the one of the earlier runs (run notes, section
+       "Sign-off cost of the run on 0ea102c")
    * - B
      - ``make lock-full`` at tt on a fresh clone of commit dd1a5cf
        (extracted vco, one core)
@@ -656,8 +657,10 @@ or its command where it appears.
        and phase buffer benches at tt
      - powerdown_current met, 9.35 µA at ff and 105 °C
 
-The previous clean-clone run, on commit eb8c20a before the power-down
-changes, ended the same way in 21 min 6 s and 82.5 CPU-minutes.
+The earlier clean-clone runs on commits 4d45f26 and bd70293, before the
+logic's clocking changed, gave every analog figure of run A unchanged and
+ended SIGNOFF OPEN with logic_power pending (23 min 34 s and 89.8
+CPU-minutes, and 25 min 3 s and 96.2 CPU-minutes).
 
 The faults of run A include cp_reference_diode_wide, a pump fault that the
 bandwidth row catches at every corner (1.55 MHz at ss, none above 1.92 MHz).
@@ -769,9 +772,9 @@ transient.
      - met (judged at tt)
    * - powerdown_current, worst of -40 and 105 °C (µA)
      - ≤ 10 µA
-     - 1.36
-     - 3.60
-     - 9.27
+     - 1.35
+     - 3.57
+     - 9.22
      - extracted vco at its operating point, other blocks schematic, logic
        leakage from Liberty
      - A
@@ -962,18 +965,23 @@ transient.
      - met
    * - logic_power, the logic's power at typical, locked state (own row)
      - ≤ 0.3 mW
-     - 0.425
+     - 0.282
      -
      - 
-     - routed layout, OpenROAD flow's estimate from a locked-state VCD
+     - routed layout, OpenROAD flow's estimate from a gate-level simulation
+       of the routed netlist in lock
      - A
-     - open
+     - met
 
 The logic rows run once, because no process corner bears on a Verilator or
 Icarus run, and the flow runs its own slow and fast corners. The logic bench
-of run A ran 52 cases, the monitor cases included. The flow's estimate with
-its default activity is 2.23 mW at typical (2.56 mW at the highest corner),
-against 0.425 mW from the locked state. The power limit
+of run A ran 52 cases, the monitor cases included. The flow's estimate of the
+locked state takes its activity from a gate-level simulation of the routed
+netlist, closed around the loop model at N = 8 with the monitor on. Its
+combinational cells switch in zero time there, so glitch power is left out.
+The same state from the RTL's VCD, which reaches a quarter of the pins and
+leaves the rest to the timer's propagation, gives 0.350 mW, and the default
+activity 2.63 mW at typical (3.02 mW at the highest corner). The power limit
 applies at tt alone, and the figures at ss and ff are printed for reference.
 The mismatch run of the spacing bench runs at tt only.
 
@@ -1179,13 +1187,14 @@ nearest figures that a bench measured on its own.
      -
    * - logic
      - 0.3
-     - 0.425 in the locked state, over its line (own row logic_power,
-       pending). 2.23 with the default activity
-     - routed layout, the OpenROAD flow's estimate at typical, from a VCD of
-       ctrl in lock at N = 8 with the monitor on, A
+     - 0.282 in the locked state (own row logic_power). 0.350 from the
+       RTL's VCD and 2.63 with the default activity
+     - routed layout, the OpenROAD flow's estimate at typical, from a
+       gate-level simulation of the routed ctrl in lock at N = 8 with the
+       monitor on, A
    * - total
      - 8.8 (limit 10)
-     - 6.23 on transistors, about 6.66 with the logic's 0.425
+     - 6.23 on transistors, about 6.51 with the logic's 0.282
      - extracted, lock bench transistor run, and the flow's estimate, A
 
 The phase buffers are now within their share of the budget, and the vco well
@@ -1288,19 +1297,15 @@ Plots
 Known limitations
 -----------------
 
-The logic's power stands in the sign-off's pending list, and no release is
-cut while it does. The other items are limits of what was simulated.
+Every row is met. The items below are limits of what was simulated.
 
-* The logic's power is 0.425 mW at typical in the OpenROAD flow's estimate
-  from a locked-state VCD (run A), over the 0.3 mW that the plan's budget
-  gives it, and 2.23 mW with the flow's default activity. Of the 0.425 mW,
-  158 µW is logic cells, 90 µW the 17 flip-flops on fb, 56 µW the
-  flip-flops clocked once a block or less, 54 µW the clock-tree buffers,
-  21 µW the monitor's decision flip-flops, 17 µW each the hold buffers and
-  the block counter, and 16 µW the clock gates. The whole IP comes to about
-  6.66 mW at tt (6.23 mW on transistors in run A), under the 10 mW limit, but
-  the own row logic_power is open.
-* The power-down current at ff and 105 °C is 9.27 µA, which leaves 7.3 %
+* The logic's power, 0.282 mW at typical against its 0.3 mW line, comes from
+  a simulation of the routed netlist whose combinational cells switch in
+  zero time, so it leaves out glitch power. The combinational cells take
+  66 µW of it. The RTL's VCD with the timer's propagated activity, which
+  overstates the combinational power, gives 0.350 mW. The whole IP comes to about 6.51 mW at tt (6.23 mW
+  on transistors in run A).
+* The power-down current at ff and 105 °C is 9.22 µA, which leaves 7.8 %
   of the 10 µA limit. Its logic part counts only the cells of a synthesis of
   the RTL, not the routed netlist's clock-tree and hold buffers, taps and
   fill.

@@ -310,10 +310,13 @@ marked open are not fixed yet.
      - The logic spends 2.10 mW at tt by the flow's estimate against its
        0.3 mW line.
      - Moderate
-     - Open. Clocks that run only while their logic has work, fewer
-       free-running flip-flops, and a power figure from a simulated locked
-       state.
-     - The own row logic_power, pending.
+     - Fixed. Seven kit clock gates run each clock only while its logic has
+       work, and the locked-state power is taken from a gate-level
+       simulation of the routed netlist in lock with the monitor on, the
+       default-activity figure printed beside it.
+     - The own row logic_power: 0.282 mW at typical (0.350 mW from the RTL's
+       VCD, 2.63 mW at the default activity), clean-clone ``.ci/run`` of
+       22 December 2026 on commit 0ea102c.
    * - DR30
      - The locked range, overlap and spacing rows named the ring, which is
        drawn inside the vco, so sign-off could not judge the spacing row.
@@ -380,11 +383,17 @@ marked open are not fixed yet.
      - A monitor enable in CTRL would restart the sequence and drop lock
        for about 2.65 µs.
      - Moderate
-     - Open. The enable gets its own register at address 6.
-     - Nothing yet. The register is not built.
+     - Fixed. The enable has its own register, MONITOR at address 6, whose
+       write neither restarts the loop nor lets a window begun before it
+       report.
+     - The logic-bench cases ss_monitor_in_lock and ff_monitor_in_lock:
+       lock held and the first whole window read 1,024 (run on 0ea102c).
    * - DR37
      - The 56 flip-flops that clock every cycle in lock cost 0.44 to
        0.49 mW, above the 0.3 mW line before any gating.
      - Moderate
-     - Open. The counting changes as well as the clocks.
-     - The own row logic_power, pending.
+     - Fixed. In lock the Gray count is sampled once a block of eight cycles,
+       and the count and the reference watch run from fb divided by two, so
+       eight flip-flops take every edge.
+     - The flow bench's flops_every_cycle (8 of 194) and the own row
+       logic_power, met at 0.282 mW (run on 0ea102c).

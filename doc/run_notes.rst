@@ -4172,13 +4172,18 @@ Attempts on logic_power
        Gray parity, event-gated sequencer, trees of clkbuf_4, q drawn at
        typical's decision offset (4.6 ps)
      - 0.425 mW, locked state
+   * - 4
+     - divided-edge count and reference watch on fb divided by two, block
+       count as a 3-bit Gray code, one clock buffer on refi in place of its
+       tree, and the activity from a gate-level simulation of the routed
+       netlist
+     - 0.282 mW, locked state (0.350 mW from the RTL's VCD)
 
 The second attempt left q idle in the VCD and the third draws it, so the
 monitor's decision count toggles only in the third and the two figures are
-not on the same activity. The attempts are design runs. The row logic_power
-stays pending at 0.425 mW against 0.3 mW, the figure of the clean-clone run
-of 4d45f26. With that run's 6.23 mW on transistors at tt from the lock bench,
-the IP comes to about 6.66 mW, under the 10 mW limit.
+not on the same activity. The first three attempts are design runs. The
+fourth met the row, and its figure is that of the clean-clone run of 0ea102c
+(section "The logic on its power line").
 
 Not run
 ~~~~~~~
@@ -4188,3 +4193,154 @@ corner each: the phase buffer at tt on the cells of d715532, and the divider
 at ss on those of ce84266. The noise bench
 has not run on the cells with power-down. The powerdown bench has not run at
 the crossings of the specification's ranges.
+
+The logic on its power line
+---------------------------
+
+The row logic_power holds the routed logic's power at the flow's typical
+corner in a simulated locked state (N = 8, monitor on) to the plan's 0.3 mW.
+Every figure here is from the flow bench of the clean-clone ``.ci/run`` on
+commit 0ea102c unless a design run is named. The same figures came from a
+design run of the flow bench on that commit's RTL and flow files (commit
+fc4e41e), so the flow repeats itself exactly.
+
+Activity from the routed netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until now the activity came from a VCD of the RTL, whose names match about a
+quarter of the routed netlist's pins. OpenSTA gave the rest an activity
+propagated through the cells, which overstates the combinational power. The
+bench now simulates the routed netlist itself (``6_final.v``) in Icarus with
+the kit's functional cell models, closed around the loop model by the same
+``locked_trace`` case, and annotates every pin but one unconnected tie
+output. The functional models switch combinational cells in zero time, so
+the figure has no glitch power. On the RTL of commit c314c79 the two
+activities gave 0.425 mW (RTL) and 0.341 mW (gate-level): sequential cells
+183 and 180 µW, combinational cells 173 and 91 µW, the clock network 69 and
+70 µW. The flip-flops' clock activity agreed within 1 %.
+
+Clocking
+~~~~~~~~
+
+Gate-level activity alone left 0.341 mW. Of it, the 17 flip-flops on fb took
+about 77 µW and refi's tree of a root and two leaves 33 µW, for six pins.
+The logic now divides fb by two in one flip-flop, fb_half, and the
+divided-edge count and the reference watch run from fb_half (``rtl/README.rst``,
+sections "Divided edge counter" and "Reference loss"). The block count became
+a 3-bit Gray code, so the watch can sample it at half rate without aliasing
+in the search. refi drives its three gates and the block count through one
+``clkbuf_4``, and trees are built for the gated clocks only (``flow/README.rst``).
+In lock eight flip-flops now take every edge, against 24.
+
+.. list-table:: Flow bench, clean-clone run of 0ea102c
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - power at typical, locked state, gate-level / RTL's VCD
+     - 0.282 / 0.350 mW
+   * - power at typical, default activity, and the highest corner
+     - 2.625 / 3.019 mW
+   * - pins annotated, gate-level / RTL's VCD by pins
+     - 99.98 / 25.6 %
+   * - flip-flops, clocked every cycle in lock, clock gates
+     - 194, 8, 7
+   * - setup slack, slow / fast
+     - 0.443 / 0.976 ns
+   * - hold slack, slow / fast
+     - 0.238 / 0.091 ns
+   * - route and antenna violations
+     - 0, 0
+   * - cells, cell area, core area
+     - 1,111, 11,021 µm², 32,784 µm²
+   * - gate-level run: lock after reset release, monitor count
+     - 2.80 µs, 1,024
+   * - flow bench time, and of it the gate-level step
+     - 782 s wall beside the other benches, 26 s
+
+An OpenROAD session of its own on that layout and the gate-level VCD splits
+the 0.282 mW by group into sequential cells 146 µW, combinational cells
+66 µW and the clock network 70 µW, and by kind of cell as below.
+
+.. list-table:: Locked-state power by kind of cell (µW)
+   :header-rows: 1
+
+   * - Cells
+     - Power
+   * - 195 flip-flops, of which the eight on every edge about 55 and the 18 on fb_half about 53
+     - 162
+   * - logic cells
+     - 48
+   * - clock buffers: refi's buffer 16, the gated trees 21
+     - 37
+   * - seven clock gates
+     - 17
+   * - hold buffers
+     - 11
+   * - other buffers from the repair
+     - 8
+
+Two trials did not help. A denser floorplan (45 % utilisation, placement
+density 0.70, core 21,891 µm²) gave 0.281 mW in a design run, within the
+noise of the placement, and was not kept. Feeding the decision adder only at
+a block's end raised the figure to 0.307 mW (design failures, "Operand
+isolation of the decision sum raised the logic's power").
+
+The lock bench's 6.23 mW at tt and the logic's 0.282 mW put the IP at about
+6.51 mW, under the 10 mW limit. The power-down bench synthesised 791 cells for
+the logic's leakage, which with the analog part gives 9.22 µA at ff and
+105 °C (analog 3.90 µA, logic 5.32 µA), against 9.27 µA before.
+
+Sign-off cost of the run on 0ea102c
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone ``.ci/run`` of 0ea102c (empty HOME, CI=true, 8 cores,
+nothing else running) exited 0 in 61 min 15 s of wall time and
+233.5 CPU-minutes (user 231.0, system 2.5). Both configurations ended
+SIGNOFF PASS: the loop's spec group passed 33 of 33 items in 1,920 s, its
+faults group caught all four in 1,388 s, and the vco's spec check took
+306 s. That is over the budget of 200 CPU-minutes and 35 minutes on 8 cores.
+
+The machine ran every bench more slowly than the one of the run on 4d45f26.
+The lock, model, agreement, ring and merge benches took 2.3 to 2.8 times their
+CPU there at every corner, and the merge bench, rerun alone at tt on the idle machine afterwards,
+took 64.5 s against 23 s. The flow bench took 782 s of wall time against
+230 s, of which 26 s is the new gate-level step.
+
+.. list-table:: CPU by bench from the printed bench_cpu_s (CPU-minutes), run on 0ea102c against 4d45f26
+   :header-rows: 1
+
+   * - Bench
+     - 0ea102c
+     - 4d45f26
+   * - lock, three corners
+     - 41.6
+     - 17.1
+   * - agreement, three corners
+     - 49.6
+     - 17.9
+   * - model, three corners
+     - 34.0
+     - 13.8
+   * - ring, three corners
+     - 10.8
+     - 4.3
+   * - spacing, nominal and 20 samples
+     - 8.7
+     - 3.2
+   * - pump fault's model bench, three corners
+     - 33.1
+     - 13.7
+
+Nothing was changed to bring the run back within its budget, because its
+excess is the machine's speed. The flow, the deck benches, the vco
+configuration, the unit tests and the set-up print no bench_cpu_s and are in
+the whole run's figure only.
+
+Not run
+~~~~~~~
+
+The lock bench, the agreement bench and the power-down bench ran only in the
+clean-clone run. ``make lock-full`` was not run on the new logic. The
+gate-level simulation has no cell delays, so no glitch power was estimated.
+

@@ -23,7 +23,7 @@ over process.
                         ▲ (refbuf copy)   │   lpf         └─ipump──► cp                                  │ aux (phbuf 0)
                         │                 └── startup                                                  │
                         └─────── fb ◄── div (N = 4..8) ◄────────────────────────────────────────────────┘
- ctrl (refi; Gray counter on fb): preset, band search, lock detect, reference watch ◄── sampler (refi samples fbi)
+ ctrl (refi; Gray counter on fb/2): preset, band search, lock detect, reference watch ◄── sampler (refi samples fbi)
 ```
 
 The ports, registers, start-up sequence, every figure at every corner and the
@@ -36,10 +36,9 @@ The table gives each row of the specification at its worst corner. "Extracted"
 means the drawn vco's extraction (capacitance only) with every other block on
 its schematic and estimated wire loads, and "model" the loop model fitted at the
 corner from those blocks. Every figure comes from the clean-clone `.ci/run` on
-commit 4d45f26, which runs both configurations (`essaline.toml` and
-`vco.toml`) on the cells with power-down, the monitor enable and the gated
-clocks, except powerdown_current, which comes from the later clean-clone run
-on bd70293. That run gave every other figure unchanged. Jitter is an estimate from simulated sensitivities and device noise.
+commit 0ea102c, which runs both configurations (`essaline.toml` and
+`vco.toml`). Jitter is an estimate from simulated sensitivities and device
+noise.
 
 | Row | Limit | Worst figure (corner) | Source | Status |
 |---|---|---|---|---|
@@ -50,8 +49,8 @@ on bd70293. That run gave every other figure unchanged. Jitter is an estimate fr
 | lock_typical, lock_every_corner | locked | locked at every corner | extracted, lock bench | met |
 | static_phase_error | ±150 ps | 3.4 ps (ff) | extracted, settling run | met |
 | reference_spur (stretch -35 dBc) | ≤ -32 dBc | -68.5 dBc (ff) | extracted, transistor run | met |
-| power | ≤ 10 mW at tt | 6.23 mW (tt), about 6.66 mW with the logic's 0.425 mW | extracted, transistor run, with the logic from the flow bench | met |
-| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.27 µA (ff, 105 °C) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty | met |
+| power | ≤ 10 mW at tt | 6.23 mW (tt), about 6.51 mW with the logic's 0.282 mW | extracted, transistor run, with the logic from the flow bench | met |
+| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.22 µA (ff, 105 °C) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty | met |
 | bandwidth | 3 to 5 MHz | 3.22 MHz (ss), 4.51 MHz (ff) | model | met |
 | peaking | ≤ 2 dB | 1.30 dB (ff) | model | met |
 | jitter (stretch 7 ps) | ≤ 10 ps rms | 5.45 ps (tt) | model, estimate | met |
@@ -60,9 +59,9 @@ on bd70293. That run gave every other figure unchanged. Jitter is an estimate fr
 | sampler_sign | 0 | 0 | schematic, sampler bench | met |
 | logic_bench, reset_unknowns | 0, 0 | 0 of 52, 0 | RTL in Verilator and Icarus | met |
 | monitor_cases | 0 | 0 | RTL in Verilator | met |
-| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.005 ns (setup, slow) | routed layout, OpenROAD flow on sky130hd | met |
-| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 0.425 mW (typical, locked state) | routed layout, the flow's estimate from a locked-state VCD | unmet, pending |
-| logic power at the default activity (printed beside logic_power) | | 2.23 mW (typical) | routed layout, the flow's estimate | |
+| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.091 ns (hold, fast) | routed layout, OpenROAD flow on sky130hd | met |
+| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 0.282 mW (typical, locked state) | routed layout, the flow's estimate from a gate-level simulation in lock | met |
+| logic power from the RTL's VCD and at the default activity (printed beside logic_power) | | 0.350 mW and 2.63 mW (typical) | routed layout, the flow's estimate | |
 | vco_start | ≥ 3 cycles | 9 cycles (ss) | extracted, start bench | met |
 | ring_common_mode_start (own row) | ≥ 3 cycles | 3 cycles (every corner) | extracted, ringstart bench | met |
 | preset_cold_sag (own row) | ≤ 5 mV | 0.37 mV (ss) | schematic, startup bench | met |
@@ -71,9 +70,10 @@ on bd70293. That run gave every other figure unchanged. Jitter is an estimate fr
 | lane_load_charge (own row) | ≤ 5 % | 3.14 % (ss) | schematic, charge of sampler_load against a sampler | met |
 
 Sign-off needs the command `signoff` (see "Running it"), and only a last line
-of SIGNOFF PASS is signed off. The drawn vco's configuration has passed. The
-loop's configuration has not: logic_power stands in `signoff/pending`, and no
-release is cut while it does.
+of SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS. The
+pending list `signoff/pending` holds no row of the loop's configuration, only
+the parts not built yet: the phase buffers drawn as one block and the
+duty-cycle monitor.
 
 ## Blocks
 
@@ -116,10 +116,11 @@ The control logic `ctrl` (`rtl/ctrl.sv`, SystemVerilog) holds preset for 16
 reference cycles, searches the band in three binary steps of 40 cycles, closes
 the loop and declares lock at the end of a block of eight cycles once the
 running difference of reference cycles and divided edges has stayed within ±1
-for 128 cycles. A Gray counter clocked by fb counts the divided edges, and a
-second fb-domain counter drops lock when the reference stops. In lock the
-count is sampled once a block, and seven clock gates (the kit's dlclkp) stop
-the clocks of everything that has nothing to do, because the logic's power is
+for 128 cycles. A Gray counter counts the divided edges from fb divided by
+two, so only one flip-flop takes every fb edge, and a watch on the same
+divided clock drops lock when the reference stops. In lock the count is
+sampled once a block, and seven clock gates (the kit's dlclkp) stop the
+clocks of everything that has nothing to do, because the logic's power is
 almost all clock power. The host reaches seven registers over a small
 register port: CTRL, STATUS, BAND, the monitor's FREQ_LO, FREQ_HI and PHASE,
 and MONITOR at address 6. The ports, the register map and the sequence are in
@@ -143,28 +144,40 @@ row powerdown_current, worst at ff and 105 °C.
 
 The logic goes through the stock OpenROAD flow on sky130hd with `make flow`
 (`flow/run.sh`, described in `flow/README.rst`). The flow bench of the
-clean-clone run on commit 4d45f26 (`python3 -m essaline.flowbench`, 230 s)
-gave the figures below, with a 5 % derate and no router or antenna violation.
+clean-clone run on commit 0ea102c (`python3 -m essaline.flowbench`, 782 s on
+a machine running the other benches beside it) gave the figures below, with a
+5 % derate and no router or antenna violation.
 
-| Flow figure | Clean-clone run, 4d45f26 |
+| Flow figure | Clean-clone run, 0ea102c |
 |---|---|
-| cells | 1,125 |
-| cell area | 11,129 µm² |
-| core area | 32,619 µm² |
-| flip-flops | 192 |
+| cells | 1,111 |
+| cell area | 11,021 µm² |
+| core area | 32,784 µm² |
+| flip-flops | 194 |
 | clock gates | 7 |
-| flip-flops clocked every cycle in lock | 24 |
-| worst slack | 0.005 ns (setup, slow) |
-| power at typical, locked state | 0.425 mW |
-| power at typical, default activity | 2.23 mW |
-| pins annotated from the locked-state VCD | 24.5 % |
+| flip-flops clocked every cycle in lock | 8 |
+| worst setup slack, slow / fast | 0.443 / 0.976 ns |
+| worst hold slack, slow / fast | 0.238 / 0.091 ns |
+| power at typical, locked state, gate-level activity | 0.282 mW |
+| power at typical, locked state, RTL activity | 0.350 mW |
+| power at typical, default activity | 2.63 mW |
+| pins annotated, gate-level / RTL | 99.98 % / 25.6 % |
 
-The locked-state figure takes its activity from a VCD of ctrl in lock with the
-monitor on, which the logic bench writes. It is still over the 0.3 mW line of
-the power budget, so the own row logic_power stays pending. The default
-activity takes every gate's enable as high half the time and gives the higher
-figure. With the lock bench's 6.23 mW at tt the IP comes to about 6.66 mW,
-under the 10 mW limit.
+The locked-state figure, held to the 0.3 mW line by the own row logic_power,
+takes its activity from a gate-level simulation of the routed netlist in
+Icarus, closed around the loop model in lock at N = 8 with the monitor on.
+Every pin but a tie cell's unconnected output is annotated. The kit's
+functional models switch their combinational cells in zero time, so the
+figure leaves out glitch power. The RTL's VCD reaches a quarter of the pins,
+and the timer's propagation to the rest overstates the combinational power,
+so that figure is printed beside it for comparison. The default activity
+takes every gate's enable as high half the time. In lock only eight
+flip-flops take every reference or fb edge: the block count, the monitor
+sampler's decision and its count, and fb_half, which divides fb by two for
+the divided-edge count and the reference watch. refi reaches its three gates
+and the block count through one clock buffer instead of a tree. With the
+lock bench's 6.23 mW at tt the IP comes to about 6.51 mW, under the 10 mW
+limit.
 
 The loop model (`essaline/model/`) has a time-stepped view, exact between
 detector and divider events, and a phase-domain view in python-control. Both
@@ -173,7 +186,7 @@ simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 
 ## Results
 
-Every figure here is from the clean-clone `.ci/run` on commit 4d45f26 with an
+Every figure here is from the clean-clone `.ci/run` on commit 0ea102c with an
 empty HOME, unless another run is named. Every bench that holds the vco
 simulated its extracted netlist (capacitance only, each run prints
 vco_extracted = 1), and the other blocks their schematics with estimated wire
@@ -218,9 +231,9 @@ noise (`doc/phase_noise.rst`).
 | merged against unmerged vco, frequency and current (%) | 0.00003 | 0.00003 | 0.00003 | 0.1 (own row) | extracted vco, merge bench |
 | sampler_load against a sampler, clock charge per edge (%) | 2.84 | 3.14 | 2.64 | 5 (own row) | schematic, sampler_load bench |
 | logic bench failures / cases, monitor failures, reset unknowns | 0 / 52, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus, logic bench |
-| logic power at typical, locked state (mW) | 0.425 | | | 0.3 (own row) | routed layout, the flow's estimate, flow bench |
-| logic power at typical, default activity (mW) | 2.23 | | | | routed layout, the flow's estimate, flow bench |
-| power-down current at -40 / 105 °C (µA) | 0.0021 / 1.36 | 0.0010 / 3.60 | 0.0041 / 9.27 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench |
+| logic power at typical, locked state, gate-level activity (mW) | 0.282 | | | 0.3 (own row) | routed layout, the flow's estimate, flow bench |
+| logic power at typical, locked state from the RTL's VCD / default activity (mW) | 0.350 / 2.63 | | | | routed layout, the flow's estimate, flow bench |
+| power-down current at -40 / 105 °C (µA) | 0.0021 / 1.35 | 0.0010 / 3.57 | 0.0040 / 9.22 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench |
 
 The phase at the step is checked against the transistor loop's own lock phase,
 the static phase error that the pump's mismatch leaves across R1 (the absolute
@@ -261,8 +274,9 @@ feedback input wired to refi (net charge -137 % at ff), the pump's reference
 diode drawn twice as wide (bandwidth 1.55 MHz at ss, no corner above
 1.92 MHz) and the ring load's gate on its drain in the layout (LVS, in the
 vco's configuration). The pump fault reruns the model bench at every corner
-and runs in CI, because the whole run stays well inside its 200 CPU-minutes
-with it.
+and runs in CI. On the machine of the last clean-clone run the whole run took
+233.5 CPU-minutes, over the 200 CPU-minutes of sign-off's budget (see
+"Running it").
 
 `doc/lock_transient.png` is the whole loop on transistors with the extracted
 vco at tt (`make lock-full` on a fresh clone of commit dd1a5cf): preset band 7,
@@ -280,9 +294,9 @@ The project needs the machine's ngspice, Verilator, Icarus Verilog, Yosys,
 Magic, netgen, KLayout with its Python module (the Python that `$PYTHON_EXE`
 names), the sign-off command `signoff` and Python 3.11 with the packages in
 `requirements.txt` (cocotb among them). `signoff` is the project's sign-off:
-only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failed
-check is on the pending list in `signoff/pending`, which the test command
-prints.
+only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that
+every failed check is on the pending list in `signoff/pending`, which the test
+command prints.
 
 Two commands set up a fresh machine. The first runs the main job, the whole
 loop on transistors at tt from preset, and writes `doc/lock_transient.png`
@@ -298,16 +312,20 @@ the vco:
 
     python3 -m pip install -r requirements.txt && make test
 
-The clean-clone run on commit 4d45f26 (empty HOME, CI=true, 8 cores, nothing
-else simulating on the machine) took 23 min 34 s of wall time and
-89.8 CPU-minutes (user 88.3, system 1.5). The loop's configuration ended
-SIGNOFF OPEN: its spec group passed 32 of 33 items in 715 s (logic_power
-pending), and its faults group caught all four faults in 575 s. The vco's
-configuration ended SIGNOFF PASS. Each bench's CPU is in the run notes,
-section "Sign-off cost". The last clean-clone run, on commit bd70293 (the
-power-down deck no longer sets the divider), took 25 min 3 s and
-96.2 CPU-minutes (user 94.6, system 1.7) with the same verdicts (spec 32 of 33
-in 782 s, faults 4 of 4 in 597 s, vco PASS).
+The clean-clone run on commit 0ea102c (empty HOME, CI=true, 8 cores, nothing
+else running on the machine) exited 0 in 61 min 15 s of wall time and
+233.5 CPU-minutes (user 231.0, system 2.5). Both configurations ended
+SIGNOFF PASS: the loop's spec group passed 33 of 33 items in 1,920 s and its
+faults group caught all four faults in 1,388 s, and the vco's configuration
+passed its six checks. That is over sign-off's budget of 200 CPU-minutes and
+over the 35 minutes the plan allows on 8 cores. The machine, not the change,
+accounts for it: the merge bench, which this change did not touch, took
+64.5 s of CPU at tt on the same machine when it was otherwise idle, against
+23 s in the clean-clone run of 4d45f26 (89.8 CPU-minutes, 23 min 34 s), and
+the lock, agreement, model and ring benches, also unchanged, each took 2.5 to
+2.8 times as long as there. The flow bench
+adds 20 to 26 s for its gate-level simulation. Each bench's CPU is in the run
+notes, section "Sign-off cost".
 `make layout` draws the vco into `build/gds/vco.gds` and `make
 layout-png` renders `doc/vco_layout.png`. `make lock`, `make ring`, `make
 model`, `make agree`, `make merge`, `make sampler_load`, `make pfdcharge`,
