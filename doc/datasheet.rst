@@ -367,8 +367,7 @@ The logic also handles the cases below.
    * - 16 reference cycles with no divided edge while the loop is closed
      - as for a dropped lock
    * - reference stopped
-     - lock falls on the seventh or eighth divided edge after the last
-       reference edge
+     - lock falls within eight divided edges of the last reference edge
    * - reference back after a loss
      - lock_lost is set and the sequence starts again at once
    * - write to CTRL

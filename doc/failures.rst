@@ -826,3 +826,17 @@ Operand isolation of the decision sum raised the logic's power
    the isolating gates on q_sample and the block count, which switch on every
    cycle. The routed netlist grew by 66 cells and the locked-state power went
    from 0.282 to 0.307 mW in the gate-level estimate. The change was dropped.
+
+Lock fell late in the routed logic after the reference stopped
+   Run through the reference-loss case at gate level, with 1 ns of
+   clock-to-output on every flip-flop, the routed logic dropped lock 105 ns
+   after the first missing reference edge, over the logic bench's 100 ns,
+   where the RTL gave 85 ns. In lock the reference count changes on the same
+   edges on which fb_half samples it, so with real delays a sample can land
+   after the change, and the watch then needs one more sample of 20 ns. In
+   lock fb is within a count of f_REF, where the count changes between every
+   two samples, so one quiet sample now drops the lock output and the two
+   that set ref_missing restart the loop as before. Lock falls 60 ns after the
+   first missing edge in the RTL and 80 ns in the routed logic. The flow bench's gate-level run now takes
+   the routed logic through the reference-loss and power-down cases, held by
+   the own row logic_gate_modes.

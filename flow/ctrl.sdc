@@ -95,7 +95,7 @@ set_false_path -hold -from [get_clocks refi] -to $watch_meta_regs
 set_max_delay 2.5 -ignore_clock_latency -from $fb_clocks -to $missing_first
 set_false_path -hold -from $fb_clocks -to $missing_first
 
-# ref_missing also gates the lock output, which is read in the reference
+# ref_quiet gates the lock output, which is read in the reference
 # domain, so it gets the same 10 ns as a refi output, output delay included.
 set lock_outputs [get_ports {lock reg_rdata[0]}]
 set_max_delay 10.0 -ignore_clock_latency -from $fb_clocks -to $lock_outputs

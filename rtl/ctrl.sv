@@ -254,34 +254,37 @@ module ctrl (
   // Reference watch on fb divided by two
   //
   // Two samples in a row without a change of the reference count set
-  // ref_missing. A running reference changes the count between every other
-  // sample up to fb = 4 f_REF, above the 391 MHz the logic is timed for. The
-  // pipeline leaves reset as if the count had just stepped twice, so after
-  // reset release the reference has three samples to show its first edge.
+  // ref_missing, which restarts the loop when it clears. A running reference
+  // changes the count between every other sample up to fb = 4 f_REF, above
+  // the 391 MHz the logic is timed for. In lock fb is within a count of
+  // f_REF, where the count changes between every two samples, so one quiet
+  // sample (ref_quiet) already drops the lock output. The pipeline leaves
+  // reset as if the count had just stepped twice, so after reset release the
+  // reference has three samples to show its first edge.
   logic [2:0] watch_meta;
   logic [2:0] watch_sync;
   logic [2:0] watch_last;
-  logic       quiet_samples;
+  logic       ref_quiet;
   logic       ref_missing;
 
   always_ff @(posedge fb_half or negedge rst_n)
     if (!rst_n) begin
-      watch_meta    <= 3'b000;
-      watch_sync    <= 3'b001;
-      watch_last    <= 3'b011;
-      quiet_samples <= 1'b0;
-      ref_missing   <= 1'b0;
+      watch_meta  <= 3'b000;
+      watch_sync  <= 3'b001;
+      watch_last  <= 3'b011;
+      ref_quiet   <= 1'b0;
+      ref_missing <= 1'b0;
     end else begin
       watch_meta <= block_gray;
       watch_sync <= watch_meta;
       watch_last <= watch_sync;
       if (watch_sync != watch_last) begin
-        quiet_samples <= 1'b0;
-        ref_missing   <= 1'b0;
-      end else if (quiet_samples) begin
+        ref_quiet   <= 1'b0;
+        ref_missing <= 1'b0;
+      end else if (ref_quiet) begin
         ref_missing <= 1'b1;
       end else begin
-        quiet_samples <= 1'b1;
+        ref_quiet <= 1'b1;
       end
     end
 
@@ -578,7 +581,7 @@ module ctrl (
       clear_ack <= clear_request;
     end
 
-  assign lock           = locked & ~ref_missing;
+  assign lock           = locked & ~ref_quiet;
   assign lock_lost_read = lock_lost & ~clear_pending;
 
   // Pump enable, preset and power-down change on the falling edge, half a
