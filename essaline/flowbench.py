@@ -513,10 +513,19 @@ def gate_level_power(work):
 
 
 def gate_run_figures(folder):
-    """The gate-level run's lock time and monitor count; a run that failed raises BenchError."""
-    from essaline.logicbench import read_locked_trace
+    """The gate-level run's lock time, monitor count and failed mode cases.
+
+    A locked trace that failed raises BenchError. Each mode case that failed
+    or did not run is counted in gate_mode_failures and described on stdout.
+    """
+    from essaline.logicbench import describe, read_gate_mode_cases, read_locked_trace
     figures = read_locked_trace(folder, "gate-level locked trace")
-    return {"gate_lock_us": float(figures["lock_us"]), "gate_monitor_count": int(figures["count"])}
+    modes = read_gate_mode_cases(folder)
+    failed = [result for result in modes if not result["passed"]]
+    for result in failed:
+        print(f"gate-level {describe(result)}")
+    return {"gate_lock_us": float(figures["lock_us"]), "gate_monitor_count": int(figures["count"]),
+            "gate_mode_cases": len(modes), "gate_mode_failures": len(failed)}
 
 
 # Metrics

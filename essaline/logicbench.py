@@ -574,6 +574,14 @@ def read_locked_trace(folder, what):
     return checked_trace(result, what)
 
 
+def read_gate_mode_cases(folder):
+    """Results of the gate-level run's mode cases, in GATE_MODE_CASES's order.
+
+    A case missing from the results counts as failed.
+    """
+    return read_results(Path(folder) / "results.json", list(GATE_MODE_CASES))
+
+
 def locked_vcd(folder, params=PARAMETERS["ss"]):
     """A VCD of ctrl in lock, about two monitor windows long, for the flow's power estimate.
 
@@ -604,6 +612,20 @@ CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 # delay. The clock tree's buffers then can't race the flip-flops they
 # clock, and the logic settles without glitches.
 GATE_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}
+
+# Mode changes that the gate-level run also takes the routed netlist
+# through, entry and exit, after the locked trace. With the cells' delays a
+# sample can fall on the other side of an edge than in the RTL, which once
+# made lock fall 20 ns later there.
+GATE_MODE_CASES = ("ss_reference_loss", "ss_power_down")
+
+
+def gate_mode_cases(folder, params=PARAMETERS["ss"]):
+    """The logic bench's reference-loss and power-down cases at params."""
+    cases = [case for case in loop_cases("ss", params, folder) if case["name"] in GATE_MODE_CASES]
+    if [case["name"] for case in cases] != list(GATE_MODE_CASES):
+        raise BenchError(f"the logic bench has no cases {', '.join(GATE_MODE_CASES)}")
+    return cases
 
 
 def cell_models():
@@ -645,7 +667,8 @@ def gate_locked_vcd(netlist, folder, params=PARAMETERS["ss"]):
 
     The netlist is simulated in Icarus with the kit's functional cell models
     (GATE_DEFINES), and gate_dump writes the nets of ctrl's top level. The
-    trace window is cut as in locked_vcd. Returns the path; a missing
+    trace window is cut as in locked_vcd. The same run then takes the
+    netlist through GATE_MODE_CASES, whose results stay in folder. Returns the path; a missing
     netlist or model, a build or run that fails, a loop that does not lock
     or hold lock, or a trace that can't be cut raises BenchError.
     """
@@ -655,7 +678,7 @@ def gate_locked_vcd(netlist, folder, params=PARAMETERS["ss"]):
     if not netlist.is_file():
         raise BenchError(f"the netlist {netlist} is missing")
     sources = [*cell_models(), netlist, GATE_DUMP]
-    case = locked_case(params)
+    cases = [locked_case(params), *gate_mode_cases(folder, params)]
     runner = _gate_runner()
     try:
         runner.build(sources=sources, hdl_toplevel="ctrl", build_dir=folder,
@@ -666,7 +689,7 @@ def gate_locked_vcd(netlist, folder, params=PARAMETERS["ss"]):
                          f"{folder / 'build.log'}: {error}") from error
     dump = folder / "dump.vcd"
     dump.unlink(missing_ok=True)
-    result = _run_built(runner, [case], folder, plusargs=[f"+vcd={dump}"])[0]
+    result = _run_built(runner, cases, folder, plusargs=[f"+vcd={dump}"])[0]
     figures = checked_trace(result, "gate-level locked trace")
     return cut_vcd(dump, folder / GATE_VCD_NAME, figures["trace_start_ps"],
                    figures["trace_end_ps"])

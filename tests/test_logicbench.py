@@ -459,7 +459,8 @@ def test_gate_level_run(tmp_path, monkeypatch):
     passed["figures"].update(trace_start_ps=200, trace_end_ps=400)
 
     def run(runner, cases, folder, plusargs):
-        assert [case["kind"] for case in cases] == ["locked_trace"]
+        assert [case["kind"] for case in cases] == ["locked_trace", "loss", "power_down"]
+        assert [case["name"] for case in cases[1:]] == list(logicbench.GATE_MODE_CASES)
         dump = plusargs[0].removeprefix("+vcd=")
         Path(dump).write_text(icarus_shaped(VCD))
         return [passed]
