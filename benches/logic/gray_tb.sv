@@ -4,22 +4,13 @@
 
 module gray_tb;
 
-  logic       refi = 1'b0;
-  logic       fb = 1'b0;
-  logic       rst_n = 1'b1;
-  logic       q = 1'b0;
-  logic [3:0] reg_addr = 4'd1;
-  logic [7:0] reg_wdata = 8'h00;
-  logic       reg_write = 1'b0;
-  logic [7:0] reg_rdata;
-  logic       lock;
-  logic [2:0] band;
-  logic [3:0] n;
-  logic       preset;
-  logic       en;
-  logic       pd;
+  logic fb = 1'b0;
+  logic rst_n = 1'b1;
 
-  ctrl dut (.*);
+  // Only the divided-edge count is checked, so the reference and the
+  // register port are held still and the outputs are left open.
+  ctrl dut (.refi(1'b0), .fb, .rst_n, .q(1'b0), .reg_addr(4'd1), .reg_wdata(8'h00),
+            .reg_write(1'b0), .reg_rdata(), .lock(), .band(), .n(), .preset(), .en(), .pd());
 
   function automatic int changed_bits(input logic [5:0] a, input logic [5:0] b);
     int total = 0;
