@@ -419,9 +419,9 @@ the current below is given with it held low.
      - 0.0020
    * - tt
      - 105 °C
-     - 1.353
+     - 1.357
      - 0.712
-     - 0.641
+     - 0.645
    * - ss_1v71_105c
      - -40 °C
      - 0.0010
@@ -429,9 +429,9 @@ the current below is given with it held low.
      - 0.0010
    * - ss_1v71_105c
      - 105 °C
-     - 3.573
+     - 3.591
      - 0.142
-     - 3.431
+     - 3.449
    * - ff_1v89_m40c
      - -40 °C
      - 0.0040
@@ -439,9 +439,9 @@ the current below is given with it held low.
      - 0.0028
    * - ff_1v89_m40c
      - 105 °C
-     - 9.223
+     - 9.252
      - 3.902
-     - 5.321
+     - 5.350
 
 The row powerdown_current holds the total to 10 µA at each corner's process
 and supply, at -40 and 105 °C. The analog part is the top on transistors at
@@ -628,13 +628,13 @@ or its command where it appears.
      - Command
      - Result
    * - A
-     - ``.ci/run`` on a fresh clone of commit 0ea102c (empty HOME, CI=true,
+     - ``.ci/run`` on a fresh clone of commit 91a03a1 (empty HOME, CI=true,
        8 cores, nothing else running), with the logic on fb divided by two
-     - essaline SIGNOFF PASS (spec 33 of 33 items, faults 4 of 4 caught),
-       vco SIGNOFF PASS. 61 min 15 s of wall time, 233.5 CPU-minutes, over
-       sign-off's 200 on a machine that ran each analog bench 2.3 to 2.8
+     - essaline SIGNOFF PASS (spec 34 of 34 items, faults 4 of 4 caught),
+       vco SIGNOFF PASS. 68 min 52 s of wall time, 271.6 CPU-minutes, over
+       sign-off's 200 on a machine that ran each analog bench 2.8 to 3.8
        times slower than the one of the earlier runs (run notes, section
-       "Sign-off cost of the run on 0ea102c")
+       "Sign-off cost of the run on 91a03a1")
    * - B
      - ``make lock-full`` at tt on a fresh clone of commit dd1a5cf
        (extracted vco, one core)
@@ -771,9 +771,9 @@ transient.
      - met (judged at tt)
    * - powerdown_current, worst of -40 and 105 °C (µA)
      - ≤ 10 µA
-     - 1.35
-     - 3.57
-     - 9.22
+     - 1.36
+     - 3.59
+     - 9.25
      - extracted vco at its operating point, other blocks schematic, logic
        leakage from Liberty
      - A
@@ -964,11 +964,20 @@ transient.
      - met
    * - logic_power, the logic's power at typical, locked state (own row)
      - ≤ 0.3 mW
-     - 0.282
+     - 0.284
      -
      - 
      - routed layout, OpenROAD flow's estimate from a gate-level simulation
        of the routed netlist in lock
+     - A
+     - met
+   * - logic_gate_modes, failed mode cases of the routed logic (own row)
+     - 0
+     - 0
+     -
+     -
+     - routed netlist at gate level, reference loss and power-down cases
+       around the loop model
      - A
      - met
 
@@ -979,8 +988,8 @@ locked state takes its activity from a gate-level simulation of the routed
 netlist, closed around the loop model at N = 8 with the monitor on. Its
 combinational cells switch in zero time there, so glitch power is left out.
 The same state from the RTL's VCD, which reaches a quarter of the pins and
-leaves the rest to the timer's propagation, gives 0.350 mW, and the default
-activity 2.63 mW at typical (3.02 mW at the highest corner). The power limit
+leaves the rest to the timer's propagation, gives 0.352 mW, and the default
+activity 2.52 mW at typical (2.90 mW at the highest corner). The power limit
 applies at tt alone, and the figures at ss and ff are printed for reference.
 The mismatch run of the spacing bench runs at tt only.
 
@@ -1186,14 +1195,14 @@ nearest figures that a bench measured on its own.
      -
    * - logic
      - 0.3
-     - 0.282 in the locked state (own row logic_power). 0.350 from the
-       RTL's VCD and 2.63 with the default activity
+     - 0.284 in the locked state (own row logic_power). 0.352 from the
+       RTL's VCD and 2.52 with the default activity
      - routed layout, the OpenROAD flow's estimate at typical, from a
        gate-level simulation of the routed ctrl in lock at N = 8 with the
        monitor on, A
    * - total
      - 8.8 (limit 10)
-     - 6.23 on transistors, about 6.51 with the logic's 0.282
+     - 6.23 on transistors, about 6.51 with the logic's 0.284
      - extracted, lock bench transistor run, and the flow's estimate, A
 
 The phase buffers are now within their share of the budget, and the vco well
@@ -1298,13 +1307,13 @@ Known limitations
 
 Every row is met. The items below are limits of what was simulated.
 
-* The logic's power, 0.282 mW at typical against its 0.3 mW line, comes from
+* The logic's power, 0.284 mW at typical against its 0.3 mW line, comes from
   a simulation of the routed netlist whose combinational cells switch in
   zero time, so it leaves out glitch power. The combinational cells take
-  66 µW of it. The RTL's VCD with the timer's propagated activity, which
-  overstates the combinational power, gives 0.350 mW. The whole IP comes to about 6.51 mW at tt (6.23 mW
+  67 µW of it. The RTL's VCD with the timer's propagated activity, which
+  overstates the combinational power, gives 0.352 mW. The whole IP comes to about 6.51 mW at tt (6.23 mW
   on transistors in run A).
-* The power-down current at ff and 105 °C is 9.22 µA, which leaves 7.8 %
+* The power-down current at ff and 105 °C is 9.25 µA, which leaves 7.5 %
   of the 10 µA limit. Its logic part counts only the cells of a synthesis of
   the RTL, not the routed netlist's clock-tree and hold buffers, taps and
   fill.

@@ -314,9 +314,9 @@ marked open are not fixed yet.
        work, and the locked-state power is taken from a gate-level
        simulation of the routed netlist in lock with the monitor on, the
        default-activity figure printed beside it.
-     - The own row logic_power: 0.282 mW at typical (0.350 mW from the RTL's
-       VCD, 2.63 mW at the default activity), clean-clone ``.ci/run`` of
-       22 December 2026 on commit 0ea102c.
+     - The own row logic_power: 0.284 mW at typical (0.352 mW from the RTL's
+       VCD, 2.52 mW at the default activity), clean-clone ``.ci/run`` of
+       22 December 2026 on commit 91a03a1.
    * - DR30
      - The locked range, overlap and spacing rows named the ring, which is
        drawn inside the vco, so sign-off could not judge the spacing row.
@@ -387,7 +387,7 @@ marked open are not fixed yet.
        write neither restarts the loop nor lets a window begun before it
        report.
      - The logic-bench cases ss_monitor_in_lock and ff_monitor_in_lock:
-       lock held and the first whole window read 1,024 (run on 0ea102c).
+       lock held and the first whole window read 1,024 (run on 91a03a1).
    * - DR37
      - The 56 flip-flops that clock every cycle in lock cost 0.44 to
        0.49 mW, above the 0.3 mW line before any gating.
@@ -396,4 +396,4 @@ marked open are not fixed yet.
        and the count and the reference watch run from fb divided by two, so
        eight flip-flops take every edge.
      - The flow bench's flops_every_cycle (8 of 194) and the own row
-       logic_power, met at 0.282 mW (run on 0ea102c).
+       logic_power, met at 0.284 mW (run on 91a03a1).

@@ -4177,12 +4177,14 @@ Attempts on logic_power
        count as a 3-bit Gray code, one clock buffer on refi in place of its
        tree, and the activity from a gate-level simulation of the routed
        netlist
-     - 0.282 mW, locked state (0.350 mW from the RTL's VCD)
+     - 0.282 mW, locked state (0.350 mW from the RTL's VCD), and 0.284 mW
+       after the lock output's mend
 
 The second attempt left q idle in the VCD and the third draws it, so the
 monitor's decision count toggles only in the third and the two figures are
 not on the same activity. The first three attempts are design runs. The
-fourth met the row, and its figure is that of the clean-clone run of 0ea102c
+fourth met the row, and its figures are those of the clean-clone runs of
+0ea102c and 91a03a1
 (section "The logic on its power line").
 
 Not run
@@ -4200,9 +4202,10 @@ The logic on its power line
 The row logic_power holds the routed logic's power at the flow's typical
 corner in a simulated locked state (N = 8, monitor on) to the plan's 0.3 mW.
 Every figure here is from the flow bench of the clean-clone ``.ci/run`` on
-commit 0ea102c unless a design run is named. The same figures came from a
-design run of the flow bench on that commit's RTL and flow files (commit
-fc4e41e), so the flow repeats itself exactly.
+commit 91a03a1 unless another run is named. A design run of the flow bench on
+the same RTL and flow files gave the same figures, as an earlier clean-clone
+run on commit 0ea102c did for its own RTL (0.282 mW), so the flow repeats
+itself exactly.
 
 Activity from the routed netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -4232,35 +4235,37 @@ in the search. refi drives its three gates and the block count through one
 ``clkbuf_4``, and trees are built for the gated clocks only (``flow/README.rst``).
 In lock eight flip-flops now take every edge, against 24.
 
-.. list-table:: Flow bench, clean-clone run of 0ea102c
+.. list-table:: Flow bench, clean-clone run of 91a03a1
    :header-rows: 1
 
    * - Figure
      - Value
    * - power at typical, locked state, gate-level / RTL's VCD
-     - 0.282 / 0.350 mW
+     - 0.284 / 0.352 mW
    * - power at typical, default activity, and the highest corner
-     - 2.625 / 3.019 mW
+     - 2.515 / 2.897 mW
    * - pins annotated, gate-level / RTL's VCD by pins
-     - 99.98 / 25.6 %
+     - 99.97 / 25.5 %
    * - flip-flops, clocked every cycle in lock, clock gates
      - 194, 8, 7
    * - setup slack, slow / fast
-     - 0.443 / 0.976 ns
+     - 0.254 / 1.008 ns
    * - hold slack, slow / fast
-     - 0.238 / 0.091 ns
+     - 0.241 / 0.105 ns
    * - route and antenna violations
      - 0, 0
    * - cells, cell area, core area
-     - 1,111, 11,021 µm², 32,784 µm²
+     - 1,100, 10,938 µm², 32,619 µm²
    * - gate-level run: lock after reset release, monitor count
      - 2.80 µs, 1,024
+   * - gate-level mode cases: failures, lock falls after the reference stops
+     - 0 of 2, 80 ns (60 ns in the RTL's logic bench)
    * - flow bench time, and of it the gate-level step
-     - 782 s wall beside the other benches, 26 s
+     - 744 s wall beside the other benches, 29 s
 
 An OpenROAD session of its own on that layout and the gate-level VCD splits
-the 0.282 mW by group into sequential cells 146 µW, combinational cells
-66 µW and the clock network 70 µW, and by kind of cell as below.
+the 0.284 mW by group into sequential cells 145 µW, combinational cells
+67 µW and the clock network 73 µW, and by kind of cell as below.
 
 .. list-table:: Locked-state power by kind of cell (µW)
    :header-rows: 1
@@ -4268,17 +4273,25 @@ the 0.282 mW by group into sequential cells 146 µW, combinational cells
    * - Cells
      - Power
    * - 195 flip-flops, of which the eight on every edge about 55 and the 18 on fb_half about 53
-     - 162
+     - 160
    * - logic cells
-     - 48
-   * - clock buffers: refi's buffer 16, the gated trees 21
-     - 37
+     - 47
+   * - clock buffers: refi's buffer 18, the gated trees 21
+     - 39
    * - seven clock gates
-     - 17
+     - 18
    * - hold buffers
-     - 11
+     - 13
    * - other buffers from the repair
      - 8
+
+The fb_half watch first gated the lock output with ref_missing, two quiet
+samples. In the gate-level run of the reference-loss case, on the routed
+netlist of 0ea102c, lock then fell 105 ns after the first missing reference
+edge, over the logic bench's 100 ns, against 85 ns in the RTL (design
+failures, "Lock fell late in the routed logic after the reference stopped").
+One quiet sample now gates the lock output, and the gate-level run takes the
+routed logic through reference loss and power-down on every flow bench run.
 
 Two trials did not help. A denser floorplan (45 % utilisation, placement
 density 0.70, core 21,891 µm²) gave 0.281 mW in a design run, within the
@@ -4286,54 +4299,65 @@ noise of the placement, and was not kept. Feeding the decision adder only at
 a block's end raised the figure to 0.307 mW (design failures, "Operand
 isolation of the decision sum raised the logic's power").
 
-The lock bench's 6.23 mW at tt and the logic's 0.282 mW put the IP at about
-6.51 mW, under the 10 mW limit. The power-down bench synthesised 791 cells for
-the logic's leakage, which with the analog part gives 9.22 µA at ff and
-105 °C (analog 3.90 µA, logic 5.32 µA), against 9.27 µA before.
+The lock bench's 6.23 mW at tt and the logic's 0.284 mW put the IP at about
+6.51 mW, under the 10 mW limit. The power-down bench's synthesis of the
+logic gives, with the analog part, 9.25 µA at ff and 105 °C (analog 3.90 µA,
+logic 5.35 µA), against 9.27 µA before.
 
-Sign-off cost of the run on 0ea102c
+Sign-off cost of the run on 91a03a1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clean-clone ``.ci/run`` of 0ea102c (empty HOME, CI=true, 8 cores,
-nothing else running) exited 0 in 61 min 15 s of wall time and
-233.5 CPU-minutes (user 231.0, system 2.5). Both configurations ended
-SIGNOFF PASS: the loop's spec group passed 33 of 33 items in 1,920 s, its
-faults group caught all four in 1,388 s, and the vco's spec check took
-306 s. That is over the budget of 200 CPU-minutes and 35 minutes on 8 cores.
+The clean-clone ``.ci/run`` of 91a03a1 (empty HOME, CI=true, 8 cores,
+nothing else running) exited 0 in 68 min 52 s of wall time and
+271.6 CPU-minutes (user 268.7, system 2.9). Both configurations ended
+SIGNOFF PASS: the loop's spec group passed 34 of 34 items in 2,181 s, its
+faults group caught all four in 1,616 s, and the vco's spec check took
+267 s. The earlier clean-clone run of 0ea102c, before the lock output's mend
+and the gate-level mode cases, took 61 min 15 s and 233.5 CPU-minutes with
+the same verdicts (33 of 33 items). Both are over the budget of 200
+CPU-minutes and 35 minutes on 8 cores, so the budget is not met.
 
-The machine ran every bench more slowly than the one of the run on 4d45f26.
-The lock, model, agreement, ring and merge benches took 2.3 to 2.8 times their
-CPU there at every corner, and the merge bench, rerun alone at tt on the idle machine afterwards,
-took 64.5 s against 23 s. The flow bench took 782 s of wall time against
-230 s, of which 26 s is the new gate-level step.
+The machine ran every bench more slowly than the one of the run on 4d45f26,
+and more slowly in the second run than in the first. The merge bench, which
+the logic does not enter, took 79.3 s of CPU at tt in the run of 91a03a1 and
+64.5 s rerun alone on the idle machine, against 23 s on 4d45f26. The flow
+bench took 744 s of wall time against 230 s, of which 29 s is the
+gate-level step with its two mode cases.
 
-.. list-table:: CPU by bench from the printed bench_cpu_s (CPU-minutes), run on 0ea102c against 4d45f26
+.. list-table:: CPU by bench from the printed bench_cpu_s (CPU-minutes)
    :header-rows: 1
 
    * - Bench
+     - 91a03a1
      - 0ea102c
      - 4d45f26
    * - lock, three corners
+     - 51.5
      - 41.6
      - 17.1
    * - agreement, three corners
+     - 56.6
      - 49.6
      - 17.9
    * - model, three corners
+     - 41.6
      - 34.0
      - 13.8
    * - ring, three corners
+     - 13.0
      - 10.8
      - 4.3
    * - spacing, nominal and 20 samples
+     - 12.1
      - 8.7
      - 3.2
    * - pump fault's model bench, three corners
+     - 39.0
      - 33.1
      - 13.7
 
 Nothing was changed to bring the run back within its budget, because its
-excess is the machine's speed. The flow, the deck benches, the vco
+excess is, as far as we can tell, the machine's speed. The flow, the deck benches, the vco
 configuration, the unit tests and the set-up print no bench_cpu_s and are in
 the whole run's figure only.
 

@@ -36,7 +36,7 @@ The table gives each row of the specification at its worst corner. "Extracted"
 means the drawn vco's extraction (capacitance only) with every other block on
 its schematic and estimated wire loads, and "model" the loop model fitted at the
 corner from those blocks. Every figure comes from the clean-clone `.ci/run` on
-commit 0ea102c, which runs both configurations (`essaline.toml` and
+commit 91a03a1, which runs both configurations (`essaline.toml` and
 `vco.toml`). Jitter is an estimate from simulated sensitivities and device
 noise.
 
@@ -49,8 +49,8 @@ noise.
 | lock_typical, lock_every_corner | locked | locked at every corner | extracted, lock bench | met |
 | static_phase_error | ±150 ps | 3.4 ps (ff) | extracted, settling run | met |
 | reference_spur (stretch -35 dBc) | ≤ -32 dBc | -68.5 dBc (ff) | extracted, transistor run | met |
-| power | ≤ 10 mW at tt | 6.23 mW (tt), about 6.51 mW with the logic's 0.282 mW | extracted, transistor run, with the logic from the flow bench | met |
-| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.22 µA (ff, 105 °C) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty | met |
+| power | ≤ 10 mW at tt | 6.23 mW (tt), about 6.51 mW with the logic's 0.284 mW | extracted, transistor run, with the logic from the flow bench | met |
+| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.25 µA (ff, 105 °C) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty | met |
 | bandwidth | 3 to 5 MHz | 3.22 MHz (ss), 4.51 MHz (ff) | model | met |
 | peaking | ≤ 2 dB | 1.30 dB (ff) | model | met |
 | jitter (stretch 7 ps) | ≤ 10 ps rms | 5.45 ps (tt) | model, estimate | met |
@@ -59,9 +59,10 @@ noise.
 | sampler_sign | 0 | 0 | schematic, sampler bench | met |
 | logic_bench, reset_unknowns | 0, 0 | 0 of 52, 0 | RTL in Verilator and Icarus | met |
 | monitor_cases | 0 | 0 | RTL in Verilator | met |
-| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.091 ns (hold, fast) | routed layout, OpenROAD flow on sky130hd | met |
-| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 0.282 mW (typical, locked state) | routed layout, the flow's estimate from a gate-level simulation in lock | met |
-| logic power from the RTL's VCD and at the default activity (printed beside logic_power) | | 0.350 mW and 2.63 mW (typical) | routed layout, the flow's estimate | |
+| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.105 ns (hold, fast) | routed layout, OpenROAD flow on sky130hd | met |
+| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 0.284 mW (typical, locked state) | routed layout, the flow's estimate from a gate-level simulation in lock | met |
+| logic power from the RTL's VCD and at the default activity (printed beside logic_power) | | 0.352 mW and 2.52 mW (typical) | routed layout, the flow's estimate | |
+| logic_gate_modes (own row) | 0 | 0 of 2 (reference loss: lock falls 80 ns after the first missing edge; power-down in and out) | routed netlist at gate level, flow bench | met |
 | vco_start | ≥ 3 cycles | 9 cycles (ss) | extracted, start bench | met |
 | ring_common_mode_start (own row) | ≥ 3 cycles | 3 cycles (every corner) | extracted, ringstart bench | met |
 | preset_cold_sag (own row) | ≤ 5 mV | 0.37 mV (ss) | schematic, startup bench | met |
@@ -144,24 +145,24 @@ row powerdown_current, worst at ff and 105 °C.
 
 The logic goes through the stock OpenROAD flow on sky130hd with `make flow`
 (`flow/run.sh`, described in `flow/README.rst`). The flow bench of the
-clean-clone run on commit 0ea102c (`python3 -m essaline.flowbench`, 782 s on
+clean-clone run on commit 91a03a1 (`python3 -m essaline.flowbench`, 744 s on
 a machine running the other benches beside it) gave the figures below, with a
 5 % derate and no router or antenna violation.
 
-| Flow figure | Clean-clone run, 0ea102c |
+| Flow figure | Clean-clone run, 91a03a1 |
 |---|---|
-| cells | 1,111 |
-| cell area | 11,021 µm² |
-| core area | 32,784 µm² |
+| cells | 1,100 |
+| cell area | 10,938 µm² |
+| core area | 32,619 µm² |
 | flip-flops | 194 |
 | clock gates | 7 |
 | flip-flops clocked every cycle in lock | 8 |
-| worst setup slack, slow / fast | 0.443 / 0.976 ns |
-| worst hold slack, slow / fast | 0.238 / 0.091 ns |
-| power at typical, locked state, gate-level activity | 0.282 mW |
-| power at typical, locked state, RTL activity | 0.350 mW |
-| power at typical, default activity | 2.63 mW |
-| pins annotated, gate-level / RTL | 99.98 % / 25.6 % |
+| worst setup slack, slow / fast | 0.254 / 1.008 ns |
+| worst hold slack, slow / fast | 0.241 / 0.105 ns |
+| power at typical, locked state, gate-level activity | 0.284 mW |
+| power at typical, locked state, RTL activity | 0.352 mW |
+| power at typical, default activity | 2.52 mW |
+| pins annotated, gate-level / RTL | 99.97 % / 25.5 % |
 
 The locked-state figure, held to the 0.3 mW line by the own row logic_power,
 takes its activity from a gate-level simulation of the routed netlist in
@@ -186,7 +187,7 @@ simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 
 ## Results
 
-Every figure here is from the clean-clone `.ci/run` on commit 0ea102c with an
+Every figure here is from the clean-clone `.ci/run` on commit 91a03a1 with an
 empty HOME, unless another run is named. Every bench that holds the vco
 simulated its extracted netlist (capacitance only, each run prints
 vco_extracted = 1), and the other blocks their schematics with estimated wire
@@ -231,9 +232,9 @@ noise (`doc/phase_noise.rst`).
 | merged against unmerged vco, frequency and current (%) | 0.00003 | 0.00003 | 0.00003 | 0.1 (own row) | extracted vco, merge bench |
 | sampler_load against a sampler, clock charge per edge (%) | 2.84 | 3.14 | 2.64 | 5 (own row) | schematic, sampler_load bench |
 | logic bench failures / cases, monitor failures, reset unknowns | 0 / 52, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus, logic bench |
-| logic power at typical, locked state, gate-level activity (mW) | 0.282 | | | 0.3 (own row) | routed layout, the flow's estimate, flow bench |
-| logic power at typical, locked state from the RTL's VCD / default activity (mW) | 0.350 / 2.63 | | | | routed layout, the flow's estimate, flow bench |
-| power-down current at -40 / 105 °C (µA) | 0.0021 / 1.35 | 0.0010 / 3.57 | 0.0040 / 9.22 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench |
+| logic power at typical, locked state, gate-level activity (mW) | 0.284 | | | 0.3 (own row) | routed layout, the flow's estimate, flow bench |
+| logic power at typical, locked state from the RTL's VCD / default activity (mW) | 0.352 / 2.52 | | | | routed layout, the flow's estimate, flow bench |
+| power-down current at -40 / 105 °C (µA) | 0.0021 / 1.36 | 0.0010 / 3.59 | 0.0040 / 9.25 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench |
 
 The phase at the step is checked against the transistor loop's own lock phase,
 the static phase error that the pump's mismatch leaves across R1 (the absolute
@@ -275,7 +276,7 @@ diode drawn twice as wide (bandwidth 1.55 MHz at ss, no corner above
 1.92 MHz) and the ring load's gate on its drain in the layout (LVS, in the
 vco's configuration). The pump fault reruns the model bench at every corner
 and runs in CI. On the machine of the last clean-clone run the whole run took
-233.5 CPU-minutes, over the 200 CPU-minutes of sign-off's budget (see
+271.6 CPU-minutes, over the 200 CPU-minutes of sign-off's budget (see
 "Running it").
 
 `doc/lock_transient.png` is the whole loop on transistors with the extracted
@@ -312,20 +313,21 @@ the vco:
 
     python3 -m pip install -r requirements.txt && make test
 
-The clean-clone run on commit 0ea102c (empty HOME, CI=true, 8 cores, nothing
-else running on the machine) exited 0 in 61 min 15 s of wall time and
-233.5 CPU-minutes (user 231.0, system 2.5). Both configurations ended
-SIGNOFF PASS: the loop's spec group passed 33 of 33 items in 1,920 s and its
-faults group caught all four faults in 1,388 s, and the vco's configuration
+The clean-clone run on commit 91a03a1 (empty HOME, CI=true, 8 cores, nothing
+else running on the machine) exited 0 in 68 min 52 s of wall time and
+271.6 CPU-minutes (user 268.7, system 2.9). Both configurations ended
+SIGNOFF PASS: the loop's spec group passed 34 of 34 items in 2,181 s and its
+faults group caught all four faults in 1,616 s, and the vco's configuration
 passed its six checks. That is over sign-off's budget of 200 CPU-minutes and
-over the 35 minutes the plan allows on 8 cores. The machine, not the change,
-accounts for it: the merge bench, which this change did not touch, took
-64.5 s of CPU at tt on the same machine when it was otherwise idle, against
-23 s in the clean-clone run of 4d45f26 (89.8 CPU-minutes, 23 min 34 s), and
-the lock, agreement, model and ring benches, also unchanged, each took 2.5 to
-2.8 times as long as there. The flow bench
-adds 20 to 26 s for its gate-level simulation. Each bench's CPU is in the run
-notes, section "Sign-off cost".
+over the 35 minutes the plan allows on 8 cores. The budget is not met. The
+machine's speed accounts for the excess, as far as we can tell: the analog
+benches, which this work did not touch, ran 2.8 to 3.8 times the CPU they took
+in the clean-clone run of 4d45f26 (89.8 CPU-minutes, 23 min 34 s), and the
+merge bench, rerun alone at tt on the idle machine, took 64.5 s against 23 s.
+The flow bench adds about 30 s for its gate-level simulation. On a 2-core
+machine of this speed the run would come close to CI's 120-minute limit. Each
+bench's CPU is in the run notes, section "Sign-off cost of the run on
+91a03a1".
 `make layout` draws the vco into `build/gds/vco.gds` and `make
 layout-png` renders `doc/vco_layout.png`. `make lock`, `make ring`, `make
 model`, `make agree`, `make merge`, `make sampler_load`, `make pfdcharge`,
