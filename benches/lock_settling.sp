@@ -17,12 +17,14 @@ rrst rstsource rst_n 200
 cw_rst_n rst_n 0 5f
 
 xcontrol ref refi fb q vctrl ipump preset en pd vdd 0 essaline_control
-xlogic rst_n refi fb q lock en preset pd band2 band1 band0 n3 n2 n1 n0 vdd 0 lock_logic
+xlogic rst_n refi fb q lock en preset pd pdph band2 band1 band0 n3 n2 n1 n0 vdd 0 lock_logic
 cw_lock lock 0 5f
 
 * fitted vco and divider, with the top's wire loads between them and the rest
 xvco vctrl band2 band1 band0 ipump theta vdd 0 lock_vco
-xdivide theta n3 n2 n1 n0 fb 0 lock_divider
+xdivide theta n3 n2 n1 n0 pdph fb 0 lock_divider
+* the eight buffers' headers and pd inverters and the divider, which the stand-in replaces
+cw_pdph pdph 0 0.4p
 cw_vctrl vctrl 0 10f
 cw_ipump ipump 0 10f
 cw_band2 band2 0 5f

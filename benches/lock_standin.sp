@@ -14,15 +14,19 @@ btheta vss theta i = v(ghz)
 ctheta theta vss 1n
 .ends lock_vco
 
-* Divides the vco's cycle count v(theta) by the N on n[3:0].
-.subckt lock_divider theta n3 n2 n1 n0 fb vss
+* Divides the vco's cycle count v(theta) by the N on n[3:0]. fb rests low
+* while pdph holds the phase buffers and the divider, and starts again at the
+* count's present phase when pdph falls, so its first edge after the release
+* may come early by up to a divided period.
+.subckt lock_divider theta n3 n2 n1 n0 pdph fb vss
 bdivisor divisor vss v = 8*u(v(n3)-{vdd/2}) + 4*u(v(n2)-{vdd/2}) + 2*u(v(n1)-{vdd/2}) + u(v(n0)-{vdd/2})
-bdivide fbsource vss v = {vdd/2}*(1+tanh(50*sin(6.283185307*v(theta)/max(v(divisor), 1))))
+bdivide fbsource vss v = {vdd/2}*(1+tanh(50*sin(6.283185307*v(theta)/max(v(divisor), 1))))*u({vdd/2}-v(pdph))
 rdivide fbsource fb 200
 cw_n3 n3 vss 5f
 cw_n2 n2 vss 5f
 cw_n1 n1 vss 5f
 cw_n0 n0 vss 5f
+cw_pdph pdph vss 5f
 .ends lock_divider
 
 * Band bits as selections from 0 to 1. The step is smooth over about 0.1 V

@@ -36,6 +36,7 @@ cw_pd pd vss 5f
 
 
 .subckt essaline_clock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 pd vdd vss
+* pd here is the top's pdph, which holds the buffers and the divider
 
 * phase buffers, ph[k] from stage k mod 4
 xph0 p0 p4 ph0 aux0 pd vdd vss phbuf
@@ -98,10 +99,13 @@ cw_pd pd vss 10f
 .ends essaline_clock
 
 
-.subckt essaline ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd vdd vss
+.subckt essaline ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph vdd vss
+* pd powers the loop down (start-up pull-down, the detector's dummy header)
+* and pdph the phase buffers and the divider. The logic releases pd with
+* preset and pdph at the end of the preset state, once the ring runs.
 xcontrol ref refi fb q vctrl ipump preset en pd vdd vss essaline_control
 xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd vss vco
-xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 pd vdd vss essaline_clock
+xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 pdph vdd vss essaline_clock
 
 * wire loads between blocks
 cw_vctrl vctrl vss 10f
@@ -110,4 +114,5 @@ cw_band2 band2 vss 5f
 cw_band1 band1 vss 5f
 cw_band0 band0 vss 5f
 cw_pd pd vss 5f
+cw_pdph pdph vss 5f
 .ends essaline

@@ -265,6 +265,10 @@ def loop_cases(corner, params_path, folder):
                   "random_ps": SAMPLER_RANDOM_PS, "seed": 1})
     cases.append({"name": f"{name}_power_down", "kind": "power_down", "params": str(params_path),
                   "hold_ps": POWER_DOWN_PS, "discharged_v": DISCHARGED_V})
+    cases.append({"name": f"{name}_power_down_reset", "kind": "power_down",
+                  "params": str(params_path), "hold_ps": POWER_DOWN_PS,
+                  "discharged_v": DISCHARGED_V, "route": "reset"})
+    cases.append({"name": f"{name}_release", "kind": "release", "params": str(params_path)})
     return cases
 
 
@@ -617,7 +621,7 @@ GATE_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}
 # through, entry and exit, after the locked trace. With the cells' delays a
 # sample can fall on the other side of an edge than in the RTL, which once
 # made lock fall 20 ns later there.
-GATE_MODE_CASES = ("ss_reference_loss", "ss_power_down")
+GATE_MODE_CASES = ("ss_reference_loss", "ss_power_down", "ss_power_down_reset")
 
 
 def gate_mode_cases(folder, params=PARAMETERS["ss"]):

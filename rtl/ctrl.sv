@@ -24,7 +24,8 @@ module ctrl (
   output logic [3:0] n,
   output logic       preset,
   output logic       en,
-  output logic       pd
+  output logic       pd,
+  output logic       pdph
 );
 
   localparam int BLOCK_BITS     = 3;
@@ -586,15 +587,25 @@ module ctrl (
 
   // Pump enable, preset and power-down change on the falling edge, half a
   // period after the phase detector has compared and reset near lock.
+  //
+  // pd powers the loop down and pdph the phase buffers and the divider. The
+  // loop wakes with preset, which charges the cold filter; the ring needs up
+  // to 55 ns to reach the window and some cycles more to reach its swing. The
+  // buffers' feedback capacitors would drag a ring that isn't running below
+  // ground, so pdph holds the buffers, and with them the phases, until the
+  // preset state ends 16 reference cycles later. Their bias then settles
+  // through the search's first settle wait, before the first count window.
   always_ff @(negedge seq_clock or negedge reset_n)
     if (!reset_n) begin
       preset <= 1'b1;
       en     <= 1'b0;
       pd     <= 1'b0;
+      pdph   <= 1'b1;
     end else begin
       preset <= state == PRESET || state == SETTLE || state == COUNT;
       en     <= closed;
       pd     <= powered_down;
+      pdph   <= powered_down || state == PRESET;
     end
 
   // Monitor

@@ -1,13 +1,14 @@
 // ctrl with one input and one output vector for ngspice's d_cosim
 module ctrl_cosim (
   input  logic [3:0] din,
-  output logic [10:0] dout
+  output logic [11:0] dout
 );
 
   logic       lock;
   logic       en;
   logic       preset;
   logic       pd;
+  logic       pdph;
   logic [2:0] band;
   logic [3:0] n;
   logic [7:0] reg_rdata;
@@ -26,10 +27,11 @@ module ctrl_cosim (
     .n         (n),
     .preset    (preset),
     .en        (en),
-    .pd        (pd)
+    .pd        (pd),
+    .pdph      (pdph)
   );
 
-  assign dout = {lock, en, preset, pd, band, n};
+  assign dout = {lock, en, preset, pd, pdph, band, n};
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic [7:0] unused_rdata;

@@ -114,7 +114,7 @@ def test_case_lists(tmp_path):
     assert sum(case.get("expect") == "hold" for case in forced) == 5
 
     loop = logicbench.loop_cases("ss", SS, tmp_path)
-    assert len(loop) == 13
+    assert len(loop) == 15
     assert sorted(case["n"] for case in loop if case["kind"] == "cold" and "code7_count" not in case) \
         == [4, 5, 6, 7, 8]
     short = [case for case in loop if case["kind"] == "reach"]
@@ -125,6 +125,9 @@ def test_case_lists(tmp_path):
     kinds = {case["name"]: case["kind"] for case in loop}
     assert kinds["ss_monitor_in_lock"] == "lock_monitor"
     assert kinds["ss_power_down"] == "power_down"
+    assert kinds["ss_release"] == "release"
+    routes = {case["name"]: case.get("route") for case in loop if case["kind"] == "power_down"}
+    assert routes == {"ss_power_down": None, "ss_power_down_reset": "reset"}
 
 
 def test_run_without_verilator_fails(tmp_path, monkeypatch):
@@ -459,7 +462,7 @@ def test_gate_level_run(tmp_path, monkeypatch):
     passed["figures"].update(trace_start_ps=200, trace_end_ps=400)
 
     def run(runner, cases, folder, plusargs):
-        assert [case["kind"] for case in cases] == ["locked_trace", "loss", "power_down"]
+        assert [case["kind"] for case in cases] == ["locked_trace", "loss", "power_down", "power_down"]
         assert [case["name"] for case in cases[1:]] == list(logicbench.GATE_MODE_CASES)
         dump = plusargs[0].removeprefix("+vcd=")
         Path(dump).write_text(icarus_shaped(VCD))

@@ -25,7 +25,12 @@ CLK_TO_Q_PS = 150
 WINDOW_PS = MONITOR_WINDOW * PERIOD_PS
 
 # trace entries of the closed loop
-TIME, LOCK, PRESET, EN, BAND, RATIO, VCTRL, PD, C1 = range(9)
+TIME, LOCK, PRESET, EN, BAND, RATIO, VCTRL, PD, C1, PDPH, REFI_RISE, STATE = range(12)
+STATE_PRESET = 0
+PRESET_CYCLES = 16
+# A wake write is held for this many reference cycles, as a host that keeps
+# reg_write up for a few cycles would; each repeat restarts the sequence.
+WAKE_WRITE_CYCLES = 3
 
 
 def now_ps():
@@ -186,6 +191,7 @@ class ClosedLoop:
         self.late_falls = 0
         self.fb_changes = deque(maxlen=16)
         self.sampler = None
+        self.reset_low = None
 
     def reference_present(self, time):
         return self.missing is None or not self.missing[0] <= time < self.missing[1]
@@ -195,9 +201,13 @@ class ClosedLoop:
         self.release = now_ps()
         self.half = 1
 
-    def write(self, address, data):
-        """Queue a register write; the rising edge that takes it is kept in written."""
-        self.accesses.append((address, data))
+    def write(self, address, data, cycles=1):
+        """Queue a register write held for cycles reference cycles; each rising edge it spans is kept in written."""
+        self.accesses += [(address, data)] * cycles
+
+    def pulse_reset(self, start_ps, end_ps):
+        """Hold rst_n low from start_ps to end_ps while the loop runs on."""
+        self.reset_low = (start_ps, end_ps)
 
     async def read(self, addresses):
         """Read registers through the port, one a reference cycle, while the loop runs."""
@@ -267,8 +277,11 @@ class ClosedLoop:
 
         while self.pending and self.pending[0][0] <= time:
             self._set_fb(time, self.pending.pop(0)[1])
+        if self.reset_low is not None:
+            dut.rst_n.value = int(not self.reset_low[0] <= time < self.reset_low[1])
+        refi_rise = rising and self.reference_present(time)
         if self.reference_present(time):
-            dut.refi.value = int(rising)
+            dut.refi.value = int(refi_rise)
         if not rising:
             access = self.accesses.pop(0) if self.accesses else None
             address, data = access or (ADDR_STATUS, None)
@@ -285,6 +298,8 @@ class ClosedLoop:
         preset = int(dut.preset.value)
         en = int(dut.en.value)
         pd = int(dut.pd.value)
+        pdph = int(dut.pdph.value)
+        state = int(dut.state.value)
         band = int(dut.band.value)
         ratio = divider_ratio(int(dut.n.value))
         if int(dut.reg_addr.value) == ADDR_STATUS:
@@ -295,12 +310,15 @@ class ClosedLoop:
         if self.loop is None:
             self.loop = self.model_class(self.params, band, ratio, t=time * 1e-12)
         self.trace.append((time, lock, preset, en, band, ratio, self.loop.vctrl, pd,
-                           self.loop.c1_voltage))
+                           self.loop.c1_voltage, pdph, refi_rise, state))
 
         end = time + HALF_PS
         references = [end * 1e-12] if end % PERIOD_PS == 0 and self.reference_present(end) else []
         edges = self.loop.advance(end * 1e-12, references, band, ratio, bool(preset), bool(en),
                                   bool(pd))
+        # pdph holds the phase buffers and the divider, so fb rests while it is high.
+        if pdph:
+            edges = []
         self._schedule(edges, ratio)
         self.half += 1
         await self._play(end)
@@ -338,6 +356,52 @@ async def lock_and_hold(loop, checks, what, cycles=100):
 def locked_since(loop):
     """Time of the first trace entry of the lock that is on at the end."""
     return next(entry[TIME] for entry in reversed(loop.trace) if not entry[LOCK]) + HALF_PS
+
+
+def release_checks(loop, checks, since, what):
+    """The phase buffers' release against the preset state, in the first sequence after since.
+
+    pdph must be high in every sample of the preset state and through the
+    half period after it, and must fall within one reference cycle of the
+    state's end, which comes PRESET_CYCLES cycles after the loop's release.
+    """
+    entries = [entry for entry in loop.trace if entry[TIME] >= since]
+    first = next((i for i, entry in enumerate(entries) if entry[STATE] == STATE_PRESET), None)
+    if first is None:
+        checks.check(f"{what}: the preset state is entered", False)
+        return
+    end = next((i for i in range(first, len(entries)) if entries[i][STATE] != STATE_PRESET), None)
+    if end is None:
+        checks.check(f"{what}: the preset state ends", False)
+        return
+    preset_start, preset_end = entries[first][TIME], entries[end][TIME]
+    held = entries[first:end + 1]
+    checks.check(f"{what}: the phase buffers held through the preset state",
+                 all(entry[PDPH] for entry in held))
+    released = next((entry[TIME] for entry in entries[end:] if not entry[PDPH]), None)
+    checks.check(f"{what}: the phase buffers released within a cycle of the preset state's end",
+                 released is not None and 0 < released - preset_end <= PERIOD_PS)
+    # The timer counts PRESET_CYCLES cycles. After a reset the samples also
+    # see the two cycles of the reset synchronizer, so the state can last
+    # up to two cycles more.
+    checks.figures[f"{what}_preset_ns"] = (preset_end - preset_start) / 1e3
+    checks.check(f"{what}: the preset state lasts at least {PRESET_CYCLES} reference cycles",
+                 PRESET_CYCLES * PERIOD_PS <= preset_end - preset_start
+                 <= (PRESET_CYCLES + 2) * PERIOD_PS)
+    if released is not None:
+        checks.figures[f"{what}_release_after_preset_ns"] = (released - preset_start) / 1e3
+
+
+async def buffer_release(dut, case):
+    """Reset release: the phase buffers stay held until the preset state ends, then lock."""
+    checks = Checks(case["name"])
+    loop = closed_loop(dut, case)
+    await loop.start()
+    locked = await loop.run(1000, stop=ClosedLoop.locked)
+    await loop.run(20)
+    checks.check("locked after reset release", locked)
+    release_checks(loop, checks, loop.release, "reset")
+    return checks
 
 
 async def cold_start(dut, case):
@@ -409,7 +473,7 @@ async def change_n(dut, case):
     relock_time = loop.trace[-1][0] if relocked else None
     if relocked:
         await loop.run(100)
-    checks.check("lock again within 5 us of the write",
+    checks.check("lock again within 5 us of the wake",
                  relocked and relock_time - written <= 5_000_000)
     if relocked:
         checks.figures["relock_us"] = (relock_time - written) / 1e6
@@ -805,7 +869,12 @@ async def lock_monitor(loop, checks, case):
 
 
 async def power_down(dut, case):
-    """CTRL written with power_down in lock, held, then written back to 0x08."""
+    """CTRL written with power_down in lock, held with refi stopped, then woken.
+
+    The wake is a write of 0x08 to CTRL held for WAKE_WRITE_CYCLES reference
+    cycles, or with route "reset" a pulse of rst_n. The reference runs
+    throughout.
+    """
     checks = Checks(case["name"])
     loop = closed_loop(dut, case)
     await loop.start()
@@ -836,21 +905,30 @@ async def power_down(dut, case):
     checks.check(f"vctrl and C1 below {1e3 * case['discharged_v']:g} mV after "
                  f"{case['hold_ps'] / 1e6:g} us",
                  abs(vctrl) < case["discharged_v"] and abs(c1_voltage) < case["discharged_v"])
+    checks.check("the phase buffers held in power-down",
+                 bool(settled) and all(entry[PDPH] for entry in settled))
 
-    loop.write(ADDR_CTRL, 0x08)
-    await loop.run(1)
-    up_write = loop.written[-1]
+    if case.get("route") == "reset":
+        up_write = now_ps() + HALF_PS
+        loop.pulse_reset(up_write - 2 * PERIOD_PS, up_write)
+        await loop.run(3)
+    else:
+        first = len(loop.written)
+        loop.write(ADDR_CTRL, 0x08, cycles=WAKE_WRITE_CYCLES)
+        await loop.run(WAKE_WRITE_CYCLES)
+        up_write = loop.written[first]
     relocked = await loop.run(600, stop=ClosedLoop.locked)
     relock_time = loop.trace[-1][TIME] if relocked else None
     await loop.run(300)
-    checks.check("lock again within 5 us of the write",
+    checks.check("lock again within 5 us of the wake",
                  relocked and relock_time - up_write <= 5_000_000)
     if relocked:
         checks.figures["relock_us"] = (relock_time - up_write) / 1e6
 
     after = [entry for entry in loop.trace if entry[TIME] >= up_write]
-    checks.check("pd low again within 8 reference cycles of the write",
+    checks.check("pd low again within 8 reference cycles of the wake",
                  all(not entry[PD] for entry in after if entry[TIME] >= up_write + 8 * PERIOD_PS))
+    release_checks(loop, checks, up_write - 2 * PERIOD_PS, "wake")
     presets = [entry[PRESET] for entry in loop.trace if entry[TIME] >= down_write]
     starts = sum(1 for a, b in zip(presets, presets[1:]) if b and not a)
     checks.figures["sequences"] = starts
@@ -902,6 +980,7 @@ KINDS = {
     "monitor_hold": monitor_hold,
     "lock_monitor": lambda dut, case: with_sampler(dut, case, lock_monitor),
     "power_down": power_down,
+    "release": buffer_release,
     "locked_trace": lambda dut, case: with_sampler(dut, case, locked_trace),
 }
 

@@ -17,6 +17,7 @@ module reset_tb;
   logic       preset;
   logic       en;
   logic       pd;
+  logic       pdph;
 
   ctrl dut (.*);
 
@@ -35,10 +36,10 @@ module reset_tb;
     if (reg_write) monitor_written <= 1'b1;
   end
 
-  logic [18:0] outputs;
-  logic [18:0] unknown;
+  logic [19:0] outputs;
+  logic [19:0] unknown;
 
-  assign outputs = {reg_rdata, lock, band, n, preset, en, pd};
+  assign outputs = {reg_rdata, lock, band, n, preset, en, pd, pdph};
 
   initial unknown = '0;
 
@@ -48,7 +49,7 @@ module reset_tb;
     #2 rst_n = 1'b0;
     #1;
     forever begin
-      for (int i = 0; i < 19; i++)
+      for (int i = 0; i < 20; i++)
         if (outputs[i] === 1'bx || outputs[i] === 1'bz)
           unknown[i] = 1'b1;
       #0.5;
