@@ -54,11 +54,11 @@ set chip_outputs [get_ports {reg_rdata[*] lock}]
 set_output_delay -clock refi -max 3.0 $chip_outputs
 set_output_delay -clock refi -min 0.0 $chip_outputs
 
-# band, n, preset, en and pd drive switch gates in the IP over short wires.
-# preset, en and pd leave on refi's falling edge and must settle before the
-# next rising edge, where the phase detector compares, so their outside
-# budget is kept to 1 ns.
-set loop_outputs [get_ports {band[*] n[*] preset en pd}]
+# band, n, preset, en, pd and pdph drive switch gates in the IP over short
+# wires. preset, en, pd and pdph leave on refi's falling edge and must settle
+# before the next rising edge, where the phase detector compares, so their
+# outside budget is kept to 1 ns.
+set loop_outputs [get_ports {band[*] n[*] preset en pd pdph}]
 set_output_delay -clock refi -max 1.0 $loop_outputs
 set_output_delay -clock refi -min 0.0 $loop_outputs
 

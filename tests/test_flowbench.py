@@ -445,7 +445,7 @@ def test_failed_gate_level_run_fails_the_bench(tmp_path):
         flowbench.gate_run_figures(tmp_path)
     (tmp_path / "results.json").write_text((CASES / "logic_locked_trace.json").read_text())
     assert flowbench.gate_run_figures(tmp_path) == {"gate_lock_us": 2.8, "gate_monitor_count": 1024,
-                                                   "gate_mode_cases": 2, "gate_mode_failures": 0}
+                                                   "gate_mode_cases": 3, "gate_mode_failures": 0}
 
 
 def test_gate_level_mode_cases_that_fail_or_are_missing_count(tmp_path, capsys):
@@ -457,7 +457,7 @@ def test_gate_level_mode_cases_that_fail_or_are_missing_count(tmp_path, capsys):
     assert "gate-level case ss_reference_loss: FAIL" in capsys.readouterr().out
     (tmp_path / "results.json").write_text(json.dumps(results[:1]))
     figures = flowbench.gate_run_figures(tmp_path)
-    assert figures["gate_mode_cases"] == 2 and figures["gate_mode_failures"] == 2
+    assert figures["gate_mode_cases"] == 3 and figures["gate_mode_failures"] == 3
 
 
 def test_figures_print_without_exponents():
