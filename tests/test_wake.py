@@ -1,0 +1,144 @@
+"""The wake bench's measures: lowest node, time below a level, the ring's swing, the phases and the drivers' sequence."""
+
+import numpy as np
+import pytest
+
+from essaline import powerdown, wake
+from essaline.spice import BenchError
+
+VDD = 1.8
+STEP = 0.1e-9
+
+
+def record(dip_node=None, dip=-0.3, dip_at=100e-9, dip_width=10e-9, vring_low=0.1, phase_early=None):
+    """Waves of a clean wake: the ring starts at 60 ns with 1 V of swing, vring settles to 1.1 V."""
+    time = np.arange(0, wake.RELEASE + wake.AFTER, STEP)
+    running = time > 60e-9
+    waves = {}
+    for k, node in enumerate(wake.RING):
+        ring = 0.5 + 0.5 * np.sin(2 * np.pi * 600e6 * time - k * np.pi / 4)
+        waves[node] = np.where(running, ring, 0.18)
+    waves[wake.VRING] = np.where(running, 1.1, 0.18)
+    waves[wake.VRING][(time > 40e-9) & (time < 45e-9)] = vring_low
+    if dip_node is not None:
+        inside = np.abs(time - dip_at) <= dip_width / 2
+        waves[dip_node] = np.where(inside, dip, waves[dip_node])
+    for k, node in enumerate(wake.PHASES):
+        phase = np.where(np.sin(2 * np.pi * 600e6 * time - k * np.pi / 4) > 0, VDD, 0.0)
+        waves[node] = np.where(time > wake.RELEASE + 2e-9, phase, 0.0)
+    if phase_early is not None:
+        waves[phase_early] = np.where((time > 150e-9) & (time < 151e-9), VDD, waves[phase_early])
+    waves["pd"] = np.where(time < wake.WAKE + 0.2e-9, VDD, 0.0)
+    waves["preset"] = np.where(time < wake.WAKE + 0.2e-9, 0.0, VDD)
+    waves["pdph"] = np.where(time < wake.RELEASE + 1e-9, VDD, 0.0)
+    return time, waves
+
+
+def test_lowest_node_and_its_time():
+    time, waves = record("xpll.p5", dip=-0.3, dip_at=100e-9)
+    result = wake.figures(time, waves, VDD)
+    assert result["lowest_v"] == pytest.approx(-0.3)
+    assert result["ring_lowest_node"] == "xpll.p5"
+    assert result["ring_lowest_ns"] == pytest.approx(95, abs=0.2)
+    assert result["vring_lowest_v"] == pytest.approx(0.1)
+
+
+def test_lowest_is_the_worst_of_ring_and_vring_in_both_orders():
+    time, waves = record("xpll.p2", dip=-0.1, vring_low=-0.25)
+    assert wake.figures(time, waves, VDD)["lowest_v"] == pytest.approx(-0.25)
+    time, waves = record("xpll.p2", dip=-0.25, vring_low=-0.1)
+    assert wake.figures(time, waves, VDD)["lowest_v"] == pytest.approx(-0.25)
+    time, waves = record("xpll.p6", dip=-0.4)
+    waves["xpll.p1"] = np.minimum(waves["xpll.p1"], -0.2)
+    assert wake.figures(time, waves, VDD)["ring_lowest_node"] == "xpll.p6"
+
+
+def test_time_below_a_level():
+    time, waves = record("xpll.p3", dip=-0.3, dip_width=10e-9)
+    assert wake.figures(time, waves, VDD)["below_ns"] == pytest.approx(10, abs=0.2)
+    time, waves = record("xpll.p3", dip=-0.1, dip_width=10e-9)
+    assert wake.figures(time, waves, VDD)["below_ns"] == 0
+
+
+def test_ring_swing_and_vring_at_the_release():
+    time, waves = record()
+    result = wake.figures(time, waves, VDD)
+    assert result["ring_swing_release_v"] == pytest.approx(1.0, abs=0.01)
+    assert result["vring_release_v"] == pytest.approx(1.1)
+    waves["xpll.p7"] = 0.5 + 0.25 * (waves["xpll.p7"] - 0.5)
+    assert wake.figures(time, waves, VDD)["ring_swing_release_v"] == pytest.approx(0.25, abs=0.01)
+
+
+def test_phases_before_and_after_the_release():
+    time, waves = record()
+    result = wake.figures(time, waves, VDD)
+    assert result["phase_rose_before_release"] == 0
+    assert result["phase_swing_after_v"] == pytest.approx(VDD)
+    assert result["phase_start_ns"] == pytest.approx(2.0, abs=0.15)
+    time, waves = record(phase_early="ph3")
+    result = wake.figures(time, waves, VDD)
+    assert result["phase_rose_before_release"] == 1
+    assert result["phase_before_release_v"] == pytest.approx(VDD)
+
+
+def test_ring_start_after_the_wake():
+    time, waves = record()
+    # p0 and p4 are in antiphase from 60 ns, 0.5 V apart within a quarter cycle
+    assert wake.figures(time, waves, VDD)["ring_start_ns"] == pytest.approx(60 - wake.WAKE * 1e9, abs=0.5)
+    for node in ("xpll.p0", "xpll.p4"):
+        waves[node] = np.full_like(time, 0.18)
+    with pytest.raises(BenchError, match="ring does not start"):
+        wake.figures(time, waves, VDD)
+
+
+def test_phases_that_never_start_fail():
+    time, waves = record()
+    for node in wake.PHASES:
+        waves[node] = np.zeros_like(time)
+    with pytest.raises(BenchError, match="no phase rises"):
+        wake.figures(time, waves, VDD)
+
+
+def test_a_sequence_other_than_the_decks_fails():
+    time, waves = record()
+    waves["pdph"] = np.where(time < 100e-9, VDD, 0.0)
+    with pytest.raises(BenchError, match="pdph is high until the release"):
+        wake.figures(time, waves, VDD)
+    time, waves = record()
+    waves["pd"] = np.full_like(time, VDD)
+    with pytest.raises(BenchError, match="pd is low after the wake"):
+        wake.figures(time, waves, VDD)
+
+
+def write(path, time, waves):
+    columns = []
+    for node in wake.NODES:
+        columns += [time, waves[node]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_record_reads_back(tmp_path):
+    time, waves = record("xpll.p0", dip=-0.3)
+    write(tmp_path / "wake.txt", time, waves)
+    read_time, read_waves = wake.read_record(tmp_path / "wake.txt")
+    assert wake.figures(read_time, read_waves, VDD)["lowest_v"] == pytest.approx(-0.3)
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(BenchError, match="can't be read"):
+        wake.read_record(tmp_path / "wake.txt")
+    (tmp_path / "wake.txt").write_text("1 2 3\n")
+    with pytest.raises(BenchError, match="garbled"):
+        wake.read_record(tmp_path / "wake.txt")
+    time, waves = record()
+    waves["xpll.p4"][500] = np.nan
+    write(tmp_path / "wake.txt", time, waves)
+    with pytest.raises(BenchError, match="garbled"):
+        wake.read_record(tmp_path / "wake.txt")
+    (tmp_path / "wake.txt").write_text("0 x\n")
+    with pytest.raises(BenchError, match="can't be read"):
+        wake.read_record(tmp_path / "wake.txt")
+
+
+def test_every_node_the_wake_deck_sets_exists():
+    powerdown.check_ic(wake.DECK)
