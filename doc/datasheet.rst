@@ -236,9 +236,15 @@ sampler's.
      - enables the charge pump
    * - pd
      - ctrl
-     - startup, phbuf
-     - power-down: pulls vctrl to 0 V and turns the phase buffers off with
-       their outputs low
+     - startup, pfd
+     - the loop's power-down: pulls vctrl to 0 V and turns off the
+       detector's dummy load
+   * - pdph
+     - ctrl
+     - phbuf, div
+     - the phase buffers' and the divider's power-down: turns the buffers
+       off with their outputs low and holds the divider. It is released at
+       the end of the preset state, after pd
 
 Operating conditions
 --------------------
@@ -322,7 +328,11 @@ bench of run A puts it 0.8 mV above VDD/2 at tt, 3.8 mV above at ss and
 
 After reset the sequence runs without help from the host:
 
-1. Preset. preset stays high and en low for 16 reference cycles.
+1. Preset. preset stays high and en low for 16 reference cycles. pdph holds
+   the phase buffers and the divider off through the preset state, so the
+   phases and fb stay low, and falls on the falling edge after it ends.
+   The buffers' bias then settles through the first settle wait of the
+   search.
 2. Band search. With vctrl still at VDD/2, the logic tries one band bit at a
    time from the top. For each bit it sets the trial code, waits 8 cycles for
    the ring to settle, and counts divided edges over the next 32 cycles. The
@@ -380,29 +390,113 @@ Power-down
 ~~~~~~~~~~
 
 Writing 0x48 to CTRL (power_down with N = 8) powers the loop down at the
-write's edge. Half a reference cycle later en and preset fall and pd rises.
-pd turns on a pull-down on vctrl in the start-up cell, so vctrl falls to 0 V
-and C1 follows through R1 (about 0.3 µs), the converter, the ring mirror and
-the pump mirror carry no current, and the ring stops. In each phase buffer pd
-opens the feedback resistor's path and pulls the coupled node high, so the
-first inverter draws no current and the phase and the divider clock are held
-low. The phases and fb then stay low, lock reads 0, band and N hold, and the
+write's edge. Half a reference cycle later en and preset fall and pd and pdph
+rise. pd turns on a pull-down on vctrl in the start-up cell, so vctrl falls
+to 0 V and C1 follows through R1 (about 0.3 µs), the converter, the ring
+mirror and the pump mirror carry no current, and the ring stops. In each
+phase buffer pdph opens the feedback resistor's path and pulls the coupled
+node high, so the first inverter draws no current and the phase and the
+divider clock are held low. The phases and fb then stay low, lock reads 0, band and N hold, and the
 monitor holds as if it were off. The vco, the pump and the filter needed no
 change for power-down. The start-up cell holds the pull-down, each phase
 buffer has a switch in its feedback path, a pull-up on its coupled node and a
-high-Vt header, and the top routes pd to them. A weak keeper holds the
-monitor sampler's internal node and pd pulls the divider's, which would
+high-Vt header, and the top routes pd and pdph to them. A weak keeper holds
+the monitor sampler's internal node and pdph pulls the divider's, which would
 otherwise float with the reference held low. The divider and the reference buffer use high-Vt PMOS
 devices and the detector's dummy load sits on a high-Vt header, to cut their
 leakage when hot.
 
-Writing CTRL again with power_down clear (0x08 at N = 8) starts the sequence
-from preset, as after reset, from the cold filter that power-down leaves. The
-preset charges C1 and C2 as from reset, and the loop locks within 5 µs (lock
-time from a cold filter, model with the RTL's sequence). In the logic bench
-the loop relocked 2.66 µs after the second write, with one sequence, at ss
-and ff (run A). The reference may stop while the loop is powered down, and
-the current below is given with it held low.
+The loop is woken either by writing CTRL again with power_down clear (0x08
+at N = 8) or by a pulse on rst_n. Either starts the sequence from preset, as
+after reset, from the cold filter that power-down leaves. On a write, pd
+falls and preset rises together half a cycle after the write's edge. On a
+pulse of rst_n they change as rst_n falls. The preset charges C1 and C2 as
+from reset and the ring starts as vctrl passes its threshold. pdph stays
+high until the preset state has ended, 180 ns after pd falls on a write, so
+the buffers' feedback closes only once the ring runs at full swing. Were the
+buffers released with pd, their coupling capacitors, charged to about 1.6 V
+in power-down, would drag the ring's nodes and its n-well below ground (see
+the design failures). The loop locks within 5 µs (lock time from a cold
+filter, model with the RTL's sequence). In the logic bench the loop relocked
+2.66 µs after the waking write and 2.71 µs after the rst_n pulse, with one
+sequence, at ss and ff (run A).
+
+The reference must run when the loop is woken, because refi clocks the
+register port and the sequencer. It may stop while the loop is powered down,
+and the current below is given with it held low. Gating the reference in
+power-down, so that a running reference costs no current and the loop can be
+woken with it stopped, is not built yet (see Known limitations).
+
+The wake bench (``benches/wake.sp``, ``essaline/wake.py``) runs the whole
+top on transistors, with the extracted vco, from the power-down operating
+point through this sequence for a wake by a write, with the reference
+running and the logic's outputs through their drivers, to 30 ns after pdph
+falls. The own row wake_ring_low holds every ring node and vring above
+-0.2 V. In run W every corner and crossing met it.
+
+.. list-table:: Wake from power-down (run W, extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest ring node (V)
+     - Lowest vring (V)
+     - Ring starts after pd (ns)
+     - vring at release (V)
+     - Ring swing at release (V)
+     - First phase after release (ns)
+   * - tt
+     - -0.040
+     - 0.163
+     - 41.0
+     - 1.088
+     - 1.062
+     - 7.8
+   * - ss_1v71_105c
+     - -0.037
+     - 0.195
+     - 48.5
+     - 1.093
+     - 1.069
+     - 9.3
+   * - ff_1v89_m40c
+     - -0.042
+     - 0.153
+     - 33.2
+     - 1.061
+     - 1.042
+     - 7.0
+   * - ss_1v71_m40c
+     - -0.046
+     - 0.207
+     - 64.4
+     - 1.057
+     - 1.040
+     - 8.3
+   * - ff_1v71_105c
+     - -0.019
+     - 0.237
+     - 29.5
+     - 1.031
+     - 0.970
+     - 7.0
+   * - ss_1v71_105c_rc_low
+     - -0.039
+     - 0.189
+     - 35.0
+     - 1.179
+     - 1.160
+     - 6.8
+   * - ff_1v89_m40c_rc_high
+     - -0.039
+     - 0.155
+     - 47.7
+     - 1.000
+     - 0.962
+     - 10.9
+
+No phase rose before the release at any of them. The lowest ring node
+comes 2 to 5 ns after the release, when the coupled nodes fall. The bench
+takes about 1.7 CPU-minutes a corner.
 
 .. list-table:: Power-down current, reference held low (run A)
    :header-rows: 1
@@ -635,6 +729,11 @@ or its command where it appears.
        sign-off's 200 on a machine that ran each analog bench 2.8 to 3.8
        times slower than the one of the earlier runs (run notes, section
        "Sign-off cost of the run on 91a03a1")
+   * - W
+     - ``signoff sim signoff/essaline.toml wake`` at tt, ss_1v71_105c and
+       ff_1v89_m40c, and ``signoff sim benches/ring_crossings.toml wake`` at
+       the four crossings, on commit 33fe562 (extracted vco)
+     - wake_ring_low met at every corner and crossing
    * - B
      - ``make lock-full`` at tt on a fresh clone of commit dd1a5cf
        (extracted vco, one core)
@@ -1336,3 +1435,9 @@ Every row is met. The items below are limits of what was simulated.
   their schematics, and each met its row or its own check (run notes,
   section "Crossings with the extracted vco"). The startup bench from a
   cold filter met its row at every crossing (run E).
+* The reference is not gated in power-down. With it running, the reference
+  buffer, the detector and the monitor sampler toggle, and the analog top
+  draws 11.4 to 17.6 µA over the six points of run A, above the 10 µA that
+  powerdown_current holds with the reference held low. The loop can't be
+  woken by a write with the reference stopped, since refi clocks the
+  register port.

@@ -7,7 +7,11 @@ could show. A second reading of the plan and the specification added the ring
 start-up case. DR10 to DR15 came from reading the first loop's netlists and
 waveforms, DR16 to DR21 from a review of the plan's second revision,
 DR22 to DR24 from drawing the vco, DR25 to DR31 from a review of the third
-landing and DR32 to DR37 from a review of the plan's third revision. Each
+landing, DR32 to DR37 from a review of the plan's third revision, and DR38
+to DR51 from a review of the fourth landing and of the plan's fourth
+revision. DR41 to DR46, DR49 and DR50 concern the logic's lifetime, the duty
+monitor and the drawn phase buffers, which are not built yet, and are not
+listed below. Each
 finding is kept here with its fix and the run that covers it. Where nothing
 covers it yet, the table says so. DR1 to DR21 quote the clean-clone sign-off
 run of 20 December 2026 on commit 2ea06a4 (the schematic), and DR19 and DR22
@@ -397,3 +401,41 @@ marked open are not fixed yet.
        eight flip-flops take every edge.
      - The flow bench's flops_every_cycle (8 of 194) and the own row
        logic_power, met at 0.284 mW (run on 91a03a1).
+   * - DR38
+     - Waking from power-down drives the ring's nodes to -0.50 V and vring
+       to -0.39 V at tt, below -0.2 V for 28 to 38 ns, because the phase
+       buffers' coupling capacitors pull the ring down while it has no
+       supply.
+     - Serious
+     - Fixed. The buffers and the divider have their own power-down, pdph,
+       which falls after the ring runs (DR48). The wake bench, with pdph
+       falling with pd as before, reproduced -0.49 V, -0.39 V and 34 ns at
+       tt (design run on 33fe562).
+     - The wake bench and the own row wake_ring_low: the lowest ring node
+       -0.040, -0.037 and -0.042 V and the lowest vring 0.163, 0.195 and
+       0.153 V at tt, ss and ff (run W of the datasheet, extracted).
+   * - DR48
+     - A release a few reference cycles after preset can come before the
+       ring runs, from the cold filter, most of all at ss, 1.71 V and
+       -40 °C.
+     - Serious
+     - Fixed. The logic releases pdph on the falling edge after the preset
+       state ends, 180 ns after pd falls on a wake by a write. The ring
+       starts 29 to 64 ns after pd falls and is at full swing at the
+       release at every corner and crossing.
+     - The logic-bench cases release, power_down and power_down_reset at
+       ss and ff check the release against the preset state, and the fault
+       logic_buffers_released_with_pd is aimed at them. The wake bench at
+       the four crossings met wake_ring_low, -0.046 V at ss, 1.71 V and
+       -40 °C (run W).
+   * - DR40, DR47
+     - With the reference running in power-down, the reference buffer,
+       the detector and the monitor sampler toggle, and the analog top
+       draws 11.4 to 17.6 µA.
+     - Serious
+     - Open. pd does not gate the reference yet, so powerdown_current is
+       held with the reference low, and the loop can't be woken by a write
+       with the reference stopped.
+     - Nothing yet. The power-down bench prints ref_running_ua beside the
+       row's figure.
+

@@ -840,3 +840,25 @@ Lock fell late in the routed logic after the reference stopped
    first missing edge in the RTL and 80 ns in the routed logic. The flow bench's gate-level run now takes
    the routed logic through the reference-loss and power-down cases, held by
    the own row logic_gate_modes.
+
+Waking from power-down drove the ring below ground
+   In power-down each phase buffer's coupled node sits at VDD and its ring
+   node near 0.18 V, so the 133 fF coupling capacitor holds about 1.6 V. pd
+   fell on the edge that raised preset, so the buffers' feedback closed and
+   pulled the coupled nodes down while the ring had no supply yet, and the
+   capacitors dragged the ring nodes with them. The wake bench, run at tt with
+   pdph falling with pd, gave ring nodes at -0.49 V and vring at -0.39 V,
+   below -0.2 V for 34 ns, and all eight phases high together for 18 ns. The
+   buffers and the divider now have their own power-down, pdph, which the
+   logic releases at the end of the preset state, 180 ns after pd falls on a
+   wake by a write. The ring then runs at full swing, and the lowest ring node
+   is -0.04 V at every corner.
+
+A release a few cycles after preset was still too early
+   From the cold filter that power-down leaves, vctrl needs 22 to 55 ns to
+   reach the window and the ring some cycles more to reach its swing, so a
+   release a few reference cycles after preset would repeat the failure above
+   at the slow corners. In the wake bench the ring starts 40 ns after pd falls
+   at tt. The release at the end of the preset state leaves about 140 ns of
+   margin, and the buffers' bias settles through the search's first settle
+   wait.

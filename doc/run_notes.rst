@@ -4368,3 +4368,45 @@ The lock bench, the agreement bench and the power-down bench ran only in the
 clean-clone run. ``make lock-full`` was not run on the new logic. The
 gate-level simulation has no cell delays, so no glitch power was estimated.
 
+
+Wake from power-down
+--------------------
+
+The wake bench (``benches/wake.sp``, command ``essaline/wake.py``) starts the
+whole top from its power-down operating point, with the detector's latches
+and the monitor sampler's keeper set by ``.ic`` as in the power-down bench,
+the vco extracted and every other block on its schematic. The logic's
+outputs come through kit inverters as in the lock bench. pd falls and preset
+rises at 20.4 ns, on refi's second falling edge, and pdph falls 180 ns later,
+which is the logic bench's interval from preset to the release on a wake by
+a write. The run ends 30 ns after the release, because at ss the first
+phase comes about 10 ns after it. The reference runs throughout. The
+commands were ``signoff sim signoff/essaline.toml wake --corner C`` at the
+three corners and ``signoff sim benches/ring_crossings.toml wake --corner C``
+at the four crossings, on commit 33fe562 (run W of the datasheet, whose
+table gives the figures). Each run took 98 to 111 CPU-seconds of bench time
+with seven runs sharing the machine with other work.
+
+pdph is driven by an inv_1, as the lock bench drives every logic output, and
+takes about 3 ns to fall through the 0.4 pF of the buffers' headers and its
+wire. The lowest ring node comes 2 to 5 ns after the release, when the
+coupled nodes fall and their capacitors pull on the running ring, and no
+node went below -0.05 V.
+
+To see that the bench finds the failure it guards, a copy of the tt deck with
+pdph falling at 20.4 ns, with pd, was run to 120 ns by hand on 33fe562. The
+ring nodes reached -0.49 V and vring -0.39 V, a node stayed below -0.2 V for
+34 ns, and all eight phases were high together for 17.8 ns, close to the
+review's -0.50 V, -0.39 V and 18 ns at tt. That run took 47 s of analysis.
+The release-order fault is aimed at the logic bench rather than at this
+bench, which would cost a run at every corner.
+
+The logic bench's release case checks pdph against the preset state after
+reset, and the power-down cases after a wake by a write and by a pulse of
+rst_n. In the release case the preset state lasts 175 ns from the synchronised
+reset and pdph falls 180 ns after it began. On a wake by a write the state
+lasts 180 ns and pdph falls 185 ns after it began, that is 180 ns after
+preset rises.
+
+Not run: a wake with the reference stopped, and power-down entry on
+transistors from a locked loop.
