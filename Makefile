@@ -47,7 +47,7 @@ cosim: $(COSIM)
 	ngspice -b benches/logic/cosim_load.sp > build/cosim/load.log 2>&1
 	@awk '$$2 == "=" {v[$$1] = $$3} END { \
 	  ok = v["preset_v"] > 1.7 && v["n3_v"] > 1.7 && v["en_v"] != "" && v["en_v"] < 0.1 && \
-	    v["pd_v"] != "" && v["pd_v"] < 0.1 && \
+	    v["pd_v"] != "" && v["pd_v"] < 0.1 && v["refon_min"] > 1.7 && \
 	    v["pdph_fall"] > 0.23e-6 && v["pdph_fall"] < 0.25e-6 && \
 	    v["release_at"] > 1.3e-6 && v["release_at"] < 1.5e-6 && \
 	    v["lock_at"] > 2.6e-6 && v["lock_at"] < 2.8e-6 && v["b2_v"] > 1.7 && v["b0_v"] > 1.7; \

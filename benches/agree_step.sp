@@ -46,6 +46,8 @@ vpdb pdb 0 {vdd}
 xpd pdb pd vdd 0 lock_driver
 vpdphb pdphb 0 {vdd}
 xpdph pdphb pdph vdd 0 lock_driver
+vrefonb refonb 0 0
+xrefon refonb refon vdd 0 lock_driver
 
 * reference
 * Until a quarter period before the first lined-up edge the reference copies fb, so the
@@ -57,7 +59,7 @@ brefsource refsource 0 v = v(handover) < {vdd/2} ? v(fb) : v(refpulse)
 rref refsource ref 200
 
 * loop and lane loads
-xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph vdd 0 essaline
+xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph refon vdd 0 essaline
 vlane vlane 0 {vdd}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 

@@ -34,6 +34,8 @@ vpdb pdb 0 {vdd}
 xpd pdb pd vdd 0 lock_driver
 vpdphb pdphb 0 {vdd}
 xpdph pdphb pdph vdd 0 lock_driver
+vrefonb refonb 0 0
+xrefon refonb refon vdd 0 lock_driver
 
 * Reference. Until a quarter period before its first lined-up edge it copies
 * fb (copy_fb = 1), so the detector sees matched edges while the ring
@@ -43,7 +45,7 @@ vhandover handover 0 pwl(0 {vdd-copy_fb*vdd} 1 {vdd-copy_fb*vdd} 1.0000001 {vdd}
 brefsource refsource 0 v = v(handover) < {vdd/2} ? v(fb) : v(refpulse)
 rref refsource ref 200
 
-xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph vdd 0 essaline
+xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph refon vdd 0 essaline
 vlane vlane 0 {vdd}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 

@@ -8,7 +8,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 
 
 * Logic in Verilator, clocked by refi and counting fb. The model line
 * lock_ctrl (d_cosim) is written by the bench, which knows where the library is.
-.subckt lock_logic rst_n refi fb q lock en preset pd pdph band2 band1 band0 n3 n2 n1 n0 vdd vss
+.subckt lock_logic rst_n refi fb q lock en preset pd pdph refon band2 band1 band0 n3 n2 n1 n0 vdd vss
 
 * inputs
 ain [rst_n refi fb q] [rst_n_d refi_d fb_d q_d] lock_adc
@@ -16,9 +16,9 @@ ain [rst_n refi fb q] [rst_n_d refi_d fb_d q_d] lock_adc
 * The outputs leave the logic inverted because each one passes a kit
 * inverter on its way to the analog blocks.
 adut [rst_n_d refi_d fb_d q_d]
-+ [~lock_d ~en_d ~preset_d ~pd_d ~pdph_d ~band2_d ~band1_d ~band0_d ~n3_d ~n2_d ~n1_d ~n0_d] lock_ctrl
-aout [lock_d en_d preset_d pd_d pdph_d band2_d band1_d band0_d n3_d n2_d n1_d n0_d]
-+ [lockb enb presetb pdb pdphb band2b band1b band0b n3b n2b n1b n0b] lock_dac
++ [~lock_d ~en_d ~preset_d ~pd_d ~pdph_d ~refon_d ~band2_d ~band1_d ~band0_d ~n3_d ~n2_d ~n1_d ~n0_d] lock_ctrl
+aout [lock_d en_d preset_d pd_d pdph_d refon_d band2_d band1_d band0_d n3_d n2_d n1_d n0_d]
++ [lockb enb presetb pdb pdphb refonb band2b band1b band0b n3b n2b n1b n0b] lock_dac
 
 * drivers
 xlock lockb lock vdd vss lock_driver
@@ -26,6 +26,7 @@ xen enb en vdd vss lock_driver
 xpreset presetb preset vdd vss lock_driver
 xpd pdb pd vdd vss lock_driver
 xpdph pdphb pdph vdd vss lock_driver
+xrefon refonb refon vdd vss lock_driver
 xband2 band2b band2 vdd vss lock_driver
 xband1 band1b band1 vdd vss lock_driver
 xband0 band0b band0 vdd vss lock_driver
@@ -39,6 +40,7 @@ cw_enb enb vss 1f
 cw_presetb presetb vss 1f
 cw_pdb pdb vss 1f
 cw_pdphb pdphb vss 1f
+cw_refonb refonb vss 1f
 cw_band2b band2b vss 1f
 cw_band1b band1b vss 1f
 cw_band0b band0b vss 1f

@@ -4,19 +4,21 @@
 
 vdd vdd 0 {vdd}
 
-* preset high, en and pd low through the logic's output drivers
+* preset high, en and pd low and refon high through the logic's output drivers
 vpresetb presetb 0 0
 venb enb 0 {vdd}
 xpreset presetb preset vdd 0 lock_driver
 xen enb en vdd 0 lock_driver
 vpdb pdb 0 {vdd}
 xpd pdb pd vdd 0 lock_driver
+vrefonb refonb 0 0
+xrefon refonb refon vdd 0 lock_driver
 
 * clocks at rest
 vref ref 0 0
 vfb fb 0 0
 
-xcontrol ref refi fb q vctrl ipump preset en pd vdd 0 essaline_control
+xcontrol ref refi fb q vctrl ipump preset en pd refon vdd 0 essaline_control
 xvco vctrl 0 0 0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 vco
 cw_vctrl vctrl 0 10f
 cw_ipump ipump 0 10f

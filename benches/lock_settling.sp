@@ -16,8 +16,8 @@ vrstsource rstsource 0 pwl(0 {vdd} {reset_assert} {vdd} {reset_assert+100p} 0 {r
 rrst rstsource rst_n 200
 cw_rst_n rst_n 0 5f
 
-xcontrol ref refi fb q vctrl ipump preset en pd vdd 0 essaline_control
-xlogic rst_n refi fb q lock en preset pd pdph band2 band1 band0 n3 n2 n1 n0 vdd 0 lock_logic
+xcontrol ref refi fb q vctrl ipump preset en pd refon vdd 0 essaline_control
+xlogic rst_n refi fb q lock en preset pd pdph refon band2 band1 band0 n3 n2 n1 n0 vdd 0 lock_logic
 cw_lock lock 0 5f
 
 * fitted vco and divider, with the top's wire loads between them and the rest

@@ -14,7 +14,7 @@ vfbsource fbsource 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rfb fbsource fb 200
 
 * reference path, detector and pump as in the top
-xrefbuf ref refi vdd 0 refbuf
+xrefbuf ref refi vdd vdd 0 refbuf
 xpfd refi fb fbi up upb dn dnb pd vdd 0 pfd
 xmonitor refi fbi q vdd 0 sampler
 xcp up upb dn dnb ipump en vctrl vdd 0 cp

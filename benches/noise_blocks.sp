@@ -36,7 +36,7 @@ cw_ipump_cp ipump_cp 0 10f
 * refbuf edge through 200 ohm with 100 ps edges, for the slopes
 vref_tr ref_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rref_tr ref_src ref_tr 200
-xrefbuf_tr ref_tr refi_tr vdd 0 refbuf
+xrefbuf_tr ref_tr refi_tr vdd vdd 0 refbuf
 xpfd_tr refi_tr 0 fbi_tr up_tr upb_tr dn_tr dnb_tr 0 vdd 0 pfd
 xmonitor_tr refi_tr 0 q_tr vdd 0 sampler
 clogic_tr refi_tr 0 20f

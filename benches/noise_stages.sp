@@ -10,9 +10,9 @@ vdd vdd 0 {vdd}
 * entry and 5 fF of wire, as a capacitor because dynamic gates held at
 * mid-rail stall the operating point
 vin_rb1 in_rb1 0 dc 0 ac 1
-xrb1 in_rb1 refi_rb1 vdd 0 refbuf
+xrb1 in_rb1 refi_rb1 vdd vdd 0 refbuf
 cload_rb1 refi_rb1 0 38f
-xrb2 0 refi_rb2 vdd 0 refbuf
+xrb2 0 refi_rb2 vdd vdd 0 refbuf
 vin_rb2 xrb2.mid 0 dc 0 ac 1
 cload_rb2 refi_rb2 0 38f
 

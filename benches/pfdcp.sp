@@ -17,7 +17,7 @@ rref refs ref 200
 vfbs fbs 0 pulse(0 {vdd} {1n+skew} {tedge} {tedge} {5n-tedge} 10n)
 rfb fbs fb 200
 
-xrefbuf ref refi vdda 0 refbuf
+xrefbuf ref refi vdda vdda 0 refbuf
 * logic clock entry and routing
 clogic refi 0 20f
 

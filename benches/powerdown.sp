@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 
 * ctrl's outputs in power-down through its output drivers: pd and pdph high,
-* en and preset low, band 4 and N = 8 held. The drivers are the logic's, whose
+* en, preset and refon low, band 4 and N = 8 held. The drivers are the logic's, whose
 * leakage the command bench adds from the Liberty views, so they and the lane
 * loads have supplies of their own and vdd carries the analog blocks alone.
 vlogic vlogic 0 {vdd}
@@ -23,6 +23,8 @@ vn0b n0b 0 {vdd}
 xpd pdb pd vlogic 0 lock_driver
 vpdphb pdphb 0 0
 xpdph pdphb pdph vlogic 0 lock_driver
+vrefonb refonb 0 {vdd}
+xrefon refonb refon vlogic 0 lock_driver
 xpreset presetb preset vlogic 0 lock_driver
 xen enb en vlogic 0 lock_driver
 xband2 band2b band2 vlogic 0 lock_driver
@@ -34,11 +36,12 @@ xn1 n1b n1 vlogic 0 lock_driver
 xn0 n0b n0 vlogic 0 lock_driver
 
 * Reference at 100 MHz. It stays low until its first edge at 5 ns, which
-* only the run with the reference running reaches.
+* only the run with the reference running reaches. refon low closes refbuf's
+* gate, so refi rests low.
 vrefsource refsource 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rref refsource ref 200
 
-xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph vdd 0 essaline
+xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph refon vdd 0 essaline
 vlane vlane 0 {vdd}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 * 100 ps edges
 vrefa refsa 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rrefa refsa refa 200
-xbufa refa refia vdd 0 refbuf
+xbufa refa refia vdd vdd 0 refbuf
 xpfda refia 0 fbia upa upba dna dnba 0 vdd 0 pfd
 * monitor sampler clock input
 xmona refia 0 qa vdd 0 sampler
@@ -15,7 +15,7 @@ cloga refia 0 20f
 * 200 ps edges
 vrefb refsb 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
 rrefb refsb refb 200
-xbufb refb refib vdd 0 refbuf
+xbufb refb refib vdd vdd 0 refbuf
 xpfdb refib 0 fbib upb upbb dnb dnbb 0 vdd 0 pfd
 xmonb refib 0 qb vdd 0 sampler
 clogb refib 0 20f

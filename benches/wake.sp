@@ -5,12 +5,15 @@
 
 vdd vdd 0 {vdd}
 
-* The logic changes its outputs on refi's falling edge. twake is the edge
-* after the wake, where pd falls and preset rises, and trelease the edge
-* where pdph falls, at the end of the preset state: 180 ns later when the
-* loop wakes by a write, in the logic bench. A wake by rst_n drops pd when
-* rst_n falls, earlier, which leaves the ring more time. band 4 and N = 8
-* are held, as the logic leaves them through power-down.
+* The host raises reg_write at twrite, just after a falling reference edge,
+* which raises refon and opens refbuf's gate. refi's next rising edge takes
+* the write, and the logic changes its outputs on refi's falling edges. twake
+* is the edge after the write, where pd falls and preset rises, and trelease
+* the edge where pdph falls, at the end of the preset state: 180 ns later
+* when the loop wakes by a write, in the logic bench. A wake by rst_n drops
+* pd when rst_n falls, earlier, which leaves the ring more time. band 4 and
+* N = 8 are held, as the logic leaves them through power-down.
+.param twrite=10.4n
 .param twake=20.4n
 .param trelease=200.4n
 .param tedge=100p
@@ -20,6 +23,7 @@ vlogic vlogic 0 {vdd}
 vpdb pdb 0 pwl(0 0 {twake} 0 {twake+tedge} {vdd})
 vpresetb presetb 0 pwl(0 {vdd} {twake} {vdd} {twake+tedge} 0)
 vpdphb pdphb 0 pwl(0 0 {trelease} 0 {trelease+tedge} {vdd})
+vrefonb refonb 0 pwl(0 {vdd} {twrite} {vdd} {twrite+tedge} 0)
 venb enb 0 {vdd}
 vband2b band2b 0 0
 vband1b band1b 0 {vdd}
@@ -30,6 +34,7 @@ vn1b n1b 0 {vdd}
 vn0b n0b 0 {vdd}
 xpd pdb pd vlogic 0 lock_driver
 xpdph pdphb pdph vlogic 0 lock_driver
+xrefon refonb refon vlogic 0 lock_driver
 xpreset presetb preset vlogic 0 lock_driver
 xen enb en vlogic 0 lock_driver
 xband2 band2b band2 vlogic 0 lock_driver
@@ -44,7 +49,7 @@ xn0 n0b n0 vlogic 0 lock_driver
 vrefsource refsource 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rref refsource ref 200
 
-xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph vdd 0 essaline
+xpll ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph refon vdd 0 essaline
 vlane vlane 0 {vdd}
 xlanes ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vlane 0 lock_lanes
 

@@ -3,10 +3,10 @@
 * drawn vco, and the clock (buffers, divider), so that the lock bench can put a
 * fitted oscillator in place of the vco and keep every other load.
 
-.subckt essaline_control ref refi fb q vctrl ipump preset en pd vdd vss
+.subckt essaline_control ref refi fb q vctrl ipump preset en pd refon vdd vss
 
 * reference path and phase detector
-xrefbuf ref refi vdd vss refbuf
+xrefbuf ref refi refon vdd vss refbuf
 xpfd refi fb fbi up upb dn dnb pd vdd vss pfd
 xcp up upb dn dnb ipump en vctrl vdd vss cp
 xlpf vctrl preset vss lpf
@@ -32,6 +32,7 @@ cw_q q vss 5f
 cw_preset preset vss 5f
 cw_en en vss 5f
 cw_pd pd vss 5f
+cw_refon refon vss 5f
 .ends essaline_control
 
 
@@ -99,11 +100,11 @@ cw_pd pd vss 10f
 .ends essaline_clock
 
 
-.subckt essaline ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph vdd vss
+.subckt essaline ref ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 refi fb q band2 band1 band0 n3 n2 n1 n0 preset en pd pdph refon vdd vss
 * pd powers the loop down (start-up pull-down, the detector's dummy header)
 * and pdph the phase buffers and the divider. The logic releases pd with
 * preset and pdph at the end of the preset state, once the ring runs.
-xcontrol ref refi fb q vctrl ipump preset en pd vdd vss essaline_control
+xcontrol ref refi fb q vctrl ipump preset en pd refon vdd vss essaline_control
 xvco vctrl band2 band1 band0 ipump p7 p6 p5 p4 p3 p2 p1 p0 vdd vss vco
 xclock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 pdph vdd vss essaline_clock
 

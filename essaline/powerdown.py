@@ -1,4 +1,8 @@
-"""Supply current in power-down: the analog top on transistors and the logic's leakage from its Liberty view."""
+"""Supply current in power-down: the analog top on transistors and the logic's leakage from its Liberty view.
+
+The figure is the larger of the current with the reference running and with
+it held low, each with the logic's leakage.
+"""
 
 import argparse
 import math
@@ -381,9 +385,11 @@ def main(argv=None):
           "taps and fill also leak and are left out, so the logic's share errs low")
     for kind, share in sorted(shares.items(), key=lambda item: -item[1])[:5]:
         print(f"# {counts[kind]} x {kind}: {share * 1e9:.3g} nA")
-    analog = max(currents["reset"], currents["held"])
+    held_low = max(currents["reset"], currents["held"])
+    analog = max(held_low, currents["running"])
     figures = {
         "current_ua": (analog + logic) * 1e6,
+        "held_low_ua": (held_low + logic) * 1e6,
         "analog_ua": analog * 1e6,
         "analog_reset_ua": currents["reset"] * 1e6,
         "analog_up_held_ua": currents["held"] * 1e6,

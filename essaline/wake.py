@@ -13,6 +13,7 @@ DECK = ROOT / "benches" / "wake.sp"
 
 # The deck's default edges. The run ends 30 ns after the release, because at
 # ss the phases start about 10 ns after it.
+WRITE = 10.4e-9
 WAKE = 20.4e-9
 RELEASE = 200.4e-9
 AFTER = 30e-9
@@ -31,7 +32,7 @@ DRIVER_FALL = 5e-9
 RING = [f"xpll.p{k}" for k in range(8)]
 VRING = "xpll.xvco.vring"
 PHASES = [f"ph{k}" for k in range(8)]
-CONTROLS = ["pd", "pdph", "preset"]
+CONTROLS = ["pd", "pdph", "preset", "refi"]
 NODES = [*RING, VRING, *PHASES, *CONTROLS]
 RECORD = "wake.txt"
 
@@ -101,6 +102,19 @@ def ring_start(time, waves, wake):
     return time[apart[0]] - wake
 
 
+def pulses(time, wave, level):
+    """(start, width) in seconds of every whole high pulse of a wave."""
+    high = wave > level
+    steps = np.flatnonzero(high[1:] != high[:-1])
+    crossings = [(time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k]), bool(high[k + 1]))
+                 for k in steps]
+    found = []
+    for (start, rising), (stop, falling) in zip(crossings, crossings[1:]):
+        if rising and not falling:
+            found.append((start, stop - start))
+    return found
+
+
 def check_sequence(time, waves, vdd, wake, release):
     """Fail unless the drivers did what the deck says: pd low from the wake, pdph high until the release."""
     checks = [("pd is high before the wake", value_at(time, waves["pd"], wake - 1e-9) > 0.9 * vdd),
@@ -113,9 +127,12 @@ def check_sequence(time, waves, vdd, wake, release):
         raise BenchError(f"the wake sequence is not what the deck sets: {'; '.join(failed)} fails")
 
 
-def figures(time, waves, vdd, wake=WAKE, release=RELEASE):
-    """The wake's figures from a record: lowest nodes, the ring at the release and the phases around it."""
+def figures(time, waves, vdd, write=WRITE, wake=WAKE, release=RELEASE):
+    """The wake's figures from a record: lowest nodes, the ring at the release, the phases around it and refi."""
     check_sequence(time, waves, vdd, wake, release)
+    refi = pulses(time, waves["refi"], 0.5 * vdd)
+    if not refi:
+        raise BenchError("refi has no whole pulse in the run")
     ring_low, ring_node, ring_time = lowest(time, waves, RING)
     vring = waves[VRING]
     swings = [float(np.ptp(window(time, waves[node], release - SWING_WINDOW, release))) for node in RING]
@@ -134,6 +151,8 @@ def figures(time, waves, vdd, wake=WAKE, release=RELEASE):
         "phase_before_release_v": before,
         "phase_rose_before_release": int(before > 0.5 * vdd),
         "phase_start_ns": phase_start(time, waves, vdd, release) * 1e9,
+        "refi_rises_before_write": sum(start < write for start, _ in refi),
+        "refi_shortest_pulse_ns": min(width for _, width in refi) * 1e9,
         "phase_swing_after_v": min(after),
     }
 

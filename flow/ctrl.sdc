@@ -58,7 +58,12 @@ set_output_delay -clock refi -min 0.0 $chip_outputs
 # wires. preset, en, pd and pdph leave on refi's falling edge and must settle
 # before the next rising edge, where the phase detector compares, so their
 # outside budget is kept to 1 ns.
-set loop_outputs [get_ports {band[*] n[*] preset en pd pdph}]
+# refon drives the latch of refbuf's gate, which closes on the raw
+# reference's rising edge, up to 240 ps before refi's, so the same 1 ns
+# holds it. It comes from pd and also straight from reg_write. That
+# combinational path is timed from reg_write's 3 ns input delay to the next
+# rising edge, 6 ns in all.
+set loop_outputs [get_ports {band[*] n[*] preset en pd pdph refon}]
 set_output_delay -clock refi -max 1.0 $loop_outputs
 set_output_delay -clock refi -min 0.0 $loop_outputs
 

@@ -9,7 +9,8 @@
 // counters and the monitor are gated to the cycles where they have work. A
 // watch on fb divided by two drops lock as soon as the reference stops, and a
 // monitor, enabled by its own register, sums divided edges and the monitor
-// sampler's decisions over windows of 1,024 cycles.
+// sampler's decisions over windows of 1,024 cycles. In power-down refon
+// stops refi at the reference buffer until a register write or a reset.
 module ctrl (
   input  logic       refi,
   input  logic       fb,
@@ -25,7 +26,8 @@ module ctrl (
   output logic       preset,
   output logic       en,
   output logic       pd,
-  output logic       pdph
+  output logic       pdph,
+  output logic       refon
 );
 
   localparam int BLOCK_BITS     = 3;
@@ -607,6 +609,16 @@ module ctrl (
       pd     <= powered_down;
       pdph   <= powered_down || state == PRESET;
     end
+
+  // Reference gate
+  //
+  // refon enables the gate at refbuf's input, which holds refi low in
+  // power-down. It is combinational because no refi edge could clock a
+  // write in. A write raises it at once, and since refi rests low every
+  // clock gate is open, so the first new edge takes the write. pd then
+  // falls on the next falling edge and holds refon up. A reset clears pd
+  // asynchronously.
+  assign refon = !pd || reg_write;
 
   // Monitor
   //

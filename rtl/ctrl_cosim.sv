@@ -1,7 +1,7 @@
 // ctrl with one input and one output vector for ngspice's d_cosim
 module ctrl_cosim (
   input  logic [3:0] din,
-  output logic [11:0] dout
+  output logic [12:0] dout
 );
 
   logic       lock;
@@ -9,6 +9,7 @@ module ctrl_cosim (
   logic       preset;
   logic       pd;
   logic       pdph;
+  logic       refon;
   logic [2:0] band;
   logic [3:0] n;
   logic [7:0] reg_rdata;
@@ -28,10 +29,11 @@ module ctrl_cosim (
     .preset    (preset),
     .en        (en),
     .pd        (pd),
-    .pdph      (pdph)
+    .pdph      (pdph),
+    .refon     (refon)
   );
 
-  assign dout = {lock, en, preset, pd, pdph, band, n};
+  assign dout = {lock, en, preset, pd, pdph, refon, band, n};
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic [7:0] unused_rdata;

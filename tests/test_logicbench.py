@@ -1,5 +1,6 @@
 import json
 import random
+import re
 from pathlib import Path
 
 import pytest
@@ -104,6 +105,53 @@ def test_reset_test_that_does_not_compile_fails(tmp_path, monkeypatch):
 
 def test_reset_test_passes_on_the_rtl(tmp_path):
     assert logicbench.reset_test(tmp_path) == 0
+
+
+def output_ports():
+    """ctrl's output ports and their widths, in the order of the port list."""
+    ports = re.findall(r"^\s*output\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)",
+                       logicbench.RTL.read_text(), re.MULTILINE)
+    return [(name, int(high or 0) + 1) for high, name in ports]
+
+
+def test_reset_test_watches_every_output():
+    text = logicbench.RESET_BENCH.read_text()
+    watched = re.search(r"assign outputs = \{([^}]*)\};", text).group(1)
+    width = int(re.search(r"logic \[(\d+):0\] outputs;", text).group(1)) + 1
+    ports = output_ports()
+    assert "refon" in dict(ports)
+    assert sorted(name.strip() for name in watched.split(",")) == sorted(dict(ports))
+    assert width == sum(dict(ports).values())
+
+
+def cosim_bits():
+    """The bits of ctrl_cosim's dout from the top down, buses split into their bits."""
+    text = (logicbench.ROOT / "rtl" / "ctrl_cosim.sv").read_text()
+    width = int(re.search(r"output\s+logic\s*\[(\d+):0\]\s*dout", text).group(1)) + 1
+    names = [name.strip() for name in re.search(r"assign dout = \{([^}]*)\};", text).group(1).split(",")]
+    widths = dict(output_ports())
+    bits = [f"{name}{bit}" if widths[name] > 1 else name
+            for name in names for bit in reversed(range(widths[name]))]
+    assert len(bits) == width
+    return bits
+
+
+def test_cosim_decks_take_the_outputs_in_the_wrapper_order():
+    bits = cosim_bits()
+    assert bits[:6] == ["lock", "en", "preset", "pd", "pdph", "refon"]
+
+    deck = re.sub(r"\n\+", " ", (logicbench.ROOT / "benches" / "lock_logic.sp").read_text())
+    ports = re.search(r"^\.subckt lock_logic (.*)$", deck, re.MULTILINE).group(1).split()
+    assert ports == ["rst_n", "refi", "fb", "q", *bits, "vdd", "vss"]
+    driven = re.search(r"^adut \[[^]]*\]\s*\[([^]]*)\] lock_ctrl", deck, re.MULTILINE).group(1)
+    assert driven.split() == [f"~{bit}_d" for bit in bits]
+    for bit in bits:
+        assert re.search(rf"^x{bit} {bit}b {bit} vdd vss lock_driver$", deck, re.MULTILINE), bit
+
+    load = (logicbench.BENCH_DIR / "cosim_load.sp").read_text()
+    driven = re.search(r"^adut \[[^]]*\]\s*\[([^]]*)\] ctrl", load, re.MULTILINE).group(1)
+    names = [name.removeprefix("d_") for name in driven.split()]
+    assert [re.sub(r"^b(\d)$", r"band\1", name) for name in names] == bits
 
 
 def test_case_lists(tmp_path):

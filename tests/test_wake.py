@@ -31,6 +31,8 @@ def record(dip_node=None, dip=-0.3, dip_at=100e-9, dip_width=10e-9, vring_low=0.
     waves["pd"] = np.where(time < wake.WAKE + 0.2e-9, VDD, 0.0)
     waves["preset"] = np.where(time < wake.WAKE + 0.2e-9, 0.0, VDD)
     waves["pdph"] = np.where(time < wake.RELEASE + 1e-9, VDD, 0.0)
+    # refi rests low until the first reference edge after the write, at 15 ns
+    waves["refi"] = np.where((time > 15e-9) & ((time - 15e-9) % 10e-9 < 5e-9), VDD, 0.0)
     return time, waves
 
 
@@ -88,6 +90,22 @@ def test_ring_start_after_the_wake():
     for node in ("xpll.p0", "xpll.p4"):
         waves[node] = np.full_like(time, 0.18)
     with pytest.raises(BenchError, match="ring does not start"):
+        wake.figures(time, waves, VDD)
+
+
+def test_refi_pulses():
+    time, waves = record()
+    result = wake.figures(time, waves, VDD)
+    assert result["refi_rises_before_write"] == 0
+    assert result["refi_shortest_pulse_ns"] == pytest.approx(5.0, abs=0.15)
+    # a pulse before the write and a 1 ns runt after it
+    waves["refi"][(time > 3e-9) & (time < 6e-9)] = VDD
+    waves["refi"][(time > 52e-9) & (time < 53e-9)] = VDD
+    result = wake.figures(time, waves, VDD)
+    assert result["refi_rises_before_write"] == 1
+    assert result["refi_shortest_pulse_ns"] == pytest.approx(1.0, abs=0.15)
+    waves["refi"] = np.zeros_like(time)
+    with pytest.raises(BenchError, match="refi has no whole pulse"):
         wake.figures(time, waves, VDD)
 
 

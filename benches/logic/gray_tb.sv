@@ -10,7 +10,8 @@ module gray_tb;
   // Only the divided-edge count is checked, so the reference and the
   // register port are held still and the outputs are left open.
   ctrl dut (.refi(1'b0), .fb, .rst_n, .q(1'b0), .reg_addr(4'd1), .reg_wdata(8'h00),
-            .reg_write(1'b0), .reg_rdata(), .lock(), .band(), .n(), .preset(), .en(), .pd(), .pdph());
+            .reg_write(1'b0), .reg_rdata(), .lock(), .band(), .n(), .preset(), .en(), .pd(), .pdph(),
+            .refon());
 
   function automatic int changed_bits(input logic [5:0] a, input logic [5:0] b);
     int total = 0;

@@ -9,6 +9,7 @@ from collections import deque
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import HierarchyArrayObject
 from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from essaline.logicbench import (ADDR_BAND, ADDR_CTRL, ADDR_FREQ_HI, ADDR_FREQ_LO, ADDR_MONITOR,
@@ -25,16 +26,41 @@ CLK_TO_Q_PS = 150
 WINDOW_PS = MONITOR_WINDOW * PERIOD_PS
 
 # trace entries of the closed loop
-TIME, LOCK, PRESET, EN, BAND, RATIO, VCTRL, PD, C1, PDPH, REFI_RISE, STATE = range(12)
-STATE_PRESET = 0
+TIME, LOCK, PRESET, EN, BAND, RATIO, VCTRL, PD, C1, PDPH, REFI_RISE, STATE, REFON = range(13)
 PRESET_CYCLES = 16
 # A wake write is held for this many reference cycles, as a host that keeps
 # reg_write up for a few cycles would; each repeat restarts the sequence.
+# refbuf's latch takes refon only while the reference is low, so a write that
+# starts just after a reference edge lets refi rise one period later, and it
+# must still be held then. Two cycles is the least that covers every phase.
 WAKE_WRITE_CYCLES = 3
 
 
 def now_ps():
     return cocotb.utils.get_sim_time(unit="ps")
+
+
+def state_code(dut):
+    """The sequencer's state register as an integer.
+
+    Synthesis recodes the state machine, and the routed netlist keeps one net
+    a bit (state[0] and up), which cocotb shows as an array. Icarus does not
+    list the array's nets, so they are taken by index until one is missing.
+    """
+    state = dut.state
+    if not isinstance(state, HierarchyArrayObject):
+        return int(state.value)
+    code, bit = 0, 0
+    while True:
+        try:
+            net = state[bit]
+        except IndexError:
+            break
+        code |= int(net.value) << bit
+        bit += 1
+    if bit == 0:
+        raise ValueError("the netlist has no state[0] net")
+    return code
 
 
 async def reset(dut):
@@ -170,7 +196,10 @@ class ClosedLoop:
 
     The model is advanced from each reference edge to the next with the codes
     that the logic shows just after the edge, and the divided edges it returns
-    are played into fb before the logic reaches them.
+    are played into fb before the logic reaches them. refi is the reference
+    through refbuf's gate, whose latch takes refon while the reference is low
+    and holds it while the reference is high, so refi only rises when the
+    reference does and the latch is open.
     """
 
     def __init__(self, dut, params, model):
@@ -192,6 +221,7 @@ class ClosedLoop:
         self.fb_changes = deque(maxlen=16)
         self.sampler = None
         self.reset_low = None
+        self.gate_open = False
 
     def reference_present(self, time):
         return self.missing is None or not self.missing[0] <= time < self.missing[1]
@@ -200,6 +230,10 @@ class ClosedLoop:
         await reset(self.dut)
         self.release = now_ps()
         self.half = 1
+
+        # The reset synchronizer still holds the sequencer here, so this is
+        # the preset state's code in the RTL and in a recoded netlist alike.
+        self.preset_code = state_code(self.dut)
 
     def write(self, address, data, cycles=1):
         """Queue a register write held for cycles reference cycles; each rising edge it spans is kept in written."""
@@ -279,8 +313,9 @@ class ClosedLoop:
             self._set_fb(time, self.pending.pop(0)[1])
         if self.reset_low is not None:
             dut.rst_n.value = int(not self.reset_low[0] <= time < self.reset_low[1])
-        refi_rise = rising and self.reference_present(time)
-        if self.reference_present(time):
+        present = self.reference_present(time)
+        refi_rise = rising and present and self.gate_open
+        if present:
             dut.refi.value = int(refi_rise)
         if not rising:
             access = self.accesses.pop(0) if self.accesses else None
@@ -299,9 +334,12 @@ class ClosedLoop:
         en = int(dut.en.value)
         pd = int(dut.pd.value)
         pdph = int(dut.pdph.value)
-        state = int(dut.state.value)
+        state = state_code(dut)
         band = int(dut.band.value)
         ratio = divider_ratio(int(dut.n.value))
+        refon = int(dut.refon.value)
+        if not (rising and present):
+            self.gate_open = bool(refon)
         if int(dut.reg_addr.value) == ADDR_STATUS:
             self.status = int(dut.reg_rdata.value)
         if self.reading is not None:
@@ -310,10 +348,12 @@ class ClosedLoop:
         if self.loop is None:
             self.loop = self.model_class(self.params, band, ratio, t=time * 1e-12)
         self.trace.append((time, lock, preset, en, band, ratio, self.loop.vctrl, pd,
-                           self.loop.c1_voltage, pdph, refi_rise, state))
+                           self.loop.c1_voltage, pdph, refi_rise, state, refon))
 
+        # the phase detector compares against refi, so a gated edge is no edge
         end = time + HALF_PS
-        references = [end * 1e-12] if end % PERIOD_PS == 0 and self.reference_present(end) else []
+        references = ([end * 1e-12] if end % PERIOD_PS == 0 and self.reference_present(end)
+                      and self.gate_open else [])
         edges = self.loop.advance(end * 1e-12, references, band, ratio, bool(preset), bool(en),
                                   bool(pd))
         # pdph holds the phase buffers and the divider, so fb rests while it is high.
@@ -366,11 +406,13 @@ def release_checks(loop, checks, since, what):
     state's end, which comes PRESET_CYCLES cycles after the loop's release.
     """
     entries = [entry for entry in loop.trace if entry[TIME] >= since]
-    first = next((i for i, entry in enumerate(entries) if entry[STATE] == STATE_PRESET), None)
+    first = next((i for i, entry in enumerate(entries) if entry[STATE] == loop.preset_code),
+                 None)
     if first is None:
         checks.check(f"{what}: the preset state is entered", False)
         return
-    end = next((i for i in range(first, len(entries)) if entries[i][STATE] != STATE_PRESET), None)
+    end = next((i for i in range(first, len(entries)) if entries[i][STATE] != loop.preset_code),
+               None)
     if end is None:
         checks.check(f"{what}: the preset state ends", False)
         return
@@ -872,8 +914,9 @@ async def power_down(dut, case):
     """CTRL written with power_down in lock, held with refi stopped, then woken.
 
     The wake is a write of 0x08 to CTRL held for WAKE_WRITE_CYCLES reference
-    cycles, or with route "reset" a pulse of rst_n. The reference runs
-    throughout.
+    cycles, or with route "reset" a pulse of rst_n. The reference source runs
+    throughout, and refbuf's gate must hold refi low from a cycle after pd
+    rises until the wake, then let every reference edge through again.
     """
     checks = Checks(case["name"])
     loop = closed_loop(dut, case)
@@ -907,16 +950,20 @@ async def power_down(dut, case):
                  abs(vctrl) < case["discharged_v"] and abs(c1_voltage) < case["discharged_v"])
     checks.check("the phase buffers held in power-down",
                  bool(settled) and all(entry[PDPH] for entry in settled))
+    pd_rise = next((entry[TIME] for entry in held if entry[PD]), None)
 
+    # wake is when rst_n falls or reg_write rises
     if case.get("route") == "reset":
-        up_write = now_ps() + HALF_PS
-        loop.pulse_reset(up_write - 2 * PERIOD_PS, up_write)
+        wake = now_ps()
+        up_write = wake + HALF_PS
+        loop.pulse_reset(wake, up_write)
         await loop.run(3)
     else:
         first = len(loop.written)
         loop.write(ADDR_CTRL, 0x08, cycles=WAKE_WRITE_CYCLES)
         await loop.run(WAKE_WRITE_CYCLES)
         up_write = loop.written[first]
+        wake = up_write - HALF_PS
     relocked = await loop.run(600, stop=ClosedLoop.locked)
     relock_time = loop.trace[-1][TIME] if relocked else None
     await loop.run(300)
@@ -924,6 +971,31 @@ async def power_down(dut, case):
                  relocked and relock_time - up_write <= 5_000_000)
     if relocked:
         checks.figures["relock_us"] = (relock_time - up_write) / 1e6
+
+    # refi through refbuf's gate
+    stopped = [entry for entry in loop.trace
+               if pd_rise is not None and pd_rise + PERIOD_PS <= entry[TIME] < wake]
+    checks.check("refi has no rising edge from a cycle after pd rises until the wake",
+                 bool(stopped) and not any(entry[REFI_RISE] for entry in stopped))
+    woken = [entry for entry in loop.trace if entry[TIME] >= wake]
+
+    # In the netlist's cell models a flip-flop takes 1 ns, so a reset clears
+    # pd, and raises refon, after the sample at the wake itself.
+    checks.check("refon high from half a cycle after the wake on",
+                 bool(woken) and all(entry[REFON] for entry in woken
+                                     if entry[TIME] >= wake + HALF_PS))
+    restart = next((entry[TIME] for entry in woken if entry[REFI_RISE]), None)
+    checks.check("refi rises again within a reference cycle of the wake",
+                 restart is not None and restart - wake <= PERIOD_PS)
+    running = [entry for entry in woken
+               if restart is not None and entry[TIME] >= restart and entry[TIME] % PERIOD_PS == 0]
+    checks.check("refi rises on every reference cycle after that",
+                 bool(running) and all(entry[REFI_RISE] for entry in running))
+    if pd_rise is not None and restart is not None:
+        last = max((entry[TIME] for entry in loop.trace
+                    if down_write <= entry[TIME] < wake and entry[REFI_RISE]), default=None)
+        checks.figures["refi_last_edge_ns"] = None if last is None else (last - pd_rise) / 1e3
+        checks.figures["refi_restart_ns"] = (restart - wake) / 1e3
 
     after = [entry for entry in loop.trace if entry[TIME] >= up_write]
     checks.check("pd low again within 8 reference cycles of the wake",

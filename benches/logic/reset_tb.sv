@@ -18,6 +18,7 @@ module reset_tb;
   logic       en;
   logic       pd;
   logic       pdph;
+  logic       refon;
 
   ctrl dut (.*);
 
@@ -36,10 +37,10 @@ module reset_tb;
     if (reg_write) monitor_written <= 1'b1;
   end
 
-  logic [19:0] outputs;
-  logic [19:0] unknown;
+  logic [20:0] outputs;
+  logic [20:0] unknown;
 
-  assign outputs = {reg_rdata, lock, band, n, preset, en, pd, pdph};
+  assign outputs = {reg_rdata, lock, band, n, preset, en, pd, pdph, refon};
 
   initial unknown = '0;
 
@@ -49,7 +50,7 @@ module reset_tb;
     #2 rst_n = 1'b0;
     #1;
     forever begin
-      for (int i = 0; i < 20; i++)
+      for (int i = 0; i < $bits(outputs); i++)
         if (outputs[i] === 1'bx || outputs[i] === 1'bz)
           unknown[i] = 1'b1;
       #0.5;
