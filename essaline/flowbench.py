@@ -37,6 +37,12 @@ EVERY_CYCLE_DENSITY = 0.9 * 2 * F_REF_HZ
 # Fill cells are not in it.
 NOT_LOGIC = ("tap_cell", "endcap_cell")
 
+# The routed netlist's leakage in the view that the power-down bench uses at
+# ff and 105 C, so the two can be compared
+LIBERTY_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+LEAKAGE_VIEW = "sky130_fd_sc_hd__ff_100C_1v95.lib"
+NO_DEVICES = re.compile(r"^sky130_fd_sc_hd__(fill_\d+|tapvpwrvgnd_1)$")
+
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations")
 HEADING = re.compile(r"^Corner: (\S+) ([a-z-]+)(?:,|$)")
@@ -578,6 +584,29 @@ def run_logged(command, log, what, limit_s, **options):
         raise BenchError(f"the {what} failed (exit {done.returncode}), see {log}:\n{tail}")
 
 
+# Leakage of the routed netlist
+
+def routed_leakage(netlist, liberty):
+    """Leakage current in A of a routed netlist's cells from a Liberty view, and the cells counted.
+
+    Fill and tap cells hold no transistors and have no Liberty entry, so
+    they count as zero. Every other cell must be in the view.
+    """
+    from essaline.powerdown import LeakageError, count_cells, leakage_current, read_liberty
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"the routed netlist can't be read: {error}") from None
+    try:
+        counts = count_cells(text)
+        for kind in [kind for kind in counts if NO_DEVICES.match(kind)]:
+            del counts[kind]
+        current, _ = leakage_current(counts, read_liberty(liberty))
+    except LeakageError as error:
+        raise BenchError(f"the routed netlist's leakage: {error}") from error
+    return current, sum(counts.values())
+
+
 def read_run(work):
     work = Path(work)
     logs = work / "logs" / STAGE_PATH
@@ -588,6 +617,9 @@ def read_run(work):
     figures.update(locked_power_figures(reports / LOCKED_REPORT))
     figures.update(gate_run_figures(work / GATE_FOLDER))
     figures.update(size_figures(logs / "6_report.json"))
+    leakage, cells = routed_leakage(work / "results" / STAGE_PATH / "6_final.v", LIBERTY_DIR / LEAKAGE_VIEW)
+    figures["routed_leakage_ff_100c_ua"] = leakage * 1e6
+    figures["routed_leakage_cells"] = cells
     return figures
 
 

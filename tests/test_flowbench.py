@@ -406,7 +406,7 @@ def test_garbled_or_missing_metrics_fail(tmp_path):
         flowbench.size_figures(tmp_path / "none.json")
 
 
-def test_whole_run_read_from_its_folders(tmp_path):
+def test_whole_run_read_from_its_folders(tmp_path, monkeypatch):
     logs = tmp_path / "logs" / flowbench.STAGE_PATH
     reports = tmp_path / "reports" / flowbench.STAGE_PATH
     logs.mkdir(parents=True)
@@ -423,7 +423,16 @@ def test_whole_run_read_from_its_folders(tmp_path):
         flowbench.read_run(tmp_path)
     (tmp_path / flowbench.GATE_FOLDER).mkdir()
     shutil.copy(CASES / "logic_locked_trace.json", tmp_path / flowbench.GATE_FOLDER / "results.json")
+    with pytest.raises(BenchError, match="routed netlist can't be read"):
+        flowbench.read_run(tmp_path)
+    results = tmp_path / "results" / flowbench.STAGE_PATH
+    results.mkdir(parents=True)
+    (results / "6_final.v").write_text(ROUTED)
+    (tmp_path / flowbench.LEAKAGE_VIEW).write_text(LEAKAGE_LIBERTY)
+    monkeypatch.setattr(flowbench, "LIBERTY_DIR", tmp_path)
     figures = flowbench.read_run(tmp_path)
+    assert figures["routed_leakage_ff_100c_ua"] == pytest.approx(0.005)
+    assert figures["routed_leakage_cells"] == 3
     assert figures["route_violations"] == 4
     assert figures["setup_slack_slow_ns"] == pytest.approx(-0.38)
     assert figures["power_mw"] == pytest.approx(0.34116)
@@ -434,6 +443,54 @@ def test_whole_run_read_from_its_folders(tmp_path):
     # the budget's figure is printed beside the RTL's
     names = list(figures)
     assert names.index("power_mw") == names.index("power_rtl_mw") + 1
+
+
+LEAKAGE_LIBERTY = """library ("test") {
+    leakage_power_unit : "1nW";
+    nom_voltage : 2.0;
+    cell ("sky130_fd_sc_hd__inv_1") {
+        cell_leakage_power : 2.0;
+    }
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        cell_leakage_power : 4.0;
+    }
+}
+"""
+
+ROUTED = """module ctrl(refi, lock);
+  input refi;
+  output lock;
+  sky130_fd_sc_hd__inv_1 _1_ (.A(refi), .Y(_0_));
+  sky130_fd_sc_hd__dfrtp_1 _2_ (.CLK(refi), .D(_0_), .Q(lock), .RESET_B(refi));
+  sky130_fd_sc_hd__dfrtp_1 _3_ (.CLK(refi), .D(_0_), .Q(x), .RESET_B(refi));
+  sky130_fd_sc_hd__fill_2 FILLER_0 ();
+  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();
+endmodule
+"""
+
+
+def test_routed_leakage_counts_every_cell_but_fill_and_taps(tmp_path):
+    (tmp_path / "view.lib").write_text(LEAKAGE_LIBERTY)
+    (tmp_path / "6_final.v").write_text(ROUTED)
+    current, cells = flowbench.routed_leakage(tmp_path / "6_final.v", tmp_path / "view.lib")
+    # (2 + 4 + 4) nW at 2 V
+    assert current == pytest.approx(5e-9, rel=1e-9)
+    assert cells == 3
+
+
+def test_routed_leakage_of_an_unknown_cell_or_a_missing_file_fails(tmp_path):
+    (tmp_path / "view.lib").write_text(LEAKAGE_LIBERTY)
+    (tmp_path / "6_final.v").write_text(ROUTED.replace("dfrtp_1 _3_", "dlclkp_1 _3_"))
+    with pytest.raises(BenchError, match="gives no leakage for sky130_fd_sc_hd__dlclkp_1"):
+        flowbench.routed_leakage(tmp_path / "6_final.v", tmp_path / "view.lib")
+    (tmp_path / "6_final.v").write_text(ROUTED.replace("endmodule", ""))
+    with pytest.raises(BenchError, match="no endmodule"):
+        flowbench.routed_leakage(tmp_path / "6_final.v", tmp_path / "view.lib")
+    with pytest.raises(BenchError, match="can't be read"):
+        flowbench.routed_leakage(tmp_path / "none.v", tmp_path / "view.lib")
+    (tmp_path / "6_final.v").write_text(ROUTED)
+    with pytest.raises(BenchError, match="Liberty view can't be read"):
+        flowbench.routed_leakage(tmp_path / "6_final.v", tmp_path / "none.lib")
 
 
 def test_failed_gate_level_run_fails_the_bench(tmp_path):

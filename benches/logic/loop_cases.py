@@ -25,8 +25,7 @@ CLK_TO_Q_PS = 150
 WINDOW_PS = MONITOR_WINDOW * PERIOD_PS
 
 # trace entries of the closed loop
-TIME, LOCK, PRESET, EN, BAND, RATIO, VCTRL, PD, C1, PDPH, REFI_RISE, STATE = range(12)
-STATE_PRESET = 0
+TIME, LOCK, PRESET, EN, BAND, RATIO, VCTRL, PD, C1, PDPH, REFI_RISE = range(11)
 PRESET_CYCLES = 16
 # A wake write is held for this many reference cycles, as a host that keeps
 # reg_write up for a few cycles would; each repeat restarts the sequence.
@@ -299,7 +298,6 @@ class ClosedLoop:
         en = int(dut.en.value)
         pd = int(dut.pd.value)
         pdph = int(dut.pdph.value)
-        state = int(dut.state.value)
         band = int(dut.band.value)
         ratio = divider_ratio(int(dut.n.value))
         if int(dut.reg_addr.value) == ADDR_STATUS:
@@ -310,7 +308,7 @@ class ClosedLoop:
         if self.loop is None:
             self.loop = self.model_class(self.params, band, ratio, t=time * 1e-12)
         self.trace.append((time, lock, preset, en, band, ratio, self.loop.vctrl, pd,
-                           self.loop.c1_voltage, pdph, refi_rise, state))
+                           self.loop.c1_voltage, pdph, refi_rise))
 
         end = time + HALF_PS
         references = [end * 1e-12] if end % PERIOD_PS == 0 and self.reference_present(end) else []
@@ -359,37 +357,30 @@ def locked_since(loop):
 
 
 def release_checks(loop, checks, since, what):
-    """The phase buffers' release against the preset state, in the first sequence after since.
+    """The phase buffers' release, read on the logic's outputs in the first sequence after since.
 
-    pdph must be high in every sample of the preset state and through the
-    half period after it, and must fall within one reference cycle of the
-    state's end, which comes PRESET_CYCLES cycles after the loop's release.
+    The sequence starts where rst_n rises or, on a wake by a write, where
+    preset rises. pdph must stay high for the PRESET_CYCLES cycles of the
+    preset state and fall within three cycles more, which is before the
+    search's first count window. The reset synchronizer's cycles take up to
+    two of the three.
     """
     entries = [entry for entry in loop.trace if entry[TIME] >= since]
-    first = next((i for i, entry in enumerate(entries) if entry[STATE] == STATE_PRESET), None)
-    if first is None:
-        checks.check(f"{what}: the preset state is entered", False)
+    resets = [end for end in (loop.release, loop.reset_low and loop.reset_low[1])
+              if end is not None and end >= since]
+    rises = [after[TIME] for before, after in zip(entries, entries[1:]) if after[PRESET] and not before[PRESET]]
+    start = min(resets) if resets else (rises[0] if rises else None)
+    if start is None:
+        checks.check(f"{what}: the sequence starts", False)
         return
-    end = next((i for i in range(first, len(entries)) if entries[i][STATE] != STATE_PRESET), None)
-    if end is None:
-        checks.check(f"{what}: the preset state ends", False)
-        return
-    preset_start, preset_end = entries[first][TIME], entries[end][TIME]
-    held = entries[first:end + 1]
+    released = next((entry[TIME] for entry in entries if entry[TIME] >= start and not entry[PDPH]), None)
+    held = all(entry[PDPH] for entry in entries if entry[TIME] < start)
     checks.check(f"{what}: the phase buffers held through the preset state",
-                 all(entry[PDPH] for entry in held))
-    released = next((entry[TIME] for entry in entries[end:] if not entry[PDPH]), None)
-    checks.check(f"{what}: the phase buffers released within a cycle of the preset state's end",
-                 released is not None and 0 < released - preset_end <= PERIOD_PS)
-    # The timer counts PRESET_CYCLES cycles. After a reset the samples also
-    # see the two cycles of the reset synchronizer, so the state can last
-    # up to two cycles more.
-    checks.figures[f"{what}_preset_ns"] = (preset_end - preset_start) / 1e3
-    checks.check(f"{what}: the preset state lasts at least {PRESET_CYCLES} reference cycles",
-                 PRESET_CYCLES * PERIOD_PS <= preset_end - preset_start
-                 <= (PRESET_CYCLES + 2) * PERIOD_PS)
+                 held and released is not None and released - start >= PRESET_CYCLES * PERIOD_PS)
+    checks.check(f"{what}: the phase buffers released within three cycles of the preset state's end",
+                 released is not None and released - start <= (PRESET_CYCLES + 3) * PERIOD_PS)
     if released is not None:
-        checks.figures[f"{what}_release_after_preset_ns"] = (released - preset_start) / 1e3
+        checks.figures[f"{what}_release_ns"] = (released - start) / 1e3
 
 
 async def buffer_release(dut, case):
