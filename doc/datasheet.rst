@@ -1021,10 +1021,15 @@ Benches
        kicks the converter's mirror gate
    * - spacing
      - the vco, its phase buffers, the divider and the lane loads at band 4
-       and vctrl = 0.918 V, one mismatch draw a
-       run, started from a snapshot of the settled cycle that holds each
-       phase buffer's coupled node and first output. The spacings are
-       averaged over three cycles
+       and vctrl = 0.918 V, one mismatch draw a run. A short run from the
+       snapshot of the settled cycle gives the draw's own ring cycle, which
+       is replayed into the draw's buffers alone for 16 cycles, and an
+       exponential fitted to their coupled nodes gives the settled bias. The
+       whole clock then starts from the ring's state and that bias, and the
+       spacings are averaged over three cycles. Each draw prints how far its
+       coupled nodes are read from their fitted settled bias
+       (``residue_mv``, at most 1.5 mV) and its spacings from theirs
+       (``residue_ps``)
    * - lock
      - the specification's two runs. The settling run holds the logic in
        Verilator through d_cosim, every control block on transistors and a

@@ -8,28 +8,72 @@ from pathlib import Path
 import numpy as np
 
 from essaline import rawfile, spice
-from essaline.measure import MeasureError, average, number, rising_edges, waveform
+from essaline.measure import MeasureError, average, cycle_means, number, rising_edges, samples, waveform
 from essaline.spice import BenchError
 
 DECK = Path("benches/spacing.sp")
+BUFFERS_DECK = Path("benches/spacing_buffers.sp")
 RECORD = "spacing.raw"
-VECTORS = ("v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(p0) v(p4) v(xvco.vring) "
-           "i(vdd) i(vlane)")
+RING_RECORD = "spacing_ring.raw"
+BUFFERS_RECORD = "spacing_buffers.raw"
+RING_TABLE = "spacing_ring.txt"
 PHASES = 8
+VECTORS = ("v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(p0) v(p4) v(xvco.vring) "
+           "i(vdd) i(vlane) " + " ".join(f"v(xclock.xph{k}.a)" for k in range(PHASES)))
+RING_NODES = [f"p{k}" for k in range(PHASES)] + ["xvco.vring"]
 
-# The deck starts from a snapshot of the settled cycle. The first three ph0
-# edges are left for settling and the spacings are averaged over the three
-# whole cycles after them. STOP holds those at periods up to 1.33 ns (750 MHz),
-# since the first edge comes near 0.42 of a period, and a slower draw is run
-# again with a record to fit.
+# Each draw takes three runs, so that it is read once the phase buffers'
+# bias has settled without 60 ns more of the whole clock (the bias time
+# constant is 8 to 15 ns over the corners). The ring run starts the whole clock from the
+# snapshot and gives the draw's own ring cycle and a handover instant in it.
+# The buffers run replays that cycle into the draw's buffers alone for
+# BUFFER_CYCLES cycles, and an exponential fitted to the coupled nodes'
+# cycle means gives their settled bias. The read run starts the whole clock
+# from the ring's state and those biases at the handover instant.
+#
+# The buffers alone settle within about 0.7 mV of the bias that they take in
+# the whole clock, even on the whole clock's own settled cycle, and a coupled
+# node 1 mV off moves its buffer's edge by about 0.25 ps. The read run fits
+# the settling that is left, and its figures say how far the read is from it.
+RING_STOP = 4.4e-9
+BUFFER_CYCLES = 16
+RAIL_MARGIN = 0.2
+TAU_GRID = np.geomspace(1e-9, 100e-9, 300)
+SETTLED_MOVE = 20e-6
+
+# The table holds a point every 5 ps at 800 MHz, the runs' largest step.
+TABLE_POINTS = 250
+
+# The read run's first three ph0 edges are left for the ring and the divider
+# to settle from the handover, and the spacings are averaged over the three
+# whole cycles after them. STOP holds those at periods up to 1.33 ns
+# (750 MHz), since the first edge comes near 0.42 of a period, and a slower
+# draw is run again with a record to fit.
 SETTLE_CYCLES = 3
 MIN_CYCLES = 3
 STOP = 8.6e-9
-SETTLE_PS = 1.0
+RESIDUE_MV = 1.5
+
+
+def waveforms(t, values, name, count=PHASES):
+    """t and each of values as checked waveforms; there must be count of them."""
+    if len(values) != count:
+        raise MeasureError(f"{len(values)} of {name} given, {count} are needed")
+    checked = []
+    for k, v in enumerate(values):
+        t, v = waveform(t, v, f"{name} {k}")
+        checked.append(v)
+    return t, checked
 
 
 def cycle_errors(t, phases, threshold, start):
-    """Error of each adjacent spacing against T/8 in every whole cycle, in seconds, and the period T.
+    """Error of each adjacent spacing against T/8 in every whole cycle, in seconds, and the period T."""
+    errors, period, _ = timed_cycle_errors(t, phases, threshold, start)
+    return errors, period
+
+
+def timed_cycle_errors(t, phases, threshold, start):
+    """cycle_errors with the time at which each cycle starts.
 
     Row i holds cycle i and column k the spacing from ph[k] to ph[k+1], with
     column 7 the spacing from ph[7] to the next edge of ph[0]. Each cycle starts
@@ -38,14 +82,10 @@ def cycle_errors(t, phases, threshold, start):
     shows up as a large error instead of being reordered. T is the mean period
     of ph[0] after start.
     """
-    if len(phases) != PHASES:
-        raise MeasureError(f"{len(phases)} phases given, {PHASES} are needed")
+    t, phases = waveforms(t, phases, "phases")
     threshold = number("threshold", threshold)
     start = number("start", start)
-    edges = []
-    for k, v in enumerate(phases):
-        t, v = waveform(t, v, f"ph{k}")
-        edges.append(rising_edges(t, v, threshold))
+    edges = [rising_edges(t, v, threshold) for v in phases]
 
     reference = edges[0][edges[0] >= start]
     if len(reference) < MIN_CYCLES + 1:
@@ -68,7 +108,7 @@ def cycle_errors(t, phases, threshold, start):
     delays[PHASES] = reference[1:cycles + 1] - reference[:cycles]
 
     spacings = np.diff(delays, axis=0).T
-    return spacings - period / PHASES, period
+    return spacings - period / PHASES, period, reference[:cycles]
 
 
 def spacing_errors(t, phases, threshold, start):
@@ -77,27 +117,100 @@ def spacing_errors(t, phases, threshold, start):
     return errors.mean(axis=0), period
 
 
-def figures(t, phases, threshold, start, settle_ps=SETTLE_PS):
+def exponential_fit(x, y, taus=TAU_GRID):
+    """Final values, amplitudes and the one time constant of y = final + amplitude exp(-x/tau).
+
+    y holds a column for each series, and the columns share tau, which is
+    taken from taus and refined around the best. Series that all move less
+    than SETTLED_MOVE have no time constant to find, and keep whichever fits.
+    """
+    x = samples("fit times", x)
+    y = np.asarray(y, dtype=float)
+    if y.ndim == 1:
+        y = y[:, np.newaxis]
+    if y.ndim != 2 or len(y) != len(x) or len(x) < 4:
+        raise MeasureError(f"{len(x)} times and values of shape {y.shape} to fit, at least 4 of each are needed")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("the fitted values hold NaN or infinite values")
+
+    def fit(tau):
+        design = np.column_stack((np.ones_like(x), np.exp(-(x - x[0]) / tau)))
+        solution, *_ = np.linalg.lstsq(design, y, rcond=None)
+        return float(np.sum((design @ solution - y) ** 2)), solution
+
+    residuals = [fit(tau)[0] for tau in taus]
+    best = int(np.argmin(residuals))
+    if best in (0, len(taus) - 1):
+        if np.max(np.ptp(y, axis=0)) > SETTLED_MOVE:
+            raise MeasureError("the settling has no time constant inside the fitted range")
+        tau = float(taus[best])
+    else:
+        fine = np.geomspace(taus[best - 1], taus[best + 1], 101)
+        tau = float(fine[int(np.argmin([fit(value)[0] for value in fine]))])
+    _, (final, amplitude) = fit(tau)
+    return final, amplitude * np.exp(x[0] / tau), tau
+
+
+def settle_residues(values, times, tau, read=None):
+    """Mean of each column over the cycles read less its fitted final value.
+
+    values holds a row a cycle, as from cycle_errors, and times the cycles'
+    times. Each column is fitted with final + b exp(-t/tau) at the given tau,
+    and read (every cycle unless given) marks the cycles that are averaged.
+    """
+    values = np.asarray(values, dtype=float)
+    times = samples("cycle times", times)
+    tau = number("tau", tau)
+    if values.ndim != 2 or len(values) != len(times) or len(times) < 3:
+        raise MeasureError(f"{len(times)} cycle times for values of shape {values.shape}, "
+                           "at least 3 cycles are needed")
+    if not np.all(np.isfinite(values)) or tau <= 0:
+        raise MeasureError("the values or the time constant are not finite and positive")
+    read = np.ones(len(times), dtype=bool) if read is None else np.asarray(read, dtype=bool)
+    design = np.column_stack((np.ones_like(times), np.exp(-(times - times[0]) / tau)))
+    solution, *_ = np.linalg.lstsq(design, values, rcond=None)
+    return values[read].mean(axis=0) - solution[0]
+
+
+def figures(t, phases, threshold, start, tau):
     """error_ps, the worst |spacing - T/8|, with rms_ps of the eight errors, the period and frequency.
 
-    settle_ps is the largest change of a spacing from the first whole cycle to
-    the last. A record in which it exceeds the given bound has not settled,
-    so its mean would not be the draw's own spacing, and MeasureError is raised.
+    residue_ps is the spacing farthest from the final value of its
+    exponential fit (settle_residues at the buffers' time constant tau),
+    signed as the read less the final value. It is fitted to the few cycles
+    read, so it carries a few hundredths of a ps of the cycles' own scatter.
     """
-    errors, period = cycle_errors(t, phases, threshold, start)
+    errors, period, times = timed_cycle_errors(t, phases, threshold, start)
     mean = errors.mean(axis=0)
-    settle = float(np.max(np.abs(errors[-1] - errors[0])) * 1e12)
-    if settle > number("settle bound", settle_ps):
-        raise MeasureError(f"a spacing moves {settle:.3g} ps over the record, more than {settle_ps:g} ps, "
-                           "so the ring has not settled")
+    residues = settle_residues(errors, times, tau) * 1e12
+    worst = int(np.argmax(np.abs(residues)))
     return {
         "error_ps": float(np.max(np.abs(mean)) * 1e12),
         "rms_ps": float(np.sqrt(np.mean(mean ** 2)) * 1e12),
         "period_ps": float(period * 1e12),
         "freq_mhz": float(1e-6 / period),
-        "settle_ps": settle,
+        "residue_ps": float(residues[worst]),
         "cycles": len(errors),
     }
+
+
+def bias_residues(t, coupled, edges, start, tau):
+    """Mean of each coupled node over the cycles read less its fitted final value, in volts.
+
+    edges are ph0's rising edges. The cycle means from the second edge on
+    are fitted with final + b exp(-t/tau), and the mean is taken over the
+    cycles that start at or after start.
+    """
+    t, coupled = waveforms(t, coupled, "coupled nodes")
+    edges = np.asarray(edges, dtype=float)[1:]
+    means = []
+    for a in coupled:
+        centres, cycle = cycle_means(t, a, edges)
+        means.append(cycle)
+    read = edges[:-1] >= number("start", start)
+    if np.count_nonzero(read) < 1:
+        raise MeasureError("no whole cycle of the coupled nodes is read")
+    return settle_residues(np.column_stack(means), centres, tau, read)
 
 
 def duty_range(t, phases, threshold, start):
@@ -166,16 +279,29 @@ def mismatch_flag(header):
     return int(found[0])
 
 
-def record_figures(record, vdd):
+def record_figures(record, vdd, tau, residue_mv=RESIDUE_MV):
+    """The read run's figures. residue_mv is the coupled node read farthest from its fitted settled bias.
+
+    A read in which it exceeds the given bound was taken before the buffers'
+    bias settled, so its spacings would not be the draw's own, and
+    MeasureError is raised.
+    """
     try:
         t = record["time"]
         phases = [record[f"v(ph{k})"] for k in range(PHASES)]
+        coupled = [record[f"v(xclock.xph{k}.a)"] for k in range(PHASES)]
         currents = {name: record[name] for name in ("i(vdd)", "i(vlane)")}
     except KeyError as error:
         raise MeasureError(f"the record lacks {error}") from None
     threshold = vdd / 2
     start = measured_start(t, phases[0], threshold)
-    results = figures(t, phases, threshold, start)
+    results = figures(t, phases, threshold, start, tau)
+    residues = bias_residues(t, coupled, rising_edges(t, phases[0], threshold), start, tau) * 1e3
+    worst = int(np.argmax(np.abs(residues)))
+    if abs(residues[worst]) > number("residue bound", residue_mv):
+        raise MeasureError(f"xph{worst}'s coupled node is read {residues[worst]:.3g} mV from its fitted "
+                           f"settled bias, more than {residue_mv:g} mV, so the buffers have not settled")
+    results["residue_mv"] = float(residues[worst])
     low, high = duty_range(t, phases, threshold, start)
     results["duty_min_pct"] = low
     results["duty_max_pct"] = high
@@ -185,42 +311,179 @@ def record_figures(record, vdd):
     return results
 
 
-def deck(top, stop=STOP, root=spice.ROOT):
+# handover from the ring run to the buffers run and the read run
+
+def ring_period(t, ph0, threshold):
+    """Mean period of ph0 over its rising edges after the first, which the start from the snapshot may move."""
+    edges = rising_edges(t, ph0, threshold)
+    if len(edges) < 3:
+        raise MeasureError(f"ph0 has {len(edges)} rising edges in the ring run, 3 are needed")
+    return float((edges[-1] - edges[1]) / (len(edges) - 2))
+
+
+def handover_time(t, firsts, vdd, period):
+    """The instant in the record's last period at which every buffer's b is farthest from mid-rail, with b0 low.
+
+    firsts holds each buffer's first inverter output b. As in the snapshot,
+    every b must be within RAIL_MARGIN of a rail there, and b0 low keeps the
+    divider's clock low at the operating point.
+    """
+    t, levels = waveforms(t, firsts, "first outputs")
+    vdd = number("vdd", vdd)
+    period = number("period", period)
+    if period <= 0 or t[-1] - period < t[0]:
+        raise MeasureError("the ring run is shorter than one period")
+    times = np.linspace(t[-1] - period, t[-1], 1001)
+    levels = np.array([np.interp(times, t, v) for v in levels])
+    distance = np.min(np.abs(levels - vdd / 2), axis=0)
+    distance[levels[0] > vdd / 2] = -np.inf
+    best = int(np.argmax(distance))
+    if distance[best] < vdd / 2 - RAIL_MARGIN:
+        raise MeasureError(f"no instant in the ring run's last period has every b within {RAIL_MARGIN} V "
+                           "of a rail and b0 low")
+    return float(times[best])
+
+
+def ring_table(t, ring, handover, period, cycles, points=TABLE_POINTS):
+    """The ring's cycle that ends at handover, repeated for the given cycles and one more.
+
+    A row for each time point, with the time from 0 and then each ring node.
+    The table is laid out backwards from the end of the given cycles, so its
+    first row and the row at cycles periods both hold the ring's state at
+    handover. The cycle after that keeps the source from running off the
+    table's end at the run's last point, where it would drop the ring nodes.
+    """
+    t, nodes = waveforms(t, ring, "ring nodes")
+    handover = number("handover", handover)
+    period = number("period", period)
+    if period <= 0 or handover - period < t[0] or handover > t[-1]:
+        raise MeasureError("the ring's cycle before the handover is not inside the ring run")
+    index = np.arange((cycles + 1) * points + 1)
+    back = ((cycles * points - index) % points) * period / points
+    return np.column_stack([index * period / points] + [np.interp(handover - back, t, v) for v in nodes])
+
+
+def settled_bias(t, coupled, period, cycles):
+    """Each coupled node's handover value: its value at the end of the buffers run, less the fitted settling left there.
+
+    The cycle means of the nodes after the first cycle are fitted together
+    with exponential_fit. Returns the handover values, the settling that the
+    fit leaves at the end of the run (the buffers run's residue) and the time
+    constant.
+    """
+    period = number("period", period)
+    edges = np.arange(cycles + 1) * period
+    t, coupled = waveforms(t, coupled, "coupled nodes")
+    if t[-1] < edges[-1] * (1 - 1e-6):
+        raise MeasureError(f"the buffers run ends at {t[-1]:.4g} s, before its {cycles} cycles")
+    ends, means = [], []
+    for a in coupled:
+        centres, cycle = cycle_means(t, a, np.minimum(edges, t[-1]))
+        ends.append(a[-1])
+        means.append(cycle[1:])
+    _, amplitudes, tau = exponential_fit(centres[1:], np.column_stack(means))
+    offsets = amplitudes * np.exp(-t[-1] / tau)
+    return [float(end - offset) for end, offset in zip(ends, offsets)], [float(offset) for offset in offsets], tau
+
+
+def ic_lines(voltages):
+    """.ic lines that set the given nodes, four to a line."""
+    items = [f"v({node})={value:.6f}" for node, value in voltages.items()]
+    return "\n".join(".ic " + " ".join(items[index:index + 4]) for index in range(0, len(items), 4))
+
+
+# decks
+
+def ring_deck(top, stop=RING_STOP, root=spice.ROOT):
+    nodes = [f"v({node})" for node in RING_NODES]
+    nodes += [f"v(xclock.xph{k}.{node})" for k in range(PHASES) for node in "ab"]
     control = f"""tran 2p {stop:.4g} 0 5p
-write {RECORD} {VECTORS}
+write {RING_RECORD} v(ph0) {" ".join(nodes)}
 rusage all"""
     return spice.compose(DECK, top, "", control, root)
 
 
-def simulate(corner, stop):
-    spice.clear(corner.folder, RECORD)
-    log = corner.run("spacing", deck(corner.top, stop))
-    return rawfile.read(corner.folder / RECORD), log
+def buffers_deck(stop, start, root=spice.ROOT):
+    nodes = " ".join(f"v(xph{k}.{node})" for k in range(PHASES) for node in "ab")
+    control = f"""tran 2p {stop:.9e} 0 5p
+write {BUFFERS_RECORD} {nodes}
+rusage all"""
+    return spice.compose(BUFFERS_DECK, None, ic_lines(start), control, root)
+
+
+def deck(top, stop=STOP, start=None, root=spice.ROOT):
+    control = f"""tran 2p {stop:.4g} 0 5p
+write {RECORD} {VECTORS}
+rusage all"""
+    return spice.compose(DECK, top, ic_lines(start or {}), control, root)
+
+
+def simulate(corner, name, body, record):
+    spice.clear(corner.folder, record)
+    log = corner.run(name, body)
+    return rawfile.read(corner.folder / record), log
+
+
+def columns(record, names):
+    try:
+        return [record[name] for name in names]
+    except KeyError as error:
+        raise MeasureError(f"the record lacks {error}") from None
+
+
+def handover(corner):
+    """The read run's initial conditions, from the ring run and the buffers run; with the buffers' fits and the runs' logs."""
+    ring, ring_log = simulate(corner, "spacing_ring", ring_deck(corner.top), RING_RECORD)
+    t, ph0 = columns(ring, ["time", "v(ph0)"])
+    nodes = columns(ring, [f"v({node})" for node in RING_NODES])
+    coupled = columns(ring, [f"v(xclock.xph{k}.a)" for k in range(PHASES)])
+    firsts = columns(ring, [f"v(xclock.xph{k}.b)" for k in range(PHASES)])
+    period = ring_period(t, ph0, corner.vdd / 2)
+    instant = handover_time(t, firsts, corner.vdd, period)
+
+    table = ring_table(t, nodes[:PHASES], instant, period, BUFFER_CYCLES)
+    np.savetxt(corner.folder / RING_TABLE, table, fmt="%.9e")
+    start = {f"xph{k}.a": float(np.interp(instant, t, coupled[k])) for k in range(PHASES)}
+    start.update({f"xph{k}.b": float(np.interp(instant, t, firsts[k])) for k in range(PHASES)})
+    buffers, buffers_log = simulate(corner, "spacing_buffers", buffers_deck(BUFFER_CYCLES * period, start),
+                                    BUFFERS_RECORD)
+    t_buffers = columns(buffers, ["time"])[0]
+    bias, offsets, tau = settled_bias(t_buffers, columns(buffers, [f"v(xph{k}.a)" for k in range(PHASES)]),
+                                       period, BUFFER_CYCLES)
+    ends = [float(b[-1]) for b in columns(buffers, [f"v(xph{k}.b)" for k in range(PHASES)])]
+    if max(min(abs(end), abs(corner.vdd - end)) for end in ends) > RAIL_MARGIN:
+        raise MeasureError("the buffers run ends with a b away from the rails, so its end is not the handover's phase")
+
+    initial = {node: float(np.interp(instant, t, v)) for node, v in zip(RING_NODES, nodes)}
+    initial.update({f"xclock.xph{k}.a": bias[k] for k in range(PHASES)})
+    initial.update({f"xclock.xph{k}.b": ends[k] for k in range(PHASES)})
+    return initial, offsets, tau, [ring_log, buffers_log]
 
 
 def run(corner):
-    """Simulate the corner's draw and measure it; the figures, with the vco's device counts.
+    """Simulate the corner's draw and measure it once its buffers' bias has settled; the figures, with the vco's device counts.
 
     mismatch is 0 in the nominal run, so its error_ps and freq_mhz are the
-    nominal figures. A draw too slow for STOP is run once more with the record
-    that its own period needs.
+    nominal figures. A draw too slow for STOP is read once more with the
+    record that its own period needs.
     """
     mismatch = mismatch_flag(corner.header)
-    record, log = simulate(corner, STOP)
-    analysis, points = spice.cpu_seconds(log)
-    try:
-        longer = needed_stop(record["time"], record["v(ph0)"], corner.vdd / 2)
-    except KeyError as error:
-        raise MeasureError(f"the record lacks {error}") from None
+    initial, offsets, tau, logs = handover(corner)
+    record, log = simulate(corner, "spacing", deck(corner.top, STOP, initial), RECORD)
+    logs.append(log)
+    longer = needed_stop(*columns(record, ["time", "v(ph0)"]), corner.vdd / 2)
     if longer is not None:
-        record, log = simulate(corner, longer)
-        more_analysis, more_points = spice.cpu_seconds(log)
-        analysis += more_analysis
-        points += more_points
-    results = {"mismatch": mismatch, **record_figures(record, corner.vdd)}
+        record, log = simulate(corner, "spacing", deck(corner.top, longer, initial), RECORD)
+        logs.append(log)
+    results = {"mismatch": mismatch, **record_figures(record, corner.vdd, tau)}
+    worst = int(np.argmax(np.abs(offsets)))
+    results["buffers_residue_mv"] = offsets[worst] * 1e3
+    results["bias_tau_ns"] = tau * 1e9
     results["stop_ns"] = (longer or STOP) * 1e9
-    results["analysis_s"] = analysis
-    results["points"] = points
+    usage = [spice.cpu_seconds(text) for text in logs]
+    results["buffers_s"] = usage[1][0]
+    results["analysis_s"] = sum(seconds for seconds, _ in usage)
+    results["points"] = sum(points for _, points in usage)
     before, after = corner.merged.get("vco", (0, 0))
     results["vco_devices"] = after
     results["vco_devices_unmerged"] = before
