@@ -9,8 +9,11 @@ vdd vdd 0 {vdd}
 * refbuf loads: the pfd and sampler clock inputs (about 13 fF), 20 fF of logic
 * entry and 5 fF of wire, as a capacitor because dynamic gates held at
 * mid-rail stall the operating point
+* With its input held near mid-rail, the gate's enable latch is bistable,
+* so its enable is held open, as it is whenever the loop runs.
 vin_rb1 in_rb1 0 dc 0 ac 1
 xrb1 in_rb1 refi_rb1 vdd vdd 0 refbuf
+ven_rb1 xrb1.en 0 {vdd}
 cload_rb1 refi_rb1 0 38f
 xrb2 0 refi_rb2 vdd vdd 0 refbuf
 vin_rb2 xrb2.mid 0 dc 0 ac 1
