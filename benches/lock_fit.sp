@@ -4,10 +4,12 @@
 .include ../cells/essaline.sp
 .include lock_loads.sp
 
-.param band=7 vc=0.9
+* vctrl steps by {step} at {tstep}, for the input capacitance. The default
+* tstep lies past every run's end, so the fit points see a flat vctrl.
+.param band=7 vc=0.9 step=0.01 tstep=1
 
 vdd vdd 0 {vdd}
-vc vctrl 0 {vc} ac 1
+vc vctrl 0 pulse({vc} {vc+step} {tstep} 20p 20p 1 2)
 vband2 band2 0 {vdd*floor(band/4)}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}

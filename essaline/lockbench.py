@@ -38,6 +38,11 @@ CURVE_SETTLE = 26e-9
 KCCO_SETTLE = 36e-9
 # record of band 7 at least 4 cycles; slower bands record longer
 RECORD = 6e-9
+# A point with fewer than 3 ring edges in its record is run again with a
+# record this much longer, and only that point, so the others keep their
+# figures. Band 7 at the curve's low end runs near 440 MHz at ss, 1.71 V,
+# -40 C, 2 edges in its 6 ns.
+SLOW_FACTOR = 3
 # A searched band's curve: the preset, a first guess of its lock point from
 # K_CCO over f near it, and CURVE_SPAN either side of the preset. The pump's
 # first pulse when the loop closes moves vctrl by up to I_cp R1, about
@@ -46,7 +51,19 @@ RELATIVE_SLOPE = 1.8
 CURVE_MIN_STEP = 0.01
 CURVE_SPAN = 0.12
 KCCO_SPAN = 0.02
-INPUT_FREQUENCY = 1e6
+
+# vctrl's input capacitance is the charge the vctrl source delivers across a
+# small step with the ring running, over whole ring cycles. That is the load
+# the loop filter sees, the converter averaged over the ring's cycles. An AC
+# run would need a DC state of the running ring, which ngspice does not find
+# at ss, 1.71 V, -40 C, and the vco has no hold to stop it. The share of the
+# charge that goes through vpb settles with the converter's pole, so it is
+# read 36 ns after the step. The stepped run keeps to 5 ps steps, because at
+# 20 ps it reads 1 % low at tt.
+INPUT_STEP = 0.01
+INPUT_STEP_AT = 40e-9
+INPUT_AFTER = 36e-9
+INPUT_STOP = 80e-9
 
 # The stand-in's tables run on past the fit by this much, on the end slopes.
 EXTENSION = 0.3
@@ -124,22 +141,25 @@ def preset_level(corner):
     return level
 
 
-def record_length(band):
-    return RECORD * 15 / (8 + band)
+def record_length(band, slow=False):
+    return RECORD * 15 / (8 + band) * (SLOW_FACTOR if slow else 1)
 
 
-def fit_control(points, prefix, settle, input_at=None):
-    """Control lines of a fit run: one transient for each (band, vctrl), and with input_at an AC run there."""
+def fit_control(points, prefix, settle, input_at=None, slow=False):
+    """Control lines of a fit run: one transient for each (band, vctrl), and with input_at a stepped one there.
+
+    The stepped run keeps the band of the last point.
+    """
     lines = []
     for index, (band, vctrl) in enumerate(points):
         lines += [f"alterparam band={band}", f"alterparam vc={vctrl:.6g}", "reset",
-                  f"tran 5p {settle + record_length(band):.6g} 0 20p",
+                  f"tran 5p {settle + record_length(band, slow):.6g} 0 20p",
                   f"wrdata {prefix}_{index}.txt v(p0) v(p4) i(vsense)"]
     if input_at is not None:
-        lines += [f"alterparam vc={input_at:.6g}", "reset",
-                  f"ac lin 1 {INPUT_FREQUENCY:g} {INPUT_FREQUENCY:g}",
-                  f"let input = -imag(i(vc))/(2*pi*{INPUT_FREQUENCY:g})",
-                  f"wrdata {prefix}_input.txt input"]
+        lines += [f"alterparam vc={input_at:.6g}", f"alterparam step={INPUT_STEP:g}",
+                  f"alterparam tstep={INPUT_STEP_AT:g}", "reset",
+                  f"tran 5p {INPUT_STOP:g} 0 5p",
+                  f"wrdata {prefix}_input.txt v(p0) v(p4) v(vctrl) i(vc)"]
     return lines
 
 
@@ -148,7 +168,30 @@ def fit_run(corner, prefix, points, settle, input_at=None):
     clear(corner.folder, f"{prefix}_*.txt")
     before = children_cpu()
     run_deck(corner, prefix, "lock_fit.sp", control=fit_control(points, prefix, settle, input_at))
+    slow = short_records(corner.folder, len(points), settle, prefix)
+    if slow:
+        run_deck(corner, f"{prefix}_slow", "lock_fit.sp",
+                 control=fit_control([points[index] for index in slow], f"{prefix}_slow", settle, slow=True))
+        for rerun, index in enumerate(slow):
+            (corner.folder / f"{prefix}_slow_{rerun}.txt").replace(corner.folder / f"{prefix}_{index}.txt")
     return read_fit_points(corner.folder, points, settle, prefix), children_cpu() - before
+
+
+def short_records(folder, count, settle, prefix):
+    """Indices of the fit points whose record holds fewer than 3 ring edges after settle.
+
+    A record that can't be read is left to read_fit_points, which names it.
+    """
+    short = []
+    for index in range(count):
+        try:
+            data = np.loadtxt(Path(folder) / f"{prefix}_{index}.txt", ndmin=2)
+            edges = measure.rising_edges(data[:, 0], data[:, 1] - data[:, 3], 0.0)
+        except (OSError, ValueError, IndexError, measure.MeasureError):
+            continue
+        if np.count_nonzero(edges >= settle) < 3:
+            short.append(index)
+    return short
 
 
 def read_fit_points(folder, points, settle, prefix="fit"):
@@ -173,16 +216,31 @@ def read_fit_points(folder, points, settle, prefix="fit"):
 
 
 def read_input_capacitance(folder, prefix="fit"):
-    """vctrl's input capacitance in farads from the fit's AC run."""
+    """vctrl's input capacitance in farads from the fit's stepped run."""
     path = Path(folder) / f"{prefix}_input.txt"
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"the input capacitance can't be read: {error}") from error
-    if data.shape != (1, 2) or not np.isfinite(data[0, 1]):
-        raise BenchError(f"the input capacitance record is garbled: {data.tolist()}")
-    capacitance = float(data[0, 1])
-    if not 0 < capacitance < 1e-9:
+    if data.shape[1] != 8 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"the input capacitance record is garbled: {data.shape[1]} columns, {len(data)} rows")
+    t, p0, p4, vctrl, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    edges = measure.rising_edges(t, p0 - p4, 0.0)
+    before = edges[edges < INPUT_STEP_AT]
+    after = edges[edges >= INPUT_STEP_AT + INPUT_AFTER]
+    if len(before) < 3 or len(after) < 2:
+        raise BenchError(f"the input capacitance run has {len(before)} ring edges before the step "
+                         f"and {len(after)} at its end, 3 and 2 are needed")
+
+    # step read off the record, so a run that did not step fails
+    step = measure.average(t, vctrl, after[-2], after[-1]) - measure.average(t, vctrl, before[-3], before[-1])
+    if abs(step / INPUT_STEP - 1) > 0.01:
+        raise BenchError(f"vctrl stepped by {step:.4g} V in the input capacitance run, not {INPUT_STEP:g} V")
+    try:
+        capacitance = measure.step_charge_capacitance(t, current, edges, INPUT_STEP_AT, step, after=INPUT_AFTER)
+    except measure.MeasureError as error:
+        raise BenchError(f"the input capacitance can't be measured: {error}") from error
+    if not capacitance < 1e-9:
         raise BenchError(f"vctrl's input capacitance of {capacitance:.6g} F is not a capacitance")
     return capacitance
 

@@ -77,9 +77,9 @@ def test_fit_control_runs_each_point_for_its_settle_and_record():
                          "wrdata search_0.txt v(p0) v(p4) i(vsense)"]
     # band 0 runs slower, so it records 15/8 as long as band 7
     assert lines[8] == "tran 5p 3.125e-08 0 20p"
-    assert lines[10:12] == ["alterparam vc=0.889", "reset"]
-    assert lines[-1] == "wrdata search_input.txt input"
-    assert not any(line.startswith("ac ") for line in lockbench.fit_control([(7, 0.9)], "kcco", 26e-9))
+    assert lines[10:] == ["alterparam vc=0.889", "alterparam step=0.01", "alterparam tstep=4e-08", "reset",
+                          "tran 5p 8e-08 0 5p", "wrdata search_input.txt v(p0) v(p4) v(vctrl) i(vc)"]
+    assert not any("step" in line for line in lockbench.fit_control([(7, 0.9)], "kcco", 26e-9))
 
 
 def fit_rows(voltages=(0.8, 0.9, 1.2), bands=range(8)):
@@ -334,15 +334,101 @@ def test_fit_record_garbled_missing_or_still_fails(tmp_path):
         lockbench.read_fit_points(tmp_path, [(0, 0.7)], 8e-9)
 
 
-def test_input_capacitance_from_the_ac_record(tmp_path):
-    (tmp_path / "fit_input.txt").write_text(" 1.000000000000000e+06  6.250000000000000e-13\n")
-    assert lockbench.read_input_capacitance(tmp_path) == pytest.approx(0.625e-12)
+class FitCorner:
+    """A corner whose fit runs write a record for each point, at its frequency and with its own current.
+
+    Points under 400 MHz come out short in the plain run, and the slow run must ask for them again, in order.
+    """
+
+    def __init__(self, folder, frequencies):
+        self.folder, self.frequencies, self.runs = folder, frequencies, []
+
+    def run(self, name, body):
+        self.runs.append(name)
+        rerun = name.endswith("_slow")
+        lines = body.splitlines()
+        stops = [float(line.split()[2]) for line in lines if line.startswith("tran")]
+        records = [line.split()[1] for line in lines if line.startswith("wrdata")]
+        for index, (record, stop) in enumerate(zip(records, stops)):
+            point = self.slow[index] if rerun else index
+            fit_record(self.folder / record, self.frequencies[point], 1e-6 * (point + 1), stop)
+        if not rerun:
+            self.slow = [index for index, f in enumerate(self.frequencies) if f < 400e6]
+        return ""
 
 
-@pytest.mark.parametrize("text", [None, "", "1e6\n", "1e6 -6e-13\n", "1e6 nan\n", "1e6 6e-13\n2e6 6e-13\n"])
-def test_input_capacitance_missing_garbled_or_negative_fails(tmp_path, text):
+def test_a_fit_point_with_a_short_record_is_run_again_alone_with_a_longer_one(tmp_path):
+    corner = FitCorner(tmp_path, [800e6, 300e6, 700e6, 320e6])
+    points = [(7, 0.95), (7, 0.73), (6, 0.9), (6, 0.73)]
+    rows, _ = lockbench.fit_run(corner, "curve", points, 26e-9)
+    assert corner.runs == ["curve", "curve_slow"]
+    assert [row[:2] for row in rows] == points
+    assert [row[2] for row in rows] == pytest.approx([800e6, 300e6, 700e6, 320e6], rel=1e-3)
+    assert [row[3] for row in rows] == pytest.approx([1e-6, 2e-6, 3e-6, 4e-6])
+
+
+def test_a_stopped_ring_fails_after_its_longer_run(tmp_path):
+    corner = FitCorner(tmp_path, [800e6, 0.0])
+    with pytest.raises(BenchError, match="does not oscillate"):
+        lockbench.fit_run(corner, "curve", [(7, 0.95), (7, 0.6)], 26e-9)
+    assert corner.runs == ["curve", "curve_slow"]
+
+
+def test_a_fit_run_without_short_records_runs_once(tmp_path):
+    corner = FitCorner(tmp_path, [800e6, 700e6])
+    lockbench.fit_run(corner, "kcco", [(7, 0.9), (6, 0.9)], 36e-9)
+    assert corner.runs == ["kcco"]
+
+
+def test_the_slow_run_records_three_times_as_long():
+    lines = lockbench.fit_control([(7, 0.73)], "curve_slow", 26e-9, slow=True)
+    assert lines[3] == "tran 5p 4.4e-08 0 20p"
+
+
+RING = 1.1e-9
+
+
+def input_record(path, fast=0.1e-12, slow=0.05e-12, step=0.01, sign=1.0, leak=20e-12, stop=80e-9):
+    """Stepped run of a vctrl load: fast is charged at the step, slow with a 5 ns pole, under the ring's kickback."""
+    t = np.arange(0, stop, 5e-12)
+    at = lockbench.INPUT_STEP_AT
+    rise = np.clip((t - at) / 20e-12, 0, 1)
+    settled = np.where(t > at, 1 - np.exp(-(t - at) / 5e-9), 0.0)
+    vctrl = 0.853 + step * rise
+    charge = fast * step * rise + slow * step * settled
+    delivered = np.gradient(charge, t) + leak + 3e-6 * np.sin(2 * np.pi * t / RING)
+    p0 = np.sin(2 * np.pi * t / RING)
+    np.savetxt(path, np.column_stack([t, p0, t, -p0, t, vctrl, t, -sign * delivered]))
+
+
+def test_input_capacitance_from_the_stepped_record(tmp_path):
+    input_record(tmp_path / "fit_input.txt")
+    assert lockbench.read_input_capacitance(tmp_path) == pytest.approx(0.15e-12, rel=0.01)
+    input_record(tmp_path / "fit_input.txt", fast=0.3e-12, slow=0.0)
+    assert lockbench.read_input_capacitance(tmp_path) == pytest.approx(0.3e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("record", [{"sign": -1.0}, {"step": 0.0}, {"step": 0.02}, {"stop": 70e-9}])
+def test_input_capacitance_reversed_unstepped_or_short_fails(tmp_path, record):
+    input_record(tmp_path / "fit_input.txt", **record)
+    with pytest.raises(BenchError):
+        lockbench.read_input_capacitance(tmp_path)
+
+
+@pytest.mark.parametrize("text", [None, "", "1e6 6e-13\n", "".join(f"{k}e-9 0 {k}e-9 0 {k}e-9 0.85 {k}e-9 nan\n"
+                                                                    for k in range(80))])
+def test_input_capacitance_missing_or_garbled_fails(tmp_path, text):
     if text is not None:
         (tmp_path / "fit_input.txt").write_text(text)
+    with pytest.raises(BenchError):
+        lockbench.read_input_capacitance(tmp_path)
+
+
+def test_input_capacitance_without_a_running_ring_fails(tmp_path):
+    input_record(tmp_path / "fit_input.txt")
+    data = np.loadtxt(tmp_path / "fit_input.txt")
+    data[:, 1] = data[:, 3] = 0.9
+    np.savetxt(tmp_path / "fit_input.txt", data)
     with pytest.raises(BenchError):
         lockbench.read_input_capacitance(tmp_path)
 
