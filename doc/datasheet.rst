@@ -1433,9 +1433,11 @@ Every row is met. The items below are limits of what was simulated.
   recorded in the design failures.
 * The converter's noise in the jitter estimate comes from the schematic vi,
   and the pfd and divider noise is assumed, not simulated.
-* The model, lock, ring, spacing, agreement, merge and lane load benches
-  were not run at the crossings of the specification's ranges (slow and
-  cold, fast and hot at low supply, passives against transistors). Every
+* The model, ring, spacing, agreement, merge and lane load benches were not
+  run at the crossings of the specification's ranges (slow and cold, fast
+  and hot at low supply, passives against transistors). The lock bench met
+  every row's limit at the four crossings (run notes, section "Lock bench at
+  the crossings"), and the wake bench met its row there (run W). Every
   block's shortest bench ran there, the vco's start benches on its extraction and the other blocks on
   their schematics, and each met its row or its own check (run notes,
   section "Crossings with the extracted vco"). The startup bench from a

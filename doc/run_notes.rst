@@ -1694,8 +1694,11 @@ clock half of the top, the 32 lane samplers and their routes, and the pump
 sitting idle with en high, so that ipump flows into the pump's own diode. Each
 of the eight bands is run at vctrl = 0.8 V, VDD/2 and 1.2 V (24 runs of
 20 ns, the frequency taken after 8 ns). VDD/2 is there because every trial of
-the band search counts at the preset level. A last AC run at VDD/2 gives the
-capacitance into vctrl (mostly M1's gate, reduced by its source degeneration).
+the band search counts at the preset level. A last run gives the capacitance
+into vctrl (mostly M1's gate, reduced by its source degeneration). This
+section describes the first version, where that run was an AC analysis; it
+is now a step of vctrl with the ring running (section "Lock bench at the
+crossings").
 
 The stand-in (``lock_vco``) then holds three pieces:
 
@@ -4410,3 +4413,164 @@ preset rises.
 
 Not run: a wake with the reference stopped, and power-down entry on
 transistors from a locked loop.
+
+
+Lock bench at the crossings
+---------------------------
+
+The fit's last run used to be an AC analysis at vctrl = 0.853 V for the
+converter's input capacitance. At the slow, cold crossing (ss, 1.71 V,
+-40 °C) it asked ngspice for the operating point of a running ring, where
+gmin and source stepping fail and the transient operating point did not
+settle in 25 minutes. The run is now a transient: vctrl steps by 10 mV at
+40 ns with the ring running, and the capacitance is the charge that the
+vctrl source delivers over whole ring cycles, from the last ring edge before
+the step to the first edge 36 ns after it, divided by the step. That is the
+load the loop filter sees, the converter averaged over ring cycles. The run
+keeps 5 ps steps, because at 20 ps the figure came out 1 % low at tt. A fit
+point whose record holds fewer than three ring edges is run again alone with
+a record three times as long. Only band 7 at the low end of its curve at ss,
+1.71 V and -40 °C (about 440 MHz) needed it.
+
+.. list-table:: vctrl's input capacitance, lock bench on 8119708 (pF)
+   :header-rows: 1
+
+   * - Corner
+     - AC run
+     - Step
+     - Difference
+   * - tt
+     - 0.14649
+     - 0.14567
+     - -0.56 %
+   * - ss_1v71_105c
+     - 0.15180
+     - 0.15048
+     - -0.87 %
+   * - ff_1v89_m40c
+     - 0.14366
+     - 0.14297
+     - -0.48 %
+   * - ss_1v71_m40c
+     - did not settle
+     - 0.15542
+     -
+
+With the step, the lock bench on 8119708 met every row at the three
+corners: static phase error 1.24, 2.72 and 3.37 ps, reference spur -78.45,
+-69.04 and -67.66 dBc, and power 6.23, 6.00 and 6.86 mW at tt, ss and ff.
+Before the change the tt figures were 1.20 ps, -78.21 dBc and 6.23 mW. At ff
+the spur moved by 2 dB, with the ripple on vctrl going from 0.046 to
+0.058 mV from a slightly different start.
+
+The lock bench was then run at the four crossings with
+``signoff sim benches/crossings.toml lock --corner C``. That configuration has
+no rows, so the figures were judged by hand against the specification's
+limits. The power limit holds at tt only and is given here for information.
+
+.. list-table:: Lock bench at the crossings (8119708, extracted vco)
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Lock after release (µs)
+     - Phase error (ps)
+     - Spur (dBc)
+     - Power (mW)
+     - Count check
+     - CPU (min)
+   * - ss_1v71_m40c
+     - 7
+     - 2.793
+     - 23.32
+     - -58.59
+     - 5.33
+     - 10 edges, right count and sign
+     - 6.5
+   * - ff_1v71_105c
+     - 3
+     - 2.713
+     - -6.41
+     - -70.25
+     - 6.30
+     - 10 edges, right count and sign
+     - 6.7
+   * - ss_1v71_105c_rc_low
+     - 5
+     - 2.713
+     - -5.91
+     - -75.74
+     - 6.02
+     - 10 edges, right count and sign
+     - 6.0
+   * - ff_1v89_m40c_rc_high
+     - 4
+     - 2.713
+     - 10.51
+     - -60.64
+     - 6.75
+     - 10 edges, right count and sign
+     - 8.7
+
+Every crossing met every row's limit. At ss, 1.71 V and -40 °C the loop
+locks at the top of band 7 with a phase spread of 11.2 ps, and the fit is
+off by 0.29 %. The first run there failed on the short band-7 record above,
+which the rerun of short points mends.
+
+
+Spacing from a settled bias
+---------------------------
+
+Each spacing draw used to start from the tt snapshot of the coupled nodes and
+be read 4 to 8.6 ns later, against the phase buffers' bias time constant of
+12 to 15 ns. Each draw now takes three runs with the same seed. A ring run of
+the whole clock for 4.4 ns from the snapshot gives the draw's own ring cycle
+and a handover instant. A run of the draw's eight buffers alone
+(``benches/spacing_buffers.sp``) replays that cycle for 16 cycles, and one
+exponential with a time constant shared by the eight buffers is fitted to
+the per-cycle mean of each coupled node. Each node's value at the end, less
+the settling the fit says is left, starts the read run of the whole clock by
+``.ic``, read over three cycles as before. The same fit on the read run gives
+each draw's settle residue: residue_mv, the read less the fitted final bias
+(worst buffer), must be at most 1.5 mV or the draw fails, and residue_ps,
+the same for the spacing, is printed. The kit draws mismatch instance by
+instance in deck order, so the clock now comes before the vco in
+``benches/spacing.sp`` for the buffers' deck to get the same draw, and the 20
+samples are other draws than before.
+
+.. list-table:: Spacing at tt, 20 samples and nominal (commit a06f1ca)
+   :header-rows: 1
+
+   * - Bench
+     - Worst of 20 (ps)
+     - Nominal (ps)
+     - CPU for 21 runs
+   * - before, old draws
+     - 5.69 (sample 11)
+     - 0.417
+     - 214 s
+   * - old method, new draws
+     - 6.68 (sample 2)
+     - 0.417
+     - 301 s on a busier machine
+   * - settled, new draws
+     - 6.50 (sample 2)
+     - 0.393
+     - 481 s
+
+The residues at tt ran from -0.17 to +0.13 ps and from -0.79 to +0.89 mV.
+Runs of the old deck to 90 ns, long enough to settle, give 0.398 ps for the
+nominal (read 0.393), 6.54 ps for sample 2 (6.50) and 4.43 ps for sample 7
+(4.50), so the reads land within about 0.07 ps of the settled state. The
+nominal at ss_1v71_105c went from 2.01 ps to 0.433 ps (90 ns run: 0.384 ps,
+residues +0.166 ps and 1.12 mV), and at ff_1v89_m40c from 0.66 to 0.392 ps
+(residues -0.069 ps and -0.61 mV). Sign-off runs the spacing bench at tt
+only.
+
+Two points remain. The buffers alone settle up to about 0.7 mV away from
+their bias in the whole clock, even when fed the whole clock's own settled
+cycle with full loads, which leaves up to about 0.1 ps of settling in the
+read; the cause was not found. At ss the ring run starts from the tt
+snapshot, so vring has not settled in 4.4 ns, and a mismatch draw there
+could exceed the 1.5 mV bound. No mismatch draws were run at ss.
+

@@ -342,4 +342,7 @@ and `benches/ring_crossings.toml` hold the crossing corners, run by hand. Every
 block's shortest bench met its row or its own check at the four crossings of
 the specification's ranges, with the vco's start benches on its extraction
 (`make crossings`; run notes, section "Crossings with the extracted vco"). The
-ring, spacing, lock and model benches have not been run at the crossings.
+lock bench met every row at the four crossings, and the wake bench met its
+row there (run notes, sections "Lock bench at the crossings" and "Wake from
+power-down"). The ring, spacing and model benches have not been run at the
+crossings.
