@@ -56,7 +56,8 @@ block-diagram``).
    * - Block
      - Function
    * - refbuf
-     - reference input buffer, an inverter pair
+     - reference input buffer, a NAND gate and an inverter, gated by refon
+       through a latch that changes only while the reference is low
    * - pfd
      - a copy of refbuf on fb, then a TSPC phase-frequency detector whose up
        and dn outputs hold until its reset
@@ -239,6 +240,11 @@ sampler's.
      - startup, pfd
      - the loop's power-down: pulls vctrl to 0 V and turns off the
        detector's dummy load
+   * - refon
+     - ctrl
+     - refbuf
+     - opens the reference gate. Low in power-down, so refi rests low; a
+       register write or a reset raises it
    * - pdph
      - ctrl
      - phbuf, div
@@ -391,7 +397,10 @@ Power-down
 
 Writing 0x48 to CTRL (power_down with N = 8) powers the loop down at the
 write's edge. Half a reference cycle later en and preset fall and pd and pdph
-rise. pd turns on a pull-down on vctrl in the start-up cell, so vctrl falls
+rise, and refon falls. refbuf's gate closes in the reference's low phase, so
+refi rests low after a whole last pulse, and the detector, the monitor
+sampler and the logic's clocks stop. pd turns on a pull-down on vctrl in the
+start-up cell, so vctrl falls
 to 0 V and C1 follows through R1 (about 0.3 µs), the converter, the ring
 mirror and the pump mirror carry no current, and the ring stops. In each
 phase buffer pdph opens the feedback resistor's path and pulls the coupled
@@ -421,18 +430,27 @@ filter, model with the RTL's sequence). In the logic bench the loop relocked
 2.66 µs after the waking write and 2.71 µs after the rst_n pulse, with one
 sequence, at ss and ff (run A).
 
-The reference must run when the loop is woken, because refi clocks the
-register port and the sequencer. It may stop while the loop is powered down,
-and the current below is given with it held low. Gating the reference in
-power-down, so that a running reference costs no current and the loop can be
-woken with it stopped, is not built yet (see Known limitations).
+The reference may keep running or stop while the loop is powered down. To
+wake the loop by a write, the reference must run, and the host holds
+reg_write, with the address and the data, for at least two reference cycles.
+reg_write raises refon at once, but refbuf's latch takes it only while the
+reference is low, so refi's first rising edge can come a whole period after
+the write begins, and the write must still be held then. That edge takes the
+write, pd falls on the next falling edge and holds refon high from then on. A
+shorter write is not taken, refon falls again and refi stops, so the host can
+simply write again. The logic bench holds the waking write for three cycles.
+A pulse of rst_n clears pd at once and raises refon, so the reference gate
+opens with the reset.
 
 The wake bench (``benches/wake.sp``, ``essaline/wake.py``) runs the whole
 top on transistors, with the extracted vco, from the power-down operating
 point through this sequence for a wake by a write, with the reference
 running and the logic's outputs through their drivers, to 30 ns after pdph
 falls. The own row wake_ring_low holds every ring node and vring above
--0.2 V. In run W every corner and crossing met it.
+-0.2 V. In run W every corner and crossing met it. The bench also raises
+refon at the write and checks refi: on the design runs with the gate
+(commit named in the run notes) refi had no edge before the write, and its
+shortest pulse was 5.0 ns.
 
 .. list-table:: Wake from power-down (run W, extracted)
    :header-rows: 1
@@ -1417,10 +1435,6 @@ Every row is met. The items below are limits of what was simulated.
   67 µW of it. The RTL's VCD with the timer's propagated activity, which
   overstates the combinational power, gives 0.352 mW. The whole IP comes to about 6.51 mW at tt (6.23 mW
   on transistors in run A).
-* The power-down current at ff and 105 °C is 9.25 µA, which leaves 7.5 %
-  of the 10 µA limit. Its logic part counts only the cells of a synthesis of
-  the RTL, not the routed netlist's clock-tree and hold buffers, taps and
-  fill.
 * The noise bench, the phase buffer bench and the divider bench have not run
   on the present cells. The phase buffer bench ran on the cells of commit
   d715532 at tt only and the divider bench at ss only (run notes, section
@@ -1442,9 +1456,8 @@ Every row is met. The items below are limits of what was simulated.
   their schematics, and each met its row or its own check (run notes,
   section "Crossings with the extracted vco"). The startup bench from a
   cold filter met its row at every crossing (run E).
-* The reference is not gated in power-down. With it running, the reference
-  buffer, the detector and the monitor sampler toggle, and the analog top
-  draws 11.4 to 17.6 µA over the six points of run A, above the 10 µA that
-  powerdown_current holds with the reference held low. The loop can't be
-  woken by a write with the reference stopped, since refi clocks the
-  register port.
+* The power-down current counts the logic's leakage on a synthesis of the
+  RTL. The routed netlist leaks about 1.25 µA more in the same Liberty view
+  (clock tree, hold buffers and resized cells), which would put the current
+  at ff and 105 °C near 10.9 µA, over the 10 µA line (run notes, section
+  "Reference gate").

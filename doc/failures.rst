@@ -862,3 +862,20 @@ A release a few cycles after preset was still too early
    at tt. The release at the end of the preset state leaves about 140 ns of
    margin, and the buffers' bias settles through the search's first settle
    wait.
+
+A single pmos pass could not make the reference gate's latch
+   The first latch for refbuf's gate passed refon through one PMOS gated by
+   the reference, so that it was transparent while the reference was low
+   without an inverted copy of it. The PMOS passes a low only down to its
+   threshold, raised by body effect, and en stopped at 0.97 V at tt, above
+   the forward inverter's switching point, so the gate never closed and
+   refi kept running. Two PMOS stacks gated by the reference now pull en or
+   its complement fully high, and a weak cross-coupled pair holds them.
+
+The routed logic's state machine is recoded
+   The logic bench read the sequencer's state to check the buffers' release
+   against the preset state. Synthesis recodes the state machine one-hot,
+   so the routed netlist's state is eight nets of other meaning, and every
+   gate-level case stopped. The release is now read on the logic's outputs,
+   from rst_n rising or preset rising to pdph falling, in the RTL and the
+   routed netlist alike.

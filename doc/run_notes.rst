@@ -4574,3 +4574,50 @@ read; the cause was not found. At ss the ring run starts from the tt
 snapshot, so vring has not settled in 4.4 ns, and a mismatch draw there
 could exceed the 1.5 mV bound. No mismatch draws were run at ss.
 
+
+
+Reference gate
+--------------
+
+refbuf's input inverter is now a NAND of the reference and en, where en is
+refon through a latch that changes only while the reference is low. The
+latch has no inverted copy of the reference: two PMOS stacks gated by the
+reference set en or its complement while it is low, and a weak
+cross-coupled pair holds them while it is high. With refon low and the
+reference running, nothing on vdd switches in refbuf, and refi rests low, so
+the detector, the monitor sampler and the logic's clocks stop too. The pfd's
+copy of refbuf has its gate tied open, so fb keeps the reference's delay.
+
+A scratch deck, not kept, drove refbuf with the pfd, the monitor sampler and
+25 fF on refi from a 100 MHz source through 200 ohm, and moved refon through
+every phase of the reference: up and down in the high phase, up and down in
+the low phase, and at the rising and the falling edge. At tt, at ss, 1.71 V
+and -40 °C, and at ff, 1.71 V and 105 °C every refi pulse was whole (5.04 to
+5.05 ns), the gate opened and closed only at the next low phase, and the
+supply current with refon low and the reference running was 0.023, 0.008
+and 1.02 µA against 12.7, 11.7 and 13.4 µA with the gate open. The refbuf
+block bench at tt on the gated cell gave 106.5 ps rising and 146.2 ps
+falling delay with 100 ps input edges, against 116.3 and 140.5 ps for the
+inverter, and the same 75 ps output edges. In a DC sweep of its input the
+latch is bistable near mid-rail, so the jitter estimate's stage deck holds
+en open while it sweeps the input stage.
+
+On the commit that adds the gate, the power-down bench gave 9.64, 3.70 and
+1.46 µA at ff, ss and tt at 105 °C with the reference running, against 9.61,
+3.66 and 1.40 µA with it held low, each with the logic's leakage from the
+synthesised netlist. The wake bench now raises refon at the write: refi had
+no edge before the write at any corner and its shortest pulse was 5.04 to
+5.05 ns, with every other figure as in run W.
+
+The flow bench prints the routed netlist's leakage in the kit's ff view at
+100 °C, the view the power-down bench takes at ff and 105 °C. With the gate
+it is 6.71 µA for 1,120 cells, against 5.45 µA for the 785 cells of the
+power-down bench's own synthesis. The routed netlist adds hold buffers
+(30 clkdlybuf4s15 and 35 dlygate4sd3, about 0.42 µA before the gate), the
+clock tree (about 0.16 µA) and resized cells. With it the power-down current
+at ff and 105 °C would be about 10.9 µA, over the 10 µA line, so the margin
+the row shows (0.36 µA) is not there on the routed logic. A split of the
+analog 3.8 µA at ff and 105 °C by block gave the vco 2.43, the detector 0.88,
+the phase buffers and divider 0.17, the start-up cell 0.15, refbuf 0.13, the
+pump 0.01 and the monitor sampler 0.0003 µA (scratch deck with a supply for
+each block, on the gate's commit). This is listed as open.
