@@ -428,14 +428,43 @@ marked open are not fixed yet.
        logic_buffers_released_with_pd is aimed at them. The wake bench at
        the four crossings met wake_ring_low, -0.046 V at ss, 1.71 V and
        -40 °C (run W).
+   * - DR39
+     - Each spacing draw is read 4 to 8.6 ns after its start, against the
+       phase buffers' bias time constant of 12 to 15 ns, and the settle
+       check can't see that tail.
+     - Moderate
+     - Fixed. Each draw's coupled nodes start from a run of that draw's
+       buffers alone, driven by the draw's own ring cycle, with an
+       exponential fitted to their per-cycle means, and every draw prints
+       its settle residue (run notes, section "Spacing from a settled
+       bias").
+     - The spacing bench: 6.50 ps worst of 20 draws and 0.393 ps nominal at
+       tt on a06f1ca, within 0.07 ps of runs to 90 ns; residues within
+       0.9 mV. phase_spacing and phase_spacing_nominal met.
    * - DR40, DR47
      - With the reference running in power-down, the reference buffer,
        the detector and the monitor sampler toggle, and the analog top
-       draws 11.4 to 17.6 µA.
+       draws 11.4 to 17.6 µA. Keeping refi running for the wake write would
+       cost about 30 µA at ff and 105 °C.
      - Serious
-     - Open. pd does not gate the reference yet, so powerdown_current is
-       held with the reference low, and the loop can't be woken by a write
-       with the reference stopped.
-     - Nothing yet. The power-down bench prints ref_running_ua beside the
-       row's figure.
-
+     - Fixed for the reference. refon, low in power-down, closes a gate at
+       refbuf's input through a latch that changes only while the
+       reference is low, so refi rests low. A write raises refon while the
+       host holds reg_write (at least two reference cycles), and a reset
+       clears pd, so the loop wakes by either route with the reference
+       gated. Open for the routed logic: its leakage is about 1.25 µA above
+       the synthesis that the row counts, which would put ff and 105 °C
+       near 10.9 µA.
+     - powerdown_current, now the larger of the reference running and held
+       low: 9.64, 3.70 and 1.46 µA at ff, ss and tt at 105 °C on the gate's
+       commit. The logic-bench power-down cases check that refi stops and
+       restarts by both routes, and the fault logic_refon_stuck_high is
+       aimed at them. The flow bench prints the routed leakage.
+   * - DR51
+     - The new benches would break the CPU and wall-time budgets.
+     - Serious
+     - The wake bench takes about 1.7 CPU-minutes a corner, the
+       release-order and reference-gate faults are aimed at the logic
+       bench, and each spacing draw starts from a short run of its own
+       buffers (8.0 CPU-minutes for 21 runs).
+     - The clean-clone run's profile (run notes).
