@@ -325,11 +325,11 @@ so the logic leaves reset on the second refi edge after rst_n rises. rst_n
 needs no extra hold after power-up. From a cold filter (C1 = C2 = 0 V at
 reset release) the preset brings C1 within 1 mV of its level in 0.09 to
 0.22 µs and holds vctrl within 5 mV of it through every count window of the
-search (row preset_cold_sag, 0.37 mV worst over the corners in run A, and
+search (row preset_cold_sag, 0.37 mV worst over the corners in run H, and
 met at every crossing in run E).
 
 The preset level lies within -8.5 to +10.5 mV of VDD/2 (0.901 V at tt). The startup
-bench of run A puts it 0.8 mV above VDD/2 at tt, 3.8 mV above at ss and
+bench of run H puts it 0.8 mV above VDD/2 at tt, 3.8 mV above at ss and
 5.3 mV below at ff.
 
 After reset the sequence runs without help from the host:
@@ -361,7 +361,7 @@ After reset the sequence runs without help from the host:
 The shortest lock time this sequence allows is 2.64 µs. In the lock bench's
 settling run (the logic in Verilator through d_cosim, every control block on
 transistors and a stand-in fitted at 11 points of the extracted vco) lock was
-declared 2.71 µs after reset release at all three corners (run A).
+declared 2.71 µs after reset release at all three corners (run H).
 
 With the band override enabled (CTRL bit 4) the search is skipped and the code
 written to BAND is used from the start of preset. A write to CTRL starts the
@@ -427,8 +427,8 @@ buffers released with pd, their coupling capacitors, charged to about 1.6 V
 in power-down, would drag the ring's nodes and its n-well below ground (see
 the design failures). The loop locks within 5 µs (lock time from a cold
 filter, model with the RTL's sequence). In the logic bench the loop relocked
-2.66 µs after the waking write and 2.71 µs after the rst_n pulse, with one
-sequence, at ss and ff (run A).
+2.66 µs after the waking write at ss and ff, and 2.80 and 2.72 µs after the
+rst_n pulse at ss and ff, with one sequence each time (run H).
 
 The reference may keep running or stop while the loop is powered down. To
 wake the loop by a write, the reference must run, and the host holds
@@ -448,9 +448,9 @@ point through this sequence for a wake by a write, with the reference
 running and the logic's outputs through their drivers, to 30 ns after pdph
 falls. The own row wake_ring_low holds every ring node and vring above
 -0.2 V. In run W every corner and crossing met it. The bench also raises
-refon at the write and checks refi: on the design runs with the gate
-(commit named in the run notes) refi had no edge before the write, and its
-shortest pulse was 5.0 ns.
+refon at the write and checks refi. In run H refi had no edge before the
+write at any corner, its shortest pulse was 5.04 ns, and every figure of the
+table at the three corners was as in run W.
 
 .. list-table:: Wake from power-down (run W, extracted)
    :header-rows: 1
@@ -516,69 +516,81 @@ No phase rose before the release at any of them. The lowest ring node
 comes 2 to 5 ns after the release, when the coupled nodes fall. The bench
 takes about 1.7 CPU-minutes a corner.
 
-.. list-table:: Power-down current, reference held low (run A)
+.. list-table:: Power-down current (run H)
    :header-rows: 1
 
    * - Corner
      - Temperature
-     - Total (µA)
-     - Analog (µA)
+     - Total, reference running (µA)
+     - Total, reference held low (µA)
+     - Analog, reference running (µA)
      - Logic leakage (µA)
    * - tt
      - -40 °C
-     - 0.0021
-     - 0.00013
+     - 0.019
+     - 0.0022
+     - 0.017
      - 0.0020
    * - tt
      - 105 °C
-     - 1.357
-     - 0.712
-     - 0.645
+     - 1.461
+     - 1.405
+     - 0.803
+     - 0.658
    * - ss_1v71_105c
      - -40 °C
+     - 0.016
      - 0.0010
-     - 0.00006
+     - 0.015
      - 0.0010
    * - ss_1v71_105c
      - 105 °C
-     - 3.591
-     - 0.142
-     - 3.449
+     - 3.703
+     - 3.663
+     - 0.187
+     - 3.516
    * - ff_1v89_m40c
      - -40 °C
-     - 0.0040
-     - 0.0012
+     - 0.026
+     - 0.0042
+     - 0.024
      - 0.0028
    * - ff_1v89_m40c
      - 105 °C
-     - 9.252
-     - 3.902
-     - 5.350
+     - 9.643
+     - 9.609
+     - 4.189
+     - 5.455
 
-The row powerdown_current holds the total to 10 µA at each corner's process
-and supply, at -40 and 105 °C. The analog part is the top on transistors at
-its power-down operating point, the vco from its extraction and the other
-blocks from their schematics. The logic's part is the leakage of a Yosys
-synthesis of ``rtl/ctrl.sv`` (about 800 cells), each cell taken at its
-``cell_leakage_power`` in the kit's Liberty view nearest the corner. The
-routed netlist's clock-tree and hold buffers, taps and fill are not in that
-count. No run of the present cells splits the analog part by block. In
-run G, with the divider's keepers that pd pull-downs have since replaced, the
-analog 4.02 µA at ff and 105 °C split into the vco (about 1.96), the detector
-(1.64), the start-up cell (0.157), the monitor sampler (0.104), the eight
-phase buffers (0.096), the divider (0.052), the pump (0.012) and the
-reference buffer (0.0003 µA).
+The row powerdown_current holds the larger of the two totals to 10 µA at
+each corner's process and supply, at -40 and 105 °C. The reference runs at
+100 MHz through 200 ohm, or is held low. The analog part is the top on
+transistors at its power-down operating point, the vco from its extraction
+and the other blocks from their schematics, and with the reference running
+it is averaged over whole cycles. With the gate closed a running reference
+adds 0.06 µA or less. The logic's part is the leakage of a Yosys synthesis of
+``rtl/ctrl.sv`` (785 cells), each cell taken at its ``cell_leakage_power`` in
+the kit's Liberty view nearest the corner. The routed netlist's clock-tree
+and hold buffers and resized cells are not in that count. The flow bench
+gives the routed netlist 6.71 µA in the ff view at 100 °C against 5.45 µA for
+the synthesis, which would take the total at ff and 105 °C to about 10.9 µA
+(see Known limitations). A split of the analog part at ff and 105 °C by
+block, with the reference held low and the detector reset, gave the vco
+2.43 µA, the detector with its copy of refbuf 0.88, the phase buffers and
+the divider 0.17, the start-up cell 0.15, refbuf 0.13, the pump 0.01 and the
+monitor sampler 0.0003 µA (run notes, section "Reference gate").
 
-A reference that keeps running in power-down toggles the reference buffer,
-the detector and the monitor sampler, and the analog top then draws 11.4 to
-17.6 µA over the six points of run A, not counting the logic's clocks.
+Before the gate, a running reference toggled the reference buffer, the
+detector and the monitor sampler, and the analog top drew 11.4 to 17.6 µA
+over the same six points (run A).
 
 Registers
 ---------
 
 A write takes effect when reg_write is high at a rising refi edge, so the host
-holds it for one reference cycle. Addresses 7 to 15 read zero and ignore
-writes.
+holds it for one reference cycle, except the write that wakes the loop from
+power-down, held for at least two (see Power-down). Addresses 7 to 15 read
+zero and ignore writes.
 
 .. list-table::
    :header-rows: 1
@@ -637,8 +649,8 @@ writes.
        with the other fields unchanged restarts without changing them
    * - 6
      - power_down
-     - 1 powers the loop down. A write with 0 starts the sequence from
-       preset
+     - 1 powers the loop down and stops refi. A write with 0, held for at
+       least two reference cycles, starts the sequence from preset
    * - 5
      - reserved
      - reads 0
@@ -730,7 +742,7 @@ devices it replaces. The own row vco_merge_agreement holds the merged vco to
 the unmerged one. In every bench that loads the phase buffers the lane
 samplers are the lane loads described under Ports.
 
-Most figures come from run A below. A figure from another run names that run
+Most figures come from run H below. A figure from another run names that run
 or its command where it appears.
 
 .. list-table::
@@ -739,6 +751,14 @@ or its command where it appears.
    * - Run
      - Command
      - Result
+   * - H
+     - ``.ci/run`` on a fresh clone of commit ceb50f1 (empty HOME, CI=true,
+       8 cores, nothing else running), with the phase buffers released at
+       the end of the preset state, the reference gate and the spacing read
+       from a settled bias
+     - essaline SIGNOFF PASS (spec 35 of 35 items, faults 6 of 6 caught),
+       vco SIGNOFF PASS. 31 min 28 s of wall time, 121.7 CPU-minutes (run
+       notes, section "Sign-off cost of the run on ceb50f1")
    * - A
      - ``.ci/run`` on a fresh clone of commit 91a03a1 (empty HOME, CI=true,
        8 cores, nothing else running), with the logic on fb divided by two
@@ -778,9 +798,11 @@ logic's clocking changed, gave every analog figure of run A unchanged and
 ended SIGNOFF OPEN with logic_power pending (23 min 34 s and 89.8
 CPU-minutes, and 25 min 3 s and 96.2 CPU-minutes).
 
-The faults of run A include cp_reference_diode_wide, a pump fault that the
+The faults of run H include cp_reference_diode_wide, a pump fault that the
 bandwidth row catches at every corner (1.55 MHz at ss, none above 1.92 MHz).
-It runs in CI with the other three and not only in the release check.
+It runs in CI with the other five and not only in the release check. Four
+faults in the logic are aimed at the logic bench, among them the buffers
+released with pd and refon tied high, which fail 6 and 4 of its checks.
 
 Jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -804,7 +826,7 @@ transient.
      - 324
      - 319
      - extracted, ring bench
-     - A
+     - H
      - met
    * - range_high, band 7 at vctrl = 1.20 V
      - ≥ 800 MHz
@@ -812,7 +834,7 @@ transient.
      - 1015
      - 1554
      - extracted, ring bench
-     - A
+     - H
      - met
    * - band_overlap, smallest of adjacent bands
      - ≥ 5 %
@@ -820,31 +842,31 @@ transient.
      - 86
      - 172
      - extracted, ring bench
-     - A
+     - H
      - met
    * - phase_spacing, worst adjacent error over 20 mismatch samples
      - ≤ 8 ps
-     - 5.69
+     - 6.50
      - not run
      - not run
      - extracted, spacing bench
-     - A
+     - H
      - met
    * - phase_spacing_nominal, worst adjacent error without mismatch (own row)
      - ≤ 1 ps at tt
-     - 0.417
+     - 0.393
      - not run
      - not run
      - extracted, spacing bench
-     - A
+     - H
      - met
    * - lock_typical, locked
      - 1
      - 1
      -
-     - 
+     -
      - extracted, lock bench (both runs)
-     - A
+     - H
      - met
    * - lock_every_corner, locked
      - 1
@@ -852,31 +874,31 @@ transient.
      - 1
      - 1
      - extracted, lock bench (both runs)
-     - A
+     - H
      - met
    * - static_phase_error
      - ±150 ps
-     - 1.3
-     - 2.8
-     - 3.4
+     - 1.6
+     - 2.0
+     - 3.3
      - extracted, settling run
-     - A
+     - H
      - met
    * - reference_spur
      - ≤ -32 dBc
-     - -78.2
-     - -69.0
-     - -68.5
+     - -79.7
+     - -70.4
+     - -70.9
      - extracted, transistor run
-     - A
+     - H
      - met
    * - reference_spur_stretch
      - ≤ -35 dBc
-     - -78.2
-     - -69.0
-     - -68.5
+     - -79.7
+     - -70.4
+     - -70.9
      - extracted, transistor run
-     - A
+     - H
      - stretch, met
    * - power, buffers loaded
      - ≤ 10 mW at tt
@@ -884,16 +906,25 @@ transient.
      - 6.00
      - 6.86
      - extracted, transistor run
-     - A
+     - H
      - met (judged at tt)
-   * - powerdown_current, worst of -40 and 105 °C (µA)
+   * - powerdown_current, worst of -40 and 105 °C, reference running or
+       held low (µA)
      - ≤ 10 µA
-     - 1.36
-     - 3.59
-     - 9.25
+     - 1.46
+     - 3.70
+     - 9.64
      - extracted vco at its operating point, other blocks schematic, logic
        leakage from Liberty
-     - A
+     - H
+     - met
+   * - wake_ring_low, lowest ring node and vring through a wake (own row, V)
+     - ≥ -0.2 V
+     - -0.040
+     - -0.037
+     - -0.042
+     - extracted vco, other blocks schematic, wake bench
+     - H
      - met
    * - bandwidth, nearest a limit over N = 4 to 8
      - 3 to 5 MHz
@@ -901,7 +932,7 @@ transient.
      - 3.22
      - 4.51
      - model
-     - A
+     - H
      - met
    * - peaking, worst over N
      - ≤ 2 dB
@@ -909,7 +940,7 @@ transient.
      - 1.07
      - 1.30
      - model
-     - A
+     - H
      - met
    * - jitter, 10 kHz to 50 MHz, estimate
      - ≤ 10 ps rms
@@ -917,7 +948,7 @@ transient.
      - 5.25
      - 4.64
      - model with simulated noise
-     - A
+     - H
      - met
    * - jitter_stretch, estimate
      - ≤ 7 ps rms
@@ -925,7 +956,7 @@ transient.
      - 5.25
      - 4.64
      - model with simulated noise
-     - A
+     - H
      - stretch, met
    * - lock_time from reset release, worst over N
      - ≤ 5 µs
@@ -933,15 +964,15 @@ transient.
      - 2.72
      - 3.36
      - model with the RTL's sequence, from a cold filter
-     - A
+     - H
      - met
    * - model_agreement after a 1 % reference step
      - ≤ 20 %
-     - 2.68
-     - 2.28
-     - 2.43
+     - 4.17
+     - 3.98
+     - 3.33
      - model against extracted, agreement bench
-     - A
+     - H
      - met
    * - sampler_sign, wrong signs at ±100 ps
      - 0
@@ -949,79 +980,79 @@ transient.
      - 0
      - 0
      - schematic, sampler bench
-     - A
+     - H
      - met
    * - logic_bench, failed cases
      - 0
      - 0
      -
-     - 
+     -
      - RTL in Verilator around the model
-     - A
+     - H
      - met
    * - monitor_cases, failed cases
      - 0
      - 0
      -
-     - 
+     -
      - RTL in Verilator
-     - A
+     - H
      - met
    * - reset_unknowns, unknown outputs after reset
      - 0
      - 0
      -
-     - 
+     -
      - RTL in Icarus
-     - A
+     - H
      - met
    * - flow_route, router violations
      - 0
      - 0
      -
-     - 
+     -
      - OpenROAD flow, sky130hd
-     - A
+     - H
      - met
    * - flow_antenna, antenna violations
      - 0
      - 0
      -
-     - 
+     -
      - OpenROAD flow, sky130hd
-     - A
+     - H
      - met
    * - flow_setup_slow, setup slack, 5 % derate
      - ≥ 0 ns
-     - 0.005 ns
+     - 0.359 ns
      -
-     - 
+     -
      - OpenROAD flow, slow corner
-     - A
+     - H
      - met
    * - flow_hold_slow, hold slack, 5 % derate
      - ≥ 0 ns
-     - 0.210 ns
+     - 0.238 ns
      -
-     - 
+     -
      - OpenROAD flow, slow corner
-     - A
+     - H
      - met
    * - flow_setup_fast, setup slack, 5 % derate
      - ≥ 0 ns
-     - 1.547 ns
+     - 1.037 ns
      -
-     - 
+     -
      - OpenROAD flow, fast corner
-     - A
+     - H
      - met
    * - flow_hold_fast, hold slack, 5 % derate
      - ≥ 0 ns
-     - 0.104 ns
+     - 0.123 ns
      -
-     - 
+     -
      - OpenROAD flow, fast corner
-     - A
+     - H
      - met
    * - vco_start, cycles from the common-mode state, worst band
      - ≥ 3 cycles
@@ -1029,7 +1060,7 @@ transient.
      - 9
      - 13
      - extracted, start bench (``signoff run signoff/vco.toml``)
-     - A
+     - H
      - met
    * - ring_common_mode_start (own row)
      - ≥ 3 cycles
@@ -1037,7 +1068,7 @@ transient.
      - 3
      - 3
      - extracted, ringstart bench
-     - A
+     - H
      - met
    * - preset_cold_sag, vctrl from its preset level, cold filter (own row)
      - ≤ 5 mV
@@ -1045,7 +1076,7 @@ transient.
      - 0.37
      - 0.0004
      - schematic, startup bench
-     - A
+     - H
      - met
    * - vco_merge_agreement, merged against unmerged vco (own row)
      - ≤ 0.1 %
@@ -1053,7 +1084,7 @@ transient.
      - 0.00003
      - 0.00003
      - extracted, merge bench
-     - A
+     - H
      - met
    * - lane_load_charge, lane load against a sampler (own row)
      - ≤ 5 %
@@ -1061,7 +1092,7 @@ transient.
      - 3.14
      - 2.64
      - schematic, lane load bench
-     - A
+     - H
      - met
    * - pfd_net_charge_slow, fb 25 % slow (own row)
      - ≥ 80 % of ideal
@@ -1069,7 +1100,7 @@ transient.
      - 91.2
      - 91.3
      - schematic, charge bench
-     - A
+     - H
      - met
    * - pfd_net_charge_fast, fb 50 % fast (own row)
      - ≥ 80 % of ideal
@@ -1077,44 +1108,46 @@ transient.
      - 88.3
      - 86.8
      - schematic, charge bench
-     - A
+     - H
      - met
    * - logic_power, the logic's power at typical, locked state (own row)
      - ≤ 0.3 mW
-     - 0.284
+     - 0.287
      -
-     - 
+     -
      - routed layout, OpenROAD flow's estimate from a gate-level simulation
        of the routed netlist in lock
-     - A
+     - H
      - met
    * - logic_gate_modes, failed mode cases of the routed logic (own row)
      - 0
      - 0
      -
      -
-     - routed netlist at gate level, reference loss and power-down cases
-       around the loop model
-     - A
+     - routed netlist at gate level, reference loss and power-down cases,
+       woken by a write and by rst_n, around the loop model
+     - H
      - met
 
 The logic rows run once, because no process corner bears on a Verilator or
 Icarus run, and the flow runs its own slow and fast corners. The logic bench
-of run A ran 52 cases, the monitor cases included. The flow's estimate of the
+of run H ran 56 cases, the monitor cases included. The flow's estimate of the
 locked state takes its activity from a gate-level simulation of the routed
 netlist, closed around the loop model at N = 8 with the monitor on. Its
 combinational cells switch in zero time there, so glitch power is left out.
 The same state from the RTL's VCD, which reaches a quarter of the pins and
-leaves the rest to the timer's propagation, gives 0.352 mW, and the default
-activity 2.52 mW at typical (2.90 mW at the highest corner). The power limit
+leaves the rest to the timer's propagation, gives 0.353 mW, and the default
+activity 2.37 mW at typical (2.73 mW at the highest corner). The power limit
 applies at tt alone, and the figures at ss and ff are printed for reference.
 The mismatch run of the spacing bench runs at tt only.
 
-The spacing bench's nominal run on commit 65f35b8 (run F), the same ring and an
-earlier phase buffer, gives 1.70 ps at ss and 0.87 ps at ff, where the 1 ps
-line does not apply. Per spacing, ph0-ph1 to ph7-ph0, the 20 samples at tt vary
+Read from a settled bias, the spacing bench's nominal run gives 0.433 ps at
+ss and 0.392 ps at ff (design runs on a06f1ca), where the 1 ps line does not
+apply. Before, read before the bias had settled, it gave 1.70 and 0.87 ps
+(run F, on an earlier phase buffer). Per spacing, ph0-ph1 to ph7-ph0, the 20 samples at tt vary
 by 1.79, 2.52, 1.64, 2.33, 2.53, 1.95, 2.24 and 2.08 ps rms (run F), 2.16 ps
-over all eight. Run A's samples were not split by spacing.
+over all eight. Run H's samples were not split by spacing, and they are
+other draws than run F's, because the bench's deck order changed.
 
 Sign-off judges range_low, range_high, band_overlap and phase_spacing on the
 vco, which holds the ring, and the ring and spacing benches ran its
@@ -1427,23 +1460,25 @@ Plots
 Known limitations
 -----------------
 
-Every row is met. The items below are limits of what was simulated.
+Every row is met. The items below are limits of what was simulated, and the
+last one is an open item.
 
-* The logic's power, 0.284 mW at typical against its 0.3 mW line, comes from
+* The logic's power, 0.287 mW at typical against its 0.3 mW line, comes from
   a simulation of the routed netlist whose combinational cells switch in
   zero time, so it leaves out glitch power. The combinational cells take
-  67 µW of it. The RTL's VCD with the timer's propagated activity, which
-  overstates the combinational power, gives 0.352 mW. The whole IP comes to about 6.51 mW at tt (6.23 mW
-  on transistors in run A).
+  66 µW of it. The RTL's VCD with the timer's propagated activity, which
+  overstates the combinational power, gives 0.353 mW. The whole IP comes to
+  about 6.52 mW at tt (6.23 mW on transistors in run H).
 * The noise bench, the phase buffer bench and the divider bench have not run
   on the present cells. The phase buffer bench ran on the cells of commit
   d715532 at tt only and the divider bench at ss only (run notes, section
   "Power-down and the logic's power").
 * Phase spacing is met with mismatch at tt alone. The worst adjacent
-  spacing error over 20 mismatch samples is 5.69 ps against 8 ps, with none
-  over (run A). No mismatch samples were run
-  at ss or ff, and the nominal error there is 1.70 and 0.87 ps (run F),
-  above the 1.0 ps line at ss, which applies at tt only. Seven attempts are
+  spacing error over 20 mismatch samples, read from a settled bias, is
+  6.50 ps against 8 ps, with none over (run H). No mismatch samples were run
+  at ss or ff, where the nominal error is 0.433 and 0.392 ps (design runs on
+  a06f1ca). At ss the spacing bench's ring run starts from the tt snapshot,
+  so a draw there could fail its 1.5 mV settle bound. Seven attempts are
   recorded in the design failures.
 * The converter's noise in the jitter estimate comes from the schematic vi,
   and the pfd and divider noise is assumed, not simulated.
@@ -1456,8 +1491,10 @@ Every row is met. The items below are limits of what was simulated.
   their schematics, and each met its row or its own check (run notes,
   section "Crossings with the extracted vco"). The startup bench from a
   cold filter met its row at every crossing (run E).
-* The power-down current counts the logic's leakage on a synthesis of the
-  RTL. The routed netlist leaks about 1.25 µA more in the same Liberty view
-  (clock tree, hold buffers and resized cells), which would put the current
-  at ff and 105 °C near 10.9 µA, over the 10 µA line (run notes, section
-  "Reference gate").
+* Open: the power-down current counts the logic's leakage on a synthesis of
+  the RTL. The routed netlist leaks about 1.25 µA more in the same Liberty
+  view (clock tree, hold buffers and resized cells), which would put the
+  current at ff and 105 °C near 10.9 µA, over the 10 µA line (run notes,
+  section "Reference gate"). It stands on the pending list. The vco's
+  2.4 µA of leakage at ff and 105 °C is the largest part of the analog
+  share.

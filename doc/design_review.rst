@@ -456,8 +456,8 @@ marked open are not fixed yet.
        the synthesis that the row counts, which would put ff and 105 °C
        near 10.9 µA.
      - powerdown_current, now the larger of the reference running and held
-       low: 9.64, 3.70 and 1.46 µA at ff, ss and tt at 105 °C on the gate's
-       commit. The logic-bench power-down cases check that refi stops and
+       low: 9.64, 3.70 and 1.46 µA at ff, ss and tt at 105 °C in the
+       clean-clone run on ceb50f1. The logic-bench power-down cases check that refi stops and
        restarts by both routes, and the fault logic_refon_stuck_high is
        aimed at them. The flow bench prints the routed leakage.
    * - DR51
@@ -467,4 +467,6 @@ marked open are not fixed yet.
        release-order and reference-gate faults are aimed at the logic
        bench, and each spacing draw starts from a short run of its own
        buffers (8.0 CPU-minutes for 21 runs).
-     - The clean-clone run's profile (run notes).
+     - The clean-clone run on ceb50f1: 121.7 CPU-minutes and 31 min 28 s
+       on 8 cores, within the budget, with the profile by bench in the run
+       notes.

@@ -4621,3 +4621,59 @@ analog 3.8 µA at ff and 105 °C by block gave the vco 2.43, the detector 0.88,
 the phase buffers and divider 0.17, the start-up cell 0.15, refbuf 0.13, the
 pump 0.01 and the monitor sampler 0.0003 µA (scratch deck with a supply for
 each block, on the gate's commit). This is listed as open.
+
+
+Sign-off cost of the run on ceb50f1
+-----------------------------------
+
+The clean-clone ``.ci/run`` of ceb50f1 (empty HOME, CI=true, 8 cores,
+nothing else running) exited 0 in 31 min 28 s of wall time and
+121.7 CPU-minutes (user 119.8, system 1.9), within the budget of 200
+CPU-minutes and 35 minutes. Both configurations ended SIGNOFF PASS: the
+loop's spec group passed 35 of 35 items in 900 s, its faults group caught
+all six in 829 s, and the vco's configuration passed its checks in about
+two minutes. The machine ran the benches 2 to 3 times faster than the one
+of the run on 91a03a1, so most of the change from that run's 271.6
+CPU-minutes is the machine's.
+
+.. list-table:: CPU by bench from the printed bench_cpu_s, run on ceb50f1
+   :header-rows: 1
+
+   * - Bench
+     - CPU-minutes
+   * - lock, three corners
+     - 24.7
+   * - agreement, three corners
+     - 21.9
+   * - model, three corners
+     - 16.0
+   * - pump fault's model bench, three corners
+     - 14.0
+   * - spacing, nominal and 20 samples, read from a settled bias
+     - 8.2
+   * - ring, three corners
+     - 5.2
+   * - wake, three corners
+     - 5.1
+   * - logic bench and the four logic faults
+     - 3.0
+   * - power-down, six points
+     - 2.0
+   * - merge, three corners
+     - 1.6
+
+The flow bench took 331 s of wall time and prints no bench_cpu_s, nor do the
+deck benches, the vco's configuration, the unit tests and the set-up; they
+are in the whole run's figure only. The plan's lines for the new work were
+wake 15, power-down with the reference running 5 and spacing 10
+CPU-minutes. The wake bench took 5.1, the power-down bench with both
+reference states 2.0, and the spacing bench 8.2.
+
+Not run
+~~~~~~~
+
+``make lock-full`` was not run on the present cells. The noise bench, the
+phase buffer bench and the divider bench were not run on them either. No
+wake with the reference stopped was simulated on transistors, and power-down
+entry from a locked loop was simulated only in the logic bench, not on
+transistors.

@@ -36,7 +36,7 @@ The table gives each row of the specification at its worst corner. "Extracted"
 means the drawn vco's extraction (capacitance only) with every other block on
 its schematic and estimated wire loads, and "model" the loop model fitted at the
 corner from those blocks. Every figure comes from the clean-clone `.ci/run` on
-commit 91a03a1, which runs both configurations (`essaline.toml` and
+commit ceb50f1, which runs both configurations (`essaline.toml` and
 `vco.toml`). Jitter is an estimate from simulated sensitivities and device
 noise.
 
@@ -44,25 +44,26 @@ noise.
 |---|---|---|---|---|
 | range_low, range_high | ≤ 400 MHz, ≥ 800 MHz | 327 MHz (tt), 1015 MHz (ss) | extracted, ring bench | met |
 | band_overlap | ≥ 5 % | 86 % (ss) | extracted, ring bench | met |
-| phase_spacing | ≤ 8 ps | 5.69 ps (tt, 20 samples) | extracted, spacing bench | met |
-| phase_spacing_nominal (own row) | ≤ 1 ps at tt | 0.417 ps (tt) | extracted, spacing bench | met |
+| phase_spacing | ≤ 8 ps | 6.50 ps (tt, 20 samples, read from a settled bias) | extracted, spacing bench | met |
+| phase_spacing_nominal (own row) | ≤ 1 ps at tt | 0.393 ps (tt) | extracted, spacing bench | met |
 | lock_typical, lock_every_corner | locked | locked at every corner | extracted, lock bench | met |
-| static_phase_error | ±150 ps | 3.4 ps (ff) | extracted, settling run | met |
-| reference_spur (stretch -35 dBc) | ≤ -32 dBc | -68.5 dBc (ff) | extracted, transistor run | met |
-| power | ≤ 10 mW at tt | 6.23 mW (tt), about 6.51 mW with the logic's 0.284 mW | extracted, transistor run, with the logic from the flow bench | met |
-| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.25 µA (ff, 105 °C) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty | met |
+| static_phase_error | ±150 ps | 3.3 ps (ff) | extracted, settling run | met |
+| reference_spur (stretch -35 dBc) | ≤ -32 dBc | -70.4 dBc (ss) | extracted, transistor run | met |
+| power | ≤ 10 mW at tt | 6.23 mW (tt), about 6.52 mW with the logic's 0.287 mW | extracted, transistor run, with the logic from the flow bench | met |
+| powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.64 µA (ff, 105 °C, reference running; 9.61 µA held low) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty on a synthesis of the RTL (the routed logic would add about 1.25 µA, open) | met |
+| wake_ring_low (own row) | ≥ -0.2 V | -0.042 V (ff) | extracted vco, other blocks schematic, wake bench | met |
 | bandwidth | 3 to 5 MHz | 3.22 MHz (ss), 4.51 MHz (ff) | model | met |
 | peaking | ≤ 2 dB | 1.30 dB (ff) | model | met |
 | jitter (stretch 7 ps) | ≤ 10 ps rms | 5.45 ps (tt) | model, estimate | met |
 | lock_time | ≤ 5 µs | 3.36 µs (ff) | model with the RTL's sequence | met |
-| model_agreement | ≤ 20 % | 2.68 % (tt) | model against extracted | met |
+| model_agreement | ≤ 20 % | 4.17 % (tt) | model against extracted | met |
 | sampler_sign | 0 | 0 | schematic, sampler bench | met |
-| logic_bench, reset_unknowns | 0, 0 | 0 of 52, 0 | RTL in Verilator and Icarus | met |
+| logic_bench, reset_unknowns | 0, 0 | 0 of 56, 0 | RTL in Verilator and Icarus | met |
 | monitor_cases | 0 | 0 | RTL in Verilator | met |
-| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.105 ns (hold, fast) | routed layout, OpenROAD flow on sky130hd | met |
-| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 0.284 mW (typical, locked state) | routed layout, the flow's estimate from a gate-level simulation in lock | met |
-| logic power from the RTL's VCD and at the default activity (printed beside logic_power) | | 0.352 mW and 2.52 mW (typical) | routed layout, the flow's estimate | |
-| logic_gate_modes (own row) | 0 | 0 of 2 (reference loss: lock falls 80 ns after the first missing edge; power-down in and out) | routed netlist at gate level, flow bench | met |
+| flow rows (route, antenna, slack) | 0, 0, ≥ 0 ns | 0, 0, worst slack 0.123 ns (hold, fast) | routed layout, OpenROAD flow on sky130hd | met |
+| logic_power (own row, the plan's budget line) | ≤ 0.3 mW | 0.287 mW (typical, locked state) | routed layout, the flow's estimate from a gate-level simulation in lock | met |
+| logic power from the RTL's VCD and at the default activity (printed beside logic_power) | | 0.353 mW and 2.37 mW (typical) | routed layout, the flow's estimate | |
+| logic_gate_modes (own row) | 0 | 0 of 3 (reference loss: lock falls 80 ns after the first missing edge; power-down in and out, woken by a write and by rst_n) | routed netlist at gate level, flow bench | met |
 | vco_start | ≥ 3 cycles | 9 cycles (ss) | extracted, start bench | met |
 | ring_common_mode_start (own row) | ≥ 3 cycles | 3 cycles (every corner) | extracted, ringstart bench | met |
 | preset_cold_sag (own row) | ≤ 5 mV | 0.37 mV (ss) | schematic, startup bench | met |
@@ -72,9 +73,10 @@ noise.
 
 Sign-off needs the command `signoff` (see "Running it"), and only a last line
 of SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS. The
-pending list `signoff/pending` holds no row of the loop's configuration, only
-the parts not built yet: the phase buffers drawn as one block and the
-duty-cycle monitor.
+pending list `signoff/pending` holds no row of the loop's configuration. It
+holds the parts not built yet (the phase buffers drawn as one block and the
+duty-cycle monitor) and one open item: the routed logic's leakage, which
+would take the power-down current at ff and 105 °C to about 10.9 µA.
 
 ## Blocks
 
@@ -105,7 +107,7 @@ estimated wire load on every net.
 | phbuf | the falling edge of p[k+4] coupled through a 133 fF MIM capacitor into an inverter held at its own trip by a 110 kohm feedback resistor, then an inverter and the drivers of the phase output and a small aux output |
 | div | TSPC divider, N = 4 to 8, with fb retimed so its delay does not depend on N |
 | div_dummy | the clock devices of div, loading the seven unused aux outputs equally |
-| refbuf | reference input buffer, an inverter pair |
+| refbuf | reference input buffer, a NAND gate and an inverter, gated by refon through a latch that changes only while the reference is low |
 | pfd | a refbuf copy on fb with a gate-load dummy, then a TSPC phase-frequency detector whose up and dn hold until the reset (pulses about 240 ps at tt, 300 ps at ss) |
 | cp | current-steering pump with a dump node held at vctrl by a follower, and half-size dummy switches |
 | lpf | R1 = 14.7 kohm (11/3 R2 units: three in series, then one in parallel with two in series), C1 = 23.75 pF, C2 = 0.3 pF, on cap_mim_m3_1, and a switch across R1 while preset is high |
@@ -134,35 +136,41 @@ window's count, flags and phase sum in FREQ_LO, FREQ_HI, PHASE and STATUS
 until the next window ends. Writing 0x00 stops its clocks, and its registers
 hold.
 
-Setting CTRL bit 6 (0x48 at N = 8) powers the loop down. The logic raises pd
-half a reference cycle after the write, and pd pulls vctrl to 0 V, so the
-converter, the ring and the pump carry no current. It also turns the phase
-buffers off with their outputs low. Writing CTRL with bit 6 clear (0x08)
-starts the sequence from preset. In the logic bench pd rose
-5 ns after the write, vctrl and C1 were at 0.0 mV after 20 µs, and lock came
-back 2.66 µs after the second write. The supply current in power-down is the
-row powerdown_current, worst at ff and 105 °C.
+Setting CTRL bit 6 (0x48 at N = 8) powers the loop down. Half a reference
+cycle after the write the logic raises pd and pdph and drops refon. pd pulls
+vctrl to 0 V, so the converter, the ring and the pump carry no current, pdph
+turns the phase buffers off with their outputs low and holds the divider, and
+refon closes a gate at refbuf's input, so refi rests low even with the
+reference running. The loop wakes by a write of CTRL with bit 6 clear (0x08),
+which the host holds for at least two reference cycles, or by a pulse of
+rst_n. Either starts the sequence from preset. pd falls with preset, and pdph
+only at the end of the preset state, 180 ns later, once the ring runs, because
+the buffers' coupling capacitors would otherwise drag the ring below ground.
+The own row wake_ring_low holds that on transistors. The supply current in
+power-down is the row powerdown_current, the larger of the reference running
+and held low, worst at ff and 105 °C.
 
 The logic goes through the stock OpenROAD flow on sky130hd with `make flow`
 (`flow/run.sh`, described in `flow/README.rst`). The flow bench of the
-clean-clone run on commit 91a03a1 (`python3 -m essaline.flowbench`, 744 s on
+clean-clone run on commit ceb50f1 (`python3 -m essaline.flowbench`, 331 s on
 a machine running the other benches beside it) gave the figures below, with a
 5 % derate and no router or antenna violation.
 
-| Flow figure | Clean-clone run, 91a03a1 |
+| Flow figure | Clean-clone run, ceb50f1 |
 |---|---|
-| cells | 1,100 |
-| cell area | 10,938 µm² |
-| core area | 32,619 µm² |
-| flip-flops | 194 |
+| cells | 1,121 |
+| cell area | 11,068 µm² |
+| core area | 32,784 µm² |
+| flip-flops | 195 |
 | clock gates | 7 |
 | flip-flops clocked every cycle in lock | 8 |
-| worst setup slack, slow / fast | 0.254 / 1.008 ns |
-| worst hold slack, slow / fast | 0.241 / 0.105 ns |
-| power at typical, locked state, gate-level activity | 0.284 mW |
-| power at typical, locked state, RTL activity | 0.352 mW |
-| power at typical, default activity | 2.52 mW |
-| pins annotated, gate-level / RTL | 99.97 % / 25.5 % |
+| worst setup slack, slow / fast | 0.359 / 1.037 ns |
+| worst hold slack, slow / fast | 0.238 / 0.123 ns |
+| power at typical, locked state, gate-level activity | 0.287 mW |
+| power at typical, locked state, RTL activity | 0.353 mW |
+| power at typical, default activity | 2.37 mW |
+| pins annotated, gate-level / RTL | 99.98 % / 25.0 % |
+| leakage in the ff view at 100 °C | 6.71 µA |
 
 The locked-state figure, held to the 0.3 mW line by the own row logic_power,
 takes its activity from a gate-level simulation of the routed netlist in
@@ -177,7 +185,7 @@ flip-flops take every reference or fb edge: the block count, the monitor
 sampler's decision and its count, and fb_half, which divides fb by two for
 the divided-edge count and the reference watch. refi reaches its three gates
 and the block count through one clock buffer instead of a tree. With the
-lock bench's 6.23 mW at tt the IP comes to about 6.51 mW, under the 10 mW
+lock bench's 6.23 mW at tt the IP comes to about 6.52 mW, under the 10 mW
 limit.
 
 The loop model (`essaline/model/`) has a time-stepped view, exact between
@@ -187,7 +195,7 @@ simulations (`essaline/model/README.rst`, `doc/model_bench.rst`).
 
 ## Results
 
-Every figure here is from the clean-clone `.ci/run` on commit 91a03a1 with an
+Every figure here is from the clean-clone `.ci/run` on commit ceb50f1 with an
 empty HOME, unless another run is named. Every bench that holds the vco
 simulated its extracted netlist (capacitance only, each run prints
 vco_extracted = 1), and the other blocks their schematics with estimated wire
@@ -204,26 +212,26 @@ noise (`doc/phase_noise.rst`).
 | locked | 1 | 1 | 1 | 1 | extracted vco, both runs of the lock bench |
 | searched band at N = 8 (lock bench / model bench) | 4 / 5 | 7 / 7 | 1 / 2 | | extracted vco, settling run; model bench |
 | lock declared after reset release (µs) | 2.71 | 2.71 | 2.71 | | extracted vco, settling run |
-| static phase error (ps) | 1.3 | 2.8 | 3.4 | within ±150 | extracted vco, settling run |
-| reference spur (dBc) | -78.2 | -69.0 | -68.5 | -32 | extracted vco, transistor run |
-| ripple at f_REF on vctrl (mV) | 0.018 | 0.065 | 0.052 | | extracted vco, transistor run |
+| static phase error (ps) | 1.6 | 2.0 | 3.3 | within ±150 | extracted vco, settling run |
+| reference spur (dBc) | -79.7 | -70.4 | -70.9 | -32 | extracted vco, transistor run |
+| ripple at f_REF on vctrl (mV) | 0.015 | 0.056 | 0.040 | | extracted vco, transistor run |
 | K_CCO at the lock point (GHz/V) | 1.38 | 1.09 | 1.43 | | extracted vco, two transistor points |
 | correction after the phase step, right sign | 1 | 1 | 1 | 1 | extracted vco, transistor run |
 | power, buffers loaded (mW) | 6.23 | 6.00 | 6.86 | 10 (at tt) | extracted vco, transistor run |
-| refbuf / copy delay (ps) | 123.8 / 129.9 | 157.5 / 167.7 | 106.6 / 115.1 | | schematic, transistor run |
+| refbuf / copy delay (ps) | 114.1 / 120.3 | 145.5 / 155.9 | 97.7 / 105.5 | | schematic, transistor run |
 | f_BW at N = 8 / N = 4 (MHz) | 3.72 / 3.85 | 3.22 / 3.80 | 4.03 / 3.96 | 3 to 5 | model with the extracted vco, model bench |
 | f_BW, lowest / highest over N = 4 to 8 (MHz) | 3.72 / 4.17 | 3.22 / 3.80 | 3.96 / 4.51 | 3 to 5 | model with the extracted vco, model bench |
 | peaking, worst over N (dB) | 1.11 | 1.07 | 1.30 | 2 | model with the extracted vco, model bench |
 | jitter, 10 kHz to 50 MHz (ps rms) | 5.45 | 5.25 | 4.64 | 10 (stretch 7) | model with simulated noise, model bench |
 | lock time from reset release, worst over N (µs) | 3.04 | 2.72 | 3.36 | 5 | model with the RTL's sequence, model bench |
-| model against transistors after a 1 % step (%) | 2.68 | 2.28 | 2.43 | 20 | model and extracted vco, agreement bench |
-| output frequency before the step, transistors / model (MHz) | 800.069 / 800.001 | 800.145 / 800.001 | 800.033 / 799.997 | within 0.05 % of 800 | agreement bench |
-| transistors' phase at the step, from their own lock / absolute (ps) | -3.9 / -11.8 | -6.8 / -32.1 | -1.5 / -10.3 | within 20 (own lock) | agreement bench |
-| peak of the response after the step, transistors / model (ns) | 149 / 159 | 159 / 169 | 149 / 159 | | agreement bench, recorded to twice the model's peak |
+| model against transistors after a 1 % step (%) | 4.17 | 3.98 | 3.33 | 20 | model and extracted vco, agreement bench |
+| output frequency before the step, transistors / model (MHz) | 799.728 / 800.003 | 799.867 / 800.000 | 799.995 / 800.000 | within 0.05 % of 800 | agreement bench |
+| transistors' phase at the step, from their own lock / absolute (ps) | 10.7 / 4.1 | 4.4 / -18.5 | -2.0 / -10.0 | within 20 (own lock) | agreement bench |
+| peak of the response after the step, transistors / model (ns) | 139 / 159 | 159 / 169 | 149 / 149 | | agreement bench, recorded to twice the model's peak |
 | band 0 at 0.70 V / band 7 at 1.20 V (MHz) | 327 / 1275 | 324 / 1015 | 319 / 1554 | ≤ 400 / ≥ 800 | extracted vco, ring bench |
 | smallest overlap of adjacent bands (%) | 126 | 86 | 172 | 5 | extracted vco, ring bench |
-| worst adjacent spacing error, 20 samples (ps) | 5.69 (sample 11, none over 8 ps) | | | 8 | extracted vco, spacing bench (tt only) |
-| adjacent spacing error, nominal run without mismatch (ps) | 0.417 | | | 1 (own row, tt) | extracted vco, spacing bench |
+| worst adjacent spacing error, 20 samples (ps) | 6.50 (sample 2, none over 8 ps) | | | 8 | extracted vco, spacing bench (tt only), read from a settled bias |
+| adjacent spacing error, nominal run without mismatch (ps) | 0.393 | | | 1 (own row, tt) | extracted vco, spacing bench |
 | vco start from the common-mode state, worst band (cycles) | 10 | 9 | 13 | 3 | extracted vco, start bench (`signoff/vco.toml`) |
 | vctrl deviation from preset, cold filter (mV) | 0.009 | 0.37 | 0.0004 | 5 (own row) | schematic, startup bench |
 | net charge of pfd and cp, fb 25 % slow / 50 % fast (% of ideal) | 91.1 / 88.1 | 91.2 / 88.3 | 91.3 / 86.8 | 80 | schematic, charge bench |
@@ -231,10 +239,12 @@ noise (`doc/phase_noise.rst`).
 | ring start from the common-mode state (cycles) | 3 | 3 | 3 | 3 (own row) | extracted vco, ringstart bench |
 | merged against unmerged vco, frequency and current (%) | 0.00003 | 0.00003 | 0.00003 | 0.1 (own row) | extracted vco, merge bench |
 | sampler_load against a sampler, clock charge per edge (%) | 2.84 | 3.14 | 2.64 | 5 (own row) | schematic, sampler_load bench |
-| logic bench failures / cases, monitor failures, reset unknowns | 0 / 52, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus, logic bench |
-| logic power at typical, locked state, gate-level activity (mW) | 0.284 | | | 0.3 (own row) | routed layout, the flow's estimate, flow bench |
-| logic power at typical, locked state from the RTL's VCD / default activity (mW) | 0.352 / 2.52 | | | | routed layout, the flow's estimate, flow bench |
-| power-down current at -40 / 105 °C (µA) | 0.0021 / 1.36 | 0.0010 / 3.59 | 0.0040 / 9.25 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench |
+| logic bench failures / cases, monitor failures, reset unknowns | 0 / 56, 0, 0 | | | 0, 0, 0 | RTL in Verilator and Icarus, logic bench |
+| logic power at typical, locked state, gate-level activity (mW) | 0.287 | | | 0.3 (own row) | routed layout, the flow's estimate, flow bench |
+| logic power at typical, locked state from the RTL's VCD / default activity (mW) | 0.353 / 2.37 | | | | routed layout, the flow's estimate, flow bench |
+| power-down current at -40 / 105 °C, reference running (µA) | 0.019 / 1.46 | 0.016 / 3.70 | 0.026 / 9.64 | 10 | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty, powerdown bench |
+| power-down current at 105 °C, reference held low (µA) | 1.40 | 3.66 | 9.61 | 10 | powerdown bench |
+| lowest ring node or vring through a wake (V) | -0.040 | -0.037 | -0.042 | -0.2 (own row) | extracted vco, other blocks schematic, wake bench |
 
 The phase at the step is checked against the transistor loop's own lock phase,
 the static phase error that the pump's mismatch leaves across R1 (the absolute
@@ -249,9 +259,10 @@ that mixed bench. A trial of an earlier ring bench with vi and ring dropped
 from its cell list gave the same label and the same figures, so the vco in it
 is the extraction either way. That trial was not repeated on the present bench.
 The spacing row is judged on the spacing bench, which holds the same mix at
-band 4 and vctrl = 0.918 V. Its worst error over the 20 mismatch samples at tt
-is 5.69 ps (sample 11) and no sample is over 8 ps. Its nominal run gives
-0.417 ps. The ring's
+band 4 and vctrl = 0.918 V. Each draw is read after the phase buffers' bias
+has settled, from a short run of that draw's buffers alone. Its worst error
+over the 20 mismatch samples at tt is 6.50 ps (sample 2) and no sample is
+over 8 ps. Its nominal run gives 0.393 ps. The ring's
 p-channel input at 6 µm and the AC-coupled phase buffer brought it there from
 16.0 ps (`doc/failures.rst`).
 
@@ -267,17 +278,17 @@ the group's own sigma. The lane samplers are the load dummy `sampler_load`
 wherever a bench needs the buffers' load and not the lanes' outputs, and the
 own row lane_load_charge holds its clock charge per edge to a sampler's.
 
-Four faults, each a slip a designer could make, are planted as patches on a
+Seven faults, each a slip a designer could make, are planted as patches on a
 copy, and the run caught every one: the logic's lock window set to 32 cycles
 (logic bench, 10 failures), the sequencer's clock gate built by hand with its
-latch open while refi is high (logic bench, 27 failures), the detector's
-feedback input wired to refi (net charge -137 % at ff), the pump's reference
-diode drawn twice as wide (bandwidth 1.55 MHz at ss, no corner above
-1.92 MHz) and the ring load's gate on its drain in the layout (LVS, in the
-vco's configuration). The pump fault reruns the model bench at every corner
-and runs in CI. On the machine of the last clean-clone run the whole run took
-271.6 CPU-minutes, over the 200 CPU-minutes of sign-off's budget (see
-"Running it").
+latch open while refi is high (logic bench, 29 failures), the phase buffers
+released with pd (logic bench, 6 failures), refon tied high (logic bench,
+4 failures), the detector's feedback input wired to refi (net charge -137 %
+at ff), the pump's reference diode drawn twice as wide (bandwidth 1.55 MHz
+at ss, no corner above 1.92 MHz) and the ring load's gate on its drain in
+the layout (LVS, in the vco's configuration). The pump fault reruns the
+model bench at every corner and runs in CI. The whole clean-clone run took
+121.7 CPU-minutes (see "Running it").
 
 `doc/lock_transient.png` is the whole loop on transistors with the extracted
 vco at tt (`make lock-full` on a fresh clone of commit dd1a5cf): preset band 7,
@@ -313,21 +324,16 @@ the vco:
 
     python3 -m pip install -r requirements.txt && make test
 
-The clean-clone run on commit 91a03a1 (empty HOME, CI=true, 8 cores, nothing
-else running on the machine) exited 0 in 68 min 52 s of wall time and
-271.6 CPU-minutes (user 268.7, system 2.9). Both configurations ended
-SIGNOFF PASS: the loop's spec group passed 34 of 34 items in 2,181 s and its
-faults group caught all four faults in 1,616 s, and the vco's configuration
-passed its six checks. That is over sign-off's budget of 200 CPU-minutes and
-over the 35 minutes the plan allows on 8 cores. The budget is not met. The
-machine's speed accounts for the excess, as far as we can tell: the analog
-benches, which this work did not touch, ran 2.8 to 3.8 times the CPU they took
-in the clean-clone run of 4d45f26 (89.8 CPU-minutes, 23 min 34 s), and the
-merge bench, rerun alone at tt on the idle machine, took 64.5 s against 23 s.
-The flow bench adds about 30 s for its gate-level simulation. On a 2-core
-machine of this speed the run would come close to CI's 120-minute limit. Each
-bench's CPU is in the run notes, section "Sign-off cost of the run on
-91a03a1".
+The clean-clone run on commit ceb50f1 (empty HOME, CI=true, 8 cores, nothing
+else running on the machine) exited 0 in 31 min 28 s of wall time and
+121.7 CPU-minutes (user 119.8, system 1.9). Both configurations ended
+SIGNOFF PASS: the loop's spec group passed 35 of 35 items in 900 s and its
+faults group caught all six faults in 829 s, and the vco's configuration
+passed its checks. That is within sign-off's budget of 200 CPU-minutes and
+the 35 minutes the plan allows on 8 cores. On a 2-core machine the run would
+take a little over an hour. Each bench's CPU is in the run notes, section
+"Sign-off cost of the run on ceb50f1".
+
 `make layout` draws the vco into `build/gds/vco.gds` and `make
 layout-png` renders `doc/vco_layout.png`. `make lock`, `make ring`, `make
 model`, `make agree`, `make merge`, `make sampler_load`, `make pfdcharge`,
