@@ -2,15 +2,15 @@ phase spacing, buffers alone: the eight phase buffers of one mismatch draw on th
 * The buffers are the first instances and in essaline_clock's order, so the
 * kit gives them the same mismatch draw as spacing.sp gives xclock's.
 vdd vdd 0 {vdd}
-vpd pd 0 0
-xph0 p0 p4 ph0 aux0 pd vdd 0 phbuf
-xph1 p1 p5 ph1 aux1 pd vdd 0 phbuf
-xph2 p2 p6 ph2 aux2 pd vdd 0 phbuf
-xph3 p3 p7 ph3 aux3 pd vdd 0 phbuf
-xph4 p4 p0 ph4 aux4 pd vdd 0 phbuf
-xph5 p5 p1 ph5 aux5 pd vdd 0 phbuf
-xph6 p6 p2 ph6 aux6 pd vdd 0 phbuf
-xph7 p7 p3 ph7 aux7 pd vdd 0 phbuf
+vpdph pdph 0 0
+xph0 p0 p4 ph0 aux0 pdph vdd 0 phbuf
+xph1 p1 p5 ph1 aux1 pdph vdd 0 phbuf
+xph2 p2 p6 ph2 aux2 pdph vdd 0 phbuf
+xph3 p3 p7 ph3 aux3 pdph vdd 0 phbuf
+xph4 p4 p0 ph4 aux4 pdph vdd 0 phbuf
+xph5 p5 p1 ph5 aux5 pdph vdd 0 phbuf
+xph6 p6 p2 ph6 aux6 pdph vdd 0 phbuf
+xph7 p7 p3 ph7 aux7 pdph vdd 0 phbuf
 
 * Lumped loads in place of the lanes, the divider and its dummies. At tt
 * they move no coupled node's settled bias by more than 0.02 mV, and the run

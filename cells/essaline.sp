@@ -36,21 +36,20 @@ cw_refon refon vss 5f
 .ends essaline_control
 
 
-.subckt essaline_clock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 pd vdd vss
-* pd here is the top's pdph, which holds the buffers and the divider
+.subckt essaline_clock p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fb n3 n2 n1 n0 pdph vdd vss
 
 * phase buffers, ph[k] from stage k mod 4
-xph0 p0 p4 ph0 aux0 pd vdd vss phbuf
-xph1 p1 p5 ph1 aux1 pd vdd vss phbuf
-xph2 p2 p6 ph2 aux2 pd vdd vss phbuf
-xph3 p3 p7 ph3 aux3 pd vdd vss phbuf
-xph4 p4 p0 ph4 aux4 pd vdd vss phbuf
-xph5 p5 p1 ph5 aux5 pd vdd vss phbuf
-xph6 p6 p2 ph6 aux6 pd vdd vss phbuf
-xph7 p7 p3 ph7 aux7 pd vdd vss phbuf
+xph0 p0 p4 ph0 aux0 pdph vdd vss phbuf
+xph1 p1 p5 ph1 aux1 pdph vdd vss phbuf
+xph2 p2 p6 ph2 aux2 pdph vdd vss phbuf
+xph3 p3 p7 ph3 aux3 pdph vdd vss phbuf
+xph4 p4 p0 ph4 aux4 pdph vdd vss phbuf
+xph5 p5 p1 ph5 aux5 pdph vdd vss phbuf
+xph6 p6 p2 ph6 aux6 pdph vdd vss phbuf
+xph7 p7 p3 ph7 aux7 pdph vdd vss phbuf
 
 * divider on phase 0, equal dummies on the others
-xdiv aux0 n3 n2 n1 n0 fb pd vdd vss div
+xdiv aux0 n3 n2 n1 n0 fb pdph vdd vss div
 xdummy1 aux1 vdd vss div_dummy
 xdummy2 aux2 vdd vss div_dummy
 xdummy3 aux3 vdd vss div_dummy
@@ -95,8 +94,8 @@ cw_n3 n3 vss 5f
 cw_n2 n2 vss 5f
 cw_n1 n1 vss 5f
 cw_n0 n0 vss 5f
-* pd runs past all eight buffers
-cw_pd pd vss 10f
+* pdph runs past all eight buffers
+cw_pdph pdph vss 10f
 .ends essaline_clock
 
 

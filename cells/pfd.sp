@@ -3,13 +3,13 @@
 
 * fb input buffer
 * The copy of refbuf, its gate held open, gives fb the same delay as the
-* reference pin. Outside the
-* pfd, refi also carries the monitor sampler's clock and 20 fF of logic clock
-* entry, and fbi the sampler's d input. The two sampler inputs have about the
-* same gate area, so the dummy stands in for the logic entry. It is built from
-* gates, not from a MIM plate, so that it follows the transistor corner as the
-* logic does. With fbi high, the dummy's pfets leak 1 uA at ff and 105 C, so
-* pd turns off a header above them.
+* reference pin. Outside the pfd, refi also carries the monitor sampler's
+* clock and 20 fF of logic clock entry, and fbi the sampler's d input. The
+* two sampler inputs have about the same gate area, so the dummy stands in
+* for the logic entry. It is built from gates, not from a MIM plate, so that
+* it follows the transistor corner as the logic does. With fbi high, the
+* dummy's pfets leak 1 uA at ff and 105 C, so pd turns off a header above
+* them.
 xbuf fb fbi vdd vdd vss refbuf
 xndum dum fbi vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 mult=4 m=4 $ clock inverter of the logic entry
 xpdum dum fbi dumh vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 mult=4 m=4 $ 2x nmos, together about 20 fF

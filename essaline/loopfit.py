@@ -95,20 +95,15 @@ def vco_source(corner):
 VCO_DECK = BENCHES / "model_vco.sp"
 VCO_VECTORS = "v(p0) v(p4) v(p1) v(p5) v(xvco.vring) i(vsense) i(vc)"
 SETTLE = 3e-9
-RECORD = 6e-9
 STEP_V = -0.02
 AFTER_STEP = 30e-9
 LAG_TOLERANCE = 0.03
 
 
 # A point with too few ring cycles in its record (band 0 at 0.7 V on the
-# extracted vco at ff runs near 250 MHz) is run again with a record this much
-# longer, and only that point, so the others keep their figures.
-SLOW_FACTOR = 3
-
-
-def record_length(band, slow=False):
-    return RECORD * 15 / (8 + band) * (SLOW_FACTOR if slow else 1)
+# extracted vco at ff runs near 250 MHz) is run again with the lock bench's
+# longer record, and only that point, so the others keep their figures.
+record_length = lockbench.record_length
 
 
 def vco_deck(top, points, folder, slow=False, prefix="vco"):

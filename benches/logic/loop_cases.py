@@ -477,7 +477,7 @@ async def change_n(dut, case):
     relock_time = loop.trace[-1][0] if relocked else None
     if relocked:
         await loop.run(100)
-    checks.check("lock again within 5 us of the wake",
+    checks.check("lock again within 5 us of the write",
                  relocked and relock_time - written <= 5_000_000)
     if relocked:
         checks.figures["relock_us"] = (relock_time - written) / 1e6
