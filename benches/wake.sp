@@ -18,12 +18,22 @@ vdd vdd 0 {vdd}
 .param trelease=200.4n
 .param tedge=100p
 
+* A run of the whole cycle powers the loop down again at tsleep, a falling
+* edge, and wakes it tdown later by the same sequence. By default tsleep
+* lies far past the run's end.
+.param tsleep=1
+.param tdown=500n
+
 * ctrl's outputs through its output drivers, which invert
 vlogic vlogic 0 {vdd}
-vpdb pdb 0 pwl(0 0 {twake} 0 {twake+tedge} {vdd})
-vpresetb presetb 0 pwl(0 {vdd} {twake} {vdd} {twake+tedge} 0)
-vpdphb pdphb 0 pwl(0 0 {trelease} 0 {trelease+tedge} {vdd})
-vrefonb refonb 0 pwl(0 {vdd} {twrite} {vdd} {twrite+tedge} 0)
+vpdb pdb 0 pwl(0 0 {twake} 0 {twake+tedge} {vdd} {tsleep} {vdd} {tsleep+tedge} 0
++ {tsleep+tdown} 0 {tsleep+tdown+tedge} {vdd})
+vpresetb presetb 0 pwl(0 {vdd} {twake} {vdd} {twake+tedge} 0 {tsleep} 0 {tsleep+tedge} {vdd}
++ {tsleep+tdown} {vdd} {tsleep+tdown+tedge} 0)
+vpdphb pdphb 0 pwl(0 0 {trelease} 0 {trelease+tedge} {vdd} {tsleep} {vdd} {tsleep+tedge} 0
++ {tsleep+tdown+trelease-twake} 0 {tsleep+tdown+trelease-twake+tedge} {vdd})
+vrefonb refonb 0 pwl(0 {vdd} {twrite} {vdd} {twrite+tedge} 0 {tsleep} 0 {tsleep+tedge} {vdd}
++ {tsleep+tdown+twrite-twake} {vdd} {tsleep+tdown+twrite-twake+tedge} 0)
 venb enb 0 {vdd}
 vband2b band2b 0 0
 vband1b band1b 0 {vdd}

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from essaline import spice
+from essaline import measure, spice
 from essaline.powerdown import check_ic
 from essaline.spice import ROOT, BenchError, bench_cpu, cpu_seconds, parameter_deck
 
@@ -23,17 +23,24 @@ AFTER = 30e-9
 SWING_WINDOW = 5e-9
 PHASE_SETTLE = 15e-9
 
-# the ring counts as started once p0 and p4 are this far apart, in volts
+# the ring counts as started once p0 - p4 rises through this, in volts
 RING_STARTED = 0.5
 
 # pdph's driver takes about 3 ns to pull it down
 DRIVER_FALL = 5e-9
 
+# A run of the whole cycle powers the loop down again 60 ns after the release,
+# with the phases running, and wakes it 500 ns later, once vctrl and C1 have
+# discharged.
+SLEEP = RELEASE + 60e-9
+DOWN = 500e-9
+
 RING = [f"xpll.p{k}" for k in range(8)]
 VRING = "xpll.xvco.vring"
 PHASES = [f"ph{k}" for k in range(8)]
 CONTROLS = ["pd", "pdph", "preset", "refi"]
-NODES = [*RING, VRING, *PHASES, *CONTROLS]
+VCTRL = "xpll.vctrl"
+NODES = [*RING, VRING, *PHASES, *CONTROLS, VCTRL]
 RECORD = "wake.txt"
 
 
@@ -83,36 +90,37 @@ def window(time, wave, start, stop):
 
 
 def phase_start(time, waves, vdd, release):
-    """Seconds from the release to the first phase above vdd/2."""
+    """Seconds from the release to the first phase rising through vdd/2."""
     starts = []
     for node in PHASES:
-        high = np.flatnonzero((time > release) & (waves[node] > 0.5 * vdd))
-        if len(high):
-            starts.append(time[high[0]] - release)
+        edges = measure.rising_edges(time, waves[node], 0.5 * vdd)
+        if np.any(edges > release):
+            starts.append(edges[edges > release][0] - release)
     if not starts:
         raise BenchError(f"no phase rises in the {(time[-1] - release) * 1e9:.0f} ns after the release")
     return min(starts)
 
 
 def ring_start(time, waves, wake):
-    """Seconds from the wake until the ring's opposite nodes p0 and p4 first differ by RING_STARTED."""
-    apart = np.flatnonzero((time > wake) & (np.abs(waves["xpll.p0"] - waves["xpll.p4"]) > RING_STARTED))
-    if not len(apart):
+    """Seconds from the wake until p0 - p4 first rises through RING_STARTED.
+
+    A rising edge, not a level, because a ring stopped by power-down can hold
+    its nodes apart until it wakes.
+    """
+    edges = measure.rising_edges(time, waves["xpll.p0"] - waves["xpll.p4"], RING_STARTED)
+    if not np.any(edges > wake):
         raise BenchError("the ring does not start after the wake")
-    return time[apart[0]] - wake
+    return edges[edges > wake][0] - wake
 
 
-def pulses(time, wave, level):
-    """(start, width) in seconds of every whole high pulse of a wave."""
-    high = wave > level
-    steps = np.flatnonzero(high[1:] != high[:-1])
-    crossings = [(time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k]), bool(high[k + 1]))
-                 for k in steps]
-    found = []
-    for (start, rising), (stop, falling) in zip(crossings, crossings[1:]):
-        if rising and not falling:
-            found.append((start, stop - start))
-    return found
+def refi_pulses(time, waves, vdd):
+    """Rising edges of refi and the widths of its whole high pulses."""
+    rises = measure.rising_edges(time, waves["refi"], 0.5 * vdd)
+    try:
+        widths = measure.pulse_widths(time, waves["refi"], 0.5 * vdd)
+    except measure.MeasureError:
+        raise BenchError("refi has no whole pulse in the run") from None
+    return rises, widths
 
 
 def check_sequence(time, waves, vdd, wake, release):
@@ -130,9 +138,7 @@ def check_sequence(time, waves, vdd, wake, release):
 def figures(time, waves, vdd, write=WRITE, wake=WAKE, release=RELEASE):
     """The wake's figures from a record: lowest nodes, the ring at the release, the phases around it and refi."""
     check_sequence(time, waves, vdd, wake, release)
-    refi = pulses(time, waves["refi"], 0.5 * vdd)
-    if not refi:
-        raise BenchError("refi has no whole pulse in the run")
+    rises, widths = refi_pulses(time, waves, vdd)
     ring_low, ring_node, ring_time = lowest(time, waves, RING)
     vring = waves[VRING]
     swings = [float(np.ptp(window(time, waves[node], release - SWING_WINDOW, release))) for node in RING]
@@ -151,32 +157,75 @@ def figures(time, waves, vdd, write=WRITE, wake=WAKE, release=RELEASE):
         "phase_before_release_v": before,
         "phase_rose_before_release": int(before > 0.5 * vdd),
         "phase_start_ns": phase_start(time, waves, vdd, release) * 1e9,
-        "refi_rises_before_write": sum(start < write for start, _ in refi),
-        "refi_shortest_pulse_ns": min(width for _, width in refi) * 1e9,
+        "refi_rises_before_write": int(np.count_nonzero(rises < write)),
+        "refi_shortest_pulse_ns": float(np.min(widths)) * 1e9,
         "phase_swing_after_v": min(after),
     }
 
 
+def entry_figures(time, waves, vdd, sleep, wake, write):
+    """Power-down entered at sleep with the ring running, up to the next wake.
+
+    refi must rest from a cycle after the entry until the waking write.
+
+    The buffers' coupled nodes rise when pdph does and push on the ring, so
+    the ring's nodes are held against vring, its n-well, as well as ground.
+    """
+    inside = (time >= sleep) & (time < wake)
+    if np.count_nonzero(inside) < 3:
+        raise BenchError("the wake record has no samples in power-down")
+    rises = measure.rising_edges(time, waves["refi"], 0.5 * vdd)
+    above = max(float(np.max(waves[node][inside] - waves[VRING][inside])) for node in RING)
+    high = np.zeros(len(time), dtype=bool)
+    for node in PHASES:
+        high |= waves[node] > 0.5 * vdd
+    last = time[inside & high]
+    return {
+        "lowest_v": min(float(np.min(waves[node][inside])) for node in [*RING, VRING]),
+        "ring_over_vring_v": above,
+        "ring_highest_v": max(float(np.max(waves[node][inside])) for node in RING),
+        "phases_low_ns": (float(last[-1]) - sleep) * 1e9 if len(last) else 0.0,
+        "refi_rises": int(np.count_nonzero((rises >= sleep + 10e-9) & (rises < write))),
+        "vctrl_at_wake_mv": value_at(time, waves[VCTRL], wake - 1e-9) * 1e3,
+    }
+
+
+def cycle_figures(time, waves, vdd, sleep=SLEEP, down=DOWN):
+    """The first wake, power-down entered from a running ring, and a second wake tdown later."""
+    first = time < sleep
+    again = time >= sleep + 2 * DRIVER_FALL
+    wake = sleep + down
+    result = figures(time[first], {node: wave[first] for node, wave in waves.items()}, vdd)
+    shift = wake - WAKE
+    entry = entry_figures(time, waves, vdd, sleep, wake, WRITE + shift)
+    second = figures(time[again], {node: wave[again] for node, wave in waves.items()}, vdd,
+                     write=WRITE + shift, wake=wake, release=RELEASE + shift)
+    result.update({f"entry_{name}": value for name, value in entry.items()})
+    result.update({f"second_{name}": value for name, value in second.items()})
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--release", type=float, default=RELEASE, help="pdph's falling edge in seconds")
+    parser.add_argument("--cycle", action="store_true",
+                        help="power down again from the running ring and wake a second time")
     args = parser.parse_args(argv)
     try:
         corner = spice.Corner()
         check_ic(DECK)
-        stop = args.release + AFTER
+        parameters = {"tsleep": SLEEP, "tdown": DOWN} if args.cycle else {}
+        stop = RELEASE + AFTER + (SLEEP + DOWN - WAKE if args.cycle else 0)
         (corner.folder / RECORD).unlink(missing_ok=True)
-        log = corner.run("wake", parameter_deck("wake from power-down", [DECK], {"trelease": args.release},
+        log = corner.run("wake", parameter_deck("wake from power-down", [DECK], parameters,
                                                 control=control(stop)))
         time, waves = read_record(corner.folder / RECORD)
-        result = figures(time, waves, corner.vdd, release=args.release)
+        result = (cycle_figures if args.cycle else figures)(time, waves, corner.vdd)
     except BenchError as error:
         print(f"wake bench failed: {error}", file=sys.stderr)
         return 1
 
-    node = result.pop("ring_lowest_node")
-    print(f"# lowest ring node {node} at {result['ring_lowest_ns']:.1f} ns, "
-          f"pd falls at {WAKE * 1e9:.1f} ns and pdph at {args.release * 1e9:.1f} ns")
+    for key in [key for key in result if key.endswith("ring_lowest_node")]:
+        print(f"# {key}: {result.pop(key)}")
     result["analog_cpu_s"] = cpu_seconds(log)[0]
     result["bench_cpu_s"] = bench_cpu()
     for name, value in result.items():
