@@ -447,12 +447,20 @@ top on transistors, with the extracted vco, from the power-down operating
 point through this sequence for a wake by a write, with the reference
 running and the logic's outputs through their drivers, to 30 ns after pdph
 falls. The own row wake_ring_low holds every ring node and vring above
--0.2 V. In run W every corner and crossing met it. The bench also raises
-refon at the write and checks refi. In run H refi had no edge before the
-write at any corner, its shortest pulse was 5.04 ns, and every figure of the
-table at the three corners was as in run W.
+-0.2 V, and every corner met it in run H. The bench also raises refon at the
+write and checks refi. In run H refi had no edge before the write at any
+corner and its shortest pulse was 5.04 ns.
 
-.. list-table:: Wake from power-down (run W, extracted)
+The same deck also runs a whole cycle by hand (``signoff sim
+benches/crossings.toml wake_cycle --corner C``). The loop wakes, powers down
+again 60 ns after the release with the ring and the phases running, stays
+down for 500 ns and wakes a second time. Run X is that cycle at the three
+corners and four crossings, on the deck of commit 8941950 with its
+``essaline/wake.py`` reading the records. In the first wake every figure
+below is the wake bench's. The ring's start is the first rising edge of
+p0 - p4 through 0.5 V after pd falls.
+
+.. list-table:: Wake from power-down (run X, extracted)
    :header-rows: 1
 
    * - Corner
@@ -465,31 +473,35 @@ table at the three corners was as in run W.
    * - tt
      - -0.040
      - 0.163
-     - 41.0
+     - 42.3
      - 1.088
      - 1.062
-     - 7.8
+     - 7.7
+
    * - ss_1v71_105c
      - -0.037
      - 0.195
-     - 48.5
-     - 1.093
+     - 50.1
+     - 1.092
      - 1.069
      - 9.3
+
    * - ff_1v89_m40c
      - -0.042
      - 0.153
-     - 33.2
+     - 34.3
      - 1.061
      - 1.042
      - 7.0
+
    * - ss_1v71_m40c
      - -0.046
      - 0.207
-     - 64.4
+     - 66.3
      - 1.057
      - 1.040
      - 8.3
+
    * - ff_1v71_105c
      - -0.019
      - 0.237
@@ -497,24 +509,100 @@ table at the three corners was as in run W.
      - 1.031
      - 0.970
      - 7.0
+
    * - ss_1v71_105c_rc_low
      - -0.039
      - 0.189
-     - 35.0
+     - 36.4
      - 1.179
      - 1.160
      - 6.8
+
    * - ff_1v89_m40c_rc_high
      - -0.039
      - 0.155
-     - 47.7
+     - 48.9
      - 1.000
      - 0.962
      - 10.9
 
 No phase rose before the release at any of them. The lowest ring node
 comes 2 to 5 ns after the release, when the coupled nodes fall. The bench
-takes about 1.7 CPU-minutes a corner.
+takes about 1.7 CPU-minutes a corner and the whole cycle 4.2 to 4.9.
+
+On entry the buffers' coupled nodes rise when pdph does and push on the
+running ring, so the cycle holds the ring's nodes against vring, their
+n-well, as well as against ground. In run X no ring node rose more than
+21 mV above vring or went below -0.04 V, every phase was low within 4.2 ns
+of the entry, refi had no edge from a cycle after the entry until the
+second waking write, and vctrl was below 13 mV when the loop woke again.
+The second wake met the row as the first did.
+
+.. list-table:: Power-down entered from a running ring, and the second wake (run X, extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest node on entry (V)
+     - Ring over vring on entry (V)
+     - Phases low after entry (ns)
+     - vctrl at the second wake (mV)
+     - Lowest node, second wake (V)
+     - Ring starts after pd, second wake (ns)
+   * - tt
+     - -0.031
+     - 0.015
+     - 3.3
+     - 7.6
+     - -0.041
+     - 29.3
+
+   * - ss_1v71_105c
+     - -0.028
+     - 0.011
+     - 4.2
+     - 12.9
+     - -0.037
+     - 24.1
+
+   * - ff_1v89_m40c
+     - -0.032
+     - 0.017
+     - 2.8
+     - 3.9
+     - -0.042
+     - 22.6
+
+   * - ss_1v71_m40c
+     - -0.037
+     - 0.018
+     - 4.0
+     - 6.8
+     - -0.046
+     - 40.0
+
+   * - ff_1v71_105c
+     - -0.010
+     - -0.000
+     - 3.0
+     - 7.9
+     - -0.018
+     - 25.2
+
+   * - ss_1v71_105c_rc_low
+     - -0.030
+     - 0.007
+     - 4.1
+     - 8.4
+     - -0.039
+     - 26.7
+
+   * - ff_1v89_m40c_rc_high
+     - -0.028
+     - 0.021
+     - 2.9
+     - 6.2
+     - -0.038
+     - 22.1
 
 .. list-table:: Power-down current (run H)
    :header-rows: 1
@@ -767,6 +855,12 @@ or its command where it appears.
        sign-off's 200 on a machine that ran each analog bench 2.8 to 3.8
        times slower than the one of the earlier runs (run notes, section
        "Sign-off cost of the run on 91a03a1")
+   * - X
+     - ``signoff sim benches/crossings.toml wake_cycle --corner C`` at the
+       three corners and the four crossings, on the deck of commit 8941950,
+       its figures read by that commit's ``essaline/wake.py`` (extracted vco)
+     - every ring node and vring above -0.05 V through both wakes and the
+       power-down between them
    * - W
      - ``signoff sim signoff/essaline.toml wake`` at tt, ss_1v71_105c and
        ff_1v89_m40c, and ``signoff sim benches/ring_crossings.toml wake`` at
@@ -1461,7 +1555,7 @@ Known limitations
 -----------------
 
 Every row is met. The items below are limits of what was simulated, and the
-last one is an open item.
+last two are open items.
 
 * The logic's power, 0.287 mW at typical against its 0.3 mW line, comes from
   a simulation of the routed netlist whose combinational cells switch in
@@ -1498,3 +1592,8 @@ last one is an open item.
   section "Reference gate"). It stands on the pending list. The vco's
   2.4 µA of leakage at ff and 105 °C is the largest part of the analog
   share.
+* Open: after a reference loss in lock, the lock output rises again for
+  about 100 ns when the reference returns, before the sequence restarts
+  (tt, control blocks on transistors, logic in d_cosim; run notes, section
+  "Power-down entry and reference loss on transistors"). A host that reads
+  lock in that window sees a false lock. It stands on the pending list.

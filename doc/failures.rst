@@ -879,3 +879,38 @@ The routed logic's state machine is recoded
    gate-level case stopped. The release is now read on the logic's outputs,
    from rst_n rising or preset rising to pdph falling, in the RTL and the
    routed netlist alike.
+
+The lock bench's capacitance run could not start at the slow, cold crossing
+   The fit ended with an AC analysis at vctrl = 0.853 V for the converter's
+   input capacitance. AC needs an operating point, and a running ring has
+   none: at ss, 1.71 V and -40 °C gmin and source stepping failed and the
+   transient operating point did not settle in 25 minutes. The capacitance
+   now comes from a 10 mV step of vctrl with the ring running, as the charge
+   over whole ring cycles, within 0.9 % of the AC figure at the corners.
+
+A fit point at the slow, cold crossing held two ring edges
+   Band 7 at the low end of its curve runs near 440 MHz at ss, 1.71 V and
+   -40 °C, so its 6 ns record held two ring edges and the fit stopped. A
+   point with fewer than three edges is now run again alone with a record
+   three times as long, as the model bench's vco fit already did.
+
+The spacing was read before the buffers' bias had settled
+   Each draw was read 4 to 8.6 ns after it started from the tt snapshot,
+   against a bias time constant of 12 to 15 ns, and comparing three cycles
+   could not see the tail: runs to 90 ns moved a draw by up to 1.3 ps. Each
+   draw now starts its coupled nodes from a run of its own buffers, with an
+   exponential fitted to their per-cycle means, and prints its residue.
+
+The gated refbuf's stage sweep found three trips
+   The jitter estimate sweeps refbuf's input stage at DC to find its trip.
+   With the gate's latch in the cell, the sweep near mid-rail found the
+   latch in either state, and the stage's output crossed its level three
+   times, so the model bench stopped. The stage deck now holds the latch's
+   output open, as it is whenever the loop runs.
+
+A ring stopped by power-down looked started at once
+   The wake bench took the ring as started once p0 and p4 were 0.5 V apart.
+   After power-down entered from a running ring, the ring at ss, 1.71 V and
+   -40 °C kept its nodes apart for the whole 500 ns, so a second wake read
+   as started at 0 ns. The start is now the first rising edge of p0 - p4
+   through 0.5 V.

@@ -4677,3 +4677,52 @@ phase buffer bench and the divider bench were not run on them either. No
 wake with the reference stopped was simulated on transistors, and power-down
 entry from a locked loop was simulated only in the logic bench, not on
 transistors.
+
+
+Power-down entry and reference loss on transistors
+--------------------------------------------------
+
+The wake deck takes a second power-down and wake by hand: ``signoff sim
+benches/crossings.toml wake_cycle --corner C`` runs ``essaline.wake
+--cycle``. The loop wakes as in the wake bench, the logic's outputs enter
+power-down again on the falling edge 60 ns after the release (pd and pdph
+rise, preset and refon fall) with the ring and the phases running, and a
+second write wakes it 500 ns later. Run X of the datasheet is this cycle at
+the three corners and the four crossings, on the deck of commit 8941950, with
+the figures read from the records by that commit's ``essaline/wake.py``; the
+datasheet gives them by corner. It took 250 to 294 CPU-seconds a corner.
+The first four corners ran with the wake command before that commit, which
+read the same records the same way except for the ring's start (then a
+level of 0.5 V between p0 and p4, now a rising edge): at ss, 1.71 V and
+-40 °C the ring held its nodes apart through the whole power-down, and the
+level read the second wake's start as 0 ns. The records were read again
+with the committed code.
+
+On entry the coupled nodes rise with pdph and push on the running ring. No
+ring node went more than 21 mV above vring, the ring's n-well, or below
+-0.04 V, the phases were all low 2.8 to 4.2 ns after the entry, and refi had
+no edge from a cycle after the entry until the second write. vctrl was 3.9
+to 12.9 mV at the second wake, and the second wake's lowest node (-0.018 to
+-0.046 V) and its ring at the release matched the first.
+
+The reference's loss and return were run at tt with the lock bench's
+settling deck: every control block on transistors, the logic through
+d_cosim and the fitted stand-in for the vco and the divider, from the CI
+run's fit on c75060f. A scratch copy of ``benches/lock_settling.sp``, not
+kept, fed the reference through a behavioural source that multiplies the
+100 MHz pulse by a window, switched while the reference is low, so it stops
+low from 4.0 to 6.0 µs. The run to 9.5 µs took 188 s of analysis. Lock came
+2.71 µs after reset release, fell 74 ns after the first missing reference
+edge, and came back 2.84 µs after the reference returned, with preset
+rising 205 ns after the return. Every one of refi's 750 pulses was whole
+(5.038 to 5.043 ns), and refon stayed high. One fault showed: lock rose
+again for 98 ns from 102 ns after the return, before the restart dropped it.
+The lock output is the locked state gated by ref_quiet, which probably
+clears as soon as the reference moves again, before reference_back restarts
+the loop. The logic bench's reference-loss case does not check for it. It
+is listed as open.
+
+Not run: the reference's loss and return at ss and ff, and power-down
+entered from a locked loop with the pump on. The cycle enters it with preset
+high and the pump off, as the wake leaves the loop. The reference stopping
+high was not run.
