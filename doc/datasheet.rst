@@ -15,13 +15,14 @@ CMOS", section 2.1). The control voltage vctrl sets a current I_ctrl through
 an NMOS in deep n-well and a degeneration resistor R2. A PMOS mirror copies
 I_ctrl into a four-stage differential ring, scaled by the three-bit band code,
 and into the charge pump at A = 1/8. Because the pump current follows I_ctrl
-and not the ring's own current, the loop bandwidth
+and not the ring's own current, the loop's open-loop crossover
 
     f_BW = (A / 2π) · (R1 / R2) · f_REF · (G_m R2) · ε
 
 does not depend on N or on the band. Here G_m R2 is the converter's
 degeneration factor and ε the ring's elasticity (I/f)·df/dI. R1 and R2 are
 built from the same res_high_po unit, so their ratio tracks over process.
+The closed-loop -3 dB frequency of the phase transfer lies above f_BW.
 
 The converter and the ring are drawn as one block, the vco. Every other
 analog block is a hand-written schematic with an estimated wire load on every
@@ -343,9 +344,10 @@ After reset the sequence runs without help from the host:
    time from the top. For each bit it sets the trial code, waits 8 cycles for
    the ring to settle, and counts divided edges over the next 32 cycles. The
    bit is kept when the count is 32 or less. The search therefore ends on the
-   fastest band that is not above the target at VDD/2, and the loop settles
-   with vctrl at or above VDD/2. Preset and the search take 136 cycles
-   (1.36 µs).
+   fastest band that is not above the target at VDD/2, or on band 0 when
+   every band is above it, as at N = 4. The loop settles with vctrl at or
+   above VDD/2, except in band 0, where it can settle below VDD/2. Preset
+   and the search take 136 cycles (1.36 µs).
 3. Closing the loop. preset falls and en rises together on a falling edge of
    refi, half a period after the phase detector has compared and reset.
 4. Lock detection. The logic keeps a running difference d of reference cycles
@@ -1020,7 +1022,7 @@ transient.
      - extracted vco, other blocks schematic, wake bench
      - H
      - met
-   * - bandwidth, nearest a limit over N = 4 to 8
+   * - bandwidth, open-loop crossover f_BW, nearest a limit over N = 4 to 8
      - 3 to 5 MHz
      - 3.72
      - 3.22

@@ -52,7 +52,7 @@ noise.
 | power | ≤ 10 mW at tt | 6.23 mW (tt), about 6.52 mW with the logic's 0.287 mW | extracted, transistor run, with the logic from the flow bench | met |
 | powerdown_current | ≤ 10 µA at -40 and 105 °C | 9.64 µA (ff, 105 °C, reference running; 9.61 µA held low) | extracted vco at its operating point, other blocks schematic, logic leakage from the kit's Liberty on a synthesis of the RTL (the routed logic would add about 1.25 µA, open) | met |
 | wake_ring_low (own row) | ≥ -0.2 V | -0.042 V (ff) | extracted vco, other blocks schematic, wake bench | met |
-| bandwidth | 3 to 5 MHz | 3.22 MHz (ss), 4.51 MHz (ff) | model | met |
+| bandwidth, open-loop crossover f_BW | 3 to 5 MHz | 3.22 MHz (ss), 4.51 MHz (ff) | model | met |
 | peaking | ≤ 2 dB | 1.30 dB (ff) | model | met |
 | jitter (stretch 7 ps) | ≤ 10 ps rms | 5.45 ps (tt) | model, estimate | met |
 | lock_time | ≤ 5 µs | 3.36 µs (ff) | model with the RTL's sequence | met |
